@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+# Closed-loop bench
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from alnyx.measure import (  # noqa: E402
+    MeasureError,
+    average_power,
+    circular_mean_degrees,
+    crossings,
+    edge_phase_degrees,
+    frequency,
+    lock_decision,
+    wrap_degrees,
+)
+from alnyx.spice import Corner, SimulationError, run_deck  # noqa: E402
+from alnyx.waves import WaveformError, read_table  # noqa: E402
+
+PHASES = [f"ph{number}" for number in range(8)]
+RING = ["x1.s1p", "x1.s1n"]
+STEPS_PER_CYCLE = 50
+TOP = Path(os.environ.get("ALNYX_TOP", ROOT / "circuits" / "alnyx.spice"))
+
+
+def say(text):
+    print(f"loop: {text}", flush=True)
+
+
+def logic_sources(vdd, band, inj_en, hold, icp=1, trim=4):
+    """DC levels standing for the register outputs that the logic holds."""
+    bits = {
+        "inj_en": inj_en,
+        "hold": hold,
+        "band0": band & 1,
+        "band1": band >> 1 & 1,
+        "band2": band >> 2 & 1,
+        "icp0": icp & 1,
+        "icp1": icp >> 1 & 1,
+        "trim0": trim & 1,
+        "trim1": trim >> 1 & 1,
+        "trim2": trim >> 2 & 1,
+    }
+    return "\n".join(f"V{name} {name} 0 {vdd * value:g}" for name, value in bits.items())
+
+
+def deck(corner, netlists, fin, vin_pp, band, vctrl, inj_en, hold, stop, delay, output, save):
+    """The whole loop with its stimulus, loads and presets."""
+    period = 1.0 / fin
+    includes = "\n".join(f".include {path}" for path in [corner.header, *netlists, TOP])
+    step = period / STEPS_PER_CYCLE
+    vectors = " ".join(save)
+    return f"""* Alnyx closed loop at {corner.name}
+{includes}
+.option method=trap
+
+* supply and bias
+Vdd vdd 0 {corner.vdd}
+Ibias vdd ibias 20u
+
+* Drive the forwarded clock as a sine through 50 ohm a leg, {vin_pp * 1e3:g} mVpp differential at the pads.
+* A sine starts at its mean, so the coupling capacitors start balanced.
+Vckp ckp_src 0 sin(0.9 {vin_pp / 2:g} {fin:.6e} {delay:.6e})
+Vckn ckn_src 0 sin(0.9 {-vin_pp / 2:g} {fin:.6e} {delay:.6e})
+Rckp ckp_src ckp 50
+Rckn ckn_src ckn 50
+
+* register outputs
+{logic_sources(corner.vdd, band, inj_en, hold)}
+
+X1 ckp ckn ibias inj_en band0 band1 band2 hold icp0 icp1 trim0 trim1 trim2
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sample present_a present_b div vdd 0 alnyx
+
+* deserializer clock pins and logic inputs
+{chr(10).join(f"Cload{number} ph{number} 0 150f" for number in range(8))}
+Cdiv div 0 5f
+Csample sample 0 5f
+Cpresent_a present_a 0 5f
+Cpresent_b present_b 0 5f
+
+* preset VCTRL and kick the ring
+.ic v(x1.vctrl)={vctrl:.6f} v(x1.s1p)={corner.vdd:g} v(x1.s1n)={vctrl:.6f}
+
+.control
+save {vectors}
+tran {step:.6e} {stop:.6e} 0 {step:.6e}
+wrdata {output} {vectors}
+quit
+.endc
+.end
+"""
+
+
+class Loop:
+    def __init__(self, corner, netlists, folder, fin, vin_pp):
+        self.corner = corner
+        self.netlists = netlists
+        self.folder = Path(folder)
+        self.fin = fin
+        self.vin_pp = vin_pp
+        self.cpu = 0.0
+
+    def simulate(self, name, save, **settings):
+        output = f"{name}.txt"
+        text = deck(self.corner, self.netlists, self.fin, self.vin_pp, output=output, save=save, **settings)
+        self.cpu += run_deck(text, self.folder, name, outputs=[output])
+        return read_table(self.folder / output, required=save)
+
+    def ring_frequency(self, band, vctrl, stop=60e-9):
+        """Free-running ring frequency with injection gated off and the pump held."""
+        table = self.simulate(
+            f"free_b{band}_{vctrl:.4f}",
+            ["v(ph0)", "v(x1.vctrl)"],
+            band=band,
+            vctrl=vctrl,
+            inj_en=0,
+            hold=1,
+            stop=stop,
+            delay=0.0,
+        )
+        edges = crossings(table["time"], table["v(ph0)"], self.corner.vdd / 2, hysteresis=0.2)
+        edges = edges[edges > stop / 2]
+        return frequency(edges)
+
+    def centre(self, vmid=0.95):
+        """Band closest to the target at mid VCTRL, then VCTRL and gain at the target."""
+        target = self.fin / 4
+        survey = {}
+        for band in range(8):
+            survey[band] = self.ring_frequency(band, vmid)
+            say(f"band {band} at VCTRL {vmid} V runs at {survey[band] / 1e6:.1f} MHz")
+        band = min(survey, key=lambda code: abs(survey[code] - target))
+
+        # Solve f(VCTRL) = target by secant steps
+        points = [(vmid, survey[band])]
+        guess = vmid + (survey[band] - target) / 1e9
+        for _ in range(3):
+            points.append((guess, self.ring_frequency(band, guess)))
+            (v0, f0), (v1, f1) = points[-2], points[-1]
+            gain = (f1 - f0) / (v1 - v0)
+            say(f"band {band}: {f1 / 1e6:.2f} MHz at {v1:.4f} V, gain {gain / 1e6:.0f} MHz/V")
+            if abs(f1 - target) < 2e-4 * target:
+                break
+            guess = v1 + (target - f1) / gain
+        vcentre = v1 + (target - f1) / gain
+        return band, vcentre, gain
+
+    def locked_phase(self, band, vctrl, stop=100e-9):
+        """Injection phase that the ring settles to at the centre, with the pump held."""
+        save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in RING)]
+        table = self.simulate(
+            "prerun", save, band=band, vctrl=vctrl, inj_en=1, hold=1, stop=stop, delay=0.0
+        )
+        inputs, ring = self.edges(table)
+        times, phases = edge_phase_degrees(inputs, ring)
+        final = circular_mean_degrees(phases[times > stop - 30e-9])
+        return ring[0], final
+
+    def edges(self, table):
+        t = table["time"]
+        inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
+        ring = crossings(t, table["v(x1.s1p)"] - table["v(x1.s1n)"], 0.0, hysteresis=0.05)
+        return inputs, ring
+
+
+def run_loop(loop, stop, error_deg, detune):
+    say(f"corner {loop.corner.name}, {loop.fin / 1e9:g} GHz, {loop.vin_pp * 1e3:g} mVpp")
+    band, vcentre, gain = loop.centre()
+    vstart = vcentre + detune * loop.fin / 4 / gain
+    say(f"preset band {band}, centre {vcentre:.4f} V, start {vstart:.4f} V ({detune * 100:g}% fast)")
+
+    # Delay the input so that the ring starts error_deg from its locked phase
+    first_edge, locked = loop.locked_phase(band, vcentre)
+    period = 1.0 / loop.fin
+    start_phase = (first_edge / period * 360.0) % 360.0
+    delay = ((start_phase - (locked + error_deg)) / 360.0 % 1.0) * period
+    say(f"locked phase {locked:.1f} deg, input delayed {delay * 1e12:.1f} ps for a {error_deg:g} deg error")
+
+    save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in RING), *(f"v({name})" for name in PHASES)]
+    save += ["v(x1.vctrl)", "v(sample)", "i(vdd)"]
+    cpu_before = loop.cpu
+    say(f"closed loop for {stop * 1e9:g} ns")
+    table = loop.simulate("loop", save, band=band, vctrl=vstart, inj_en=1, hold=0, stop=stop, delay=delay)
+    run_cpu = loop.cpu - cpu_before
+
+    t = table["time"]
+    vdd = loop.corner.vdd
+    inputs, ring = loop.edges(table)
+    phase_edges = [crossings(t, table[f"v({name})"], vdd / 2, hysteresis=0.2) for name in PHASES]
+    sample = table["v(sample)"]
+    sampler_edges = np.sort(
+        np.concatenate(
+            [
+                crossings(t, sample, vdd / 2, "rise", hysteresis=0.2),
+                crossings(t, sample, vdd / 2, "fall", hysteresis=0.2),
+            ]
+        )
+    )
+    result = lock_decision(inputs, ring, phase_edges, t, table["v(x1.vctrl)"], sampler_edges, stop)
+    times, phases = edge_phase_degrees(inputs, ring)
+    start_error = float(np.abs(wrap_degrees(phases[:3] - result.phase_mean_deg)).mean())
+    ring_hold = ring[ring > stop - 300e-9]
+    power = average_power(t, table["i(vdd)"], vdd, start=stop - 300e-9)
+
+    for reason in result.reasons:
+        say(f"not locked: {reason}")
+    figures = {
+        "locked": int(result.locked),
+        "settling_ns": result.settling_s * 1e9,
+        "cpu_s": run_cpu,
+        "bench_cpu_s": loop.cpu,
+        "start_error_deg": start_error,
+        "phase_mean_deg": result.phase_mean_deg,
+        "phase_spread_deg": result.phase_spread_deg,
+        "vctrl_pp_mv": result.vctrl_pp_v * 1e3,
+        "sampler_toggles": result.sampler_toggles,
+        "ring_mhz": frequency(ring_hold) / 1e6,
+        "band": band,
+        "vctrl_centre_v": vcentre,
+        "gain_mhz_per_v": gain / 1e6,
+        "power_mw": power * 1e3,
+    }
+    return figures
+
+
+def run_power(loop, stop=400e-9):
+    """Supply power with the loop locked at the centre."""
+    band, vcentre, _ = loop.centre()
+    table = loop.simulate(
+        "power",
+        ["v(ckp)", "v(ckn)", *(f"v({node})" for node in RING), "i(vdd)"],
+        band=band,
+        vctrl=vcentre,
+        inj_en=1,
+        hold=0,
+        stop=stop,
+        delay=0.0,
+    )
+    inputs, ring = loop.edges(table)
+    held = ring[ring > stop / 2]
+    if abs(frequency(held) * 4 / loop.fin - 1) > 1e-3:
+        raise MeasureError(f"ring at {frequency(held) / 1e6:.2f} MHz is not locked, so no power is given")
+    power = average_power(table["time"], table["i(vdd)"], loop.corner.vdd, start=stop / 2)
+    return {"loop_mw": power * 1e3, "cpu_s": loop.cpu}
+
+
+def plain_corner(args):
+    """A corner for runs outside signoff: the kit's library or none."""
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    lines = [f".temp {args.temp:g}", f".param vdd={args.vdd:g}"]
+    if args.lib:
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines.insert(0, f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {args.lib}")
+    header.write_text("\n".join(lines) + "\n")
+    return Corner(name=args.lib or "behavioural", header=header, netlist=None, vdd=args.vdd, temp=args.temp)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Alnyx closed-loop bench")
+    parser.add_argument("mode", choices=["loop", "power"])
+    parser.add_argument("--fin", type=float, default=1.6e9)
+    parser.add_argument("--vin", type=float, default=0.2, help="differential input, V peak to peak")
+    parser.add_argument("--stop", type=float, default=1.5e-6)
+    parser.add_argument("--error", type=float, default=45.0, help="starting phase error, input degrees")
+    parser.add_argument("--detune", type=float, default=0.003, help="starting detune, share of frequency")
+    parser.add_argument("--cells", nargs="*", help="cell netlists for a run outside signoff")
+    parser.add_argument("--lib", help="kit corner for a run outside signoff (omit for behavioural cells)")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--folder", default="build/loop")
+    args = parser.parse_args()
+
+    if args.cells:
+        corner = plain_corner(args)
+        netlists = [Path(path).resolve() for path in args.cells]
+        folder = Path(args.folder)
+    else:
+        corner = Corner.from_environment()
+        netlists = [corner.netlist]
+        folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
+
+    loop = Loop(corner, netlists, folder, args.fin, args.vin)
+    try:
+        if args.mode == "loop":
+            figures = run_loop(loop, args.stop, args.error, args.detune)
+        else:
+            figures = run_power(loop)
+    except (SimulationError, WaveformError, MeasureError) as error:
+        print(f"loop: failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+# Lock-transient plot
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from alnyx.measure import crossings, edge_phase_degrees, wrap_degrees  # noqa: E402
+from alnyx.waves import read_table  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description="plot a closed-loop transient")
+    parser.add_argument("table", help="loop.txt written by benches/loop.py")
+    parser.add_argument("png")
+    parser.add_argument("--title", default="Alnyx closed loop")
+    args = parser.parse_args()
+
+    print(f"plot_lock: reading {args.table}", flush=True)
+    table = read_table(args.table, required=["v(ckp)", "v(ckn)", "v(x1.s1p)", "v(x1.s1n)", "v(x1.vctrl)", "v(sample)"])
+    t = table["time"]
+    inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
+    ring = crossings(t, table["v(x1.s1p)"] - table["v(x1.s1n)"], 0.0, hysteresis=0.05)
+    times, phases = edge_phase_degrees(inputs, ring)
+    final = np.degrees(np.angle(np.exp(1j * np.radians(phases[-100:])).mean()))
+
+    # Draw phase, VCTRL and sampler
+    figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    axes[0].plot(times * 1e9, wrap_degrees(phases - final), ".", markersize=2)
+    axes[0].axhspan(-10, 10, color="0.9")
+    axes[0].set_ylabel("injection phase\nerror (deg)")
+    axes[1].plot(t * 1e9, table["v(x1.vctrl)"] * 1e3)
+    axes[1].set_ylabel("VCTRL (mV)")
+    axes[2].plot(t * 1e9, table["v(sample)"])
+    axes[2].set_ylabel("sampler (V)")
+    axes[2].set_xlabel("time (ns)")
+    axes[0].set_title(args.title)
+    figure.tight_layout()
+    figure.savefig(args.png, dpi=80)
+    print(f"plot_lock: wrote {args.png}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

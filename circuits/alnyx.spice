@@ -1,0 +1,54 @@
+* Alnyx clock loop
+.subckt alnyx CKP CKN IBIAS INJ_EN BAND0 BAND1 BAND2 HOLD ICP0 ICP1 TRIM0 TRIM1 TRIM2
++ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SAMPLE PRESENT_A PRESENT_B DIV VDD VSS
+
+* receiver
+Xrx CKP CKN IBIAS rxp rxn vcm nbias VDD VSS cml_rx
+
+* ring with injector and bands
+Xring rxp vcm INJ_EN BAND0 BAND1 BAND2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n VDD VSS ring
+
+* phase buffers, PH4 to PH7 on the complements
+Xph0 s1p s1n PH0 tap0 VDD VSS clkbuf
+Xph1 s2p s2n PH1 tap1 VDD VSS clkbuf
+Xph2 s3p s3n PH2 tap2 VDD VSS clkbuf
+Xph3 s4p s4n PH3 tap3 VDD VSS clkbuf
+Xph4 s1n s1p PH4 tap4 VDD VSS clkbuf
+Xph5 s2n s2p PH5 tap5 VDD VSS clkbuf
+Xph6 s3n s3p PH6 tap6 VDD VSS clkbuf
+Xph7 s4n s4p PH7 tap7 VDD VSS clkbuf
+
+* replica of the clock path on the receiver output
+Xrep rxp rxn repout reptap VDD VSS clkbuf
+
+* tracking sampler between stage 1's input and output phases
+Xtrack tap7 tap0 reptap TRIM0 TRIM1 TRIM2 SAMPLE sampleb VDD VSS bbpd
+
+* presence samplers a quarter input period either side, trim at mid code
+Xpresa tap6 tap0 repout VSS VSS VDD PRESENT_A presab VDD VSS bbpd
+Xpresb tap7 tap1 repout VSS VSS VDD PRESENT_B presbb VDD VSS bbpd
+
+* divider and pump
+Xdiv tap2 DIV win VDD VSS div8
+Xcp sampleb SAMPLE win HOLD ICP0 ICP1 nbias vctrl VDD VSS charge_pump
+
+* wire loads, 0.15 fF per um of estimated route
+Cw_rxp rxp VSS 15f $ 100 um receiver to injector and replica
+Cw_rxn rxn VSS 15f $ 100 um receiver to dummy and replica
+Cw_vcm vcm VSS 15f $ 100 um receiver to dummy injectors
+Cw_vctrl vctrl VSS 15f $ 100 um pump to ring
+Cw_nbias nbias VSS 30f $ 200 um bias to ring and pump
+Cw_tap0 tap0 VSS 9f $ 60 um buffer to samplers
+Cw_tap1 tap1 VSS 9f $ 60 um buffer to samplers
+Cw_tap2 tap2 VSS 9f $ 60 um buffer to divider
+Cw_tap3 tap3 VSS 9f $ 60 um buffer to interpolator
+Cw_tap4 tap4 VSS 9f $ 60 um buffer to interpolator
+Cw_tap5 tap5 VSS 9f $ 60 um buffer to interpolator
+Cw_tap6 tap6 VSS 9f $ 60 um buffer to samplers
+Cw_tap7 tap7 VSS 9f $ 60 um buffer to samplers
+Cw_reptap reptap VSS 9f $ 60 um replica to tracking sampler
+Cw_repout repout VSS 9f $ 60 um replica to presence samplers
+Cw_up SAMPLE VSS 7.5f $ 50 um sampler to pump
+Cw_dn sampleb VSS 7.5f $ 50 um sampler to pump
+Cw_win win VSS 7.5f $ 50 um divider to pump
+.ends alnyx
