@@ -109,7 +109,8 @@ class Loop:
 
     def simulate(self, name, save, **settings):
         output = f"{name}.txt"
-        text = deck(self.corner, self.netlists, self.fin, self.vin_pp, output=output, save=save, **settings)
+        settings.setdefault("vin_pp", self.vin_pp)
+        text = deck(self.corner, self.netlists, self.fin, output=output, save=save, **settings)
         self.cpu += run_deck(text, self.folder, name, outputs=[output])
         return read_table(self.folder / output, required=save)
 
@@ -184,7 +185,7 @@ def run_loop(loop, stop, error_deg, detune):
     say(f"locked phase {locked:.1f} deg, input delayed {delay * 1e12:.1f} ps for a {error_deg:g} deg error")
 
     save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in RING), *(f"v({name})" for name in PHASES)]
-    save += ["v(x1.vctrl)", "v(sample)", "i(vdd)"]
+    save += ["v(x1.vctrl)", "v(sample)", "v(present_a)", "v(present_b)", "i(vdd)"]
     cpu_before = loop.cpu
     say(f"closed loop for {stop * 1e9:g} ns")
     table = loop.simulate("loop", save, band=band, vctrl=vstart, inj_en=1, hold=0, stop=stop, delay=delay)
@@ -208,6 +209,16 @@ def run_loop(loop, stop, error_deg, detune):
     start_error = float(np.abs(wrap_degrees(phases[:3] - result.phase_mean_deg)).mean())
     ring_hold = ring[ring > stop - 300e-9]
     power = average_power(t, table["i(vdd)"], vdd, start=stop - 300e-9)
+    present = presence_share(table, vdd, stop - 300e-9, stop)
+    say(f"presence samplers disagree {100 * present:.1f}% of the hold window")
+
+    # Check that the presence samplers agree with no forwarded clock
+    quiet = loop.simulate(
+        "noclock", ["v(present_a)", "v(present_b)", "v(ph4)"],
+        band=band, vctrl=vstart, inj_en=1, hold=1, stop=150e-9, delay=0.0, vin_pp=0.0,
+    )
+    absent = presence_share(quiet, vdd, 100e-9, 150e-9)
+    say(f"with no clock they disagree {100 * absent:.1f}% of the last 50 ns")
 
     for reason in result.reasons:
         say(f"not locked: {reason}")
@@ -226,8 +237,26 @@ def run_loop(loop, stop, error_deg, detune):
         "vctrl_centre_v": vcentre,
         "gain_mhz_per_v": gain / 1e6,
         "power_mw": power * 1e3,
+        "presence_held": int(present > 0.99),
+        "presence_absent": int(absent < 0.01),
     }
     return figures
+
+
+def presence_share(table, vdd, start, stop):
+    """Share of PH4 rising edges in start..stop at which the presence samplers disagree.
+
+    PH4 lies half a ring cycle from both samplers' clocks, so it reads the
+    settled latches as the logic would.
+    """
+    t = table["time"]
+    reads = crossings(t, table["v(ph4)"], vdd / 2, hysteresis=0.2)
+    reads = reads[(reads >= start) & (reads <= stop)]
+    if reads.size < 4:
+        raise MeasureError("too few PH4 edges to read the presence samplers")
+    first = np.interp(reads, t, table["v(present_a)"]) > vdd / 2
+    second = np.interp(reads, t, table["v(present_b)"]) > vdd / 2
+    return float(np.mean(first != second))
 
 
 def run_power(loop, stop=400e-9):
@@ -251,6 +280,65 @@ def run_power(loop, stop=400e-9):
     return {"loop_mw": power * 1e3, "cpu_s": loop.cpu}
 
 
+def held_state(loop, band, vctrl, stop=100e-9):
+    """Injection phase and sampler level with the pump held at vctrl."""
+    save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in RING), "v(sample)"]
+    name = f"held_{vctrl:.5f}"
+    table = loop.simulate(name, save, band=band, vctrl=vctrl, inj_en=1, hold=1, stop=stop, delay=0.0)
+    inputs, ring = loop.edges(table)
+    times, phases = edge_phase_degrees(inputs, ring)
+    settled = times > stop - 40e-9
+    if np.count_nonzero(settled) < 4:
+        raise MeasureError(f"ring edges missing at {vctrl:.4f} V")
+    held = ring[ring > stop - 40e-9]
+    locked = abs(frequency(held) * 4 / loop.fin - 1) < 1e-3
+    tail = table["v(sample)"][table["time"] > stop - 40e-9]
+    level = int(tail.mean() > loop.corner.vdd / 2)
+    return circular_mean_degrees(phases[settled]), level, locked
+
+
+def run_sampler(loop, steps=6, halvings=5):
+    """Injection phase where the tracking sampler flips, against the centre's."""
+    say(f"corner {loop.corner.name}, {loop.fin / 1e9:g} GHz, {loop.vin_pp * 1e3:g} mVpp")
+    band, vcentre, gain = loop.centre()
+    centre_phase, level, locked = held_state(loop, band, vcentre)
+    if not locked:
+        raise MeasureError("the ring does not lock at its own centre")
+    say(f"centre {vcentre:.4f} V: phase {centre_phase:.1f} deg, sampler {level}")
+
+    # Walk the way the pump would move until the sampler flips
+    step = 0.004 * loop.fin / 4 / abs(gain)
+    direction = 1 if level == 0 else -1
+    near = (vcentre, centre_phase, level)
+    far = None
+    for number in range(1, steps + 1):
+        vctrl = vcentre + direction * number * step
+        phase, flipped, locked = held_state(loop, band, vctrl)
+        say(f"{vctrl:.4f} V: phase {phase:.1f} deg, sampler {flipped}, {'locked' if locked else 'unlocked'}")
+        if not locked:
+            raise MeasureError(f"lock lost at {vctrl:.4f} V before the sampler flipped")
+        if flipped != level:
+            far = (vctrl, phase, flipped)
+            break
+        near = (vctrl, phase, flipped)
+    if far is None:
+        raise MeasureError("the sampler did not flip within the walk")
+
+    # Halve the bracket around the flip
+    for _ in range(halvings):
+        vctrl = 0.5 * (near[0] + far[0])
+        phase, flipped, _ = held_state(loop, band, vctrl)
+        if flipped == level:
+            near = (vctrl, phase, flipped)
+        else:
+            far = (vctrl, phase, flipped)
+    flip_phase = circular_mean_degrees([near[1], far[1]])
+    offset = float(wrap_degrees(flip_phase - centre_phase))
+    detune = (0.5 * (near[0] + far[0]) - vcentre) * gain / (loop.fin / 4)
+    say(f"sampler flips at {flip_phase:.1f} deg, {offset:+.1f} deg from the centre")
+    return {"offset_deg": abs(offset), "signed_offset_deg": offset, "detune_pct": 100 * detune, "cpu_s": loop.cpu}
+
+
 def plain_corner(args):
     """A corner for runs outside signoff: the kit's library or none."""
     folder = Path(args.folder)
@@ -266,8 +354,8 @@ def plain_corner(args):
 
 def main():
     parser = argparse.ArgumentParser(description="Alnyx closed-loop bench")
-    parser.add_argument("mode", choices=["loop", "power"])
-    parser.add_argument("--fin", type=float, default=1.6e9)
+    parser.add_argument("mode", choices=["loop", "power", "sampler"])
+    parser.add_argument("--fin", type=float, default=float(os.environ.get("SIGNOFF_FIN", 1.6e9)))
     parser.add_argument("--vin", type=float, default=0.2, help="differential input, V peak to peak")
     parser.add_argument("--stop", type=float, default=1.5e-6)
     parser.add_argument("--error", type=float, default=45.0, help="starting phase error, input degrees")
@@ -292,6 +380,8 @@ def main():
     try:
         if args.mode == "loop":
             figures = run_loop(loop, args.stop, args.error, args.detune)
+        elif args.mode == "sampler":
+            figures = run_sampler(loop)
         else:
             figures = run_power(loop)
     except (SimulationError, WaveformError, MeasureError) as error:

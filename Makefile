@@ -1,0 +1,39 @@
+# Alnyx benches and tests
+
+PYTHON ?= python3
+CONFIG := signoff/alnyx.toml
+SIM := build/signoff/alnyx.sim
+CELLS := cml_rx ring bbpd charge_pump div8 clkbuf
+
+.PHONY: test unit signoff loop loop-behavioural ring power sampler $(addprefix tb-,$(CELLS))
+
+# Run the unit tests, then the whole sign-off
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# Close the loop at tt and draw its lock transient
+loop:
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/plot_lock.py $(SIM).loop/spec/loop/tt/loop.txt doc/lock_transient.png --title "Closed loop, schematic, tt, 1.6 GHz"
+
+loop-behavioural:
+	$(PYTHON) benches/loop.py loop --cells $(wildcard circuits/behavioural/*.spice) --folder build/behavioural
+	$(PYTHON) benches/plot_lock.py build/behavioural/loop.txt build/behavioural/lock_transient.png --title "Closed loop, behavioural blocks"
+
+ring:
+	signoff sim $(CONFIG) ring --corner tt
+	$(PYTHON) benches/plot_tuning.py $(SIM).ring/spec/ring/tt/tuning.csv doc/tuning_tt.png --title "Ring tuning, schematic, tt"
+
+power:
+	signoff sim $(CONFIG) power --corner tt
+
+sampler:
+	signoff sim $(CONFIG) sampler --corner tt
+
+$(addprefix tb-,$(CELLS)): tb-%:
+	signoff sim $(CONFIG) tb_$* --corner tt

@@ -1,0 +1,72 @@
+"""Band coverage, overlap, gain and supply sensitivity of the ring."""
+
+import numpy as np
+
+from alnyx.measure import MeasureError
+
+
+def coverage(table):
+    """Lowest and highest frequency that any band reaches (table: band x VCTRL)."""
+    table = np.asarray(table, dtype=float)
+    if np.all(np.isnan(table)):
+        raise MeasureError("no band oscillates anywhere in the VCTRL range")
+    return float(np.nanmin(table)), float(np.nanmax(table))
+
+
+def band_ranges(table):
+    """(low, high) of every band that oscillates, slowest band first."""
+    ranges = []
+    for curve in np.asarray(table, dtype=float):
+        valid = curve[~np.isnan(curve)]
+        if valid.size:
+            ranges.append((float(valid.min()), float(valid.max())))
+    return sorted(ranges, key=lambda pair: pair[0] + pair[1])
+
+
+def band_overlap_pct(table, low, high):
+    """Smallest overlap of adjacent bands where they meet inside low..high.
+
+    The overlap is the shared span of two bands as a share of the frequency
+    where they meet; a gap gives a negative figure.
+    """
+    ranges = band_ranges(table)
+    if len(ranges) < 2:
+        raise MeasureError("fewer than two bands oscillate")
+    overlaps = []
+    for (slow_low, slow_high), (fast_low, fast_high) in zip(ranges, ranges[1:]):
+        meet = 0.5 * (slow_high + fast_low)
+        if low <= meet <= high:
+            overlaps.append(100.0 * (slow_high - fast_low) / meet)
+    if not overlaps:
+        raise MeasureError(f"no two bands meet between {low / 1e6:.0f} and {high / 1e6:.0f} MHz")
+    return min(overlaps)
+
+
+def gain_at(points, curve, vctrl):
+    """Slope of one band's curve at vctrl, in Hz per volt."""
+    points = np.asarray(points, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    valid = ~np.isnan(curve)
+    if valid.sum() < 3:
+        return float("nan")
+    slope = np.gradient(curve[valid], points[valid])
+    return float(np.interp(vctrl, points[valid], slope))
+
+
+def supply_sensitivity(edges, frequency, amplitude):
+    """Frequency deviation per volt of supply ripple at frequency.
+
+    edges are the rising edges of a ring output under a supply ripple of
+    the given peak amplitude; the period-by-period frequency is fitted with
+    a sine and cosine at the ripple frequency.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 20:
+        raise MeasureError("too few edges for a ripple fit")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    instant = 1.0 / np.diff(edges)
+    angle = 2 * np.pi * frequency * middle
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle), middle - middle.mean()])
+    coefficients, *_ = np.linalg.lstsq(basis, instant, rcond=None)
+    deviation = float(np.hypot(coefficients[0], coefficients[1]))
+    return deviation / amplitude

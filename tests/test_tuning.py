@@ -1,0 +1,81 @@
+"""Band coverage, overlap, gain and ripple fits on known curves."""
+
+import numpy as np
+import pytest
+
+from alnyx.measure import MeasureError
+from alnyx.tuning import band_overlap_pct, band_ranges, coverage, gain_at, supply_sensitivity
+
+POINTS = np.linspace(0.6, 1.3, 15)
+
+
+def linear_bands(centres, gain=-100e6):
+    """Bands that fall linearly with VCTRL around their centre at 0.95 V."""
+    return np.array([centre + gain * (POINTS - 0.95) for centre in centres])
+
+
+def test_coverage_is_the_outer_span():
+    table = linear_bands([300e6, 400e6])
+    table[0, -1] = np.nan
+    low, high = coverage(table)
+    assert low == pytest.approx(300e6 + -100e6 * (1.25 - 0.95))
+    assert high == pytest.approx(400e6 + 35e6)
+    with pytest.raises(MeasureError):
+        coverage(np.full((2, 3), np.nan))
+
+
+def test_overlap_of_known_bands():
+    # Each band spans 70 MHz; centres 60 MHz apart share 10 MHz
+    table = linear_bands([300e6, 360e6, 420e6])
+    ranges = band_ranges(table)
+    assert ranges[0] == pytest.approx((265e6, 335e6))
+    expected = 100 * 10e6 / 330e6
+    assert band_overlap_pct(table, 300e6, 400e6) == pytest.approx(min(expected, 100 * 10e6 / 390e6))
+
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    wide = linear_bands([300e6, 350e6, 420e6])
+    narrow = linear_bands([300e6, 370e6, 420e6])
+    worst_first = band_overlap_pct(np.vstack([narrow[:2], wide[2:]]), 250e6, 450e6)
+    worst_last = band_overlap_pct(np.vstack([wide[:2], narrow[2:]]), 250e6, 450e6)
+    assert worst_first == pytest.approx(100 * 0 / 335e6, abs=1e-9)
+    assert worst_last == pytest.approx(100 * 0 / 385e6, abs=1e-9)
+    shuffled = np.vstack([narrow[2:], narrow[:2]])
+    assert band_overlap_pct(shuffled, 250e6, 450e6) == pytest.approx(worst_first, abs=1e-9)
+
+
+def test_gap_gives_a_negative_overlap():
+    table = linear_bands([300e6, 400e6])
+    assert band_overlap_pct(table, 250e6, 450e6) == pytest.approx(100 * (335e6 - 365e6) / 350e6)
+
+
+def test_overlap_needs_bands_that_meet_in_range():
+    with pytest.raises(MeasureError):
+        band_overlap_pct(linear_bands([300e6, 360e6]), 500e6, 600e6)
+    with pytest.raises(MeasureError):
+        band_overlap_pct(linear_bands([300e6]), 250e6, 450e6)
+
+
+def test_gain_sign_and_scale():
+    assert gain_at(POINTS, linear_bands([400e6])[0], 0.95) == pytest.approx(-100e6)
+    assert gain_at(POINTS, linear_bands([400e6], gain=-200e6)[0], 0.95) == pytest.approx(-200e6)
+    assert gain_at(POINTS, linear_bands([400e6], gain=50e6)[0], 0.95) == pytest.approx(50e6)
+
+
+def edges_under_ripple(deviation, ripple=10e6, centre=400e6, stop=300e-9):
+    """Edges of a ring whose frequency swings by deviation at the ripple rate."""
+    t = np.linspace(0, stop, 600001)
+    phase = centre * t + deviation / (2 * np.pi * ripple) * (1 - np.cos(2 * np.pi * ripple * t))
+    index = np.flatnonzero(np.diff(np.floor(phase)) > 0)
+    return t[index]
+
+
+@pytest.mark.parametrize("deviation", [0.2e6, 0.4e6])
+def test_supply_sensitivity_of_a_known_deviation(deviation):
+    sensitivity = supply_sensitivity(edges_under_ripple(deviation), 10e6, 0.02)
+    assert sensitivity == pytest.approx(deviation / 0.02, rel=0.05)
+
+
+def test_supply_sensitivity_needs_edges():
+    with pytest.raises(MeasureError):
+        supply_sensitivity(np.arange(5) * 2.5e-9, 10e6, 0.02)
