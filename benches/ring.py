@@ -131,6 +131,55 @@ def ripple_run(corner, netlist, folder, band, vctrl, amplitude=0.02, frequency=1
     return supply_sensitivity(edges, frequency, amplitude), cpu
 
 
+def band_hold(corner, netlist, folder, points, table, temps=(-40, 125), supplies=(1.71, 1.89)):
+    """Margin by which a band chosen here still reaches its frequency at the range's extremes.
+
+    For 300 and 400 MHz the band is chosen at this corner, then both ends of
+    the VCTRL range are run at each temperature and supply extreme. The margin
+    is the distance of the target inside that span, as a share of the target;
+    a target outside gives a negative margin.
+    """
+    body = f"Vdd vdd 0 {corner.vdd:g}\nVvctrl vctrl 0 {VCTRL_LOW:g}"
+    worst = float("inf")
+    cpu = 0.0
+    for target in (RING_LOW, RING_HIGH):
+        band, _ = pick(points, table, target)
+        control = [band_levels(corner, band)]
+        outputs = []
+        for temp in temps:
+            for vdd in supplies:
+                for end, vctrl in (("fast", VCTRL_LOW), ("slow", VCTRL_HIGH)):
+                    name = f"hold_{target / 1e6:.0f}_{temp}_{vdd}_{end}.txt"
+                    control += [
+                        f"option temp={temp}",
+                        f"alter vdd dc = {vdd:g}",
+                        f"alter vvctrl dc = {vctrl:g}",
+                        f"tran {STEP:g} {FREE_RUN:g} 0 {STEP:g}",
+                        f"wrdata {name} v(ph0)",
+                        "destroy all",
+                    ]
+                    outputs.append((name, temp, vdd, end))
+        deck_name = f"hold_{target / 1e6:.0f}"
+        text = ring_deck(corner, netlist, body, "\n".join(control))
+        cpu += run_deck(text, folder, deck_name, [name for name, *_ in outputs])
+        spans = {}
+        for name, temp, vdd, end in outputs:
+            wave = read_table(folder / name, required=["v(ph0)"])
+            edges = crossings(wave["time"], wave["v(ph0)"], vdd / 2, hysteresis=0.3)
+            edges = edges[edges > FREE_RUN / 2]
+            # A ring that stops at the slow end covers every lower frequency
+            value = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else 0.0
+            spans.setdefault((temp, vdd), {})[end] = value
+        for (temp, vdd), span in spans.items():
+            margin = 100.0 * min(span["fast"] - target, target - span["slow"]) / target
+            say(
+                f"band {band} for {target / 1e6:.0f} MHz at {temp} C, {vdd} V spans "
+                f"{span['slow'] / 1e6:.0f} to {span['fast'] / 1e6:.0f} MHz, margin {margin:.1f}%"
+            )
+            worst = min(worst, margin)
+    return worst, cpu
+
+
 def write_curves(folder, points, table):
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -159,6 +208,7 @@ def main():
         band, vctrl = pick(points, table, RING_HIGH)
         say(f"ripple run in band {band} at {vctrl:.4f} V")
         sensitivity, ripple_cpu = ripple_run(corner, corner.netlist, folder, band, vctrl)
+        hold_margin, hold_cpu = band_hold(corner, corner.netlist, folder, points, table)
     except (SimulationError, WaveformError, MeasureError) as error:
         print(f"ring: failed: {error}", file=sys.stderr)
         return 1
@@ -168,7 +218,8 @@ def main():
         "fin_high_ghz": 4 * high / 1e9,
         "overlap_pct": overlap,
         "supply_mhz_per_v": sensitivity / 1e6,
-        "cpu_s": cpu + ripple_cpu,
+        "band_hold_pct": hold_margin,
+        "cpu_s": cpu + ripple_cpu + hold_cpu,
     }
     for band, gain in enumerate(gains):
         figures[f"gain_band{band}_mhz_per_v"] = gain / 1e6

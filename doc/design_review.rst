@@ -1,0 +1,112 @@
+Design review
+=============
+
+The architecture was reviewed twice before design work, each time by reading the plan against the specification and working concrete cases through it. Every case below was checked against the plan. Its fix is in the design, or in the description of the part that will carry it where that part is not built yet. No limit was eased.
+
+The last column names the run or test that shows the fix, and says whether it exists yet. Bench names refer to ``signoff/alnyx.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sampler clock was taken from PH outputs, 60 to 150 ps after the ring node, while the receiver output had no matching delay, so tracking settled up to the edge of the lock range.
+     - High
+     - The sampler's data passes through a replica of the clock path (the same buffer, blend cell and load) and a 3-bit trim takes up the rest. Comparing stage 1's delay with stage 2's stays as the fallback.
+     - ``sampler`` bench and the ``sampler_offset`` row, 10 degrees untrimmed at every corner at 1.2 and 1.6 GHz. Exists.
+   * - R2
+     - The ring gain of a replica-biased symmetric load is near 1 GHz/V, so a continuous pump slewed 20 to 33 MHz/us with a limit cycle of up to a third of the half lock range.
+     - High
+     - One charge packet per divided cycle, ICP and CF sized from the measured gain for 1.5 to 3 MHz/us, and a 2-bit ICP scale.
+     - The ``ring`` bench prints the gain at each band centre (exists). The model's tracking bandwidth and dither at every corner (not built yet).
+   * - R3
+     - Tracking lock could not come within 2 us of the band search, because the fine step and two count windows came after it.
+     - High
+     - The fine step ends the band search, tracking lock time runs from injection enable, and LOCKED comes from sampler toggles in 64 divided cycles.
+     - The ``tracking_lock`` row and a logic bench case for LOCKED within 2 us of hand-over. Not built yet.
+   * - R4
+     - The phase-spacing budget assumed the minimum lock range, and single-ended buffers saw the injection ripple on stage 1.
+     - Medium
+     - The budget is taken at the widest range (ff, 800 mV), every buffer senses its stage differentially, and the receiver limits.
+     - The ``phase_spacing`` row at 200 and 800 mV (not built yet). The receiver's limit ratio is printed by ``tb_cml_rx`` (exists).
+   * - R5
+     - Supply ripple at 1.2 GHz broke the jitter budget, since a 2% lock range gives only a 12 MHz corner.
+     - High
+     - The ring is held to 10 MHz/V at 10 MHz, the lock range is designed to 4%, and the buffer self-bias corner lies above 30 MHz.
+     - The ``ring`` bench's supply sensitivity (exists). The ``ripple_jitter`` row at 1.2 and 1.6 GHz (not built yet).
+   * - R6
+     - The loss detector was armed too late and acted too slowly, so VCTRL could slew past the lock range.
+     - High
+     - A clock-present signal from separate sampling flops, LOST armed after injection is first enabled and acting within 8 divided cycles, and a fine step after a long loss. The second review moved the presence flops (case 1 below).
+     - The loop bench's ``presence_held`` and ``presence_absent`` figures (exist). Logic bench cases for loss at hand-over, while locked, and short and long returns (not built yet).
+   * - R7
+     - At 1.6 GHz the divided ring equals REFCLK/2 and runs faster at ff, so a count on REFCLK dropped edges.
+     - High
+     - The counter runs in the divided-ring domain with a synchronised window and a handshake.
+     - A logic bench case above 50 MHz and the flow's slack rows. Not built yet.
+   * - R8
+     - The binary band search could end a whole band away from the target.
+     - High
+     - The neighbouring band is counted and the closer kept. CAL_FAIL comes only from the fine step's pump limit.
+     - Logic bench cases at each band edge, between bands and outside every band. Not built yet.
+   * - R9
+     - The simulation cost did not close, and a short run could not tell lock from a slow slip.
+     - Medium
+     - Lock edges come from one transient with a slow outward ramp, and the closed loop starts within 0.3% and 45 degrees.
+     - The loop bench prints its CPU seconds (exists). The ramped lock-range bench (not built yet).
+   * - R10
+     - The injection corner was misstated as a 40 ns response.
+     - Medium
+     - Every budget uses M times the half lock range, about 10 ns at 1.6 GHz for 2%.
+     - The ``model_agreement`` row. Not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Both flops sampled zero crossings of the receiver output, so a 7-degree clock-spacing error left a dead zone in which clock-present read low with a good clock, and with no clock their own offsets could differ and hide a loss.
+     - High
+     - Two presence flops sample a quarter input period either side of the detector, where the receiver output peaks (blends of PH6 with PH0, and of PH7 with PH1). Their data passes through the limiting replica buffer, whose cross-coupled latch holds a static level when the clock stops, so both flops then read the same value.
+     - The loop bench's ``presence_held`` (the flops disagree at every PH4 edge of the hold window) and ``presence_absent`` (they agree with no clock). Exists.
+   * - 2
+     - A band chosen at -40 C need not reach the same frequency at 125 C, because the rows test each corner at one temperature only.
+     - High
+     - The band bank and VCTRL range are sized so that a band chosen at one temperature holds its frequency at the other extreme and at both supply limits.
+     - A fixed-band check in the ``ring`` bench. Not built yet, listed as pending.
+   * - 3
+     - Starting before the forwarded clock arrives let LOST freeze the band search at its first trial value.
+     - High
+     - LOST freezes the codes and the pump only after injection has first been enabled. Before that a missing clock only holds the sequencer at hand-over.
+     - A logic bench case with the clock absent at start. The logic is not built yet, and the rule is in its pending description.
+   * - 4
+     - After a long clock loss VCTRL leaks until the ring stops, and nothing can see the clock return.
+     - High
+     - After a loss of more than 10 us VCTRL is driven to its preset level until the clock returns, the pump total is cleared before the fine step, and the count handshake gets a REFCLK timeout.
+     - A logic bench case with a 50 ms loss and leakage either way. Not built yet, listed as pending.
+   * - 5
+     - LOCKED could assert while the ring slips cycles, because the sampler toggles on every slip.
+     - High
+     - LOCKED also requires that a sample a quarter input period from the detector's stays constant over the 64 divided cycles, and it clears when that sample changes.
+     - A logic bench case with the ring 1.5% off and slipping. Not built yet, listed as pending.
+   * - 6
+     - The agreement figure, an rms over 1 us, passed a model ten times too slow.
+     - High
+     - The rms difference is taken over the first two time constants of the transistor response, with both responses scaled to the settled output step.
+     - The ``model_agreement`` row. Not built yet, and the rule is in the model's pending description.
