@@ -60,6 +60,8 @@ def deck(corner, netlists, fin, vin_pp, band, vctrl, inj_en, hold, stop, delay, 
     return f"""* Alnyx closed loop at {corner.name}
 {includes}
 .option method=trap
+* A pump packet is about 0.2 fC, far below the default charge tolerance.
+.option chgtol=1e-19
 
 * supply and bias
 Vdd vdd 0 {corner.vdd}

@@ -1,0 +1,92 @@
+* Alnyx charge pump
+
+.subckt charge_pump UP DN WIN HOLD ICP0 ICP1 NBIAS VCTRL VDD VSS
+
+* reference legs from NBIAS
+XMR1 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 300 nA, eight units, always on
+XMR2 R2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XMR1, added by ICP0
+XMR3 R3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice XMR1, added by ICP1
+XMS1 VBP ICP0 R2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static switch, drop negligible at 300 nA
+XMS2 VBP ICP1 R3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static switch, drop negligible at 600 nA
+
+* up source and down sink
+XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.32 $ eight fingers of XMPU, divides the legs by 8
+XMPU X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L, saturated with 0.4 V at VCTRL 1.3 V
+XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMPU so the sink copies the source
+XMND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, low Vdsat at 40-160 nA
+XMNS Y VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMND
+
+* decision steering
+XSP1 A DN X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least channel charge
+XSP2 DUM UP X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XSP1
+XSN1 B DN Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least channel charge
+XSN2 DUM UP Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XSN1
+
+* window steering
+* Each dummy equals its VCTRL switch and is off for the whole time that switch is on, so the charge
+* a dummy leaves on A or B pays for the channel of its VCTRL switch. A code-1 packet is only 0.2 fC.
+XTVP VCTRL WINGD A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least channel charge
+XTDP DUM WDB A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XTVP
+XTVN VCTRL WING B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least channel charge
+XTDN DUM WD B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XTVN
+
+* window gating
+XLH1 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XLH2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XLN1 WINGB WIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLN2 WINGB HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLN3 WINGB WIN LN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLN4 LN HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLI1 WING WINGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 4 fF load
+XLI2 WING WINGB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 4 fF load
+XLD1 WINGD WING VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate later than WING
+XLD2 WINGD WING VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate later than WING
+
+* dummy gating, WD = not (WIN and HOLDB or WING)
+XLA1 LP WIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLA2 LP HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLA3 WD WING LP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLA4 WD WIN LA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLA5 LA HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLA6 WD WING VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLB1 WDB WD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+XLB2 WDB WD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 fF load
+
+* dummy follower
+XFT T NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA from NBIAS
+XFA F DUM T VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate, little kick back into VCTRL
+XFB O VCTRL T VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XFA
+XFD F F VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, keeps F high for VCTRL 1.3 V
+XFM O F VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XFD
+XFS DUM O VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XFD at twice its current, so O sits at F
+XFK DUM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XFT
+XCC O DUM sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, Miller compensation for 100 fF on DUM
+XCD DUM VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 102 fF, holds DUM through a window
+
+* loop filter
+* The bottom plates go to VDD so that their substrate capacitance does not load VCTRL.
+XCF1 VCTRL VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.26 pF, four make 5.06 pF
+XCF2 VCTRL VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.26 pF
+XCF3 VCTRL VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.26 pF
+XCF4 VCTRL VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.26 pF
+
+* wire loads
+CwUP UP VSS 1.5f $ 10 um
+CwDN DN VSS 1.5f $ 10 um
+CwWIN WIN VSS 2.25f $ 15 um
+CwNB NBIAS VSS 6f $ 40 um
+CwV VCTRL VSS 6f $ 40 um
+CwD DUM VSS 4.5f $ 30 um
+CwX X VSS 0.75f $ 5 um
+CwY Y VSS 0.75f $ 5 um
+CwA A VSS 0.75f $ 5 um
+CwB B VSS 0.75f $ 5 um
+CwG WING VSS 1.5f $ 10 um
+CwGB WINGB VSS 1.5f $ 10 um
+CwGD WINGD VSS 1.5f $ 10 um
+CwWD WD VSS 1.5f $ 10 um
+CwWDB WDB VSS 1.5f $ 10 um
+CwBP VBP VSS 3f $ 20 um
+CwBN VBN VSS 1.5f $ 10 um
+
+.ends charge_pump
