@@ -38,7 +38,7 @@ def logic_sources(vdd, band, inj_en, hold, icp=1, trim=4):
     """DC levels standing for the register outputs that the logic holds."""
     bits = {
         "inj_en": inj_en,
-        "hold": hold,
+        "hold": 1 if hold == "release" else hold,
         "band0": band & 1,
         "band1": band >> 1 & 1,
         "band2": band >> 2 & 1,
@@ -48,7 +48,12 @@ def logic_sources(vdd, band, inj_en, hold, icp=1, trim=4):
         "trim1": trim >> 1 & 1,
         "trim2": trim >> 2 & 1,
     }
-    return "\n".join(f"V{name} {name} 0 {vdd * value:g}" for name, value in bits.items())
+    lines = [f"V{name} {name} 0 {vdd * value:g}" for name, value in bits.items()]
+
+    # Release the pump 2 ns in, as the sequencer does after the presets, so .ic holds VCTRL at the start
+    if hold == "release":
+        lines[1] = f"Vhold hold 0 pwl(0 {vdd:g} 2n {vdd:g} 2.1n 0)"
+    return "\n".join(lines)
 
 
 def deck(corner, netlists, fin, vin_pp, band, vctrl, inj_en, hold, stop, delay, output, save):
@@ -190,7 +195,7 @@ def run_loop(loop, stop, error_deg, detune):
     save += ["v(x1.vctrl)", "v(sample)", "v(present_a)", "v(present_b)", "i(vdd)"]
     cpu_before = loop.cpu
     say(f"closed loop for {stop * 1e9:g} ns")
-    table = loop.simulate("loop", save, band=band, vctrl=vstart, inj_en=1, hold=0, stop=stop, delay=delay)
+    table = loop.simulate("loop", save, band=band, vctrl=vstart, inj_en=1, hold="release", stop=stop, delay=delay)
     run_cpu = loop.cpu - cpu_before
 
     t = table["time"]
@@ -270,7 +275,7 @@ def run_power(loop, stop=400e-9):
         band=band,
         vctrl=vcentre,
         inj_en=1,
-        hold=0,
+        hold="release",
         stop=stop,
         delay=0.0,
     )

@@ -21,12 +21,12 @@ Xph7 s4n s4p PH7 tap7 VDD VSS clkbuf
 * replica of the clock path on the receiver output
 Xrep rxp rxn repout reptap VDD VSS clkbuf
 
-* tracking sampler between stage 1's input and output phases
-Xtrack tap7 tap0 reptap TRIM0 TRIM1 TRIM2 SAMPLE sampleb VDD VSS bbpd
+* Compare stage 1's delay with stage 2's: PH0 against the midpoint of PH7 and PH1
+Xtrack tap7 tap1 tap0 TRIM0 TRIM1 TRIM2 SAMPLE sampleb VDD VSS bbpd
 
-* presence samplers a quarter input period either side, trim at mid code
-Xpresa tap6 tap0 repout VSS VSS VDD PRESENT_A presab VDD VSS bbpd
-Xpresb tap7 tap1 repout VSS VSS VDD PRESENT_B presbb VDD VSS bbpd
+* presence samplers half an input period apart, trim at mid code
+Xpresa tap4 tap4 repout VSS VSS VDD PRESENT_A presab VDD VSS bbpd
+Xpresb tap5 tap5 repout VSS VSS VDD PRESENT_B presbb VDD VSS bbpd
 
 * divider and pump
 Xdiv tap2 DIV win VDD VSS div8
@@ -38,17 +38,26 @@ Cw_rxn rxn VSS 15f $ 100 um receiver to dummy and replica
 Cw_vcm vcm VSS 15f $ 100 um receiver to dummy injectors
 Cw_vctrl vctrl VSS 15f $ 100 um pump to ring
 Cw_nbias nbias VSS 30f $ 200 um bias to ring and pump
-Cw_tap0 tap0 VSS 9f $ 60 um buffer to samplers
-Cw_tap1 tap1 VSS 9f $ 60 um buffer to samplers
+Cw_tap0 tap0 VSS 9f $ 60 um buffer to tracking sampler
+Cw_tap1 tap1 VSS 9f $ 60 um buffer to tracking sampler
 Cw_tap2 tap2 VSS 9f $ 60 um buffer to divider
 Cw_tap3 tap3 VSS 9f $ 60 um buffer to interpolator
-Cw_tap4 tap4 VSS 9f $ 60 um buffer to interpolator
-Cw_tap5 tap5 VSS 9f $ 60 um buffer to interpolator
-Cw_tap6 tap6 VSS 9f $ 60 um buffer to samplers
-Cw_tap7 tap7 VSS 9f $ 60 um buffer to samplers
-Cw_reptap reptap VSS 9f $ 60 um replica to tracking sampler
+Cw_tap4 tap4 VSS 9f $ 60 um buffer to presence sampler
+Cw_tap5 tap5 VSS 9f $ 60 um buffer to presence sampler
+Cw_tap6 tap6 VSS 9f $ 60 um buffer to interpolator
+Cw_tap7 tap7 VSS 9f $ 60 um buffer to tracking sampler
+Cw_reptap reptap VSS 1.5f $ 10 um, replica tap unused
 Cw_repout repout VSS 9f $ 60 um replica to presence samplers
 Cw_up SAMPLE VSS 7.5f $ 50 um sampler to pump
 Cw_dn sampleb VSS 7.5f $ 50 um sampler to pump
 Cw_win win VSS 7.5f $ 50 um divider to pump
+
+* Even out the tap loads at the 10.3 fF of a presence sampler's tied clock pins
+* (CKA 2.8 fF, CKB 7.5 fF, DIN 3.4 fF, divider clock 5 fF at tt).
+Cd_tap0 tap0 VSS 6.9f $ beside the tracking DIN
+Cd_tap1 tap1 VSS 2.8f $ beside the tracking CKB
+Cd_tap2 tap2 VSS 5.3f $ beside the divider clock
+Cd_tap3 tap3 VSS 10.3f
+Cd_tap6 tap6 VSS 10.3f
+Cd_tap7 tap7 VSS 7.5f $ beside the tracking CKA
 .ends alnyx
