@@ -104,6 +104,16 @@ def average_power(t, current, volts, start=None, stop=None):
     return -volts * charge / (t[-1] - t[0])
 
 
+def last_excursion(t, v, low, high):
+    """Last time that v lay outside low..high, or the first time if it never did."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    outside = (v < low) | (v > high)
+    if not outside.any():
+        return float(t[0])
+    return float(t[np.flatnonzero(outside)[-1]])
+
+
 @dataclass
 class LockResult:
     locked: bool

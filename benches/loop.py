@@ -18,6 +18,7 @@ from alnyx.measure import (  # noqa: E402
     crossings,
     edge_phase_degrees,
     frequency,
+    last_excursion,
     lock_decision,
     wrap_degrees,
 )
@@ -66,7 +67,7 @@ def deck(corner, netlists, fin, vin_pp, band, vctrl, inj_en, hold, stop, delay, 
 {includes}
 .option method=trap
 * A pump packet is about 0.2 fC, far below the default charge tolerance.
-.option chgtol=1e-19
+.option chgtol=1e-16
 
 * supply and bias
 Vdd vdd 0 {corner.vdd}
@@ -121,7 +122,7 @@ class Loop:
         self.cpu += run_deck(text, self.folder, name, outputs=[output])
         return read_table(self.folder / output, required=save)
 
-    def ring_frequency(self, band, vctrl, stop=60e-9):
+    def ring_frequency(self, band, vctrl, stop=40e-9):
         """Free-running ring frequency with injection gated off and the pump held."""
         table = self.simulate(
             f"free_b{band}_{vctrl:.4f}",
@@ -138,12 +139,31 @@ class Loop:
         return frequency(edges)
 
     def centre(self, vmid=0.95):
-        """Band closest to the target at mid VCTRL, then VCTRL and gain at the target."""
+        """Band nearest the target at mid VCTRL, then VCTRL and gain at the target.
+
+        The band is found by a binary search on the code, then the closer of
+        the last band and its neighbour is kept, as the logic's search does.
+        """
         target = self.fin / 4
         survey = {}
-        for band in range(8):
-            survey[band] = self.ring_frequency(band, vmid)
-            say(f"band {band} at VCTRL {vmid} V runs at {survey[band] / 1e6:.1f} MHz")
+
+        def measure(band):
+            if band not in survey:
+                survey[band] = self.ring_frequency(band, vmid)
+                say(f"band {band} at VCTRL {vmid} V runs at {survey[band] / 1e6:.1f} MHz")
+            return survey[band]
+
+        # Search the codes, which slow the ring as they rise
+        low, high = 0, 7
+        while low < high:
+            middle = (low + high) // 2
+            if measure(middle) > target:
+                low = middle + 1
+            else:
+                high = middle
+        for neighbour in (low - 1, low + 1):
+            if 0 <= neighbour <= 7:
+                measure(neighbour)
         band = min(survey, key=lambda code: abs(survey[code] - target))
 
         # Solve f(VCTRL) = target by secant steps
@@ -160,7 +180,7 @@ class Loop:
         vcentre = v1 + (target - f1) / gain
         return band, vcentre, gain
 
-    def locked_phase(self, band, vctrl, stop=100e-9):
+    def locked_phase(self, band, vctrl, stop=80e-9):
         """Injection phase that the ring settles to at the centre, with the pump held."""
         save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in RING)]
         table = self.simulate(
@@ -211,9 +231,15 @@ def run_loop(loop, stop, error_deg, detune):
             ]
         )
     )
-    result = lock_decision(inputs, ring, phase_edges, t, table["v(x1.vctrl)"], sampler_edges, stop)
+    vctrl = table["v(x1.vctrl)"]
+    result = lock_decision(inputs, ring, phase_edges, t, vctrl, sampler_edges, stop)
+
+    # Take VCTRL as settled once it stays inside its hold-window span, widened by a quarter each side
+    held = vctrl[t >= stop - 300e-9]
+    margin = 0.25 * np.ptp(held)
+    vctrl_settling = last_excursion(t, vctrl, held.min() - margin, held.max() + margin)
     times, phases = edge_phase_degrees(inputs, ring)
-    start_error = float(np.abs(wrap_degrees(phases[:3] - result.phase_mean_deg)).mean())
+    start_error = float(abs(wrap_degrees(phases[0] - locked)))
     ring_hold = ring[ring > stop - 300e-9]
     power = average_power(t, table["i(vdd)"], vdd, start=stop - 300e-9)
     present = presence_share(table, vdd, stop - 300e-9, stop)
@@ -231,7 +257,9 @@ def run_loop(loop, stop, error_deg, detune):
         say(f"not locked: {reason}")
     figures = {
         "locked": int(result.locked),
-        "settling_ns": result.settling_s * 1e9,
+        "settling_ns": max(result.settling_s, vctrl_settling) * 1e9,
+        "phase_settling_ns": result.settling_s * 1e9,
+        "vctrl_settling_ns": vctrl_settling * 1e9,
         "cpu_s": run_cpu,
         "bench_cpu_s": loop.cpu,
         "start_error_deg": start_error,

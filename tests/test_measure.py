@@ -11,6 +11,7 @@ from alnyx.measure import (
     edge_phase_degrees,
     edges_per_period,
     frequency,
+    last_excursion,
     lock_decision,
     wrap_degrees,
 )
@@ -172,3 +173,11 @@ def test_lock_decision_needs_edges_in_the_window():
     inputs, ring, phases, vctrl_t, vctrl, sampler, stop = locked_run()
     with pytest.raises(MeasureError):
         lock_decision(inputs, ring[:10], phases, vctrl_t, vctrl, sampler, stop)
+
+
+def test_last_excursion_of_a_settling_ramp():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.where(t < 0.6e-6, 1.0 - t / 0.6e-6 * 0.01, 0.99)
+    assert last_excursion(t, v, 0.9899, 0.9901) == pytest.approx(0.594e-6, abs=2e-9)
+    assert last_excursion(t, v, 0.98, 1.01) == 0.0
+    assert last_excursion(t, -v, -0.9901, -0.9899) == pytest.approx(0.594e-6, abs=2e-9)
