@@ -138,7 +138,7 @@ class Loop:
         edges = edges[edges > stop / 2]
         return frequency(edges)
 
-    def centre(self, vmid=0.95):
+    def centre(self, vmid=0.80):
         """Band nearest the target at mid VCTRL, then VCTRL and gain at the target.
 
         The band is found by a binary search on the code, then the closer of

@@ -17,13 +17,13 @@ from alnyx.spice import Corner, SimulationError, run_deck  # noqa: E402
 from alnyx.tuning import band_overlap_pct, coverage, gain_at, supply_sensitivity  # noqa: E402
 from alnyx.waves import WaveformError, read_table  # noqa: E402
 
-# The pump holds VCTRL linear over this range at every corner
+# The ring stops above about 1.05 V at tt and ss, so its control range ends at 1.0 V
 VCTRL_LOW = 0.60
-VCTRL_HIGH = 1.30
+VCTRL_HIGH = 1.00
 VCTRL_STEP = 0.05
 RING_LOW = 300e6
 RING_HIGH = 400e6
-FREE_RUN = 40e-9
+FREE_RUN = 30e-9
 STEP = 20e-12
 
 

@@ -1,4 +1,5 @@
 * tb_bbpd block testbench
+.option reltol=1e-4
 .option num_threads=1
 .option method=trap
 

@@ -2,6 +2,7 @@
 
 * Lower the charge tolerance, because a code-1 packet (0.2 fC) is far below the default of 10 fC
 * and the step control would otherwise lose part of every packet.
+.option reltol=1e-4
 .options method=trap chgtol=1e-19
 .option num_threads=1
 

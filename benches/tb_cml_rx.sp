@@ -1,4 +1,5 @@
 Alnyx CML receiver testbench
+.option reltol=1e-4
 .option num_threads=1
 .options method=trap
 

@@ -1,5 +1,6 @@
 TSPC divide-by-eight testbench
 
+.option reltol=1e-4
 .option num_threads=1
 .option method=trap
 
