@@ -202,7 +202,8 @@ def run_loop(loop, stop, error_deg, detune):
     say(f"corner {loop.corner.name}, {loop.fin / 1e9:g} GHz, {loop.vin_pp * 1e3:g} mVpp")
     band, vcentre, gain = loop.centre()
     vstart = vcentre + detune * loop.fin / 4 / gain
-    say(f"preset band {band}, centre {vcentre:.4f} V, start {vstart:.4f} V ({detune * 100:g}% fast)")
+    side = "fast" if detune > 0 else "slow"
+    say(f"preset band {band}, centre {vcentre:.4f} V, start {vstart:.4f} V ({abs(detune) * 100:g}% {side})")
 
     # Delay the input so that the ring starts error_deg from its locked phase
     first_edge, locked = loop.locked_phase(band, vcentre)
@@ -392,9 +393,9 @@ def main():
     parser.add_argument("mode", choices=["loop", "power", "sampler"])
     parser.add_argument("--fin", type=float, default=float(os.environ.get("SIGNOFF_FIN", 1.6e9)))
     parser.add_argument("--vin", type=float, default=0.2, help="differential input, V peak to peak")
-    parser.add_argument("--stop", type=float, default=1.5e-6)
+    parser.add_argument("--stop", type=float, default=3.0e-6)
     parser.add_argument("--error", type=float, default=45.0, help="starting phase error, input degrees")
-    parser.add_argument("--detune", type=float, default=0.003, help="starting detune, share of frequency")
+    parser.add_argument("--detune", type=float, default=-0.003, help="starting detune, share of frequency, negative is slow")
     parser.add_argument("--cells", nargs="*", help="cell netlists for a run outside signoff")
     parser.add_argument("--lib", help="kit corner for a run outside signoff (omit for behavioural cells)")
     parser.add_argument("--vdd", type=float, default=1.8)

@@ -1,0 +1,15 @@
+# Tracking sampler offset from the lock centre
+
+The `sampler_offset` row holds the untrimmed offset of the tracking loop's settling point from the lock centre to 10 input degrees. It is not met. Each attempt is listed with the figure that it gave.
+
+## Attempt 1: receiver replica path
+
+The sampler was to sample the receiver output through a replica of the clock path. The buffer testbench (`tb_clkbuf` at tt, ss and ff) showed that the replica buffer, driven by the receiver's 1.6 GHz CML output, lags a phase buffer driven by a ring edge by 110, 48 and 197 ps. That is 63, 28 and 113 input degrees before any other error, and it moves by 86 degrees over the corners, beyond the trim. The scheme was dropped without a closed-loop run. The cause is in the note on the replica data path.
+
+## Attempt 2: stage 1 against stage 2
+
+The sampler compares PH0 with the midpoint of PH7 and PH1. On the transistor deck at tt and 1.6 GHz the sampler bench (`signoff sim signoff/alnyx.toml sampler --corner tt`, schematic) gave an offset of 31.3 degrees, the flip lying 1.1% of frequency from the centre. Scratch runs with the pump held located the cause. At the centre PH0 sits at 0.506 of the way from PH7 to PH1, and it moves by only about 0.005 (3 ps) for each 1% of detune, while the flop itself flips at 0.502. The injected stage is 8 ps slower than the next one at the centre, so the detector's gain is too low for a few picoseconds of natural asymmetry, and the trim step (about 9 ps at this tap spacing) is far coarser than the 1 ps that 10 degrees needs.
+
+## Next
+
+A detector with the gain of the receiver-based one and without its lag spread is needed: for example a receiver replica that passes the ring's own stage and buffer at the input rate, or a stage-delay comparison amplified by time-to-voltage integration over several ring cycles.
