@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from alnyx.waves import WaveformError
+from alnyx.waves import WaveformError, window
 
 
 class MeasureError(RuntimeError):
@@ -90,16 +90,10 @@ def average_power(t, current, volts, start=None, stop=None):
     ngspice gives a voltage source's current flowing into its positive
     node, so a supply that delivers power shows a negative current.
     """
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    keep = np.ones_like(t, dtype=bool)
-    if start is not None:
-        keep &= t >= start
-    if stop is not None:
-        keep &= t <= stop
-    if keep.sum() < 2:
-        raise MeasureError("power window holds fewer than two samples")
-    t, current = t[keep], current[keep]
+    try:
+        t, current = window(np.asarray(t, dtype=float), np.asarray(current, dtype=float), start=start, stop=stop)
+    except WaveformError:
+        raise MeasureError("power window holds fewer than two samples") from None
     charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t))
     return -volts * charge / (t[-1] - t[0])
 

@@ -9,12 +9,11 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from alnyx.measure import crossings, edge_phase_degrees, wrap_degrees  # noqa: E402
+from alnyx.measure import circular_mean_degrees, crossings, edge_phase_degrees, wrap_degrees  # noqa: E402
 from alnyx.waves import read_table  # noqa: E402
 
 
@@ -31,7 +30,7 @@ def main():
     inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
     ring = crossings(t, table["v(x1.s1p)"] - table["v(x1.s1n)"], 0.0, hysteresis=0.05)
     times, phases = edge_phase_degrees(inputs, ring)
-    final = np.degrees(np.angle(np.exp(1j * np.radians(phases[-100:])).mean()))
+    final = circular_mean_degrees(phases[-100:])
 
     # Draw phase, VCTRL and sampler
     figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)

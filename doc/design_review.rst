@@ -20,13 +20,13 @@ First review
    * - R1
      - The sampler clock was taken from PH outputs, 60 to 150 ps after the ring node, while the receiver output had no matching delay, so tracking settled up to the edge of the lock range.
      - High
-     - The sampler's data passes through a replica of the clock path (the same buffer, blend cell and load) and a 3-bit trim takes up the rest. Comparing stage 1's delay with stage 2's stays as the fallback.
-     - ``sampler`` bench and the ``sampler_offset`` row, 10 degrees untrimmed at every corner at 1.2 and 1.6 GHz. Exists.
+     - The sampler's data was to pass through a replica of the clock path, with a 3-bit trim for the rest. The buffer's testbench showed the replica lagging the phase buffers by 16 to 181 ps over the corners, so the detector now uses the fallback and compares stage 1's delay with stage 2's on phase outputs alone. That detector's gain is too low for the injected stage's own asymmetry, and the offset is still open.
+     - ``sampler`` bench and the ``sampler_offset`` row, 10 degrees untrimmed at every corner at 1.2 and 1.6 GHz. Exists, and misses with 31 degrees at tt and 1.6 GHz.
    * - R2
      - The ring gain of a replica-biased symmetric load is near 1 GHz/V, so a continuous pump slewed 20 to 33 MHz/us with a limit cycle of up to a third of the half lock range.
      - High
      - One charge packet per divided cycle, ICP and CF sized from the measured gain for 1.5 to 3 MHz/us, and a 2-bit ICP scale.
-     - The ``ring`` bench prints the gain at each band centre (exists). The model's tracking bandwidth and dither at every corner (not built yet).
+     - The ``ring`` bench prints the gain at each band centre (exists; 0.9 to 2.6 GHz/V at tt over the bands). The model's tracking bandwidth and dither at every corner (not built yet).
    * - R3
      - Tracking lock could not come within 2 us of the band search, because the fine step and two count windows came after it.
      - High
@@ -41,7 +41,7 @@ First review
      - Supply ripple at 1.2 GHz broke the jitter budget, since a 2% lock range gives only a 12 MHz corner.
      - High
      - The ring is held to 10 MHz/V at 10 MHz, the lock range is designed to 4%, and the buffer self-bias corner lies above 30 MHz.
-     - The ``ring`` bench's supply sensitivity (exists). The ``ripple_jitter`` row at 1.2 and 1.6 GHz (not built yet).
+     - The ``ring`` bench's supply sensitivity, held to 10 MHz/V by the ``ring_supply`` row (exists, and misses with 179 MHz/V at tt). The ``ripple_jitter`` row at 1.2 and 1.6 GHz (not built yet).
    * - R6
      - The loss detector was armed too late and acted too slowly, so VCTRL could slew past the lock range.
      - High
@@ -89,7 +89,7 @@ Second review
      - A band chosen at -40 C need not reach the same frequency at 125 C, because the rows test each corner at one temperature only.
      - High
      - The band bank and VCTRL range are sized so that a band chosen at one temperature holds its frequency at the other extreme and at both supply limits.
-     - A fixed-band check in the ``ring`` bench. Not built yet, listed as pending.
+     - The ``ring`` bench runs the band chosen for 300 and 400 MHz at -40 and 125 C and at 1.71 and 1.89 V, and the ``band_hold`` row holds the margin above zero. Exists. The case holds for the design as it is: the margin is -24% at tt, so the row is pending.
    * - 3
      - Starting before the forwarded clock arrives let LOST freeze the band search at its first trial value.
      - High

@@ -76,10 +76,10 @@ Every ring node and inter-block net carries an explicit capacitor for its estima
 
 ## The benches
 
-The loop bench (`benches/loop.py loop`) runs the whole transistor deck at the corner. It first measures the ring in the deck with injection gated off and the pump held, to pick the band nearest the target at mid VCTRL and to solve for the VCTRL that centres it. That is what the band search and fine step of the logic will do. A 100 ns run at the centre with the pump held gives the locked injection phase. The closed loop then starts 0.3% fast, with the input delayed so that the ring starts 45 input degrees from that phase, and runs for 1.5 us at 50 time steps an input cycle.
+The loop bench (`benches/loop.py loop`) runs the whole transistor deck at the corner. It first measures the ring in the deck with injection gated off and the pump held, to pick the band nearest the target at mid VCTRL and to solve for the VCTRL that centres it. That is what the band search and fine step of the logic will do. An 80 ns run at the centre with the pump held gives the locked injection phase. The closed loop then starts with VCTRL 0.3% slow of the centre, the input delayed so that the ring starts 45 input degrees from that phase, and the pump held for the first 2 ns while the presets settle. It runs for 3 us at 50 time steps an input cycle. The start is on the slow side because the tracking loop settles about 1.1% slow of the centre (see the sampler offset below). A start 0.3% fast leaves 1.4% to slew, and on the schematic at tt it had not settled after 1.5 us.
 
 The loop counts as locked when, over its last 300 ns, every PH output has one rising edge per four input cycles, the injection phase stays within 10 degrees of its mean, VCTRL moves less than 2 mV peak to peak (2 MHz at the ring) and the tracking sampler toggles, so the pump dithers rather than slews. The settling time is the last time that the injection phase was more than 10 degrees from its final mean, counted from the start of the run.
 
-The same script measures power (`power`, with the loop locked at the centre, averaged over the last 200 ns of 400 ns) and the tracking sampler's offset (`sampler`). The offset is found with the pump held by walking VCTRL from the centre until the sampler flips, then halving the bracket five times. The offset is the injection phase at the flip, less the phase at the centre.
+The same script measures power (`power`, with the loop locked at the centre, averaged over the last 200 ns of 400 ns) and the tracking sampler's offset (`sampler`). The tracking sampler compares stage 1's delay with stage 2's: it flips when PH0 sits midway between PH7 and PH1, and its output drives the pump through one packet in every eight ring cycles. The offset is found with the pump held by walking VCTRL from the centre until the sampler flips, then halving the bracket five times. The offset is the injection phase at the flip, less the phase at the centre.
 
-The ring bench (`benches/ring.py`) runs the ring with its receiver, bias and eight loaded phase buffers, with VCTRL from the bench, over 0.60 to 1.30 V in 50 mV steps for every band. It reports the input range that the bands cover, the smallest overlap of adjacent bands between 300 and 400 MHz, the gain at each band's mid-range, and the frequency deviation under 20 mV of 10 MHz supply ripple with VCTRL on a 5 pF capacitor to VDD. It also checks that the band chosen for 300 or 400 MHz still reaches it at -40 and 125 C and at 1.71 and 1.89 V.
+The ring bench (`benches/ring.py`) runs the ring with its receiver, bias and eight loaded phase buffers, with VCTRL from the bench, over 0.60 to 1.00 V in 50 mV steps for every band. The ring stops above about 1.0 V at tt and ss, so that is its control range. It reports the input range that the bands cover, the smallest overlap of adjacent bands between 300 and 400 MHz, the gain at each band's mid-range, and the frequency deviation under 20 mV of 10 MHz supply ripple with VCTRL on a 5 pF capacitor to VDD. It also checks that the band chosen for 300 or 400 MHz still reaches it at -40 and 125 C and at 1.71 and 1.89 V.
