@@ -24,18 +24,19 @@ def band_ranges(table):
 
 
 def band_overlap_pct(table, low, high):
-    """Smallest overlap of adjacent bands where they meet inside low..high.
+    """Smallest overlap of adjacent bands whose shared span or gap touches low..high.
 
     The overlap is the shared span of two bands as a share of the frequency
-    where they meet; a gap gives a negative figure.
+    where they meet, taken inside low..high; a gap gives a negative figure.
     """
     ranges = band_ranges(table)
     if len(ranges) < 2:
         raise MeasureError("fewer than two bands oscillate")
     overlaps = []
     for (slow_low, slow_high), (fast_low, fast_high) in zip(ranges, ranges[1:]):
-        meet = 0.5 * (slow_high + fast_low)
-        if low <= meet <= high:
+        edges = sorted((slow_high, fast_low))
+        if edges[1] >= low and edges[0] <= high:
+            meet = min(max(0.5 * (slow_high + fast_low), low), high)
             overlaps.append(100.0 * (slow_high - fast_low) / meet)
     if not overlaps:
         raise MeasureError(f"no two bands meet between {low / 1e6:.0f} and {high / 1e6:.0f} MHz")

@@ -44,6 +44,13 @@ def test_overlap_picks_the_worst_pair_in_either_order():
     assert band_overlap_pct(shuffled, 250e6, 450e6) == pytest.approx(worst_first, abs=1e-9)
 
 
+def test_wide_bands_that_meet_above_the_range():
+    # Bands of 500 MHz that overlap by 400 MHz meet at 450 MHz, above 300..400
+    wide = np.array([[500e6, 200e6], [600e6, 300e6], [700e6, 400e6]])
+    assert band_overlap_pct(wide, 300e6, 400e6) == pytest.approx(100 * 200e6 / 400e6)
+    assert band_overlap_pct(wide[::-1], 300e6, 400e6) == pytest.approx(100 * 200e6 / 400e6)
+
+
 def test_gap_gives_a_negative_overlap():
     table = linear_bands([300e6, 400e6])
     assert band_overlap_pct(table, 250e6, 450e6) == pytest.approx(100 * (335e6 - 365e6) / 350e6)
