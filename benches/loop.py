@@ -235,10 +235,11 @@ def run_loop(loop, stop, error_deg, detune):
     vctrl = table["v(x1.vctrl)"]
     result = lock_decision(inputs, ring, phase_edges, t, vctrl, sampler_edges, stop)
 
-    # Take VCTRL as settled once it stays inside its hold-window span, widened by a quarter each side
+    # Take VCTRL as settled once it stays within a quarter of the 2 mV dither band of its final mean
     held = vctrl[t >= stop - 300e-9]
-    margin = 0.25 * np.ptp(held)
-    vctrl_settling = last_excursion(t, vctrl, held.min() - margin, held.max() + margin)
+    low = min(held.min(), held.mean() - 0.25e-3)
+    high = max(held.max(), held.mean() + 0.25e-3)
+    vctrl_settling = last_excursion(t, vctrl, low, high)
     times, phases = edge_phase_degrees(inputs, ring)
     start_error = float(abs(wrap_degrees(phases[0] - locked)))
     ring_hold = ring[ring > stop - 300e-9]
