@@ -27,7 +27,7 @@ loop-behavioural:
 
 ring:
 	signoff sim $(CONFIG) ring --corner tt
-	$(PYTHON) benches/plot_tuning.py $(SIM).ring/spec/ring/tt/tuning.csv doc/tuning_tt.png --title "Ring tuning, schematic, tt"
+	$(PYTHON) benches/plot_tuning.py $(SIM).ring/spec/ring/tt/tuning.csv build/tuning_tt.png --title "Ring tuning, schematic, tt"
 
 power:
 	signoff sim $(CONFIG) power --corner tt

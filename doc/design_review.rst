@@ -83,8 +83,8 @@ Second review
    * - 1
      - Both flops sampled zero crossings of the receiver output, so a 7-degree clock-spacing error left a dead zone in which clock-present read low with a good clock, and with no clock their own offsets could differ and hide a loss.
      - High
-     - Two presence flops sample a quarter input period either side of the detector, where the receiver output peaks (blends of PH6 with PH0, and of PH7 with PH1). Their data passes through the limiting replica buffer, whose cross-coupled latch holds a static level when the clock stops, so both flops then read the same value.
-     - The loop bench's ``presence_held`` (the flops disagree at every PH4 edge of the hold window) and ``presence_absent`` (they agree with no clock). Exists.
+     - The tracking detector no longer samples the receiver (R1), so the two presence flops sample the receiver output at PH4 and PH5, half an input period apart, where a present clock gives opposite values. Their data passes through the limiting replica buffer, which holds a static level when the clock stops, so both flops then read the same value. No deliberate offset is needed.
+     - The loop bench's ``presence_held`` (the flops disagree at every PH4 edge of the hold window) and ``presence_absent`` (they agree with no clock). Exists, and both hold at tt and ss.
    * - 2
      - A band chosen at -40 C need not reach the same frequency at 125 C, because the rows test each corner at one temperature only.
      - High

@@ -21,9 +21,28 @@ Alnyx is a receive-side clock IP for a die-to-die link on SKY130. It takes the f
 
 ## Results
 
-Every figure below names the run that made it. All come from the schematic with estimated wire loads (no layout is drawn yet) and none from the model, which is not built yet.
+The sign-off run `signoff run signoff/alnyx.toml` at commit f1b5cb2 made the figures below. All come from the schematic with estimated wire loads, because no layout is drawn yet, and none comes from the model, which is not built yet. The settling times were taken again from that run's waveforms with the final VCTRL definition given under "The benches". Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| `lock_typical`, closed loop locks (loop bench, 1.6 GHz, 200 mVpp) | 1 | 1 | | | met |
+| `lock_corners`, the same at every corner | 1 | 1 | 1 | not finished in 60 min | pending |
+| settling time, phase / VCTRL (ns) | | 962 / 1401 | 22 / 381 | | reported |
+| closed-loop CPU time of the 3 us run (s) | | 2388 | 1795 | over 3200 | reported |
+| `power`, loop and eight buffers at 1.6 GHz (mW) | 10 max | 5.38 | | | met |
+| `input_range_low`, lowest input reached (GHz) | 1.2 max | 0.70 | 0.66 | 0.82 | met |
+| `input_range_high`, highest input reached (GHz) | 1.6 min | 5.64 | 4.86 | 7.67 | met |
+| `band_overlap`, smallest adjacent overlap (%) | 3 min | 77.8 | 50.6 | 130 | met |
+| `sampler_offset` at 1.6 / 1.2 GHz (input degrees) | 10 max | 31.3 / 5.1 | 5.1 / 11.2 | lock lost before the flip | pending |
+| `ring_supply`, 10 MHz ripple (MHz/V) | 10 max | 179 | 100 | | pending |
+| `band_hold`, fixed band over temperature and supply (%) | 0 min | -24.1 | -27.4 | | pending |
+| ring gain over the bands at 0.8 V (MHz/V) | | 920 to 2580 | 860 to 2340 | | reported |
+
+At ff the closed-loop run had not finished when the bench's 60-minute limit stopped it, and the limit is now 90 minutes. The ff sampler bench lost injection lock before the sampler flipped, at both input frequencies, so the tracking loop is expected to drive the ring out of lock there. The ff ring figures come from the tuning table that the same run wrote. Its bench stopped on an overlap measure that could not handle bands as wide as the ff ones, and the three ff figures above were computed from that table with the corrected measure, which the bench now uses. The plots `doc/lock_transient.png` (tt) and `doc/tuning.png` were drawn from the same run by `benches/plot_lock.py` and `benches/plot_tuning.py`.
+
+![Lock transient at tt](doc/lock_transient.png)
+
+![Ring tuning](doc/tuning.png)
 
 Figures that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -62,7 +81,7 @@ bash .ci/run
 | Target | What it runs |
 |---|---|
 | `make loop` | the closed loop at tt, and `doc/lock_transient.png` |
-| `make ring` | the ring tuning bench at tt, and `doc/tuning_tt.png` |
+| `make ring` | the ring tuning bench at tt, and its curves in `build/tuning_tt.png` |
 | `make power` | the loop's supply power at tt |
 | `make sampler` | the tracking sampler's offset at tt |
 | `make loop-behavioural` | the closed loop on the behavioural stand-ins |
@@ -78,7 +97,7 @@ Every ring node and inter-block net carries an explicit capacitor for its estima
 
 The loop bench (`benches/loop.py loop`) runs the whole transistor deck at the corner. It first measures the ring in the deck with injection gated off and the pump held, to pick the band nearest the target at mid VCTRL and to solve for the VCTRL that centres it. That is what the band search and fine step of the logic will do. An 80 ns run at the centre with the pump held gives the locked injection phase. The closed loop then starts with VCTRL 0.3% slow of the centre, the input delayed so that the ring starts 45 input degrees from that phase, and the pump held for the first 2 ns while the presets settle. It runs for 3 us at 50 time steps an input cycle. The start is on the slow side because the tracking loop settles about 1.1% slow of the centre (see the sampler offset below). A start 0.3% fast leaves 1.4% to slew, and on the schematic at tt it had not settled after 1.5 us.
 
-The loop counts as locked when, over its last 300 ns, every PH output has one rising edge per four input cycles, the injection phase stays within 10 degrees of its mean, VCTRL moves less than 2 mV peak to peak (2 MHz at the ring) and the tracking sampler toggles, so the pump dithers rather than slews. The settling time is the last time that the injection phase was more than 10 degrees from its final mean, counted from the start of the run.
+The loop counts as locked when, over its last 300 ns, every PH output has one rising edge per four input cycles, the injection phase stays within 10 degrees of its mean, VCTRL moves less than 2 mV peak to peak (2 MHz at the ring) and the tracking sampler toggles, so the pump dithers rather than slews. The settling time is the later of two times, each counted from the start of the run: the last time that the injection phase was more than 10 degrees from its final mean, and the last time that VCTRL was more than 0.25 mV (a quarter of the dither band) from its mean over the hold window.
 
 The same script measures power (`power`, with the loop locked at the centre, averaged over the last 200 ns of 400 ns) and the tracking sampler's offset (`sampler`). The tracking sampler compares stage 1's delay with stage 2's: it flips when PH0 sits midway between PH7 and PH1, and its output drives the pump through one packet in every eight ring cycles. The offset is found with the pump held by walking VCTRL from the centre until the sampler flips, then halving the bracket five times. The offset is the injection phase at the flip, less the phase at the centre.
 

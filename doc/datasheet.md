@@ -34,7 +34,41 @@ The code inputs are driven by the logic in the product. In the benches they are 
 | `charge_pump` | up and down sources steered to VCTRL or to a dummy node held by a two-stage follower, with dummy switches, and a 5 pF MIM filter from VCTRL to VDD |
 | `div8` | three ripple TSPC divide-by-two stages and a NOR3 window decode |
 
-LOOP_RESULTS
+## Closed loop
+
+The figures in this section come from `signoff run signoff/alnyx.toml` at commit f1b5cb2, on the whole transistor deck of the schematic with estimated wire loads, 1.6 GHz and 200 mVpp at the pads through 50 ohm a leg. The settling times were taken again from that run's waveforms with the VCTRL definition of the README.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset band | 4 | 3 | 6 |
+| VCTRL at the centre (V) | 0.807 | 0.797 | 0.907 |
+| ring gain at the centre (MHz/V) | -1184 | -1372 | -1470 |
+| locked over the last 300 ns of 3 us | yes | yes | not finished |
+| injection phase spread in the hold window (deg) | 0.46 | 0.25 |  |
+| sampler toggles in the hold window | 93 | 102 |  |
+| VCTRL peak to peak in the hold window (mV) | 0.13 | 0.10 |  |
+| settling, phase / VCTRL (ns) | 962 / 1401 | 22 / 381 |  |
+| supply power, loop and eight buffers (mW) | 5.38 | 4.91 |  |
+| presence samplers differ at every PH4 edge while locked | yes | yes |  |
+| presence samplers agree with no clock | yes | yes |  |
+| CPU time of the closed-loop run (s) | 2388 | 1795 | over 3200 |
+
+At ff the closed-loop run had not finished when the bench's 60-minute limit stopped it, so only its preset is given. The ff sampler bench lost injection lock before the sampler flipped, so the loop is expected to leave lock there.
+
+The power bench gives 5.38 mW at tt with the loop locked at the centre, against the specification's 10 mW. The interpolator is not built, so its power is not given.
+
+The tracking sampler's settling point lies away from the lock centre, by 31.3 input degrees at tt and 1.6 GHz (sampler bench of the same run). The loop therefore settles off centre, and its settling time at tt is set by the pump's slew of about 2.2 MHz/us over that distance. The `sampler_offset` row is open.
+
+## Known limits
+
+| Item | State |
+|---|---|
+| VCTRL range | the ring stops above about 1.0 V at tt and ss; nothing in the cell clamps VCTRL yet |
+| supply sensitivity | 179 MHz/V at tt against 10 (ring bench), so the ripple budget does not close |
+| fixed band over temperature | a band chosen at one corner does not hold 400 MHz across -40 to 125 C (band_hold) |
+| buffer mismatch | about 12 ps sigma of TAP delay between instances, from a scratch run of 12 instances at tt with the earlier 53 fF coupling, against 12 ps for the whole spacing budget; not run again with the present coupling |
+| idle buffers | with no clock each buffer draws about 0.19 mW, so about 1.7 mW for nine |
+
 
 ## Block figures
 
