@@ -2,7 +2,7 @@
 
 Alnyx recovers the eight sampling phases of a die-to-die receiver from a forwarded clock. The forwarded clock of 1.2 to 1.6 GHz is received by a limiting CML stage and injected into the tail of the first of four replica-biased differential stages. The ring locks to a quarter of the input frequency and gives eight phases 45 degrees apart at 300 to 400 MHz. A bang-bang loop compares the delay of the injected stage with that of the next one and nudges VCTRL by one charge packet every eight ring cycles, so the ring's free-running frequency stays centred in the lock range.
 
-This issue of the datasheet covers the schematic with estimated wire loads. No layout is drawn yet, the logic and the interpolator are not built yet, and no figure here comes from the loop model. Each figure names the run that made it.
+This version of the datasheet covers the schematic with estimated wire loads. No layout is drawn yet, the logic and the interpolator are not built yet, and no figure here comes from the loop model. Each figure names the run that made it.
 
 ## Ports
 

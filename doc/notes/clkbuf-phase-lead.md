@@ -20,7 +20,7 @@ The output of the input inverter swings from rail to rail. Through the bias resi
 
 ## Fix
 
-The testbench now searches the output edge from 0.3 period before the input crossing, so a negative delay is reported as such. The lead itself is a property of the topology. Note that the replica instance sees 1.6 GHz, where the triangle is four times smaller, so the replica TAP lags the phase TAP outputs by 48 to 197 ps depending on corner. You must allow for this offset in the tracking sampler, since the sampler trim covers only about 17 ps.
+The testbench now searches the output edge from 0.3 period before the input crossing, so a negative delay is reported as such. The lead itself is a property of the topology. Note that the replica instance sees 1.6 GHz, where the triangle is four times smaller, so the replica TAP lags the phase TAP outputs by 48 to 197 ps depending on corner. The sampler trim covers only about 17 ps, so the tracking sampler was moved to comparing stage delays on phase outputs alone, and the replica now serves only the presence samplers.
 
 ## Run that showed it
 
