@@ -34,11 +34,11 @@ The sign-off run `signoff run signoff/alnyx.toml` at commit f1b5cb2 made the fig
 | `input_range_high`, highest input reached (GHz) | 1.6 min | 5.64 | 4.86 | 7.67 | met |
 | `band_overlap`, smallest adjacent overlap (%) | 3 min | 77.8 | 50.6 | 130 | met |
 | `sampler_offset` at 1.6 / 1.2 GHz (input degrees) | 10 max | 31.3 / 5.1 | 5.1 / 11.2 | lock lost before the flip | pending |
-| `ring_supply`, 10 MHz ripple (MHz/V) | 10 max | 179 | 100 | | pending |
-| `band_hold`, fixed band over temperature and supply (%) | 0 min | -24.1 | -27.4 | | pending |
+| `ring_supply`, 10 MHz ripple (MHz/V) | 10 max | 179 | 100 | 137 | pending |
+| `band_hold`, fixed band over temperature and supply (%) | 0 min | -24.1 | -27.4 | -79.5 | pending |
 | ring gain over the bands at 0.8 V (MHz/V) | | 920 to 2580 | 860 to 2340 | | reported |
 
-At ff the closed-loop run had not finished when the bench's 60-minute limit stopped it, and the limit is now 90 minutes. The ff sampler bench lost injection lock before the sampler flipped, at both input frequencies, so the tracking loop is expected to drive the ring out of lock there. The ff ring figures come from the tuning table that the same run wrote. Its bench stopped on an overlap measure that could not handle bands as wide as the ff ones, and the three ff figures above were computed from that table with the corrected measure, which the bench now uses. The plots `doc/lock_transient.png` (tt) and `doc/tuning.png` were drawn from the same run by `benches/plot_lock.py` and `benches/plot_tuning.py`.
+At ff the closed-loop run had not finished when the bench's 60-minute limit stopped it, and the limit is now 90 minutes. The ff sampler bench lost injection lock before the sampler flipped, at both input frequencies, so the tracking loop is expected to drive the ring out of lock there. The ring bench of that run stopped at ff on an overlap measure that could not handle bands as wide as the ff ones. The ff ring figures above come from the next sign-off run, at commit 550ff07, with the corrected measure. That run gave the same tt and ss figures for every row that it had finished when this was written. The plots `doc/lock_transient.png` (tt) and `doc/tuning.png` were drawn from the same run by `benches/plot_lock.py` and `benches/plot_tuning.py`.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
