@@ -28,7 +28,7 @@ from alnyx.waves import WaveformError, read_table  # noqa: E402
 PHASES = [f"ph{number}" for number in range(8)]
 RING = ["x1.s1p", "x1.s1n"]
 STEPS_PER_CYCLE = 50
-TOP = Path(os.environ.get("ALNYX_TOP", ROOT / "circuits" / "alnyx.spice"))
+TOP = ROOT / "circuits" / "alnyx.spice"
 
 
 def say(text):
