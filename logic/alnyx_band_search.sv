@@ -1,0 +1,397 @@
+// Band search, fine step and closing count
+
+module alnyx_band_search (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        request,
+  input  logic [1:0]  command,
+  input  logic        manual,
+  input  logic [2:0]  manual_band,
+  input  logic [15:0] target,
+  input  logic [15:0] limit,
+  input  logic [15:0] edges,
+  input  logic        ring_busy,
+  input  logic [15:0] ring_count,
+  input  logic        burst_acknowledge,
+  output logic        window,
+  output logic        burst_request,
+  output logic [15:0] burst_packets,
+  output logic        burst_up,
+  output logic        bursting_phase,
+  output logic        preset,
+  output logic [2:0]  band,
+  output logic        searching,
+  output logic        idle,
+  output logic        finished,
+  output logic        fail,
+  output logic [15:0] asymmetry,
+  output logic        confirmed
+);
+
+  localparam logic [1:0] COMMAND_SEARCH  = 2'd0;
+  localparam logic [1:0] COMMAND_FINE    = 2'd1;
+  localparam logic [1:0] COMMAND_CLOSE   = 2'd2;
+  localparam logic [1:0] COMMAND_CONFIRM = 2'd3;
+
+  localparam logic [4:0] IDLE         = 5'd0;
+  localparam logic [4:0] SAR          = 5'd1;
+  localparam logic [4:0] SAR_WAIT     = 5'd2;
+  localparam logic [4:0] BEST         = 5'd3;
+  localparam logic [4:0] BEST_WAIT    = 5'd4;
+  localparam logic [4:0] NEIGHBOUR    = 5'd5;
+  localparam logic [4:0] NEIGHBOUR_WAIT = 5'd6;
+  localparam logic [4:0] FINE_START   = 5'd7;
+  localparam logic [4:0] FINE_COUNT   = 5'd8;
+  localparam logic [4:0] FINE_WAIT    = 5'd9;
+  localparam logic [4:0] FINE_PUMP    = 5'd10;
+  localparam logic [4:0] FINE_RELEASE = 5'd11;
+  localparam logic [4:0] CLOSE_COUNT  = 5'd12;
+  localparam logic [4:0] CLOSE_WAIT   = 5'd13;
+  localparam logic [4:0] CLOSE_MULTIPLY = 5'd14;
+  localparam logic [4:0] CONFIRM_COUNT  = 5'd15;
+  localparam logic [4:0] CONFIRM_WAIT   = 5'd16;
+  localparam logic [4:0] DONE         = 5'd17;
+  localparam logic [4:0] FAILED       = 5'd18;
+
+  localparam logic [1:0] WINDOW_IDLE  = 2'd0;
+  localparam logic [1:0] WINDOW_OPEN  = 2'd1;
+  localparam logic [1:0] WINDOW_CLOSE = 2'd2;
+
+  // Count window and handshake
+  logic        busy_sync;
+  logic [1:0]  window_state;
+  logic [10:0] window_timer;
+  logic        window_long;
+  logic        window_start;
+  logic        busy_seen;
+  logic        count_valid;
+  logic [15:0] count;
+
+  alnyx_sync u_busy_sync (
+    .clk  (clk),
+    .rst_n(rst_n),
+    .d    (ring_busy),
+    .q    (busy_sync)
+  );
+
+  // Close the window after 256 or 1024 cycles, and give up on a stopped ring
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_state <= WINDOW_IDLE;
+      window_timer <= 11'd0;
+      window       <= 1'b0;
+      busy_seen    <= 1'b0;
+      count_valid  <= 1'b0;
+      count        <= 16'd0;
+    end else begin
+      count_valid <= 1'b0;
+      case (window_state)
+        WINDOW_IDLE: begin
+          if (window_start && !busy_sync) begin
+            window_state <= WINDOW_OPEN;
+            window_timer <= 11'd0;
+            window       <= 1'b1;
+            busy_seen    <= 1'b0;
+          end
+        end
+        WINDOW_OPEN: begin
+          window_timer <= window_timer + 11'd1;
+          if (busy_sync) busy_seen <= 1'b1;
+          if (window_timer == (window_long ? 11'd1023 : 11'd255)) begin
+            window_state <= WINDOW_CLOSE;
+            window_timer <= 11'd0;
+            window       <= 1'b0;
+          end
+        end
+        WINDOW_CLOSE: begin
+          window_timer <= window_timer + 11'd1;
+          if (!busy_seen || !busy_sync || window_timer == 11'd255) begin
+            window_state <= WINDOW_IDLE;
+            count_valid  <= 1'b1;
+            count        <= (busy_seen && !busy_sync) ? ring_count : 16'd0;
+          end
+        end
+        default: window_state <= WINDOW_IDLE;
+      endcase
+    end
+  end
+
+  // Sequence
+  logic [4:0]  state;
+  logic [1:0]  bit_index;
+  logic [2:0]  best_band;
+  logic [17:0] best_distance;
+  logic [17:0] quarter_distance;
+  logic signed [17:0] error;
+  logic [17:0] error_magnitude;
+  logic signed [17:0] total;
+  logic signed [17:0] total_next;
+  logic [3:0]  gain_shift;
+  logic        previous_up;
+  logic        first;
+  logic [4:0]  iteration;
+  logic [15:0] first_count;
+  logic [15:0] fine_packets;
+  logic [15:0] fine_counts;
+  logic [4:0]  multiply_step;
+  logic [31:0] product_asym;
+  logic [31:0] product_edges;
+  logic [15:0] multiplier_asym;
+  logic [15:0] multiplier_edges;
+  logic [31:0] multiplicand_asym;
+  logic [31:0] multiplicand_edges;
+  logic        previous_ok;
+  logic [15:0] packets_wide;
+  logic [33:0] packets_shifted;
+  logic        sign_change;
+  logic [3:0]  shift_now;
+
+  assign quarter_distance = ({count, 2'b00} >= {2'b00, target})
+                          ? {count, 2'b00} - {2'b00, target}
+                          : {2'b00, target} - {count, 2'b00};
+  assign error            = $signed({2'b00, count}) - $signed({2'b00, target});
+  assign error_magnitude  = error[17] ? 18'(-error) : 18'(error);
+  // Halve the fine step's gain each time the error changes sign
+  assign sign_change      = !first && (previous_up == error[17]);
+  assign shift_now        = (sign_change && gain_shift != 4'd0) ? gain_shift - 4'd1 : gain_shift;
+  assign packets_shifted  = {16'd0, error_magnitude} << shift_now;
+  assign packets_wide     = (packets_shifted > 34'h0ffff) ? 16'hffff : packets_shifted[15:0];
+  assign total_next       = error[17] ? total - $signed({2'b00, packets_wide})
+                                      : total + $signed({2'b00, packets_wide});
+  assign searching        = state >= SAR && state <= FINE_RELEASE;
+  assign bursting_phase   = state >= FINE_START && state <= FINE_RELEASE;
+  assign preset           = state >= SAR && state <= NEIGHBOUR_WAIT;
+  assign idle             = state == IDLE;
+  assign finished         = state == DONE || state == FAILED;
+  assign fail             = state == FAILED;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= IDLE;
+      window_start   <= 1'b0;
+      window_long    <= 1'b0;
+      bit_index      <= 2'd2;
+      band           <= 3'd0;
+      best_band      <= 3'd0;
+      best_distance  <= 18'd0;
+      total          <= 18'sd0;
+      gain_shift     <= 4'd4;
+      previous_up    <= 1'b0;
+      first          <= 1'b1;
+      iteration      <= 5'd0;
+      first_count    <= 16'd0;
+      fine_packets   <= 16'd0;
+      fine_counts    <= 16'd0;
+      burst_request  <= 1'b0;
+      burst_packets  <= 16'd0;
+      burst_up       <= 1'b0;
+      asymmetry      <= 16'd0;
+      multiply_step  <= 5'd0;
+      product_asym   <= 32'd0;
+      product_edges  <= 32'd0;
+      multiplier_asym    <= 16'd0;
+      multiplier_edges   <= 16'd0;
+      multiplicand_asym  <= 32'd0;
+      multiplicand_edges <= 32'd0;
+      confirmed      <= 1'b0;
+      previous_ok    <= 1'b0;
+    end else begin
+      window_start <= 1'b0;
+      case (state)
+        IDLE: begin
+          if (request) begin
+            case (command)
+              COMMAND_SEARCH: begin
+                if (manual) begin
+                  band  <= manual_band;
+                  state <= FINE_START;
+                end else begin
+                  band      <= 3'b100;
+                  bit_index <= 2'd2;
+                  state     <= SAR;
+                end
+              end
+              COMMAND_FINE:  state <= FINE_START;
+              COMMAND_CLOSE: state <= CLOSE_COUNT;
+              COMMAND_CONFIRM: begin
+                previous_ok <= 1'b0;
+                confirmed   <= 1'b0;
+                state       <= CONFIRM_COUNT;
+              end
+            endcase
+          end
+        end
+
+        // Binary search, keeping each bit whose band still runs at or above the target
+        SAR: begin
+          window_start <= 1'b1;
+          window_long  <= 1'b0;
+          state        <= SAR_WAIT;
+        end
+
+        SAR_WAIT: begin
+          if (count_valid) begin
+            if ({count, 2'b00} < {2'b00, target}) band[bit_index] <= 1'b0;
+            if (bit_index == 2'd0) begin
+              state <= BEST;
+            end else begin
+              band[bit_index - 2'd1] <= 1'b1;
+              bit_index <= bit_index - 2'd1;
+              state     <= SAR;
+            end
+          end
+        end
+
+        // Count the band found and its slower neighbour, and keep the closer
+        BEST: begin
+          window_start <= 1'b1;
+          state        <= BEST_WAIT;
+        end
+
+        BEST_WAIT: begin
+          if (count_valid) begin
+            best_band     <= band;
+            best_distance <= quarter_distance;
+            band          <= (band == 3'd7) ? 3'd6 : band + 3'd1;
+            state         <= NEIGHBOUR;
+          end
+        end
+
+        NEIGHBOUR: begin
+          window_start <= 1'b1;
+          state        <= NEIGHBOUR_WAIT;
+        end
+
+        NEIGHBOUR_WAIT: begin
+          if (count_valid) begin
+            if (quarter_distance >= best_distance) band <= best_band;
+            state <= FINE_START;
+          end
+        end
+
+        // Pump between full windows until the count is within one of the target
+        FINE_START: begin
+          total       <= 18'sd0;
+          gain_shift  <= 4'd4;
+          first       <= 1'b1;
+          iteration   <= 5'd0;
+          fine_packets <= 16'd0;
+          fine_counts  <= 16'd0;
+          state       <= FINE_COUNT;
+        end
+
+        FINE_COUNT: begin
+          window_start <= 1'b1;
+          window_long  <= 1'b1;
+          state        <= FINE_WAIT;
+        end
+
+        FINE_WAIT: begin
+          if (count_valid) begin
+            if (first) first_count <= count;
+            first       <= 1'b0;
+            previous_up <= !error[17];
+            iteration   <= iteration + 5'd1;
+            if (!first) begin
+              fine_packets <= total[17] ? 16'(-total) : 16'(total);
+              fine_counts  <= (count >= first_count) ? count - first_count : first_count - count;
+            end
+            if (error_magnitude <= 18'd1) begin
+              state <= DONE;
+            end else if (iteration == 5'd31) begin
+              state <= FAILED;
+            end else if ((total_next[17] ? 18'(-total_next) : 18'(total_next)) >= {2'b00, limit}) begin
+              state <= FAILED;
+            end else begin
+              gain_shift    <= shift_now;
+              burst_packets <= packets_wide;
+              total         <= total_next;
+              burst_up      <= !error[17];
+              burst_request <= 1'b1;
+              state         <= FINE_PUMP;
+            end
+          end
+        end
+
+        FINE_PUMP: begin
+          if (burst_acknowledge) begin
+            burst_request <= 1'b0;
+            state         <= FINE_RELEASE;
+          end
+        end
+
+        FINE_RELEASE: begin
+          if (!burst_acknowledge) state <= FINE_COUNT;
+        end
+
+        // Closing count, then compare its distance with the lock width in counts
+        CLOSE_COUNT: begin
+          window_start <= 1'b1;
+          window_long  <= 1'b1;
+          state        <= CLOSE_WAIT;
+        end
+
+        CLOSE_WAIT: begin
+          if (count_valid) begin
+            asymmetry     <= error[15:0];
+            multiply_step <= 5'd0;
+            product_asym  <= 32'd0;
+            product_edges <= 32'd0;
+            multiplicand_asym  <= {16'd0, error[17] ? 16'(-error) : error[15:0]};
+            multiplicand_edges <= {16'd0, edges};
+            // Take 16 packets a count when the fine step measured no gain
+            if (fine_packets == 16'd0 || fine_counts == 16'd0) begin
+              multiplier_asym  <= 16'd16;
+              multiplier_edges <= 16'd1;
+            end else begin
+              multiplier_asym  <= fine_packets;
+              multiplier_edges <= fine_counts;
+            end
+            state <= CLOSE_MULTIPLY;
+          end
+        end
+
+        CLOSE_MULTIPLY: begin
+          multiply_step <= multiply_step + 5'd1;
+          if (multiply_step == 5'd16) begin
+            state <= (product_asym > product_edges) ? FAILED : DONE;
+          end else begin
+            if (multiplier_asym[0]) product_asym <= product_asym + multiplicand_asym;
+            if (multiplier_edges[0]) product_edges <= product_edges + multiplicand_edges;
+            multiplier_asym    <= multiplier_asym >> 1;
+            multiplier_edges   <= multiplier_edges >> 1;
+            multiplicand_asym  <= multiplicand_asym << 1;
+            multiplicand_edges <= multiplicand_edges << 1;
+          end
+        end
+
+        // Confirm the tracking count in two windows
+        CONFIRM_COUNT: begin
+          if (!request) begin
+            state <= IDLE;
+          end else begin
+            window_start <= 1'b1;
+            window_long  <= 1'b1;
+            state        <= CONFIRM_WAIT;
+          end
+        end
+
+        CONFIRM_WAIT: begin
+          if (count_valid) begin
+            previous_ok <= error_magnitude <= 18'd1;
+            confirmed   <= previous_ok && error_magnitude <= 18'd1;
+            state       <= CONFIRM_COUNT;
+          end
+        end
+
+        DONE, FAILED: begin
+          if (!request) state <= IDLE;
+        end
+
+        default: state <= IDLE;
+      endcase
+      if (state == IDLE && !request) confirmed <= 1'b0;
+    end
+  end
+
+endmodule

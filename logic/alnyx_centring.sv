@@ -1,0 +1,210 @@
+// Centring walk and trim search
+
+module alnyx_centring (
+  input  logic        divclk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        lost,
+  input  logic [15:0] limit,
+  input  logic        sample,
+  input  logic        slip_up,
+  input  logic        slip_down,
+  output logic        slip_clear,
+  output logic        force_pump,
+  output logic        fdir,
+  output logic        hold,
+  output logic [7:0]  trim,
+  output logic [15:0] edges,
+  output logic        done,
+  output logic        fail
+);
+
+  localparam logic [3:0] IDLE      = 4'd0;
+  localparam logic [3:0] SETTLE    = 4'd1;
+  localparam logic [3:0] UP        = 4'd2;
+  localparam logic [3:0] DOWN      = 4'd3;
+  localparam logic [3:0] MIDPOINT  = 4'd4;
+  localparam logic [3:0] TRIM_LOW  = 4'd5;
+  localparam logic [3:0] TRIM_HIGH = 4'd6;
+  localparam logic [3:0] TRIM_MID  = 4'd7;
+  localparam logic [3:0] FINISHED  = 4'd8;
+  localparam logic [3:0] FAILED    = 4'd9;
+
+  logic [3:0]  state;
+  logic [15:0] packets;
+  logic [6:0]  cycle;
+  logic [6:0]  ones;
+  logic        first_up;
+  logic        low_decision;
+  logic [7:0]  code_low;
+  logic [7:0]  code_high;
+  logic        reading_done;
+  logic        decision;
+
+  // Read the sampler over 64 divided cycles after 8 to settle
+  assign reading_done = cycle == 7'd71;
+  assign decision     = (ones + {6'd0, sample}) >= 7'd32;
+
+  assign done    = state == FINISHED;
+  assign fail    = state == FAILED;
+
+  always_ff @(posedge divclk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= IDLE;
+      packets      <= 16'd0;
+      cycle        <= 7'd0;
+      ones         <= 7'd0;
+      first_up     <= 1'b0;
+      low_decision <= 1'b0;
+      code_low     <= 8'd0;
+      code_high    <= 8'd0;
+      trim         <= 8'h80;
+      edges        <= 16'd0;
+      force_pump   <= 1'b0;
+      fdir         <= 1'b0;
+      hold         <= 1'b1;
+      slip_clear   <= 1'b1;
+    end else if (!start || lost) begin
+      state      <= IDLE;
+      packets    <= 16'd0;
+      cycle      <= 7'd0;
+      ones       <= 7'd0;
+      force_pump <= 1'b0;
+      fdir       <= 1'b0;
+      hold       <= 1'b1;
+      slip_clear <= 1'b1;
+    end else begin
+      slip_clear <= 1'b0;
+      case (state)
+        // Let the ring pull in with the pump held
+        IDLE: begin
+          state      <= SETTLE;
+          cycle      <= 7'd0;
+          hold       <= 1'b1;
+          slip_clear <= 1'b1;
+        end
+
+        SETTLE: begin
+          cycle <= cycle + 7'd1;
+          if (cycle == 7'd63) begin
+            state      <= UP;
+            packets    <= 16'd0;
+            force_pump <= 1'b1;
+            fdir       <= 1'b1;
+            hold       <= 1'b0;
+            slip_clear <= 1'b1;
+          end
+        end
+
+        // Walk VCTRL up, a packet a cycle, to the first slip
+        UP: begin
+          packets <= packets + 16'd1;
+          if (slip_up || slip_down) begin
+            state    <= DOWN;
+            first_up <= slip_up;
+            packets  <= 16'd0;
+            fdir     <= 1'b0;
+          end else if (packets >= limit) begin
+            state <= FAILED;
+            hold  <= 1'b1;
+          end
+        end
+
+        // Walk down to a slip the other way, counting packets
+        DOWN: begin
+          packets <= packets + 16'd1;
+          if ((first_up && slip_down) || (!first_up && slip_up)) begin
+            state   <= MIDPOINT;
+            edges   <= packets + 16'd1;
+            packets <= (packets + 16'd1) >> 1;
+            fdir    <= 1'b1;
+          end else if (packets >= limit) begin
+            state <= FAILED;
+            hold  <= 1'b1;
+          end
+        end
+
+        // Return half way
+        MIDPOINT: begin
+          if (packets <= 16'd1) begin
+            state      <= TRIM_LOW;
+            hold       <= 1'b1;
+            force_pump <= 1'b0;
+            fdir       <= 1'b0;
+            trim       <= 8'h00;
+            cycle      <= 7'd0;
+            ones       <= 7'd0;
+          end
+          packets <= packets - 16'd1;
+        end
+
+        // Read both ends of the trim range
+        TRIM_LOW: begin
+          cycle <= cycle + 7'd1;
+          if (cycle >= 7'd8) ones <= ones + {6'd0, sample};
+          if (reading_done) begin
+            low_decision <= decision;
+            state        <= TRIM_HIGH;
+            trim         <= 8'hff;
+            cycle        <= 7'd0;
+            ones         <= 7'd0;
+          end
+        end
+
+        TRIM_HIGH: begin
+          cycle <= cycle + 7'd1;
+          if (cycle >= 7'd8) ones <= ones + {6'd0, sample};
+          if (reading_done) begin
+            cycle     <= 7'd0;
+            ones      <= 7'd0;
+            code_low  <= 8'h00;
+            code_high <= 8'hff;
+            if (decision == low_decision) begin
+              state <= FAILED;
+              trim  <= 8'h80;
+            end else begin
+              state <= TRIM_MID;
+              trim  <= 8'h7f;
+            end
+          end
+        end
+
+        // Bisect for the first code whose decision differs from code 0
+        TRIM_MID: begin
+          cycle <= cycle + 7'd1;
+          if (cycle >= 7'd8) ones <= ones + {6'd0, sample};
+          if (reading_done) begin
+            cycle <= 7'd0;
+            ones  <= 7'd0;
+            if (decision == low_decision) begin
+              code_low <= trim;
+              if (code_high - trim <= 8'd1) begin
+                state <= FINISHED;
+                trim  <= code_high;
+              end else begin
+                trim <= trim + ((code_high - trim) >> 1);
+              end
+            end else begin
+              code_high <= trim;
+              if (trim - code_low <= 8'd1) begin
+                state <= FINISHED;
+              end else begin
+                trim <= code_low + ((trim - code_low) >> 1);
+              end
+            end
+          end
+        end
+
+        FINISHED: hold <= 1'b1;
+
+        FAILED: begin
+          hold       <= 1'b1;
+          force_pump <= 1'b0;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

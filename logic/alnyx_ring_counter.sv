@@ -1,0 +1,34 @@
+// Divided-ring counter
+
+module alnyx_ring_counter (
+  input  logic        divclk,
+  input  logic        rst_n,
+  input  logic        window,
+  output logic        busy,
+  output logic [15:0] count
+);
+
+  logic window_sync;
+
+  alnyx_sync u_window_sync (
+    .clk  (divclk),
+    .rst_n(rst_n),
+    .d    (window),
+    .q    (window_sync)
+  );
+
+  // Count divided cycles while the window is open
+  always_ff @(posedge divclk or negedge rst_n) begin
+    if (!rst_n) begin
+      busy  <= 1'b0;
+      count <= 16'd0;
+    end else begin
+      busy <= window_sync;
+      if (window_sync && !busy)
+        count <= 16'd1;
+      else if (window_sync && count != 16'hffff)
+        count <= count + 16'd1;
+    end
+  end
+
+endmodule
