@@ -653,16 +653,13 @@ def hand_over(calibration, detune=0.0, phase_deg=0.0, seed=None):
     if seed is not None:
         plant._random = np.random.default_rng(seed)
         plant._normals = []
-    target = plant.fin_hz / plant.params.m
     curve = plant.curves[calibration.band]
-    _, shift = plant.injection(True)
     vctrl = curve.solve(plant.off_hz(calibration.band, calibration.vctrl_centre) * (1.0 + detune))
     if vctrl is None:
         raise ModelError(f"band {calibration.band} cannot reach {detune:+.2%} of the centre")
     plant.vctrl = vctrl
     plant.psi = math.radians(phase_deg)
     plant.time_s = 0.0
-    del target, shift
     return plant
 
 

@@ -1,0 +1,376 @@
+# Tests of the sampled loop model
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alnyx.model import (
+    GrayCount,
+    ModelError,
+    Parameters,
+    Plant,
+    agreement_pct,
+    asymmetry_match,
+    bandwidth_3db,
+    calibrate,
+    efficiency_for,
+    lock_range,
+    mixing_coefficient,
+    settling_time,
+    target_count,
+    worst,
+)
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def params():
+    return Parameters.load(CASES / "model_tt.json")
+
+
+def quiet(params):
+    """The typical parameters with a noiseless sampler."""
+    data = params.to_dict()
+    data["aperture_ps"] = 0.0
+    return Parameters.from_dict(data)
+
+
+def settle_free(plant, band, cycles, **inputs):
+    for _ in range(cycles):
+        step = plant.divided_cycle(band=band, **inputs)
+    return step
+
+
+# Lock-range expression
+
+def test_mixing_coefficients():
+    assert mixing_coefficient(1) == pytest.approx(1 / math.pi)
+    assert mixing_coefficient(3) == pytest.approx(-1 / (3 * math.pi))
+    assert mixing_coefficient(5) == pytest.approx(1 / (5 * math.pi))
+    with pytest.raises(ModelError):
+        mixing_coefficient(4)
+
+
+def test_lock_range_at_the_square_wave_limit():
+    assert lock_range(0.0375) == pytest.approx(0.02, rel=2e-3)
+    assert lock_range(0.075) == pytest.approx(0.04, rel=5e-3)
+    assert lock_range(0.0) == 0.0
+
+
+def test_efficiency_inverts_the_lock_range():
+    for width in (0.02, 0.045, 0.06):
+        assert lock_range(efficiency_for(width)) == pytest.approx(width, rel=1e-9)
+    assert efficiency_for(0.02) == pytest.approx(0.0375, rel=2e-3)
+    with pytest.raises(ModelError):
+        efficiency_for(-0.01)
+    with pytest.raises(ModelError):
+        lock_range(1.5)
+
+
+# Injection locking
+
+def detuned_plant(params, detune_share, fin=1.6e9):
+    """A plant whose free-running frequency (injection on) is detune_share of the half range from fin / 4."""
+    plant = Plant(params, fin_hz=fin, seed=1)
+    band = 4
+    half, shift = plant.injection(True)
+    want = (fin / 4 + detune_share * half) / shift
+    plant.vctrl = plant.curves[band].solve(want)
+    return plant, band, half
+
+
+def test_adler_settles_to_its_phase_with_the_m_times_corner(params):
+    plant, band, half = detuned_plant(params, 0.5)
+    settle_free(plant, band, 40, hold=True)
+    target = math.asin(-0.5)
+    assert math.remainder(plant.psi - target, 2 * math.pi) == pytest.approx(0.0, abs=1e-3)
+
+    # Disturb the phase and fit the decay
+    plant.psi += math.radians(10)
+    plant.record = []
+    settle_free(plant, band, 2, hold=True)
+    times = np.array([t for t, _, _ in plant.record]) - plant.record[0][0]
+    error = np.array([math.remainder(psi - target, 2 * math.pi) for _, psi, _ in plant.record])
+    rate = -np.polyfit(times[:6], np.log(np.abs(error[:6])), 1)[0]
+    expected = 2 * math.pi * 4 * half * math.cos(target)
+    assert rate == pytest.approx(expected, rel=0.1)
+
+
+def test_ring_slips_at_the_beat_rate_beyond_the_range(params):
+    plant, band, half = detuned_plant(params, 1.5)
+    cycles = 400
+    slips = sum(plant.divided_cycle(band=band, hold=True).slipped for _ in range(cycles))
+    duration = plant.time_s
+    beat = 4 * half * math.sqrt(1.5 ** 2 - 1)
+    assert slips < 0
+    assert -slips == pytest.approx(beat * duration, rel=0.05)
+
+
+def test_no_slip_inside_the_range(params):
+    for share in (-0.9, 0.0, 0.9):
+        plant, band, _ = detuned_plant(params, share)
+        steps = [plant.divided_cycle(band=band, hold=True) for _ in range(200)]
+        assert sum(abs(s.slipped) for s in steps) == 0
+        assert steps[-1].locked
+
+
+def test_injection_shift_raises_the_free_running_frequency(params):
+    plant = Plant(params, fin_hz=1.6e9)
+    off = plant.divided_cycle(band=4, inj_en=False, hold=True).free_hz
+    on = plant.divided_cycle(band=4, inj_en=True, hold=True).free_hz
+    assert on / off - 1 == pytest.approx(params.inj_shift_pct / 100, rel=1e-3)
+    plant.clock_present = False
+    assert plant.divided_cycle(band=4, inj_en=True, hold=True).free_hz == pytest.approx(off)
+
+
+# Detector and pump
+
+def test_sampler_reads_a_fast_ring_as_one(params):
+    params = quiet(params)
+    for share, expected in ((0.8, 1), (-0.8, 0)):
+        plant, band, half = detuned_plant(params, share)
+        settle_free(plant, band, 30, hold=True)
+        # Centre the flop on the lock centre, so the sign follows the detune alone
+        trim = params.trim_mid() + round((params.ring_offset_ps - params.flop_offset_ps) / params.trim_step_ps)
+        assert plant.divided_cycle(band=band, hold=True, trim=trim).sample == expected
+
+
+def test_forced_packets_move_vctrl_by_the_pump_charge(params):
+    plant = Plant(params, fin_hz=1.6e9)
+    start = plant.vctrl
+    step = settle_free(plant, 4, 10, inj_en=False, force=True, fdir=True, icp=1)
+    packet = params.pump_up_a[1] / step.ring_hz / params.cf_f
+    drift = params.hold_drift_v_per_s * plant.time_s
+    assert plant.vctrl - start - drift == pytest.approx(10 * packet, rel=0.02)
+
+    start = plant.vctrl
+    settle_free(plant, 4, 10, inj_en=False, force=True, fdir=False, icp=3)
+    assert plant.vctrl < start - 9 * params.pump_dn_a[3] / step.ring_hz / params.cf_f
+
+
+def test_hold_preset_and_leakage(params):
+    plant = Plant(params, fin_hz=1.6e9)
+    plant.vctrl = 0.9
+    plant.leak_a = 5e-12
+    step = plant.advance(1000, band=4, inj_en=False, hold=True)
+    expected = 0.9 + (5e-12 / params.cf_f + params.hold_drift_v_per_s) * step.period_s
+    assert plant.vctrl == pytest.approx(expected, rel=1e-6)
+    assert step.cycles == 1000
+    plant.divided_cycle(band=4, preset=True)
+    assert plant.vctrl == pytest.approx(params.vctrl_preset)
+
+
+def test_drift_blocks_agree_with_single_cycles(params):
+    first, second = Plant(params), Plant(params)
+    first.leak_a = second.leak_a = -20e-12
+    block = first.advance(300, band=2, inj_en=False, hold=True)
+    total = sum(second.divided_cycle(band=2, inj_en=False, hold=True).period_s for _ in range(300))
+    assert block.period_s == pytest.approx(total, rel=1e-4)
+    assert first.vctrl == pytest.approx(second.vctrl, abs=1e-6)
+
+
+def test_tracking_pulls_a_fast_ring_slow(params):
+    calibration = calibrate(params, 1.6e9)
+    plant = calibration.plant
+    plant.vctrl -= 0.002
+    before = plant.vctrl
+    for _ in range(30):
+        plant.divided_cycle(band=calibration.band, trim=calibration.trim)
+    assert plant.vctrl > before + 0.0005
+
+
+def test_bang_bang_dither_is_slew_times_loop_delay(params):
+    data = quiet(params).to_dict()
+    data["pump_dn_a"] = list(data["pump_up_a"])
+    data["hold_drift_v_per_s"] = 0.0
+    params = Parameters.from_dict(data)
+    calibration = calibrate(params, 1.6e9)
+    plant = calibration.plant
+    for _ in range(400):
+        plant.divided_cycle(band=calibration.band, trim=calibration.trim)
+    steps = [plant.divided_cycle(band=calibration.band, trim=calibration.trim) for _ in range(200)]
+    free = np.array([s.free_hz for s in steps])
+    period = np.mean([s.period_s for s in steps])
+    gain = abs(plant.curves[calibration.band](plant.vctrl + 1e-3) - plant.curves[calibration.band](plant.vctrl)) / 1e-3
+    slew = gain * params.pump_up_a[1] * 4 / 1.6e9 / params.cf_f / period
+    assert np.ptp(free) == pytest.approx(slew * period, rel=0.15)
+
+
+def test_presence_samplers_differ_with_the_clock_and_agree_without(params):
+    plant, band, _ = detuned_plant(params, 0.0)
+    steps = [plant.divided_cycle(band=band, hold=True) for _ in range(50)]
+    assert all(s.present_a != s.present_b for s in steps[10:])
+    plant.clock_present = False
+    steps = [plant.divided_cycle(band=band, hold=True) for _ in range(20)]
+    assert all(s.present_a == s.present_b for s in steps)
+
+
+def test_gray_count_flags_only_a_full_turn():
+    turn = [(1, 1), (1, 0), (0, 0), (0, 1)]
+    gray = GrayCount()
+    flags = [gray.update(*turn[k % 4]) for k in range(5)]
+    assert flags == [0, 0, 0, 0, 1]
+    gray = GrayCount()
+    flags = [gray.update(*turn[-k % 4]) for k in range(5)]
+    assert flags == [0, 0, 0, 0, -1]
+    gray = GrayCount()
+    wobble = [turn[k] for k in (0, 1, 2, 1, 0, 1, 2, 3, 2, 1)]
+    assert all(gray.update(*sample) == 0 for sample in wobble)
+
+
+# Calibration
+
+def test_calibration_centres_the_ring(params):
+    for fin in (1.2e9, 1.6e9):
+        calibration = calibrate(params, fin)
+        assert not calibration.cal_fail, calibration.reason
+        plant = calibration.plant
+        half, shift = plant.injection(True)
+        centre = plant.off_hz(calibration.band, calibration.vctrl_centre) * shift
+        assert abs(centre - fin / 4) < 0.1 * half
+        assert calibration.edges_packets > 0
+        assert calibration.asym_counts == pytest.approx(-target_count(fin) * params.inj_shift_pct / 100, abs=1.5)
+
+
+def test_calibration_fails_for_an_unreachable_target(params):
+    calibration = calibrate(params, 1.6e9, target=4000)
+    assert calibration.cal_fail
+    assert calibration.reason
+
+
+def test_target_count():
+    assert target_count(1.6e9) == 512
+    assert target_count(1.2e9) == 384
+
+
+# Figures
+
+def test_settling_time_finds_the_last_excursion():
+    times = np.arange(100) * 1e-8
+    phases = np.where(times < 3e-7, 40.0, 0.0) + 0.2 * np.sin(np.arange(100))
+    slips = np.zeros(100, dtype=int)
+    assert settling_time(times, phases, slips, 2e-7) == pytest.approx(2.9e-7)
+    slips[50] = 1
+    assert settling_time(times, phases, slips, 2e-7) == pytest.approx(5.0e-7)
+    slips[95] = -1
+    assert settling_time(times, phases, slips, 2e-7) is None
+    with pytest.raises(ModelError):
+        settling_time(times[:-1], phases, slips, 2e-7)
+    with pytest.raises(ModelError):
+        settling_time(times, np.full(100, np.nan), slips, 2e-7)
+
+
+def test_bandwidth_of_a_first_order_response():
+    corner = 1.3e6
+    found = bandwidth_3db(lambda f: 1 / math.sqrt(1 + (f / corner) ** 2))
+    assert found == pytest.approx(corner, rel=0.02)
+    with pytest.raises(ModelError):
+        bandwidth_3db(lambda f: 0.1)
+
+
+def first_order(times, tau, size=45.0, delay=0.0):
+    return np.where(times > delay, size * (1 - np.exp(-(times - delay) / tau)), 0.0)
+
+
+def expected_rms(tau_model, tau_tran):
+    grid = np.linspace(0, 2 * tau_tran, 200001)
+    difference = np.exp(-grid / tau_tran) - np.exp(-grid / tau_model)
+    return 100 * math.sqrt(np.mean(difference ** 2))
+
+
+def test_agreement_of_identical_and_scaled_responses():
+    times = np.linspace(-5e-9, 100e-9, 2000)
+    response = first_order(times, 8e-9)
+    assert agreement_pct(times, response, times, response) == pytest.approx(0.0, abs=1e-9)
+    assert agreement_pct(times, 2 * response + 30, times, response) == pytest.approx(0.0, abs=1e-9)
+    other = np.linspace(-5e-9, 100e-9, 777)
+    assert agreement_pct(other, first_order(other, 8e-9), times, response) == pytest.approx(0.0, abs=0.05)
+
+
+def test_agreement_of_slower_and_shifted_responses_in_both_orders():
+    times = np.linspace(-5e-9, 200e-9, 8001)
+    fast, slow = first_order(times, 8e-9), first_order(times, 16e-9)
+    assert agreement_pct(times, slow, times, fast) == pytest.approx(expected_rms(16e-9, 8e-9), rel=0.01)
+    assert agreement_pct(times, fast, times, slow) == pytest.approx(expected_rms(8e-9, 16e-9), rel=0.01)
+    assert expected_rms(16e-9, 8e-9) != pytest.approx(expected_rms(8e-9, 16e-9), rel=0.05)
+    late = first_order(times, 8e-9, delay=4e-9)
+    assert 20 < agreement_pct(times, late, times, fast) < 40
+
+
+def test_agreement_rejects_broken_responses():
+    times = np.linspace(-5e-9, 100e-9, 500)
+    good = first_order(times, 8e-9)
+    with pytest.raises(ModelError):
+        agreement_pct(times[:-1], good, times, good)
+    with pytest.raises(ModelError):
+        agreement_pct(times, np.where(times > 50e-9, np.nan, good), times, good)
+    with pytest.raises(ModelError):
+        agreement_pct(times[::-1], good, times, good)
+    with pytest.raises(ModelError):
+        agreement_pct(times, good, times, np.zeros_like(good))
+    with pytest.raises(ModelError):
+        agreement_pct(times[:50], good[:50], times, good)
+
+
+def test_asymmetry_direction():
+    assert asymmetry_match(0.4, -1.5, 2.5, 0.1) == 1
+    assert asymmetry_match(-0.4, -1.5, 2.5, 0.1) == 0
+    assert asymmetry_match(-0.4, -2.5, 1.5, 0.1) == 1
+    assert asymmetry_match(0.4, -2.0, 2.05, 0.1) == 0
+    with pytest.raises(ModelError):
+        asymmetry_match(0.4, 2.5, -1.5, 0.1)
+    with pytest.raises(ModelError):
+        asymmetry_match(float("nan"), -1.5, 2.5, 0.1)
+
+
+def test_worst_in_both_orders():
+    assert worst([0.8, 1.9]) == 1.9
+    assert worst([1.9, 0.8]) == 1.9
+    assert worst([0.8, None]) == math.inf
+    assert worst([float("nan"), 0.8]) == math.inf
+    with pytest.raises(ModelError):
+        worst([])
+
+
+# Parameter files
+
+def test_corner_files_load_and_name_their_runs():
+    for corner in ("tt", "ss", "ff"):
+        params = Parameters.load(CASES / f"model_{corner}.json")
+        assert params.corner == corner
+        assert params.run
+
+
+def test_broken_parameter_files_fail(tmp_path, params):
+    with pytest.raises(ModelError):
+        Parameters.load(tmp_path / "missing.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ not json")
+    with pytest.raises(ModelError):
+        Parameters.load(garbled)
+    data = params.to_dict()
+    del data["cf_f"]
+    with pytest.raises(ModelError):
+        Parameters.from_dict(data)
+    data = params.to_dict()
+    data["band_hz"] = data["band_hz"][:7]
+    with pytest.raises(ModelError):
+        Parameters.from_dict(data)
+    data = params.to_dict()
+    data["eta"] = [0.0, 0.05]
+    with pytest.raises(ModelError):
+        Parameters.from_dict(data)
+    data = params.to_dict()
+    data["run"] = {}
+    with pytest.raises(ModelError):
+        Parameters.from_dict(data)
+    path = tmp_path / "nan.json"
+    data = params.to_dict()
+    data["aperture_ps"] = "NaN"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError):
+        Parameters.load(path)
