@@ -1,0 +1,618 @@
+"""Self-checking bench of the control logic around the loop model."""
+
+import copy
+import math
+import os
+
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+
+from alnyx.model import calibrate, efficiency_for
+from harness import (ASYM, BAND, CENTRING, CTRL, CTRL_CENTRING, CTRL_ENABLE, CTRL_ICP1,
+                     DEFAULT_LIMIT, EDGES_H, EDGES_L, LIMIT_H, LIMIT_L, LOCK, PICODE, SEQUENCER, STATUS,
+                     TARGET_H, TARGET_L, TRIM, Checks, Harness, load_parameters, target_for)
+
+LOCK_TIME_S = 2e-6
+CALIBRATION_TIMEOUT_S = 800e-6
+LONG_LOSS_S = 10e-6
+
+
+def selected(name):
+    """Run a case unless ALNYX_LOGIC_CASES names others (a comma-separated list of prefixes)."""
+    chosen = os.environ.get("ALNYX_LOGIC_CASES", "")
+    return not chosen or any(name.startswith(prefix) for prefix in chosen.split(","))
+
+
+def finish(checks_list):
+    for checks in checks_list:
+        checks.write()
+    failed = [item for checks in checks_list for item in checks.failed()]
+    assert not failed, "; ".join(f"{item['case']}: {item['check']}" for item in failed)
+
+
+async def calibrate_and_lock(harness, checks, target=None, limit=DEFAULT_LIMIT, settle_cycles=1500):
+    """Run the calibration, check the lock time from the end of the closing count, and track."""
+    plant = harness.plant
+    target = target_for(plant.fin_hz / 4) if target is None else target
+    closing = {}
+
+    def watch_close(cycle):
+        if cycle.sequencer == SEQUENCER["CLOSE"]:
+            closing["seen"] = True
+        elif closing.get("seen") and "end" not in closing:
+            closing["end"] = cycle.time_s
+
+    harness.watchers.append(watch_close)
+    await harness.start_calibration(target, limit)
+    done = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["TRACK"] or c.cal_fail,
+                                  CALIBRATION_TIMEOUT_S)
+    harness.watchers.remove(watch_close)
+    result = {"target": target, "ok": False}
+    if not checks.check("calibration ends", done is not None, f"within {CALIBRATION_TIMEOUT_S * 1e6:.0f} us"):
+        return result
+    if not checks.check("no CAL_FAIL", not done.cal_fail):
+        return result
+    result["close_end"] = closing.get("end")
+    checks.check("closing count precedes hand-over", "end" in closing)
+
+    # LOCKED within 2 us of the end of the closing count
+    locked = await harness.wait_for(lambda c: c.locked, 20e-6)
+    if not checks.check("LOCKED asserts", locked is not None):
+        return result
+    lock_time = locked.time_s - closing.get("end", locked.time_s)
+    result["lock_time"] = lock_time
+    checks.check("LOCKED within 2 us of the closing count", lock_time <= LOCK_TIME_S, f"{lock_time * 1e6:.3f} us")
+    checks.check("ring locked when LOCKED asserts", locked.plant_locked)
+
+    # Tracking settles near the lock centre with the trim found
+    start = harness.now_s()
+    await harness.wait_cycles(settle_cycles)
+    tail = harness.since(start)[-1000:]
+    half = plant.params.half_lock_hz(plant.fin_hz, plant.vin_pp)
+    offset = sum((plant.fin_hz / 4 - c.free_hz) / half for c in tail) / len(tail)
+    result["offset"] = offset
+    checks.check("tracking within a quarter of the half width of the centre", abs(offset) < 0.25,
+                 f"{offset:+.3f} of the half width")
+    checks.check("LOCKED holds while tracking", all(c.locked for c in tail))
+    checks.check("no slip while tracking", all(c.slipped == 0 for c in tail))
+    result["ok"] = True
+    return result
+
+
+async def reference_calibration(params, fin_hz):
+    """The model's own calibration sequence, for the band and the width of the lock range."""
+    return calibrate(params, fin_hz)
+
+
+# Registers
+
+@cocotb.test(skip=not selected("registers"))
+async def registers(dut):
+    checks = Checks("registers")
+    harness = Harness(dut, load_parameters("tt"))
+    harness.plant.clock_present = False
+    await harness.start()
+
+    # Reset values
+    expected = {CTRL: CTRL_ENABLE | CTRL_CENTRING | CTRL_ICP1, TARGET_L: 0x00, TARGET_H: 0x02, PICODE: 0,
+                TRIM: 0x80, LIMIT_L: 0x00, LIMIT_H: 0x08, LOCK: 8, EDGES_L: 0, EDGES_H: 0, ASYM: 0}
+    for address, value in expected.items():
+        read = await harness.read(address)
+        checks.check(f"reset value of register {address}", read == value, f"read {read:#04x}, expected {value:#04x}")
+
+    # Every writable field
+    for address, value, mask in [(TARGET_L, 0xA5, 0xFF), (TARGET_H, 0x5A, 0xFF), (PICODE, 0x6B, 0x7F),
+                                 (LIMIT_L, 0x3C, 0xFF), (LIMIT_H, 0xC3, 0xFF), (LOCK, 0x15, 0x7F),
+                                 (BAND, 0x05, 0x07)]:
+        for pattern in (value, ~value & 0xFF):
+            await harness.write(address, pattern)
+            read = await harness.read(address)
+            field = read & mask
+            checks.check(f"write and read register {address} with {pattern:#04x}", field == pattern & mask,
+                         f"read {read:#04x}")
+    await harness.write(PICODE, 0x5D)
+    await RisingEdge(dut.REFCLK)
+    checks.check("PICODE drives the port", int(dut.PICODE.value) == 0x5D)
+
+    # CTRL fields, with start reading back as zero
+    await harness.write(CTRL, 0x75 & ~0x02)
+    read = await harness.read(CTRL)
+    checks.check("CTRL fields read back", read == 0x75, f"read {read:#04x}")
+    checks.check("ICP drives the port", int(dut.ICP.value) == 0x3)
+
+    # Read-only fields ignore writes
+    before = {address: await harness.read(address) for address in (STATUS, EDGES_L, EDGES_H, ASYM)}
+    for address in before:
+        await harness.write(address, 0xFF)
+        after = await harness.read(address)
+        checks.check(f"read-only register {address} ignores a write", after == before[address],
+                     f"{before[address]:#04x} then {after:#04x}")
+    await harness.write(BAND, 0x77)
+    read = await harness.read(BAND)
+    checks.check("current band field is read-only", (read >> 4) & 0x7 == int(dut.BAND.value), f"read {read:#04x}")
+
+    # TRIM is writable only with centring off
+    await harness.write(CTRL, CTRL_ENABLE)
+    await harness.write(TRIM, 0x3C)
+    read = await harness.read(TRIM)
+    checks.check("TRIM writable with centring off", read == 0x3C and int(dut.TRIM.value) == 0x3C, f"read {read:#04x}")
+    await harness.write(CTRL, CTRL_ENABLE | CTRL_CENTRING)
+    await harness.write(TRIM, 0xC3)
+    await harness.write(CTRL, CTRL_ENABLE)
+    read = await harness.read(TRIM)
+    checks.check("TRIM ignores writes with centring on", read == 0x3C, f"read {read:#04x}")
+
+    # Unused addresses read zero
+    for address in (13, 14, 15):
+        await harness.write(address, 0xFF)
+        read = await harness.read(address)
+        checks.check(f"unused address {address} reads zero", read == 0, f"read {read:#04x}")
+    checks.check("PREADY high", int(dut.PREADY.value) == 1)
+    finish([checks])
+
+
+# Calibration at every corner and both input ends
+
+async def corner_case(dut, corner, fin_hz):
+    checks = Checks(f"centring_{corner}_{fin_hz / 1e9:.1f}GHz")
+    params = load_parameters(corner)
+    reference = await reference_calibration(params, fin_hz)
+    harness = Harness(dut, params, fin_hz=fin_hz)
+    await harness.start()
+    result = await calibrate_and_lock(harness, checks)
+    band = int(dut.BAND.value)
+    checks.check("band matches the model's calibration", band == reference.band,
+                 f"logic {band}, model {reference.band}")
+    edges = await harness.read16(EDGES_L)
+    if not reference.cal_fail and reference.edges_packets:
+        ratio = edges / reference.edges_packets
+        checks.check("EDGES within 15% of the model's walk", abs(ratio - 1) < 0.15,
+                     f"{edges} against {reference.edges_packets} packets")
+    else:
+        checks.check("model calibration succeeds for comparison", False, reference.reason)
+    status = await harness.read(STATUS)
+    checks.check("STATUS shows LOCKED", status & 0x01)
+    asym = await harness.read(ASYM)
+    asym = asym - 256 if asym & 0x80 else asym
+    checks.check("ASYM agrees with the model within 2 counts", abs(asym - reference.asym_counts) <= 2,
+                 f"logic {asym:+d}, model {reference.asym_counts:+d}")
+    checks.check("BIAS_EN high", int(dut.BIAS_EN.value) == 1)
+    finish([checks])
+
+
+for _corner in ("tt", "ss", "ff"):
+    for _fin in (1.2e9, 1.6e9):
+        _name = f"centring_{_corner}_{_fin / 1e9:.1f}GHz".replace(".", "g")
+
+        async def _case(dut, corner=_corner, fin=_fin):
+            await corner_case(dut, corner, fin)
+
+        _case.__name__ = _name
+        _case.__qualname__ = _name
+        globals()[_name] = cocotb.test(skip=not selected(_name))(_case)
+
+
+# Divided ring above 50 MHz
+
+@cocotb.test(skip=not selected("fast_divided_ring"))
+async def fast_divided_ring(dut):
+    checks = Checks("fast_divided_ring")
+    params = load_parameters("ff")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    harness.plant.clock_present = False
+    await harness.start()
+    counts = []
+
+    async def monitor():
+        band_search = dut.u_band_search
+        while True:
+            await RisingEdge(band_search.count_valid)
+            counts.append((int(band_search.band.value), int(band_search.window_long.value),
+                           int(band_search.count.value), harness.now_s()))
+
+    task = cocotb.start_soon(monitor())
+    await harness.start_calibration(target_for(400e6))
+    reached = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["CENTRE_WAIT"] or c.cal_fail, 400e-6)
+    task.cancel()
+    checks.check("band search and fine step end", reached is not None and not reached.cal_fail)
+
+    # Each band-search count against the ring's own frequency at the preset
+    short = [entry for entry in counts if entry[1] == 0]
+    fastest = 0.0
+    for band, _, count, _ in short:
+        ring_hz = harness.plant.off_hz(band, params.vctrl_preset)
+        expected = ring_hz / 8 * 256 * 10e-9
+        fastest = max(fastest, ring_hz / 8)
+        checks.check(f"band {band} count within 2 of the ring", abs(count - expected) <= 2,
+                     f"{count} against {expected:.1f} at {ring_hz / 8e6:.1f} MHz divided")
+    checks.check("a count ran above 50 MHz divided", fastest > 50e6, f"fastest {fastest / 1e6:.1f} MHz")
+    checks.check("five band-search counts", len(short) == 5, f"{len(short)} counts")
+    finish([checks])
+
+
+# Targets at the band edges, between bands and outside every band
+
+@cocotb.test(skip=not selected("band_targets"))
+async def band_targets(dut):
+    params = load_parameters("tt")
+    probe = Harness(dut, params).plant
+    preset_hz = [probe.off_hz(band, params.vctrl_preset) for band in range(8)]
+    cases = [(f"band_edge_{band}", preset_hz[band], True) for band in range(8)]
+    cases += [(f"between_bands_{band}_{band + 1}", math.sqrt(preset_hz[band] * preset_hz[band + 1]), True)
+              for band in range(7)]
+    top_hz = max(probe.off_hz(0, params.band_vctrl[0]), preset_hz[0])
+    bottom_hz = min(f for f in params.band_hz[7] if f is not None)
+    cases += [("outside_above", 1.3 * top_hz, False), ("outside_below", 0.7 * bottom_hz, False)]
+
+    all_checks = []
+    for name, ring_hz, reachable in cases:
+        checks = Checks(f"band_target_{name}")
+        all_checks.append(checks)
+        harness = Harness(dut, params, fin_hz=4 * ring_hz)
+        harness.plant.clock_present = False
+        await harness.start(clock=not all_checks[:-1])
+        target = target_for(ring_hz)
+        await harness.start_calibration(target)
+        reached = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["CENTRE_WAIT"] or c.cal_fail, 400e-6)
+        harness.stop()
+        if not checks.check("band search and fine step end", reached is not None):
+            continue
+
+        # Closest band at the preset, with a tie within two counts of the short window
+        band = int(dut.BAND.value)
+        distance = [abs(f / 8 * 2.56e-6 - target / 4) for f in preset_hz]
+        best = min(distance)
+        checks.check("closest band kept", distance[band] <= best + 2,
+                     f"band {band}, {distance[band]:.1f} counts off against {best:.1f}")
+        if reachable:
+            count = harness.plant.off_hz(band) / 8 * 10.24e-6
+            checks.check("no CAL_FAIL", not reached.cal_fail)
+            checks.check("fine step within one of TARGET", abs(count - target) <= 1.5,
+                         f"free-running count {count:.1f} against {target}")
+        else:
+            checks.check("CAL_FAIL for a target outside every band", reached.cal_fail)
+        await Timer(1, unit="us")
+    finish(all_checks)
+
+
+# Clock absent at start and at hand-over
+
+@cocotb.test(skip=not selected("clock_absent_at_start"))
+async def clock_absent_at_start(dut):
+    checks = Checks("clock_absent_at_start")
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    harness.plant.clock_present = False
+    await harness.start()
+    await harness.start_calibration(target_for(400e6))
+    waiting = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["CENTRE_WAIT"], 300e-6)
+    checks.check("band search and fine step run without the clock", waiting is not None and not waiting.cal_fail)
+    start = harness.now_s()
+    await harness.wait_time(30e-6)
+    held = harness.since(start)
+    checks.check("injection stays off while the clock is absent", not any(c.inj_en for c in held))
+    checks.check("LOST not armed before injection", not any(c.lost for c in held))
+    checks.check("pump held while waiting", all(c.hold for c in held))
+
+    harness.plant.clock_present = True
+    result = await calibrate_and_lock_after_start(harness, checks)
+    checks.check("calibration completes once the clock arrives", result)
+    finish([checks])
+
+
+async def calibrate_and_lock_after_start(harness, checks):
+    done = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["TRACK"] or c.cal_fail, CALIBRATION_TIMEOUT_S)
+    if done is None or done.cal_fail:
+        return False
+    locked = await harness.wait_for(lambda c: c.locked, 20e-6)
+    return locked is not None and locked.plant_locked
+
+
+@cocotb.test(skip=not selected("clock_absent_at_handover"))
+async def clock_absent_at_handover(dut):
+    checks = Checks("clock_absent_at_handover")
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    await harness.start_calibration(target_for(400e6))
+    closing = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["CLOSE"], CALIBRATION_TIMEOUT_S)
+    if not checks.check("closing count reached", closing is not None):
+        finish([checks])
+        return
+
+    # Remove the clock 2 us before the closing count ends, for 6 us
+    await harness.wait_time(8e-6)
+    harness.plant.clock_present = False
+    removed = harness.now_s()
+    handover = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["HANDOVER"], 10e-6)
+    checks.check("hand-over waits", handover is not None)
+    await harness.wait_time(removed + 6e-6 - harness.now_s())
+    absent = harness.since(removed)
+    checks.check("LOST asserts while the clock is absent", any(c.lost for c in absent))
+    checks.check("no injection or tracking before the clock returns",
+                 not any(c.inj_en or not c.hold for c in absent if c.sequencer == SEQUENCER["HANDOVER"]))
+    harness.plant.clock_present = True
+    returned = harness.now_s()
+    track = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["TRACK"], 10e-6)
+    checks.check("tracking starts when the clock returns", track is not None)
+    back = harness.since(returned)
+    checks.check("short absence reruns no fine step", not any(c.preset or c.force for c in back))
+    locked = await harness.wait_for(lambda c: c.locked, 10e-6)
+    checks.check("LOCKED within 2 us of hand-over", locked is not None and track is not None
+                 and locked.time_s - track.time_s <= LOCK_TIME_S)
+    finish([checks])
+
+
+# Losses while locked, with short, long and 50 ms returns
+
+@cocotb.test(skip=not selected("losses_while_locked"))
+async def losses_while_locked(dut):
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    base = Checks("losses_calibration")
+    result = await calibrate_and_lock(harness, base, settle_cycles=400)
+    all_checks = [base]
+    if not result["ok"]:
+        finish(all_checks)
+        return
+    trim = int(dut.TRIM.value)
+    band = int(dut.BAND.value)
+
+    async def loss(name, duration_s, leak_a=0.0, skip=False):
+        checks = Checks(name)
+        all_checks.append(checks)
+        harness.plant.clock_present = False
+        harness.plant.leak_a = leak_a
+        removed_cycle = harness.cycles
+        removed = harness.now_s()
+        lost = await harness.wait_for(lambda c: c.lost, 2e-6)
+        if not checks.check("LOST asserts", lost is not None):
+            return
+        cycles = harness.cycles - removed_cycle
+        checks.check("LOST within 8 divided cycles and the capture", cycles <= 10, f"{cycles} cycles")
+        if skip:
+            await harness.wait_time(20e-6)
+            harness.skip_s = duration_s - 40e-6
+            await harness.wait_time(20e-6)
+        else:
+            await harness.wait_time(duration_s - (harness.now_s() - removed))
+        held = [c for c in harness.since(lost.time_s + 30e-9)]
+        checks.check("pump closed while LOST", all(c.hold and not c.force for c in held))
+        checks.check("codes held while LOST", all(c.band == band and c.trim == trim for c in held))
+        checks.check("LOCKED low while LOST", not any(c.locked for c in held))
+        long_loss = duration_s > LONG_LOSS_S
+        harness.plant.clock_present = True
+        harness.plant.leak_a = 0.0
+        returned = harness.now_s()
+        relocked = await harness.wait_for(lambda c: c.locked, 400e-6)
+        back = harness.since(returned)
+        if long_loss:
+            checks.check("VCTRL preset after a long loss", any(c.preset for c in harness.since(removed)))
+            checks.check("fine step reruns with injection off",
+                         any(c.force and not c.hold and not c.inj_en for c in back))
+        else:
+            checks.check("no preset or fine step after a short loss", not any(c.preset or c.force for c in back))
+        checks.check("LOCKED again after the return", relocked is not None and relocked.plant_locked)
+        checks.check("trim kept", int(dut.TRIM.value) == trim and int(dut.BAND.value) == band)
+        if relocked is not None and not long_loss:
+            checks.check("LOCKED within 2 us of the return", relocked.time_s - returned <= LOCK_TIME_S,
+                         f"{(relocked.time_s - returned) * 1e6:.2f} us")
+        if skip:
+            checks.check("plant skipped the held stretch", harness.skipped_s > 0.9 * (duration_s - 40e-6),
+                         f"{harness.skipped_s * 1e3:.2f} ms skipped")
+            harness.skipped_s = 0.0
+        await harness.wait_cycles(300)
+
+    await loss("loss_while_locked_short_return", 5e-6)
+    await loss("loss_while_locked_long_return", 20e-6)
+    await loss("loss_50ms_leak_up", 50e-3, leak_a=1e-9, skip=True)
+    await loss("loss_50ms_leak_down", 50e-3, leak_a=-1e-9, skip=True)
+    finish(all_checks)
+
+
+# A slipping ring must not show LOCKED
+
+@cocotb.test(skip=not selected("slipping_ring"))
+async def slipping_ring(dut):
+    checks = Checks("slipping_ring")
+    params = copy.deepcopy(load_parameters("tt"))
+    # Narrow the lock range to the specification's 2% full width, so a 1.5% step lies outside it
+    params.eta = [efficiency_for(0.02)] * len(params.eta)
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    result = await calibrate_and_lock(harness, Checks("slipping_ring_calibration"), settle_cycles=300)
+    checks.check("calibrated and locked first", result["ok"])
+    harness.plant.fin_hz *= 1.015
+    start = harness.now_s()
+    await harness.wait_cycles(4000)
+    run = harness.since(start)
+    slips = sum(abs(c.slipped) for c in run)
+    checks.check("the ring slips", slips >= 8, f"{slips} slips")
+    last_slip = None
+    false_lock = 0
+    for index, cycle in enumerate(run):
+        if cycle.slipped:
+            last_slip = index
+        if cycle.locked and last_slip is not None and index - last_slip < 64:
+            false_lock += 1
+    checks.check("LOCKED low within 64 cycles of every slip", false_lock == 0, f"{false_lock} cycles")
+    finish([checks])
+
+
+# Presence sample crossing an input edge at half the half width
+
+@cocotb.test(skip=not selected("presence_crossing"))
+async def presence_crossing(dut):
+    checks = Checks("presence_crossing")
+    params = copy.deepcopy(load_parameters("tt"))
+    # PH4 crosses the input edge where sin(psi) = 0.5, half way from the centre to the fast edge
+    params.presence_phase_deg = -30.0
+    reference = calibrate(params, 1.6e9)
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    slips = []
+
+    async def monitor():
+        while True:
+            await RisingEdge(dut.u_slip.slip_up)
+            slips.append(harness.now_s())
+
+    async def monitor_down():
+        while True:
+            await RisingEdge(dut.u_slip.slip_down)
+            slips.append(harness.now_s())
+
+    result = await calibrate_and_lock(harness, checks, settle_cycles=300)
+    edges = await harness.read16(EDGES_L)
+    checks.check("EDGES within 15% of the model's walk", reference.edges_packets > 0
+                 and abs(edges / reference.edges_packets - 1) < 0.15, f"{edges} against {reference.edges_packets}")
+
+    # Move the tracking point onto the crossing with a sampler offset, and watch for slips
+    if result["ok"]:
+        half = params.half_lock_hz(1.6e9)
+        shift = params.ring_slope_ps_per_pct * 100 * half / 400e6 * 0.5
+        harness.plant.params.flop_offset_ps -= shift
+        tasks = [cocotb.start_soon(monitor()), cocotb.start_soon(monitor_down())]
+        await harness.wait_cycles(500)
+        start = harness.now_s()
+        await harness.wait_cycles(3000)
+        for task in tasks:
+            task.cancel()
+        run = harness.since(start)
+        position = sum(math.sin(math.radians(c.phase_deg)) for c in run) / len(run)
+        checks.check("ring sits at half the half width", 0.35 < abs(position) < 0.65, f"sin(psi) {position:+.2f}")
+        present_a = [int(math.sin(math.radians(c.phase_deg + params.presence_phase_deg)) > 0) for c in run]
+        crossings = sum(1 for a, b in zip(present_a, present_a[1:]) if a != b)
+        checks.check("PH4 sample crosses the edge", crossings >= 10, f"{crossings} crossings")
+        checks.check("no slip flagged", not [t for t in slips if t >= start])
+        checks.check("LOCKED holds", all(c.locked for c in run))
+        checks.check("ring stays locked", all(c.plant_locked for c in run))
+    finish([checks])
+
+
+# Losses during centring
+
+@cocotb.test(skip=not selected("loss_during_walk"))
+async def loss_during_walk(dut):
+    await loss_during_centring(dut, "loss_during_walk", "UP", 300, 2e-6)
+
+
+@cocotb.test(skip=not selected("loss_during_trim"))
+async def loss_during_trim(dut):
+    await loss_during_centring(dut, "loss_during_trim", "TRIM_MID", 100, 15e-6)
+
+
+async def loss_during_centring(dut, name, phase, delay_cycles, duration_s):
+    checks = Checks(name)
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    target = target_for(400e6)
+    await harness.start_calibration(target)
+    reached = await harness.wait_for(lambda c: c.centring == CENTRING[phase], CALIBRATION_TIMEOUT_S)
+    if not checks.check(f"centring reaches {phase}", reached is not None):
+        finish([checks])
+        return
+    await harness.wait_cycles(delay_cycles)
+    harness.plant.clock_present = False
+    removed = harness.now_s()
+    await harness.wait_time(duration_s)
+    harness.plant.clock_present = True
+    returned = harness.now_s()
+
+    during = harness.since(removed)
+    checks.check("LOST asserts during centring", any(c.lost for c in during))
+    checks.check("no hand-over during the loss", not any(c.sequencer == SEQUENCER["TRACK"] for c in during))
+    done = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["TRACK"] or c.cal_fail, CALIBRATION_TIMEOUT_S)
+    after = harness.since(returned)
+    restart = [c for c in after if c.centring == CENTRING["UP"]]
+    checks.check("centring restarts from its walk", bool(restart))
+    if duration_s > LONG_LOSS_S:
+        refine = [c for c in after if c.force and not c.inj_en and not c.hold]
+        checks.check("fine step reruns before centring", bool(refine) and bool(restart)
+                     and refine[0].time_s < restart[0].time_s)
+        checks.check("VCTRL preset after the long loss", any(c.preset for c in harness.since(removed)))
+    else:
+        checks.check("no fine step after a short loss",
+                     not any(c.force and not c.inj_en for c in after if not restart or c.time_s < restart[0].time_s))
+    full = [c for c in after if c.centring == CENTRING["FINISHED"]]
+    handover = [c for c in after if c.sequencer == SEQUENCER["TRACK"]]
+    checks.check("hand-over only after a completed centring", bool(full) and bool(handover)
+                 and full[0].time_s < handover[0].time_s and bool(restart) and restart[0].time_s < full[0].time_s)
+    checks.check("calibration completes without CAL_FAIL", done is not None and not done.cal_fail)
+    if done is not None and not done.cal_fail:
+        locked = await harness.wait_for(lambda c: c.locked, 20e-6)
+        checks.check("LOCKED after the restarted centring", locked is not None and locked.plant_locked)
+        start = harness.now_s()
+        await harness.wait_cycles(1500)
+        tail = harness.since(start)[-1000:]
+        plant = harness.plant
+        half = params.half_lock_hz(plant.fin_hz)
+        offset = sum((plant.fin_hz / 4 - c.free_hz) / half for c in tail) / len(tail)
+        checks.check("tracking within a quarter of the half width of the centre", abs(offset) < 0.25,
+                     f"{offset:+.3f}")
+    finish([checks])
+
+
+# Calibrations that cannot succeed
+
+@cocotb.test(skip=not selected("cal_fail_no_trim_flip"))
+async def cal_fail_no_trim_flip(dut):
+    params = copy.deepcopy(load_parameters("tt"))
+    # A trim too weak to move the sampler across its decision
+    params.trim_step_ps = 0.001
+    await cal_fail_case(dut, "cal_fail_no_trim_flip", params, DEFAULT_LIMIT)
+
+
+@cocotb.test(skip=not selected("cal_fail_pump_limit"))
+async def cal_fail_pump_limit(dut):
+    await cal_fail_case(dut, "cal_fail_pump_limit", load_parameters("tt"), 64)
+
+
+@cocotb.test(skip=not selected("cal_fail_asymmetry"))
+async def cal_fail_asymmetry(dut):
+    params = copy.deepcopy(load_parameters("tt"))
+    # Injection raises the tail current so far that the free-running centre lies outside the lock width
+    params.inj_shift_pct = 6.0
+    await cal_fail_case(dut, "cal_fail_asymmetry", params, DEFAULT_LIMIT)
+
+
+async def cal_fail_case(dut, name, params, limit):
+    checks = Checks(name)
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    await harness.start_calibration(target_for(400e6), limit)
+    done = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["TRACK"] or c.cal_fail, CALIBRATION_TIMEOUT_S)
+    checks.check("calibration ends in CAL_FAIL", done is not None and done.cal_fail)
+    checks.check("no hand-over", not any(c.sequencer == SEQUENCER["TRACK"] for c in harness.history))
+    if done is not None:
+        await harness.wait_cycles(200)
+        tail = harness.history[-150:]
+        checks.check("pump held and injection off after CAL_FAIL", all(c.hold and not c.inj_en for c in tail))
+        status = await harness.read(STATUS)
+        checks.check("STATUS shows CAL_FAIL", status & 0x08, f"STATUS {status:#04x}")
+    finish([checks])
+
+
+# Toggle count of the lock detector
+
+@cocotb.test(skip=not selected("lock_threshold"))
+async def lock_threshold(dut):
+    checks = Checks("lock_threshold")
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    await harness.write(LOCK, 127)
+    await harness.start_calibration(target_for(400e6))
+    done = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["TRACK"] or c.cal_fail, CALIBRATION_TIMEOUT_S)
+    checks.check("calibration completes", done is not None and not done.cal_fail)
+    start = harness.now_s()
+    await harness.wait_cycles(600)
+    run = harness.since(start)
+    checks.check("ring locked", all(c.plant_locked for c in run[100:]))
+    checks.check("LOCKED low with 127 toggles required", not any(c.locked for c in run))
+    await harness.write(LOCK, 8)
+    locked = await harness.wait_for(lambda c: c.locked, 4e-6)
+    checks.check("LOCKED with 8 toggles required", locked is not None)
+    finish([checks])
