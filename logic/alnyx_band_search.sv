@@ -155,7 +155,8 @@ module alnyx_band_search (
   assign sign_change      = !first && (previous_up == error[17]);
   assign shift_now        = (sign_change && gain_shift != 4'd0) ? gain_shift - 4'd1 : gain_shift;
   assign packets_shifted  = {16'd0, error_magnitude} << shift_now;
-  assign packets_wide     = (packets_shifted > 34'h0ffff) ? 16'hffff : packets_shifted[15:0];
+  // Pump at most 512 packets between windows, so a far target cannot overshoot the limit in one step
+  assign packets_wide     = (packets_shifted > 34'd512) ? 16'd512 : packets_shifted[15:0];
   assign total_next       = error[17] ? total - $signed({2'b00, packets_wide})
                                       : total + $signed({2'b00, packets_wide});
   assign searching        = state >= SAR && state <= FINE_RELEASE;

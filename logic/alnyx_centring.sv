@@ -9,7 +9,9 @@ module alnyx_centring (
   input  logic        sample,
   input  logic        slip_up,
   input  logic        slip_down,
+  input  logic        jump,
   output logic        slip_clear,
+  output logic        slip_rebase,
   output logic        force_pump,
   output logic        fdir,
   output logic        hold,
@@ -38,11 +40,38 @@ module alnyx_centring (
   logic        low_decision;
   logic [7:0]  code_low;
   logic [7:0]  code_high;
+  logic [5:0]  clean;
+  logic        steady;
+  logic        settled;
+  logic        accept;
   logic        reading_done;
   logic        decision;
 
   // Read the sampler over 64 divided cycles after 8 to settle
   assign reading_done = cycle == 7'd71;
+
+  // Accept a slip as a lock edge only once the ring has held lock for 32 cycles, so a ring slipping at the
+  // start is walked through; the jumps of the slip itself must not disarm it
+  assign steady = clean == 6'd32;
+  assign accept = steady || settled;
+
+  // Count the next turn from where the ring has settled in lock, not from where it last slipped
+  assign slip_rebase = clean == 6'd31;
+
+  always_ff @(posedge divclk or negedge rst_n) begin
+    if (!rst_n) begin
+      clean   <= 6'd0;
+      settled <= 1'b0;
+    end else if (!start || lost || slip_clear) begin
+      clean   <= 6'd0;
+      settled <= 1'b0;
+    end else begin
+      if (slip_up || slip_down || jump) clean <= 6'd0;
+      else if (!steady) clean <= clean + 6'd1;
+      if (state == UP && (slip_up || slip_down) && accept) settled <= 1'b0;
+      else if (steady) settled <= 1'b1;
+    end
+  end
   assign decision     = (ones + {6'd0, sample}) >= 7'd32;
 
   assign done    = state == FINISHED;
@@ -99,7 +128,7 @@ module alnyx_centring (
         // Walk VCTRL up, a packet a cycle, to the first slip
         UP: begin
           packets <= packets + 16'd1;
-          if (slip_up || slip_down) begin
+          if ((slip_up || slip_down) && accept) begin
             state    <= DOWN;
             first_up <= slip_up;
             packets  <= 16'd0;
@@ -113,7 +142,7 @@ module alnyx_centring (
         // Walk down to a slip the other way, counting packets
         DOWN: begin
           packets <= packets + 16'd1;
-          if ((first_up && slip_down) || (!first_up && slip_up)) begin
+          if (((first_up && slip_down) || (!first_up && slip_up)) && accept) begin
             state   <= MIDPOINT;
             edges   <= packets + 16'd1;
             packets <= (packets + 16'd1) >> 1;

@@ -98,6 +98,7 @@ module alnyx_ctrl (
   logic [15:0] ring_count;
   logic        burst_acknowledge;
   logic        slip_clear;
+  logic        slip_rebase;
   logic        slip_up;
   logic        slip_down;
   logic        jump;
@@ -265,7 +266,7 @@ module alnyx_ctrl (
   alnyx_slip u_slip (
     .divclk   (DIVCLK),
     .rst_n    (div_rst_n),
-    .clear    (slip_clear && !lock_enable_div),
+    .clear    ((slip_clear || slip_rebase) && !lock_enable_div),
     .present_a(present_a_q),
     .quarter  (quarter_q),
     .slip_up  (slip_up),
@@ -293,7 +294,9 @@ module alnyx_ctrl (
     .sample    (sample_q),
     .slip_up   (slip_up),
     .slip_down (slip_down),
+    .jump      (jump),
     .slip_clear(slip_clear),
+    .slip_rebase(slip_rebase),
     .force_pump(centre_force),
     .fdir      (centre_fdir),
     .hold      (centre_hold),

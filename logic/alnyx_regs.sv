@@ -81,7 +81,7 @@ module alnyx_regs (
       manual_band <= 3'd0;
       picode      <= 7'd0;
       trim_manual <= 8'h80;
-      limit       <= 16'd2048;
+      limit       <= 16'd4096;
       toggles_min <= 7'd8;
     end else begin
       start <= 1'b0;

@@ -18,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 RESULTS = Path(os.environ.get("ALNYX_LOGIC_RESULTS", ROOT / "build" / "logic_bench" / "checks.jsonl"))
 
 REFCLK_NS = 10.0
-DEFAULT_LIMIT = 2048
+DEFAULT_LIMIT = 4096
 
 # Sequencer and centring states, as coded in the logic
 SEQUENCER = {name: code for code, name in enumerate(
@@ -66,6 +66,8 @@ class Cycle:
     phase_deg: float
     present: bool
     sample: int
+    vctrl: float
+    gray: tuple
 
 
 class Checks:
@@ -152,11 +154,16 @@ class Harness:
             # Skip a stretch of held, unclocked time in blocks of the plant
             quiet = controls["hold"] and not controls["force"] and not plant.clock_present
             if self.skip_s > 0.0 and quiet:
-                period = 8.0 / max(plant.off_hz(controls["band"]), 1e6)
-                count = max(1, int(self.skip_s / period))
-                skipped = plant.advance(count, band=controls["band"], inj_en=controls["inj_en"], hold=True,
-                                        trim=controls["trim"], icp=controls["icp"])
-                self.skipped_s += skipped.period_s
+                left = self.skip_s
+                for _ in range(64):
+                    period = 8.0 / max(plant.off_hz(controls["band"]), 1e6)
+                    count = max(1, int(left / period))
+                    skipped = plant.advance(count, band=controls["band"], inj_en=controls["inj_en"], hold=True,
+                                            trim=controls["trim"], icp=controls["icp"])
+                    self.skipped_s += skipped.period_s
+                    left -= skipped.period_s
+                    if left < 1e-6:
+                        break
                 self.skip_s = 0.0
 
             step = plant.divided_cycle(**controls)
@@ -165,7 +172,8 @@ class Harness:
             cycle = Cycle(self.edge_time_ps * 1e-12, controls["band"], controls["inj_en"], controls["hold"],
                           controls["force"], controls["fdir"], controls["preset"], controls["trim"],
                           controls["icp"], *status, step.locked, step.slipped, step.free_hz, step.phase_deg,
-                          bool(step.present_a ^ step.present_b), step.sample)
+                          bool(step.present_a ^ step.present_b), step.sample, step.vctrl,
+                          (step.present_a, step.quarter))
             if self.keep_history:
                 self.history.append(cycle)
             for watcher in list(self.watchers):
