@@ -4,7 +4,7 @@ module alnyx_band_search (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        request,
-  input  logic [1:0]  command,
+  input  logic [2:0]  command,
   input  logic        manual,
   input  logic [2:0]  manual_band,
   input  logic [15:0] target,
@@ -28,10 +28,11 @@ module alnyx_band_search (
   output logic        confirmed
 );
 
-  localparam logic [1:0] COMMAND_SEARCH  = 2'd0;
-  localparam logic [1:0] COMMAND_FINE    = 2'd1;
-  localparam logic [1:0] COMMAND_CLOSE   = 2'd2;
-  localparam logic [1:0] COMMAND_CONFIRM = 2'd3;
+  localparam logic [2:0] COMMAND_SEARCH  = 3'd0;
+  localparam logic [2:0] COMMAND_FINE    = 3'd1;
+  localparam logic [2:0] COMMAND_CLOSE   = 3'd2;
+  localparam logic [2:0] COMMAND_CONFIRM = 3'd3;
+  localparam logic [2:0] COMMAND_CHECK   = 3'd4;
 
   localparam logic [4:0] IDLE         = 5'd0;
   localparam logic [4:0] SAR          = 5'd1;
@@ -52,6 +53,8 @@ module alnyx_band_search (
   localparam logic [4:0] CONFIRM_WAIT   = 5'd16;
   localparam logic [4:0] DONE         = 5'd17;
   localparam logic [4:0] FAILED       = 5'd18;
+  localparam logic [4:0] CHECK_COUNT  = 5'd19;
+  localparam logic [4:0] CHECK_WAIT   = 5'd20;
 
   localparam logic [1:0] WINDOW_IDLE  = 2'd0;
   localparam logic [1:0] WINDOW_OPEN  = 2'd1;
@@ -141,6 +144,7 @@ module alnyx_band_search (
   logic [31:0] multiplicand_asym;
   logic [31:0] multiplicand_edges;
   logic        previous_ok;
+  logic [19:0] burst_timer;
   logic [15:0] packets_wide;
   logic [33:0] packets_shifted;
   logic        sign_change;
@@ -196,6 +200,7 @@ module alnyx_band_search (
       multiplicand_edges <= 32'd0;
       confirmed      <= 1'b0;
       previous_ok    <= 1'b0;
+      burst_timer    <= 20'd0;
     end else begin
       window_start <= 1'b0;
       case (state)
@@ -214,13 +219,26 @@ module alnyx_band_search (
               end
               COMMAND_FINE:  state <= FINE_START;
               COMMAND_CLOSE: state <= CLOSE_COUNT;
+              COMMAND_CHECK: state <= CHECK_COUNT;
               COMMAND_CONFIRM: begin
                 previous_ok <= 1'b0;
                 confirmed   <= 1'b0;
                 state       <= CONFIRM_COUNT;
               end
+              default: state <= FAILED;
             endcase
           end
+        end
+
+        // Count the injected ring at the centre, which must run at the target when locked
+        CHECK_COUNT: begin
+          window_start <= 1'b1;
+          window_long  <= 1'b1;
+          state        <= CHECK_WAIT;
+        end
+
+        CHECK_WAIT: begin
+          if (count_valid) state <= (error_magnitude <= 18'd1) ? DONE : FAILED;
         end
 
         // Binary search, keeping each bit whose band still runs at or above the target
@@ -309,20 +327,31 @@ module alnyx_band_search (
               total         <= total_next;
               burst_up      <= !error[17];
               burst_request <= 1'b1;
+              burst_timer   <= 20'd0;
               state         <= FINE_PUMP;
             end
           end
         end
 
+        // Fail when the ring stops, because a stopped ring gives the pump no window to bring it back
         FINE_PUMP: begin
+          burst_timer <= burst_timer + 20'd1;
           if (burst_acknowledge) begin
             burst_request <= 1'b0;
             state         <= FINE_RELEASE;
+          end else if (burst_timer == {1'b0, burst_packets, 3'b000} + 20'd64) begin
+            burst_request <= 1'b0;
+            state         <= FAILED;
           end
         end
 
         FINE_RELEASE: begin
           if (!burst_acknowledge) state <= FINE_COUNT;
+        end
+
+        FAILED: begin
+          burst_request <= 1'b0;
+          if (!request) state <= IDLE;
         end
 
         // Closing count, then compare its distance with the lock width in counts
@@ -385,7 +414,7 @@ module alnyx_band_search (
           end
         end
 
-        DONE, FAILED: begin
+        DONE: begin
           if (!request) state <= IDLE;
         end
 

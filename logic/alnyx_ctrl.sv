@@ -73,7 +73,7 @@ module alnyx_ctrl (
 
   // Sequencer and band search
   logic        band_request;
-  logic [1:0]  band_command;
+  logic [2:0]  band_command;
   logic        band_finished;
   logic        band_fail;
   logic        band_searching;

@@ -15,7 +15,7 @@ module alnyx_sequencer (
   input  logic       centring_done,
   input  logic       centring_fail,
   output logic       band_request,
-  output logic [1:0] band_command,
+  output logic [2:0] band_command,
   output logic       centring_start,
   output logic [1:0] pump_mode,
   output logic       bias_en,
@@ -39,11 +39,13 @@ module alnyx_sequencer (
   localparam logic [3:0] TRACK_LOST    = 4'd9;
   localparam logic [3:0] TRACK_REFINE  = 4'd10;
   localparam logic [3:0] FAILED        = 4'd11;
+  localparam logic [3:0] CENTRE_CHECK  = 4'd12;
 
-  localparam logic [1:0] COMMAND_SEARCH  = 2'd0;
-  localparam logic [1:0] COMMAND_FINE    = 2'd1;
-  localparam logic [1:0] COMMAND_CLOSE   = 2'd2;
-  localparam logic [1:0] COMMAND_CONFIRM = 2'd3;
+  localparam logic [2:0] COMMAND_SEARCH  = 3'd0;
+  localparam logic [2:0] COMMAND_FINE    = 3'd1;
+  localparam logic [2:0] COMMAND_CLOSE   = 3'd2;
+  localparam logic [2:0] COMMAND_CONFIRM = 3'd3;
+  localparam logic [2:0] COMMAND_CHECK   = 3'd4;
 
   localparam logic [1:0] MODE_HOLD   = 2'd0;
   localparam logic [1:0] MODE_BURST  = 2'd1;
@@ -61,7 +63,7 @@ module alnyx_sequencer (
   logic       centred;
 
   assign clock_back = present && !lost;
-  assign centring   = state == CENTRE_WAIT || state == CENTRE || state == CENTRE_LOST;
+  assign centring   = state == CENTRE_WAIT || state == CENTRE || state == CENTRE_LOST || state == CENTRE_CHECK;
 
   // Time each loss of the clock
   always_ff @(posedge clk or negedge rst_n) begin
@@ -156,17 +158,37 @@ module alnyx_sequencer (
               state          <= FAILED;
               centring_start <= 1'b0;
             end else if (settle == 4'd15 && centring_done) begin
-              state          <= CLOSE;
+              state <= CENTRE_CHECK;
+            end
+          end
+
+          // Count the locked ring at the centre with the pump held, to reject a walk misled by a fast slip
+          CENTRE_CHECK: begin
+            pump_mode <= MODE_CENTRE;
+            if (lost) begin
+              state          <= CENTRE_LOST;
               centring_start <= 1'b0;
-              centred        <= 1'b1;
-              inj_en         <= 1'b0;
+              band_request   <= 1'b0;
+            end else if (band_idle && !band_request) begin
+              band_request <= 1'b1;
+              band_command <= COMMAND_CHECK;
+            end else if (band_request && band_finished) begin
+              band_request   <= 1'b0;
+              centring_start <= 1'b0;
+              if (band_fail) begin
+                state <= FAILED;
+              end else begin
+                state   <= CLOSE;
+                centred <= 1'b1;
+                inj_en  <= 1'b0;
+              end
             end
           end
 
           // Restart centring when the clock returns, after the fine step if the loss was long
           CENTRE_LOST: begin
             pump_mode <= MODE_CENTRE;
-            if (clock_back) begin
+            if (clock_back && band_idle) begin
               if (long_loss) begin
                 state  <= CENTRE_REFINE;
                 inj_en <= 1'b0;

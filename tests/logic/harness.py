@@ -23,7 +23,7 @@ DEFAULT_LIMIT = 4096
 # Sequencer and centring states, as coded in the logic
 SEQUENCER = {name: code for code, name in enumerate(
     ["IDLE", "SEARCH", "CENTRE_WAIT", "CENTRE", "CENTRE_LOST", "CENTRE_REFINE", "CLOSE",
-     "HANDOVER", "TRACK", "TRACK_LOST", "TRACK_REFINE", "FAILED"])}
+     "HANDOVER", "TRACK", "TRACK_LOST", "TRACK_REFINE", "FAILED", "CENTRE_CHECK"])}
 CENTRING = {name: code for code, name in enumerate(
     ["IDLE", "SETTLE", "UP", "DOWN", "MIDPOINT", "TRIM_LOW", "TRIM_HIGH", "TRIM_MID", "FINISHED", "FAILED"])}
 

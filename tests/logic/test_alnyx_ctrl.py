@@ -268,7 +268,10 @@ async def band_targets(dut):
         await harness.start_calibration(target)
         reached = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["CENTRE_WAIT"] or c.cal_fail, 800e-6)
         harness.stop()
-        if not checks.check("band search and fine step end", reached is not None):
+        last = harness.history[-1]
+        if not checks.check("band search and fine step end", reached is not None,
+                            f"last at band {last.band}, VCTRL {last.vctrl:.3f} V, {last.free_hz / 1e6:.1f} MHz, "
+                            f"fine step iteration {int(dut.u_band_search.iteration.value)}"):
             continue
 
         # Closest band at the preset, with a tie within two counts of the short window
