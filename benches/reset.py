@@ -40,15 +40,24 @@ def run_reset(folder):
     if sim.returncode != 0:
         raise RuntimeError("vvp failed:\n" + sim.stderr)
 
-    # Parse the summary, which must follow every check
-    checks = re.findall(r"^checks = (\d+)$", sim.stdout, re.M)
-    unknown = re.findall(r"^reset_unknown = (\d+)$", sim.stdout, re.M)
+    return parse_reset_log(sim.stdout)
+
+
+def parse_reset_log(text):
+    """Unknown output bits from the testbench's log, which must hold every check and one summary."""
+    checks = re.findall(r"^checks = (\d+)$", text, re.M)
+    unknown = re.findall(r"^reset_unknown = (\d+)$", text, re.M)
     if len(checks) != 1 or len(unknown) != 1:
         raise RuntimeError("reset summary missing from the simulation log")
     if int(checks[0]) != EXPECTED_CHECKS:
         raise RuntimeError(f"expected {EXPECTED_CHECKS} checks, saw {checks[0]}")
-    for line in sim.stdout.splitlines():
-        if line.startswith("check ") and not line.split(": ")[1].startswith("0 "):
+    lines = [line for line in text.splitlines() if line.startswith("check ")]
+    if len(lines) != EXPECTED_CHECKS:
+        raise RuntimeError(f"expected {EXPECTED_CHECKS} check lines, saw {len(lines)}")
+    for line in lines:
+        if not re.match(r"^check \d+ .*: \d+ unknown bits", line):
+            raise RuntimeError(f"unreadable check line: {line}")
+        if not line.split(": ")[1].startswith("0 "):
             print("reset: " + line)
     return int(unknown[0])
 

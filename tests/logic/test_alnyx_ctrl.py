@@ -8,6 +8,7 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from alnyx.model import calibrate, efficiency_for
+from measures import SLIP_LATENCY, false_locks, lock_width_packets
 from harness import (ASYM, BAND, CENTRING, CTRL, CTRL_CENTRING, CTRL_ENABLE, CTRL_ICP1,
                      DEFAULT_LIMIT, EDGES_H, EDGES_L, LIMIT_H, LIMIT_L, LOCK, PICODE, SEQUENCER, STATUS,
                      TARGET_H, TARGET_L, TRIM, Checks, Harness, load_parameters, target_for)
@@ -81,14 +82,6 @@ async def calibrate_and_lock(harness, checks, target=None, limit=DEFAULT_LIMIT, 
     checks.check("no slip while tracking", all(c.slipped == 0 for c in tail))
     result["ok"] = True
     return result
-
-
-def lock_width_packets(plant, band, vctrl, icp=1):
-    """Full lock range in pump packets from the band curve's slope at VCTRL."""
-    params = plant.params
-    slope = abs(plant.off_hz(band, vctrl + 1e-3) - plant.off_hz(band, vctrl - 1e-3)) / 2e-3
-    packet_hz = slope * params.packet_v(icp, True, plant.fin_hz / 4)
-    return 2 * params.half_lock_hz(plant.fin_hz, plant.vin_pp) / packet_hz
 
 
 async def reference_calibration(params, fin_hz):
@@ -429,26 +422,6 @@ async def losses_while_locked(dut):
 
 # A slipping ring must not show LOCKED
 
-SLIP_LATENCY = 8
-
-
-def false_locks(run):
-    """Cycles with LOCKED high within 64 cycles after a slip.
-
-    The first slip after 64 slip-free cycles may take one full turn of the Gray count to flag,
-    so LOCKED may stay high for SLIP_LATENCY cycles after it.
-    """
-    last_slip, episode, found = None, None, []
-    for index, cycle in enumerate(run):
-        if cycle.slipped:
-            if last_slip is None or index - last_slip >= 64:
-                episode = index
-            last_slip = index
-        if cycle.locked and last_slip is not None and index - last_slip < 64 and index - episode >= SLIP_LATENCY:
-            found.append((index, index - last_slip))
-    return found
-
-
 @cocotb.test(skip=not selected("slipping_ring"))
 async def slipping_ring(dut):
     checks = Checks("slipping_ring")
@@ -679,4 +652,32 @@ async def lock_threshold(dut):
     await harness.write(LOCK, 8)
     locked = await harness.wait_for(lambda c: c.locked, 4e-6)
     checks.check("LOCKED with 8 toggles required", locked is not None)
+    finish([checks])
+
+
+# A ring that does not run at the preset
+
+@cocotb.test(skip=not selected("ring_stopped"))
+async def ring_stopped(dut):
+    checks = Checks("ring_stopped")
+    params = copy.deepcopy(load_parameters("tt"))
+    # A preset above the ring's stopping point leaves DIVCLK without edges
+    params.vctrl_preset = 1.02
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    counts = []
+
+    async def monitor():
+        while True:
+            await RisingEdge(dut.u_band_search.count_valid)
+            await ReadOnly()
+            counts.append(int(dut.u_band_search.count.value))
+
+    task = cocotb.start_soon(monitor())
+    await harness.start_calibration(target_for(400e6))
+    done = await harness.wait_for(lambda c: c.cal_fail, 200e-6)
+    task.cancel()
+    checks.check("calibration ends in CAL_FAIL", done is not None)
+    checks.check("every count times out to zero", len(counts) >= 5 and not any(counts), f"counts {counts}")
+    checks.check("no injection", not any(c.inj_en for c in harness.history))
     finish([checks])
