@@ -137,14 +137,13 @@ module alnyx_band_search (
   logic [15:0] fine_packets;
   logic [15:0] fine_counts;
   logic [4:0]  multiply_step;
-  logic [31:0] product_asym;
-  logic [31:0] product_edges;
-  logic [15:0] multiplier_asym;
-  logic [15:0] multiplier_edges;
-  logic [31:0] multiplicand_asym;
-  logic [31:0] multiplicand_edges;
+  logic [32:0] product_asym;
+  logic [32:0] product_edges;
+  logic [15:0] asym_magnitude;
+  logic [16:0] sum_asym;
+  logic [16:0] sum_edges;
   logic        previous_ok;
-  logic [19:0] burst_timer;
+  logic [12:0] burst_timer;
   logic [15:0] packets_wide;
   logic [33:0] packets_shifted;
   logic        sign_change;
@@ -163,6 +162,9 @@ module alnyx_band_search (
   assign packets_wide     = (packets_shifted > 34'd512) ? 16'd512 : packets_shifted[15:0];
   assign total_next       = error[17] ? total - $signed({2'b00, packets_wide})
                                       : total + $signed({2'b00, packets_wide});
+  assign asym_magnitude   = asymmetry[15] ? 16'(-asymmetry) : asymmetry;
+  assign sum_asym         = product_asym[32:16] + (product_asym[0] ? {1'b0, asym_magnitude} : 17'd0);
+  assign sum_edges        = product_edges[32:16] + (product_edges[0] ? {1'b0, edges} : 17'd0);
   assign searching        = state >= SAR && state <= FINE_RELEASE;
   assign bursting_phase   = state >= FINE_START && state <= FINE_RELEASE;
   assign preset           = state >= SAR && state <= NEIGHBOUR_WAIT;
@@ -192,15 +194,11 @@ module alnyx_band_search (
       burst_up       <= 1'b0;
       asymmetry      <= 16'd0;
       multiply_step  <= 5'd0;
-      product_asym   <= 32'd0;
-      product_edges  <= 32'd0;
-      multiplier_asym    <= 16'd0;
-      multiplier_edges   <= 16'd0;
-      multiplicand_asym  <= 32'd0;
-      multiplicand_edges <= 32'd0;
+      product_asym   <= 33'd0;
+      product_edges  <= 33'd0;
       confirmed      <= 1'b0;
       previous_ok    <= 1'b0;
-      burst_timer    <= 20'd0;
+      burst_timer    <= 13'd0;
     end else begin
       window_start <= 1'b0;
       case (state)
@@ -327,7 +325,7 @@ module alnyx_band_search (
               total         <= total_next;
               burst_up      <= !error[17];
               burst_request <= 1'b1;
-              burst_timer   <= 20'd0;
+              burst_timer   <= 13'd0;
               state         <= FINE_PUMP;
             end
           end
@@ -335,11 +333,11 @@ module alnyx_band_search (
 
         // Fail when the ring stops, because a stopped ring gives the pump no window to bring it back
         FINE_PUMP: begin
-          burst_timer <= burst_timer + 20'd1;
+          burst_timer <= burst_timer + 13'd1;
           if (burst_acknowledge) begin
             burst_request <= 1'b0;
             state         <= FINE_RELEASE;
-          end else if (burst_timer == {1'b0, burst_packets, 3'b000} + 20'd64) begin
+          end else if (burst_timer == {burst_packets[9:0], 3'b000} + 13'd64) begin
             burst_request <= 1'b0;
             state         <= FAILED;
           end
@@ -365,33 +363,26 @@ module alnyx_band_search (
           if (count_valid) begin
             asymmetry     <= error[15:0];
             multiply_step <= 5'd0;
-            product_asym  <= 32'd0;
-            product_edges <= 32'd0;
-            multiplicand_asym  <= {16'd0, error[17] ? 16'(-error) : error[15:0]};
-            multiplicand_edges <= {16'd0, edges};
             // Take 16 packets a count when the fine step measured no gain
             if (fine_packets == 16'd0 || fine_counts == 16'd0) begin
-              multiplier_asym  <= 16'd16;
-              multiplier_edges <= 16'd1;
+              product_asym  <= {17'd0, 16'd16};
+              product_edges <= {17'd0, 16'd1};
             end else begin
-              multiplier_asym  <= fine_packets;
-              multiplier_edges <= fine_counts;
+              product_asym  <= {17'd0, fine_packets};
+              product_edges <= {17'd0, fine_counts};
             end
             state <= CLOSE_MULTIPLY;
           end
         end
 
+        // Shift-and-add products of the distance with the packets and of the width with the counts
         CLOSE_MULTIPLY: begin
           multiply_step <= multiply_step + 5'd1;
           if (multiply_step == 5'd16) begin
-            state <= (product_asym > product_edges) ? FAILED : DONE;
+            state <= (product_asym[31:0] > product_edges[31:0]) ? FAILED : DONE;
           end else begin
-            if (multiplier_asym[0]) product_asym <= product_asym + multiplicand_asym;
-            if (multiplier_edges[0]) product_edges <= product_edges + multiplicand_edges;
-            multiplier_asym    <= multiplier_asym >> 1;
-            multiplier_edges   <= multiplier_edges >> 1;
-            multiplicand_asym  <= multiplicand_asym << 1;
-            multiplicand_edges <= multiplicand_edges << 1;
+            product_asym  <= {1'b0, sum_asym, product_asym[15:1]};
+            product_edges <= {1'b0, sum_edges, product_edges[15:1]};
           end
         end
 

@@ -59,6 +59,8 @@ async def calibrate_and_lock(harness, checks, target=None, limit=DEFAULT_LIMIT, 
         return result
     result["close_end"] = closing.get("end")
     checks.check("closing count precedes hand-over", "end" in closing)
+    verdict, detail = closing_fails(harness.dut)
+    checks.check("closing verdict agrees with the logic's figures", not verdict, detail)
 
     # LOCKED within 2 us of the end of the closing count
     locked = await harness.wait_for(lambda c: c.locked, 20e-6)
@@ -82,6 +84,18 @@ async def calibrate_and_lock(harness, checks, target=None, limit=DEFAULT_LIMIT, 
     checks.check("no slip while tracking", all(c.slipped == 0 for c in tail))
     result["ok"] = True
     return result
+
+
+def closing_fails(dut):
+    """The closing count's verdict from the logic's own figures: |ASYM| times packets against EDGES times counts."""
+    band_search = dut.u_band_search
+    asym = int(band_search.asymmetry.value)
+    asym = asym - 65536 if asym & 0x8000 else asym
+    packets, counts = int(band_search.fine_packets.value), int(band_search.fine_counts.value)
+    if packets == 0 or counts == 0:
+        packets, counts = 16, 1
+    edges = int(dut.u_centring.edges.value)
+    return abs(asym) * packets > edges * counts, f"|{asym}| x {packets} against {edges} x {counts}"
 
 
 async def reference_calibration(params, fin_hz):
@@ -606,9 +620,18 @@ async def cal_fail_pump_limit(dut):
 @cocotb.test(skip=not selected("cal_fail_asymmetry"))
 async def cal_fail_asymmetry(dut):
     params = copy.deepcopy(load_parameters("tt"))
-    # Injection raises the tail current so far that the free-running centre lies outside the lock width
-    params.inj_shift_pct = 6.0
+    # A 2% lock range and a 2.6% rise of the ring with injection put the free-running centre beyond the width
+    params.eta = [efficiency_for(0.02)] * len(params.eta)
+    params.inj_shift_pct = 2.6
     await cal_fail_case(dut, "cal_fail_asymmetry", params, DEFAULT_LIMIT)
+
+
+@cocotb.test(skip=not selected("cal_fail_far_asymmetry"))
+async def cal_fail_far_asymmetry(dut):
+    params = copy.deepcopy(load_parameters("tt"))
+    # Injection raises the ring 6%, past the whole 4.75% range, so centring starts in a fast slip
+    params.inj_shift_pct = 6.0
+    await cal_fail_case(dut, "cal_fail_far_asymmetry", params, DEFAULT_LIMIT)
 
 
 async def cal_fail_case(dut, name, params, limit):
@@ -622,6 +645,10 @@ async def cal_fail_case(dut, name, params, limit):
     asym = await harness.read(ASYM)
     checks.check("calibration ends in CAL_FAIL", done is not None and done.cal_fail,
                  f"EDGES {await harness.read16(EDGES_L)}, ASYM {asym - 256 if asym & 0x80 else asym}, fine step {gain}")
+    if name == "cal_fail_asymmetry":
+        closed = any(c.sequencer == SEQUENCER["CLOSE"] for c in harness.history)
+        verdict, detail = closing_fails(dut)
+        checks.check("the closing count fails it, as the logic's figures say", closed and verdict, detail)
     checks.check("no hand-over", not any(c.sequencer == SEQUENCER["TRACK"] for c in harness.history))
     if done is not None:
         await harness.wait_cycles(200)
