@@ -6,6 +6,7 @@ module alnyx_band_search (
   input  logic        request,
   input  logic [2:0]  command,
   input  logic        manual,
+  input  logic        centring_on,
   input  logic [2:0]  manual_band,
   input  logic [15:0] target,
   input  logic [15:0] limit,
@@ -379,7 +380,8 @@ module alnyx_band_search (
         CLOSE_MULTIPLY: begin
           multiply_step <= multiply_step + 5'd1;
           if (multiply_step == 5'd16) begin
-            state <= (product_asym[31:0] > product_edges[31:0]) ? FAILED : DONE;
+            // Without centring there is no lock width to hold the count to
+            state <= (centring_on && product_asym[31:0] > product_edges[31:0]) ? FAILED : DONE;
           end else begin
             product_asym  <= {1'b0, sum_asym, product_asym[15:1]};
             product_edges <= {1'b0, sum_edges, product_edges[15:1]};

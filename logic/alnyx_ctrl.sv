@@ -205,6 +205,7 @@ module alnyx_ctrl (
     .request          (band_request),
     .command          (band_command),
     .manual           (manual),
+    .centring_on      (centring_on),
     .manual_band      (manual_band),
     .target           (target),
     .limit            (limit),

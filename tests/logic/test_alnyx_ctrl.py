@@ -9,7 +9,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from alnyx.model import calibrate, efficiency_for
 from measures import SLIP_LATENCY, false_locks, lock_width_packets
-from harness import (ASYM, BAND, CENTRING, CTRL, CTRL_CENTRING, CTRL_ENABLE, CTRL_ICP1,
+from harness import (ASYM, BAND, CENTRING, CTRL, CTRL_CENTRING, CTRL_ENABLE, CTRL_ICP1, CTRL_MANUAL,
                      DEFAULT_LIMIT, EDGES_H, EDGES_L, LIMIT_H, LIMIT_L, LOCK, PICODE, SEQUENCER, STATUS,
                      TARGET_H, TARGET_L, TRIM, Checks, Harness, load_parameters, target_for)
 
@@ -138,6 +138,14 @@ async def registers(dut):
     read = await harness.read(CTRL)
     checks.check("CTRL fields read back", read == 0x75, f"read {read:#04x}")
     checks.check("ICP drives the port", int(dut.ICP.value) == 0x3)
+    await harness.write(CTRL, 0x00)
+    await RisingEdge(dut.REFCLK)
+    await RisingEdge(dut.REFCLK)
+    checks.check("BIAS_EN follows the enable bit", int(dut.BIAS_EN.value) == 0)
+    await harness.write(CTRL, CTRL_ENABLE)
+    await RisingEdge(dut.REFCLK)
+    await RisingEdge(dut.REFCLK)
+    checks.check("BIAS_EN set again", int(dut.BIAS_EN.value) == 1)
 
     # Read-only fields ignore writes
     before = {address: await harness.read(address) for address in (STATUS, EDGES_L, EDGES_H, ASYM)}
@@ -194,7 +202,7 @@ async def corner_case(dut, corner, fin_hz):
         checks.check("ASYM within 2 of the free-running count at the centre", abs(asym - count) <= 2,
                      f"logic {asym:+d}, ring {count:+.1f}, model {reference.asym_counts:+d}")
     status = await harness.read(STATUS)
-    checks.check("STATUS shows LOCKED", status & 0x01)
+    checks.check("STATUS shows LOCKED and the confirmed count", status & 0x03 == 0x03, f"STATUS {status:#04x}")
     checks.check("BIAS_EN high", int(dut.BIAS_EN.value) == 1)
     finish([checks])
 
@@ -707,4 +715,45 @@ async def ring_stopped(dut):
     checks.check("calibration ends in CAL_FAIL", done is not None)
     checks.check("every count times out to zero", len(counts) >= 5 and not any(counts), f"counts {counts}")
     checks.check("no injection", not any(c.inj_en for c in harness.history))
+    finish([checks])
+
+
+# Manual band and a calibration without centring
+
+@cocotb.test(skip=not selected("manual_band"))
+async def manual_band(dut):
+    checks = Checks("manual_band")
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    harness.plant.clock_present = False
+    await harness.start()
+    await harness.write(BAND, 5)
+    await harness.start_calibration(target_for(400e6), ctrl=CTRL_ENABLE | CTRL_CENTRING | CTRL_MANUAL | CTRL_ICP1)
+    reached = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["CENTRE_WAIT"] or c.cal_fail, 400e-6)
+    checks.check("fine step ends", reached is not None and not reached.cal_fail)
+    running = [c for c in harness.history if c.sequencer != 0][3:]
+    checks.check("manual band kept throughout", bool(running) and all(c.band == 5 for c in running))
+    count = harness.plant.off_hz(5) / 8 * 10.24e-6
+    checks.check("fine step within one of TARGET in the manual band", abs(count - target_for(400e6)) <= 1.5,
+                 f"{count:.1f}")
+    read = await harness.read(BAND)
+    checks.check("BAND reads the current band", read >> 4 == 5, f"read {read:#04x}")
+    finish([checks])
+
+
+@cocotb.test(skip=not selected("centring_off"))
+async def centring_off(dut):
+    checks = Checks("centring_off")
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    await harness.write(CTRL, CTRL_ENABLE | CTRL_ICP1)
+    await harness.write(TRIM, 0x86)
+    await harness.start_calibration(target_for(400e6), ctrl=CTRL_ENABLE | CTRL_ICP1)
+    done = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["TRACK"] or c.cal_fail, CALIBRATION_TIMEOUT_S)
+    checks.check("hand-over without centring", done is not None and not done.cal_fail)
+    checks.check("no centring walk", not any(c.force and c.inj_en for c in harness.history))
+    checks.check("written trim drives the sampler", all(c.trim == 0x86 for c in harness.history if c.sequencer != 0))
+    locked = await harness.wait_for(lambda c: c.locked, 20e-6)
+    checks.check("LOCKED with the written trim", locked is not None and locked.plant_locked)
     finish([checks])
