@@ -10,4 +10,4 @@ At ff every band runs fast at the 0.8 V preset, so the band search keeps band 7 
 
 ## Fix
 
-Each burst is now capped at 512 packets, the gain halves whenever the error changes sign, and the limit resets to 4096 packets. Both ff cases calibrate and lock. Note that at ff and 1.2 GHz the walk from the preset takes well over half of the limit, because the ff band curves do not reach 300 MHz near the preset.
+Each burst is now capped at 512 packets, the gain halves whenever the error changes sign, and the limit resets to 4096 packets. Both ff cases calibrate and lock. Note that the ff band curves do not reach 300 MHz near the preset, so at ff and 1.2 GHz the fine step moves VCTRL a long way from it.

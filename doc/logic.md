@@ -1,0 +1,110 @@
+# Calibration and control logic
+
+The logic in `logic/` calibrates the ring's band and VCTRL, centres the tracking sampler with its trim, hands the charge pump to the sampler and watches lock and the forwarded clock. It is synthesisable SystemVerilog with `alnyx_ctrl` as its top. Most of it runs on the 100 MHz REFCLK. The ring counter, the pump control, the centring walk, the slip, lock and loss detectors run on DIVCLK (the ring divided by 8), because the divided ring can run faster than 50 MHz and every packet of the pump must be counted. The two domains exchange levels through two-flop synchronisers, the ring count returns by a busy handshake, and every REFCLK wait on DIVCLK has a time-out. RST_N resets every flop asynchronously and is released synchronously in each domain.
+
+## Modules
+
+| Module | Clock | Role |
+|---|---|---|
+| `alnyx_ctrl` | both | top level, reset synchronisers, sampler capture, domain crossings |
+| `alnyx_sequencer` | REFCLK | start-up sequence, loss timing, hand-over |
+| `alnyx_band_search` | REFCLK | binary band search with neighbour compare, fine step, centre count, closing count, count confirmation |
+| `alnyx_ring_counter` | DIVCLK | divided-ring count in the synchronised window |
+| `alnyx_pump` | DIVCLK | HOLD, FORCE and FDIR, fine-step bursts of exact packet counts, freeze on LOST |
+| `alnyx_centring` | DIVCLK | forced walk between the lock edges, return to the midpoint, trim search |
+| `alnyx_slip` | DIVCLK | Gray phase count of PRESENT_A and QUARTER, slip flags |
+| `alnyx_lock_detect` | DIVCLK | LOCKED from sampler toggles and slips over 64 divided cycles |
+| `alnyx_loss` | DIVCLK | clock-present filter and LOST |
+| `alnyx_regs` | REFCLK | APB registers |
+| `alnyx_sync`, `alnyx_reset_sync` | either | synchronisers |
+
+## Calibration sequence
+
+You program TARGET (the divided-ring count expected in 1024 REFCLK cycles, 512 at 1.6 GHz and 384 at 1.2 GHz) and LIMIT, then write CTRL with start set. The sequence below then runs by itself.
+
+| Step | Injection | Pump | Action |
+|---|---|---|---|
+| band search | off | held, PRESET | binary search over the 3-bit band with 256-cycle counts against TARGET/4, then the band found and its slower neighbour are counted and the closer is kept |
+| fine step | off | forced bursts | 1024-cycle counts, each followed by a burst of 16 packets per count of error (at most 512, halved whenever the error changes sign), until the count is within one of TARGET |
+| wait | off | held | centring waits for the clock-present signal |
+| centring walk | on | FORCE | after 64 settling cycles VCTRL rises one packet a divided cycle to the first slip, falls to a slip the other way while packets are counted (EDGES), and returns EDGES/2 packets |
+| trim search | on | held | codes 0 and 255 are read, then a bisection finds the first code whose sampler majority over 64 divided cycles differs from code 0 |
+| centre count | on | held | one 1024-cycle count of the locked ring, which must be within one of TARGET |
+| closing count | off | held | one 1024-cycle count, ASYM = count - TARGET; this ends the band search |
+| hand-over | on | sampler | starts once the clock is present; LOCKED and tracking lock time run from here |
+
+A slip ends a walk only when the ring has held lock for 32 divided cycles before it, and the slip count is taken afresh at that point, so a ring that starts centring in a fast slip is walked through into lock. The whole sequence takes about 100 us at tt in the logic bench, and LOCKED asserts 1.32 us after the closing count at 1.6 GHz and 1.73 to 1.76 us after it at 1.2 GHz.
+
+## Lock, slips and loss
+
+LOCKED is judged over windows of 64 divided cycles. It asserts at the end of a window in which the sampler toggled at least the LOCK register's number of times (8 by default) with no slip and no jump of the Gray count, and it drops at once on a slip or jump, or at the end of a window with too few toggles. The Gray count of PRESENT_A and QUARTER moves a quarter of an input period at a time. A slip is flagged only when the count has risen four quarters above its running minimum, or fallen four below its running maximum, so a count that steps back and forth inside the lock range is never a slip. A jump of two quarters in one divided cycle is counted in the direction of the last step and also blocks LOCKED.
+
+The clock-present signal is PRESENT_A xor PRESENT_B. After injection has first been enabled, LOST asserts when the clock has been absent for 8 divided cycles, and it clears after 4 divided cycles of clock. The table gives what the logic does with a loss.
+
+| Loss | While | Action |
+|---|---|---|
+| any | tracking | pump closed, band and trim held, LOCKED low |
+| under 10 us | tracking | tracking resumes |
+| over 10 us | tracking or hand-over | PRESET from the tenth microsecond, then on return the fine step reruns with the trim kept, and hand-over follows |
+| under 10 us | centring | centring restarts from its settling cycles |
+| over 10 us | centring | PRESET from the tenth microsecond, then on return the fine step reruns and centring restarts |
+
+VCTRL is preset from the tenth microsecond of a loss rather than on its return, because a VCTRL left to leak for milliseconds can pass the point where the ring stops, and a stopped ring gives the loss detector no DIVCLK to see the clock return. Hand-over always needs a centring completed since reset, unless centring is off in CTRL.
+
+CAL_FAIL is set, and the pump held with injection off, when any of these occurs:
+
+- the fine step's net pump total would reach LIMIT, it has taken 32 counts without coming within one, or a burst is not acknowledged because the ring has stopped;
+- the centring walk finds no edge within LIMIT packets;
+- codes 0 and 255 of the trim give the same sampler decision;
+- the centre count lies more than one from TARGET;
+- the closing count lies further from TARGET than the lock width, which is EDGES converted to counts by the packets per count that the fine step measured (16 when it measured none).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| REFCLK | in | 100 MHz reference |
+| RST_N | in | asynchronous reset, active low |
+| DIVCLK | in | divided ring from the divide-by-eight |
+| SAMPLE | in | tracking sampler decision |
+| PRESENT_A, PRESENT_B, QUARTER | in | presence samples at PH4, PH5 and their blend |
+| PSEL, PENABLE, PWRITE, PADDR[3:0], PWDATA[7:0] | in | APB on REFCLK |
+| PRDATA[7:0], PREADY | out | APB read data, no wait states |
+| BIAS_EN | out | bias and receiver enable (CTRL enable) |
+| INJ_EN | out | injection enable |
+| BAND[2:0] | out | MIM bank code, band 0 fastest |
+| HOLD, FORCE, FDIR | out | pump closed, pump forced, forced direction (high raises VCTRL) |
+| PRESET | out | drives VCTRL to its preset |
+| ICP[1:0] | out | pump current scale |
+| TRIM[7:0] | out | sampler trim |
+| PICODE[6:0] | out | interpolator octant and step |
+| LOCKED, LOST, CAL_FAIL | out | status |
+
+## Registers
+
+| Address | Name | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 start (reads 0), 2 manual band, 3 centring on, 4 mode (reserved), 6:5 ICP | read/write | 0x29 |
+| 1, 2 | TARGET | 16-bit count per 1024-cycle window | read/write | 512 |
+| 3 | BAND | 2:0 manual band, 6:4 current band | 2:0 read/write, 6:4 read | 0 |
+| 4 | STATUS | 0 LOCKED, 1 count confirmed, 2 LOST, 3 CAL_FAIL, 4 clock present, 5 searching, 6 centring | read | 0 |
+| 5 | PICODE | 6:4 octant, 3:0 step | read/write | 0 |
+| 6 | TRIM | trim in use, writable only with centring off | read/write | 0x80 |
+| 7, 8 | EDGES | packets between the lock edges | read | 0 |
+| 9, 10 | LIMIT | 16-bit pump limit in packets | read/write | 4096 |
+| 11 | ASYM | closing count less TARGET, signed, saturated to a byte | read | 0 |
+| 12 | LOCK | 6:0 sampler toggles that LOCKED needs in 64 divided cycles | read/write | 8 |
+
+Addresses 13 to 15 read zero. The count is confirmed in STATUS when two successive 1024-cycle counts during tracking lie within one of TARGET while LOCKED is high.
+
+## Building and testing
+
+| Command | What it does |
+|---|---|
+| `make -C logic lint` | Verilator lint with all warnings |
+| `make -C logic synth` | Yosys synthesis through `read_slang`, which must infer no latch, and the cell count |
+| `python3 benches/reset.py` | Icarus reset test, prints `reset_unknown` |
+| `python3 benches/logic.py` | reset test and the cocotb bench, prints `reset_unknown`, `failures` and `cpu_s` |
+| `python3 benches/logic.py bench --cases NAME` | the cases whose names start with NAME |
+
+The cocotb bench closes the logic's loops around the loop model (`alnyx.model.Plant`) with the parameters in `tests/cases/model_<corner>.json`. REFCLK runs at 100 MHz. At each rising DIVCLK edge the bench reads the logic's codes and runs one divided cycle of the plant with them, then drives the sampler outputs at the falling edge and the next rising edge after the plant's period. A stopped ring gives no DIVCLK edge. The two 50 ms losses are made affordable by skipping the held stretch: 20 us into the loss, when the pump is closed and no clock is injected, the plant is advanced through all but 40 us of the loss in blocks of free-running cycles with its leakage, while the simulator runs on for 20 us. The logic cannot tell the difference, because its loss timer has saturated, and a preset asserted by the logic is applied again at the next divided cycle. Each case writes its checks to `build/logic_bench/checks.jsonl`, and `failures` counts the failed checks (or the failed tests, if more).
