@@ -1,4 +1,4 @@
-# Alnyx logic: lint, synthesis check and reset test
+# Alnyx control logic
 
 TOP     := alnyx_ctrl
 SOURCES := $(addprefix $(CURDIR)/,alnyx_sync.sv alnyx_reset_sync.sv alnyx_ring_counter.sv alnyx_slip.sv \

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from alnyx.model import calibrate, efficiency_for
-from measures import SLIP_LATENCY, false_locks, lock_width_packets
+from measures import false_locks, lock_width_packets
 from harness import (ASYM, BAND, CENTRING, CTRL, CTRL_CENTRING, CTRL_ENABLE, CTRL_ICP1, CTRL_MANUAL,
                      DEFAULT_LIMIT, EDGES_H, EDGES_L, LIMIT_H, LIMIT_L, LOCK, PICODE, SEQUENCER, STATUS,
                      TARGET_H, TARGET_L, TRIM, Checks, Harness, load_parameters, target_for)
@@ -510,10 +510,6 @@ async def presence_crossing(dut):
 
     result = await calibrate_and_lock(harness, checks, settle_cycles=300)
     edges = await harness.read16(EDGES_L)
-    if os.environ.get("ALNYX_LOGIC_TRACE"):
-        for c in harness.history:
-            if c.centring in (CENTRING["UP"], CENTRING["DOWN"]):
-                cocotb.log.info("walk %d phase %+.0f gray %s slipped %d", c.centring, c.phase_deg, c.gray, c.slipped)
     checks.check("EDGES within 15% of the model's walk", reference.edges_packets > 0
                  and abs(edges / reference.edges_packets - 1) < 0.15, f"{edges} against {reference.edges_packets}")
 
