@@ -10,6 +10,7 @@ module alnyx_centring (
   input  logic        slip_up,
   input  logic        slip_down,
   input  logic        jump,
+  input  logic        wander,
   output logic        slip_clear,
   output logic        slip_rebase,
   output logic        force_pump,
@@ -66,7 +67,7 @@ module alnyx_centring (
       clean   <= 6'd0;
       settled <= 1'b0;
     end else begin
-      if (slip_up || slip_down || jump) clean <= 6'd0;
+      if (slip_up || slip_down || jump || wander) clean <= 6'd0;
       else if (!steady) clean <= clean + 6'd1;
       if (state == UP && (slip_up || slip_down) && accept) settled <= 1'b0;
       else if (steady) settled <= 1'b1;

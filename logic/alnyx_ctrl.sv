@@ -102,6 +102,7 @@ module alnyx_ctrl (
   logic        slip_up;
   logic        slip_down;
   logic        jump;
+  logic        wander;
   logic        centre_force;
   logic        centre_fdir;
   logic        centre_hold;
@@ -272,7 +273,8 @@ module alnyx_ctrl (
     .quarter  (quarter_q),
     .slip_up  (slip_up),
     .slip_down(slip_down),
-    .jump     (jump)
+    .jump     (jump),
+    .wander   (wander)
   );
 
   alnyx_lock_detect u_lock_detect (
@@ -282,6 +284,7 @@ module alnyx_ctrl (
     .sample     (sample_q),
     .slip       (slip_up || slip_down),
     .jump       (jump),
+    .wander     (wander),
     .toggles_min(toggles_min),
     .locked     (locked_div)
   );
@@ -296,6 +299,7 @@ module alnyx_ctrl (
     .slip_up   (slip_up),
     .slip_down (slip_down),
     .jump      (jump),
+    .wander    (wander),
     .slip_clear(slip_clear),
     .slip_rebase(slip_rebase),
     .force_pump(centre_force),

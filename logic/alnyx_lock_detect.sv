@@ -7,6 +7,7 @@ module alnyx_lock_detect (
   input  logic       sample,
   input  logic       slip,
   input  logic       jump,
+  input  logic       wander,
   input  logic [6:0] toggles_min,
   output logic       locked
 );
@@ -38,7 +39,7 @@ module alnyx_lock_detect (
     end else begin
       previous <= sample;
       started  <= 1'b1;
-      if (slip || jump) begin
+      if (slip || jump || wander) begin
         cycle   <= 6'd0;
         toggles <= 7'd0;
         locked  <= 1'b0;

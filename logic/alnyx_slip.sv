@@ -8,11 +8,14 @@ module alnyx_slip (
   input  logic quarter,
   output logic slip_up,
   output logic slip_down,
-  output logic jump
+  output logic jump,
+  output logic wander
 );
 
   logic [1:0] position;
   logic [1:0] previous;
+  logic [1:0] older;
+  logic       history;
   logic [1:0] delta;
   logic       valid;
   logic       last_up;
@@ -54,6 +57,9 @@ module alnyx_slip (
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
       previous  <= 2'd0;
+      older     <= 2'd0;
+      history   <= 1'b0;
+      wander    <= 1'b0;
       valid     <= 1'b0;
       last_up   <= 1'b1;
       rise      <= 3'd0;
@@ -63,6 +69,9 @@ module alnyx_slip (
       jump      <= 1'b0;
     end else if (clear) begin
       previous  <= position;
+      older     <= position;
+      history   <= 1'b0;
+      wander    <= 1'b0;
       valid     <= 1'b1;
       rise      <= 3'd0;
       fall      <= 3'd0;
@@ -71,8 +80,14 @@ module alnyx_slip (
       jump      <= 1'b0;
     end else begin
       previous <= position;
+      older    <= previous;
+      history  <= valid;
       valid    <= 1'b1;
       jump     <= valid && delta == 2'd2;
+
+      // Flag three different quarters in three cycles, which a ring in lock never shows, because the fast
+      // part of a slip can move more than two quarters in one divided cycle and alias into a step back
+      wander <= history && position != previous && previous != older && position != older;
       if (step_up != 3'd0) last_up <= 1'b1;
       if (step_down != 3'd0) last_up <= 1'b0;
 

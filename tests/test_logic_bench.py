@@ -83,25 +83,39 @@ def test_read_checks_missing(tmp_path):
 
 # False locks of a slipping ring
 
+Cycle = namedtuple("Cycle", "slipped locked phase_deg")
+
+
+def wrapped_run(steps_deg, locked_at=()):
+    """Cycles of a phase moving by the given steps, reported wrapped with a turn count as the plant does."""
+    run, phase, turns_before = [], 0.0, 0
+    for index, step in enumerate(steps_deg):
+        phase += step
+        turns = int((phase + 180.0) // 360.0)
+        run.append(Cycle(turns - turns_before, index in locked_at, phase - 360.0 * turns))
+        turns_before = turns
+    return run
+
+
 def test_false_locks_known_answer():
-    run = [Cycle(0, False)] * 100
-    run[10] = Cycle(1, False)
-    run[12] = Cycle(0, True)   # inside the latency of the first slip
-    run[30] = Cycle(0, True)   # 20 cycles after it: a false lock
-    run[80] = Cycle(0, True)   # 70 cycles after it: allowed
-    assert false_locks(run) == [(30, 20)]
+    # 9 degrees a cycle: a full turn first fits the window at cycle 40
+    run = wrapped_run([9.0] * 100, locked_at=(20, 42, 60))
+    assert false_locks(run) == [(60, 540)]
 
 
-def test_false_locks_latency_only_at_an_episode_start():
-    run = [Cycle(0, False)] * 60
-    run[5] = Cycle(1, False)
-    run[40] = Cycle(1, True)   # a second slip of the same episode, with LOCKED high
-    run[41] = Cycle(0, True)
-    assert false_locks(run) == [(40, 0), (41, 1)]
+def test_false_locks_direction_does_not_matter():
+    run = wrapped_run([-9.0] * 100, locked_at=(20, 42, 60))
+    assert false_locks(run) == [(60, 540)]
+
+
+def test_false_locks_excursion_short_of_a_turn():
+    # Out past the unstable point and back, 300 degrees in all, is not a slip
+    run = wrapped_run([10.0] * 30 + [-10.0] * 30, locked_at=range(60))
+    assert false_locks(run) == []
 
 
 def test_false_locks_clean_run():
-    assert false_locks([Cycle(0, True)] * 50) == []
+    assert false_locks([Cycle(0, True, 5.0)] * 50) == []
 
 
 # Lock width in packets

@@ -1,23 +1,34 @@
 """Measures of the logic bench that need no simulator."""
 
-SLIP_LATENCY = 8
+SLIP_LATENCY = 16
 SLIP_WINDOW = 64
 
 
-def false_locks(run, latency=SLIP_LATENCY, window=SLIP_WINDOW):
-    """Cycles with LOCKED high within a window after a slip, as (index, cycles since the slip).
+def unwrapped_phase(run):
+    """Injection phase in degrees, unwrapped by the plant's turn count."""
+    turns, phases = 0, []
+    for cycle in run:
+        turns += cycle.slipped
+        phases.append(360.0 * turns + cycle.phase_deg)
+    return phases
 
-    The first slip after a slip-free window may take one full turn of the Gray count
-    to flag, so LOCKED may stay high for latency cycles after it.
+
+def false_locks(run, latency=SLIP_LATENCY, window=SLIP_WINDOW):
+    """Cycles with LOCKED high while the phase has made a full turn within the window before them.
+
+    Returns (index, span in degrees) for each. A span that first reaches a turn after a clean
+    window may take latency cycles to flag, so LOCKED may stay high that long after it.
     """
-    last_slip, episode, found = None, None, []
+    phases = unwrapped_phase(run)
+    episode, slipping, found = None, False, []
     for index, cycle in enumerate(run):
-        if cycle.slipped:
-            if last_slip is None or index - last_slip >= window:
-                episode = index
-            last_slip = index
-        if cycle.locked and last_slip is not None and index - last_slip < window and index - episode >= latency:
-            found.append((index, index - last_slip))
+        recent = phases[max(0, index - window + 1):index + 1]
+        span = max(recent) - min(recent)
+        if span >= 360.0 and not slipping:
+            episode = index
+        slipping = span >= 360.0
+        if cycle.locked and slipping and index - episode >= latency:
+            found.append((index, round(span)))
     return found
 
 

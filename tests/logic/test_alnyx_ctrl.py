@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from alnyx.model import calibrate, efficiency_for
-from measures import false_locks, lock_width_packets
+from measures import false_locks, lock_width_packets, unwrapped_phase
 from harness import (ASYM, BAND, CENTRING, CTRL, CTRL_CENTRING, CTRL_ENABLE, CTRL_ICP1, CTRL_MANUAL,
                      DEFAULT_LIMIT, EDGES_H, EDGES_L, LIMIT_H, LIMIT_L, LOCK, PICODE, SEQUENCER, STATUS,
                      TARGET_H, TARGET_L, TRIM, Checks, Harness, load_parameters, target_for)
@@ -444,6 +444,11 @@ async def losses_while_locked(dut):
 
 # A slipping ring must not show LOCKED
 
+def full_turns(run):
+    phases = unwrapped_phase(run)
+    return int((max(phases) - min(phases)) // 360)
+
+
 @cocotb.test(skip=not selected("slipping_ring"))
 async def slipping_ring(dut):
     checks = Checks("slipping_ring")
@@ -462,13 +467,13 @@ async def slipping_ring(dut):
     start = harness.now_s()
     await harness.wait_cycles(3000)
     run = harness.since(start)
-    slips = sum(abs(c.slipped) for c in run)
+    turns = full_turns(run)
     toggles = sum(1 for a, b in zip(run, run[1:]) if a.sample != b.sample)
-    checks.check("the ring keeps slipping", slips >= 100, f"{slips} slips")
+    checks.check("the ring keeps slipping", turns >= 100, f"{turns} turns")
     checks.check("the sampler toggles", toggles >= 500, f"{toggles} toggles")
     found = false_locks(run)
-    checks.check("LOCKED low within 64 cycles of every slip", not found,
-                 f"{len(found)} cycles (cycle, since slip) {found[:6]}")
+    checks.check("LOCKED low within 64 cycles of a full turn", not found,
+                 f"{len(found)} cycles (cycle, span in degrees) {found[:6]}")
 
     # With the normal sampler, LOCKED stays low while the ring slips and returns once tracking pulls it in
     harness.plant.sampler_noise_ps = params.aperture_ps
@@ -476,11 +481,11 @@ async def slipping_ring(dut):
     start = harness.now_s()
     await harness.wait_cycles(3000)
     run = harness.since(start)
-    slips = sum(abs(c.slipped) for c in run)
-    checks.check("the ring slips after the second step", slips >= 4, f"{slips} slips")
+    turns = full_turns(run)
+    checks.check("the ring slips after the second step", turns >= 4, f"{turns} turns")
     found = false_locks(run)
-    checks.check("LOCKED low within 64 cycles of every slip after the second step", not found,
-                 f"{len(found)} cycles (cycle, since slip) {found[:6]}")
+    checks.check("LOCKED low within 64 cycles of a full turn after the second step", not found,
+                 f"{len(found)} cycles (cycle, span in degrees) {found[:6]}")
     checks.check("LOCKED again once tracking pulls the ring in", run[-1].locked == run[-1].plant_locked)
     finish([checks])
 

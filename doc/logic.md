@@ -37,7 +37,7 @@ A slip ends a walk only when the ring has held lock for 32 divided cycles before
 
 ## Lock, slips and loss
 
-LOCKED is judged over windows of 64 divided cycles. It asserts at the end of a window in which the sampler toggled at least the LOCK register's number of times (8 by default) with no slip and no jump of the Gray count, and it drops at once on a slip or jump, or at the end of a window with too few toggles. The Gray count of PRESENT_A and QUARTER moves a quarter of an input period at a time. A slip is flagged only when the count has risen four quarters above its running minimum, or fallen four below its running maximum, so a count that steps back and forth inside the lock range is never a slip. A jump of two quarters in one divided cycle is counted in the direction of the last step and also blocks LOCKED.
+LOCKED is judged over windows of 64 divided cycles. It asserts at the end of a window in which the sampler toggled at least the LOCK register's number of times (8 by default) with no slip and no jump of the Gray count, and it drops at once on a slip or jump, or at the end of a window with too few toggles. The Gray count of PRESENT_A and QUARTER moves a quarter of an input period at a time. A slip is flagged only when the count has risen four quarters above its running minimum, or fallen four below its running maximum, so a count that steps back and forth inside the lock range is never a slip. A jump of two quarters in one divided cycle is counted in the direction of the last step and also blocks LOCKED, as do three different quarters in three successive divided cycles, which a ring in lock never shows. The fast part of a slip can move the phase by more than two quarters in one divided cycle, which the count reads as a step back, so a slip that starts from lock may be flagged only on its second turn.
 
 The clock-present signal is PRESENT_A xor PRESENT_B. After injection has first been enabled, LOST asserts when the clock has been absent for 8 divided cycles, and it clears after 4 divided cycles of clock. The table gives what the logic does with a loss.
 
