@@ -52,7 +52,7 @@ module alnyx_centring (
   assign reading_done = cycle == 7'd71;
 
   // Accept a slip as a lock edge only once the ring has held lock for 32 cycles, so a ring slipping at the
-  // start is walked through; the jumps of the slip itself must not disarm it
+  // start is walked through. The jumps of the slip itself must not disarm it.
   assign steady = clean == 6'd32;
   assign accept = steady || settled;
 

@@ -112,7 +112,8 @@ module alnyx_ctrl (
   logic        lock_enable_div;
   logic        centring_start_div;
 
-  // Capture the sampler outputs once per divided cycle; they come from latches clocked by the same ring
+  // Capture the sampler outputs in one flop each. They come from latches clocked by the same ring as DIVCLK,
+  // so they need no synchroniser.
   logic sample_q;
   logic present_a_q;
   logic present_b_q;
