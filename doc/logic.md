@@ -108,3 +108,22 @@ Addresses 13 to 15 read zero. The count is confirmed in STATUS when two successi
 | `python3 benches/logic.py bench --cases NAME` | the cases whose names start with NAME |
 
 The cocotb bench closes the logic's loops around the loop model (`alnyx.model.Plant`) with the parameters in `tests/cases/model_<corner>.json`. REFCLK runs at 100 MHz. At each rising DIVCLK edge the bench reads the logic's codes and runs one divided cycle of the plant with them, then drives the sampler outputs at the falling edge and the next rising edge after the plant's period. A stopped ring gives no DIVCLK edge. The two 50 ms losses are made affordable by skipping the held stretch: 20 us into the loss, when the pump is closed and no clock is injected, the plant is advanced through all but 40 us of the loss in blocks of free-running cycles with its leakage, while the simulator runs on for 20 us. The logic cannot tell the difference, because its loss timer has saturated, and a preset asserted by the logic is applied again at the next divided cycle. Each case writes its checks to `build/logic_bench/checks.jsonl`, and `failures` counts the failed checks (or the failed tests, if more).
+
+## Bench cases
+
+Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (345 checks in 44 cases, `failures = 0`, `reset_unknown = 0`, about 45 s of CPU).
+
+| Case | Checks |
+|---|---|
+| `registers` | reset values, every writable field in both patterns, read-only fields, TRIM writable only with centring off, unused addresses, PICODE, ICP and BIAS_EN ports |
+| `centring_{tt,ss,ff}_{1.2,1.6}GHz` | no CAL_FAIL, LOCKED within 2 us of the closing count with the ring locked, tracking within a quarter of the half width of the centre, no slip, band as the model's search, EDGES within 15% of the lock width, ASYM within 2 of the ring's count, confirmed count in STATUS |
+| `fast_divided_ring` | each band-search count within 2 of the ring at ff, with divided rings up to 137 MHz |
+| `band_target_*` (17) | the closer band kept for targets at each band's preset frequency and between bands, the fine step within one of TARGET, CAL_FAIL for targets outside every band |
+| `clock_absent_at_start` | band search and fine step without the clock, no injection and no LOST until it comes, then lock |
+| `clock_absent_at_handover` | LOST while waiting, no injection or tracking until the clock returns, no fine step after a short absence, LOCKED within 2 us |
+| `loss_while_locked_*`, `loss_50ms_leak_*` | LOST within 10 divided cycles of the loss, pump closed and codes held, preset and fine step only after a long loss, trim kept, LOCKED again; the 50 ms losses with 1 nA of leakage either way |
+| `slipping_ring` | on a 2% lock range and a 1.5% input step, LOCKED low whenever the phase has turned within 64 cycles, both with a sampler too noisy to pull the ring in and with the normal one |
+| `presence_crossing` | the walk with PH4 crossing an edge at half the half width, then tracking on that crossing with no slip flagged |
+| `loss_during_walk`, `loss_during_trim` | centring restarts after the loss (after the fine step for the 15 us loss), hand-over only after a completed centring, tracking centred |
+| `cal_fail_*`, `ring_stopped` | CAL_FAIL with no trim flip, with the pump limit, with an asymmetry beyond the width at the closing count, with a 6% asymmetry at the centre count, and with a stopped ring whose counts time out |
+| `lock_threshold`, `manual_band`, `centring_off` | the LOCK register's toggle count, a manual band, and a calibration with a written trim |
