@@ -255,6 +255,24 @@ async def fast_divided_ring(dut):
                      f"{count} against {expected:.1f} at {ring_hz / 8e6:.1f} MHz divided")
     checks.check("a count ran above 50 MHz divided", fastest > 50e6, f"fastest {fastest / 1e6:.1f} MHz")
     checks.check("five band-search counts", len(short) == 5, f"{len(short)} counts")
+    harness.stop()
+    await Timer(1, unit="us")
+
+    # Band 0 at the preset runs the divided ring faster than REFCLK
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    harness.plant.clock_present = False
+    await harness.start(clock=False)
+    counts.clear()
+    task = cocotb.start_soon(monitor())
+    await harness.write(BAND, 0)
+    await harness.start_calibration(target_for(400e6), ctrl=CTRL_ENABLE | CTRL_CENTRING | CTRL_MANUAL | CTRL_ICP1)
+    await harness.wait_for(lambda c: c.force and not c.hold, 40e-6)
+    task.cancel()
+    ring_hz = harness.plant.off_hz(0, params.vctrl_preset)
+    expected = ring_hz / 8 * 1024 * 10e-9
+    first = [entry for entry in counts if entry[1] == 1][:1]
+    checks.check("full-window count within 2 of the ring above REFCLK", bool(first) and abs(first[0][2] - expected) <= 2,
+                 f"{first[0][2] if first else None} against {expected:.1f} at {ring_hz / 8e6:.1f} MHz divided")
     finish([checks])
 
 

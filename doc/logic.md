@@ -111,13 +111,13 @@ The cocotb bench closes the logic's loops around the loop model (`alnyx.model.Pl
 
 ## Bench cases
 
-Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (345 checks in 44 cases, `failures = 0`, `reset_unknown = 0`, about 45 s of CPU).
+Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (346 checks in 44 cases, `failures = 0`, `reset_unknown = 0`, about 50 s of CPU).
 
 | Case | Checks |
 |---|---|
 | `registers` | reset values, every writable field in both patterns, read-only fields, TRIM writable only with centring off, unused addresses, PICODE, ICP and BIAS_EN ports |
 | `centring_{tt,ss,ff}_{1.2,1.6}GHz` | no CAL_FAIL, LOCKED within 2 us of the closing count with the ring locked, tracking within a quarter of the half width of the centre, no slip, band as the model's search, EDGES within 15% of the lock width, ASYM within 2 of the ring's count, confirmed count in STATUS |
-| `fast_divided_ring` | each band-search count within 2 of the ring at ff, with divided rings up to 83 MHz |
+| `fast_divided_ring` | each band-search count within 2 of the ring at ff (divided rings of 64 to 83 MHz), and a full-window count within 2 at 137 MHz, faster than REFCLK |
 | `band_target_*` (17) | the closer band kept for targets at each band's preset frequency and between bands, the fine step within one of TARGET, CAL_FAIL for targets outside every band |
 | `clock_absent_at_start` | band search and fine step without the clock, no injection and no LOST until it comes, then lock |
 | `clock_absent_at_handover` | LOST while waiting, no injection or tracking until the clock returns, no fine step after a short absence, LOCKED within 2 us |
