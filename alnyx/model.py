@@ -60,16 +60,16 @@ class Parameters:
     temp_c: float
     m: int
     n: int
-    eta_fin_hz: list
+    fin_hz: list
     eta: list
     rx_vin_pp: list
     rx_out_v: list
-    inj_shift_pct: float
+    inj_shift_pct: list
     band_vctrl: list
     band_hz: list
     temp_slope_pct_per_k: float
-    ring_offset_ps: float
-    ring_slope_ps_per_pct: float
+    ring_offset_ps: list
+    ring_slope_ps_per_pct: list
     flop_offset_ps: float
     trim_step_ps: float
     trim_bits: int
@@ -81,9 +81,14 @@ class Parameters:
     vctrl_preset: float
     vctrl_min: float
     vctrl_max: float
-    presence_phase_deg: float
+    presence_phase_deg: list
     absent_level: int
+    sample_late: int
+    pump_sign: int
+    fdir_sign: int
     assumed: list = field(default_factory=list)
+
+    BY_FIN = ("eta", "inj_shift_pct", "ring_offset_ps", "ring_slope_ps_per_pct", "presence_phase_deg")
 
     @classmethod
     def from_dict(cls, data):
@@ -121,22 +126,26 @@ class Parameters:
         if not isinstance(self.run, dict) or not self.run:
             raise ModelError("the run field must name the source of every parameter")
         scalars = [
-            "vdd", "temp_c", "inj_shift_pct", "temp_slope_pct_per_k", "ring_offset_ps",
-            "ring_slope_ps_per_pct", "flop_offset_ps", "trim_step_ps", "aperture_ps", "cf_f",
-            "hold_drift_v_per_s", "vctrl_preset", "vctrl_min", "vctrl_max", "presence_phase_deg",
+            "vdd", "temp_c", "temp_slope_pct_per_k", "flop_offset_ps", "trim_step_ps", "aperture_ps", "cf_f",
+            "hold_drift_v_per_s", "vctrl_preset", "vctrl_min", "vctrl_max",
         ]
         for name in scalars:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"parameter {name} is not a finite number: {value!r}")
-        for name in ["eta_fin_hz", "eta", "rx_vin_pp", "rx_out_v", "band_vctrl", "pump_up_a", "pump_dn_a"]:
+        for name in ["fin_hz", "rx_vin_pp", "rx_out_v", "band_vctrl", "pump_up_a", "pump_dn_a", *self.BY_FIN]:
             values = getattr(self, name)
             if not isinstance(values, list) or not values:
                 raise ModelError(f"parameter {name} is not a list")
-            if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in values):
                 raise ModelError(f"parameter {name} holds a value that is not a finite number")
-        if len(self.eta) != len(self.eta_fin_hz) or any(not 0 < e < 1 for e in self.eta):
-            raise ModelError("eta must give one efficiency between 0 and 1 for every frequency")
+        if sorted(self.fin_hz) != self.fin_hz or len(set(self.fin_hz)) != len(self.fin_hz):
+            raise ModelError("fin_hz must rise")
+        for name in self.BY_FIN:
+            if len(getattr(self, name)) != len(self.fin_hz):
+                raise ModelError(f"{name} must give one value for every input frequency")
+        if any(not 0 < e < 1 for e in self.eta):
+            raise ModelError("every injection efficiency must lie between 0 and 1")
         if len(self.rx_out_v) != len(self.rx_vin_pp) or min(self.rx_out_v) <= 0:
             raise ModelError("the receiver table needs a positive output for every input")
         if len(self.pump_up_a) != 4 or len(self.pump_dn_a) != 4:
@@ -159,13 +168,20 @@ class Parameters:
             raise ModelError("the trim needs bits and a non-zero step, and the aperture must not be negative")
         if not self.vctrl_min < self.vctrl_preset < self.vctrl_max:
             raise ModelError("the VCTRL preset must lie inside the pump's range")
+        if self.sample_late not in (0, 1) or self.absent_level not in (0, 1):
+            raise ModelError("sample_late and absent_level must be 0 or 1")
+        if self.pump_sign not in (-1, 1) or self.fdir_sign not in (-1, 1):
+            raise ModelError("pump_sign and fdir_sign must be +1 or -1")
 
     # Derived quantities
 
+    def at(self, name, fin_hz):
+        """A per-frequency parameter at fin_hz, linear between the fitted frequencies."""
+        return interpolate(fin_hz, self.fin_hz, getattr(self, name))
+
     def efficiency(self, fin_hz, vin_pp):
         """Injection efficiency at an input frequency and amplitude."""
-        eta = float(np.interp(fin_hz, self.eta_fin_hz, self.eta))
-        return eta * self.receiver_gain(vin_pp)
+        return self.at("eta", fin_hz) * self.receiver_gain(vin_pp)
 
     def receiver_gain(self, vin_pp):
         """Receiver output against its output at 200 mVpp, which the fit used."""
@@ -185,6 +201,16 @@ class Parameters:
         """VCTRL step of one packet; the window lasts one ring period."""
         current = (self.pump_up_a if up else self.pump_dn_a)[icp]
         return current / ring_hz / self.cf_f
+
+
+def interpolate(x, xs, ys):
+    """Piecewise-linear interpolation, held flat beyond the ends."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    index = bisect.bisect_right(xs, x) - 1
+    return ys[index] + (x - xs[index]) / (xs[index + 1] - xs[index]) * (ys[index + 1] - ys[index])
 
 
 class BandCurve:
@@ -251,6 +277,7 @@ class Plant:
         self.psi = 0.0
         self.time_s = 0.0
         self.record = None
+        self._injection_key = None
         self._random = np.random.default_rng(seed)
         self._normals = []
 
@@ -266,9 +293,13 @@ class Plant:
         """Half lock range (Hz at the ring) and DC shift factor of the injection now applied."""
         if not (inj_en and self.clock_present and self.vin_pp > 0):
             return 0.0, 1.0
-        gain = self.params.receiver_gain(self.vin_pp)
-        half = self.params.half_lock_hz(self.fin_hz, self.vin_pp)
-        return half, 1.0 + 0.01 * self.params.inj_shift_pct * gain * gain
+        key = (self.fin_hz, self.vin_pp)
+        if key != self._injection_key:
+            gain = self.params.receiver_gain(self.vin_pp)
+            half = self.params.half_lock_hz(self.fin_hz, self.vin_pp)
+            shift = 1.0 + 0.01 * self.params.at("inj_shift_pct", self.fin_hz) * gain * gain
+            self._injection_key, self._injection = key, (half, shift)
+        return self._injection
 
     def _normal(self):
         if not self._normals:
@@ -309,7 +340,10 @@ class Plant:
         for cycle in range(8):
             if cycle == 7:
                 sample = self._decide(half, trim)
-                up = bool(fdir) if force else bool(sample)
+                if force:
+                    up = bool(fdir) == (params.fdir_sign > 0)
+                else:
+                    up = bool(sample) == (params.pump_sign > 0)
                 if not (hold or preset):
                     packet = params.packet_v(icp, up, free + half * math.sin(self.psi))
                     packet = packet if up else -packet
@@ -350,14 +384,15 @@ class Plant:
             self.record.append((self.time_s, self.psi, free))
 
     def _decide(self, half, trim):
-        """Tracking sampler: PH0's lag on the blend midpoint against the flop's threshold."""
+        """Tracking sampler's Q: PH0's lag on the blend midpoint against the flop's threshold."""
         params = self.params
-        lag = params.ring_offset_ps
+        lag = params.at("ring_offset_ps", self.fin_hz)
         if half > 0.0:
             detune_pct = -100.0 * half / (self.fin_hz / params.m) * math.sin(self.psi)
-            lag += params.ring_slope_ps_per_pct * detune_pct
+            lag += params.at("ring_slope_ps_per_pct", self.fin_hz) * detune_pct
         threshold = params.flop_offset_ps + params.trim_step_ps * (trim - params.trim_mid())
-        return int(lag - threshold + self.sampler_noise_ps * self._normal() > 0.0)
+        late = lag - threshold + self.sampler_noise_ps * self._normal() > 0.0
+        return int(late == bool(params.sample_late))
 
     def _presence(self):
         """PH4, PH5 and quarter-period samples of the receiver output."""
@@ -366,7 +401,7 @@ class Plant:
             level = params.absent_level
             return level, level, level
         noise = params.aperture_ps * 1e-12 * TWO_PI * self.fin_hz
-        phase = self.psi + math.radians(params.presence_phase_deg)
+        phase = self.psi + math.radians(params.at("presence_phase_deg", self.fin_hz))
         present_a = int(math.sin(phase + noise * self._normal()) > 0.0)
         present_b = int(math.sin(phase + math.pi + noise * self._normal()) > 0.0)
         quarter = int(math.sin(phase + 0.5 * math.pi + noise * self._normal()) > 0.0)

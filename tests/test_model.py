@@ -122,7 +122,7 @@ def test_injection_shift_raises_the_free_running_frequency(params):
     plant = Plant(params, fin_hz=1.6e9)
     off = plant.divided_cycle(band=4, inj_en=False, hold=True).free_hz
     on = plant.divided_cycle(band=4, inj_en=True, hold=True).free_hz
-    assert on / off - 1 == pytest.approx(params.inj_shift_pct / 100, rel=1e-3)
+    assert on / off - 1 == pytest.approx(params.at("inj_shift_pct", 1.6e9) / 100, rel=1e-3)
     plant.clock_present = False
     assert plant.divided_cycle(band=4, inj_en=True, hold=True).free_hz == pytest.approx(off)
 
@@ -135,7 +135,8 @@ def test_sampler_reads_a_fast_ring_as_one(params):
         plant, band, half = detuned_plant(params, share)
         settle_free(plant, band, 30, hold=True)
         # Centre the flop on the lock centre, so the sign follows the detune alone
-        trim = params.trim_mid() + round((params.ring_offset_ps - params.flop_offset_ps) / params.trim_step_ps)
+        offset = params.at("ring_offset_ps", 1.6e9) - params.flop_offset_ps
+        trim = params.trim_mid() + round(offset / params.trim_step_ps)
         assert plant.divided_cycle(band=band, hold=True, trim=trim).sample == expected
 
 
@@ -233,7 +234,7 @@ def test_calibration_centres_the_ring(params):
         centre = plant.off_hz(calibration.band, calibration.vctrl_centre) * shift
         assert abs(centre - fin / 4) < 0.1 * half
         assert calibration.edges_packets > 0
-        assert calibration.asym_counts == pytest.approx(-target_count(fin) * params.inj_shift_pct / 100, abs=1.5)
+        assert calibration.asym_counts == pytest.approx(-target_count(fin) * params.at("inj_shift_pct", fin) / 100, abs=1.5)
 
 
 def test_calibration_fails_for_an_unreachable_target(params):
