@@ -1,0 +1,877 @@
+"""Model bench: block runs at the corner, the parameter fit and the loop figures."""
+
+import json
+import math
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from alnyx import model
+from alnyx.measure import MeasureError, circular_mean_degrees, crossings, edge_phase_degrees, frequency, wrap_degrees
+from alnyx.spice import SimulationError, run_deck
+from alnyx.waves import read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "alnyx.spice"
+FINS = (1.2e9, 1.6e9)
+VIN_PP = 0.2
+SURVEY_VCTRL = 0.8
+DETAIL_VCTRL = (0.7, 0.75, 0.85, 0.9)
+FREE_RUN = 18e-9
+RING_STEP = 20e-12
+TEMP_STEP = 10.0
+HELD_DETUNE = 0.004
+FAR_DETUNE = 0.10
+STEPS_PER_CYCLE = 50
+TAP_LOAD = "19.3f"
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+class BenchError(RuntimeError):
+    """A block run or fit that the bench cannot complete."""
+
+
+# Netlist ports
+
+def subckt_ports(netlist, name):
+    """Port list of a subcircuit in a netlist file, continuation lines included."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$((?:\n\+.*$)*)", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise BenchError(f"{netlist}: no subcircuit {name}")
+    words = (match.group(1) + " " + match.group(2).replace("\n+", " ")).split()
+    return [word.upper() for word in words if "=" not in word]
+
+
+# Ring with its receiver and phase buffers
+
+BUFFERS = [("s1p", "s1n"), ("s2p", "s2n"), ("s3p", "s3n"), ("s4p", "s4n"),
+           ("s1n", "s1p"), ("s2n", "s2p"), ("s3n", "s3p"), ("s4n", "s4p")]
+
+
+def ring_deck(corner, title, stimulus, controls, replica=False, inj_en="Vinj_en inj_en 0 0"):
+    lines = [f"Xph{k} {p} {n} ph{k} tap{k} vdd 0 clkbuf" for k, (p, n) in enumerate(BUFFERS)]
+    lines += [f"Cload{k} ph{k} 0 150f" for k in range(8)]
+    lines += [f"Ctap{k} tap{k} 0 {TAP_LOAD}" for k in range(8)]
+    if replica:
+        lines += ["Xrep rxp rxn repout reptap vdd 0 clkbuf couple=5 bias=11",
+                  "Crepout repout 0 19f $ route and three presence sampler inputs",
+                  "Creptap reptap 0 1.5f"]
+    buffers = "\n".join(lines)
+    return f"""* Alnyx model bench: {title} at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.option method=trap
+
+* supply, bias and forwarded clock
+Vdd vdd 0 {corner.vdd:g}
+Ibias vdd ibias 20u
+{stimulus}
+Xrx ckp ckn ibias rxp rxn vcm nbias vdd 0 cml_rx
+Cw_rxp rxp 0 15f $ route to injector and replica
+Cw_rxn rxn 0 15f
+Cw_vcm vcm 0 15f
+Cw_nbias nbias 0 30f
+
+* ring, band code and held VCTRL
+Xring rxp vcm inj_en band0 band1 band2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring
+{inj_en}
+Vband0 band0 0 0
+Vband1 band1 0 0
+Vband2 band2 0 0
+Vvctrl vctrl 0 0.8
+
+* phase buffers at their loads
+{buffers}
+
+* kick the ring
+.ic v(s1p)={corner.vdd:g} v(s1n)=1.0
+
+.control
+{controls}
+quit
+.endc
+.end
+"""
+
+
+def band_levels(corner, band):
+    return "\n".join(f"alter vband{bit} dc = {corner.vdd * (band >> bit & 1):g}" for bit in range(3))
+
+
+QUIET_INPUT = "Vckp ckp 0 0.9\nVckn ckn 0 0.9"
+
+
+def free_runs(corner, folder, name, points):
+    """Free-running frequency (injection off) at each (band, VCTRL, temperature or None) point, in one deck.
+
+    Points at another temperature must come last, because the option holds for the rest of the deck.
+    """
+    controls = []
+    outputs = []
+    for index, (band, vctrl, temp_c) in enumerate(points):
+        output = f"{name}_{index}.txt"
+        if temp_c is not None:
+            controls.append(f"option temp={temp_c:g}")
+        controls += [band_levels(corner, band), f"alter vvctrl dc = {vctrl:g}",
+                     f"tran {RING_STEP:g} {FREE_RUN:g} 0 {RING_STEP:g}",
+                     f"wrdata {output} v(ph0)", "destroy all"]
+        outputs.append(output)
+    deck = ring_deck(corner, name, QUIET_INPUT, "\n".join(controls))
+    cpu = run_deck(deck, folder, name, outputs)
+    results = []
+    for output in outputs:
+        wave = read_table(Path(folder) / output, required=["v(ph0)"])
+        edges = crossings(wave["time"], wave["v(ph0)"], corner.vdd / 2, hysteresis=0.3)
+        edges = edges[edges > 0.4 * FREE_RUN]
+        results.append(frequency(edges) if edges.size >= 3 else None)
+    return results, cpu
+
+
+def forwarded_clock(segments, amplitude):
+    """Sine at the pads through 50 ohm a leg, phase-continuous over (start, frequency) segments."""
+    terms = []
+    for index, (start, hz) in enumerate(segments):
+        if index + 1 < len(segments):
+            span = segments[index + 1][0] - start
+            terms.append(f"{hz:.9e}*min(max(time-{start:.6e},0),{span:.6e})")
+        else:
+            terms.append(f"{hz:.9e}*max(time-{start:.6e},0)")
+    phase = " + ".join(terms)
+    half = amplitude / 2
+    return (f"Bckp ckp_src 0 V = 0.9 + {half:g}*sin(6.283185307179586*({phase}))\n"
+            f"Bckn ckn_src 0 V = 0.9 - {half:g}*sin(6.283185307179586*({phase}))\n"
+            "Rckp ckp_src ckp 50\nRckn ckn_src ckn 50")
+
+
+# Locked and pulled ring
+
+class LockRun:
+    """One transient of the ring at a held VCTRL: held in lock at two detunes, pulled far off lock, then free.
+
+    Segments: locked with the input HELD_DETUNE below and then above the
+    guessed centre; pulled with the input FAR_DETUNE above and then below it;
+    free running with injection gated off. The pulled pair gives the
+    free-running frequency with injection, because the pulling towards the
+    input cancels between them.
+    """
+
+    def __init__(self, fin, guess_hz):
+        self.fin = fin
+        self.centre_in = 4.0 * guess_hz
+        low, high = self.centre_in * (1 - HELD_DETUNE), self.centre_in * (1 + HELD_DETUNE)
+        period = 1.0 / guess_hz
+        spans = [("held_low", 15, low), ("held_high", 12, high),
+                 ("far_high", 7, self.centre_in * (1 + FAR_DETUNE)),
+                 ("far_low", 7, self.centre_in * (1 - FAR_DETUNE)), ("free", 7, fin)]
+        self.segments = []
+        start = 0.0
+        for name, cycles, hz in spans:
+            self.segments.append((name, start, start + cycles * period, hz))
+            start += cycles * period
+        self.stop = self.segments[-1][2]
+
+    def deck(self, corner, band, vctrl):
+        stimulus = forwarded_clock([(start, hz) for _, start, _, hz in self.segments], VIN_PP)
+        step = 1.0 / (self.centre_in * (1 + FAR_DETUNE)) / STEPS_PER_CYCLE
+        stop_inj = self.segments[-1][1]
+        inj_en = (f"Vinj_en inj_en_s 0 pwl(0 {corner.vdd:g} {stop_inj:.4e} {corner.vdd:g} {stop_inj + 50e-12:.4e} 0)\n"
+                  "Rinj_en inj_en_s inj_en 1k")
+        save = "v(ckp) v(ckn) v(s1p) v(s1n) v(tap7) v(tap0) v(tap1) v(tap4) v(repout) v(ph0)"
+        controls = "\n".join([band_levels(corner, band), f"alter vvctrl dc = {vctrl:.6f}",
+                              f"save {save}", f"tran {step:.4e} {self.stop:.4e} 0 {step:.4e}",
+                              f"wrdata lock.txt {save}"])
+        return ring_deck(corner, f"lock run at {self.fin / 1e9:g} GHz", stimulus, controls,
+                         replica=True, inj_en=inj_en)
+
+    def window(self, name, settle):
+        for label, start, stop, hz in self.segments:
+            if label == name:
+                return start + settle * (stop - start), stop, hz
+        raise KeyError(name)
+
+    def edges(self, table, vdd):
+        t = table["time"]
+        inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
+        ring = crossings(t, table["v(s1p)"] - table["v(s1n)"], 0.0, hysteresis=0.05)
+        taps = {name: crossings(t, table[f"v({name})"], vdd / 2, hysteresis=0.2)
+                for name in ("tap7", "tap0", "tap1", "tap4", "ph0", "repout")}
+        times, phases = edge_phase_degrees(inputs, ring)
+        return ring, taps, times, phases
+
+    def measure_free(self, table, vdd):
+        """Free-running frequency with injection off, and with injection from the pulled pair."""
+        ring, taps, times, phases = self.edges(table, vdd)
+        start, stop, _ = self.window("free", 0.4)
+        edges = taps["ph0"][(taps["ph0"] > start) & (taps["ph0"] < stop)]
+        result = {"free_hz": frequency(edges)}
+        for name in ("far_high", "far_low"):
+            start, stop, hz = self.window(name, 0.25)
+            inside = (times > start) & (times < stop)
+            result[f"{name}_hz"] = pulled_frequency(times[inside], phases[inside], hz)
+            result[f"{name}_fin"] = hz
+        return result
+
+    def measure(self, table, vdd):
+        """Everything the fit needs; the held points must both be locked."""
+        result = self.measure_free(table, vdd)
+        ring, taps, times, phases = self.edges(table, vdd)
+        for name in ("held_low", "held_high"):
+            start, stop, hz = self.window(name, 0.5)
+            inside = (times > start) & (times < stop)
+            if inside.sum() < 5:
+                raise MeasureError(f"{name}: too few ring edges")
+            spread = np.ptp(wrap_degrees(phases[inside] - circular_mean_degrees(phases[inside])))
+            ring_hz = frequency(ring[(ring > start) & (ring < stop)])
+            if spread > 3.0 or abs(4 * ring_hz / hz - 1) > 1e-3:
+                raise MeasureError(f"{name}: the ring is not locked ({spread:.1f} deg of phase spread, "
+                                   f"{ring_hz / 1e6:.2f} MHz against {hz / 4e6:.2f})")
+            result[f"{name}_psi"] = circular_mean_degrees(phases[inside])
+            result[f"{name}_lag_ps"] = 1e12 * tap_lag(taps, start, stop)
+            result[f"{name}_presence"] = presence_phase(taps["tap4"], taps["repout"], start, stop, hz)
+            result[f"{name}_fin"] = hz
+        return result
+
+
+def lock_fit(corner, folder, fin, band, curve, attempts=2):
+    """Lock run at the VCTRL that centres the ring, moved once if the held points were not both locked."""
+    vctrl = curve.solve(fin / 4)
+    if vctrl is None:
+        raise MeasureError(f"band {band} does not reach {fin / 4e6:.0f} MHz")
+    name = f"lock_{fin / 1e9:.1f}".replace(".", "p")
+    cpu = 0.0
+    for attempt in range(attempts):
+        lock = LockRun(fin, fin / 4)
+        cpu += run_deck(lock.deck(corner, band, vctrl), folder, name, ["lock.txt"])
+        table = read_table(Path(folder) / "lock.txt")
+        try:
+            return fit_lock(lock.measure(table, corner.vdd)), vctrl, cpu
+        except MeasureError as error:
+            if attempt + 1 == attempts:
+                raise
+            free = lock.measure_free(table, corner.vdd)
+            injected = 0.5 * (free["far_high_hz"] + free["far_low_hz"])
+            gain = (curve(vctrl + 5e-3) - curve(vctrl - 5e-3)) / 10e-3
+            moved = vctrl + (fin / 4 - injected) / gain
+            say(f"{fin / 1e9:g} GHz: {error}; the ring ran at {injected / 1e6:.2f} MHz with injection, "
+                f"so VCTRL moves from {vctrl:.4f} to {moved:.4f} V")
+            vctrl = moved
+    raise MeasureError("no lock run")
+
+
+def tap_lag(taps, start, stop):
+    """Mean lag of the TAP0 edge on the midpoint of the TAP7 edge before it and the TAP1 edge after it."""
+    lags = []
+    for edge in taps["tap0"][(taps["tap0"] > start) & (taps["tap0"] < stop)]:
+        before = taps["tap7"][taps["tap7"] < edge]
+        after = taps["tap1"][taps["tap1"] > edge]
+        if before.size and after.size:
+            lags.append(edge - 0.5 * (before[-1] + after[0]))
+    if len(lags) < 4:
+        raise MeasureError("too few tap edges for the PH0 lag")
+    return float(np.mean(lags))
+
+
+def presence_phase(clocks, data, start, stop, hz):
+    """Input phase (degrees) of the PH4 tap edge after the replica's rising crossing."""
+    angles = []
+    for edge in clocks[(clocks > start) & (clocks < stop)]:
+        before = data[data < edge]
+        if before.size:
+            angles.append(360.0 * ((edge - before[-1]) * hz % 1.0))
+    if len(angles) < 4:
+        raise MeasureError("too few replica edges for the presence phase")
+    return circular_mean_degrees(angles) % 360.0
+
+
+def pulled_frequency(times, phases, fin):
+    """Mean ring frequency over whole turns of the injection phase."""
+    if times.size < 4:
+        raise MeasureError("too few ring edges while pulled")
+    unwrapped = np.degrees(np.unwrap(np.radians(phases)))
+    turns = math.floor(abs(unwrapped[-1] - unwrapped[0]) / 360.0)
+    if turns < 1:
+        raise MeasureError("the injection phase made no whole turn while pulled")
+    sign = 1.0 if unwrapped[-1] > unwrapped[0] else -1.0
+    goal = unwrapped[0] + sign * 360.0 * turns
+    index = int(np.flatnonzero(sign * (unwrapped - goal) >= 0)[0])
+    share = (goal - unwrapped[index - 1]) / (unwrapped[index] - unwrapped[index - 1])
+    end = times[index - 1] + share * (times[index] - times[index - 1])
+    slope = sign * 360.0 * turns / (end - times[0])
+    return (fin - slope / 360.0) / 4.0
+
+
+def fit_lock(result):
+    """Injection shift, half lock range, centre phase and detector line from a lock run (Adler fit)."""
+    free = result["free_hz"]
+    injected = 0.5 * (result["far_high_hz"] + result["far_low_hz"])
+    shift = injected / free - 1.0
+    detune = {name: 4.0 * injected / result[f"{name}_fin"] - 1.0 for name in ("held_low", "held_high")}
+    turn = float(wrap_degrees(result["held_low_psi"] - result["held_high_psi"]))
+    low, high = detune["held_low"], detune["held_high"]
+
+    # Solve asin(-low/h) - asin(-high/h) = turn for the half range h, which the gap falls with
+    def gap(half):
+        return math.degrees(math.asin(-low / half) - math.asin(-high / half)) - turn
+
+    lower, upper = max(abs(low), abs(high)) * 1.000001, 0.3
+    if not low > high or turn >= 0 or gap(lower) > 0 or gap(upper) < 0:
+        raise MeasureError(f"the injection phase moves {turn:+.1f} deg between the held points "
+                           f"({100 * low:+.2f}% and {100 * high:+.2f}% of detune), which no lock range fits")
+    for _ in range(60):
+        middle = 0.5 * (lower + upper)
+        if gap(middle) < 0:
+            lower = middle
+        else:
+            upper = middle
+    half = 0.5 * (lower + upper)
+    centre_psi = result["held_low_psi"] - math.degrees(math.asin(-low / half))
+
+    # PH0 lag against detune, and the presence phase against the model's phase
+    lag_low, lag_high = result["held_low_lag_ps"], result["held_high_lag_ps"]
+    slope = (lag_low - lag_high) / (100.0 * (low - high))
+    offset = lag_low - slope * 100.0 * low
+    presence = []
+    for name in ("held_low", "held_high"):
+        model_psi = result[f"{name}_psi"] - centre_psi
+        presence.append(result[f"{name}_presence"] - model_psi)
+    return {
+        "shift": shift,
+        "half": half,
+        "centre_psi": centre_psi,
+        "ring_offset_ps": offset,
+        "ring_slope_ps_per_pct": slope,
+        "presence_phase_deg": circular_mean_degrees(presence) % 360.0,
+    }
+
+
+# Top-level wiring of the tracking sampler into the pump
+
+def instances(netlist, cell):
+    """Instance lines of cell inside the top level, as lists of nets."""
+    text = Path(netlist).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        nets = [word for word in words[1:] if "=" not in word]
+        if words and words[0][0] in "xX" and nets and nets[-1].lower() == cell:
+            found.append(nets[:-1])
+    return found
+
+
+def sampler_wiring(netlist, top=TOP):
+    """Which pump inputs the tracking sampler's Q and QB drive, read from the top level."""
+    pump_ports = subckt_ports(netlist, "charge_pump")
+    flop_ports = subckt_ports(netlist, "bbpd")
+    pumps = instances(top, "charge_pump")
+    if len(pumps) != 1:
+        raise BenchError(f"{top}: expected one charge_pump instance, found {len(pumps)}")
+    pump = dict(zip(pump_ports, pumps[0]))
+    for flop in instances(top, "bbpd"):
+        pins = dict(zip(flop_ports, flop))
+        drives = {port: pins[output] for port in ("UP", "DN") for output in ("Q", "QB")
+                  if pump.get(port, "").lower() == pins[output].lower()}
+        if len(drives) == 2:
+            return {port: ("Q" if net.lower() == pins["Q"].lower() else "QB") for port, net in drives.items()}
+    raise BenchError(f"{top}: no bbpd instance drives both UP and DN of the pump")
+
+
+def instance_line(name, cell, ports, nets):
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BenchError(f"no bench net for {cell} ports {', '.join(missing)}")
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+# Pump with its filter
+
+def pump_run(corner, folder, ring_hz, vctrl, packets=6, drift_s=100e-9):
+    """Packet per ICP code for a sampler decision of 1 and of 0, forced packets and drift with HOLD."""
+    ports = subckt_ports(corner.netlist, "charge_pump")
+    wiring = sampler_wiring(corner.netlist)
+    period = 1.0 / ring_hz
+    cycle = 8 * period
+    start = 10e-9
+    decide_one = start
+    decide_zero = decide_one + packets * cycle
+    forced_up = decide_zero + packets * cycle
+    forced_down = forced_up + packets * cycle
+    hold = forced_down + packets * cycle
+    stop = hold + drift_s
+    vdd = corner.vdd
+    edge = 50e-12
+
+    def levels(times_values):
+        points = [f"0 {times_values[0][1] * vdd:g}"]
+        for moment, value in times_values[1:]:
+            before = points[-1].split()[1]
+            points.append(f"{moment:.4e} {before}")
+            points.append(f"{moment + edge:.4e} {value * vdd:g}")
+        return "pwl(" + " ".join(points) + ")"
+
+    forcing = "FORCE" in ports
+    sample = [(0, 1), (decide_zero, 0), (forced_up, 0)]
+    force = [(0, 0), (forced_up, 1), (hold, 0)] if forcing else [(0, 0)]
+    fdir = [(0, 1), (forced_down, 0)]
+    hold_level = [(0, 1), (start - 2e-9, 0), (hold, 1)]
+    q_of = {"Q": sample, "QB": [(moment, 1 - value) for moment, value in sample]}
+    sources = [
+        f"Vup up_s 0 {levels(q_of[wiring['UP']])}", "Rup up_s up 1k",
+        f"Vdn dn_s 0 {levels(q_of[wiring['DN']])}", "Rdn dn_s dn 1k",
+        f"Vhold hold_s 0 {levels(hold_level)}", "Rhold hold_s hold 1k",
+        f"Vforce force_s 0 {levels(force)}", "Rforce force_s force 1k",
+        f"Vfdir fdir_s 0 {levels(fdir)}", "Rfdir fdir_s fdir 1k",
+        "Vlow low_s 0 0", "Rlow low_s low 1k",
+        f"Vhigh high_s 0 {vdd:g}", "Rhigh high_s high 1k",
+        f"Vwin win_s 0 pulse(0 {vdd:g} {start + 7 * period:.4e} {edge:g} {edge:g} {period - edge:.4e} {cycle:.4e})",
+        "Rwin win_s win 1k",
+    ]
+    pumps = []
+    for code in range(4):
+        nets = {"UP": "up", "DN": "dn", "WIN": "win", "HOLD": "hold", "FORCE": "force", "FDIR": "fdir",
+                "PRESET": "low", "ICP0": "high" if code & 1 else "low", "ICP1": "high" if code & 2 else "low",
+                "NBIAS": "nbias", "VCTRL": f"vctrl{code}", "VDD": "vdd", "VSS": "0"}
+        pumps.append(instance_line(f"Xcp{code}", "charge_pump", ports, nets))
+        pumps.append(f"Cring{code} vctrl{code} 0 200f $ ring loads and route on VCTRL")
+    ics = " ".join(f"v(vctrl{code})={vctrl:.4f}" for code in range(4))
+    probes = [start + 7 * period - 1e-9 + k * cycle for k in range(4 * packets + 1)]
+    save = " ".join(f"v(vctrl{code})" for code in range(4))
+    deck = f"""* Alnyx model bench: pump packets at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+* A packet is about 0.2 fC, far below the default charge tolerance.
+.option method=trap chgtol=1e-19
+
+* supply and the receiver's bias for NBIAS
+Vdd vdd 0 {vdd:g}
+Ibias vdd ibias 20u
+Vckp ckp 0 0.9
+Vckn ckn 0 0.9
+Xrx ckp ckn ibias rxp rxn vcm nbias vdd 0 cml_rx
+
+* sampler decision as wired in the top level, window from the divider, register levels
+{chr(10).join(sources)}
+
+* one pump for each ICP code, each with its filter and the ring on VCTRL
+{chr(10).join(pumps)}
+.ic {ics}
+
+.control
+save {save}
+tran 0.1n {stop:.4e} 0 0.1n
+wrdata pump.txt {save}
+quit
+.endc
+.end
+"""
+    cpu = run_deck(deck, folder, "pump", ["pump.txt"])
+    table = read_table(Path(folder) / "pump.txt", required=[f"v(vctrl{code})" for code in range(4)])
+    result = {"up_a": [], "dn_a": [], "sample_sign": [], "fdir_sign": [], "drift_v_per_s": []}
+    for code in range(4):
+        v = np.interp(probes, table["time"], table[f"v(vctrl{code})"])
+        steps = np.diff(v)
+        one = steps[:packets].mean()
+        zero = steps[packets:2 * packets].mean()
+        if one * zero >= 0:
+            raise MeasureError(f"ICP code {code}: decisions of 1 and 0 move VCTRL the same way "
+                               f"({one * 1e6:+.1f} and {zero * 1e6:+.1f} uV)")
+        up, down = (one, zero) if one > 0 else (zero, one)
+        result["up_a"].append(up * PUMP_CF * ring_hz)
+        result["dn_a"].append(-down * PUMP_CF * ring_hz)
+        result["sample_sign"].append(1 if one > 0 else -1)
+        if forcing:
+            forced_one = steps[2 * packets:3 * packets].mean()
+            forced_zero = steps[3 * packets:].mean()
+            if forced_one * forced_zero >= 0:
+                raise MeasureError(f"ICP code {code}: FDIR does not set the forced direction")
+            result["fdir_sign"].append(1 if forced_one > 0 else -1)
+        drift = np.interp([hold + 10e-9, stop], table["time"], table[f"v(vctrl{code})"])
+        result["drift_v_per_s"].append((drift[1] - drift[0]) / (stop - hold - 10e-9))
+    return result, cpu
+
+
+PUMP_CF = 5.06e-12 + 200e-15 + 6e-15
+
+
+# Sampling flop with real clock edges
+
+class FlopRamp:
+    """A bbpd clocked by PH7 and PH1 edges, whose PH0-like DIN edge moves by step each ring period.
+
+    start is DIN's lag on the blend midpoint in ps, and a positive step moves DIN earlier.
+    """
+
+    def __init__(self, name, code, start_ps, step_ps, periods):
+        self.name = name
+        self.code = code
+        self.start_ps = start_ps
+        self.step_ps = step_ps
+        self.periods = periods
+
+    def lines(self, ports, bits, ring_hz, vdd, first):
+        period = 1.0 / ring_hz
+        edge = 50e-12
+        cka = first
+        ckb = first + period / 4
+        midpoint = 0.5 * (cka + ckb) + edge / 2
+        din = midpoint + self.start_ps * 1e-12 - edge / 2
+        din_period = period - self.step_ps * 1e-12
+        high = period / 2 - edge
+        name = self.name
+        nets = {"CKA": f"{name}_cka", "CKB": f"{name}_ckb", "DIN": f"{name}_din", "Q": f"{name}_q",
+                "QB": f"{name}_qb", "VDD": "vdd", "VSS": "0"}
+        for bit in range(bits):
+            nets[f"TRIM{bit}"] = "hi" if self.code >> bit & 1 else "0"
+        return [
+            f"Va{name} {name}_sa 0 pulse(0 {vdd:g} {cka:.5e} {edge:g} {edge:g} {high:.5e} {period:.5e})",
+            f"Vb{name} {name}_sb 0 pulse(0 {vdd:g} {ckb:.5e} {edge:g} {edge:g} {high:.5e} {period:.5e})",
+            f"Vd{name} {name}_sd 0 pulse(0 {vdd:g} {din:.6e} {edge:g} {edge:g} {din_period / 2 - edge:.6e} {din_period:.6e})",
+            f"Ra{name} {name}_sa {name}_cka 1k",
+            f"Rb{name} {name}_sb {name}_ckb 1k",
+            f"Rd{name} {name}_sd {name}_din 1k",
+            instance_line(f"X{name}", "bbpd", ports, nets),
+            f"Cq{name} {name}_q 0 15f $ pump input and route",
+            f"Cqb{name} {name}_qb 0 15f",
+        ]
+
+    def flip(self, table, ring_hz, vdd, first):
+        """DIN lags (ps) of the first and last change of Q over the ramp, and Q's level at the start."""
+        period = 1.0 / ring_hz
+        ckb = first + period / 4
+        reads = ckb + period / 2 + np.arange(self.periods) * period
+        q = np.interp(reads, table["time"], table[f"v({self.name}_q)"]) > vdd / 2
+        changes = np.flatnonzero(q[1:] != q[:-1])
+        if changes.size == 0 or q[0] == q[-1]:
+            raise MeasureError(f"flop {self.name}: Q does not settle to its other level over the ramp")
+        lags = [self.start_ps - (index + 0.5) * self.step_ps for index in (changes[0], changes[-1])]
+        return min(lags), max(lags), int(q[0])
+
+
+def flop_runs(corner, folder, ring_hz):
+    """Flip point at the mid trim code, trim step, hysteresis and Q's level for a late DIN."""
+    ports = subckt_ports(corner.netlist, "bbpd")
+    bits = len([port for port in ports if port.startswith("TRIM")])
+    if bits < 1:
+        raise BenchError("bbpd has no trim inputs")
+    mid, top = 1 << (bits - 1), (1 << bits) - 1
+    first = 1e-9
+    cpu = 0.0
+
+    def simulate(name, ramps):
+        periods = max(ramp.periods for ramp in ramps)
+        stop = first + (periods + 1) / ring_hz
+        lines = []
+        for ramp in ramps:
+            lines += ramp.lines(ports, bits, ring_hz, corner.vdd, first)
+        save = " ".join(f"v({ramp.name}_q)" for ramp in ramps)
+        deck = f"""* Alnyx model bench: sampling flop {name} at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.option method=trap
+Vdd vdd 0 {corner.vdd:g}
+Vhi hi 0 {corner.vdd:g}
+{chr(10).join(lines)}
+.control
+save {save}
+tran 1p {stop:.4e} 0 20p
+wrdata {name}.txt {save}
+quit
+.endc
+.end
+"""
+        nonlocal cpu
+        cpu += run_deck(deck, folder, name, [f"{name}.txt"])
+        table = read_table(Path(folder) / f"{name}.txt")
+        return {ramp.name: ramp.flip(table, ring_hz, corner.vdd, first) for ramp in ramps}
+
+    # Coarse ramps at both ends and the middle of the trim
+    coarse = [FlopRamp(f"c{code}", code, 60.0, 3.0, 40) for code in (0, mid, top)]
+    found = simulate("flop_coarse", coarse)
+    levels = {level for _, _, level in found.values()}
+    if len(levels) != 1:
+        raise MeasureError("the flop's Q for a late DIN differs between trim codes")
+    centres = {name: 0.5 * (low + high) for name, (low, high, _) in found.items()}
+    step = (centres[f"c{top}"] - centres["c0"]) / top
+
+    # Fine ramps both ways around the middle code's flip; Q chatters across a narrow band
+    span, fine = 4.0, 0.25
+    periods = int(2 * span / fine) + 2
+    fine_ramps = [FlopRamp("late", mid, centres[f"c{mid}"] + span, fine, periods),
+                  FlopRamp("early", mid, centres[f"c{mid}"] - span, -fine, periods)]
+    flips = simulate("flop_fine", fine_ramps)
+    low = min(flips["late"][0], flips["early"][0])
+    high = max(flips["late"][1], flips["early"][1])
+    return {
+        "flop_offset_ps": 0.5 * (low + high),
+        "aperture_ps": max(0.5 * (high - low), fine),
+        "trim_step_ps": step,
+        "trim_bits": bits,
+        "sample_late": levels.pop(),
+        "resolution_ps": fine,
+    }, cpu
+
+
+# Parameter fit
+
+def band_table(survey, detail):
+    """Eight band curves on the detail points: measured bands as run, the others scaled from the nearest."""
+    points = sorted({SURVEY_VCTRL, *DETAIL_VCTRL})
+    measured = {}
+    for band, values in detail.items():
+        values = dict(values)
+        values[SURVEY_VCTRL] = survey[band]
+        measured[band] = [values.get(v) for v in points]
+    curves = []
+    for band in range(8):
+        if survey[band] is None:
+            raise MeasureError(f"band {band} does not oscillate at VCTRL {SURVEY_VCTRL} V")
+        if band in measured:
+            curves.append(measured[band])
+            continue
+        nearest = min(measured, key=lambda known: (abs(known - band), known))
+        shape = measured[nearest]
+        scale = survey[band] / survey[nearest]
+        curves.append([None if f is None else f * scale for f in shape])
+    for band, curve in enumerate(curves):
+        if curve[-1] is None:
+            # A point where the ring stops may only end the curve
+            last = max(index for index, f in enumerate(curve) if f is not None)
+            curves[band] = [f if index <= last else None for index, f in enumerate(curve)]
+    return points, curves
+
+
+def fit_parameters(corner, survey, detail, hot, locks, pump, flop, carried):
+    """Model parameters from the block runs at this corner."""
+    points, curves = band_table(survey, detail)
+    hot_band, hot_temp, hot_hz = hot
+    slope = 100.0 * (hot_hz / survey[hot_band] - 1.0) / (hot_temp - corner.temp)
+    fins = sorted(locks)
+    fits = [locks[fin] for fin in fins]
+    source = f"model bench at {corner.name}"
+    run = {
+        "summary": f"fitted by the model bench (alnyx/modelbench.py) from its block runs at {corner.name}, schematic",
+        "band_hz": f"{source}: ring, receiver and eight loaded phase buffers with injection off (decks survey, detail)",
+        "temp_slope_pct_per_k": f"{source}: band {hot_band} at {SURVEY_VCTRL} V and {hot_temp:g} C (deck detail)",
+        "eta": f"{source}: Adler fit of the injection phase at two held detunes (decks lock_*)",
+        "inj_shift_pct": f"{source}: mean ring frequency pulled {100 * FAR_DETUNE:g}% either side, against injection off (decks lock_*)",
+        "ring_offset_ps": f"{source}: PH0 lag on the PH7-PH1 midpoint at the TAP outputs, at the lock centre (decks lock_*)",
+        "ring_slope_ps_per_pct": f"{source}: the same lag against detune (decks lock_*)",
+        "presence_phase_deg": f"{source}: PH4 tap edge against the replica buffer's output (decks lock_*)",
+        "flop_offset_ps": f"{source}: bbpd with PH7, PH1 and PH0-like edges through 1 kohm, mid trim code (decks flop_*)",
+        "trim_step_ps": f"{source}: flip at the lowest and highest trim codes (deck flop_coarse)",
+        "aperture_ps": f"{source}: half the DIN band in which Q chatters on fine ramps both ways (deck flop_fine)",
+        "sample_late": f"{source}: Q for a late DIN (deck flop_coarse)",
+        "pump_up_a": f"{source}: packets on the filter with the sampler decision as wired in the top level (deck pump)",
+        "pump_dn_a": f"{source}: the same, other decision (deck pump)",
+        "pump_sign": f"{source}: VCTRL direction for Q high (deck pump)",
+        "fdir_sign": f"{source}: VCTRL direction for FDIR high with FORCE (deck pump)" if pump["fdir_sign"]
+        else "assumption: the pump has no FORCE input, so FDIR high is taken to drive VCTRL up as the logic intends",
+        "hold_drift_v_per_s": f"{source}: VCTRL drift with HOLD set, ICP code 1 (deck pump)",
+        "cf_f": "circuits/charge_pump.spice filter with the ring's 200 fF on VCTRL, the capacitance the pump currents are referred to",
+        "rx_out_v": carried["run"]["rx_out_v"],
+        "vctrl_preset": "assumption: mid-range of the 0.6 to 1.0 V control range",
+        "absent_level": carried["run"]["absent_level"],
+    }
+    data = {
+        "corner": corner.name,
+        "run": run,
+        "vdd": corner.vdd,
+        "temp_c": corner.temp,
+        "m": 4,
+        "n": 4,
+        "fin_hz": fins,
+        "eta": [model.efficiency_for(2.0 * fit["half"]) for fit in fits],
+        "rx_vin_pp": carried["rx_vin_pp"],
+        "rx_out_v": carried["rx_out_v"],
+        "inj_shift_pct": [100.0 * fit["shift"] for fit in fits],
+        "band_vctrl": points,
+        "band_hz": curves,
+        "temp_slope_pct_per_k": slope,
+        "ring_offset_ps": [fit["ring_offset_ps"] for fit in fits],
+        "ring_slope_ps_per_pct": [fit["ring_slope_ps_per_pct"] for fit in fits],
+        "flop_offset_ps": flop["flop_offset_ps"],
+        "trim_step_ps": flop["trim_step_ps"],
+        "trim_bits": flop["trim_bits"],
+        "aperture_ps": flop["aperture_ps"],
+        "pump_up_a": pump["up_a"],
+        "pump_dn_a": pump["dn_a"],
+        "cf_f": PUMP_CF,
+        "hold_drift_v_per_s": pump["drift_v_per_s"][1],
+        "vctrl_preset": 0.8,
+        "vctrl_min": 0.0,
+        "vctrl_max": corner.vdd,
+        "presence_phase_deg": [fit["presence_phase_deg"] for fit in fits],
+        "absent_level": carried["absent_level"],
+        "sample_late": flop["sample_late"],
+        "pump_sign": pump["sample_sign"][1],
+        "fdir_sign": pump["fdir_sign"][1] if pump["fdir_sign"] else 1,
+        "assumed": ["rx_out_v (carried from the recorded receiver bench)", "vctrl_preset", "absent_level"]
+        + ([] if pump["fdir_sign"] else ["fdir_sign"]),
+    }
+    data = {key: plain(value) for key, value in data.items()}
+    return model.Parameters.from_dict(data)
+
+
+def plain(value):
+    """JSON-ready copy with numpy numbers turned into Python ones."""
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    if isinstance(value, np.integer):
+        return int(value)
+    if isinstance(value, np.floating):
+        return float(value)
+    return value
+
+
+# Loop figures from the fitted model
+
+SIDES = (0.003, -0.003)
+START_PHASES = tuple(range(0, 360, 45))
+
+
+def loop_figures(params, fins, sampler_noise_ps=None, seeds=(5, 6)):
+    """Calibration, tracking lock time and tracking bandwidth at each input frequency."""
+    figures = {}
+    locks, bandwidths = [], []
+    for fin in fins:
+        label = f"{fin / 1e9:.1f}".replace(".", "p")
+        calibration = model.calibrate(params, fin, sampler_noise_ps=sampler_noise_ps)
+        figures[f"band_{label}"] = calibration.band
+        figures[f"trim_{label}"] = calibration.trim
+        figures[f"edges_packets_{label}"] = calibration.edges_packets
+        figures[f"asym_counts_{label}"] = calibration.asym_counts
+        figures[f"cal_fail_{label}"] = int(calibration.cal_fail)
+        if calibration.cal_fail:
+            say(f"{fin / 1e9:g} GHz: calibration failed: {calibration.reason}")
+            locks.append(math.inf)
+            bandwidths.append(math.inf)
+            continue
+        say(f"{fin / 1e9:g} GHz: band {calibration.band}, VCTRL {calibration.vctrl_centre:.4f} V, trim "
+            f"{calibration.trim}, {calibration.edges_packets} packets between the lock edges, closing count "
+            f"{calibration.asym_counts:+d}")
+
+        # Tracking lock from both sides and every start phase
+        times = []
+        for side in SIDES:
+            for phase in START_PHASES:
+                times.append(model.track_lock_time(calibration, side, phase))
+        worst_time = model.worst(times)
+        say(f"{fin / 1e9:g} GHz: tracking lock within {worst_time * 1e6:.3f} us of hand-over (worst of {len(times)})")
+        figures[f"track_lock_us_{label}"] = worst_time * 1e6
+        locks.append(worst_time)
+
+        # Tracking bandwidth from the modulation transfer
+        def gain_at(hz):
+            return float(np.mean([model.modulation_gain(calibration, hz, seed=seed) for seed in seeds]))
+
+        bandwidth = model.bandwidth_3db(gain_at)
+        say(f"{fin / 1e9:g} GHz: tracking bandwidth {bandwidth / 1e6:.3f} MHz")
+        figures[f"track_bw_mhz_{label}"] = bandwidth / 1e6
+        bandwidths.append(bandwidth)
+    figures["track_lock_us"] = model.worst(locks) * 1e6
+    figures["track_bw_mhz"] = model.worst(bandwidths) / 1e6
+    return figures
+
+
+# Whole bench
+
+def run(corner, folder, fins=FINS):
+    """Measure the blocks at the corner, fit the model and return its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    own_start = resource.getrusage(resource.RUSAGE_SELF)
+    spice_cpu = 0.0
+    say(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C")
+    carried = json.loads((ROOT / "tests" / "cases" / f"model_{corner.name}.json").read_text()) \
+        if (ROOT / "tests" / "cases" / f"model_{corner.name}.json").is_file() else None
+    if carried is None:
+        raise BenchError(f"no recorded receiver table for corner {corner.name}")
+
+    # Survey the bands at mid VCTRL
+    survey, cpu = free_runs(corner, folder, "survey", [(band, SURVEY_VCTRL, None) for band in range(8)])
+    spice_cpu += cpu
+    say("bands at %.1f V (MHz): %s" % (SURVEY_VCTRL, ", ".join("-" if f is None else f"{f / 1e6:.1f}" for f in survey)))
+    if any(f is None for f in survey):
+        raise MeasureError("a band does not oscillate at mid VCTRL")
+    chosen = {}
+    for fin in fins:
+        chosen[fin] = min(range(8), key=lambda band: abs(survey[band] - fin / 4))
+
+    # Run the chosen bands over VCTRL, and once hotter or colder
+    bands = sorted(set(chosen.values()))
+    points = [(band, vctrl, None) for band in bands for vctrl in DETAIL_VCTRL]
+    step = TEMP_STEP if corner.temp < 100 else -TEMP_STEP
+    hot_band = chosen[max(fins)]
+    points.append((hot_band, SURVEY_VCTRL, corner.temp + step))
+    values, cpu = free_runs(corner, folder, "detail", points)
+    spice_cpu += cpu
+    detail = {band: {} for band in bands}
+    for (band, vctrl, temp), value in zip(points[:-1], values[:-1]):
+        detail[band][vctrl] = value
+    if values[-1] is None:
+        raise MeasureError(f"band {hot_band} stops at {corner.temp + step:g} C")
+    hot = (hot_band, corner.temp + step, values[-1])
+    for band in bands:
+        say(f"band {band} over VCTRL {DETAIL_VCTRL} V (MHz): "
+            + ", ".join("stopped" if detail[band][v] is None else f"{detail[band][v] / 1e6:.1f}" for v in DETAIL_VCTRL))
+    say(f"band {hot_band} at {hot[1]:g} C: {hot[2] / 1e6:.2f} MHz")
+    points_v, curves = band_table(survey, detail)
+
+    # Lock runs at a held VCTRL for each input frequency
+    locks = {}
+    for fin in fins:
+        band = chosen[fin]
+        fit, vctrl, cpu = lock_fit(corner, folder, fin, band, model.BandCurve(points_v, curves[band]))
+        spice_cpu += cpu
+        say(f"{fin / 1e9:g} GHz, band {band} at {vctrl:.4f} V: injection shift {100 * fit['shift']:+.3f}%, "
+            f"lock range {200 * fit['half']:.2f}% (Adler fit), PH0 lag {fit['ring_offset_ps']:+.2f} ps at the centre "
+            f"and {fit['ring_slope_ps_per_pct']:+.2f} ps/%, presence phase {fit['presence_phase_deg']:.0f} deg")
+        fit["band"], fit["vctrl"] = band, vctrl
+        locks[fin] = fit
+
+    # Pump and flop at the higher input frequency's ring rate
+    ring_hz = max(fins) / 4
+    pump, cpu = pump_run(corner, folder, ring_hz, locks[max(fins)]["vctrl"])
+    spice_cpu += cpu
+    say("pump up/down by ICP code (nA): " + ", ".join(
+        f"{up * 1e9:.1f}/{down * 1e9:.1f}" for up, down in zip(pump["up_a"], pump["dn_a"]))
+        + f"; Q high moves VCTRL {'up' if pump['sample_sign'][1] > 0 else 'down'}")
+    flop, cpu = flop_runs(corner, folder, ring_hz)
+    spice_cpu += cpu
+    say(f"flop: flip {flop['flop_offset_ps']:+.2f} ps at the mid code, trim step {flop['trim_step_ps']:+.3f} ps "
+        f"over {flop['trim_bits']} bits, aperture {flop['aperture_ps']:.2f} ps, Q for a late DIN {flop['sample_late']}")
+
+    # Fit the model and keep its parameters
+    params = fit_parameters(corner, survey, detail, hot, locks, pump, flop, carried)
+    params.save(folder / f"model_{corner.name}.json")
+    say(f"parameters written to {folder / f'model_{corner.name}.json'}")
+
+    figures = {
+        "inj_shift_pct_1p6": 100 * locks[max(fins)]["shift"],
+        "lock_width_pct_1p2": 200 * locks[min(fins)]["half"],
+        "lock_width_pct_1p6": 200 * locks[max(fins)]["half"],
+        "eta_1p2": params.eta[0],
+        "eta_1p6": params.eta[-1],
+        "ring_offset_ps_1p6": params.ring_offset_ps[-1],
+        "ring_slope_ps_per_pct_1p6": params.ring_slope_ps_per_pct[-1],
+        "flop_offset_ps": params.flop_offset_ps,
+        "trim_step_ps": params.trim_step_ps,
+        "aperture_ps": params.aperture_ps,
+        "pump_code1_up_na": params.pump_up_a[1] * 1e9,
+        "pump_code1_dn_na": params.pump_dn_a[1] * 1e9,
+        "temp_slope_pct_per_k": params.temp_slope_pct_per_k,
+    }
+    figures.update(loop_figures(params, fins))
+    own_end = resource.getrusage(resource.RUSAGE_SELF)
+    own = (own_end.ru_utime - own_start.ru_utime) + (own_end.ru_stime - own_start.ru_stime)
+    figures["spice_cpu_s"] = spice_cpu
+    figures["cpu_s"] = spice_cpu + own
+    return figures
