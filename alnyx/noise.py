@@ -475,6 +475,16 @@ def slopes(t, v, level, edge="rise"):
     return times, np.interp(times, t, derivative)
 
 
+def node_lag(reference, edges, period):
+    """Circular mean delay of edges after the reference edges, in cycles."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if reference.size < 1 or edges.size < 1:
+        raise NoiseError("a ring node has no edge before the first kick")
+    angle = 2 * np.pi * (edges[:, None] - reference[None, :]) / period
+    return float((np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi)) % 1.0)
+
+
 def edge_slope(t, v, level):
     """Mean magnitude of the slope of v at its crossings of level, both directions."""
     values = []
@@ -541,7 +551,14 @@ def isf_run(corner, folder, band, vctrl, f_ring, kicks, charge, bias_points):
     cycle = (t >= start) & (t <= start + fitted)
     swing = float(np.ptp(wave["v(s1p)"][cycle]))
     common = float(np.mean(wave["v(s1p)"][cycle]))
+
+    # Find how far each node lags S1P, for the ISF of the other nodes
     settled = (t > WARM_UP) & (t < times[0] - width)
+    reference = crossings(t[settled], wave["v(s1p)"][settled], common, hysteresis=0.1 * swing)
+    lags = []
+    for node in NODES:
+        edges = crossings(t[settled], wave[f"v({node})"][settled], common, hysteresis=0.1 * swing)
+        lags.append(node_lag(reference, edges, fitted))
     return {
         "positions": positions,
         "isf": isf,
@@ -552,6 +569,7 @@ def isf_run(corner, folder, band, vctrl, f_ring, kicks, charge, bias_points):
         "swing": swing,
         "common": common,
         "sense": (t[settled], wave["v(xph0.sense_p)"][settled]),
+        "lags": np.array(lags),
         "cpu": cpu,
     }
 
@@ -587,13 +605,23 @@ def read_printed(log, name):
     return float(match[-1])
 
 
-def node_noise(corner, folder, band, vctrl, voltages):
-    """Noise current density into S1P with every ring node held at each row of voltages.
+def node_noise(corner, folder, band, vctrl, voltages, weights):
+    """Noise with every ring node held at each row of voltages.
 
-    Returns the frequencies, one density row (A^2/Hz) for each bias point,
-    and the S1P capacitance to AC ground at the first point.
+    At every bias point two outputs are taken: the noise current into S1P
+    alone, and the sum of the currents into all eight nodes weighted by each
+    node's ISF at that point (rad/C), which is the phase drive of every
+    source, correlations between nodes included. Returns the frequencies,
+    the S1P densities (A^2/Hz) and the weighted densities (rad^2/s^2/Hz),
+    one row for each point, and the S1P capacitance to AC ground.
     """
     holds = [f"Vh_{node} {node} 0 dc {voltages[0][index]:.6f}" + (" ac 1" if node == "s1p" else "") for index, node in enumerate(NODES)]
+    sums = []
+    for point, row in enumerate(weights):
+        previous = "0"
+        for index, node in enumerate(NODES):
+            sums.append(f"Hw{point}_{index} w{point}_{index} {previous} Vh_{node} {row[index]:.6e}")
+            previous = f"w{point}_{index}"
     body = "\n".join(
         [
             ring_fixture(corner, band),
@@ -601,27 +629,32 @@ def node_noise(corner, folder, band, vctrl, voltages):
             "* ring nodes held at the bias points of the cycle",
             *holds,
             "Hsense sense 0 Vh_s1p 1",
+            "* ISF-weighted sums of the node currents",
+            *sums,
         ]
     )
     control = []
     outputs = []
+    plot = 1
     for point, row in enumerate(voltages):
         control += [f"alter vh_{node} dc = {row[index]:.6f}" for index, node in enumerate(NODES)]
-        control += [f"noise v(sense) vh_s1p {NOISE_SWEEP}", f"setplot noise{2 * point + 1}", f"wrdata node{point}.txt onoise_spectrum"]
-        outputs.append(f"node{point}.txt")
+        control += [f"noise v(sense) vh_s1p {NOISE_SWEEP}", f"setplot noise{plot}", f"wrdata node{point}.txt onoise_spectrum"]
+        control += [f"noise v(w{point}_{len(NODES) - 1}) vh_s1p {NOISE_SWEEP}", f"setplot noise{plot + 2}", f"wrdata drive{point}.txt onoise_spectrum"]
+        outputs += [f"node{point}.txt", f"drive{point}.txt"]
+        plot += 4
     control += [f"alter vh_{node} dc = {voltages[0][index]:.6f}" for index, node in enumerate(NODES)]
     control += ["ac lin 1 100meg 100meg", "let cnode = -imag(i(vh_s1p)) / (2 * pi * 1e8)", "print cnode"]
     cpu = run_deck(deck(corner, "Ring node noise", body, "\n".join(control), ".options sparse"), folder, "node_noise", outputs)
-    rows = []
+    rows = {"node": [], "drive": []}
     for output in outputs:
         table = read_columns(Path(folder) / output, "frequency")
         if "onoise_spectrum" not in table:
             raise NoiseError(f"{output}: no onoise_spectrum column")
-        rows.append(table["onoise_spectrum"] ** 2)
+        rows["node" if output.startswith("node") else "drive"].append(table["onoise_spectrum"] ** 2)
     capacitance = read_printed(Path(folder) / "node_noise.log", "cnode")
     if not capacitance > 0:
         raise NoiseError(f"S1P capacitance {capacitance:g} F is not positive")
-    return table["frequency"], np.array(rows), capacitance, cpu
+    return table["frequency"], np.array(rows["node"]), np.array(rows["drive"]), capacitance, cpu
 
 
 def receiver_noise(corner, folder, fin, common):
@@ -803,12 +836,16 @@ def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks
         raise NoiseError(f"kick shifts of {largest * 1e12:.3f} ps are not clear of the {kicked['residual'] * 1e12:.3f} ps fit residual")
     say(f"{kicks} kicks of {kick_charge * 1e15:.2f} fC: largest shift {largest * 1e12:.2f} ps, residual {kicked['residual'] * 1e15:.1f} fs")
 
+    # Weight every node's current by its own ISF, the S1P ISF delayed by its lag
+    weights = np.array([[periodic(kicked["positions"], kicked["isf"], (x - lag) % 1.0) for lag in kicked["lags"]] for x in positions_noise])
+
     # Take the node noise at the cycle's bias points
-    frequency, densities, c_node, used = node_noise(corner, folder, band, vctrl, kicked["voltages"])
+    frequency, densities, drives, c_node, used = node_noise(corner, folder, band, vctrl, kicked["voltages"], weights)
     cpu += used
     fit = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     fitted = np.array([fit_white_flicker(frequency[fit], row[fit]) for row in densities])
     white, flicker = fitted[:, 0], fitted[:, 1]
+    drive_fit = np.array([fit_white_flicker(frequency[fit], row[fit]) for row in drives])
     q_max = c_node * kicked["swing"]
     grid = (np.arange(512) + 0.5) / 512
     gamma = periodic(kicked["positions"], kicked["isf"], grid) * q_max
@@ -818,12 +855,18 @@ def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks
     say(f"S1P: {c_node * 1e15:.1f} fF, {kicked['swing']:.3f} V swing, q_max {q_max * 1e15:.1f} fC, "
         f"Gamma rms {gamma_rms:.3f}, dc {gamma_dc:+.3f}, device 1/f corner {corner_1f / 1e6:.2f} MHz")
 
-    # Shape the ring's own noise by the injection
+    # Take thermal noise from the weighted sum and flicker from Hajimiri's expression for independent nodes
     f = offsets()
-    thermal, upconverted = ring_phase_noise(f, kicked["positions"], kicked["isf"], positions_noise, white, flicker)
+    independent, upconverted = ring_phase_noise(f, kicked["positions"], kicked["isf"], positions_noise, white, flicker)
+    thermal = np.mean(drive_fit[:, 0]) / (2 * np.pi * f) ** 2
     free_1mhz = float(dbc(np.interp(1e6, f, thermal + upconverted)))
     highpass = injection_highpass(f, half_lock_hz)
     phase = {"ring_thermal": thermal * highpass, "ring_flicker": upconverted * highpass}
+    # Bound the flicker with every node's flicker fully correlated, which by symmetry is eight times the power
+    bounds = {
+        "ring_thermal_independent_nodes_ps": jitter_rms(f, dbc(independent * highpass), f_ring) * 1e12,
+        "ring_flicker_correlated_nodes_ps": jitter_rms(f, dbc(len(NODES) * upconverted * highpass), f_ring) * 1e12,
+    }
 
     # Pass the receiver's edge jitter below the corner
     rx_frequency, rx_out, rx_in, rx_slope, rx_swing, used = receiver_noise(corner, folder, fin_hz, kicked["common"])
@@ -875,6 +918,9 @@ def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks
         "gamma_dc": gamma_dc,
         "node_white_a2_hz": white.tolist(),
         "node_flicker_a2": flicker.tolist(),
+        "node_lags_cycles": kicked["lags"].tolist(),
+        "drive_white_rad2_s2_hz": drive_fit[:, 0].tolist(),
+        **bounds,
         "device_flicker_corner_hz": corner_1f,
         "free_running_l_1mhz_dbc_hz": free_1mhz,
         "receiver_slope_v_per_s": rx_slope,
