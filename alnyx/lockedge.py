@@ -1,0 +1,635 @@
+"""Lock edges, injection phase and sampler states on the reduced deck."""
+
+import os
+import re
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from alnyx.measure import MeasureError, circular_mean_degrees, crossings, edge_phase_degrees, wrap_degrees
+from alnyx.spice import SPICEINIT, Corner, SimulationError
+from alnyx.waves import WaveformError, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "alnyx.spice"
+STEPS_PER_CYCLE = 50
+EDGE = 1e-9
+
+# Pin loads of the blocks that the reduced deck leaves out
+DROPPED = {
+    "div8": {0: ("5f", "divider clock pin")},
+    "charge_pump": {0: ("3f", "pump UP switch gates and route"), 1: ("3f", "pump DN switch gates and route")},
+}
+LOGIC_LOAD = "5f"
+
+
+def say(text):
+    print(f"lockedge: {text}", flush=True)
+
+
+# Netlist parsing
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_ports(text, name):
+    """Port list of subcircuit name in a netlist's text."""
+    for line in logical_lines(text):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            return [port for port in fields[2:] if "=" not in port]
+    raise MeasureError(f"no .subckt {name} in the netlist")
+
+
+def trim_pins(text):
+    """The bbpd trim pins, least significant first."""
+    pins = [port for port in subckt_ports(text, "bbpd") if re.fullmatch(r"TRIM\d+", port, re.I)]
+    if not pins:
+        raise MeasureError("bbpd has no TRIM pins")
+    numbers = sorted(int(pin[4:]) for pin in pins)
+    if numbers != list(range(len(numbers))):
+        raise MeasureError(f"bbpd trim pins are not TRIM0..TRIM{len(numbers) - 1}: {pins}")
+    return [f"TRIM{number}" for number in numbers]
+
+
+def subckt_body(text, name):
+    """Ports and element lines of subcircuit name."""
+    lines = logical_lines(text)
+    for start, line in enumerate(lines):
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
+            break
+    else:
+        raise MeasureError(f"no .subckt {name} in the netlist")
+    body = []
+    for line in lines[start + 1:]:
+        if line.split()[0].lower() == ".ends":
+            return subckt_ports(text, name), body
+        body.append(line)
+    raise MeasureError(f".subckt {name} has no .ends")
+
+
+def reduced_top(text):
+    """The top level's body with the pump and divider removed, as top-level lines.
+
+    The removed blocks' input pins are replaced by their estimated gate and
+    route load, and wire capacitors left on a net with nothing else on it
+    are dropped, since such a net has no DC path.
+    """
+    ports, body = subckt_body(text, "alnyx")
+    kept = []
+    loads = []
+    for line in body:
+        fields = line.split()
+        if fields[0][0].upper() == "X":
+            model = [field for field in fields[1:] if "=" not in field][-1].lower()
+            if model in DROPPED:
+                for pin, (value, reason) in DROPPED[model].items():
+                    loads.append((fields[1 + pin], value, reason))
+                continue
+        kept.append(fields)
+
+    # Drop capacitors whose net has lost every other connection
+    uses = {}
+    for fields in kept:
+        for net in element_nets(fields):
+            uses[net.lower()] = uses.get(net.lower(), 0) + 1
+    for net, _, _ in loads:
+        uses[net.lower()] = uses.get(net.lower(), 0) + 1
+    lines = []
+    for fields in kept:
+        if fields[0][0].upper() == "C" and any(uses[net.lower()] == 1 and net.upper() != "VSS" for net in fields[1:3]):
+            continue
+        lines.append(" ".join(fields))
+    for number, (net, value, reason) in enumerate(loads):
+        lines.append(f"Cpin{number} {net} VSS {value} $ {reason}")
+    return ports, lines
+
+
+def element_nets(fields):
+    kind = fields[0][0].upper()
+    if kind == "X":
+        return [field for field in fields[1:] if "=" not in field][:-1]
+    if kind in "RCLVI":
+        return fields[1:3]
+    if kind == "M":
+        return fields[1:5]
+    return []
+
+
+# Deck
+
+@dataclass
+class Plateau:
+    """One held setting of the staircase: VCTRL, injection and trim code."""
+    vctrl: float
+    length: float
+    inject: bool = True
+    trim: int = None
+    band: int = None
+    ramp: float = EDGE
+
+
+@dataclass
+class Setup:
+    corner: Corner
+    netlist: Path
+    folder: Path
+    fin: float
+    vin_pp: float = 0.2
+    band: int = 0
+    temp: float = None
+    top: Path = TOP
+    cpu: float = 0.0
+    runs: int = 0
+    pins: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.folder = Path(self.folder)
+        self.pins = trim_pins(Path(self.netlist).read_text())
+
+    @property
+    def mid_code(self):
+        return 1 << (len(self.pins) - 1)
+
+
+def schedule(plateaus, start):
+    """Start and stop times of each plateau's hold, and the end of the staircase.
+
+    Each plateau after the first is reached by a ramp of its own length.
+    """
+    spans = []
+    now = start
+    for number, plateau in enumerate(plateaus):
+        if number:
+            now += plateau.ramp
+        spans.append((now, now + plateau.length))
+        now += plateau.length
+    return spans, now
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def staircase(values, spans, ramp=None):
+    """PWL points that hold values[k] over spans[k] and ramp between them.
+
+    The ramp fills the gap between spans unless a shorter ramp is given.
+    """
+    points = [(0.0, values[0])]
+    for value, (begin, end) in zip(values, spans):
+        if points[-1][1] != value:
+            gap = begin - points[-1][0]
+            rise = gap if ramp is None else min(ramp, gap)
+            points.append((begin - rise, points[-1][1]))
+        points.append((begin, value))
+        points.append((end, value))
+    return points
+
+
+def build_deck(setup, plateaus, output, save, start=10e-9, delay=0.0):
+    """The reduced deck running a staircase of held plateaus after start."""
+    corner = setup.corner
+    vdd = corner.vdd
+    ports, lines = reduced_top(Path(setup.top).read_text())
+    spans, stop = schedule(plateaus, start)
+
+    # Hold the first setting through the start, so the ring starts in it
+    vctrl = staircase([p.vctrl for p in plateaus], spans)
+    vctrl[0] = (0.0, plateaus[0].vctrl)
+    inject = staircase([vdd if p.inject else 0.0 for p in plateaus], spans, ramp=EDGE)
+    codes = [setup.mid_code if p.trim is None else p.trim for p in plateaus]
+    for code in codes:
+        if not 0 <= code < 2 * setup.mid_code:
+            raise MeasureError(f"trim code {code} outside {len(setup.pins)} bits")
+
+    sources = [f"Vinj_en INJ_EN 0 {pwl(inject)}"]
+    bands = [setup.band if p.band is None else p.band for p in plateaus]
+    for bit in range(3):
+        levels = [vdd * (band >> bit & 1) for band in bands]
+        sources.append(f"Vband{bit} BAND{bit} 0 {pwl(staircase(levels, spans, ramp=100e-12))}")
+    top_trims = [port for port in ports if re.fullmatch(r"TRIM\d+", port, re.I)]
+    if len(top_trims) != len(setup.pins):
+        raise MeasureError(f"the top has {len(top_trims)} trim pins and bbpd has {len(setup.pins)}")
+    for bit, pin in enumerate(setup.pins):
+        levels = [vdd * (code >> bit & 1) for code in codes]
+        sources.append(f"Vtrim{bit} {pin} 0 {pwl(staircase(levels, spans, ramp=50e-12))}")
+
+    # Loads of the outputs that leave the block
+    loads = []
+    for port in ports:
+        if re.fullmatch(r"PH\d", port, re.I):
+            loads.append(f"Cload_{port} {port} 0 150f")
+        elif port.upper() in ("SAMPLE", "PRESENT_A", "PRESENT_B", "QUARTER"):
+            loads.append(f"Cload_{port} {port} 0 {LOGIC_LOAD}")
+
+    temp = "" if setup.temp is None else f".option temp={setup.temp:g}\n"
+    period = 1.0 / setup.fin
+    step = period / STEPS_PER_CYCLE
+    vectors = " ".join(save)
+    body = "\n".join(lines)
+    return f"""* Alnyx lock-edge bench at {corner.name}
+.include {corner.header}
+.include {setup.netlist}
+{temp}.option method=trap
+
+* supply, bias and ground
+Vdd VDD 0 {vdd:g}
+Vss VSS 0 0
+Ibias VDD IBIAS 20u
+
+* Drive the forwarded clock as a sine through 50 ohm a leg, {setup.vin_pp * 1e3:g} mVpp differential.
+Vckp ckp_src 0 sin(0.9 {setup.vin_pp / 2:g} {setup.fin:.9e} {delay:.6e})
+Vckn ckn_src 0 sin(0.9 {-setup.vin_pp / 2:g} {setup.fin:.9e} {delay:.6e})
+Rckp ckp_src CKP 50
+Rckn ckn_src CKN 50
+
+* VCTRL held by the bench, injection and trim codes as register levels
+Vvctrl vctrl 0 {pwl(vctrl)}
+{chr(10).join(sources)}
+
+* the top level less the pump and divider
+{body}
+
+* output loads
+{chr(10).join(loads)}
+
+* kick the ring
+.ic v(s1p)={vdd:g} v(s1n)={plateaus[0].vctrl:.4f}
+
+.control
+save {vectors}
+tran {step:.6e} {stop:.6e} 0 {step:.6e}
+wrdata {output} {vectors}
+quit
+.endc
+.end
+""", spans, stop
+
+
+# Runs
+
+RING = ("v(s1p)", "v(s1n)")
+INPUT = ("v(ckp)", "v(ckn)")
+
+
+@dataclass
+class Job:
+    name: str
+    plateaus: list
+    save: list
+    start: float = 10e-9
+    spans: list = None
+    table: dict = None
+
+
+SLOTS = threading.BoundedSemaphore(2)
+TALLY = threading.Lock()
+
+
+def run_job(setup, job):
+    """Run one job's staircase and read its waveforms into job.table.
+
+    Its CPU seconds are added to setup.cpu. A failed run, an error line or a
+    short waveform raises SimulationError.
+    """
+    folder = setup.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    output = f"{job.name}.txt"
+    text, job.spans, stop = build_deck(setup, job.plateaus, output, job.save, start=job.start)
+    (folder / f"{job.name}.sp").write_text(text)
+    (folder / output).unlink(missing_ok=True)
+    with SLOTS, open(folder / f"{job.name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{job.name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with TALLY:
+        setup.cpu += cpu
+        setup.runs += 1
+    check_run(folder, job, process.returncode, stop)
+    say(f"{job.name}: {len(job.plateaus)} plateaus, {stop * 1e9:.0f} ns, {cpu:.1f} s CPU")
+    return job
+
+
+def run_jobs(setup, jobs):
+    """Run jobs side by side, two at a time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda job: run_job(setup, job), jobs))
+
+
+def both(first, second):
+    """Call two searches side by side and return both results."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        one = pool.submit(first)
+        two = pool.submit(second)
+        return one.result(), two.result()
+
+
+def check_run(folder, job, code, stop):
+    log = folder / f"{job.name}.log"
+    lines = log.read_text(errors="replace").splitlines()
+    errors = [line for line in lines if line.lower().startswith("error")]
+    if code != 0 or errors:
+        detail = errors[0] if errors else f"exit code {code}"
+        raise SimulationError(f"{folder / job.name}.sp: {detail} (see {log})")
+    job.table = read_table(folder / f"{job.name}.txt", required=job.save)
+    if job.table["time"][-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{job.name}: the run stopped at {job.table['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.2f}")
+
+
+def ring_edges(table):
+    return crossings(table["time"], table[RING[0]] - table[RING[1]], 0.0, hysteresis=0.05)
+
+
+def ring_crossings(table):
+    """Rising and falling crossings of stage 1's differential output, in time order."""
+    t = table["time"]
+    difference = table[RING[0]] - table[RING[1]]
+    both = np.concatenate([crossings(t, difference, 0.0, "rise", 0.05), crossings(t, difference, 0.0, "fall", 0.05)])
+    return np.sort(both)
+
+
+def input_edges(table):
+    return crossings(table["time"], table[INPUT[0]] - table[INPUT[1]], 0.0, hysteresis=0.02)
+
+
+# Measurements on plateaus
+
+def plateau_frequency(crossings_both, span, settle):
+    """Mean frequency from the rising and falling crossings inside one plateau after settle.
+
+    The count is cut to whole periods between crossings of the same
+    direction, so a duty-cycle error does not bias it.
+    """
+    begin, end = span
+    inside = np.sort(np.asarray(crossings_both, dtype=float))
+    inside = inside[(inside >= begin + settle) & (inside <= end)]
+    last = (inside.size - 1) // 2 * 2
+    if last < 2:
+        raise MeasureError(f"{inside.size} crossings in the plateau at {begin * 1e9:.1f} ns, so no frequency")
+    return (last / 2) / (inside[last] - inside[0])
+
+
+@dataclass
+class Hold:
+    """The injection state over the end of one held plateau."""
+    locked: bool
+    phase_deg: float
+    drift_deg: float
+    edges: int
+
+
+def plateau_lock(reference, edges, span, hold, tolerance_deg=8.0, ratio=4, settle=5e-9):
+    """Lock state over the last hold seconds of a plateau.
+
+    A ring period that does not hold ratio input periods after settle is a
+    slip. Otherwise the ring counts as locked when the unwrapped injection
+    phase moves less than tolerance_deg over the hold window, or when it
+    moves more but slows down: its rate over the last third of the window is
+    under 0.7 of its rate over the first third. Near a lock edge a locked
+    phase converges ever more slowly while a slipping one speeds up after
+    the bottleneck, so the rate's trend tells them apart sooner than the
+    drift alone.
+    """
+    begin, end = span
+    if hold > (end - begin) * (1 + 1e-6):
+        raise MeasureError("hold window longer than the plateau")
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    times, phases = edge_phase_degrees(reference, edges)
+    inside = (times >= end - hold) & (times <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"{np.count_nonzero(inside)} ring edges in the hold window at {end * 1e9:.1f} ns")
+
+    # Count input periods in each ring period
+    ring = edges[(edges >= begin + settle) & (edges <= end)]
+    counts = np.diff(np.searchsorted(reference, ring))
+    slipped = bool(np.any(counts != ratio))
+
+    # Compare the phase rate at the start and end of the window
+    t = times[inside]
+    path = np.degrees(np.unwrap(np.radians(phases[inside])))
+    drift = float(path.max() - path.min())
+    third = max(2, t.size // 3)
+    early = np.polyfit(t[:third], path[:third], 1)[0] if third >= 2 else 0.0
+    late = np.polyfit(t[-third:], path[-third:], 1)[0]
+    converging = abs(late) < 0.7 * abs(early)
+    locked = not slipped and (drift <= tolerance_deg or converging)
+    return Hold(locked, circular_mean_degrees(phases[inside]), drift, int(np.count_nonzero(inside)))
+
+
+def detune_pct(fin, ring_hz):
+    """Input frequency less M times the ring's free-running one, in % of the input."""
+    return 100.0 * (fin - 4.0 * np.asarray(ring_hz, dtype=float)) / fin
+
+
+class FreeCurve:
+    """Free-running ring frequency against VCTRL, from measured points."""
+
+    def __init__(self, vctrl, hz):
+        vctrl = np.asarray(vctrl, dtype=float)
+        hz = np.asarray(hz, dtype=float)
+        if vctrl.size < 2 or vctrl.shape != hz.shape or not np.all(np.isfinite(hz)):
+            raise MeasureError("a free-running curve needs two or more finite points")
+        order = np.argsort(vctrl)
+        self.vctrl = vctrl[order]
+        self.hz = hz[order]
+        if np.any(np.diff(self.hz) >= 0):
+            raise MeasureError("the ring does not slow monotonically as VCTRL rises")
+        degree = min(2, self.vctrl.size - 1)
+        self.fit = np.polyfit(self.vctrl, self.hz, degree)
+
+    def frequency(self, vctrl):
+        return np.polyval(self.fit, vctrl)
+
+    def gain(self, vctrl):
+        return np.polyval(np.polyder(self.fit), vctrl)
+
+    def vctrl_at(self, hz):
+        """VCTRL where the fitted curve gives hz, by secant steps from the nearest point."""
+        nearest = int(np.argmin(np.abs(self.hz - hz)))
+        v0, v1 = self.vctrl[nearest], self.vctrl[nearest] + 1e-3
+        for _ in range(30):
+            f0, f1 = self.frequency(v0) - hz, self.frequency(v1) - hz
+            if f1 == f0:
+                break
+            v0, v1 = v1, v1 - f1 * (v1 - v0) / (f1 - f0)
+            if abs(v1 - v0) < 1e-7:
+                return float(v1)
+        raise MeasureError(f"no VCTRL gives {hz / 1e6:.2f} MHz on the fitted curve")
+
+
+# Searches
+
+FREE_PLATEAU = 12e-9
+FREE_SETTLE = 4e-9
+ACQUIRE = 20e-9
+SURVEY = (0.6, 1.2, 1.8, 2.4, 3.0, 3.8)
+SURVEY_PLATEAU = 16e-9
+SURVEY_HOLD = 8e-9
+REFINE_PLATEAU = 25e-9
+REFINE_HOLD = 12e-9
+APPROACH = 20e-9
+APPROACH_HOLD = 12e-9
+
+
+def free_frequencies(setup, vctrls, name, bands=None):
+    """Free-running ring frequency at each VCTRL (injection gated off), in one staircase."""
+    bands = bands or [None] * len(vctrls)
+    plateaus = [Plateau(v, FREE_PLATEAU, inject=False, band=b) for v, b in zip(vctrls, bands)]
+    job = Job(name, plateaus, list(RING))
+    run_jobs(setup, [job])
+    edges = ring_crossings(job.table)
+    return np.array([plateau_frequency(edges, span, FREE_SETTLE) for span in job.spans])
+
+
+def band_search(setup, vctrl=0.8):
+    """Band whose free-running frequency at vctrl lies nearest fin/4, and that frequency."""
+    hz = free_frequencies(setup, [vctrl] * 8, "bands", bands=list(range(8)))
+    for band, value in enumerate(hz):
+        say(f"band {band} at {vctrl:g} V runs at {value / 1e6:.1f} MHz")
+    band = int(np.argmin(np.abs(hz - setup.fin / 4)))
+    return band, float(hz[band])
+
+
+def centre_vctrl(setup, guess, spacing=0.01, points=7, iterations=3):
+    """VCTRL whose free-running frequency is fin/4, and the curve around it.
+
+    Each iteration runs a staircase of points spaced by spacing around the
+    guess; the secant between the two points that bracket fin/4 gives the
+    next guess, until the bracket lies inside the staircase.
+    """
+    target = setup.fin / 4
+    for number in range(iterations):
+        vctrls = guess + spacing * (np.arange(points) - (points - 1) / 2)
+        hz = free_frequencies(setup, vctrls, f"free{number}")
+        say("free-running " + ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in zip(vctrls, hz)))
+        above = np.flatnonzero(hz >= target)
+        below = np.flatnonzero(hz < target)
+        if above.size and below.size and above.max() + 1 in below:
+            k = int(above.max())
+            guess = vctrls[k] + (target - hz[k]) * (vctrls[k + 1] - vctrls[k]) / (hz[k + 1] - hz[k])
+            if 1 <= k < points - 2:
+                return float(guess), FreeCurve(vctrls, hz)
+        else:
+            gain = (hz[-1] - hz[0]) / (vctrls[-1] - vctrls[0])
+            guess = float(vctrls[points // 2] + (target - hz[points // 2]) / gain)
+    raise MeasureError(f"the free-running ring did not bracket {target / 1e6:.2f} MHz in {iterations} staircases")
+
+
+def vctrl_for_detune(setup, curve, detune):
+    """VCTRL at which the input lies detune % above M times the free-running ring."""
+    return curve.vctrl_at(setup.fin * (1 - detune / 100.0) / 4)
+
+
+def held_plateaus(setup, curve, centre, detunes, length):
+    """Acquire at the centre, then hold each detune in turn."""
+    plateaus = [Plateau(centre, ACQUIRE)]
+    return plateaus + [Plateau(vctrl_for_detune(setup, curve, d), length) for d in detunes]
+
+
+def first_unlocked(job, hold, skip=1):
+    """Index, among the plateaus after skip, of the first one out of lock (None if all hold)."""
+    inputs = input_edges(job.table)
+    ring = crossings(job.table["time"], job.table[RING[0]] - job.table[RING[1]], 0.0, hysteresis=0.05)
+    states = [plateau_lock(inputs, ring, span, hold) for span in job.spans]
+    if not states[0].locked and skip:
+        raise MeasureError(f"{job.name}: the ring does not lock at the centre")
+    for index, state in enumerate(states[skip:]):
+        if not state.locked:
+            return index, states
+    return None, states
+
+
+def edge_search(setup, curve, centre, side, rounds=2, sections=3, extend=2):
+    """Detune (%) of one lock edge, bracketed by held plateaus.
+
+    side is +1 for the high edge (input fast of the ring) and -1 for the low
+    one. A survey walks outward from the centre until lock fails; each round
+    then holds sections points inside the bracket, outward in turn, and keeps
+    the last locked and first unlocked of them. Returns (edge, bracket).
+    """
+    name = "high" if side > 0 else "low"
+    survey = list(SURVEY)
+    inner = 0.0
+    outer = None
+    for number in range(extend):
+        detunes = [side * d for d in survey]
+        job = Job(f"{name}_survey{number}", held_plateaus(setup, curve, centre, detunes, SURVEY_PLATEAU), list(INPUT + RING))
+        run_jobs(setup, [job])
+        index, states = first_unlocked(job, SURVEY_HOLD)
+        say(f"{name} survey: " + ", ".join(f"{d:+.2f}% {'locked' if s.locked else 'slips'}" for d, s in zip(detunes, states[1:])))
+        if index is not None:
+            outer = survey[index]
+            inner = survey[index - 1] if index else inner
+            break
+        inner = survey[-1]
+        survey = [inner + step for step in SURVEY]
+    if outer is None:
+        raise MeasureError(f"no {name} lock edge within {inner:.1f}% of the centre")
+
+    for number in range(rounds):
+        points = [inner + (outer - inner) * k / (sections + 1) for k in range(1, sections + 1)]
+        detunes = [side * d for d in [inner] + points]
+        plateaus = held_plateaus(setup, curve, centre, detunes, REFINE_PLATEAU)
+        plateaus[1].length = APPROACH_HOLD
+        plateaus[1].ramp = APPROACH
+        job = Job(f"{name}_refine{number}", plateaus, list(INPUT + RING))
+        run_jobs(setup, [job])
+        index, states = first_unlocked(job, REFINE_HOLD, skip=2)
+        if not states[1].locked and inner > 0:
+            raise MeasureError(f"{name} edge: lock fails at {side * inner:+.3f}%, inside the bracket")
+        say(f"{name} round {number}: " + ", ".join(f"{side * d:+.3f}% {'locked' if s.locked else 'slips'}" for d, s in zip(points, states[2:])))
+        if index is None:
+            inner = points[-1]
+        else:
+            outer = points[index]
+            inner = points[index - 1] if index else inner
+    return side * 0.5 * (inner + outer), (side * inner, side * outer)
+
+
+def lock_edges(corner, netlist, folder, fin_hz, vin_pp, band, vctrl, curve=None):
+    """Low and high lock edges (%) at a held VCTRL with tracking held, and the CPU seconds.
+
+    Each edge is the detune of the input from four times the ring's
+    free-running frequency, (fin - 4 f_free) / fin, at which injection lock
+    fails: the low edge is negative (input slow of the ring) and the high
+    edge positive. vctrl is the held VCTRL at which the ring's free-running
+    frequency is the reference (normally the centre, where it is fin/4).
+    Returns (low_pct, high_pct, cpu_s).
+    """
+    setup = Setup(corner, netlist, folder, fin_hz, vin_pp, band)
+    low, high = edges_at(setup, vctrl, curve)
+    return low, high, setup.cpu
+
+
+def edges_at(setup, vctrl, curve=None):
+    if curve is None:
+        vctrls = vctrl + 0.01 * (np.arange(7) - 3)
+        curve = FreeCurve(vctrls, free_frequencies(setup, vctrls, "free_edges"))
+    reference = detune_pct(setup.fin, curve.frequency(vctrl))
+    (low, _), (high, _) = both(
+        lambda: edge_search(setup, curve, vctrl, -1),
+        lambda: edge_search(setup, curve, vctrl, +1),
+    )
+    return float(low - reference), float(high - reference)
