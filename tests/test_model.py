@@ -375,3 +375,136 @@ def test_broken_parameter_files_fail(tmp_path, params):
     path.write_text(json.dumps(data))
     with pytest.raises(ModelError):
         Parameters.load(path)
+
+
+# Model bench measurements
+
+from alnyx import modelbench  # noqa: E402
+from alnyx.measure import MeasureError  # noqa: E402
+
+TOP_TEXT = """* top
+.subckt bbpd CKA CKB DIN TRIM0 TRIM1
++ Q QB VDD VSS
+.ends
+.subckt charge_pump UP DN WIN HOLD FORCE FDIR PRESET ICP0 ICP1 NBIAS VCTRL VDD VSS
+.ends
+.subckt top A B
+Xtrack tap7 tap1 tap0 t0 t1 {q} {qb} VDD VSS bbpd
+Xpres tap4 tap4 rep VSS VSS pa pab VDD VSS bbpd
+Xcp sample sampleb win hold force fdir preset icp0 icp1
++ nbias vctrl VDD VSS charge_pump
+.ends
+"""
+
+
+def test_ports_and_sampler_wiring(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(TOP_TEXT.format(q="sample", qb="sampleb"))
+    assert modelbench.subckt_ports(path, "bbpd") == ["CKA", "CKB", "DIN", "TRIM0", "TRIM1", "Q", "QB", "VDD", "VSS"]
+    assert modelbench.sampler_wiring(path, top=path) == {"UP": "Q", "DN": "QB"}
+    path.write_text(TOP_TEXT.format(q="sampleb", qb="sample"))
+    assert modelbench.sampler_wiring(path, top=path) == {"UP": "QB", "DN": "Q"}
+    path.write_text(TOP_TEXT.format(q="other", qb="sampleb"))
+    with pytest.raises(modelbench.BenchError):
+        modelbench.sampler_wiring(path, top=path)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.subckt_ports(path, "ring")
+
+
+def test_pulled_frequency_over_whole_turns():
+    fin, ring = 1.6e9, 380e6
+    times = np.arange(0, 30e-9, 1 / ring)
+    phases = (360.0 * (fin - 4 * ring) * times + 17.0) % 360.0 - 180.0
+    assert modelbench.pulled_frequency(times, phases, fin) == pytest.approx(ring, rel=1e-9)
+    ring = 420e6
+    times = np.arange(0, 30e-9, 1 / ring)
+    phases = (360.0 * (fin - 4 * ring) * times) % 360.0 - 180.0
+    assert modelbench.pulled_frequency(times, phases, fin) == pytest.approx(ring, rel=1e-9)
+    with pytest.raises(MeasureError):
+        modelbench.pulled_frequency(times[:20], np.zeros(20), fin)
+
+
+def test_tap_lag_and_presence_phase():
+    period = 2.5e-9
+    ph0 = np.arange(10) * period + 1e-9
+    taps = {"tap0": ph0 + 3e-12, "tap7": ph0 - period / 8, "tap1": ph0 + period / 8}
+    assert modelbench.tap_lag(taps, 0, 30e-9) == pytest.approx(3e-12, abs=1e-16)
+    taps["tap0"] = ph0 - 5e-12
+    assert modelbench.tap_lag(taps, 0, 30e-9) == pytest.approx(-5e-12, abs=1e-16)
+    with pytest.raises(MeasureError):
+        modelbench.tap_lag(taps, 0, 3e-9)
+    fin = 1.6e9
+    data = np.arange(60) / fin
+    clocks = np.arange(10) * period + 100 / 360 / fin
+    assert modelbench.presence_phase(clocks, data, 0, 30e-9, fin) == pytest.approx(100.0, abs=1e-6)
+    clocks = np.arange(10) * period + 300 / 360 / fin
+    assert modelbench.presence_phase(clocks, data, 0, 30e-9, fin) == pytest.approx(300.0, abs=1e-6)
+
+
+def adler_result(half=0.024, shift=-0.007, centre_psi=40.0, offset=4.0, slope=2.5, free=400e6):
+    """A lock run's measurements made from the model's own equations."""
+    injected = free * (1 + shift)
+    result = {"free_hz": free, "far_high_hz": injected + 1e6, "far_low_hz": injected - 1e6}
+    for name, share in (("held_low", 0.5), ("held_high", -0.2)):
+        detune = share * half
+        fin = 4 * injected / (1 + detune)
+        result[f"{name}_fin"] = fin
+        result[f"{name}_psi"] = centre_psi + math.degrees(math.asin(-detune / half))
+        result[f"{name}_lag_ps"] = offset + slope * 100 * detune
+        result[f"{name}_presence"] = (result[f"{name}_psi"] - centre_psi + 95.0) % 360
+    return result
+
+
+def test_lock_fit_recovers_the_adler_parameters():
+    fit = modelbench.fit_lock(adler_result())
+    assert fit["shift"] == pytest.approx(-0.007, rel=1e-6)
+    assert fit["half"] == pytest.approx(0.024, rel=1e-6)
+    assert fit["centre_psi"] == pytest.approx(40.0, abs=1e-6)
+    assert fit["ring_offset_ps"] == pytest.approx(4.0, rel=1e-6)
+    assert fit["ring_slope_ps_per_pct"] == pytest.approx(2.5, rel=1e-6)
+    assert fit["presence_phase_deg"] == pytest.approx(95.0, abs=1e-6)
+    wide = modelbench.fit_lock(adler_result(half=0.048, slope=-1.0))
+    assert wide["half"] == pytest.approx(0.048, rel=1e-6)
+    assert wide["ring_slope_ps_per_pct"] == pytest.approx(-1.0, rel=1e-6)
+
+
+def test_lock_fit_rejects_a_phase_that_moves_the_wrong_way():
+    result = adler_result()
+    result["held_low_psi"], result["held_high_psi"] = result["held_high_psi"], result["held_low_psi"]
+    with pytest.raises(MeasureError):
+        modelbench.fit_lock(result)
+
+
+def test_band_table_scales_unmeasured_bands():
+    survey = [800e6, 650e6, 550e6, 470e6, 400e6, 350e6, 310e6, 280e6]
+    detail = {4: {0.7: 520e6, 0.75: 460e6, 0.85: 340e6, 0.9: None},
+              7: {0.7: 380e6, 0.75: 330e6, 0.85: 240e6, 0.9: 200e6}}
+    points, curves = modelbench.band_table(survey, detail)
+    assert points == [0.7, 0.75, 0.8, 0.85, 0.9]
+    assert curves[4] == [520e6, 460e6, 400e6, 340e6, None]
+    assert curves[2][0] == pytest.approx(520e6 * 550 / 400)
+    assert curves[2][-1] is None
+    assert curves[6][-1] == pytest.approx(200e6 * 310 / 280)
+    survey[3] = None
+    with pytest.raises(MeasureError):
+        modelbench.band_table(survey, detail)
+
+
+def test_flop_ramp_finds_the_flip_and_its_chatter():
+    ramp = modelbench.FlopRamp("f", 4, 10.0, 1.0, 20)
+    period = 2.5e-9
+    first = 1e-9
+    reads = first + period / 4 + period / 2 + np.arange(20) * period
+    times = np.sort(np.concatenate([reads - 0.3e-9, reads + 0.3e-9]))
+    levels = np.zeros(20)
+    levels[8:] = 1.8
+    table = {"time": times, "v(f_q)": np.repeat(levels, 2)}
+    low, high, start = ramp.flip(table, 1 / period, 1.8, first)
+    assert (low, high, start) == (pytest.approx(2.5), pytest.approx(2.5), 0)
+    levels[10] = 0.0
+    table["v(f_q)"] = np.repeat(levels, 2)
+    low, high, _ = ramp.flip(table, 1 / period, 1.8, first)
+    assert (low, high) == (pytest.approx(-0.5), pytest.approx(2.5))
+    table["v(f_q)"] = np.zeros(40)
+    with pytest.raises(MeasureError):
+        ramp.flip(table, 1 / period, 1.8, first)
