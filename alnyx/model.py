@@ -746,10 +746,15 @@ def track_lock_time(calibration, detune, phase_deg, run_s=6e-6, final_s=1.5e-6, 
     return math.inf if settled is None else settled
 
 
-def modulation_gain(calibration, modulation_hz, depth=5e-4, periods=3, settle=1, icp=1, seed=5):
-    """Gain from a sinusoidal input-frequency modulation to the ring's free-running frequency."""
+def modulation_gain(calibration, modulation_hz, depth=5e-4, span_s=200e-6, settle=1, icp=1, seed=5):
+    """Gain from a sinusoidal input-frequency modulation to the ring's free-running frequency.
+
+    The fit runs over whole modulation periods, at least span_s long, because
+    the dither of the loop is a large share of a 0.05% modulation.
+    """
     plant = hand_over(calibration, seed=seed)
     centre_in = plant.fin_hz
+    periods = max(3, math.ceil(span_s * modulation_hz))
     span = (periods + settle) / modulation_hz
     cycles = int(span * centre_in / plant.params.m / 8) + 1
 
