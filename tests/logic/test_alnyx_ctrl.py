@@ -515,7 +515,7 @@ async def presence_crossing(dut):
     checks = Checks("presence_crossing")
     params = copy.deepcopy(load_parameters("tt"))
     # PH4 crosses the input edge where sin(psi) = 0.5, half way from the centre to the fast edge
-    params.presence_phase_deg = -30.0
+    params.presence_phase_deg = [-30.0] * len(params.fin_hz)
     reference = calibrate(params, 1.6e9)
     harness = Harness(dut, params, fin_hz=1.6e9)
     await harness.start()
@@ -539,7 +539,7 @@ async def presence_crossing(dut):
     # Move the tracking point onto the crossing with a sampler offset, and watch for slips
     if result["ok"]:
         half = params.half_lock_hz(1.6e9)
-        shift = params.ring_slope_ps_per_pct * 100 * half / 400e6 * 0.5
+        shift = params.at("ring_slope_ps_per_pct", 1.6e9) * 100 * half / 400e6 * 0.5
         harness.plant.params.flop_offset_ps -= shift
         tasks = [cocotb.start_soon(monitor()), cocotb.start_soon(monitor_down())]
         await harness.wait_cycles(500)
@@ -549,14 +549,15 @@ async def presence_crossing(dut):
         position = sum(math.sin(math.radians(c.phase_deg)) for c in run) / len(run)
         cocotb.log.info("tracking at sin(psi) %+.3f after the offset", position)
         # Put the PH4 crossing exactly where the ring now dithers, near half the half width
-        harness.plant.params.presence_phase_deg = -math.degrees(math.asin(position))
+        harness.plant.params.presence_phase_deg = [-math.degrees(math.asin(position))] * len(params.fin_hz)
         start = harness.now_s()
         await harness.wait_cycles(3000)
         for task in tasks:
             task.cancel()
         run = harness.since(start)
         checks.check("ring sits at half the half width", 0.35 < abs(position) < 0.65, f"sin(psi) {position:+.2f}")
-        present_a = [int(math.sin(math.radians(c.phase_deg + params.presence_phase_deg)) > 0) for c in run]
+        crossing_deg = params.at("presence_phase_deg", 1.6e9)
+        present_a = [int(math.sin(math.radians(c.phase_deg + crossing_deg)) > 0) for c in run]
         crossings = sum(1 for a, b in zip(present_a, present_a[1:]) if a != b)
         checks.check("PH4 sample crosses the edge", crossings >= 10, f"{crossings} crossings")
         checks.check("no slip flagged", not [t for t in slips if t >= start])
@@ -649,7 +650,7 @@ async def cal_fail_asymmetry(dut):
     params = copy.deepcopy(load_parameters("tt"))
     # A 2% lock range and a 2.6% rise of the ring with injection put the free-running centre beyond the width
     params.eta = [efficiency_for(0.02)] * len(params.eta)
-    params.inj_shift_pct = 2.6
+    params.inj_shift_pct = [2.6] * len(params.fin_hz)
     await cal_fail_case(dut, "cal_fail_asymmetry", params, DEFAULT_LIMIT)
 
 
@@ -657,7 +658,7 @@ async def cal_fail_asymmetry(dut):
 async def cal_fail_far_asymmetry(dut):
     params = copy.deepcopy(load_parameters("tt"))
     # Injection raises the ring 6%, past the whole 4.75% range, so centring starts in a fast slip
-    params.inj_shift_pct = 6.0
+    params.inj_shift_pct = [6.0] * len(params.fin_hz)
     await cal_fail_case(dut, "cal_fail_far_asymmetry", params, DEFAULT_LIMIT)
 
 
