@@ -357,9 +357,18 @@ async def calibrate_and_lock_after_start(harness, checks):
     return locked is not None and locked.plant_locked
 
 
-@cocotb.test(skip=not selected("clock_absent_at_handover"))
-async def clock_absent_at_handover(dut):
-    checks = Checks("clock_absent_at_handover")
+@cocotb.test(skip=not selected("clock_absent_at_handover_short"))
+async def clock_absent_at_handover_short(dut):
+    await clock_absent_at_handover(dut, "clock_absent_at_handover_short", 6e-6)
+
+
+@cocotb.test(skip=not selected("clock_absent_at_handover_long"))
+async def clock_absent_at_handover_long(dut):
+    await clock_absent_at_handover(dut, "clock_absent_at_handover_long", 15e-6)
+
+
+async def clock_absent_at_handover(dut, name, duration_s):
+    checks = Checks(name)
     params = load_parameters("tt")
     harness = Harness(dut, params, fin_hz=1.6e9)
     await harness.start()
@@ -368,27 +377,36 @@ async def clock_absent_at_handover(dut):
     if not checks.check("closing count reached", closing is not None):
         finish([checks])
         return
+    trim = int(dut.TRIM.value)
 
-    # Remove the clock 2 us before the closing count ends, for 6 us
+    # Remove the clock 2 us before the closing count ends
     await harness.wait_time(8e-6)
     harness.plant.clock_present = False
     removed = harness.now_s()
     handover = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["HANDOVER"], 10e-6)
     checks.check("hand-over waits", handover is not None)
-    await harness.wait_time(removed + 6e-6 - harness.now_s())
+    await harness.wait_time(removed + duration_s - harness.now_s())
     absent = harness.since(removed)
     checks.check("LOST asserts while the clock is absent", any(c.lost for c in absent))
     checks.check("no injection or tracking before the clock returns",
                  not any(c.inj_en or not c.hold for c in absent if c.sequencer == SEQUENCER["HANDOVER"]))
     harness.plant.clock_present = True
     returned = harness.now_s()
-    track = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["TRACK"], 10e-6)
+    track = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["TRACK"], 300e-6)
     checks.check("tracking starts when the clock returns", track is not None)
     back = harness.since(returned)
-    checks.check("short absence reruns no fine step", not any(c.preset or c.force for c in back))
+    if duration_s > LONG_LOSS_S:
+        checks.check("VCTRL preset during the long absence", any(c.preset for c in absent))
+        checks.check("fine step reruns with injection off before tracking", track is not None and any(
+            c.force and not c.hold and not c.inj_en and c.time_s < track.time_s for c in back))
+    else:
+        checks.check("short absence reruns no fine step", not any(c.preset or c.force for c in back))
+    checks.check("trim kept", int(dut.TRIM.value) == trim)
     locked = await harness.wait_for(lambda c: c.locked, 10e-6)
     checks.check("LOCKED within 2 us of hand-over", locked is not None and track is not None
-                 and locked.time_s - track.time_s <= LOCK_TIME_S)
+                 and locked.time_s - track.time_s <= LOCK_TIME_S,
+                 f"{(locked.time_s - track.time_s) * 1e6:.2f} us" if locked and track else "")
+    checks.check("ring locked when LOCKED asserts", locked is not None and locked.plant_locked)
     finish([checks])
 
 
