@@ -126,6 +126,8 @@ module alnyx_band_search (
   logic [2:0]  best_band;
   logic [17:0] best_distance;
   logic [17:0] quarter_distance;
+  logic signed [18:0] quarter_error;
+  logic [16:0] count_change;
   logic signed [17:0] error;
   logic [17:0] error_magnitude;
   logic signed [17:0] total;
@@ -146,21 +148,22 @@ module alnyx_band_search (
   logic        previous_ok;
   logic [12:0] burst_timer;
   logic [15:0] packets_wide;
-  logic [33:0] packets_shifted;
+  logic [12:0] packets_shifted;
   logic        sign_change;
   logic [3:0]  shift_now;
 
-  assign quarter_distance = ({count, 2'b00} >= {2'b00, target})
-                          ? {count, 2'b00} - {2'b00, target}
-                          : {2'b00, target} - {count, 2'b00};
+  assign quarter_error    = $signed({1'b0, count, 2'b00}) - $signed({3'b000, target});
+  assign quarter_distance = quarter_error[18] ? 18'(-quarter_error) : quarter_error[17:0];
+  assign count_change     = {1'b0, count} - {1'b0, first_count};
   assign error            = $signed({2'b00, count}) - $signed({2'b00, target});
   assign error_magnitude  = error[17] ? 18'(-error) : 18'(error);
   // Halve the fine step's gain each time the error changes sign
   assign sign_change      = !first && (previous_up == error[17]);
   assign shift_now        = (sign_change && gain_shift != 4'd0) ? gain_shift - 4'd1 : gain_shift;
-  assign packets_shifted  = {16'd0, error_magnitude} << shift_now;
+  assign packets_shifted  = {4'd0, error_magnitude[8:0]} << shift_now;
   // Pump at most 512 packets between windows, so a far target cannot overshoot the limit in one step
-  assign packets_wide     = (packets_shifted > 34'd512) ? 16'd512 : packets_shifted[15:0];
+  assign packets_wide     = (error_magnitude >= 18'd512 || packets_shifted > 13'd512) ? 16'd512
+                                                                                     : {3'd0, packets_shifted};
   assign total_next       = error[17] ? total - $signed({2'b00, packets_wide})
                                       : total + $signed({2'b00, packets_wide});
   assign asym_magnitude   = asymmetry[15] ? 16'(-asymmetry) : asymmetry;
@@ -312,7 +315,7 @@ module alnyx_band_search (
             iteration   <= iteration + 5'd1;
             if (!first) begin
               fine_packets <= total[17] ? 16'(-total) : 16'(total);
-              fine_counts  <= (count >= first_count) ? count - first_count : first_count - count;
+              fine_counts  <= count_change[16] ? 16'(-count_change) : count_change[15:0];
             end
             if (error_magnitude <= 18'd1) begin
               state <= DONE;
