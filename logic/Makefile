@@ -7,7 +7,7 @@ SOURCES := $(addprefix $(CURDIR)/,alnyx_sync.sv alnyx_reset_sync.sv alnyx_ring_c
 BUILD   := $(CURDIR)/../build/logic
 export TMPDIR := /tmp
 
-.PHONY: all lint synth reset bench clean
+.PHONY: all lint synth area reset bench clean
 
 all: lint synth
 
@@ -23,6 +23,15 @@ $(BUILD)/synth.log: $(SOURCES)
 		-o $(BUILD)/$(TOP).synth.v
 	@if grep -q '\$$_DLATCH' $(BUILD)/$(TOP).synth.v; then echo "latch inferred"; exit 1; fi
 	@grep -i "cells" $@ | tail -1
+
+# Cell area mapped to the kit's high-density library at tt, without placement or routing
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+area: $(SOURCES)
+	mkdir -p $(BUILD)
+	yosys -q -l $(BUILD)/area.log -p "read_slang $(SOURCES) --top $(TOP); synth -flatten -top $(TOP); \
+		dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY)"
+	@grep "Chip area" $(BUILD)/area.log | tail -1
 
 reset:
 	cd .. && python3 benches/reset.py

@@ -103,9 +103,12 @@ Addresses 13 to 15 read zero. The count is confirmed in STATUS when two successi
 |---|---|
 | `make -C logic lint` | Verilator lint with all warnings |
 | `make -C logic synth` | Yosys synthesis through `read_slang`, which must infer no latch, and the cell count |
+| `make -C logic area` | cell area in the kit's high-density library at tt, before placement |
 | `python3 benches/reset.py` | Icarus reset test, prints `reset_unknown` |
 | `python3 benches/logic.py` | reset test and the cocotb bench, prints `reset_unknown`, `failures` and `cpu_s` |
 | `python3 benches/logic.py bench --cases NAME` | the cases whose names start with NAME |
+
+The generic synthesis gives 4081 cells, 590 of them flip-flops. Mapped to sky130_fd_sc_hd at tt the cells take 32,300 um2 before placement, over three times the architecture's 10,000 um2 for the logic. The band search and fine step take about half of it with their 16 to 18-bit arithmetic and the closing check's two sequential products, and the flip-flops take 14,800 um2. A datapath that shares one adder between the steps would be the first place to save.
 
 The cocotb bench closes the logic's loops around the loop model (`alnyx.model.Plant`) with the parameters in `tests/cases/model_<corner>.json`. REFCLK runs at 100 MHz. At each rising DIVCLK edge the bench reads the logic's codes and runs one divided cycle of the plant with them, then drives the sampler outputs at the falling edge and the next rising edge after the plant's period. A stopped ring gives no DIVCLK edge. The two 50 ms losses are made affordable by skipping the held stretch: 20 us into the loss, when the pump is closed and no clock is injected, the plant is advanced through all but 40 us of the loss in blocks of free-running cycles with its leakage, while the simulator runs on for 20 us. The logic cannot tell the difference, because its loss timer has saturated, and a preset asserted by the logic is applied again at the next divided cycle. Each case writes its checks to `build/logic_bench/checks.jsonl`, and `failures` counts the failed checks (or the failed tests, if more).
 
