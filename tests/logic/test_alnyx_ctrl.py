@@ -456,6 +456,10 @@ async def losses_while_locked(dut):
         back = harness.since(returned)
         if long_loss:
             checks.check("VCTRL preset after a long loss", any(c.preset for c in harness.since(removed)))
+            late = [c for c in held if c.time_s > removed + 12e-6]
+            drift = max((abs(c.vctrl - params.vctrl_preset) for c in late), default=math.inf)
+            checks.check("VCTRL at its preset for the rest of the loss", drift < 1e-3,
+                         f"{drift * 1e3:.3f} mV from the preset over {len(late)} cycles")
             checks.check("fine step reruns with injection off",
                          any(c.force and not c.hold and not c.inj_en for c in back))
         else:

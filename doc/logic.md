@@ -114,7 +114,7 @@ The cocotb bench closes the logic's loops around the loop model (`alnyx.model.Pl
 
 ## Bench cases
 
-Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (358 checks in 45 cases, `failures = 0`, `reset_unknown = 0`, about 52 s of CPU).
+Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (361 checks in 45 cases, `failures = 0`, `reset_unknown = 0`, 45 to 52 s of CPU).
 
 | Case | Checks |
 |---|---|
@@ -124,7 +124,7 @@ Every case below passes in `python3 benches/logic.py` with the plant's fixed see
 | `band_target_*` (17) | the closer band kept for targets at each band's preset frequency and between bands, the fine step within one of TARGET, CAL_FAIL for targets outside every band |
 | `clock_absent_at_start` | band search and fine step without the clock, no injection and no LOST until it comes, then lock |
 | `clock_absent_at_handover_short`, `_long` | LOST while waiting, no injection or tracking until the clock returns, no fine step after the 6 us absence, preset and fine step after the 15 us one, trim kept, LOCKED within 2 us of hand-over |
-| `loss_while_locked_*`, `loss_50ms_leak_*` | LOST within 10 divided cycles of the loss, pump closed and codes held, preset and fine step only after a long loss, trim kept, LOCKED again; the 50 ms losses with 1 nA of leakage either way |
+| `loss_while_locked_*`, `loss_50ms_leak_*` | LOST within 10 divided cycles of the loss, pump closed and codes held, VCTRL at its preset from the tenth microsecond of a long loss, fine step only after a long loss, trim kept, LOCKED again, with 1 nA of leakage either way in the 50 ms losses |
 | `slipping_ring` | on a 2% lock range and a 1.5% input step, LOCKED low whenever the phase has turned within 64 cycles, both with a sampler too noisy to pull the ring in and with the normal one |
 | `presence_crossing` | the walk with PH4 crossing an edge at half the half width, then tracking on that crossing with no slip flagged |
 | `loss_during_walk`, `loss_during_trim` | centring restarts after the loss (after the fine step for the 15 us loss), hand-over only after a completed centring, tracking centred |
