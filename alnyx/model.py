@@ -467,32 +467,53 @@ class Plant:
 # Slip detector
 
 class GrayCount:
-    """Two-bit Gray count of the PH4 and quarter samples; a full turn one way is a slip."""
+    """Two-bit Gray count of the PH4 and quarter samples, taken once a divided cycle.
+
+    A net turn of four quarters one way, counted from the running extreme, is
+    a slip. A jump of two quarters counts two in the direction of the last
+    step, and three different quarters in three samples is a wander, because
+    the fast part of a slip can pass more than two quarters between samples.
+    """
 
     ORDER = {(1, 1): 0, (1, 0): 1, (0, 0): 2, (0, 1): 3}
 
     def __init__(self):
-        self.last = None
-        self.count = 0
-
-    def update(self, present_a, quarter):
-        code = self.ORDER[(present_a, quarter)]
-        slip = 0
-        if self.last is not None:
-            move = (code - self.last) % 4
-            if move == 1:
-                self.count += 1
-            elif move == 3:
-                self.count -= 1
-        self.last = code
-        if abs(self.count) >= 4:
-            slip = 1 if self.count > 0 else -1
-            self.count = 0
-        return slip
+        self.clear()
 
     def clear(self):
-        self.last = None
-        self.count = 0
+        self.history = []
+        self.rise = 0
+        self.fall = 0
+        self.last_up = True
+
+    def update(self, present_a, quarter):
+        """Returns (slip, jump, wander): slip is +1, -1 or 0."""
+        position = self.ORDER[(present_a, quarter)]
+        slip, jump = 0, False
+        if self.history:
+            move = (position - self.history[-1]) % 4
+            up = down = 0
+            if move == 1:
+                up = 1
+            elif move == 3:
+                down = 1
+            elif move == 2:
+                jump = True
+                up, down = (2, 0) if self.last_up else (0, 2)
+            if up:
+                self.last_up = True
+                self.rise += up
+                self.fall = max(self.fall - up, 0)
+            if down:
+                self.last_up = False
+                self.fall += down
+                self.rise = max(self.rise - down, 0)
+            if self.rise >= 4 or self.fall >= 4:
+                slip = 1 if self.rise >= 4 else -1
+                self.rise = self.fall = 0
+        self.history = (self.history + [position])[-3:]
+        wander = len(set(self.history)) == 3 and len(self.history) == 3
+        return slip, jump, wander
 
 
 # Calibration sequencer
@@ -519,13 +540,13 @@ def target_count(fin_hz):
 class Sequencer:
     """Calibration steps in the logic's order, run on a plant."""
 
-    def __init__(self, plant, target, icp=1, limit=4096, packets_per_count=16, blank=16, reads=64):
+    def __init__(self, plant, target, icp=1, limit=4096, packets_per_count=16, steady=32, reads=64):
         self.plant = plant
         self.target = target
         self.icp = icp
         self.limit = limit
         self.packets_per_count = packets_per_count
-        self.blank = blank
+        self.steady = steady
         self.reads = reads
         self.band = 0
         self.trim = plant.params.trim_mid()
@@ -588,19 +609,24 @@ class Sequencer:
                 return False, total
         return False, total
 
-    def walk_to_slip(self, up, armed_after=0):
-        """Force one packet a divided cycle until the Gray count flags a slip."""
+    def walk_to_slip(self, up, direction=None):
+        """Force one packet a divided cycle until a slip (of the given direction) is accepted as an edge.
+
+        A slip counts only once the ring has held lock, with no slip, jump or
+        wander, for self.steady cycles since the walk began.
+        """
         gray = GrayCount()
+        clean, settled = 0, False
         for packet in range(1, self.limit + 1):
             step = self.plant.divided_cycle(band=self.band, inj_en=True, force=True, fdir=up,
                                             trim=self.trim, icp=self.icp)
-            slip = gray.update(step.present_a, step.quarter)
-            if packet <= armed_after:
-                gray.count = 0
-                continue
-            if slip:
-                return packet
-        return None
+            slip, jump, wander = gray.update(step.present_a, step.quarter)
+            if slip and (clean >= self.steady or settled) and direction in (None, slip):
+                return packet, slip
+            if clean >= self.steady:
+                settled = True
+            clean = 0 if (slip or jump or wander) else min(clean + 1, self.steady)
+        return None, 0
 
     def read_sampler(self, trim):
         ones = 0
@@ -609,14 +635,14 @@ class Sequencer:
             ones += step.sample
         return int(2 * ones >= self.reads)
 
-    def centring(self, settle=16):
+    def centring(self, settle=64):
         plant = self.plant
         for _ in range(settle):
             plant.divided_cycle(band=self.band, inj_en=True, hold=True, trim=self.trim, icp=self.icp)
-        first = self.walk_to_slip(up=True)
+        first, direction = self.walk_to_slip(up=True)
         if first is None:
             return False, 0, "no upper lock edge within the pump limit"
-        second = self.walk_to_slip(up=False, armed_after=self.blank)
+        second, _ = self.walk_to_slip(up=False, direction=-direction)
         if second is None:
             return False, 0, "no lower lock edge within the pump limit"
         self.pump(second // 2, True, inj_en=True)
@@ -878,22 +904,37 @@ def _response(times, phases, name):
     return times, (phases - base) / settled
 
 
-def asymmetry_match(model_shift_pct, edge_low_pct, edge_high_pct, resolution_pct):
-    """1 when the model's lock-range centre lies on the same side as the transistor edges' centre.
+def edge_direction(edge_low_pct, edge_high_pct, resolution_pct):
+    """Side of the lock range's centre from its two edges: +1, -1, or 0 within the resolution.
 
     Edges are detunes of the input from four times the free-running ring
-    (injection off), in %. A transistor centre within its resolution shows no
-    direction, so it gives 0.
+    (injection off), in %.
     """
-    values = [model_shift_pct, edge_low_pct, edge_high_pct, resolution_pct]
+    values = [edge_low_pct, edge_high_pct, resolution_pct]
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
-        raise ModelError("asymmetry inputs must be finite numbers")
+        raise ModelError("edge inputs must be finite numbers")
     if edge_low_pct >= edge_high_pct:
         raise ModelError(f"low edge {edge_low_pct}% does not lie below high edge {edge_high_pct}%")
     centre = 0.5 * (edge_low_pct + edge_high_pct)
-    if abs(centre) <= resolution_pct or model_shift_pct == 0:
+    if abs(centre) <= resolution_pct:
         return 0
-    return int((centre > 0) == (model_shift_pct > 0))
+    return 1 if centre > 0 else -1
+
+
+def asymmetry_match(model_shift_pct, transistor_direction):
+    """1 when the model's lock-range centre lies on the side that the transistor edges show.
+
+    A positive shift raises the ring with injection, so the range's centre
+    lies above four times the free-running ring. A transistor direction of 0
+    shows no side, so it gives 0.
+    """
+    if not (isinstance(model_shift_pct, (int, float)) and math.isfinite(model_shift_pct)):
+        raise ModelError("the model's shift must be a finite number")
+    if transistor_direction not in (-1, 0, 1):
+        raise ModelError(f"a direction must be -1, 0 or 1, not {transistor_direction!r}")
+    if transistor_direction == 0 or model_shift_pct == 0:
+        return 0
+    return int((model_shift_pct > 0) == (transistor_direction > 0))
 
 
 def worst(values):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alnyx import model
+from alnyx import model, noise
 from alnyx.measure import MeasureError, circular_mean_degrees, crossings, edge_phase_degrees, frequency, wrap_degrees
 from alnyx.spice import SimulationError, run_deck
 from alnyx.waves import read_table
@@ -19,7 +19,10 @@ FINS = (1.2e9, 1.6e9)
 VIN_PP = 0.2
 SURVEY_VCTRL = 0.8
 DETAIL_VCTRL = (0.7, 0.75, 0.85, 0.9)
-FREE_RUN = 18e-9
+FIRST_SPAN = 18e-9
+STEP_SPAN = 15e-9
+STEP_SETTLE = 5e-9
+STEP_EDGE = 0.5e-9
 RING_STEP = 20e-12
 TEMP_STEP = 10.0
 HELD_DETUNE = 0.004
@@ -81,10 +84,10 @@ Cw_nbias nbias 0 30f
 * ring, band code and held VCTRL
 Xring rxp vcm inj_en band0 band1 band2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring
 {inj_en}
-Vband0 band0 0 0
-Vband1 band1 0 0
-Vband2 band2 0 0
-Vvctrl vctrl 0 0.8
+Vband0 band0 0 pwl(0 0 1 0)
+Vband1 band1 0 pwl(0 0 1 0)
+Vband2 band2 0 pwl(0 0 1 0)
+Vvctrl vctrl 0 pwl(0 0.8 1 0.8)
 
 * phase buffers at their loads
 {buffers}
@@ -101,35 +104,55 @@ quit
 
 
 def band_levels(corner, band):
-    return "\n".join(f"alter vband{bit} dc = {corner.vdd * (band >> bit & 1):g}" for bit in range(3))
+    level = corner.vdd
+    return "\n".join(f"alter @vband{bit}[pwl] = [ 0 {level * (band >> bit & 1):g} 1 {level * (band >> bit & 1):g} ]"
+                     for bit in range(3))
 
 
 QUIET_INPUT = "Vckp ckp 0 0.9\nVckn ckn 0 0.9"
 
 
-def free_runs(corner, folder, name, points):
-    """Free-running frequency (injection off) at each (band, VCTRL, temperature or None) point, in one deck.
+def free_runs(corner, folder, name, groups):
+    """Free-running frequency (injection off) at each step of each group, in one deck.
 
-    Points at another temperature must come last, because the option holds for the rest of the deck.
+    A group is (temperature or None, [(band, VCTRL), ...]) and runs as one
+    transient whose band code and VCTRL step every STEP_SPAN after the first
+    FIRST_SPAN, so the ring starts once a group. Groups at another
+    temperature must come last, because the option holds for the rest of the deck.
     """
     controls = []
     outputs = []
-    for index, (band, vctrl, temp_c) in enumerate(points):
+    spans = []
+    for index, (temp_c, steps) in enumerate(groups):
         output = f"{name}_{index}.txt"
         if temp_c is not None:
             controls.append(f"option temp={temp_c:g}")
-        controls += [band_levels(corner, band), f"alter vvctrl dc = {vctrl:g}",
-                     f"tran {RING_STEP:g} {FREE_RUN:g} 0 {RING_STEP:g}",
-                     f"wrdata {output} v(ph0)", "destroy all"]
+        times = [0.0] + [FIRST_SPAN + k * STEP_SPAN for k in range(len(steps))]
+        stop = times[-1]
+        windows = [(max(begin, FIRST_SPAN - STEP_SPAN) + STEP_SETTLE, end)
+                   for begin, end in zip(times[:-1], times[1:])]
+        levels = {f"vband{bit}": [corner.vdd * (band >> bit & 1) for band, _ in steps] for bit in range(3)}
+        levels["vvctrl"] = [vctrl for _, vctrl in steps]
+        for source, values in levels.items():
+            points = [f"0 {values[0]:g}"]
+            for moment, before, after in zip(times[1:-1], values[:-1], values[1:]):
+                points += [f"{moment:.4e} {before:g}", f"{moment + STEP_EDGE:.4e} {after:g}"]
+            points.append(f"{stop:.4e} {values[-1]:g}")
+            controls.append(f"alter @{source}[pwl] = [ {' '.join(points)} ]")
+        controls += [f"tran {RING_STEP:g} {stop:.4e} 0 {RING_STEP:g}", f"wrdata {output} v(ph0)", "destroy all"]
         outputs.append(output)
+        spans.append(windows)
     deck = ring_deck(corner, name, QUIET_INPUT, "\n".join(controls))
     cpu = run_deck(deck, folder, name, outputs)
     results = []
-    for output in outputs:
+    for output, windows in zip(outputs, spans):
         wave = read_table(Path(folder) / output, required=["v(ph0)"])
         edges = crossings(wave["time"], wave["v(ph0)"], corner.vdd / 2, hysteresis=0.3)
-        edges = edges[edges > 0.4 * FREE_RUN]
-        results.append(frequency(edges) if edges.size >= 3 else None)
+        group = []
+        for begin, end in windows:
+            inside = edges[(edges > begin) & (edges < end)]
+            group.append(frequency(inside) if inside.size >= 2 else None)
+        results.append(group)
     return results, cpu
 
 
@@ -161,14 +184,15 @@ class LockRun:
     input cancels between them.
     """
 
-    def __init__(self, fin, guess_hz):
+    def __init__(self, fin, guess_hz, spans=None):
         self.fin = fin
         self.centre_in = 4.0 * guess_hz
         low, high = self.centre_in * (1 - HELD_DETUNE), self.centre_in * (1 + HELD_DETUNE)
         period = 1.0 / guess_hz
-        spans = [("held_low", 15, low), ("held_high", 12, high),
-                 ("far_high", 7, self.centre_in * (1 + FAR_DETUNE)),
-                 ("far_low", 7, self.centre_in * (1 - FAR_DETUNE)), ("free", 7, fin)]
+        if spans is None:
+            spans = [("held_low", 15, low), ("held_high", 12, high),
+                     ("far_high", 5, self.centre_in * (1 + FAR_DETUNE)),
+                     ("far_low", 5, self.centre_in * (1 - FAR_DETUNE)), ("free", 6, fin)]
         self.segments = []
         start = 0.0
         for name, cycles, hz in spans:
@@ -176,18 +200,32 @@ class LockRun:
             start += cycles * period
         self.stop = self.segments[-1][2]
 
-    def deck(self, corner, band, vctrl):
+    def deck(self, corner, band, vctrl, name="lock"):
         stimulus = forwarded_clock([(start, hz) for _, start, _, hz in self.segments], VIN_PP)
-        step = 1.0 / (self.centre_in * (1 + FAR_DETUNE)) / STEPS_PER_CYCLE
-        stop_inj = self.segments[-1][1]
-        inj_en = (f"Vinj_en inj_en_s 0 pwl(0 {corner.vdd:g} {stop_inj:.4e} {corner.vdd:g} {stop_inj + 50e-12:.4e} 0)\n"
-                  "Rinj_en inj_en_s inj_en 1k")
+        step = 1.0 / max(hz for *_, hz in self.segments) / STEPS_PER_CYCLE
+        free = [start for label, start, _, _ in self.segments if label == "free"]
+        if free:
+            inj_en = (f"Vinj_en inj_en_s 0 pwl(0 {corner.vdd:g} {free[0]:.4e} {corner.vdd:g} "
+                      f"{free[0] + 50e-12:.4e} 0)\nRinj_en inj_en_s inj_en 1k")
+        else:
+            inj_en = f"Vinj_en inj_en_s 0 {corner.vdd:g}\nRinj_en inj_en_s inj_en 1k"
         save = "v(ckp) v(ckn) v(s1p) v(s1n) v(tap7) v(tap0) v(tap1) v(tap4) v(repout) v(ph0)"
-        controls = "\n".join([band_levels(corner, band), f"alter vvctrl dc = {vctrl:.6f}",
+        controls = "\n".join([band_levels(corner, band), f"alter @vvctrl[pwl] = [ 0 {vctrl:.6f} 1 {vctrl:.6f} ]",
                               f"save {save}", f"tran {step:.4e} {self.stop:.4e} 0 {step:.4e}",
-                              f"wrdata lock.txt {save}"])
-        return ring_deck(corner, f"lock run at {self.fin / 1e9:g} GHz", stimulus, controls,
+                              f"wrdata {name}.txt {save}"])
+        return ring_deck(corner, f"{name} run at {self.fin / 1e9:g} GHz", stimulus, controls,
                          replica=True, inj_en=inj_en)
+
+    def locked(self, table, vdd, name, spread_deg=20.0):
+        """Whether the ring holds lock over the second half of a segment."""
+        ring, _, times, phases = self.edges(table, vdd)
+        start, stop, hz = self.window(name, 0.5)
+        inside = (times > start) & (times < stop)
+        if inside.sum() < 3:
+            raise MeasureError(f"{name}: too few ring edges")
+        spread = np.ptp(wrap_degrees(phases[inside] - circular_mean_degrees(phases[inside])))
+        ring_hz = frequency(ring[(ring > start) & (ring < stop)])
+        return bool(spread < spread_deg and abs(4 * ring_hz / hz - 1) < 1e-3)
 
     def window(self, name, settle):
         for label, start, stop, hz in self.segments:
@@ -247,10 +285,12 @@ def lock_fit(corner, folder, fin, band, curve, attempts=2):
     cpu = 0.0
     for attempt in range(attempts):
         lock = LockRun(fin, fin / 4)
-        cpu += run_deck(lock.deck(corner, band, vctrl), folder, name, ["lock.txt"])
-        table = read_table(Path(folder) / "lock.txt")
+        cpu += run_deck(lock.deck(corner, band, vctrl, name), folder, name, [f"{name}.txt"])
+        table = read_table(Path(folder) / f"{name}.txt")
         try:
-            return fit_lock(lock.measure(table, corner.vdd)), vctrl, cpu
+            fit = fit_lock(lock.measure(table, corner.vdd))
+            fit["free_hz"] = lock.measure_free(table, corner.vdd)["free_hz"]
+            return fit, vctrl, cpu
         except MeasureError as error:
             if attempt + 1 == attempts:
                 raise
@@ -262,6 +302,32 @@ def lock_fit(corner, folder, fin, band, curve, attempts=2):
                 f"so VCTRL moves from {vctrl:.4f} to {moved:.4f} V")
             vctrl = moved
     raise MeasureError("no lock run")
+
+
+def edge_check(corner, folder, fin, band, vctrl, free_hz, half):
+    """Which of two held inputs, detuned by the fitted half range either side of 4 f_free, keeps lock.
+
+    The detune is that of the input from four times the free-running ring
+    with injection off. The side that keeps lock is the side of the lock
+    range's centre, so the pair shows the direction of the asymmetry.
+    """
+    centre = 4.0 * free_hz
+    spans = [("acquire", 10, centre), ("below", 11, centre / (1 + half)),
+             ("return", 8, centre), ("above", 11, centre / (1 - half))]
+    run = LockRun(fin, free_hz, spans)
+    name = f"edges_{fin / 1e9:.1f}".replace(".", "p")
+    cpu = run_deck(run.deck(corner, band, vctrl, name), folder, name, [f"{name}.txt"])
+    table = read_table(Path(folder) / f"{name}.txt")
+    if not run.locked(table, corner.vdd, "return"):
+        raise MeasureError(f"{name}: the ring does not lock again at 4 f_free")
+    return {side: run.locked(table, corner.vdd, side) for side in ("below", "above")}, cpu
+
+
+def transistor_direction(held):
+    """+1 when only the input above 4 f_free keeps lock, -1 when only the one below does, else 0."""
+    if held["above"] == held["below"]:
+        return 0
+    return 1 if held["above"] else -1
 
 
 def tap_lag(taps, start, stop):
@@ -391,18 +457,24 @@ def instance_line(name, cell, ports, nets):
 
 # Pump with its filter
 
-def pump_run(corner, folder, ring_hz, vctrl, packets=6, drift_s=100e-9):
+def pump_run(corner, folder, ring_hz, vctrl, packets=4, drift_s=60e-9):
     """Packet per ICP code for a sampler decision of 1 and of 0, forced packets and drift with HOLD."""
     ports = subckt_ports(corner.netlist, "charge_pump")
     wiring = sampler_wiring(corner.netlist)
     period = 1.0 / ring_hz
     cycle = 8 * period
     start = 10e-9
+    first_window = start + 7 * period
+
+    # Change the decision half a divided cycle before a group's first window, well clear of any window
+    def group(number):
+        return first_window + number * packets * cycle - cycle / 2
+
     decide_one = start
-    decide_zero = decide_one + packets * cycle
-    forced_up = decide_zero + packets * cycle
-    forced_down = forced_up + packets * cycle
-    hold = forced_down + packets * cycle
+    decide_zero = group(1)
+    forced_up = group(2)
+    forced_down = group(3)
+    hold = group(4)
     stop = hold + drift_s
     vdd = corner.vdd
     edge = 50e-12
@@ -440,7 +512,7 @@ def pump_run(corner, folder, ring_hz, vctrl, packets=6, drift_s=100e-9):
         pumps.append(instance_line(f"Xcp{code}", "charge_pump", ports, nets))
         pumps.append(f"Cring{code} vctrl{code} 0 200f $ ring loads and route on VCTRL")
     ics = " ".join(f"v(vctrl{code})={vctrl:.4f}" for code in range(4))
-    probes = [start + 7 * period - 1e-9 + k * cycle for k in range(4 * packets + 1)]
+    probes = [first_window - 1e-9 + k * cycle for k in range(4 * packets + 1)]
     save = " ".join(f"v(vctrl{code})" for code in range(4))
     deck = f"""* Alnyx model bench: pump packets at {corner.name}
 .include {corner.header}
@@ -591,7 +663,7 @@ quit
         return {ramp.name: ramp.flip(table, ring_hz, corner.vdd, first) for ramp in ramps}
 
     # Coarse ramps at both ends and the middle of the trim
-    coarse = [FlopRamp(f"c{code}", code, 60.0, 3.0, 40) for code in (0, mid, top)]
+    coarse = [FlopRamp(f"c{code}", code, 60.0, 4.0, 30) for code in (0, mid, top)]
     found = simulate("flop_coarse", coarse)
     levels = {level for _, _, level in found.values()}
     if len(levels) != 1:
@@ -600,7 +672,7 @@ quit
     step = (centres[f"c{top}"] - centres["c0"]) / top
 
     # Fine ramps both ways around the middle code's flip; Q chatters across a narrow band
-    span, fine = 4.0, 0.25
+    span, fine = 3.0, 0.25
     periods = int(2 * span / fine) + 2
     fine_ramps = [FlopRamp("late", mid, centres[f"c{mid}"] + span, fine, periods),
                   FlopRamp("early", mid, centres[f"c{mid}"] - span, -fine, periods)]
@@ -737,49 +809,50 @@ SIDES = (0.003, -0.003)
 START_PHASES = tuple(range(0, 360, 45))
 
 
-def loop_figures(params, fins, sampler_noise_ps=None, seeds=(5, 6)):
-    """Calibration, tracking lock time and tracking bandwidth at each input frequency."""
-    figures = {}
-    locks, bandwidths = [], []
+def calibrations(params, fins, sampler_noise_ps):
+    """Calibration at each input frequency, with the sampler noise given for it."""
+    results = {}
     for fin in fins:
-        label = f"{fin / 1e9:.1f}".replace(".", "p")
-        calibration = model.calibrate(params, fin, sampler_noise_ps=sampler_noise_ps)
-        figures[f"band_{label}"] = calibration.band
-        figures[f"trim_{label}"] = calibration.trim
-        figures[f"edges_packets_{label}"] = calibration.edges_packets
-        figures[f"asym_counts_{label}"] = calibration.asym_counts
-        figures[f"cal_fail_{label}"] = int(calibration.cal_fail)
+        calibration = model.calibrate(params, fin, sampler_noise_ps=sampler_noise_ps[fin])
         if calibration.cal_fail:
             say(f"{fin / 1e9:g} GHz: calibration failed: {calibration.reason}")
-            locks.append(math.inf)
-            bandwidths.append(math.inf)
-            continue
-        say(f"{fin / 1e9:g} GHz: band {calibration.band}, VCTRL {calibration.vctrl_centre:.4f} V, trim "
-            f"{calibration.trim}, {calibration.edges_packets} packets between the lock edges, closing count "
-            f"{calibration.asym_counts:+d}")
+        else:
+            say(f"{fin / 1e9:g} GHz: band {calibration.band}, VCTRL {calibration.vctrl_centre:.4f} V, trim "
+                f"{calibration.trim}, {calibration.edges_packets} packets between the lock edges, closing count "
+                f"{calibration.asym_counts:+d}")
+        results[fin] = calibration
+    return results
 
-        # Tracking lock from both sides and every start phase
-        times = []
-        for side in SIDES:
-            for phase in START_PHASES:
-                times.append(model.track_lock_time(calibration, side, phase))
-        worst_time = model.worst(times)
-        say(f"{fin / 1e9:g} GHz: tracking lock within {worst_time * 1e6:.3f} us of hand-over (worst of {len(times)})")
-        figures[f"track_lock_us_{label}"] = worst_time * 1e6
-        locks.append(worst_time)
 
-        # Tracking bandwidth from the modulation transfer
-        def gain_at(hz):
-            return float(np.mean([model.modulation_gain(calibration, hz, seed=seed) for seed in seeds]))
+def tracking_bandwidth(calibration, seeds=(5, 6)):
+    """-3 dB frequency of the modulation transfer, each point the mean of two noise seeds."""
+    def gain_at(hz):
+        return float(np.mean([model.modulation_gain(calibration, hz, seed=seed) for seed in seeds]))
 
-        bandwidth = model.bandwidth_3db(gain_at)
-        say(f"{fin / 1e9:g} GHz: tracking bandwidth {bandwidth / 1e6:.3f} MHz")
-        figures[f"track_bw_mhz_{label}"] = bandwidth / 1e6
-        bandwidths.append(bandwidth)
-    figures["track_lock_us"] = model.worst(locks) * 1e6
-    figures["track_bw_mhz"] = model.worst(bandwidths) / 1e6
-    return figures
+    return model.bandwidth_3db(gain_at)
 
+
+def tracking_lock(calibration, run_s=6e-6):
+    """Worst time from hand-over to tracking lock over both start sides and every start phase.
+
+    A start that never settles within the run gives the run's length, which
+    is then a lower bound, and is reported as such.
+    """
+    times = [model.track_lock_time(calibration, side, phase, run_s=run_s) for side in SIDES for phase in START_PHASES]
+    worst = model.worst(times)
+    if math.isinf(worst):
+        unsettled = sum(math.isinf(t) for t in times)
+        say(f"{calibration.plant.fin_hz / 1e9:g} GHz: {unsettled} of {len(times)} starts do not reach tracking "
+            f"lock within {run_s * 1e6:g} us, so the lock time is given as that bound")
+        return run_s
+    return worst
+
+
+def label(fin):
+    return f"{fin / 1e9:.1f}".replace(".", "p")
+
+
+# Whole bench
 
 # Whole bench
 
@@ -796,7 +869,7 @@ def run(corner, folder, fins=FINS):
         raise BenchError(f"no recorded receiver table for corner {corner.name}")
 
     # Survey the bands at mid VCTRL
-    survey, cpu = free_runs(corner, folder, "survey", [(band, SURVEY_VCTRL, None) for band in range(8)])
+    (survey,), cpu = free_runs(corner, folder, "survey", [(None, [(band, SURVEY_VCTRL) for band in range(8)])])
     spice_cpu += cpu
     say("bands at %.1f V (MHz): %s" % (SURVEY_VCTRL, ", ".join("-" if f is None else f"{f / 1e6:.1f}" for f in survey)))
     if any(f is None for f in survey):
@@ -805,20 +878,18 @@ def run(corner, folder, fins=FINS):
     for fin in fins:
         chosen[fin] = min(range(8), key=lambda band: abs(survey[band] - fin / 4))
 
-    # Run the chosen bands over VCTRL, and once hotter or colder
+    # Run the chosen bands over VCTRL, and the higher frequency's band again hotter or colder
     bands = sorted(set(chosen.values()))
-    points = [(band, vctrl, None) for band in bands for vctrl in DETAIL_VCTRL]
-    step = TEMP_STEP if corner.temp < 100 else -TEMP_STEP
     hot_band = chosen[max(fins)]
-    points.append((hot_band, SURVEY_VCTRL, corner.temp + step))
-    values, cpu = free_runs(corner, folder, "detail", points)
+    shift = TEMP_STEP if corner.temp < 100 else -TEMP_STEP
+    groups = [(None, [(band, vctrl) for vctrl in DETAIL_VCTRL]) for band in bands]
+    groups.append((corner.temp + shift, [(hot_band, SURVEY_VCTRL)]))
+    values, cpu = free_runs(corner, folder, "detail", groups)
     spice_cpu += cpu
-    detail = {band: {} for band in bands}
-    for (band, vctrl, temp), value in zip(points[:-1], values[:-1]):
-        detail[band][vctrl] = value
-    if values[-1] is None:
-        raise MeasureError(f"band {hot_band} stops at {corner.temp + step:g} C")
-    hot = (hot_band, corner.temp + step, values[-1])
+    detail = {band: dict(zip(DETAIL_VCTRL, group)) for band, group in zip(bands, values[:-1])}
+    if values[-1][0] is None:
+        raise MeasureError(f"band {hot_band} stops at {corner.temp + shift:g} C")
+    hot = (hot_band, corner.temp + shift, values[-1][0])
     for band in bands:
         say(f"band {band} over VCTRL {DETAIL_VCTRL} V (MHz): "
             + ", ".join("stopped" if detail[band][v] is None else f"{detail[band][v] / 1e6:.1f}" for v in DETAIL_VCTRL))
@@ -869,7 +940,72 @@ def run(corner, folder, fins=FINS):
         "pump_code1_dn_na": params.pump_dn_a[1] * 1e9,
         "temp_slope_pct_per_k": params.temp_slope_pct_per_k,
     }
-    figures.update(loop_figures(params, fins))
+    # Check the asymmetry's direction on the transistors at the higher input frequency
+    top = max(fins)
+    held, cpu = edge_check(corner, folder, top, locks[top]["band"], locks[top]["vctrl"],
+                           locks[top]["free_hz"], locks[top]["half"])
+    spice_cpu += cpu
+    direction = transistor_direction(held)
+    shift = params.at("inj_shift_pct", top)
+    say(f"{top / 1e9:g} GHz: input {100 * locks[top]['half']:.2f}% below 4 f_free "
+        f"{'holds' if held['below'] else 'slips'}, {100 * locks[top]['half']:.2f}% above "
+        f"{'holds' if held['above'] else 'slips'}; the model puts the centre {shift:+.3f}% off")
+    figures["asymmetry_direction"] = direction
+    figures["asymmetry_match"] = model.asymmetry_match(shift, direction)
+
+    # Calibrate with the flop's aperture alone, for the bandwidth that the noise estimate takes
+    quiet = calibrations(params, fins, {fin: params.aperture_ps for fin in fins})
+    missing = []
+    sampler_noise = {}
+    rj = {}
+    for fin in fins:
+        if quiet[fin].cal_fail:
+            missing.append(f"calibration failed at {fin / 1e9:g} GHz")
+            continue
+        bandwidth = tracking_bandwidth(quiet[fin])
+        figures[f"track_bw_quiet_mhz_{label(fin)}"] = bandwidth / 1e6
+        say(f"{fin / 1e9:g} GHz: tracking bandwidth {bandwidth / 1e6:.3f} MHz with the flop's aperture alone")
+
+        # Estimate the added random jitter
+        half_lock = locks[fin]["half"] * fin
+        estimate = noise.estimate(corner, folder, fin, half_lock, bandwidth, band=locks[fin]["band"],
+                                  say=lambda text: say(f"  noise: {text}"))
+        spice_cpu += estimate.cpu_s
+        rj[fin] = estimate.rj_ps
+        buffer_ps = estimate.details["buffer_edge_jitter_s"] * 1e12
+        sampler_noise[fin] = math.sqrt(params.aperture_ps ** 2 + 1.5 * buffer_ps ** 2)
+        figures[f"rj_ps_{label(fin)}"] = estimate.rj_ps
+        figures[f"sampler_noise_ps_{label(fin)}"] = sampler_noise[fin]
+        say(f"{fin / 1e9:g} GHz: added random jitter {estimate.rj_ps:.3f} ps rms (estimate); at the sampler "
+            f"{sampler_noise[fin]:.3f} ps rms from the aperture and three buffers' edge jitter")
+    if len(rj) == len(fins):
+        figures["rj_ps"] = model.worst(rj.values())
+
+    # Calibrate and track with the sampler's noise
+    if sampler_noise:
+        final = calibrations(params, list(sampler_noise), sampler_noise)
+        locks_us, bandwidths = [], []
+        for fin, calibration in final.items():
+            figures[f"band_{label(fin)}"] = calibration.band
+            figures[f"trim_{label(fin)}"] = calibration.trim
+            figures[f"edges_packets_{label(fin)}"] = calibration.edges_packets
+            figures[f"asym_counts_{label(fin)}"] = calibration.asym_counts
+            figures[f"cal_fail_{label(fin)}"] = int(calibration.cal_fail)
+            if calibration.cal_fail:
+                missing.append(f"calibration failed at {fin / 1e9:g} GHz with the sampler noise")
+                continue
+            lock_time = tracking_lock(calibration)
+            bandwidth = tracking_bandwidth(calibration)
+            say(f"{fin / 1e9:g} GHz: tracking lock {lock_time * 1e6:.3f} us after hand-over, "
+                f"tracking bandwidth {bandwidth / 1e6:.3f} MHz")
+            figures[f"track_lock_us_{label(fin)}"] = lock_time * 1e6
+            figures[f"track_bw_mhz_{label(fin)}"] = bandwidth / 1e6
+            locks_us.append(lock_time)
+            bandwidths.append(bandwidth)
+        if len(locks_us) == len(fins):
+            figures["track_lock_us"] = model.worst(locks_us) * 1e6
+            figures["track_bw_mhz"] = model.worst(bandwidths) / 1e6
+    figures["missing"] = missing
     own_end = resource.getrusage(resource.RUSAGE_SELF)
     own = (own_end.ru_utime - own_start.ru_utime) + (own_end.ru_stime - own_start.ru_stime)
     figures["spice_cpu_s"] = spice_cpu

@@ -50,9 +50,12 @@ def main():
     except (SimulationError, WaveformError, MeasureError, ModelError, BenchError) as error:
         print(f"model: failed: {error}", file=sys.stderr)
         return 1
+    missing = figures.pop("missing", [])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    for reason in missing:
+        print(f"model: figure missing: {reason}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

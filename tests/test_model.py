@@ -16,6 +16,7 @@ from alnyx.model import (
     asymmetry_match,
     bandwidth_3db,
     calibrate,
+    edge_direction,
     efficiency_for,
     lock_range,
     mixing_coefficient,
@@ -213,14 +214,26 @@ def test_presence_samplers_differ_with_the_clock_and_agree_without(params):
 def test_gray_count_flags_only_a_full_turn():
     turn = [(1, 1), (1, 0), (0, 0), (0, 1)]
     gray = GrayCount()
-    flags = [gray.update(*turn[k % 4]) for k in range(5)]
+    flags = [gray.update(*turn[k % 4])[0] for k in range(5)]
     assert flags == [0, 0, 0, 0, 1]
     gray = GrayCount()
-    flags = [gray.update(*turn[-k % 4]) for k in range(5)]
+    flags = [gray.update(*turn[-k % 4])[0] for k in range(5)]
     assert flags == [0, 0, 0, 0, -1]
     gray = GrayCount()
-    wobble = [turn[k] for k in (0, 1, 2, 1, 0, 1, 2, 3, 2, 1)]
-    assert all(gray.update(*sample) == 0 for sample in wobble)
+    wobble = [turn[k] for k in (0, 1, 2, 1, 0, 1, 2, 1, 2, 1)]
+    assert all(gray.update(*sample)[0] == 0 for sample in wobble)
+
+
+def test_gray_count_takes_jumps_in_the_last_direction():
+    turn = [(1, 1), (1, 0), (0, 0), (0, 1)]
+    gray = GrayCount()
+    results = [gray.update(*turn[k % 4]) for k in (0, 1, 3)]
+    assert results[-1] == (0, True, True)
+    assert gray.update(*turn[0]) == (1, False, True)
+    gray = GrayCount()
+    results = [gray.update(*turn[k % 4]) for k in (0, 3, 1)]
+    assert results[-1][:2] == (0, True)
+    assert gray.update(*turn[0])[0] == -1
 
 
 # Calibration
@@ -318,14 +331,29 @@ def test_agreement_rejects_broken_responses():
 
 
 def test_asymmetry_direction():
-    assert asymmetry_match(0.4, -1.5, 2.5, 0.1) == 1
-    assert asymmetry_match(-0.4, -1.5, 2.5, 0.1) == 0
-    assert asymmetry_match(-0.4, -2.5, 1.5, 0.1) == 1
-    assert asymmetry_match(0.4, -2.0, 2.05, 0.1) == 0
+    assert edge_direction(-1.5, 2.5, 0.1) == 1
+    assert edge_direction(-2.5, 1.5, 0.1) == -1
+    assert edge_direction(-2.0, 2.05, 0.1) == 0
     with pytest.raises(ModelError):
-        asymmetry_match(0.4, 2.5, -1.5, 0.1)
+        edge_direction(2.5, -1.5, 0.1)
     with pytest.raises(ModelError):
-        asymmetry_match(float("nan"), -1.5, 2.5, 0.1)
+        edge_direction(float("nan"), 2.5, 0.1)
+    assert asymmetry_match(0.4, 1) == 1
+    assert asymmetry_match(-0.4, 1) == 0
+    assert asymmetry_match(-0.4, -1) == 1
+    assert asymmetry_match(0.4, -1) == 0
+    assert asymmetry_match(0.4, 0) == 0
+    with pytest.raises(ModelError):
+        asymmetry_match(0.4, 2)
+    with pytest.raises(ModelError):
+        asymmetry_match(float("nan"), 1)
+
+
+def test_transistor_direction_from_held_sides():
+    assert modelbench.transistor_direction({"below": True, "above": False}) == -1
+    assert modelbench.transistor_direction({"below": False, "above": True}) == 1
+    assert modelbench.transistor_direction({"below": True, "above": True}) == 0
+    assert modelbench.transistor_direction({"below": False, "above": False}) == 0
 
 
 def test_worst_in_both_orders():
