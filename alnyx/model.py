@@ -734,29 +734,33 @@ def track(plant, calibration, cycles, icp=1, inputs=None):
     return steps
 
 
-def settling_time(times, phases_deg, slips, final_s, margin_deg=1.0):
-    """Last time that the injection phase lay outside its final band or a cycle slipped.
+def settling_time(times, phases_deg, slips, final_s, locked=None, margin_deg=1.0, widest_deg=10.0):
+    """Last time that the injection phase lay outside its final band, a cycle slipped or lock was lost.
 
     The final band is the range of the phase over the last final_s seconds,
-    widened by margin_deg on both sides. Returns None when the phase slips
-    inside the final window, because the loop never settles.
+    widened by margin_deg on both sides. Returns None when the ring slips or
+    is out of lock inside the final window, or when the phase there spans
+    over widest_deg, because the loop has then not settled.
     """
     times = np.asarray(times, dtype=float)
     phases = np.unwrap(np.radians(np.asarray(phases_deg, dtype=float)))
     slips = np.asarray(slips)
-    if times.size < 4 or times.shape != phases.shape or times.shape != slips.shape:
-        raise ModelError("settling needs equal time, phase and slip records of four samples or more")
+    locked = np.ones(times.shape, dtype=bool) if locked is None else np.asarray(locked, dtype=bool)
+    if times.size < 4 or not (times.shape == phases.shape == slips.shape == locked.shape):
+        raise ModelError("settling needs equal time, phase, slip and lock records of four samples or more")
     if not np.all(np.isfinite(times)) or not np.all(np.isfinite(phases)) or np.any(np.diff(times) <= 0):
         raise ModelError("settling records must be finite with rising time")
     final = times >= times[-1] - final_s
     if final.sum() < 2:
         raise ModelError("the final window holds fewer than two samples")
-    if np.any(slips[final] != 0):
+    if np.any(slips[final] != 0) or not np.all(locked[final]):
         return None
     phases = np.degrees(phases)
+    if np.ptp(phases[final]) > widest_deg:
+        return None
     low = phases[final].min() - margin_deg
     high = phases[final].max() + margin_deg
-    outside = (phases < low) | (phases > high) | (slips != 0)
+    outside = (phases < low) | (phases > high) | (slips != 0) | ~locked
     if not outside.any():
         return float(times[0])
     return float(times[np.flatnonzero(outside)[-1]])
@@ -768,7 +772,7 @@ def track_lock_time(calibration, detune, phase_deg, run_s=6e-6, final_s=1.5e-6, 
     cycles = int(run_s * plant.fin_hz / plant.params.m / 8)
     steps = track(plant, calibration, cycles, icp=icp)
     settled = settling_time([s.time_s for s in steps], [s.phase_deg for s in steps],
-                            [s.slipped for s in steps], final_s)
+                            [s.slipped for s in steps], final_s, locked=[s.locked for s in steps])
     return math.inf if settled is None else settled
 
 

@@ -806,6 +806,7 @@ def plain(value):
 # Loop figures from the fitted model
 
 SIDES = (0.003, -0.003)
+NOISE_BANDWIDTH = 2e6
 START_PHASES = tuple(range(0, 360, 45))
 
 
@@ -844,8 +845,8 @@ def tracking_lock(calibration, run_s=6e-6):
         unsettled = sum(math.isinf(t) for t in times)
         say(f"{calibration.plant.fin_hz / 1e9:g} GHz: {unsettled} of {len(times)} starts do not reach tracking "
             f"lock within {run_s * 1e6:g} us, so the lock time is given as that bound")
-        return run_s
-    return worst
+        return run_s, False
+    return worst, True
 
 
 def label(fin):
@@ -962,9 +963,14 @@ def run(corner, folder, fins=FINS):
         if quiet[fin].cal_fail:
             missing.append(f"calibration failed at {fin / 1e9:g} GHz")
             continue
-        bandwidth = tracking_bandwidth(quiet[fin])
-        figures[f"track_bw_quiet_mhz_{label(fin)}"] = bandwidth / 1e6
-        say(f"{fin / 1e9:g} GHz: tracking bandwidth {bandwidth / 1e6:.3f} MHz with the flop's aperture alone")
+        try:
+            bandwidth = tracking_bandwidth(quiet[fin])
+            figures[f"track_bw_quiet_mhz_{label(fin)}"] = bandwidth / 1e6
+            say(f"{fin / 1e9:g} GHz: tracking bandwidth {bandwidth / 1e6:.3f} MHz with the flop's aperture alone")
+        except model.ModelError as error:
+            bandwidth = NOISE_BANDWIDTH
+            say(f"{fin / 1e9:g} GHz: no tracking bandwidth with the flop's aperture alone ({error}), so the noise "
+                f"estimate takes the specification's {NOISE_BANDWIDTH / 1e6:g} MHz")
 
         # Estimate the added random jitter
         half_lock = locks[fin]["half"] * fin
@@ -994,16 +1000,20 @@ def run(corner, folder, fins=FINS):
             if calibration.cal_fail:
                 missing.append(f"calibration failed at {fin / 1e9:g} GHz with the sampler noise")
                 continue
-            lock_time = tracking_lock(calibration)
+            lock_time, settled = tracking_lock(calibration)
+            figures[f"track_lock_us_{label(fin)}"] = lock_time * 1e6
+            locks_us.append(lock_time)
+            if not settled:
+                say(f"{fin / 1e9:g} GHz: the loop does not track, so it has no tracking bandwidth")
+                continue
             bandwidth = tracking_bandwidth(calibration)
             say(f"{fin / 1e9:g} GHz: tracking lock {lock_time * 1e6:.3f} us after hand-over, "
                 f"tracking bandwidth {bandwidth / 1e6:.3f} MHz")
-            figures[f"track_lock_us_{label(fin)}"] = lock_time * 1e6
             figures[f"track_bw_mhz_{label(fin)}"] = bandwidth / 1e6
-            locks_us.append(lock_time)
             bandwidths.append(bandwidth)
         if len(locks_us) == len(fins):
             figures["track_lock_us"] = model.worst(locks_us) * 1e6
+        if len(bandwidths) == len(fins):
             figures["track_bw_mhz"] = model.worst(bandwidths) / 1e6
     figures["missing"] = missing
     own_end = resource.getrusage(resource.RUSAGE_SELF)

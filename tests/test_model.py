@@ -270,6 +270,13 @@ def test_settling_time_finds_the_last_excursion():
     assert settling_time(times, phases, slips, 2e-7) == pytest.approx(2.9e-7)
     slips[50] = 1
     assert settling_time(times, phases, slips, 2e-7) == pytest.approx(5.0e-7)
+    drifting = phases + np.linspace(0, 100, 100)
+    assert settling_time(times, drifting, slips, 2e-7) is None
+    locked = np.ones(100, dtype=bool)
+    locked[60] = False
+    assert settling_time(times, phases, slips, 2e-7, locked=locked) == pytest.approx(6.0e-7)
+    locked[90] = False
+    assert settling_time(times, phases, slips, 2e-7, locked=locked) is None
     slips[95] = -1
     assert settling_time(times, phases, slips, 2e-7) is None
     with pytest.raises(ModelError):
