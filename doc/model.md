@@ -1,0 +1,95 @@
+# Loop model
+
+The loop model in `alnyx/model.py` steps the injection-locked ring once per ring cycle and the tracking loop once per divided cycle (eight ring cycles). It stands for the analog part of Alnyx wherever a transistor run would be too long: the logic's cocotb bench closes its loops around it, and the model bench (`alnyx/modelbench.py`) fits it at each corner from short block runs and takes the tracking figures from it. Every figure that the model gives is a model figure and says so.
+
+## Equations
+
+The injection efficiency eta sets the full lock range through the square-wave mixing coefficients C(k) = (-1)^((k-1)/2) / (k pi), with n = 4 stages and division by M = 4:
+
+    dw / w0 = 4 / (n sin(2 pi / n)) * atan(k0 / sqrt(1 - k1^2)),  k0 = eta (C(3) - C(5)) / C(1),  k1 = eta (C(3) + C(5)) / C(1)
+
+At eta = 0.0375 this gives a full width of 2%. The half range at the ring is dL = (dw / w0) / 2 * fin / M. The efficiency scales with the receiver's output amplitude against its amplitude at 200 mVpp.
+
+The free-running frequency is the measured band curve at the VCTRL of the moment, moved by the temperature slope. With injection enabled and a clock present it is raised by the injection shift (a negative shift lowers it), which is what makes the lock range asymmetric about the frequency that the band search counts.
+
+The injection phase psi (input radians) follows Adler's equation in the ring's own phase. Over each ring cycle the ring runs at f = f_free + dL sin(psi) and psi gains 2 pi (fin / f - M), integrated by one fourth-order Runge-Kutta step. In lock, sin(psi) = -(f_free - fin / M) / dL, and a disturbance decays with a corner of M dL cos(psi), M times the half lock range. Beyond the range psi turns without end, and every turn is a cycle slip.
+
+The tracking sampler compares PH0's lag on the midpoint of PH7 and PH1 with the flop's threshold:
+
+    lag = x_ring + s * d,  d = -100 dL / (fin / M) * sin(psi)  (% of detune)
+    threshold = x_flop + trim_step * (TRIM - 2^(bits-1))
+    Q = [lag - threshold + noise > 0], inverted when the flop reads 0 for a late DIN
+
+The ring's part (x_ring, s) and the flop's part (x_flop) are kept apart. The noise is Gaussian with the flop's aperture, and in the bench's figures also the edge jitter of the three phase buffers that feed the flop.
+
+The pump adds one packet in the last ring cycle of each divided cycle, of I(ICP) / (f_ring C_F), in the direction that the sampler's Q gives (or FDIR while FORCE is set), with the polarities measured on the pump. HOLD gives no packet, PRESET sets VCTRL to its preset, and the leakage current and the pump's drift with HOLD set act all the time.
+
+The presence samplers read the sign of the receiver output at PH4 (PRESENT_A), half an input period later (PRESENT_B) and a quarter period later (QUARTER), at the input phase psi + phi_p, each with the flop's aperture as noise. With no clock all three read a fixed level. The slip detector counts the PH4 and quarter samples as a two-bit Gray count once a divided cycle, takes a jump of two quarters in the direction of the last step, and flags a net turn of four quarters one way.
+
+## Calibration
+
+`calibrate()` runs the logic's sequence on a plant and returns the codes that it leaves:
+
+1. VCTRL is preset, and a 3-bit binary search counts the divided ring for 256 REFCLK cycles a band with injection off, then counts the neighbour on the other side of TARGET and keeps the closer band.
+2. The fine step pumps VCTRL (16 packets for each count of error) between 1024-cycle windows until the count lies within one of TARGET, or fails at the pump limit.
+3. Centring lets the ring pull in for 64 cycles with the pump held, walks VCTRL up one forced packet a cycle to the first slip, then down to a slip in the other direction, counting packets, and returns to the midpoint. A slip is taken as an edge only after the ring has held lock for 32 cycles in that walk. The trim is then searched, reading the sampler over 64 cycles a code.
+4. A closing count with injection off records the distance of the free-running ring from TARGET, which must lie within the lock width found by centring.
+
+Hand-over follows, and tracking lock is timed from it.
+
+## Figures
+
+| Figure | How the model bench takes it |
+|---|---|
+| `track_lock_us` | worst time from hand-over until the injection phase stays within its final dither band (the range over the last 1.5 us, under 10 degrees wide, widened by 1 degree) with no slip and the ring in lock, over 1.2 and 1.6 GHz, VCTRL 0.3% fast and slow of the calibrated centre, and eight start phases; a start that never settles in the 6 us run gives 6 us |
+| `track_bw_mhz` | worst over 1.2 and 1.6 GHz of the -3 dB frequency of the transfer from a 0.05% sinusoidal modulation of the input frequency to the ring's free-running frequency, each point fitted over at least 200 us and averaged over two noise seeds, with the buffers' edge jitter in the sampler noise |
+| `asymmetry_match` | 1 when the side of the lock range's centre that the model gives (the sign of its injection shift at 1.6 GHz) is the side that keeps lock on the transistors, with the input held the fitted half range above and below four times the free-running ring |
+| `rj_ps` | worst over 1.2 and 1.6 GHz of the added random jitter from `alnyx/noise.py`, an estimate from the impulse sensitivity function and .noise |
+
+`agreement_pct(t_model, phase_model, t_tran, phase_tran)` compares two responses to a 45 degree input phase step. Each response is taken from its level before the step and scaled by its settled step (the median of its last quarter). The rms difference is taken on the transistor's samples from the step to two time constants of the transistor response, the time constant being where that response first reaches 1 - 1/e. `phase_step_response()` gives the model's response, one point a ring cycle.
+
+## Parameters
+
+The parameters of a corner are kept in JSON (`tests/cases/model_<corner>.json`). Its `run` field names the run that gave each value, and `assumed` lists the values that no run measured. The model bench writes the fitted set to its run folder.
+
+| Parameter | Unit | Meaning | Model bench run |
+|---|---|---|---|
+| `fin_hz` | Hz | input frequencies of the per-frequency lists | |
+| `eta` | | injection efficiency at 200 mVpp | Adler fit of the injection phase at two held detunes (`lock_*`) |
+| `inj_shift_pct` | % | change of the free-running frequency with injection | mean of the ring pulled 10% either side, against injection off (`lock_*`) |
+| `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | chosen bands over VCTRL, the others scaled from them at 0.8 V (`survey`, `detail`) |
+| `temp_slope_pct_per_k` | %/K | band curve's temperature slope | the 1.6 GHz band 10 K away (`detail`) |
+| `ring_offset_ps`, `ring_slope_ps_per_pct` | ps, ps/% | PH0's lag on the PH7-PH1 midpoint at the lock centre, and its slope against detune | TAP edges at the two held detunes (`lock_*`) |
+| `flop_offset_ps` | ps | DIN lag at which the flop flips, mid trim code | fine ramps both ways (`flop_fine`) |
+| `trim_step_ps`, `trim_bits` | ps | flip movement per trim code | coarse ramps at the end codes (`flop_coarse`) |
+| `aperture_ps` | ps | half the DIN band in which Q chatters, at least the ramp step | `flop_fine` |
+| `sample_late` | | Q for a late DIN | `flop_coarse` |
+| `pump_up_a`, `pump_dn_a` | A | pump current for ICP codes 0 to 3, referred to `cf_f` | packets on the filter with the top level's wiring (`pump`) |
+| `pump_sign`, `fdir_sign` | | VCTRL direction for Q high, and for FDIR high under FORCE | `pump` |
+| `hold_drift_v_per_s` | V/s | VCTRL drift with HOLD set | `pump` |
+| `cf_f` | F | filter and ring load on VCTRL | netlist values |
+| `presence_phase_deg` | deg | input phase of the PH4 sample at psi = 0 | PH4 tap edge against the replica buffer (`lock_*`) |
+| `rx_vin_pp`, `rx_out_v` | V | receiver output against input amplitude | carried from the receiver bench |
+| `vctrl_preset`, `vctrl_min`, `vctrl_max` | V | preset level and pump range | assumed |
+| `absent_level` | | presence samples with no clock | assumed |
+
+## Using the plant
+
+| Call | Effect |
+|---|---|
+| `Parameters.load(path)` | reads and checks a parameter file; a missing or bad value raises `ModelError` |
+| `Plant(params, fin_hz, vin_pp, seed)` | a plant with VCTRL at its preset |
+| `plant.fin_hz`, `plant.clock_present`, `plant.leak_a`, `plant.temp_c` | inputs that may change between calls |
+| `plant.divided_cycle(band, inj_en, hold, force, fdir, trim, icp, preset)` | one divided cycle; returns a `Step` |
+| `plant.advance(n, **inputs)` | n divided cycles with the same inputs; the step returned carries the total `period_s`, the total `slipped` and `cycles` |
+| `calibrate(params, fin_hz, target)` | the calibration above; returns band, centre VCTRL, trim, packets between the edges, closing count and `cal_fail` |
+
+A `Step` gives `period_s` (eight ring periods, for DIVCLK), `sample`, `present_a`, `present_b`, `quarter`, `vctrl`, `ring_hz`, `free_hz`, `phase_deg`, `locked` (the ring within its lock range with no slip), `slipped` (signed turns this cycle), `time_s` and `running`. A ring stopped by VCTRL gives no divided edge: the step then lasts 100 ns with `running` false, and only the leakage acts. With the pump held and no injection acting, `advance` takes the drift in blocks of 256 cycles, so a 50 ms loss costs well under a second.
+
+## Running the bench
+
+Run the model bench at one corner with
+
+    signoff sim signoff/alnyx.toml model --corner tt --out build/signoff-model
+
+or outside sign-off with `python3 benches/model_run.py --lib tt --name tt --vdd 1.8 --temp 27`. It prints every fitted parameter's key value, the figures and its CPU seconds, and writes the fitted parameters to `model_<corner>.json` in its run folder.
