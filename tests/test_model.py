@@ -543,3 +543,22 @@ def test_flop_ramp_finds_the_flip_and_its_chatter():
     table["v(f_q)"] = np.zeros(40)
     with pytest.raises(MeasureError):
         ramp.flip(table, 1 / period, 1.8, first)
+
+
+def test_polarities_close_the_loop_only_when_they_agree(params):
+    data = params.to_dict()
+    data["sample_late"], data["pump_sign"] = 0, -1
+    inverted = Parameters.from_dict(data)
+    calibration = calibrate(inverted, 1.6e9)
+    assert not calibration.cal_fail, calibration.reason
+    assert model_lock(calibration) < 6e-6
+    data["pump_sign"] = 1
+    swapped = Parameters.from_dict(data)
+    calibration = calibrate(swapped, 1.6e9)
+    assert not calibration.cal_fail, calibration.reason
+    assert model_lock(calibration) == math.inf
+
+
+def model_lock(calibration):
+    from alnyx.model import track_lock_time
+    return max(track_lock_time(calibration, side, 45.0) for side in (0.003, -0.003))
