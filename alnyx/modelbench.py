@@ -26,7 +26,7 @@ STEP_EDGE = 0.5e-9
 RING_STEP = 20e-12
 TEMP_STEP = 10.0
 HELD_DETUNE = 0.004
-FAR_DETUNE = 0.10
+FAR_DETUNE = 0.07
 STEPS_PER_CYCLE = 50
 TAP_LOAD = "19.3f"
 
@@ -191,8 +191,8 @@ class LockRun:
         period = 1.0 / guess_hz
         if spans is None:
             spans = [("held_low", 15, low), ("held_high", 12, high),
-                     ("far_high", 5, self.centre_in * (1 + FAR_DETUNE)),
-                     ("far_low", 5, self.centre_in * (1 - FAR_DETUNE)), ("free", 6, fin)]
+                     ("far_high", 6, self.centre_in * (1 + FAR_DETUNE)),
+                     ("far_low", 6, self.centre_in * (1 - FAR_DETUNE)), ("free", 6, fin)]
         self.segments = []
         start = 0.0
         for name, cycles, hz in spans:
@@ -372,16 +372,13 @@ def pulled_frequency(times, phases, fin):
     return (fin - slope / 360.0) / 4.0
 
 
-def fit_lock(result):
-    """Injection shift, half lock range, centre phase and detector line from a lock run (Adler fit)."""
-    free = result["free_hz"]
-    injected = 0.5 * (result["far_high_hz"] + result["far_low_hz"])
-    shift = injected / free - 1.0
-    detune = {name: 4.0 * injected / result[f"{name}_fin"] - 1.0 for name in ("held_low", "held_high")}
+def half_range(result, injected):
+    """Half lock range (share of frequency) that puts the held points' phase difference on Adler's curve."""
+    low = 4.0 * injected / result["held_low_fin"] - 1.0
+    high = 4.0 * injected / result["held_high_fin"] - 1.0
     turn = float(wrap_degrees(result["held_low_psi"] - result["held_high_psi"]))
-    low, high = detune["held_low"], detune["held_high"]
 
-    # Solve asin(-low/h) - asin(-high/h) = turn for the half range h, which the gap falls with
+    # Solve asin(-low/h) - asin(-high/h) = turn for h, which the gap falls with
     def gap(half):
         return math.degrees(math.asin(-low / half) - math.asin(-high / half)) - turn
 
@@ -395,7 +392,30 @@ def fit_lock(result):
             lower = middle
         else:
             upper = middle
-    half = 0.5 * (lower + upper)
+    return 0.5 * (lower + upper)
+
+
+def fit_lock(result, rounds=4):
+    """Injection shift, half lock range, centre phase and detector line from a lock run (Adler fit).
+
+    The pulled pair's mean gives the free-running frequency with injection to
+    first order. Each round fits the half range to the held points, then
+    takes out the pulling of each pulled run by Adler's beat, sqrt(D^2 - dL^2).
+    """
+    free = result["free_hz"]
+    injected = 0.5 * (result["far_high_hz"] + result["far_low_hz"])
+    for _ in range(rounds):
+        half = half_range(result, injected)
+        estimates = []
+        for name, side in (("far_high", 1.0), ("far_low", -1.0)):
+            target = result[f"{name}_fin"] / 4.0
+            beat = result[f"{name}_hz"] - target
+            estimates.append(target - side * math.hypot(beat, half * target))
+        injected = 0.5 * sum(estimates)
+    half = half_range(result, injected)
+    shift = injected / free - 1.0
+    low = 4.0 * injected / result["held_low_fin"] - 1.0
+    high = 4.0 * injected / result["held_high_fin"] - 1.0
     centre_psi = result["held_low_psi"] - math.degrees(math.asin(-low / half))
 
     # PH0 lag against detune, and the presence phase against the model's phase

@@ -479,7 +479,12 @@ def test_tap_lag_and_presence_phase():
 def adler_result(half=0.024, shift=-0.007, centre_psi=40.0, offset=4.0, slope=2.5, free=400e6):
     """A lock run's measurements made from the model's own equations."""
     injected = free * (1 + shift)
-    result = {"free_hz": free, "far_high_hz": injected + 1e6, "far_low_hz": injected - 1e6}
+    result = {"free_hz": free}
+    for name, side in (("far_high", 1), ("far_low", -1)):
+        fin = 4 * injected * (1 + side * 0.07)
+        target = fin / 4
+        result[f"{name}_fin"] = fin
+        result[f"{name}_hz"] = target - side * math.sqrt((target - injected) ** 2 - (half * target) ** 2)
     for name, share in (("held_low", 0.5), ("held_high", -0.2)):
         detune = share * half
         fin = 4 * injected / (1 + detune)
