@@ -517,14 +517,14 @@ def test_lock_fit_rejects_a_phase_that_moves_the_wrong_way():
 
 def test_band_table_scales_unmeasured_bands():
     survey = [800e6, 650e6, 550e6, 470e6, 400e6, 350e6, 310e6, 280e6]
-    detail = {4: {0.7: 520e6, 0.75: 460e6, 0.85: 340e6, 0.9: None},
-              7: {0.7: 380e6, 0.75: 330e6, 0.85: 240e6, 0.9: 200e6}}
+    detail = {4: {0.75: 460e6, 0.85: 340e6, 0.9: 300e6, 0.95: None, 1.0: None},
+              7: {0.75: 330e6, 0.85: 240e6, 0.9: 200e6, 0.95: 170e6, 1.0: 150e6}}
     points, curves = modelbench.band_table(survey, detail)
-    assert points == [0.7, 0.75, 0.8, 0.85, 0.9]
-    assert curves[4] == [520e6, 460e6, 400e6, 340e6, None]
-    assert curves[2][0] == pytest.approx(520e6 * 550 / 400)
+    assert points == [0.75, 0.8, 0.85, 0.9, 0.95, 1.0]
+    assert curves[4] == [460e6, 400e6, 340e6, 300e6, None, None]
+    assert curves[2][0] == pytest.approx(460e6 * 550 / 400)
     assert curves[2][-1] is None
-    assert curves[6][-1] == pytest.approx(200e6 * 310 / 280)
+    assert curves[6][-1] == pytest.approx(150e6 * 310 / 280)
     survey[3] = None
     with pytest.raises(MeasureError):
         modelbench.band_table(survey, detail)
