@@ -983,13 +983,14 @@ def run(corner, folder, fins=FINS):
         if quiet[fin].cal_fail:
             missing.append(f"calibration failed at {fin / 1e9:g} GHz")
             continue
-        try:
+        _, tracks = tracking_lock(quiet[fin])
+        if tracks:
             bandwidth = tracking_bandwidth(quiet[fin])
             figures[f"track_bw_quiet_mhz_{label(fin)}"] = bandwidth / 1e6
             say(f"{fin / 1e9:g} GHz: tracking bandwidth {bandwidth / 1e6:.3f} MHz with the flop's aperture alone")
-        except model.ModelError as error:
+        else:
             bandwidth = NOISE_BANDWIDTH
-            say(f"{fin / 1e9:g} GHz: no tracking bandwidth with the flop's aperture alone ({error}), so the noise "
+            say(f"{fin / 1e9:g} GHz: the loop does not track with the flop's aperture alone, so the noise "
                 f"estimate takes the specification's {NOISE_BANDWIDTH / 1e6:g} MHz")
 
         # Estimate the added random jitter
