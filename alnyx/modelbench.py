@@ -26,7 +26,7 @@ STEP_EDGE = 0.5e-9
 RING_STEP = 20e-12
 TEMP_STEP = 10.0
 HELD_DETUNE = 0.004
-FAR_DETUNE = 0.07
+FAR_DETUNE = 0.15
 STEPS_PER_CYCLE = 50
 TAP_LOAD = "19.3f"
 
@@ -244,10 +244,18 @@ class LockRun:
 
     def measure_free(self, table, vdd):
         """Free-running frequency with injection off, and with injection from the pulled pair."""
-        ring, taps, times, phases = self.edges(table, vdd)
+        ring, taps, _, _ = self.edges(table, vdd)
         start, stop, _ = self.window("free", 0.4)
         edges = taps["ph0"][(taps["ph0"] > start) & (taps["ph0"] < stop)]
         result = {"free_hz": frequency(edges)}
+
+        # Sample the turning phase at both crossings of stage 1, half a ring cycle and two input cycles apart
+        t = table["time"]
+        inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
+        stage = table["v(s1p)"] - table["v(s1n)"]
+        both = np.sort(np.concatenate([crossings(t, stage, 0.0, "rise", hysteresis=0.05),
+                                       crossings(t, stage, 0.0, "fall", hysteresis=0.05)]))
+        times, phases = edge_phase_degrees(inputs, both)
         for name in ("far_high", "far_low"):
             start, stop, hz = self.window(name, 0.25)
             inside = (times > start) & (times < stop)

@@ -481,7 +481,7 @@ def adler_result(half=0.024, shift=-0.007, centre_psi=40.0, offset=4.0, slope=2.
     injected = free * (1 + shift)
     result = {"free_hz": free}
     for name, side in (("far_high", 1), ("far_low", -1)):
-        fin = 4 * injected * (1 + side * 0.07)
+        fin = 4 * injected * (1 + side * 0.15)
         target = fin / 4
         result[f"{name}_fin"] = fin
         result[f"{name}_hz"] = target - side * math.sqrt((target - injected) ** 2 - (half * target) ** 2)

@@ -56,7 +56,7 @@ The parameters of a corner are kept in JSON (`tests/cases/model_<corner>.json`).
 |---|---|---|---|
 | `fin_hz` | Hz | input frequencies of the per-frequency lists | |
 | `eta` | | injection efficiency at 200 mVpp | Adler fit of the injection phase at two held detunes (`lock_*`) |
-| `inj_shift_pct` | % | change of the free-running frequency with injection | mean of the ring pulled 10% either side, against injection off (`lock_*`) |
+| `inj_shift_pct` | % | change of the free-running frequency with injection | mean of the ring pulled 15% either side, less its pulling by Adler's beat, against injection off (`lock_*`) |
 | `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | every band at 0.8 V, the chosen bands from 0.75 to 1.0 V, the others scaled from the nearest chosen band (`survey`, `detail`) |
 | `temp_slope_pct_per_k` | %/K | band curve's temperature slope | the 1.6 GHz band 10 K away (`detail`) |
 | `ring_offset_ps`, `ring_slope_ps_per_pct` | ps, ps/% | PH0's lag on the PH7-PH1 midpoint at the lock centre, and its slope against detune | TAP edges at the two held detunes (`lock_*`) |
