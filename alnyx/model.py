@@ -848,11 +848,10 @@ def phase_step_response(calibration, step_deg=45.0, before_s=50e-9, after_s=400e
     after = plant.record
     plant.record = None
     reference = math.degrees(np.mean([psi for _, psi, _ in before]))
-    times = np.array([t - start for t, _, _ in before] + [0.0] + [t - start for t, _, _ in after])
-    psi = np.degrees([p for _, p, _ in before] + [before[-1][1] + math.radians(step_deg)] + [p for _, p, _ in after])
-    phase = np.concatenate([np.zeros(len(before)), [0.0], np.full(len(after), step_deg)]) - (psi - reference)
-    phase[len(before)] = 0.0
-    return times, phase
+    times = np.array([t - start for t, _, _ in before + after])
+    psi = np.degrees([p for _, p, _ in before + after])
+    stepped = np.concatenate([np.zeros(len(before)), np.full(len(after), step_deg)])
+    return times, stepped - (psi - reference)
 
 
 def agreement_pct(t_model, phase_model, t_tran, phase_tran):

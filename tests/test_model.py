@@ -567,3 +567,18 @@ def test_polarities_close_the_loop_only_when_they_agree(params):
 def model_lock(calibration):
     from alnyx.model import track_lock_time
     return max(track_lock_time(calibration, side, 45.0) for side in (0.003, -0.003))
+
+
+def test_phase_step_settles_with_the_m_times_corner(params):
+    from alnyx.model import phase_step_response
+    params = quiet(params)
+    calibration = calibrate(params, 1.6e9)
+    times, phase = phase_step_response(calibration)
+    assert np.all(np.diff(times) > 0)
+    assert abs(phase[times <= 0]).max() < 2.0
+    assert phase[-1] == pytest.approx(45.0, abs=2.0)
+    half = params.half_lock_hz(1.6e9)
+    tau = 1 / (2 * math.pi * 4 * half)
+    reached = times[np.flatnonzero((times > 0) & (phase >= 45 * (1 - math.exp(-1))))[0]]
+    assert tau / 2 < reached < 2 * tau
+    assert agreement_pct(times, phase, times, phase) == pytest.approx(0.0, abs=1e-9)
