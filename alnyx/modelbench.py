@@ -1003,8 +1003,14 @@ def run(corner, folder, fins=FINS):
 
         # Estimate the added random jitter
         half_lock = locks[fin]["half"] * fin
-        estimate = noise.estimate(corner, folder, fin, half_lock, bandwidth, band=locks[fin]["band"],
-                                  say=lambda text: say(f"  noise: {text}"))
+        try:
+            estimate = noise.estimate(corner, folder, fin, half_lock, bandwidth, band=locks[fin]["band"],
+                                      say=lambda text: say(f"  noise: {text}"))
+        except noise.NoiseError as error:
+            say(f"{fin / 1e9:g} GHz: the noise estimate failed in band {locks[fin]['band']} ({error}), "
+                "so it runs again in the band that its own search picks")
+            estimate = noise.estimate(corner, folder, fin, half_lock, bandwidth,
+                                      say=lambda text: say(f"  noise: {text}"))
         spice_cpu += estimate.cpu_s
         rj[fin] = estimate.rj_ps
         buffer_ps = estimate.details["buffer_edge_jitter_s"] * 1e12

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from alnyx.measure import MeasureError  # noqa: E402
 from alnyx.model import ModelError  # noqa: E402
 from alnyx.modelbench import BenchError, run  # noqa: E402
+from alnyx.noise import NoiseError  # noqa: E402
 from alnyx.spice import Corner, SimulationError  # noqa: E402
 from alnyx.waves import WaveformError  # noqa: E402
 
@@ -47,7 +48,7 @@ def main():
 
     try:
         figures = run(corner, folder)
-    except (SimulationError, WaveformError, MeasureError, ModelError, BenchError) as error:
+    except (SimulationError, WaveformError, MeasureError, ModelError, BenchError, NoiseError) as error:
         print(f"model: failed: {error}", file=sys.stderr)
         return 1
     missing = figures.pop("missing", [])
