@@ -900,6 +900,7 @@ def run(corner, folder, fins=FINS):
     # Survey the bands at mid VCTRL
     (survey,), cpu = free_runs(corner, folder, "survey", [(None, [(band, SURVEY_VCTRL) for band in range(8)])])
     spice_cpu += cpu
+    say(f"survey: {cpu:.1f} s CPU")
     say("bands at %.1f V (MHz): %s" % (SURVEY_VCTRL, ", ".join("-" if f is None else f"{f / 1e6:.1f}" for f in survey)))
     if any(f is None for f in survey):
         raise MeasureError("a band does not oscillate at mid VCTRL")
@@ -915,6 +916,7 @@ def run(corner, folder, fins=FINS):
     groups.append((corner.temp + shift, [(hot_band, SURVEY_VCTRL)]))
     values, cpu = free_runs(corner, folder, "detail", groups)
     spice_cpu += cpu
+    say(f"detail: {cpu:.1f} s CPU")
     detail = {band: dict(zip(DETAIL_VCTRL, group)) for band, group in zip(bands, values[:-1])}
     if values[-1][0] is None:
         raise MeasureError(f"band {hot_band} stops at {corner.temp + shift:g} C")
@@ -931,6 +933,7 @@ def run(corner, folder, fins=FINS):
         band = chosen[fin]
         fit, vctrl, cpu = lock_fit(corner, folder, fin, band, model.BandCurve(points_v, curves[band]))
         spice_cpu += cpu
+        say(f"lock run at {fin / 1e9:g} GHz: {cpu:.1f} s CPU")
         say(f"{fin / 1e9:g} GHz, band {band} at {vctrl:.4f} V: injection shift {100 * fit['shift']:+.3f}%, "
             f"lock range {200 * fit['half']:.2f}% (Adler fit), PH0 lag {fit['ring_offset_ps']:+.2f} ps at the centre "
             f"and {fit['ring_slope_ps_per_pct']:+.2f} ps/%, presence phase {fit['presence_phase_deg']:.0f} deg")
@@ -941,11 +944,13 @@ def run(corner, folder, fins=FINS):
     ring_hz = max(fins) / 4
     pump, cpu = pump_run(corner, folder, ring_hz, locks[max(fins)]["vctrl"])
     spice_cpu += cpu
+    say(f"pump: {cpu:.1f} s CPU")
     say("pump up/down by ICP code (nA): " + ", ".join(
         f"{up * 1e9:.1f}/{down * 1e9:.1f}" for up, down in zip(pump["up_a"], pump["dn_a"]))
         + f"; Q high moves VCTRL {'up' if pump['sample_sign'][1] > 0 else 'down'}")
     flop, cpu = flop_runs(corner, folder, ring_hz)
     spice_cpu += cpu
+    say(f"flop: {cpu:.1f} s CPU")
     say(f"flop: flip {flop['flop_offset_ps']:+.2f} ps at the mid code, trim step {flop['trim_step_ps']:+.3f} ps "
         f"over {flop['trim_bits']} bits, aperture {flop['aperture_ps']:.2f} ps, Q for a late DIN {flop['sample_late']}")
 
@@ -974,6 +979,7 @@ def run(corner, folder, fins=FINS):
     held, cpu = edge_check(corner, folder, top, locks[top]["band"], locks[top]["vctrl"],
                            locks[top]["free_hz"], locks[top]["half"])
     spice_cpu += cpu
+    say(f"asymmetry check: {cpu:.1f} s CPU")
     direction = transistor_direction(held)
     shift = params.at("inj_shift_pct", top)
     say(f"{top / 1e9:g} GHz: input {100 * locks[top]['half']:.2f}% below 4 f_free "
@@ -1012,6 +1018,7 @@ def run(corner, folder, fins=FINS):
             estimate = noise.estimate(corner, folder, fin, half_lock, bandwidth,
                                       say=lambda text: say(f"  noise: {text}"))
         spice_cpu += estimate.cpu_s
+        say(f"noise estimate at {fin / 1e9:g} GHz: {estimate.cpu_s:.1f} s CPU")
         rj[fin] = estimate.rj_ps
         buffer_ps = estimate.details["buffer_edge_jitter_s"] * 1e12
         sampler_noise[fin] = math.sqrt(params.aperture_ps ** 2 + 1.5 * buffer_ps ** 2)
