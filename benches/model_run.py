@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from alnyx.measure import MeasureError  # noqa: E402
 from alnyx.model import ModelError  # noqa: E402
 from alnyx.modelbench import BenchError, run  # noqa: E402
+from alnyx.noise import NoiseError  # noqa: E402
 from alnyx.spice import Corner, SimulationError  # noqa: E402
 from alnyx.waves import WaveformError  # noqa: E402
 
@@ -47,12 +48,15 @@ def main():
 
     try:
         figures = run(corner, folder)
-    except (SimulationError, WaveformError, MeasureError, ModelError, BenchError) as error:
+    except (SimulationError, WaveformError, MeasureError, ModelError, BenchError, NoiseError) as error:
         print(f"model: failed: {error}", file=sys.stderr)
         return 1
+    missing = figures.pop("missing", [])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    for reason in missing:
+        print(f"model: figure missing: {reason}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

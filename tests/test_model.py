@@ -16,6 +16,7 @@ from alnyx.model import (
     asymmetry_match,
     bandwidth_3db,
     calibrate,
+    edge_direction,
     efficiency_for,
     lock_range,
     mixing_coefficient,
@@ -213,14 +214,26 @@ def test_presence_samplers_differ_with_the_clock_and_agree_without(params):
 def test_gray_count_flags_only_a_full_turn():
     turn = [(1, 1), (1, 0), (0, 0), (0, 1)]
     gray = GrayCount()
-    flags = [gray.update(*turn[k % 4]) for k in range(5)]
+    flags = [gray.update(*turn[k % 4])[0] for k in range(5)]
     assert flags == [0, 0, 0, 0, 1]
     gray = GrayCount()
-    flags = [gray.update(*turn[-k % 4]) for k in range(5)]
+    flags = [gray.update(*turn[-k % 4])[0] for k in range(5)]
     assert flags == [0, 0, 0, 0, -1]
     gray = GrayCount()
-    wobble = [turn[k] for k in (0, 1, 2, 1, 0, 1, 2, 3, 2, 1)]
-    assert all(gray.update(*sample) == 0 for sample in wobble)
+    wobble = [turn[k] for k in (0, 1, 2, 1, 0, 1, 2, 1, 2, 1)]
+    assert all(gray.update(*sample)[0] == 0 for sample in wobble)
+
+
+def test_gray_count_takes_jumps_in_the_last_direction():
+    turn = [(1, 1), (1, 0), (0, 0), (0, 1)]
+    gray = GrayCount()
+    results = [gray.update(*turn[k % 4]) for k in (0, 1, 3)]
+    assert results[-1] == (0, True, True)
+    assert gray.update(*turn[0]) == (1, False, True)
+    gray = GrayCount()
+    results = [gray.update(*turn[k % 4]) for k in (0, 3, 1)]
+    assert results[-1][:2] == (0, True)
+    assert gray.update(*turn[0])[0] == -1
 
 
 # Calibration
@@ -257,6 +270,13 @@ def test_settling_time_finds_the_last_excursion():
     assert settling_time(times, phases, slips, 2e-7) == pytest.approx(2.9e-7)
     slips[50] = 1
     assert settling_time(times, phases, slips, 2e-7) == pytest.approx(5.0e-7)
+    drifting = phases + np.linspace(0, 100, 100)
+    assert settling_time(times, drifting, slips, 2e-7) is None
+    locked = np.ones(100, dtype=bool)
+    locked[60] = False
+    assert settling_time(times, phases, slips, 2e-7, locked=locked) == pytest.approx(6.0e-7)
+    locked[90] = False
+    assert settling_time(times, phases, slips, 2e-7, locked=locked) is None
     slips[95] = -1
     assert settling_time(times, phases, slips, 2e-7) is None
     with pytest.raises(ModelError):
@@ -318,14 +338,29 @@ def test_agreement_rejects_broken_responses():
 
 
 def test_asymmetry_direction():
-    assert asymmetry_match(0.4, -1.5, 2.5, 0.1) == 1
-    assert asymmetry_match(-0.4, -1.5, 2.5, 0.1) == 0
-    assert asymmetry_match(-0.4, -2.5, 1.5, 0.1) == 1
-    assert asymmetry_match(0.4, -2.0, 2.05, 0.1) == 0
+    assert edge_direction(-1.5, 2.5, 0.1) == 1
+    assert edge_direction(-2.5, 1.5, 0.1) == -1
+    assert edge_direction(-2.0, 2.05, 0.1) == 0
     with pytest.raises(ModelError):
-        asymmetry_match(0.4, 2.5, -1.5, 0.1)
+        edge_direction(2.5, -1.5, 0.1)
     with pytest.raises(ModelError):
-        asymmetry_match(float("nan"), -1.5, 2.5, 0.1)
+        edge_direction(float("nan"), 2.5, 0.1)
+    assert asymmetry_match(0.4, 1) == 1
+    assert asymmetry_match(-0.4, 1) == 0
+    assert asymmetry_match(-0.4, -1) == 1
+    assert asymmetry_match(0.4, -1) == 0
+    assert asymmetry_match(0.4, 0) == 0
+    with pytest.raises(ModelError):
+        asymmetry_match(0.4, 2)
+    with pytest.raises(ModelError):
+        asymmetry_match(float("nan"), 1)
+
+
+def test_transistor_direction_from_held_sides():
+    assert modelbench.transistor_direction({"below": True, "above": False}) == -1
+    assert modelbench.transistor_direction({"below": False, "above": True}) == 1
+    assert modelbench.transistor_direction({"below": True, "above": True}) == 0
+    assert modelbench.transistor_direction({"below": False, "above": False}) == 0
 
 
 def test_worst_in_both_orders():
@@ -444,7 +479,12 @@ def test_tap_lag_and_presence_phase():
 def adler_result(half=0.024, shift=-0.007, centre_psi=40.0, offset=4.0, slope=2.5, free=400e6):
     """A lock run's measurements made from the model's own equations."""
     injected = free * (1 + shift)
-    result = {"free_hz": free, "far_high_hz": injected + 1e6, "far_low_hz": injected - 1e6}
+    result = {"free_hz": free}
+    for name, side in (("far_high", 1), ("far_low", -1)):
+        fin = 4 * injected * (1 + side * 0.15)
+        target = fin / 4
+        result[f"{name}_fin"] = fin
+        result[f"{name}_hz"] = target - side * math.sqrt((target - injected) ** 2 - (half * target) ** 2)
     for name, share in (("held_low", 0.5), ("held_high", -0.2)):
         detune = share * half
         fin = 4 * injected / (1 + detune)
@@ -477,14 +517,14 @@ def test_lock_fit_rejects_a_phase_that_moves_the_wrong_way():
 
 def test_band_table_scales_unmeasured_bands():
     survey = [800e6, 650e6, 550e6, 470e6, 400e6, 350e6, 310e6, 280e6]
-    detail = {4: {0.7: 520e6, 0.75: 460e6, 0.85: 340e6, 0.9: None},
-              7: {0.7: 380e6, 0.75: 330e6, 0.85: 240e6, 0.9: 200e6}}
+    detail = {4: {0.75: 460e6, 0.85: 340e6, 0.9: 300e6, 0.95: None, 1.0: None},
+              7: {0.75: 330e6, 0.85: 240e6, 0.9: 200e6, 0.95: 170e6, 1.0: 150e6}}
     points, curves = modelbench.band_table(survey, detail)
-    assert points == [0.7, 0.75, 0.8, 0.85, 0.9]
-    assert curves[4] == [520e6, 460e6, 400e6, 340e6, None]
-    assert curves[2][0] == pytest.approx(520e6 * 550 / 400)
+    assert points == [0.75, 0.8, 0.85, 0.9, 0.95, 1.0]
+    assert curves[4] == [460e6, 400e6, 340e6, 300e6, None, None]
+    assert curves[2][0] == pytest.approx(460e6 * 550 / 400)
     assert curves[2][-1] is None
-    assert curves[6][-1] == pytest.approx(200e6 * 310 / 280)
+    assert curves[6][-1] == pytest.approx(150e6 * 310 / 280)
     survey[3] = None
     with pytest.raises(MeasureError):
         modelbench.band_table(survey, detail)
@@ -508,3 +548,37 @@ def test_flop_ramp_finds_the_flip_and_its_chatter():
     table["v(f_q)"] = np.zeros(40)
     with pytest.raises(MeasureError):
         ramp.flip(table, 1 / period, 1.8, first)
+
+
+def test_polarities_close_the_loop_only_when_they_agree(params):
+    data = params.to_dict()
+    data["sample_late"], data["pump_sign"] = 0, -1
+    inverted = Parameters.from_dict(data)
+    calibration = calibrate(inverted, 1.6e9)
+    assert not calibration.cal_fail, calibration.reason
+    assert model_lock(calibration) < 6e-6
+    data["pump_sign"] = 1
+    swapped = Parameters.from_dict(data)
+    calibration = calibrate(swapped, 1.6e9)
+    assert not calibration.cal_fail, calibration.reason
+    assert model_lock(calibration) == math.inf
+
+
+def model_lock(calibration):
+    from alnyx.model import track_lock_time
+    return max(track_lock_time(calibration, side, 45.0) for side in (0.003, -0.003))
+
+
+def test_phase_step_settles_with_the_m_times_corner(params):
+    from alnyx.model import phase_step_response
+    params = quiet(params)
+    calibration = calibrate(params, 1.6e9)
+    times, phase = phase_step_response(calibration)
+    assert np.all(np.diff(times) > 0)
+    assert abs(phase[times <= 0]).max() < 2.0
+    assert phase[-1] == pytest.approx(45.0, abs=2.0)
+    half = params.half_lock_hz(1.6e9)
+    tau = 1 / (2 * math.pi * 4 * half)
+    reached = times[np.flatnonzero((times > 0) & (phase >= 45 * (1 - math.exp(-1))))[0]]
+    assert tau / 2 < reached < 2 * tau
+    assert agreement_pct(times, phase, times, phase) == pytest.approx(0.0, abs=1e-9)
