@@ -5,10 +5,13 @@ CONFIG := signoff/alnyx.toml
 SIM := build/signoff/alnyx.sim
 CELLS := cml_rx ring bbpd charge_pump div8 clkbuf
 
-.PHONY: test unit signoff loop loop-behavioural ring power sampler $(addprefix tb-,$(CELLS))
+.PHONY: test unit logic signoff model lockrange loop loop-behavioural ring power sampler $(addprefix tb-,$(CELLS))
 
-# Run the unit tests, then the whole sign-off
-test: unit signoff
+# Run the unit tests, build the logic, then the whole sign-off
+test: unit logic signoff
+
+logic:
+	$(MAKE) -C logic
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +37,12 @@ power:
 
 sampler:
 	signoff sim $(CONFIG) sampler --corner tt
+
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+lockrange:
+	signoff sim $(CONFIG) lockrange --corner ss
 
 $(addprefix tb-,$(CELLS)): tb-%:
 	signoff sim $(CONFIG) tb_$* --corner tt

@@ -12,19 +12,27 @@ import numpy as np
 
 from alnyx.measure import MeasureError, circular_mean_degrees, crossings, edge_phase_degrees, wrap_degrees
 from alnyx.spice import SPICEINIT, Corner, SimulationError
-from alnyx.waves import WaveformError, read_table
+from alnyx.waves import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "alnyx.spice"
 STEPS_PER_CYCLE = 50
 EDGE = 1e-9
+VCTRL_MID = 0.85
+GAIN_GUESS = 1e9
 
 # Pin loads of the blocks that the reduced deck leaves out
 DROPPED = {
     "div8": {0: ("5f", "divider clock pin")},
     "charge_pump": {0: ("3f", "pump UP switch gates and route"), 1: ("3f", "pump DN switch gates and route")},
 }
+SAMPLER_PINS = {
+    0: ("2.8f", "sampler CKA pin, from the sampler testbench at tt"),
+    1: ("7.5f", "sampler CKB pin, from the sampler testbench at tt"),
+    2: ("3.4f", "sampler DIN pin, from the sampler testbench at tt"),
+}
 LOGIC_LOAD = "5f"
+OUTPUT = re.compile(r"PH\d|SAMPLE|PRESENT_A|PRESENT_B|QUARTER|DIV", re.I)
 
 
 def say(text):
@@ -86,41 +94,46 @@ def subckt_body(text, name):
     raise MeasureError(f".subckt {name} has no .ends")
 
 
-def reduced_top(text):
+def reduced_top(text, samplers=True):
     """The top level's body with the pump and divider removed, as top-level lines.
 
     The removed blocks' input pins are replaced by their estimated gate and
-    route load, and wire capacitors left on a net with nothing else on it
-    are dropped, since such a net has no DC path.
+    route load. With samplers False the sampling flops go too, leaving their
+    clock and data pin capacitance, for runs that watch the ring alone.
+    Capacitors left on a net that nothing else drives are dropped, since
+    such a net has no DC path. Returns the top's ports, the lines and the
+    nets still in use.
     """
     ports, body = subckt_body(text, "alnyx")
+    dropped = dict(DROPPED)
+    if not samplers:
+        dropped["bbpd"] = SAMPLER_PINS
     kept = []
     loads = []
     for line in body:
         fields = line.split()
         if fields[0][0].upper() == "X":
             model = [field for field in fields[1:] if "=" not in field][-1].lower()
-            if model in DROPPED:
-                for pin, (value, reason) in DROPPED[model].items():
-                    loads.append((fields[1 + pin], value, reason))
+            if model in dropped:
+                for pin, (value, reason) in dropped[model].items():
+                    loads.append(["C", fields[1 + pin], "VSS", value, "$", reason])
                 continue
         kept.append(fields)
 
-    # Drop capacitors whose net has lost every other connection
-    uses = {}
+    # Drop capacitors on nets that no other element reaches
+    live = {"vss", "vdd", "0"} | {port.lower() for port in ports if not OUTPUT.fullmatch(port)}
     for fields in kept:
-        for net in element_nets(fields):
-            uses[net.lower()] = uses.get(net.lower(), 0) + 1
-    for net, _, _ in loads:
-        uses[net.lower()] = uses.get(net.lower(), 0) + 1
+        if fields[0][0].upper() != "C":
+            live |= {net.lower() for net in element_nets(fields)}
     lines = []
-    for fields in kept:
-        if fields[0][0].upper() == "C" and any(uses[net.lower()] == 1 and net.upper() != "VSS" for net in fields[1:3]):
+    for fields in kept + loads:
+        if fields[0][0].upper() == "C" and not all(net.lower() in live for net in fields[1:3]):
             continue
-        lines.append(" ".join(fields))
-    for number, (net, value, reason) in enumerate(loads):
-        lines.append(f"Cpin{number} {net} VSS {value} $ {reason}")
-    return ports, lines
+        lines.append(fields)
+    for number, fields in enumerate(lines):
+        if fields[0] == "C":
+            fields[0] = f"Cpin{number}"
+    return ports, [" ".join(fields) for fields in lines], live
 
 
 def element_nets(fields):
@@ -166,6 +179,11 @@ class Setup:
         self.pins = trim_pins(Path(self.netlist).read_text())
 
     @property
+    def cycle(self):
+        """One ring period at lock."""
+        return 4.0 / self.fin
+
+    @property
     def mid_code(self):
         return 1 << (len(self.pins) - 1)
 
@@ -205,11 +223,11 @@ def staircase(values, spans, ramp=None):
     return points
 
 
-def build_deck(setup, plateaus, output, save, start=10e-9, delay=0.0):
+def build_deck(setup, plateaus, output, save, start=10e-9, delay=0.0, samplers=True):
     """The reduced deck running a staircase of held plateaus after start."""
     corner = setup.corner
     vdd = corner.vdd
-    ports, lines = reduced_top(Path(setup.top).read_text())
+    ports, lines, live = reduced_top(Path(setup.top).read_text(), samplers=samplers)
     spans, stop = schedule(plateaus, start)
 
     # Hold the first setting through the start, so the ring starts in it
@@ -236,12 +254,20 @@ def build_deck(setup, plateaus, output, save, start=10e-9, delay=0.0):
     # Loads of the outputs that leave the block
     loads = []
     for port in ports:
+        if port.lower() not in live:
+            continue
         if re.fullmatch(r"PH\d", port, re.I):
             loads.append(f"Cload_{port} {port} 0 150f")
-        elif port.upper() in ("SAMPLE", "PRESENT_A", "PRESENT_B", "QUARTER"):
+        elif OUTPUT.fullmatch(port):
             loads.append(f"Cload_{port} {port} 0 {LOGIC_LOAD}")
 
-    temp = "" if setup.temp is None else f".option temp={setup.temp:g}\n"
+    temp = ""
+    if setup.temp is not None:
+        temp = f"""* Override the corner's temperature, and read it back from a resistor with a known tempco
+.option temp={setup.temp:g}
+Vthermometer thermometer 0 1
+Rthermometer thermometer 0 {THERMOMETER_OHMS:g} tc1={THERMOMETER_TC:g}
+"""
     period = 1.0 / setup.fin
     step = period / STEPS_PER_CYCLE
     vectors = " ".join(save)
@@ -287,6 +313,18 @@ quit
 
 # Runs
 
+THERMOMETER = "i(vthermometer)"
+THERMOMETER_OHMS = 1e3
+THERMOMETER_TC = 1e-3
+NOMINAL = 27.0
+
+
+def thermometer_celsius(current):
+    """Temperature from the bench thermometer's current (1 V across its resistor)."""
+    resistance = 1.0 / abs(current)
+    return NOMINAL + (resistance / THERMOMETER_OHMS - 1.0) / THERMOMETER_TC
+
+
 RING = ("v(s1p)", "v(s1n)")
 INPUT = ("v(ckp)", "v(ckn)")
 
@@ -297,6 +335,7 @@ class Job:
     plateaus: list
     save: list
     start: float = 10e-9
+    samplers: bool = True
     spans: list = None
     table: dict = None
 
@@ -315,7 +354,8 @@ def run_job(setup, job):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     output = f"{job.name}.txt"
-    text, job.spans, stop = build_deck(setup, job.plateaus, output, job.save, start=job.start)
+    save = list(job.save) + ([THERMOMETER] if setup.temp is not None else [])
+    text, job.spans, stop = build_deck(setup, job.plateaus, output, save, start=job.start, samplers=job.samplers)
     (folder / f"{job.name}.sp").write_text(text)
     (folder / output).unlink(missing_ok=True)
     with SLOTS, open(folder / f"{job.name}.log", "w") as log:
@@ -326,7 +366,11 @@ def run_job(setup, job):
     with TALLY:
         setup.cpu += cpu
         setup.runs += 1
-    check_run(folder, job, process.returncode, stop)
+    check_run(folder, job, process.returncode, stop, save)
+    if setup.temp is not None:
+        measured = thermometer_celsius(job.table[THERMOMETER][-1])
+        if abs(measured - setup.temp) > 0.5:
+            raise SimulationError(f"{job.name}: the run is at {measured:.1f} C, not {setup.temp:g} C")
     say(f"{job.name}: {len(job.plateaus)} plateaus, {stop * 1e9:.0f} ns, {cpu:.1f} s CPU")
     return job
 
@@ -345,14 +389,14 @@ def both(first, second):
         return one.result(), two.result()
 
 
-def check_run(folder, job, code, stop):
+def check_run(folder, job, code, stop, save):
     log = folder / f"{job.name}.log"
     lines = log.read_text(errors="replace").splitlines()
     errors = [line for line in lines if line.lower().startswith("error")]
     if code != 0 or errors:
         detail = errors[0] if errors else f"exit code {code}"
         raise SimulationError(f"{folder / job.name}.sp: {detail} (see {log})")
-    job.table = read_table(folder / f"{job.name}.txt", required=job.save)
+    job.table = read_table(folder / f"{job.name}.txt", required=save)
     if job.table["time"][-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{job.name}: the run stopped at {job.table['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.2f}")
 
@@ -418,13 +462,15 @@ def plateau_lock(reference, edges, span, hold, tolerance_deg=8.0, ratio=4, settl
     edges = np.asarray(edges, dtype=float)
     times, phases = edge_phase_degrees(reference, edges)
     inside = (times >= end - hold) & (times <= end)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError(f"{np.count_nonzero(inside)} ring edges in the hold window at {end * 1e9:.1f} ns")
 
     # Count input periods in each ring period
     ring = edges[(edges >= begin + settle) & (edges <= end)]
     counts = np.diff(np.searchsorted(reference, ring))
     slipped = bool(np.any(counts != ratio))
+    if np.count_nonzero(inside) < 3:
+        if slipped:
+            return Hold(False, float("nan"), float("nan"), int(np.count_nonzero(inside)))
+        raise MeasureError(f"{np.count_nonzero(inside)} ring edges in the hold window at {end * 1e9:.1f} ns")
 
     # Compare the phase rate at the start and end of the window
     t = times[inside]
@@ -481,29 +527,31 @@ class FreeCurve:
 
 # Searches
 
-FREE_PLATEAU = 12e-9
-FREE_SETTLE = 4e-9
-ACQUIRE = 20e-9
-SURVEY = (0.6, 1.2, 1.8, 2.4, 3.0, 3.8)
-SURVEY_PLATEAU = 16e-9
-SURVEY_HOLD = 8e-9
-REFINE_PLATEAU = 25e-9
-REFINE_HOLD = 12e-9
-APPROACH = 20e-9
-APPROACH_HOLD = 12e-9
+# Plateau lengths in ring cycles, since injection settles in a few of them
+FREE_PLATEAU = 5.0
+FREE_SETTLE = 1.6
+ACQUIRE = 8.0
+SURVEY = (0.8, 1.6, 2.4, 3.2, 4.2)
+SURVEY_PLATEAU = 6.4
+SURVEY_HOLD = 3.4
+REFINE_PLATEAU = 14.0
+REFINE_HOLD = 8.0
+REFINE_RAMP = 1.2
+APPROACH = 8.0
+APPROACH_HOLD = 5.0
 
 
 def free_frequencies(setup, vctrls, name, bands=None):
     """Free-running ring frequency at each VCTRL (injection gated off), in one staircase."""
     bands = bands or [None] * len(vctrls)
-    plateaus = [Plateau(v, FREE_PLATEAU, inject=False, band=b) for v, b in zip(vctrls, bands)]
-    job = Job(name, plateaus, list(RING))
-    run_jobs(setup, [job])
+    plateaus = [Plateau(v, FREE_PLATEAU * setup.cycle, inject=False, band=b) for v, b in zip(vctrls, bands)]
+    job = Job(name, plateaus, list(RING), samplers=False)
+    run_job(setup, job)
     edges = ring_crossings(job.table)
-    return np.array([plateau_frequency(edges, span, FREE_SETTLE) for span in job.spans])
+    return np.array([plateau_frequency(edges, span, FREE_SETTLE * setup.cycle) for span in job.spans])
 
 
-def band_search(setup, vctrl=0.8):
+def band_search(setup, vctrl=VCTRL_MID):
     """Band whose free-running frequency at vctrl lies nearest fin/4, and that frequency."""
     hz = free_frequencies(setup, [vctrl] * 8, "bands", bands=list(range(8)))
     for band, value in enumerate(hz):
@@ -544,7 +592,7 @@ def vctrl_for_detune(setup, curve, detune):
 
 def held_plateaus(setup, curve, centre, detunes, length):
     """Acquire at the centre, then hold each detune in turn."""
-    plateaus = [Plateau(centre, ACQUIRE)]
+    plateaus = [Plateau(centre, ACQUIRE * setup.cycle)]
     return plateaus + [Plateau(vctrl_for_detune(setup, curve, d), length) for d in detunes]
 
 
@@ -552,7 +600,7 @@ def first_unlocked(job, hold, skip=1):
     """Index, among the plateaus after skip, of the first one out of lock (None if all hold)."""
     inputs = input_edges(job.table)
     ring = crossings(job.table["time"], job.table[RING[0]] - job.table[RING[1]], 0.0, hysteresis=0.05)
-    states = [plateau_lock(inputs, ring, span, hold) for span in job.spans]
+    states = [plateau_lock(inputs, ring, span, min(hold, span[1] - span[0])) for span in job.spans]
     if not states[0].locked and skip:
         raise MeasureError(f"{job.name}: the ring does not lock at the centre")
     for index, state in enumerate(states[skip:]):
@@ -561,7 +609,7 @@ def first_unlocked(job, hold, skip=1):
     return None, states
 
 
-def edge_search(setup, curve, centre, side, rounds=2, sections=3, extend=2):
+def edge_search(setup, curve, centre, side, rounds=1, sections=3, extend=2, survey=SURVEY):
     """Detune (%) of one lock edge, bracketed by held plateaus.
 
     side is +1 for the high edge (input fast of the ring) and -1 for the low
@@ -570,33 +618,36 @@ def edge_search(setup, curve, centre, side, rounds=2, sections=3, extend=2):
     the last locked and first unlocked of them. Returns (edge, bracket).
     """
     name = "high" if side > 0 else "low"
-    survey = list(SURVEY)
+    survey = list(survey)
+    spacing = (survey[-1] - survey[0]) / (len(survey) - 1) if len(survey) > 1 else survey[0]
     inner = 0.0
     outer = None
     for number in range(extend):
         detunes = [side * d for d in survey]
-        job = Job(f"{name}_survey{number}", held_plateaus(setup, curve, centre, detunes, SURVEY_PLATEAU), list(INPUT + RING))
-        run_jobs(setup, [job])
-        index, states = first_unlocked(job, SURVEY_HOLD)
+        job = Job(f"{name}_survey{number}", held_plateaus(setup, curve, centre, detunes, SURVEY_PLATEAU * setup.cycle), list(INPUT + RING), samplers=False)
+        run_job(setup, job)
+        index, states = first_unlocked(job, SURVEY_HOLD * setup.cycle)
         say(f"{name} survey: " + ", ".join(f"{d:+.2f}% {'locked' if s.locked else 'slips'}" for d, s in zip(detunes, states[1:])))
         if index is not None:
             outer = survey[index]
             inner = survey[index - 1] if index else inner
             break
         inner = survey[-1]
-        survey = [inner + step for step in SURVEY]
+        survey = [inner + spacing * (k + 1) for k in range(len(survey))]
     if outer is None:
         raise MeasureError(f"no {name} lock edge within {inner:.1f}% of the centre")
 
     for number in range(rounds):
         points = [inner + (outer - inner) * k / (sections + 1) for k in range(1, sections + 1)]
         detunes = [side * d for d in [inner] + points]
-        plateaus = held_plateaus(setup, curve, centre, detunes, REFINE_PLATEAU)
-        plateaus[1].length = APPROACH_HOLD
-        plateaus[1].ramp = APPROACH
-        job = Job(f"{name}_refine{number}", plateaus, list(INPUT + RING))
-        run_jobs(setup, [job])
-        index, states = first_unlocked(job, REFINE_HOLD, skip=2)
+        plateaus = held_plateaus(setup, curve, centre, detunes, REFINE_PLATEAU * setup.cycle)
+        for plateau in plateaus[2:]:
+            plateau.ramp = REFINE_RAMP * setup.cycle
+        plateaus[1].length = APPROACH_HOLD * setup.cycle
+        plateaus[1].ramp = APPROACH * setup.cycle
+        job = Job(f"{name}_refine{number}", plateaus, list(INPUT + RING), samplers=False)
+        run_job(setup, job)
+        index, states = first_unlocked(job, REFINE_HOLD * setup.cycle, skip=2)
         if not states[1].locked and inner > 0:
             raise MeasureError(f"{name} edge: lock fails at {side * inner:+.3f}%, inside the bracket")
         say(f"{name} round {number}: " + ", ".join(f"{side * d:+.3f}% {'locked' if s.locked else 'slips'}" for d, s in zip(points, states[2:])))
@@ -623,13 +674,309 @@ def lock_edges(corner, netlist, folder, fin_hz, vin_pp, band, vctrl, curve=None)
     return low, high, setup.cpu
 
 
-def edges_at(setup, vctrl, curve=None):
+def edges_at(setup, vctrl, curve=None, near=None, rounds=1):
+    """Lock edges at vctrl as detunes from the free-running ring there.
+
+    near, a pair of edges (%) found before, centres each survey on its edge,
+    with points 0.3% apart, so that the survey alone (rounds=0) brackets it
+    to 0.3%.
+    """
     if curve is None:
         vctrls = vctrl + 0.01 * (np.arange(7) - 3)
         curve = FreeCurve(vctrls, free_frequencies(setup, vctrls, "free_edges"))
     reference = detune_pct(setup.fin, curve.frequency(vctrl))
+    surveys = [SURVEY, SURVEY]
+    if near is not None:
+        surveys = [[max(0.2, abs(edge) + offset) for offset in (-0.45, -0.15, 0.15, 0.45)] for edge in near]
     (low, _), (high, _) = both(
-        lambda: edge_search(setup, curve, vctrl, -1),
-        lambda: edge_search(setup, curve, vctrl, +1),
+        lambda: edge_search(setup, curve, vctrl, -1, rounds=rounds, survey=surveys[0]),
+        lambda: edge_search(setup, curve, vctrl, +1, rounds=rounds, survey=surveys[1]),
     )
     return float(low - reference), float(high - reference)
+
+
+# Sampler states
+
+def levels_at(t, v, reads, threshold):
+    """Logic level of v at each read time."""
+    t = np.asarray(t, dtype=float)
+    reads = np.asarray(reads, dtype=float)
+    if reads.size == 0:
+        raise MeasureError("no read times")
+    if reads.min() < t[0] or reads.max() > t[-1]:
+        raise MeasureError("read time outside the waveform")
+    return np.interp(reads, t, np.asarray(v, dtype=float)) > threshold
+
+
+def majority(levels):
+    """Share of reads that are high, and the level that most reads give."""
+    levels = np.asarray(levels, dtype=bool)
+    if levels.size == 0:
+        raise MeasureError("no reads to take a majority of")
+    share = float(levels.mean())
+    return share, share > 0.5
+
+
+GRAY = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
+
+
+def gray_turns(first, quarter):
+    """Full turns of the 2-bit Gray count of the presence samples.
+
+    first and quarter are the PH4 and quarter samples, one pair per ring
+    cycle. Each step of one position either way adds to a running count, a
+    full turn is four steps one way, after which the count restarts. A change
+    of both bits at once cannot be given a direction and is counted apart.
+    Returns (turns, jumps).
+    """
+    first = np.asarray(first, dtype=int)
+    quarter = np.asarray(quarter, dtype=int)
+    if first.shape != quarter.shape or first.size < 2:
+        raise MeasureError("the two sample trains differ in length or hold under two samples")
+    if not set(np.unique(first)) <= {0, 1} or not set(np.unique(quarter)) <= {0, 1}:
+        raise MeasureError("samples must be 0 or 1")
+    turns = 0
+    jumps = 0
+    count = 0
+    position = GRAY[(first[0], quarter[0])]
+    for a, q in zip(first[1:], quarter[1:]):
+        step = (GRAY[(a, q)] - position) % 4
+        position = GRAY[(a, q)]
+        if step == 1:
+            count += 1
+        elif step == 3:
+            count -= 1
+        elif step == 2:
+            jumps += 1
+        if abs(count) == 4:
+            turns += 1
+            count = 0
+    return turns, jumps
+
+
+def level_changes(detunes, levels):
+    """Detunes midway between successive plateaus whose levels differ."""
+    detunes = np.asarray(detunes, dtype=float)
+    levels = np.asarray(levels, dtype=bool)
+    if detunes.shape != levels.shape or detunes.size < 2:
+        raise MeasureError("detunes and levels differ in length or hold under two points")
+    if np.any(np.diff(detunes) <= 0):
+        raise MeasureError("detunes must rise")
+    change = np.flatnonzero(levels[1:] != levels[:-1])
+    return 0.5 * (detunes[change] + detunes[change + 1])
+
+
+def half_width_fraction(detune, low, high):
+    """Position of a detune within the lock range: -1 at the low edge, 0 at the centre, +1 at the high edge."""
+    if not high > low:
+        raise MeasureError("the high edge must lie above the low edge")
+    return (np.asarray(detune, dtype=float) - 0.5 * (low + high)) / (0.5 * (high - low))
+
+
+def flip_phase(detunes, phases, levels):
+    """Injection phase where a held sampler's level changes, interpolated in detune.
+
+    The first change from the first point is taken; the phase is
+    interpolated on the unwrapped phases of the two points around it, at
+    their midpoint. Returns (detune, phase).
+    """
+    detunes = np.asarray(detunes, dtype=float)
+    levels = np.asarray(levels, dtype=bool)
+    phases = np.degrees(np.unwrap(np.radians(np.asarray(phases, dtype=float))))
+    if not detunes.size == phases.size == levels.size or detunes.size < 2:
+        raise MeasureError("detunes, phases and levels differ in length or hold under two points")
+    change = np.flatnonzero(levels[1:] != levels[:-1])
+    if change.size == 0:
+        raise MeasureError("the sampler does not flip over the points held")
+    k = int(change[0])
+    return 0.5 * (detunes[k] + detunes[k + 1]), float(wrap_degrees(0.5 * (phases[k] + phases[k + 1])))
+
+
+def code_bracket(codes, levels):
+    """The adjacent pair of codes, in rising order, around the first level change.
+
+    codes must rise and their levels must differ at the two ends.
+    """
+    codes = np.asarray(codes, dtype=int)
+    levels = np.asarray(levels, dtype=bool)
+    if codes.shape != levels.shape or codes.size < 2 or np.any(np.diff(codes) <= 0):
+        raise MeasureError("codes must rise and match their levels")
+    if levels[0] == levels[-1]:
+        raise MeasureError(f"the sampler reads {int(levels[0])} at codes {codes[0]} and {codes[-1]}, so no flip lies between")
+    k = int(np.flatnonzero(levels[1:] != levels[:-1])[0])
+    return int(codes[k]), int(codes[k + 1])
+
+
+def codes_between(low, high, count):
+    """Up to count codes spread evenly strictly between low and high."""
+    inside = np.unique(np.round(np.linspace(low, high, count + 2)[1:-1]).astype(int))
+    return [int(code) for code in inside if low < code < high]
+
+
+# Sampler runs
+
+SAMPLE = "v(sample)"
+PRESENCE = ("v(present_a)", "v(present_b)", "v(quarter)")
+CODE_PLATEAU_CYCLES = 4
+READ_CYCLES = 3.4
+
+
+@dataclass
+class Reading:
+    """Lock state and sampler levels over the end of one plateau."""
+    detune: float
+    code: int
+    hold: Hold
+    sample: float
+    present_a: float
+    present_b: float
+    quarter: float
+
+
+def sampler_save(setup):
+    ports = subckt_ports(Path(setup.top).read_text(), "alnyx")
+    names = {port.upper() for port in ports}
+    missing = [name for name in ("SAMPLE", "PRESENT_A", "PRESENT_B", "QUARTER") if name not in names]
+    if missing:
+        raise MeasureError(f"the top level has no {', '.join(missing)} output")
+    return list(INPUT + RING) + [SAMPLE, *PRESENCE]
+
+
+def read_times(ring, span, hold):
+    """Presence and tracking read times: each ring edge in the window, and half a ring period later."""
+    begin, end = span
+    ring = np.asarray(ring, dtype=float)
+    inside = ring[(ring >= end - hold) & (ring <= end)]
+    if inside.size < 2:
+        raise MeasureError(f"{inside.size} ring edges to read the samplers at {end * 1e9:.1f} ns")
+    half = 0.5 * float(np.median(np.diff(inside)))
+    inside = inside[inside + half <= end]
+    if inside.size == 0:
+        raise MeasureError(f"no read time fits the plateau ending at {end * 1e9:.1f} ns")
+    return inside, inside + half
+
+
+def readings(setup, job, detunes, codes, hold):
+    """A Reading for each plateau of a sampler job."""
+    table = job.table
+    t = table["time"]
+    inputs = input_edges(table)
+    ring = ring_edges(table)
+    threshold = setup.corner.vdd / 2
+    result = []
+    for span, detune, code in zip(job.spans, detunes, codes):
+        state = plateau_lock(inputs, ring, span, hold)
+        presence_reads, sample_reads = read_times(ring, span, hold)
+        shares = [majority(levels_at(t, table[name], presence_reads, threshold))[0] for name in PRESENCE]
+        sample = majority(levels_at(t, table[SAMPLE], sample_reads, threshold))[0]
+        result.append(Reading(detune, code, state, sample, *shares))
+    return result
+
+
+def gray_run_turns(setup, job, start):
+    """Full Gray turns of the PH4 and quarter samples read once a ring cycle after start."""
+    table = job.table
+    ring = ring_edges(table)
+    reads = ring[(ring >= start) & (ring <= table["time"][-1])]
+    threshold = setup.corner.vdd / 2
+    first = levels_at(table["time"], table[PRESENCE[0]], reads, threshold)
+    quarter = levels_at(table["time"], table[PRESENCE[2]], reads, threshold)
+    return gray_turns(first.astype(int), quarter.astype(int))
+
+
+def range_survey(setup, curve, centre, low, high, fractions, length=6.0, hold=3.4, code=None):
+    """Held plateaus across the lock range at fractions of the half width, in rising order.
+
+    The ring acquires at the centre VCTRL, moves slowly to the first point
+    and then walks up through the others. Returns the readings and the Gray
+    turns counted from the first point on.
+    """
+    mid = 0.5 * (low + high)
+    half = 0.5 * (high - low)
+    detunes = [mid + f * half for f in fractions]
+    cycle = setup.cycle
+    plateaus = [Plateau(centre, ACQUIRE * cycle, trim=code)]
+    for detune in detunes:
+        plateaus.append(Plateau(vctrl_for_detune(setup, curve, detune), length * cycle, trim=code))
+    plateaus[1].ramp = APPROACH * cycle
+    job = Job("range", plateaus, sampler_save(setup))
+    run_job(setup, job)
+    code = setup.mid_code if code is None else code
+    found = readings(setup, job, [None] + detunes, [code] * len(plateaus), hold * cycle)[1:]
+    turns = gray_run_turns(setup, job, job.spans[1][0])
+    return found, turns
+
+
+def flip_scan(setup, curve, centre, detunes, code, name, length=5.6, hold=3.0, approach=None):
+    """Held plateaus at detunes (rising) with one trim code: readings of each.
+
+    The ring acquires at the centre VCTRL, then moves to the first point,
+    slowly when approach is given.
+    """
+    cycle = setup.cycle
+    plateaus = [Plateau(centre, ACQUIRE * cycle, trim=code)]
+    plateaus += [Plateau(vctrl_for_detune(setup, curve, d), length * cycle, trim=code) for d in detunes]
+    if approach:
+        plateaus[1].ramp = approach * cycle
+    job = Job(name, plateaus, sampler_save(setup))
+    run_job(setup, job)
+    found = readings(setup, job, [None] + list(detunes), [code] * len(plateaus), hold * cycle)
+    if not found[0].hold.locked:
+        raise MeasureError(f"{name}: the ring does not lock at the centre")
+    return found[1:]
+
+
+def locked_flip(found, name):
+    """Detune and phase of the sampler's first flip among locked readings.
+
+    A reading whose decisions split evenly counts as flipped, because the
+    flop dithers only at its balance point.
+    """
+    unlocked = [r.detune for r in found if not r.hold.locked]
+    if unlocked:
+        raise MeasureError(f"{name}: lock lost at {unlocked[0]:+.3f}% inside the lock range")
+    return flip_phase([r.detune for r in found], [r.hold.phase_deg for r in found], [r.sample >= 0.5 for r in found])
+
+
+def presence_crossings(found, low, high):
+    """Where each presence sample changes level among locked readings, as fractions of the half width.
+
+    Returns a dict of sample name to its crossings, nearest the centre first.
+    """
+    locked = [r for r in found if r.hold.locked]
+    detunes = [r.detune for r in locked]
+    result = {}
+    for name in ("present_a", "present_b", "quarter"):
+        levels = [getattr(r, name) > 0.5 for r in locked]
+        fractions = half_width_fraction(level_changes(detunes, levels), low, high)
+        result[name] = sorted((float(f) for f in fractions), key=abs)
+    return result
+
+
+def code_search(setup, vctrl, sections=7, rounds=4):
+    """Trim code at which the tracking sampler flips with VCTRL held.
+
+    Each round holds the bracket's two ends and up to sections codes
+    between them for a few ring cycles each, with the ring locked
+    throughout, and keeps the adjacent pair around the first change of the
+    sampler's majority level. Returns (code, readings of the last round):
+    the upper code of the final pair.
+    """
+    low, high = 0, 2 * setup.mid_code - 1
+    cycle = setup.cycle
+    last = []
+    for number in range(rounds):
+        codes = [low] + codes_between(low, high, sections) + [high]
+        plateaus = [Plateau(vctrl, ACQUIRE * cycle, trim=codes[0])]
+        plateaus += [Plateau(vctrl, CODE_PLATEAU_CYCLES * cycle, trim=code) for code in codes[1:]]
+        job = Job(f"codes{number}", plateaus, sampler_save(setup))
+        run_job(setup, job)
+        last = readings(setup, job, [None] * len(codes), codes, READ_CYCLES * cycle)
+        if not all(r.hold.locked for r in last):
+            raise MeasureError(f"codes{number}: the ring leaves lock while the trim moves")
+        levels = [r.sample >= 0.5 for r in last]
+        say(f"codes{number}: " + ", ".join(f"{c}:{r.sample:.2f}" for c, r in zip(codes, last)))
+        low, high = code_bracket(codes, levels)
+        if high - low == 1:
+            return high, last
+    raise MeasureError(f"the trim search did not close within {rounds} rounds ({low} to {high})")

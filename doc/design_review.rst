@@ -110,3 +110,84 @@ Second review
      - High
      - The rms difference is taken over the first two time constants of the transistor response, with both responses scaled to the settled output step.
      - The ``model_agreement`` row. Not built yet, and the rule is in the model's pending description.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Tracking settles 31 input degrees off centre at tt and beyond the lock range at ff, because the stage-delay detector has about 3 ps of gain for 1% of detune against 8 ps of the injected stage's own asymmetry.
+     - High
+     - A centring step at start-up walks VCTRL to both lock edges with the pump forced, returns to the midpoint and searches an 8-bit trim for the flip there. The logic does this. The 8-bit trim is not in the circuits of this release, because its first version was not finished.
+     - The logic bench's centring cases at the tt, ss and ff parameter sets (exist, pass). The ``centred_offset`` and ``centred_drift`` rows of the ``sampler`` bench (rows exist, pending, their bench is not in the project yet). ``lock_corners`` (pending).
+   * - L2
+     - The ring follows the supply at 100 to 179 MHz/V for 10 MHz ripple, because the replica amplifier's PMOS mirror follows VDD while VBN is referred to ground.
+     - High
+     - A cascoded or folded replica amplifier. Not in the circuits of this release.
+     - ``ring_supply`` at every corner (exists, pending with 179 MHz/V at tt).
+   * - L3
+     - The ring loads sit at their threshold, so a band chosen at one temperature misses its frequency at the other extreme.
+     - High
+     - Low-threshold PMOS loads at L of 0.35 um or more, and bands with room for the drawn ring. Not in the circuits of this release.
+     - ``band_hold`` and the ring rows at every corner (exist, ``band_hold`` pending).
+   * - L4
+     - CI took 95 minutes and the ff loop did not finish, so the met row ``lock_typical`` depends on the speed of the machine.
+     - High
+     - Reduced decks for block benches, the specification's substitute where the whole loop exceeds 30 minutes a corner, and the whole loop as a make target. The loop bench still runs the whole deck in this release, with a 60-minute limit.
+     - Each bench's printed CPU seconds and the CI time in the README (exist). ``lock_corners`` (pending).
+   * - L5
+     - The closed loop starts on its easier side, 0.3% slow.
+     - Medium
+     - After centring the transistor loop starts 0.3% fast, and the model runs both sides.
+     - The model bench runs both start sides at both input ends (exists). The transistor loop still starts 0.3% slow in this release.
+   * - L6
+     - A 0.5 fF capacitor centres the sampler's offset at tt alone.
+     - Medium
+     - Remove it and let the centring trim take the offset at every corner. Not in the circuits of this release, because it goes with the 8-bit trim.
+     - The ``sampler`` bench at every corner (exists, ``sampler_offset`` pending).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Centring pushed tracking lock past 2 us, because it ran after the band search and overflowed 8-bit registers.
+     - High
+     - Centring comes before a closing count with injection gated off, which ends the band search. EDGES and LIMIT have 16 bits.
+     - The logic bench's LOCKED case, timed from the end of the closing count (exists, passes: 1.32 us at 1.6 GHz and 1.73 to 1.76 us at 1.2 GHz on the model). The ``tracking_lock`` row (exists, pending with 3.07 us at tt).
+   * - R12
+     - The slip detector fired inside the lock range, because two presence samples cross an input edge within it.
+     - High
+     - A third presence sample at the blend of PH4 and PH5 makes a 2-bit Gray count, and only a full turn one way is a slip. The logic counts it. The third sampler is not in the circuits of this release.
+     - The logic bench's crossing case at half the half width (exists, passes). The sampler bench's crossing points (not in the project yet).
+   * - R13
+     - A 6-bit trim could not give both a 5 degree step at ss and the ff range.
+     - Medium
+     - 8 bits, or 3 coarse and 5 fine with overlap. The logic and the TRIM register carry 8 bits.
+     - The sampler bench's trim step at ss and range at ff (not in the project yet).
+   * - R14
+     - A clock loss during centring resumed tracking with a half-searched trim.
+     - Medium
+     - A loss during centring returns to the start of centring, and hand-over needs a centring completed since reset.
+     - The logic bench's losses during the walk and during the trim search (exist, pass).
+   * - R15
+     - The CI substitute could not show lock with this detector, because its behavioural ring had equal stage delays.
+     - Medium
+     - The behavioural ring carries stage 1's delay against detune, the model keeps the ring's and the flop's offsets apart, and the ten-cycle run starts once slow and once fast.
+     - The model keeps the two offsets apart (exists). The substitute runs are not in the project yet.

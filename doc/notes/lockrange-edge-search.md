@@ -1,0 +1,24 @@
+# Lock edges from held staircases
+
+## Method
+
+The lock-range bench (`benches/lockrange.py`) and the sampler bench find the lock edges on a reduced deck. It is the top level (`circuits/alnyx.spice`) with the charge pump and the divider removed, their input pins replaced by their gate and route load, VCTRL driven by the bench, and the forwarded clock driven as a sine through 50 ohm a leg. The eight phase buffers keep their 150 fF loads. Runs that watch the ring alone (band search, free-running curve, edge search) also replace the four sampling flops by their clock and data pin capacitance (2.8, 7.5 and 3.4 fF, from the sampler testbench at tt), which the buffers' TAP outputs drive. The runs that read the samplers keep them.
+
+The input frequency stays fixed, and VCTRL moves the ring instead. A detune is the input frequency less four times the ring's free-running frequency at that VCTRL, as a share of the input frequency, so the low edge is negative (input slow of the ring) and the high edge positive. The free-running curve comes from one staircase of seven VCTRL plateaus with injection gated off, fitted by a quadratic.
+
+Each transient is a staircase of held plateaus, because the ring state carries over from one plateau to the next and a new run costs about 30 ns of start-up and acquisition. For each edge:
+
+1. A survey acquires at the centre and walks outward in steps of 0.8% of detune, 16 ns a plateau, until lock fails.
+2. A refinement round acquires at the centre, ramps over 20 ns to the last locked survey point, and holds three points inside the bracket, outward in turn, 35 ns each.
+
+The edge is the middle of the final bracket (0.2% wide after one round). The two edges run side by side on the two cores.
+
+## Lock or slow slip
+
+Near an edge the injection phase moves slowly whether the ring locks or not (a saddle-node bottleneck), so a drift limit alone cannot tell them apart within a short plateau. A plateau counts as slipping when a ring period does not hold four input periods, and otherwise as locked when the phase moves under 8 input degrees over the hold window or when its rate over the last third of the window is under 0.7 of its rate over the first third. A locked phase slows as it converges, while a slipping one moves steadily through the bottleneck and then speeds up.
+
+At ss and 1.6 GHz on the first ring the same edge came out at +1.86% after two rounds of 25 ns plateaus and at +1.70% after one round, because the phase at +1.80% crept at about 0.7 degrees a nanosecond through a whole 25 ns plateau and was read once as locked and once as slipping. That is the resolution of the held method at this plateau length, about 0.1% of detune or 4% of the width. The refinement plateaus were lengthened to 35 ns with a 20 ns hold window for this reason.
+
+## Cost
+
+The first full lock-range run at ss and 1.6 GHz (first ring, samplers still in the deck) took 438 s of CPU for 12 runs on a loaded machine. The deck costs about 0.4 s of CPU a nanosecond with the samplers at ss.
