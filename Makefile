@@ -5,7 +5,7 @@ CONFIG := signoff/alnyx.toml
 SIM := build/signoff/alnyx.sim
 CELLS := cml_rx ring bbpd charge_pump div8 clkbuf
 
-.PHONY: test unit logic signoff model lockrange loop loop-behavioural ring power sampler $(addprefix tb-,$(CELLS))
+.PHONY: test unit logic signoff model lockrange loop loop-corners loop-behavioural ring power sampler $(addprefix tb-,$(CELLS))
 
 # Run the unit tests, build the logic, then the whole sign-off
 test: unit logic signoff
@@ -23,6 +23,10 @@ signoff:
 loop:
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py $(SIM).loop/spec/loop/tt/loop.txt doc/lock_transient.png --title "Closed loop, schematic, tt, 1.6 GHz"
+
+# Close the whole-transistor loop at every corner, outside CI (about 30 to 60 minutes of CPU each)
+loop-corners:
+	status=0; for corner in tt ss ff; do ALNYX_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $$corner || status=1; done; exit $$status
 
 loop-behavioural:
 	$(PYTHON) benches/loop.py loop --cells $(wildcard circuits/behavioural/*.spice) --folder build/behavioural

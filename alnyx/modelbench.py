@@ -177,8 +177,8 @@ def forwarded_clock(segments, amplitude):
 class LockRun:
     """One transient of the ring at a held VCTRL: held in lock at two detunes, pulled far off lock, then free.
 
-    Segments: locked with the input HELD_DETUNE below and then above the
-    guessed centre; pulled with the input FAR_DETUNE above and then below it;
+    Segments: acquiring at the guessed centre; locked with the input
+    HELD_DETUNE below and then above the guessed centre; pulled with the input FAR_DETUNE above and then below it;
     free running with injection gated off. The pulled pair gives the
     free-running frequency with injection, because the pulling towards the
     input cancels between them.
@@ -190,7 +190,8 @@ class LockRun:
         low, high = self.centre_in * (1 - HELD_DETUNE), self.centre_in * (1 + HELD_DETUNE)
         period = 1.0 / guess_hz
         if spans is None:
-            spans = [("held_low", 15, low), ("held_high", 12, high),
+            # Acquire at the guessed centre first, because the ring starts from a kick far from lock
+            spans = [("acquire", 10, self.centre_in), ("held_low", 15, low), ("held_high", 12, high),
                      ("far_high", 6, self.centre_in * (1 + FAR_DETUNE)),
                      ("far_low", 6, self.centre_in * (1 - FAR_DETUNE)), ("free", 6, fin)]
         self.segments = []
@@ -320,8 +321,9 @@ def edge_check(corner, folder, fin, band, vctrl, free_hz, half):
     range's centre, so the pair shows the direction of the asymmetry.
     """
     centre = 4.0 * free_hz
+    # Return for 20 cycles, about two injection time constants where the range is narrowest (ff)
     spans = [("acquire", 10, centre), ("below", 11, centre / (1 + half)),
-             ("return", 8, centre), ("above", 11, centre / (1 - half))]
+             ("return", 20, centre), ("above", 11, centre / (1 - half))]
     run = LockRun(fin, free_hz, spans)
     name = f"edges_{fin / 1e9:.1f}".replace(".", "p")
     cpu = run_deck(run.deck(corner, band, vctrl, name), folder, name, [f"{name}.txt"])

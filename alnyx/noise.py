@@ -387,7 +387,8 @@ def band_alters(corner, band):
 
 # Operating point of the ring
 
-SEARCH_STOP = 16e-9
+# Long enough for three periods of a ring near where it stops, after its start-up
+SEARCH_STOP = 28e-9
 SEARCH_SKIP = 6e-9
 SEARCH_STEP = 20e-12
 VCTRL_LOW = 0.60

@@ -26,6 +26,11 @@ from alnyx.spice import Corner, SimulationError, run_deck  # noqa: E402
 from alnyx.waves import WaveformError, read_table  # noqa: E402
 
 PHASES = [f"ph{number}" for number in range(8)]
+
+# The whole-transistor loop fits CI's CPU budget only at tt. Elsewhere it
+# takes 30 minutes (ss) to over an hour (ff), so it runs there only with
+# ALNYX_WHOLE_LOOP=1 (make loop-corners) until the substitute runs exist.
+CI_LOOP_CORNERS = ("tt",)
 RING = ["x1.s1p", "x1.s1n"]
 STEPS_PER_CYCLE = 50
 TOP = ROOT / "circuits" / "alnyx.spice"
@@ -412,6 +417,13 @@ def main():
         corner = Corner.from_environment()
         netlists = [corner.netlist]
         folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
+
+    whole = args.cells or corner.name in CI_LOOP_CORNERS or os.environ.get("ALNYX_WHOLE_LOOP") == "1"
+    if args.mode == "loop" and not whole:
+        print(f"loop: failed: the whole-transistor loop at {corner.name} exceeds the CPU budget of a CI bench, "
+              "and the substitute runs (behavioural ring settling and ten transistor cycles) are not built, "
+              "so no lock is shown here; make loop-corners runs the whole loop", file=sys.stderr)
+        return 1
 
     loop = Loop(corner, netlists, folder, args.fin, args.vin)
     try:

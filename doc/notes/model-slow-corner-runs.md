@@ -1,0 +1,15 @@
+# model: the bench stopped at ss and ff
+
+The model bench printed figures at tt only. At ss it stopped in the noise estimate, and at ff in the lock fit and then in the asymmetry check.
+
+## What failed
+
+At ss the noise estimate's operating-point search found no frequency in band 5 at 0.8 and 0.9 V, and none in band 7 at 0.8 V, although the survey deck had the same bands running at 293 and 230 MHz. At ff the lock run at 1.2 GHz (band 7, VCTRL 0.946 V) reported its held point 0.4% below the centre as unlocked, with 103 degrees of phase spread, and after that was mended the asymmetry check at 1.6 GHz reported that the ring did not lock again at four times its free-running frequency.
+
+## Cause
+
+The search ran 16 ns and counted rising edges after 6 ns. At ss a ring near where it stops took 9 ns to make its first full swing from the kick, so at 290 MHz or less only two edges fell in the window, and the search needs three. At ff the ring in the lock run started from its kick and was still pulling in when the first held segment was measured, because that segment began at time zero. The check's return to the centre lasted 8 ring cycles, of which the lock test reads the last 4, while the injection time constant at ff and 1.6 GHz (3.3% lock range) is about 10 ring cycles.
+
+## Fix
+
+The search runs 28 ns, three periods of a ring at 150 MHz after its start-up. The lock run starts with 10 cycles at the guessed centre before the held points, and the check returns to the centre for 20 cycles. Neither change moves a measured point; each gives the ring time to settle before it is read.
