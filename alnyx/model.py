@@ -724,13 +724,14 @@ def hand_over(calibration, detune=0.0, phase_deg=0.0, seed=None):
     return plant
 
 
-def track(plant, calibration, cycles, icp=1, inputs=None):
-    """Tracking from hand-over: injection on, the pump on the sampler. Returns the steps."""
+def track(plant, calibration, cycles, icp=1, inputs=None, hold=False):
+    """Tracking from hand-over: injection on, the pump on the sampler unless held. Returns the steps."""
     steps = []
     for number in range(cycles):
         if inputs is not None:
             inputs(plant, number)
-        steps.append(plant.divided_cycle(band=calibration.band, inj_en=True, trim=calibration.trim, icp=icp))
+        steps.append(plant.divided_cycle(band=calibration.band, inj_en=True, hold=hold, trim=calibration.trim,
+                                         icp=icp))
     return steps
 
 
@@ -829,22 +830,23 @@ def bandwidth_3db(gain_at, start_hz=20e3, stop_hz=50e6, ratio=1.5, halvings=6):
     return math.sqrt(above * below)
 
 
-def phase_step_response(calibration, step_deg=45.0, before_s=50e-9, after_s=400e-9, icp=1, seed=7):
+def phase_step_response(calibration, step_deg=45.0, before_s=50e-9, after_s=400e-9, icp=1, seed=7, hold=False):
     """Output phase (input degrees) against time after a step of the input phase, one point a ring cycle.
 
-    The plant tracks at the calibrated centre, the input phase jumps by step_deg
-    at t = 0, and the output phase is the input phase less the injection phase.
+    The plant tracks from the calibrated centre (or, with hold, stays there
+    with the pump held), the input phase jumps by step_deg at t = 0, and the
+    output phase is the input phase less the injection phase.
     """
     plant = hand_over(calibration, seed=seed)
     cycles = int(2e-6 * plant.fin_hz / plant.params.m / 8)
-    track(plant, calibration, cycles, icp=icp)
+    track(plant, calibration, cycles, icp=icp, hold=hold)
     plant.record = []
-    track(plant, calibration, int(before_s * plant.fin_hz / plant.params.m / 8) + 1, icp=icp)
+    track(plant, calibration, int(before_s * plant.fin_hz / plant.params.m / 8) + 1, icp=icp, hold=hold)
     start = plant.time_s
     plant.psi += math.radians(step_deg)
     before = plant.record
     plant.record = []
-    track(plant, calibration, int(after_s * plant.fin_hz / plant.params.m / 8) + 1, icp=icp)
+    track(plant, calibration, int(after_s * plant.fin_hz / plant.params.m / 8) + 1, icp=icp, hold=hold)
     after = plant.record
     plant.record = None
     reference = math.degrees(np.mean([psi for _, psi, _ in before]))

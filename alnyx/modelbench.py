@@ -879,6 +879,67 @@ def tracking_lock(calibration, run_s=6e-6):
     return worst, True
 
 
+def phase_step_run(corner, folder, fin, band, vctrl, step_deg=45.0, acquire_cycles=40, before_cycles=16,
+                   after_s=160e-9):
+    """Output phase (input degrees) of the transistor ring after a step of the input phase.
+
+    The ring, its receiver and the eight loaded phase buffers run at the held
+    VCTRL that centres the ring. The input phase advances by step_deg at the
+    step, so the injection phase jumps by the same amount and relaxes back.
+    The pump stays held, because it moves the ring by about 0.01% of its
+    frequency a packet and two injection time constants hold only a few packets.
+    """
+    ring_hz = fin / 4
+    start = (acquire_cycles + before_cycles) / ring_hz
+    stop = start + after_s
+    half = VIN_PP / 2
+    jump = math.radians(step_deg)
+    phase = f"6.283185307179586*{fin:.9e}*time + {jump:.9f}*u(time - {start:.6e})"
+    stimulus = (f"Bckp ckp_src 0 V = 0.9 + {half:g}*sin({phase})\n"
+                f"Bckn ckn_src 0 V = 0.9 - {half:g}*sin({phase})\n"
+                "Rckp ckp_src ckp 50\nRckn ckn_src ckn 50")
+    step = 1.0 / fin / STEPS_PER_CYCLE
+    name = f"step_{fin / 1e9:.1f}".replace(".", "p")
+    save = "v(ckp) v(ckn) v(s1p) v(s1n)"
+    controls = "\n".join([band_levels(corner, band), f"alter @vvctrl[pwl] = [ 0 {vctrl:.6f} 1 {vctrl:.6f} ]",
+                          f"save {save}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.txt {save}"])
+    inj_en = f"Vinj_en inj_en_s 0 {corner.vdd:g}\nRinj_en inj_en_s inj_en 1k"
+    deck = ring_deck(corner, f"phase step at {fin / 1e9:g} GHz", stimulus, controls, inj_en=inj_en)
+    cpu = run_deck(deck, folder, name, [f"{name}.txt"])
+
+    table = read_table(Path(folder) / f"{name}.txt")
+    t = table["time"]
+    inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
+    ring = crossings(t, table["v(s1p)"] - table["v(s1n)"], 0.0, hysteresis=0.05)
+    times, phases = edge_phase_degrees(inputs, ring)
+    baseline = (times > acquire_cycles / ring_hz) & (times <= start)
+    if baseline.sum() < 8:
+        raise MeasureError(f"{name}: too few ring edges before the step")
+    reference = circular_mean_degrees(phases[baseline])
+    spread = np.ptp(wrap_degrees(phases[baseline] - reference))
+    if spread > 3.0:
+        raise MeasureError(f"{name}: the ring is not locked before the step ({spread:.1f} deg of phase spread)")
+    keep = times > acquire_cycles / ring_hz
+    moved = wrap_degrees(phases[keep] - reference)
+    stepped = np.where(times[keep] > start, step_deg, 0.0)
+    return times[keep] - start, stepped - moved, cpu
+
+
+def phase_step_agreement(params, fin, transistor_times, transistor_phases, step_deg=45.0):
+    """Model response to the same step at its calibrated centre with the pump held, and the rms difference in %.
+
+    The pump is held on both sides so that both rings sit at the centre of
+    the lock range. Tracking first would move the model to its detector's
+    settling point, which at ff lies far from the centre where the
+    transistor ring is held.
+    """
+    calibration = model.calibrate(params, fin, sampler_noise_ps=params.aperture_ps)
+    if calibration.cal_fail:
+        raise MeasureError(f"the model's calibration failed at {fin / 1e9:g} GHz: {calibration.reason}")
+    times, phases = model.phase_step_response(calibration, step_deg=step_deg, hold=True)
+    return model.agreement_pct(times, phases, transistor_times, transistor_phases), calibration
+
+
 def label(fin):
     return f"{fin / 1e9:.1f}".replace(".", "p")
 
@@ -887,11 +948,10 @@ def label(fin):
 
 # Whole bench
 
-def run(corner, folder, fins=FINS):
-    """Measure the blocks at the corner, fit the model and return its figures."""
+def fit_corner(corner, folder, fins=FINS):
+    """Measure the blocks at the corner and fit the model's parameters to them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    own_start = resource.getrusage(resource.RUSAGE_SELF)
     spice_cpu = 0.0
     say(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C")
     carried = json.loads((ROOT / "tests" / "cases" / f"model_{corner.name}.json").read_text()) \
@@ -960,6 +1020,14 @@ def run(corner, folder, fins=FINS):
     params = fit_parameters(corner, survey, detail, hot, locks, pump, flop, carried)
     params.save(folder / f"model_{corner.name}.json")
     say(f"parameters written to {folder / f'model_{corner.name}.json'}")
+    return params, locks, spice_cpu
+
+
+def run(corner, folder, fins=FINS):
+    """Measure the blocks at the corner, fit the model and return its figures."""
+    folder = Path(folder)
+    own_start = resource.getrusage(resource.RUSAGE_SELF)
+    params, locks, spice_cpu = fit_corner(corner, folder, fins)
 
     figures = {
         "inj_shift_pct_1p6": 100 * locks[max(fins)]["shift"],

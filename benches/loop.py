@@ -22,6 +22,8 @@ from alnyx.measure import (  # noqa: E402
     lock_decision,
     wrap_degrees,
 )
+from alnyx import modelbench  # noqa: E402
+from alnyx.model import ModelError  # noqa: E402
 from alnyx.spice import Corner, SimulationError, run_deck  # noqa: E402
 from alnyx.waves import WaveformError, read_table  # noqa: E402
 
@@ -285,6 +287,19 @@ def run_loop(loop, stop, error_deg, detune):
     return figures
 
 
+def run_agreement(corner, folder, fin, step_deg=45.0):
+    """Model against transistors on a 45 degree input phase step, with the model fitted at this corner."""
+    say(f"phase-step comparison at {corner.name}, {fin / 1e9:g} GHz: fitting the model to block runs")
+    params, locks, fit_cpu = modelbench.fit_corner(corner, folder, fins=(fin,))
+    lock = locks[fin]
+    times, phases, step_cpu = modelbench.phase_step_run(corner, folder, fin, lock["band"], lock["vctrl"], step_deg)
+    agreement, calibration = modelbench.phase_step_agreement(params, fin, times, phases, step_deg)
+    say(f"a {step_deg:g} degree step in band {lock['band']} at {lock['vctrl']:.4f} V (transistors) and from the "
+        f"model's calibrated centre (band {calibration.band}, {calibration.vctrl_centre:.4f} V) differ by "
+        f"{agreement:.1f}% rms over two time constants")
+    return {"agreement_pct": agreement, "agreement_cpu_s": fit_cpu + step_cpu}
+
+
 def presence_share(table, vdd, start, stop):
     """Share of PH4 rising edges in start..stop at which the presence samplers disagree.
 
@@ -419,21 +434,21 @@ def main():
         folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
 
     whole = args.cells or corner.name in CI_LOOP_CORNERS or os.environ.get("ALNYX_WHOLE_LOOP") == "1"
-    if args.mode == "loop" and not whole:
-        print(f"loop: failed: the whole-transistor loop at {corner.name} exceeds the CPU budget of a CI bench, "
-              "and the substitute runs (behavioural ring settling and ten transistor cycles) are not built, "
-              "so no lock is shown here; make loop-corners runs the whole loop", file=sys.stderr)
-        return 1
-
     loop = Loop(corner, netlists, folder, args.fin, args.vin)
     try:
         if args.mode == "loop":
-            figures = run_loop(loop, args.stop, args.error, args.detune)
+            figures = {} if args.cells else run_agreement(corner, folder, args.fin)
+            if whole:
+                figures.update(run_loop(loop, args.stop, args.error, args.detune))
+            else:
+                say(f"no lock is shown at {corner.name}: the whole-transistor loop there exceeds the CPU budget "
+                    "of a CI bench, and the substitute runs (behavioural ring settling and ten transistor cycles) "
+                    "are not built; make loop-corners runs the whole loop")
         elif args.mode == "sampler":
             figures = run_sampler(loop)
         else:
             figures = run_power(loop)
-    except (SimulationError, WaveformError, MeasureError) as error:
+    except (SimulationError, WaveformError, MeasureError, ModelError, modelbench.BenchError) as error:
         print(f"loop: failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -582,3 +582,17 @@ def test_phase_step_settles_with_the_m_times_corner(params):
     reached = times[np.flatnonzero((times > 0) & (phase >= 45 * (1 - math.exp(-1))))[0]]
     assert tau / 2 < reached < 2 * tau
     assert agreement_pct(times, phase, times, phase) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_phase_step_with_the_pump_held_stays_at_the_centre(params):
+    from alnyx.model import phase_step_response
+    params = quiet(params)
+    calibration = calibrate(params, 1.6e9)
+    vctrl = calibration.vctrl_centre
+    times, phase = phase_step_response(calibration, hold=True)
+    assert calibration.plant.vctrl == pytest.approx(vctrl, abs=1e-4)
+    assert phase[-1] == pytest.approx(45.0, abs=1.0)
+    half = params.half_lock_hz(1.6e9)
+    tau = 1 / (2 * math.pi * 4 * half)
+    reached = times[np.flatnonzero((times > 0) & (phase >= 45 * (1 - math.exp(-1))))[0]]
+    assert tau / 2 < reached < 2 * tau
