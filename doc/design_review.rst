@@ -61,12 +61,12 @@ First review
      - The simulation cost did not close, and a short run could not tell lock from a slow slip.
      - Medium
      - Lock edges come from one transient with a slow outward ramp, and the closed loop starts within 0.3% and 45 degrees.
-     - The loop bench prints its CPU seconds (exists). The ramped lock-range bench (not built yet).
+     - The loop bench prints its CPU seconds (exists). The ``lockrange`` bench, which finds each edge from held or slowly ramped runs on the reduced deck (exists, ``lock_range`` met on the schematic at ss and pending until the extracted ring).
    * - R10
      - The injection corner was misstated as a 40 ns response.
      - Medium
      - Every budget uses M times the half lock range, about 10 ns at 1.6 GHz for 2%.
-     - The ``model_agreement`` row. Not built yet.
+     - The ``model_agreement`` row of the ``loop`` bench, whose 45 degree phase step on the transistor ring settles with the time constant of M times the half lock range (exists). The model's phase-step test holds it to that constant (exists).
 
 Second review
 -------------
@@ -94,22 +94,22 @@ Second review
      - Starting before the forwarded clock arrives let LOST freeze the band search at its first trial value.
      - High
      - LOST freezes the codes and the pump only after injection has first been enabled. Before that a missing clock only holds the sequencer at hand-over.
-     - A logic bench case with the clock absent at start. The logic is not built yet, and the rule is in its pending description.
+     - The logic bench's ``clock_absent_at_start`` case (exists, passes).
    * - 4
      - After a long clock loss VCTRL leaks until the ring stops, and nothing can see the clock return.
      - High
      - After a loss of more than 10 us VCTRL is driven to its preset level until the clock returns, the pump total is cleared before the fine step, and the count handshake gets a REFCLK timeout.
-     - A logic bench case with a 50 ms loss and leakage either way. Not built yet, listed as pending.
+     - The logic bench's ``loss_50ms_leak`` cases, with 1 nA of leakage either way (exist, pass).
    * - 5
      - LOCKED could assert while the ring slips cycles, because the sampler toggles on every slip.
      - High
      - LOCKED also requires that a sample a quarter input period from the detector's stays constant over the 64 divided cycles, and it clears when that sample changes.
-     - A logic bench case with the ring 1.5% off and slipping. Not built yet, listed as pending.
+     - The logic bench's ``slipping_ring`` case (exists, passes at the bench's fixed plant seed). At one of ten other plant seeds LOCKED still asserts for 3 divided cycles during a slip, as recorded in the design notes.
    * - 6
      - The agreement figure, an rms over 1 us, passed a model ten times too slow.
      - High
      - The rms difference is taken over the first two time constants of the transistor response, with both responses scaled to the settled output step.
-     - The ``model_agreement`` row. Not built yet, and the rule is in the model's pending description.
+     - The ``model_agreement`` row, printed by the ``loop`` bench at every corner from a 45 degree step on the transistor ring and the model fitted at that corner (exists).
 
 Review of the first transistor loop
 -----------------------------------
@@ -141,7 +141,7 @@ Review of the first transistor loop
    * - L4
      - CI took 95 minutes and the ff loop did not finish, so the met row ``lock_typical`` depends on the speed of the machine.
      - High
-     - Reduced decks for block benches, the specification's substitute where the whole loop exceeds 30 minutes a corner, and the whole loop as a make target. The loop bench still runs the whole deck in this release, with a 60-minute limit.
+     - Reduced decks for block benches, the specification's substitute where the whole loop exceeds 30 minutes a corner, and the whole loop as a make target. In this release CI closes the whole-transistor loop at tt alone, with a 60-minute limit, and ``make loop-corners`` closes it at every corner. The substitute runs are not built, so CI shows no lock at ss and ff.
      - Each bench's printed CPU seconds and the CI time in the README (exist). ``lock_corners`` (pending).
    * - L5
      - The closed loop starts on its easier side, 0.3% slow.
