@@ -541,22 +541,40 @@ APPROACH = 8.0
 APPROACH_HOLD = 5.0
 
 
-def free_frequencies(setup, vctrls, name, bands=None):
-    """Free-running ring frequency at each VCTRL (injection gated off), in one staircase."""
+def free_frequencies(setup, vctrls, name, bands=None, too_slow=False):
+    """Free-running ring frequency at each VCTRL (injection gated off), in one staircase.
+
+    With too_slow, a plateau too short to hold one period of the ring gives
+    NaN instead of an error, for a band far slower than the target.
+    """
     bands = bands or [None] * len(vctrls)
     plateaus = [Plateau(v, FREE_PLATEAU * setup.cycle, inject=False, band=b) for v, b in zip(vctrls, bands)]
     job = Job(name, plateaus, list(RING), samplers=False)
     run_job(setup, job)
     edges = ring_crossings(job.table)
-    return np.array([plateau_frequency(edges, span, FREE_SETTLE * setup.cycle) for span in job.spans])
+    found = []
+    for span in job.spans:
+        try:
+            found.append(plateau_frequency(edges, span, FREE_SETTLE * setup.cycle))
+        except MeasureError:
+            if not too_slow:
+                raise
+            found.append(np.nan)
+    return np.array(found)
 
 
 def band_search(setup, vctrl=VCTRL_MID):
-    """Band whose free-running frequency at vctrl lies nearest fin/4, and that frequency."""
-    hz = free_frequencies(setup, [vctrl] * 8, "bands", bands=list(range(8)))
+    """Band whose free-running frequency at vctrl lies nearest fin/4, and that frequency.
+
+    A band too slow to show a period within its plateau, under about half the
+    target, is passed over.
+    """
+    hz = free_frequencies(setup, [vctrl] * 8, "bands", bands=list(range(8)), too_slow=True)
     for band, value in enumerate(hz):
-        say(f"band {band} at {vctrl:g} V runs at {value / 1e6:.1f} MHz")
-    band = int(np.argmin(np.abs(hz - setup.fin / 4)))
+        say(f"band {band} at {vctrl:g} V " + ("is too slow to measure" if np.isnan(value) else f"runs at {value / 1e6:.1f} MHz"))
+    if np.all(np.isnan(hz)):
+        raise MeasureError(f"no band runs at {vctrl:g} V")
+    band = int(np.nanargmin(np.abs(hz - setup.fin / 4)))
     return band, float(hz[band])
 
 
@@ -622,12 +640,14 @@ def edge_search(setup, curve, centre, side, rounds=1, sections=3, extend=2, surv
     spacing = (survey[-1] - survey[0]) / (len(survey) - 1) if len(survey) > 1 else survey[0]
     inner = 0.0
     outer = None
+    locked_before = [0.0]
     for number in range(extend):
         detunes = [side * d for d in survey]
         job = Job(f"{name}_survey{number}", held_plateaus(setup, curve, centre, detunes, SURVEY_PLATEAU * setup.cycle), list(INPUT + RING), samplers=False)
         run_job(setup, job)
         index, states = first_unlocked(job, SURVEY_HOLD * setup.cycle)
         say(f"{name} survey: " + ", ".join(f"{d:+.2f}% {'locked' if s.locked else 'slips'}" for d, s in zip(detunes, states[1:])))
+        locked_before += survey[:len(survey) if index is None else index]
         if index is not None:
             outer = survey[index]
             inner = survey[index - 1] if index else inner
@@ -636,8 +656,12 @@ def edge_search(setup, curve, centre, side, rounds=1, sections=3, extend=2, surv
         survey = [inner + spacing * (k + 1) for k in range(len(survey))]
     if outer is None:
         raise MeasureError(f"no {name} lock edge within {inner:.1f}% of the centre")
+    locked_before = [d for d in locked_before if d < inner]
 
-    for number in range(rounds):
+    # A survey point that slips on the longer hold of a round moves the bracket inward, once
+    retreats = 1
+    number = 0
+    while number < rounds:
         points = [inner + (outer - inner) * k / (sections + 1) for k in range(1, sections + 1)]
         detunes = [side * d for d in [inner] + points]
         plateaus = held_plateaus(setup, curve, centre, detunes, REFINE_PLATEAU * setup.cycle)
@@ -649,13 +673,19 @@ def edge_search(setup, curve, centre, side, rounds=1, sections=3, extend=2, surv
         run_job(setup, job)
         index, states = first_unlocked(job, REFINE_HOLD * setup.cycle, skip=2)
         if not states[1].locked and inner > 0:
-            raise MeasureError(f"{name} edge: lock fails at {side * inner:+.3f}%, inside the bracket")
+            if not retreats or not locked_before:
+                raise MeasureError(f"{name} edge: lock fails at {side * inner:+.3f}%, inside the bracket")
+            say(f"{name} round {number}: {side * inner:+.3f}% slips on the longer hold, so the bracket moves inward")
+            retreats -= 1
+            outer, inner = inner, locked_before.pop()
+            continue
         say(f"{name} round {number}: " + ", ".join(f"{side * d:+.3f}% {'locked' if s.locked else 'slips'}" for d, s in zip(points, states[2:])))
         if index is None:
             inner = points[-1]
         else:
             outer = points[index]
             inner = points[index - 1] if index else inner
+        number += 1
     return side * 0.5 * (inner + outer), (side * inner, side * outer)
 
 

@@ -22,3 +22,9 @@ At ss and 1.6 GHz on the first ring the same edge came out at +1.86% after two r
 ## Cost
 
 The first full lock-range run at ss and 1.6 GHz (first ring, samplers still in the deck) took 438 s of CPU for 12 runs on a loaded machine. The deck costs about 0.4 s of CPU a nanosecond with the samplers at ss.
+
+## Slow bands and an edge that moves on a longer hold
+
+With the low-threshold ring at ss the bench printed no width at either input end. At 1.6 GHz the band survey raised an error on band 7, which runs at 154 MHz at 0.85 V and so showed less than one period in a plateau sized for a 400 MHz ring. At 1.2 GHz the high survey counted +5.05% as locked on its 6.4-cycle plateau, and the refining round, whose plateaus are 14 cycles long, saw it slip there and stopped.
+
+The band survey now passes over a band too slow to measure, since such a band runs at under half the target. A survey point that slips on the refining round's longer hold becomes the outer end of the bracket, and the round runs once more from the last survey point that held. On the first ring at ss this changed neither width (6.125% at 1.6 GHz and 8.48% at 1.2 GHz, `signoff sim signoff/alnyx.toml lockrange --corner ss`).
