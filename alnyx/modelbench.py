@@ -925,19 +925,23 @@ def phase_step_run(corner, folder, fin, band, vctrl, step_deg=45.0, acquire_cycl
     return times[keep] - start, stepped - moved, cpu
 
 
-def phase_step_agreement(params, fin, transistor_times, transistor_phases, step_deg=45.0):
-    """Model response to the same step at its calibrated centre with the pump held, and the rms difference in %.
-
-    The pump is held on both sides so that both rings sit at the centre of
-    the lock range. Tracking first would move the model to its detector's
-    settling point, which at ff lies far from the centre where the
-    transistor ring is held.
-    """
+def centred_calibration(params, fin):
+    """The model's calibration at fin, which must succeed."""
     calibration = model.calibrate(params, fin, sampler_noise_ps=params.aperture_ps)
     if calibration.cal_fail:
         raise MeasureError(f"the model's calibration failed at {fin / 1e9:g} GHz: {calibration.reason}")
+    return calibration
+
+
+def phase_step_agreement(calibration, transistor_times, transistor_phases, step_deg=45.0):
+    """Model response to the same step at its calibrated centre with the pump held, and the rms difference in %.
+
+    The pump is held on both sides so that both rings stay at the centre of
+    the lock range that the calibration found. Tracking first would move the
+    model to its detector's settling point, which at ff lies far from it.
+    """
     times, phases = model.phase_step_response(calibration, step_deg=step_deg, hold=True)
-    return model.agreement_pct(times, phases, transistor_times, transistor_phases), calibration
+    return model.agreement_pct(times, phases, transistor_times, transistor_phases)
 
 
 def label(fin):

@@ -290,13 +290,13 @@ def run_loop(loop, stop, error_deg, detune):
 def run_agreement(corner, folder, fin, step_deg=45.0):
     """Model against transistors on a 45 degree input phase step, with the model fitted at this corner."""
     say(f"phase-step comparison at {corner.name}, {fin / 1e9:g} GHz: fitting the model to block runs")
-    params, locks, fit_cpu = modelbench.fit_corner(corner, folder, fins=(fin,))
-    lock = locks[fin]
-    times, phases, step_cpu = modelbench.phase_step_run(corner, folder, fin, lock["band"], lock["vctrl"], step_deg)
-    agreement, calibration = modelbench.phase_step_agreement(params, fin, times, phases, step_deg)
-    say(f"a {step_deg:g} degree step in band {lock['band']} at {lock['vctrl']:.4f} V (transistors) and from the "
-        f"model's calibrated centre (band {calibration.band}, {calibration.vctrl_centre:.4f} V) differ by "
-        f"{agreement:.1f}% rms over two time constants")
+    params, _, fit_cpu = modelbench.fit_corner(corner, folder, fins=(fin,))
+    calibration = modelbench.centred_calibration(params, fin)
+    band, vctrl = calibration.band, calibration.vctrl_centre
+    times, phases, step_cpu = modelbench.phase_step_run(corner, folder, fin, band, vctrl, step_deg)
+    agreement = modelbench.phase_step_agreement(calibration, times, phases, step_deg)
+    say(f"a {step_deg:g} degree step in band {band} at the model's calibrated centre, {vctrl:.4f} V, differs "
+        f"between transistors and model by {agreement:.1f}% rms over two time constants")
     return {"agreement_pct": agreement, "agreement_cpu_s": fit_cpu + step_cpu}
 
 
