@@ -22,7 +22,7 @@ from alnyx.measure import (  # noqa: E402
     lock_decision,
     wrap_degrees,
 )
-from alnyx import modelbench  # noqa: E402
+from alnyx import model, modelbench  # noqa: E402
 from alnyx.model import ModelError  # noqa: E402
 from alnyx.spice import Corner, SimulationError, run_deck  # noqa: E402
 from alnyx.waves import WaveformError, read_table  # noqa: E402
@@ -64,7 +64,13 @@ def logic_sources(vdd, band, inj_en, hold, icp=1, trim=4):
     return "\n".join(lines)
 
 
-def deck(corner, netlists, fin, vin_pp, band, vctrl, inj_en, hold, stop, delay, output, save):
+def mid_trim():
+    """Middle code of the tracking sampler's trim, from the top level's TRIM ports."""
+    bits = sum(1 for port in modelbench.subckt_ports(TOP, "alnyx") if port.startswith("TRIM"))
+    return 1 << (bits - 1)
+
+
+def deck(corner, netlists, fin, vin_pp, band, vctrl, inj_en, hold, stop, delay, output, save, trim=None):
     """The whole loop with its stimulus, loads and presets."""
     period = 1.0 / fin
     includes = "\n".join(f".include {path}" for path in [corner.header, *netlists, TOP])
@@ -88,7 +94,7 @@ Rckp ckp_src ckp 50
 Rckn ckn_src ckn 50
 
 * register outputs
-{logic_sources(corner.vdd, band, inj_en, hold)}
+{logic_sources(corner.vdd, band, inj_en, hold, trim=mid_trim() if trim is None else trim)}
 
 X1 ckp ckn ibias inj_en band0 band1 band2 hold icp0 icp1 trim0 trim1 trim2
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sample present_a present_b div vdd 0 alnyx
@@ -120,11 +126,13 @@ class Loop:
         self.folder = Path(folder)
         self.fin = fin
         self.vin_pp = vin_pp
+        self.trim = None
         self.cpu = 0.0
 
     def simulate(self, name, save, **settings):
         output = f"{name}.txt"
         settings.setdefault("vin_pp", self.vin_pp)
+        settings.setdefault("trim", self.trim)
         text = deck(self.corner, self.netlists, self.fin, output=output, save=save, **settings)
         self.cpu += run_deck(text, self.folder, name, outputs=[output])
         return read_table(self.folder / output, required=save)
@@ -205,12 +213,13 @@ class Loop:
         return inputs, ring
 
 
-def run_loop(loop, stop, error_deg, detune):
+def run_loop(loop, stop, error_deg, detune, preset=None):
     say(f"corner {loop.corner.name}, {loop.fin / 1e9:g} GHz, {loop.vin_pp * 1e3:g} mVpp")
-    band, vcentre, gain = loop.centre()
+    band, vcentre, gain = loop.centre() if preset is None else preset
     vstart = vcentre + detune * loop.fin / 4 / gain
     side = "fast" if detune > 0 else "slow"
-    say(f"preset band {band}, centre {vcentre:.4f} V, start {vstart:.4f} V ({abs(detune) * 100:g}% {side})")
+    trim = "mid code" if loop.trim is None else f"trim {loop.trim}"
+    say(f"preset band {band}, {trim}, centre {vcentre:.4f} V, start {vstart:.4f} V ({abs(detune) * 100:g}% {side})")
 
     # Delay the input so that the ring starts error_deg from its locked phase
     first_edge, locked = loop.locked_phase(band, vcentre)
@@ -297,7 +306,15 @@ def run_agreement(corner, folder, fin, step_deg=45.0):
     agreement = modelbench.phase_step_agreement(calibration, times, phases, step_deg)
     say(f"a {step_deg:g} degree step in band {band} at the model's calibrated centre, {vctrl:.4f} V, differs "
         f"between transistors and model by {agreement:.1f}% rms over two time constants")
-    return {"agreement_pct": agreement, "agreement_cpu_s": fit_cpu + step_cpu}
+    return {"agreement_pct": agreement, "agreement_cpu_s": fit_cpu + step_cpu}, params, calibration
+
+
+def calibrated_preset(params, calibration):
+    """Band, centre VCTRL and ring gain there, from the model's calibration at this corner."""
+    curve = model.BandCurve(params.band_vctrl, params.band_hz[calibration.band])
+    vcentre = calibration.vctrl_centre
+    gain = (curve(vcentre + 5e-3) - curve(vcentre - 5e-3)) / 10e-3
+    return calibration.band, vcentre, gain
 
 
 def presence_share(table, vdd, start, stop):
@@ -416,7 +433,7 @@ def main():
     parser.add_argument("--vin", type=float, default=0.2, help="differential input, V peak to peak")
     parser.add_argument("--stop", type=float, default=3.0e-6)
     parser.add_argument("--error", type=float, default=45.0, help="starting phase error, input degrees")
-    parser.add_argument("--detune", type=float, default=-0.003, help="starting detune, share of frequency, negative is slow")
+    parser.add_argument("--detune", type=float, default=0.003, help="starting detune, share of frequency, negative is slow")
     parser.add_argument("--cells", nargs="*", help="cell netlists for a run outside signoff")
     parser.add_argument("--lib", help="kit corner for a run outside signoff (omit for behavioural cells)")
     parser.add_argument("--vdd", type=float, default=1.8)
@@ -437,9 +454,13 @@ def main():
     loop = Loop(corner, netlists, folder, args.fin, args.vin)
     try:
         if args.mode == "loop":
-            figures = {} if args.cells else run_agreement(corner, folder, args.fin)
+            figures, preset = {}, None
+            if not args.cells:
+                figures, params, calibration = run_agreement(corner, folder, args.fin)
+                preset = calibrated_preset(params, calibration)
+                loop.trim = calibration.trim
             if whole:
-                figures.update(run_loop(loop, args.stop, args.error, args.detune))
+                figures.update(run_loop(loop, args.stop, args.error, args.detune, preset))
             else:
                 say(f"no lock is shown at {corner.name}: the whole-transistor loop there exceeds the CPU budget "
                     "of a CI bench, and the substitute runs (behavioural ring settling and ten transistor cycles) "
