@@ -35,7 +35,7 @@ def say(text):
     print(f"loop: {text}", flush=True)
 
 
-def logic_sources(vdd, band, inj_en, hold, icp=1, trim=4):
+def logic_sources(vdd, band, inj_en, hold, icp=1, trim=128):
     """DC levels standing for the register outputs that the logic holds."""
     bits = {
         "inj_en": inj_en,
@@ -43,11 +43,11 @@ def logic_sources(vdd, band, inj_en, hold, icp=1, trim=4):
         "band0": band & 1,
         "band1": band >> 1 & 1,
         "band2": band >> 2 & 1,
+        "force": 0,
+        "fdir": 0,
         "icp0": icp & 1,
         "icp1": icp >> 1 & 1,
-        "trim0": trim & 1,
-        "trim1": trim >> 1 & 1,
-        "trim2": trim >> 2 & 1,
+        **{f"trim{bit}": trim >> bit & 1 for bit in range(8)},
     }
     lines = [f"V{name} {name} 0 {vdd * value:g}" for name, value in bits.items()]
 
@@ -83,8 +83,9 @@ Rckn ckn_src ckn 50
 * register outputs
 {logic_sources(corner.vdd, band, inj_en, hold)}
 
-X1 ckp ckn ibias inj_en band0 band1 band2 hold icp0 icp1 trim0 trim1 trim2
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sample present_a present_b div vdd 0 alnyx
+X1 ckp ckn ibias inj_en band0 band1 band2 hold force fdir icp0 icp1
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sample present_a present_b quarter div vdd 0 alnyx
 
 * deserializer clock pins and logic inputs
 {chr(10).join(f"Cload{number} ph{number} 0 150f" for number in range(8))}
@@ -92,6 +93,7 @@ Cdiv div 0 5f
 Csample sample 0 5f
 Cpresent_a present_a 0 5f
 Cpresent_b present_b 0 5f
+Cquarter quarter 0 5f
 
 * preset VCTRL and kick the ring
 .ic v(x1.vctrl)={vctrl:.6f} v(x1.s1p)={corner.vdd:g} v(x1.s1n)={vctrl:.6f}

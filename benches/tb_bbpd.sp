@@ -10,14 +10,14 @@
 .param tmid={tcka+tedge/2+(tckb-tcka)/2}
 
 * one cell with its own sources and loads
-.subckt sampler q qb t0 t1 t2 supply tdin=1.2n dper=625p
+.subckt sampler q qb t0 t1 t2 t3 t4 t5 t6 t7 supply tdin=1.2n dper=625p
 VA sa 0 pulse(0 {vdd} {tcka} {tedge} {tedge} 1.2n {tper})
 VB sb 0 pulse(0 {vdd} {tckb} {tedge} {tedge} 1.2n {tper})
 VD sd 0 pulse(0 {vdd} {tdin} {tedge} {tedge} {dper/2-tedge} {dper})
 RA sa cka 1k
 RB sb ckb 1k
 RD sd din 1k
-XDUT cka ckb din t0 t1 t2 q qb supply 0 bbpd
+XDUT cka ckb din t0 t1 t2 t3 t4 t5 t6 t7 q qb supply 0 bbpd
 CQ q 0 15f
 CQB qb 0 15f
 .ends sampler
@@ -29,17 +29,17 @@ VR sr 0 {vdd}
 V0 s0 0 {vdd}
 VC sc 0 {vdd}
 
-* ramps, each starting at the given DIN delay after the blend midpoint
-XF qf qbf 0 0 hi sf sampler tdin={tmid-tedge/2+20p} dper={dfast}
-XR qr qbr 0 0 hi sr sampler tdin={tmid-tedge/2-20p} dper={dslow}
-X0 q0 qb0 0 0 0 s0 sampler tdin={tmid-tedge/2+45p} dper={dfast}
+* ramps, each starting at the given DIN delay after the blend midpoint, at mid code 128 and at code 96
+XF qf qbf 0 0 0 0 0 0 0 hi sf sampler tdin={tmid-tedge/2+20p} dper={dfast}
+XR qr qbr 0 0 0 0 0 0 0 hi sr sampler tdin={tmid-tedge/2-20p} dper={dslow}
+X0 q0 qb0 0 0 0 0 0 hi hi 0 s0 sampler tdin={tmid-tedge/2+20p} dper={dfast}
 
 * clock-present use with CKA tied to CKB
 VCK sck 0 pulse(0 {vdd} {tcka} {tedge} {tedge} 1.2n {tper})
 VCD scd 0 pulse(0 {vdd} {tcka+20p} {tedge} {tedge} {dfast/2-tedge} {dfast})
 RCK sck ckc 1k
 RCD scd dinc 1k
-XC ckc ckc dinc 0 0 hi qc qbc sc 0 bbpd
+XC ckc ckc dinc 0 0 0 0 0 0 0 hi qc qbc sc 0 bbpd
 CQC qc 0 15f
 CQBC qbc 0 15f
 
@@ -98,11 +98,11 @@ end
 if (ff > 0) & (f0 > 0)
   let m0 = floor((f0-tb)/tper)
   let off_0 = 1e12*(td0 - tmid - m0*step + step/2)
-  let trim_step_ps = (1e12*off_f - off_0)/4
-  echo "offset_code0_ps = $&off_0"
+  let trim_step_ps = (1e12*off_f - off_0)/32
+  echo "offset_code96_ps = $&off_0"
   echo "trim_step_ps = $&trim_step_ps"
 else
-  echo "tb_bbpd: no flip found at code 0"
+  echo "tb_bbpd: no flip found at code 96"
 end
 
 if fc > 0

@@ -32,7 +32,7 @@ Rhigh high_s high 1k
 Rlow low 0 1k
 
 * floating pump at code 1, VCTRL loaded by the ring
-XF up dn win hold high low nbias vctrl vddf 0 charge_pump
+XF up dn win hold low low high low nbias vctrl vddf 0 charge_pump
 Cring vctrl 0 200f
 .ic v(vctrl)=1.0
 
@@ -40,21 +40,27 @@ Cring vctrl 0 200f
 Vf0p7 f0p7 0 0.7
 Vf1p0 f1p0 0 1.0
 Vf1p3 f1p3 0 1.3
-XP0p7 up dn win hold high low nbias p0p7 vdd 0 charge_pump
+XP0p7 up dn win hold low low high low nbias p0p7 vdd 0 charge_pump
 Vam0p7 p0p7 f0p7 0
-XP1p0 up dn win hold high low nbias p1p0 vdd 0 charge_pump
+XP1p0 up dn win hold low low high low nbias p1p0 vdd 0 charge_pump
 Vam1p0 p1p0 f1p0 0
-XP1p3 up dn win hold high low nbias p1p3 vdd 0 charge_pump
+XP1p3 up dn win hold low low high low nbias p1p3 vdd 0 charge_pump
 Vam1p3 p1p3 f1p3 0
+
+* pump at code 1 forced against the sampler, FDIR low until 260 ns and high after, VCTRL forced to 1.0 V
+Vfdir fdir_s 0 PWL(0 0 260n 0 260.05n {vdd})
+Rfdir fdir_s fdir 1k
+XPF up dn win hold high fdir high low nbias pf vdd 0 charge_pump
+Vamf pf f1p0 0
 
 * window held open at VCTRL 1.0 V while the current code steps 0, 1, 2, 3 every 450 ns
 Vc0 c0_s 0 PWL(0 0 450n 0 450.05n {vdd} 900n {vdd} 900.05n 0 1350n 0 1350.05n {vdd})
 Rc0 c0_s c0 1k
 Vc1 c1_s 0 PWL(0 0 900n 0 900.05n {vdd})
 Rc1 c1_s c1 1k
-XDU high low high low c0 c1 nbias du vdd 0 charge_pump
+XDU high low high low low low c0 c1 nbias du vdd 0 charge_pump
 Vamu du f1p0 0
-XDD low high high low c0 c1 nbias dd vdd 0 charge_pump
+XDD low high high low low low c0 c1 nbias dd vdd 0 charge_pump
 Vamd dd f1p0 0
 
 .tran 0.1n 1820n
@@ -126,6 +132,27 @@ foreach point 0p7 1p0 1p3
   end
 end
 echo "mismatch_worst_pct = $&worst"
+
+* forced packets, which must follow FDIR and not the sampler
+echo "tb_charge_pump: forced packets"
+let qfd = 1e30
+let qfu = 1e30
+meas tran qfd integ i(vamf) from=100n to=260n
+meas tran qfu integ i(vamf) from=260n to=420n
+if qfd > 1e29 | qfu > 1e29 | qu > 1e29
+  let failures = failures + 1
+  echo "tb_charge_pump: a forced packet measure failed"
+else
+  let forced_up_uv = qfu / 8 / cf * 1e6
+  let forced_dn_uv = qfd / 8 / cf * 1e6
+  let fdir_sign = -1
+  if forced_up_uv * qu > 0 & forced_dn_uv * qu < 0
+    let fdir_sign = 1
+  end
+  echo "forced_up_uv = $&forced_up_uv"
+  echo "forced_dn_uv = $&forced_dn_uv"
+  echo "fdir_sign = $&fdir_sign"
+end
 
 * leakage into VCTRL held at 1.0 V
 let il = 1e30

@@ -1,6 +1,6 @@
 * Alnyx charge pump
 
-.subckt charge_pump UP DN WIN HOLD ICP0 ICP1 NBIAS VCTRL VDD VSS
+.subckt charge_pump UP DN WIN HOLD FORCE FDIR ICP0 ICP1 NBIAS VCTRL VDD VSS
 
 * reference legs from NBIAS
 XMR1 VBP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 300 nA, eight units, always on
@@ -16,11 +16,34 @@ XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 XMND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, low Vdsat at 40-160 nA
 XMNS Y VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMND
 
+* decision select, DNI = not (UP and not FORCE or FDIR and FORCE), UPI = not (DN and not FORCE or not FDIR and FORCE)
+* With FORCE low the steering follows the sampler as before, and with FORCE high FDIR high steers the up current to VCTRL.
+XFI1 FORCEB FORCE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while centring
+XFI2 FORCEB FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while centring
+XDI1 FDIRB FDIR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, FDIR changes between windows
+XDI2 FDIRB FDIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, FDIR changes between windows
+XAD1 DNI UP AD1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series switch 3 fF well inside a ring cycle
+XAD2 AD1 FORCEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD1
+XAD3 DNI FDIR AD3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD1
+XAD4 AD3 FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD1
+XAD5 AD5 UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, as strong as the pull-down
+XAD6 AD5 FORCEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD5
+XAD7 DNI FDIR AD5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD5
+XAD8 DNI FORCE AD5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD5
+XAU1 UPI DN AU1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD1
+XAU2 AU1 FORCEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD1
+XAU3 UPI FDIRB AU3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD1
+XAU4 AU3 FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD1
+XAU5 AU5 DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD5
+XAU6 AU5 FORCEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD5
+XAU7 UPI FDIRB AU5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD5
+XAU8 UPI FORCE AU5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XAD5
+
 * decision steering
-XSP1 A DN X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least channel charge
-XSP2 DUM UP X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XSP1
-XSN1 B DN Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least channel charge
-XSN2 DUM UP Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XSN1
+XSP1 A DNI X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least channel charge
+XSP2 DUM UPI X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XSP1
+XSN1 B DNI Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least channel charge
+XSN2 DUM UPI Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XSN1
 
 * window steering
 * Each dummy equals its VCTRL switch and is off for the whole time that switch is on, so the charge
@@ -73,6 +96,10 @@ XCF4 VCTRL VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.26 pF
 * wire loads
 CwUP UP VSS 1.5f $ 10 um
 CwDN DN VSS 1.5f $ 10 um
+CwF FORCE VSS 1.5f $ 10 um
+CwR FDIR VSS 1.5f $ 10 um
+CwUI UPI VSS 0.75f $ 5 um
+CwDI DNI VSS 0.75f $ 5 um
 CwWIN WIN VSS 2.25f $ 15 um
 CwNB NBIAS VSS 6f $ 40 um
 CwV VCTRL VSS 6f $ 40 um
