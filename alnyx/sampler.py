@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+import alnyx.lockedge
 from alnyx.lockedge import (
     ACQUIRE,
     APPROACH,
     INPUT,
-    RING,
     Job,
     Plateau,
     input_edges,
@@ -253,7 +253,7 @@ def ring_timing(setup, curve, centre_vctrl, low, high, name, fractions=(-0.7, -0
     plateaus = [Plateau(centre_vctrl, ACQUIRE * cycle)]
     plateaus += [Plateau(vctrl_for_detune(setup, curve, d), length * cycle) for d in detunes]
     plateaus[1].ramp = APPROACH * cycle
-    job = Job(name, plateaus, list(INPUT + RING) + list(TAPS), samplers=False)
+    job = Job(name, plateaus, list(INPUT + alnyx.lockedge.RING) + list(TAPS), samplers=False)
     run_job(setup, job)
     inputs = input_edges(job.table)
     ring = ring_edges(job.table)

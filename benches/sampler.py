@@ -13,15 +13,23 @@ sys.path.insert(0, str(ROOT))
 
 import alnyx.lockedge  # noqa: E402
 from alnyx.lockedge import (  # noqa: E402
+    ACQUIRE,
     GAIN_GUESS,
+    INPUT,
     VCTRL_MID,
+    Job,
+    Plateau,
     Setup,
     band_search,
     centre_vctrl,
     detune_pct,
     edges_at,
     flip_scan,
+    input_edges,
     locked_flip,
+    plateau_lock,
+    ring_edges,
+    run_job,
 )
 from alnyx.measure import MeasureError  # noqa: E402
 from alnyx.sampler import (  # noqa: E402
@@ -47,15 +55,33 @@ def netlist_kind():
     return "extracted" if "extract" in name or "rc" in name.split(".") else "schematic"
 
 
-def lock_window(setup, guess, near=None):
-    """Centre VCTRL, free-running curve and the two lock edges as absolute detunes (%)."""
-    vctrl, curve = centre_vctrl(setup, guess)
+def phase_away_from_wrap(setup, vctrl):
+    """Take stage 2 as the ring's reference edge in every later run when stage 1 locks near 0 degrees.
+
+    The staircases count input periods in each ring period to find slips,
+    and a locked phase that drifts across 0 degrees changes that count.
+    Stage 2 lies half an input period after stage 1, so its phase is 180
+    degrees away. Returns the phase of stage 1 at vctrl.
+    """
+    cycle = setup.cycle
+    job = Job("phase", [Plateau(vctrl, 2 * ACQUIRE * cycle)], list(INPUT + alnyx.lockedge.RING), samplers=False)
+    run_job(setup, job)
+    state = plateau_lock(input_edges(job.table), ring_edges(job.table), job.spans[0], ACQUIRE * cycle)
+    if not state.locked:
+        raise MeasureError(f"the ring does not lock at {vctrl:.4f} V")
+    if abs((state.phase_deg + 180.0) % 360.0 - 180.0) < 90.0:
+        alnyx.lockedge.RING = ("v(s2p)", "v(s2n)")
+    return state.phase_deg
+
+
+def lock_window(setup, vctrl, curve, near=None):
+    """The two lock edges at a held VCTRL as absolute detunes (%)."""
     reference = float(detune_pct(setup.fin, curve.frequency(vctrl)))
     if near is None:
         low, high = edges_at(setup, vctrl, curve)
     else:
         low, high = edges_at(setup, vctrl, curve, near=near, rounds=0)
-    return vctrl, curve, low + reference, high + reference
+    return low + reference, high + reference
 
 
 def main():
@@ -78,7 +104,10 @@ def main():
 
         # Choose the band and find the lock window at the corner's temperature
         setup.band, hz = band_search(setup)
-        vctrl, curve, low, high = lock_window(setup, VCTRL_MID + (hz - args.fin / 4) / GAIN_GUESS)
+        vctrl, curve = centre_vctrl(setup, VCTRL_MID + (hz - args.fin / 4) / GAIN_GUESS)
+        phase = phase_away_from_wrap(setup, vctrl)
+        say(f"stage 1 locks at {phase:.1f} deg at {vctrl:.4f} V, phases are taken from {alnyx.lockedge.RING[0]}")
+        low, high = lock_window(setup, vctrl, curve)
         centre = 0.5 * (low + high)
         say(f"band {setup.band}, centre VCTRL {vctrl:.4f} V, lock edges {low:+.3f}% and {high:+.3f}%, centre {centre:+.3f}%")
 
@@ -127,7 +156,8 @@ def main():
                 say(f"{temp:g} C is the corner's own temperature: {centred:+.1f} deg")
                 continue
             hot = replace(setup, folder=folder / f"t{temp:g}", temp=temp, cpu=0.0, runs=0)
-            vctrl_t, curve_t, low_t, high_t = lock_window(hot, vctrl, near=(low, high))
+            vctrl_t, curve_t = centre_vctrl(hot, vctrl)
+            low_t, high_t = lock_window(hot, vctrl_t, curve_t, near=(low, high))
             centre_t = 0.5 * (low_t + high_t)
             timing_t = ring_timing(hot, curve_t, vctrl_t, low_t, high_t, "timing")
             flips_t, cpu = flop_flips(corner, corner.netlist, hot.folder, ring_hz, [code], temp=temp, name="flop")
