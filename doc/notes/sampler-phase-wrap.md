@@ -10,4 +10,6 @@ The held staircases of the lock-edge searches count the input periods in each ri
 
 ## Fix
 
-The sampler bench runs one short locked plateau at the centre VCTRL first, and then delays the forwarded clock in every later run so that the centre's phase sits at 180 degrees. Across the lock range the phase moves by under 180 degrees either way of that, so no locked plateau crosses the wrap. Offsets are differences of phase and do not depend on the delay. The lock-range bench and the model bench use the same slip count with no delay, so their edges are at risk wherever the centre's phase lies near 0 degrees, and the count itself should be made to ignore the wrap.
+The sampler bench runs one short locked plateau at the centre VCTRL first. Where stage 1 locks within 90 degrees of 0, every later run of the bench takes stage 2's crossing as the ring's edge, which lies half an input period later, so the measured phase moves 180 degrees away from the wrap. Offsets are differences of phase and do not depend on the choice. Delaying the forwarded clock does not help, because the locked ring follows the input and the injection phase stays where it was (tried once at tt, phase -19.2 degrees before and after).
+
+The lock-range bench and the model bench use the same slip count on stage 1, so their edges are at risk wherever stage 1 locks near 0 degrees, and the count itself should be made to ignore the wrap.
