@@ -27,11 +27,10 @@ from alnyx.lockedge import (  # noqa: E402
     flip_scan,
     input_edges,
     locked_flip,
-    plateau_lock,
     ring_edges,
     run_job,
 )
-from alnyx.measure import MeasureError  # noqa: E402
+from alnyx.measure import MeasureError, circular_mean_degrees, edge_phase_degrees, frequency  # noqa: E402
 from alnyx.sampler import (  # noqa: E402
     degrees_per_pct,
     flop_curve,
@@ -66,12 +65,19 @@ def phase_away_from_wrap(setup, vctrl):
     cycle = setup.cycle
     job = Job("phase", [Plateau(vctrl, 2 * ACQUIRE * cycle)], list(INPUT + alnyx.lockedge.RING), samplers=False)
     run_job(setup, job)
-    state = plateau_lock(input_edges(job.table), ring_edges(job.table), job.spans[0], ACQUIRE * cycle)
-    if not state.locked:
+
+    # Judge lock by the mean frequency here, since the slip count is what the wrap upsets
+    inputs = input_edges(job.table)
+    ring = ring_edges(job.table)
+    begin, end = job.spans[0]
+    held = ring[ring >= end - ACQUIRE * cycle]
+    if held.size < 4 or abs(frequency(held) * 4 / setup.fin - 1) > 1e-3:
         raise MeasureError(f"the ring does not lock at {vctrl:.4f} V")
-    if abs((state.phase_deg + 180.0) % 360.0 - 180.0) < 90.0:
+    times, phases = edge_phase_degrees(inputs, ring)
+    phase = circular_mean_degrees(phases[times >= end - ACQUIRE * cycle])
+    if abs((phase + 180.0) % 360.0 - 180.0) < 90.0:
         alnyx.lockedge.RING = ("v(s2p)", "v(s2n)")
-    return state.phase_deg
+    return phase
 
 
 def lock_window(setup, vctrl, curve, near=None):
