@@ -34,18 +34,17 @@ def trim_bits(netlist):
     return ports, bits
 
 
-def flop_deck(corner, netlist, name, ramps, ports, bits, ring_hz, first, temp=None):
+def flop_deck(corner, netlist, name, ramps, ports, bits, ring_hz, first):
     periods = max(ramp.periods for ramp in ramps)
     stop = first + (periods + 1) / ring_hz
     lines = []
     for ramp in ramps:
         lines += ramp.lines(ports, bits, ring_hz, corner.vdd, first)
     save = " ".join(f"v({ramp.name}_q)" for ramp in ramps)
-    override = "" if temp is None else f".option temp={temp:g}\n"
     return f"""* Alnyx sampler bench: sampling flop {name} at {corner.name}
 .include {corner.header}
 .include {netlist}
-{override}.option method=trap
+.option method=trap
 Vdd vdd 0 {corner.vdd:g}
 Vhi hi 0 {corner.vdd:g}
 {chr(10).join(lines)}
@@ -97,7 +96,7 @@ def fit_curve(codes, flips):
     return FlopCurve(codes, flips, float(step), float(intercept), float(np.max(np.abs(residual))))
 
 
-def flop_flips(corner, netlist, folder, ring_hz, codes, temp=None, name="flop"):
+def flop_flips(corner, netlist, folder, ring_hz, codes, name="flop"):
     """Flip point (ps of DIN lag on the blend midpoint) at each code, and the CPU seconds.
 
     A bbpd clocked by PH7- and PH1-like edges through 1 kohm sees a DIN edge
@@ -114,7 +113,7 @@ def flop_flips(corner, netlist, folder, ring_hz, codes, temp=None, name="flop"):
 
     def simulate(label, ramps):
         nonlocal cpu
-        text = flop_deck(corner, netlist, label, ramps, ports, bits, ring_hz, first, temp)
+        text = flop_deck(corner, netlist, label, ramps, ports, bits, ring_hz, first)
         cpu += run_deck(text, folder, label, [f"{label}.txt"])
         table = read_table(Path(folder) / f"{label}.txt")
         return {ramp.name: ramp.flip(table, ring_hz, corner.vdd, first) for ramp in ramps}
@@ -139,12 +138,12 @@ def flop_flips(corner, netlist, folder, ring_hz, codes, temp=None, name="flop"):
     return flips, cpu
 
 
-def flop_curve(corner, netlist, folder, ring_hz, codes=None, temp=None, name="flop"):
+def flop_curve(corner, netlist, folder, ring_hz, codes=None, name="flop"):
     """Flip point against trim code over the whole trim, and the CPU seconds."""
     _, bits = trim_bits(netlist)
     top = (1 << bits) - 1
     codes = codes or [0, (top + 1) // 4, (top + 1) // 2, 3 * (top + 1) // 4, top]
-    flips, cpu = flop_flips(corner, netlist, folder, ring_hz, codes, temp, name)
+    flips, cpu = flop_flips(corner, netlist, folder, ring_hz, codes, name)
     ordered = sorted(flips)
     return fit_curve(ordered, [flips[code] for code in ordered]), cpu
 

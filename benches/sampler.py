@@ -80,6 +80,19 @@ def phase_away_from_wrap(setup, vctrl):
     return phase
 
 
+def corner_at(corner, temp, folder):
+    """The corner with its header's temperature replaced, since an option after it does not override it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = corner.header.read_text().splitlines()
+    found = [number for number, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise MeasureError(f"{corner.header}: expected one .temp line, found {len(found)}")
+    lines[found[0]] = f".temp {temp:g}"
+    header = folder / f"header_{temp:g}.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return replace(corner, header=header, temp=temp)
+
+
 def lock_window(setup, vctrl, curve, near=None):
     """The two lock edges at a held VCTRL as absolute detunes (%)."""
     reference = float(detune_pct(setup.fin, curve.frequency(vctrl)))
@@ -161,12 +174,13 @@ def main():
                 drifts.append(centred)
                 say(f"{temp:g} C is the corner's own temperature: {centred:+.1f} deg")
                 continue
-            hot = replace(setup, folder=folder / f"t{temp:g}", temp=temp, cpu=0.0, runs=0)
+            corner_t = corner_at(corner, temp, folder / f"t{temp:g}")
+            hot = Setup(corner_t, corner.netlist, folder / f"t{temp:g}", args.fin, args.vin, band=setup.band)
             vctrl_t, curve_t = centre_vctrl(hot, vctrl)
             low_t, high_t = lock_window(hot, vctrl_t, curve_t, near=(low, high))
             centre_t = 0.5 * (low_t + high_t)
             timing_t = ring_timing(hot, curve_t, vctrl_t, low_t, high_t, "timing")
-            flips_t, cpu = flop_flips(corner, corner.netlist, hot.folder, ring_hz, [code], temp=temp, name="flop")
+            flips_t, cpu = flop_flips(corner_t, corner.netlist, hot.folder, ring_hz, [code], name="flop")
             point = settling_point(timing_t, flips_t[code], low_t, high_t, centre_t)
             setup.cpu += hot.cpu + cpu
             drifts.append(point.offset_deg)
