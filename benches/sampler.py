@@ -142,12 +142,14 @@ def main():
         mid = setup.mid_code
         untrimmed = settling_point(timing, flop.flip(mid), low, high, centre)
         guess = flop.code_for(timing.lag_at(centre), top)
-        nearby = sorted({min(max(guess + k, 0), top) for k in (-2, -1, 0, 1, 2)})
+        nearby = sorted({min(max(guess + k, 0), top) for k in (-12, -8, -5, -3, -1, 0, 1, 3, 5, 8, 12)})
         flips, cpu = flop_flips(corner, corner.netlist, folder, ring_hz, nearby, name="flop_near")
         setup.cpu += cpu
         points = {code: settling_point(timing, flips[code], low, high, centre) for code in nearby}
         code = min(points, key=lambda c: abs(points[c].detune - centre))
         predicted = points[code]
+        if code in (nearby[0], nearby[-1]) and 0 < code < top:
+            say(f"code {code} lies at the end of the codes tried, so a nearer one may lie beyond them")
         say(f"mid code {mid}: settles at {untrimmed.detune:+.3f}% ({untrimmed.offset_deg:+.1f} deg{untrimmed.note})")
         say(f"centring code {code}: predicted to settle at {predicted.detune:+.3f}% ({predicted.offset_deg:+.1f} deg{predicted.note})")
 
