@@ -171,20 +171,29 @@ def main():
 
         # Keep the code and find the offset at both ends of the temperature range
         drifts = []
+        missing = []
         for temp in TEMPERATURES:
             if abs(temp - corner.temp) < 1.0:
                 drifts.append(centred)
                 say(f"{temp:g} C is the corner's own temperature: {centred:+.1f} deg")
                 continue
-            corner_t = corner_at(corner, temp, folder / f"t{temp:g}")
-            hot = Setup(corner_t, corner.netlist, folder / f"t{temp:g}", args.fin, args.vin, band=setup.band)
-            vctrl_t, curve_t = centre_vctrl(hot, vctrl)
-            low_t, high_t = lock_window(hot, vctrl_t, curve_t, near=(low, high))
-            centre_t = 0.5 * (low_t + high_t)
-            timing_t = ring_timing(hot, curve_t, vctrl_t, low_t, high_t, "timing")
-            flips_t, cpu = flop_flips(corner_t, corner.netlist, hot.folder, ring_hz, [code], name="flop")
+            try:
+                corner_t = corner_at(corner, temp, folder / f"t{temp:g}")
+                hot = Setup(corner_t, corner.netlist, folder / f"t{temp:g}", args.fin, args.vin, band=setup.band)
+                try:
+                    vctrl_t, curve_t = centre_vctrl(hot, vctrl)
+                    low_t, high_t = lock_window(hot, vctrl_t, curve_t, near=(low, high))
+                    centre_t = 0.5 * (low_t + high_t)
+                    timing_t = ring_timing(hot, curve_t, vctrl_t, low_t, high_t, "timing")
+                    flips_t, cpu = flop_flips(corner_t, corner.netlist, hot.folder, ring_hz, [code], name="flop")
+                    setup.cpu += cpu
+                finally:
+                    setup.cpu += hot.cpu
+            except (SimulationError, WaveformError, MeasureError) as error:
+                missing.append(f"{temp:g} C: {error}")
+                say(f"no offset at {temp:g} C, band {setup.band}: {error}")
+                continue
             point = settling_point(timing_t, flips_t[code], low_t, high_t, centre_t)
-            setup.cpu += hot.cpu + cpu
             drifts.append(point.offset_deg)
             say(f"{temp:g} C: lock edges {low_t:+.3f}% and {high_t:+.3f}%, code {code} settles at "
                 f"{point.detune:+.3f}% ({point.offset_deg:+.1f} deg{point.note})")
@@ -197,7 +206,6 @@ def main():
         "signed_offset_deg": untrimmed.offset_deg,
         "centred_offset_deg": abs(centred),
         "centred_predicted_deg": abs(predicted.offset_deg),
-        "centred_drift_deg": max(abs(value) for value in drifts),
         "centring_code": code,
         "low_edge_pct": low,
         "high_edge_pct": high,
@@ -214,10 +222,16 @@ def main():
         "vctrl_v": vctrl,
         "cpu_s": setup.cpu,
     }
+    if not missing:
+        figures["centred_drift_deg"] = max(abs(value) for value in drifts)
     say(f"figures from the {netlist_kind()} netlist")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+
+    # A drift that could not be measured fails the bench after the other figures
+    for reason in missing:
+        print(f"sampler: failed: no centred drift at {reason}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
