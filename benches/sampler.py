@@ -159,6 +159,11 @@ def main():
         detunes = [d for d in detunes if low < d < high]
         found = flip_scan(setup, curve, vctrl, detunes, code, "confirm", approach=8.0)
         say("confirm: " + ", ".join(f"{r.detune:+.3f}% {r.sample:.2f}" for r in found))
+        if len({r.sample >= 0.5 for r in found}) == 1:
+            # Look across the whole window when the flip lies beyond the points around the prediction
+            detunes = [centre + 0.5 * (high - low) * f for f in (-0.8, -0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8)]
+            found = flip_scan(setup, curve, vctrl, detunes, code, "confirm_wide", approach=8.0)
+            say("confirm across the window: " + ", ".join(f"{r.detune:+.3f}% {r.sample:.2f}" for r in found))
         flip_detune, flip_phase = locked_flip(found, "confirm")
         centred = float(((flip_phase - timing.phase_at(centre)) + 180.0) % 360.0 - 180.0)
         say(f"the sampler flips at {flip_detune:+.3f}%, {centred:+.1f} deg from the centre")
