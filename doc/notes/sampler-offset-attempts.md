@@ -10,6 +10,18 @@ The sampler was to sample the receiver output through a replica of the clock pat
 
 The sampler compares PH0 with the midpoint of PH7 and PH1. On the transistor deck at tt and 1.6 GHz the sampler bench (`signoff sim signoff/alnyx.toml sampler --corner tt`, schematic) gave an offset of 31.3 degrees, the flip lying 1.1% of frequency from the centre. Scratch runs with the pump held located the cause. At the centre PH0 sits at 0.506 of the way from PH7 to PH1, and it moves by only about 0.005 (3 ps) for each 1% of detune, while the flop itself flips at 0.502. The injected stage is 8 ps slower than the next one at the centre, so the detector's gain is too low for a few picoseconds of natural asymmetry, and the trim step (about 9 ps at this tap spacing) is far coarser than the 1 ps that 10 degrees needs.
 
+## Attempt 3: 8-bit trim and the 0.5 fF removed
+
+The cell now carries the 8-bit current trim described in the note on the trim current, and the 0.5 fF that centred the offset at tt is gone. The flop on its own flips within 2 ps of the blend midpoint at the mid code (flop ramps of the sampler bench: +0.9 ps at tt, +0.6 ps at ss, +1.9 ps at ff, 1.6 GHz). The ring's own lag at the sampler inputs is not small, so the untrimmed settling point stays far from the centre. The sampler bench gave these untrimmed offsets, each from the bench's own log at that corner (schematic):
+
+| Corner | 1.6 GHz | 1.2 GHz |
+|---|---|---|
+| tt | +54.0 deg | -35.7 deg |
+| ss | +28.2 deg | +21.3 deg |
+| ff | beyond the lock edge (ring lag -15 to -18 ps across the window) | |
+
+TAP0 lags the TAP7/TAP1 midpoint by +6.3 ps at the lock centre at tt and 1.6 GHz and moves by about -2.4 ps for each 1% of detune, which matches the model bench's ring offset (+4.3 ps at the free-running point) and slope (2.4 ps/%). At ff and 1.6 GHz it lags by -16 to -17 ps and moves by only about -1.3 ps/%, so the untrimmed flop cannot flip inside the window. The trim reaches every one of these points (code 155 at tt, 148 at ss and 30 at ff, all at 1.6 GHz), so the centring step, not the untrimmed detector, carries the row.
+
 ## Next
 
 A detector with the gain of the receiver-based one and without its lag spread is needed: for example a receiver replica that passes the ring's own stage and buffer at the input rate, or a stage-delay comparison amplified by time-to-voltage integration over several ring cycles.
