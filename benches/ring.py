@@ -17,9 +17,10 @@ from alnyx.spice import Corner, SimulationError, run_deck  # noqa: E402
 from alnyx.tuning import band_overlap_pct, coverage, gain_at, supply_sensitivity  # noqa: E402
 from alnyx.waves import WaveformError, read_table  # noqa: E402
 
-# The ring stops above about 1.05 V at tt and ss, so its control range ends at 1.0 V
+# The low-threshold loads keep the ring running to 1.1 V at tt, and the wider range
+# lets a band hold its frequency from 1.71 to 1.89 V
 VCTRL_LOW = 0.60
-VCTRL_HIGH = 1.00
+VCTRL_HIGH = 1.10
 VCTRL_STEP = 0.05
 RING_LOW = 300e6
 RING_HIGH = 400e6
@@ -107,7 +108,12 @@ def sweep(corner, netlist, folder):
 
 
 def ripple_run(corner, netlist, folder, band, vctrl, amplitude=0.02, frequency=10e6, cycles=3):
-    """Ring frequency under supply ripple, with VCTRL on the filter capacitor to VDD."""
+    """Ring frequency under supply ripple, with VCTRL on the filter capacitor to VDD.
+
+    The ring's own figure is taken at the differential zero crossings of stage 1,
+    because the phase buffer's delay also moves with the supply and belongs to its
+    own budget line. The figure at PH0 is returned beside it.
+    """
     stop = cycles / frequency + 50e-9
     body = "\n".join(
         [
@@ -121,14 +127,20 @@ def ripple_run(corner, netlist, folder, band, vctrl, amplitude=0.02, frequency=1
         [
             band_levels(corner, band),
             f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-            "wrdata ripple.txt v(ph0)",
+            "wrdata ripple.txt v(ph0) v(s1p) v(s1n)",
         ]
     )
     cpu = run_deck(ring_deck(corner, netlist, body, control), folder, "ripple", ["ripple.txt"])
-    wave = read_table(folder / "ripple.txt", required=["v(ph0)"])
+    wave = read_table(folder / "ripple.txt", required=["v(ph0)", "v(s1p)", "v(s1n)"])
+
+    # Ring nodes
+    edges = crossings(wave["time"], wave["v(s1p)"] - wave["v(s1n)"], 0.0, hysteresis=0.1)
+    ring = supply_sensitivity(edges[edges > 50e-9], frequency, amplitude)
+
+    # Phase buffer output
     edges = crossings(wave["time"], wave["v(ph0)"], corner.vdd / 2, hysteresis=0.3)
-    edges = edges[edges > 50e-9]
-    return supply_sensitivity(edges, frequency, amplitude), cpu
+    buffered = supply_sensitivity(edges[edges > 50e-9], frequency, amplitude)
+    return ring, buffered, cpu
 
 
 def band_hold(corner, netlist, folder, points, table, temps=(-40, 125), supplies=(1.71, 1.89)):
@@ -207,7 +219,7 @@ def main():
         # Take the band and VCTRL that give 400 MHz for the ripple run
         band, vctrl = pick(points, table, RING_HIGH)
         say(f"ripple run in band {band} at {vctrl:.4f} V")
-        sensitivity, ripple_cpu = ripple_run(corner, corner.netlist, folder, band, vctrl)
+        sensitivity, buffered, ripple_cpu = ripple_run(corner, corner.netlist, folder, band, vctrl)
         hold_margin, hold_cpu = band_hold(corner, corner.netlist, folder, points, table)
     except (SimulationError, WaveformError, MeasureError) as error:
         print(f"ring: failed: {error}", file=sys.stderr)
@@ -218,6 +230,7 @@ def main():
         "fin_high_ghz": 4 * high / 1e9,
         "overlap_pct": overlap,
         "supply_mhz_per_v": sensitivity / 1e6,
+        "supply_ph0_mhz_per_v": buffered / 1e6,
         "band_hold_pct": hold_margin,
         "cpu_s": cpu + ripple_cpu + hold_cpu,
     }

@@ -14,8 +14,22 @@ In the first transistor sweep (scratch deck `sweep.sp`, tt, band 0 and band 7, V
 
 The kit's pfet threshold rises steeply with length, to about 0.9 V at L=0.3. With VDD minus VCTRL between 0.4 and 1.2 V, the loads sit below threshold over most of the intended range.
 
+## Second failure
+
+The W=4 L=0.15 loads below tuned the ring, but a band chosen at one corner could not hold its frequency at the other extremes of temperature and supply. The ring bench gave a band_hold margin of -24% at tt, -27% at ss and -80% at ff, because the current of a pfet_01v8 at VSG = 0.8 V changes 8 times from -40 to 27 C.
+
 ## Fix
 
-The loads are W=4 L=0.15. At tt the ring then tunes from about 1 GHz at VCTRL 0.6 V (band 0) to between 120 and 215 MHz at 1.0 V, and it stops between 1.0 and 1.1 V, where the loads no longer conduct. You should treat 0.6 to 1.0 V as the usable VCTRL range, and the pump or the band search must keep VCTRL below about 0.98 V. The flicker-noise preference for L of 0.3 um or more cannot be met in the loads. The input pair and the tails use L=0.3 and L=0.5.
+The loads are now sky130_fd_pr__pfet_01v8_lvt at L=0.35, W=1.8, and the replica loads are W=0.9. A device sweep (scratch deck, diode-connected W=1, L=0.35) shows why this holds.
 
-Note that the hot corner is the fast one at a given VCTRL, because the threshold falls faster than the mobility near this overdrive.
+| pfet_01v8_lvt, W=1, L=0.35, VSG=VSD | 0.8 V | 1.0 V | 1.2 V |
+| --- | --- | --- | --- |
+| tt, -40 / 27 / 125 C | 13.9 / 18.5 / 24.9 uA | 33.5 / 37.7 / 43.8 uA | 62.6 / 64.7 / 68.8 uA |
+| ss, -40 / 27 / 125 C | 6.1 / 10.1 / 16.1 uA | 19.7 / 24.3 / 30.8 uA | 41.6 / 45.2 / 50.7 uA |
+| ff, -40 / 27 / 125 C | 24.6 / 29.0 / 34.9 uA | 50.0 / 53.0 / 57.7 uA | 85.9 / 85.6 / 87.4 uA |
+
+The current changes far less with temperature at the 0.9 to 1.2 V of gate drive that the loads see, and the zero-temperature point lies near 1.2 V. The tails and the injector sources keep their sizes, and VBN sits at 0.87 V at tt and VCTRL 0.85 V.
+
+Because the ring depends on VDD minus VCTRL, a band held from 1.71 to 1.89 V needs a control range wider than the 0.18 V of supply spread plus the temperature drift. The ring bench therefore sweeps VCTRL from 0.6 to 1.1 V. At 1.71 V and 1.1 V the loads are near cut-off and the ring may stop, which the bench counts as covering every lower frequency. The targets of 300 and 400 MHz are chosen near the middle of the range, 0.85 V, at every corner.
+
+Note that at this gate drive the hot corner is still slightly faster than the cold one at tt and ss, so the hold margin is smallest at 125 C and 1.89 V for the slow end of a band, and at -40 C and 1.71 V for its fast end.
