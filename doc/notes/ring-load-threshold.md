@@ -33,3 +33,15 @@ The current changes far less with temperature at the 0.9 to 1.2 V of gate drive 
 Because the ring depends on VDD minus VCTRL, a band held from 1.71 to 1.89 V needs a control range wider than the 0.18 V of supply spread plus the temperature drift. The ring bench therefore sweeps VCTRL from 0.6 to 1.1 V. At 1.71 V and 1.1 V the loads are near cut-off and the ring may stop, which the bench counts as covering every lower frequency. The targets of 300 and 400 MHz are chosen near the middle of the range, 0.85 V, at every corner.
 
 Note that at this gate drive the hot corner is still slightly faster than the cold one at tt and ss, so the hold margin is smallest at 125 C and 1.89 V for the slow end of a band, and at -40 C and 1.71 V for its fast end.
+
+## Result
+
+The ring bench (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic) gives these figures over VCTRL 0.6 to 1.1 V.
+
+| corner | band for 300 MHz | band for 400 MHz | band_hold | input range | smallest overlap |
+| --- | --- | --- | --- | --- | --- |
+| tt | band 5 | band 3 | 10.2% | 0.62 to 4.53 GHz | 67% |
+| ss | band 3 | band 2 | 5.8% | 0.70 to 3.35 GHz | 43% |
+| ff | band 7 | band 7 | 3.9% | 0.83 to 6.47 GHz | 95% |
+
+At ff even band 7 reaches 300 MHz only near VCTRL 1.0 V, close to where it stops at 1.1 V, and that sets the ff margin (125 C, 1.89 V). A bank with about 30% more capacitance in band 7 would centre it. The drawn ring, which runs at 0.6 to 0.8 of the schematic frequency, moves every target towards a faster band and away from this edge, while band 0 at ss still reaches 836 MHz at 0.6 V.

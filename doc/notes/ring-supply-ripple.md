@@ -27,10 +27,27 @@ The supply figures below are from the ripple run of the ring bench (20 mV at 10 
 
 A static test on the same deck (tt, band 2, VDD and VCTRL both raised by 20 mV, 80 ns runs) gave -7.6 MHz/V with VCM free to follow VDD and -50.6 MHz/V with VCM held. The receiver holds VCM on 2 pF to VSS, so at 10 MHz it moved only 2.6 mV for 20 mV of ripple. With the injector gates on VCM, the dummy and replica injectors then ran at a gate drive that moved with the tails, and the replica did not copy the ring's response to it. Returning the injector source capacitor to VSS changed nothing, so that capacitor is not the cause. VCMR removed the error at tt and ff.
 
-At ss the residual rises with the frequency of the band. The replica error at 10 MHz fell from 0.22 to 0.135 mV when the amplifier current was doubled, which is worth about 6 MHz/V, but the figure at the stage 1 nodes did not move, so the amplifier's speed is not what sets it. The cause is not yet found.
+At ss the residual rises with the frequency of the band, and it is in phase with the ripple, not with its slope. Three more scratch runs at ss, band 2 and VCTRL 0.792 V (where the ring bench puts 400 MHz) narrowed it down.
+
+| run at ss, band 2, 0.792 V | stage 1 nodes |
+| --- | --- |
+| ripple run as in the ring bench | 15.7 MHz/V |
+| the same with the phase buffers on a separate quiet supply | 30.0 MHz/V |
+| the same with no ripple, fitted in the same way | 0.1 MHz/V |
+| static, VDD and VCTRL raised by 20 mV | 7.0 MHz/V |
+
+The static figure is mostly the amplifier's offset, which moved by 0.19 mV for the 20 mV step. The run without ripple rules out the start of the run. The run with quiet buffers doubled the figure, so the buffers' input network (11 fF into an inverter biased through 330 kohm) takes part in the ring's response at 10 MHz. The mechanism is not yet separated. The replica error at 10 MHz fell from 0.22 to 0.135 mV when the amplifier current was doubled, which is worth about 6 MHz/V, but the figure at the stage 1 nodes did not move, so the amplifier's speed is not what sets it. The cause is not yet found.
 
 The phase buffer adds its own term. In the tt run with VCMR its delay from the stage 1 crossing to PH0 was 438 ps and moved by 15 ps peak (30 ps peak-to-peak) for 20 mV, about 750 ps/V. That alone exceeds the 6 ps line of the deterministic jitter budget for the output buffers, and it is a property of the phase buffer, not of the ring.
 
 ## Status
 
-The results of the ring bench at every corner are in the section below. You should rerun the ripple run at ss in bands 0 to 3 after any change to the ring stage, and next look at the stage's common-mode response at high frequency in the fast bands, where the swing no longer settles to the replica level.
+The ring bench gives these figures for the ring with the folded-cascode amplifier at 40 uA and VCMR (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic).
+
+| corner | band, VCTRL | stage 1 nodes | PH0 |
+| --- | --- | --- | --- |
+| tt | band 3, 0.866 V | 18.0 MHz/V | 33.3 MHz/V |
+| ss | band 2, 0.792 V | 15.7 MHz/V | 28.0 MHz/V |
+| ff | band 7, 0.837 V | 14.7 MHz/V | 28.1 MHz/V |
+
+The ring misses 10 MHz/V at every corner. Note that the tt scratch run in band 2 at 0.85 V gave 6.4 MHz/V, so the figure also depends on the band and VCTRL that the bench picks. You should rerun the ripple run at ss in bands 0 to 3 after any change to the ring stage or the phase buffer, and next look at the buffer's input bias (a bias that follows VDD at 10 MHz, or a lower coupling into the ring) and at the stage's common-mode response in the fast bands, where the swing no longer settles to the replica level. The phase buffer's own 750 ps/V is the larger term at PH0 and is a matter for the buffer.
