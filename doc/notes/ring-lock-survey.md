@@ -6,4 +6,4 @@ At 1.2 GHz it chose band 3 and centred VCTRL at 0.835 V, where the ring gain is 
 
 At 1.6 GHz the band search stopped before any lock run. Its plateaus are a fixed number of input cycles long, and band 7 runs at 154 MHz at 0.85 V, so a plateau held only two ring crossings.
 
-The wider range is expected in direction, because at ss the stage current at the centre is lower than in the first ring while the injector keeps its size. The width must be measured, at both input ends, once the bench handles a slow band and an edge that moves between survey and refinement.
+The width must be measured, at both input ends, once the bench handles a slow band and an edge that moves between survey and refinement.
