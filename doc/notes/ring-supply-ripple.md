@@ -59,6 +59,6 @@ Two more scratch runs at tt, band 3 and 0.866 V, where the bench puts 400 MHz, s
 | the same with each buffer replaced by 10 fF | 12.4 MHz/V |
 | static, VDD and VCTRL raised by 20 mV | -21.0 MHz/V |
 
-In the static run the amplifier's offset moved by only 0.07 mV (about 3 MHz/V), so most of the term comes from the ring stage itself at a fixed load drive. The tail's output conductance was a candidate, because in the ripple runs the tail node of stage 2 moved 17.3 mV for 20 mV while the replica's tail node follows REP. Tails and injector sources of W=8 L=1 (replica W=4 L=1) made it worse, -30.3 MHz/V static and 27.9 MHz/V in the ripple run at the same point, so the tails were left at W=4 L=0.5 and the cause is still open. A term that falls with the absolute level of the stage at a fixed load drive points at a capacitance on the ring or tail nodes that grows with that level, and a run with the tail and ring nodes' junction areas set to zero would separate it.
+In the static run the amplifier's offset moved by only 0.07 mV (about 3 MHz/V), so most of the term comes from the ring stage itself at a fixed load drive. The tail's output conductance was a candidate, because in the ripple runs the tail node of stage 2 moved 17.3 mV for 20 mV while the replica's tail node follows REP. Tails and injector sources of W=8 L=1 (replica W=4 L=1) made it worse, -30.3 MHz/V static and 27.9 MHz/V in the ripple run at the same point, so the tails were left at W=4 L=0.5 and the cause is still open. The device junctions are not the cause either: the same static run with every junction area and perimeter of the ring set to zero gave -22.4 MHz/V. What remains to separate are the gate capacitances of the input pairs, the band bank's switches and capacitor plates, and the phase buffer inputs.
 
 The ring misses 10 MHz/V at every corner. Note that the tt scratch run in band 2 at 0.85 V gave 6.4 MHz/V, so the figure also depends on the band and VCTRL that the bench picks. You should rerun the ripple run at ss in bands 0 to 3 after any change to the ring stage or the phase buffer, and next look at the buffer's input bias (a bias that follows VDD at 10 MHz, or a lower coupling into the ring) and at the stage's common-mode response in the fast bands, where the swing no longer settles to the replica level. The phase buffer's own 750 ps/V is the larger term at PH0 and is a matter for the buffer.
