@@ -4,7 +4,7 @@ With VCTRL held to VDD by the 5 pF filter capacitor, the load gate drive is fixe
 
 ## Design
 
-The replica amplifier is a folded cascode. Its low-threshold NMOS inputs (REP and VCTRL) fold into PMOS sources whose gate PB is referred to VDD, and PMOS cascodes carry the signal down into an NMOS mirror referred to ground, whose output is VBN. A supply step then moves both inputs, both fold nodes and both cascodes by the same amount, so it adds no offset, and the output mirror sits on the same ground as the tails that VBN drives. The amplifier runs at 40 uA, with 40 uA in each fold source.
+The replica amplifier is a folded cascode. Its low-threshold NMOS inputs (REP and VCTRL) fold into PMOS sources whose gate PB is referred to VDD, and PMOS cascodes carry the signal down into an NMOS mirror referred to ground, whose output is VBN. A supply step then moves both inputs, both fold nodes and both cascodes by the same amount, so it adds little offset (0.07 mV at tt and 0.19 mV at ss for a 20 mV step), and the output mirror sits on the same ground as the tails that VBN drives. The amplifier runs at 40 uA, with 40 uA in each fold source.
 
 The dummy injectors, the replica injector and the idle side of the injection switch take their gate from VCMR, a copy of VCM through 200 kohm with 1 pF to VDD. Above about 1 MHz VCMR follows VDD, as the receiver output does when injection is on.
 
