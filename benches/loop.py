@@ -356,65 +356,6 @@ def run_power(loop, stop=400e-9):
     return {"loop_mw": power * 1e3, "cpu_s": loop.cpu}
 
 
-def held_state(loop, band, vctrl, stop=100e-9):
-    """Injection phase and sampler level with the pump held at vctrl."""
-    save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in RING), "v(sample)"]
-    name = f"held_{vctrl:.5f}"
-    table = loop.simulate(name, save, band=band, vctrl=vctrl, inj_en=1, hold=1, stop=stop, delay=0.0)
-    inputs, ring = loop.edges(table)
-    times, phases = edge_phase_degrees(inputs, ring)
-    settled = times > stop - 40e-9
-    if np.count_nonzero(settled) < 4:
-        raise MeasureError(f"ring edges missing at {vctrl:.4f} V")
-    held = ring[ring > stop - 40e-9]
-    locked = abs(frequency(held) * 4 / loop.fin - 1) < 1e-3
-    tail = table["v(sample)"][table["time"] > stop - 40e-9]
-    level = int(tail.mean() > loop.corner.vdd / 2)
-    return circular_mean_degrees(phases[settled]), level, locked
-
-
-def run_sampler(loop, steps=6, halvings=5):
-    """Injection phase where the tracking sampler flips, against the centre's."""
-    say(f"corner {loop.corner.name}, {loop.fin / 1e9:g} GHz, {loop.vin_pp * 1e3:g} mVpp")
-    band, vcentre, gain = loop.centre()
-    centre_phase, level, locked = held_state(loop, band, vcentre)
-    if not locked:
-        raise MeasureError("the ring does not lock at its own centre")
-    say(f"centre {vcentre:.4f} V: phase {centre_phase:.1f} deg, sampler {level}")
-
-    # Walk the way the pump would move until the sampler flips
-    step = 0.004 * loop.fin / 4 / abs(gain)
-    direction = 1 if level == 0 else -1
-    near = (vcentre, centre_phase, level)
-    far = None
-    for number in range(1, steps + 1):
-        vctrl = vcentre + direction * number * step
-        phase, flipped, locked = held_state(loop, band, vctrl)
-        say(f"{vctrl:.4f} V: phase {phase:.1f} deg, sampler {flipped}, {'locked' if locked else 'unlocked'}")
-        if not locked:
-            raise MeasureError(f"lock lost at {vctrl:.4f} V before the sampler flipped")
-        if flipped != level:
-            far = (vctrl, phase, flipped)
-            break
-        near = (vctrl, phase, flipped)
-    if far is None:
-        raise MeasureError("the sampler did not flip within the walk")
-
-    # Halve the bracket around the flip
-    for _ in range(halvings):
-        vctrl = 0.5 * (near[0] + far[0])
-        phase, flipped, _ = held_state(loop, band, vctrl)
-        if flipped == level:
-            near = (vctrl, phase, flipped)
-        else:
-            far = (vctrl, phase, flipped)
-    flip_phase = circular_mean_degrees([near[1], far[1]])
-    offset = float(wrap_degrees(flip_phase - centre_phase))
-    detune = (0.5 * (near[0] + far[0]) - vcentre) * gain / (loop.fin / 4)
-    say(f"sampler flips at {flip_phase:.1f} deg, {offset:+.1f} deg from the centre")
-    return {"offset_deg": abs(offset), "signed_offset_deg": offset, "detune_pct": 100 * detune, "cpu_s": loop.cpu}
-
-
 def plain_corner(args):
     """A corner for runs outside signoff: the kit's library or none."""
     folder = Path(args.folder)
@@ -430,7 +371,7 @@ def plain_corner(args):
 
 def main():
     parser = argparse.ArgumentParser(description="Alnyx closed-loop bench")
-    parser.add_argument("mode", choices=["loop", "power", "sampler"])
+    parser.add_argument("mode", choices=["loop", "power"])
     parser.add_argument("--fin", type=float, default=float(os.environ.get("SIGNOFF_FIN", 1.6e9)))
     parser.add_argument("--vin", type=float, default=0.2, help="differential input, V peak to peak")
     parser.add_argument("--stop", type=float, default=3.0e-6)
@@ -467,8 +408,6 @@ def main():
                 say(f"no lock is shown at {corner.name}: the whole-transistor loop there exceeds the CPU budget "
                     "of a CI bench, and the substitute runs (behavioural ring settling and ten transistor cycles) "
                     "are not built; make loop-corners runs the whole loop")
-        elif args.mode == "sampler":
-            figures = run_sampler(loop)
         else:
             figures = run_power(loop)
     except (SimulationError, WaveformError, MeasureError, ModelError, modelbench.BenchError) as error:

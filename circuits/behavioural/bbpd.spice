@@ -1,5 +1,5 @@
 * Behavioural sampling flop
-.subckt bbpd CKA CKB DIN TRIM0 TRIM1 TRIM2 Q QB VDD VSS
+.subckt bbpd CKA CKB DIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 Q QB VDD VSS
 * blend node, restored while CKA is low and discharged by one leg for each high clock
 Bblend blend VSS I = ((V(CKA) > 0.9) + (V(CKB) > 0.9)) * V(blend) / 100k - (V(CKA) < 0.9) * (V(VDD) - V(blend)) / 2k
 Cblend blend VSS 15f
