@@ -20,7 +20,8 @@ VIN_PP = 0.2
 SURVEY_VCTRL = 0.8
 DETAIL_VCTRL = (0.75, 0.85, 0.9, 0.95, 1.0)
 FIRST_SPAN = 18e-9
-STEP_SPAN = 15e-9
+# Long enough for three periods of the slowest band at ss (about 175 MHz) after settling
+STEP_SPAN = 22e-9
 STEP_SETTLE = 5e-9
 STEP_EDGE = 0.5e-9
 RING_STEP = 20e-12
@@ -900,29 +901,38 @@ def phase_step_run(corner, folder, fin, band, vctrl, step_deg=45.0, acquire_cycl
                 "Rckp ckp_src ckp 50\nRckn ckn_src ckn 50")
     step = 1.0 / fin / STEPS_PER_CYCLE
     name = f"step_{fin / 1e9:.1f}".replace(".", "p")
-    save = "v(ckp) v(ckn) v(s1p) v(s1n)"
+    stages = [(f"v(s{k}p)", f"v(s{k}n)") for k in range(1, 5)]
+    save = " ".join(["v(ckp)", "v(ckn)", *(node for pair in stages for node in pair)])
     controls = "\n".join([band_levels(corner, band), f"alter @vvctrl[pwl] = [ 0 {vctrl:.6f} 1 {vctrl:.6f} ]",
                           f"save {save}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.txt {save}"])
     inj_en = f"Vinj_en inj_en_s 0 {corner.vdd:g}\nRinj_en inj_en_s inj_en 1k"
     deck = ring_deck(corner, f"phase step at {fin / 1e9:g} GHz", stimulus, controls, inj_en=inj_en)
     cpu = run_deck(deck, folder, name, [f"{name}.txt"])
 
+    # Sample the phase at both crossings of every stage, eight times a ring cycle,
+    # because the wide ranges settle within two ring cycles. Each crossing keeps
+    # its own level before the step, since the stages are not exactly 45 degrees apart.
     table = read_table(Path(folder) / f"{name}.txt")
     t = table["time"]
     inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
-    ring = crossings(t, table["v(s1p)"] - table["v(s1n)"], 0.0, hysteresis=0.05)
-    times, phases = edge_phase_degrees(inputs, ring)
-    baseline = (times > acquire_cycles / ring_hz) & (times <= start)
-    if baseline.sum() < 8:
-        raise MeasureError(f"{name}: too few ring edges before the step")
-    reference = circular_mean_degrees(phases[baseline])
-    spread = np.ptp(wrap_degrees(phases[baseline] - reference))
-    if spread > 3.0:
-        raise MeasureError(f"{name}: the ring is not locked before the step ({spread:.1f} deg of phase spread)")
-    keep = times > acquire_cycles / ring_hz
-    moved = wrap_degrees(phases[keep] - reference)
-    stepped = np.where(times[keep] > start, step_deg, 0.0)
-    return times[keep] - start, stepped - moved, cpu
+    sampled_times, responses = [], []
+    for plus, minus in stages:
+        for direction in ("rise", "fall"):
+            edges = crossings(t, table[plus] - table[minus], 0.0, direction, hysteresis=0.05)
+            times, phases = edge_phase_degrees(inputs, edges)
+            baseline = (times > acquire_cycles / ring_hz) & (times <= start)
+            if baseline.sum() < 8:
+                raise MeasureError(f"{name}: too few {plus} edges before the step")
+            reference = circular_mean_degrees(phases[baseline])
+            spread = np.ptp(wrap_degrees(phases[baseline] - reference))
+            if spread > 3.0:
+                raise MeasureError(f"{name}: the ring is not locked before the step ({spread:.1f} deg of spread)")
+            keep = times > acquire_cycles / ring_hz
+            stepped = np.where(times[keep] > start, step_deg, 0.0)
+            sampled_times.append(times[keep] - start)
+            responses.append(stepped - wrap_degrees(phases[keep] - reference))
+    order = np.argsort(np.concatenate(sampled_times))
+    return np.concatenate(sampled_times)[order], np.concatenate(responses)[order], cpu
 
 
 def centred_calibration(params, fin):
