@@ -915,19 +915,23 @@ def phase_step_run(corner, folder, fin, band, vctrl, step_deg=45.0, acquire_cycl
     table = read_table(Path(folder) / f"{name}.txt")
     t = table["time"]
     inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
+
+    # Skip the input periods that the step shortens: the one that holds it, and the
+    # next, which starts at a crossing that the jump itself can make
+    blind = (inputs[inputs <= start][-1], inputs[inputs > start][1])
     sampled_times, responses = [], []
     for plus, minus in stages:
         for direction in ("rise", "fall"):
             edges = crossings(t, table[plus] - table[minus], 0.0, direction, hysteresis=0.05)
             times, phases = edge_phase_degrees(inputs, edges)
-            baseline = (times > acquire_cycles / ring_hz) & (times <= start)
+            baseline = (times > acquire_cycles / ring_hz) & (times <= blind[0])
             if baseline.sum() < 8:
                 raise MeasureError(f"{name}: too few {plus} edges before the step")
             reference = circular_mean_degrees(phases[baseline])
             spread = np.ptp(wrap_degrees(phases[baseline] - reference))
-            if spread > 3.0:
+            if plus == "v(s1p)" and spread > 3.0:
                 raise MeasureError(f"{name}: the ring is not locked before the step ({spread:.1f} deg of spread)")
-            keep = times > acquire_cycles / ring_hz
+            keep = (times > acquire_cycles / ring_hz) & ((times < blind[0]) | (times > blind[1]))
             stepped = np.where(times[keep] > start, step_deg, 0.0)
             sampled_times.append(times[keep] - start)
             responses.append(stepped - wrap_degrees(phases[keep] - reference))

@@ -827,13 +827,20 @@ def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks
 
     # Kick the ring for its ISF
     positions_noise = np.arange(bias_points) / bias_points
-    kicked = isf_run(corner, folder, band, vctrl, f_ring, kicks, kick_charge, positions_noise)
-    cpu += kicked["cpu"]
-    f_run = 1.0 / kicked["period"]
-    if abs(f_run / f_ring - 1) > 0.01:
-        raise NoiseError(f"the kicked ring runs at {f_run / 1e6:.2f} MHz, over 1% from {f_ring / 1e6:.2f} MHz")
-    largest = float(np.max(np.abs(kicked["shifts"])))
-    if largest < 20 * kicked["residual"]:
+    # Kick three times harder once if the shifts do not stand clear of the fit residual,
+    # which a slow ring's drift raises; 1.5 fC still moves a 300 MHz ring by about 1% of its period
+    for scale in (1.0, 3.0):
+        kicked = isf_run(corner, folder, band, vctrl, f_ring, kicks, kick_charge * scale, positions_noise)
+        cpu += kicked["cpu"]
+        f_run = 1.0 / kicked["period"]
+        if abs(f_run / f_ring - 1) > 0.01:
+            raise NoiseError(f"the kicked ring runs at {f_run / 1e6:.2f} MHz, over 1% from {f_ring / 1e6:.2f} MHz")
+        largest = float(np.max(np.abs(kicked["shifts"])))
+        if largest >= 20 * kicked["residual"]:
+            kick_charge *= scale
+            break
+        say(f"kick shifts of {largest * 1e12:.3f} ps are not clear of the {kicked['residual'] * 1e12:.3f} ps fit residual")
+    else:
         raise NoiseError(f"kick shifts of {largest * 1e12:.3f} ps are not clear of the {kicked['residual'] * 1e12:.3f} ps fit residual")
     say(f"{kicks} kicks of {kick_charge * 1e15:.2f} fC: largest shift {largest * 1e12:.2f} ps, residual {kicked['residual'] * 1e15:.1f} fs")
 

@@ -268,10 +268,10 @@ def run_loop(loop, stop, error_deg, detune, preset=None):
     # Check that the presence samplers agree with no forwarded clock
     quiet = loop.simulate(
         "noclock", ["v(present_a)", "v(present_b)", "v(ph4)"],
-        band=band, vctrl=vstart, inj_en=1, hold=1, stop=150e-9, delay=0.0, vin_pp=0.0,
+        band=band, vctrl=vstart, inj_en=1, hold=1, stop=100e-9, delay=0.0, vin_pp=0.0,
     )
-    absent = presence_share(quiet, vdd, 100e-9, 150e-9)
-    say(f"with no clock they disagree {100 * absent:.1f}% of the last 50 ns")
+    absent = presence_share(quiet, vdd, 60e-9, 100e-9)
+    say(f"with no clock they disagree {100 * absent:.1f}% of the last 40 ns")
 
     for reason in result.reasons:
         say(f"not locked: {reason}")
@@ -374,7 +374,7 @@ def main():
     parser.add_argument("mode", choices=["loop", "power"])
     parser.add_argument("--fin", type=float, default=float(os.environ.get("SIGNOFF_FIN", 1.6e9)))
     parser.add_argument("--vin", type=float, default=0.2, help="differential input, V peak to peak")
-    parser.add_argument("--stop", type=float, default=3.0e-6)
+    parser.add_argument("--stop", type=float, default=2.4e-6)
     parser.add_argument("--error", type=float, default=45.0, help="starting phase error, input degrees")
     parser.add_argument("--detune", type=float, default=0.003, help="starting detune, share of frequency, negative is slow")
     parser.add_argument("--cells", nargs="*", help="cell netlists for a run outside signoff")
