@@ -126,33 +126,33 @@ Review of the first transistor loop
    * - L1
      - Tracking settles 31 input degrees off centre at tt and beyond the lock range at ff, because the stage-delay detector has about 3 ps of gain for 1% of detune against 8 ps of the injected stage's own asymmetry.
      - High
-     - A centring step at start-up walks VCTRL to both lock edges with the pump forced, returns to the midpoint and searches an 8-bit trim for the flip there. The logic does this. The 8-bit trim is not in the circuits of this release, because its first version was not finished.
-     - The logic bench's centring cases at the tt, ss and ff parameter sets (exist, pass). The ``centred_offset`` and ``centred_drift`` rows of the ``sampler`` bench (rows exist, pending, their bench is not in the project yet). ``lock_corners`` (pending).
+     - A centring step at start-up walks VCTRL to both lock edges with the pump forced, returns to the midpoint and searches an 8-bit trim for the flip there. The logic does this, and the tracking sampler now has the 8-bit trim (binary current sinks on its blend node, about 0.19 ps a step) and the pump has FORCE and FDIR.
+     - The logic bench's centring cases at the tt, ss and ff parameter sets (exist, pass). The ``centred_offset`` and ``centred_drift`` rows of the ``sampler`` bench (exist, pending: on the first ring 11.2 degrees at tt and 1.6 GHz and 3.8 to 5.6 at ss, and no drift figure at -40 C). ``lock_corners`` (pending). The model's ``tracking_lock`` with the trimmed sampler (exists, 1.86 us at tt, pending at ss and ff).
    * - L2
      - The ring follows the supply at 100 to 179 MHz/V for 10 MHz ripple, because the replica amplifier's PMOS mirror follows VDD while VBN is referred to ground.
      - High
-     - A cascoded or folded replica amplifier. Not in the circuits of this release.
-     - ``ring_supply`` at every corner (exists, pending with 179 MHz/V at tt).
+     - A folded-cascode replica amplifier with a ground-referred output mirror, and the dummy injectors' gate taken from VCM through a filter to VDD, as the receiver output moves. In the circuits.
+     - ``ring_supply`` at every corner (exists, pending: 18.0, 15.7 and 14.7 MHz/V at tt, ss and ff at stage 1, down from 179 at tt on the first ring; the remaining cause is not yet found).
    * - L3
      - The ring loads sit at their threshold, so a band chosen at one temperature misses its frequency at the other extreme.
      - High
-     - Low-threshold PMOS loads at L of 0.35 um or more, and bands with room for the drawn ring. Not in the circuits of this release.
-     - ``band_hold`` and the ring rows at every corner (exist, ``band_hold`` pending).
+     - Low-threshold PMOS loads at L of 0.35 um, a control range of 0.6 to 1.1 V, and bands with room for the drawn ring. In the circuits.
+     - ``band_hold`` and the ring rows at every corner (exist, all met: ``band_hold`` 10.2%, 5.8% and 3.9% at tt, ss and ff).
    * - L4
      - CI took 95 minutes and the ff loop did not finish, so the met row ``lock_typical`` depends on the speed of the machine.
      - High
-     - Reduced decks for block benches, the specification's substitute where the whole loop exceeds 30 minutes a corner, and the whole loop as a make target. In this release CI closes the whole-transistor loop at tt alone, with a 60-minute limit, and ``make loop-corners`` closes it at every corner. The substitute runs are not built, so CI shows no lock at ss and ff.
+     - Reduced decks for block benches, the specification's substitute where the whole loop exceeds 30 minutes a corner, and the whole loop as a make target. In this release CI closes the whole-transistor loop at tt alone, with a 75-minute limit and a 2.4 us run, and ``make loop-corners`` closes it at every corner. The substitute runs are not built, so CI shows no lock at ss and ff.
      - Each bench's printed CPU seconds and the CI time in the README (exist). ``lock_corners`` (pending).
    * - L5
      - The closed loop starts on its easier side, 0.3% slow.
      - Medium
      - After centring the transistor loop starts 0.3% fast, and the model runs both sides.
-     - The model bench runs both start sides at both input ends (exists). The transistor loop still starts 0.3% slow in this release.
+     - The model bench runs both start sides at both input ends (exists). The loop bench starts the transistor loop at tt 0.3% fast of the model's calibrated centre, with its band and trim code (exists).
    * - L6
      - A 0.5 fF capacitor centres the sampler's offset at tt alone.
      - Medium
-     - Remove it and let the centring trim take the offset at every corner. Not in the circuits of this release, because it goes with the 8-bit trim.
-     - The ``sampler`` bench at every corner (exists, ``sampler_offset`` pending).
+     - Remove it and let the centring trim take the offset at every corner. Removed, with the 8-bit trim in its place.
+     - The ``sampler`` bench at every corner (exists, ``sampler_offset`` pending: the untrimmed offset grew to 54 degrees at tt without the capacitor, which the trim takes).
 
 Review of the revised plan
 --------------------------
@@ -174,13 +174,13 @@ Review of the revised plan
    * - R12
      - The slip detector fired inside the lock range, because two presence samples cross an input edge within it.
      - High
-     - A third presence sample at the blend of PH4 and PH5 makes a 2-bit Gray count, and only a full turn one way is a slip. The logic counts it. The third sampler is not in the circuits of this release.
-     - The logic bench's crossing case at half the half width (exists, passes). The sampler bench's crossing points (not in the project yet).
+     - A third presence sample at the blend of PH4 and PH5 makes a 2-bit Gray count, and only a full turn one way is a slip. The logic counts it, and the third sampler (QUARTER) is in the circuits.
+     - The logic bench's crossing case at half the half width (exists, passes). The sampler bench does not print the crossing points yet.
    * - R13
      - A 6-bit trim could not give both a 5 degree step at ss and the ff range.
      - Medium
-     - 8 bits, or 3 coarse and 5 fine with overlap. The logic and the TRIM register carry 8 bits.
-     - The sampler bench's trim step at ss and range at ff (not in the project yet).
+     - 8 bits, or 3 coarse and 5 fine with overlap. The logic, the TRIM register and the sampler carry 8 bits.
+     - The sampler bench's trim step and range at every corner (exists: 1.5 input degrees a step at ss and 1.6 GHz, 47 to 50 ps of range at every corner, about 5.2 degrees a step at ff).
    * - R14
      - A clock loss during centring resumed tracking with a half-searched trim.
      - Medium
@@ -190,4 +190,4 @@ Review of the revised plan
      - The CI substitute could not show lock with this detector, because its behavioural ring had equal stage delays.
      - Medium
      - The behavioural ring carries stage 1's delay against detune, the model keeps the ring's and the flop's offsets apart, and the ten-cycle run starts once slow and once fast.
-     - The model keeps the two offsets apart (exists). The substitute runs are not in the project yet.
+     - The model keeps the two offsets apart (exists). The substitute runs are not in the project yet, so CI shows no lock at ss and ff.

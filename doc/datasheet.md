@@ -2,7 +2,7 @@
 
 Alnyx recovers the eight sampling phases of a die-to-die receiver from a forwarded clock. The forwarded clock of 1.2 to 1.6 GHz is received by a limiting CML stage and injected into the tail of the first of four replica-biased differential stages. The ring locks to a quarter of the input frequency and gives eight phases 45 degrees apart at 300 to 400 MHz. A bang-bang loop compares the delay of the injected stage with that of the next one and nudges VCTRL by one charge packet every eight ring cycles, so the ring's free-running frequency stays centred in the lock range.
 
-This version of the datasheet covers the schematic with estimated wire loads. No layout is drawn yet, the logic and the interpolator are not built yet, and no figure here comes from the loop model. Each figure names the run that made it.
+This version of the datasheet covers the schematic with estimated wire loads and the calibration logic before placement. No layout is drawn yet, and the interpolator is not built yet. Each figure names the run that made it and says whether it comes from the schematic or the loop model.
 
 ## Ports
 
@@ -13,11 +13,13 @@ This version of the datasheet covers the schematic with estimated wire loads. No
 | INJ_EN | in | 1 connects the injector to the receiver, 0 to its DC bias (band search) |
 | BAND0 to BAND2 | in | band code, 7 is the slowest band |
 | HOLD | in | 1 closes the charge pump, so VCTRL holds |
-| ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 37.5 nA a unit at tt) |
-| TRIM0 to TRIM2 | in | tracking sampler trim, 4 is nominal, about 4.6 ps a step at tt |
+| FORCE, FDIR | in | with FORCE high the pump puts out one packet a divided cycle in the FDIR direction (high raises VCTRL), ignoring the sampler |
+| ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 39 nA a unit at tt) |
+| TRIM0 to TRIM7 | in | tracking sampler trim, 128 is the mid code, about 0.19 ps a step at tt (49.5 ps over the range) |
 | PH0 to PH7 | out | eight phases at 45 degrees, CMOS, 150 fF each |
 | SAMPLE | out | tracking sampler decision, 1 when stage 1 is faster than stage 2 |
 | PRESENT_A, PRESENT_B | out | presence samplers half an input period apart; they differ while the clock is present |
+| QUARTER | out | presence sampler at the blend of PH4 and PH5, the second bit of the Gray phase count |
 | DIV | out | divided ring clock (ring / 8) for the band counter |
 | VDD, VSS | supply | 1.8 V within 5% |
 
@@ -28,51 +30,55 @@ The code inputs are driven by the logic in the product. In the benches they are 
 | Block | Design |
 |---|---|
 | `cml_rx` | 100 ohm termination at the pads, 0.4 pF coupling into three resistor-loaded NMOS stages (100, 60 and 120 uA), a VCM replica of the output common mode, and the IBIAS diode that gives NBIAS |
-| `ring` | four symmetric-load stages with low-threshold input pairs, an injector the size of the tail on every stage (RF on stage 1, VCM on the others), a 1-2-4 MIM bank on every node, a half-scale replica with a 5-transistor amplifier and a start-up |
+| `ring` | four symmetric-load stages with pfet_01v8_lvt loads at L=0.35 um and low-threshold input pairs, an injector the size of the tail on every stage (RF on stage 1, a VDD-referred copy of VCM on the others), a 1-2-4 MIM bank on every node, a half-scale replica with a folded-cascode amplifier and a start-up |
 | `clkbuf` | two self-biased inverters coupled through 11 fF to the stage's nodes, a weak cross-coupled pair, and separate drivers for the 150 fF output and the local taps |
-| `bbpd` | a precharged blend node discharged by CKA and CKB, a replica node discharged by DIN, a StrongARM comparator clocked by CKB, and a NAND SR latch |
-| `charge_pump` | up and down sources steered to VCTRL or to a dummy node held by a two-stage follower, with dummy switches, and a 5 pF MIM filter from VCTRL to VDD |
+| `bbpd` | a precharged blend node discharged by CKA and CKB, an 8-bit trim of binary current sinks on the blend node behind one cascode, a replica node discharged by DIN, a StrongARM comparator clocked by CKB, and a NAND SR latch |
+| `charge_pump` | up and down sources steered to VCTRL or to a dummy node held by a two-stage follower, with dummy switches, FORCE and FDIR steering gates, and a 5 pF MIM filter from VCTRL to VDD |
 | `div8` | three ripple TSPC divide-by-two stages and a NOR3 window decode |
 
 ## Closed loop
 
-The figures in this section come from `signoff run signoff/alnyx.toml` at commit f1b5cb2, on the whole transistor deck of the schematic with estimated wire loads, 1.6 GHz and 200 mVpp at the pads through 50 ohm a leg. The settling times were taken again from that run's waveforms with the VCTRL definition of the README.
+The figures in this section come from the clean-clone CI run of commit 4a839db (`signoff run signoff/alnyx.toml`). Schematic figures come from transistor runs with estimated wire loads at 1.6 GHz and 200 mVpp at the pads through 50 ohm a leg. Model figures come from the loop model fitted at each corner to block runs of the same schematic.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| preset band | 4 | 3 | 6 |
-| VCTRL at the centre (V) | 0.807 | 0.797 | 0.907 |
-| ring gain at the centre (MHz/V) | -1184 | -1372 | -1470 |
-| locked over the last 300 ns of 3 us | yes | yes | not finished |
-| injection phase spread in the hold window (deg) | 0.46 | 0.25 |  |
-| sampler toggles in the hold window | 93 | 102 |  |
-| VCTRL peak to peak in the hold window (mV) | 0.13 | 0.10 |  |
-| settling, phase / VCTRL (ns) | 962 / 1401 | 22 / 381 |  |
-| supply power, loop and eight buffers (mW) | 5.38 | 4.91 |  |
-| presence samplers differ at every PH4 edge while locked | yes | yes |  |
-| presence samplers agree with no clock | yes | yes |  |
-| CPU time of the closed-loop run (s) | 2388 | 1795 | over 3200 |
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| whole-transistor loop locked, from the model's calibration, 0.3% fast and 45 degrees off | yes | not run in CI | not run in CI | schematic |
+| preset band and trim code | 4, 139 | | | model calibration |
+| settling, injection phase / VCTRL within 0.25 mV (ns) | 4 / 1881 | | | schematic |
+| VCTRL peak to peak in the hold window (mV) | 0.47 | | | schematic |
+| ring gain at the centre (MHz/V) | -761 | | | schematic |
+| supply power, loop and eight buffers (mW) | 5.63 | | | schematic, power bench |
+| full lock width at 1.6 / 1.2 GHz (%) | 8.0 / 11.0 | 8.26 / 12.65 | 6.0 / 13.6 | schematic (ss from the lock-range bench, tt and ff from the model bench's Adler fit) |
+| injection shift of the free-running ring at 1.6 GHz (%) | -1.44 | -1.50 | -0.86 | schematic, Adler fit |
+| tracking lock from hand-over (us) | 1.86 | 3.18 | 2.34 | model |
+| tracking bandwidth (MHz) | 0.181 | 0.108 | 0.280 | model |
+| added random jitter, 10 kHz to 150 MHz (ps rms) | 3.21 | 4.06 | 2.16 | model estimate |
+| model against transistors, 45 degree phase step (% rms) | 10.0 | 18.9 | 9.1 | model and schematic |
+| tracking sampler, untrimmed offset at 1.6 GHz (input degrees, before trim) | 30.8 | 34.7 | 98.3 | schematic, sampler bench |
+| tracking sampler, offset after centring at 1.6 GHz (input degrees, after trim) | 10.4 | 5.1 | 11.5 | schematic, sampler bench |
+| trim step at 1.6 GHz (input degrees) | 2.0 | 1.9 | 3.0 | schematic, sampler bench |
 
-At ff the closed-loop run had not finished when the bench's 60-minute limit stopped it, so only its preset is given. The ff sampler bench lost injection lock before the sampler flipped, so the loop is expected to leave lock there.
+The whole-transistor loop takes about 36 minutes of CPU for its 2.4 us at tt, so CI runs it there alone. On the previous circuits (pfet_01v8 loads and a 3-bit trim) it locked at ss and did not lock at ff, where the pump drove the ring out of lock; those runs are recorded in the README. The interpolator is not built, so its power is not given.
 
-The power bench gives 5.38 mW at tt with the loop locked at the centre, against the specification's 10 mW. The interpolator is not built, so its power is not given.
+## Calibration logic
 
-The tracking sampler's settling point lies away from the lock centre, by 31.3 input degrees at tt and 1.6 GHz (sampler bench of the same run). The loop therefore settles off centre, and its settling time at tt is set by the pump's slew of about 2.2 MHz/us over that distance. The `sampler_offset` row is open.
+The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described in `doc/logic.md` with its ports, registers and calibration sequence. It runs the band search, the fine step, the centring walk with the trim search and the closing count, then hands the pump to the sampler. Its registers sit on an APB port on REFCLK: CTRL (0), TARGET (1 and 2), BAND (3), STATUS (4), PICODE (5), TRIM (6), EDGES (7 and 8), LIMIT (9 and 10, reset 4096), ASYM (11) and LOCK (12, reset 8). The generic synthesis gives 4081 cells, and mapped to sky130_fd_sc_hd at tt the logic takes about 32,300 um2 before placement (an estimate from `make -C logic area`, not a routed area), over three times the 10,000 um2 that the plan gives it. The logic bench passes all 45 cases with no failed check, and no output is unknown after reset (CI run of commit 4a839db).
 
 ## Known limits
 
 | Item | State |
 |---|---|
-| VCTRL range | the ring stops above about 1.0 V at tt and ss; nothing in the cell clamps VCTRL yet |
-| supply sensitivity | 179 MHz/V at tt against 10 (ring bench), so the ripple budget does not close |
-| fixed band over temperature | a band chosen at one corner does not hold 400 MHz across -40 to 125 C (band_hold) |
+| VCTRL range | the ring's control range is 0.6 to 1.1 V, and it stops above about 1.1 V; nothing in the cell clamps VCTRL yet |
+| supply sensitivity | 18.0, 15.7 and 14.7 MHz/V at tt, ss and ff at stage 1 (33.3, 28.0 and 28.1 at PH0) against 10 (ring bench on the schematic), so `ring_supply` is open |
+| ff band placement | at ff, 300 MHz lies only in band 7, near VCTRL 0.99 V, close to where the ring stops; about 30% more capacitance in the bank would centre it |
+| pump size | the pump was sized for the first ring's gain of 1.2 to 1.5 GHz/V; at the new ring's 0.7 to 0.9 GHz/V each packet moves the ring about half as far, and the model's tracking lock misses 2 us at ss and ff |
 | buffer mismatch | about 12 ps sigma of TAP delay between instances, from a scratch run of 12 instances at tt with the earlier 53 fF coupling, against 12 ps for the whole spacing budget; not run again with the present coupling |
 | idle buffers | with no clock each buffer draws about 0.19 mW, so about 1.7 mW for nine |
 
 
 ## Block figures
 
-Every figure in this section comes from the block's testbench on the schematic, run as `signoff sim signoff/alnyx.toml tb_BLOCK --corner CORNER` on the committed circuits. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+Every figure in this section comes from the block's testbench on the schematic, run as `signoff sim signoff/alnyx.toml tb_BLOCK --corner CORNER`. The tables of the ring, the sampling flop and the charge pump were made on the previous circuits (pfet_01v8 loads, the 3-bit trim, no FORCE or FDIR) and were not run again on the present ones at every corner; CI does not run the block testbenches, because no row uses them. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
 
 ### Receiver (`tb_cml_rx`)
 

@@ -46,7 +46,7 @@ Hand-over follows, and tracking lock is timed from it.
 | `asymmetry_match` | 1 when the side of the lock range's centre that the model gives (the sign of its injection shift at 1.6 GHz) is the side that keeps lock on the transistors, with the input held the fitted half range above and below four times the free-running ring |
 | `rj_ps` | worst over 1.2 and 1.6 GHz of the added random jitter from `alnyx/noise.py`, an estimate from the impulse sensitivity function and .noise |
 
-`agreement_pct(t_model, phase_model, t_tran, phase_tran)` compares two responses to a 45 degree input phase step. Each response is taken from its level before the step and scaled by its settled step (the median of its last quarter). The rms difference is taken on the transistor's samples from the step to two time constants of the transistor response, the time constant being where that response first reaches 1 - 1/e. `phase_step_response()` gives the model's response, one point a ring cycle.
+`agreement_pct(t_model, phase_model, t_tran, phase_tran)` compares two responses to a 45 degree input phase step. Each response is taken from its level before the step and scaled by its settled step (the median of its last quarter). The rms difference is taken on the transistor's samples from the step to two time constants of the transistor response, the time constant being where that response first reaches 1 - 1/e. `phase_step_response()` gives the model's response, one point a ring cycle, and with `hold` it keeps the pump held at the calibrated centre. The loop bench compares it with a transistor step at the same band and VCTRL, sampled at both crossings of every stage, and prints `agreement_pct` at every corner.
 
 ## Parameters
 
@@ -57,7 +57,7 @@ The parameters of a corner are kept in JSON (`tests/cases/model_<corner>.json`).
 | `fin_hz` | Hz | input frequencies of the per-frequency lists | |
 | `eta` | | injection efficiency at 200 mVpp | Adler fit of the injection phase at two held detunes (`lock_*`) |
 | `inj_shift_pct` | % | change of the free-running frequency with injection | mean of the ring pulled 15% either side, less its pulling by Adler's beat, against injection off (`lock_*`) |
-| `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | every band at 0.8 V, the chosen bands from 0.75 to 1.0 V, the others scaled from the nearest chosen band (`survey`, `detail`) |
+| `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | every band at 0.8 V, the chosen bands from 0.75 to 1.0 V (22 ns a step, long enough for the slowest band at ss), the others scaled from the nearest chosen band (`survey`, `detail`) |
 | `temp_slope_pct_per_k` | %/K | band curve's temperature slope | the 1.6 GHz band 10 K away (`detail`) |
 | `ring_offset_ps`, `ring_slope_ps_per_pct` | ps, ps/% | PH0's lag on the PH7-PH1 midpoint at the lock centre, and its slope against detune | TAP edges at the two held detunes (`lock_*`) |
 | `flop_offset_ps` | ps | DIN lag at which the flop flips, mid trim code | fine ramps both ways (`flop_fine`) |
