@@ -656,26 +656,30 @@ class FlopRamp:
         return min(lags), max(lags), int(q[0])
 
 
-def flop_runs(corner, folder, ring_hz):
-    """Flip point at the mid trim code, trim step, hysteresis and Q's level for a late DIN."""
-    ports = subckt_ports(corner.netlist, "bbpd")
+def trim_bits(netlist):
+    """The bbpd's port list and its number of TRIM inputs."""
+    ports = subckt_ports(netlist, "bbpd")
     bits = len([port for port in ports if port.startswith("TRIM")])
     if bits < 1:
-        raise BenchError("bbpd has no trim inputs")
-    mid, top = 1 << (bits - 1), (1 << bits) - 1
-    first = 1e-9
-    cpu = 0.0
+        raise MeasureError("bbpd has no trim inputs")
+    return ports, bits
 
-    def simulate(name, ramps):
-        periods = max(ramp.periods for ramp in ramps)
-        stop = first + (periods + 1) / ring_hz
-        lines = []
-        for ramp in ramps:
-            lines += ramp.lines(ports, bits, ring_hz, corner.vdd, first)
-        save = " ".join(f"v({ramp.name}_q)" for ramp in ramps)
-        deck = f"""* Alnyx model bench: sampling flop {name} at {corner.name}
+
+FLOP_FIRST = 1e-9
+
+
+def flop_ramp_run(corner, netlist, folder, bench, name, ramps, ring_hz):
+    """One deck of bbpd copies, each on its own DIN ramp; returns each ramp's flip and the CPU seconds."""
+    ports, bits = trim_bits(netlist)
+    periods = max(ramp.periods for ramp in ramps)
+    stop = FLOP_FIRST + (periods + 1) / ring_hz
+    lines = []
+    for ramp in ramps:
+        lines += ramp.lines(ports, bits, ring_hz, corner.vdd, FLOP_FIRST)
+    save = " ".join(f"v({ramp.name}_q)" for ramp in ramps)
+    deck = f"""* Alnyx {bench}: sampling flop {name} at {corner.name}
 .include {corner.header}
-.include {corner.netlist}
+.include {netlist}
 .option method=trap
 Vdd vdd 0 {corner.vdd:g}
 Vhi hi 0 {corner.vdd:g}
@@ -688,10 +692,22 @@ quit
 .endc
 .end
 """
+    cpu = run_deck(deck, folder, name, [f"{name}.txt"])
+    table = read_table(Path(folder) / f"{name}.txt")
+    return {ramp.name: ramp.flip(table, ring_hz, corner.vdd, FLOP_FIRST) for ramp in ramps}, cpu
+
+
+def flop_runs(corner, folder, ring_hz):
+    """Flip point at the mid trim code, trim step, hysteresis and Q's level for a late DIN."""
+    _, bits = trim_bits(corner.netlist)
+    mid, top = 1 << (bits - 1), (1 << bits) - 1
+    cpu = 0.0
+
+    def simulate(name, ramps):
         nonlocal cpu
-        cpu += run_deck(deck, folder, name, [f"{name}.txt"])
-        table = read_table(Path(folder) / f"{name}.txt")
-        return {ramp.name: ramp.flip(table, ring_hz, corner.vdd, first) for ramp in ramps}
+        flips, used = flop_ramp_run(corner, corner.netlist, folder, "model bench", name, ramps, ring_hz)
+        cpu += used
+        return flips
 
     # Coarse ramps at both ends and the middle of the trim
     coarse = [FlopRamp(f"c{code}", code, 60.0, 4.0, 30) for code in (0, mid, top)]

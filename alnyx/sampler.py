@@ -1,7 +1,6 @@
 """Tracking sampler: flip point against trim code, ring timing at its inputs, and the centring figures."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -19,43 +18,9 @@ from alnyx.lockedge import (
     vctrl_for_detune,
 )
 from alnyx.measure import MeasureError, crossings
-from alnyx.modelbench import FlopRamp, subckt_ports
-from alnyx.spice import run_deck
-from alnyx.waves import read_table
+from alnyx.modelbench import FlopRamp, flop_ramp_run, trim_bits
 
 TAPS = ("v(tap7)", "v(tap1)", "v(tap0)")
-
-
-def trim_bits(netlist):
-    ports = subckt_ports(netlist, "bbpd")
-    bits = len([port for port in ports if port.startswith("TRIM")])
-    if bits < 1:
-        raise MeasureError("bbpd has no trim inputs")
-    return ports, bits
-
-
-def flop_deck(corner, netlist, name, ramps, ports, bits, ring_hz, first):
-    periods = max(ramp.periods for ramp in ramps)
-    stop = first + (periods + 1) / ring_hz
-    lines = []
-    for ramp in ramps:
-        lines += ramp.lines(ports, bits, ring_hz, corner.vdd, first)
-    save = " ".join(f"v({ramp.name}_q)" for ramp in ramps)
-    return f"""* Alnyx sampler bench: sampling flop {name} at {corner.name}
-.include {corner.header}
-.include {netlist}
-.option method=trap
-Vdd vdd 0 {corner.vdd:g}
-Vhi hi 0 {corner.vdd:g}
-{chr(10).join(lines)}
-.control
-save {save}
-tran 1p {stop:.4e} 0 20p
-wrdata {name}.txt {save}
-quit
-.endc
-.end
-"""
 
 
 @dataclass
@@ -103,20 +68,18 @@ def flop_flips(corner, netlist, folder, ring_hz, codes, name="flop"):
     that moves 4 ps a ring period, which finds each flip to 4 ps; a ramp of
     0.25 ps steps both ways around it then gives the flip to the fine step.
     """
-    ports, bits = trim_bits(netlist)
+    _, bits = trim_bits(netlist)
     top = (1 << bits) - 1
     codes = sorted(set(codes))
     if not codes or codes[0] < 0 or codes[-1] > top:
         raise MeasureError(f"trim codes {codes} outside {bits} bits")
-    first = 1e-9
     cpu = 0.0
 
     def simulate(label, ramps):
         nonlocal cpu
-        text = flop_deck(corner, netlist, label, ramps, ports, bits, ring_hz, first)
-        cpu += run_deck(text, folder, label, [f"{label}.txt"])
-        table = read_table(Path(folder) / f"{label}.txt")
-        return {ramp.name: ramp.flip(table, ring_hz, corner.vdd, first) for ramp in ramps}
+        flips, used = flop_ramp_run(corner, netlist, folder, "sampler bench", label, ramps, ring_hz)
+        cpu += used
+        return flips
 
     # Find each code's flip to the coarse step
     coarse = simulate(f"{name}_coarse", [FlopRamp(f"c{code}", code, 100.0, 4.0, 52) for code in codes])
