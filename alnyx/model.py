@@ -230,6 +230,10 @@ class BandCurve:
         share = (vctrl - v[index]) / (v[index + 1] - v[index])
         return max(f[index] + share * (f[index + 1] - f[index]), 0.0)
 
+    def gain(self, vctrl, span=5e-3):
+        """Slope (Hz/V) over vctrl +- span."""
+        return (self(vctrl + span) - self(vctrl - span)) / (2 * span)
+
     def solve(self, hz):
         """VCTRL at which the band runs at hz, or None if it never does."""
         for index in range(len(self.v) - 1):

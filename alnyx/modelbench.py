@@ -306,7 +306,7 @@ def lock_fit(corner, folder, fin, band, curve, attempts=2):
                 raise
             free = lock.measure_free(table, corner.vdd)
             injected = 0.5 * (free["far_high_hz"] + free["far_low_hz"])
-            gain = (curve(vctrl + 5e-3) - curve(vctrl - 5e-3)) / 10e-3
+            gain = curve.gain(vctrl)
             moved = vctrl + (fin / 4 - injected) / gain
             say(f"{fin / 1e9:g} GHz: {error}; the ring ran at {injected / 1e6:.2f} MHz with injection, "
                 f"so VCTRL moves from {vctrl:.4f} to {moved:.4f} V")

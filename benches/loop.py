@@ -42,7 +42,7 @@ def say(text):
     print(f"loop: {text}", flush=True)
 
 
-def logic_sources(vdd, band, inj_en, hold, icp=1, trim=128):
+def logic_sources(vdd, band, inj_en, hold, trim, icp=1):
     """DC levels standing for the register outputs that the logic holds."""
     bits = {
         "inj_en": inj_en,
@@ -54,7 +54,7 @@ def logic_sources(vdd, band, inj_en, hold, icp=1, trim=128):
         "fdir": 0,
         "icp0": icp & 1,
         "icp1": icp >> 1 & 1,
-        **{f"trim{bit}": trim >> bit & 1 for bit in range(8)},
+        **{f"trim{bit}": trim >> bit & 1 for bit in range(trim_bits())},
     }
     lines = [f"V{name} {name} 0 {vdd * value:g}" for name, value in bits.items()]
 
@@ -64,10 +64,13 @@ def logic_sources(vdd, band, inj_en, hold, icp=1, trim=128):
     return "\n".join(lines)
 
 
+def trim_bits():
+    """Width of the tracking sampler's trim, from the top level's TRIM ports."""
+    return sum(1 for port in modelbench.subckt_ports(TOP, "alnyx") if port.startswith("TRIM"))
+
+
 def mid_trim():
-    """Middle code of the tracking sampler's trim, from the top level's TRIM ports."""
-    bits = sum(1 for port in modelbench.subckt_ports(TOP, "alnyx") if port.startswith("TRIM"))
-    return 1 << (bits - 1)
+    return 1 << (trim_bits() - 1)
 
 
 def deck(corner, netlists, fin, vin_pp, band, vctrl, inj_en, hold, stop, delay, output, save, trim=None):
@@ -314,9 +317,7 @@ def run_agreement(corner, folder, fin, step_deg=45.0):
 def calibrated_preset(params, calibration):
     """Band, centre VCTRL and ring gain there, from the model's calibration at this corner."""
     curve = model.BandCurve(params.band_vctrl, params.band_hz[calibration.band])
-    vcentre = calibration.vctrl_centre
-    gain = (curve(vcentre + 5e-3) - curve(vcentre - 5e-3)) / 10e-3
-    return calibration.band, vcentre, gain
+    return calibration.band, calibration.vctrl_centre, curve.gain(calibration.vctrl_centre)
 
 
 def presence_share(table, vdd, start, stop):
