@@ -58,7 +58,7 @@ Figures that are not met yet, and parts of the specification that are not built 
 
 ### The whole-transistor loop at every corner
 
-CI closes the whole-transistor loop at tt only, because it takes about 45 to 55 minutes of CPU there, and the specification's substitute runs for the other corners (a behavioural ring carrying stage 1's delay against detune, and ten transistor cycles started either side of the centre) are not built yet. `make loop-corners` closes the whole loop at every corner. It has not been run on the present circuits at ss and ff. On the previous circuits (the first ring with pfet_01v8 loads and the 3-bit sampler trim, commit 9950c4a, started 0.3% slow of the centre with the trim at mid code), the loop bench gave these results:
+CI closes the whole-transistor loop at tt only, because the loop bench took 2302 s of CPU there in the CI run of commit 4a839db, and the specification's substitute runs for the other corners (a behavioural ring carrying stage 1's delay against detune, and ten transistor cycles started either side of the centre) are not built yet. `make loop-corners` closes the whole loop at every corner. It has not been run on the present circuits at ss and ff. On the previous circuits (the first ring with pfet_01v8 loads and the 3-bit sampler trim, commit 9950c4a, started 0.3% slow of the centre with the trim at mid code), the loop bench gave these results:
 
 | Corner | Locked | Settling (ns) | CPU of the closed-loop run (s) | Run |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ CI closes the whole-transistor loop at tt only, because it takes about 45 to 55 
 
 ### CI time
 
-The clean-clone run of `bash .ci/run` at commit 4a839db took 3310 s on this machine's 8 cores and 290 core-minutes of CPU (user and system time of all its children), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores. That miss is listed as `ci_budget` in `signoff/pending`. The largest parts were the loop bench at tt (2302 s), the sampler bench (1063 to 1464 s an input frequency at each corner), the ring bench (1010, 752 and 1405 s at tt, ss and ff), the model bench (482 to 571 s a corner, and again for the circuit fault), the power bench (555 s) and the lock-range bench (277 and 412 s at ss). The README's main command, `make loop`, takes about 45 minutes of CPU on one core, not the 15 that the plan asks for, because the substitute runs are not built.
+The clean-clone run of `bash .ci/run` at commit 4a839db took 3310 s on this machine's 8 cores and 290 core-minutes of CPU (user and system time of all its children), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores. That miss is listed as `ci_budget` in `signoff/pending`. The largest parts were the loop bench at tt (2302 s), the sampler bench (1063 to 1464 s an input frequency at each corner), the ring bench (1010, 752 and 1405 s at tt, ss and ff), the model bench (482 to 571 s a corner, and again for the circuit fault), the power bench (555 s) and the lock-range bench (277 and 412 s at ss). The README's main command, `make loop`, runs the same bench as CI at tt, which took 2302 s of CPU on one core in that run, not the 15 minutes that the plan asks for, because the substitute runs are not built.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -81,7 +81,7 @@ The three plots were drawn from that CI run's output files by `benches/plot_lock
 
 You need this machine's kind of tools: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, GNU make, Icarus Verilog, Verilator, Yosys, and the sign-off command `signoff`, which the project needs and does not ship. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, closes the whole-transistor loop there from the model's calibration, prints its figures and writes `doc/lock_transient.png` (about 45 minutes of CPU):
+On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, closes the whole-transistor loop there from the model's calibration, prints its figures and writes `doc/lock_transient.png` (2302 s of CPU in the CI run of commit 4a839db):
 
 ```
 python3 -m pip install -r requirements.txt && make loop

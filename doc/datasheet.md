@@ -14,8 +14,8 @@ This version of the datasheet covers the schematic with estimated wire loads and
 | BAND0 to BAND2 | in | band code, 7 is the slowest band |
 | HOLD | in | 1 closes the charge pump, so VCTRL holds |
 | FORCE, FDIR | in | with FORCE high the pump puts out one packet a divided cycle in the FDIR direction (high raises VCTRL), ignoring the sampler |
-| ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 39 nA a unit at tt) |
-| TRIM0 to TRIM7 | in | tracking sampler trim, 128 is the mid code, about 0.19 ps a step at tt (49.5 ps over the range) |
+| ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 39 nA a unit at tt, model bench pump run in the CI run of commit 4a839db, schematic) |
+| TRIM0 to TRIM7 | in | tracking sampler trim, 128 is the mid code, about 0.19 ps a step at tt (49.5 ps over the range, sampler bench flop runs in the CI run of commit 4a839db, schematic) |
 | PH0 to PH7 | out | eight phases at 45 degrees, CMOS, 150 fF each |
 | SAMPLE | out | tracking sampler decision, 1 when stage 1 is faster than stage 2 |
 | PRESENT_A, PRESENT_B | out | presence samplers half an input period apart; they differ while the clock is present |
@@ -69,9 +69,9 @@ The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described
 | Item | State |
 |---|---|
 | VCTRL range | the ring's control range is 0.6 to 1.1 V, and it stops above about 1.1 V; nothing in the cell clamps VCTRL yet |
-| supply sensitivity | 18.0, 15.7 and 14.7 MHz/V at tt, ss and ff at stage 1 (33.3, 28.0 and 28.1 at PH0) against 10 (ring bench on the schematic), so `ring_supply` is open |
-| ff band placement | at ff, 300 MHz lies only in band 7, near VCTRL 0.99 V, close to where the ring stops; about 30% more capacitance in the bank would centre it |
-| pump size | the pump was sized for the first ring's gain of 1.2 to 1.5 GHz/V; at the new ring's 0.7 to 0.9 GHz/V each packet moves the ring about half as far, and the model's tracking lock misses 2 us at ss and ff |
+| supply sensitivity | 18.0, 15.7 and 14.7 MHz/V at tt, ss and ff at stage 1 (33.3, 28.0 and 28.1 at PH0) against 10 (ring bench, schematic, CI run of commit 4a839db), so `ring_supply` is open |
+| ff band placement | at ff, 300 MHz lies only in band 7, near VCTRL 0.99 V, close to where the ring stops; about 30% more capacitance in the bank would centre it (ring bench, schematic, run at commit dee632b of the ring's design) |
+| pump size | the pump was sized for the first ring's gain of 1.2 to 1.5 GHz/V; at the new ring's 0.7 to 0.9 GHz/V (ring bench, schematic, run at commit dee632b) each packet moves the ring about half as far, and the model's tracking lock misses 2 us at ss and ff (CI run of commit 4a839db) |
 | buffer mismatch | about 12 ps sigma of TAP delay between instances, from a scratch run of 12 instances at tt with the earlier 53 fF coupling, against 12 ps for the whole spacing budget; not run again with the present coupling |
 | idle buffers | with no clock each buffer draws about 0.19 mW, so about 1.7 mW for nine |
 
