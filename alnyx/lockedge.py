@@ -99,12 +99,15 @@ def reduced_top(text, samplers=True):
 
     The removed blocks' input pins are replaced by their estimated gate and
     route load. With samplers False the sampling flops go too, leaving their
-    clock and data pin capacitance, for runs that watch the ring alone.
-    Capacitors left on a net that nothing else drives are dropped, since
+    clock and data pin capacitance, for runs that watch the ring alone. With
+    samplers "track" only the tracking flop (the one driving SAMPLE) stays,
+    and with "presence" only the presence flops stay. Capacitors left on a net that nothing else drives are dropped, since
     such a net has no DC path. Returns the top's ports, the lines and the
     nets still in use.
     """
     ports, body = subckt_body(text, "alnyx")
+    if samplers not in (True, False, "track", "presence"):
+        raise MeasureError(f"unknown sampler setting {samplers!r}")
     dropped = dict(DROPPED)
     if not samplers:
         dropped["bbpd"] = SAMPLER_PINS
@@ -113,7 +116,13 @@ def reduced_top(text, samplers=True):
     for line in body:
         fields = line.split()
         if fields[0][0].upper() == "X":
-            model = [field for field in fields[1:] if "=" not in field][-1].lower()
+            nets = [field for field in fields[1:] if "=" not in field]
+            model = nets[-1].lower()
+            tracking = "sample" in {net.lower() for net in nets[:-1]}
+            if model == "bbpd" and (samplers == "track" and not tracking or samplers == "presence" and tracking):
+                for pin, (value, reason) in SAMPLER_PINS.items():
+                    loads.append(["C", fields[1 + pin], "VSS", value, "$", reason])
+                continue
             if model in dropped:
                 for pin, (value, reason) in dropped[model].items():
                     loads.append(["C", fields[1 + pin], "VSS", value, "$", reason])
@@ -223,6 +232,24 @@ def staircase(values, spans, ramp=None):
     return points
 
 
+def header_at(header, temp, folder):
+    """A copy of a corner header in folder with its .temp line set to temp.
+
+    An .option temp after the header does not override the header's own
+    .temp, so the line itself is replaced. The header must hold exactly one.
+    """
+    lines = Path(header).read_text().splitlines()
+    found = [number for number, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise MeasureError(f"{header}: expected one .temp line, found {len(found)}")
+    lines[found[0]] = f".temp {temp:g}"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / f"header_{temp:g}.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
 def build_deck(setup, plateaus, output, save, start=10e-9, delay=0.0, samplers=True):
     """The reduced deck running a staircase of held plateaus after start."""
     corner = setup.corner
@@ -261,10 +288,11 @@ def build_deck(setup, plateaus, output, save, start=10e-9, delay=0.0, samplers=T
         elif OUTPUT.fullmatch(port):
             loads.append(f"Cload_{port} {port} 0 {LOGIC_LOAD}")
 
+    header = corner.header
     temp = ""
     if setup.temp is not None:
-        temp = f"""* Override the corner's temperature, and read it back from a resistor with a known tempco
-.option temp={setup.temp:g}
+        header = header_at(corner.header, setup.temp, setup.folder)
+        temp = f"""* Read the temperature back from a resistor with a known tempco
 Vthermometer thermometer 0 1
 Rthermometer thermometer 0 {THERMOMETER_OHMS:g} tc1={THERMOMETER_TC:g}
 """
@@ -273,7 +301,7 @@ Rthermometer thermometer 0 {THERMOMETER_OHMS:g} tc1={THERMOMETER_TC:g}
     vectors = " ".join(save)
     body = "\n".join(lines)
     return f"""* Alnyx lock-edge bench at {corner.name}
-.include {corner.header}
+.include {header}
 .include {setup.netlist}
 {temp}.option method=trap
 
@@ -443,12 +471,34 @@ class Hold:
     edges: int
 
 
+def phase_slipped(reference, ring, ratio=4):
+    """Whether the ring's phase on the reference makes a slip over the ring edges given.
+
+    A slip is a ring period that holds two or more reference periods too
+    many or too few, or an unwrapped phase that spans half a reference
+    period or more. A locked phase near 0 degrees makes single periods of
+    ratio - 1 and ratio + 1 as it crosses the wrap and back, which is no slip.
+    """
+    reference = np.asarray(reference, dtype=float)
+    ring = np.asarray(ring, dtype=float)
+    if ring.size < 2:
+        return False
+    counts = np.diff(np.searchsorted(reference, ring))
+    if np.any(np.abs(counts - ratio) >= 2):
+        return True
+    _, phases = edge_phase_degrees(reference, ring)
+    if phases.size < 2:
+        return bool(np.any(counts != ratio))
+    path = np.degrees(np.unwrap(np.radians(phases)))
+    return bool(path.max() - path.min() >= 180.0)
+
+
 def plateau_lock(reference, edges, span, hold, tolerance_deg=8.0, ratio=4, settle=5e-9):
     """Lock state over the last hold seconds of a plateau.
 
-    A ring period that does not hold ratio input periods after settle is a
-    slip. Otherwise the ring counts as locked when the unwrapped injection
-    phase moves less than tolerance_deg over the hold window, or when it
+    A phase that slips after settle (phase_slipped) means no lock. Otherwise
+    the ring counts as locked when the unwrapped injection phase moves less
+    than tolerance_deg over the hold window, or when it
     moves more but slows down: its rate over the last third of the window is
     under 0.7 of its rate over the first third. Near a lock edge a locked
     phase converges ever more slowly while a slipping one speeds up after
@@ -463,10 +513,9 @@ def plateau_lock(reference, edges, span, hold, tolerance_deg=8.0, ratio=4, settl
     times, phases = edge_phase_degrees(reference, edges)
     inside = (times >= end - hold) & (times <= end)
 
-    # Count input periods in each ring period
+    # Take a slip from the unwrapped phase, so a locked phase that dithers across 0 degrees holds
     ring = edges[(edges >= begin + settle) & (edges <= end)]
-    counts = np.diff(np.searchsorted(reference, ring))
-    slipped = bool(np.any(counts != ratio))
+    slipped = phase_slipped(reference, ring, ratio)
     if np.count_nonzero(inside) < 3:
         if slipped:
             return Hold(False, float("nan"), float("nan"), int(np.count_nonzero(inside)))
@@ -528,10 +577,13 @@ class FreeCurve:
 # Searches
 
 # Plateau lengths in ring cycles, since injection settles in a few of them
-FREE_PLATEAU = 5.0
+FREE_PLATEAU = 4.0
 FREE_SETTLE = 1.6
+BAND_PLATEAU = 3.0
+BAND_SETTLE = 1.0
 ACQUIRE = 8.0
-SURVEY = (0.8, 1.6, 2.4, 3.2, 4.2)
+SURVEY = (1.2, 2.4, 3.6, 4.8, 6.0)
+EXTENSION = 3
 SURVEY_PLATEAU = 6.4
 SURVEY_HOLD = 3.4
 REFINE_PLATEAU = 14.0
@@ -541,21 +593,22 @@ APPROACH = 8.0
 APPROACH_HOLD = 5.0
 
 
-def free_frequencies(setup, vctrls, name, bands=None, too_slow=False):
+def free_frequencies(setup, vctrls, name, bands=None, too_slow=False, length=FREE_PLATEAU, settle=FREE_SETTLE):
     """Free-running ring frequency at each VCTRL (injection gated off), in one staircase.
 
     With too_slow, a plateau too short to hold one period of the ring gives
-    NaN instead of an error, for a band far slower than the target.
+    NaN instead of an error, for a band far slower than the target. length
+    and settle are in ring cycles.
     """
     bands = bands or [None] * len(vctrls)
-    plateaus = [Plateau(v, FREE_PLATEAU * setup.cycle, inject=False, band=b) for v, b in zip(vctrls, bands)]
+    plateaus = [Plateau(v, length * setup.cycle, inject=False, band=b) for v, b in zip(vctrls, bands)]
     job = Job(name, plateaus, list(RING), samplers=False)
     run_job(setup, job)
     edges = ring_crossings(job.table)
     found = []
     for span in job.spans:
         try:
-            found.append(plateau_frequency(edges, span, FREE_SETTLE * setup.cycle))
+            found.append(plateau_frequency(edges, span, settle * setup.cycle))
         except MeasureError:
             if not too_slow:
                 raise
@@ -569,7 +622,9 @@ def band_search(setup, vctrl=VCTRL_MID):
     A band too slow to show a period within its plateau, under about half the
     target, is passed over.
     """
-    hz = free_frequencies(setup, [vctrl] * 8, "bands", bands=list(range(8)), too_slow=True)
+    # Count two periods a band, since neighbouring bands lie about 20% apart
+    hz = free_frequencies(setup, [vctrl] * 8, "bands", bands=list(range(8)), too_slow=True,
+                          length=BAND_PLATEAU, settle=BAND_SETTLE)
     for band, value in enumerate(hz):
         say(f"band {band} at {vctrl:g} V " + ("is too slow to measure" if np.isnan(value) else f"runs at {value / 1e6:.1f} MHz"))
     if np.all(np.isnan(hz)):
@@ -578,7 +633,7 @@ def band_search(setup, vctrl=VCTRL_MID):
     return band, float(hz[band])
 
 
-def centre_vctrl(setup, guess, spacing=0.01, points=7, iterations=3):
+def centre_vctrl(setup, guess, spacing=0.015, points=5, iterations=3):
     """VCTRL whose free-running frequency is fin/4, and the curve around it.
 
     Each iteration runs a staircase of points spaced by spacing around the
@@ -627,13 +682,18 @@ def first_unlocked(job, hold, skip=1):
     return None, states
 
 
-def edge_search(setup, curve, centre, side, rounds=1, sections=3, extend=2, survey=SURVEY):
+def edge_search(setup, curve, centre, side, rounds=1, sections=3, extend=2, survey=SURVEY, save=(), samplers=False,
+                sampler_save=(), record=None):
     """Detune (%) of one lock edge, bracketed by held plateaus.
 
     side is +1 for the high edge (input fast of the ring) and -1 for the low
     one. A survey walks outward from the centre until lock fails; each round
     then holds sections points inside the bracket, outward in turn, and keeps
     the last locked and first unlocked of them. Returns (edge, bracket).
+    Every run saves the vectors in save as well. The survey runs keep the
+    samplers as samplers asks and save sampler_save too, while the rounds
+    watch the ring alone. Every run and its plateaus' detunes (None for the
+    acquisition) are appended to record when it is given.
     """
     name = "high" if side > 0 else "low"
     survey = list(survey)
@@ -643,8 +703,11 @@ def edge_search(setup, curve, centre, side, rounds=1, sections=3, extend=2, surv
     locked_before = [0.0]
     for number in range(extend):
         detunes = [side * d for d in survey]
-        job = Job(f"{name}_survey{number}", held_plateaus(setup, curve, centre, detunes, SURVEY_PLATEAU * setup.cycle), list(INPUT + RING), samplers=False)
+        plateaus = held_plateaus(setup, curve, centre, detunes, SURVEY_PLATEAU * setup.cycle)
+        job = Job(f"{name}_survey{number}", plateaus, list(INPUT + RING) + list(save) + list(sampler_save), samplers=samplers)
         run_job(setup, job)
+        if record is not None:
+            record.append((job, [None] + detunes))
         index, states = first_unlocked(job, SURVEY_HOLD * setup.cycle)
         say(f"{name} survey: " + ", ".join(f"{d:+.2f}% {'locked' if s.locked else 'slips'}" for d, s in zip(detunes, states[1:])))
         locked_before += survey[:len(survey) if index is None else index]
@@ -653,13 +716,12 @@ def edge_search(setup, curve, centre, side, rounds=1, sections=3, extend=2, surv
             inner = survey[index - 1] if index else inner
             break
         inner = survey[-1]
-        survey = [inner + spacing * (k + 1) for k in range(len(survey))]
+        survey = [inner + spacing * (k + 1) for k in range(EXTENSION)]
     if outer is None:
         raise MeasureError(f"no {name} lock edge within {inner:.1f}% of the centre")
     locked_before = [d for d in locked_before if d < inner]
 
-    # A survey point that slips on the longer hold of a round moves the bracket inward, once
-    retreats = 1
+    # Move the bracket inward while a survey point slips on the longer hold of a round
     number = 0
     while number < rounds:
         points = [inner + (outer - inner) * k / (sections + 1) for k in range(1, sections + 1)]
@@ -669,14 +731,15 @@ def edge_search(setup, curve, centre, side, rounds=1, sections=3, extend=2, surv
             plateau.ramp = REFINE_RAMP * setup.cycle
         plateaus[1].length = APPROACH_HOLD * setup.cycle
         plateaus[1].ramp = APPROACH * setup.cycle
-        job = Job(f"{name}_refine{number}", plateaus, list(INPUT + RING), samplers=False)
+        job = Job(f"{name}_refine{number}", plateaus, list(INPUT + RING) + list(save), samplers=False)
         run_job(setup, job)
+        if record is not None:
+            record.append((job, [None] + detunes))
         index, states = first_unlocked(job, REFINE_HOLD * setup.cycle, skip=2)
         if not states[1].locked and inner > 0:
-            if not retreats or not locked_before:
+            if not locked_before:
                 raise MeasureError(f"{name} edge: lock fails at {side * inner:+.3f}%, inside the bracket")
             say(f"{name} round {number}: {side * inner:+.3f}% slips on the longer hold, so the bracket moves inward")
-            retreats -= 1
             outer, inner = inner, locked_before.pop()
             continue
         say(f"{name} round {number}: " + ", ".join(f"{side * d:+.3f}% {'locked' if s.locked else 'slips'}" for d, s in zip(points, states[2:])))
@@ -704,12 +767,12 @@ def lock_edges(corner, netlist, folder, fin_hz, vin_pp, band, vctrl, curve=None)
     return low, high, setup.cpu
 
 
-def edges_at(setup, vctrl, curve=None, near=None, rounds=1):
+def edges_at(setup, vctrl, curve=None, near=None, rounds=1, save=(), samplers=False, sampler_save=(), record=None):
     """Lock edges at vctrl as detunes from the free-running ring there.
 
     near, a pair of edges (%) found before, centres each survey on its edge,
     with points 0.3% apart, so that the survey alone (rounds=0) brackets it
-    to 0.3%.
+    to 0.3%. save, samplers, sampler_save and record pass to edge_search.
     """
     if curve is None:
         vctrls = vctrl + 0.01 * (np.arange(7) - 3)
@@ -719,8 +782,10 @@ def edges_at(setup, vctrl, curve=None, near=None, rounds=1):
     if near is not None:
         surveys = [[max(0.2, abs(edge) + offset) for offset in (-0.45, -0.15, 0.15, 0.45)] for edge in near]
     (low, _), (high, _) = both(
-        lambda: edge_search(setup, curve, vctrl, -1, rounds=rounds, survey=surveys[0]),
-        lambda: edge_search(setup, curve, vctrl, +1, rounds=rounds, survey=surveys[1]),
+        lambda: edge_search(setup, curve, vctrl, -1, rounds=rounds, survey=surveys[0], save=save, samplers=samplers,
+                            sampler_save=sampler_save, record=record),
+        lambda: edge_search(setup, curve, vctrl, +1, rounds=rounds, survey=surveys[1], save=save, samplers=samplers,
+                            sampler_save=sampler_save, record=record),
     )
     return float(low - reference), float(high - reference)
 

@@ -8,6 +8,10 @@ import pytest
 from alnyx.lockedge import (
     FreeCurve,
     Plateau,
+    Setup,
+    build_deck,
+    header_at,
+    phase_slipped,
     code_bracket,
     codes_between,
     detune_pct,
@@ -31,7 +35,8 @@ from alnyx.lockedge import (
     thermometer_celsius,
     trim_pins,
 )
-from alnyx.measure import MeasureError
+from alnyx.measure import MeasureError, wrap_degrees
+from alnyx.spice import Corner
 
 CASES = Path(__file__).parent / "cases"
 FIN = 1.6e9
@@ -341,3 +346,144 @@ def test_reduced_top_of_the_project():
     models = [line.split()[-1] for line in lines if line.startswith("X")]
     assert "charge_pump" not in models and "div8" not in models
     assert models.count("bbpd") >= 3 and "vctrl" in live
+
+
+# Slips across the phase wrap
+
+def test_plateau_lock_dithering_across_the_wrap():
+    print("a locked phase dithering across 0 degrees holds, in both directions of dither")
+    stop = 60e-9
+    reference = input_train(stop)
+    for sign in (1.0, -1.0):
+        dither = ring_train(stop, lambda t: sign * 1.5 * np.sin(2 * np.pi * t / 7e-9))
+        state = plateau_lock(reference, dither, (20e-9, 55e-9), 20e-9)
+        assert state.locked
+        assert abs(wrap_degrees(state.phase_deg)) < 2.0
+
+
+def test_plateau_lock_slipping_through_the_wrap_both_ways():
+    print("a phase running through 0 degrees at 10 degrees a ring cycle slips either way")
+    stop = 80e-9
+    reference = input_train(stop)
+    for sign in (1.0, -1.0):
+        running = ring_train(stop, lambda t: sign * 10.0 * t / (4 / FIN))
+        assert not plateau_lock(reference, running, (20e-9, 70e-9), 30e-9).locked
+
+
+def test_phase_slipped_known_cases():
+    print("single wrap counts are no slip, a half turn or a period off by two is")
+    reference = input_train(60e-9)
+    assert not phase_slipped(reference, ring_train(60e-9, lambda t: -0.5 if int(t / 5e-9) % 2 else 0.5))
+    assert phase_slipped(reference, ring_train(60e-9, lambda t: 200.0 * t / 60e-9))
+    assert not phase_slipped(reference, ring_train(60e-9, lambda t: 100.0 * t / 60e-9))
+    skipped = np.arange(1, 10) * 4 / FIN
+    skipped[5:] += 2 / FIN
+    assert phase_slipped(reference, skipped)
+    assert not phase_slipped(reference, np.array([10e-9]))
+
+
+# Temperature of a deck
+
+def test_header_at_replaces_the_temperature(tmp_path):
+    print("the header copy holds the new .temp alone")
+    header = tmp_path / "corner.spice"
+    header.write_text("* tt\n.lib x\n.temp 27\n.param vdd=1.8\n")
+    for temp in (-40.0, 125.0):
+        copy = header_at(header, temp, tmp_path / "runs")
+        lines = copy.read_text().splitlines()
+        assert [line for line in lines if line.startswith(".temp")] == [f".temp {temp:g}"]
+        assert ".param vdd=1.8" in lines and ".lib x" in lines
+
+
+def test_header_at_needs_one_temp_line(tmp_path):
+    print("a header with no .temp line or with two fails")
+    for text in ("* tt\n", "* tt\n.temp 27\n.temp 85\n"):
+        header = tmp_path / "corner.spice"
+        header.write_text(text)
+        with pytest.raises(MeasureError):
+            header_at(header, -40.0, tmp_path)
+
+
+def test_deck_at_another_temperature(tmp_path):
+    print("a deck at -40 C includes the header copy and sets no .option temp")
+    root = Path(__file__).parent.parent
+    header = tmp_path / "corner.spice"
+    header.write_text("* tt\n.temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((root / "circuits" / "bbpd.spice").read_text())
+    corner = Corner("tt", header, netlist, 1.8, 27.0)
+    setup = Setup(corner, netlist, tmp_path / "runs", 1.6e9, temp=-40.0)
+    text, _, _ = build_deck(setup, [Plateau(0.85, 10e-9)], "out.txt", ["v(s1p)"], samplers=False)
+    assert "option temp" not in text
+    assert f".include {tmp_path / 'runs' / 'header_-40.spice'}" in text
+    assert "Rthermometer" in text
+    text, _, _ = build_deck(Setup(corner, netlist, tmp_path / "runs", 1.6e9), [Plateau(0.85, 10e-9)], "out.txt", ["v(s1p)"])
+    assert f".include {header}" in text and "Rthermometer" not in text
+
+
+# Reduced decks with some samplers
+
+def test_reduced_top_with_the_tracking_or_presence_flops_alone():
+    print("track keeps the flop that drives SAMPLE, presence keeps the other three")
+    text = (Path(__file__).parent.parent / "circuits" / "alnyx.spice").read_text()
+    _, lines, _ = reduced_top(text, samplers="track")
+    flops = [line for line in lines if line.startswith("X") and line.split()[-1] == "bbpd"]
+    assert len(flops) == 1 and " SAMPLE " in flops[0]
+    _, lines, _ = reduced_top(text, samplers="presence")
+    flops = [line for line in lines if line.startswith("X") and line.split()[-1] == "bbpd"]
+    assert len(flops) == 3 and not any(" SAMPLE " in line for line in flops)
+    with pytest.raises(MeasureError):
+        reduced_top(text, samplers="some")
+
+
+# Edge search with a survey point that slips on a longer hold
+
+def fake_search(monkeypatch, edge_short, edge_long):
+    """Patch the runs so a plateau locks inside edge_short in a survey and inside edge_long in a refining round."""
+    import alnyx.lockedge as lockedge
+
+    curve = FreeCurve(np.array([0.8, 0.9]), np.array([410e6, 390e6]))
+    setup = type("FakeSetup", (), {"fin": 1.6e9, "cycle": 2.5e-9})()
+    runs = []
+
+    def run_job(setup, job):
+        job.spans, _ = schedule(job.plateaus, job.start)
+        runs.append(job.name)
+        return job
+
+    def first_unlocked(job, hold, skip=1):
+        states = []
+        for plateau in job.plateaus:
+            detune = detune_pct(1.6e9, curve.frequency(plateau.vctrl))
+            edge = edge_long if "refine" in job.name else edge_short
+            states.append(Hold(abs(detune) < edge, 0.0, 0.0, 5))
+        for index, state in enumerate(states[skip:]):
+            if not state.locked:
+                return index, states
+        return None, states
+
+    monkeypatch.setattr(lockedge, "run_job", run_job)
+    monkeypatch.setattr(lockedge, "first_unlocked", first_unlocked)
+    return lockedge, setup, curve, runs
+
+
+def test_edge_search_retreats_more_than_once(monkeypatch):
+    print("two survey points that slip on the longer hold move the bracket in twice")
+    lockedge, setup, curve, runs = fake_search(monkeypatch, edge_short=5.3, edge_long=2.9)
+    centre = curve.vctrl_at(400e6)
+    edge, (inner, outer) = lockedge.edge_search(setup, curve, centre, +1, rounds=1)
+    assert inner < 2.9 < outer
+    assert outer - inner == pytest.approx(0.3, abs=1e-6)
+    assert sum(name.startswith("high_refine") for name in runs) == 3
+    edge, (inner, outer) = lockedge.edge_search(setup, curve, centre, -1, rounds=1)
+    assert outer < -2.9 < inner
+
+
+def test_edge_search_narrow_and_unbounded(monkeypatch):
+    print("a range narrower than the first survey point is bracketed from the centre, one wider than the surveys fails")
+    lockedge, setup, curve, _ = fake_search(monkeypatch, edge_short=1.0, edge_long=0.5)
+    _, (inner, outer) = lockedge.edge_search(setup, curve, curve.vctrl_at(400e6), +1, rounds=1)
+    assert inner < 0.5 < outer
+    lockedge, setup, curve, _ = fake_search(monkeypatch, edge_short=20.0, edge_long=20.0)
+    with pytest.raises(MeasureError):
+        lockedge.edge_search(setup, curve, curve.vctrl_at(400e6), +1, rounds=1)
