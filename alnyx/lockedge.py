@@ -245,7 +245,7 @@ def header_at(header, temp, folder):
     lines[found[0]] = f".temp {temp:g}"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / f"header_{temp:g}.spice"
+    copy = folder.resolve() / f"header_{temp:g}.spice"
     copy.write_text("\n".join(lines) + "\n")
     return copy
 
@@ -581,7 +581,8 @@ FREE_PLATEAU = 4.0
 FREE_SETTLE = 1.6
 BAND_PLATEAU = 3.0
 BAND_SETTLE = 1.0
-ACQUIRE = 8.0
+# The ring locks within three cycles of the start at the centre, so four more serve to acquire
+ACQUIRE = 4.0
 SURVEY = (1.2, 2.4, 3.6, 4.8, 6.0)
 EXTENSION = 3
 SURVEY_PLATEAU = 6.4

@@ -9,15 +9,24 @@ from alnyx.lockedge import (
     ACQUIRE,
     APPROACH,
     INPUT,
+    PRESENCE,
+    SAMPLE,
+    Hold,
     Job,
     Plateau,
+    Reading,
+    code_bracket,
+    codes_between,
     input_edges,
+    levels_at,
+    majority,
     plateau_lock,
+    read_times,
     ring_edges,
     run_job,
     vctrl_for_detune,
 )
-from alnyx.measure import MeasureError, crossings
+from alnyx.measure import MeasureError, crossings, wrap_degrees
 from alnyx.modelbench import FlopRamp, flop_ramp_run, trim_bits
 
 TAPS = ("v(tap7)", "v(tap1)", "v(tap0)")
@@ -163,6 +172,13 @@ class RingTiming:
     def inside(self, detune):
         return self.detunes[0] <= detune <= self.detunes[-1]
 
+    def local_slopes(self, detune):
+        """Lag (ps/%) and phase (degrees/%) slopes between the two measured points around detune."""
+        k = int(np.clip(np.searchsorted(self.detunes, detune) - 1, 0, self.detunes.size - 2))
+        span = self.detunes[k + 1] - self.detunes[k]
+        return (float((self.lags_ps[k + 1] - self.lags_ps[k]) / span),
+                float((self.phases_deg[k + 1] - self.phases_deg[k]) / span))
+
 
 def degrees_per_pct(timing):
     """Injection phase moved per % of detune, from the straight-line fit."""
@@ -177,22 +193,27 @@ class Settling:
 
 
 def settling_point(timing, flip_ps, low, high, centre):
-    """Detune where the ring's lag meets the flop's flip, and its injection phase from the centre's.
+    """Detune where the ring's lag falls through the flop's flip, and its injection phase from the centre's.
 
-    Between measured points the lag is interpolated, beyond them the
-    straight-line fit is extended, and the note says so.
+    The loop settles only where the lag falls as the detune rises, as it
+    does at the centre, so a crossing where the lag rises is an unstable
+    point and is passed over. Of several stable crossings the one nearest
+    the centre is taken. Between measured points the lag is interpolated;
+    where no measured pair crosses, the straight-line fit is extended, and
+    the note says so.
     """
     lags = timing.lags_ps
     detunes = timing.detunes
     note = ""
-    crossing = np.flatnonzero(np.diff(np.sign(lags - flip_ps)) != 0)
+    crossing = np.flatnonzero((lags[:-1] - flip_ps > 0) & (lags[1:] - flip_ps <= 0))
     if crossing.size:
-        k = int(crossing[0])
-        detune = float(detunes[k] + (flip_ps - lags[k]) * (detunes[k + 1] - detunes[k]) / (lags[k + 1] - lags[k]))
+        points = [float(detunes[k] + (flip_ps - lags[k]) * (detunes[k + 1] - detunes[k]) / (lags[k + 1] - lags[k]))
+                  for k in crossing]
+        detune = min(points, key=lambda point: abs(point - centre))
     else:
         slope, intercept = timing.lag_fit
-        if slope == 0:
-            raise MeasureError("the ring's lag does not move with detune")
+        if slope >= 0:
+            raise MeasureError("the ring's lag does not fall with detune, so the loop has no stable point")
         detune = float((flip_ps - intercept) / slope)
         note = ", extrapolated"
     if not low < detune < high:
@@ -231,3 +252,204 @@ def ring_timing(setup, curve, centre_vctrl, low, high, name, fractions=(-0.7, -0
     detunes, lags, phases = (np.array(values, dtype=float) for values in zip(*kept))
     phases = np.degrees(np.unwrap(np.radians(phases)))
     return RingTiming(detunes, lags, phases)
+
+
+# Readings of recorded runs
+
+@dataclass
+class PlateauRead:
+    """Lock state, TAP0 lag and sampler shares over the end of one held plateau."""
+    detune: float
+    hold: Hold
+    lag_ps: float = None
+    sample: float = None
+    present_a: float = None
+    present_b: float = None
+    quarter: float = None
+
+
+def plateau_reads(setup, job, detunes, hold_cycles):
+    """A PlateauRead for each plateau of job whose detune is not None.
+
+    The lag is read where the TAPs were saved, and each sampler's share of
+    high decisions where its output was saved.
+    """
+    table = job.table
+    t = table["time"]
+    inputs = input_edges(table)
+    ring = ring_edges(table)
+    threshold = setup.corner.vdd / 2
+    hold = hold_cycles * setup.cycle
+    found = []
+    for span, detune in zip(job.spans, detunes):
+        if detune is None:
+            continue
+        state = plateau_lock(inputs, ring, span, min(hold, span[1] - span[0]))
+        read = PlateauRead(detune, state)
+        if state.locked and all(name in table for name in TAPS):
+            read.lag_ps = tap_lag_ps(table, setup.corner.vdd, span[1] - hold, span[1])
+        names = [name for name in (SAMPLE,) + PRESENCE if name in table]
+        if names and state.locked:
+            presence_reads, sample_reads = read_times(ring, span, hold)
+            for name in names:
+                reads = sample_reads if name == SAMPLE else presence_reads
+                share = majority(levels_at(t, table[name], reads, threshold))[0]
+                setattr(read, name[2:-1], share)
+        found.append(read)
+    return found
+
+
+def recorded_reads(setup, record, hold_cycles):
+    """PlateauReads of every run in record, a list of (job, detunes), in rising detune."""
+    found = []
+    for job, detunes in record:
+        found += plateau_reads(setup, job, detunes, hold_cycles)
+    return sorted(found, key=lambda read: read.detune)
+
+
+def timing_from_reads(reads):
+    """RingTiming from the locked reads that carry a lag, repeated detunes averaged."""
+    points = {}
+    for read in reads:
+        if read.hold.locked and read.lag_ps is not None:
+            points.setdefault(round(read.detune, 6), []).append((read.lag_ps, read.hold.phase_deg))
+    detunes = sorted(points)
+    lags = np.array([np.mean([lag for lag, _ in points[d]]) for d in detunes])
+    phases = np.array([circular_mean([phase for _, phase in points[d]]) for d in detunes])
+    phases = np.degrees(np.unwrap(np.radians(phases)))
+    return RingTiming(np.array(detunes, dtype=float), lags, phases)
+
+
+def circular_mean(degrees):
+    angles = np.radians(np.asarray(degrees, dtype=float))
+    return float(np.degrees(np.arctan2(np.sin(angles).mean(), np.cos(angles).mean())))
+
+
+def as_readings(reads):
+    """lockedge Readings of the reads that carry all three presence shares."""
+    return [Reading(r.detune, 0, r.hold, r.sample if r.sample is not None else 0.0, r.present_a, r.present_b, r.quarter)
+            for r in reads if r.present_a is not None and r.present_b is not None and r.quarter is not None]
+
+
+def bracket(reads, name, rising=None, near=None):
+    """The pair of adjacent locked detunes around a change of a sampler's majority, or None.
+
+    With rising given, only a change to high (True) or to low (False) as the
+    detune rises counts. The change nearest near is taken where near is
+    given, the first one otherwise.
+    """
+    locked = [r for r in reads if r.hold.locked and getattr(r, name) is not None]
+    found = []
+    for first, second in zip(locked, locked[1:]):
+        before, after = getattr(first, name) >= 0.5, getattr(second, name) >= 0.5
+        if before != after and (rising is None or after == rising):
+            found.append((first.detune, second.detune))
+    if not found:
+        return None
+    if near is None:
+        return found[0]
+    return min(found, key=lambda pair: abs(0.5 * (pair[0] + pair[1]) - near))
+
+
+# Runs with the tracking sampler alone
+
+TRACK_SAVE = list(INPUT) + [SAMPLE]
+CODE_CYCLES = 4.0
+CODE_READ = 3.0
+
+
+def code_levels(setup, vctrl, codes, name):
+    """The tracking sampler's share of high decisions at each code, VCTRL held and the ring locked."""
+    cycle = setup.cycle
+    plateaus = [Plateau(vctrl, ACQUIRE * cycle, trim=codes[0])]
+    plateaus += [Plateau(vctrl, CODE_CYCLES * cycle, trim=code) for code in codes]
+    job = Job(name, plateaus, TRACK_SAVE + list(alnyx.lockedge.RING), samplers="track")
+    run_job(setup, job)
+    reads = plateau_reads(setup, job, [None] + list(codes), CODE_READ)
+    if not all(read.hold.locked for read in reads):
+        raise MeasureError(f"{name}: the ring leaves lock while the trim moves")
+    return [read.sample for read in reads]
+
+
+def centring_code(setup, vctrl, guess, say, spacing=4, count=7):
+    """The trim code at which the tracking sampler flips with VCTRL held at the lock centre.
+
+    This is the centring step's trim search on the reduced deck. The first
+    run holds count codes around the guess, spacing apart, and each later
+    run holds the codes inside the bracket found. Where the first run finds
+    no flip, the next spans the whole trim. Returns the upper code of the
+    adjacent pair around the flip and the shares read at each code.
+    """
+    top = 2 * setup.mid_code - 1
+    low = min(max(guess - spacing * (count // 2), 0), top - spacing * (count - 1))
+    codes = [low + spacing * k for k in range(count)]
+    shares = {}
+    for number in range(4):
+        found = code_levels(setup, vctrl, codes, f"codes{number}")
+        shares.update(zip(codes, found))
+        say(f"codes{number}: " + ", ".join(f"{c}:{v:.2f}" for c, v in zip(codes, found)))
+        levels = [share >= 0.5 for share in found]
+        if levels[0] == levels[-1]:
+            if codes[0] == 0 and codes[-1] == top:
+                raise MeasureError("the tracking sampler does not flip anywhere in the trim at the lock centre")
+            codes = [round(top * k / 8) for k in range(9)]
+            continue
+        first, second = code_bracket(codes, levels)
+        if second - first == 1:
+            return second, shares
+        codes = [first] + codes_between(first, second, count - 2) + [second]
+    raise MeasureError("the trim search did not close within four runs")
+
+
+def track_scan(setup, curve, vctrl, detunes, code, name, length=5.0, hold=3.0, approach=APPROACH):
+    """PlateauReads of the tracking sampler at one code on held plateaus at detunes (rising).
+
+    The ring acquires at vctrl and moves to the first point over approach
+    ring cycles, or at once where approach is None.
+    """
+    cycle = setup.cycle
+    plateaus = [Plateau(vctrl, ACQUIRE * cycle, trim=code)]
+    plateaus += [Plateau(vctrl_for_detune(setup, curve, d), length * cycle, trim=code) for d in detunes]
+    if approach:
+        plateaus[1].ramp = approach * cycle
+    job = Job(name, plateaus, TRACK_SAVE + list(alnyx.lockedge.RING), samplers="track")
+    run_job(setup, job)
+    return plateau_reads(setup, job, [None] + list(detunes), hold)
+
+
+def scan_flip(reads, name):
+    """Detune and injection phase where the tracking sampler's share of high decisions first passes one half.
+
+    The share is interpolated linearly in detune between the two plateaus
+    around the crossing, and a plateau whose share is exactly one half is
+    the crossing itself, because the flop dithers only at its balance
+    point. The phase is interpolated the same way.
+    """
+    if any(not r.hold.locked for r in reads):
+        raise MeasureError(f"{name}: lock lost at {[r.detune for r in reads if not r.hold.locked][0]:+.3f}% inside the lock range")
+    detunes = np.array([r.detune for r in reads], dtype=float)
+    phases = np.degrees(np.unwrap(np.radians([r.hold.phase_deg for r in reads])))
+    excess = np.array([r.sample for r in reads], dtype=float) - 0.5
+    for k in range(excess.size - 1):
+        if excess[k] == 0.0:
+            return float(detunes[k]), float(wrap_degrees(phases[k]))
+        if excess[k] * excess[k + 1] < 0.0:
+            share = -excess[k] / (excess[k + 1] - excess[k])
+            detune = detunes[k] + share * (detunes[k + 1] - detunes[k])
+            return float(detune), float(wrap_degrees(phases[k] + share * (phases[k + 1] - phases[k])))
+    if excess[-1] == 0.0:
+        return float(detunes[-1]), float(wrap_degrees(phases[-1]))
+    raise MeasureError(f"{name}: the tracking sampler does not flip over the points held")
+
+
+# Runs with the presence flops alone
+
+def presence_scan(setup, curve, vctrl, detunes, length=4.5, hold=3.0):
+    """PlateauReads of the presence flops on held plateaus at detunes (rising), the ring acquiring at vctrl."""
+    cycle = setup.cycle
+    plateaus = [Plateau(vctrl, ACQUIRE * cycle)]
+    plateaus += [Plateau(vctrl_for_detune(setup, curve, d), length * cycle) for d in detunes]
+    plateaus[1].ramp = APPROACH * cycle
+    job = Job("presence", plateaus, list(INPUT + alnyx.lockedge.RING) + list(PRESENCE), samplers="presence")
+    run_job(setup, job)
+    return plateau_reads(setup, job, [None] + list(detunes), hold)

@@ -5,7 +5,6 @@ import argparse
 import os
 import sys
 import threading
-from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,35 +12,41 @@ sys.path.insert(0, str(ROOT))
 
 import alnyx.lockedge  # noqa: E402
 from alnyx.lockedge import (  # noqa: E402
-    ACQUIRE,
     GAIN_GUESS,
-    INPUT,
+    SAMPLE,
     VCTRL_MID,
-    Job,
-    Plateau,
     Setup,
     band_search,
     centre_vctrl,
     detune_pct,
     edges_at,
-    flip_scan,
-    input_edges,
-    locked_flip,
-    ring_edges,
-    run_job,
+    half_width_fraction,
+    presence_crossings,
+    vctrl_for_detune,
 )
-from alnyx.measure import MeasureError, circular_mean_degrees, edge_phase_degrees, frequency  # noqa: E402
+import numpy as np  # noqa: E402
+
+from alnyx.measure import MeasureError, wrap_degrees  # noqa: E402
 from alnyx.sampler import (  # noqa: E402
-    degrees_per_pct,
+    TAPS,
+    as_readings,
+    bracket,
+    centring_code,
+    presence_scan,
     flop_curve,
-    flop_flips,
-    ring_timing,
+    recorded_reads,
+    scan_flip,
     settling_point,
+    timing_from_reads,
+    track_scan,
 )
 from alnyx.spice import Corner, SimulationError  # noqa: E402
 from alnyx.waves import WaveformError  # noqa: E402
 
 TEMPERATURES = (-40.0, 125.0)
+SURVEY_HOLD = 3.4
+CENTRED_STEP = 0.1
+PRESENCE_FRACTIONS = (-0.8, -0.4, 0.0, 0.4, 0.8)
 
 
 def say(text):
@@ -54,53 +59,88 @@ def netlist_kind():
     return "extracted" if "extract" in name or "rc" in name.split(".") else "schematic"
 
 
-def phase_away_from_wrap(setup, vctrl):
-    """Take stage 2 as the ring's reference edge in every later run when stage 1 locks near 0 degrees.
-
-    The staircases count input periods in each ring period to find slips,
-    and a locked phase that drifts across 0 degrees changes that count.
-    Stage 2 lies half an input period after stage 1, so its phase is 180
-    degrees away. Returns the phase of stage 1 at vctrl.
-    """
-    cycle = setup.cycle
-    job = Job("phase", [Plateau(vctrl, 2 * ACQUIRE * cycle)], list(INPUT + alnyx.lockedge.RING), samplers=False)
-    run_job(setup, job)
-
-    # Judge lock by the mean frequency here, since the slip count is what the wrap upsets
-    inputs = input_edges(job.table)
-    ring = ring_edges(job.table)
-    begin, end = job.spans[0]
-    held = ring[ring >= end - ACQUIRE * cycle]
-    if held.size < 4 or abs(frequency(held) * 4 / setup.fin - 1) > 1e-3:
-        raise MeasureError(f"the ring does not lock at {vctrl:.4f} V")
-    times, phases = edge_phase_degrees(inputs, ring)
-    phase = circular_mean_degrees(phases[times >= end - ACQUIRE * cycle])
-    if abs((phase + 180.0) % 360.0 - 180.0) < 90.0:
-        alnyx.lockedge.RING = ("v(s2p)", "v(s2n)")
-    return phase
-
-
-def corner_at(corner, temp, folder):
-    """The corner with its header's temperature replaced, since an option after it does not override it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = corner.header.read_text().splitlines()
-    found = [number for number, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
-    if len(found) != 1:
-        raise MeasureError(f"{corner.header}: expected one .temp line, found {len(found)}")
-    lines[found[0]] = f".temp {temp:g}"
-    header = folder / f"header_{temp:g}.spice"
-    header.write_text("\n".join(lines) + "\n")
-    return replace(corner, header=header, temp=temp)
-
-
-def lock_window(setup, vctrl, curve, near=None):
+def window(setup, vctrl, curve, record, **options):
     """The two lock edges at a held VCTRL as absolute detunes (%)."""
     reference = float(detune_pct(setup.fin, curve.frequency(vctrl)))
-    if near is None:
-        low, high = edges_at(setup, vctrl, curve)
-    else:
-        low, high = edges_at(setup, vctrl, curve, near=near, rounds=0)
+    low, high = edges_at(setup, vctrl, curve, record=record, **options)
     return low + reference, high + reference
+
+
+def centred_flip(setup, curve, vctrl, centre, code, step, name):
+    """Offset (input degrees) of the tracking sampler's flip at code from the lock centre.
+
+    Held plateaus at code lie step apart around the centre, one of them on
+    it, so the flip and the centre's phase come from the same run. Where the
+    flip lies beyond them, a second run spaces them four times wider.
+    Returns the flip's detune, its offset, and whether the sampler reads
+    high above the flip.
+    """
+    for number, spacing in enumerate((step, 4 * step)):
+        detunes = [centre + spacing * k for k in range(-2, 3)]
+        reads = track_scan(setup, curve, vctrl, detunes, code, f"{name}{number}", approach=None)
+        say(f"{name}{number}: " + ", ".join(f"{r.detune:+.3f}% {r.sample:.2f}" for r in reads if r.hold.locked))
+        try:
+            detune, phase = scan_flip(reads, name)
+        except MeasureError as error:
+            say(f"{name}{number}: {error}")
+            continue
+        rising = reads[-1].sample > reads[0].sample
+        return detune, float(wrap_degrees(phase - reads[2].hold.phase_deg)), rising
+    raise MeasureError(f"{name}: the tracking sampler at code {code} does not flip within {8 * step:.1f}% of the centre")
+
+
+def drift_at(setup, corner, temp, vctrl, code, rising, folder):
+    """Offset at temp of the settling point with code from that temperature's lock centre.
+
+    The edges and the flip both come from the two surveys, whose plateaus
+    lie 1.2% apart and carry the tracking sampler at code. Only a flip in
+    the direction that the sampler flips at the corner's centre (rising) is
+    a settling point. Returns the offset between the middles of the
+    brackets, its largest value over every end of them (the figure), the
+    edges, and the readings; the offsets are None where the sampler does not
+    flip that way inside the lock range.
+    """
+    hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
+    try:
+        vctrl_t, curve_t = centre_vctrl(hot, vctrl)
+        record = []
+        low, high = window(hot, vctrl_t, curve_t, record, rounds=0, save=TAPS, samplers="track", sampler_save=[SAMPLE])
+    finally:
+        setup.cpu += hot.cpu
+        setup.runs += hot.runs
+    reads = recorded_reads(hot, record, SURVEY_HOLD)
+    say(f"{temp:g} C surveys: " + ", ".join(
+        f"{r.detune:+.2f}% " + (f"{r.sample:.2f} {r.lag_ps:+.2f} ps" if r.hold.locked else "slips") for r in reads))
+    locked = [r for r in reads if r.hold.locked]
+    if len(locked) < 2:
+        raise MeasureError(f"{temp:g} C: {len(locked)} survey plateaus locked")
+    inner = (locked[0].detune, locked[-1].detune)
+    outer = (max([r.detune for r in reads if r.detune < inner[0]], default=None),
+             min([r.detune for r in reads if r.detune > inner[1]], default=None))
+    if None in outer:
+        raise MeasureError(f"{temp:g} C: the surveys do not bracket both edges")
+    flips = bracket(reads, "sample", rising=rising, near=0.5 * (low + high))
+    if flips is None:
+        say(f"{temp:g} C: the sampler does not flip {'up' if rising else 'down'} between {inner[0]:+.2f}% and "
+            f"{inner[1]:+.2f}%, so the loop has no settling point inside the lock range")
+        return None, None, (low, high), reads
+    phase = phase_curve(locked)
+
+    # Offset from each end of the centre's bracket to each end of the flip's
+    centres = [0.5 * (a + b) for a in (inner[0], outer[0]) for b in (inner[1], outer[1])]
+    offsets = [phase(f) - phase(c) for f in flips for c in centres]
+    nominal = phase(0.5 * sum(flips)) - phase(0.5 * (low + high))
+    return nominal, max(abs(value) for value in offsets), (low, high), reads
+
+
+def phase_curve(reads):
+    """Injection phase against detune through locked reads, unwrapped, by interpolation."""
+    ordered = sorted(reads, key=lambda r: r.detune)
+    detunes = np.array([r.detune for r in ordered])
+    phases = np.degrees(np.unwrap(np.radians([r.hold.phase_deg for r in ordered])))
+    if detunes.size < 2 or np.any(np.diff(detunes) <= 0):
+        raise MeasureError("the phase curve needs two or more distinct locked detunes")
+    return lambda detune: float(np.interp(detune, detunes, phases))
 
 
 def main():
@@ -113,105 +153,116 @@ def main():
     # Run one simulation at a time, because signoff runs the two input frequencies side by side
     alnyx.lockedge.SLOTS = threading.BoundedSemaphore(1)
 
+    missing = []
     try:
         corner = Corner.from_environment()
         folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
         setup = Setup(corner, corner.netlist, folder, args.fin, args.vin)
         top = 2 * setup.mid_code - 1
+        mid = setup.mid_code
         ring_hz = args.fin / 4
         say(f"corner {corner.name}, {args.fin / 1e9:g} GHz, {args.vin * 1e3:g} mVpp, {len(setup.pins)} trim bits")
 
-        # Choose the band and find the lock window at the corner's temperature
+        # Choose the band and find the lock window, reading the ring's timing and the presence samplers on the way
         setup.band, hz = band_search(setup)
         vctrl, curve = centre_vctrl(setup, VCTRL_MID + (hz - args.fin / 4) / GAIN_GUESS)
-        phase = phase_away_from_wrap(setup, vctrl)
-        say(f"stage 1 locks at {phase:.1f} deg at {vctrl:.4f} V, phases are taken from {alnyx.lockedge.RING[0]}")
-        low, high = lock_window(setup, vctrl, curve)
+        record = []
+        low, high = window(setup, vctrl, curve, record, save=TAPS)
         centre = 0.5 * (low + high)
-        say(f"band {setup.band}, centre VCTRL {vctrl:.4f} V, lock edges {low:+.3f}% and {high:+.3f}%, centre {centre:+.3f}%")
-
-        # Measure the ring's timing at the sampler inputs across the window, with the ring locked
-        timing = ring_timing(setup, curve, vctrl, low, high, "timing")
+        say(f"band {setup.band}, VCTRL {vctrl:.4f} V at the free-running target, lock edges {low:+.3f}% and {high:+.3f}%, "
+            f"centre {centre:+.3f}%")
+        reads = recorded_reads(setup, record, SURVEY_HOLD)
+        timing = timing_from_reads(reads)
         say("TAP0 lag on the TAP7/TAP1 midpoint: " + ", ".join(
             f"{d:+.3f}% {lag:+.2f} ps {phase:.1f} deg" for d, lag, phase in zip(timing.detunes, timing.lags_ps, timing.phases_deg)))
 
-        # Map the flop's flip point against code, then settle at mid code and at the code nearest the centre
-        flop, cpu = flop_curve(corner, corner.netlist, folder, ring_hz)
-        setup.cpu += cpu
-        say("flop flip against code: " + ", ".join(f"{c}: {f:+.2f} ps" for c, f in zip(flop.codes, flop.flips_ps)))
-        mid = setup.mid_code
-        untrimmed = settling_point(timing, flop.flip(mid), low, high, centre)
-        guess = flop.code_for(timing.lag_at(centre), top)
-        nearby = sorted({min(max(guess + k, 0), top) for k in (-12, -8, -5, -3, -1, 0, 1, 3, 5, 8, 12)})
-        flips, cpu = flop_flips(corner, corner.netlist, folder, ring_hz, nearby, name="flop_near")
-        setup.cpu += cpu
-        points = {code: settling_point(timing, flips[code], low, high, centre) for code in nearby}
-        code = min(points, key=lambda c: abs(points[c].detune - centre))
-        predicted = points[code]
-        if code in (nearby[0], nearby[-1]) and 0 < code < top:
-            say(f"code {code} lies at the end of the codes tried, so a nearer one may lie beyond them")
-        say(f"mid code {mid}: settles at {untrimmed.detune:+.3f}% ({untrimmed.offset_deg:+.1f} deg{untrimmed.note})")
-        say(f"centring code {code}: predicted to settle at {predicted.detune:+.3f}% ({predicted.offset_deg:+.1f} deg{predicted.note})")
+        # Presence samples across the lock range
+        centre_v = vctrl_for_detune(setup, curve, centre)
+        fractions = PRESENCE_FRACTIONS
+        presence = presence_scan(setup, curve, centre_v, [centre + 0.5 * (high - low) * f for f in fractions])
+        presence = [r for r in presence if r.hold.locked]
+        say("presence samples (A, B, quarter): " + ", ".join(
+            f"{half_width_fraction(r.detune, low, high):+.2f} {r.present_a:.2f} {r.present_b:.2f} {r.quarter:.2f}" for r in presence))
+        crossings = presence_crossings(as_readings(presence), low, high)
+        for name, label in (("present_a", "PRESENT_A at PH4"), ("quarter", "QUARTER at the PH4/PH5 blend"),
+                            ("present_b", "PRESENT_B at PH5 (clock-present only)")):
+            where = ", ".join(f"{f:+.2f}" for f in crossings[name]) or "none"
+            say(f"{label} crosses an input edge at {where} of the half width")
 
-        # Confirm the chosen code on the deck with the samplers, VCTRL held at points around the prediction
-        spacing = max(0.03, 0.04 * (high - low))
-        detunes = [predicted.detune + spacing * (k - 4) for k in range(9)]
-        detunes = [d for d in detunes if low < d < high]
-        found = flip_scan(setup, curve, vctrl, detunes, code, "confirm", approach=8.0)
-        say("confirm: " + ", ".join(f"{r.detune:+.3f}% {r.sample:.2f}" for r in found))
-        if len({r.sample >= 0.5 for r in found}) == 1:
-            # Look across the whole window when the flip lies beyond the points around the prediction
-            detunes = [centre + 0.5 * (high - low) * f for f in (-0.8, -0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8)]
-            found = flip_scan(setup, curve, vctrl, detunes, code, "confirm_wide", approach=8.0)
-            say("confirm across the window: " + ", ".join(f"{r.detune:+.3f}% {r.sample:.2f}" for r in found))
-        flip_detune, flip_phase = locked_flip(found, "confirm")
-        centred = float(((flip_phase - timing.phase_at(centre)) + 180.0) % 360.0 - 180.0)
-        say(f"the sampler flips at {flip_detune:+.3f}%, {centred:+.1f} deg from the centre")
+        # Map the flop's flip point against code
+        flop, cpu = flop_curve(corner, corner.netlist, folder, ring_hz, codes=[0, mid, top])
+        setup.cpu += cpu
+        say("flop flip against code: " + ", ".join(f"{c:.0f}: {f:+.2f} ps" for c, f in zip(flop.codes, flop.flips_ps))
+            + f", {cpu:.1f} s CPU")
+        try:
+            untrimmed = settling_point(timing, flop.flip(mid), low, high, centre)
+            say(f"mid code {mid}: predicted to settle at {untrimmed.detune:+.3f}% "
+                f"({untrimmed.offset_deg:+.1f} deg{untrimmed.note})")
+        except MeasureError as error:
+            untrimmed = None
+            say(f"mid code {mid}: no settling point, because {error}")
 
-        # Trim step and range as settling-point moves at this corner
-        per_pct = degrees_per_pct(timing)
-        slope = timing.lag_slope_ps_per_pct
+        # Trim step as a settling-point move at the centre, and the trim's reach against the ring's lag over the window
+        slope, per_pct = timing.local_slopes(centre)
         step_deg = abs(flop.step_ps / slope * per_pct)
-        range_deg = abs(flop.range_ps / slope * per_pct)
+        lags = [timing.lag_at(d) for d in np.linspace(low, high, 41)]
+        flips = sorted((flop.flip(0), flop.flip(top)))
+        covered = flips[0] <= min(lags) and max(lags) <= flips[1]
+        say(f"trim step {abs(flop.step_ps):.3f} ps, {step_deg:.2f} input degrees at the centre "
+            f"({slope:+.2f} ps/%, {per_pct:+.1f} deg/%)")
+        say(f"trim range {flop.range_ps:.1f} ps (flips {flips[0]:+.1f} to {flips[1]:+.1f} ps) against TAP0 lags of "
+            f"{min(lags):+.1f} to {max(lags):+.1f} ps across the lock range: " + ("covered" if covered else "not covered"))
 
-        # Keep the code and find the offset at both ends of the temperature range
+        # Search the trim at the centre as centring does, then find where that code settles
+        guess = flop.code_for(timing.lag_at(centre), top)
+        try:
+            code, _ = centring_code(setup, centre_v, guess, say)
+        except MeasureError as error:
+            say(f"centring finds no code: {error}")
+            code = None
+            missing.append(f"the corner's own temperature: centring finds no code ({error})")
         drifts = []
-        missing = []
-        for temp in TEMPERATURES:
+        temperatures = TEMPERATURES if code is not None else ()
+        if code is not None:
+            say(f"centring finds code {code} at {centre_v:.4f} V (the flop curve gave {guess})")
+            flip_detune, centred, rising = centred_flip(setup, curve, centre_v, centre, code, CENTRED_STEP, "centred")
+            say(f"with code {code} the sampler flips at {flip_detune:+.3f}%, {centred:+.1f} deg from the centre")
+
+        # Keep the band and code and find the offset at both ends of the temperature range
+        for temp in temperatures:
             if abs(temp - corner.temp) < 1.0:
-                drifts.append(centred)
+                drifts.append(abs(centred))
                 say(f"{temp:g} C is the corner's own temperature: {centred:+.1f} deg")
                 continue
             try:
-                corner_t = corner_at(corner, temp, folder / f"t{temp:g}")
-                hot = Setup(corner_t, corner.netlist, folder / f"t{temp:g}", args.fin, args.vin, band=setup.band)
-                try:
-                    vctrl_t, curve_t = centre_vctrl(hot, vctrl)
-                    low_t, high_t = lock_window(hot, vctrl_t, curve_t, near=(low, high))
-                    centre_t = 0.5 * (low_t + high_t)
-                    timing_t = ring_timing(hot, curve_t, vctrl_t, low_t, high_t, "timing")
-                    flips_t, cpu = flop_flips(corner_t, corner.netlist, hot.folder, ring_hz, [code], name="flop")
-                    setup.cpu += cpu
-                finally:
-                    setup.cpu += hot.cpu
+                nominal, worst, (low_t, high_t), reads_t = drift_at(setup, corner, temp, centre_v, code, rising,
+                                                                    folder / f"t{temp:g}")
+                timing_t = timing_from_reads(reads_t)
+                say(f"{temp:g} C: TAP0 lag {timing_t.lag_at(0.5 * (low_t + high_t)):+.2f} ps at that temperature's centre, "
+                    f"{timing.lag_at(centre):+.2f} ps at the corner's")
             except (SimulationError, WaveformError, MeasureError) as error:
                 missing.append(f"{temp:g} C: {error}")
                 say(f"no offset at {temp:g} C, band {setup.band}: {error}")
                 continue
-            point = settling_point(timing_t, flips_t[code], low_t, high_t, centre_t)
-            drifts.append(point.offset_deg)
-            say(f"{temp:g} C: lock edges {low_t:+.3f}% and {high_t:+.3f}%, code {code} settles at "
-                f"{point.detune:+.3f}% ({point.offset_deg:+.1f} deg{point.note})")
+            if nominal is None:
+                missing.append(f"{temp:g} C: the settling point lies beyond the lock range")
+                continue
+            drifts.append(worst)
+            say(f"{temp:g} C: lock edges {low_t:+.2f}% and {high_t:+.2f}%, code {code} settles {nominal:+.1f} deg "
+                f"from the centre, at most {worst:.1f} over the brackets")
     except (SimulationError, WaveformError, MeasureError) as error:
         print(f"sampler: failed: {error}", file=sys.stderr)
         return 1
 
-    figures = {
-        "offset_deg": abs(untrimmed.offset_deg),
-        "signed_offset_deg": untrimmed.offset_deg,
-        "centred_offset_deg": abs(centred),
-        "centred_predicted_deg": abs(predicted.offset_deg),
-        "centring_code": code,
+    figures = {}
+    if untrimmed is not None:
+        figures["offset_deg"] = abs(untrimmed.offset_deg)
+        figures["signed_offset_deg"] = untrimmed.offset_deg
+    if code is not None:
+        figures["centred_offset_deg"] = abs(centred)
+        figures["signed_centred_offset_deg"] = centred
+        figures["centring_code"] = code
+    figures.update({
         "low_edge_pct": low,
         "high_edge_pct": high,
         "centre_pct": centre,
@@ -219,21 +270,29 @@ def main():
         "trim_step_ps": abs(flop.step_ps),
         "trim_step_deg": step_deg,
         "trim_range_ps": flop.range_ps,
-        "trim_range_deg": range_deg,
+        "trim_covers_window": int(covered),
+        "ring_lag_min_ps": min(lags),
+        "ring_lag_max_ps": max(lags),
         "ring_lag_centre_ps": timing.lag_at(centre),
         "ring_lag_slope_ps_per_pct": slope,
+        "phase_slope_deg_per_pct": per_pct,
         "flop_flip_mid_ps": flop.flip(mid),
         "band": setup.band,
         "vctrl_v": vctrl,
         "cpu_s": setup.cpu,
-    }
+    })
+    for name in ("present_a", "quarter", "present_b"):
+        if crossings[name]:
+            figures[f"{name}_crossing"] = crossings[name][0]
     if not missing:
-        figures["centred_drift_deg"] = max(abs(value) for value in drifts)
-    say(f"figures from the {netlist_kind()} netlist")
+        figures["centred_drift_deg"] = max(drifts)
+    say(f"figures from the {netlist_kind()} netlist, {setup.runs} lock-edge runs")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    # Leave the drift out where a temperature could not be measured, so its row fails as not measured
+    # Leave a figure out where it could not be measured, so its row fails as not measured
+    if untrimmed is None:
+        say("no untrimmed offset figure, because the loop has no settling point at mid code")
     for reason in missing:
         say(f"no centred drift figure, because there is no offset at {reason}")
     return 0

@@ -4,7 +4,19 @@ import numpy as np
 import pytest
 
 from alnyx.measure import MeasureError
-from alnyx.sampler import RingTiming, degrees_per_pct, fit_curve, settling_point, tap_lag_ps
+from alnyx.lockedge import Hold
+from alnyx.sampler import (
+    PlateauRead,
+    RingTiming,
+    bracket,
+    centring_code,
+    degrees_per_pct,
+    fit_curve,
+    scan_flip,
+    settling_point,
+    tap_lag_ps,
+    timing_from_reads,
+)
 
 PERIOD = 2.5e-9
 VDD = 1.8
@@ -80,10 +92,22 @@ def timing(slope=3.0, lag0=2.0, phase_slope=50.0):
 
 
 def test_settling_point_known_answer():
-    found = settling_point(timing(), 3.5, -2.0, 2.0, 0.0)
+    found = settling_point(timing(slope=-3.0), 0.5, -2.0, 2.0, 0.0)
     assert found.detune == pytest.approx(0.5)
     assert found.offset_deg == pytest.approx(25.0)
     assert found.note == ""
+
+
+def test_settling_point_passes_over_a_rising_crossing():
+    print("of a lag that rises and then falls, only the falling crossing is a settling point")
+    detunes = np.array([-3.0, -2.0, -1.0, 0.0, 1.0, 2.0])
+    lags = np.array([-2.0, 4.0, 6.0, 5.0, 3.0, 1.0])
+    hump = RingTiming(detunes, lags, 10.0 * detunes)
+    found = settling_point(hump, 2.0, -3.5, 2.5, -0.5)
+    assert found.detune == pytest.approx(1.5)
+    assert found.offset_deg == pytest.approx(20.0)
+    with pytest.raises(MeasureError):
+        settling_point(timing(slope=3.0), 3.5, -2.0, 2.0, 0.0)
 
 
 def test_settling_point_other_side_and_falling_lag():
@@ -93,7 +117,7 @@ def test_settling_point_other_side_and_falling_lag():
 
 
 def test_settling_point_beyond_the_edge_is_flagged():
-    found = settling_point(timing(), 2.0 + 3.0 * 2.5, -2.0, 2.0, 0.0)
+    found = settling_point(timing(slope=-3.0), 2.0 - 3.0 * 2.5, -2.0, 2.0, 0.0)
     assert found.detune == pytest.approx(2.5)
     assert "extrapolated" in found.note and "beyond the lock edge" in found.note
 
@@ -107,3 +131,103 @@ def test_ring_timing_needs_rising_points():
         RingTiming(np.array([0.0, 1.0]), np.array([1.0, 2.0]), np.array([0.0, 1.0]))
     with pytest.raises(MeasureError):
         RingTiming(np.array([0.0, 1.0, 0.5]), np.array([1.0, 2.0, 3.0]), np.array([0.0, 1.0, 2.0]))
+
+
+# Readings of recorded runs
+
+def read(detune, locked=True, lag=None, phase=0.0, sample=None):
+    return PlateauRead(detune, Hold(locked, phase, 0.0, 5), lag, sample)
+
+
+def test_timing_from_reads_averages_repeats_and_skips_unlocked():
+    print("repeated detunes average, unlocked plateaus and plateaus without a lag drop out")
+    reads = [read(-1.0, lag=4.0, phase=350.0), read(0.0, lag=2.0, phase=10.0), read(0.0, lag=3.0, phase=20.0),
+             read(1.0, lag=0.0, phase=30.0), read(2.0, locked=False, lag=9.0), read(1.5)]
+    found = timing_from_reads(reads)
+    assert list(found.detunes) == [-1.0, 0.0, 1.0]
+    assert list(found.lags_ps) == pytest.approx([4.0, 2.5, 0.0])
+    assert np.diff(found.phases_deg) == pytest.approx([25.0, 15.0], abs=1e-6)
+    with pytest.raises(MeasureError):
+        timing_from_reads(reads[:2])
+
+
+def test_bracket_both_orders_and_none():
+    print("the first change of majority gives the pair of detunes around it, in either sense")
+    reads = [read(-0.3, sample=0.0), read(-0.2, locked=False, sample=1.0), read(-0.1, sample=0.33),
+             read(0.0, sample=0.67), read(0.1, sample=1.0)]
+    assert bracket(reads, "sample") == (-0.1, 0.0)
+    flipped = [read(r.detune, r.hold.locked, sample=1.0 - r.sample) for r in reads]
+    assert bracket(flipped, "sample") == (-0.1, 0.0)
+    assert bracket([read(0.0, sample=1.0), read(0.1, sample=0.9)], "sample") is None
+    assert bracket([read(0.0), read(0.1)], "sample") is None
+
+
+def test_bracket_by_direction_and_nearest():
+    print("a change in the asked direction nearest the given detune is taken")
+    levels = [0.0, 1.0, 1.0, 0.0, 0.0, 1.0]
+    reads = [read(d, sample=v) for d, v in zip([-2.0, -1.0, 0.0, 1.0, 2.0, 3.0], levels)]
+    assert bracket(reads, "sample", rising=False) == (0.0, 1.0)
+    assert bracket(reads, "sample", rising=True) == (-2.0, -1.0)
+    assert bracket(reads, "sample", rising=True, near=2.4) == (2.0, 3.0)
+    assert bracket(reads, "sample", near=0.6) == (0.0, 1.0)
+
+
+def test_scan_flip_phase_and_lost_lock():
+    print("the flip's phase is interpolated across the wrap, and a slipping plateau fails")
+    reads = [read(-0.2, phase=350.0, sample=0.0), read(-0.1, phase=356.0, sample=0.0),
+             read(0.0, phase=4.0, sample=1.0), read(0.1, phase=12.0, sample=1.0)]
+    detune, phase = scan_flip(reads, "scan")
+    assert detune == pytest.approx(-0.05)
+    assert phase == pytest.approx(0.0, abs=1e-9)
+    reads[1] = read(-0.1, locked=False, phase=float("nan"), sample=0.0)
+    with pytest.raises(MeasureError):
+        scan_flip(reads, "scan")
+
+
+def test_centring_code_closes_on_the_flip(monkeypatch):
+    print("the trim search finds the flip from a guess on either side, and across the whole trim")
+    import alnyx.sampler as sampler
+
+    setup = type("FakeSetup", (), {"mid_code": 128})()
+    for flip, guess, rising in ((141, 130, True), (141, 150, False), (12, 200, True), (250, 100, False)):
+        runs = []
+
+        def code_levels(setup, vctrl, codes, name):
+            runs.append(list(codes))
+            return [float((code >= flip) == rising) for code in codes]
+
+        monkeypatch.setattr(sampler, "code_levels", code_levels)
+        code, shares = centring_code(setup, 0.85, guess, lambda text: None)
+        assert code == flip
+        assert (shares[flip] >= 0.5) != (shares[flip - 1] >= 0.5)
+        assert len(runs) <= 4
+
+
+def test_centring_code_with_no_flip_fails(monkeypatch):
+    print("a sampler that reads the same at every code fails")
+    import alnyx.sampler as sampler
+
+    monkeypatch.setattr(sampler, "code_levels", lambda setup, vctrl, codes, name: [1.0] * len(codes))
+    with pytest.raises(MeasureError):
+        centring_code(type("FakeSetup", (), {"mid_code": 128})(), 0.85, 128, lambda text: None)
+
+
+def test_scan_flip_interpolates_the_share():
+    print("a share of one half is the flip, otherwise the share is interpolated to one half")
+    reads = [read(-0.2, phase=10.0, sample=0.0), read(-0.1, phase=20.0, sample=0.5), read(0.0, phase=30.0, sample=1.0)]
+    assert scan_flip(reads, "scan") == pytest.approx((-0.1, 20.0))
+    reads = [read(-0.2, phase=10.0, sample=1.0), read(-0.1, phase=20.0, sample=0.67), read(0.0, phase=30.0, sample=0.0)]
+    detune, phase = scan_flip(reads, "scan")
+    assert detune == pytest.approx(-0.1 + 0.1 * 0.17 / 0.67)
+    assert phase == pytest.approx(20.0 + 10.0 * 0.17 / 0.67)
+    with pytest.raises(MeasureError):
+        scan_flip([read(0.0, sample=1.0), read(0.1, sample=0.67)], "scan")
+
+
+def test_local_slopes_around_a_hump():
+    print("the local slopes come from the two points around the detune, on either side of a hump")
+    detunes = np.array([-3.0, -2.0, -1.0, 0.0, 1.0])
+    hump = RingTiming(detunes, np.array([0.0, 4.0, 6.0, 5.0, 3.0]), 10.0 * detunes + 5.0 * detunes ** 2)
+    assert hump.local_slopes(-0.5) == pytest.approx((-1.0, 10.0 - 5.0))
+    assert hump.local_slopes(-2.5) == pytest.approx((4.0, 10.0 - 25.0))
+    assert hump.local_slopes(5.0) == pytest.approx((-2.0, 15.0))

@@ -10,6 +10,8 @@ The held staircases of the lock-edge searches count the input periods in each ri
 
 ## Fix
 
-The sampler bench runs one short locked plateau at the centre VCTRL first. Where stage 1 locks within 90 degrees of 0, every later run of the bench takes stage 2's crossing as the ring's edge, which lies half an input period later, so the measured phase moves 180 degrees away from the wrap. Offsets are differences of phase and do not depend on the choice. Delaying the forwarded clock does not help, because the locked ring follows the input and the injection phase stays where it was (tried once at tt, phase -19.2 degrees before and after).
+The lock-edge module now takes a slip from the injection phase itself. A plateau slips when its unwrapped phase spans half an input period or more after the settling time, or when one ring period holds two or more input periods too many or too few. A locked phase that dithers across 0 degrees makes single periods of three and five input periods, which no longer count. Every bench that uses the module (the sampler and lock-range benches) gets the fix, so the sampler bench no longer probes the phase at the centre first and no longer switches to stage 2 as its reference. The tests of the lock-edge module hold a phase dithering across 0 degrees in both senses, which must lock, and a phase running through 0 degrees either way, which must slip.
 
-The lock-range bench and the model bench use the same slip count on stage 1, so their edges are at risk wherever stage 1 locks near 0 degrees, and the count itself should be made to ignore the wrap.
+With the fix the sampler bench at tt and 1.2 GHz, where the search had stopped, found lock edges of -7.65% and +4.95% (`signoff sim signoff/alnyx.toml sampler --corner tt`, schematic).
+
+Delaying the forwarded clock does not move the locked phase off the wrap, because the locked ring follows the input and the injection phase stays where it was (tried once at tt, phase -19.2 degrees before and after).

@@ -10,4 +10,4 @@ The lock-edge decks set the temperature with `.option temp` after including the 
 
 ## Fix
 
-The bench now writes a copy of the corner header with its single `.temp` line replaced, and runs every deck at that temperature from the copy. It stops if the header does not hold exactly one `.temp` line. The lock-edge module's `temp` setting still has the fault, and its thermometer catches it wherever it is used.
+The lock-edge module writes a copy of the corner header with its single `.temp` line replaced, includes that copy in every deck of a run at another temperature, and stops if the header does not hold exactly one `.temp` line. The resistor thermometer stays in those decks as the check that the temperature took. The sampler bench's drift runs use it.
