@@ -768,12 +768,14 @@ def lock_edges(corner, netlist, folder, fin_hz, vin_pp, band, vctrl, curve=None)
     return low, high, setup.cpu
 
 
-def edges_at(setup, vctrl, curve=None, near=None, rounds=1, save=(), samplers=False, sampler_save=(), record=None):
+def edges_at(setup, vctrl, curve=None, near=None, rounds=1, save=(), samplers=False, sampler_save=(), record=None,
+             sections=3):
     """Lock edges at vctrl as detunes from the free-running ring there.
 
     near, a pair of edges (%) found before, centres each survey on its edge,
     with points 0.3% apart, so that the survey alone (rounds=0) brackets it
-    to 0.3%. save, samplers, sampler_save and record pass to edge_search.
+    to 0.3%. sections, save, samplers, sampler_save and record pass to
+    edge_search.
     """
     if curve is None:
         vctrls = vctrl + 0.01 * (np.arange(7) - 3)
@@ -783,10 +785,10 @@ def edges_at(setup, vctrl, curve=None, near=None, rounds=1, save=(), samplers=Fa
     if near is not None:
         surveys = [[max(0.2, abs(edge) + offset) for offset in (-0.45, -0.15, 0.15, 0.45)] for edge in near]
     (low, _), (high, _) = both(
-        lambda: edge_search(setup, curve, vctrl, -1, rounds=rounds, survey=surveys[0], save=save, samplers=samplers,
-                            sampler_save=sampler_save, record=record),
-        lambda: edge_search(setup, curve, vctrl, +1, rounds=rounds, survey=surveys[1], save=save, samplers=samplers,
-                            sampler_save=sampler_save, record=record),
+        lambda: edge_search(setup, curve, vctrl, -1, rounds=rounds, sections=sections, survey=surveys[0], save=save,
+                            samplers=samplers, sampler_save=sampler_save, record=record),
+        lambda: edge_search(setup, curve, vctrl, +1, rounds=rounds, sections=sections, survey=surveys[1], save=save,
+                            samplers=samplers, sampler_save=sampler_save, record=record),
     )
     return float(low - reference), float(high - reference)
 

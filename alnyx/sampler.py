@@ -70,12 +70,13 @@ def fit_curve(codes, flips):
     return FlopCurve(codes, flips, float(step), float(intercept), float(np.max(np.abs(residual))))
 
 
-def flop_flips(corner, netlist, folder, ring_hz, codes, name="flop"):
+def flop_flips(corner, netlist, folder, ring_hz, codes, name="flop", fine_codes=None):
     """Flip point (ps of DIN lag on the blend midpoint) at each code, and the CPU seconds.
 
     A bbpd clocked by PH7- and PH1-like edges through 1 kohm sees a DIN edge
     that moves 4 ps a ring period, which finds each flip to 4 ps; a ramp of
-    0.25 ps steps both ways around it then gives the flip to the fine step.
+    0.25 ps steps both ways around it then gives the flip to the fine step,
+    for the codes in fine_codes (every code where it is None).
     """
     _, bits = trim_bits(netlist)
     top = (1 << bits) - 1
@@ -97,25 +98,26 @@ def flop_flips(corner, netlist, folder, ring_hz, codes, name="flop"):
     # Refine each flip both ways; Q chatters over a narrow band
     span, fine = 5.0, 0.25
     periods = int(2 * span / fine) + 2
+    refined = codes if fine_codes is None else sorted(set(fine_codes) & set(codes))
     ramps = []
-    for code in codes:
+    for code in refined:
         ramps.append(FlopRamp(f"l{code}", code, centres[code] + span, fine, periods))
         ramps.append(FlopRamp(f"e{code}", code, centres[code] - span, -fine, periods))
-    found = simulate(f"{name}_fine", ramps)
-    flips = {}
-    for code in codes:
+    found = simulate(f"{name}_fine", ramps) if ramps else {}
+    flips = dict(centres)
+    for code in refined:
         low = min(found[f"l{code}"][0], found[f"e{code}"][0])
         high = max(found[f"l{code}"][1], found[f"e{code}"][1])
         flips[code] = 0.5 * (low + high)
     return flips, cpu
 
 
-def flop_curve(corner, netlist, folder, ring_hz, codes=None, name="flop"):
+def flop_curve(corner, netlist, folder, ring_hz, codes=None, name="flop", fine_codes=None):
     """Flip point against trim code over the whole trim, and the CPU seconds."""
     _, bits = trim_bits(netlist)
     top = (1 << bits) - 1
     codes = codes or [0, (top + 1) // 4, (top + 1) // 2, 3 * (top + 1) // 4, top]
-    flips, cpu = flop_flips(corner, netlist, folder, ring_hz, codes, name)
+    flips, cpu = flop_flips(corner, netlist, folder, ring_hz, codes, name, fine_codes)
     ordered = sorted(flips)
     return fit_curve(ordered, [flips[code] for code in ordered]), cpu
 

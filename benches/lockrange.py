@@ -43,8 +43,8 @@ def main():
         vctrl, curve = centre_vctrl(setup, VCTRL_MID + (hz - args.fin / 4) / GAIN_GUESS)
         say(f"band {setup.band}, centre {vctrl:.4f} V, gain {curve.gain(vctrl) / 1e6:.0f} MHz/V")
 
-        # Find both edges with VCTRL held, as held by the pump
-        low, high = edges_at(setup, vctrl, curve)
+        # Find both edges with VCTRL held, as held by the pump, each to 0.4% (two points inside the survey's 1.2% bracket)
+        low, high = edges_at(setup, vctrl, curve, sections=2)
     except (SimulationError, WaveformError, MeasureError) as error:
         print(f"lockrange: failed: {error}", file=sys.stderr)
         return 1

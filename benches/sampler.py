@@ -190,7 +190,8 @@ def main():
             say(f"{label} crosses an input edge at {where} of the half width")
 
         # Map the flop's flip point against code
-        flop, cpu = flop_curve(corner, corner.netlist, folder, ring_hz, codes=[0, mid, top])
+        # Refine the mid code alone, since the ends serve only the step and the range (4 ps over 255 codes)
+        flop, cpu = flop_curve(corner, corner.netlist, folder, ring_hz, codes=[0, mid, top], fine_codes=[mid])
         setup.cpu += cpu
         say("flop flip against code: " + ", ".join(f"{c:.0f}: {f:+.2f} ps" for c, f in zip(flop.codes, flop.flips_ps))
             + f", {cpu:.1f} s CPU")

@@ -231,3 +231,32 @@ def test_local_slopes_around_a_hump():
     assert hump.local_slopes(-0.5) == pytest.approx((-1.0, 10.0 - 5.0))
     assert hump.local_slopes(-2.5) == pytest.approx((4.0, 10.0 - 25.0))
     assert hump.local_slopes(5.0) == pytest.approx((-2.0, 15.0))
+
+
+def test_flop_flips_refines_only_the_codes_asked(monkeypatch, tmp_path):
+    print("the coarse ramps give every code, the fine ramps only the codes asked")
+    import alnyx.sampler as sampler
+
+    netlist = tmp_path / "bbpd.spice"
+    netlist.write_text(".subckt bbpd CKA CKB DIN TRIM0 TRIM1 Q QB VDD VSS\n.ends bbpd\n")
+    truth = {0: -10.3, 2: 0.6, 3: 9.9}
+    decks = []
+
+    def flop_ramp_run(corner, netlist, folder, bench, name, ramps, ring_hz):
+        decks.append(sorted(ramp.name for ramp in ramps))
+        found = {}
+        for ramp in ramps:
+            step = ramp.step_ps
+            index = int(np.floor((ramp.start_ps - truth[ramp.code]) / step))
+            lag = ramp.start_ps - (index + 0.5) * step
+            found[ramp.name] = (lag, lag, 1)
+        return found, 1.0
+
+    monkeypatch.setattr(sampler, "flop_ramp_run", flop_ramp_run)
+    flips, cpu = sampler.flop_flips(None, netlist, tmp_path, 400e6, [0, 2, 3], fine_codes=[2])
+    assert decks == [["c0", "c2", "c3"], ["e2", "l2"]]
+    assert flips[2] == pytest.approx(0.6, abs=0.25)
+    assert flips[0] == pytest.approx(-10.3, abs=4.0) and flips[3] == pytest.approx(9.9, abs=4.0)
+    assert cpu == 2.0
+    with pytest.raises(MeasureError):
+        sampler.flop_flips(None, netlist, tmp_path, 400e6, [0, 4])

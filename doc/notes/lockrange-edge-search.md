@@ -6,16 +6,16 @@ The lock-range bench (`benches/lockrange.py`) and the sampler bench find the loc
 
 The input frequency stays fixed, and VCTRL moves the ring instead. A detune is the input frequency less four times the ring's free-running frequency at that VCTRL, as a share of the input frequency, so the low edge is negative (input slow of the ring) and the high edge positive. The free-running curve comes from one staircase of seven VCTRL plateaus with injection gated off, fitted by a quadratic.
 
-Each transient is a staircase of held plateaus, because the ring state carries over from one plateau to the next and a new run costs about 30 ns of start-up and acquisition. For each edge:
+Each transient is a staircase of held plateaus, because the ring state carries over from one plateau to the next and a new run costs 10 ns of start-up and four ring cycles of acquisition at the centre (the ring locks within three cycles of the start there). For each edge:
 
-1. A survey acquires at the centre and walks outward in steps of 0.8% of detune, 16 ns a plateau, until lock fails.
-2. A refinement round acquires at the centre, ramps over 20 ns to the last locked survey point, and holds three points inside the bracket, outward in turn, 35 ns each.
+1. A survey acquires at the centre and walks outward in steps of 1.2% of detune, 6.4 ring cycles a plateau, until lock fails. Where the fifth point still locks, three more points follow in a second survey.
+2. A refining round acquires at the centre, ramps over eight ring cycles to the last locked survey point, holds it for five, and holds points inside the bracket, outward in turn, 14 ring cycles each.
 
-The edge is the middle of the final bracket (0.2% wide after one round). The two edges run side by side on the two cores.
+The sampler bench holds three points in the round, which brackets each edge to 0.3% of detune, and the lock-range bench holds two, which brackets it to 0.4%. The edge is the middle of the final bracket. A plateau slips when its unwrapped injection phase spans half an input period or more, or when a ring period holds two or more input periods too many or too few, so a locked phase that dithers across 0 degrees is not taken for a slip.
 
 ## Lock or slow slip
 
-Near an edge the injection phase moves slowly whether the ring locks or not (a saddle-node bottleneck), so a drift limit alone cannot tell them apart within a short plateau. A plateau counts as slipping when a ring period does not hold four input periods, and otherwise as locked when the phase moves under 8 input degrees over the hold window or when its rate over the last third of the window is under 0.7 of its rate over the first third. A locked phase slows as it converges, while a slipping one moves steadily through the bottleneck and then speeds up.
+Near an edge the injection phase moves slowly whether the ring locks or not (a saddle-node bottleneck), so a drift limit alone cannot tell them apart within a short plateau. A plateau counts as slipping when its phase slips as above, and otherwise as locked when the phase moves under 8 input degrees over the hold window or when its rate over the last third of the window is under 0.7 of its rate over the first third. A locked phase slows as it converges, while a slipping one moves steadily through the bottleneck and then speeds up.
 
 At ss and 1.6 GHz on the first ring the same edge came out at +1.86% after two rounds of 25 ns plateaus and at +1.70% after one round, because the phase at +1.80% crept at about 0.7 degrees a nanosecond through a whole 25 ns plateau and was read once as locked and once as slipping. That is the resolution of the held method at this plateau length, about 0.1% of detune or 4% of the width. The refinement plateaus were lengthened to 35 ns with a 20 ns hold window for this reason.
 
@@ -27,4 +27,4 @@ The first full lock-range run at ss and 1.6 GHz (first ring, samplers still in t
 
 With the low-threshold ring at ss the bench printed no width at either input end. At 1.6 GHz the band survey raised an error on band 7, which runs at 154 MHz at 0.85 V and so showed less than one period in a plateau sized for a 400 MHz ring. At 1.2 GHz the high survey counted +5.05% as locked on its 6.4-cycle plateau, and the refining round, whose plateaus are 14 cycles long, saw it slip there and stopped.
 
-The band survey now passes over a band too slow to measure, since such a band runs at under half the target. A survey point that slips on the refining round's longer hold becomes the outer end of the bracket, and the round runs once more from the last survey point that held. On the first ring at ss this changed neither width (6.125% at 1.6 GHz and 8.48% at 1.2 GHz, `signoff sim signoff/alnyx.toml lockrange --corner ss`).
+The band survey now passes over a band too slow to measure, since such a band runs at under half the target. A survey point that slips on the refining round's longer hold becomes the outer end of the bracket, and the round runs once more from the survey point before it, as often as there are survey points that held. At tt and 1.2 GHz the earlier search moved inward once and then stopped ("lock fails at +5.050%, inside the bracket"), because it allowed one such move. On the first ring at ss this changed neither width (6.125% at 1.6 GHz and 8.48% at 1.2 GHz, `signoff sim signoff/alnyx.toml lockrange --corner ss`).
