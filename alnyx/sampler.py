@@ -357,7 +357,9 @@ def bracket(reads, name, rising=None, near=None):
 
 TRACK_SAVE = list(INPUT) + [SAMPLE]
 CODE_CYCLES = 4.0
-CODE_READ = 3.0
+
+# Read over a little more than three ring cycles, since a window of exactly three can hold two edges
+CODE_READ = 3.4
 
 
 def code_levels(setup, vctrl, codes, name):
@@ -403,7 +405,7 @@ def centring_code(setup, vctrl, guess, say, spacing=4, count=7):
     raise MeasureError("the trim search did not close within four runs")
 
 
-def track_scan(setup, curve, vctrl, detunes, code, name, length=5.0, hold=3.0, approach=APPROACH):
+def track_scan(setup, curve, vctrl, detunes, code, name, length=5.0, hold=3.4, approach=APPROACH):
     """PlateauReads of the tracking sampler at one code on held plateaus at detunes (rising).
 
     The ring acquires at vctrl and moves to the first point over approach
@@ -446,7 +448,7 @@ def scan_flip(reads, name):
 
 # Runs with the presence flops alone
 
-def presence_scan(setup, curve, vctrl, detunes, length=4.5, hold=3.0):
+def presence_scan(setup, curve, vctrl, detunes, length=4.5, hold=3.4):
     """PlateauReads of the presence flops on held plateaus at detunes (rising), the ring acquiring at vctrl."""
     cycle = setup.cycle
     plateaus = [Plateau(vctrl, ACQUIRE * cycle)]
