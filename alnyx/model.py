@@ -12,6 +12,7 @@ TWO_PI = 2.0 * math.pi
 REFCLK_HZ = 100e6
 BAND_WINDOW = 256
 FINE_WINDOW = 1024
+PACKETS_PER_COUNT = 16
 
 
 class ModelError(RuntimeError):
@@ -544,12 +545,12 @@ def target_count(fin_hz):
 class Sequencer:
     """Calibration steps in the logic's order, run on a plant."""
 
-    def __init__(self, plant, target, icp=1, limit=4096, packets_per_count=16, steady=32, reads=64):
+    def __init__(self, plant, target, icp=1, limit=4096, packets_per_count=None, steady=32, reads=64):
         self.plant = plant
         self.target = target
         self.icp = icp
         self.limit = limit
-        self.packets_per_count = packets_per_count
+        self.packets_per_count = PACKETS_PER_COUNT if packets_per_count is None else packets_per_count
         self.steady = steady
         self.reads = reads
         self.band = 0
@@ -599,18 +600,36 @@ class Sequencer:
                                             trim=self.trim, icp=self.icp)
         return step
 
-    def fine_step(self, windows=32):
-        total = 0
+    def fine_step(self, windows=32, most=512):
+        """Pump between 1024-cycle counts until one lies within one of TARGET.
+
+        Each burst is 16 packets a count of error, halved whenever the error
+        changes sign and never over most packets, as the logic does, so a
+        pump that moves the ring more than one count in 16 packets still
+        converges. The packets per count seen over the step are kept for the
+        closing check.
+        """
+        total, shift, first, previous_up = 0, 4, None, None
         for _ in range(windows):
-            error = self.count(self.band, FINE_WINDOW) - self.target
+            count = self.count(self.band, FINE_WINDOW)
+            error = count - self.target
+            if first is None:
+                first = count
+            else:
+                moved = total and count != first
+                self.packets_per_count = abs(total) / abs(count - first) if moved else PACKETS_PER_COUNT
             if abs(error) <= 1:
                 return True, total
-            packets = max(1, abs(error) * self.packets_per_count)
             up = error > 0
-            self.pump(packets, up, inj_en=False)
-            total += packets if up else -packets
-            if abs(total) >= self.limit:
+            if previous_up is not None and up != previous_up and shift > 0:
+                shift -= 1
+            previous_up = up
+            packets = min(abs(error) << shift, most)
+            following = total + (packets if up else -packets)
+            if abs(following) >= self.limit:
                 return False, total
+            self.pump(packets, up, inj_en=False)
+            total = following
         return False, total
 
     def walk_to_slip(self, up, direction=None):
@@ -739,13 +758,18 @@ def track(plant, calibration, cycles, icp=1, inputs=None, hold=False):
     return steps
 
 
-def settling_time(times, phases_deg, slips, final_s, locked=None, margin_deg=1.0, widest_deg=10.0):
+def settling_time(times, phases_deg, slips, final_s, locked=None, samples=None, margin_deg=1.0, widest_deg=10.0,
+                  toggles=8, cycles=64):
     """Last time that the injection phase lay outside its final band, a cycle slipped or lock was lost.
 
     The final band is the range of the phase over the last final_s seconds,
     widened by margin_deg on both sides. Returns None when the ring slips or
-    is out of lock inside the final window, or when the phase there spans
-    over widest_deg, because the loop has then not settled.
+    is out of lock inside the final window, when the phase there spans over
+    widest_deg, or, given the sampler's decisions, when they toggle fewer
+    than toggles times in cycles there (the logic's rule for LOCKED),
+    because the loop has then not settled. A loop of reversed sign drifts
+    steadily towards a lock edge with a sampler that seldom changes, and
+    the toggle count is what tells that drift from a dither.
     """
     times = np.asarray(times, dtype=float)
     phases = np.unwrap(np.radians(np.asarray(phases_deg, dtype=float)))
@@ -753,6 +777,10 @@ def settling_time(times, phases_deg, slips, final_s, locked=None, margin_deg=1.0
     locked = np.ones(times.shape, dtype=bool) if locked is None else np.asarray(locked, dtype=bool)
     if times.size < 4 or not (times.shape == phases.shape == slips.shape == locked.shape):
         raise ModelError("settling needs equal time, phase, slip and lock records of four samples or more")
+    if samples is not None:
+        samples = np.asarray(samples)
+        if samples.shape != times.shape or not np.all(np.isin(samples, (0, 1))):
+            raise ModelError("sampler decisions must be 0 or 1, one for every time")
     if not np.all(np.isfinite(times)) or not np.all(np.isfinite(phases)) or np.any(np.diff(times) <= 0):
         raise ModelError("settling records must be finite with rising time")
     final = times >= times[-1] - final_s
@@ -760,6 +788,10 @@ def settling_time(times, phases_deg, slips, final_s, locked=None, margin_deg=1.0
         raise ModelError("the final window holds fewer than two samples")
     if np.any(slips[final] != 0) or not np.all(locked[final]):
         return None
+    if samples is not None:
+        changes = int(np.count_nonzero(np.diff(samples[final])))
+        if changes < toggles * (final.sum() - 1) / cycles:
+            return None
     phases = np.degrees(phases)
     if np.ptp(phases[final]) > widest_deg:
         return None
@@ -771,14 +803,60 @@ def settling_time(times, phases_deg, slips, final_s, locked=None, margin_deg=1.0
     return float(times[np.flatnonzero(outside)[-1]])
 
 
-def track_lock_time(calibration, detune, phase_deg, run_s=6e-6, final_s=1.5e-6, icp=1, seed=3):
-    """Time from hand-over until the injection phase stays in its final dither band with no slip."""
+def tracking_span(calibration, shortest=6e-6):
+    """Length of a tracking run, at least shortest and twice the time to walk the lock width once.
+
+    A loop of reversed sign walks from the centre to a lock edge, half the
+    width that centring measured, and slips there within the first half of
+    the run, so it cannot pass for settled however slowly its phase drifts.
+    """
+    plant = calibration.plant
+    cycle = plant.params.m * 8 / plant.fin_hz
+    return max(shortest, 2 * calibration.edges_packets * cycle)
+
+
+def track_lock_time(calibration, detune, phase_deg, run_s=6e-6, final_s=1.5e-6, hold_s=None, icp=1, seed=3):
+    """Time from hand-over until the injection phase stays in its final dither band with no slip.
+
+    The lock time is taken over the first run_s, with the final band over
+    its last final_s. Tracking then goes on for the rest of hold_s (by
+    default tracking_span()), over which the ring must stay in lock with no
+    slip and the sampler must keep toggling at the rate that LOCKED needs.
+    """
+    hold_s = max(run_s, tracking_span(calibration) if hold_s is None else hold_s)
     plant = hand_over(calibration, detune, phase_deg, seed=seed)
-    cycles = int(run_s * plant.fin_hz / plant.params.m / 8)
-    steps = track(plant, calibration, cycles, icp=icp)
-    settled = settling_time([s.time_s for s in steps], [s.phase_deg for s in steps],
-                            [s.slipped for s in steps], final_s, locked=[s.locked for s in steps])
-    return math.inf if settled is None else settled
+    cycle = plant.params.m * 8 / plant.fin_hz
+    steps = track(plant, calibration, int(hold_s / cycle), icp=icp)
+    first = [s for s in steps if s.time_s <= run_s]
+    settled = settling_time([s.time_s for s in first], [s.phase_deg for s in first], [s.slipped for s in first],
+                            final_s, locked=[s.locked for s in first], samples=[s.sample for s in first])
+    rest = steps[len(first):]
+    if settled is None or not rest:
+        return math.inf if settled is None else settled
+    if any(s.slipped or not s.locked for s in rest):
+        return math.inf
+    changes = np.count_nonzero(np.diff([s.sample for s in rest]))
+    if changes < 8 * (len(rest) - 1) / 64:
+        return math.inf
+    return settled
+
+
+def tracking_record(calibration, span_s=100e-6, settle_s=6e-6, icp=1, seed=11):
+    """Injection phase (input radians) once a ring cycle while tracking at the calibrated centre.
+
+    Tracking runs settle_s first, so the record holds the dither alone. Times
+    are counted from the start of the record.
+    """
+    plant = hand_over(calibration, seed=seed)
+    cycle = plant.params.m * 8 / plant.fin_hz
+    track(plant, calibration, int(settle_s / cycle), icp=icp)
+    plant.record = []
+    start = plant.time_s
+    track(plant, calibration, int(span_s / cycle) + 1, icp=icp)
+    record, plant.record = plant.record, None
+    times = np.array([t for t, _, _ in record]) - start
+    psi = np.array([p for _, p, _ in record])
+    return times, psi
 
 
 def modulation_gain(calibration, modulation_hz, depth=5e-4, span_s=200e-6, settle=1, icp=1, seed=5):

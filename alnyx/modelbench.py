@@ -36,6 +36,11 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 class BenchError(RuntimeError):
     """A block run or fit that the bench cannot complete."""
 
@@ -883,15 +888,19 @@ def tracking_bandwidth(calibration, seeds=(5, 6)):
 def tracking_lock(calibration, run_s=6e-6):
     """Worst time from hand-over to tracking lock over both start sides and every start phase.
 
-    A start that never settles within the run gives the run's length, which
-    is then a lower bound, and is reported as such.
+    Each start is timed over run_s and must then hold lock to the end of
+    model.tracking_span(). A start that never settles gives run_s, which is
+    then a lower bound, and is reported as such.
     """
-    times = [model.track_lock_time(calibration, side, phase, run_s=run_s) for side in SIDES for phase in START_PHASES]
+    hold_s = model.tracking_span(calibration)
+    times = [model.track_lock_time(calibration, side, phase, run_s=run_s, hold_s=hold_s)
+             for side in SIDES for phase in START_PHASES]
     worst = model.worst(times)
     if math.isinf(worst):
         unsettled = sum(math.isinf(t) for t in times)
         say(f"{calibration.plant.fin_hz / 1e9:g} GHz: {unsettled} of {len(times)} starts do not reach tracking "
-            f"lock within {run_s * 1e6:g} us, so the lock time is given as that bound")
+            f"lock within {run_s * 1e6:g} us or do not hold it to {hold_s * 1e6:.3g} us, so the lock time "
+            f"is given as {run_s * 1e6:g} us, a lower bound")
         return run_s, False
     return worst, True
 
@@ -1092,75 +1101,77 @@ def run(corner, folder, fins=FINS):
     figures["asymmetry_direction"] = direction
     figures["asymmetry_match"] = model.asymmetry_match(shift, direction)
 
-    # Calibrate with the flop's aperture alone, for the bandwidth that the noise estimate takes
-    quiet = calibrations(params, fins, {fin: params.aperture_ps for fin in fins})
+    # Estimate the noise sources first, because the sampler noise takes the buffers' edge jitter from them
     missing = []
     sampler_noise = {}
-    rj = {}
+    estimates = {}
     for fin in fins:
-        if quiet[fin].cal_fail:
-            missing.append(f"calibration failed at {fin / 1e9:g} GHz")
-            continue
-        _, tracks = tracking_lock(quiet[fin])
-        if tracks:
-            bandwidth = tracking_bandwidth(quiet[fin])
-            figures[f"track_bw_quiet_mhz_{label(fin)}"] = bandwidth / 1e6
-            say(f"{fin / 1e9:g} GHz: tracking bandwidth {bandwidth / 1e6:.3f} MHz with the flop's aperture alone")
-        else:
-            bandwidth = NOISE_BANDWIDTH
-            say(f"{fin / 1e9:g} GHz: the loop does not track with the flop's aperture alone, so the noise "
-                f"estimate takes the specification's {NOISE_BANDWIDTH / 1e6:g} MHz")
-
-        # Estimate the added random jitter
         half_lock = locks[fin]["half"] * fin
+        band = locks[fin]["band"]
+        curve = model.BandCurve(params.band_vctrl, params.band_hz[band])
+        free_vctrl = curve.solve(fin / 4)
+        operating = None if free_vctrl is None else (band, free_vctrl, curve.gain(free_vctrl))
         try:
-            estimate = noise.estimate(corner, folder, fin, half_lock, bandwidth, band=locks[fin]["band"],
+            estimate = noise.estimate(corner, folder, fin, half_lock, NOISE_BANDWIDTH, band=band, operating=operating,
                                       say=lambda text: say(f"  noise: {text}"))
         except noise.NoiseError as error:
-            say(f"{fin / 1e9:g} GHz: the noise estimate failed in band {locks[fin]['band']} ({error}), "
+            say(f"{fin / 1e9:g} GHz: the noise estimate failed in band {band} ({error}), "
                 "so it runs again in the band that its own search picks")
-            estimate = noise.estimate(corner, folder, fin, half_lock, bandwidth,
+            estimate = noise.estimate(corner, folder, fin, half_lock, NOISE_BANDWIDTH,
                                       say=lambda text: say(f"  noise: {text}"))
         spice_cpu += estimate.cpu_s
         say(f"noise estimate at {fin / 1e9:g} GHz: {estimate.cpu_s:.1f} s CPU")
-        rj[fin] = estimate.rj_ps
+        estimates[fin] = estimate
         buffer_ps = estimate.details["buffer_edge_jitter_s"] * 1e12
         sampler_noise[fin] = math.sqrt(params.aperture_ps ** 2 + 1.5 * buffer_ps ** 2)
-        figures[f"rj_ps_{label(fin)}"] = estimate.rj_ps
         figures[f"sampler_noise_ps_{label(fin)}"] = sampler_noise[fin]
-        say(f"{fin / 1e9:g} GHz: added random jitter {estimate.rj_ps:.3f} ps rms (estimate); at the sampler "
-            f"{sampler_noise[fin]:.3f} ps rms from the aperture and three buffers' edge jitter")
-    if len(rj) == len(fins):
-        figures["rj_ps"] = model.worst(rj.values())
+        say(f"{fin / 1e9:g} GHz: at the sampler {sampler_noise[fin]:.3f} ps rms from the aperture and three "
+            f"buffers' edge jitter")
 
     # Calibrate and track with the sampler's noise
-    if sampler_noise:
-        final = calibrations(params, list(sampler_noise), sampler_noise)
-        locks_us, bandwidths = [], []
-        for fin, calibration in final.items():
-            figures[f"band_{label(fin)}"] = calibration.band
-            figures[f"trim_{label(fin)}"] = calibration.trim
-            figures[f"edges_packets_{label(fin)}"] = calibration.edges_packets
-            figures[f"asym_counts_{label(fin)}"] = calibration.asym_counts
-            figures[f"cal_fail_{label(fin)}"] = int(calibration.cal_fail)
-            if calibration.cal_fail:
-                missing.append(f"calibration failed at {fin / 1e9:g} GHz with the sampler noise")
-                continue
-            lock_time, settled = tracking_lock(calibration)
-            figures[f"track_lock_us_{label(fin)}"] = lock_time * 1e6
-            locks_us.append(lock_time)
-            if not settled:
-                say(f"{fin / 1e9:g} GHz: the loop does not track, so it has no tracking bandwidth")
-                continue
-            bandwidth = tracking_bandwidth(calibration)
-            say(f"{fin / 1e9:g} GHz: tracking lock {lock_time * 1e6:.3f} us after hand-over, "
-                f"tracking bandwidth {bandwidth / 1e6:.3f} MHz")
-            figures[f"track_bw_mhz_{label(fin)}"] = bandwidth / 1e6
-            bandwidths.append(bandwidth)
-        if len(locks_us) == len(fins):
-            figures["track_lock_us"] = model.worst(locks_us) * 1e6
-        if len(bandwidths) == len(fins):
-            figures["track_bw_mhz"] = model.worst(bandwidths) / 1e6
+    model_start = cpu_seconds()
+    final = calibrations(params, fins, sampler_noise)
+    locks_us, bandwidths, rj = [], [], {}
+    for fin, calibration in final.items():
+        figures[f"band_{label(fin)}"] = calibration.band
+        figures[f"trim_{label(fin)}"] = calibration.trim
+        figures[f"edges_packets_{label(fin)}"] = calibration.edges_packets
+        figures[f"asym_counts_{label(fin)}"] = calibration.asym_counts
+        figures[f"cal_fail_{label(fin)}"] = int(calibration.cal_fail)
+        if calibration.cal_fail:
+            missing.append(f"calibration failed at {fin / 1e9:g} GHz with the sampler noise")
+            continue
+        lock_time, settled = tracking_lock(calibration)
+        figures[f"track_lock_us_{label(fin)}"] = lock_time * 1e6
+        locks_us.append(lock_time)
+        if not settled:
+            say(f"{fin / 1e9:g} GHz: the loop does not track, so it has no tracking bandwidth and no random jitter")
+            continue
+        bandwidth = tracking_bandwidth(calibration)
+        say(f"{fin / 1e9:g} GHz: tracking lock {lock_time * 1e6:.3f} us after hand-over, "
+            f"tracking bandwidth {bandwidth / 1e6:.3f} MHz")
+        figures[f"track_bw_mhz_{label(fin)}"] = bandwidth / 1e6
+        bandwidths.append(bandwidth)
+
+        # Suppress the VCTRL noise by this bandwidth and add the dither that the sampler noise drives
+        sources = estimates[fin].with_tracking_bandwidth(bandwidth)
+        sources.write(folder / f"noise_{corner.name}_{fin / 1e6:.0f}mhz")
+        times, psi = model.tracking_record(calibration)
+        dither = noise.wander_jitter(times, psi, fin) * 1e12
+        rj[fin] = math.hypot(sources.rj_ps, dither)
+        figures[f"rj_sources_ps_{label(fin)}"] = sources.rj_ps
+        figures[f"dither_ps_{label(fin)}"] = dither
+        figures[f"rj_ps_{label(fin)}"] = rj[fin]
+        say(f"{fin / 1e9:g} GHz: added random jitter {rj[fin]:.3f} ps rms (estimate), of which the noise sources "
+            "give " + ", ".join(f"{name} {value:.3f}" for name, value in sources.parts_ps.items())
+            + f" and the tracking dither over {times[-1] * 1e6:.0f} us gives {dither:.3f}")
+    say(f"calibration and tracking: {cpu_seconds() - model_start:.1f} s CPU")
+    if len(locks_us) == len(fins):
+        figures["track_lock_us"] = model.worst(locks_us) * 1e6
+    if len(bandwidths) == len(fins):
+        figures["track_bw_mhz"] = model.worst(bandwidths) / 1e6
+    if len(rj) == len(fins):
+        figures["rj_ps"] = model.worst(rj.values())
     figures["missing"] = missing
     own_end = resource.getrusage(resource.RUSAGE_SELF)
     own = (own_end.ru_utime - own_start.ru_utime) + (own_end.ru_stime - own_start.ru_stime)

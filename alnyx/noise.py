@@ -117,6 +117,36 @@ def folded(frequency, source_frequency, density, rate, alternating=False):
     return total
 
 
+def wander_jitter(times, psi, fin_hz, start=BAND_START, stop=BAND_STOP):
+    """Rms time error (s) of the output over start..stop from a record of the injection phase psi (input radians).
+
+    The record is put on an even grid and its mean and linear trend are
+    removed before its spectrum is integrated, so it must span at least one
+    period of start.
+    """
+    times = np.asarray(times, dtype=float)
+    psi = np.asarray(psi, dtype=float)
+    if times.ndim != 1 or times.shape != psi.shape or times.size < 64:
+        raise NoiseError("the phase record needs equal time and phase series of 64 points or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(psi))):
+        raise NoiseError("the phase record holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise NoiseError("the phase record's time does not rise")
+    if (times[-1] - times[0]) * times.size / (times.size - 1) < (1 - 1e-6) / start:
+        raise NoiseError(f"a record of {times[-1] - times[0]:.3g} s cannot resolve {start:g} Hz")
+    if fin_hz <= 0:
+        raise NoiseError("the input frequency must be positive")
+    grid = np.linspace(times[0], times[-1], times.size)
+    values = np.interp(grid, times, psi)
+    values = values - np.polyval(np.polyfit(grid, values, 1), grid)
+    step = grid[1] - grid[0]
+    spectrum = np.fft.rfft(values)
+    frequency = np.fft.rfftfreq(values.size, step)
+    inside = (frequency >= start * (1 - 1e-6)) & (frequency <= stop)
+    variance = 2.0 * np.sum(np.abs(spectrum[inside]) ** 2) / values.size**2
+    return float(np.sqrt(variance) / (2 * np.pi * fin_hz))
+
+
 def fit_white_flicker(frequency, density):
     """Fit density = white + flicker / f by relative least squares.
 
@@ -266,6 +296,22 @@ class NoiseEstimate:
     spectra_dbc: dict
     details: dict = field(default_factory=dict)
     cpu_s: float = 0.0
+
+    def with_tracking_bandwidth(self, track_bw_hz):
+        """The same estimate with the VCTRL part high-passed by another tracking bandwidth."""
+        if not track_bw_hz > 0:
+            raise NoiseError("the tracking bandwidth must be positive")
+        f = self.offsets_hz
+        vctrl = 2.0 * 10.0 ** (np.asarray(self.spectra_dbc["vctrl"]) / 10.0)
+        vctrl = vctrl / injection_highpass(f, self.track_bw_hz) * injection_highpass(f, track_bw_hz)
+        phase = {name: 2.0 * 10.0 ** (np.asarray(self.spectra_dbc[name]) / 10.0) for name in SOURCES if name != "vctrl"}
+        phase["vctrl"] = vctrl
+        spectra = {name: dbc(phase[name]) for name in SOURCES}
+        spectra["total"] = dbc(sum(phase[name] for name in SOURCES))
+        parts = {name: jitter_rms(f, spectra[name], self.f_ring_hz) * 1e12 for name in SOURCES}
+        total = jitter_rms(f, spectra["total"], self.f_ring_hz) * 1e12
+        return NoiseEstimate(self.corner, self.fin_hz, self.f_ring_hz, self.half_lock_hz, track_bw_hz, total, parts,
+                             f, spectra, dict(self.details), self.cpu_s)
 
     def figures(self):
         tag = f"{self.fin_hz / 1e6:.0f}mhz"
@@ -803,14 +849,16 @@ def on_grid(frequency, source_frequency, density):
 
 
 def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks=24, kick_charge=0.5e-15,
-             bias_points=16, icp_code=1, pump_duty=1 / 8, say=print):
+             bias_points=16, icp_code=1, pump_duty=1 / 8, operating=None, say=print):
     """Added random jitter of the locked ring at fin_hz, in ps rms over 10 kHz to 150 MHz.
 
     half_lock_hz is half the full lock width as a frequency of the input
     clock, which is M times the half width at the ring and so the injection
-    corner. track_bw_hz is the tracking loop's bandwidth. The figures are
-    an estimate on the schematic, because ngspice has no periodic noise
-    analysis and its devices are silent in transient.
+    corner. track_bw_hz is the tracking loop's bandwidth. operating, when
+    given, is the (band, VCTRL, gain) that another run at this corner
+    measured, and replaces the search. The figures are an estimate on the
+    schematic, because ngspice has no periodic noise analysis and its
+    devices are silent in transient.
     """
     if not (fin_hz > 0 and half_lock_hz > 0 and track_bw_hz > 0):
         raise NoiseError("fin, half lock range and tracking bandwidth must be positive")
@@ -822,8 +870,13 @@ def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks
     cpu = 0.0
 
     # Find the ring's operating point
-    band, vctrl, gain, used = operating_point(corner, folder, f_ring, say, band=band)
-    cpu += used
+    if operating is None:
+        band, vctrl, gain, used = operating_point(corner, folder, f_ring, say, band=band)
+        cpu += used
+        say(f"operating point: {used:.1f} s CPU")
+    else:
+        band, vctrl, gain = operating
+        say(f"VCTRL {vctrl:.4f} V in band {band} for {f_ring / 1e6:.2f} MHz, gain {gain / 1e6:.0f} MHz/V (given)")
 
     # Kick the ring for its ISF
     positions_noise = np.arange(bias_points) / bias_points
@@ -832,6 +885,7 @@ def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks
     for scale in (1.0, 3.0):
         kicked = isf_run(corner, folder, band, vctrl, f_ring, kicks, kick_charge * scale, positions_noise)
         cpu += kicked["cpu"]
+        say(f"kicks of {kick_charge * scale * 1e15:.2f} fC: {kicked['cpu']:.1f} s CPU")
         f_run = 1.0 / kicked["period"]
         if abs(f_run / f_ring - 1) > 0.01:
             raise NoiseError(f"the kicked ring runs at {f_run / 1e6:.2f} MHz, over 1% from {f_ring / 1e6:.2f} MHz")
@@ -850,6 +904,7 @@ def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks
     # Take the node noise at the cycle's bias points
     frequency, densities, drives, c_node, used = node_noise(corner, folder, band, vctrl, kicked["voltages"], weights)
     cpu += used
+    say(f"node noise: {used:.1f} s CPU")
     fit = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     fitted = np.array([fit_white_flicker(frequency[fit], row[fit]) for row in densities])
     white, flicker = fitted[:, 0], fitted[:, 1]
@@ -879,6 +934,7 @@ def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks
     # Pass the receiver's edge jitter below the corner
     rx_frequency, rx_out, rx_in, rx_slope, rx_swing, used = receiver_noise(corner, folder, fin_hz, kicked["common"])
     cpu += used
+    say(f"receiver noise: {used:.1f} s CPU")
     # Slow receiver noise moves rising and falling edges apart, which is duty-cycle error and not phase
     rx_jitter = folded(f, rx_frequency, rx_out, 2 * fin_hz, alternating=True) / rx_slope**2
     phase["receiver"] = (2 * np.pi * f_ring) ** 2 * rx_jitter * injection_lowpass(f, half_lock_hz)
@@ -888,6 +944,7 @@ def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks
     # Add the buffer's edge jitter unshaped
     buffer_frequency, buffer_out, buffer_level, used = buffer_noise(corner, folder, kicked["common"])
     cpu += used
+    say(f"buffer noise: {used:.1f} s CPU")
     buffer_slope = edge_slope(*kicked["sense"], buffer_level)
     buffer_jitter = folded(f, buffer_frequency, buffer_out, f_ring) / buffer_slope**2
     phase["buffer"] = (2 * np.pi * f_ring) ** 2 * buffer_jitter
@@ -896,6 +953,7 @@ def estimate(corner, folder, fin_hz, half_lock_hz, track_bw_hz, band=None, kicks
     # Integrate the pump's current noise on the filter and suppress it
     pump_frequency, pump_density, direction, c_filter, used = pump_noise(corner, folder, vctrl, icp_code)
     cpu += used
+    say(f"pump noise: {used:.1f} s CPU")
     pump_fit = (pump_frequency >= FIT_BAND[0]) & (pump_frequency <= FIT_BAND[1])
     pump_white, _ = fit_white_flicker(pump_frequency[pump_fit], pump_density[pump_fit])
     # Switch the pump noise with the window's duty: its low-frequency part scales by d^2 and its white part folds to d

@@ -10,10 +10,10 @@ XMS1 VBP ICP0 R2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMS2 VBP ICP1 R3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static switch, drop negligible at 600 nA
 
 * up source and down sink
-XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.32 $ eight fingers of XMPU, divides the legs by 8
-XMPU X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L, saturated with 0.4 V at VCTRL 1.3 V
-XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMPU so the sink copies the source
-XMND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, low Vdsat at 40-160 nA
+XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=16 ad=2.32 as=2.61 pd=4.64 ps=6.64 $ sixteen 1 um fingers, the unit of XMPU and XMPN
+XMPU X VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=8 nf=3 ad=0.58 as=0.58 pd=1.87 ps=1.87 $ three of the sixteen units, 115 nA at code 1, saturated with 0.4 V at VCTRL 1.3 V
+XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=8 nf=3 ad=0.58 as=0.58 pd=1.87 ps=1.87 $ equal to XMPU so the sink copies the source
+XMND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, low Vdsat at 60-240 nA
 XMNS Y VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMND
 
 * decision select, DNI = not (UP and not FORCE or FDIR and FORCE), UPI = not (DN and not FORCE or not FDIR and FORCE)

@@ -22,6 +22,8 @@ from alnyx.model import (
     mixing_coefficient,
     settling_time,
     target_count,
+    tracking_record,
+    tracking_span,
     worst,
 )
 
@@ -283,6 +285,62 @@ def test_settling_time_finds_the_last_excursion():
         settling_time(times[:-1], phases, slips, 2e-7)
     with pytest.raises(ModelError):
         settling_time(times, np.full(100, np.nan), slips, 2e-7)
+
+
+def test_settling_needs_the_sampler_to_toggle():
+    times = np.arange(200) * 1e-8
+    slips = np.zeros(200, dtype=int)
+    dither = np.where(np.arange(200) % 2 == 0, 0.5, -0.5)
+    toggling = (np.arange(200) % 2).astype(int)
+    assert settling_time(times, dither, slips, 6.4e-7, samples=toggling) == pytest.approx(0.0)
+
+    # A steady drift of 4 degrees over the final window with a sampler that never changes
+    ramp = np.linspace(0.0, 8.0, 200)
+    stuck = np.zeros(200, dtype=int)
+    assert settling_time(times, ramp, slips, 6.4e-7) is not None
+    assert settling_time(times, ramp, slips, 6.4e-7, samples=stuck) is None
+
+    # Seven toggles in 64 cycles is one short of LOCKED's rule, eight is enough
+    sparse = np.zeros(200, dtype=int)
+    for count, expected in ((7, None), (8, 0.0)):
+        sparse[:] = 0
+        sparse[-64:][:count + 1] = np.arange(count + 1) % 2
+        sparse[-64:][count + 1:] = count % 2
+        result = settling_time(times, dither, slips, 6.35e-7, samples=sparse)
+        assert result == (None if expected is None else pytest.approx(expected))
+    with pytest.raises(ModelError):
+        settling_time(times, dither, slips, 6.4e-7, samples=np.full(200, 2))
+    with pytest.raises(ModelError):
+        settling_time(times, dither, slips, 6.4e-7, samples=toggling[:-1])
+
+
+def test_fine_step_converges_with_a_strong_pump(params):
+    data = params.to_dict()
+    data["pump_up_a"] = [6 * current for current in data["pump_up_a"]]
+    data["pump_dn_a"] = [6 * current for current in data["pump_dn_a"]]
+    strong = Parameters.from_dict(data)
+    for fin in (1.2e9, 1.6e9):
+        calibration = calibrate(strong, fin)
+        assert not calibration.cal_fail, calibration.reason
+        assert calibration.counts["band_search"]
+
+
+def test_tracking_span_covers_a_walk_across_the_lock_width(params):
+    calibration = calibrate(params, 1.6e9)
+    assert not calibration.cal_fail, calibration.reason
+    cycle = 4 * 8 / 1.6e9
+    assert tracking_span(calibration) == pytest.approx(max(6e-6, 2 * calibration.edges_packets * cycle))
+    assert tracking_span(calibration, shortest=1e-3) == pytest.approx(1e-3)
+
+
+def test_tracking_record_is_one_point_a_ring_cycle(params):
+    calibration = calibrate(params, 1.6e9)
+    times, psi = tracking_record(calibration, span_s=2e-6, settle_s=1e-6)
+    assert times.shape == psi.shape
+    assert np.all(np.diff(times) > 0)
+    assert np.median(np.diff(times)) == pytest.approx(4 / 1.6e9, rel=0.01)
+    assert times[-1] >= 2e-6
+    assert np.ptp(psi) < math.radians(10.0)
 
 
 def test_bandwidth_of_a_first_order_response():

@@ -1,5 +1,6 @@
 """Phase-noise arithmetic and ISF extraction on signals with known answers."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,7 @@ from alnyx.noise import (
     read_spectra,
     ring_phase_noise,
     subckt_ports,
+    wander_jitter,
     worst,
 )
 
@@ -271,3 +273,71 @@ def test_subcircuit_ports_across_a_continued_line():
     assert ports == ["UP", "DN", "WIN", "HOLD", "FORCE", "FDIR", "PRESET", "ICP0", "ICP1", "NBIAS", "VCTRL", "VDD", "VSS"]
     with pytest.raises(NoiseError):
         subckt_ports(CASES / "noise_pump.spice", "ring")
+
+
+# Tracking dither from a phase record
+
+def dither_record(hz, amplitude=0.01, rate=400e6, points=40000):
+    times = np.arange(points) / rate
+    return times, amplitude * np.sin(2 * np.pi * hz * times + 0.3)
+
+
+def test_dither_of_a_sine_in_the_band():
+    times, psi = dither_record(1e6)
+    expected = 0.01 / math.sqrt(2) / (2 * math.pi * 1.6e9)
+    assert wander_jitter(times, psi, 1.6e9) == pytest.approx(expected, rel=1e-3)
+    assert wander_jitter(times, 2 * psi, 1.2e9) == pytest.approx(2 * expected * 1.6 / 1.2, rel=1e-3)
+
+
+def test_dither_outside_the_band_is_left_out():
+    expected = 0.01 / math.sqrt(2) / (2 * math.pi * 1.6e9)
+    slow_times, slow = dither_record(1e3)
+    assert wander_jitter(slow_times, slow, 1.6e9) < 0.05 * expected
+    fast_times, fast = dither_record(160e6)
+    assert wander_jitter(fast_times, fast, 1.6e9) < 0.01 * expected
+    inside_times, inside = dither_record(140e6)
+    assert wander_jitter(inside_times, inside, 1.6e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_dither_takes_uneven_samples():
+    times, psi = dither_record(2e6)
+    uneven = times * (1 + 0.01 * np.sin(2 * np.pi * times / times[-1]))
+    expected = 0.01 / math.sqrt(2) / (2 * math.pi * 1.6e9)
+    assert wander_jitter(uneven, 0.01 * np.sin(2 * np.pi * 2e6 * uneven), 1.6e9) == pytest.approx(expected, rel=0.02)
+
+
+def test_broken_dither_records_fail():
+    times, psi = dither_record(1e6)
+    with pytest.raises(NoiseError):
+        wander_jitter(times[:4000], psi[:4000], 1.6e9)
+    with pytest.raises(NoiseError):
+        wander_jitter(times, np.where(times > 5e-5, np.nan, psi), 1.6e9)
+    with pytest.raises(NoiseError):
+        wander_jitter(times[::-1], psi, 1.6e9)
+    with pytest.raises(NoiseError):
+        wander_jitter(times[:-1], psi, 1.6e9)
+    with pytest.raises(NoiseError):
+        wander_jitter(times[:10], psi[:10], 1.6e9)
+
+
+def test_tracking_bandwidth_reshapes_only_the_vctrl_part():
+    f = np.logspace(4, np.log10(150e6), 241)
+    flat = np.full(f.size, 1e-14)
+    vctrl = 1e-4 / f**2 * injection_highpass(f, 1e6)
+    spectra = {"ring_thermal": dbc(flat), "ring_flicker": dbc(flat), "receiver": dbc(flat), "buffer": dbc(flat),
+               "vctrl": dbc(vctrl)}
+    spectra["total"] = dbc(4 * flat + vctrl)
+    parts = {name: jitter_rms(f, spectra[name], 4e8) * 1e12 for name in spectra if name != "total"}
+    total = jitter_rms(f, spectra["total"], 4e8) * 1e12
+    estimate = NoiseEstimate("tt", 1.6e9, 4e8, 3e7, 1e6, total, parts, f, spectra)
+    same = estimate.with_tracking_bandwidth(1e6)
+    assert same.rj_ps == pytest.approx(total, rel=1e-6)
+    wider = estimate.with_tracking_bandwidth(2e6)
+    narrower = estimate.with_tracking_bandwidth(0.5e6)
+    assert wider.parts_ps["vctrl"] < parts["vctrl"] < narrower.parts_ps["vctrl"]
+    assert wider.parts_ps["ring_thermal"] == pytest.approx(parts["ring_thermal"], rel=1e-6)
+    expected = jitter_rms(f, dbc(1e-4 / f**2 * injection_highpass(f, 2e6)), 4e8) * 1e12
+    assert wider.parts_ps["vctrl"] == pytest.approx(expected, rel=1e-6)
+    assert wider.track_bw_hz == 2e6
+    with pytest.raises(NoiseError):
+        estimate.with_tracking_bandwidth(0.0)

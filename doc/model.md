@@ -31,9 +31,9 @@ The presence samplers read the sign of the receiver output at PH4 (PRESENT_A), h
 `calibrate()` runs the logic's sequence on a plant and returns the codes that it leaves:
 
 1. VCTRL is preset, and a 3-bit binary search counts the divided ring for 256 REFCLK cycles a band with injection off, then counts the neighbour on the other side of TARGET and keeps the closer band.
-2. The fine step pumps VCTRL (16 packets for each count of error) between 1024-cycle windows until the count lies within one of TARGET, or fails at the pump limit.
+2. The fine step pumps VCTRL between 1024-cycle windows until the count lies within one of TARGET, or fails at the pump limit. Each burst is 16 packets for each count of error, halved whenever the error changes sign and never over 512 packets, as in the logic, and the packets per count that the step saw are kept for the closing check.
 3. Centring lets the ring pull in for 64 cycles with the pump held, walks VCTRL up one forced packet a cycle to the first slip, then down to a slip in the other direction, counting packets, and returns to the midpoint. A slip is taken as an edge only after the ring has held lock for 32 cycles in that walk. The trim is then searched, reading the sampler over 64 cycles a code.
-4. A closing count with injection off records the distance of the free-running ring from TARGET, which must lie within the lock width found by centring.
+4. A closing count with injection off records the distance of the free-running ring from TARGET, which must lie within the lock width found by centring, converted to counts with the fine step's packets per count (16 when it saw none).
 
 Hand-over follows, and tracking lock is timed from it.
 
@@ -41,10 +41,10 @@ Hand-over follows, and tracking lock is timed from it.
 
 | Figure | How the model bench takes it |
 |---|---|
-| `track_lock_us` | worst time from hand-over until the injection phase stays within its final dither band (the range over the last 1.5 us, under 10 degrees wide, widened by 1 degree) with no slip and the ring in lock, over 1.2 and 1.6 GHz, VCTRL 0.3% fast and slow of the calibrated centre, and eight start phases; a start that never settles in the 6 us run gives 6 us |
+| `track_lock_us` | worst time from hand-over until the injection phase stays within its final dither band (the range over the last 1.5 us of a 6 us run, under 10 degrees wide, widened by 1 degree) with no slip and the ring in lock, over 1.2 and 1.6 GHz, VCTRL 0.3% fast and slow of the calibrated centre, and eight start phases. The sampler must toggle at least 8 times in 64 divided cycles over that window, as LOCKED requires, and tracking then goes on to twice the time of a walk across the lock width that centring measured (at least 6 us), over which the ring must stay in lock with no slip and the sampler must keep toggling at that rate. A start that fails any of this gives 6 us |
 | `track_bw_mhz` | worst over 1.2 and 1.6 GHz of the -3 dB frequency of the transfer from a 0.05% sinusoidal modulation of the input frequency to the ring's free-running frequency, each point fitted over at least 200 us and averaged over two noise seeds, with the buffers' edge jitter in the sampler noise |
 | `asymmetry_match` | 1 when the side of the lock range's centre that the model gives (the sign of its injection shift at 1.6 GHz) is the side that keeps lock on the transistors, with the input held the fitted half range above and below four times the free-running ring |
-| `rj_ps` | worst over 1.2 and 1.6 GHz of the added random jitter from `alnyx/noise.py`, an estimate from the impulse sensitivity function and .noise |
+| `rj_ps` | worst over 1.2 and 1.6 GHz of the added random jitter, the root-sum-square of the estimate from `alnyx/noise.py` (impulse sensitivity function and .noise, with its VCTRL part high-passed by the tracking bandwidth above) and the tracking dither, the rms of the model's injection phase over 10 kHz to 150 MHz in 100 us of tracking at the calibrated centre with the sampler noise |
 
 `agreement_pct(t_model, phase_model, t_tran, phase_tran)` compares two responses to a 45 degree input phase step. Each response is taken from its level before the step and scaled by its settled step (the median of its last quarter). The rms difference is taken on the transistor's samples from the step to two time constants of the transistor response, the time constant being where that response first reaches 1 - 1/e. `phase_step_response()` gives the model's response, one point a ring cycle, and with `hold` it keeps the pump held at the calibrated centre. The loop bench compares it with a transistor step at the same band and VCTRL, sampled at both crossings of every stage, and prints `agreement_pct` at every corner.
 
@@ -83,6 +83,8 @@ The parameters of a corner are kept in JSON (`tests/cases/model_<corner>.json`).
 | `plant.divided_cycle(band, inj_en, hold, force, fdir, trim, icp, preset)` | one divided cycle; returns a `Step` |
 | `plant.advance(n, **inputs)` | n divided cycles with the same inputs; the step returned carries the total `period_s`, the total `slipped` and `cycles` |
 | `calibrate(params, fin_hz, target)` | the calibration above; returns band, centre VCTRL, trim, packets between the edges, closing count and `cal_fail` |
+| `track_lock_time(calibration, detune, phase_deg)` | the tracking lock time of one start, or infinity when the loop does not settle or does not hold lock to the end of `tracking_span(calibration)` |
+| `tracking_record(calibration)` | the injection phase once a ring cycle over 100 us of tracking at the calibrated centre, after 6 us of settling |
 
 A `Step` gives `period_s` (eight ring periods, for DIVCLK), `sample`, `present_a`, `present_b`, `quarter`, `vctrl`, `ring_hz`, `free_hz`, `phase_deg`, `locked` (the ring within its lock range with no slip), `slipped` (signed turns this cycle), `time_s` and `running`. A ring stopped by VCTRL gives no divided edge: the step then lasts 100 ns with `running` false, and only the leakage acts. With the pump held and no injection acting, `advance` takes the drift in blocks of 256 cycles, so a 50 ms loss costs well under a second.
 
@@ -92,4 +94,6 @@ Run the model bench at one corner with
 
     signoff sim signoff/alnyx.toml model --corner tt --out build/signoff-model
 
-or outside sign-off with `python3 benches/model_run.py --lib tt --name tt --vdd 1.8 --temp 27`. It prints every fitted parameter's key value, the figures and its CPU seconds, and writes the fitted parameters to `model_<corner>.json` in its run folder.
+or outside sign-off with `python3 benches/model_run.py --lib tt --name tt --vdd 1.8 --temp 27`. It prints every fitted parameter's key value, the figures, the CPU seconds of each block run, of each part of the noise estimate and of the model's calibration and tracking, and the total, and writes the fitted parameters to `model_<corner>.json` in its run folder.
+
+The noise estimate takes its operating point (band, VCTRL and gain) from the band curves that the bench has already measured, rather than searching for it with runs of its own, and it runs before the calibration, because the sampler noise takes the buffers' edge jitter from it. The VCTRL part of the estimate is then high-passed by the tracking bandwidth that the calibrated loop gives.
