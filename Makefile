@@ -19,17 +19,23 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-# Close the loop at tt and draw its lock transient
+# Show the loop locking at tt through CI's runs, with the bench's progress, and draw the settling run
+LOOP_RUN := $(SIM).loop/spec/loop/tt
 loop:
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(SIM).loop/spec/loop/tt/loop.txt doc/lock_transient.png --title "Closed loop, schematic, tt, 1.6 GHz"
+	@rm -f $(LOOP_RUN)/command.log
+	@signoff sim $(CONFIG) loop --corner tt & bench=$$!; \
+	while [ ! -f $(LOOP_RUN)/command.log ] && kill -0 $$bench 2>/dev/null; do sleep 1; done; \
+	tail --pid=$$bench -n +1 -f $(LOOP_RUN)/command.log 2>/dev/null; wait $$bench; status=$$?; \
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/settling.txt doc/lock_transient.png \
+		--title "Settling run, tt, 1.6 GHz: fitted behavioural ring, schematic receiver, sampler, divider and pump" \
+		|| status=1; exit $$status
 
 # Close the whole-transistor loop at every corner, outside CI (about 30 to 60 minutes of CPU each)
 loop-corners:
-	status=0; for corner in tt ss ff; do ALNYX_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $$corner || status=1; done; exit $$status
+	status=0; for corner in tt ss ff; do ALNYX_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $$corner --out build/signoff/whole_loop_$$corner || status=1; done; exit $$status
 
 loop-behavioural:
-	$(PYTHON) benches/loop.py loop --cells $(wildcard circuits/behavioural/*.spice) --folder build/behavioural
+	$(PYTHON) benches/loop.py loop --cells $(filter-out %/ring_fitted.spice,$(wildcard circuits/behavioural/*.spice)) --folder build/behavioural
 	$(PYTHON) benches/plot_lock.py build/behavioural/loop.txt build/behavioural/lock_transient.png --title "Closed loop, behavioural blocks"
 
 ring:

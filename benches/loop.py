@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -22,18 +23,16 @@ from alnyx.measure import (  # noqa: E402
     lock_decision,
     wrap_degrees,
 )
-from alnyx import model, modelbench  # noqa: E402
+from alnyx import model, modelbench, substitute  # noqa: E402
 from alnyx.model import ModelError  # noqa: E402
 from alnyx.spice import Corner, SimulationError, run_deck  # noqa: E402
 from alnyx.waves import WaveformError, read_table  # noqa: E402
 
 PHASES = [f"ph{number}" for number in range(8)]
 
-# The whole-transistor loop fits CI's CPU budget only at tt. Elsewhere it
-# takes 30 minutes (ss) to over an hour (ff), so it runs there only with
-# ALNYX_WHOLE_LOOP=1 (make loop-corners) until the substitute runs exist.
-CI_LOOP_CORNERS = ("tt",)
 RING = ["x1.s1p", "x1.s1n"]
+HOLD_WINDOW = 300e-9
+SETTLING_SPAN = (600e-9, 2.0e-6)
 STEPS_PER_CYCLE = 50
 TOP = ROOT / "circuits" / "alnyx.spice"
 
@@ -42,7 +41,7 @@ def say(text):
     print(f"loop: {text}", flush=True)
 
 
-def logic_sources(vdd, band, inj_en, hold, trim, icp=1):
+def logic_sources(vdd, band, inj_en, hold, trim, icp=1, release=2e-9):
     """DC levels standing for the register outputs that the logic holds."""
     bits = {
         "inj_en": inj_en,
@@ -58,9 +57,9 @@ def logic_sources(vdd, band, inj_en, hold, trim, icp=1):
     }
     lines = [f"V{name} {name} 0 {vdd * value:g}" for name, value in bits.items()]
 
-    # Release the pump 2 ns in, as the sequencer does after the presets, so .ic holds VCTRL at the start
+    # Release the pump after the presets, as the sequencer does, so .ic holds VCTRL at the start
     if hold == "release":
-        lines[1] = f"Vhold hold 0 pwl(0 {vdd:g} 2n {vdd:g} 2.1n 0)"
+        lines[1] = f"Vhold hold 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 0.1e-9:.4e} 0)"
     return "\n".join(lines)
 
 
@@ -73,7 +72,8 @@ def mid_trim():
     return 1 << (trim_bits() - 1)
 
 
-def deck(corner, netlists, fin, vin_pp, band, vctrl, inj_en, hold, stop, delay, output, save, trim=None):
+def deck(corner, netlists, fin, vin_pp, band, vctrl, inj_en, hold, stop, delay, output, save, trim=None,
+         release=2e-9):
     """The whole loop with its stimulus, loads and presets."""
     period = 1.0 / fin
     includes = "\n".join(f".include {path}" for path in [corner.header, *netlists, TOP])
@@ -97,7 +97,7 @@ Rckp ckp_src ckp 50
 Rckn ckn_src ckn 50
 
 * register outputs
-{logic_sources(corner.vdd, band, inj_en, hold, trim=mid_trim() if trim is None else trim)}
+{logic_sources(corner.vdd, band, inj_en, hold, trim=mid_trim() if trim is None else trim, release=release)}
 
 X1 ckp ckn ibias inj_en band0 band1 band2 hold force fdir icp0 icp1
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
@@ -218,6 +218,21 @@ class Loop:
         return inputs, ring
 
 
+def settled_lock(t, inputs, ring, phase_edges, vctrl, sample, vdd, stop):
+    """Lock over the hold window at the end of a run, and the time at which VCTRL settled.
+
+    VCTRL counts as settled once it stays within a quarter of the 2 mV dither
+    band of its mean over the hold window, or within its range there if wider.
+    """
+    sampler_edges = np.sort(np.concatenate([crossings(t, sample, vdd / 2, "rise", hysteresis=0.2),
+                                            crossings(t, sample, vdd / 2, "fall", hysteresis=0.2)]))
+    result = lock_decision(inputs, ring, phase_edges, t, vctrl, sampler_edges, stop, hold=HOLD_WINDOW)
+    held = vctrl[t >= stop - HOLD_WINDOW]
+    low = min(held.min(), held.mean() - 0.25e-3)
+    high = max(held.max(), held.mean() + 0.25e-3)
+    return result, last_excursion(t, vctrl, low, high)
+
+
 def run_loop(loop, stop, error_deg, detune, preset=None):
     say(f"corner {loop.corner.name}, {loop.fin / 1e9:g} GHz, {loop.vin_pp * 1e3:g} mVpp")
     band, vcentre, gain = loop.centre() if preset is None else preset
@@ -244,28 +259,13 @@ def run_loop(loop, stop, error_deg, detune, preset=None):
     vdd = loop.corner.vdd
     inputs, ring = loop.edges(table)
     phase_edges = [crossings(t, table[f"v({name})"], vdd / 2, hysteresis=0.2) for name in PHASES]
-    sample = table["v(sample)"]
-    sampler_edges = np.sort(
-        np.concatenate(
-            [
-                crossings(t, sample, vdd / 2, "rise", hysteresis=0.2),
-                crossings(t, sample, vdd / 2, "fall", hysteresis=0.2),
-            ]
-        )
-    )
     vctrl = table["v(x1.vctrl)"]
-    result = lock_decision(inputs, ring, phase_edges, t, vctrl, sampler_edges, stop)
-
-    # Take VCTRL as settled once it stays within a quarter of the 2 mV dither band of its final mean
-    held = vctrl[t >= stop - 300e-9]
-    low = min(held.min(), held.mean() - 0.25e-3)
-    high = max(held.max(), held.mean() + 0.25e-3)
-    vctrl_settling = last_excursion(t, vctrl, low, high)
+    result, vctrl_settling = settled_lock(t, inputs, ring, phase_edges, vctrl, table["v(sample)"], vdd, stop)
     times, phases = edge_phase_degrees(inputs, ring)
     start_error = float(abs(wrap_degrees(phases[0] - locked)))
-    ring_hold = ring[ring > stop - 300e-9]
-    power = average_power(t, table["i(vdd)"], vdd, start=stop - 300e-9)
-    present = presence_share(table, vdd, stop - 300e-9, stop)
+    ring_hold = ring[ring > stop - HOLD_WINDOW]
+    power = average_power(t, table["i(vdd)"], vdd, start=stop - HOLD_WINDOW)
+    present = presence_share(table, vdd, stop - HOLD_WINDOW, stop)
     say(f"presence samplers disagree {100 * present:.1f}% of the hold window")
 
     # Check that the presence samplers agree with no forwarded clock
@@ -284,7 +284,6 @@ def run_loop(loop, stop, error_deg, detune, preset=None):
         "phase_settling_ns": result.settling_s * 1e9,
         "vctrl_settling_ns": vctrl_settling * 1e9,
         "cpu_s": run_cpu,
-        "bench_cpu_s": loop.cpu,
         "start_error_deg": start_error,
         "phase_mean_deg": result.phase_mean_deg,
         "phase_spread_deg": result.phase_spread_deg,
@@ -298,6 +297,179 @@ def run_loop(loop, stop, error_deg, detune, preset=None):
         "presence_held": int(present > 0.99),
         "presence_absent": int(absent < 0.01),
     }
+    return figures
+
+
+class Settling:
+    """The settling run of the substitute: behavioural ring, the rest of the tracking loop as transistors."""
+
+    def __init__(self, corner, netlists, folder, fin, vin_pp, params, calibration):
+        self.corner = corner
+        self.netlists = netlists
+        self.folder = Path(folder)
+        self.fin = fin
+        self.vin_pp = vin_pp
+        self.band = calibration.band
+        self.trim = calibration.trim
+        self.trim_bits = params.trim_bits
+        self.settings, self.curve_end = substitute.ring_settings(params, calibration.band, fin, vin_pp)
+
+    def simulate(self, name, save, vctrl, stop, delay, release=2e-9):
+        output = f"{name}.txt"
+        text = substitute.settling_deck(self.corner, self.netlists, self.settings, self.fin, self.vin_pp, self.trim,
+                                        self.trim_bits, vctrl, delay, stop, output, save, release=release)
+        cpu = run_deck(text, self.folder, name, outputs=[output])
+        return read_table(self.folder / output, required=save), cpu
+
+    def edges(self, table):
+        t = table["time"]
+        inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
+        ring = crossings(t, table["v(ph0)"], self.corner.vdd / 2, hysteresis=0.2)
+        return inputs, ring
+
+
+def settling_length(calibration, error_deg, detune):
+    """Length of the settling run: half as long again as the model takes to settle, plus the hold window."""
+    predicted = substitute.model_settling(calibration, detune, error_deg, HOLD_WINDOW)
+    low, high = SETTLING_SPAN
+    stop = min(max(1.5 * predicted + HOLD_WINDOW, low), high)
+    say(f"settling run: the model settles from the same start in {predicted * 1e9:.0f} ns, so the run lasts "
+        f"{stop * 1e9:.0f} ns (1.5 times that plus the hold window, within {low * 1e9:g} to {high * 1e9:g} ns)")
+    return stop
+
+
+def run_settling(settling, vcentre, gain, stop, error_deg, detune):
+    """Settling run from the calibrated band and trim, detune off the centre and error_deg off in phase."""
+    fin = settling.fin
+    vstart = vcentre + detune * fin / 4 / gain
+    side = "fast" if detune > 0 else "slow"
+    settings = settling.settings
+    say(f"settling run: behavioural ring fitted at {settling.corner.name}: lock range "
+        f"{200 * settings['half'] / (fin / 4):.2f}%, injection shift {100 * (settings['shift'] - 1):+.3f}%, "
+        f"PH0 lag {settings['offset']:+.2f} ps at the centre and {settings['slope']:+.2f} ps/%")
+    say(f"settling run: band {settling.band}, trim {settling.trim}, centre {vcentre:.4f} V, start {vstart:.4f} V "
+        f"({abs(detune) * 100:g}% {side}), {error_deg:g} deg off")
+
+    # Find the locked phase at the centre with the pump held, then delay the input for the phase error
+    prerun = 40e-9
+    save = ["v(ckp)", "v(ckn)", "v(ph0)"]
+    table, pre_cpu = settling.simulate("settling_prerun", save, vcentre, prerun, 0.0, release=2 * prerun)
+    inputs, ring = settling.edges(table)
+    times, phases = edge_phase_degrees(inputs, ring)
+    locked = circular_mean_degrees(phases[times > prerun - 15e-9])
+    period = 1.0 / fin
+    start_phase = (ring[0] / period * 360.0) % 360.0
+    delay = ((start_phase - (locked + error_deg)) / 360.0 % 1.0) * period
+    say(f"settling run: locked phase {locked:.1f} deg, input delayed {delay * 1e12:.1f} ps "
+        f"({pre_cpu:.1f} s CPU for a {prerun * 1e9:g} ns held run)")
+
+    save = ["v(ckp)", "v(ckn)", *(f"v({name})" for name in PHASES), "v(vctrl)", "v(sample)"]
+    say(f"settling run: {stop * 1e9:g} ns")
+    table, cpu = settling.simulate("settling", save, vstart, stop, delay)
+    t = table["time"]
+    vdd = settling.corner.vdd
+    inputs, ring = settling.edges(table)
+    phase_edges = [crossings(t, table[f"v({name})"], vdd / 2, hysteresis=0.2) for name in PHASES]
+    vctrl = table["v(vctrl)"]
+    if vctrl.max() > settling.curve_end:
+        raise MeasureError(f"VCTRL reached {vctrl.max():.4f} V, past the last point of the fitted band curve")
+    result, vctrl_settling = settled_lock(t, inputs, ring, phase_edges, vctrl, table["v(sample)"], vdd, stop)
+    settling_s = max(result.settling_s, vctrl_settling)
+    reasons = list(result.reasons)
+    if settling_s > stop - HOLD_WINDOW:
+        reasons.append(f"settled at {settling_s * 1e9:.0f} ns, inside the hold window")
+    times, phases = edge_phase_degrees(inputs, ring)
+    start_error = float(abs(wrap_degrees(phases[0] - locked)))
+    say(f"settling run: the first PH0 edge after an input edge, at {times[0] * 1e9:.2f} ns, lies "
+        f"{start_error:.1f} deg from the locked phase")
+    mean_vctrl = float(vctrl[t >= stop - HOLD_WINDOW].mean())
+    detune_pct = 100 * gain * (mean_vctrl - vcentre) / (fin / 4)
+    run = "settling run (behavioural ring, transistor receiver, sampler, divider and pump)"
+    for reason in reasons:
+        say(f"{run}: not locked: {reason}")
+    say(f"{run}: {'locked' if not reasons else 'not locked'}; phase settled at {result.settling_s * 1e9:.0f} ns, "
+        f"VCTRL at {vctrl_settling * 1e9:.0f} ns, phase spread {result.phase_spread_deg:.2f} deg, "
+        f"VCTRL {1e3 * result.vctrl_pp_v:.2f} mV pp, {result.sampler_toggles} sampler toggles over the last "
+        f"{HOLD_WINDOW * 1e9:g} ns, settled {detune_pct:+.3f}% from the centre; {cpu:.1f} s CPU")
+    return {
+        "settling_locked": int(not reasons),
+        "settling_ns": settling_s * 1e9,
+        "phase_settling_ns": result.settling_s * 1e9,
+        "vctrl_settling_ns": vctrl_settling * 1e9,
+        "start_error_deg": start_error,
+        "phase_spread_deg": result.phase_spread_deg,
+        "vctrl_pp_mv": result.vctrl_pp_v * 1e3,
+        "sampler_toggles": result.sampler_toggles,
+        "settled_detune_pct": detune_pct,
+        "settling_cpu_s": cpu + pre_cpu,
+    }
+
+
+def run_ten_cycles(loop, params, band, vcentre, gain, detune, acquire=30e-9, packets=10):
+    """Ten divided cycles on the whole deck, started in lock detune off the centre, and their packets."""
+    fin = loop.fin
+    ring_period = 4.0 / fin
+    divided = 8 * ring_period
+    vstart = vcentre + detune * fin / 4 / gain
+    side = "fast" if detune > 0 else "slow"
+    sign = substitute.expected_sign(detune, gain)
+    name = f"ten_{side}"
+    run = f"ten-cycle run {abs(detune) * 100:g}% {side} (whole transistor deck)"
+    say(f"{run}: start {vstart:.4f} V, pump held for {acquire * 1e9:g} ns, then released; the ring gain "
+        f"{gain / 1e6:.0f} MHz/V asks VCTRL to move {'up' if sign > 0 else 'down'}")
+
+    # Run to the end of the last packet's read, whatever the window's phase at release
+    stop = acquire + packets * divided + 2 * ring_period + 0.5e-9
+    save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in PHASES), "v(x1.vctrl)", "v(x1.win)"]
+    cpu_before = loop.cpu
+    table = loop.simulate(name, save, band=band, vctrl=vstart, inj_en=1, hold="release", stop=stop, delay=0.0,
+                          release=acquire)
+    cpu = loop.cpu - cpu_before
+    t = table["time"]
+    vdd = loop.corner.vdd
+    inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
+    phase_edges = [crossings(t, table[f"v({node})"], vdd / 2, hysteresis=0.2) for node in PHASES]
+    found = substitute.ten_cycles(t, table["v(x1.vctrl)"], table["v(x1.win)"], inputs, phase_edges, vdd,
+                                  acquire + 0.2e-9, ring_period, packets)
+    packet_v = params.packet_v(1, sign > 0, fin / 4)
+    reasons = found.reasons + substitute.packet_verdict(found.steps, sign, packet_v)
+    for reason in reasons:
+        say(f"{run}: {reason}")
+    say(f"{run}: packets (uV) " + ", ".join(f"{1e6 * step:+.1f}" for step in found.steps)
+        + f"; PH0 {found.edges} edges, {found.bad_counts} wrong counts; {cpu:.1f} s CPU")
+    good = not reasons
+    say(f"{run}: {'right count and sign' if good else 'fails'}")
+    return {
+        f"ten_{side}_ok": int(good),
+        f"ten_{side}_right_packets": int(np.count_nonzero(np.sign(found.steps) == sign)),
+        f"ten_{side}_mean_packet_uv": float(np.mean(found.steps)) * 1e6,
+        f"ten_{side}_bad_counts": found.bad_counts,
+        f"ten_{side}_cpu_s": cpu,
+    }
+
+
+def run_substitute(corner, netlists, folder, fin, vin_pp, params, calibration, stop, error_deg, detune):
+    """The settling run and the two ten-cycle runs that stand in for the whole-transistor loop."""
+    band, vcentre, gain = calibrated_preset(params, calibration)
+    say("the substitute runs stand in for the whole-transistor loop: a settling run with the fitted behavioural "
+        "ring, then ten divided cycles on the whole deck either side of the centre")
+    say(f"lock: over the last {HOLD_WINDOW * 1e9:g} ns every PH output has one edge per four input cycles, the "
+        "injection phase stays within 10 deg of its mean, VCTRL within 2 mV pp and the sampler toggles; "
+        "the phase and VCTRL (within 0.25 mV of that mean) must settle before that window")
+    settling = Settling(corner, netlists, folder, fin, vin_pp, params, calibration)
+    if stop is None:
+        stop = settling_length(calibration, error_deg, detune)
+    figures = run_settling(settling, vcentre, gain, stop, error_deg, detune)
+
+    loop = Loop(corner, netlists, folder, fin, vin_pp)
+    loop.trim = calibration.trim
+    for side in (-abs(detune), abs(detune)):
+        figures.update(run_ten_cycles(loop, params, band, vcentre, gain, side))
+    figures["locked"] = int(figures["settling_locked"] and figures["ten_slow_ok"] and figures["ten_fast_ok"])
+    figures["band"] = band
+    figures["trim"] = calibration.trim
+    figures["vctrl_centre_v"] = vcentre
+    figures["gain_mhz_per_v"] = gain / 1e6
     return figures
 
 
@@ -336,9 +508,40 @@ def presence_share(table, vdd, start, stop):
     return float(np.mean(first != second))
 
 
-def run_power(loop, stop=400e-9):
-    """Supply power with the loop locked at the centre."""
-    band, vcentre, _ = loop.centre()
+def reduced_centre(loop, points=(0.75, 0.8, 0.85)):
+    """Band nearest the target and the VCTRL that centres it, from free runs of the ring with its receiver and buffers."""
+    target = loop.fin / 4
+    (survey,), cpu = modelbench.free_runs(loop.corner, loop.folder, "power_survey",
+                                          [(None, [(band, modelbench.SURVEY_VCTRL) for band in range(8)])])
+    running = {band: hz for band, hz in enumerate(survey) if hz is not None}
+    if not running:
+        raise MeasureError("no band oscillates at mid VCTRL")
+    band = min(running, key=lambda code: abs(running[code] - target))
+    (values,), more = modelbench.free_runs(loop.corner, loop.folder, "power_detail",
+                                           [(None, [(band, vctrl) for vctrl in points])])
+    curve = model.BandCurve(list(points), values)
+    vcentre = curve.solve(target)
+    if vcentre is None:
+        raise MeasureError(f"band {band} does not reach {target / 1e6:.1f} MHz between {points[0]} and {points[-1]} V")
+    say(f"power: band {band} reaches {target / 1e6:.1f} MHz at {vcentre:.4f} V with injection off "
+        f"(reduced deck, {cpu + more:.1f} s CPU)")
+    return band, vcentre, cpu + more
+
+
+def run_power(loop, acquire=20e-9, cycles=4):
+    """Supply power of the whole deck, locked near the centre, over whole divided cycles with the pump released.
+
+    The ring starts from its band and VCTRL at the target with injection
+    off, which the injection's own shift keeps well inside the lock range.
+    """
+    if loop.netlists == [loop.corner.netlist]:
+        band, vcentre, search_cpu = reduced_centre(loop)
+    else:
+        band, vcentre, _ = loop.centre()
+        search_cpu = loop.cpu
+    divided = 32.0 / loop.fin
+    stop = acquire + cycles * divided
+    before = loop.cpu
     table = loop.simulate(
         "power",
         ["v(ckp)", "v(ckn)", *(f"v({node})" for node in RING), "i(vdd)"],
@@ -348,13 +551,26 @@ def run_power(loop, stop=400e-9):
         hold="release",
         stop=stop,
         delay=0.0,
+        release=acquire / 2,
     )
+    run_cpu = loop.cpu - before
     inputs, ring = loop.edges(table)
-    held = ring[ring > stop / 2]
+    held = ring[ring > acquire]
     if abs(frequency(held) * 4 / loop.fin - 1) > 1e-3:
         raise MeasureError(f"ring at {frequency(held) / 1e6:.2f} MHz is not locked, so no power is given")
-    power = average_power(table["time"], table["i(vdd)"], loop.corner.vdd, start=stop / 2)
-    return {"loop_mw": power * 1e3, "cpu_s": loop.cpu}
+    power = average_power(table["time"], table["i(vdd)"], loop.corner.vdd, start=acquire)
+    say(f"power: {power * 1e3:.3f} mW over {cycles} divided cycles from {acquire * 1e9:g} ns, locked "
+        f"(whole transistor deck, {run_cpu:.1f} s CPU)")
+    return {"loop_mw": power * 1e3, "search_cpu_s": search_cpu, "cpu_s": run_cpu}
+
+
+def bench_cpu():
+    """CPU seconds of this script and every simulation that it ran."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def plain_corner(args):
@@ -375,7 +591,7 @@ def main():
     parser.add_argument("mode", choices=["loop", "power"])
     parser.add_argument("--fin", type=float, default=float(os.environ.get("SIGNOFF_FIN", 1.6e9)))
     parser.add_argument("--vin", type=float, default=0.2, help="differential input, V peak to peak")
-    parser.add_argument("--stop", type=float, default=2.4e-6)
+    parser.add_argument("--stop", type=float, help="closed-loop run, s (2.4 us), or settling run (from the model)")
     parser.add_argument("--error", type=float, default=45.0, help="starting phase error, input degrees")
     parser.add_argument("--detune", type=float, default=0.003, help="starting detune, share of frequency, negative is slow")
     parser.add_argument("--cells", nargs="*", help="cell netlists for a run outside signoff")
@@ -394,7 +610,7 @@ def main():
         netlists = [corner.netlist]
         folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
 
-    whole = args.cells or corner.name in CI_LOOP_CORNERS or os.environ.get("ALNYX_WHOLE_LOOP") == "1"
+    whole = bool(args.cells) or os.environ.get("ALNYX_WHOLE_LOOP") == "1"
     loop = Loop(corner, netlists, folder, args.fin, args.vin)
     try:
         if args.mode == "loop":
@@ -404,16 +620,17 @@ def main():
                 preset = calibrated_preset(params, calibration)
                 loop.trim = calibration.trim
             if whole:
-                figures.update(run_loop(loop, args.stop, args.error, args.detune, preset))
+                figures.update(run_loop(loop, args.stop or 2.4e-6, args.error, args.detune, preset))
             else:
-                say(f"no lock is shown at {corner.name}: the whole-transistor loop there exceeds the CPU budget "
-                    "of a CI bench, and the substitute runs (behavioural ring settling and ten transistor cycles) "
-                    "are not built; make loop-corners runs the whole loop")
+                figures.update(run_substitute(corner, netlists, folder, args.fin, args.vin, params, calibration,
+                                              args.stop, args.error, args.detune))
         else:
             figures = run_power(loop)
     except (SimulationError, WaveformError, MeasureError, ModelError, modelbench.BenchError) as error:
         print(f"loop: failed: {error}", file=sys.stderr)
         return 1
+    figures["bench_cpu_s"] = bench_cpu()
+    say(f"bench: {figures['bench_cpu_s']:.1f} s CPU")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

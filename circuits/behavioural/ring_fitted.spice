@@ -1,0 +1,69 @@
+* Fitted behavioural ring with phase buffers
+.subckt ring_fitted INJ VCM VCTRL PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VDD VSS
++ fin=1.6e9 half=16e6 shift=1 offset=0 slope=0 edge=0.057
++ v0=0.75 f0=4e8 v1=0.8 f1=4e8 v2=0.85 f2=4e8 v3=0.9 f3=4e8 v4=0.95 f4=4e8 v5=1.0 f5=4e8
+
+* free-running frequency at VCTRL, band curve of the corner with the DC shift of injection
+Bfree free VSS V = {shift} * pwl(V(VCTRL), {v0}, {f0}, {v1}, {f1}, {v2}, {f2}, {v3}, {f3}, {v4}, {f4}, {v5}, {f5})
+
+* ring phase in cycles: the nominal ramp plus the integral of the frequency error
+Cdrift drift VSS 1n
+Bdrift VSS drift I = 1e-9 * (V(free) + {half} * V(sinpsi) - {fin} / 4)
+Bphase phase VSS V = {fin} / 4 * time + V(drift)
+
+* Mix the injected signal with the ring's fourth harmonic and low-pass both products twice.
+* The poles at the ring rate pass the injection phase within a nanosecond and leave
+* under 2% of the input rate on it.
+Bmixi mixi VSS V = (V(INJ) - V(VCM)) * cos(6.283185307179586 * 4 * V(phase))
+Bmixq mixq VSS V = (V(INJ) - V(VCM)) * sin(6.283185307179586 * 4 * V(phase))
+Ri1 mixi i1 1k
+Ci1 i1 VSS {1 / (6.283185307179586 * 1000 * fin / 4)}
+Ri2 i1 i2 1k
+Ci2 i2 VSS {1 / (6.283185307179586 * 1000 * fin / 4)}
+Rq1 mixq q1 1k
+Cq1 q1 VSS {1 / (6.283185307179586 * 1000 * fin / 4)}
+Rq2 q1 q2 1k
+Cq2 q2 VSS {1 / (6.283185307179586 * 1000 * fin / 4)}
+
+* Adler's pull, a sine of the injection phase whatever the injected amplitude
+Bsinpsi sinpsi VSS V = -V(q2) / sqrt(V(i2) * V(i2) + V(q2) * V(q2) + 1e-8)
+
+* detune (% of the ring rate, positive for a fast free-running ring), smoothed for the lag
+Bdetune detune_raw VSS V = -100 * {half} * V(sinpsi) / ({fin} / 4)
+Rd1 detune_raw d1 1k
+Cd1 d1 VSS {1 / (6.283185307179586 * 1000 * fin / 40)}
+Rd2 d1 detune 1k
+Cd2 detune VSS {1 / (6.283185307179586 * 1000 * fin / 40)}
+
+* Stage 1 takes offset + slope * detune longer and stage 2 as much shorter,
+* so PH0 and PH4 lag the midpoint of their neighbours by that much.
+Blag lag VSS V = ({offset} + {slope} * V(detune)) * 1e-12 * {fin} / 4
+
+* Shape each phase from the ring phase, rising where the sine crosses zero upwards.
+Btap0 tap0_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - V(lag))) / {edge}))
+Btap1 tap1_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.125)) / {edge}))
+Btap2 tap2_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.25)) / {edge}))
+Btap3 tap3_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.375)) / {edge}))
+Btap4 tap4_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.5 - V(lag))) / {edge}))
+Btap5 tap5_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.625)) / {edge}))
+Btap6 tap6_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.75)) / {edge}))
+Btap7 tap7_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.875)) / {edge}))
+
+* Drive each tap through 1 kohm, as the flop's offset was measured, and each PH from its tap
+Rtap0 tap0_raw TAP0 1k
+Rtap1 tap1_raw TAP1 1k
+Rtap2 tap2_raw TAP2 1k
+Rtap3 tap3_raw TAP3 1k
+Rtap4 tap4_raw TAP4 1k
+Rtap5 tap5_raw TAP5 1k
+Rtap6 tap6_raw TAP6 1k
+Rtap7 tap7_raw TAP7 1k
+Bph0 PH0 VSS V = V(tap0_raw)
+Bph1 PH1 VSS V = V(tap1_raw)
+Bph2 PH2 VSS V = V(tap2_raw)
+Bph3 PH3 VSS V = V(tap3_raw)
+Bph4 PH4 VSS V = V(tap4_raw)
+Bph5 PH5 VSS V = V(tap5_raw)
+Bph6 PH6 VSS V = V(tap6_raw)
+Bph7 PH7 VSS V = V(tap7_raw)
+.ends ring_fitted

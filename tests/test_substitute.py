@@ -1,0 +1,213 @@
+# Tests of the substitute runs' measurements and the fitted behavioural ring
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alnyx import substitute
+from alnyx.measure import MeasureError, crossings
+from alnyx.model import Parameters
+from alnyx.modelbench import tap_lag
+from alnyx.waves import read_table
+
+CASES = Path(__file__).parent / "cases"
+FIN = 1.6e9
+RING_PERIOD = 4.0 / FIN
+DIVIDED = 8 * RING_PERIOD
+
+
+@pytest.fixture
+def params():
+    return Parameters.load(CASES / "model_tt.json")
+
+
+# Fitted ring settings
+
+def test_settings_follow_the_fit(params):
+    data = params.to_dict()
+    data["band_hz"][2][-1] = 1.2e8
+    params = Parameters.from_dict(data)
+    settings, end = substitute.ring_settings(params, 2, FIN)
+    assert settings["half"] == pytest.approx(params.half_lock_hz(FIN))
+    assert settings["shift"] == pytest.approx(1 + 0.01 * params.at("inj_shift_pct", FIN))
+    assert settings["offset"] == params.at("ring_offset_ps", FIN)
+    assert settings["slope"] == params.at("ring_slope_ps_per_pct", FIN)
+    assert [settings[f"f{index}"] for index in range(6)] == params.band_hz[2]
+    assert end == params.band_vctrl[-1]
+
+
+def test_stopped_point_extends_the_last_slope(params):
+    settings, end = substitute.ring_settings(params, 4, FIN)
+    curve = params.band_hz[4]
+    assert curve[-1] is None
+    slope = (curve[4] - curve[3]) / (params.band_vctrl[4] - params.band_vctrl[3])
+    assert settings["f5"] == pytest.approx(curve[4] + slope * (params.band_vctrl[5] - params.band_vctrl[4]))
+    assert end == params.band_vctrl[4]
+
+
+def test_curve_past_zero_fails(params):
+    data = params.to_dict()
+    data["band_hz"][4] = [6e8, 4e8, 2e8, 1e7, None, None]
+    with pytest.raises(MeasureError):
+        substitute.ring_settings(Parameters.from_dict(data), 4, FIN)
+
+
+def test_curve_of_wrong_length_fails(params):
+    data = params.to_dict()
+    data["band_vctrl"] = data["band_vctrl"][:5]
+    data["band_hz"] = [curve[:5] for curve in data["band_hz"]]
+    with pytest.raises(MeasureError):
+        substitute.ring_settings(Parameters.from_dict(data), 2, FIN)
+
+
+# Instances kept from the top level
+
+def test_tracking_sampler_is_the_one_on_the_pump():
+    line = substitute.tracking_instance(CASES / "substitute_top.spice")
+    assert line.split()[0] == "Xtrack"
+    assert "SAMPLE sampleb" in line
+
+
+def test_unwired_pump_fails():
+    with pytest.raises(MeasureError):
+        substitute.tracking_instance(CASES / "substitute_unwired.spice")
+
+
+def test_wire_loads_on_kept_nets_only():
+    names = [line.split()[0] for line in substitute.wire_loads(CASES / "substitute_top.spice")]
+    assert names == ["Cw_rxp", "Cw_vctrl", "Cw_up"]
+
+
+# Packets and counts
+
+def staircase(steps, ripple=2e-4, start=10e-9, lead=2e-9, points=40):
+    """VCTRL with a step inside each window and ring-rate ripple, sampled finely, and the window wave."""
+    t = np.arange(0.0, start + (len(steps) + 1) * DIVIDED, RING_PERIOD / points)
+    starts = start + lead + DIVIDED * np.arange(len(steps))
+    vctrl = 0.8 + ripple * np.sin(2 * np.pi * t / RING_PERIOD)
+    win = np.zeros_like(t)
+    for begin, step in zip(starts, steps):
+        vctrl += step * np.clip((t - begin) / RING_PERIOD, 0.0, 1.0)
+        win[(t >= begin) & (t < begin + RING_PERIOD)] = 1.8
+    return t, vctrl, win, starts
+
+
+def test_packet_steps_cancel_the_ripple():
+    steps = [40e-6, -35e-6, 50e-6]
+    t, vctrl, _, starts = staircase(steps)
+    found = substitute.packet_steps(t, vctrl, starts, RING_PERIOD)
+    assert found == pytest.approx(steps, abs=1e-6)
+
+
+def test_packet_too_near_the_end_fails():
+    t, vctrl, _, starts = staircase([40e-6])
+    with pytest.raises(MeasureError):
+        substitute.packet_steps(t, vctrl, starts + 2 * DIVIDED, RING_PERIOD)
+
+
+def edges(start, period, stop):
+    return np.arange(start, stop, period)
+
+
+def ten_cycle_inputs(steps, drop=None):
+    t, vctrl, win, _ = staircase(steps)
+    inputs = edges(0.1e-9, 1.0 / FIN, t[-1])
+    phases = [edges(0.3e-9 + number * RING_PERIOD / 8, RING_PERIOD, t[-1]) for number in range(8)]
+    if drop is not None:
+        phases[drop] = np.delete(phases[drop], 20)
+    return t, vctrl, win, inputs, phases
+
+
+def test_ten_cycles_count_and_packets():
+    steps = [40e-6] * 10
+    t, vctrl, win, inputs, phases = ten_cycle_inputs(steps)
+    found = substitute.ten_cycles(t, vctrl, win, inputs, phases, 1.8, 1e-9, RING_PERIOD)
+    assert found.steps == pytest.approx(steps, abs=1e-6)
+    assert found.bad_counts == 0
+    assert not found.reasons
+
+
+def test_missing_phase_edge_is_a_bad_count():
+    t, vctrl, win, inputs, phases = ten_cycle_inputs([40e-6] * 10, drop=3)
+    found = substitute.ten_cycles(t, vctrl, win, inputs, phases, 1.8, 1e-9, RING_PERIOD)
+    assert found.bad_counts == 1
+    assert "PH3" in found.reasons[0]
+
+
+def test_too_few_windows_fail():
+    t, vctrl, win, inputs, phases = ten_cycle_inputs([40e-6] * 9)
+    with pytest.raises(MeasureError):
+        substitute.ten_cycles(t, vctrl, win, inputs, phases, 1.8, 1e-9, RING_PERIOD)
+
+
+@pytest.mark.parametrize("detune, gain, sign", [(0.003, -7.6e8, 1), (-0.003, -7.6e8, -1),
+                                                (0.003, 7.6e8, -1), (-0.003, 7.6e8, 1)])
+def test_expected_sign(detune, gain, sign):
+    assert substitute.expected_sign(detune, gain) == sign
+
+
+def test_expected_sign_needs_a_detune():
+    with pytest.raises(MeasureError):
+        substitute.expected_sign(0.0, -7.6e8)
+
+
+def test_packet_verdict():
+    assert substitute.packet_verdict([40e-6, 38e-6], 1, 40e-6) == []
+    assert "wrong way" in substitute.packet_verdict([40e-6, -38e-6], 1, 40e-6)[0]
+    assert "wrong way" in substitute.packet_verdict([40e-6, -38e-6], -1, 40e-6)[0]
+    assert "under" in substitute.packet_verdict([40e-6, 10e-6], 1, 40e-6)[0]
+    assert substitute.packet_verdict([], 1, 40e-6) == ["no packets"]
+
+
+# The behavioural ring itself
+
+RING_DECK = """* ring_fitted at a held detune
+.include {ring}
+.option method=trap
+Vdd vdd 0 1.8
+Vinj inj 0 sin(1.3 0.15 1.6e9 0.1n)
+Vcm vcm 0 1.3
+Vv vctrl 0 0.8
+X1 inj vcm vctrl p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ring_fitted
++ fin=1.6e9 half={half} shift=1 offset=5 slope=-3
++ v0=0.7 f0={f0} v1=0.8 f1={f1} v2=0.85 f2=3.6e8 v3=0.9 f3=3.5e8 v4=0.95 f4=3.4e8 v5=1.0 f5=3.3e8
+.ic v(x1.drift)=0
+.control
+set wr_singlescale
+set wr_vecnames
+tran 12.5p 120n 0 12.5p
+wrdata ring.txt v(t0) v(t7) v(t1) v(p0)
+quit
+.endc
+.end
+"""
+
+
+def run_ring(folder, free_hz, half_hz):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the behavioural ring cannot be checked")
+    deck = RING_DECK.format(ring=substitute.RING, half=half_hz, f0=free_hz + 2e7, f1=free_hz)
+    (folder / "ring.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, check=True, capture_output=True)
+    table = read_table(folder / "ring.txt")
+    t = table["time"]
+    taps = {name: crossings(t, table[f"v({net})"], 0.9, hysteresis=0.2)
+            for name, net in (("tap0", "t0"), ("tap7", "t7"), ("tap1", "t1"), ("ph0", "p0"))}
+    return taps
+
+
+@pytest.mark.parametrize("detune_pct", [0.25, -0.25])
+def test_ring_locks_with_the_fitted_lag(tmp_path, detune_pct):
+    taps = run_ring(tmp_path, 4e8 * (1 + detune_pct / 100), 16e6)
+    late = taps["ph0"][taps["ph0"] > 60e-9]
+    assert (late.size - 1) / (late[-1] - late[0]) == pytest.approx(4e8, rel=1e-4)
+    assert 1e12 * tap_lag(taps, 60e-9, 120e-9) == pytest.approx(5 - 3 * detune_pct, abs=0.3)
+
+
+def test_ring_beyond_its_range_does_not_lock(tmp_path):
+    taps = run_ring(tmp_path, 4.2e8, 4e6)
+    late = taps["ph0"][taps["ph0"] > 60e-9]
+    assert abs((late.size - 1) / (late[-1] - late[0]) / 4e8 - 1) > 0.02
