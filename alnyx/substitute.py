@@ -240,10 +240,6 @@ def packet_verdict(steps, sign, packet_v, share=0.5):
     return reasons
 
 
-def centre_gain(params, band, vctrl):
-    return model.BandCurve(params.band_vctrl, params.band_hz[band]).gain(vctrl)
-
-
 def model_settling(calibration, detune, phase_deg, hold_s, run_s=4e-6, band_v=0.25e-3, seed=3):
     """Time at which the model's VCTRL and injection phase settle from the same start, by the run's criteria.
 

@@ -371,8 +371,8 @@ def run_settling(settling, vcentre, gain, stop, error_deg, detune):
     inputs, ring = settling.edges(table)
     phase_edges = [crossings(t, table[f"v({name})"], vdd / 2, hysteresis=0.2) for name in PHASES]
     vctrl = table["v(vctrl)"]
-    if vctrl.max() > settling.curve_end:
-        raise MeasureError(f"VCTRL reached {vctrl.max():.4f} V, past the last point of the fitted band curve")
+    if vctrl.max() > settling.curve_end or vctrl.min() < settling.settings["v0"]:
+        raise MeasureError(f"VCTRL spanned {vctrl.min():.4f} to {vctrl.max():.4f} V, beyond the fitted band curve")
     result, vctrl_settling = settled_lock(t, inputs, ring, phase_edges, vctrl, table["v(sample)"], vdd, stop)
     settling_s = max(result.settling_s, vctrl_settling)
     reasons = list(result.reasons)
@@ -575,7 +575,7 @@ def bench_cpu():
 
 def plain_corner(args):
     """A corner for runs outside signoff: the kit's library or none."""
-    folder = Path(args.folder)
+    folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     lines = [f".temp {args.temp:g}", f".param vdd={args.vdd:g}"]
