@@ -48,10 +48,29 @@ def gain_at(points, curve, vctrl):
     points = np.asarray(points, dtype=float)
     curve = np.asarray(curve, dtype=float)
     valid = ~np.isnan(curve)
-    if valid.sum() < 3:
+    if valid.sum() < 2:
         return float("nan")
     slope = np.gradient(curve[valid], points[valid])
     return float(np.interp(vctrl, points[valid], slope))
+
+
+def settled_frequency(edges, settle, stop):
+    """Ring frequency from the rising edges between settle and stop.
+
+    Returns (frequency, ceiling). With two or more edges in the window the
+    frequency is their mean rate and the ceiling is None. With fewer, the
+    period must exceed half the window, so the frequency is None and the
+    ceiling 2 / (stop - settle) bounds it from above.
+    """
+    if not stop > settle:
+        raise MeasureError(f"empty window from {settle:g} to {stop:g} s")
+    edges = np.asarray(edges, dtype=float)
+    if edges.size and np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    inside = edges[(edges >= settle) & (edges <= stop)]
+    if inside.size < 2:
+        return None, 2.0 / (stop - settle)
+    return float((inside.size - 1) / (inside[-1] - inside[0])), None
 
 
 def supply_sensitivity(edges, frequency, amplitude):

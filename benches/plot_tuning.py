@@ -29,9 +29,10 @@ def main():
             raise SystemExit(f"plot_tuning: {path} holds no rows")
         vctrl = [float(row["vctrl_v"]) for row in rows]
         for band in range(8):
-            values = [float(row[f"band{band}_mhz"]) for row in rows]
+            # Leave out points too slow for the bench's window
+            pairs = [(x, float(row[f"band{band}_mhz"])) for x, row in zip(vctrl, rows) if row[f"band{band}_mhz"]]
             label = f"band {band}" if number == 0 else None
-            axis.plot(vctrl, values, styles[number % 3], color=f"C{band}", label=label)
+            axis.plot([x for x, _ in pairs], [y for _, y in pairs], styles[number % 3] + "o", color=f"C{band}", label=label, markersize=3)
     axis.axhspan(300, 400, color="0.92", zorder=0)
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("free-running ring frequency (MHz)")

@@ -5,6 +5,7 @@ import argparse
 import csv
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,22 +15,42 @@ sys.path.insert(0, str(ROOT))
 
 from alnyx.measure import MeasureError, crossings  # noqa: E402
 from alnyx.spice import Corner, SimulationError, run_deck  # noqa: E402
-from alnyx.tuning import band_overlap_pct, coverage, gain_at, supply_sensitivity  # noqa: E402
+from alnyx.tuning import band_overlap_pct, coverage, gain_at, settled_frequency, supply_sensitivity  # noqa: E402
 from alnyx.waves import WaveformError, read_table  # noqa: E402
 
 # The low-threshold loads keep the ring running to 1.1 V at tt, and the wider range
 # lets a band hold its frequency from 1.71 to 1.89 V
 VCTRL_LOW = 0.60
 VCTRL_HIGH = 1.10
-VCTRL_STEP = 0.05
+VCTRL_POINTS = (VCTRL_LOW, 0.5 * (VCTRL_LOW + VCTRL_HIGH), VCTRL_HIGH)
 RING_LOW = 300e6
 RING_HIGH = 400e6
-FREE_RUN = 30e-9
 STEP = 20e-12
+
+# Free-running windows (settle, stop). Measured at stage 1, the ring's mean
+# frequency over the survey window lies within 0.4% of its final value, and over
+# the fine window within 0.1%, in the slowest case found (ss, band 2, -40 C).
+SURVEY = (4e-9, 11e-9)
+LONG = (6e-9, 24e-9)
+FINE = (10e-9, 20e-9)
+SLOW_END = (6e-9, 14e-9)
+HOLD_TEMPS = (-40, 125)
 
 
 def say(text):
     print(f"ring: {text}", flush=True)
+
+
+@dataclass
+class FreeRun:
+    band: int
+    vctrl: float
+    vdd: float
+    temp: float
+    window: tuple
+    frequency: float = None
+    ceiling: float = None
+    period: float = None
 
 
 def ring_deck(corner, netlist, body, control):
@@ -75,49 +96,116 @@ quit
 """
 
 
-def band_levels(corner, band):
-    return "\n".join(f"alter vband{bit} dc = {corner.vdd * (band >> bit & 1):g}" for bit in range(3))
+def band_levels(vdd, band):
+    return "\n".join(f"alter vband{bit} dc = {vdd * (band >> bit & 1):g}" for bit in range(3))
+
+
+def free_run(corner, netlist, folder, name, runs):
+    """Run each free-running point in one deck and fill in its frequency or ceiling."""
+    body = f"Vdd vdd 0 {corner.vdd:g}\nVvctrl vctrl 0 {VCTRL_LOW:g}"
+    control = []
+    outputs = []
+    for number, run in enumerate(runs):
+        output = f"{name}_{number}.txt"
+        control += [
+            f"option temp={run.temp:g}",
+            f"alter vdd dc = {run.vdd:g}",
+            band_levels(run.vdd, run.band),
+            f"alter vvctrl dc = {run.vctrl:g}",
+            f"tran {STEP:g} {run.window[1]:g} 0 {STEP:g}",
+            f"wrdata {output} v(ph0) v(s1p) v(s1n)",
+            "destroy all",
+        ]
+        outputs.append(output)
+    cpu = run_deck(ring_deck(corner, netlist, body, "\n".join(control)), folder, name, outputs)
+
+    # Take the rate at stage 1, whose crossings settle faster than the buffer's bias,
+    # and count the point only if PH0 toggles as well
+    for run, output in zip(runs, outputs):
+        wave = read_table(folder / output, required=["v(ph0)", "v(s1p)", "v(s1n)"])
+        edges = crossings(wave["time"], wave["v(s1p)"] - wave["v(s1n)"], 0.0, hysteresis=0.1)
+        run.frequency, run.ceiling = settled_frequency(edges, *run.window)
+        run.period = float(np.diff(edges)[-1]) if edges.size >= 2 else None
+        edges = crossings(wave["time"], wave["v(ph0)"], run.vdd / 2, hysteresis=0.3)
+        toggles, ceiling = settled_frequency(edges, *run.window)
+        if toggles is None:
+            run.frequency, run.ceiling = None, ceiling
+    return cpu
 
 
 def sweep(corner, netlist, folder):
-    """Free-running frequency for every band over the VCTRL range."""
-    points = np.round(np.arange(VCTRL_LOW, VCTRL_HIGH + 1e-9, VCTRL_STEP), 3)
-    body = f"Vdd vdd 0 {corner.vdd:g}\nVvctrl vctrl 0 {points[0]:g}"
+    """Free-running frequency of every band at the ends and middle of the VCTRL range.
+
+    Every point first runs for the survey window. A point too slow for it is
+    rerun for the long window if it sets the middle or top of a band, the
+    lowest frequency of the slowest band, or the slow end of the band that may
+    pass 300 or 400 MHz nearest below mid-range. Otherwise only its ceiling is
+    kept, which the coverage and overlap figures use as the band's low end, so
+    both err on the safe side.
+    """
+    points = np.array(VCTRL_POINTS)
+    runs = [FreeRun(band, vctrl, corner.vdd, corner.temp, SURVEY) for band in range(8) for vctrl in points]
+    cpu = free_run(corner, netlist, folder, "survey", runs)
+
+    # Rerun a slow point where a row needs its value
+    middle = {run.band: run.frequency or 0.0 for run in runs if run.vctrl == VCTRL_POINTS[1]}
+    needed = {7}
+    for target in (RING_LOW, RING_HIGH):
+        above = [band for band in range(8) if middle[band] > target]
+        if above:
+            needed.add(min(above, key=lambda band: middle[band]))
+    slow = [run for run in runs if run.frequency is None and (run.vctrl < VCTRL_HIGH or run.band in needed)]
+    if slow:
+        # Stop once two and a half periods of the kick's estimate have passed the settling time
+        for run in slow:
+            stop = LONG[1] if run.period is None else min(LONG[1], LONG[0] + 2.5 * run.period)
+            run.window = (LONG[0], stop)
+        say(f"{len(slow)} slow points rerun for up to {LONG[1] * 1e9:.0f} ns")
+        cpu += free_run(corner, netlist, folder, "survey_long", slow)
+
     table = np.full((8, points.size), np.nan)
-    cpu = 0.0
+    ceiling = np.full((8, points.size), np.nan)
+    for run in runs:
+        index = int(np.flatnonzero(np.isclose(points, run.vctrl))[0])
+        if run.frequency is not None:
+            table[run.band, index] = run.frequency
+        else:
+            ceiling[run.band, index] = run.ceiling
     for band in range(8):
-        control = [band_levels(corner, band)]
-        for index, vctrl in enumerate(points):
-            control += [
-                f"alter vvctrl dc = {vctrl:g}",
-                f"tran {STEP:g} {FREE_RUN:g} 0 {STEP:g}",
-                f"wrdata b{band}_{index}.txt v(ph0)",
-                "destroy all",
-            ]
-        outputs = [f"b{band}_{index}.txt" for index in range(points.size)]
-        cpu += run_deck(ring_deck(corner, netlist, body, "\n".join(control)), folder, f"band{band}", outputs)
-        for index, name in enumerate(outputs):
-            wave = read_table(folder / name, required=["v(ph0)"])
-            edges = crossings(wave["time"], wave["v(ph0)"], corner.vdd / 2, hysteresis=0.3)
-            edges = edges[edges > FREE_RUN / 2]
-            if edges.size >= 3:
-                table[band, index] = (edges.size - 1) / (edges[-1] - edges[0])
-        shown = ", ".join("-" if np.isnan(f) else f"{f / 1e6:.0f}" for f in table[band])
-        say(f"band {band} (MHz over VCTRL {VCTRL_LOW} to {VCTRL_HIGH} V): {shown}")
-    return points, table, cpu
+        shown = ", ".join(
+            f"{table[band, index] / 1e6:.0f}" if not np.isnan(table[band, index]) else f"<{ceiling[band, index] / 1e6:.0f}"
+            for index in range(points.size)
+        )
+        say(f"band {band} (MHz at VCTRL {', '.join(f'{point:g}' for point in points)} V): {shown}")
+    return points, table, ceiling, cpu
 
 
-def ripple_run(corner, netlist, folder, band, vctrl, amplitude=0.02, frequency=10e6, cycles=3):
+def refine(corner, netlist, folder, points, table, target):
+    """Band and VCTRL for target, with one secant step from a fine run at the survey's estimate."""
+    band, vctrl = pick(points, table, target)
+    run = FreeRun(band, vctrl, corner.vdd, corner.temp, FINE)
+    cpu = free_run(corner, netlist, folder, "refine", [run])
+    if run.frequency is None:
+        raise MeasureError(f"band {band} does not run at {vctrl:.4f} V")
+    valid = ~np.isnan(table[band])
+    nearest = np.flatnonzero(valid)[np.argmin(np.abs(points[valid] - vctrl))]
+    slope = (run.frequency - table[band, nearest]) / (vctrl - points[nearest])
+    refined = vctrl + (target - run.frequency) / slope
+    say(f"band {band} runs at {run.frequency / 1e6:.2f} MHz at {vctrl:.4f} V, so {target / 1e6:.0f} MHz lies at {refined:.4f} V")
+    return band, refined, cpu
+
+
+def ripple_run(corner, netlist, folder, band, vctrl, amplitude=0.02, frequency=10e6, cycles=2, lead=40e-9):
     """Ring frequency under supply ripple, with VCTRL on the filter capacitor to VDD.
 
     The ring's own figure is taken at the differential zero crossings of stage 1,
     because the phase buffer's delay also moves with the supply and belongs to its
     own budget line. The figure at PH0 is returned beside it.
     """
-    stop = cycles / frequency + 50e-9
+    stop = cycles / frequency + lead
     body = "\n".join(
         [
-            f"Vdd vdd 0 dc {corner.vdd:g} sin({corner.vdd:g} {amplitude:g} {frequency:g} 50n)",
+            f"Vdd vdd 0 dc {corner.vdd:g} sin({corner.vdd:g} {amplitude:g} {frequency:g} {lead:g})",
             f"Vvctrl vset 0 {vctrl:.5f}",
             "Rvctrl vset vctrl 10meg",
             "Cfilter vctrl vdd 5p",
@@ -125,7 +213,7 @@ def ripple_run(corner, netlist, folder, band, vctrl, amplitude=0.02, frequency=1
     )
     control = "\n".join(
         [
-            band_levels(corner, band),
+            band_levels(corner.vdd, band),
             f"tran {STEP:g} {stop:g} 0 {STEP:g}",
             "wrdata ripple.txt v(ph0) v(s1p) v(s1n)",
         ]
@@ -135,58 +223,47 @@ def ripple_run(corner, netlist, folder, band, vctrl, amplitude=0.02, frequency=1
 
     # Ring nodes
     edges = crossings(wave["time"], wave["v(s1p)"] - wave["v(s1n)"], 0.0, hysteresis=0.1)
-    ring = supply_sensitivity(edges[edges > 50e-9], frequency, amplitude)
+    edges = edges[edges > lead]
+    ring = supply_sensitivity(edges, frequency, amplitude)
+    say(f"ripple run at {(edges.size - 1) / (edges[-1] - edges[0]) / 1e6:.1f} MHz mean")
 
     # Phase buffer output
     edges = crossings(wave["time"], wave["v(ph0)"], corner.vdd / 2, hysteresis=0.3)
-    buffered = supply_sensitivity(edges[edges > 50e-9], frequency, amplitude)
+    buffered = supply_sensitivity(edges[edges > lead], frequency, amplitude)
     return ring, buffered, cpu
 
 
-def band_hold(corner, netlist, folder, points, table, temps=(-40, 125), supplies=(1.71, 1.89)):
+def band_hold(corner, netlist, folder, points, table):
     """Margin by which a band chosen here still reaches its frequency at the range's extremes.
 
-    For 300 and 400 MHz the band is chosen at this corner, then both ends of
-    the VCTRL range are run at each temperature and supply extreme. The margin
-    is the distance of the target inside that span, as a share of the target;
-    a target outside gives a negative margin.
+    For 300 and 400 MHz the band is chosen at this corner. At each temperature
+    extreme the fast end of the VCTRL range runs at 1.71 V and the slow end at
+    1.89 V, because the ring runs on VDD minus VCTRL and so is slowest at the
+    low supply and fastest at the high one. The margin is the distance of the
+    target inside that span, as a share of the target, and a target outside
+    gives a negative margin. A slow end too slow for the window counts at its
+    ceiling, which can only shrink the margin.
     """
-    body = f"Vdd vdd 0 {corner.vdd:g}\nVvctrl vctrl 0 {VCTRL_LOW:g}"
+    chosen = {target: pick(points, table, target)[0] for target in (RING_LOW, RING_HIGH)}
+    runs = []
+    for band in sorted(set(chosen.values())):
+        for temp in HOLD_TEMPS:
+            runs.append(FreeRun(band, VCTRL_LOW, 1.71, temp, FINE))
+            runs.append(FreeRun(band, VCTRL_HIGH, 1.89, temp, SLOW_END))
+    cpu = free_run(corner, netlist, folder, "hold", runs)
+
     worst = float("inf")
-    cpu = 0.0
-    for target in (RING_LOW, RING_HIGH):
-        band, _ = pick(points, table, target)
-        control = [band_levels(corner, band)]
-        outputs = []
-        for temp in temps:
-            for vdd in supplies:
-                for end, vctrl in (("fast", VCTRL_LOW), ("slow", VCTRL_HIGH)):
-                    name = f"hold_{target / 1e6:.0f}_{temp}_{vdd}_{end}.txt"
-                    control += [
-                        f"option temp={temp}",
-                        f"alter vdd dc = {vdd:g}",
-                        f"alter vvctrl dc = {vctrl:g}",
-                        f"tran {STEP:g} {FREE_RUN:g} 0 {STEP:g}",
-                        f"wrdata {name} v(ph0)",
-                        "destroy all",
-                    ]
-                    outputs.append((name, temp, vdd, end))
-        deck_name = f"hold_{target / 1e6:.0f}"
-        text = ring_deck(corner, netlist, body, "\n".join(control))
-        cpu += run_deck(text, folder, deck_name, [name for name, *_ in outputs])
-        spans = {}
-        for name, temp, vdd, end in outputs:
-            wave = read_table(folder / name, required=["v(ph0)"])
-            edges = crossings(wave["time"], wave["v(ph0)"], vdd / 2, hysteresis=0.3)
-            edges = edges[edges > FREE_RUN / 2]
-            # A ring that stops at the slow end covers every lower frequency
-            value = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else 0.0
-            spans.setdefault((temp, vdd), {})[end] = value
-        for (temp, vdd), span in spans.items():
-            margin = 100.0 * min(span["fast"] - target, target - span["slow"]) / target
+    for target, band in chosen.items():
+        for temp in HOLD_TEMPS:
+            fast, slow = [run for run in runs if run.band == band and run.temp == temp]
+            if fast.frequency is None:
+                raise MeasureError(f"band {band} at {VCTRL_LOW} V, {temp} C, 1.71 V is below {fast.ceiling / 1e6:.0f} MHz")
+            slow_value = slow.frequency if slow.frequency is not None else slow.ceiling
+            margin = 100.0 * min(fast.frequency - target, target - slow_value) / target
+            shown = f"{slow_value / 1e6:.0f}" if slow.frequency is not None else f"below {slow_value / 1e6:.0f}"
             say(
-                f"band {band} for {target / 1e6:.0f} MHz at {temp} C, {vdd} V spans "
-                f"{span['slow'] / 1e6:.0f} to {span['fast'] / 1e6:.0f} MHz, margin {margin:.1f}%"
+                f"band {band} for {target / 1e6:.0f} MHz at {temp} C spans {shown} MHz (1.89 V) "
+                f"to {fast.frequency / 1e6:.0f} MHz (1.71 V), margin {margin:.1f}%"
             )
             worst = min(worst, margin)
     return worst, cpu
@@ -197,7 +274,9 @@ def write_curves(folder, points, table):
         writer = csv.writer(handle)
         writer.writerow(["vctrl_v"] + [f"band{band}_mhz" for band in range(8)])
         for index, vctrl in enumerate(points):
-            writer.writerow([f"{vctrl:g}"] + [f"{table[band, index] / 1e6:.3f}" for band in range(8)])
+            writer.writerow(
+                [f"{vctrl:g}"] + ["" if np.isnan(table[band, index]) else f"{table[band, index] / 1e6:.3f}" for band in range(8)]
+            )
 
 
 def main():
@@ -210,17 +289,24 @@ def main():
 
     try:
         say(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C")
-        points, table, cpu = sweep(corner, corner.netlist, folder)
+        points, table, ceiling, sweep_cpu = sweep(corner, corner.netlist, folder)
+        say(f"sweep took {sweep_cpu:.0f} s of CPU")
         write_curves(folder, points, table)
-        low, high = coverage(table)
-        overlap = band_overlap_pct(table, RING_LOW, RING_HIGH)
-        gains = [gain_at(points, table[band], (VCTRL_LOW + VCTRL_HIGH) / 2) for band in range(8)]
+
+        # Count a band's unmeasured low end at its ceiling
+        bounded = np.where(np.isnan(table), ceiling, table)
+        low, high = coverage(bounded)
+        overlap = band_overlap_pct(bounded, RING_LOW, RING_HIGH)
+        gains = [gain_at(points, table[band], VCTRL_POINTS[1]) for band in range(8)]
 
         # Take the band and VCTRL that give 400 MHz for the ripple run
-        band, vctrl = pick(points, table, RING_HIGH)
-        say(f"ripple run in band {band} at {vctrl:.4f} V")
+        band, vctrl, refine_cpu = refine(corner, corner.netlist, folder, points, table, RING_HIGH)
         sensitivity, buffered, ripple_cpu = ripple_run(corner, corner.netlist, folder, band, vctrl)
+        ripple_cpu += refine_cpu
+        say(f"ripple run in band {band} at {vctrl:.4f} V took {ripple_cpu:.0f} s of CPU with its fine run")
+
         hold_margin, hold_cpu = band_hold(corner, corner.netlist, folder, points, table)
+        say(f"hold runs took {hold_cpu:.0f} s of CPU")
     except (SimulationError, WaveformError, MeasureError) as error:
         print(f"ring: failed: {error}", file=sys.stderr)
         return 1
@@ -232,7 +318,7 @@ def main():
         "supply_mhz_per_v": sensitivity / 1e6,
         "supply_ph0_mhz_per_v": buffered / 1e6,
         "band_hold_pct": hold_margin,
-        "cpu_s": cpu + ripple_cpu + hold_cpu,
+        "cpu_s": sweep_cpu + ripple_cpu + hold_cpu,
     }
     for band, gain in enumerate(gains):
         figures[f"gain_band{band}_mhz_per_v"] = gain / 1e6

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from alnyx.measure import MeasureError
-from alnyx.tuning import band_overlap_pct, band_ranges, coverage, gain_at, supply_sensitivity
+from alnyx.tuning import band_overlap_pct, band_ranges, coverage, gain_at, settled_frequency, supply_sensitivity
 
 POINTS = np.linspace(0.6, 1.3, 15)
 
@@ -67,6 +67,57 @@ def test_gain_sign_and_scale():
     assert gain_at(POINTS, linear_bands([400e6])[0], 0.95) == pytest.approx(-100e6)
     assert gain_at(POINTS, linear_bands([400e6], gain=-200e6)[0], 0.95) == pytest.approx(-200e6)
     assert gain_at(POINTS, linear_bands([400e6], gain=50e6)[0], 0.95) == pytest.approx(50e6)
+
+
+def test_gain_from_two_points_is_their_chord():
+    points = np.array([0.6, 0.85, 1.1])
+    curve = np.array([600e6, 400e6, np.nan])
+    assert gain_at(points, curve, 0.85) == pytest.approx(-800e6)
+    assert np.isnan(gain_at(points, np.array([600e6, np.nan, np.nan]), 0.85))
+
+
+def settling_edges(final, stop, error=0.02, decay=2e-9, start=1e-9):
+    """Rising edges of a ring that starts fast by error and settles to final."""
+    t = np.linspace(0, stop, 400001)
+    rate = final * (1 + error * np.exp(-t / decay))
+    phase = np.concatenate([[0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(t))])
+    index = np.flatnonzero(np.diff(np.floor(phase + final * start)) > 0)
+    return t[index]
+
+
+@pytest.mark.parametrize("final", [400e6, 1.1e9])
+def test_settled_frequency_skips_the_kick(final):
+    edges = settling_edges(final, 30e-9)
+    value, ceiling = settled_frequency(edges, 12e-9, 30e-9)
+    assert ceiling is None
+    assert value == pytest.approx(final, rel=5e-4)
+    early, _ = settled_frequency(edges, 0.0, 30e-9)
+    assert early > value
+
+
+def test_settled_frequency_of_a_slow_ring_gives_a_true_ceiling():
+    # 180 MHz shows one edge in a 7 ns window at most, 300 MHz at least two
+    for offset in np.linspace(0, 5.5e-9, 12):
+        slow = offset + np.arange(10) / 180e6
+        value, ceiling = settled_frequency(slow, 5e-9, 12e-9)
+        if value is None:
+            assert ceiling == pytest.approx(2 / 7e-9)
+            assert 180e6 < ceiling
+        fast = offset + np.arange(10) / 300e6
+        value, ceiling = settled_frequency(fast, 5e-9, 12e-9)
+        assert ceiling is None and value == pytest.approx(300e6)
+
+
+def test_settled_frequency_of_a_stopped_ring():
+    value, ceiling = settled_frequency(np.array([]), 5e-9, 12e-9)
+    assert value is None and ceiling == pytest.approx(2 / 7e-9)
+
+
+def test_settled_frequency_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        settled_frequency(np.array([3e-9, 2e-9, 9e-9, 11e-9]), 1e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        settled_frequency(np.arange(5) * 2.5e-9, 12e-9, 5e-9)
 
 
 def edges_under_ripple(deviation, ripple=10e6, centre=400e6, stop=300e-9):
