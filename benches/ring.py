@@ -53,8 +53,11 @@ class FreeRun:
     period: float = None
 
 
-def ring_deck(corner, netlist, body, control):
-    """The ring with its receiver, bias and eight phase buffers, VCTRL from the bench."""
+def ring_deck(corner, netlist, body, control, bands=None):
+    """The ring with its receiver, bias and eight phase buffers, VCTRL from the bench.
+
+    bands replaces the band-bit sources, which otherwise sit at 0 V until altered.
+    """
     buffers = []
     for number, (plus, minus) in enumerate(
         [("s1p", "s1n"), ("s2p", "s2n"), ("s3p", "s3n"), ("s4p", "s4n"),
@@ -78,9 +81,7 @@ Xrx ckp ckn ibias rxp rxn vcm nbias vdd 0 cml_rx
 * ring with injection gated off
 Xring rxp vcm inj_en band0 band1 band2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring
 Vinj_en inj_en 0 0
-Vband0 band0 0 0
-Vband1 band1 0 0
-Vband2 band2 0 0
+{bands or chr(10).join(f"Vband{bit} band{bit} 0 0" for bit in range(3))}
 
 * phase buffers at their loads
 {chr(10).join(buffers)}
@@ -203,22 +204,28 @@ def ripple_run(corner, netlist, folder, band, vctrl, amplitude=0.02, frequency=1
     own budget line. The figure at PH0 is returned beside it.
     """
     stop = cycles / frequency + lead
+    ripple = f"sin({corner.vdd:g} {amplitude:g} {frequency:g} {lead:g})"
     body = "\n".join(
         [
-            f"Vdd vdd 0 dc {corner.vdd:g} sin({corner.vdd:g} {amplitude:g} {frequency:g} {lead:g})",
+            f"Vdd vdd 0 dc {corner.vdd:g} {ripple}",
             f"Vvctrl vset 0 {vctrl:.5f}",
             "Rvctrl vset vctrl 10meg",
             "Cfilter vctrl vdd 5p",
         ]
     )
+
+    # Band bits that are set follow VDD, as the logic's outputs do
+    bands = "\n".join(
+        f"Vband{bit} band{bit} 0 dc {corner.vdd:g} {ripple}" if band >> bit & 1 else f"Vband{bit} band{bit} 0 0"
+        for bit in range(3)
+    )
     control = "\n".join(
         [
-            band_levels(corner.vdd, band),
             f"tran {STEP:g} {stop:g} 0 {STEP:g}",
             "wrdata ripple.txt v(ph0) v(s1p) v(s1n)",
         ]
     )
-    cpu = run_deck(ring_deck(corner, netlist, body, control), folder, "ripple", ["ripple.txt"])
+    cpu = run_deck(ring_deck(corner, netlist, body, control, bands), folder, "ripple", ["ripple.txt"])
     wave = read_table(folder / "ripple.txt", required=["v(ph0)", "v(s1p)", "v(s1n)"])
 
     # Ring nodes

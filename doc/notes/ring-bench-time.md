@@ -47,4 +47,4 @@ The runs below are `signoff sim signoff/alnyx.toml ring --corner tt|ss|ff` on th
 | ring_supply | 18.5 MHz/V | 15.1 MHz/V | 14.7 MHz/V | 18.0 / 15.7 / 14.7 MHz/V |
 | at PH0 | 33.7 MHz/V | 27.9 MHz/V | 28.2 MHz/V | 33 / 28 / 28 MHz/V |
 
-input_range_low at tt and ss is now the 111 MHz bound of band 7 at 1.10 V, below which that band still runs or stops. The old bench could not measure under 133 MHz and took the lowest point it could measure. band_overlap is lower because a band's slow end under 286 MHz now counts at that bound, so it is a lower bound of the overlap. The ripple run is at the same band and within 1 mV of the same VCTRL as before at every corner (band 3 at 0.8666 V, band 2 at 0.7923 V, band 7 at 0.8368 V).
+input_range_low at tt and ss is now the 111 MHz bound of band 7 at 1.10 V, below which that band still runs or stops. The old bench could not measure under 133 MHz and took the lowest point it could measure. band_overlap is lower because a band's slow end under 286 MHz now counts at that bound, so it is a lower bound of the overlap. The ripple figures in this table still hold the band bits at a fixed level, as the old bench did. The ripple run now drives the set bits from the rippling supply, and its figures with that change are in the note on the ring's supply sensitivity. The ripple run is at the same band and within 1 mV of the same VCTRL as before at every corner (band 3 at 0.8666 V, band 2 at 0.7923 V, band 7 at 0.8368 V).

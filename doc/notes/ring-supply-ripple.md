@@ -40,9 +40,9 @@ The static figure is mostly the amplifier's offset, which moved by 0.19 mV for t
 
 The phase buffer adds its own term. In the tt run with VCMR its delay from the stage 1 crossing to PH0 was 438 ps and moved by 15 ps peak (30 ps peak-to-peak) for 20 mV, about 750 ps/V. That alone exceeds the 6 ps line of the deterministic jitter budget for the output buffers, and it is a property of the phase buffer, not of the ring.
 
-## Status
+## Band bits held at a fixed level
 
-The ring bench gives these figures for the ring with the folded-cascode amplifier at 40 uA and VCMR (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic).
+With the band bits held at the corner's supply, the ring bench gave these figures for the ring with the folded-cascode amplifier at 40 uA and VCMR (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic).
 
 | corner | band, VCTRL | stage 1 nodes | PH0 |
 | --- | --- | --- | --- |
@@ -61,4 +61,63 @@ Two more scratch runs at tt, band 3 and 0.866 V, where the bench puts 400 MHz, s
 
 In the static run the amplifier's offset moved by only 0.07 mV (about 3 MHz/V), so most of the term comes from the ring stage itself at a fixed load drive. The tail's output conductance was a candidate, because in the ripple runs the tail node of stage 2 moved 17.3 mV for 20 mV while the replica's tail node follows REP. Tails and injector sources of W=8 L=1 (replica W=4 L=1) made it worse, -30.3 MHz/V static and 27.9 MHz/V in the ripple run at the same point, so the tails were left at W=4 L=0.5 and the cause is still open. The device junctions are not the cause either: the same static run with every junction area and perimeter of the ring set to zero gave -22.4 MHz/V. What remains to separate are the gate capacitances of the input pairs, the band bank's switches and capacitor plates, and the phase buffer inputs.
 
-The ring misses 10 MHz/V at every corner. Note that the tt scratch run in band 2 at 0.85 V gave 6.4 MHz/V, so the figure also depends on the band and VCTRL that the bench picks. You should rerun the ripple run at ss in bands 0 to 3 after any change to the ring stage or the phase buffer, and next look at the buffer's input bias (a bias that follows VDD at 10 MHz, or a lower coupling into the ring) and at the stage's common-mode response in the fast bands, where the swing no longer settles to the replica level. The phase buffer's own 750 ps/V is the larger term at PH0 and is a matter for the buffer.
+## Where the residual comes from
+
+A static test separates the terms. Each scratch run takes the ring bench's deck at the band and VCTRL where the bench puts 400 MHz, runs it twice for 50 ns, the second time with VDD and VCTRL 50 mV higher, and takes the frequency at stage 1 from 15 ns on. In the last three columns the ground terminal of one group of devices is raised with VDD as well, so that group no longer sees the step, and its share is the difference from the first column. The band bits stay at the corner's supply in these runs.
+
+| corner, band, VCTRL | whole deck | buffer grounds raised | band switch sources and bodies raised | input pair bodies raised |
+| --- | --- | --- | --- | --- |
+| tt, band 3, 0.866 V | -21.8 MHz/V | +8.2 MHz/V | -15.1 MHz/V | -35.1 MHz/V |
+| ss, band 2, 0.792 V | +5.0 MHz/V | +19.8 MHz/V | +22.5 MHz/V | -5.5 MHz/V |
+| ff, band 7, 0.837 V | -11.9 MHz/V | +10.3 MHz/V | -7.7 MHz/V | not run |
+
+The phase buffers take -30, -15 and -22 MHz/V at tt, ss and ff, the bodies of the input pairs +13 and +10.5 MHz/V at tt and ss, and the band switches -6.7, -17.5 and -4.2 MHz/V. Raising the ring's wire capacitors with VDD changed nothing (-21.7 MHz/V at tt). The terms are large, of both signs and of different weight at each corner, which is why the residual stays between 15 and 18 MHz/V with an in-phase part whose sign changes.
+
+The band switch term is the gate drive of the switches that are on, because raising their sources lowered it. In the chip the logic drives the band bits from VDD, so their gate drive rises with VDD instead. With the bits raised with VDD the whole-deck figure went from -21.8 to -29.3 MHz/V at tt and from +5.0 to -10.9 MHz/V at ss, and the ripple run of the ring bench now drives every set bit from the rippling supply.
+
+The bottom plates of the switches that are off swing below ground, from -0.48 to +0.26 V at tt (band 3, bit 2) and from -0.43 to +0.25 V at ss (band 2, bits 0 and 2), so those switches conduct at the bottom of every cycle. Holding every plate up through an ideal 20 Mohm to VDD moved the static figure only from -21.8 to -20.8 MHz/V at tt and from +5.0 to +6.8 MHz/V at ss, so this is not the cause, although the plates should still be biased when the bank is drawn.
+
+The buffer term is the Miller charge of the buffer's first inverter. Its output swings from rail to rail, so the charge that its gate-drain capacitance draws through the 11 fF coupling capacitor at every ring edge grows with VDD. Ideal capacitors from gate_p to sense_n and from gate_n to sense_p, which return the opposite charge, show this.
+
+| buffer change, band bits at the corner's supply unless named | tt, band 3, 0.866 V | ss, band 2, 0.792 V | free-running at tt |
+| --- | --- | --- | --- |
+| none | -21.8 MHz/V | +5.0 MHz/V | 400.2 MHz |
+| coupling capacitor halved (couple=1.6) | -32.6 MHz/V | not run | 392.0 MHz |
+| 1 fF neutralizing capacitors | +47.0 MHz/V | not run | 407.8 MHz |
+| none, band bits on VDD | -29.3 MHz/V | -10.9 MHz/V | 400.2 MHz |
+| 0.4 fF neutralizing capacitors, band bits on VDD | +2.3 MHz/V | +12.9 MHz/V | 405.7 MHz |
+
+A smaller coupling capacitor is worse, because the smaller gate swing keeps the inverter longer in its high-gain region.
+
+## Ripple runs with the band bits on VDD
+
+These scratch ripple runs are the ring bench's ripple run (40 ns lead, two cycles, schematic) with the set band bits on the rippling supply.
+
+| corner, band, VCTRL | stage 1 nodes | in phase with the ripple | in quadrature |
+| --- | --- | --- | --- |
+| tt, band 3, 0.8666 V | 26.0 MHz/V | -25.1 MHz/V | 6.8 MHz/V |
+| ss, band 2, 0.7923 V | 4.3 MHz/V | -2.1 MHz/V | 3.7 MHz/V |
+| ff, band 7, 0.8368 V | 18.3 MHz/V | -15.8 MHz/V | 9.4 MHz/V |
+
+Scaled from the static slopes of the neutralizing capacitors, the in-phase part would fall inside the row at tt for 0.23 fF or more, at ss for 0.19 fF or less, and at ff for about 0.16 to 0.32 fF with the slope of tt or of ss (not measured at ff), where the quadrature part of 9.4 MHz/V leaves almost no room. Ripple runs with ideal 0.21 fF neutralizing capacitors confirmed this.
+
+| corner, band, VCTRL, band bits on VDD | stage 1 nodes | in phase | in quadrature | free-running |
+| --- | --- | --- | --- | --- |
+| tt, band 3, 0.8666 V, 0.21 fF | 10.6 MHz/V | -7.3 MHz/V | 7.6 MHz/V | 403.3 MHz |
+| ss, band 2, 0.7923 V, 0.21 fF | 12.0 MHz/V | +11.3 MHz/V | 4.2 MHz/V | 400.6 MHz |
+| ff, band 7, 0.8368 V, 0.21 fF | 12.3 MHz/V | -8.2 MHz/V | 9.1 MHz/V | 404.5 MHz |
+| tt, band 3, 0.8666 V, first inverter of every buffer at half width | 22.2 MHz/V | +20.5 MHz/V | 8.5 MHz/V | 430.1 MHz |
+
+Halving the width of the first inverter also lightened the ring, which then ran at 430 MHz at the same VCTRL, so it would move every band, and it overshot to the other sign. No single value of the neutralizing capacitors meets every corner, and a capacitor that cancels the buffer's term against the switches' and the bodies' terms would only balance mechanisms that move differently over the corners. The ring and the buffer are therefore left as they are.
+
+## Status
+
+The ring bench gives these figures with the set band bits on the rippling supply (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic).
+
+| corner | band, VCTRL | stage 1 nodes | PH0 |
+| --- | --- | --- | --- |
+| tt | band 3, 0.8666 V | 26.2 MHz/V | 39.0 MHz/V |
+| ss | band 2, 0.7923 V | 4.2 MHz/V | 26.1 MHz/V |
+| ff | band 7, 0.8368 V | 18.2 MHz/V | 30.3 MHz/V |
+
+The ring misses 10 MHz/V at tt and ff. You should next remove the buffer's Miller charge at its source, for example with a first stage whose output swing does not scale with VDD, make the band capacitance insensitive to the switches' gate drive (wider switches cost capacitance in the off state), and find the quadrature term, which is largest at ff. Note that the figure depends on the band and VCTRL that the bench picks (6.4 MHz/V at tt in band 2 at 0.85 V), so rerun the ripple run at ss in bands 0 to 3 after any change to the ring stage or the phase buffer. The phase buffer's own 750 ps/V is the larger term at PH0 and is a matter for the buffer.
