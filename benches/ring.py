@@ -28,8 +28,8 @@ RING_HIGH = 400e6
 STEP = 20e-12
 
 # Free-running windows (settle, stop). Measured at stage 1, the ring's mean
-# frequency over the survey window lies within 0.4% of its final value, and over
-# the fine window within 0.1%, in the slowest case found (ss, band 2, -40 C).
+# frequency over the survey window reads up to 0.75% fast of its final value,
+# and over the fine window up to 0.13%, in the slowest cases found (ss, band 2).
 SURVEY = (4e-9, 11e-9)
 LONG = (6e-9, 24e-9)
 FINE = (10e-9, 20e-9)

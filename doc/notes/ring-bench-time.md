@@ -18,7 +18,7 @@ The deck is the ring with its receiver, bias and eight loaded phase buffers, and
 | ripple run | 40 ns without ripple, then two ripple cycles |
 | hold runs | once for each band chosen and at each temperature extreme, the fast end at 1.71 V for 20 ns measured from 10 ns on, the slow end at 1.89 V for 14 ns measured from 6 ns on |
 
-The frequency is taken at stage 1's differential crossings, because they settle about three times faster than PH0, whose buffer is still biasing itself after the kick. A point counts only if PH0 also toggles in the window. In the slowest case found (ss, band 2, -40 C, 1.71 V, VCTRL 0.60 V) the mean frequency at stage 1 lay 0.36% above its final value over 5 to 12 ns, 0.09% over the fine window and 0.03% from 15 to 30 ns, where PH0 read 1.15%, 0.21% and 0.04%.
+The frequency is taken at stage 1's differential crossings, because they settle about three times faster than PH0, whose buffer is still biasing itself after the kick. A point counts only if PH0 also toggles in the window. The slowest settling found was in band 2 at ss and VCTRL 0.60 V. There the mean frequency at stage 1 lay 0.74% above its final value over the survey window, 0.28% over the window of the slow ends and 0.09% over the fine window at -40 C and 1.71 V, and 0.56%, 0.34% and 0.13% at 125 C. At -40 C PH0 read 0.21% over the fine window. The survey's figures need about 1%, and band_hold, which comes from the fine window, reads up to 0.13% of margin high.
 
 A point with fewer than two crossings in its window runs slower than 2 / (window length), and that bound is kept instead of a value. A survey point is rerun for the long window if it lies at 0.60 or 0.85 V, if it is the slow end of band 7 (which sets input_range_low), or if it is the slow end of the band that runs nearest above 300 MHz, or nearest above 400 MHz, at 0.85 V, because that band may reach the target just below mid-range and the choice of band must see it. Any other slow end keeps its bound of 286 MHz from the survey. The coverage and overlap figures then take the bound as the band's low end, which can only raise input_range_low and lower band_overlap, so both err on the safe side. With the bound below 290 MHz an overlap that touches 300 to 400 MHz cannot fall under 3% because of it.
 
