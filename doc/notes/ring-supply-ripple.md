@@ -110,6 +110,22 @@ Scaled from the static slopes of the neutralizing capacitors, the in-phase part 
 
 Halving the width of the first inverter also lightened the ring, which then ran at 430 MHz at the same VCTRL, so it would move every band, and it overshot to the other sign. No single value of the neutralizing capacitors meets every corner, and a capacitor that cancels the buffer's term against the switches' and the bodies' terms would only balance mechanisms that move differently over the corners. The ring and the buffer are therefore left as they are.
 
+## The quadrature part
+
+The part in quadrature grows with the capacitance that the band bank switches in (3.7 MHz/V with two units at ss, 6.8 MHz/V with three at tt, 9.4 MHz/V with seven at ff), because a bank that is on hangs its capacitors from each ring node to ground, so the supply's slope draws a common-mode current through the loads that the replica does not see. Ripple runs at ff with one group of grounds on the rippling supply, and the set bits on it too, separate it.
+
+| run, band bits on VDD | stage 1 nodes | in phase | in quadrature |
+| --- | --- | --- | --- |
+| ff, band 7, 0.8368 V, as the bench | 18.3 MHz/V | -15.8 MHz/V | 9.4 MHz/V |
+| the same, buffer grounds rippled | 12.8 MHz/V | +8.3 MHz/V | 9.8 MHz/V |
+| the same, input pair bodies rippled | 28.8 MHz/V | -27.2 MHz/V | 9.4 MHz/V |
+| the same, band switch sources and bodies rippled | 12.6 MHz/V | -12.1 MHz/V | 3.5 MHz/V |
+| tt, band 3, 0.8666 V, band switch sources and bodies rippled | 20.9 MHz/V | -20.9 MHz/V | 1.2 MHz/V |
+| ss, band 2, 0.7923 V, band switch sources and bodies rippled | 9.5 MHz/V | +9.5 MHz/V | -0.1 MHz/V |
+| tt, band 3, 0.8666 V, the same with 0.15 fF neutralizing capacitors | 8.0 MHz/V | -7.9 MHz/V | 1.6 MHz/V |
+
+A differential bank, with each bit's switch between the bottom plates of its capacitors on the two nodes of a stage, would present no capacitance to the common mode and so remove most of the quadrature part. With that part gone the in-phase part still differs by about 30 MHz/V between tt and ss, which is more than one neutralizing capacitor can span (ss reaches 9.5 MHz/V with none, tt needs about 0.15 fF), so the ring also needs the buffer's Miller charge and the bodies' term removed at their source before the row can be met at every corner.
+
 ## Status
 
 The ring bench gives these figures with the set band bits on the rippling supply (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic).
@@ -120,4 +136,4 @@ The ring bench gives these figures with the set band bits on the rippling supply
 | ss | band 2, 0.7923 V | 4.2 MHz/V | 26.1 MHz/V |
 | ff | band 7, 0.8368 V | 18.2 MHz/V | 30.3 MHz/V |
 
-The ring misses 10 MHz/V at tt and ff. You should next remove the buffer's Miller charge at its source, for example with a first stage whose output swing does not scale with VDD, make the band capacitance insensitive to the switches' gate drive (wider switches cost capacitance in the off state), and find the quadrature term, which is largest at ff. Note that the figure depends on the band and VCTRL that the bench picks (6.4 MHz/V at tt in band 2 at 0.85 V), so rerun the ripple run at ss in bands 0 to 3 after any change to the ring stage or the phase buffer. The phase buffer's own 750 ps/V is the larger term at PH0 and is a matter for the buffer.
+The ring misses 10 MHz/V at tt and ff. You should next remove the buffer's Miller charge at its source, for example with a first stage whose output swing does not scale with VDD, make the band capacitance insensitive to the switches' gate drive (wider switches cost capacitance in the off state), and take the band bank off the common mode. Note that the figure depends on the band and VCTRL that the bench picks (6.4 MHz/V at tt in band 2 at 0.85 V), so rerun the ripple run at ss in bands 0 to 3 after any change to the ring stage or the phase buffer. The phase buffer's own 750 ps/V is the larger term at PH0 and is a matter for the buffer.
