@@ -15,4 +15,4 @@ Two checks were added to `track_lock_time`, and neither changes the settling tim
 - Over the final window the sampler must toggle at least 8 times in 64 divided cycles, which is the logic's rule for LOCKED. A ramp away from the zero leaves the sampler at one level, while a dither toggles it about every other cycle.
 - Tracking goes on after the 6 us run to twice the time of a walk across the lock width that centring measured (`tracking_span`), and the ring must stay in lock with no slip, with the sampler toggling at the same rate, to the end. A reversed loop reaches a lock edge within the first half of that time and slips there.
 
-With the fitted parameters of the CI run of commit 4a839db and the pump sign reversed, every one of the 16 starts then fails at 1.2 and 1.6 GHz at every corner, while the same parameters with the right sign give the same lock times as before. The run of 20 us at tt and 1.6 GHz shows the reversed loop reach the upper edge after 10.4 us and slip from then on.
+With the fitted parameters of the CI run of commit 4a839db and the pump sign reversed, every one of the 16 starts then fails at 1.2 and 1.6 GHz at every corner, while the same parameters with the right sign give the same lock times as that run, except 0.53 against 0.45 us at ff and 1.2 GHz, where the fine step now halves its bursts as the logic does and leaves centring three packets narrower. A 20 us run of the model on those tt parameters at 1.6 GHz, with the sign reversed, shows the loop reach the lock edge after 10.4 us and slip from then on. On the pump of this change the fault makes all 16 starts fail at both input frequencies at tt, ss and ff, as the fault's own description gives.

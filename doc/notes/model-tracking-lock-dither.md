@@ -10,7 +10,7 @@ Each run below is `signoff sim signoff/alnyx.toml model --corner <corner>` on th
 |---|---|---|---|---|
 | 78 nA, the first pump | 1.86 | 3.18 | 2.34 | before the settling checks of the reversed-loop note |
 | 155 nA, twice the first | 3.84 at 1.2 GHz | 1.00 | 0.34 | with those checks |
-| 117 nA, 1.5 times the first (kept) | 2.32 at 1.6 GHz | 1.38 | see the README's model rows | with those checks |
+| 117 nA, 1.5 times the first (kept) | 2.32 at 1.6 GHz | 1.38 | 3.84 at 1.2 GHz | with those checks |
 
 ## Cause
 
@@ -26,6 +26,7 @@ The figure depends on the noise seed far more than on the pump. The same model, 
 | 155 nA | ff | 0.13, 6 of 32, 3.97 | 0.93, 11 of 32, 3.78 |
 | 117 nA | tt | 0.52, 5 of 32, 3.55 | 1.18, 5 of 32, 3.76 |
 | 117 nA | ss | 0.44, 1 of 32, 2.64 | 1.69, 10 of 32, 3.78 |
+| 117 nA | ff | 0.24, 9 of 32, 3.92 | 1.18, 14 of 32, 3.88 |
 
 The first pump's row was taken on the parameters of the CI run of commit 4a839db.
 
