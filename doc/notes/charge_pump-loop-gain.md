@@ -20,9 +20,7 @@ which does not depend on the input frequency. The table gives it at code 1 for t
 
 The product K I spreads by 2.3 times from ss at 1.2 GHz to ff at 1.2 GHz, more than the factor of two of the window, so no single current puts every corner inside it. The up source and the sink mirror now take three of sixteen 1 um units of the reference device (XMPD) instead of two of sixteen, which raises every code by 1.5 times. That leaves ss at 1.2 GHz 11% below the window and ff at 1.2 GHz at its top. Twice the first current was also tried (four units of sixteen), which put ff at 3.8 to 4.0 MHz/us.
 
-CF stays at 5.06 pF. The filter returns to VDD so that VCTRL follows supply ripple against the ring's 200 fF to ground, and the ring bench takes its supply sensitivity with 5 pF there, so a smaller CF would worsen the ring_supply row. A larger current on the same CF also makes the switches' charge errors a smaller share of a packet: tb_charge_pump at tt and VCTRL 1.0 V gave a mismatch of -2.4% with twice the first current, against -3.7% before.
-
-The pump's own power is about 9 uW (tb_charge_pump at tt), well inside its 0.1 mW budget line.
+CF stays at 5.06 pF. The filter returns to VDD so that VCTRL follows supply ripple against the ring's 200 fF to ground, and the ring bench takes its supply sensitivity with 5 pF there, so a smaller CF would worsen the ring_supply row. With `signoff sim signoff/alnyx.toml tb_charge_pump --corner tt` the re-sized pump gives 112 and 114 nA up and down at code 1 with the window held open, packets of 58.0 and -59.8 uV on 5 pF at VCTRL 1.0 V (a mismatch of -3.1%, against -3.7% for the first pump), -6.7% at 1.3 V (against -6.5%) and -1.3% at 0.7 V. With twice the first current the mismatch at 1.0 V was -2.4%, because the switches' charge is then a smaller share of a packet. The pump draws 8.7 uW while pumping, well inside its 0.1 mW line of the power budget.
 
 ## What the loop does with it
 
