@@ -320,7 +320,7 @@ def test_broken_dither_records_fail():
         wander_jitter(times[:10], psi[:10], 1.6e9)
 
 
-def test_tracking_bandwidth_reshapes_only_the_vctrl_part():
+def test_tracking_bandwidth_reshapes_only_the_vctrl_part(tmp_path):
     f = np.logspace(4, np.log10(150e6), 241)
     flat = np.full(f.size, 1e-14)
     vctrl = 1e-4 / f**2 * injection_highpass(f, 1e6)
@@ -339,5 +339,8 @@ def test_tracking_bandwidth_reshapes_only_the_vctrl_part():
     expected = jitter_rms(f, dbc(1e-4 / f**2 * injection_highpass(f, 2e6)), 4e8) * 1e12
     assert wider.parts_ps["vctrl"] == pytest.approx(expected, rel=1e-6)
     assert wider.track_bw_hz == 2e6
+    offsets, written = read_spectra(wider.write(tmp_path))
+    assert np.allclose(offsets, f, rtol=1e-6)
+    assert np.allclose(written["vctrl"], wider.spectra_dbc["vctrl"], atol=1e-3)
     with pytest.raises(NoiseError):
         estimate.with_tracking_bandwidth(0.0)
