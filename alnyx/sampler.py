@@ -15,8 +15,6 @@ from alnyx.lockedge import (
     Job,
     Plateau,
     Reading,
-    code_bracket,
-    codes_between,
     input_edges,
     levels_at,
     majority,
@@ -356,53 +354,6 @@ def bracket(reads, name, rising=None, near=None):
 # Runs with the tracking sampler alone
 
 TRACK_SAVE = list(INPUT) + [SAMPLE]
-CODE_CYCLES = 4.0
-
-# Read over a little more than three ring cycles, since a window of exactly three can hold two edges
-CODE_READ = 3.4
-
-
-def code_levels(setup, vctrl, codes, name):
-    """The tracking sampler's share of high decisions at each code, VCTRL held and the ring locked."""
-    cycle = setup.cycle
-    plateaus = [Plateau(vctrl, ACQUIRE * cycle, trim=codes[0])]
-    plateaus += [Plateau(vctrl, CODE_CYCLES * cycle, trim=code) for code in codes]
-    job = Job(name, plateaus, TRACK_SAVE + list(alnyx.lockedge.RING), samplers="track")
-    run_job(setup, job)
-    reads = plateau_reads(setup, job, [None] + list(codes), CODE_READ)
-    if not all(read.hold.locked for read in reads):
-        raise MeasureError(f"{name}: the ring leaves lock while the trim moves")
-    return [read.sample for read in reads]
-
-
-def centring_code(setup, vctrl, guess, say, spacing=4, count=7):
-    """The trim code at which the tracking sampler flips with VCTRL held at the lock centre.
-
-    This is the centring step's trim search on the reduced deck. The first
-    run holds count codes around the guess, spacing apart, and each later
-    run holds the codes inside the bracket found. Where the first run finds
-    no flip, the next spans the whole trim. Returns the upper code of the
-    adjacent pair around the flip and the shares read at each code.
-    """
-    top = 2 * setup.mid_code - 1
-    low = min(max(guess - spacing * (count // 2), 0), top - spacing * (count - 1))
-    codes = [low + spacing * k for k in range(count)]
-    shares = {}
-    for number in range(4):
-        found = code_levels(setup, vctrl, codes, f"codes{number}")
-        shares.update(zip(codes, found))
-        say(f"codes{number}: " + ", ".join(f"{c}:{v:.2f}" for c, v in zip(codes, found)))
-        levels = [share >= 0.5 for share in found]
-        if levels[0] == levels[-1]:
-            if codes[0] == 0 and codes[-1] == top:
-                raise MeasureError("the tracking sampler does not flip anywhere in the trim at the lock centre")
-            codes = [round(top * k / 8) for k in range(9)]
-            continue
-        first, second = code_bracket(codes, levels)
-        if second - first == 1:
-            return second, shares
-        codes = [first] + codes_between(first, second, count - 2) + [second]
-    raise MeasureError("the trim search did not close within four runs")
 
 
 def track_scan(setup, curve, vctrl, detunes, code, name, length=5.0, hold=3.4, approach=APPROACH):
@@ -457,3 +408,54 @@ def presence_scan(setup, curve, vctrl, detunes, length=4.5, hold=3.4):
     job = Job("presence", plateaus, list(INPUT + alnyx.lockedge.RING) + list(PRESENCE), samplers="presence")
     run_job(setup, job)
     return plateau_reads(setup, job, [None] + list(detunes), hold)
+
+
+def flip_near(setup, curve, vctrl, centre, code, spacing, name, say):
+    """Detune, offset from the centre (input degrees) and sense of the tracking sampler's flip at code.
+
+    Five held plateaus at code lie spacing apart around the centre, one of
+    them on it, so the flip and the centre's phase come from the same run.
+    The trim is set before the run starts, because the trim's bias takes far
+    longer than a plateau to settle after a code change. Where the flip lies
+    beyond the plateaus, a second run spaces them four times wider. Returns
+    None where neither run holds the flip.
+    """
+    for number, gap in enumerate((spacing, 4 * spacing)):
+        detunes = [centre + gap * k for k in range(-2, 3)]
+        reads = track_scan(setup, curve, vctrl, detunes, code, f"{name}{number}", approach=None)
+        say(f"code {code}: " + ", ".join(f"{r.detune:+.3f}% {r.sample:.2f}" for r in reads if r.hold.locked))
+        try:
+            detune, phase = scan_flip(reads, name)
+        except MeasureError as error:
+            say(f"code {code}: {error}")
+            continue
+        return detune, float(wrap_degrees(phase - reads[2].hold.phase_deg)), reads[-1].sample > reads[0].sample
+    return None
+
+
+def centring(setup, curve, vctrl, centre, timing, flop, guess, say):
+    """The trim code whose flip lies nearest the lock centre, with that flip, as centring finds it.
+
+    Each step sets one code from the start of a run, finds where its flip
+    lies, and moves the code by the ring's lag between that point and the
+    centre over the flop's step, until the code stays. Returns the code, the
+    flip's detune and offset (input degrees), and whether the sampler reads
+    high above the flip.
+    """
+    top = 2 * setup.mid_code - 1
+    code = guess
+    tried = {}
+    for number in range(3):
+        found = flip_near(setup, curve, vctrl, centre, code, 0.4 if number == 0 else 0.1, f"centre{number}_", say)
+        if found is None:
+            raise MeasureError(f"code {code} does not flip within 3.2% of the centre")
+        tried[code] = found
+        move = int(round((timing.lag_at(centre) - timing.lag_at(found[0])) / flop.step_ps))
+        say(f"code {code} flips at {found[0]:+.3f}%, {found[1]:+.1f} deg from the centre, so the code moves by {move}")
+        if move == 0 and number:
+            break
+        code = min(max(code + move, 0), top)
+        if code in tried:
+            break
+    best = min(tried, key=lambda c: abs(tried[c][1]))
+    return (best,) + tried[best]

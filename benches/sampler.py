@@ -26,26 +26,23 @@ from alnyx.lockedge import (  # noqa: E402
 )
 import numpy as np  # noqa: E402
 
-from alnyx.measure import MeasureError, wrap_degrees  # noqa: E402
+from alnyx.measure import MeasureError  # noqa: E402
 from alnyx.sampler import (  # noqa: E402
     TAPS,
     as_readings,
     bracket,
-    centring_code,
+    centring,
     presence_scan,
     flop_curve,
     recorded_reads,
-    scan_flip,
     settling_point,
     timing_from_reads,
-    track_scan,
 )
 from alnyx.spice import Corner, SimulationError  # noqa: E402
 from alnyx.waves import WaveformError  # noqa: E402
 
 TEMPERATURES = (-40.0, 125.0)
 SURVEY_HOLD = 3.4
-CENTRED_STEP = 0.1
 PRESENCE_FRACTIONS = (-0.8, -0.4, 0.0, 0.4, 0.8)
 
 
@@ -64,29 +61,6 @@ def window(setup, vctrl, curve, record, **options):
     reference = float(detune_pct(setup.fin, curve.frequency(vctrl)))
     low, high = edges_at(setup, vctrl, curve, record=record, **options)
     return low + reference, high + reference
-
-
-def centred_flip(setup, curve, vctrl, centre, code, step, name):
-    """Offset (input degrees) of the tracking sampler's flip at code from the lock centre.
-
-    Held plateaus at code lie step apart around the centre, one of them on
-    it, so the flip and the centre's phase come from the same run. Where the
-    flip lies beyond them, a second run spaces them four times wider.
-    Returns the flip's detune, its offset, and whether the sampler reads
-    high above the flip.
-    """
-    for number, spacing in enumerate((step, 4 * step)):
-        detunes = [centre + spacing * k for k in range(-2, 3)]
-        reads = track_scan(setup, curve, vctrl, detunes, code, f"{name}{number}", approach=None)
-        say(f"{name}{number}: " + ", ".join(f"{r.detune:+.3f}% {r.sample:.2f}" for r in reads if r.hold.locked))
-        try:
-            detune, phase = scan_flip(reads, name)
-        except MeasureError as error:
-            say(f"{name}{number}: {error}")
-            continue
-        rising = reads[-1].sample > reads[0].sample
-        return detune, float(wrap_degrees(phase - reads[2].hold.phase_deg)), rising
-    raise MeasureError(f"{name}: the tracking sampler at code {code} does not flip within {8 * step:.1f}% of the centre")
 
 
 def drift_at(setup, corner, temp, vctrl, code, rising, folder):
@@ -214,20 +188,18 @@ def main():
         say(f"trim range {flop.range_ps:.1f} ps (flips {flips[0]:+.1f} to {flips[1]:+.1f} ps) against TAP0 lags of "
             f"{min(lags):+.1f} to {max(lags):+.1f} ps across the lock range: " + ("covered" if covered else "not covered"))
 
-        # Search the trim at the centre as centring does, then find where that code settles
+        # Find the code whose flip lies at the centre, starting from the flop curve's code for the centre's lag
         guess = flop.code_for(timing.lag_at(centre), top)
         try:
-            code, _ = centring_code(setup, centre_v, guess, say)
+            code, flip_detune, centred, rising = centring(setup, curve, centre_v, centre, timing, flop, guess, say)
+            say(f"centring finds code {code} (the flop curve gave {guess}), which flips at {flip_detune:+.3f}%, "
+                f"{centred:+.1f} deg from the centre")
         except MeasureError as error:
             say(f"centring finds no code: {error}")
             code = None
             missing.append(f"the corner's own temperature: centring finds no code ({error})")
         drifts = []
         temperatures = TEMPERATURES if code is not None else ()
-        if code is not None:
-            say(f"centring finds code {code} at {centre_v:.4f} V (the flop curve gave {guess})")
-            flip_detune, centred, rising = centred_flip(setup, curve, centre_v, centre, code, CENTRED_STEP, "centred")
-            say(f"with code {code} the sampler flips at {flip_detune:+.3f}%, {centred:+.1f} deg from the centre")
 
         # Keep the band and code and find the offset at both ends of the temperature range
         for temp in temperatures:

@@ -9,7 +9,7 @@ from alnyx.sampler import (
     PlateauRead,
     RingTiming,
     bracket,
-    centring_code,
+    centring,
     degrees_per_pct,
     fit_curve,
     scan_flip,
@@ -184,32 +184,47 @@ def test_scan_flip_phase_and_lost_lock():
         scan_flip(reads, "scan")
 
 
-def test_centring_code_closes_on_the_flip(monkeypatch):
-    print("the trim search finds the flip from a guess on either side, and across the whole trim")
+FAKE_SETUP = type("FakeSetup", (), {"mid_code": 128})()
+
+
+def line_timing():
+    detunes = np.array([-3.0, -1.0, 1.0, 3.0])
+    return RingTiming(detunes, 2.0 - 1.5 * detunes, 10.0 * detunes)
+
+
+def test_centring_moves_the_code_to_the_centre(monkeypatch):
+    print("centring closes on the code whose in-situ flip lies at the centre, with the flop curve off either way")
     import alnyx.sampler as sampler
 
-    setup = type("FakeSetup", (), {"mid_code": 128})()
-    for flip, guess, rising in ((141, 130, True), (141, 150, False), (12, 200, True), (250, 100, False)):
+    flop = fit_curve([0, 128, 255], [-25.6, 0.0, 25.4])
+    timing = line_timing()
+    centre = -0.5
+    for bias in (0.9, -1.3):
         runs = []
 
-        def code_levels(setup, vctrl, codes, name):
-            runs.append(list(codes))
-            return [float((code >= flip) == rising) for code in codes]
+        def track_scan(setup, curve, vctrl, detunes, code, name, approach=None):
+            runs.append(code)
+            flip = (2.0 - flop.flip(code) - bias) / 1.5
+            return [read(d, phase=10.0 * d, sample=float(d < flip)) for d in detunes]
 
-        monkeypatch.setattr(sampler, "code_levels", code_levels)
-        code, shares = centring_code(setup, 0.85, guess, lambda text: None)
-        assert code == flip
-        assert (shares[flip] >= 0.5) != (shares[flip - 1] >= 0.5)
-        assert len(runs) <= 4
+        monkeypatch.setattr(sampler, "track_scan", track_scan)
+        guess = flop.code_for(timing.lag_at(centre), 255)
+        code, detune, offset, rising = centring(FAKE_SETUP, None, 0.85, centre, timing, flop, guess, lambda text: None)
+        best = min(range(256), key=lambda c: abs((2.0 - flop.flip(c) - bias) / 1.5 - centre))
+        assert abs(code - best) <= 1
+        assert abs(offset) <= 10.0 * flop.step_ps / 1.5 + 1e-9
+        assert not rising
+        assert runs[0] == guess and len(runs) <= 5
 
 
-def test_centring_code_with_no_flip_fails(monkeypatch):
-    print("a sampler that reads the same at every code fails")
+def test_centring_with_no_flip_fails(monkeypatch):
+    print("a sampler that reads high everywhere near the centre fails")
     import alnyx.sampler as sampler
 
-    monkeypatch.setattr(sampler, "code_levels", lambda setup, vctrl, codes, name: [1.0] * len(codes))
+    monkeypatch.setattr(sampler, "track_scan", lambda *args, **kwargs: [read(d, sample=1.0) for d in args[3]])
+    flop = fit_curve([0, 128, 255], [-25.6, 0.0, 25.4])
     with pytest.raises(MeasureError):
-        centring_code(type("FakeSetup", (), {"mid_code": 128})(), 0.85, 128, lambda text: None)
+        centring(FAKE_SETUP, None, 0.85, 0.0, line_timing(), flop, 128, lambda text: None)
 
 
 def test_scan_flip_interpolates_the_share():
