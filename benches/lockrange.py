@@ -4,11 +4,13 @@
 import argparse
 import os
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import alnyx.lockedge  # noqa: E402
 from alnyx.lockedge import GAIN_GUESS, VCTRL_MID, Setup, band_search, centre_vctrl, edges_at  # noqa: E402
 from alnyx.measure import MeasureError  # noqa: E402
 from alnyx.spice import Corner, SimulationError  # noqa: E402
@@ -32,6 +34,9 @@ def main():
     parser.add_argument("--folder", default="build/lockrange")
     args = parser.parse_args()
 
+    # Run one simulation at a time, because signoff runs the two input frequencies side by side
+    alnyx.lockedge.SLOTS = threading.BoundedSemaphore(1)
+
     try:
         corner = Corner.from_environment()
         folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
@@ -49,7 +54,8 @@ def main():
         print(f"lockrange: failed: {error}", file=sys.stderr)
         return 1
 
-    say(f"lock edges {low:+.3f}% and {high:+.3f}% of the input from the free-running ring, {setup.runs} runs")
+    say(f"lock edges {low:+.3f}% and {high:+.3f}% of the input from the free-running ring, {setup.runs} runs, "
+        f"{setup.cpu:.0f} s CPU")
     figures = {
         "width_pct": high - low,
         "low_edge_pct": low,
