@@ -577,7 +577,7 @@ class FreeCurve:
 # Searches
 
 # Plateau lengths in ring cycles, since injection settles in a few of them
-FREE_PLATEAU = 4.0
+FREE_PLATEAU = 5.0
 FREE_SETTLE = 1.6
 BAND_PLATEAU = 3.0
 BAND_SETTLE = 1.0

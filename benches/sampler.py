@@ -76,7 +76,7 @@ def drift_at(setup, corner, temp, vctrl, code, rising, folder):
     """
     hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
     try:
-        vctrl_t, curve_t = centre_vctrl(hot, vctrl)
+        vctrl_t, curve_t = centre_vctrl(hot, vctrl, iterations=4)
         record = []
         low, high = window(hot, vctrl_t, curve_t, record, rounds=0, save=TAPS, samplers="track", sampler_save=[SAMPLE])
     finally:
