@@ -11,3 +11,7 @@ This is the ring's `band_hold` fault seen from the sampler. The band chosen at t
 ## Fix
 
 None in the sampler. The row can be measured once the ring holds its band over temperature. The runs are the sampler bench's own (`signoff sim signoff/alnyx.toml sampler --corner tt`, and `--corner ss`, schematic).
+
+## Later
+
+This note describes the ring before its loads became low-threshold devices. With the low-threshold ring the sampler bench finds the lock window at -40 C at tt and ss, and the drift row now fails for the reason given in the note on drift after centring.

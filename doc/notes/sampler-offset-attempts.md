@@ -22,6 +22,17 @@ The cell now carries the 8-bit current trim described in the note on the trim cu
 
 TAP0 lags the TAP7/TAP1 midpoint by +6.3 ps at the lock centre at tt and 1.6 GHz and moves by about -2.4 ps for each 1% of detune, which matches the model bench's ring offset (+4.3 ps at the free-running point) and slope (2.4 ps/%). At ff and 1.6 GHz it lags by -16 to -17 ps and moves by only about -1.3 ps/%, so the untrimmed flop cannot flip inside the window. The trim reaches every one of these points (code 155 at tt, 148 at ss and 30 at ff, all at 1.6 GHz), so the centring step, not the untrimmed detector, carries the row.
 
+## Figures from the rebuilt bench
+
+The sampler bench now reads the ring's timing on the plateaus of its lock-edge search and takes as the settling point only a crossing where the lag falls with detune (the note on the ring's lag hump gives the reason), so the untrimmed figures moved. They are predictions from the flop's ramp at code 128 and the ring's lag, not an in-situ run (`signoff sim signoff/alnyx.toml sampler --corner tt`, `--corner ss`, `--corner ff`, schematic).
+
+| Corner | 1.6 GHz | 1.2 GHz |
+|---|---|---|
+| tt | +27.4 deg | +10.2 deg |
+| ss | +20.6 deg | +31.7 deg |
+
+None of these is a new attempt at the row, since the circuit did not change.
+
 ## Next
 
 A detector with the gain of the receiver-based one and without its lag spread is needed: for example a receiver replica that passes the ring's own stage and buffer at the input rate, or a stage-delay comparison amplified by time-to-voltage integration over several ring cycles.
