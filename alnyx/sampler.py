@@ -410,19 +410,20 @@ def presence_scan(setup, curve, vctrl, detunes, length=4.5, hold=3.4):
     return plateau_reads(setup, job, [None] + list(detunes), hold)
 
 
-def flip_near(setup, curve, vctrl, centre, code, spacing, name, say):
+def flip_near(setup, curve, vctrl, centre, half, code, spacing, name, say):
     """Detune, offset from the centre (input degrees) and sense of the tracking sampler's flip at code.
 
     Five held plateaus at code lie spacing apart around the centre, one of
     them on it, so the flip and the centre's phase come from the same run.
     The trim is set before the run starts, because the trim's bias takes far
     longer than a plateau to settle after a code change. Where the flip lies
-    beyond the plateaus, a second run spaces them four times wider. Returns
-    None where neither run holds the flip.
+    beyond the plateaus, a second run spreads them to 0.8 of the half width
+    either side, reached by a slow ramp. Returns None where neither run
+    holds the flip.
     """
-    for number, gap in enumerate((spacing, 4 * spacing)):
+    for number, (gap, approach) in enumerate(((spacing, None), (0.4 * half, APPROACH))):
         detunes = [centre + gap * k for k in range(-2, 3)]
-        reads = track_scan(setup, curve, vctrl, detunes, code, f"{name}{number}", approach=None)
+        reads = track_scan(setup, curve, vctrl, detunes, code, f"{name}{number}", approach=approach)
         say(f"code {code}: " + ", ".join(f"{r.detune:+.3f}% {r.sample:.2f}" for r in reads if r.hold.locked))
         try:
             detune, phase = scan_flip(reads, name)
@@ -433,7 +434,7 @@ def flip_near(setup, curve, vctrl, centre, code, spacing, name, say):
     return None
 
 
-def centring(setup, curve, vctrl, centre, timing, flop, guess, say):
+def centring(setup, curve, vctrl, centre, half, timing, flop, guess, say):
     """The trim code whose flip lies nearest the lock centre, with that flip, as centring finds it.
 
     Each step sets one code from the start of a run, finds where its flip
@@ -446,9 +447,9 @@ def centring(setup, curve, vctrl, centre, timing, flop, guess, say):
     code = guess
     tried = {}
     for number in range(3):
-        found = flip_near(setup, curve, vctrl, centre, code, 0.4 if number == 0 else 0.1, f"centre{number}_", say)
+        found = flip_near(setup, curve, vctrl, centre, half, code, 0.4 if number == 0 else 0.1, f"centre{number}_", say)
         if found is None:
-            raise MeasureError(f"code {code} does not flip within 3.2% of the centre")
+            raise MeasureError(f"code {code} does not flip within 0.8 of the half width of the centre")
         tried[code] = found
         move = int(round((timing.lag_at(centre) - timing.lag_at(found[0])) / flop.step_ps))
         say(f"code {code} flips at {found[0]:+.3f}%, {found[1]:+.1f} deg from the centre, so the code moves by {move}")

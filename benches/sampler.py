@@ -33,7 +33,8 @@ from alnyx.sampler import (  # noqa: E402
     bracket,
     centring,
     presence_scan,
-    flop_curve,
+    fit_curve,
+    flop_flips,
     recorded_reads,
     settling_point,
     timing_from_reads,
@@ -165,64 +166,71 @@ def main():
 
         # Map the flop's flip point against code
         # Refine the mid code alone, since the ends serve only the step and the range (4 ps over 255 codes)
-        flop, cpu = flop_curve(corner, corner.netlist, folder, ring_hz, codes=[0, mid, top], fine_codes=[mid])
+        flips, cpu = flop_flips(corner, corner.netlist, folder, ring_hz, [0, mid, top], fine_codes=[mid])
         setup.cpu += cpu
-        say("flop flip against code: " + ", ".join(f"{c:.0f}: {f:+.2f} ps" for c, f in zip(flop.codes, flop.flips_ps))
-            + f", {cpu:.1f} s CPU")
+        say("flop flip against code: " + ", ".join(f"{c}: {flips[c]:+.2f} ps" for c in sorted(flips)) + f", {cpu:.1f} s CPU")
         try:
-            untrimmed = settling_point(timing, flop.flip(mid), low, high, centre)
-            say(f"mid code {mid}: predicted to settle at {untrimmed.detune:+.3f}% "
-                f"({untrimmed.offset_deg:+.1f} deg{untrimmed.note})")
+            flop = fit_curve(sorted(flips), [flips[c] for c in sorted(flips)])
         except MeasureError as error:
-            untrimmed = None
-            say(f"mid code {mid}: no settling point, because {error}")
-
-        # Trim step as a settling-point move at the centre, and the trim's reach against the ring's lag over the window
-        slope, per_pct = timing.local_slopes(centre)
-        step_deg = abs(flop.step_ps / slope * per_pct)
-        lags = [timing.lag_at(d) for d in np.linspace(low, high, 41)]
-        flips = sorted((flop.flip(0), flop.flip(top)))
-        covered = flips[0] <= min(lags) and max(lags) <= flips[1]
-        say(f"trim step {abs(flop.step_ps):.3f} ps, {step_deg:.2f} input degrees at the centre "
-            f"({slope:+.2f} ps/%, {per_pct:+.1f} deg/%)")
-        say(f"trim range {flop.range_ps:.1f} ps (flips {flips[0]:+.1f} to {flips[1]:+.1f} ps) against TAP0 lags of "
-            f"{min(lags):+.1f} to {max(lags):+.1f} ps across the lock range: " + ("covered" if covered else "not covered"))
-
-        # Find the code whose flip lies at the centre, starting from the flop curve's code for the centre's lag
-        guess = flop.code_for(timing.lag_at(centre), top)
-        try:
-            code, flip_detune, centred, rising = centring(setup, curve, centre_v, centre, timing, flop, guess, say)
-            say(f"centring finds code {code} (the flop curve gave {guess}), which flips at {flip_detune:+.3f}%, "
-                f"{centred:+.1f} deg from the centre")
-        except MeasureError as error:
-            say(f"centring finds no code: {error}")
-            code = None
-            missing.append(f"the corner's own temperature: centring finds no code ({error})")
+            flop = None
+            say(f"no trim curve, so no untrimmed offset, centring or drift: {error}")
+            missing.append(f"the corner's own temperature: no trim curve ({error})")
+        untrimmed = code = None
         drifts = []
-        temperatures = TEMPERATURES if code is not None else ()
-
-        # Keep the band and code and find the offset at both ends of the temperature range
-        for temp in temperatures:
-            if abs(temp - corner.temp) < 1.0:
-                drifts.append(abs(centred))
-                say(f"{temp:g} C is the corner's own temperature: {centred:+.1f} deg")
-                continue
+        if flop is not None:
             try:
-                nominal, worst, (low_t, high_t), reads_t = drift_at(setup, corner, temp, centre_v, code, rising,
-                                                                    folder / f"t{temp:g}")
-                timing_t = timing_from_reads(reads_t)
-                say(f"{temp:g} C: TAP0 lag {timing_t.lag_at(0.5 * (low_t + high_t)):+.2f} ps at that temperature's centre, "
-                    f"{timing.lag_at(centre):+.2f} ps at the corner's")
-            except (SimulationError, WaveformError, MeasureError) as error:
-                missing.append(f"{temp:g} C: {error}")
-                say(f"no offset at {temp:g} C, band {setup.band}: {error}")
-                continue
-            if nominal is None:
-                missing.append(f"{temp:g} C: the settling point lies beyond the lock range")
-                continue
-            drifts.append(worst)
-            say(f"{temp:g} C: lock edges {low_t:+.2f}% and {high_t:+.2f}%, code {code} settles {nominal:+.1f} deg "
-                f"from the centre, at most {worst:.1f} over the brackets")
+                untrimmed = settling_point(timing, flop.flip(mid), low, high, centre)
+                say(f"mid code {mid}: predicted to settle at {untrimmed.detune:+.3f}% "
+                    f"({untrimmed.offset_deg:+.1f} deg{untrimmed.note})")
+            except MeasureError as error:
+                untrimmed = None
+                say(f"mid code {mid}: no settling point, because {error}")
+
+            # Trim step as a settling-point move at the centre, and the trim's reach against the ring's lag over the window
+            slope, per_pct = timing.local_slopes(centre)
+            step_deg = abs(flop.step_ps / slope * per_pct)
+            lags = [timing.lag_at(d) for d in np.linspace(low, high, 41)]
+            reach = sorted((flop.flip(0), flop.flip(top)))
+            covered = reach[0] <= min(lags) and max(lags) <= reach[1]
+            say(f"trim step {abs(flop.step_ps):.3f} ps, {step_deg:.2f} input degrees at the centre "
+                f"({slope:+.2f} ps/%, {per_pct:+.1f} deg/%)")
+            say(f"trim range {flop.range_ps:.1f} ps (flips {reach[0]:+.1f} to {reach[1]:+.1f} ps) against TAP0 lags of "
+                f"{min(lags):+.1f} to {max(lags):+.1f} ps across the lock range: " + ("covered" if covered else "not covered"))
+
+            # Find the code whose flip lies at the centre, starting from the flop curve's code for the centre's lag
+            guess = flop.code_for(timing.lag_at(centre), top)
+            try:
+                code, flip_detune, centred, rising = centring(setup, curve, centre_v, centre, 0.5 * (high - low), timing, flop,
+                                                              guess, say)
+                say(f"centring finds code {code} (the flop curve gave {guess}), which flips at {flip_detune:+.3f}%, "
+                    f"{centred:+.1f} deg from the centre")
+            except MeasureError as error:
+                say(f"centring finds no code: {error}")
+                missing.append(f"the corner's own temperature: centring finds no code ({error})")
+            temperatures = TEMPERATURES if code is not None else ()
+
+            # Keep the band and code and find the offset at both ends of the temperature range
+            for temp in temperatures:
+                if abs(temp - corner.temp) < 1.0:
+                    drifts.append(abs(centred))
+                    say(f"{temp:g} C is the corner's own temperature: {centred:+.1f} deg")
+                    continue
+                try:
+                    nominal, worst, (low_t, high_t), reads_t = drift_at(setup, corner, temp, centre_v, code, rising,
+                                                                        folder / f"t{temp:g}")
+                    timing_t = timing_from_reads(reads_t)
+                    say(f"{temp:g} C: TAP0 lag {timing_t.lag_at(0.5 * (low_t + high_t)):+.2f} ps at that temperature's centre, "
+                        f"{timing.lag_at(centre):+.2f} ps at the corner's")
+                except (SimulationError, WaveformError, MeasureError) as error:
+                    missing.append(f"{temp:g} C: {error}")
+                    say(f"no offset at {temp:g} C, band {setup.band}: {error}")
+                    continue
+                if nominal is None:
+                    missing.append(f"{temp:g} C: the settling point lies beyond the lock range")
+                    continue
+                drifts.append(worst)
+                say(f"{temp:g} C: lock edges {low_t:+.2f}% and {high_t:+.2f}%, code {code} settles {nominal:+.1f} deg "
+                    f"from the centre, at most {worst:.1f} over the brackets")
     except (SimulationError, WaveformError, MeasureError) as error:
         print(f"sampler: failed: {error}", file=sys.stderr)
         return 1
@@ -240,20 +248,23 @@ def main():
         "high_edge_pct": high,
         "centre_pct": centre,
         "width_pct": high - low,
-        "trim_step_ps": abs(flop.step_ps),
-        "trim_step_deg": step_deg,
-        "trim_range_ps": flop.range_ps,
-        "trim_covers_window": int(covered),
-        "ring_lag_min_ps": min(lags),
-        "ring_lag_max_ps": max(lags),
         "ring_lag_centre_ps": timing.lag_at(centre),
-        "ring_lag_slope_ps_per_pct": slope,
-        "phase_slope_deg_per_pct": per_pct,
-        "flop_flip_mid_ps": flop.flip(mid),
+        "flop_flip_mid_ps": flips[mid],
         "band": setup.band,
         "vctrl_v": vctrl,
         "cpu_s": setup.cpu,
     })
+    if flop is not None:
+        figures.update({
+            "trim_step_ps": abs(flop.step_ps),
+            "trim_step_deg": step_deg,
+            "trim_range_ps": flop.range_ps,
+            "trim_covers_window": int(covered),
+            "ring_lag_min_ps": min(lags),
+            "ring_lag_max_ps": max(lags),
+            "ring_lag_slope_ps_per_pct": slope,
+            "phase_slope_deg_per_pct": per_pct,
+        })
     for name in ("present_a", "quarter", "present_b"):
         if crossings[name]:
             figures[f"{name}_crossing"] = crossings[name][0]

@@ -209,7 +209,7 @@ def test_centring_moves_the_code_to_the_centre(monkeypatch):
 
         monkeypatch.setattr(sampler, "track_scan", track_scan)
         guess = flop.code_for(timing.lag_at(centre), 255)
-        code, detune, offset, rising = centring(FAKE_SETUP, None, 0.85, centre, timing, flop, guess, lambda text: None)
+        code, detune, offset, rising = centring(FAKE_SETUP, None, 0.85, centre, 4.0, timing, flop, guess, lambda text: None)
         best = min(range(256), key=lambda c: abs((2.0 - flop.flip(c) - bias) / 1.5 - centre))
         assert abs(code - best) <= 1
         assert abs(offset) <= 10.0 * flop.step_ps / 1.5 + 1e-9
@@ -224,7 +224,7 @@ def test_centring_with_no_flip_fails(monkeypatch):
     monkeypatch.setattr(sampler, "track_scan", lambda *args, **kwargs: [read(d, sample=1.0) for d in args[3]])
     flop = fit_curve([0, 128, 255], [-25.6, 0.0, 25.4])
     with pytest.raises(MeasureError):
-        centring(FAKE_SETUP, None, 0.85, 0.0, line_timing(), flop, 128, lambda text: None)
+        centring(FAKE_SETUP, None, 0.85, 0.0, 4.0, line_timing(), flop, 128, lambda text: None)
 
 
 def test_scan_flip_interpolates_the_share():
