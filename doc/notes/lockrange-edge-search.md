@@ -21,7 +21,18 @@ At ss and 1.6 GHz on the first ring the same edge came out at +1.86% after two r
 
 ## Cost
 
-The first full lock-range run at ss and 1.6 GHz (first ring, samplers still in the deck) took 438 s of CPU for 12 runs on a loaded machine. The deck costs about 0.4 s of CPU a nanosecond with the samplers at ss.
+The first full lock-range run at ss and 1.6 GHz (first ring, samplers still in the deck) took 438 s of CPU for 12 runs on a loaded machine. With the low-threshold ring and the samplers replaced by their pin load, the bench took 277 and 412 s in CI. CI allows it 300 s for both input ends together.
+
+The bench now counts two periods a band in the band search, holds five free-running plateaus, acquires for four ring cycles, surveys in steps of 1.2% and refines two points an edge, and runs one simulation at a time in each input end's bench. At ss it took 197 s at 1.6 GHz and 229 s at 1.2 GHz, 426 s together (`signoff sim signoff/alnyx.toml lockrange --corner ss`, schematic).
+
+| Step | 1.6 GHz, CPU s | 1.2 GHz, CPU s |
+|---|---|---|
+| band search | 22 | 26 |
+| free-running curve (two staircases at 1.6 GHz, where the first missed the target) | 43 | 26 |
+| surveys (a second low survey at 1.2 GHz) | 62 | 93 |
+| refining rounds | 71 | 85 |
+
+The widths were 8.4% at 1.6 GHz and 12.4% at 1.2 GHz, each edge bracketed to 0.4%, so each width is known to 0.4%. At 1.6 GHz the sampler bench, which refines three points an edge, put the edges at -4.95% and +3.15%, within those brackets. The bench still exceeds its budget by about 130 s. A first free-running staircase spaced wider, so that it brackets the target at once, would save about 20 s, and the rest needs fewer plateaus near the edges than a held search can tell apart.
 
 ## Slow bands and an edge that moves on a longer hold
 
