@@ -32,7 +32,7 @@ The bench now counts two periods a band in the band search, holds five free-runn
 | surveys (a second low survey at 1.2 GHz) | 62 | 93 |
 | refining rounds | 71 | 85 |
 
-The widths were 8.4% at 1.6 GHz and 12.4% at 1.2 GHz, each edge bracketed to 0.4%, so each width is known to 0.4%. At 1.6 GHz the sampler bench, which refines three points an edge, put the edges at -4.95% and +3.15%, within those brackets. The bench still exceeds its budget by about 130 s. A first free-running staircase spaced wider, so that it brackets the target at once, would save about 20 s, and the rest needs fewer plateaus near the edges than a held search can tell apart.
+The widths were 8.4% at 1.6 GHz and 12.4% at 1.2 GHz, each edge bracketed to 0.4%, so each width is known to 0.4%. At 1.6 GHz the sampler bench, which refines three points an edge, bracketed the edges at -4.8 to -5.1% and +3.0 to +3.3%, which overlap the lock-range bench's brackets of -4.8 to -5.2% and +3.2 to +3.6%, so the high edge lies between +3.2 and +3.3%. The bench still exceeds its budget by about 130 s. A first free-running staircase spaced wider, so that it brackets the target at once, would save about 20 s, and the rest needs fewer plateaus near the edges than a held search can tell apart.
 
 ## Slow bands and an edge that moves on a longer hold
 
