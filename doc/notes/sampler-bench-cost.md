@@ -4,19 +4,21 @@ The sampler bench must show the untrimmed offset, the offset after centring, the
 
 ## Where the time goes
 
-The run at tt and 1.6 GHz (`signoff sim signoff/alnyx.toml sampler --corner tt`, schematic) took 940 s of CPU in 21 runs. The reduced deck costs about 0.35 s of CPU a nanosecond with no sampling flop, 0.45 s with the tracking flop alone and 0.85 s with the three presence flops.
+The reduced deck costs about 0.35 s of CPU a nanosecond with no sampling flop, 0.45 s with the tracking flop alone and 0.85 s with the three presence flops, at tt and 1.6 GHz. The CPU time of the same run varies by up to a third with the load on the machine (the band search took 27 s in one run at ss and 1.6 GHz and 52 s in another).
 
-| Step | Runs | CPU s |
-|---|---|---|
-| band search, 8 plateaus of 3 ring cycles | 1 | 34 |
-| free-running curve, 5 plateaus of 4 ring cycles | 1 | 24 |
-| lock edges: surveys 1.2% apart and one round of three points an edge (TAP0 lag read on the way) | 5 | 236 |
-| presence flops on 5 plateaus across the lock range | 1 | 90 |
-| flop ramps at codes 0, 128 and 255 | 2 | 66 |
-| trim search at the centre, 7 codes and then 3 | 2 | 76 |
-| flip of the code found, 5 plateaus 0.1% apart around the centre | 1 | 40 |
-| drift at -40 C: free-running curve and surveys with the tracking flop | 5 | 235 |
-| drift at 125 C: the same | 4 | 141 |
+| Step | tt, 1.6 GHz | ss, 1.6 GHz | ss, 1.2 GHz |
+|---|---|---|---|
+| band search, 8 plateaus of 3 ring cycles | 34 | 52 | 29 |
+| free-running curve | 24 | 63 | 31 |
+| lock edges, surveys 1.2% apart and one round of three points an edge, TAP0 lag read on the way | 236 | 167 | 226 |
+| presence flops on 5 plateaus across the lock range | 90 | 48 | 57 |
+| flop ramps at codes 0, 128 and 255 | 66 | 25 | 30 |
+| centring, 2 or 3 runs of 5 plateaus | 116 | 58 | 105 |
+| drift at -40 C, free-running curve and surveys with the tracking flop | 235 | 122 | 177 |
+| drift at 125 C, the same | 141 | | |
+| total | 940 | 534 | 654 |
+
+At tt and 1.6 GHz the centring row gives the stepped search that the bench used first (the note on the trim's settling gives why it was replaced). The runs are `signoff sim signoff/alnyx.toml sampler --corner tt` and `--corner ss` (schematic). The ss corner took 1188 s for both input ends, against 2432 s in the last CI run, and the tt corner will take about 1900 s, since it has two drift temperatures.
 
 The flop ramps now refine the mid code alone, which saves about 25 s; the ends serve only the step and the range, whose error is then up to 4 ps over 255 codes (8% of the step).
 
