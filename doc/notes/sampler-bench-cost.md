@@ -18,7 +18,7 @@ The reduced deck costs about 0.35 s of CPU a nanosecond with no sampling flop, 0
 | drift at 125 C, the same | 141 | | |
 | total | 940 | 534 | 654 |
 
-At tt and 1.6 GHz the centring row gives the stepped search that the bench used first (the note on the trim's settling gives why it was replaced). The runs are `signoff sim signoff/alnyx.toml sampler --corner tt` and `--corner ss` (schematic). The ss corner took 1188 s for both input ends, against 2432 s in the last CI run, and the tt corner will take about 1900 s, since it has two drift temperatures.
+At tt and 1.6 GHz the centring row gives the stepped search that the bench used first (the note on the trim's settling gives why it was replaced). The runs are `signoff sim signoff/alnyx.toml sampler --corner tt` and `--corner ss` (schematic). The ss corner took 1188 s for both input ends, against 2432 s in the last CI run, and the tt corner, which has two drift temperatures, is estimated at about 1900 s (the final bench did not run to the end at tt and 1.2 GHz).
 
 The flop ramps now refine the mid code alone, which saves about 25 s; the ends serve only the step and the range, whose error is then up to 4 ps over 255 codes (8% of the step).
 
