@@ -7,6 +7,8 @@ import sys
 import threading
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -24,17 +26,15 @@ from alnyx.lockedge import (  # noqa: E402
     presence_crossings,
     vctrl_for_detune,
 )
-import numpy as np  # noqa: E402
-
 from alnyx.measure import MeasureError  # noqa: E402
 from alnyx.sampler import (  # noqa: E402
     TAPS,
     as_readings,
     bracket,
     centring,
-    presence_scan,
     fit_curve,
     flop_flips,
+    presence_scan,
     recorded_reads,
     settling_point,
     timing_from_reads,
@@ -138,7 +138,7 @@ def main():
         ring_hz = args.fin / 4
         say(f"corner {corner.name}, {args.fin / 1e9:g} GHz, {args.vin * 1e3:g} mVpp, {len(setup.pins)} trim bits")
 
-        # Choose the band and find the lock window, reading the ring's timing and the presence samplers on the way
+        # Choose the band and find the lock window, reading the ring's timing on the way
         setup.band, hz = band_search(setup)
         vctrl, curve = centre_vctrl(setup, VCTRL_MID + (hz - args.fin / 4) / GAIN_GUESS)
         record = []
@@ -163,6 +163,9 @@ def main():
                             ("present_b", "PRESENT_B at PH5 (clock-present only)")):
             where = ", ".join(f"{f:+.2f}" for f in crossings[name]) or "none"
             say(f"{label} crosses an input edge at {where} of the half width")
+        agree = [half_width_fraction(r.detune, low, high) for r in presence if (r.present_a > 0.5) == (r.present_b > 0.5)]
+        say("PRESENT_A and PRESENT_B agree, so the clock reads as absent, at "
+            + (", ".join(f"{float(f):+.2f}" for f in agree) + " of the half width" if agree else "no point held"))
 
         # Map the flop's flip point against code
         # Refine the mid code alone, since the ends serve only the step and the range (4 ps over 255 codes)
