@@ -769,19 +769,19 @@ def lock_edges(corner, netlist, folder, fin_hz, vin_pp, band, vctrl, curve=None)
 
 
 def edges_at(setup, vctrl, curve=None, near=None, rounds=1, save=(), samplers=False, sampler_save=(), record=None,
-             sections=3):
+             sections=3, survey=SURVEY):
     """Lock edges at vctrl as detunes from the free-running ring there.
 
     near, a pair of edges (%) found before, centres each survey on its edge,
     with points 0.3% apart, so that the survey alone (rounds=0) brackets it
-    to 0.3%. sections, save, samplers, sampler_save and record pass to
-    edge_search.
+    to 0.3%. Otherwise both surveys take the points in survey. sections,
+    save, samplers, sampler_save and record pass to edge_search.
     """
     if curve is None:
         vctrls = vctrl + 0.01 * (np.arange(7) - 3)
         curve = FreeCurve(vctrls, free_frequencies(setup, vctrls, "free_edges"))
     reference = detune_pct(setup.fin, curve.frequency(vctrl))
-    surveys = [SURVEY, SURVEY]
+    surveys = [survey, survey]
     if near is not None:
         surveys = [[max(0.2, abs(edge) + offset) for offset in (-0.45, -0.15, 0.15, 0.45)] for edge in near]
     (low, _), (high, _) = both(

@@ -45,6 +45,7 @@ from alnyx.waves import WaveformError  # noqa: E402
 TEMPERATURES = (-40.0, 125.0)
 SURVEY_HOLD = 3.4
 PRESENCE_FRACTIONS = (-0.8, -0.4, 0.0, 0.4, 0.8)
+FINE_SURVEY = (0.4, 0.8, 1.2, 1.6, 2.0)
 
 
 def say(text):
@@ -68,7 +69,8 @@ def drift_at(setup, corner, temp, vctrl, code, rising, folder):
     """Offset at temp of the settling point with code from that temperature's lock centre.
 
     The edges and the flip both come from the two surveys, whose plateaus
-    lie 1.2% apart and carry the tracking sampler at code. Only a flip in
+    lie 1.2% apart (0.4% where fewer than three of those lock) and carry the
+    tracking sampler at code. Only a flip in
     the direction that the sampler flips at the corner's centre (rising) is
     a settling point. Returns the offset between the middles of the
     brackets, its largest value over every end of them (the figure), the
@@ -80,10 +82,18 @@ def drift_at(setup, corner, temp, vctrl, code, rising, folder):
         vctrl_t, curve_t = centre_vctrl(hot, vctrl, iterations=4)
         record = []
         low, high = window(hot, vctrl_t, curve_t, record, rounds=0, save=TAPS, samplers="track", sampler_save=[SAMPLE])
+        reads = recorded_reads(hot, record, SURVEY_HOLD)
+
+        # Survey again in finer steps where the lock range has narrowed to under three survey points
+        if sum(r.hold.locked for r in reads) < 3:
+            say(f"{temp:g} C: {sum(r.hold.locked for r in reads)} survey points lock, so the surveys step 0.4% instead")
+            record = []
+            low, high = window(hot, vctrl_t, curve_t, record, rounds=0, save=TAPS, samplers="track",
+                               sampler_save=[SAMPLE], survey=FINE_SURVEY)
+            reads = recorded_reads(hot, record, SURVEY_HOLD)
     finally:
         setup.cpu += hot.cpu
         setup.runs += hot.runs
-    reads = recorded_reads(hot, record, SURVEY_HOLD)
     say(f"{temp:g} C surveys: " + ", ".join(
         f"{r.detune:+.2f}% " + (f"{r.sample:.2f} {r.lag_ps:+.2f} ps" if r.hold.locked else "slips") for r in reads))
     locked = [r for r in reads if r.hold.locked]
