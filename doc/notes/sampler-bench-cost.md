@@ -6,19 +6,21 @@ The sampler bench must show the untrimmed offset, the offset after centring, the
 
 The reduced deck costs about 0.35 s of CPU a nanosecond with no sampling flop, 0.45 s with the tracking flop alone and 0.85 s with the three presence flops, at tt and 1.6 GHz. The CPU time of the same run varies by up to a third with the load on the machine (the band search took 27 s in one run at ss and 1.6 GHz and 52 s in another).
 
-| Step | tt, 1.6 GHz | ss, 1.6 GHz | ss, 1.2 GHz |
-|---|---|---|---|
-| band search, 8 plateaus of 3 ring cycles | 34 | 52 | 29 |
-| free-running curve | 24 | 63 | 31 |
-| lock edges, surveys 1.2% apart and one round of three points an edge, TAP0 lag read on the way | 236 | 167 | 226 |
-| presence flops on 5 plateaus across the lock range | 90 | 48 | 57 |
-| flop ramps at codes 0, 128 and 255 | 66 | 25 | 30 |
-| centring, 2 or 3 runs of 5 plateaus | 116 | 58 | 105 |
-| drift at -40 C, free-running curve and surveys with the tracking flop | 235 | 122 | 177 |
-| drift at 125 C, the same | 141 | | |
-| total | 940 | 534 | 654 |
+| Step | tt, 1.6 GHz | ss, 1.6 GHz | ss, 1.2 GHz | ff, 1.6 GHz | ff, 1.2 GHz |
+|---|---|---|---|---|---|
+| band search, 8 plateaus of 3 ring cycles | 34 | 52 | 29 | 39 | 48 |
+| free-running curve | 24 | 63 | 31 | 33 | 81 |
+| lock edges, surveys 1.2% apart and one round of three points an edge, TAP0 lag read on the way | 236 | 167 | 226 | 232 | 317 |
+| presence flops on 5 plateaus across the lock range | 90 | 48 | 57 | 95 | 97 |
+| flop ramps at codes 0, 128 and 255 | 66 | 25 | 30 | 29 | 34 |
+| centring, 3 or 4 runs of 5 plateaus | 116 | 58 | 105 | 193 | |
+| drift at -40 C, free-running curve and surveys with the tracking flop | 235 | 122 | 177 | | |
+| drift at 125 C, the same | 141 | | | 147 | |
+| total | 940 | 534 | 654 | 767 | 577 |
 
-At tt and 1.6 GHz the centring row gives the stepped search that the bench used first (the note on the trim's settling gives why it was replaced). The runs are `signoff sim signoff/alnyx.toml sampler --corner tt` and `--corner ss` (schematic). The ss corner took 1188 s for both input ends, against 2432 s in the last CI run, and the tt corner, which has two drift temperatures, is estimated at about 1900 s (the final bench did not run to the end at tt and 1.2 GHz).
+At ff and 1.2 GHz the bench stops after the flop ramps, because the flop's flip does not move with its code there (the note on the flop at a 300 MHz clock gives why). At ff and 1.6 GHz the drift run at 125 C found a single locked survey point and gave no figure; the bench now surveys again in 0.4% steps there, which adds about 90 s.
+
+At tt and 1.6 GHz the centring row gives the stepped search that the bench used first (the note on the trim's settling gives why it was replaced). The runs are `signoff sim signoff/alnyx.toml sampler --corner tt`, `--corner ss` and `--corner ff` (schematic). The ss corner took 1188 s for both input ends, against 2432 s in the last CI run, ff took 1344 s, and the tt corner, which has two drift temperatures, is estimated at about 1900 s (the final bench did not run to the end at tt and 1.2 GHz).
 
 The flop ramps now refine the mid code alone, which saves about 25 s; the ends serve only the step and the range, whose error is then up to 4 ps over 255 codes (8% of the step).
 

@@ -30,6 +30,7 @@ The sampler bench now reads the ring's timing on the plateaus of its lock-edge s
 |---|---|---|
 | tt | +27.4 deg | +10.2 deg |
 | ss | +20.6 deg | +31.7 deg |
+| ff | -183.0 deg, beyond the low edge | none, the flop does not respond to its trim at a 300 MHz clock |
 
 None of these is a new attempt at the row, since the circuit did not change.
 
