@@ -13,7 +13,7 @@ The reduced deck costs about 0.35 s of CPU a nanosecond with no sampling flop, 0
 | lock edges, surveys 1.2% apart and one round of three points an edge, TAP0 lag read on the way | 236 | 167 | 226 | 232 | 317 |
 | presence flops on 5 plateaus across the lock range | 90 | 48 | 57 | 95 | 97 |
 | flop ramps at codes 0, 128 and 255 | 66 | 25 | 30 | 29 | 34 |
-| centring, 3 or 4 runs of 5 plateaus | 116 | 58 | 105 | 193 | |
+| centring, 2 to 4 runs of 5 plateaus | 116 | 58 | 105 | 193 | |
 | drift at -40 C, free-running curve and surveys with the tracking flop | 235 | 122 | 177 | | |
 | drift at 125 C, the same | 141 | | | 147 | |
 | total | 940 | 534 | 654 | 767 | 577 |
