@@ -6,7 +6,7 @@ The sampler bench first searched the trim as the centring step does, with VCTRL 
 
 ## Cause
 
-The trim's current sinks take their gate bias from diode-connected mirrors that carry tens of nanoamperes at most (about 8 nA in the low segment) and are decoupled by 130 fF gates. A code change switches the sources of the sinks between VDD and ground, which kicks those bias nodes through the sinks' gate capacitance, and the nodes recover slowly. A deck of the flop alone at tt, clocked at 400 MHz, with the code stepped from 127 to 128 at 20 ns, shows the low segment's bias (nlow) falling from 497.6 to 459.6 mV and coming back to 466.7 mV at 100 ns, 479.6 mV at 200 ns and 495.5 mV at 500 ns, and the middle segment's bias (nb) falling from 596.3 to 548.4 mV and coming back by about 200 ns. The trim current is therefore wrong for some hundreds of nanoseconds after a code step. A plateau of four ring cycles (10 ns) reads the sampler long before the trim current settles, so a stepped search reads a trim that is not the one set. The worst case is the step from 127 to 128, where every bit changes.
+The trim's current sinks take their gate bias from diode-connected mirrors that carry tens of nanoamperes at most (about 8 nA in the low segment) and are decoupled by 130 fF gates. A code change switches the sources of the sinks between VDD and ground, which kicks those bias nodes through the sinks' gate capacitance, and the nodes recover slowly. A held deck of the flop alone (not kept in the project) at tt, clocked at 400 MHz with DIN at a fixed lag, with the code stepped from 127 to 128 at 20 ns, shows the low segment's bias (nlow) falling from 497.6 to 459.6 mV and coming back to 466.7 mV at 100 ns, 479.6 mV at 200 ns and 495.5 mV at 500 ns, and the middle segment's bias (nb) falling from 596.3 to 548.4 mV and coming back by about 200 ns. The trim current is therefore wrong for some hundreds of nanoseconds after a code step. A plateau of four ring cycles (10 ns) reads the sampler long before the trim current settles, so a stepped search reads a trim that is not the one set. The worst case is the step from 127 to 128, where every bit changes.
 
 ## Fix in the bench
 
