@@ -8,7 +8,7 @@ For each temperature other than the corner's own, the sampler bench writes a cop
 
 ## Results
 
-From `signoff sim signoff/alnyx.toml sampler --corner tt` and `--corner ss` (schematic). The lag is TAP0's lag at that temperature's lock centre.
+From `signoff sim signoff/alnyx.toml sampler --corner tt`, `--corner ss` and `--corner ff` (schematic). The lag is TAP0's lag at that temperature's lock centre.
 
 | Corner, input | Code | Temperature | Lag at the centre | Result |
 |---|---|---|---|---|
@@ -19,10 +19,13 @@ From `signoff sim signoff/alnyx.toml sampler --corner tt` and `--corner ss` (sch
 | | | -40 C | -10.2 ps | the sampler reads high from -4.8% to +2.4%, no settling point |
 | ss, 1.2 GHz | 171 | 125 C | +17.5 ps | centred, -0.3 deg |
 | | | -40 C | -16.5 ps | the sampler reads high from -7.2% to +3.6%, no settling point |
+| ff, 1.6 GHz | 106 | -40 C | -3.9 ps | centred, +1.4 deg |
+| | | 125 C | -0.4 ps | the sampler reads high from -1.6% to +1.2% (surveys 0.4% apart), no settling point |
+| ff, 1.2 GHz | none | | | no trim code, because the flop does not respond to its trim at a 300 MHz clock |
 
 ## Cause
 
-The ring's own lag at the sampler inputs moves with temperature by far more than the detector can absorb. At ss it falls by 15.5 ps (1.6 GHz) and 34 ps (1.2 GHz) from 125 to -40 C, while the detector moves 1.3 to 1.7 ps for 1% of detune at the centre, so the point where the lag meets the flop's flip moves by 9 to 25% of detune, beyond the lock range. At tt the lag rises by 5.9 ps from 27 to 125 C. At tt and -40 C the flop's own flip moved with the lag (the sampler balanced where the lag was about +1 ps, against +5.5 ps at 27 C), and the two nearly cancelled. The stage-delay detector compares the injected stage with the next one, whose delays depend on the bias that VCTRL sets, and VCTRL moves by about 0.17 V between 125 and -40 C at ss to hold the band's frequency.
+The ring's own lag at the sampler inputs moves with temperature by far more than the detector can absorb. At ss it falls by 15.5 ps (1.6 GHz) and 34 ps (1.2 GHz) from 125 to -40 C, while the detector moves 1.3 to 1.7 ps for 1% of detune at the centre, so the point where the lag meets the flop's flip moves by 9 to 25% of detune, beyond the lock range. At tt the lag rises by 5.9 ps from 27 to 125 C, and at ff by 3.6 ps from -40 to 125 C, where the lock range has narrowed to about 3% and the sampler reads high across all of it. At tt and -40 C the flop's own flip moved with the lag (the sampler balanced where the lag was about +1 ps, against +5.5 ps at 27 C), and the two nearly cancelled. The stage-delay detector compares the injected stage with the next one, whose delays depend on the bias that VCTRL sets, and VCTRL moves by about 0.17 V between 125 and -40 C at ss to hold the band's frequency.
 
 The earlier figures of 190 and 268 degrees at ss came from a straight-line fit of the lag extended far beyond the lock range, and from edges at -40 C that a survey centred on the 125 C edges had not bracketed. They were not settling points, and the bench no longer extrapolates there.
 
