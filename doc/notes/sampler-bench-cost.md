@@ -18,9 +18,9 @@ The reduced deck costs about 0.35 s of CPU a nanosecond with no sampling flop, 0
 | drift at 125 C, the same | 141 | | | 147 | |
 | total | 940 | 534 | 654 | 767 | 577 |
 
-At ff and 1.2 GHz the bench stops after the flop ramps, because the flop's flip does not move with its code there (the note on the flop at a 300 MHz clock gives why). At ff and 1.6 GHz the drift run at 125 C found a single locked survey point and gave no figure; the bench now surveys again in 0.4% steps there, which adds about 90 s.
+At ff and 1.2 GHz the bench stops after the flop ramps, because the flop's flip does not move with its code there (the note on the flop at a 300 MHz clock gives why). At ff and 1.6 GHz the drift run at 125 C found a single locked survey point and gave no figure. The bench now surveys again in 0.4% steps there, and that run took 875 s in all.
 
-At tt and 1.6 GHz the centring row gives the stepped search that the bench used first (the note on the trim's settling gives why it was replaced). The runs are `signoff sim signoff/alnyx.toml sampler --corner tt`, `--corner ss` and `--corner ff` (schematic). The ss corner took 1188 s for both input ends, against 2432 s in the last CI run, ff took 1344 s, and the tt corner, which has two drift temperatures, is estimated at about 1900 s (the final bench did not run to the end at tt and 1.2 GHz).
+At tt and 1.6 GHz the centring row gives the stepped search that the bench used first (the note on the trim's settling gives why it was replaced). The runs are `signoff sim signoff/alnyx.toml sampler --corner tt`, `--corner ss` and `--corner ff` (schematic). The ss corner took 1188 s for both input ends, against 2432 s in the last CI run, ff took 1452 s with the second survey, and the tt corner, which has two drift temperatures, is estimated at about 1900 s (the final bench did not run to the end at tt and 1.2 GHz).
 
 The flop ramps now refine the mid code alone, which saves about 25 s; the ends serve only the step and the range, whose error is then up to 4 ps over 255 codes (8% of the step).
 
