@@ -7,6 +7,8 @@ import sys
 import threading
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -24,16 +26,15 @@ from alnyx.lockedge import (  # noqa: E402
     presence_crossings,
     vctrl_for_detune,
 )
-import numpy as np  # noqa: E402
-
 from alnyx.measure import MeasureError  # noqa: E402
 from alnyx.sampler import (  # noqa: E402
     TAPS,
     as_readings,
     bracket,
     centring,
+    fit_curve,
+    flop_flips,
     presence_scan,
-    flop_curve,
     recorded_reads,
     settling_point,
     timing_from_reads,
@@ -44,6 +45,7 @@ from alnyx.waves import WaveformError  # noqa: E402
 TEMPERATURES = (-40.0, 125.0)
 SURVEY_HOLD = 3.4
 PRESENCE_FRACTIONS = (-0.8, -0.4, 0.0, 0.4, 0.8)
+FINE_SURVEY = (0.4, 0.8, 1.2, 1.6, 2.0)
 
 
 def say(text):
@@ -67,7 +69,8 @@ def drift_at(setup, corner, temp, vctrl, code, rising, folder):
     """Offset at temp of the settling point with code from that temperature's lock centre.
 
     The edges and the flip both come from the two surveys, whose plateaus
-    lie 1.2% apart and carry the tracking sampler at code. Only a flip in
+    lie 1.2% apart (0.4% where fewer than three of those lock) and carry the
+    tracking sampler at code. Only a flip in
     the direction that the sampler flips at the corner's centre (rising) is
     a settling point. Returns the offset between the middles of the
     brackets, its largest value over every end of them (the figure), the
@@ -79,10 +82,18 @@ def drift_at(setup, corner, temp, vctrl, code, rising, folder):
         vctrl_t, curve_t = centre_vctrl(hot, vctrl, iterations=4)
         record = []
         low, high = window(hot, vctrl_t, curve_t, record, rounds=0, save=TAPS, samplers="track", sampler_save=[SAMPLE])
+        reads = recorded_reads(hot, record, SURVEY_HOLD)
+
+        # Survey again in finer steps where the lock range has narrowed to under three survey points
+        if sum(r.hold.locked for r in reads) < 3:
+            say(f"{temp:g} C: {sum(r.hold.locked for r in reads)} survey points lock, so the surveys step 0.4% instead")
+            record = []
+            low, high = window(hot, vctrl_t, curve_t, record, rounds=0, save=TAPS, samplers="track",
+                               sampler_save=[SAMPLE], survey=FINE_SURVEY)
+            reads = recorded_reads(hot, record, SURVEY_HOLD)
     finally:
         setup.cpu += hot.cpu
         setup.runs += hot.runs
-    reads = recorded_reads(hot, record, SURVEY_HOLD)
     say(f"{temp:g} C surveys: " + ", ".join(
         f"{r.detune:+.2f}% " + (f"{r.sample:.2f} {r.lag_ps:+.2f} ps" if r.hold.locked else "slips") for r in reads))
     locked = [r for r in reads if r.hold.locked]
@@ -137,7 +148,7 @@ def main():
         ring_hz = args.fin / 4
         say(f"corner {corner.name}, {args.fin / 1e9:g} GHz, {args.vin * 1e3:g} mVpp, {len(setup.pins)} trim bits")
 
-        # Choose the band and find the lock window, reading the ring's timing and the presence samplers on the way
+        # Choose the band and find the lock window, reading the ring's timing on the way
         setup.band, hz = band_search(setup)
         vctrl, curve = centre_vctrl(setup, VCTRL_MID + (hz - args.fin / 4) / GAIN_GUESS)
         record = []
@@ -162,67 +173,77 @@ def main():
                             ("present_b", "PRESENT_B at PH5 (clock-present only)")):
             where = ", ".join(f"{f:+.2f}" for f in crossings[name]) or "none"
             say(f"{label} crosses an input edge at {where} of the half width")
+        agree = [half_width_fraction(r.detune, low, high) for r in presence if (r.present_a > 0.5) == (r.present_b > 0.5)]
+        say("PRESENT_A and PRESENT_B agree, so the clock reads as absent, at "
+            + (", ".join(f"{float(f):+.2f}" for f in agree) + " of the half width" if agree else "no point held"))
 
         # Map the flop's flip point against code
         # Refine the mid code alone, since the ends serve only the step and the range (4 ps over 255 codes)
-        flop, cpu = flop_curve(corner, corner.netlist, folder, ring_hz, codes=[0, mid, top], fine_codes=[mid])
+        flips, cpu = flop_flips(corner, corner.netlist, folder, ring_hz, [0, mid, top], fine_codes=[mid])
         setup.cpu += cpu
-        say("flop flip against code: " + ", ".join(f"{c:.0f}: {f:+.2f} ps" for c, f in zip(flop.codes, flop.flips_ps))
-            + f", {cpu:.1f} s CPU")
+        say("flop flip against code: " + ", ".join(f"{c}: {flips[c]:+.2f} ps" for c in sorted(flips)) + f", {cpu:.1f} s CPU")
         try:
-            untrimmed = settling_point(timing, flop.flip(mid), low, high, centre)
-            say(f"mid code {mid}: predicted to settle at {untrimmed.detune:+.3f}% "
-                f"({untrimmed.offset_deg:+.1f} deg{untrimmed.note})")
+            flop = fit_curve(sorted(flips), [flips[c] for c in sorted(flips)])
         except MeasureError as error:
-            untrimmed = None
-            say(f"mid code {mid}: no settling point, because {error}")
-
-        # Trim step as a settling-point move at the centre, and the trim's reach against the ring's lag over the window
-        slope, per_pct = timing.local_slopes(centre)
-        step_deg = abs(flop.step_ps / slope * per_pct)
-        lags = [timing.lag_at(d) for d in np.linspace(low, high, 41)]
-        flips = sorted((flop.flip(0), flop.flip(top)))
-        covered = flips[0] <= min(lags) and max(lags) <= flips[1]
-        say(f"trim step {abs(flop.step_ps):.3f} ps, {step_deg:.2f} input degrees at the centre "
-            f"({slope:+.2f} ps/%, {per_pct:+.1f} deg/%)")
-        say(f"trim range {flop.range_ps:.1f} ps (flips {flips[0]:+.1f} to {flips[1]:+.1f} ps) against TAP0 lags of "
-            f"{min(lags):+.1f} to {max(lags):+.1f} ps across the lock range: " + ("covered" if covered else "not covered"))
-
-        # Find the code whose flip lies at the centre, starting from the flop curve's code for the centre's lag
-        guess = flop.code_for(timing.lag_at(centre), top)
-        try:
-            code, flip_detune, centred, rising = centring(setup, curve, centre_v, centre, timing, flop, guess, say)
-            say(f"centring finds code {code} (the flop curve gave {guess}), which flips at {flip_detune:+.3f}%, "
-                f"{centred:+.1f} deg from the centre")
-        except MeasureError as error:
-            say(f"centring finds no code: {error}")
-            code = None
-            missing.append(f"the corner's own temperature: centring finds no code ({error})")
+            flop = None
+            say(f"no trim curve, so no untrimmed offset, centring or drift: {error}")
+            missing.append(f"the corner's own temperature: no trim curve ({error})")
+        untrimmed = code = None
         drifts = []
-        temperatures = TEMPERATURES if code is not None else ()
-
-        # Keep the band and code and find the offset at both ends of the temperature range
-        for temp in temperatures:
-            if abs(temp - corner.temp) < 1.0:
-                drifts.append(abs(centred))
-                say(f"{temp:g} C is the corner's own temperature: {centred:+.1f} deg")
-                continue
+        if flop is not None:
             try:
-                nominal, worst, (low_t, high_t), reads_t = drift_at(setup, corner, temp, centre_v, code, rising,
-                                                                    folder / f"t{temp:g}")
-                timing_t = timing_from_reads(reads_t)
-                say(f"{temp:g} C: TAP0 lag {timing_t.lag_at(0.5 * (low_t + high_t)):+.2f} ps at that temperature's centre, "
-                    f"{timing.lag_at(centre):+.2f} ps at the corner's")
-            except (SimulationError, WaveformError, MeasureError) as error:
-                missing.append(f"{temp:g} C: {error}")
-                say(f"no offset at {temp:g} C, band {setup.band}: {error}")
-                continue
-            if nominal is None:
-                missing.append(f"{temp:g} C: the settling point lies beyond the lock range")
-                continue
-            drifts.append(worst)
-            say(f"{temp:g} C: lock edges {low_t:+.2f}% and {high_t:+.2f}%, code {code} settles {nominal:+.1f} deg "
-                f"from the centre, at most {worst:.1f} over the brackets")
+                untrimmed = settling_point(timing, flop.flip(mid), low, high, centre)
+                say(f"mid code {mid}: predicted to settle at {untrimmed.detune:+.3f}% "
+                    f"({untrimmed.offset_deg:+.1f} deg{untrimmed.note})")
+            except MeasureError as error:
+                untrimmed = None
+                say(f"mid code {mid}: no settling point, because {error}")
+
+            # Trim step as a settling-point move at the centre, and the trim's reach against the ring's lag over the window
+            slope, per_pct = timing.local_slopes(centre)
+            step_deg = abs(flop.step_ps / slope * per_pct)
+            lags = [timing.lag_at(d) for d in np.linspace(low, high, 41)]
+            reach = sorted((flop.flip(0), flop.flip(top)))
+            covered = reach[0] <= min(lags) and max(lags) <= reach[1]
+            say(f"trim step {abs(flop.step_ps):.3f} ps, {step_deg:.2f} input degrees at the centre "
+                f"({slope:+.2f} ps/%, {per_pct:+.1f} deg/%)")
+            say(f"trim range {flop.range_ps:.1f} ps (flips {reach[0]:+.1f} to {reach[1]:+.1f} ps) against TAP0 lags of "
+                f"{min(lags):+.1f} to {max(lags):+.1f} ps across the lock range: " + ("covered" if covered else "not covered"))
+
+            # Find the code whose flip lies at the centre, starting from the flop curve's code for the centre's lag
+            guess = flop.code_for(timing.lag_at(centre), top)
+            try:
+                code, flip_detune, centred, rising = centring(setup, curve, centre_v, centre, 0.5 * (high - low), timing, flop,
+                                                              guess, say)
+                say(f"centring finds code {code} (the flop curve gave {guess}), which flips at {flip_detune:+.3f}%, "
+                    f"{centred:+.1f} deg from the centre")
+            except MeasureError as error:
+                say(f"centring finds no code: {error}")
+                missing.append(f"the corner's own temperature: centring finds no code ({error})")
+            temperatures = TEMPERATURES if code is not None else ()
+
+            # Keep the band and code and find the offset at both ends of the temperature range
+            for temp in temperatures:
+                if abs(temp - corner.temp) < 1.0:
+                    drifts.append(abs(centred))
+                    say(f"{temp:g} C is the corner's own temperature: {centred:+.1f} deg")
+                    continue
+                try:
+                    nominal, worst, (low_t, high_t), reads_t = drift_at(setup, corner, temp, centre_v, code, rising,
+                                                                        folder / f"t{temp:g}")
+                    timing_t = timing_from_reads(reads_t)
+                    say(f"{temp:g} C: TAP0 lag {timing_t.lag_at(0.5 * (low_t + high_t)):+.2f} ps at that temperature's centre, "
+                        f"{timing.lag_at(centre):+.2f} ps at the corner's")
+                except (SimulationError, WaveformError, MeasureError) as error:
+                    missing.append(f"{temp:g} C: {error}")
+                    say(f"no offset at {temp:g} C, band {setup.band}: {error}")
+                    continue
+                if nominal is None:
+                    missing.append(f"{temp:g} C: the settling point lies beyond the lock range")
+                    continue
+                drifts.append(worst)
+                say(f"{temp:g} C: lock edges {low_t:+.2f}% and {high_t:+.2f}%, code {code} settles {nominal:+.1f} deg "
+                    f"from the centre, at most {worst:.1f} over the brackets")
     except (SimulationError, WaveformError, MeasureError) as error:
         print(f"sampler: failed: {error}", file=sys.stderr)
         return 1
@@ -240,20 +261,23 @@ def main():
         "high_edge_pct": high,
         "centre_pct": centre,
         "width_pct": high - low,
-        "trim_step_ps": abs(flop.step_ps),
-        "trim_step_deg": step_deg,
-        "trim_range_ps": flop.range_ps,
-        "trim_covers_window": int(covered),
-        "ring_lag_min_ps": min(lags),
-        "ring_lag_max_ps": max(lags),
         "ring_lag_centre_ps": timing.lag_at(centre),
-        "ring_lag_slope_ps_per_pct": slope,
-        "phase_slope_deg_per_pct": per_pct,
-        "flop_flip_mid_ps": flop.flip(mid),
+        "flop_flip_mid_ps": flips[mid],
         "band": setup.band,
         "vctrl_v": vctrl,
         "cpu_s": setup.cpu,
     })
+    if flop is not None:
+        figures.update({
+            "trim_step_ps": abs(flop.step_ps),
+            "trim_step_deg": step_deg,
+            "trim_range_ps": flop.range_ps,
+            "trim_covers_window": int(covered),
+            "ring_lag_min_ps": min(lags),
+            "ring_lag_max_ps": max(lags),
+            "ring_lag_slope_ps_per_pct": slope,
+            "phase_slope_deg_per_pct": per_pct,
+        })
     for name in ("present_a", "quarter", "present_b"):
         if crossings[name]:
             figures[f"{name}_crossing"] = crossings[name][0]
