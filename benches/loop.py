@@ -32,6 +32,7 @@ PHASES = [f"ph{number}" for number in range(8)]
 
 RING = ["x1.s1p", "x1.s1n"]
 HOLD_WINDOW = 300e-9
+WHOLE_LOOP_CORNERS = ("tt",)
 SETTLING_SPAN = (600e-9, 2.0e-6)
 STEPS_PER_CYCLE = 50
 TOP = ROOT / "circuits" / "alnyx.spice"
@@ -610,7 +611,10 @@ def main():
         netlists = [corner.netlist]
         folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
 
-    whole = bool(args.cells) or os.environ.get("ALNYX_WHOLE_LOOP") == "1"
+    # Keep the whole-transistor loop at tt, because the substitute's ten-cycle runs do not yet show a
+    # correction from both sides there (see the design note on the ten-cycle runs)
+    whole = (bool(args.cells) or corner.name in WHOLE_LOOP_CORNERS
+             or os.environ.get("ALNYX_WHOLE_LOOP") == "1")
     loop = Loop(corner, netlists, folder, args.fin, args.vin)
     try:
         if args.mode == "loop":
