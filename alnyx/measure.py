@@ -120,6 +120,26 @@ class LockResult:
     reasons: list
 
 
+def count_errors(input_edges, phase_edges, start, stop, ratio, where):
+    """Reasons, bad periods and edge counts where a PH output lacks one edge per ratio input edges in start..stop."""
+    reasons = []
+    bad = 0
+    counts = []
+    for number, edges in enumerate(phase_edges):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        counts.append(edges.size)
+        if edges.size < 2:
+            reasons.append(f"PH{number} has fewer than two edges {where}")
+            bad += 1
+            continue
+        wrong = int(np.count_nonzero(edges_per_period(input_edges, edges) != ratio))
+        if wrong:
+            reasons.append(f"PH{number} has {wrong} periods without exactly {ratio} input edges")
+            bad += wrong
+    return reasons, bad, counts
+
+
 def lock_decision(
     input_edges,
     ring_edges,
@@ -150,19 +170,8 @@ def lock_decision(
     reasons = []
 
     # Check the edge count of every phase
-    bad_counts = 0
-    for number, edges in enumerate(phase_edges):
-        edges = np.asarray(edges, dtype=float)
-        edges = edges[(edges >= start) & (edges <= stop)]
-        if edges.size < 2:
-            reasons.append(f"PH{number} has fewer than two edges in the hold window")
-            bad_counts += 1
-            continue
-        counts = edges_per_period(input_edges, edges)
-        wrong = int(np.count_nonzero(counts != ratio))
-        if wrong:
-            reasons.append(f"PH{number} has {wrong} periods without exactly {ratio} input edges")
-            bad_counts += wrong
+    count_reasons, bad_counts, _ = count_errors(input_edges, phase_edges, start, stop, ratio, "in the hold window")
+    reasons += count_reasons
 
     # Check the injection phase
     times, phases = edge_phase_degrees(input_edges, ring_edges)

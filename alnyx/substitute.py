@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from alnyx import model
-from alnyx.measure import MeasureError, crossings, edges_per_period
+from alnyx.measure import MeasureError, count_errors, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "alnyx.spice"
@@ -195,21 +195,8 @@ def ten_cycles(t, vctrl, win, inputs, phase_edges, vdd, release, ring_period, pa
     starts = starts[:packets]
     steps = packet_steps(t, vctrl, starts, ring_period)
     begin, end = starts[0] - ring_period, starts[-1] + 2.0 * ring_period
-    reasons = []
-    bad = 0
-    edges = 0
-    for number, ph in enumerate(phase_edges):
-        ph = np.asarray(ph, dtype=float)
-        ph = ph[(ph >= begin) & (ph <= end)]
-        if ph.size < 2:
-            reasons.append(f"PH{number} has fewer than two edges over the packets")
-            bad += 1
-            continue
-        wrong = int(np.count_nonzero(edges_per_period(inputs, ph) != ratio))
-        if wrong:
-            reasons.append(f"PH{number} has {wrong} periods without exactly {ratio} input edges")
-            bad += wrong
-        edges = ph.size if number == 0 else edges
+    reasons, bad, counts = count_errors(inputs, phase_edges, begin, end, ratio, "over the packets")
+    edges = counts[0] if counts and counts[0] >= 2 else 0
     expected = int(np.floor((end - begin) / ring_period))
     if abs(edges - expected) > 1:
         reasons.append(f"PH0 has {edges} edges over the packets where {expected} were expected")
