@@ -26,7 +26,7 @@ First review
      - The ring gain of a replica-biased symmetric load is near 1 GHz/V, so a continuous pump slewed 20 to 33 MHz/us with a limit cycle of up to a third of the half lock range.
      - High
      - One charge packet per divided cycle, ICP and CF sized from the measured gain for 1.5 to 3 MHz/us, and a 2-bit ICP scale.
-     - The ``ring`` bench prints the gain at each band centre (exists; 0.9 to 2.6 GHz/V at tt over the bands). The model's tracking bandwidth and dither at every corner (not built yet).
+     - The ``ring`` bench prints the gain at each band centre (exists; 0.54 to 1.33 GHz/V at tt over the bands of the low-threshold ring). The model's tracking bandwidth and dither at every corner (exist, met). The pump was re-sized to 1.5 times its first current for the low-threshold ring, which gives 1.33 to 3.02 MHz/us over the corners and input ends, because the ring gain times the pump current spreads by 2.3 times, more than the window's factor of 2, so the window cannot hold at ss and 1.2 GHz with one current.
    * - R3
      - Tracking lock could not come within 2 us of the band search, because the fine step and two count windows came after it.
      - High
@@ -127,12 +127,12 @@ Review of the first transistor loop
      - Tracking settles 31 input degrees off centre at tt and beyond the lock range at ff, because the stage-delay detector has about 3 ps of gain for 1% of detune against 8 ps of the injected stage's own asymmetry.
      - High
      - A centring step at start-up walks VCTRL to both lock edges with the pump forced, returns to the midpoint and searches an 8-bit trim for the flip there. The logic does this, and the tracking sampler now has the 8-bit trim (binary current sinks on its blend node, about 0.19 ps a step) and the pump has FORCE and FDIR.
-     - The logic bench's centring cases at the tt, ss and ff parameter sets (exist, pass). The ``centred_offset`` and ``centred_drift`` rows of the ``sampler`` bench (exist, pending: on the first ring 11.2 degrees at tt and 1.6 GHz and 3.8 to 5.6 at ss, and no drift figure at -40 C). ``lock_corners`` (pending). The model's ``tracking_lock`` with the trimmed sampler (exists, 1.86 us at tt, pending at ss and ff).
+     - The logic bench's centring cases at the tt, ss and ff parameter sets (exist, pass). The ``centred_offset`` and ``centred_drift`` rows of the ``sampler`` bench (exist, pending: the centred offset is within 1.5 degrees wherever the flop's trim acts, but the trim does not act with a 300 MHz clock at ff, and one code does not hold the centre over temperature, because the ring's lag at the sampler inputs moves by 15 to 34 ps from 125 to -40 C). ``lock_corners`` (pending: the substitute's ten-cycle runs show that the whole deck's flip lies beyond 0.3% of the model's centre at ss and ff). The model's ``tracking_lock`` with the trimmed sampler (exists, pending: 2.32, 1.38 and 3.84 us at tt, ss and ff, set by the dither that the sampler's noise drives at this detector's slope).
    * - L2
      - The ring follows the supply at 100 to 179 MHz/V for 10 MHz ripple, because the replica amplifier's PMOS mirror follows VDD while VBN is referred to ground.
      - High
      - A folded-cascode replica amplifier with a ground-referred output mirror, and the dummy injectors' gate taken from VCM through a filter to VDD, as the receiver output moves. In the circuits.
-     - ``ring_supply`` at every corner (exists, pending: 18.0, 15.7 and 14.7 MHz/V at tt, ss and ff at stage 1, down from 179 at tt on the first ring; the remaining cause is not yet found).
+     - ``ring_supply`` at every corner (exists, pending: 26.2, 4.2 and 18.2 MHz/V at tt, ss and ff at stage 1 with the band bits driven from the rippling supply, down from 179 at tt on the first ring; the residual is the sum of terms of both signs from the phase buffers' input, the input pairs' bodies and the band switches, which weigh differently at each corner).
    * - L3
      - The ring loads sit at their threshold, so a band chosen at one temperature misses its frequency at the other extreme.
      - High
@@ -141,8 +141,8 @@ Review of the first transistor loop
    * - L4
      - CI took 95 minutes and the ff loop did not finish, so the met row ``lock_typical`` depends on the speed of the machine.
      - High
-     - Reduced decks for block benches, the specification's substitute where the whole loop exceeds 30 minutes a corner, and the whole loop as a make target. In this release CI closes the whole-transistor loop at tt alone, with a 75-minute limit and a 2.4 us run, and ``make loop-corners`` closes it at every corner. The substitute runs are not built, so CI shows no lock at ss and ff.
-     - Each bench's printed CPU seconds and the CI time in the README (exist). ``lock_corners`` (pending).
+     - Reduced decks for block benches, the specification's substitute where the whole loop exceeds 30 minutes a corner, and the whole loop as a make target. The substitute is built and runs at ss and ff (a settling run on a behavioural ring fitted at the corner, and two ten-cycle runs on the whole deck). Its ten-cycle runs do not yet correct from both sides at any corner, so CI keeps the whole-transistor loop at tt, with a 2.4 us run, and ``make loop-corners`` closes it at every corner.
+     - Each bench's printed CPU seconds and the CI time in the README (exist; CI is still over 150 core-minutes, listed as ``ci_budget``). ``lock_corners`` (pending).
    * - L5
      - The closed loop starts on its easier side, 0.3% slow.
      - Medium
@@ -175,12 +175,12 @@ Review of the revised plan
      - The slip detector fired inside the lock range, because two presence samples cross an input edge within it.
      - High
      - A third presence sample at the blend of PH4 and PH5 makes a 2-bit Gray count, and only a full turn one way is a slip. The logic counts it, and the third sampler (QUARTER) is in the circuits.
-     - The logic bench's crossing case at half the half width (exists, passes). The sampler bench does not print the crossing points yet.
+     - The logic bench's crossing case at half the half width (exists, passes). The sampler bench prints where each presence sample changes across the lock range (exists). It shows that PRESENT_A and PRESENT_B read alike inside the lock range at tt and 1.2 GHz and at ff and 1.6 GHz, so the clock-present signal fails there, and that the Gray count does not step at tt and 1.6 GHz or at ss. Both are listed in ``signoff/pending``.
    * - R13
      - A 6-bit trim could not give both a 5 degree step at ss and the ff range.
      - Medium
      - 8 bits, or 3 coarse and 5 fine with overlap. The logic, the TRIM register and the sampler carry 8 bits.
-     - The sampler bench's trim step and range at every corner (exists: 1.5 input degrees a step at ss and 1.6 GHz, 47 to 50 ps of range at every corner, about 5.2 degrees a step at ff).
+     - The sampler bench's trim step and range at every corner (exists: 1.26 and 1.21 input degrees a step at ss, and 48 ps of range at ff and 1.6 GHz, which covers the ring's lag there; at ff and 1.2 GHz the flop's flip hardly moves with the code, because its blend legs are too fast for a 300 MHz clock).
    * - R14
      - A clock loss during centring resumed tracking with a half-searched trim.
      - Medium
@@ -190,4 +190,4 @@ Review of the revised plan
      - The CI substitute could not show lock with this detector, because its behavioural ring had equal stage delays.
      - Medium
      - The behavioural ring carries stage 1's delay against detune, the model keeps the ring's and the flop's offsets apart, and the ten-cycle run starts once slow and once fast.
-     - The model keeps the two offsets apart (exists). The substitute runs are not in the project yet, so CI shows no lock at ss and ff.
+     - The model keeps the two offsets apart (exists). The loop bench's settling run on the fitted behavioural ring and its two ten-cycle runs (exist). The settling run locks at every corner, but the ten-cycle runs show the whole deck's flip lying outside 0.3% of the model's centre, so ``lock_corners`` stays pending at ss and ff.

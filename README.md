@@ -24,41 +24,45 @@ The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 4a839db (`bash .ci/run`, which ends in `signoff run signoff/alnyx.toml`), unless its row says otherwise. Figures marked schematic come from transistor runs of the schematic with estimated wire loads, because no layout is drawn yet. Figures marked model come from the sampled loop model, fitted at each corner to transistor block runs that the same bench makes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+Every figure below comes from the clean-clone CI run of commit a9a8301 (`bash .ci/run`, which ends in `signoff run signoff/alnyx.toml`), unless its row says otherwise. Figures marked schematic come from transistor runs of the schematic with estimated wire loads, because no layout is drawn yet. Figures marked model come from the sampled loop model, fitted at each corner to transistor block runs that the same bench makes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| `input_range_low`, lowest input reached (GHz) | 1.2 max | 0.62 | 0.70 | 0.83 | schematic | met |
-| `input_range_high`, highest input reached (GHz) | 1.6 min | 4.53 | 3.35 | 6.47 | schematic | met |
-| `band_overlap`, smallest adjacent overlap (%) | 3 min | 67 | 43.4 | 94.8 | schematic | met |
+| `input_range_low`, lowest input reached (GHz) | 1.2 max | below 0.44 | below 0.44 | 0.74 | schematic | met |
+| `input_range_high`, highest input reached (GHz) | 1.6 min | 4.54 | 3.36 | 6.47 | schematic | met |
+| `band_overlap`, smallest adjacent overlap (%) | 3 min | 55.4 | 24.8 | 89.1 | schematic | met |
 | `band_hold`, band held over temperature and supply (%) | 0 min | 10.2 | 5.8 | 3.9 | schematic | met |
-| `ring_supply`, 10 MHz ripple at stage 1 (MHz/V) | 10 max | 18.0 | 15.7 | 14.7 | schematic | pending |
-| `lock_range` at 1.6 / 1.2 GHz (%) | 2 min | | 8.26 / 12.65 | | schematic | met at ss, its corner |
+| `ring_supply`, 10 MHz ripple at stage 1 (MHz/V) | 10 max | 26.2 | 4.2 | 18.2 | schematic | pending |
+| `lock_range` at 1.6 / 1.2 GHz (%) | 2 min | | 8.4 / 12.4 | | schematic | met at ss, its corner |
 | `lock_typical`, whole-transistor loop locks | 1 | 1 | | | schematic | met |
-| `lock_corners` | 1 | 1 | not shown | not shown | schematic | pending |
-| `model_agreement`, 45 degree phase step (%) | 20 max | 10.0 | 18.9 | 9.1 | schematic and model | met |
-| `tracking_lock` (us) | 2 max | 1.86 | 3.18 | 2.34 | model | pending |
-| `tracking_bandwidth` (MHz) | 2 max | 0.181 | 0.108 | 0.280 | model | met |
-| `random_jitter`, estimate (ps rms) | 8 max (6 stretch) | 3.21 | 4.06 | 2.16 | model with schematic noise | met |
+| `lock_corners` | 1 | 1 (whole loop) | 0 (substitute) | 0 (substitute) | schematic | pending |
+| `model_agreement`, 45 degree phase step (%) | 20 max | 11.1 | 11.9 | 8.9 | schematic and model | met |
+| `tracking_lock` (us) | 2 max | 2.32 | 1.38 | 3.84 | model | pending |
+| `tracking_bandwidth` (MHz) | 2 max | 0.280 | 0.125 | 0.389 | model | met |
+| `random_jitter`, estimate (ps rms) | 8 max (6 stretch) | 3.41 | 4.32 | 2.46 | model with schematic noise | met |
 | `lock_asymmetry` | 1 | 1 | 1 | 1 | model against schematic | met |
-| `power`, loop and eight buffers at 1.6 GHz (mW) | 10 max | 5.63 | | | schematic | met |
-| `sampler_offset` at 1.6 / 1.2 GHz (input degrees) | 10 max | 30.8 / no figure | 34.7 / 57.5 | 98.3 / no figure | schematic | pending |
-| `centred_offset` at 1.6 / 1.2 GHz (input degrees) | 10 max | 10.4 / no figure | 5.1 / 8.9 | 11.5 / no figure | schematic | pending |
-| `centred_drift` at 1.6 / 1.2 GHz (input degrees) | 30 max | no figure | 190 / 268 | 11.5 / no figure | schematic | pending |
+| `power`, loop and eight buffers at 1.6 GHz (mW) | 10 max | 5.61 | | | schematic | met |
+| `sampler_offset` at 1.6 / 1.2 GHz (input degrees) | 10 max | 20.5 / 10.1 | 20.6 / 31.7 | 183 / no figure | schematic | pending |
+| `centred_offset` at 1.6 / 1.2 GHz (input degrees) | 10 max | 0.22 / 0.18 | 0.0 / 0.34 | 1.42 / no figure | schematic | pending |
+| `centred_drift` at 1.6 / 1.2 GHz (input degrees) | 30 max | no figure | no figure | no figure | schematic | pending |
 | `logic_bench`, failed checks | 0 | 0 | | | RTL on the model | met |
 | `logic_reset`, unknown outputs after reset | 0 | 0 | | | RTL | met |
 
-The closed loop at tt started from the model's calibration (band 4, trim 139, VCTRL 0.3% fast of the calibrated 0.7720 V, 45 degrees off) and held lock over the last 300 ns of its 2.4 us run: the injection phase spread 0.62 degrees, VCTRL moved 0.47 mV peak to peak, and the sampler toggled 100 times. The injection phase settled within 5 ns, and VCTRL within 0.25 mV of its final mean after 1881 ns, only 220 ns before the hold window. The ring gain at the centre was 761 MHz/V. Power in that run was 5.67 mW, the presence samplers disagreed at every PH4 edge with the clock and agreed without it. The closed-loop run took 2144 s of CPU and the whole loop bench 2302 s.
+The closed loop at tt started from the model's calibration (band 4, trim 137, VCTRL 0.3% fast of the calibrated 0.7731 V, 45 degrees off) and held lock over the last 300 ns of its 2.4 us run: the injection phase spread 0.39 degrees, VCTRL moved 0.31 mV peak to peak, and the sampler toggled 70 times. The injection phase settled within 5 ns, and VCTRL within 0.25 mV of its final mean after 1481 ns. VCTRL settled about 1 mV above the calibrated centre, so the whole deck's tracking point lies about 0.2% slow of the model's centre. The ring gain at the centre was 761 MHz/V. Power in that run was 5.65 mW, and the presence samplers disagreed at every PH4 edge with the clock and agreed without it. The closed-loop run took 2414 s of CPU and the whole loop bench 2886 s.
 
-The `sampler` rows come from the sampler bench. At tt and 1.2 GHz its lock-edge search stopped on a survey point that slipped on the longer hold, at ff and 1.2 GHz no trim code brings the settling point into the lock range, and where a drift temperature could not be measured the bench prints no drift. The ss drift of 190 to 268 degrees means that the code found at 125 C puts the settling point outside the lock range at -40 C. The trim step was 2.0, 1.9 and 3.0 input degrees at 1.6 GHz at tt, ss and ff, and 1.4 at ss and 1.2 GHz.
+At ss and ff the loop bench ran the substitute. The settling run on the fitted behavioural ring locked at both, with VCTRL settled after 312 ns at ss and 396 ns at ff, 0.13% and 0.11% fast of the centre. The ten-cycle runs on the whole deck showed one PH edge per four input cycles on every output, but the packets moved VCTRL the same way from both starts: down at ss (the fast start's ten packets all the wrong way) and up at ff (the slow start's ten all the wrong way). The whole deck's flip with the model's trim code therefore lies more than 0.3% fast of the centre at ss and more than 0.3% slow at ff, and `loop.locked` is 0 there. The design note on the ten-cycle runs gives the whole deck's flip against the model's and what was tried.
 
-Both faults were caught. The logic fault (the loss detector armed from reset) failed `logic_bench`. The circuit fault (the sampler's outputs swapped into the pump) reversed the pump sign that the model bench measures. At ff the model's loop then did not settle and printed no tracking bandwidth, which failed `tracking_bandwidth`. At tt and ss it still settled, in 4.34 and 4.20 us.
+The `sampler` rows come from the sampler bench. Centring puts the settling point within 1.5 input degrees of the lock centre wherever the tracking flop's trim acts. At ff and 1.2 GHz it does not act, because the flop's blend legs are too fast for a 300 MHz clock there, so that corner has no offset figures. No corner gives a drift figure, because with the code found at the corner the settling point leaves the lock range at one temperature extreme: at ss the ring's lag at the sampler inputs moves by 15 to 34 ps from 125 to -40 C, against a detector gain of 1.1 to 2.0 ps per % of detune. The trim step was 1.47, 1.26 and 1.76 input degrees at 1.6 GHz at tt, ss and ff, and 1.44 and 1.21 at tt and ss at 1.2 GHz. The bench's presence scan showed that PRESENT_A and PRESENT_B read alike inside the lock range at tt and 1.2 GHz and at ff and 1.6 GHz, so the clock-present signal fails there; that is listed in `signoff/pending`.
+
+The pump runs at 1.5 times its first current (about 116 nA at code 1 at tt), re-sized for the low-threshold ring. `tracking_lock` is still missed at tt and ff: at this detector's slope the sampler's noise makes the settled loop wander by about a degree over a microsecond, and the lock time often times that wander. At tt it was met on the previous pump (1.86 us in the CI run of commit 4a839db), and pump currents of 1, 1.5 and 2 times the first sizing all leave some noise seeds over 2 us (the design note on the tracking lock and the dither).
+
+Both faults were caught. The logic fault (the loss detector armed from reset) failed `logic_bench`. The circuit fault (the sampler's outputs swapped into the pump) reversed the pump sign that the model bench measures. At every corner and both input ends the model's loop then walked to a lock edge and did not track, so the bench gave the tracking lock only as its 6 us bound and printed no tracking bandwidth, which failed `tracking_bandwidth`. The model now counts a tracking run as settled only where the sampler toggles as the logic's LOCKED rule asks and the loop then holds lock for twice a walk across the lock width; before that, a reversed loop still passed as settled at tt and ss.
 
 Figures that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ### The whole-transistor loop at every corner
 
-CI closes the whole-transistor loop at tt only, because the loop bench took 2302 s of CPU there in the CI run of commit 4a839db, and the specification's substitute runs for the other corners (a behavioural ring carrying stage 1's delay against detune, and ten transistor cycles started either side of the centre) are not built yet. `make loop-corners` closes the whole loop at every corner. It has not been run on the present circuits at ss and ff. On the previous circuits (the first ring with pfet_01v8 loads and the 3-bit sampler trim, commit 9950c4a, started 0.3% slow of the centre with the trim at mid code), the loop bench gave these results:
+CI closes the whole-transistor loop at tt, where the substitute's ten-cycle runs do not yet show a correction from both sides, and runs the substitute at ss and ff. `make loop-corners` closes the whole loop at every corner. It has not been run on the present circuits at ss and ff. On the previous circuits (the first ring with pfet_01v8 loads and the 3-bit sampler trim, commit 9950c4a, started 0.3% slow of the centre with the trim at mid code), the loop bench gave these results:
 
 | Corner | Locked | Settling (ns) | CPU of the closed-loop run (s) | Run |
 |---|---|---|---|---|
@@ -67,7 +71,19 @@ CI closes the whole-transistor loop at tt only, because the loop bench took 2302
 
 ### CI time
 
-The clean-clone run of `bash .ci/run` at commit 4a839db took 3310 s on this machine's 8 cores and 290 core-minutes of CPU (user and system time of all its children), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores. That miss is listed as `ci_budget` in `signoff/pending`. The largest parts were the loop bench at tt (2302 s), the sampler bench (1063 to 1464 s an input frequency at each corner), the ring bench (1010, 752 and 1405 s at tt, ss and ff), the model bench (482 to 571 s a corner, and again for the circuit fault), the power bench (555 s) and the lock-range bench (277 and 412 s at ss). The README's main command, `make loop`, runs the same bench as CI at tt, which took 2302 s of CPU on one core in that run, not the 15 minutes that the plan asks for, because the substitute runs are not built.
+The clean-clone run of `bash .ci/run` at commit a9a8301 took 3590 s on this machine's 8 cores and 234 core-minutes of CPU (user and system time of all its children), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores. That miss is listed as `ci_budget` in `signoff/pending`. Each bench's CPU in that run:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop (s) | 2886 (whole-transistor loop) | 872 (substitute) | 1123 (substitute) |
+| sampler, 1.6 / 1.2 GHz (s) | 956 / 1167 | 572 / 757 | 911 / 667 |
+| model (s) | 444 | 443 | 530 |
+| ring (s) | 221 | 179 | 238 |
+| power (s) | 172 | | |
+| lockrange, 1.6 / 1.2 GHz (s) | | 208 / 242 | |
+| circuit fault, model bench (s) | 426 | 424 | 498 |
+
+The loop bench at tt (2886 s, of which 2414 s for the 2.4 us whole-transistor loop) exceeds the 30 minutes a corner that every bench must hold to, and the sampler bench takes 1330 to 2120 s a corner for its two input ends, against the 480 s planned for it. The README's main command, `make loop`, runs the same bench as CI at tt, which took 2886 s of CPU on one core in that run, not the 15 minutes that the plan asks for, because the substitute does not yet lock at tt.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -75,13 +91,13 @@ The clean-clone run of `bash .ci/run` at commit 4a839db took 3310 s on this mach
 
 ![Added phase noise by source](doc/phase_noise.png)
 
-The three plots were drawn from that CI run's output files by `benches/plot_lock.py`, `benches/plot_tuning.py` and `benches/plot_noise.py`. The phase noise is a model estimate from the ring's impulse sensitivity and .noise runs of the schematic, because ngspice has no periodic noise analysis.
+The three plots were drawn from that CI run's output files by `benches/plot_lock.py`, `benches/plot_tuning.py` and `benches/plot_noise.py`. The phase noise is a model estimate from the ring's impulse sensitivity and .noise runs of the schematic, because ngspice has no periodic noise analysis. Its total leaves out the tracking loop's dither (1.28 ps at tt and 1.6 GHz), which `random_jitter` adds in root-sum-square.
 
 ## Getting started
 
 You need this machine's kind of tools: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, GNU make, Icarus Verilog, Verilator, Yosys, and the sign-off command `signoff`, which the project needs and does not ship. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, closes the whole-transistor loop there from the model's calibration, prints its figures and writes `doc/lock_transient.png` (2302 s of CPU in the CI run of commit 4a839db):
+On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, closes the whole-transistor loop there from the model's calibration, prints its progress and figures and writes `doc/lock_transient.png` (2886 s of CPU in the CI run of commit a9a8301):
 
 ```
 python3 -m pip install -r requirements.txt && make loop
@@ -100,7 +116,7 @@ bash .ci/run
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and `alnyx.spice`, the level above |
-| `circuits/behavioural/` | stand-ins with the same ports, used only by `make loop-behavioural` |
+| `circuits/behavioural/` | the fitted behavioural ring of the loop bench's substitute runs (`ring_fitted.spice`), and stand-ins with the same ports for `make loop-behavioural` |
 | `benches/` | the bench scripts that `signoff` runs, block testbench decks, and the plot generators |
 | `alnyx/` | measurement code, the loop model (`model.py`), its bench (`modelbench.py`), the noise estimate, the lock-edge and sampler searches |
 | `logic/` | the calibration logic in SystemVerilog and its Makefile |
@@ -112,8 +128,8 @@ bash .ci/run
 
 | Target | What it runs |
 |---|---|
-| `make loop` | the loop bench at tt: the model fit, the phase-step comparison and the whole-transistor closed loop, then `doc/lock_transient.png` |
-| `make loop-corners` | the loop bench at tt, ss and ff with the whole-transistor loop at every corner, outside CI |
+| `make loop` | the loop bench at tt as CI runs it, printing its progress: the model fit, the phase-step comparison and the whole-transistor closed loop, then `doc/lock_transient.png` |
+| `make loop-corners` | the loop bench at tt, ss and ff with the whole-transistor loop at every corner, outside CI, each in `build/signoff/whole_loop_CORNER` |
 | `make ring` | the ring tuning bench at tt, and its curves in `build/tuning_tt.png` |
 | `make model` | the model bench at tt |
 | `make lockrange` | the lock-range bench at ss |
@@ -125,7 +141,7 @@ bash .ci/run
 | `make unit` | the pytest suite |
 | `make test` | the pytest suite, the logic build, then `signoff run signoff/alnyx.toml` at every corner |
 
-`make loop-behavioural` was not run after the sampler and pump gained their new ports; the stand-ins were given the same ports.
+`make loop-behavioural` does not run at present: the stand-ins were given the sampler's and pump's new ports without a run, and their operating point fails. It is listed in `signoff/pending`.
 
 ## Wire loads
 
@@ -135,16 +151,18 @@ Every ring node and inter-block net carries an explicit capacitor for its estima
 
 The loop bench (`benches/loop.py loop`) first fits the loop model at its corner from block runs on reduced decks (`alnyx/modelbench.py`) and runs the model's calibration at 1.6 GHz: band search, fine step, centring with the trim search, and the closing count. It then compares model and transistors on a 45 degree step of the input phase. The transistor run holds the ring, its receiver and its eight loaded buffers at the calibrated band and VCTRL, and reads the injection phase at both crossings of all four stages, eight times a ring cycle, skipping the two input periods that the step shortens. The model takes the same step from the same centre with the pump held, as does the transistor run. `agreement_pct` is the rms difference of the two responses, each scaled to its settled step, over two time constants of the transistor response.
 
-At tt the bench then closes the loop on the whole transistor deck. The presets are those of the model's calibration: its band and trim code, and VCTRL 0.3% fast of its centre, with the input delayed so that the ring starts 45 input degrees from the phase that an 80 ns held run gives. The pump is held for the first 2 ns while the presets settle, and the run lasts 2.4 us at 50 time steps an input cycle. The loop counts as locked when, over its last 300 ns, every PH output has one rising edge per four input cycles, the injection phase stays within 10 degrees of its mean, VCTRL moves less than 2 mV peak to peak and the tracking sampler toggles, so the pump dithers rather than slews. The settling time is the later of the last time that the injection phase was more than 10 degrees from its final mean and the last time that VCTRL was more than 0.25 mV from its mean over the hold window. At ss and ff the bench prints the agreement and says that no lock is shown there.
+At tt the bench then closes the loop on the whole transistor deck. The presets are those of the model's calibration: its band and trim code, and VCTRL 0.3% fast of its centre, with the input delayed so that the ring starts 45 input degrees from the phase that an 80 ns held run gives. The pump is held for the first 2 ns while the presets settle, and the run lasts 2.4 us at 50 time steps an input cycle. The loop counts as locked when, over its last 300 ns, every PH output has one rising edge per four input cycles, the injection phase stays within 10 degrees of its mean, VCTRL moves less than 2 mV peak to peak and the tracking sampler toggles, so the pump dithers rather than slews. The settling time is the later of the last time that the injection phase was more than 10 degrees from its final mean and the last time that VCTRL was more than 0.25 mV from its mean over the hold window.
 
-The power bench (`benches/loop.py power`) finds the centre on the whole deck, runs the loop locked there for 400 ns and averages the supply power over the last 200 ns.
+At ss and ff, where the whole-transistor loop takes over 30 minutes of CPU, the bench runs the substitute of the specification instead (`alnyx/substitute.py`). The settling run keeps the receiver, the tracking sampler, the divider and the pump as transistors and replaces the ring and its buffers with `circuits/behavioural/ring_fitted.spice`. That ring follows Adler's equation with the corner's band curve, injection shift and half lock range from the model fit, and its stage 1 carries the fitted lag against detune, so the sampler sees the detector's signal as the model does. It starts from the same presets as the whole loop and is judged by the same lock and settling criteria. Two ten-cycle runs then start the whole deck in lock 0.3% slow and 0.3% fast of the calibrated centre, hold the pump for 30 ns and release it. Each must show one PH edge per four input cycles and ten pump packets that all move VCTRL the correcting way, by at least half the model's packet. `loop.locked` is 1 only where the settling run locks and both ten-cycle runs pass. The ten-cycle runs do not yet correct from both sides at any corner, which is why tt keeps the whole loop (see the design note on the ten-cycle runs). `ALNYX_WHOLE_LOOP=1` closes the whole-transistor loop at any corner.
 
-The model bench (`benches/model_run.py`) makes the block runs that fit the model at its corner, checks the direction of the lock-range asymmetry on held transistor plateaus, estimates the added random jitter from the ring's impulse sensitivity and .noise runs, and runs the model's calibration and tracking at 1.2 and 1.6 GHz from both start sides. It is described in `doc/model.md`.
+The power bench (`benches/loop.py power`) finds the band and VCTRL for 400 MHz from free runs of the ring with its receiver and buffers, starts the whole deck there, and averages its supply power over four divided cycles after 20 ns in lock with the pump released.
 
-The lock-range bench (`benches/lockrange.py`) finds both lock edges at 200 mVpp with VCTRL held, from staircases of held plateaus on the reduced deck, at each input end.
+The model bench (`benches/model_run.py`) makes the block runs that fit the model at its corner, checks the direction of the lock-range asymmetry on held transistor plateaus, estimates the added random jitter from the ring's impulse sensitivity and .noise runs, and runs the model's calibration and tracking at 1.2 and 1.6 GHz from both start sides. The random jitter adds the tracking loop's own dither, taken from 100 us of the model's tracking with the sampler's noise, to the noise sources. A tracking run counts as settled only if the sampler toggles as the logic's LOCKED rule asks and the loop then holds lock, with no slip, for twice the time of a walk across the measured lock width. The model is described in `doc/model.md`.
 
-The sampler bench (`benches/sampler.py`) finds the lock edges in the same way, measures the ring's timing at the tracking sampler's inputs across the lock range and the flop's flip point against its trim code, picks the code whose settling point is nearest the centre, checks it on the deck with the samplers in, and repeats the check at -40 and 125 C.
+The lock-range bench (`benches/lockrange.py`) finds both lock edges at 200 mVpp with VCTRL held, from staircases of held plateaus on the reduced deck, at each input end, and brackets each edge to 0.4% with two refining points. A plateau slips when its unwrapped injection phase spans 180 degrees or more, or when one ring period spans two input periods more or fewer than four.
 
-The ring bench (`benches/ring.py`) runs the ring with its receiver, bias and eight loaded phase buffers, with VCTRL from the bench over 0.60 to 1.10 V in 50 mV steps for every band. The ring depends on VDD minus VCTRL, so holding a band from 1.71 to 1.89 V needs the wider range. It reports the input range that the bands cover, the smallest overlap of adjacent bands between 300 and 400 MHz, the gain at each band's mid-range, and the frequency deviation under 20 mV of 10 MHz supply ripple with VCTRL on a 5 pF capacitor to VDD. That deviation is taken at stage 1's differential crossings, because the phase buffer's own delay moves by about 750 ps/V and belongs to the buffer's line of the jitter budget. The figure at PH0 is printed beside it. The bench also checks that the band chosen for 300 or 400 MHz still reaches it at -40 and 125 C and at 1.71 and 1.89 V.
+The sampler bench (`benches/sampler.py`) finds the band, the free-running curve and the lock edges in the same way, and reads the ring's lag at the tracking sampler's inputs on the same plateaus. It holds the ring at five points across the lock range with the three presence flops in the deck and prints where each presence sample changes. It fits the tracking flop's flip against its trim code from ramps at codes 0, 128 and 255, predicts the untrimmed settling point, searches the trim code at the centre with each code set from the start of its run, and repeats the edge surveys with that code at -40 and 125 C for the drift.
+
+The ring bench (`benches/ring.py`) runs the ring with its receiver, bias and eight loaded phase buffers, with VCTRL from the bench at 0.60, 0.85 and 1.10 V for every band, and takes the frequency at stage 1's differential crossings once it has settled. The ring depends on VDD minus VCTRL, so holding a band from 1.71 to 1.89 V needs the wide range. It reports the input range that the bands cover, the smallest overlap of adjacent bands between 300 and 400 MHz, the gain at each band's mid-range, and the frequency deviation under 20 mV of 10 MHz supply ripple with VCTRL on a 5 pF capacitor to VDD and the set band bits driven from the rippling supply, as the logic's outputs are. That deviation is taken at stage 1's crossings, because the phase buffer's own delay moves by about 750 ps/V and belongs to the buffer's line of the jitter budget. The figure at PH0 is printed beside it. The bench also checks that the band chosen for 300 or 400 MHz still reaches it at -40 and 125 C and at 1.71 and 1.89 V. A point slower than 286 MHz is kept as an upper bound, so the lowest input and the overlap are bounds on the safe side.
 
 The logic bench (`benches/logic.py`) runs the reset test and the cocotb bench of the logic around the loop model on Icarus, as described in `doc/logic.md`.

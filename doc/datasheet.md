@@ -14,8 +14,8 @@ This version of the datasheet covers the schematic with estimated wire loads and
 | BAND0 to BAND2 | in | band code, 7 is the slowest band |
 | HOLD | in | 1 closes the charge pump, so VCTRL holds |
 | FORCE, FDIR | in | with FORCE high the pump puts out one packet a divided cycle in the FDIR direction (high raises VCTRL), ignoring the sampler |
-| ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 39 nA a unit at tt, model bench pump run in the CI run of commit 4a839db, schematic) |
-| TRIM0 to TRIM7 | in | tracking sampler trim, 128 is the mid code, about 0.19 ps a step at tt (49.5 ps over the range, sampler bench flop runs in the CI run of commit 4a839db, schematic) |
+| ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 116 nA a unit at tt, model bench pump run in the CI run of commit a9a8301, schematic) |
+| TRIM0 to TRIM7 | in | tracking sampler trim, 128 is the mid code, about 0.19 ps a step at tt and 1.6 GHz (48 ps over the range, sampler bench flop runs in the CI run of commit a9a8301, schematic) |
 | PH0 to PH7 | out | eight phases at 45 degrees, CMOS, 150 fF each |
 | SAMPLE | out | tracking sampler decision, 1 when stage 1 is faster than stage 2 |
 | PRESENT_A, PRESENT_B | out | presence samplers half an input period apart; they differ while the clock is present |
@@ -38,40 +38,43 @@ The code inputs are driven by the logic in the product. In the benches they are 
 
 ## Closed loop
 
-The figures in this section come from the clean-clone CI run of commit 4a839db (`signoff run signoff/alnyx.toml`). Schematic figures come from transistor runs with estimated wire loads at 1.6 GHz and 200 mVpp at the pads through 50 ohm a leg. Model figures come from the loop model fitted at each corner to block runs of the same schematic.
+The figures in this section come from the clean-clone CI run of commit a9a8301 (`signoff run signoff/alnyx.toml`). Schematic figures come from transistor runs with estimated wire loads at 1.6 GHz and 200 mVpp at the pads through 50 ohm a leg. Model figures come from the loop model fitted at each corner to block runs of the same schematic.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| whole-transistor loop locked, from the model's calibration, 0.3% fast and 45 degrees off | yes | not run in CI | not run in CI | schematic |
-| preset band and trim code | 4, 139 | | | model calibration |
-| settling, injection phase / VCTRL within 0.25 mV (ns) | 4 / 1881 | | | schematic |
-| VCTRL peak to peak in the hold window (mV) | 0.47 | | | schematic |
-| ring gain at the centre (MHz/V) | -761 | | | schematic |
-| supply power, loop and eight buffers (mW) | 5.63 | | | schematic, power bench |
-| full lock width at 1.6 / 1.2 GHz (%) | 8.0 / 11.0 | 8.26 / 12.65 | 6.0 / 13.6 | schematic (ss from the lock-range bench, tt and ff from the model bench's Adler fit) |
+| loop locked, from the model's calibration, 0.3% fast and 45 degrees off | yes (whole-transistor loop) | no (substitute) | no (substitute) | schematic |
+| preset band and trim code at 1.6 GHz | 4, 137 | 2, 153 | 7, 102 | model calibration |
+| settling, injection phase / VCTRL within 0.25 mV (ns) | 4 / 1481 | 0 / 312 | 2 / 396 | schematic (ss and ff on the fitted behavioural ring) |
+| VCTRL peak to peak in the hold window (mV) | 0.31 | 0.13 | 0.41 | schematic (ss and ff on the fitted behavioural ring) |
+| ten-cycle runs on the whole deck, slow / fast start corrects | | yes / no | no / yes | schematic |
+| ring gain at the centre (MHz/V) | -761 | -755 | -798 | schematic |
+| supply power, loop and eight buffers (mW) | 5.61 | | | schematic, power bench |
+| full lock width at 1.6 / 1.2 GHz (%) | 8.0 / 11.0 | 8.4 / 12.4 | 6.0 / 13.6 | schematic (ss from the lock-range bench, tt and ff from the model bench's Adler fit) |
 | injection shift of the free-running ring at 1.6 GHz (%) | -1.44 | -1.50 | -0.86 | schematic, Adler fit |
-| tracking lock from hand-over (us) | 1.86 | 3.18 | 2.34 | model |
-| tracking bandwidth (MHz) | 0.181 | 0.108 | 0.280 | model |
-| added random jitter, 10 kHz to 150 MHz (ps rms) | 3.21 | 4.06 | 2.16 | model estimate |
-| model against transistors, 45 degree phase step (% rms) | 10.0 | 18.9 | 9.1 | model and schematic |
-| tracking sampler, untrimmed offset at 1.6 GHz (input degrees, before trim) | 30.8 | 34.7 | 98.3 | schematic, sampler bench |
-| tracking sampler, offset after centring at 1.6 GHz (input degrees, after trim) | 10.4 | 5.1 | 11.5 | schematic, sampler bench |
-| trim step at 1.6 GHz (input degrees) | 2.0 | 1.9 | 3.0 | schematic, sampler bench |
+| pump current at code 1 (nA) | 116 | 92 | 149 | schematic, model bench pump run |
+| tracking lock from hand-over (us) | 2.32 | 1.38 | 3.84 | model |
+| tracking bandwidth (MHz) | 0.280 | 0.125 | 0.389 | model |
+| added random jitter, 10 kHz to 150 MHz (ps rms) | 3.41 | 4.32 | 2.46 | model estimate |
+| model against transistors, 45 degree phase step (% rms) | 11.1 | 11.9 | 8.9 | model and schematic |
+| tracking sampler, untrimmed offset at 1.6 / 1.2 GHz (input degrees, before trim) | 20.5 / 10.1 | 20.6 / 31.7 | 183 / none | schematic, sampler bench |
+| tracking sampler, offset after centring at 1.6 / 1.2 GHz (input degrees, after trim) | 0.22 / 0.18 | 0.0 / 0.34 | 1.42 / none | schematic, sampler bench |
+| trim step at 1.6 / 1.2 GHz (input degrees) | 1.47 / 1.44 | 1.26 / 1.21 | 1.76 / none | schematic, sampler bench |
 
-The whole-transistor loop takes about 36 minutes of CPU for its 2.4 us at tt, so CI runs it there alone. On the previous circuits (pfet_01v8 loads and a 3-bit trim) it locked at ss and did not lock at ff, where the pump drove the ring out of lock; those runs are recorded in the README. The interpolator is not built, so its power is not given.
+The whole-transistor loop takes about 40 minutes of CPU for its 2.4 us at tt, so CI runs the specification's substitute at ss and ff: a settling run on a behavioural ring fitted at the corner, with the receiver, sampler, divider and pump as transistors, and two ten-cycle runs on the whole deck started 0.3% either side of the calibrated centre. The settling runs lock, but at ss and ff the whole deck's sampler, with the model's trim code, flips more than 0.3% from the centre, so one of the two ten-cycle runs corrects the wrong way. At ff and 1.2 GHz the tracking flop's trim does not act, and with one trim code the settling point leaves the lock range at one temperature extreme at every corner, so the loop must be centred again over temperature. The interpolator is not built, so its power is not given.
 
 ## Calibration logic
 
-The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described in `doc/logic.md` with its ports, registers and calibration sequence. It runs the band search, the fine step, the centring walk with the trim search and the closing count, then hands the pump to the sampler. Its registers sit on an APB port on REFCLK: CTRL (0), TARGET (1 and 2), BAND (3), STATUS (4), PICODE (5), TRIM (6), EDGES (7 and 8), LIMIT (9 and 10, reset 4096), ASYM (11) and LOCK (12, reset 8). The generic synthesis gives 4081 cells, and mapped to sky130_fd_sc_hd at tt the logic takes about 32,300 um2 before placement (an estimate from `make -C logic area`, not a routed area), over three times the 10,000 um2 that the plan gives it. The logic bench passes all 45 cases with no failed check, and no output is unknown after reset (CI run of commit 4a839db).
+The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described in `doc/logic.md` with its ports, registers and calibration sequence. It runs the band search, the fine step, the centring walk with the trim search and the closing count, then hands the pump to the sampler. Its registers sit on an APB port on REFCLK: CTRL (0), TARGET (1 and 2), BAND (3), STATUS (4), PICODE (5), TRIM (6), EDGES (7 and 8), LIMIT (9 and 10, reset 4096), ASYM (11) and LOCK (12, reset 8). The generic synthesis gives 4081 cells, and mapped to sky130_fd_sc_hd at tt the logic takes about 32,300 um2 before placement (an estimate from `make -C logic area`, not a routed area), over three times the 10,000 um2 that the plan gives it. The logic bench passes all 45 cases with no failed check, and no output is unknown after reset (CI run of commit a9a8301).
 
 ## Known limits
 
 | Item | State |
 |---|---|
 | VCTRL range | the ring's control range is 0.6 to 1.1 V, and it stops above about 1.1 V; nothing in the cell clamps VCTRL yet |
-| supply sensitivity | 18.0, 15.7 and 14.7 MHz/V at tt, ss and ff at stage 1 (33.3, 28.0 and 28.1 at PH0) against 10 (ring bench, schematic, CI run of commit 4a839db), so `ring_supply` is open |
+| supply sensitivity | 26.2, 4.2 and 18.2 MHz/V at tt, ss and ff at stage 1 (39.0, 26.1 and 30.3 at PH0) against 10, with the band bits driven from the rippling supply (ring bench, schematic, CI run of commit a9a8301), so `ring_supply` is open |
 | ff band placement | at ff, 300 MHz lies only in band 7, near VCTRL 0.99 V, close to where the ring stops; about 30% more capacitance in the bank would centre it (ring bench, schematic, run at commit dee632b of the ring's design) |
-| pump size | the pump was sized for the first ring's gain of 1.2 to 1.5 GHz/V; at the new ring's 0.7 to 0.9 GHz/V (ring bench, schematic, run at commit dee632b) each packet moves the ring about half as far, and the model's tracking lock misses 2 us at ss and ff (CI run of commit 4a839db) |
+| clock present | PRESENT_A and PRESENT_B read alike inside the lock range at tt and 1.2 GHz and at ff and 1.6 GHz (sampler bench's presence scan, schematic, CI run of commit a9a8301), so the clock-present signal can read a present clock as absent |
+| tracking flop | at ff with a 300 MHz clock the trim moves the flip by only 0.03 ps a code, and after a code step across the middle its bias takes about 500 ns to settle (sampler bench, schematic) |
 | buffer mismatch | about 12 ps sigma of TAP delay between instances, from a scratch run of 12 instances at tt with the earlier 53 fF coupling, against 12 ps for the whole spacing budget; not run again with the present coupling |
 | idle buffers | with no clock each buffer draws about 0.19 mW, so about 1.7 mW for nine |
 

@@ -18,9 +18,25 @@ The ten-cycle runs show where the whole deck's tracking sampler flips with the m
 
 With its own calibration the model puts the flip 0.26% (tt), 0.19% (ss) and 0.15% (ff) fast of the centre, from the fitted lag, slope and flop threshold at the trim code found, so even the model leaves the fast start only 0.04 to 0.15% beyond the flip. The model takes the ring's PH0 lag from the model bench's reduced deck, where every tap carries the same 19.3 fF, and the flop's threshold from the flop driven through 1 kohm with 50 ps edges. The settling run compares the same two quantities and settles 0.12 to 0.46% fast of the centre. On the whole deck the taps carry their own loads (the presence samplers, the divider and the balancing capacitors) and the clock buffers' own edges, and 0.3% of detune is only about 0.6 ps at the fitted slope of 1.9 to 2.2 ps/%. A difference of about 1 ps between the model's two fits and the whole deck therefore moves the flip past 0.3%. This is the same detector offset that the sampler bench's centred_offset row measures on the reduced deck.
 
-## Fix
+## Whole-deck flip
 
-None in the loop bench, which reports the miss. The trim that the ten-cycle runs start from would have to come from the whole deck's own flip, which is what the centring step finds on silicon, or the model bench's detector fit would have to measure the lag and the threshold with the whole deck's tap loads and buffer edges. Both belong to the model bench and the sampler bench.
+A run of the whole deck with the pump held at the model's centre VCTRL and the code that the block runs put at the centre, with the input ramped 2% either side of the centre and back (80 ns a ramp after 110 ns in lock), located the whole deck's flip at 1.6 GHz. The lag is read at the TAP nets on every ring cycle, and the flip is the lag on the cycles where SAMPLE changes.
+
+| Corner, code | Flip, block runs | Flip, whole deck | PH0 lag at the centre, block runs / whole deck | Lag slope near the centre, block runs / whole deck |
+|---|---|---|---|---|
+| tt, 136 | -0.04% | -0.56% | 3.45 / 3.99 ps | 1.91 / 0.90 ps/% |
+| ss, 152 | 0.00% | +1.12% | 6.77 / 7.75 ps | 2.00 / 1.59 ps/% |
+| ff, 100 | -0.03% | +0.47% | -2.52 / -1.87 ps | not fitted / 1.32 ps/% |
+
+At tt the flop's own flip agrees with the block runs within 0.03 ps, and the difference lies in the ring's lag, which on the whole deck is later at the centre and half as steep near it. At ss the flop's flip differs by 2.4 ps as well. The tracking flop's threshold also rises by about 1 ps over the first 100 ns after a run starts, with the ring already settled, so the ten-cycle runs, which release the pump after 30 ns, decide inside that settling.
+
+## Fit in place
+
+Fitting the ring's lag and the flop's flip from that whole-deck run, in place of the block runs, was tried at 1.6 GHz. It moved the model's codes towards the whole deck's, and at tt both ten-cycle runs then moved VCTRL the right way on average (6 and 7 packets of 10 of the right sign, means -15.7 and +22.2 uV), but at ss and ff every packet of both runs still moved VCTRL up. At 0.90 ps/% the 0.3% start is only 0.27 ps of lag, about the flop's aperture and the 0.31 ps between the flips of the two ramps, and the trim step still came from the driven flop, so the code picked at ss lay seven codes from the measured one. The run cost 175 to 274 s of CPU, in the model bench and again in the loop bench, which put every corner of the loop bench over 900 s. It was not adopted. These figures come from `signoff sim signoff/alnyx.toml loop --corner tt` (ss, ff) and `model --corner tt` with that fit, on the schematic.
+
+## Status
+
+CI keeps the whole-transistor loop at tt, where it locks, and runs the substitute at ss and ff, where `lock_corners` stays pending. What is needed is a centring that the whole deck agrees with to about 0.2 ps: the flop's threshold settled before the decision (the trim bias is slow, see the design note on the trim's settling), the in-place fit taken at the chosen code and its neighbours so that the real trim step enters it, the ten-cycle runs started after the flop has settled, and a detector with more slope near the centre.
 
 ## Start of the ten-cycle runs
 
