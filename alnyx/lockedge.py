@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from alnyx.measure import MeasureError, circular_mean_degrees, crossings, edge_phase_degrees, wrap_degrees
-from alnyx.spice import SPICEINIT, Corner, SimulationError
+from alnyx.spice import Corner, SimulationError, write_spiceinit
 from alnyx.waves import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -380,7 +380,7 @@ def run_job(setup, job):
     """
     folder = setup.folder
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     output = f"{job.name}.txt"
     save = list(job.save) + ([THERMOMETER] if setup.temp is not None else [])
     text, job.spans, stop = build_deck(setup, job.plateaus, output, save, start=job.start, samplers=job.samplers)

@@ -3,6 +3,7 @@
 import os
 import resource
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +13,23 @@ set ngbehavior=hsa
 set wr_singlescale
 set wr_vecnames
 """
+
+
+def write_spiceinit(folder):
+    """Put the benches' .spiceinit into folder, whole, for every ngspice run there.
+
+    Runs side by side share a folder, and ngspice reads .spiceinit as it
+    starts, so the file is never rewritten in place: a run that started while
+    another thread truncated it would read it empty and write its waveforms
+    with no vector names. A new copy goes to a file of its own and is renamed
+    over the old one, which replaces it in one step.
+    """
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(SPICEINIT)
+    os.replace(spare, path)
 
 
 class SimulationError(RuntimeError):
@@ -50,7 +68,7 @@ def run_deck(text, folder, name, outputs=()):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
