@@ -769,27 +769,32 @@ def lock_edges(corner, netlist, folder, fin_hz, vin_pp, band, vctrl, curve=None)
 
 
 def edges_at(setup, vctrl, curve=None, near=None, rounds=1, save=(), samplers=False, sampler_save=(), record=None,
-             sections=3, survey=SURVEY):
+             sections=3, survey=SURVEY, brackets=None, surveys=None):
     """Lock edges at vctrl as detunes from the free-running ring there.
 
     near, a pair of edges (%) found before, centres each survey on its edge,
     with points 0.3% apart, so that the survey alone (rounds=0) brackets it
-    to 0.3%. Otherwise both surveys take the points in survey. sections,
-    save, samplers, sampler_save and record pass to edge_search.
+    to 0.3%. Otherwise the low and high surveys take the points in surveys,
+    a pair, or both those in survey. sections,
+    save, samplers, sampler_save and record pass to edge_search. Each edge's
+    final bracket, on the same scale, is appended to brackets when it is
+    given, the low edge's first.
     """
     if curve is None:
         vctrls = vctrl + 0.01 * (np.arange(7) - 3)
         curve = FreeCurve(vctrls, free_frequencies(setup, vctrls, "free_edges"))
     reference = detune_pct(setup.fin, curve.frequency(vctrl))
-    surveys = [survey, survey]
+    surveys = list(surveys or (survey, survey))
     if near is not None:
         surveys = [[max(0.2, abs(edge) + offset) for offset in (-0.45, -0.15, 0.15, 0.45)] for edge in near]
-    (low, _), (high, _) = both(
+    (low, low_pair), (high, high_pair) = both(
         lambda: edge_search(setup, curve, vctrl, -1, rounds=rounds, sections=sections, survey=surveys[0], save=save,
                             samplers=samplers, sampler_save=sampler_save, record=record),
         lambda: edge_search(setup, curve, vctrl, +1, rounds=rounds, sections=sections, survey=surveys[1], save=save,
                             samplers=samplers, sampler_save=sampler_save, record=record),
     )
+    if brackets is not None:
+        brackets += [tuple(float(value - reference) for value in pair) for pair in (low_pair, high_pair)]
     return float(low - reference), float(high - reference)
 
 

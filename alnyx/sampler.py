@@ -94,7 +94,7 @@ def flop_flips(corner, netlist, folder, ring_hz, codes, name="flop", fine_codes=
     centres = {code: 0.5 * (coarse[f"c{code}"][0] + coarse[f"c{code}"][1]) for code in codes}
 
     # Refine each flip both ways; Q chatters over a narrow band
-    span, fine = 5.0, 0.25
+    span, fine = 3.0, 0.25
     periods = int(2 * span / fine) + 2
     refined = codes if fine_codes is None else sorted(set(fine_codes) & set(codes))
     ramps = []
@@ -351,9 +351,21 @@ def bracket(reads, name, rising=None, near=None):
     return min(found, key=lambda pair: abs(0.5 * (pair[0] + pair[1]) - near))
 
 
+def reads_above_flip(reads, rising):
+    """Whether every locked read with a sampler share gives the level that the sampler has above its settling point.
+
+    rising is True where the sampler reads high above a settling point. With
+    no such read there is nothing to judge, and the answer is False.
+    """
+    levels = [r.sample >= 0.5 for r in reads if r.hold.locked and r.sample is not None]
+    return bool(levels) and all(level == rising for level in levels)
+
+
 # Runs with the tracking sampler alone
 
 TRACK_SAVE = list(INPUT) + [SAMPLE]
+COARSE_SPACING = 0.4
+FINE_SPACING = 0.1
 
 
 def track_scan(setup, curve, vctrl, detunes, code, name, length=5.0, hold=3.4, approach=APPROACH):
@@ -410,19 +422,19 @@ def presence_scan(setup, curve, vctrl, detunes, length=4.5, hold=3.4):
     return plateau_reads(setup, job, [None] + list(detunes), hold)
 
 
-def flip_near(setup, curve, vctrl, centre, half, code, spacing, name, say):
-    """Detune, offset from the centre (input degrees) and sense of the tracking sampler's flip at code.
+def flip_near(setup, curve, vctrl, centre, half, code, spacing, name, say, count=5):
+    """Detune, offset from the centre (input degrees), sense and plateau spacing (%) of the tracking sampler's flip at code.
 
-    Five held plateaus at code lie spacing apart around the centre, one of
-    them on it, so the flip and the centre's phase come from the same run.
-    The trim is set before the run starts, because the trim's bias takes far
-    longer than a plateau to settle after a code change. Where the flip lies
-    beyond the plateaus, a second run spreads them to 0.8 of the half width
-    either side, reached by a slow ramp. Returns None where neither run
-    holds the flip.
+    count held plateaus at code (an odd number) lie spacing apart around the
+    centre, one of them on it, so the flip and the centre's phase come from
+    the same run. The trim is set before the run starts, because the trim's
+    bias takes far longer than a plateau to settle after a code change.
+    Where the flip lies beyond the plateaus, a second run spreads five of
+    them to 0.8 of the half width either side, reached by a slow ramp.
+    Returns None where neither run holds the flip.
     """
-    for number, (gap, approach) in enumerate(((spacing, None), (0.4 * half, APPROACH))):
-        detunes = [centre + gap * k for k in range(-2, 3)]
+    for number, (gap, points, approach) in enumerate(((spacing, count, None), (0.4 * half, 5, APPROACH))):
+        detunes = [centre + gap * (k - points // 2) for k in range(points)]
         reads = track_scan(setup, curve, vctrl, detunes, code, f"{name}{number}", approach=approach)
         say(f"code {code}: " + ", ".join(f"{r.detune:+.3f}% {r.sample:.2f}" for r in reads if r.hold.locked))
         try:
@@ -430,7 +442,8 @@ def flip_near(setup, curve, vctrl, centre, half, code, spacing, name, say):
         except MeasureError as error:
             say(f"code {code}: {error}")
             continue
-        return detune, float(wrap_degrees(phase - reads[2].hold.phase_deg)), reads[-1].sample > reads[0].sample
+        middle = reads[points // 2].hold.phase_deg
+        return detune, float(wrap_degrees(phase - middle)), reads[-1].sample > reads[0].sample, gap
     return None
 
 
@@ -439,15 +452,18 @@ def centring(setup, curve, vctrl, centre, half, timing, flop, guess, say):
 
     Each step sets one code from the start of a run, finds where its flip
     lies, and moves the code by the ring's lag between that point and the
-    centre over the flop's step, until the code stays. Returns the code, the
-    flip's detune and offset (input degrees), and whether the sampler reads
-    high above the flip.
+    centre over the flop's step, until the code stays. The first step holds
+    seven plateaus, so that a guess up to 1.2% of detune off still flips
+    among them. Returns the code, the
+    flip's detune and offset (input degrees), whether the sampler reads high
+    above the flip, and the spacing (%) of the plateaus that held the flip.
     """
     top = 2 * setup.mid_code - 1
     code = guess
     tried = {}
     for number in range(3):
-        found = flip_near(setup, curve, vctrl, centre, half, code, 0.4 if number == 0 else 0.1, f"centre{number}_", say)
+        spacing, count = (COARSE_SPACING, 7) if number == 0 else (FINE_SPACING, 5)
+        found = flip_near(setup, curve, vctrl, centre, half, code, spacing, f"centre{number}_", say, count=count)
         if found is None:
             raise MeasureError(f"code {code} does not flip within 0.8 of the half width of the centre")
         tried[code] = found

@@ -16,11 +16,13 @@ import alnyx.lockedge  # noqa: E402
 from alnyx.lockedge import (  # noqa: E402
     GAIN_GUESS,
     SAMPLE,
+    SURVEY,
     VCTRL_MID,
     Setup,
     band_search,
     centre_vctrl,
     detune_pct,
+    edge_search,
     edges_at,
     half_width_fraction,
     presence_crossings,
@@ -35,6 +37,7 @@ from alnyx.sampler import (  # noqa: E402
     fit_curve,
     flop_flips,
     presence_scan,
+    reads_above_flip,
     recorded_reads,
     settling_point,
     timing_from_reads,
@@ -46,6 +49,9 @@ TEMPERATURES = (-40.0, 125.0)
 SURVEY_HOLD = 3.4
 PRESENCE_FRACTIONS = (-0.8, -0.4, 0.0, 0.4, 0.8)
 FINE_SURVEY = (0.4, 0.8, 1.2, 1.6, 2.0)
+LOW_SURVEY = (1.2, 2.4, 3.6, 4.8, 6.0, 7.2, 8.4)
+# The free-running VCTRL rises about 0.9 mV/K, so a drift run starts its staircase there
+VCTRL_PER_KELVIN = 0.9e-3
 
 
 def say(text):
@@ -58,38 +64,60 @@ def netlist_kind():
     return "extracted" if "extract" in name or "rc" in name.split(".") else "schematic"
 
 
-def window(setup, vctrl, curve, record, **options):
-    """The two lock edges at a held VCTRL as absolute detunes (%)."""
+def window(setup, vctrl, curve, record, brackets=None, **options):
+    """The two lock edges at a held VCTRL as absolute detunes (%), and their brackets where brackets is a list."""
     reference = float(detune_pct(setup.fin, curve.frequency(vctrl)))
-    low, high = edges_at(setup, vctrl, curve, record=record, **options)
+    found = []
+    low, high = edges_at(setup, vctrl, curve, record=record, brackets=found, **options)
+    if brackets is not None:
+        brackets += [tuple(sorted(value + reference for value in pair)) for pair in found]
     return low + reference, high + reference
 
 
-def drift_at(setup, corner, temp, vctrl, code, rising, folder):
+def drift_survey(hot, vctrl, curve, side, record):
+    """Survey one side at temp with the tracking flop, in 0.4% steps where fewer than two 1.2% steps lock."""
+    survey = SURVEY if side > 0 else LOW_SURVEY
+    for number in range(2):
+        found = []
+        edge, pair = edge_search(hot, curve, vctrl, side, rounds=0, survey=survey, save=TAPS, samplers="track",
+                                 sampler_save=[SAMPLE], record=found)
+        reads = recorded_reads(hot, found, SURVEY_HOLD)
+        if sum(r.hold.locked for r in reads) >= 2 or survey == FINE_SURVEY:
+            record += found
+            return edge, pair
+        say(f"{hot.temp:g} C: {sum(r.hold.locked for r in reads)} {'high' if side > 0 else 'low'} survey points lock, "
+            f"so that survey steps 0.4% instead")
+        survey = FINE_SURVEY
+
+
+def drift_at(setup, corner, temp, vctrl, code, rising, folder, slope):
     """Offset at temp of the settling point with code from that temperature's lock centre.
 
-    The edges and the flip both come from the two surveys, whose plateaus
-    lie 1.2% apart (0.4% where fewer than three of those lock) and carry the
-    tracking sampler at code. Only a flip in
-    the direction that the sampler flips at the corner's centre (rising) is
-    a settling point. Returns the offset between the middles of the
-    brackets, its largest value over every end of them (the figure), the
-    edges, and the readings; the offsets are None where the sampler does not
-    flip that way inside the lock range.
+    The edges and the flip both come from surveys whose plateaus lie 1.2%
+    apart (0.4% on a side where fewer than two of those lock) and carry the
+    tracking sampler at code. Only a flip in the direction that the sampler
+    flips at the corner's centre (rising) is a settling point. The low side
+    is surveyed first, and the high side only where the low side leaves a
+    settling point possible, since one that lies beyond the low edge needs
+    neither the high edge nor a centre. Returns the offset between the
+    middles of the brackets, its largest value over every end of them (the
+    figure), the edges (the high one None where it was not surveyed), the
+    readings, and the free-running VCTRL at temp; the offsets are None where
+    the sampler does not flip that way inside the lock range. The staircase
+    for that VCTRL starts slope (V/K) times the temperature step from vctrl.
     """
     hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
     try:
-        vctrl_t, curve_t = centre_vctrl(hot, vctrl, iterations=4)
+        vctrl_t, curve_t = centre_vctrl(hot, vctrl + slope * (temp - corner.temp), iterations=4)
         record = []
-        low, high = window(hot, vctrl_t, curve_t, record, rounds=0, save=TAPS, samplers="track", sampler_save=[SAMPLE])
+        low, _ = drift_survey(hot, vctrl_t, curve_t, -1, record)
         reads = recorded_reads(hot, record, SURVEY_HOLD)
 
-        # Survey again in finer steps where the lock range has narrowed to under three survey points
-        if sum(r.hold.locked for r in reads) < 3:
-            say(f"{temp:g} C: {sum(r.hold.locked for r in reads)} survey points lock, so the surveys step 0.4% instead")
-            record = []
-            low, high = window(hot, vctrl_t, curve_t, record, rounds=0, save=TAPS, samplers="track",
-                               sampler_save=[SAMPLE], survey=FINE_SURVEY)
+        # Stop where every locked point of the low side reads as the sampler does above its settling point
+        beyond = reads_above_flip(reads, rising)
+        high = None
+        if not beyond:
+            high, _ = drift_survey(hot, vctrl_t, curve_t, +1, record)
             reads = recorded_reads(hot, record, SURVEY_HOLD)
     finally:
         setup.cpu += hot.cpu
@@ -97,6 +125,12 @@ def drift_at(setup, corner, temp, vctrl, code, rising, folder):
     say(f"{temp:g} C surveys: " + ", ".join(
         f"{r.detune:+.2f}% " + (f"{r.sample:.2f} {r.lag_ps:+.2f} ps" if r.hold.locked else "slips") for r in reads))
     locked = [r for r in reads if r.hold.locked]
+    if len(locked) < 1:
+        raise MeasureError(f"{temp:g} C: no survey plateau locked")
+    if beyond:
+        say(f"{temp:g} C: the sampler reads {'high' if rising else 'low'} from the low edge, below {locked[0].detune:+.2f}%, "
+            f"to {locked[-1].detune:+.2f}%, so the loop would settle beyond the low edge, and the high side is not surveyed")
+        return None, None, (low, high), reads, vctrl_t
     if len(locked) < 2:
         raise MeasureError(f"{temp:g} C: {len(locked)} survey plateaus locked")
     inner = (locked[0].detune, locked[-1].detune)
@@ -108,14 +142,14 @@ def drift_at(setup, corner, temp, vctrl, code, rising, folder):
     if flips is None:
         say(f"{temp:g} C: the sampler does not flip {'up' if rising else 'down'} between {inner[0]:+.2f}% and "
             f"{inner[1]:+.2f}%, so the loop has no settling point inside the lock range")
-        return None, None, (low, high), reads
+        return None, None, (low, high), reads, vctrl_t
     phase = phase_curve(locked)
 
     # Offset from each end of the centre's bracket to each end of the flip's
     centres = [0.5 * (a + b) for a in (inner[0], outer[0]) for b in (inner[1], outer[1])]
     offsets = [phase(f) - phase(c) for f in flips for c in centres]
     nominal = phase(0.5 * sum(flips)) - phase(0.5 * (low + high))
-    return nominal, max(abs(value) for value in offsets), (low, high), reads
+    return nominal, max(abs(value) for value in offsets), (low, high), reads, vctrl_t
 
 
 def phase_curve(reads):
@@ -152,10 +186,15 @@ def main():
         setup.band, hz = band_search(setup)
         vctrl, curve = centre_vctrl(setup, VCTRL_MID + (hz - args.fin / 4) / GAIN_GUESS)
         record = []
-        low, high = window(setup, vctrl, curve, record, save=TAPS)
+        brackets = []
+        low, high = window(setup, vctrl, curve, record, brackets=brackets, save=TAPS, surveys=(LOW_SURVEY, SURVEY))
         centre = 0.5 * (low + high)
+        half = 0.5 * (high - low)
+        centre_error = 0.5 * max(b - a for a, b in brackets)
         say(f"band {setup.band}, VCTRL {vctrl:.4f} V at the free-running target, lock edges {low:+.3f}% and {high:+.3f}%, "
             f"centre {centre:+.3f}%")
+        say("edge brackets " + " and ".join(f"{a:+.3f}% to {b:+.3f}%" for a, b in brackets)
+            + f", so the centre is known to {centre_error:.3f}%")
         reads = recorded_reads(setup, record, SURVEY_HOLD)
         timing = timing_from_reads(reads)
         say("TAP0 lag on the TAP7/TAP1 midpoint: " + ", ".join(
@@ -163,16 +202,16 @@ def main():
 
         # Presence samples across the lock range
         centre_v = vctrl_for_detune(setup, curve, centre)
-        fractions = PRESENCE_FRACTIONS
-        presence = presence_scan(setup, curve, centre_v, [centre + 0.5 * (high - low) * f for f in fractions])
+        presence = presence_scan(setup, curve, centre_v, [centre + half * f for f in PRESENCE_FRACTIONS])
         presence = [r for r in presence if r.hold.locked]
         say("presence samples (A, B, quarter): " + ", ".join(
             f"{half_width_fraction(r.detune, low, high):+.2f} {r.present_a:.2f} {r.present_b:.2f} {r.quarter:.2f}" for r in presence))
         crossings = presence_crossings(as_readings(presence), low, high)
+        spacing = float(min(np.diff(PRESENCE_FRACTIONS)))
         for name, label in (("present_a", "PRESENT_A at PH4"), ("quarter", "QUARTER at the PH4/PH5 blend"),
                             ("present_b", "PRESENT_B at PH5 (clock-present only)")):
             where = ", ".join(f"{f:+.2f}" for f in crossings[name]) or "none"
-            say(f"{label} crosses an input edge at {where} of the half width")
+            say(f"{label} crosses an input edge at {where} of the half width (to {0.5 * spacing:.2f})")
         agree = [half_width_fraction(r.detune, low, high) for r in presence if (r.present_a > 0.5) == (r.present_b > 0.5)]
         say("PRESENT_A and PRESENT_B agree, so the clock reads as absent, at "
             + (", ".join(f"{float(f):+.2f}" for f in agree) + " of the half width" if agree else "no point held"))
@@ -213,27 +252,33 @@ def main():
             # Find the code whose flip lies at the centre, starting from the flop curve's code for the centre's lag
             guess = flop.code_for(timing.lag_at(centre), top)
             try:
-                code, flip_detune, centred, rising = centring(setup, curve, centre_v, centre, 0.5 * (high - low), timing, flop,
-                                                              guess, say)
+                code, flip_detune, centred, rising, gap = centring(setup, curve, centre_v, centre, half, timing, flop,
+                                                                   guess, say)
+                resolution = abs(per_pct) * (0.5 * gap + centre_error)
                 say(f"centring finds code {code} (the flop curve gave {guess}), which flips at {flip_detune:+.3f}%, "
-                    f"{centred:+.1f} deg from the centre")
+                    f"{centred:+.1f} deg from the centre, to {resolution:.1f} deg (the flip to {0.5 * gap:.2f}% "
+                    f"and the centre to {centre_error:.3f}%)")
             except MeasureError as error:
                 say(f"centring finds no code: {error}")
                 missing.append(f"the corner's own temperature: centring finds no code ({error})")
             temperatures = TEMPERATURES if code is not None else ()
 
             # Keep the band and code and find the offset at both ends of the temperature range
+            slope = VCTRL_PER_KELVIN
             for temp in temperatures:
                 if abs(temp - corner.temp) < 1.0:
                     drifts.append(abs(centred))
                     say(f"{temp:g} C is the corner's own temperature: {centred:+.1f} deg")
                     continue
                 try:
-                    nominal, worst, (low_t, high_t), reads_t = drift_at(setup, corner, temp, centre_v, code, rising,
-                                                                        folder / f"t{temp:g}")
-                    timing_t = timing_from_reads(reads_t)
-                    say(f"{temp:g} C: TAP0 lag {timing_t.lag_at(0.5 * (low_t + high_t)):+.2f} ps at that temperature's centre, "
-                        f"{timing.lag_at(centre):+.2f} ps at the corner's")
+                    nominal, worst, (low_t, high_t), reads_t, vctrl_t = drift_at(setup, corner, temp, vctrl, code,
+                                                                                 rising, folder / f"t{temp:g}", slope)
+                    slope = (vctrl_t - vctrl) / (temp - corner.temp)
+                    say(f"{temp:g} C: free-running VCTRL {vctrl_t:.4f} V, {slope * 1e3:+.2f} mV/K from the corner's")
+                    if high_t is not None:
+                        timing_t = timing_from_reads(reads_t)
+                        say(f"{temp:g} C: TAP0 lag {timing_t.lag_at(0.5 * (low_t + high_t)):+.2f} ps at that temperature's "
+                            f"centre, {timing.lag_at(centre):+.2f} ps at the corner's")
                 except (SimulationError, WaveformError, MeasureError) as error:
                     missing.append(f"{temp:g} C: {error}")
                     say(f"no offset at {temp:g} C, band {setup.band}: {error}")
@@ -256,10 +301,12 @@ def main():
         figures["centred_offset_deg"] = abs(centred)
         figures["signed_centred_offset_deg"] = centred
         figures["centring_code"] = code
+        figures["centred_offset_resolution_deg"] = resolution
     figures.update({
         "low_edge_pct": low,
         "high_edge_pct": high,
         "centre_pct": centre,
+        "centre_resolution_pct": centre_error,
         "width_pct": high - low,
         "ring_lag_centre_ps": timing.lag_at(centre),
         "flop_flip_mid_ps": flips[mid],

@@ -487,3 +487,30 @@ def test_edge_search_narrow_and_unbounded(monkeypatch):
     lockedge, setup, curve, _ = fake_search(monkeypatch, edge_short=20.0, edge_long=20.0)
     with pytest.raises(MeasureError):
         lockedge.edge_search(setup, curve, curve.vctrl_at(400e6), +1, rounds=1)
+
+
+def test_edges_at_gives_each_side_its_survey_and_the_brackets(monkeypatch):
+    print("each side walks its own survey, and the brackets come back on the scale of the edges")
+    lockedge, setup, curve, runs = fake_search(monkeypatch, edge_short=6.5, edge_long=6.5)
+    surveys = []
+    search = lockedge.edge_search
+
+    def edge_search(setup, curve, centre, side, survey=lockedge.SURVEY, **options):
+        surveys.append((side, tuple(survey)))
+        return search(setup, curve, centre, side, survey=survey, **options)
+
+    monkeypatch.setattr(lockedge, "edge_search", edge_search)
+    vctrl = curve.vctrl_at(400e6 * (1 - 0.01))
+    reference = detune_pct(1.6e9, curve.frequency(vctrl))
+    brackets = []
+    low, high = lockedge.edges_at(setup, vctrl, curve, rounds=0, brackets=brackets,
+                                  surveys=((1.2, 2.4, 3.6, 4.8, 6.0, 7.2), (1.2, 2.4, 3.6, 4.8)))
+    assert sorted(surveys) == [(-1, (1.2, 2.4, 3.6, 4.8, 6.0, 7.2)), (1, (1.2, 2.4, 3.6, 4.8))]
+    assert "high_survey1" in runs and "low_survey1" not in runs
+    assert len(brackets) == 2
+    (low_inner, low_outer), (high_inner, high_outer) = brackets
+    assert low_outer + reference < -6.5 < low_inner + reference
+    assert high_inner + reference < 6.5 < high_outer + reference
+    assert low == pytest.approx(0.5 * (low_inner + low_outer))
+    assert high == pytest.approx(0.5 * (high_inner + high_outer))
+

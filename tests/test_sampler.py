@@ -12,6 +12,7 @@ from alnyx.sampler import (
     centring,
     degrees_per_pct,
     fit_curve,
+    reads_above_flip,
     scan_flip,
     settling_point,
     tap_lag_ps,
@@ -209,11 +210,13 @@ def test_centring_moves_the_code_to_the_centre(monkeypatch):
 
         monkeypatch.setattr(sampler, "track_scan", track_scan)
         guess = flop.code_for(timing.lag_at(centre), 255)
-        code, detune, offset, rising = centring(FAKE_SETUP, None, 0.85, centre, 4.0, timing, flop, guess, lambda text: None)
+        code, detune, offset, rising, gap = centring(FAKE_SETUP, None, 0.85, centre, 4.0, timing, flop, guess,
+                                                     lambda text: None)
         best = min(range(256), key=lambda c: abs((2.0 - flop.flip(c) - bias) / 1.5 - centre))
         assert abs(code - best) <= 1
         assert abs(offset) <= 10.0 * flop.step_ps / 1.5 + 1e-9
         assert not rising
+        assert gap == pytest.approx(0.1)
         assert runs[0] == guess and len(runs) <= 5
 
 
@@ -275,3 +278,16 @@ def test_flop_flips_refines_only_the_codes_asked(monkeypatch, tmp_path):
     assert cpu == 2.0
     with pytest.raises(MeasureError):
         sampler.flop_flips(None, netlist, tmp_path, 400e6, [0, 4])
+
+
+def test_reads_above_flip_both_senses_and_empty():
+    print("a side that reads the above-flip level throughout holds no settling point, any other read leaves one possible")
+    high = [read(-1.2 * k, sample=1.0) for k in range(1, 5)] + [read(-6.0, locked=False, phase=float("nan"))]
+    assert reads_above_flip(high, rising=True)
+    assert not reads_above_flip(high, rising=False)
+    mixed = high[:2] + [read(-3.6, sample=0.33)] + high[3:]
+    assert not reads_above_flip(mixed, rising=True)
+    low = [read(-1.2 * k, sample=0.0) for k in range(1, 4)]
+    assert reads_above_flip(low, rising=False)
+    assert not reads_above_flip([read(-6.0, locked=False, phase=float("nan"))], rising=True)
+    assert not reads_above_flip([], rising=True)
