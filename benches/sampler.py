@@ -90,7 +90,7 @@ def drift_survey(hot, vctrl, curve, side, record):
         survey = FINE_SURVEY
 
 
-def drift_at(setup, corner, temp, vctrl, code, rising, folder, slope):
+def drift_at(setup, corner, temp, vctrl, code, rising, folder, tempco):
     """Offset at temp of the settling point with code from that temperature's lock centre.
 
     The edges and the flip both come from surveys whose plateaus lie 1.2%
@@ -104,11 +104,11 @@ def drift_at(setup, corner, temp, vctrl, code, rising, folder, slope):
     figure), the edges (the high one None where it was not surveyed), the
     readings, and the free-running VCTRL at temp; the offsets are None where
     the sampler does not flip that way inside the lock range. The staircase
-    for that VCTRL starts slope (V/K) times the temperature step from vctrl.
+    for that VCTRL starts tempco (V/K) times the temperature step from vctrl.
     """
     hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
     try:
-        vctrl_t, curve_t = centre_vctrl(hot, vctrl + slope * (temp - corner.temp), iterations=4)
+        vctrl_t, curve_t = centre_vctrl(hot, vctrl + tempco * (temp - corner.temp), iterations=4)
         record = []
         low, _ = drift_survey(hot, vctrl_t, curve_t, -1, record)
         reads = recorded_reads(hot, record, SURVEY_HOLD)
@@ -264,7 +264,7 @@ def main():
             temperatures = TEMPERATURES if code is not None else ()
 
             # Keep the band and code and find the offset at both ends of the temperature range
-            slope = VCTRL_PER_KELVIN
+            tempco = VCTRL_PER_KELVIN
             for temp in temperatures:
                 if abs(temp - corner.temp) < 1.0:
                     drifts.append(abs(centred))
@@ -272,9 +272,9 @@ def main():
                     continue
                 try:
                     nominal, worst, (low_t, high_t), reads_t, vctrl_t = drift_at(setup, corner, temp, vctrl, code,
-                                                                                 rising, folder / f"t{temp:g}", slope)
-                    slope = (vctrl_t - vctrl) / (temp - corner.temp)
-                    say(f"{temp:g} C: free-running VCTRL {vctrl_t:.4f} V, {slope * 1e3:+.2f} mV/K from the corner's")
+                                                                                 rising, folder / f"t{temp:g}", tempco)
+                    tempco = (vctrl_t - vctrl) / (temp - corner.temp)
+                    say(f"{temp:g} C: free-running VCTRL {vctrl_t:.4f} V, {tempco * 1e3:+.2f} mV/K from the corner's")
                     if high_t is not None:
                         timing_t = timing_from_reads(reads_t)
                         say(f"{temp:g} C: TAP0 lag {timing_t.lag_at(0.5 * (low_t + high_t)):+.2f} ps at that temperature's "

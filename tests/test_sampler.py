@@ -202,9 +202,11 @@ def test_centring_moves_the_code_to_the_centre(monkeypatch):
     centre = -0.5
     for bias in (0.9, -1.3):
         runs = []
+        held = []
 
         def track_scan(setup, curve, vctrl, detunes, code, name, approach=None):
             runs.append(code)
+            held.append(len(detunes))
             flip = (2.0 - flop.flip(code) - bias) / 1.5
             return [read(d, phase=10.0 * d, sample=float(d < flip)) for d in detunes]
 
@@ -218,6 +220,7 @@ def test_centring_moves_the_code_to_the_centre(monkeypatch):
         assert not rising
         assert gap == pytest.approx(0.1)
         assert runs[0] == guess and len(runs) <= 5
+        assert held[0] == 7 and all(count == 5 for count in held[1:])
 
 
 def test_centring_with_no_flip_fails(monkeypatch):
