@@ -75,7 +75,7 @@ def window(setup, vctrl, curve, record, brackets=None, **options):
 
 
 def drift_survey(hot, vctrl, curve, side, record):
-    """Survey one side at temp with the tracking flop, in 0.4% steps where fewer than two 1.2% steps lock."""
+    """One edge at the temperature of hot, surveyed with the tracking flop, in 0.4% steps where fewer than two 1.2% steps lock."""
     survey = SURVEY if side > 0 else LOW_SURVEY
     for number in range(2):
         found = []

@@ -4,7 +4,9 @@ The `centred_drift` row holds the offset of the settling point from the lock cen
 
 ## Method
 
-For each temperature other than the corner's own, the sampler bench writes a copy of the corner header at that temperature, finds the free-running VCTRL for the target again, and runs the two lock-edge surveys (plateaus 1.2% of detune apart) with the tracking flop at the found code in the deck. Each locked plateau gives the sampler's majority, TAP0's lag on the TAP7/TAP1 midpoint and the injection phase. The settling point is the change of the sampler's majority in the same sense as at the corner's centre (the sense in which the loop is stable), nearest the centre. The figure is the largest offset over the ends of the edge and flip brackets. Where no such change lies inside the lock range, the loop has no settling point there and the bench prints no figure, so the row fails.
+For each temperature other than the corner's own, the sampler bench writes a copy of the corner header at that temperature, finds the free-running VCTRL for the target again, and runs the lock-edge surveys (plateaus 1.2% of detune apart) with the tracking flop at the found code in the deck. Each locked plateau gives the sampler's majority, TAP0's lag on the TAP7/TAP1 midpoint and the injection phase. The settling point is the change of the sampler's majority in the same sense as at the corner's centre (the sense in which the loop is stable), nearest the centre. The figure is the largest offset over the ends of the edge and flip brackets. Where no such change lies inside the lock range, the loop has no settling point there and the bench prints no figure, so the row fails.
+
+The low side is surveyed first. Where every locked point from the low edge to -1.2% reads the level that the sampler has above its settling point, that point lies beyond the low edge, and the high side is not surveyed, since neither its edge nor the centre can change the result. Above -1.2% the ring's lag falls between every pair of measured points at every corner's own temperature, so no settling point can lie there unless a hump narrower than the 1.2% spacing hides one, which a full survey would miss as well.
 
 ## Results
 

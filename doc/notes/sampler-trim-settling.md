@@ -10,7 +10,7 @@ The trim's current sinks take their gate bias from diode-connected mirrors that 
 
 ## Fix in the bench
 
-The bench now sets each code from the start of its run, where the operating point holds the settled trim, and finds where that code's flip lies with five held plateaus around the centre. It then moves the code by the ring's lag between that point and the centre, divided by the flop's step from its ramps, and repeats until the code stays, which takes two or three runs. The flip of the final code, interpolated where the share of high decisions passes one half, gives the offset after centring.
+The bench now sets each code from the start of its run, where the operating point holds the settled trim, and finds where that code's flip lies with held plateaus around the centre, seven 0.4% apart in the first run and five 0.1% apart after it. It then moves the code by the ring's lag between that point and the centre, divided by the flop's step from its ramps, and repeats until the code stays, which takes two or three runs. The flip of the final code, interpolated where the share of high decisions passes one half, gives the offset after centring.
 
 ## Open
 
