@@ -27,8 +27,8 @@ The seconds depend on the load of the machine, and these runs shared it with fiv
 ## What was cut and what it costs
 
 - The low survey holds seven points, out to 8.4% of detune, so a low edge between 6.0 and 8.4% needs no second survey run. Where the edge lies inside 6%, one or two plateaus beyond it are held for nothing.
-- The first centring run holds seven plateaus 0.4% apart, so a guess whose flip lies up to 1.2% from the centre still flips among them and needs no wide run. The flop curve's guess was 0 to 12 codes off. The first run held the flip at every corner but ff and 1.6 GHz, where the guess (code 94) flipped about 1.25% from the centre, just beyond the seventh plateau, and a wide run was needed.
-- At each drift temperature the free-running staircase starts where the VCTRL is expected, 0.9 mV/K from the corner's, and at tt the second temperature uses the slope that the first one measured. One staircase then brackets the target where it lies within 15 mV of that guess. The slopes measured were 0.77 to 0.91 mV/K at tt, 1.00 to 1.07 mV/K at ss and 0.39 mV/K at ff, so one staircase sufficed at tt and at ss and 1.2 GHz, and two were needed elsewhere. This costs no accuracy.
+- The first centring run holds seven plateaus 0.4% apart, so a guess whose flip lies up to 1.2% from the centre still flips among them and needs no wide run. The flop curve's guess was 2 to 12 codes off. The first run held the flip at every corner but ff and 1.6 GHz, where the guess (code 94) flipped about 1.25% from the centre, just beyond the seventh plateau, and a wide run was needed.
+- At each drift temperature the free-running staircase starts where the VCTRL is expected, 0.9 mV/K from the corner's, and at tt the second temperature uses the slope that the first one measured. One staircase then brackets the target where it lies within 15 mV of that guess. The slopes measured were 0.77 to 0.91 mV/K at tt, 1.00 to 1.07 mV/K at ss and 0.39 mV/K at ff, so one staircase sufficed at both tt temperatures, and two were needed at ss and ff. This costs no accuracy.
 - At a drift temperature the low side is surveyed first. Where every locked point from the low edge to -1.2% reads the level that the sampler has above its settling point, the settling point lies beyond the low edge and the high side is not surveyed. The bench then prints no high edge at that temperature. This relies on the ring's lag falling steadily above -1.2%. It does so between the measured points at every corner's own temperature and at every drift temperature where the high side was surveyed, but a hump narrower than the 1.2% spacing would go unseen, as it would in a full survey.
 - The fine flop ramps span 3 ps either side of the coarse flip instead of 5 ps. The coarse ramp steps 4 ps, so its flip lies within 2 ps of the fine one, and a fine ramp that misses the flip stops the bench.
 
