@@ -14,8 +14,8 @@ This version of the datasheet covers the schematic with estimated wire loads and
 | BAND0 to BAND2 | in | band code, 7 is the slowest band |
 | HOLD | in | 1 closes the charge pump, so VCTRL holds |
 | FORCE, FDIR | in | with FORCE high the pump puts out one packet a divided cycle in the FDIR direction (high raises VCTRL), ignoring the sampler |
-| ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 116 nA a unit at tt, model bench pump run in the CI run of commit a9a8301, schematic) |
-| TRIM0 to TRIM7 | in | tracking sampler trim, 128 is the mid code, about 0.19 ps a step at tt and 1.6 GHz (48 ps over the range, sampler bench flop runs in the CI run of commit a9a8301, schematic) |
+| ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 116 nA a unit at tt, model bench pump run in the CI run of commit bc94d3f, schematic) |
+| TRIM0 to TRIM7 | in | tracking sampler trim, 128 is the mid code, about 0.19 ps a step at tt and 1.6 GHz (48 ps over the range, sampler bench flop runs in the CI run of commit bc94d3f, schematic) |
 | PH0 to PH7 | out | eight phases at 45 degrees, CMOS, 150 fF each |
 | SAMPLE | out | tracking sampler decision, 1 when stage 1 is faster than stage 2 |
 | PRESENT_A, PRESENT_B | out | presence samplers half an input period apart; they differ while the clock is present |
@@ -38,7 +38,7 @@ The code inputs are driven by the logic in the product. In the benches they are 
 
 ## Closed loop
 
-The figures in this section come from the clean-clone CI run of commit a9a8301 (`signoff run signoff/alnyx.toml`). Schematic figures come from transistor runs with estimated wire loads at 1.6 GHz and 200 mVpp at the pads through 50 ohm a leg. Model figures come from the loop model fitted at each corner to block runs of the same schematic.
+The figures in this section come from the clean-clone CI run of commit bc94d3f (`signoff run signoff/alnyx.toml`). Schematic figures come from transistor runs with estimated wire loads at 1.6 GHz and 200 mVpp at the pads through 50 ohm a leg. Model figures come from the loop model fitted at each corner to block runs of the same schematic.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The figures in this section come from the clean-clone CI run of commit a9a8301 (
 | tracking bandwidth (MHz) | 0.280 | 0.125 | 0.389 | model |
 | added random jitter, 10 kHz to 150 MHz (ps rms) | 3.41 | 4.32 | 2.46 | model estimate |
 | model against transistors, 45 degree phase step (% rms) | 11.1 | 11.9 | 8.9 | model and schematic |
-| tracking sampler, untrimmed offset at 1.6 / 1.2 GHz (input degrees, before trim) | 20.5 / 10.1 | 20.6 / 31.7 | 183 / none | schematic, sampler bench |
+| tracking sampler, untrimmed offset at 1.6 / 1.2 GHz (input degrees, before trim) | 20.5 / 10.1 | 20.6 / 32.0 | 188 / none | schematic, sampler bench |
 | tracking sampler, offset after centring at 1.6 / 1.2 GHz (input degrees, after trim) | 0.22 / 0.18 | 0.0 / 0.34 | 1.42 / none | schematic, sampler bench |
 | trim step at 1.6 / 1.2 GHz (input degrees) | 1.47 / 1.44 | 1.26 / 1.21 | 1.76 / none | schematic, sampler bench |
 
@@ -64,16 +64,16 @@ The whole-transistor loop takes about 40 minutes of CPU for its 2.4 us at tt, so
 
 ## Calibration logic
 
-The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described in `doc/logic.md` with its ports, registers and calibration sequence. It runs the band search, the fine step, the centring walk with the trim search and the closing count, then hands the pump to the sampler. Its registers sit on an APB port on REFCLK: CTRL (0), TARGET (1 and 2), BAND (3), STATUS (4), PICODE (5), TRIM (6), EDGES (7 and 8), LIMIT (9 and 10, reset 4096), ASYM (11) and LOCK (12, reset 8). The generic synthesis gives 4081 cells, and mapped to sky130_fd_sc_hd at tt the logic takes about 32,300 um2 before placement (an estimate from `make -C logic area`, not a routed area), over three times the 10,000 um2 that the plan gives it. The logic bench passes all 45 cases with no failed check, and no output is unknown after reset (CI run of commit a9a8301).
+The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described in `doc/logic.md` with its ports, registers and calibration sequence. It runs the band search, the fine step, the centring walk with the trim search and the closing count, then hands the pump to the sampler. Its registers sit on an APB port on REFCLK: CTRL (0), TARGET (1 and 2), BAND (3), STATUS (4), PICODE (5), TRIM (6), EDGES (7 and 8), LIMIT (9 and 10, reset 4096), ASYM (11) and LOCK (12, reset 8). The generic synthesis gives 4081 cells, and mapped to sky130_fd_sc_hd at tt the logic takes about 32,300 um2 before placement (an estimate from `make -C logic area`, not a routed area), over three times the 10,000 um2 that the plan gives it. The logic bench passes all 45 cases with no failed check, and no output is unknown after reset (CI run of commit bc94d3f).
 
 ## Known limits
 
 | Item | State |
 |---|---|
 | VCTRL range | the ring's control range is 0.6 to 1.1 V, and it stops above about 1.1 V; nothing in the cell clamps VCTRL yet |
-| supply sensitivity | 26.2, 4.2 and 18.2 MHz/V at tt, ss and ff at stage 1 (39.0, 26.1 and 30.3 at PH0) against 10, with the band bits driven from the rippling supply (ring bench, schematic, CI run of commit a9a8301), so `ring_supply` is open |
+| supply sensitivity | 26.2, 4.2 and 18.2 MHz/V at tt, ss and ff at stage 1 (39.0, 26.1 and 30.3 at PH0) against 10, with the band bits driven from the rippling supply (ring bench, schematic, CI run of commit bc94d3f), so `ring_supply` is open |
 | ff band placement | at ff, 300 MHz lies only in band 7, near VCTRL 0.99 V, close to where the ring stops; about 30% more capacitance in the bank would centre it (ring bench, schematic, run at commit dee632b of the ring's design) |
-| clock present | PRESENT_A and PRESENT_B read alike inside the lock range at tt and 1.2 GHz and at ff and 1.6 GHz (sampler bench's presence scan, schematic, CI run of commit a9a8301), so the clock-present signal can read a present clock as absent |
+| clock present | PRESENT_A and PRESENT_B read alike inside the lock range at tt and 1.2 GHz and at ff and 1.6 GHz (sampler bench's presence scan, schematic, CI run of commit bc94d3f), so the clock-present signal can read a present clock as absent |
 | tracking flop | at ff with a 300 MHz clock the trim moves the flip by only 0.03 ps a code, and after a code step across the middle its bias takes about 500 ns to settle (sampler bench, schematic) |
 | buffer mismatch | about 12 ps sigma of TAP delay between instances, from a scratch run of 12 instances at tt with the earlier 53 fF coupling, against 12 ps for the whole spacing budget; not run again with the present coupling |
 | idle buffers | with no clock each buffer draws about 0.19 mW, so about 1.7 mW for nine |
