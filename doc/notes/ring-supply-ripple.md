@@ -8,6 +8,8 @@ The replica amplifier is a folded cascode. Its low-threshold NMOS inputs (REP an
 
 The dummy injectors, the replica injector and the idle side of the injection switch take their gate from VCMR, a copy of VCM through 200 kohm with 1 pF to VDD. Above about 1 MHz VCMR follows VDD, as the receiver output does when injection is on.
 
+The band bank is differential. Each bit's switch joins the bottom plates of its capacitors on the two nodes of a stage, so the bank loads only the differential mode and the supply's slope draws no common-mode current through it. The plates hang through 200 kohm from a bias line that sits at VSS while the bit is set and at VDD/2 while it is clear, so a switch conducts as soon as its bit rises and an off switch stays off at the bottom of every cycle.
+
 The ring bench takes the ring's figure at the differential zero crossings of stage 1 and prints the figure at PH0 beside it (supply_ph0_mhz_per_v), because the phase buffer's delay moves with the supply on its own.
 
 ## What failed
@@ -126,14 +128,85 @@ The part in quadrature grows with the capacitance that the band bank switches in
 
 A differential bank, with each bit's switch between the bottom plates of its capacitors on the two nodes of a stage, would present no capacitance to the common mode and so remove most of the quadrature part. With that part gone the in-phase part still differs by about 30 MHz/V between tt and ss, which is more than one neutralizing capacitor can span (ss reaches 9.5 MHz/V with none, tt needs about 0.15 fF), so the ring also needs the buffer's Miller charge and the bodies' term removed at their source before the row can be met at every corner.
 
-## Status
+## The differential band bank
 
-The ring bench gives these figures with the set band bits on the rippling supply (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic).
+The single-ended bank was replaced by the differential bank described under Design, with the same capacitors and switch widths. A switch in series with two plates gives each node half the resistance of a grounded switch of the same size, so the bank's capacitance also depends less on the switch's gate drive. Two versions of the plate bias failed before the divider that the bank now uses (see the note on band plate bias). The ring bench gives these figures (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic, set band bits on the rippling supply). The split into the parts in phase and in quadrature with the ripple comes from scratch ripple runs of the same deck at the same band and VCTRL, which read within 0.2 MHz/V of the bench (4.5 MHz/V at ff).
 
-| corner | band, VCTRL | stage 1 nodes | PH0 |
+| corner | band, VCTRL | stage 1 nodes | in phase | in quadrature | PH0 |
+| --- | --- | --- | --- | --- | --- |
+| tt | band 3, 0.8708 V | 13.7 MHz/V | -13.5 MHz/V | 2.5 MHz/V | 28.6 MHz/V |
+| ss | band 2, 0.7961 V | 12.8 MHz/V | +12.4 MHz/V | 3.2 MHz/V | 26.9 MHz/V |
+| ff | band 7, 0.8340 V | 4.3 MHz/V | +3.9 MHz/V | 2.1 MHz/V | 21.7 MHz/V |
+
+The part in quadrature fell from 6.8 to 2.5 MHz/V at tt, from 3.7 to 3.2 MHz/V at ss and from 9.4 to 2.1 MHz/V at ff, as expected of a bank that no longer sits on the common mode. The worst corner improved from 26.2 to 13.7 MHz/V, but ss, which read 4.2 MHz/V only because the single-ended bank's negative term cancelled a positive one, now misses as well. Every other row of the ring bench holds, and the lock-range bench at ss (`signoff sim signoff/alnyx.toml lockrange --corner ss`, schematic) gives 7.6% at 1.6 GHz (band 2, 0.796 V) and 11.6% at 1.2 GHz (band 3, 0.835 V), against 8.4% and 12.4% with the single-ended bank. The power bench at tt gives 5.60 mW, and the plate dividers draw at most 14 uA.
+
+| row | tt before / after | ss before / after | ff before / after |
 | --- | --- | --- | --- |
-| tt | band 3, 0.8666 V | 26.2 MHz/V | 39.0 MHz/V |
-| ss | band 2, 0.7923 V | 4.2 MHz/V | 26.1 MHz/V |
-| ff | band 7, 0.8368 V | 18.2 MHz/V | 30.3 MHz/V |
+| input_range_low | 0.444 / 0.444 GHz | 0.444 / 0.444 GHz | 0.741 / 0.750 GHz |
+| input_range_high | 4.54 / 4.63 GHz | 3.36 / 3.44 GHz | 6.47 / 6.57 GHz |
+| band_overlap | 55.4 / 51.6% | 24.8 / 19.7% | 89.1 / 84.5% |
+| band_hold | 10.15 / 9.13% | 5.84 / 6.16% | 3.86 / 4.70% |
+| ring gain in band 3 | -883 / -817 MHz/V | -574 / -508 MHz/V | -1201 / -1110 MHz/V |
 
-The ring misses 10 MHz/V at tt and ff. You should next remove the buffer's Miller charge at its source, for example with a first stage whose output swing does not scale with VDD, make the band capacitance insensitive to the switches' gate drive (wider switches cost capacitance in the off state), and take the band bank off the common mode. Note that the figure depends on the band and VCTRL that the bench picks (6.4 MHz/V at tt in band 2 at 0.85 V), so rerun the ripple run at ss in bands 0 to 3 after any change to the ring stage or the phase buffer. The phase buffer's own 750 ps/V is the larger term at PH0 and is a matter for the buffer.
+The figure depends strongly on VCTRL. Scratch ripple runs at ss, each at the VCTRL that gives 400 MHz in its band, gave these figures.
+
+| ss, band, VCTRL | stage 1 nodes | in phase | in quadrature |
+| --- | --- | --- | --- |
+| band 0, 1.110 V | 31.9 MHz/V | -31.8 MHz/V | 1.4 MHz/V |
+| band 1, 0.939 V | 9.1 MHz/V | -9.1 MHz/V | 1.2 MHz/V |
+| band 2, 0.796 V | 12.8 MHz/V | +12.4 MHz/V | 3.2 MHz/V |
+| band 3, 0.641 V | 66.0 MHz/V | +66.0 MHz/V | 1.5 MHz/V |
+
+The static method above splits the in-phase part (50 mV steps, 50 ns runs, frequency from 15 ns on, band bits on VDD). These runs were made with the second plate bias, whose clear plates sat at VDD, at the VCTRL where that version ran at 400 MHz. The tail column raises the grounds of the tails, the injector sources, the replica's tail and injector source and the amplifier's output mirror together, so that VBN keeps its relation to the tails.
+
+| corner, band, VCTRL | whole deck | buffer grounds raised | input pair bodies raised | tail grounds raised |
+| --- | --- | --- | --- | --- |
+| tt, band 3, 0.872 V | -17.6 MHz/V | +11.0 MHz/V | -28.1 MHz/V | -28.0 MHz/V |
+| ss, band 1, 0.942 V | -14.4 MHz/V | +11.8 MHz/V | -23.6 MHz/V | -19.4 MHz/V |
+
+The phase buffers take -28.6 and -26.2 MHz/V at tt and ss, the bodies of the input pairs +10.5 and +9.2 MHz/V, and the output conductance of the tails +10.4 and +5.0 MHz/V, which leaves -9.9 and -2.4 MHz/V for the rest. The buffer's term is now the largest, nearly the same at both corners, and negative. The two positive terms partly cancel it, so removing either of them alone makes the figure worse.
+
+## Attempts on the remaining terms
+
+These scratch ripple runs were made with the first differential bank, whose long pull devices added a positive term of their own, at the VCTRL that gives 400 MHz in the band named. The figures in parentheses are the parts in phase and in quadrature.
+
+| change on top of the first differential bank | tt, band 3 | ss, band 1 | ff, band 7 |
+| --- | --- | --- | --- |
+| none | 6.8 MHz/V (-6.4, +2.4) at 377 MHz | 16.0 MHz/V (+15.8, -2.5) | 6.2 MHz/V (-3.1, +5.4) at 398 MHz |
+| tails and injector sources W=8 L=1, replica W=4 L=1 | 9.4 MHz/V (-9.0, +2.6) | 5.3 MHz/V (+5.3, +0.3) | 16.8 MHz/V (-15.0, +7.6) |
+| the same and 0.42 um NMOS neutralizers in each buffer | 9.0 MHz/V (+8.2, +3.6) | 22.0 MHz/V (+21.9, +1.0) | 9.7 MHz/V (-5.9, +7.7) |
+| the same and input pair bodies on their tail nodes | 13.3 MHz/V (+12.2, -5.3) | 12.0 MHz/V (+11.8, -2.6) | 13.6 MHz/V (+11.4, -7.3) |
+
+The longer tails removed about 10 MHz/V of the positive tail term at ss and 12 MHz/V at ff. The neutralizers are NMOS devices (W=0.42 L=0.15) with the gate on one side's gate node and source and drain on the other side's sense node, so that their overlap charge opposes the Miller charge of the first inverter. The input pairs' bodies were tied to their tail nodes, as in an isolated p-well, with an estimated 45 fF from each tail node to the deep n-well at VDD (25 fF on the replica's tail). That tie moved the in-phase part by +4 MHz/V at tt and by -10 MHz/V at ss, against a static body term of the same sign at both corners, and added a negative part in quadrature, so it was not kept.
+
+With the second plate bias the same neutralizers gave 5.5 MHz/V (+4.4 in phase) at tt, band 3, 0.872 V and 13.5 MHz/V (+13.4) at ss, band 1, 0.942 V, against -14.7 and -12.3 MHz/V in phase without them. They moved the in-phase part by +19.1 MHz/V at tt and +25.7 MHz/V at ss, while the buffer's own term is -28.6 and -26.2 MHz/V there, so a device capacitor does not follow the first inverter's Miller charge from corner to corner. They were not kept, and neither were the longer tails, because with the buffer's term in place they only make the figure more negative.
+
+## Status with the differential bank
+
+With the differential bank the ring bench gave 13.7, 12.8 and 4.3 MHz/V at tt, ss and ff at stage 1 (28.6, 26.9 and 21.7 MHz/V at PH0), so `ring_supply` misses at tt and ss. The band bank no longer takes part, and the part in quadrature is small. What remains is the phase buffers' term of about -27 MHz/V against the input pairs' bodies and the tails' output conductance at +5 to +10.5 MHz/V each. You should next replace the buffer's first stage by one whose output swing does not scale with VDD (the Miller charge and the self-bias resistor both carry the rail-to-rail swing of the sense node back to the gate), and then remove the body and tail terms together. At ss the figure runs from -32 to +66 MHz/V in phase over bands 0 to 3, with the sign changing between 0.94 and 0.80 V of VCTRL, so check every band at ss after each change, not only the band that the bench picks. Note that the lock-range bench's band search at 1.6 GHz chose band 2 at 0.796 V at ss, where the ripple run reads 12.8 MHz/V.
+
+## Differential bank withdrawn
+
+The differential bank was taken out of circuits/ring.spice again, and the ring is back on the single-ended bank, which gives 26.2, 4.2 and 18.2 MHz/V at tt, ss and ff. In the clean-clone CI run of commit ac42d25, which carried the differential bank with the re-sized tracking flop and the model bench's fit at the injected centre, the stage-delay detector lost its slope. The model bench fitted the PH0 lag at 1.6 GHz as +11.0 ps at the centre and -1.32 ps/% at tt and -35.2 ps and -2.93 ps/% at ff, where the single-ended bank had given +3.45 ps and +1.91 ps/% at tt and -2.47 ps and +2.15 ps/% at ff (CI run of commit bc94d3f). The sampler bench read the ring's lag slope at the sampler inputs as +0.14 ps/% at tt and 1.6 GHz and -2.94 ps/% at ss and 1.6 GHz. With the slope's sign reversed the model's tracking loop walked to a lock edge at tt and ff (tracking lock at its 6 us bound), and at ss the model bench stopped in its noise estimate. The lock range at tt and 1.6 GHz also fell from 8.05% to 6.43% (model bench's Adler fit). Both figures come from transistor runs of the schematic.
+
+The bank changes the asymmetry of the injected stage against its neighbours, which this detector reads, so any change of the ring's load can move the detector's zero and slope. The bank cannot return before the tracking detector tolerates it.
+
+## Phase buffer with an input pair
+
+This buffer was tried on the single-ended bank and is not in circuits/clkbuf.spice yet. Its first stage was a low-threshold NMOS pair (W=2 L=0.5) with 12 kohm poly loads from VDD and a 40 uA tail mirrored from a resistor reference, DC-coupled to the ring node. Its outputs swing by the tail current alone and hang from VDD as the ring nodes do, and the self-biased inverters couple from the pair's outputs, so their rail-to-rail Miller charge and self-bias current no longer reach the ring node. The ring bench gives these figures (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic). The static split and the scratch ripple runs per band at ss were not run with this buffer, so the margin at the other bands is not known, and at ff the row holds by only 0.34 MHz/V.
+
+The first column of each corner gives the differential bank's figures with the present buffer, the second the single-ended bank's with the input-pair buffer. The single-ended bank with the present buffer gives 26.2, 4.2 and 18.2 MHz/V at stage 1 (CI run of commit bc94d3f).
+
+| row | tt, differential bank / input-pair buffer | ss | ff |
+| --- | --- | --- | --- |
+| ring_supply, stage 1 | 13.7 / 6.5 MHz/V | 12.8 / 8.9 MHz/V | 4.3 / 9.66 MHz/V |
+| supply at PH0 | 28.6 / 24.6 MHz/V | 26.9 / 26.8 MHz/V | 21.7 / 21.1 MHz/V |
+| input_range_low | 0.444 / 0.422 GHz | 0.444 / 0.291 GHz | 0.750 / 0.750 GHz |
+| input_range_high | 4.63 / 4.00 GHz | 3.44 / 2.93 GHz | 6.57 / 5.77 GHz |
+| band_overlap | 51.6 / 34.4% | 19.7 / 31.2% | 84.5 / 65.8% |
+| band_hold | 9.13 / 7.82% | 6.16 / 14.4% | 4.70 / 9.65% |
+| ring gain in band 3 | -817 / -816 MHz/V | -508 / -565 MHz/V | -1110 / -1132 MHz/V |
+
+In `tb_clkbuf` at tt (TAP into 26.8 fF) the buffer's delay to OUT rose from 376 to 442 ps, its duty is 50.4% (51.0% before), its input capacitance 4.34 fF (3.87 before), its power 0.46 mW (0.36 before), and the TAP edge from 10 to 90% is 183 ps rising and 122 ps falling, as before.
+
+The buffer is not adopted yet. It delays the phases by 66 ps more, its tail and loads change every tap edge that the stage-delay detector reads, and the sampler, model, lock-range and loop benches were not run with it. The differential bank showed that a change of the ring's loads can reverse that detector's slope, so those benches must pass with the buffer before it replaces the present one.
