@@ -14,4 +14,4 @@ The second version hung every plate through 200 kohm of xhigh poly from an inver
 
 ## Fix
 
-The plates of a clear bit now sit at VDD/2, from a divider of two 400 kohm resistors on each bit's bias line, which the bit pulls to VSS through a minimum NMOS when it is set. A rising bit then finds its switch already above threshold, with 0.86 to 0.95 V of gate drive, and the plate of an off switch stays about 0.5 V above ground at the bottom of its swing. The dividers draw 2.3 uA a bit while it is clear and 4.3 to 4.7 uA while it is set, at most 14 uA for the three bits.
+The plates of a clear bit then sat at VDD/2, from a divider of two 400 kohm resistors on each bit's bias line, which the bit pulled to VSS through a minimum NMOS when it was set. A rising bit then found its switch already above threshold, with 0.86 to 0.95 V of gate drive, and the plate of an off switch stayed about 0.5 V above ground at the bottom of its swing. The dividers drew 2.3 uA a bit while it was clear and 4.3 to 4.7 uA while it was set, at most 14 uA for the three bits.

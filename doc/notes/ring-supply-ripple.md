@@ -8,8 +8,6 @@ The replica amplifier is a folded cascode. Its low-threshold NMOS inputs (REP an
 
 The dummy injectors, the replica injector and the idle side of the injection switch take their gate from VCMR, a copy of VCM through 200 kohm with 1 pF to VDD. Above about 1 MHz VCMR follows VDD, as the receiver output does when injection is on.
 
-The band bank is differential. Each bit's switch joins the bottom plates of its capacitors on the two nodes of a stage, so the bank loads only the differential mode and the supply's slope draws no common-mode current through it. The plates hang through 200 kohm from a bias line that sits at VSS while the bit is set and at VDD/2 while it is clear, so a switch conducts as soon as its bit rises and an off switch stays off at the bottom of every cycle.
-
 The ring bench takes the ring's figure at the differential zero crossings of stage 1 and prints the figure at PH0 beside it (supply_ph0_mhz_per_v), because the phase buffer's delay moves with the supply on its own.
 
 ## What failed
@@ -130,7 +128,7 @@ A differential bank, with each bit's switch between the bottom plates of its cap
 
 ## The differential band bank
 
-The single-ended bank was replaced by the differential bank described under Design, with the same capacitors and switch widths. A switch in series with two plates gives each node half the resistance of a grounded switch of the same size, so the bank's capacitance also depends less on the switch's gate drive. Two versions of the plate bias failed before the divider that the bank now uses (see the note on band plate bias). The ring bench gives these figures (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic, set band bits on the rippling supply). The split into the parts in phase and in quadrature with the ripple comes from scratch ripple runs of the same deck at the same band and VCTRL, which read within 0.2 MHz/V of the bench (4.5 MHz/V at ff).
+The single-ended bank was replaced for a time by a differential bank, with the same capacitors and switch widths. Each bit's switch joined the bottom plates of its capacitors on the two nodes of a stage, so the bank loaded only the differential mode. The plates hung through 200 kohm from a bias line at VSS while the bit was set and at VDD/2 while it was clear. A switch in series with two plates gives each node half the resistance of a grounded switch of the same size, so the bank's capacitance also depends less on the switch's gate drive. Two versions of the plate bias failed before that divider (see the note on band plate bias). The ring bench gives these figures (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic, set band bits on the rippling supply). The split into the parts in phase and in quadrature with the ripple comes from scratch ripple runs of the same deck at the same band and VCTRL, which read within 0.2 MHz/V of the bench (4.5 MHz/V at ff).
 
 | corner | band, VCTRL | stage 1 nodes | in phase | in quadrature | PH0 |
 | --- | --- | --- | --- | --- | --- |
@@ -138,7 +136,7 @@ The single-ended bank was replaced by the differential bank described under Desi
 | ss | band 2, 0.7961 V | 12.8 MHz/V | +12.4 MHz/V | 3.2 MHz/V | 26.9 MHz/V |
 | ff | band 7, 0.8340 V | 4.3 MHz/V | +3.9 MHz/V | 2.1 MHz/V | 21.7 MHz/V |
 
-The part in quadrature fell from 6.8 to 2.5 MHz/V at tt, from 3.7 to 3.2 MHz/V at ss and from 9.4 to 2.1 MHz/V at ff, as expected of a bank that no longer sits on the common mode. The worst corner improved from 26.2 to 13.7 MHz/V, but ss, which read 4.2 MHz/V only because the single-ended bank's negative term cancelled a positive one, now misses as well. Every other row of the ring bench holds, and the lock-range bench at ss (`signoff sim signoff/alnyx.toml lockrange --corner ss`, schematic) gives 7.6% at 1.6 GHz (band 2, 0.796 V) and 11.6% at 1.2 GHz (band 3, 0.835 V), against 8.4% and 12.4% with the single-ended bank. The power bench at tt gives 5.60 mW, and the plate dividers draw at most 14 uA.
+The part in quadrature fell from 6.8 to 2.5 MHz/V at tt, from 3.7 to 3.2 MHz/V at ss and from 9.4 to 2.1 MHz/V at ff, as expected of a bank that no longer sits on the common mode. The worst corner improved from 26.2 to 13.7 MHz/V, but ss, which read 4.2 MHz/V only because the single-ended bank's negative term cancelled a positive one, then missed as well. Every other row of the ring bench holds, and the lock-range bench at ss (`signoff sim signoff/alnyx.toml lockrange --corner ss`, schematic) gives 7.6% at 1.6 GHz (band 2, 0.796 V) and 11.6% at 1.2 GHz (band 3, 0.835 V), against 8.4% and 12.4% with the single-ended bank. The power bench at tt gives 5.60 mW, and the plate dividers draw at most 14 uA.
 
 | row | tt before / after | ss before / after | ff before / after |
 | --- | --- | --- | --- |
@@ -210,3 +208,15 @@ The first column of each corner gives the differential bank's figures with the p
 In `tb_clkbuf` at tt (TAP into 26.8 fF) the buffer's delay to OUT rose from 376 to 442 ps, its duty is 50.4% (51.0% before), its input capacitance 4.34 fF (3.87 before), its power 0.46 mW (0.36 before), and the TAP edge from 10 to 90% is 183 ps rising and 122 ps falling, as before.
 
 The buffer is not adopted yet. It delays the phases by 66 ps more, its tail and loads change every tap edge that the stage-delay detector reads, and the sampler, model, lock-range and loop benches were not run with it. The differential bank showed that a change of the ring's loads can reverse that detector's slope, so those benches must pass with the buffer before it replaces the present one.
+
+## Status
+
+The ring carries the single-ended bank and the present phase buffer. The ring bench gives these figures with the set band bits on the rippling supply (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic, clean-clone CI runs of commits bc94d3f and 5c2ca91).
+
+| corner | band, VCTRL | stage 1 nodes | PH0 |
+| --- | --- | --- | --- |
+| tt | band 3, 0.8666 V | 26.2 MHz/V | 39.0 MHz/V |
+| ss | band 2, 0.7923 V | 4.2 MHz/V | 26.1 MHz/V |
+| ff | band 7, 0.8368 V | 18.2 MHz/V | 30.3 MHz/V |
+
+The ring misses 10 MHz/V at tt and ff. Both changes above meet or nearly meet the row on the ring bench, but each must first pass the sampler, model, lock-range and loop benches, because the stage-delay detector reads the ring's loads.
