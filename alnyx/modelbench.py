@@ -88,7 +88,7 @@ Cw_vcm vcm 0 15f
 Cw_nbias nbias 0 30f
 
 * ring, band code and held VCTRL
-Xring rxp vcm inj_en band0 band1 band2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring
+Xring rxp vcm inj_en band0 band1 band2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vbn vdd 0 ring
 {inj_en}
 Vband0 band0 0 pwl(0 0 1 0)
 Vband1 band1 0 pwl(0 0 1 0)

@@ -400,7 +400,7 @@ def ring_fixture(corner, band, inj_en=0):
         "Vckp ckp 0 0.9",
         "Vckn ckn 0 0.9",
         "Xrx ckp ckn ibias rxp rxn vcm nbias vdd 0 cml_rx",
-        "Xring rxp vcm inj_en band0 band1 band2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
+        "Xring rxp vcm inj_en band0 band1 band2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vbn vdd 0 ring",
         f"Vinj_en inj_en 0 {corner.vdd * inj_en:g}",
     ]
     lines += [f"Vband{bit} band{bit} 0 {corner.vdd * (band >> bit & 1):g}" for bit in range(3)]
@@ -726,7 +726,7 @@ def receiver_noise(corner, folder, fin, common):
             "Rckp ckp_src ckp 50 noisy=0",
             "Rckn ckn_src ckn 50 noisy=0",
             "Xrx ckp ckn ibias rxp rxn vcm nbias vdd 0 cml_rx",
-            "Xring rxp vcm vdd 0 0 0 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring",
+            "Xring rxp vcm vdd 0 0 0 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vbn vdd 0 ring",
             "Vvctrl vctrl 0 0.8",
             *[f"Vh_{node} {node} 0 {common:.6f}" for node in NODES],
             "Xrep rxp rxn repout reptap vdd 0 clkbuf couple=5 bias=11",

@@ -79,7 +79,7 @@ Vckn ckn 0 0.9
 Xrx ckp ckn ibias rxp rxn vcm nbias vdd 0 cml_rx
 
 * ring with injection gated off
-Xring rxp vcm inj_en band0 band1 band2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring
+Xring rxp vcm inj_en band0 band1 band2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vbn vdd 0 ring
 Vinj_en inj_en 0 0
 {bands or chr(10).join(f"Vband{bit} band{bit} 0 0" for bit in range(3))}
 

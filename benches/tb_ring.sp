@@ -20,7 +20,7 @@ VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 
-XRING inj vcm en b0 b1 b2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 ring
+XRING inj vcm en b0 b1 b2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vbn vdd 0 ring
 
 * Two clkbuf inputs on every ring node
 CL1P s1p 0 20f
@@ -41,7 +41,7 @@ set num_threads=1
 
 * Operating point
 op
-let vbn = v(xring.vbn)
+let vbn = v(vbn)
 let vrep = 1000*(v(xring.rep)-v(vctrl))
 echo "vbn_v = $&vbn"
 echo "replica_error_mv = $&vrep"

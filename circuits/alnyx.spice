@@ -7,7 +7,7 @@
 Xrx CKP CKN IBIAS rxp rxn vcm nbias VDD VSS cml_rx
 
 * ring with injector and bands
-Xring rxp vcm INJ_EN BAND0 BAND1 BAND2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n VDD VSS ring
+Xring rxp vcm INJ_EN BAND0 BAND1 BAND2 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vbn VDD VSS ring
 
 * phase buffers, PH4 to PH7 on the complements
 Xph0 s1p s1n PH0 tap0 VDD VSS clkbuf

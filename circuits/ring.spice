@@ -1,6 +1,6 @@
 * Alnyx ring oscillator
 
-.subckt ring INJ VCM INJ_EN BAND0 BAND1 BAND2 VCTRL NBIAS S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS
+.subckt ring INJ VCM INJ_EN BAND0 BAND1 BAND2 VCTRL NBIAS S1P S1N S2P S2N S3P S3N S4P S4N VBN VDD VSS
 
 * Stage 1 (inputs crossed)
 XLDP1 S1P S1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ diode load, low VT at twice the minimum length, W sets 400 MHz at VCTRL 0.85 V in band 3 at tt

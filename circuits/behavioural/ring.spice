@@ -1,5 +1,7 @@
 * Behavioural ring
-.subckt ring INJ VCM INJ_EN BAND0 BAND1 BAND2 VCTRL NBIAS S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS
+.subckt ring INJ VCM INJ_EN BAND0 BAND1 BAND2 VCTRL NBIAS S1P S1N S2P S2N S3P S3N S4P S4N VBN VDD VSS
+* replica bias node, unused by the behavioural stages
+Rvbn VBN VSS 1meg
 .param cunit = 3f
 .param cnode = 30f
 * injection switch
