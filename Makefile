@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/alnyx.toml
 SIM := build/signoff/alnyx.sim
-CELLS := cml_rx ring bbpd charge_pump div8 clkbuf
+CELLS := cml_rx ring bbpd ipd charge_pump div8 clkbuf
 
 .PHONY: test unit logic signoff model lockrange loop loop-corners loop-behavioural ring power sampler $(addprefix tb-,$(CELLS))
 

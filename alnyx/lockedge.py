@@ -66,14 +66,14 @@ def subckt_ports(text, name):
     raise MeasureError(f"no .subckt {name} in the netlist")
 
 
-def trim_pins(text):
-    """The bbpd trim pins, least significant first."""
-    pins = [port for port in subckt_ports(text, "bbpd") if re.fullmatch(r"TRIM\d+", port, re.I)]
+def trim_pins(text, cell="ipd"):
+    """The detector's trim pins, least significant first."""
+    pins = [port for port in subckt_ports(text, cell) if re.fullmatch(r"TRIM\d+", port, re.I)]
     if not pins:
-        raise MeasureError("bbpd has no TRIM pins")
+        raise MeasureError(f"{cell} has no TRIM pins")
     numbers = sorted(int(pin[4:]) for pin in pins)
     if numbers != list(range(len(numbers))):
-        raise MeasureError(f"bbpd trim pins are not TRIM0..TRIM{len(numbers) - 1}: {pins}")
+        raise MeasureError(f"{cell} trim pins are not TRIM0..TRIM{len(numbers) - 1}: {pins}")
     return [f"TRIM{number}" for number in numbers]
 
 
@@ -100,8 +100,9 @@ def reduced_top(text, samplers=True):
     The removed blocks' input pins are replaced by their estimated gate and
     route load. With samplers False the sampling flops go too, leaving their
     clock and data pin capacitance, for runs that watch the ring alone. With
-    samplers "track" only the tracking flop (the one driving SAMPLE) stays,
-    and with "presence" only the presence flops stay. Capacitors left on a net that nothing else drives are dropped, since
+    samplers "track" the presence flops go, and with "presence" they stay.
+    The injection phase detector (ipd) always stays, because it loads the
+    ring's first two stages and carries its own bias. Capacitors left on a net that nothing else drives are dropped, since
     such a net has no DC path. Returns the top's ports, the lines and the
     nets still in use.
     """
@@ -273,7 +274,7 @@ def build_deck(setup, plateaus, output, save, start=10e-9, delay=0.0, samplers=T
         sources.append(f"Vband{bit} BAND{bit} 0 {pwl(staircase(levels, spans, ramp=100e-12))}")
     top_trims = [port for port in ports if re.fullmatch(r"TRIM\d+", port, re.I)]
     if len(top_trims) != len(setup.pins):
-        raise MeasureError(f"the top has {len(top_trims)} trim pins and bbpd has {len(setup.pins)}")
+        raise MeasureError(f"the top has {len(top_trims)} trim pins and the detector has {len(setup.pins)}")
     for bit, pin in enumerate(setup.pins):
         levels = [vdd * (code >> bit & 1) for code in codes]
         sources.append(f"Vtrim{bit} {pin} 0 {pwl(staircase(levels, spans, ramp=50e-12))}")

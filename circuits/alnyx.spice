@@ -22,8 +22,40 @@ Xph7 s4n s4p PH7 tap7 VDD VSS clkbuf
 * replica of the clock path on the receiver output
 Xrep rxp rxn repout reptap VDD VSS clkbuf couple=5 bias=11
 
-* Compare stage 1's delay with stage 2's: PH0 against the midpoint of PH7 and PH1
-Xtrack tap7 tap1 tap0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 SAMPLE sampleb VDD VSS bbpd
+* injection phase detector on the stage 1 and stage 2 blend, clocked by the receiver and enabled from PH1
+Xtrack s1p s1n s2p s2n rxp rxn vbn tap1 VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 SAMPLE sampleb VDD VSS ipd
+
+* dummy blend pairs on stages 3 and 4, equal to the detector's
+XD3P VDD s3p d3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a blend pair device
+XD3N VDD s3n d3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a blend pair device
+XD3T d3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the pair's share at mid code, 15 uA at tt
+XD4P VDD s4p d4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a blend pair device
+XD4N VDD s4n d4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a blend pair device
+XD4T d4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XD3T
+
+* dummy enable gates on the other taps, equal to the detector's comparator clock
+XE0N VSS tap0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
+XE0P VDD tap0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
+XE2N VSS tap2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
+XE2P VDD tap2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
+XE3N VSS tap3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
+XE3P VDD tap3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
+XE4N VSS tap4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
+XE4P VDD tap4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
+XE5N VSS tap5 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
+XE5P VDD tap5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
+XE6N VSS tap6 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
+XE6P VDD tap6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
+XE7N VSS tap7 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
+XE7P VDD tap7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
+Cw_s1 s1p VSS 3f $ 20 um ring to detector, one for each ring node
+Cw_s1n s1n VSS 3f $ 20 um
+Cw_s2 s2p VSS 3f $ 20 um
+Cw_s2n s2n VSS 3f $ 20 um
+Cw_s3 s3p VSS 3f $ 20 um to the dummy pair
+Cw_s3n s3n VSS 3f $ 20 um
+Cw_s4 s4p VSS 3f $ 20 um to the dummy pair
+Cw_s4n s4n VSS 3f $ 20 um
 
 * presence samplers half an input period apart, trim at mid code 128
 Xpresa tap4 tap4 repout VSS VSS VSS VSS VSS VSS VSS VDD PRESENT_A presab VDD VSS bbpd
@@ -42,14 +74,14 @@ Cw_rxn rxn VSS 15f $ 100 um receiver to dummy and replica
 Cw_vcm vcm VSS 15f $ 100 um receiver to dummy injectors
 Cw_vctrl vctrl VSS 15f $ 100 um pump to ring
 Cw_nbias nbias VSS 30f $ 200 um bias to ring and pump
-Cw_tap0 tap0 VSS 9f $ 60 um buffer to tracking sampler
-Cw_tap1 tap1 VSS 9f $ 60 um buffer to tracking sampler
+Cw_tap0 tap0 VSS 9f $ 60 um buffer to its dummy enable gate
+Cw_tap1 tap1 VSS 9f $ 60 um buffer to the detector's enable
 Cw_tap2 tap2 VSS 9f $ 60 um buffer to divider
 Cw_tap3 tap3 VSS 9f $ 60 um buffer to interpolator
 Cw_tap4 tap4 VSS 9f $ 60 um buffer to presence sampler
 Cw_tap5 tap5 VSS 9f $ 60 um buffer to presence sampler
 Cw_tap6 tap6 VSS 9f $ 60 um buffer to interpolator
-Cw_tap7 tap7 VSS 9f $ 60 um buffer to tracking sampler
+Cw_tap7 tap7 VSS 9f $ 60 um buffer to its dummy enable gate
 Cw_reptap reptap VSS 1.5f $ 10 um, replica tap unused
 Cw_repout repout VSS 12f $ 80 um replica to the three presence samplers
 Cw_up SAMPLE VSS 7.5f $ 50 um sampler to pump
@@ -57,12 +89,13 @@ Cw_dn sampleb VSS 7.5f $ 50 um sampler to pump
 Cw_win win VSS 7.5f $ 50 um divider to pump
 
 * Even out the tap loads at the 17.8 fF that TAP5 carries, a presence sampler's tied clock pins and the
-* quarter sampler's CKB (CKA 2.8 fF, CKB 7.5 fF, DIN 3.4 fF, divider clock 5 fF at tt).
-Cd_tap0 tap0 VSS 14.4f $ beside the tracking DIN
-Cd_tap1 tap1 VSS 10.3f $ beside the tracking CKB
+* quarter sampler's CKB (CKA 2.8 fF, CKB 7.5 fF, DIN 3.4 fF, divider clock 5 fF at tt), on top of the
+* detector's enable or its dummy on every tap.
+Cd_tap0 tap0 VSS 17.8f
+Cd_tap1 tap1 VSS 17.8f
 Cd_tap2 tap2 VSS 12.8f $ beside the divider clock
 Cd_tap3 tap3 VSS 17.8f
 Cd_tap4 tap4 VSS 4.7f $ beside a tied presence clock and the quarter CKA
 Cd_tap6 tap6 VSS 17.8f
-Cd_tap7 tap7 VSS 15f $ beside the tracking CKA
+Cd_tap7 tap7 VSS 17.8f
 .ends alnyx

@@ -60,19 +60,21 @@ def ring_train(stop, phase_of_time, fin=FIN, ratio=4):
 # Netlist parsing
 
 def test_trim_pins_old_and_new():
-    print("trim pins of a 3-bit and an 8-bit sampler")
+    print("trim pins of a 3-bit flop and the 8-bit detector")
     old = ".subckt bbpd CKA CKB DIN TRIM0 TRIM1 TRIM2 Q QB VDD VSS\n.ends bbpd\n"
-    new = ".subckt bbpd CKA CKB DIN TRIM0 TRIM1 TRIM2 TRIM3\n+ TRIM4 TRIM5 TRIM6 TRIM7 Q QB VDD VSS\n.ends\n"
-    assert trim_pins(old) == ["TRIM0", "TRIM1", "TRIM2"]
+    new = ".subckt ipd S1P S1N S2P S2N RXP RXN VBN EN DIV4 TRIM0 TRIM1 TRIM2 TRIM3\n+ TRIM4 TRIM5 TRIM6 TRIM7 Q QB VDD VSS\n.ends\n"
+    assert trim_pins(old, "bbpd") == ["TRIM0", "TRIM1", "TRIM2"]
     assert trim_pins(new) == [f"TRIM{k}" for k in range(8)]
+    with pytest.raises(MeasureError):
+        trim_pins(old)
 
 
 def test_trim_pins_broken():
     print("a sampler with no trim pins or a gap in them fails")
     with pytest.raises(MeasureError):
-        trim_pins(".subckt bbpd CKA CKB DIN Q QB VDD VSS\n")
+        trim_pins(".subckt ipd S1P S1N Q QB VDD VSS\n")
     with pytest.raises(MeasureError):
-        trim_pins(".subckt bbpd CKA CKB DIN TRIM0 TRIM2 Q QB VDD VSS\n")
+        trim_pins(".subckt ipd S1P S1N TRIM0 TRIM2 Q QB VDD VSS\n")
     with pytest.raises(MeasureError):
         trim_pins(".subckt ring A B\n.ends\n")
 
@@ -342,10 +344,10 @@ def test_reduced_top_of_the_project():
     root = Path(__file__).parent.parent
     ports, lines, live = reduced_top((root / "circuits" / "alnyx.spice").read_text())
     top_trims = [port for port in ports if port.upper().startswith("TRIM")]
-    assert top_trims == trim_pins((root / "circuits" / "bbpd.spice").read_text())
+    assert top_trims == trim_pins((root / "circuits" / "ipd.spice").read_text())
     models = [line.split()[-1] for line in lines if line.startswith("X")]
     assert "charge_pump" not in models and "div8" not in models
-    assert models.count("bbpd") >= 3 and "vctrl" in live
+    assert models.count("ipd") == 1 and models.count("bbpd") >= 3 and "vctrl" in live
 
 
 # Slips across the phase wrap
@@ -410,7 +412,7 @@ def test_deck_at_another_temperature(tmp_path):
     header = tmp_path / "corner.spice"
     header.write_text("* tt\n.temp 27\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text((root / "circuits" / "bbpd.spice").read_text())
+    netlist.write_text((root / "circuits" / "ipd.spice").read_text())
     corner = Corner("tt", header, netlist, 1.8, 27.0)
     setup = Setup(corner, netlist, tmp_path / "runs", 1.6e9, temp=-40.0)
     text, _, _ = build_deck(setup, [Plateau(0.85, 10e-9)], "out.txt", ["v(s1p)"], samplers=False)
@@ -424,14 +426,16 @@ def test_deck_at_another_temperature(tmp_path):
 # Reduced decks with some samplers
 
 def test_reduced_top_with_the_tracking_or_presence_flops_alone():
-    print("track keeps the flop that drives SAMPLE, presence keeps the other three")
+    print("track drops the presence flops, presence keeps all three, and both keep the detector")
     text = (Path(__file__).parent.parent / "circuits" / "alnyx.spice").read_text()
     _, lines, _ = reduced_top(text, samplers="track")
     flops = [line for line in lines if line.startswith("X") and line.split()[-1] == "bbpd"]
-    assert len(flops) == 1 and " SAMPLE " in flops[0]
+    detectors = [line for line in lines if line.startswith("X") and line.split()[-1] == "ipd"]
+    assert not flops and len(detectors) == 1 and " SAMPLE " in detectors[0]
     _, lines, _ = reduced_top(text, samplers="presence")
     flops = [line for line in lines if line.startswith("X") and line.split()[-1] == "bbpd"]
-    assert len(flops) == 3 and not any(" SAMPLE " in line for line in flops)
+    detectors = [line for line in lines if line.startswith("X") and line.split()[-1] == "ipd"]
+    assert len(flops) == 3 and not any(" SAMPLE " in line for line in flops) and len(detectors) == 1
     with pytest.raises(MeasureError):
         reduced_top(text, samplers="some")
 
