@@ -19,15 +19,16 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-# Close the whole-transistor loop at tt as CI does, with the bench's progress, and draw its lock transient
+# Run the loop bench at tt as CI does, with its progress, and draw the settling run's lock transient
 LOOP_RUN := $(SIM).loop/spec/loop/tt
 loop:
 	@rm -f $(LOOP_RUN)/command.log
 	@signoff sim $(CONFIG) loop --corner tt & bench=$$!; \
 	while [ ! -f $(LOOP_RUN)/command.log ] && kill -0 $$bench 2>/dev/null; do sleep 1; done; \
 	tail --pid=$$bench -n +1 -f $(LOOP_RUN)/command.log 2>/dev/null; wait $$bench; status=$$?; \
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop.txt doc/lock_transient.png \
-		--title "Closed loop, schematic, tt, 1.6 GHz" || status=1; exit $$status
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/settling.txt doc/lock_transient.png \
+		--title "Settling run, fitted ring with transistor receiver, detector, divider and pump, tt, 1.6 GHz" \
+		|| status=1; exit $$status
 
 # Close the whole-transistor loop at every corner, outside CI (about 30 to 60 minutes of CPU each)
 loop-corners:

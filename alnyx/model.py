@@ -389,7 +389,7 @@ class Plant:
             self.record.append((self.time_s, self.psi, free))
 
     def _decide(self, half, trim):
-        """Tracking sampler's Q: PH0's lag on the blend midpoint against the flop's threshold."""
+        """Detector's Q: the blend's lag on the receiver crossing against the latch's threshold."""
         params = self.params
         lag = params.at("ring_offset_ps", self.fin_hz)
         if half > 0.0:

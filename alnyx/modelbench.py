@@ -216,7 +216,7 @@ class LockRun:
                       f"{free[0] + 50e-12:.4e} 0)\nRinj_en inj_en_s inj_en 1k")
         else:
             inj_en = f"Vinj_en inj_en_s 0 {corner.vdd:g}\nRinj_en inj_en_s inj_en 1k"
-        save = "v(ckp) v(ckn) v(s1p) v(s1n) v(tap7) v(tap0) v(tap1) v(tap4) v(repout) v(ph0)"
+        save = "v(ckp) v(ckn) v(s1p) v(s1n) v(s2p) v(s2n) v(rxp) v(rxn) v(vbn) v(tap4) v(repout) v(ph0)"
         controls = "\n".join([band_levels(corner, band), f"alter @vvctrl[pwl] = [ 0 {vctrl:.6f} 1 {vctrl:.6f} ]",
                               f"save {save}", f"tran {step:.4e} {self.stop:.4e} 0 {step:.4e}",
                               f"wrdata {name}.txt {save}"])
@@ -245,7 +245,8 @@ class LockRun:
         inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
         ring = crossings(t, table["v(s1p)"] - table["v(s1n)"], 0.0, hysteresis=0.05)
         taps = {name: crossings(t, table[f"v({name})"], vdd / 2, hysteresis=0.2)
-                for name in ("tap7", "tap0", "tap1", "tap4", "ph0", "repout")}
+                for name in ("tap4", "ph0", "repout")}
+        taps["blend"], taps["receiver"] = blend_edges(table)
         times, phases = edge_phase_degrees(inputs, ring)
         return ring, taps, times, phases
 
@@ -285,10 +286,37 @@ class LockRun:
                 raise MeasureError(f"{name}: the ring is not locked ({spread:.1f} deg of phase spread, "
                                    f"{ring_hz / 1e6:.2f} MHz against {hz / 4e6:.2f})")
             result[f"{name}_psi"] = circular_mean_degrees(phases[inside])
-            result[f"{name}_lag_ps"] = 1e12 * tap_lag(taps, start, stop)
+            result[f"{name}_lag_ps"] = 1e12 * blend_lag(taps["blend"], taps["receiver"], start, stop)
             result[f"{name}_presence"] = presence_phase(taps["tap4"], taps["repout"], start, stop, hz)
             result[f"{name}_fin"] = hz
+        result["levels"] = self.levels(table, "held_low", vdd)
         return result
+
+    def levels(self, table, name, vdd):
+        """Stage 1's levels, VBN, and the receiver's and PH0 buffer's delays over a held segment."""
+        start, stop, hz = self.window(name, 0.5)
+        t = table["time"]
+        inside = (t > start) & (t < stop)
+        plus, minus = table["v(s1p)"][inside], table["v(s1n)"][inside]
+        pads = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, "fall", hysteresis=0.02)
+        _, receiver = blend_edges(table)
+        receiver = receiver[(receiver > start) & (receiver < stop)]
+        index = np.searchsorted(pads, receiver) - 1
+        if receiver.size < 4 or index.min() < 0:
+            raise MeasureError(f"{name}: too few receiver crossings for its delay")
+        stage = crossings(t, table["v(s1p)"] - table["v(s1n)"], 0.0, "rise", hysteresis=0.05)
+        stage = stage[(stage > start) & (stage < stop)]
+        phase = crossings(t, table["v(ph0)"], vdd / 2, "rise", hysteresis=0.2)
+        later = np.searchsorted(phase, stage)
+        if stage.size < 4 or later.max() >= phase.size:
+            raise MeasureError(f"{name}: too few stage 1 and PH0 edges for the buffer delay")
+        return {
+            "common_v": float(np.mean(0.5 * (plus + minus))),
+            "amplitude_v": float(0.5 * np.ptp(plus - minus)),
+            "vbn_v": float(np.mean(table["v(vbn)"][inside])),
+            "receiver_delay_s": float(np.mean(receiver - pads[index])),
+            "buffer_delay_s": float(np.mean(phase[later] - stage)),
+        }
 
 
 def lock_fit(corner, folder, fin, band, curve, attempts=2):
@@ -303,8 +331,10 @@ def lock_fit(corner, folder, fin, band, curve, attempts=2):
         cpu += run_deck(lock.deck(corner, band, vctrl, name), folder, name, [f"{name}.txt"])
         table = read_table(Path(folder) / f"{name}.txt")
         try:
-            fit = fit_lock(lock.measure(table, corner.vdd))
-            fit["free_hz"] = lock.measure_free(table, corner.vdd)["free_hz"]
+            measured = lock.measure(table, corner.vdd)
+            fit = fit_lock(measured)
+            fit["free_hz"] = measured["free_hz"]
+            fit["levels"] = measured["levels"]
             return fit, vctrl, cpu
         except MeasureError as error:
             if attempt + 1 == attempts:
@@ -346,16 +376,26 @@ def transistor_direction(held):
     return 1 if held["above"] else -1
 
 
-def tap_lag(taps, start, stop):
-    """Mean lag of the TAP0 edge on the midpoint of the TAP7 edge before it and the TAP1 edge after it."""
+def blend_edges(table):
+    """Rising crossings of the equal blend of stage 1 and stage 2, and falling crossings of the receiver output."""
+    t = table["time"]
+    blend = table["v(s1p)"] - table["v(s1n)"] + table["v(s2p)"] - table["v(s2n)"]
+    swing = np.ptp(blend)
+    receiver = table["v(rxp)"] - table["v(rxn)"]
+    return (crossings(t, blend, 0.0, "rise", hysteresis=0.1 * swing),
+            crossings(t, receiver, 0.0, "fall", hysteresis=0.1 * np.ptp(receiver)))
+
+
+def blend_lag(blend, receiver, start, stop):
+    """Mean lag of the blend's rising crossing on the nearest falling crossing of the receiver output."""
     lags = []
-    for edge in taps["tap0"][(taps["tap0"] > start) & (taps["tap0"] < stop)]:
-        before = taps["tap7"][taps["tap7"] < edge]
-        after = taps["tap1"][taps["tap1"] > edge]
-        if before.size and after.size:
-            lags.append(edge - 0.5 * (before[-1] + after[0]))
+    for edge in blend[(blend > start) & (blend < stop)]:
+        nearest = np.searchsorted(receiver, edge)
+        if 0 < nearest < receiver.size:
+            before, after = edge - receiver[nearest - 1], edge - receiver[nearest]
+            lags.append(before if abs(before) < abs(after) else after)
     if len(lags) < 4:
-        raise MeasureError("too few tap edges for the PH0 lag")
+        raise MeasureError("too few blend and receiver crossings for the detector's input lag")
     return float(np.mean(lags))
 
 
@@ -434,7 +474,7 @@ def fit_lock(result, rounds=4):
     high = 4.0 * injected / result["held_high_fin"] - 1.0
     centre_psi = result["held_low_psi"] - math.degrees(math.asin(-low / half))
 
-    # PH0 lag against detune, and the presence phase against the model's phase
+    # Blend lag against detune, and the presence phase against the model's phase
     lag_low, lag_high = result["held_low_lag_ps"], result["held_high_lag_ps"]
     slope = (lag_low - lag_high) / (100.0 * (low - high))
     offset = lag_low - slope * 100.0 * low
@@ -468,20 +508,20 @@ def instances(netlist, cell):
 
 
 def sampler_wiring(netlist, top=TOP):
-    """Which pump inputs the tracking sampler's Q and QB drive, read from the top level."""
+    """Which pump inputs the detector's Q and QB drive, read from the top level."""
     pump_ports = subckt_ports(netlist, "charge_pump")
-    flop_ports = subckt_ports(netlist, "bbpd")
+    detector_ports = subckt_ports(netlist, "ipd")
     pumps = instances(top, "charge_pump")
     if len(pumps) != 1:
         raise BenchError(f"{top}: expected one charge_pump instance, found {len(pumps)}")
     pump = dict(zip(pump_ports, pumps[0]))
-    for flop in instances(top, "bbpd"):
-        pins = dict(zip(flop_ports, flop))
+    for detector in instances(top, "ipd"):
+        pins = dict(zip(detector_ports, detector))
         drives = {port: pins[output] for port in ("UP", "DN") for output in ("Q", "QB")
                   if pump.get(port, "").lower() == pins[output].lower()}
         if len(drives) == 2:
             return {port: ("Q" if net.lower() == pins["Q"].lower() else "QB") for port, net in drives.items()}
-    raise BenchError(f"{top}: no bbpd instance drives both UP and DN of the pump")
+    raise BenchError(f"{top}: no ipd instance drives both UP and DN of the pump")
 
 
 def instance_line(name, cell, ports, nets):
@@ -607,7 +647,7 @@ quit
 PUMP_CF = 5.06e-12 + 200e-15 + 6e-15
 
 
-# Sampling flop with real clock edges
+# Presence and sampler flops with real clock edges
 
 class FlopRamp:
     """A bbpd clocked by PH7 and PH1 edges, whose PH0-like DIN edge moves by step each ring period.
@@ -702,33 +742,166 @@ quit
     return {ramp.name: ramp.flip(table, ring_hz, corner.vdd, FLOP_FIRST) for ramp in ramps}, cpu
 
 
-def flop_runs(corner, folder, ring_hz):
-    """Flip point at the mid trim code, trim step, hysteresis and Q's level for a late DIN."""
-    _, bits = trim_bits(corner.netlist)
-    mid, top = 1 << (bits - 1), (1 << bits) - 1
+# Detector latch with the receiver's clock
+
+class LatchRamp:
+    """An ipd clocked by its own receiver, whose stage 1 and stage 2 inputs slide by step each ring period.
+
+    start is the blend's lag on the receiver's falling crossing in ps, and a
+    positive step moves the blend earlier. Stage 2 lags stage 1 by a
+    stage (an eighth of the ring period), so their equal blend crosses a
+    sixteenth of the period after stage 1.
+    """
+
+    def __init__(self, name, code, start_ps, step_ps, periods):
+        self.name = name
+        self.code = code
+        self.start_ps = start_ps
+        self.step_ps = step_ps
+        self.periods = periods
+
+    def lines(self, ports, bits, ring_hz, levels, vdd, first):
+        fin = 4.0 * ring_hz
+        period = 1.0 / ring_hz
+        data_period = period - self.step_ps * 1e-12
+        receiver_fall = (4 * round(first * ring_hz) + 0.5) / fin + levels["receiver_delay_s"]
+        stage1 = receiver_fall + self.start_ps * 1e-12 - period / 16
+        common, amplitude = levels["common_v"], levels["amplitude_v"] / 2
+        name = self.name
+        angle = f"6.283185307179586*(time-{stage1:.6e})/{data_period:.6e}"
+        later = f"6.283185307179586*((time-{stage1:.6e})/{data_period:.6e}-0.125)"
+        nets = {"S1P": f"{name}_s1p", "S1N": f"{name}_s1n", "S2P": f"{name}_s2p", "S2N": f"{name}_s2n",
+                "RXP": f"{name}_rxp", "RXN": f"{name}_rxn", "VBN": "vbn", "EN": f"{name}_en", "DIV4": "hi",
+                "Q": f"{name}_q", "QB": f"{name}_qb", "VDD": "vdd", "VSS": "0"}
+        for bit in range(bits):
+            nets[f"TRIM{bit}"] = "hi" if self.code >> bit & 1 else "0"
+        half = VIN_PP / 2
+        return [
+            f"B{name}1p {name}_d1p 0 V = {common:g} + {amplitude:g}*sin({angle})",
+            f"B{name}1n {name}_d1n 0 V = {common:g} - {amplitude:g}*sin({angle})",
+            f"B{name}2p {name}_d2p 0 V = {common:g} + {amplitude:g}*sin({later})",
+            f"B{name}2n {name}_d2n 0 V = {common:g} - {amplitude:g}*sin({later})",
+            *(f"R{name}{node} {name}_d{node} {name}_s{node} 1k" for node in ("1p", "1n", "2p", "2n")),
+            f"V{name}ckp {name}_ckp_s 0 sin(0.9 {half:g} {fin:.9e})",
+            f"V{name}ckn {name}_ckn_s 0 sin(0.9 {-half:g} {fin:.9e})",
+            f"R{name}ckp {name}_ckp_s {name}_ckp 50",
+            f"R{name}ckn {name}_ckn_s {name}_ckn 50",
+            f"I{name}bias vdd {name}_ibias 20u",
+            f"X{name}rx {name}_ckp {name}_ckn {name}_ibias {name}_rxp {name}_rxn {name}_vcm {name}_nbias vdd 0 cml_rx",
+            f"C{name}rxp {name}_rxp 0 15f $ route to the injector and detector",
+            f"C{name}rxn {name}_rxn 0 15f",
+            f"X{name}ph1 {name}_s2p {name}_s2n {name}_ph1 {name}_en vdd 0 clkbuf",
+            f"C{name}ph1 {name}_ph1 0 150f",
+            f"C{name}en {name}_en 0 {TAP_LOAD}",
+            instance_line(f"X{name}", "ipd", ports, nets),
+            f"C{name}q {name}_q 0 15f $ pump input and route",
+            f"C{name}qb {name}_qb 0 15f",
+        ]
+
+    def flip(self, table, ring_hz, vdd, first):
+        """Blend lags (ps) at the first and last change of Q over the ramp, and Q's level at the start."""
+        name = self.name
+        view = {"time": table["time"], **{f"v({node})": table[f"v({name}_{node})"]
+                                         for node in ("s1p", "s1n", "s2p", "s2n", "rxp", "rxn")}}
+        blend, receiver = blend_edges(view)
+        period = 1.0 / ring_hz
+        # Skip the first two decisions, which the receiver and enable buffer make while they start
+        blend = blend[blend > first + 2 * period]
+        lags, levels = [], []
+        for edge in blend[:self.periods]:
+            nearest = np.searchsorted(receiver, edge)
+            if not 0 < nearest < receiver.size:
+                continue
+            before, after = edge - receiver[nearest - 1], edge - receiver[nearest]
+            lags.append(1e12 * (before if abs(before) < abs(after) else after))
+            levels.append(np.interp(edge + period / 2, table["time"], table[f"v({name}_q)"]) > vdd / 2)
+        lags, q = np.array(lags), np.array(levels)
+        if q.size < 4:
+            raise MeasureError(f"latch {name}: too few decisions over the ramp")
+        changes = np.flatnonzero(q[1:] != q[:-1])
+        if changes.size == 0 or q[0] == q[-1]:
+            raise MeasureError(f"latch {name}: Q does not settle to its other level over the ramp")
+        found = [0.5 * (lags[index] + lags[index + 1]) for index in (changes[0], changes[-1])]
+        return min(found), max(found), int(q[0])
+
+
+def tracking_cell(netlist):
+    """The detector's port list and its number of TRIM inputs."""
+    ports = subckt_ports(netlist, "ipd")
+    bits = len([port for port in ports if port.startswith("TRIM")])
+    if bits < 1:
+        raise MeasureError("ipd has no trim inputs")
+    return ports, bits
+
+
+LATCH_FIRST = 4e-9
+
+
+def latch_ramp_run(corner, folder, name, ramps, ring_hz, levels):
+    """One deck of ipd copies, each on its own ramp; returns each ramp's flip and the CPU seconds."""
+    ports, bits = tracking_cell(corner.netlist)
+    periods = max(ramp.periods for ramp in ramps)
+    stop = LATCH_FIRST + (periods + 4) / ring_hz
+    lines = []
+    for ramp in ramps:
+        lines += ramp.lines(ports, bits, ring_hz, levels, corner.vdd, LATCH_FIRST)
+    save = " ".join(f"v({ramp.name}_{node})" for ramp in ramps
+                    for node in ("q", "s1p", "s1n", "s2p", "s2n", "rxp", "rxn"))
+    step = 1.0 / (4.0 * ring_hz) / STEPS_PER_CYCLE
+    deck = f"""* Alnyx model bench: detector latch {name} at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.option method=trap
+Vdd vdd 0 {corner.vdd:g}
+Vhi hi 0 {corner.vdd:g}
+* VBN as the ring's replica bias held it in the lock run
+Vvbn vbn 0 {levels["vbn_v"]:.5f}
+{chr(10).join(lines)}
+.control
+save {save}
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata {name}.txt {save}
+quit
+.endc
+.end
+"""
+    cpu = run_deck(deck, folder, name, [f"{name}.txt"])
+    table = read_table(Path(folder) / f"{name}.txt")
+    return {ramp.name: ramp.flip(table, ring_hz, corner.vdd, LATCH_FIRST) for ramp in ramps}, cpu
+
+
+def latch_runs(corner, folder, ring_hz, levels, spread=32, span=120.0, coarse=6.0):
+    """Flip at the mid trim code, trim step around it, aperture and Q's level for a late blend.
+
+    The coarse span stays within a third of the input period either side,
+    where the detector's sign has one zero.
+    """
+    _, bits = tracking_cell(corner.netlist)
+    mid = 1 << (bits - 1)
     cpu = 0.0
 
     def simulate(name, ramps):
         nonlocal cpu
-        flips, used = flop_ramp_run(corner, corner.netlist, folder, "model bench", name, ramps, ring_hz)
+        flips, used = latch_ramp_run(corner, folder, name, ramps, ring_hz, levels)
         cpu += used
         return flips
 
-    # Coarse ramps at both ends and the middle of the trim
-    coarse = [FlopRamp(f"c{code}", code, 60.0, 4.0, 30) for code in (0, mid, top)]
-    found = simulate("flop_coarse", coarse)
-    levels = {level for _, _, level in found.values()}
-    if len(levels) != 1:
-        raise MeasureError("the flop's Q for a late DIN differs between trim codes")
+    # Coarse ramps at the middle code and spread codes either side of it
+    codes = (mid - spread, mid, mid + spread)
+    periods = int(2 * span / coarse) + 2
+    found = simulate("latch_coarse", [LatchRamp(f"c{code}", code, span, coarse, periods) for code in codes])
+    levels_late = {level for _, _, level in found.values()}
+    if len(levels_late) != 1:
+        raise MeasureError("the latch's Q for a late blend differs between trim codes")
     centres = {name: 0.5 * (low + high) for name, (low, high, _) in found.items()}
-    step = (centres[f"c{top}"] - centres["c0"]) / top
+    step = (centres[f"c{mid + spread}"] - centres[f"c{mid - spread}"]) / (2 * spread)
 
-    # Fine ramps both ways around the middle code's flip; Q chatters across a narrow band
-    span, fine = 3.0, 0.25
-    periods = int(2 * span / fine) + 2
-    fine_ramps = [FlopRamp("late", mid, centres[f"c{mid}"] + span, fine, periods),
-                  FlopRamp("early", mid, centres[f"c{mid}"] - span, -fine, periods)]
-    flips = simulate("flop_fine", fine_ramps)
+    # Fine ramps both ways around the middle code's flip, across the band where Q chatters
+    fine_span, fine = coarse, 0.5
+    periods = int(2 * fine_span / fine) + 2
+    fine_ramps = [LatchRamp("late", mid, centres[f"c{mid}"] + fine_span, fine, periods),
+                  LatchRamp("early", mid, centres[f"c{mid}"] - fine_span, -fine, periods)]
+    flips = simulate("latch_fine", fine_ramps)
     low = min(flips["late"][0], flips["early"][0])
     high = max(flips["late"][1], flips["early"][1])
     return {
@@ -736,7 +909,7 @@ def flop_runs(corner, folder, ring_hz):
         "aperture_ps": max(0.5 * (high - low), fine),
         "trim_step_ps": step,
         "trim_bits": bits,
-        "sample_late": levels.pop(),
+        "sample_late": levels_late.pop(),
         "resolution_ps": fine,
     }, cpu
 
@@ -770,7 +943,7 @@ def band_table(survey, detail):
     return points, curves
 
 
-def fit_parameters(corner, survey, detail, hot, locks, pump, flop, carried):
+def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried):
     """Model parameters from the block runs at this corner."""
     points, curves = band_table(survey, detail)
     hot_band, hot_temp, hot_hz = hot
@@ -784,13 +957,13 @@ def fit_parameters(corner, survey, detail, hot, locks, pump, flop, carried):
         "temp_slope_pct_per_k": f"{source}: band {hot_band} at {SURVEY_VCTRL} V and {hot_temp:g} C (deck detail)",
         "eta": f"{source}: Adler fit of the injection phase at two held detunes (decks lock_*)",
         "inj_shift_pct": f"{source}: mean ring frequency pulled {100 * FAR_DETUNE:g}% either side, against injection off (decks lock_*)",
-        "ring_offset_ps": f"{source}: PH0 lag on the PH7-PH1 midpoint at the TAP outputs, at the lock centre (decks lock_*)",
+        "ring_offset_ps": f"{source}: lag of the stage 1 and 2 blend on the receiver's falling crossing, at the lock centre (decks lock_*)",
         "ring_slope_ps_per_pct": f"{source}: the same lag against detune (decks lock_*)",
         "presence_phase_deg": f"{source}: PH4 tap edge against the replica buffer's output (decks lock_*)",
-        "flop_offset_ps": f"{source}: bbpd with PH7, PH1 and PH0-like edges through 1 kohm, mid trim code (decks flop_*)",
-        "trim_step_ps": f"{source}: flip at the lowest and highest trim codes (deck flop_coarse)",
-        "aperture_ps": f"{source}: half the DIN band in which Q chatters on fine ramps both ways (deck flop_fine)",
-        "sample_late": f"{source}: Q for a late DIN (deck flop_coarse)",
+        "flop_offset_ps": f"{source}: ipd with its own receiver and stage-like inputs through 1 kohm, mid trim code (decks latch_*)",
+        "trim_step_ps": f"{source}: flip at trim codes 32 either side of the middle (deck latch_coarse)",
+        "aperture_ps": f"{source}: half the blend lag band in which Q chatters on fine ramps both ways (deck latch_fine)",
+        "sample_late": f"{source}: Q for a late blend (deck latch_coarse)",
         "pump_up_a": f"{source}: packets on the filter with the sampler decision as wired in the top level (deck pump)",
         "pump_dn_a": f"{source}: the same, other decision (deck pump)",
         "pump_sign": f"{source}: VCTRL direction for Q high (deck pump)",
@@ -819,10 +992,10 @@ def fit_parameters(corner, survey, detail, hot, locks, pump, flop, carried):
         "temp_slope_pct_per_k": slope,
         "ring_offset_ps": [fit["ring_offset_ps"] for fit in fits],
         "ring_slope_ps_per_pct": [fit["ring_slope_ps_per_pct"] for fit in fits],
-        "flop_offset_ps": flop["flop_offset_ps"],
-        "trim_step_ps": flop["trim_step_ps"],
-        "trim_bits": flop["trim_bits"],
-        "aperture_ps": flop["aperture_ps"],
+        "flop_offset_ps": latch["flop_offset_ps"],
+        "trim_step_ps": latch["trim_step_ps"],
+        "trim_bits": latch["trim_bits"],
+        "aperture_ps": latch["aperture_ps"],
         "pump_up_a": pump["up_a"],
         "pump_dn_a": pump["dn_a"],
         "cf_f": PUMP_CF,
@@ -832,7 +1005,7 @@ def fit_parameters(corner, survey, detail, hot, locks, pump, flop, carried):
         "vctrl_max": corner.vdd,
         "presence_phase_deg": [fit["presence_phase_deg"] for fit in fits],
         "absent_level": carried["absent_level"],
-        "sample_late": flop["sample_late"],
+        "sample_late": latch["sample_late"],
         "pump_sign": pump["sample_sign"][1],
         "fdir_sign": pump["fdir_sign"][1] if pump["fdir_sign"] else 1,
         "assumed": ["rx_out_v (carried from the recorded receiver bench)", "vctrl_preset", "absent_level"]
@@ -1040,12 +1213,13 @@ def fit_corner(corner, folder, fins=FINS):
         spice_cpu += cpu
         say(f"lock run at {fin / 1e9:g} GHz: {cpu:.1f} s CPU")
         say(f"{fin / 1e9:g} GHz, band {band} at {vctrl:.4f} V: injection shift {100 * fit['shift']:+.3f}%, "
-            f"lock range {200 * fit['half']:.2f}% (Adler fit), PH0 lag {fit['ring_offset_ps']:+.2f} ps at the centre "
-            f"and {fit['ring_slope_ps_per_pct']:+.2f} ps/%, presence phase {fit['presence_phase_deg']:.0f} deg")
+            f"lock range {200 * fit['half']:.2f}% (Adler fit), blend lag {fit['ring_offset_ps']:+.2f} ps on the "
+            f"receiver at the centre and {fit['ring_slope_ps_per_pct']:+.2f} ps/%, "
+            f"presence phase {fit['presence_phase_deg']:.0f} deg")
         fit["band"], fit["vctrl"] = band, vctrl
         locks[fin] = fit
 
-    # Pump and flop at the higher input frequency's ring rate
+    # Pump and detector latch at the higher input frequency's ring rate
     ring_hz = max(fins) / 4
     pump, cpu = pump_run(corner, folder, ring_hz, locks[max(fins)]["vctrl"])
     spice_cpu += cpu
@@ -1053,14 +1227,17 @@ def fit_corner(corner, folder, fins=FINS):
     say("pump up/down by ICP code (nA): " + ", ".join(
         f"{up * 1e9:.1f}/{down * 1e9:.1f}" for up, down in zip(pump["up_a"], pump["dn_a"]))
         + f"; Q high moves VCTRL {'up' if pump['sample_sign'][1] > 0 else 'down'}")
-    flop, cpu = flop_runs(corner, folder, ring_hz)
+    levels = locks[max(fins)]["levels"]
+    latch, cpu = latch_runs(corner, folder, ring_hz, levels)
     spice_cpu += cpu
-    say(f"flop: {cpu:.1f} s CPU")
-    say(f"flop: flip {flop['flop_offset_ps']:+.2f} ps at the mid code, trim step {flop['trim_step_ps']:+.3f} ps "
-        f"over {flop['trim_bits']} bits, aperture {flop['aperture_ps']:.2f} ps, Q for a late DIN {flop['sample_late']}")
+    say(f"latch: {cpu:.1f} s CPU")
+    say(f"latch: flip at a blend lag of {latch['flop_offset_ps']:+.2f} ps at the mid code, trim step "
+        f"{latch['trim_step_ps']:+.3f} ps, aperture {latch['aperture_ps']:.2f} ps, Q for a late blend "
+        f"{latch['sample_late']} (stage common {levels['common_v']:.3f} V, amplitude {levels['amplitude_v']:.3f} V, "
+        f"VBN {levels['vbn_v']:.3f} V, receiver delay {levels['receiver_delay_s'] * 1e12:.1f} ps)")
 
     # Fit the model and keep its parameters
-    params = fit_parameters(corner, survey, detail, hot, locks, pump, flop, carried)
+    params = fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried)
     params.save(folder / f"model_{corner.name}.json")
     say(f"parameters written to {folder / f'model_{corner.name}.json'}")
     return params, locks, spice_cpu
@@ -1101,7 +1278,7 @@ def run(corner, folder, fins=FINS):
     figures["asymmetry_direction"] = direction
     figures["asymmetry_match"] = model.asymmetry_match(shift, direction)
 
-    # Estimate the noise sources first, because the sampler noise takes the buffers' edge jitter from them
+    # Estimate the noise sources
     missing = []
     sampler_noise = {}
     estimates = {}
@@ -1122,11 +1299,10 @@ def run(corner, folder, fins=FINS):
         spice_cpu += estimate.cpu_s
         say(f"noise estimate at {fin / 1e9:g} GHz: {estimate.cpu_s:.1f} s CPU")
         estimates[fin] = estimate
-        buffer_ps = estimate.details["buffer_edge_jitter_s"] * 1e12
-        sampler_noise[fin] = math.sqrt(params.aperture_ps ** 2 + 1.5 * buffer_ps ** 2)
+        sampler_noise[fin] = params.aperture_ps
         figures[f"sampler_noise_ps_{label(fin)}"] = sampler_noise[fin]
-        say(f"{fin / 1e9:g} GHz: at the sampler {sampler_noise[fin]:.3f} ps rms from the aperture and three "
-            f"buffers' edge jitter")
+        say(f"{fin / 1e9:g} GHz: at the detector {sampler_noise[fin]:.3f} ps rms, its aperture, because no phase "
+            "buffer lies in its path and the receiver's jitter is common to the injection")
 
     # Calibrate and track with the sampler's noise
     model_start = cpu_seconds()

@@ -15,13 +15,13 @@ TOP = ROOT / "circuits" / "alnyx.spice"
 RING = ROOT / "circuits" / "behavioural" / "ring_fitted.spice"
 CURVE_POINTS = 6
 # Nets of the top level that the settling deck keeps as they are wired there
-KEPT_NETS = ("rxp", "rxn", "vcm", "nbias", "vctrl", "sample", "sampleb", "win")
+KEPT_NETS = ("rxp", "rxn", "vcm", "nbias", "vctrl", "sample", "sampleb", "win", "s1p", "s1n", "s2p", "s2n")
 
 
 # Behavioural ring fitted at the corner
 
-def ring_settings(params, band, fin, vin_pp=0.2):
-    """Instance parameters of ring_fitted from the model's fit at this corner."""
+def ring_settings(params, band, fin, levels, vin_pp=0.2):
+    """Instance parameters of ring_fitted from the model's fit and the lock run's levels at this corner."""
     if len(params.band_vctrl) != CURVE_POINTS:
         raise MeasureError(f"the band curve has {len(params.band_vctrl)} points, ring_fitted takes {CURVE_POINTS}")
     curve = params.band_hz[band]
@@ -37,17 +37,33 @@ def ring_settings(params, band, fin, vin_pp=0.2):
         raise MeasureError(f"band {band} cannot be extended past {v_b} V")
 
     gain = params.receiver_gain(vin_pp)
+    half = params.half_lock_hz(fin, vin_pp)
     settings = {
         "fin": fin,
-        "half": params.half_lock_hz(fin, vin_pp),
+        "half": half,
         "shift": 1.0 + 0.01 * params.at("inj_shift_pct", fin) * gain * gain,
         "offset": params.at("ring_offset_ps", fin),
-        "slope": params.at("ring_slope_ps_per_pct", fin),
+        "slope": params.at("ring_slope_ps_per_pct", fin) - intrinsic_slope_ps_per_pct(half),
+        "buffer": levels["buffer_delay_s"],
+        "common": levels["common_v"],
+        "amplitude": levels["amplitude_v"],
+        "vbn": levels["vbn_v"],
     }
     for index, (v, f) in enumerate(points):
         settings[f"v{index}"] = v
         settings[f"f{index}"] = f
     return settings, v_b
+
+
+def intrinsic_slope_ps_per_pct(half_hz):
+    """Slope of the blend's lag against detune at the lock centre when the blend is fixed to the ring phase.
+
+    The injection phase turns by (fin / 4) / (100 half) radians for 1% of
+    detune, and a radian of the input is 1 / (2 pi fin) seconds.
+    """
+    if half_hz <= 0:
+        raise MeasureError("no intrinsic slope without a lock range")
+    return -1e12 / (800.0 * math.pi * half_hz)
 
 
 def settings_text(settings):
@@ -72,17 +88,17 @@ def top_instances(top=TOP):
 
 
 def tracking_instance(top=TOP):
-    """The bbpd instance whose outputs drive the pump's UP and DN, as written in the top level."""
+    """The ipd instance whose outputs drive the pump's UP and DN, as written in the top level."""
     found = top_instances(top)
     pumps = found.get("charge_pump", [])
     if len(pumps) != 1:
         raise MeasureError(f"{top}: expected one charge_pump instance, found {len(pumps)}")
     pump_nets = {net.lower() for net in pumps[0].split()[1:3]}
-    for line in found.get("bbpd", []):
+    for line in found.get("ipd", []):
         nets = [word.lower() for word in line.split()[1:] if "=" not in word]
         if pump_nets == {nets[-5], nets[-4]}:
             return line
-    raise MeasureError(f"{top}: no bbpd instance drives the pump's UP and DN")
+    raise MeasureError(f"{top}: no ipd instance drives the pump's UP and DN")
 
 
 def wire_loads(top=TOP):
@@ -132,10 +148,11 @@ Vicp1 icp1 0 0
 {trims}
 
 * ring and phase buffers fitted at the corner
-Xring rxp vcm vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 ring_fitted
+Xring rxp vcm vctrl s1p s1n s2p s2n vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ vdd 0 ring_fitted
 + {settings_text(settings)}
 
-* receiver, tracking sampler, divider and pump as in the top level
+* receiver, detector, divider and pump as in the top level
 {chr(10).join(kept)}
 
 * wire loads of the top level, the ring's gates on VCTRL, and the logic's input

@@ -32,7 +32,6 @@ PHASES = [f"ph{number}" for number in range(8)]
 
 RING = ["x1.s1p", "x1.s1n"]
 HOLD_WINDOW = 300e-9
-WHOLE_LOOP_CORNERS = ("tt",)
 SETTLING_SPAN = (600e-9, 2.0e-6)
 STEPS_PER_CYCLE = 50
 TOP = ROOT / "circuits" / "alnyx.spice"
@@ -246,7 +245,7 @@ def run_loop(loop, stop, error_deg, detune, preset):
 class Settling:
     """The settling run of the substitute: behavioural ring, the rest of the tracking loop as transistors."""
 
-    def __init__(self, corner, netlists, folder, fin, vin_pp, params, calibration):
+    def __init__(self, corner, netlists, folder, fin, vin_pp, params, calibration, levels):
         self.corner = corner
         self.netlists = netlists
         self.folder = Path(folder)
@@ -255,7 +254,7 @@ class Settling:
         self.band = calibration.band
         self.trim = calibration.trim
         self.trim_bits = params.trim_bits
-        self.settings, self.curve_end = substitute.ring_settings(params, calibration.band, fin, vin_pp)
+        self.settings, self.curve_end = substitute.ring_settings(params, calibration.band, fin, levels, vin_pp)
 
     def simulate(self, name, save, vctrl, stop, delay, release=2e-9):
         output = f"{name}.txt"
@@ -289,7 +288,8 @@ def run_settling(settling, vcentre, gain, stop, error_deg, detune):
     settings = settling.settings
     say(f"settling run: behavioural ring fitted at {settling.corner.name}: lock range "
         f"{200 * settings['half'] / (fin / 4):.2f}%, injection shift {100 * (settings['shift'] - 1):+.3f}%, "
-        f"PH0 lag {settings['offset']:+.2f} ps at the centre and {settings['slope']:+.2f} ps/%")
+        f"blend lag {settings['offset']:+.2f} ps at the centre and {settings['slope']:+.2f} ps/% beyond the "
+        f"injection phase's own, PH0 buffer {1e12 * settings['buffer']:.0f} ps, VBN {settings['vbn']:.3f} V")
     say(f"settling run: band {settling.band}, trim {settling.trim}, centre {vcentre:.4f} V, start {vstart:.4f} V "
         f"({abs(detune) * 100:g}% {side}), {error_deg:g} deg off")
 
@@ -327,7 +327,7 @@ def run_settling(settling, vcentre, gain, stop, error_deg, detune):
         f"{start_error:.1f} deg from the locked phase")
     mean_vctrl = float(vctrl[t >= stop - HOLD_WINDOW].mean())
     detune_pct = 100 * gain * (mean_vctrl - vcentre) / (fin / 4)
-    run = "settling run (behavioural ring, transistor receiver, sampler, divider and pump)"
+    run = "settling run (behavioural ring, transistor receiver, detector, divider and pump)"
     for reason in reasons:
         say(f"{run}: not locked: {reason}")
     say(f"{run}: {'locked' if not reasons else 'not locked'}; phase settled at {result.settling_s * 1e9:.0f} ns, "
@@ -403,7 +403,7 @@ def run_ten_cycles(loop, params, band, vcentre, gain, detune, settle, cycles=10)
     }
 
 
-def run_substitute(corner, netlists, folder, fin, vin_pp, params, calibration, stop, error_deg, detune):
+def run_substitute(corner, netlists, folder, fin, vin_pp, params, calibration, levels, stop, error_deg, detune):
     """The settling run and the two ten-cycle runs that stand in for the whole-transistor loop."""
     band, vcentre, gain = calibrated_preset(params, calibration)
     say("the substitute runs stand in for the whole-transistor loop: a settling run with the fitted behavioural "
@@ -411,7 +411,7 @@ def run_substitute(corner, netlists, folder, fin, vin_pp, params, calibration, s
     say(f"lock: over the last {HOLD_WINDOW * 1e9:g} ns every PH output has one edge per four input cycles, the "
         "injection phase stays within 10 deg of its mean, VCTRL within 2 mV pp and the sampler toggles; "
         "the phase and VCTRL (within 0.25 mV of that mean) must settle before that window")
-    settling = Settling(corner, netlists, folder, fin, vin_pp, params, calibration)
+    settling = Settling(corner, netlists, folder, fin, vin_pp, params, calibration, levels)
     if stop is None:
         stop = settling_length(calibration, error_deg, detune)
     figures = run_settling(settling, vcentre, gain, stop, error_deg, detune)
@@ -433,14 +433,14 @@ def run_substitute(corner, netlists, folder, fin, vin_pp, params, calibration, s
 def run_agreement(corner, folder, fin, step_deg=45.0):
     """Model against transistors on a 45 degree input phase step, with the model fitted at this corner."""
     say(f"phase-step comparison at {corner.name}, {fin / 1e9:g} GHz: fitting the model to block runs")
-    params, _, fit_cpu = modelbench.fit_corner(corner, folder, fins=(fin,))
+    params, locks, fit_cpu = modelbench.fit_corner(corner, folder, fins=(fin,))
     calibration = modelbench.centred_calibration(params, fin)
     band, vctrl = calibration.band, calibration.vctrl_centre
     times, phases, step_cpu = modelbench.phase_step_run(corner, folder, fin, band, vctrl, step_deg)
     agreement = modelbench.phase_step_agreement(calibration, times, phases, step_deg)
     say(f"a {step_deg:g} degree step in band {band} at the model's calibrated centre, {vctrl:.4f} V, differs "
         f"between transistors and model by {agreement:.1f}% rms over two time constants")
-    return {"agreement_pct": agreement, "agreement_cpu_s": fit_cpu + step_cpu}, params, calibration
+    return {"agreement_pct": agreement, "agreement_cpu_s": fit_cpu + step_cpu}, params, calibration, locks[fin]["levels"]
 
 
 def calibrated_preset(params, calibration):
@@ -541,19 +541,17 @@ def main():
     netlists = [corner.netlist]
     folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
 
-    # Keep the whole-transistor loop at tt, because the substitute's ten-cycle runs do not yet show a
-    # correction from both sides there (see the design note on the ten-cycle runs)
-    whole = corner.name in WHOLE_LOOP_CORNERS or os.environ.get("ALNYX_WHOLE_LOOP") == "1"
+    whole = os.environ.get("ALNYX_WHOLE_LOOP") == "1"
     loop = Loop(corner, netlists, folder, args.fin, args.vin)
     try:
         if args.mode == "loop":
-            figures, params, calibration = run_agreement(corner, folder, args.fin)
+            figures, params, calibration, levels = run_agreement(corner, folder, args.fin)
             preset = calibrated_preset(params, calibration)
             loop.trim = calibration.trim
             if whole:
                 figures.update(run_loop(loop, args.stop or 2.4e-6, args.error, args.detune, preset))
             else:
-                figures.update(run_substitute(corner, netlists, folder, args.fin, args.vin, params, calibration,
+                figures.update(run_substitute(corner, netlists, folder, args.fin, args.vin, params, calibration, levels,
                                               args.stop, args.error, args.detune))
         else:
             figures = run_power(loop)

@@ -52,7 +52,7 @@ def main():
     axes[1].plot(t * 1e9, vctrl * 1e3)
     axes[1].set_ylabel("VCTRL (mV)")
     axes[2].plot(t * 1e9, table["v(sample)"])
-    axes[2].set_ylabel("sampler (V)")
+    axes[2].set_ylabel("detector (V)")
     axes[2].set_xlabel("time (ns)")
     axes[0].set_title(args.title, fontsize=9)
     figure.tight_layout()

@@ -476,14 +476,16 @@ from alnyx import modelbench  # noqa: E402
 from alnyx.measure import MeasureError  # noqa: E402
 
 TOP_TEXT = """* top
-.subckt bbpd CKA CKB DIN TRIM0 TRIM1
+.subckt ipd S1P S1N S2P S2N RXP RXN VBN EN DIV4 TRIM0 TRIM1
 + Q QB VDD VSS
+.ends
+.subckt bbpd CKA CKB DIN TRIM0 TRIM1 Q QB VDD VSS
 .ends
 .subckt charge_pump UP DN WIN HOLD FORCE FDIR PRESET ICP0 ICP1 NBIAS VCTRL VDD VSS
 .ends
 .subckt top A B
-Xtrack tap7 tap1 tap0 t0 t1 {q} {qb} VDD VSS bbpd
-Xpres tap4 tap4 rep VSS VSS pa pab VDD VSS bbpd
+Xtrack s1p s1n s2p s2n rxp rxn vbn tap1 VDD t0 t1 {q} {qb} VDD VSS ipd
+Xpres tap4 tap4 rep VSS VSS sample pab VDD VSS bbpd
 Xcp sample sampleb win hold force fdir preset icp0 icp1
 + nbias vctrl VDD VSS charge_pump
 .ends
@@ -493,7 +495,7 @@ Xcp sample sampleb win hold force fdir preset icp0 icp1
 def test_ports_and_sampler_wiring(tmp_path):
     path = tmp_path / "top.spice"
     path.write_text(TOP_TEXT.format(q="sample", qb="sampleb"))
-    assert modelbench.subckt_ports(path, "bbpd") == ["CKA", "CKB", "DIN", "TRIM0", "TRIM1", "Q", "QB", "VDD", "VSS"]
+    assert modelbench.subckt_ports(path, "ipd")[-4:] == ["Q", "QB", "VDD", "VSS"]
     assert modelbench.sampler_wiring(path, top=path) == {"UP": "Q", "DN": "QB"}
     path.write_text(TOP_TEXT.format(q="sampleb", qb="sample"))
     assert modelbench.sampler_wiring(path, top=path) == {"UP": "QB", "DN": "Q"}
@@ -517,21 +519,82 @@ def test_pulled_frequency_over_whole_turns():
         modelbench.pulled_frequency(times[:20], np.zeros(20), fin)
 
 
-def test_tap_lag_and_presence_phase():
+def test_blend_lag_both_signs_and_presence_phase():
     period = 2.5e-9
-    ph0 = np.arange(10) * period + 1e-9
-    taps = {"tap0": ph0 + 3e-12, "tap7": ph0 - period / 8, "tap1": ph0 + period / 8}
-    assert modelbench.tap_lag(taps, 0, 30e-9) == pytest.approx(3e-12, abs=1e-16)
-    taps["tap0"] = ph0 - 5e-12
-    assert modelbench.tap_lag(taps, 0, 30e-9) == pytest.approx(-5e-12, abs=1e-16)
+    fin = 4 / period
+    falls = np.arange(40) / fin + 0.3e-9
+    blend = np.arange(10) * period + 0.3e-9 + 3e-12
+    assert modelbench.blend_lag(blend, falls, 0, 30e-9) == pytest.approx(3e-12, abs=1e-16)
+    blend = np.arange(10) * period + 0.3e-9 - 25e-12
+    assert modelbench.blend_lag(blend, falls, 0, 30e-9) == pytest.approx(-25e-12, abs=1e-16)
     with pytest.raises(MeasureError):
-        modelbench.tap_lag(taps, 0, 3e-9)
-    fin = 1.6e9
+        modelbench.blend_lag(blend, falls, 0, 3e-9)
+    with pytest.raises(MeasureError):
+        modelbench.blend_lag(blend, np.array([]), 0, 30e-9)
     data = np.arange(60) / fin
     clocks = np.arange(10) * period + 100 / 360 / fin
     assert modelbench.presence_phase(clocks, data, 0, 30e-9, fin) == pytest.approx(100.0, abs=1e-6)
     clocks = np.arange(10) * period + 300 / 360 / fin
     assert modelbench.presence_phase(clocks, data, 0, 30e-9, fin) == pytest.approx(300.0, abs=1e-6)
+
+
+def stage_waves(lag_s, step_s=0.0, period=2.5e-9, sample=12.5e-12, stop=40e-9):
+    """Stage 1 and 2 outputs and the receiver output whose blend lags its falling crossing by lag_s.
+
+    The stages run step_s faster a ring period than the receiver, so the lag
+    falls by step_s a cycle.
+    """
+    t = np.arange(0, stop, sample)
+    fin = 4 / period
+    receiver = np.cos(2 * np.pi * fin * t)
+    blend_at = 0.25 / fin + lag_s
+    angle = 2 * np.pi * (t - blend_at) / (period - step_s)
+    s1, s2 = np.sin(angle + np.pi / 8), np.sin(angle - np.pi / 8)
+    return {"time": t, "v(s1p)": 1.2 + s1 / 2, "v(s1n)": 1.2 - s1 / 2, "v(s2p)": 1.2 + s2 / 2,
+            "v(s2n)": 1.2 - s2 / 2, "v(rxp)": 1.3 + receiver / 4, "v(rxn)": 1.3 - receiver / 4}
+
+
+@pytest.mark.parametrize("lag", [20e-12, -35e-12])
+def test_blend_edges_of_known_waves(lag):
+    blend, receiver = modelbench.blend_edges(stage_waves(lag))
+    assert modelbench.blend_lag(blend, receiver, 2e-9, 30e-9) == pytest.approx(lag, abs=0.2e-12)
+
+
+def latch_table(flip_ps, late_level, chatter=None):
+    """A ramp from +10 ps down by 1 ps a cycle, with Q set after each blend crossing by the lag's side of flip_ps."""
+    period = 2.5e-9
+    waves = stage_waves(10e-12, 1e-12, period)
+    t = waves["time"]
+    blend, receiver = modelbench.blend_edges(waves)
+    level = np.zeros_like(t)
+    for index, edge in enumerate(blend):
+        lag = 1e12 * modelbench.blend_lag(np.array([edge] * 4), receiver, 0, 1)
+        late = lag > flip_ps if chatter is None or index != chatter else lag <= flip_ps
+        level[t > edge] = 1.8 if late == bool(late_level) else 0.0
+    table = {"time": t, "v(w_q)": level}
+    table.update({key.replace("v(", "v(w_"): value for key, value in waves.items() if key != "time"})
+    return table, 1 / period
+
+
+@pytest.mark.parametrize("flip, late_level", [(2.3, 1), (-2.6, 0)])
+def test_latch_ramp_finds_the_flip(flip, late_level):
+    table, ring_hz = latch_table(flip, late_level)
+    ramp = modelbench.LatchRamp("w", 128, 10.0, 1.0, 12)
+    low, high, start = ramp.flip(table, ring_hz, 1.8, 1e-9)
+    print(f"flip {flip:+.1f} ps found between {low:+.2f} and {high:+.2f} ps, Q {start} for a late blend")
+    assert low == pytest.approx(flip, abs=0.5)
+    assert high == pytest.approx(flip, abs=0.5)
+    assert start == late_level
+
+
+def test_latch_ramp_widens_for_chatter_and_fails_without_a_flip():
+    table, ring_hz = latch_table(2.3, 1, chatter=9)
+    ramp = modelbench.LatchRamp("w", 128, 10.0, 1.0, 12)
+    low, high, _ = ramp.flip(table, ring_hz, 1.8, 1e-9)
+    assert high - low > 1.0
+    table["v(w_q)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        ramp.flip(table, ring_hz, 1.8, 1e-9)
 
 
 def adler_result(half=0.024, shift=-0.007, centre_psi=40.0, offset=4.0, slope=2.5, free=400e6):

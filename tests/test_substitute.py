@@ -10,10 +10,11 @@ import pytest
 from alnyx import substitute
 from alnyx.measure import MeasureError, crossings
 from alnyx.model import Parameters
-from alnyx.modelbench import tap_lag
+from alnyx.modelbench import blend_edges, blend_lag
 from alnyx.waves import read_table
 
 CASES = Path(__file__).parent / "cases"
+LEVELS = {"common_v": 1.23, "amplitude_v": 0.87, "vbn_v": 0.9, "receiver_delay_s": 266e-12, "buffer_delay_s": 210e-12}
 FIN = 1.6e9
 RING_PERIOD = 4.0 / FIN
 DIVIDED = 8 * RING_PERIOD
@@ -30,17 +31,19 @@ def test_settings_follow_the_fit(params):
     data = params.to_dict()
     data["band_hz"][2][-1] = 1.2e8
     params = Parameters.from_dict(data)
-    settings, end = substitute.ring_settings(params, 2, FIN)
-    assert settings["half"] == pytest.approx(params.half_lock_hz(FIN))
+    settings, end = substitute.ring_settings(params, 2, FIN, LEVELS)
+    half = params.half_lock_hz(FIN)
+    assert settings["half"] == pytest.approx(half)
     assert settings["shift"] == pytest.approx(1 + 0.01 * params.at("inj_shift_pct", FIN))
     assert settings["offset"] == params.at("ring_offset_ps", FIN)
-    assert settings["slope"] == params.at("ring_slope_ps_per_pct", FIN)
+    assert settings["slope"] == pytest.approx(params.at("ring_slope_ps_per_pct", FIN) + 1e12 / (800 * np.pi * half))
+    assert (settings["common"], settings["amplitude"], settings["vbn"], settings["buffer"]) == (1.23, 0.87, 0.9, 210e-12)
     assert [settings[f"f{index}"] for index in range(6)] == params.band_hz[2]
     assert end == params.band_vctrl[-1]
 
 
 def test_stopped_point_extends_the_last_slope(params):
-    settings, end = substitute.ring_settings(params, 4, FIN)
+    settings, end = substitute.ring_settings(params, 4, FIN, LEVELS)
     curve = params.band_hz[4]
     assert curve[-1] is None
     slope = (curve[4] - curve[3]) / (params.band_vctrl[4] - params.band_vctrl[3])
@@ -52,7 +55,7 @@ def test_curve_past_zero_fails(params):
     data = params.to_dict()
     data["band_hz"][4] = [6e8, 4e8, 2e8, 1e7, None, None]
     with pytest.raises(MeasureError):
-        substitute.ring_settings(Parameters.from_dict(data), 4, FIN)
+        substitute.ring_settings(Parameters.from_dict(data), 4, FIN, LEVELS)
 
 
 def test_curve_of_wrong_length_fails(params):
@@ -60,12 +63,12 @@ def test_curve_of_wrong_length_fails(params):
     data["band_vctrl"] = data["band_vctrl"][:5]
     data["band_hz"] = [curve[:5] for curve in data["band_hz"]]
     with pytest.raises(MeasureError):
-        substitute.ring_settings(Parameters.from_dict(data), 2, FIN)
+        substitute.ring_settings(Parameters.from_dict(data), 2, FIN, LEVELS)
 
 
 # Instances kept from the top level
 
-def test_tracking_sampler_is_the_one_on_the_pump():
+def test_detector_is_the_one_on_the_pump():
     line = substitute.tracking_instance(CASES / "substitute_top.spice")
     assert line.split()[0] == "Xtrack"
     assert "SAMPLE sampleb" in line
@@ -78,7 +81,7 @@ def test_unwired_pump_fails():
 
 def test_wire_loads_on_kept_nets_only():
     names = [line.split()[0] for line in substitute.wire_loads(CASES / "substitute_top.spice")]
-    assert names == ["Cw_rxp", "Cw_vctrl", "Cw_up"]
+    assert names == ["Cw_rxp", "Cw_vctrl", "Cw_up", "Cw_s1"]
 
 
 # Packets and counts
@@ -191,22 +194,29 @@ def test_packet_verdict():
 
 # The behavioural ring itself
 
+def test_intrinsic_slope():
+    assert substitute.intrinsic_slope_ps_per_pct(16e6) == pytest.approx(-24.87, abs=0.01)
+    with pytest.raises(MeasureError):
+        substitute.intrinsic_slope_ps_per_pct(0.0)
+
+
 RING_DECK = """* ring_fitted at a held detune
 .include {ring}
 .option method=trap
 Vdd vdd 0 1.8
-Vinj inj 0 sin(1.3 0.15 1.6e9 0.1n)
+Vinjp rxp 0 sin(1.3 0.15 1.6e9 0.1n)
+Vinjn rxn 0 sin(1.3 -0.15 1.6e9 0.1n)
 Vcm vcm 0 1.3
 Vv vctrl 0 0.8
-X1 inj vcm vctrl p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ring_fitted
-+ fin=1.6e9 half={half} shift=1 offset=5 slope=-3
+X1 rxp vcm vctrl s1p s1n s2p s2n vbn p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ring_fitted
++ fin=1.6e9 half={half} shift=1 offset=5 slope=-3 buffer=200e-12 common=1.2 amplitude=0.8 vbn=0.9
 + v0=0.7 f0={f0} v1=0.8 f1={f1} v2=0.85 f2=3.6e8 v3=0.9 f3=3.5e8 v4=0.95 f4=3.4e8 v5=1.0 f5=3.3e8
 .ic v(x1.drift)=0
 .control
 set wr_singlescale
 set wr_vecnames
 tran 12.5p 120n 0 12.5p
-wrdata ring.txt v(t0) v(t7) v(t1) v(p0)
+wrdata ring.txt v(s1p) v(s1n) v(s2p) v(s2n) v(rxp) v(rxn) v(t1) v(p0) v(vbn)
 quit
 .endc
 .end
@@ -219,22 +229,34 @@ def run_ring(folder, free_hz, half_hz):
     deck = RING_DECK.format(ring=substitute.RING, half=half_hz, f0=free_hz + 2e7, f1=free_hz)
     (folder / "ring.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, check=True, capture_output=True)
-    table = read_table(folder / "ring.txt")
-    t = table["time"]
-    taps = {name: crossings(t, table[f"v({net})"], 0.9, hysteresis=0.2)
-            for name, net in (("tap0", "t0"), ("tap7", "t7"), ("tap1", "t1"), ("ph0", "p0"))}
-    return taps
+    return read_table(folder / "ring.txt")
 
 
 @pytest.mark.parametrize("detune_pct", [0.25, -0.25])
 def test_ring_locks_with_the_fitted_lag(tmp_path, detune_pct):
-    taps = run_ring(tmp_path, 4e8 * (1 + detune_pct / 100), 16e6)
-    late = taps["ph0"][taps["ph0"] > 60e-9]
+    table = run_ring(tmp_path, 4e8 * (1 + detune_pct / 100), 16e6)
+    t = table["time"]
+    ph0 = crossings(t, table["v(p0)"], 0.9, hysteresis=0.2)
+    late = ph0[ph0 > 60e-9]
     assert (late.size - 1) / (late[-1] - late[0]) == pytest.approx(4e8, rel=1e-4)
-    assert 1e12 * tap_lag(taps, 60e-9, 120e-9) == pytest.approx(5 - 3 * detune_pct, abs=0.3)
+
+    # Expect the fitted offset and excess slope on top of the injection phase's own turn
+    psi = np.arcsin(-(4e8 / 16e6) * detune_pct / 100)
+    expected = 5 - 3 * detune_pct + 1e12 * psi / (2 * np.pi * 1.6e9)
+    blend, receiver = blend_edges(table)
+    lag = 1e12 * blend_lag(blend, receiver, 60e-9, 120e-9)
+    print(f"detune {detune_pct:+.2f}%: blend lag {lag:.2f} ps, expected {expected:.2f} ps")
+    assert lag == pytest.approx(expected, abs=0.5)
+    assert np.mean(table["v(vbn)"]) == pytest.approx(0.9, abs=1e-3)
+
+    # Check that the enable tap rises a stage and the buffer delay after the blend
+    enable = crossings(t, table["v(t1)"], 0.9, "rise", hysteresis=0.2)
+    after = enable[np.searchsorted(enable, blend[blend > 60e-9])[:-1]] - blend[blend > 60e-9][:-1]
+    assert np.mean(after) == pytest.approx(2.5e-9 / 16 + 200e-12, abs=10e-12)
 
 
 def test_ring_beyond_its_range_does_not_lock(tmp_path):
-    taps = run_ring(tmp_path, 4.2e8, 4e6)
-    late = taps["ph0"][taps["ph0"] > 60e-9]
+    table = run_ring(tmp_path, 4.2e8, 4e6)
+    ph0 = crossings(table["time"], table["v(p0)"], 0.9, hysteresis=0.2)
+    late = ph0[ph0 > 60e-9]
     assert abs((late.size - 1) / (late[-1] - late[0]) / 4e8 - 1) > 0.02

@@ -1,6 +1,8 @@
 * Fitted behavioural ring with phase buffers
-.subckt ring_fitted INJ VCM VCTRL PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VDD VSS
-+ fin=1.6e9 half=16e6 shift=1 offset=0 slope=0 edge=0.057
+.subckt ring_fitted INJ VCM VCTRL S1P S1N S2P S2N VBN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
++ TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VDD VSS
++ fin=1.6e9 half=16e6 shift=1 offset=0 slope=0 buffer=200e-12 edge=0.057
++ common=1.23 amplitude=0.87 vbn=0.9
 + v0=0.75 f0=4e8 v1=0.8 f1=4e8 v2=0.85 f2=4e8 v3=0.9 f3=4e8 v4=0.95 f4=4e8 v5=1.0 f5=4e8
 
 * free-running frequency at VCTRL, band curve of the corner with the DC shift of injection
@@ -35,21 +37,36 @@ Cd1 d1 VSS {1 / (6.283185307179586 * 1000 * fin / 40)}
 Rd2 d1 detune 1k
 Cd2 detune VSS {1 / (6.283185307179586 * 1000 * fin / 40)}
 
-* Stage 1 takes offset + slope * detune longer and stage 2 as much shorter,
-* so PH0 and PH4 lag the midpoint of their neighbours by that much.
-Blag lag VSS V = ({offset} + {slope} * V(detune)) * 1e-12 * {fin} / 4
+* Place the blend's rising crossing, in ring cycles after the ring phase's own zero.
+* With the blend fixed to the ring phase its lag on the receiver's falling crossing
+* already follows the injection phase, so slope is only the fitted slope's excess over that.
+Bblend blend VSS V = {fin} / 4 * 1e-12 * ({offset} + {slope} * V(detune)) + 0.0625
 
-* Shape each phase from the ring phase, rising where the sine crosses zero upwards.
-Btap0 tap0_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - V(lag))) / {edge}))
-Btap1 tap1_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.125)) / {edge}))
-Btap2 tap2_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.25)) / {edge}))
-Btap3 tap3_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.375)) / {edge}))
-Btap4 tap4_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.5 - V(lag))) / {edge}))
-Btap5 tap5_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.625)) / {edge}))
-Btap6 tap6_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.75)) / {edge}))
-Btap7 tap7_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - 0.875)) / {edge}))
+* Stage 1 crosses a sixteenth of a ring cycle before the blend and stage 2 as much after it
+Bs1p s1p_raw VSS V = {common} + {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) + 0.0625))
+Bs1n s1n_raw VSS V = {common} - {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) + 0.0625))
+Bs2p s2p_raw VSS V = {common} + {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) - 0.0625))
+Bs2n s2n_raw VSS V = {common} - {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) - 0.0625))
+Rs1p s1p_raw S1P 1k
+Rs1n s1n_raw S1N 1k
+Rs2p s2p_raw S2P 1k
+Rs2n s2n_raw S2N 1k
 
-* Drive each tap through 1 kohm, as the flop's offset was measured, and each PH from its tap
+* replica bias level of the corner, for the detector's tail
+Bvbn vbn_raw VSS V = {vbn}
+Rvbn vbn_raw VBN 1k
+
+* Shape each phase from its stage's rising crossing and the buffer delay
+Btap0 tap0_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - V(blend) + 0.0625 - {buffer} * fin / 4)) / {edge}))
+Btap1 tap1_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - V(blend) - 0.0625 - {buffer} * fin / 4)) / {edge}))
+Btap2 tap2_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - V(blend) - 0.1875 - {buffer} * fin / 4)) / {edge}))
+Btap3 tap3_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - V(blend) - 0.3125 - {buffer} * fin / 4)) / {edge}))
+Btap4 tap4_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - V(blend) - 0.4375 - {buffer} * fin / 4)) / {edge}))
+Btap5 tap5_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - V(blend) - 0.5625 - {buffer} * fin / 4)) / {edge}))
+Btap6 tap6_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - V(blend) - 0.6875 - {buffer} * fin / 4)) / {edge}))
+Btap7 tap7_raw VSS V = V(VDD) * 0.5 * (1 + tanh(sin(6.283185307179586 * (V(phase) - V(blend) - 0.8125 - {buffer} * fin / 4)) / {edge}))
+
+* Drive each tap through 1 kohm and each PH from its tap
 Rtap0 tap0_raw TAP0 1k
 Rtap1 tap1_raw TAP1 1k
 Rtap2 tap2_raw TAP2 1k

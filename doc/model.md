@@ -14,13 +14,13 @@ The free-running frequency is the measured band curve at the VCTRL of the moment
 
 The injection phase psi (input radians) follows Adler's equation in the ring's own phase. Over each ring cycle the ring runs at f = f_free + dL sin(psi) and psi gains 2 pi (fin / f - M), integrated by one fourth-order Runge-Kutta step. In lock, sin(psi) = -(f_free - fin / M) / dL, and a disturbance decays with a corner of M dL cos(psi), M times the half lock range. Beyond the range psi turns without end, and every turn is a cycle slip.
 
-The tracking sampler compares PH0's lag on the midpoint of PH7 and PH1 with the flop's threshold:
+The detector latches the sign of the injection phase less its path offset. Its input is the equal blend of stage 1's and stage 2's outputs, and it decides on the receiver's falling crossing, so the model compares the blend's lag on that crossing with the latch's flip:
 
     lag = x_ring + s * d,  d = -100 dL / (fin / M) * sin(psi)  (% of detune)
-    threshold = x_flop + trim_step * (TRIM - 2^(bits-1))
-    Q = [lag - threshold + noise > 0], inverted when the flop reads 0 for a late DIN
+    threshold = x_latch + trim_step * (TRIM - 2^(bits-1))
+    Q = [lag - threshold + noise > 0], inverted when the latch reads 0 for a late blend
 
-The ring's part (x_ring, s) and the flop's part (x_flop) are kept apart. The noise is Gaussian with the flop's aperture, and in the bench's figures also the edge jitter of the three phase buffers that feed the flop.
+The ring's part (x_ring, s) comes from the ring's own stage and receiver outputs, and the latch's part (x_latch, trim_step) from the cell driven alone, so the two are kept apart. Because the blend moves with the injection phase, s is about -25 to -31 ps for 1% of detune at tt, against the 2 ps of the stage-delay flop that the detector replaced. The noise is Gaussian with the latch's aperture. No phase buffer lies in the detector's path and the receiver's jitter is common to the injection, so no buffer jitter is added.
 
 The pump adds one packet in the last ring cycle of each divided cycle, of I(ICP) / (f_ring C_F), in the direction that the sampler's Q gives (or FDIR while FORCE is set), with the polarities measured on the pump. HOLD gives no packet, PRESET sets VCTRL to its preset, and the leakage current and the pump's drift with HOLD set act all the time.
 
@@ -59,11 +59,11 @@ The parameters of a corner are kept in JSON (`tests/cases/model_<corner>.json`).
 | `inj_shift_pct` | % | change of the free-running frequency with injection | mean of the ring pulled 15% either side, less its pulling by Adler's beat, against injection off (`lock_*`) |
 | `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | every band at 0.8 V, the chosen bands from 0.75 to 1.0 V (22 ns a step, long enough for the slowest band at ss), the others scaled from the nearest chosen band (`survey`, `detail`) |
 | `temp_slope_pct_per_k` | %/K | band curve's temperature slope | the 1.6 GHz band 10 K away (`detail`) |
-| `ring_offset_ps`, `ring_slope_ps_per_pct` | ps, ps/% | PH0's lag on the PH7-PH1 midpoint at the lock centre, and its slope against detune | TAP edges at the two held detunes (`lock_*`) |
-| `flop_offset_ps` | ps | DIN lag at which the flop flips, mid trim code | fine ramps both ways (`flop_fine`) |
-| `trim_step_ps`, `trim_bits` | ps | flip movement per trim code | coarse ramps at the end codes (`flop_coarse`) |
-| `aperture_ps` | ps | half the DIN band in which Q chatters, at least the ramp step | `flop_fine` |
-| `sample_late` | | Q for a late DIN | `flop_coarse` |
+| `ring_offset_ps`, `ring_slope_ps_per_pct` | ps, ps/% | lag of the blend's rising crossing on the receiver's nearest falling crossing at the lock centre, and its slope against detune | stage and receiver outputs at the two held detunes (`lock_*`) |
+| `flop_offset_ps` | ps | blend lag at which the detector latch flips, mid trim code | fine ramps both ways (`latch_fine`) |
+| `trim_step_ps`, `trim_bits` | ps | flip movement per trim code | coarse ramps at codes 96, 128 and 160 (`latch_coarse`) |
+| `aperture_ps` | ps | half the lag band in which Q chatters, at least the ramp step | `latch_fine` |
+| `sample_late` | | Q for a late blend | `latch_coarse` |
 | `pump_up_a`, `pump_dn_a` | A | pump current for ICP codes 0 to 3, referred to `cf_f` | packets on the filter with the top level's wiring (`pump`) |
 | `pump_sign`, `fdir_sign` | | VCTRL direction for Q high, and for FDIR high under FORCE | `pump` |
 | `hold_drift_v_per_s` | V/s | VCTRL drift with HOLD set | `pump` |
@@ -72,6 +72,8 @@ The parameters of a corner are kept in JSON (`tests/cases/model_<corner>.json`).
 | `rx_vin_pp`, `rx_out_v` | V | receiver output against input amplitude | carried from the receiver bench |
 | `vctrl_preset`, `vctrl_min`, `vctrl_max` | V | preset level and pump range | assumed |
 | `absent_level` | | presence samples with no clock | assumed |
+
+The latch runs drive the ipd cell alone at the higher input frequency. Each copy has its own receiver on the forwarded-clock sine, stage 1 and stage 2 inputs as sines through 1 kohm at the common level and amplitude of stage 1 in the lock run, its enable from a phase buffer on the stage 2 input with the tap load, and VBN at the level that the ring's replica bias held in the lock run. The stage inputs run slightly faster than the ring rate, so the blend slides across the receiver's crossing by a fixed step a cycle, and each decision is paired with the lag measured on the waveforms. The coarse ramps span 120 ps either side at 6 ps a cycle, which keeps them inside the one zero that the detector has within a third of an input period. The fine ramps span one coarse step either side of the middle code's flip at 0.5 ps a cycle. The first two decisions of a ramp are discarded, because the receiver and the enable buffer are still starting.
 
 ## Using the plant
 

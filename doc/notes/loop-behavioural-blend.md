@@ -13,3 +13,7 @@ Because the sampler was broken, the pump polarity was also swapped once on a wro
 ## Fix
 
 The stand-in now buffers CKA, delays it by an ideal line of half the 312.5 ps tap spacing, and samples DIN on that edge. It is valid at 1.6 GHz only, which is where the behavioural loop runs. The loop then locked with 120 sampler toggles in the last 300 ns and a sampler offset of 10.9 input degrees (`benches/loop.py sampler`, behavioural cells).
+
+## Removal
+
+The stand-ins were later given the sampler's trim, FORCE and FDIR ports without a run, and their operating point stopped solving (a singular matrix at the behavioural sampler's QB and the ring's S4P). Rather than mend stand-ins for a detector that the loop no longer uses, the stand-ins and `make loop-behavioural` were removed. The fitted ring of the substitute (`circuits/behavioural/ring_fitted.spice`) is the only behavioural block left.

@@ -23,3 +23,7 @@ The ISF estimate moves by 10 to 25% with the number and size of the kicks, so th
 ## Where it stands
 
 With the cuts above the bench took 456, 455 and 556 s at tt, ss and ff (`signoff sim signoff/alnyx.toml model --corner <corner>` on the re-sized pump, run two at a time beside other jobs), so it still misses its 400 s at every corner. A last run at tt on the committed code, with less load beside it, took 417 s and gave the same figures. On this machine the CPU of the same deck changed by up to 35% between runs with the load of other jobs (the noise estimate at tt and 1.6 GHz took 56.5 s in one run and 76.6 s in the next), so the figure is uncertain by about that much. The largest parts left are the two noise estimates (about 130 s, 200 s at ss with the second ISF runs), the two lock runs (about 100 s), the survey and detail runs (about 100 s) and the asymmetry check (about 45 s). Each is one transient of the ring with its receiver and loaded buffers, whose step is set by the truncation-error control, so only a shorter run or fewer devices would cut them, and every shortening tried moved a fitted figure.
+
+## Shorter band steps
+
+Shorter free-run steps were tried at tt with `free_runs` alone, outside the bench, on the cells of this bench's run at tt. With 14 ns a step in place of 22 ns (and 14 ns for the first), the survey took 36.7 s instead of 64.6 s and every band at 0.8 V agreed within 0.09%. The detail runs took 37.7 s instead of 66.3 s, but band 4 read 346.56 MHz at 0.85 V against 348.2 MHz, band 6 read 197.87 MHz at 0.95 V against 196.8 MHz, and band 6 at 1.0 V gave no frequency. Errors of 0.5% are larger than the 0.3% starts of the loop bench, because the replica bias is still settling after a VCTRL step, so the 22 ns steps were kept for both runs.
