@@ -63,8 +63,33 @@ BUFFERS = [("s1p", "s1n"), ("s2p", "s2n"), ("s3p", "s3n"), ("s4p", "s4n"),
            ("s1n", "s1p"), ("s2n", "s2p"), ("s3n", "s3p"), ("s4n", "s4p")]
 
 
+def ring_node_loads(top=TOP):
+    """The detector's load on every ring node: the top level's dummy blend pair on each stage, and its routes.
+
+    Stages 1 and 2 carry the detector's own pairs in the top level, which the
+    dummy pair copies, so every stage gets one.
+    """
+    lines = []
+    text = re.sub(r"\n\+", " ", Path(top).read_text())
+    dummies = [line.split("$")[0].split() for line in text.splitlines() if line.upper().startswith("XD3")]
+    if not dummies:
+        raise BenchError(f"{top}: no dummy blend pair on stage 3 to copy onto the reduced deck")
+    for stage in range(1, 5):
+        nets = {"s3p": f"s{stage}p", "s3n": f"s{stage}n", "d3": f"dummy{stage}", "vdd": "vdd", "vss": "0"}
+        for words in dummies:
+            name = f"Xload{stage}{words[0][3:]}"
+            lines.append(" ".join([name, *(nets.get(word.lower(), word) for word in words[1:]),
+                                   "$ the detector's pair on the stage"]))
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("cw_s") and words[1].lower()[:2] in ("s1", "s2", "s3", "s4"):
+            lines.append(f"{words[0]} {words[1]} 0 {words[3]} $ route to the detector or its dummy")
+    return lines
+
+
 def ring_deck(corner, title, stimulus, controls, replica=False, inj_en="Vinj_en inj_en 0 0"):
     lines = [f"Xph{k} {p} {n} ph{k} tap{k} vdd 0 clkbuf" for k, (p, n) in enumerate(BUFFERS)]
+    lines += ring_node_loads()
     lines += [f"Cload{k} ph{k} 0 150f" for k in range(8)]
     lines += [f"Ctap{k} tap{k} 0 {TAP_LOAD}" for k in range(8)]
     if replica:
@@ -1035,6 +1060,21 @@ NOISE_BANDWIDTH = 2e6
 START_PHASES = tuple(range(0, 360, 45))
 
 
+def detector_noise_ps(aperture_ps, estimate):
+    """Random jitter at the detector's decision, in ps rms.
+
+    The detector compares the ring's stages with the receiver's edge, so it
+    sees the ring's own jitter and the receiver's edge jitter, which the
+    injection follows only below its corner. No phase buffer lies in its path.
+    """
+    receiver_ps = estimate.details["receiver_edge_jitter_s"] * 1e12
+    ring_ps = math.hypot(estimate.parts_ps["ring_thermal"], estimate.parts_ps["ring_flicker"])
+    values = (aperture_ps, receiver_ps, ring_ps)
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise MeasureError(f"no detector noise from aperture, receiver and ring jitter of {values} ps")
+    return math.sqrt(sum(value * value for value in values))
+
+
 def calibrations(params, fins, sampler_noise_ps):
     """Calibration at each input frequency, with the sampler noise given for it."""
     results = {}
@@ -1299,10 +1339,10 @@ def run(corner, folder, fins=FINS):
         spice_cpu += estimate.cpu_s
         say(f"noise estimate at {fin / 1e9:g} GHz: {estimate.cpu_s:.1f} s CPU")
         estimates[fin] = estimate
-        sampler_noise[fin] = params.aperture_ps
+        sampler_noise[fin] = detector_noise_ps(params.aperture_ps, estimate)
         figures[f"sampler_noise_ps_{label(fin)}"] = sampler_noise[fin]
-        say(f"{fin / 1e9:g} GHz: at the detector {sampler_noise[fin]:.3f} ps rms, its aperture, because no phase "
-            "buffer lies in its path and the receiver's jitter is common to the injection")
+        say(f"{fin / 1e9:g} GHz: at the detector {sampler_noise[fin]:.3f} ps rms from its aperture, the receiver's "
+            "edge jitter and the ring's own jitter (estimate)")
 
     # Calibrate and track with the sampler's noise
     model_start = cpu_seconds()

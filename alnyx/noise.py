@@ -408,6 +408,10 @@ def ring_fixture(corner, band, inj_en=0):
         lines.append(f"Xph{number} {plus} {minus} ph{number} tap{number} vdd 0 clkbuf")
         lines.append(f"Cload{number} ph{number} 0 150f")
         lines.append(f"Ctap{number} tap{number} 0 9f")
+
+    # Load the ring nodes as the detector does, imported here because the model bench imports this module
+    from alnyx.modelbench import ring_node_loads
+    lines += ring_node_loads()
     return "\n".join(lines)
 
 

@@ -148,7 +148,7 @@ Vicp1 icp1 0 0
 {trims}
 
 * ring and phase buffers fitted at the corner
-Xring rxp vcm vctrl s1p s1n s2p s2n vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
+Xring rxp rxn vctrl s1p s1n s2p s2n vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + vdd 0 ring_fitted
 + {settings_text(settings)}
 

@@ -375,7 +375,7 @@ def run_ten_cycles(loop, params, band, vcentre, gain, detune, settle, cycles=10)
 
     # Run until the cycles around the first window after release, wherever the divider puts it
     stop = settle + divided + cycles * input_period + 0.5e-9
-    save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in PHASES), "v(x1.vctrl)", "v(x1.win)"]
+    save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in PHASES), "v(x1.vctrl)", "v(x1.win)", "v(sample)"]
     cpu_before = loop.cpu
     table = loop.simulate(name, save, band=band, vctrl=vstart, inj_en=1, hold="release", stop=stop, delay=0.0,
                           release=settle)

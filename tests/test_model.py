@@ -717,3 +717,16 @@ def test_phase_step_with_the_pump_held_stays_at_the_centre(params):
     tau = 1 / (2 * math.pi * 4 * half)
     reached = times[np.flatnonzero((times > 0) & (phase >= 45 * (1 - math.exp(-1))))[0]]
     assert tau / 2 < reached < 2 * tau
+
+
+def test_detector_noise_adds_its_sources():
+    class Estimate:
+        details = {"receiver_edge_jitter_s": 0.4e-12}
+        parts_ps = {"ring_thermal": 2.0, "ring_flicker": 1.0, "receiver": 0.5, "buffer": 0.6, "vctrl": 0.1}
+
+    assert modelbench.detector_noise_ps(0.5, Estimate()) == pytest.approx(math.sqrt(0.25 + 0.16 + 4 + 1))
+    Estimate.parts_ps = dict(Estimate.parts_ps, ring_thermal=1.0, ring_flicker=2.0)
+    assert modelbench.detector_noise_ps(0.5, Estimate()) == pytest.approx(math.sqrt(0.25 + 0.16 + 1 + 4))
+    Estimate.details = {"receiver_edge_jitter_s": float("nan")}
+    with pytest.raises(MeasureError):
+        modelbench.detector_noise_ps(0.5, Estimate())

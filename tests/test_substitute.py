@@ -206,9 +206,8 @@ RING_DECK = """* ring_fitted at a held detune
 Vdd vdd 0 1.8
 Vinjp rxp 0 sin(1.3 0.15 1.6e9 0.1n)
 Vinjn rxn 0 sin(1.3 -0.15 1.6e9 0.1n)
-Vcm vcm 0 1.3
 Vv vctrl 0 0.8
-X1 rxp vcm vctrl s1p s1n s2p s2n vbn p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ring_fitted
+X1 rxp rxn vctrl s1p s1n s2p s2n vbn p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ring_fitted
 + fin=1.6e9 half={half} shift=1 offset=5 slope=-3 buffer=200e-12 common=1.2 amplitude=0.8 vbn=0.9
 + v0=0.7 f0={f0} v1=0.8 f1={f1} v2=0.85 f2=3.6e8 v3=0.9 f3=3.5e8 v4=0.95 f4=3.4e8 v5=1.0 f5=3.3e8
 .ic v(x1.drift)=0

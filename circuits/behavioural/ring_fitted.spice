@@ -1,5 +1,5 @@
 * Fitted behavioural ring with phase buffers
-.subckt ring_fitted INJ VCM VCTRL S1P S1N S2P S2N VBN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
+.subckt ring_fitted INJP INJN VCTRL S1P S1N S2P S2N VBN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VDD VSS
 + fin=1.6e9 half=16e6 shift=1 offset=0 slope=0 buffer=200e-12 edge=0.057
 + common=1.23 amplitude=0.87 vbn=0.9
@@ -13,11 +13,11 @@ Cdrift drift VSS 1n
 Bdrift VSS drift I = 1e-9 * (V(free) + {half} * V(sinpsi) - {fin} / 4)
 Bphase phase VSS V = {fin} / 4 * time + V(drift)
 
-* Mix the injected signal with the ring's fourth harmonic and low-pass both products twice.
+* Mix the receiver's differential output with the ring's fourth harmonic and low-pass both products twice.
 * The poles at the ring rate pass the injection phase within a nanosecond and leave
 * under 2% of the input rate on it.
-Bmixi mixi VSS V = (V(INJ) - V(VCM)) * cos(6.283185307179586 * 4 * V(phase))
-Bmixq mixq VSS V = (V(INJ) - V(VCM)) * sin(6.283185307179586 * 4 * V(phase))
+Bmixi mixi VSS V = (V(INJP) - V(INJN)) * cos(6.283185307179586 * 4 * V(phase))
+Bmixq mixq VSS V = (V(INJP) - V(INJN)) * sin(6.283185307179586 * 4 * V(phase))
 Ri1 mixi i1 1k
 Ci1 i1 VSS {1 / (6.283185307179586 * 1000 * fin / 4)}
 Ri2 i1 i2 1k
