@@ -784,6 +784,7 @@ class LatchRamp:
         self.start_ps = start_ps
         self.step_ps = step_ps
         self.periods = periods
+        self.origin = None
 
     def lines(self, ports, bits, ring_hz, levels, vdd, first):
         fin = 4.0 * ring_hz
@@ -791,6 +792,7 @@ class LatchRamp:
         data_period = period - self.step_ps * 1e-12
         receiver_fall = (4 * round(first * ring_hz) + 0.5) / fin + levels["receiver_delay_s"]
         stage1 = receiver_fall + self.start_ps * 1e-12 - period / 16
+        self.origin = stage1 + period / 16
         common, amplitude = levels["common_v"], levels["amplitude_v"] / 2
         name = self.name
         angle = f"6.283185307179586*(time-{stage1:.6e})/{data_period:.6e}"
@@ -825,6 +827,15 @@ class LatchRamp:
 
     def flip(self, table, ring_hz, vdd, first):
         """Blend lags (ps) at the first and last change of Q over the ramp, and Q's level at the start."""
+        low, high, start, _ = self.flip_and_shift(table, ring_hz, vdd, first)
+        return low, high, start
+
+    def flip_and_shift(self, table, ring_hz, vdd, first):
+        """The flip as above, and how far (ps) the measured lags lie from the ramp as it was set.
+
+        The shift comes from the receiver, whose delay in the lock run set the
+        ramp's start, so it serves to place a finer ramp on the same cell.
+        """
         name = self.name
         view = {"time": table["time"], **{f"v({node})": table[f"v({name}_{node})"]
                                          for node in ("s1p", "s1n", "s2p", "s2n", "rxp", "rxn")}}
@@ -832,13 +843,14 @@ class LatchRamp:
         period = 1.0 / ring_hz
         # Skip the first two decisions, which the receiver and enable buffer make while they start
         blend = blend[blend > first + 2 * period]
-        lags, levels = [], []
+        lags, levels, times = [], [], []
         for edge in blend[:self.periods]:
             nearest = np.searchsorted(receiver, edge)
             if not 0 < nearest < receiver.size:
                 continue
             before, after = edge - receiver[nearest - 1], edge - receiver[nearest]
             lags.append(1e12 * (before if abs(before) < abs(after) else after))
+            times.append(edge)
             levels.append(np.interp(edge + period / 2, table["time"], table[f"v({name}_q)"]) > vdd / 2)
         lags, q = np.array(lags), np.array(levels)
         if q.size < 4:
@@ -847,7 +859,11 @@ class LatchRamp:
         if changes.size == 0 or q[0] == q[-1]:
             raise MeasureError(f"latch {name}: Q does not settle to its other level over the ramp")
         found = [0.5 * (lags[index] + lags[index + 1]) for index in (changes[0], changes[-1])]
-        return min(found), max(found), int(q[0])
+        shift = None
+        if self.origin is not None:
+            cycles = np.round((np.array(times) - self.origin) / (period - self.step_ps * 1e-12))
+            shift = float(np.mean(lags - (self.start_ps - self.step_ps * cycles)))
+        return min(found), max(found), int(q[0]), shift
 
 
 def tracking_cell(netlist):
@@ -892,7 +908,7 @@ quit
 """
     cpu = run_deck(deck, folder, name, [f"{name}.txt"])
     table = read_table(Path(folder) / f"{name}.txt")
-    return {ramp.name: ramp.flip(table, ring_hz, corner.vdd, LATCH_FIRST) for ramp in ramps}, cpu
+    return {ramp.name: ramp.flip_and_shift(table, ring_hz, corner.vdd, LATCH_FIRST) for ramp in ramps}, cpu
 
 
 def latch_runs(corner, folder, ring_hz, levels, spread=32, span=120.0, coarse=6.0):
@@ -915,17 +931,18 @@ def latch_runs(corner, folder, ring_hz, levels, spread=32, span=120.0, coarse=6.
     codes = (mid - spread, mid, mid + spread)
     periods = int(2 * span / coarse) + 2
     found = simulate("latch_coarse", [LatchRamp(f"c{code}", code, span, coarse, periods) for code in codes])
-    levels_late = {level for _, _, level in found.values()}
+    levels_late = {level for _, _, level, _ in found.values()}
     if len(levels_late) != 1:
         raise MeasureError("the latch's Q for a late blend differs between trim codes")
-    centres = {name: 0.5 * (low + high) for name, (low, high, _) in found.items()}
+    centres = {name: 0.5 * (low + high) for name, (low, high, _, _) in found.items()}
     step = (centres[f"c{mid + spread}"] - centres[f"c{mid - spread}"]) / (2 * spread)
 
-    # Fine ramps both ways around the middle code's flip, across the band where Q chatters
+    # Fine ramps both ways around the middle code's flip, set where the coarse ramp's lags fell
     fine_span, fine = coarse, 0.5
     periods = int(2 * fine_span / fine) + 2
-    fine_ramps = [LatchRamp("late", mid, centres[f"c{mid}"] + fine_span, fine, periods),
-                  LatchRamp("early", mid, centres[f"c{mid}"] - fine_span, -fine, periods)]
+    aim = centres[f"c{mid}"] - found[f"c{mid}"][3]
+    fine_ramps = [LatchRamp("late", mid, aim + fine_span, fine, periods),
+                  LatchRamp("early", mid, aim - fine_span, -fine, periods)]
     flips = simulate("latch_fine", fine_ramps)
     low = min(flips["late"][0], flips["early"][0])
     high = max(flips["late"][1], flips["early"][1])

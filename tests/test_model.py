@@ -587,6 +587,17 @@ def test_latch_ramp_finds_the_flip(flip, late_level):
     assert start == late_level
 
 
+@pytest.mark.parametrize("set_start, shift", [(13.0, -3.0), (7.5, 2.5)])
+def test_latch_ramp_shift_from_its_set_start(set_start, shift):
+    table, ring_hz = latch_table(2.3, 1)
+    waves = {"time": table["time"], **{key.replace("w_", ""): value for key, value in table.items() if key != "time"}}
+    blend, _ = modelbench.blend_edges(waves)
+    ramp = modelbench.LatchRamp("w", 128, set_start, 1.0, 12)
+    ramp.origin = blend[0]
+    assert ramp.flip_and_shift(table, ring_hz, 1.8, 1e-9)[3] == pytest.approx(shift, abs=0.2)
+    assert modelbench.LatchRamp("w", 128, set_start, 1.0, 12).flip_and_shift(table, ring_hz, 1.8, 1e-9)[3] is None
+
+
 def test_latch_ramp_widens_for_chatter_and_fails_without_a_flip():
     table, ring_hz = latch_table(2.3, 1, chatter=9)
     ramp = modelbench.LatchRamp("w", 128, 10.0, 1.0, 12)

@@ -20,7 +20,7 @@ The detector latches the sign of the injection phase less its path offset. Its i
     threshold = x_latch + trim_step * (TRIM - 2^(bits-1))
     Q = [lag - threshold + noise > 0], inverted when the latch reads 0 for a late blend
 
-The ring's part (x_ring, s) comes from the ring's own stage and receiver outputs, and the latch's part (x_latch, trim_step) from the cell driven alone, so the two are kept apart. Because the blend moves with the injection phase, s is about -25 to -31 ps for 1% of detune at tt, against the 2 ps of the stage-delay flop that the detector replaced. The noise is Gaussian with the latch's aperture. No phase buffer lies in the detector's path and the receiver's jitter is common to the injection, so no buffer jitter is added.
+The ring's part (x_ring, s) comes from the ring's own stage and receiver outputs, and the latch's part (x_latch, trim_step) from the cell driven alone, so the two are kept apart. Because the blend moves with the injection phase, s is about -25 to -31 ps for 1% of detune at tt, against the 2 ps of the stage-delay flop that the detector replaced. The noise is Gaussian. In the bench's figures its rms is the root-sum-square of the latch's aperture, the receiver's edge jitter and the ring's own thermal and flicker jitter from the noise estimate, because the detector compares the ring's stages with the receiver's edge and the injection follows that edge only below its corner. No phase buffer lies in the detector's path.
 
 The pump adds one packet in the last ring cycle of each divided cycle, of I(ICP) / (f_ring C_F), in the direction that the sampler's Q gives (or FDIR while FORCE is set), with the polarities measured on the pump. HOLD gives no packet, PRESET sets VCTRL to its preset, and the leakage current and the pump's drift with HOLD set act all the time.
 
@@ -42,7 +42,7 @@ Hand-over follows, and tracking lock is timed from it.
 | Figure | How the model bench takes it |
 |---|---|
 | `track_lock_us` | worst time from hand-over until the injection phase stays within its final dither band (the range over the last 1.5 us of a 6 us run, under 10 degrees wide, widened by 1 degree) with no slip and the ring in lock, over 1.2 and 1.6 GHz, VCTRL 0.3% fast and slow of the calibrated centre, and eight start phases. The sampler must toggle at least 8 times in 64 divided cycles over that window, as LOCKED requires, and tracking then goes on to twice the time of a walk across the lock width that centring measured (at least 6 us), over which the ring must stay in lock with no slip and the sampler must keep toggling at that rate. A start that fails any of this gives 6 us |
-| `track_bw_mhz` | worst over 1.2 and 1.6 GHz of the -3 dB frequency of the transfer from a 0.05% sinusoidal modulation of the input frequency to the ring's free-running frequency, each point fitted over at least 200 us and averaged over two noise seeds, with the buffers' edge jitter in the sampler noise |
+| `track_bw_mhz` | worst over 1.2 and 1.6 GHz of the -3 dB frequency of the transfer from a 0.05% sinusoidal modulation of the input frequency to the ring's free-running frequency, each point fitted over at least 200 us and averaged over two noise seeds, with the detector noise above |
 | `asymmetry_match` | 1 when the side of the lock range's centre that the model gives (the sign of its injection shift at 1.6 GHz) is the side that keeps lock on the transistors, with the input held the fitted half range above and below four times the free-running ring |
 | `rj_ps` | worst over 1.2 and 1.6 GHz of the added random jitter, the root-sum-square of the estimate from `alnyx/noise.py` (impulse sensitivity function and .noise, with its VCTRL part high-passed by the tracking bandwidth above) and the tracking dither, the rms of the model's injection phase over 10 kHz to 150 MHz in 100 us of tracking at the calibrated centre with the sampler noise |
 
@@ -57,7 +57,7 @@ The parameters of a corner are kept in JSON (`tests/cases/model_<corner>.json`).
 | `fin_hz` | Hz | input frequencies of the per-frequency lists | |
 | `eta` | | injection efficiency at 200 mVpp | Adler fit of the injection phase at two held detunes (`lock_*`) |
 | `inj_shift_pct` | % | change of the free-running frequency with injection | mean of the ring pulled 15% either side, less its pulling by Adler's beat, against injection off (`lock_*`) |
-| `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | every band at 0.8 V, the chosen bands from 0.75 to 1.0 V (22 ns a step, long enough for the slowest band at ss), the others scaled from the nearest chosen band (`survey`, `detail`) |
+| `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | the ring with the detector's pair and route on every node, every band at 0.8 V, the chosen bands from 0.75 to 1.0 V (22 ns a step, long enough for the slowest band at ss), the others scaled from the nearest chosen band (`survey`, `detail`) |
 | `temp_slope_pct_per_k` | %/K | band curve's temperature slope | the 1.6 GHz band 10 K away (`detail`) |
 | `ring_offset_ps`, `ring_slope_ps_per_pct` | ps, ps/% | lag of the blend's rising crossing on the receiver's nearest falling crossing at the lock centre, and its slope against detune | stage and receiver outputs at the two held detunes (`lock_*`) |
 | `flop_offset_ps` | ps | blend lag at which the detector latch flips, mid trim code | fine ramps both ways (`latch_fine`) |
@@ -98,4 +98,4 @@ Run the model bench at one corner with
 
 or outside sign-off with `python3 benches/model_run.py --lib tt --name tt --vdd 1.8 --temp 27`. It prints every fitted parameter's key value, the figures, the CPU seconds of each block run, of each part of the noise estimate and of the model's calibration and tracking, and the total, and writes the fitted parameters to `model_<corner>.json` in its run folder.
 
-The noise estimate takes its operating point (band, VCTRL and gain) from the band curves that the bench has already measured, rather than searching for it with runs of its own, and it runs before the calibration, because the sampler noise takes the buffers' edge jitter from it. The VCTRL part of the estimate is then high-passed by the tracking bandwidth that the calibrated loop gives.
+The noise estimate takes its operating point (band, VCTRL and gain) from the band curves that the bench has already measured, rather than searching for it with runs of its own, and it runs before the calibration, because the detector noise takes the receiver's and the ring's jitter from it. The VCTRL part of the estimate is then high-passed by the tracking bandwidth that the calibrated loop gives.
