@@ -5,7 +5,7 @@ CONFIG := signoff/alnyx.toml
 SIM := build/signoff/alnyx.sim
 CELLS := cml_rx ring bbpd ipd charge_pump div8 clkbuf
 
-.PHONY: test unit logic signoff model lockrange loop loop-corners loop-behavioural ring power sampler $(addprefix tb-,$(CELLS))
+.PHONY: test unit logic signoff model lockrange loop loop-corners loop-behavioural ring power sampler sampler-grid $(addprefix tb-,$(CELLS))
 
 # Run the unit tests, build the logic, then the whole sign-off
 test: unit logic signoff
@@ -46,6 +46,10 @@ power:
 
 sampler:
 	signoff sim $(CONFIG) sampler --corner tt
+
+# Drift of the centred detector at -40, 27 and 125 C at every corner, outside CI
+sampler-grid:
+	status=0; for corner in tt ss ff; do ALNYX_SAMPLER_TEMPERATURES=-40,27,125 signoff sim $(CONFIG) sampler --corner $$corner --out build/signoff/sampler_grid_$$corner || status=1; done; exit $$status
 
 model:
 	signoff sim $(CONFIG) model --corner tt

@@ -877,52 +877,10 @@ def half_width_fraction(detune, low, high):
     return (np.asarray(detune, dtype=float) - 0.5 * (low + high)) / (0.5 * (high - low))
 
 
-def flip_phase(detunes, phases, levels):
-    """Injection phase where a held sampler's level changes, interpolated in detune.
-
-    The first change from the first point is taken; the phase is
-    interpolated on the unwrapped phases of the two points around it, at
-    their midpoint. Returns (detune, phase).
-    """
-    detunes = np.asarray(detunes, dtype=float)
-    levels = np.asarray(levels, dtype=bool)
-    phases = np.degrees(np.unwrap(np.radians(np.asarray(phases, dtype=float))))
-    if not detunes.size == phases.size == levels.size or detunes.size < 2:
-        raise MeasureError("detunes, phases and levels differ in length or hold under two points")
-    change = np.flatnonzero(levels[1:] != levels[:-1])
-    if change.size == 0:
-        raise MeasureError("the sampler does not flip over the points held")
-    k = int(change[0])
-    return 0.5 * (detunes[k] + detunes[k + 1]), float(wrap_degrees(0.5 * (phases[k] + phases[k + 1])))
-
-
-def code_bracket(codes, levels):
-    """The adjacent pair of codes, in rising order, around the first level change.
-
-    codes must rise and their levels must differ at the two ends.
-    """
-    codes = np.asarray(codes, dtype=int)
-    levels = np.asarray(levels, dtype=bool)
-    if codes.shape != levels.shape or codes.size < 2 or np.any(np.diff(codes) <= 0):
-        raise MeasureError("codes must rise and match their levels")
-    if levels[0] == levels[-1]:
-        raise MeasureError(f"the sampler reads {int(levels[0])} at codes {codes[0]} and {codes[-1]}, so no flip lies between")
-    k = int(np.flatnonzero(levels[1:] != levels[:-1])[0])
-    return int(codes[k]), int(codes[k + 1])
-
-
-def codes_between(low, high, count):
-    """Up to count codes spread evenly strictly between low and high."""
-    inside = np.unique(np.round(np.linspace(low, high, count + 2)[1:-1]).astype(int))
-    return [int(code) for code in inside if low < code < high]
-
-
 # Sampler runs
 
 SAMPLE = "v(sample)"
 PRESENCE = ("v(present_a)", "v(present_b)", "v(quarter)")
-CODE_PLATEAU_CYCLES = 4
-READ_CYCLES = 3.4
 
 
 @dataclass
@@ -988,60 +946,6 @@ def gray_run_turns(setup, job, start):
     return gray_turns(first.astype(int), quarter.astype(int))
 
 
-def range_survey(setup, curve, centre, low, high, fractions, length=6.0, hold=3.4, code=None):
-    """Held plateaus across the lock range at fractions of the half width, in rising order.
-
-    The ring acquires at the centre VCTRL, moves slowly to the first point
-    and then walks up through the others. Returns the readings and the Gray
-    turns counted from the first point on.
-    """
-    mid = 0.5 * (low + high)
-    half = 0.5 * (high - low)
-    detunes = [mid + f * half for f in fractions]
-    cycle = setup.cycle
-    plateaus = [Plateau(centre, ACQUIRE * cycle, trim=code)]
-    for detune in detunes:
-        plateaus.append(Plateau(vctrl_for_detune(setup, curve, detune), length * cycle, trim=code))
-    plateaus[1].ramp = APPROACH * cycle
-    job = Job("range", plateaus, sampler_save(setup))
-    run_job(setup, job)
-    code = setup.mid_code if code is None else code
-    found = readings(setup, job, [None] + detunes, [code] * len(plateaus), hold * cycle)[1:]
-    turns = gray_run_turns(setup, job, job.spans[1][0])
-    return found, turns
-
-
-def flip_scan(setup, curve, centre, detunes, code, name, length=5.6, hold=3.0, approach=None):
-    """Held plateaus at detunes (rising) with one trim code: readings of each.
-
-    The ring acquires at the centre VCTRL, then moves to the first point,
-    slowly when approach is given.
-    """
-    cycle = setup.cycle
-    plateaus = [Plateau(centre, ACQUIRE * cycle, trim=code)]
-    plateaus += [Plateau(vctrl_for_detune(setup, curve, d), length * cycle, trim=code) for d in detunes]
-    if approach:
-        plateaus[1].ramp = approach * cycle
-    job = Job(name, plateaus, sampler_save(setup))
-    run_job(setup, job)
-    found = readings(setup, job, [None] + list(detunes), [code] * len(plateaus), hold * cycle)
-    if not found[0].hold.locked:
-        raise MeasureError(f"{name}: the ring does not lock at the centre")
-    return found[1:]
-
-
-def locked_flip(found, name):
-    """Detune and phase of the sampler's first flip among locked readings.
-
-    A reading whose decisions split evenly counts as flipped, because the
-    flop dithers only at its balance point.
-    """
-    unlocked = [r.detune for r in found if not r.hold.locked]
-    if unlocked:
-        raise MeasureError(f"{name}: lock lost at {unlocked[0]:+.3f}% inside the lock range")
-    return flip_phase([r.detune for r in found], [r.hold.phase_deg for r in found], [r.sample >= 0.5 for r in found])
-
-
 def presence_crossings(found, low, high):
     """Where each presence sample changes level among locked readings, as fractions of the half width.
 
@@ -1056,31 +960,3 @@ def presence_crossings(found, low, high):
         result[name] = sorted((float(f) for f in fractions), key=abs)
     return result
 
-
-def code_search(setup, vctrl, sections=7, rounds=4):
-    """Trim code at which the tracking sampler flips with VCTRL held.
-
-    Each round holds the bracket's two ends and up to sections codes
-    between them for a few ring cycles each, with the ring locked
-    throughout, and keeps the adjacent pair around the first change of the
-    sampler's majority level. Returns (code, readings of the last round):
-    the upper code of the final pair.
-    """
-    low, high = 0, 2 * setup.mid_code - 1
-    cycle = setup.cycle
-    last = []
-    for number in range(rounds):
-        codes = [low] + codes_between(low, high, sections) + [high]
-        plateaus = [Plateau(vctrl, ACQUIRE * cycle, trim=codes[0])]
-        plateaus += [Plateau(vctrl, CODE_PLATEAU_CYCLES * cycle, trim=code) for code in codes[1:]]
-        job = Job(f"codes{number}", plateaus, sampler_save(setup))
-        run_job(setup, job)
-        last = readings(setup, job, [None] * len(codes), codes, READ_CYCLES * cycle)
-        if not all(r.hold.locked for r in last):
-            raise MeasureError(f"codes{number}: the ring leaves lock while the trim moves")
-        levels = [r.sample >= 0.5 for r in last]
-        say(f"codes{number}: " + ", ".join(f"{c}:{r.sample:.2f}" for c, r in zip(codes, last)))
-        low, high = code_bracket(codes, levels)
-        if high - low == 1:
-            return high, last
-    raise MeasureError(f"the trim search did not close within {rounds} rounds ({low} to {high})")

@@ -1,478 +1,301 @@
-"""Tracking sampler: flip point against trim code, ring timing at its inputs, and the centring figures."""
+"""Injection phase detector: lock centre, decision timing, trim and settling."""
 
 from dataclasses import dataclass
 
 import numpy as np
 
-import alnyx.lockedge
-from alnyx.lockedge import (
-    ACQUIRE,
-    APPROACH,
-    INPUT,
-    PRESENCE,
-    SAMPLE,
-    Hold,
-    Job,
-    Plateau,
-    Reading,
-    input_edges,
-    levels_at,
-    majority,
-    plateau_lock,
-    read_times,
-    ring_edges,
-    run_job,
-    vctrl_for_detune,
-)
-from alnyx.measure import MeasureError, crossings, wrap_degrees
-from alnyx.modelbench import FlopRamp, flop_ramp_run, trim_bits
+from alnyx.lockedge import RING, logical_lines, plateau_lock, input_edges, ring_edges
+from alnyx.measure import MeasureError, crossings
 
-TAPS = ("v(tap7)", "v(tap1)", "v(tap0)")
+SAMPLE = "v(sample)"
 
 
 @dataclass
-class FlopCurve:
-    """Flip point of the flop (DIN lag on the blend midpoint, ps) against trim code."""
-    codes: np.ndarray
-    flips_ps: np.ndarray
-    step_ps: float
-    intercept_ps: float
-    worst_fit_ps: float
+class Adler:
+    """Injection phase against detune, detune = centre + half * sin(phase - phase0)."""
+    centre: float
+    half: float
+    phase0: float
+    residual: float
 
-    def flip(self, code):
-        return float(np.interp(code, self.codes, self.flips_ps))
+    def fraction(self, detune):
+        return (np.asarray(detune, dtype=float) - self.centre) / self.half
 
-    def code_for(self, lag_ps, top):
-        """The code whose flip point lies nearest lag_ps, by interpolation between measured codes."""
-        order = np.argsort(self.flips_ps)
-        code = float(np.interp(lag_ps, self.flips_ps[order], self.codes[order]))
-        return int(min(max(round(code), 0), top))
+    def offset_deg(self, detune):
+        """Injection phase at detune less that at the centre, in input degrees.
 
-    @property
-    def range_ps(self):
-        return float(abs(self.flips_ps[-1] - self.flips_ps[0]))
-
-
-def fit_curve(codes, flips):
-    """Straight-line fit of flip points against code: the step, the intercept and the worst residual."""
-    codes = np.asarray(codes, dtype=float)
-    flips = np.asarray(flips, dtype=float)
-    if codes.size < 2 or codes.shape != flips.shape or not np.all(np.isfinite(flips)):
-        raise MeasureError("a flop curve needs two or more finite flip points")
-    if np.any(np.diff(codes) <= 0):
-        raise MeasureError("trim codes must rise")
-    step, intercept = np.polyfit(codes, flips, 1)
-    residual = flips - (step * codes + intercept)
-    if np.any(np.diff(flips) * step <= 0):
-        raise MeasureError("the flip point does not move monotonically with the trim code")
-    return FlopCurve(codes, flips, float(step), float(intercept), float(np.max(np.abs(residual))))
+        A detune beyond the fitted lock range raises, since the loop then has
+        no settling point there.
+        """
+        fraction = float(self.fraction(detune))
+        if abs(fraction) >= 1.0:
+            raise MeasureError(f"{detune:+.3f} lies {fraction:+.2f} half widths from the centre, outside the lock range")
+        return float(np.degrees(np.arcsin(fraction)))
 
 
-def flop_flips(corner, netlist, folder, ring_hz, codes, name="flop", fine_codes=None):
-    """Flip point (ps of DIN lag on the blend midpoint) at each code, and the CPU seconds.
+def adler_fit(detunes, phases_deg, steps=721):
+    """Fit Adler's curve to locked plateaus by a search over phase0.
 
-    A bbpd clocked by PH7- and PH1-like edges through 1 kohm sees a DIN edge
-    that moves 4 ps a ring period, which finds each flip to 4 ps; a ramp of
-    0.25 ps steps both ways around it then gives the flip to the fine step,
-    for the codes in fine_codes (every code where it is None).
+    For a given phase0 the detune is linear in the centre and the half width,
+    so each trial is a least-squares solve, and the trial with the smallest
+    residual wins. Phases are unwrapped in detune order first.
     """
-    _, bits = trim_bits(netlist)
-    top = (1 << bits) - 1
-    codes = sorted(set(codes))
-    if not codes or codes[0] < 0 or codes[-1] > top:
-        raise MeasureError(f"trim codes {codes} outside {bits} bits")
-    cpu = 0.0
-
-    def simulate(label, ramps):
-        nonlocal cpu
-        flips, used = flop_ramp_run(corner, netlist, folder, "sampler bench", label, ramps, ring_hz)
-        cpu += used
-        return flips
-
-    # Find each code's flip to the coarse step
-    coarse = simulate(f"{name}_coarse", [FlopRamp(f"c{code}", code, 100.0, 4.0, 52) for code in codes])
-    centres = {code: 0.5 * (coarse[f"c{code}"][0] + coarse[f"c{code}"][1]) for code in codes}
-
-    # Refine each flip both ways; Q chatters over a narrow band
-    span, fine = 3.0, 0.25
-    periods = int(2 * span / fine) + 2
-    refined = codes if fine_codes is None else sorted(set(fine_codes) & set(codes))
-    ramps = []
-    for code in refined:
-        ramps.append(FlopRamp(f"l{code}", code, centres[code] + span, fine, periods))
-        ramps.append(FlopRamp(f"e{code}", code, centres[code] - span, -fine, periods))
-    found = simulate(f"{name}_fine", ramps) if ramps else {}
-    flips = dict(centres)
-    for code in refined:
-        low = min(found[f"l{code}"][0], found[f"e{code}"][0])
-        high = max(found[f"l{code}"][1], found[f"e{code}"][1])
-        flips[code] = 0.5 * (low + high)
-    return flips, cpu
+    detunes = np.asarray(detunes, dtype=float)
+    order = np.argsort(detunes)
+    detunes = detunes[order]
+    if detunes.size < 3 or np.unique(detunes).size < 3:
+        raise MeasureError(f"an Adler fit needs three distinct locked plateaus, not {np.unique(detunes).size}")
+    phases = np.unwrap(np.radians(np.asarray(phases_deg, dtype=float)[order]))
+    if np.any(~np.isfinite(phases)):
+        raise MeasureError("a locked plateau has no phase")
+    span = phases.max() - phases.min()
+    if span >= np.pi:
+        raise MeasureError(f"the locked phases span {np.degrees(span):.0f} degrees, more than a lock range holds")
+    best = None
+    middle = 0.5 * (phases.max() + phases.min())
+    for phase0 in np.linspace(middle - np.pi / 2, middle + np.pi / 2, steps):
+        design = np.column_stack([np.ones_like(phases), np.sin(phases - phase0)])
+        solution, _, _, _ = np.linalg.lstsq(design, detunes, rcond=None)
+        centre, half = solution
+        if half <= 0:
+            continue
+        # Every locked point must lie inside the fitted range
+        if np.any(np.abs(phases - phase0) >= np.pi / 2):
+            continue
+        residual = float(np.sqrt(np.mean((design @ solution - detunes) ** 2)))
+        if best is None or residual < best.residual:
+            best = Adler(float(centre), float(half), float(np.degrees(phase0)), residual)
+    if best is None:
+        raise MeasureError("no Adler curve with a positive half width fits the locked plateaus")
+    return best
 
 
-def flop_curve(corner, netlist, folder, ring_hz, codes=None, name="flop", fine_codes=None):
-    """Flip point against trim code over the whole trim, and the CPU seconds."""
-    _, bits = trim_bits(netlist)
-    top = (1 << bits) - 1
-    codes = codes or [0, (top + 1) // 4, (top + 1) // 2, 3 * (top + 1) // 4, top]
-    flips, cpu = flop_flips(corner, netlist, folder, ring_hz, codes, name, fine_codes)
-    ordered = sorted(flips)
-    return fit_curve(ordered, [flips[code] for code in ordered]), cpu
+@dataclass
+class Decision:
+    """The detector on one held plateau."""
+    locked: bool
+    phase_deg: float
+    blend_ps: float
+    master_v: float
+    sample: float
+    early_deg: float
+    late_deg: float
+    kept: bool
 
 
-def tap_lag_ps(table, vdd, start, stop):
-    """Mean lag (ps) of TAP0's rising edge on the midpoint of the TAP7 and TAP1 rising edges around it.
+def detector_nets(top_text, cell="ipd"):
+    """Instance name and enable net of the detector in the top level."""
+    for line in logical_lines(top_text):
+        fields = line.split()
+        nets = [field for field in fields[1:] if "=" not in field]
+        if fields[0][0].upper() == "X" and nets and nets[-1].lower() == cell:
+            if len(nets) < 9:
+                raise MeasureError(f"{fields[0]} has {len(nets) - 1} pins, too few for an {cell}")
+            return fields[0].lower(), nets[7].lower()
+    raise MeasureError(f"no {cell} instance in the top level")
 
-    Only TAP0 edges with a TAP7 edge before them and a TAP1 edge after them
-    within one ring period, inside start..stop, count.
+
+def detector_save(instance, enable):
+    """Vectors that the decision timing reads beside the input and stage 1."""
+    inner = [f"v({instance}.{net})" for net in ("ckp", "ckn", "bp", "bn", "mp", "mn")]
+    return ["v(vbn)", SAMPLE, f"v({enable})"] + inner
+
+
+def first_after(times, after):
+    later = times[times > after]
+    if later.size == 0:
+        raise MeasureError(f"no edge after {after * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def decision(table, span, hold, fin, instance, enable, threshold):
+    """Decision timing on one plateau, over the last hold seconds.
+
+    Each ring cycle's kept decision is the clock stage's first falling
+    crossing after stage 1's rising crossing. blend_ps is the time from it to
+    the blend stage's rising crossing nearest it, and master_v the master's
+    differential output at the decision, whose sign it keeps. early_deg and
+    late_deg place the enable's rising edge after the decision and before the
+    next one, in input degrees. sample is the share of kept decisions that
+    SAMPLE reads high half an input period after the enable.
     """
     t = table["time"]
-    edges = [crossings(t, table[name], vdd / 2, "rise", hysteresis=0.2) for name in TAPS]
-    first, last, data = edges
-    lags = []
-    for moment in data[(data >= start) & (data <= stop)]:
-        before = first[first <= moment]
-        after = last[last >= moment]
-        if before.size == 0 or after.size == 0:
-            continue
-        a, b = before[-1], after[0]
-        if b - a > 0.5 * np.median(np.diff(data)) + 1e-15:
-            continue
-        lags.append(moment - 0.5 * (a + b))
-    if len(lags) < 3:
-        raise MeasureError(f"{len(lags)} TAP0 edges between TAP7 and TAP1 edges in {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    return 1e12 * float(np.mean(lags))
+    begin, end = span
+    start = end - hold
+    clock = table[f"v({instance}.ckp)"] - table[f"v({instance}.ckn)"]
+    blend = table[f"v({instance}.bp)"] - table[f"v({instance}.bn)"]
+    master = table[f"v({instance}.mp)"] - table[f"v({instance}.mn)"]
+    stage = table[RING[0]] - table[RING[1]]
+    falls = crossings(t, clock, 0.0, "fall", 0.02)
+    rises = crossings(t, blend, 0.0, "rise", 0.02)
+    enables = crossings(t, table[f"v({enable})"], threshold, "rise", 0.1 * threshold)
+    firsts = crossings(t, stage, 0.0, "rise", 0.05)
+    firsts = firsts[(firsts >= start) & (firsts <= end - 1.5 / fin * 4)]
+    if firsts.size < 1:
+        raise MeasureError(f"no stage 1 crossing to read the detector at {end * 1e9:.1f} ns")
+    period = 1.0 / fin
+    blends, masters, early, late, samples = [], [], [], [], []
+    for first in firsts:
+        when = first_after(falls, first)
+        nearest = rises[np.argmin(np.abs(rises - when))] if rises.size else np.nan
+        blends.append((nearest - when) * 1e12)
+        masters.append(float(np.interp(when, t, master)))
+        strobe = first_after(enables, when - period)
+        early.append((strobe - when) / period * 360.0)
+        late.append((when + period - strobe) / period * 360.0)
+        samples.append(float(np.interp(strobe + 0.5 * period, t, table[SAMPLE])) > threshold)
+    hold_state = plateau_lock(input_edges(table), ring_edges(table), span, hold)
+    kept = all(0 < e < 360 for e in early)
+    return Decision(hold_state.locked, hold_state.phase_deg, float(np.median(blends)), float(np.median(masters)),
+                    float(np.mean(samples)), float(min(early)), float(min(late)), kept)
 
 
-@dataclass
-class RingTiming:
-    """TAP0's lag on the TAP7/TAP1 midpoint and the injection phase, at locked detunes (%)."""
-    detunes: np.ndarray
-    lags_ps: np.ndarray
-    phases_deg: np.ndarray
+def aperture(codes, reads):
+    """Blend timing (ps) at which the kept decision changes, from reads at adjacent codes.
 
-    def __post_init__(self):
-        if self.detunes.size < 3:
-            raise MeasureError(f"{self.detunes.size} locked points of ring timing, so no fit")
-        if np.any(np.diff(self.detunes) <= 0):
-            raise MeasureError("ring timing detunes must rise")
-        self.lag_fit = np.polyfit(self.detunes, self.lags_ps, 1)
-        self.phase_fit = np.polyfit(self.detunes, self.phases_deg, 1)
-
-    @property
-    def lag_slope_ps_per_pct(self):
-        return float(self.lag_fit[0])
-
-    def lag_at(self, detune):
-        return float(np.interp(detune, self.detunes, self.lags_ps)) if self.inside(detune) else float(np.polyval(self.lag_fit, detune))
-
-    def phase_at(self, detune):
-        return float(np.interp(detune, self.detunes, self.phases_deg)) if self.inside(detune) else float(np.polyval(self.phase_fit, detune))
-
-    def inside(self, detune):
-        return self.detunes[0] <= detune <= self.detunes[-1]
-
-    def local_slopes(self, detune):
-        """Lag (ps/%) and phase (degrees/%) slopes between the two measured points around detune."""
-        k = int(np.clip(np.searchsorted(self.detunes, detune) - 1, 0, self.detunes.size - 2))
-        span = self.detunes[k + 1] - self.detunes[k]
-        return (float((self.lags_ps[k + 1] - self.lags_ps[k]) / span),
-                float((self.phases_deg[k + 1] - self.phases_deg[k]) / span))
-
-
-def degrees_per_pct(timing):
-    """Injection phase moved per % of detune, from the straight-line fit."""
-    return float(timing.phase_fit[0])
-
-
-@dataclass
-class Settling:
-    detune: float
-    offset_deg: float
-    note: str
-
-
-def settling_point(timing, flip_ps, low, high, centre):
-    """Detune where the ring's lag falls through the flop's flip, and its injection phase from the centre's.
-
-    The loop settles only where the lag falls as the detune rises, as it
-    does at the centre, so a crossing where the lag rises is an unstable
-    point and is passed over. Of several stable crossings the one nearest
-    the centre is taken. Between measured points the lag is interpolated;
-    where no measured pair crosses, the straight-line fit is extended, and
-    the note says so.
+    The decision changes between the two neighbouring codes whose SAMPLE
+    levels differ, and the aperture is the mean of their blend timings, so
+    it is known to half a trim step. Returns (aperture, lower code, upper
+    code).
     """
-    lags = timing.lags_ps
-    detunes = timing.detunes
-    note = ""
-    crossing = np.flatnonzero((lags[:-1] - flip_ps > 0) & (lags[1:] - flip_ps <= 0))
-    if crossing.size:
-        points = [float(detunes[k] + (flip_ps - lags[k]) * (detunes[k + 1] - detunes[k]) / (lags[k + 1] - lags[k]))
-                  for k in crossing]
-        detune = min(points, key=lambda point: abs(point - centre))
-    else:
-        slope, intercept = timing.lag_fit
-        if slope >= 0:
-            raise MeasureError("the ring's lag does not fall with detune, so the loop has no stable point")
-        detune = float((flip_ps - intercept) / slope)
-        note = ", extrapolated"
-    if not low < detune < high:
-        note += ", beyond the lock edge"
-    offset = timing.phase_at(detune) - timing.phase_at(centre)
-    return Settling(detune, float(offset), note)
+    pairs = sorted(zip(codes, reads), key=lambda pair: pair[0])
+    for (a, first), (b, second) in zip(pairs, pairs[1:]):
+        if b == a + 1 and (first.sample > 0.5) != (second.sample > 0.5):
+            return 0.5 * (first.blend_ps + second.blend_ps), a, b
+    raise MeasureError("SAMPLE does not change between two adjacent codes")
 
 
-def ring_timing(setup, curve, centre_vctrl, low, high, name, fractions=(-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7),
-                length=6.4, hold=3.4):
-    """Ring timing at the sampler inputs on held plateaus across the lock window, samplers left out.
+def master_zero(codes, reads):
+    """Code, interpolated, where the master's value at the decision crosses zero, from a sweep whose SAMPLE changes once."""
+    pairs = sorted(zip(codes, reads), key=lambda pair: pair[0])
+    for (a, first), (b, second) in zip(pairs, pairs[1:]):
+        if (first.sample > 0.5) != (second.sample > 0.5):
+            if np.sign(first.master_v) == np.sign(second.master_v):
+                return 0.5 * (a + b)
+            return a + (b - a) * first.master_v / (first.master_v - second.master_v)
+    raise MeasureError("SAMPLE does not change across the code sweep")
 
-    The ring acquires at the centre VCTRL, moves slowly to the lowest point
-    and walks up through the others.
+
+def flip_point(axis, errors):
+    """Where the timing errors (ps) cross zero along axis, by a line through the two plateaus around it.
+
+    The errors must change sign once between neighbours in axis order.
     """
-    mid = 0.5 * (low + high)
-    half = 0.5 * (high - low)
-    detunes = [mid + f * half for f in fractions]
-    cycle = setup.cycle
-    plateaus = [Plateau(centre_vctrl, ACQUIRE * cycle)]
-    plateaus += [Plateau(vctrl_for_detune(setup, curve, d), length * cycle) for d in detunes]
-    plateaus[1].ramp = APPROACH * cycle
-    job = Job(name, plateaus, list(INPUT + alnyx.lockedge.RING) + list(TAPS), samplers=False)
-    run_job(setup, job)
-    inputs = input_edges(job.table)
-    ring = ring_edges(job.table)
-    kept = []
-    for detune, span in zip(detunes, job.spans[1:]):
-        state = plateau_lock(inputs, ring, span, hold * cycle)
-        if not state.locked:
-            continue
-        lag = tap_lag_ps(job.table, setup.corner.vdd, span[1] - hold * cycle, span[1])
-        kept.append((detune, lag, state.phase_deg))
-    if len(kept) < 3:
-        raise MeasureError(f"{name}: {len(kept)} of {len(detunes)} plateaus locked")
-    detunes, lags, phases = (np.array(values, dtype=float) for values in zip(*kept))
-    phases = np.degrees(np.unwrap(np.radians(phases)))
-    return RingTiming(detunes, lags, phases)
+    axis = np.asarray(axis, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if axis.size != errors.size or axis.size < 2:
+        raise MeasureError("a flip needs two or more plateaus with one error each")
+    order = np.argsort(axis)
+    axis, errors = axis[order], errors[order]
+    change = np.flatnonzero(np.sign(errors[1:]) != np.sign(errors[:-1]))
+    if change.size == 0:
+        side = "after" if errors[0] > 0 else "before"
+        raise MeasureError(f"the blend crosses {side} the decision on every plateau, so the flip lies outside them")
+    if change.size > 1:
+        raise MeasureError(f"the timing error changes sign {change.size} times across the plateaus")
+    k = int(change[0])
+    return float(axis[k] - errors[k] * (axis[k + 1] - axis[k]) / (errors[k + 1] - errors[k]))
 
 
-# Readings of recorded runs
-
-@dataclass
-class PlateauRead:
-    """Lock state, TAP0 lag and sampler shares over the end of one held plateau."""
-    detune: float
-    hold: Hold
-    lag_ps: float = None
-    sample: float = None
-    present_a: float = None
-    present_b: float = None
-    quarter: float = None
+def slope_at(axis, errors, where):
+    """Slope of errors against axis from the two plateaus nearest where on either side, or the end pair."""
+    axis = np.asarray(axis, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    order = np.argsort(axis)
+    axis, errors = axis[order], errors[order]
+    if axis.size < 2:
+        raise MeasureError("a slope needs two plateaus")
+    k = int(np.clip(np.searchsorted(axis, where) - 1, 0, axis.size - 2))
+    return float((errors[k + 1] - errors[k]) / (axis[k + 1] - axis[k]))
 
 
-def plateau_reads(setup, job, detunes, hold_cycles):
-    """A PlateauRead for each plateau of job whose detune is not None.
+def code_for_zero(codes, errors):
+    """Code whose error is nearest zero, from a sweep whose errors fall or rise monotonically."""
+    codes = np.asarray(codes, dtype=int)
+    errors = np.asarray(errors, dtype=float)
+    if codes.size < 2 or codes.size != errors.size or np.any(~np.isfinite(errors)):
+        raise MeasureError("a code sweep needs two or more codes with finite errors")
+    order = np.argsort(codes)
+    codes, errors = codes[order], errors[order]
+    steps = np.diff(errors)
+    if not (np.all(steps < 0) or np.all(steps > 0)):
+        raise MeasureError("the timing error is not monotonic in the code")
+    if np.sign(errors[0]) == np.sign(errors[-1]):
+        raise MeasureError(f"the error keeps its sign from code {codes[0]} ({errors[0]:+.1f} ps) to {codes[-1]} "
+                           f"({errors[-1]:+.1f} ps), so the trim cannot centre the flip")
+    return int(round(float(np.interp(0.0, errors if steps[0] > 0 else errors[::-1],
+                                     codes if steps[0] > 0 else codes[::-1]))))
 
-    The lag is read where the TAPs were saved, and each sampler's share of
-    high decisions where its output was saved.
+
+def settling_time(t, current, step_at, tolerance, period):
+    """Time from step_at until current, averaged over each period, stays within tolerance of its final value.
+
+    The final value is the mean of the last two periods' averages, and the
+    averages over the last quarter of the run must agree within tolerance.
     """
-    table = job.table
-    t = table["time"]
-    inputs = input_edges(table)
-    ring = ring_edges(table)
-    threshold = setup.corner.vdd / 2
-    hold = hold_cycles * setup.cycle
-    found = []
-    for span, detune in zip(job.spans, detunes):
-        if detune is None:
-            continue
-        state = plateau_lock(inputs, ring, span, min(hold, span[1] - span[0]))
-        read = PlateauRead(detune, state)
-        if state.locked and all(name in table for name in TAPS):
-            read.lag_ps = tap_lag_ps(table, setup.corner.vdd, span[1] - hold, span[1])
-        names = [name for name in (SAMPLE,) + PRESENCE if name in table]
-        if names and state.locked:
-            presence_reads, sample_reads = read_times(ring, span, hold)
-            for name in names:
-                reads = sample_reads if name == SAMPLE else presence_reads
-                share = majority(levels_at(t, table[name], reads, threshold))[0]
-                setattr(read, name[2:-1], share)
-        found.append(read)
-    return found
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    starts = np.arange(step_at, t[-1] - period * (1 - 1e-9), period)
+    if starts.size < 4:
+        raise MeasureError("fewer than four periods after the step")
+    grid = np.linspace(0.0, period, 41)
+    means = np.array([np.mean(np.interp(start + grid, t, current)) for start in starts])
+    final = float(np.mean(means[-2:]))
+    tail = means[-max(2, means.size // 4):]
+    if tail.max() - tail.min() > tolerance:
+        raise MeasureError("the current still moves over the last quarter of the run, so it has not settled")
+    outside = np.flatnonzero(np.abs(means - final) > tolerance)
+    if outside.size == 0:
+        return 0.0, final
+    last = int(outside[-1])
+    return float(starts[last] + period - step_at), final
 
 
-def recorded_reads(setup, record, hold_cycles):
-    """PlateauReads of every run in record, a list of (job, detunes), in rising detune."""
-    found = []
-    for job, detunes in record:
-        found += plateau_reads(setup, job, detunes, hold_cycles)
-    return sorted(found, key=lambda read: read.detune)
+def settling_deck(header, netlist, vdd, fin, vbn, steps, stop, output):
+    """The detector alone on sine stages and receiver, with trim code steps (time, code) and its tail currents saved."""
+    ring = fin / 4
+    lines = []
+    for bit in range(8):
+        points = [(0.0, vdd * (steps[0][1] >> bit & 1))]
+        for when, code in steps[1:]:
+            points += [(when, points[-1][1]), (when + 50e-12, vdd * (code >> bit & 1))]
+        lines.append(f"Vtrim{bit} TRIM{bit} 0 pwl(" + " ".join(f"{a:.6e} {b:g}" for a, b in points) + ")")
+    currents = ["@m.xdut.xm1s.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.xm2s.msky130_fd_pr__nfet_01v8[id]"]
+    return f"""* Alnyx detector trim settling
+.include {header}
+.include {netlist}
+.option method=trap
 
+* supply and the ring's tail bias at the corner
+Vdd VDD 0 {vdd:g}
+Vbn VBN 0 {vbn:.4f}
 
-def timing_from_reads(reads):
-    """RingTiming from the locked reads that carry a lag, repeated detunes averaged."""
-    points = {}
-    for read in reads:
-        if read.hold.locked and read.lag_ps is not None:
-            points.setdefault(round(read.detune, 6), []).append((read.lag_ps, read.hold.phase_deg))
-    detunes = sorted(points)
-    lags = np.array([np.mean([lag for lag, _ in points[d]]) for d in detunes])
-    phases = np.array([circular_mean([phase for _, phase in points[d]]) for d in detunes])
-    phases = np.degrees(np.unwrap(np.radians(phases)))
-    return RingTiming(np.array(detunes, dtype=float), lags, phases)
+* stages 1 and 2 and the receiver as sines through their own output resistance
+Vs1p s1p_src 0 sin({vdd - 0.45:.3f} 0.45 {ring:.6e} 0 0 0)
+Vs1n s1n_src 0 sin({vdd - 0.45:.3f} 0.45 {ring:.6e} 0 0 180)
+Vs2p s2p_src 0 sin({vdd - 0.45:.3f} 0.45 {ring:.6e} 0 0 -45)
+Vs2n s2n_src 0 sin({vdd - 0.45:.3f} 0.45 {ring:.6e} 0 0 135)
+Vrxp rxp_src 0 sin({vdd - 0.35:.3f} 0.2 {fin:.6e} 0 0 0)
+Vrxn rxn_src 0 sin({vdd - 0.35:.3f} 0.2 {fin:.6e} 0 0 180)
+R1p s1p_src S1P 5k
+R1n s1n_src S1N 5k
+R2p s2p_src S2P 5k
+R2n s2n_src S2N 5k
+Rxp rxp_src RXP 8k
+Rxn rxn_src RXN 8k
+Ven EN 0 pulse(0 {vdd:g} 0 50p 50p {0.5 / ring - 50e-12:.4e} {1 / ring:.4e})
+{chr(10).join(lines)}
 
+XDUT S1P S1N S2P S2N RXP RXN VBN EN VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 Q QB VDD 0 ipd
+Cq Q 0 5f
+Cqb QB 0 5f
 
-def circular_mean(degrees):
-    angles = np.radians(np.asarray(degrees, dtype=float))
-    return float(np.degrees(np.arctan2(np.sin(angles).mean(), np.cos(angles).mean())))
+.control
+save {' '.join(currents)}
+tran {1 / fin / 50:.4e} {stop:.4e}
+wrdata {output} {' '.join(currents)}
+quit
+.endc
+.end
+""", currents
 
-
-def as_readings(reads):
-    """lockedge Readings of the reads that carry all three presence shares."""
-    return [Reading(r.detune, 0, r.hold, r.sample if r.sample is not None else 0.0, r.present_a, r.present_b, r.quarter)
-            for r in reads if r.present_a is not None and r.present_b is not None and r.quarter is not None]
-
-
-def bracket(reads, name, rising=None, near=None):
-    """The pair of adjacent locked detunes around a change of a sampler's majority, or None.
-
-    With rising given, only a change to high (True) or to low (False) as the
-    detune rises counts. The change nearest near is taken where near is
-    given, the first one otherwise.
-    """
-    locked = [r for r in reads if r.hold.locked and getattr(r, name) is not None]
-    found = []
-    for first, second in zip(locked, locked[1:]):
-        before, after = getattr(first, name) >= 0.5, getattr(second, name) >= 0.5
-        if before != after and (rising is None or after == rising):
-            found.append((first.detune, second.detune))
-    if not found:
-        return None
-    if near is None:
-        return found[0]
-    return min(found, key=lambda pair: abs(0.5 * (pair[0] + pair[1]) - near))
-
-
-def reads_above_flip(reads, rising):
-    """Whether every locked read with a sampler share gives the level that the sampler has above its settling point.
-
-    rising is True where the sampler reads high above a settling point. With
-    no such read there is nothing to judge, and the answer is False.
-    """
-    levels = [r.sample >= 0.5 for r in reads if r.hold.locked and r.sample is not None]
-    return bool(levels) and all(level == rising for level in levels)
-
-
-# Runs with the tracking sampler alone
-
-TRACK_SAVE = list(INPUT) + [SAMPLE]
-COARSE_SPACING = 0.4
-FINE_SPACING = 0.1
-
-
-def track_scan(setup, curve, vctrl, detunes, code, name, length=5.0, hold=3.4, approach=APPROACH):
-    """PlateauReads of the tracking sampler at one code on held plateaus at detunes (rising).
-
-    The ring acquires at vctrl and moves to the first point over approach
-    ring cycles, or at once where approach is None.
-    """
-    cycle = setup.cycle
-    plateaus = [Plateau(vctrl, ACQUIRE * cycle, trim=code)]
-    plateaus += [Plateau(vctrl_for_detune(setup, curve, d), length * cycle, trim=code) for d in detunes]
-    if approach:
-        plateaus[1].ramp = approach * cycle
-    job = Job(name, plateaus, TRACK_SAVE + list(alnyx.lockedge.RING), samplers="track")
-    run_job(setup, job)
-    return plateau_reads(setup, job, [None] + list(detunes), hold)
-
-
-def scan_flip(reads, name):
-    """Detune and injection phase where the tracking sampler's share of high decisions first passes one half.
-
-    The share is interpolated linearly in detune between the two plateaus
-    around the crossing, and a plateau whose share is exactly one half is
-    the crossing itself, because the flop dithers only at its balance
-    point. The phase is interpolated the same way.
-    """
-    if any(not r.hold.locked for r in reads):
-        raise MeasureError(f"{name}: lock lost at {[r.detune for r in reads if not r.hold.locked][0]:+.3f}% inside the lock range")
-    detunes = np.array([r.detune for r in reads], dtype=float)
-    phases = np.degrees(np.unwrap(np.radians([r.hold.phase_deg for r in reads])))
-    excess = np.array([r.sample for r in reads], dtype=float) - 0.5
-    for k in range(excess.size - 1):
-        if excess[k] == 0.0:
-            return float(detunes[k]), float(wrap_degrees(phases[k]))
-        if excess[k] * excess[k + 1] < 0.0:
-            share = -excess[k] / (excess[k + 1] - excess[k])
-            detune = detunes[k] + share * (detunes[k + 1] - detunes[k])
-            return float(detune), float(wrap_degrees(phases[k] + share * (phases[k + 1] - phases[k])))
-    if excess[-1] == 0.0:
-        return float(detunes[-1]), float(wrap_degrees(phases[-1]))
-    raise MeasureError(f"{name}: the tracking sampler does not flip over the points held")
-
-
-# Runs with the presence flops alone
-
-def presence_scan(setup, curve, vctrl, detunes, length=4.5, hold=3.4):
-    """PlateauReads of the presence flops on held plateaus at detunes (rising), the ring acquiring at vctrl."""
-    cycle = setup.cycle
-    plateaus = [Plateau(vctrl, ACQUIRE * cycle)]
-    plateaus += [Plateau(vctrl_for_detune(setup, curve, d), length * cycle) for d in detunes]
-    plateaus[1].ramp = APPROACH * cycle
-    job = Job("presence", plateaus, list(INPUT + alnyx.lockedge.RING) + list(PRESENCE), samplers="presence")
-    run_job(setup, job)
-    return plateau_reads(setup, job, [None] + list(detunes), hold)
-
-
-def flip_near(setup, curve, vctrl, centre, half, code, spacing, name, say, count=5):
-    """Detune, offset from the centre (input degrees), sense and plateau spacing (%) of the tracking sampler's flip at code.
-
-    count held plateaus at code (an odd number) lie spacing apart around the
-    centre, one of them on it, so the flip and the centre's phase come from
-    the same run. The trim is set before the run starts, because the trim's
-    bias takes far longer than a plateau to settle after a code change.
-    Where the flip lies beyond the plateaus, a second run spreads five of
-    them to 0.8 of the half width either side, reached by a slow ramp.
-    Returns None where neither run holds the flip.
-    """
-    for number, (gap, points, approach) in enumerate(((spacing, count, None), (0.4 * half, 5, APPROACH))):
-        detunes = [centre + gap * (k - points // 2) for k in range(points)]
-        reads = track_scan(setup, curve, vctrl, detunes, code, f"{name}{number}", approach=approach)
-        say(f"code {code}: " + ", ".join(f"{r.detune:+.3f}% {r.sample:.2f}" for r in reads if r.hold.locked))
-        try:
-            detune, phase = scan_flip(reads, name)
-        except MeasureError as error:
-            say(f"code {code}: {error}")
-            continue
-        middle = reads[points // 2].hold.phase_deg
-        return detune, float(wrap_degrees(phase - middle)), reads[-1].sample > reads[0].sample, gap
-    return None
-
-
-def centring(setup, curve, vctrl, centre, half, timing, flop, guess, say):
-    """The trim code whose flip lies nearest the lock centre, with that flip, as centring finds it.
-
-    Each step sets one code from the start of a run, finds where its flip
-    lies, and moves the code by the ring's lag between that point and the
-    centre over the flop's step, until the code stays. The first step holds
-    seven plateaus, so that a guess up to 1.2% of detune off still flips
-    among them. Returns the code, the
-    flip's detune and offset (input degrees), whether the sampler reads high
-    above the flip, and the spacing (%) of the plateaus that held the flip.
-    """
-    top = 2 * setup.mid_code - 1
-    code = guess
-    tried = {}
-    for number in range(3):
-        spacing, count = (COARSE_SPACING, 7) if number == 0 else (FINE_SPACING, 5)
-        found = flip_near(setup, curve, vctrl, centre, half, code, spacing, f"centre{number}_", say, count=count)
-        if found is None:
-            raise MeasureError(f"code {code} does not flip within 0.8 of the half width of the centre")
-        tried[code] = found
-        move = int(round((timing.lag_at(centre) - timing.lag_at(found[0])) / flop.step_ps))
-        say(f"code {code} flips at {found[0]:+.3f}%, {found[1]:+.1f} deg from the centre, so the code moves by {move}")
-        if move == 0 and number:
-            break
-        code = min(max(code + move, 0), top)
-        if code in tried:
-            break
-    best = min(tried, key=lambda c: abs(tried[c][1]))
-    return (best,) + tried[best]

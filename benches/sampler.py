@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-# Tracking sampler bench
+# Injection phase detector bench
 
 import argparse
 import os
+import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -14,44 +15,50 @@ sys.path.insert(0, str(ROOT))
 
 import alnyx.lockedge  # noqa: E402
 from alnyx.lockedge import (  # noqa: E402
+    ACQUIRE,
     GAIN_GUESS,
-    SAMPLE,
-    SURVEY,
+    INPUT,
+    RING,
     VCTRL_MID,
+    Job,
+    Plateau,
     Setup,
     band_search,
     centre_vctrl,
     detune_pct,
     edge_search,
-    edges_at,
-    half_width_fraction,
-    presence_crossings,
+    run_job,
     vctrl_for_detune,
 )
 from alnyx.measure import MeasureError  # noqa: E402
 from alnyx.sampler import (  # noqa: E402
-    TAPS,
-    as_readings,
-    bracket,
-    centring,
-    fit_curve,
-    flop_flips,
-    presence_scan,
-    reads_above_flip,
-    recorded_reads,
-    settling_point,
-    timing_from_reads,
+    adler_fit,
+    decision,
+    detector_nets,
+    detector_save,
+    flip_point,
+    aperture,
+    master_zero,
+    settling_deck,
+    settling_time,
+    slope_at,
 )
-from alnyx.spice import Corner, SimulationError  # noqa: E402
-from alnyx.waves import WaveformError  # noqa: E402
+from alnyx.spice import Corner, SimulationError, write_spiceinit  # noqa: E402
+from alnyx.waves import WaveformError, read_table  # noqa: E402
 
-TEMPERATURES = (-40.0, 125.0)
-SURVEY_HOLD = 3.4
-PRESENCE_FRACTIONS = (-0.8, -0.4, 0.0, 0.4, 0.8)
-FINE_SURVEY = (0.4, 0.8, 1.2, 1.6, 2.0)
-LOW_SURVEY = (1.2, 2.4, 3.6, 4.8, 6.0, 7.2, 8.4)
-# The free-running VCTRL rises about 0.9 mV/K, so a drift run starts its staircase there
+# Survey points in % at 1.6 GHz, scaled by 1.6 GHz over the input, since the lock range in % widens as the input slows
+LOW_SURVEY = (1.2, 2.6, 4.0, 5.4, 6.8)
+HIGH_SURVEY = (1.2, 2.6, 4.0)
+PLATEAU = 6.4
+HOLD = 3.4
+SWEEP_CODES = (0, 1, 64, 127, 128, 129, 192, 254, 255)
+CODE_PLATEAU = 4.0
+CODE_HOLD = 3.2
+DRIFT_FRACTIONS = (-0.7, -0.25, 0.2, 0.65)
+# The free-running VCTRL rises about 0.9 mV/K, so a drift run places its plateaus from there
 VCTRL_PER_KELVIN = 0.9e-3
+SETTLE_STEPS = ((0.0, 127), (40e-9, 128), (240e-9, 0), (440e-9, 255))
+SETTLE_STOP = 640e-9
 
 
 def say(text):
@@ -64,279 +71,270 @@ def netlist_kind():
     return "extracted" if "extract" in name or "rc" in name.split(".") else "schematic"
 
 
-def window(setup, vctrl, curve, record, brackets=None, **options):
-    """The two lock edges at a held VCTRL as absolute detunes (%), and their brackets where brackets is a list."""
-    reference = float(detune_pct(setup.fin, curve.frequency(vctrl)))
-    found = []
-    low, high = edges_at(setup, vctrl, curve, record=record, brackets=found, **options)
-    if brackets is not None:
-        brackets += [tuple(sorted(value + reference for value in pair)) for pair in found]
-    return low + reference, high + reference
+class Bench:
+    def __init__(self, setup, curve, vctrl):
+        self.setup = setup
+        self.curve = curve
+        self.vctrl = vctrl
+        self.instance, self.enable = detector_nets(Path(setup.top).read_text())
+        self.save = detector_save(self.instance, self.enable)
 
+    def detune(self, vctrl):
+        """Detune (%) of the input from four times the corner's free-running ring at vctrl."""
+        return float(detune_pct(self.setup.fin, self.curve.frequency(vctrl)))
 
-def drift_survey(hot, vctrl, curve, side, record):
-    """One edge at the temperature of hot, surveyed with the tracking flop, in 0.4% steps where fewer than two 1.2% steps lock."""
-    survey = SURVEY if side > 0 else LOW_SURVEY
-    for number in range(2):
+    def reads(self, setup, job, axis, hold):
+        threshold = setup.corner.vdd / 2
         found = []
-        edge, pair = edge_search(hot, curve, vctrl, side, rounds=0, survey=survey, save=TAPS, samplers="track",
-                                 sampler_save=[SAMPLE], record=found)
-        reads = recorded_reads(hot, found, SURVEY_HOLD)
-        if sum(r.hold.locked for r in reads) >= 2 or survey == FINE_SURVEY:
-            record += found
-            return edge, pair
-        say(f"{hot.temp:g} C: {sum(r.hold.locked for r in reads)} {'high' if side > 0 else 'low'} survey points lock, "
-            f"so that survey steps 0.4% instead")
-        survey = FINE_SURVEY
+        for span, where in zip(job.spans, axis):
+            if where is None:
+                continue
+            found.append((where, decision(job.table, span, hold, setup.fin, self.instance, self.enable, threshold)))
+        return found
 
 
-def drift_at(setup, corner, temp, vctrl, code, rising, folder, tempco):
-    """Offset at temp of the settling point with code from that temperature's lock centre.
+def show(reads, unit="%"):
+    for where, r in reads:
+        if r.locked:
+            say(f"  {where:+.3f}{unit}: phase {r.phase_deg:+.1f} deg, blend {r.blend_ps:+.1f} ps, master {r.master_v:+.3f} V, "
+                f"SAMPLE {r.sample:.2f}, enable {r.early_deg:.0f} deg after the decision and {r.late_deg:.0f} before "
+                f"the next" + ("" if r.kept else ", not the kept decision"))
+        else:
+            say(f"  {where:+.3f}{unit}: slips")
 
-    The edges and the flip both come from surveys whose plateaus lie 1.2%
-    apart (0.4% on a side where fewer than two of those lock) and carry the
-    tracking sampler at code. Only a flip in the direction that the sampler
-    flips at the corner's centre (rising) is a settling point. The low side
-    is surveyed first, and the high side only where the low side leaves a
-    settling point possible, since one that lies beyond the low edge needs
-    neither the high edge nor a centre. Returns the offset between the
-    middles of the brackets, its largest value over every end of them (the
-    figure), the edges (the high one None where it was not surveyed), the
-    readings, and the free-running VCTRL at temp; the offsets are None where
-    the sampler does not flip that way inside the lock range. The staircase
-    for that VCTRL starts tempco (V/K) times the temperature step from vctrl.
-    """
+
+def survey(bench):
+    """Low and high surveys at the corner at mid code, each walking out from the free-running VCTRL until it slips."""
+    setup = bench.setup
+    record = []
+    scale = 1.6e9 / setup.fin
+    for side, points in ((-1, LOW_SURVEY), (+1, HIGH_SURVEY)):
+        edge_search(setup, bench.curve, bench.vctrl, side, rounds=0, survey=[scale * p for p in points],
+                    save=bench.save, samplers="track", record=record)
+    found = []
+    for job, detunes in record:
+        found += bench.reads(setup, job, detunes, HOLD * setup.cycle)
+    return sorted(found, key=lambda pair: pair[0])
+
+
+def detector_flip(reads, lag):
+    """Flip (axis units) of the kept decisions, from the blend timing less the aperture."""
+    locked = [(where, r) for where, r in reads if r.locked]
+    return flip_point([w for w, _ in locked], [r.blend_ps - lag for _, r in locked])
+
+
+def check_samples(reads, lag, say_miss):
+    """Count plateaus where SAMPLE disagrees with the timing by more than 10 ps."""
+    misses = 0
+    for where, r in reads:
+        error = r.blend_ps - lag
+        if r.locked and abs(error) > 10 and (r.sample > 0.5) != (error > 0):
+            misses += 1
+            say_miss(f"  SAMPLE reads {r.sample:.2f} at {where:+.3f} where the blend crosses {error:+.1f} ps "
+                     f"after the decision")
+    return misses
+
+
+def code_sweep(bench, vctrl, codes, name):
+    """Blend timing at vctrl for each code, held in turn after an acquisition at the first."""
+    setup = bench.setup
+    cycle = setup.cycle
+    plateaus = [Plateau(vctrl, ACQUIRE * cycle, trim=codes[0])]
+    plateaus += [Plateau(vctrl, CODE_PLATEAU * cycle, trim=code) for code in codes]
+    job = Job(name, plateaus, list(INPUT + RING) + bench.save, samplers="track")
+    run_job(setup, job)
+    found = bench.reads(setup, job, [None] + list(codes), CODE_HOLD * cycle)
+    unlocked = [code for code, r in found if not r.locked]
+    if unlocked:
+        raise MeasureError(f"{name}: the ring leaves lock at code {unlocked[0]}")
+    return found, float(np.mean(job.table["v(vbn)"][job.table["time"] >= job.spans[-1][0]]))
+
+
+def drift(bench, corner, temp, code, fit, lag, folder):
+    """Offset of the flip with code from the lock centre at temp, in input degrees, on the corner's detune axis."""
+    setup = bench.setup
     hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
+    shift = VCTRL_PER_KELVIN * (temp - corner.temp)
     try:
-        vctrl_t, curve_t = centre_vctrl(hot, vctrl + tempco * (temp - corner.temp), iterations=4)
-        record = []
-        low, _ = drift_survey(hot, vctrl_t, curve_t, -1, record)
-        reads = recorded_reads(hot, record, SURVEY_HOLD)
-
-        # Stop where every locked point of the low side reads as the sampler does above its settling point
-        beyond = reads_above_flip(reads, rising)
-        high = None
-        if not beyond:
-            high, _ = drift_survey(hot, vctrl_t, curve_t, +1, record)
-            reads = recorded_reads(hot, record, SURVEY_HOLD)
+        found = []
+        for attempt, fractions in enumerate((DRIFT_FRACTIONS, tuple(0.5 * f for f in DRIFT_FRACTIONS))):
+            vctrls = [vctrl_for_detune(setup, bench.curve, fit.centre + f * fit.half) + shift for f in fractions]
+            plateaus = [Plateau(vctrls[len(vctrls) // 2], ACQUIRE * setup.cycle, trim=code)]
+            plateaus += [Plateau(v, PLATEAU * setup.cycle, trim=code) for v in vctrls]
+            job = Job(f"drift{attempt}", plateaus, list(INPUT + RING) + bench.save, samplers="track")
+            run_job(hot, job)
+            found += bench.reads(hot, job, [None] + [bench.detune(v) for v in vctrls], HOLD * setup.cycle)
+            if sum(r.locked for _, r in found) >= 3:
+                break
+            say(f"{temp:g} C: {sum(r.locked for _, r in found)} plateaus lock, so a narrower set follows")
     finally:
         setup.cpu += hot.cpu
         setup.runs += hot.runs
-    say(f"{temp:g} C surveys: " + ", ".join(
-        f"{r.detune:+.2f}% " + (f"{r.sample:.2f} {r.lag_ps:+.2f} ps" if r.hold.locked else "slips") for r in reads))
-    locked = [r for r in reads if r.hold.locked]
-    if len(locked) < 1:
-        raise MeasureError(f"{temp:g} C: no survey plateau locked")
-    if beyond:
-        say(f"{temp:g} C: the sampler reads {'high' if rising else 'low'} from the low edge, below {locked[0].detune:+.2f}%, "
-            f"to {locked[-1].detune:+.2f}%, so the loop would settle beyond the low edge, and the high side is not surveyed")
-        return None, None, (low, high), reads, vctrl_t
-    if len(locked) < 2:
-        raise MeasureError(f"{temp:g} C: {len(locked)} survey plateaus locked")
-    inner = (locked[0].detune, locked[-1].detune)
-    outer = (max([r.detune for r in reads if r.detune < inner[0]], default=None),
-             min([r.detune for r in reads if r.detune > inner[1]], default=None))
-    if None in outer:
-        raise MeasureError(f"{temp:g} C: the surveys do not bracket both edges")
-    flips = bracket(reads, "sample", rising=rising, near=0.5 * (low + high))
-    if flips is None:
-        say(f"{temp:g} C: the sampler does not flip {'up' if rising else 'down'} between {inner[0]:+.2f}% and "
-            f"{inner[1]:+.2f}%, so the loop has no settling point inside the lock range")
-        return None, None, (low, high), reads, vctrl_t
-    phase = phase_curve(locked)
-
-    # Offset from each end of the centre's bracket to each end of the flip's
-    centres = [0.5 * (a + b) for a in (inner[0], outer[0]) for b in (inner[1], outer[1])]
-    offsets = [phase(f) - phase(c) for f in flips for c in centres]
-    nominal = phase(0.5 * sum(flips)) - phase(0.5 * (low + high))
-    return nominal, max(abs(value) for value in offsets), (low, high), reads, vctrl_t
+    found.sort(key=lambda pair: pair[0])
+    say(f"{temp:g} C plateaus, VCTRL {shift * 1e3:+.0f} mV from the corner's, on the corner's detune axis:")
+    show(found)
+    locked = [(w, r) for w, r in found if r.locked]
+    fit_t = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
+    flip = detector_flip(found, lag)
+    offset = fit_t.offset_deg(flip)
+    say(f"{temp:g} C: Adler centre {fit_t.centre:+.3f}%, half width {fit_t.half:.3f}% (rms {fit_t.residual:.3f}%), "
+        f"code {code} flips at {flip:+.3f}%, {offset:+.1f} input degrees from the centre")
+    return offset
 
 
-def phase_curve(reads):
-    """Injection phase against detune through locked reads, unwrapped, by interpolation."""
-    ordered = sorted(reads, key=lambda r: r.detune)
-    detunes = np.array([r.detune for r in ordered])
-    phases = np.degrees(np.unwrap(np.radians([r.hold.phase_deg for r in ordered])))
-    if detunes.size < 2 or np.any(np.diff(detunes) <= 0):
-        raise MeasureError("the phase curve needs two or more distinct locked detunes")
-    return lambda detune: float(np.interp(detune, detunes, phases))
+def settling(setup, corner, vbn, folder):
+    """Settling time (ns) of the detector's stage-2 tail after the worst of the code steps, and its CPU."""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    text, currents = settling_deck(corner.header, corner.netlist, corner.vdd, setup.fin, vbn, SETTLE_STEPS,
+                                   SETTLE_STOP, "settle.txt")
+    (folder / "settle.sp").write_text(text)
+    (folder / "settle.txt").unlink(missing_ok=True)
+    with open(folder / "settle.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "settle.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    errors = [line for line in (folder / "settle.log").read_text(errors="replace").splitlines()
+              if line.lower().startswith("error")]
+    if os.waitstatus_to_exitcode(status) != 0 or errors:
+        raise SimulationError(f"{folder / 'settle.sp'}: {errors[0] if errors else 'ngspice failed'}")
+    table = read_table(folder / "settle.txt", required=currents)
+    if table["time"][-1] < SETTLE_STOP * (1 - 1e-6):
+        raise SimulationError(f"settle.sp stopped at {table['time'][-1] * 1e9:.1f} ns")
+    stage2 = table[currents[1]]
+    period = 4.0 / setup.fin
+    times = []
+    for (when, code), (end, _) in zip(SETTLE_STEPS[1:], list(SETTLE_STEPS[2:]) + [(SETTLE_STOP, None)]):
+        inside = (table["time"] >= when) & (table["time"] <= end)
+        full = float(np.mean(np.abs(table[currents[0]][inside] + stage2[inside])))
+        lsb = full / 257
+        taken, final = settling_time(table["time"][inside], stage2[inside], when, 0.5 * lsb, period)
+        say(f"trim step to code {code}: stage 2 tail {abs(final) * 1e6:.2f} uA of {full * 1e6:.2f}, within half a unit "
+            f"({0.5 * lsb * 1e9:.0f} nA) after {taken * 1e9:.1f} ns")
+        times.append(taken)
+    return max(times), cpu
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Alnyx tracking sampler bench")
+    parser = argparse.ArgumentParser(description="Alnyx injection phase detector bench")
     parser.add_argument("--fin", type=float, default=float(os.environ.get("SIGNOFF_FIN", 1.6e9)))
     parser.add_argument("--vin", type=float, default=0.2, help="differential input, V peak to peak")
     parser.add_argument("--folder", default="build/sampler")
+    parser.add_argument("--temperatures", default=os.environ.get("ALNYX_SAMPLER_TEMPERATURES", ""),
+                        help="drift temperatures, C, comma-separated (default: the corner's other extremes)")
     args = parser.parse_args()
 
     # Run one simulation at a time, because signoff runs the two input frequencies side by side
     alnyx.lockedge.SLOTS = threading.BoundedSemaphore(1)
 
+    figures = {}
     missing = []
     try:
         corner = Corner.from_environment()
         folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
         setup = Setup(corner, corner.netlist, folder, args.fin, args.vin)
-        top = 2 * setup.mid_code - 1
         mid = setup.mid_code
-        ring_hz = args.fin / 4
+        degrees_per_ps = 360.0 * args.fin * 1e-12
         say(f"corner {corner.name}, {args.fin / 1e9:g} GHz, {args.vin * 1e3:g} mVpp, {len(setup.pins)} trim bits")
 
-        # Choose the band and find the lock window, reading the ring's timing on the way
+        # Choose the band and the free-running VCTRL
         setup.band, hz = band_search(setup)
         vctrl, curve = centre_vctrl(setup, VCTRL_MID + (hz - args.fin / 4) / GAIN_GUESS)
-        record = []
-        brackets = []
-        low, high = window(setup, vctrl, curve, record, brackets=brackets, save=TAPS, surveys=(LOW_SURVEY, SURVEY))
-        centre = 0.5 * (low + high)
-        half = 0.5 * (high - low)
-        centre_error = 0.5 * max(b - a for a, b in brackets)
-        say(f"band {setup.band}, VCTRL {vctrl:.4f} V at the free-running target, lock edges {low:+.3f}% and {high:+.3f}%, "
-            f"centre {centre:+.3f}%")
-        say("edge brackets " + " and ".join(f"{a:+.3f}% to {b:+.3f}%" for a, b in brackets)
-            + f", so the centre is known to {centre_error:.3f}%")
-        reads = recorded_reads(setup, record, SURVEY_HOLD)
-        timing = timing_from_reads(reads)
-        say("TAP0 lag on the TAP7/TAP1 midpoint: " + ", ".join(
-            f"{d:+.3f}% {lag:+.2f} ps {phase:.1f} deg" for d, lag, phase in zip(timing.detunes, timing.lags_ps, timing.phases_deg)))
+        bench = Bench(setup, curve, vctrl)
+        say(f"band {setup.band}, VCTRL {vctrl:.4f} V at the free-running target, "
+            f"{-100 * curve.gain(vctrl) / (args.fin / 4) * 1e-3:.3f}% per mV; detector {bench.instance}, enable {bench.enable}")
 
-        # Presence samples across the lock range
-        centre_v = vctrl_for_detune(setup, curve, centre)
-        presence = presence_scan(setup, curve, centre_v, [centre + half * f for f in PRESENCE_FRACTIONS])
-        presence = [r for r in presence if r.hold.locked]
-        say("presence samples (A, B, quarter): " + ", ".join(
-            f"{half_width_fraction(r.detune, low, high):+.2f} {r.present_a:.2f} {r.present_b:.2f} {r.quarter:.2f}" for r in presence))
-        crossings = presence_crossings(as_readings(presence), low, high)
-        spacing = float(min(np.diff(PRESENCE_FRACTIONS)))
-        for name, label in (("present_a", "PRESENT_A at PH4"), ("quarter", "QUARTER at the PH4/PH5 blend"),
-                            ("present_b", "PRESENT_B at PH5 (clock-present only)")):
-            where = ", ".join(f"{f:+.2f}" for f in crossings[name]) or "none"
-            say(f"{label} crosses an input edge at {where} of the half width (to {0.5 * spacing:.2f})")
-        agree = [half_width_fraction(r.detune, low, high) for r in presence if (r.present_a > 0.5) == (r.present_b > 0.5)]
-        say("PRESENT_A and PRESENT_B agree, so the clock reads as absent, at "
-            + (", ".join(f"{float(f):+.2f}" for f in agree) + " of the half width" if agree else "no point held"))
+        # Survey the lock range at mid code and fit Adler's curve
+        reads = survey(bench)
+        say(f"surveys at code {mid}:")
+        show(reads)
+        locked = [(w, r) for w, r in reads if r.locked]
+        fit = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
+        slipped = [w for w, r in reads if not r.locked]
+        low_bracket = (max([w for w in slipped if w < fit.centre], default=np.nan), min(w for w, _ in locked))
+        high_bracket = (max(w for w, _ in locked), min([w for w in slipped if w > fit.centre], default=np.nan))
+        say(f"Adler fit over {len(locked)} plateaus: centre {fit.centre:+.3f}%, half width {fit.half:.3f}% "
+            f"(edges {fit.centre - fit.half:+.3f}% and {fit.centre + fit.half:+.3f}%), rms {fit.residual:.3f}%; the surveys "
+            f"put the low edge between {low_bracket[0]:+.2f}% and {low_bracket[1]:+.2f}% and the high edge between "
+            f"{high_bracket[0]:+.2f}% and {high_bracket[1]:+.2f}%")
 
-        # Map the flop's flip point against code
-        # Refine the mid code alone, since the ends serve only the step and the range (4 ps over 255 codes)
-        flips, cpu = flop_flips(corner, corner.netlist, folder, ring_hz, [0, mid, top], fine_codes=[mid])
+        # Sweep the trim at the centre, then read adjacent codes where the decision changes
+        centre_v = vctrl_for_detune(setup, curve, fit.centre)
+        sweep, vbn = code_sweep(bench, centre_v, SWEEP_CODES, "codes")
+        say("at the centre against code: " + ", ".join(
+            f"{c}: blend {r.blend_ps:+.1f} ps, master {r.master_v:+.3f} V, SAMPLE {r.sample:.2f}" for c, r in sweep))
+        zero = int(round(master_zero(*zip(*sweep))))
+        near = [c for c in range(zero - 2, zero + 3) if 0 <= c <= 2 * mid - 1]
+        closing, _ = code_sweep(bench, centre_v, near, "centring")
+        say("around the change: " + ", ".join(
+            f"{c}: blend {r.blend_ps:+.2f} ps, master {r.master_v:+.3f} V, SAMPLE {r.sample:.2f}" for c, r in closing))
+        lag, below, above = aperture(*zip(*closing))
+        timing = dict(closing)
+        code = min((below, above), key=lambda c: abs(timing[c].blend_ps - lag))
+        say(f"the kept decision changes between codes {below} and {above}, where the blend crosses {lag:+.2f} ps from "
+            f"the clocking edge (the detector's aperture)")
+
+        # Untrimmed flip and gain from the survey's blend timing against the aperture
+        flip = detector_flip(reads, lag)
+        gain = slope_at([w for w, _ in locked], [r.blend_ps for _, r in locked], fit.centre)
+        misses = check_samples(reads, lag, say)
+        offset = fit.offset_deg(flip)
+        say(f"code {mid} flips at {flip:+.3f}%, {offset:+.1f} input degrees from the centre; gain {gain:.1f} ps per % "
+            f"at the centre; {misses} plateaus where SAMPLE disagrees with the timing")
+        early = min(r.early_deg for _, r in locked)
+        late = min(r.late_deg for _, r in locked)
+        kept = all(r.kept for _, r in locked)
+        say(f"enable {early:.0f} to {360 - late:.0f} input degrees after the kept decision across the lock range"
+            + ("" if kept else ", and on some plateaus it reads another decision"))
+        figures.update({"offset_deg": abs(offset), "signed_offset_deg": offset, "gain_ps_per_pct": abs(gain),
+                        "centre_pct": fit.centre, "half_width_pct": fit.half, "adler_rms_pct": fit.residual,
+                        "aperture_ps": lag, "sample_misses": misses, "enable_early_deg": early,
+                        "enable_late_deg": late, "band": setup.band, "vctrl_v": vctrl})
+
+        # Trim step and range, and the centred offset from the centring code's residual
+        blends = dict(sweep) | timing
+        pairs = [(a, b) for a in blends for b in blends if b == a + 1]
+        steps = [abs(blends[b].blend_ps - blends[a].blend_ps) for a, b in pairs]
+        step_deg = max(steps) * degrees_per_ps
+        range_deg = abs(blends[2 * mid - 1].blend_ps - blends[0].blend_ps) * degrees_per_ps
+        say(f"trim step {max(steps):.2f} ps ({step_deg:.2f} input degrees) at most over codes "
+            + ", ".join(f"{a}-{b}" for a, b in pairs) + f", {range_deg / (2 * mid - 1):.2f} degrees on average; "
+            f"range {range_deg:.0f} input degrees")
+        centred = fit.offset_deg(fit.centre - (timing[code].blend_ps - lag) / gain)
+        say(f"centring finds code {code}, which flips {centred:+.2f} input degrees from the centre")
+        figures.update({"trim_step_deg": step_deg, "trim_step_ps": max(steps), "trim_range_deg": range_deg,
+                        "centring_code": code, "centred_offset_deg": abs(centred), "signed_centred_offset_deg": centred})
+
+        # Trim settling on the detector alone, at the ring's tail bias
+        taken, cpu = settling(setup, corner, vbn, folder / "settle")
         setup.cpu += cpu
-        say("flop flip against code: " + ", ".join(f"{c}: {flips[c]:+.2f} ps" for c in sorted(flips)) + f", {cpu:.1f} s CPU")
-        try:
-            flop = fit_curve(sorted(flips), [flips[c] for c in sorted(flips)])
-        except MeasureError as error:
-            flop = None
-            say(f"no trim curve, so no untrimmed offset, centring or drift: {error}")
-            missing.append(f"the corner's own temperature: no trim curve ({error})")
-        untrimmed = code = None
-        drifts = []
-        if flop is not None:
+        say(f"trim settling {taken * 1e9:.1f} ns at most (VBN {vbn:.3f} V), {cpu:.1f} s CPU")
+        figures["trim_settling_ns"] = taken * 1e9
+
+        # Offset with the centring code at the other temperatures
+        temperatures = [float(x) for x in args.temperatures.split(",") if x] or (
+            [-40.0, 125.0] if corner.name == "tt" else [-40.0] if corner.temp > 27 else [125.0])
+        drifts = [abs(centred)]
+        for temp in temperatures:
+            if abs(temp - corner.temp) < 1.0:
+                continue
             try:
-                untrimmed = settling_point(timing, flop.flip(mid), low, high, centre)
-                say(f"mid code {mid}: predicted to settle at {untrimmed.detune:+.3f}% "
-                    f"({untrimmed.offset_deg:+.1f} deg{untrimmed.note})")
-            except MeasureError as error:
-                untrimmed = None
-                say(f"mid code {mid}: no settling point, because {error}")
-
-            # Trim step as a settling-point move at the centre, and the trim's reach against the ring's lag over the window
-            slope, per_pct = timing.local_slopes(centre)
-            step_deg = abs(flop.step_ps / slope * per_pct)
-            lags = [timing.lag_at(d) for d in np.linspace(low, high, 41)]
-            reach = sorted((flop.flip(0), flop.flip(top)))
-            covered = reach[0] <= min(lags) and max(lags) <= reach[1]
-            say(f"trim step {abs(flop.step_ps):.3f} ps, {step_deg:.2f} input degrees at the centre "
-                f"({slope:+.2f} ps/%, {per_pct:+.1f} deg/%)")
-            say(f"trim range {flop.range_ps:.1f} ps (flips {reach[0]:+.1f} to {reach[1]:+.1f} ps) against TAP0 lags of "
-                f"{min(lags):+.1f} to {max(lags):+.1f} ps across the lock range: " + ("covered" if covered else "not covered"))
-
-            # Find the code whose flip lies at the centre, starting from the flop curve's code for the centre's lag
-            guess = flop.code_for(timing.lag_at(centre), top)
-            try:
-                code, flip_detune, centred, rising, gap = centring(setup, curve, centre_v, centre, half, timing, flop,
-                                                                   guess, say)
-                resolution = abs(per_pct) * (0.5 * gap + centre_error)
-                say(f"centring finds code {code} (the flop curve gave {guess}), which flips at {flip_detune:+.3f}%, "
-                    f"{centred:+.1f} deg from the centre, to {resolution:.1f} deg (the flip to {0.5 * gap:.2f}% "
-                    f"and the centre to {centre_error:.3f}%)")
-            except MeasureError as error:
-                say(f"centring finds no code: {error}")
-                missing.append(f"the corner's own temperature: centring finds no code ({error})")
-            temperatures = TEMPERATURES if code is not None else ()
-
-            # Keep the band and code and find the offset at both ends of the temperature range
-            tempco = VCTRL_PER_KELVIN
-            for temp in temperatures:
-                if abs(temp - corner.temp) < 1.0:
-                    drifts.append(abs(centred))
-                    say(f"{temp:g} C is the corner's own temperature: {centred:+.1f} deg")
-                    continue
-                try:
-                    nominal, worst, (low_t, high_t), reads_t, vctrl_t = drift_at(setup, corner, temp, vctrl, code,
-                                                                                 rising, folder / f"t{temp:g}", tempco)
-                    tempco = (vctrl_t - vctrl) / (temp - corner.temp)
-                    say(f"{temp:g} C: free-running VCTRL {vctrl_t:.4f} V, {tempco * 1e3:+.2f} mV/K from the corner's")
-                    if high_t is not None:
-                        timing_t = timing_from_reads(reads_t)
-                        say(f"{temp:g} C: TAP0 lag {timing_t.lag_at(0.5 * (low_t + high_t)):+.2f} ps at that temperature's "
-                            f"centre, {timing.lag_at(centre):+.2f} ps at the corner's")
-                except (SimulationError, WaveformError, MeasureError) as error:
-                    missing.append(f"{temp:g} C: {error}")
-                    say(f"no offset at {temp:g} C, band {setup.band}: {error}")
-                    continue
-                if nominal is None:
-                    missing.append(f"{temp:g} C: the settling point lies beyond the lock range")
-                    continue
-                drifts.append(worst)
-                say(f"{temp:g} C: lock edges {low_t:+.2f}% and {high_t:+.2f}%, code {code} settles {nominal:+.1f} deg "
-                    f"from the centre, at most {worst:.1f} over the brackets")
+                drifts.append(abs(drift(bench, corner, temp, code, fit, lag, folder / f"t{temp:g}")))
+            except (SimulationError, WaveformError, MeasureError) as error:
+                missing.append(f"{temp:g} C: {error}")
+                say(f"no offset at {temp:g} C: {error}")
+        if not missing:
+            figures["centred_drift_deg"] = max(drifts)
+        figures["cpu_s"] = setup.cpu
     except (SimulationError, WaveformError, MeasureError) as error:
         print(f"sampler: failed: {error}", file=sys.stderr)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
         return 1
 
-    figures = {}
-    if untrimmed is not None:
-        figures["offset_deg"] = abs(untrimmed.offset_deg)
-        figures["signed_offset_deg"] = untrimmed.offset_deg
-    if code is not None:
-        figures["centred_offset_deg"] = abs(centred)
-        figures["signed_centred_offset_deg"] = centred
-        figures["centring_code"] = code
-        figures["centred_offset_resolution_deg"] = resolution
-    figures.update({
-        "low_edge_pct": low,
-        "high_edge_pct": high,
-        "centre_pct": centre,
-        "centre_resolution_pct": centre_error,
-        "width_pct": high - low,
-        "ring_lag_centre_ps": timing.lag_at(centre),
-        "flop_flip_mid_ps": flips[mid],
-        "band": setup.band,
-        "vctrl_v": vctrl,
-        "cpu_s": setup.cpu,
-    })
-    if flop is not None:
-        figures.update({
-            "trim_step_ps": abs(flop.step_ps),
-            "trim_step_deg": step_deg,
-            "trim_range_ps": flop.range_ps,
-            "trim_covers_window": int(covered),
-            "ring_lag_min_ps": min(lags),
-            "ring_lag_max_ps": max(lags),
-            "ring_lag_slope_ps_per_pct": slope,
-            "phase_slope_deg_per_pct": per_pct,
-        })
-    for name in ("present_a", "quarter", "present_b"):
-        if crossings[name]:
-            figures[f"{name}_crossing"] = crossings[name][0]
-    if not missing:
-        figures["centred_drift_deg"] = max(drifts)
-    say(f"figures from the {netlist_kind()} netlist, {setup.runs} lock-edge runs")
+    say(f"figures from the {netlist_kind()} netlist, {setup.runs} runs, {setup.cpu:.0f} s CPU")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
-    # Leave a figure out where it could not be measured, so its row fails as not measured
-    if untrimmed is None:
-        say("no untrimmed offset figure, because the loop has no settling point at mid code")
     for reason in missing:
         say(f"no centred drift figure, because there is no offset at {reason}")
     return 0

@@ -12,10 +12,7 @@ from alnyx.lockedge import (
     build_deck,
     header_at,
     phase_slipped,
-    code_bracket,
-    codes_between,
     detune_pct,
-    flip_phase,
     gray_turns,
     half_width_fraction,
     level_changes,
@@ -24,7 +21,6 @@ from alnyx.lockedge import (
     plateau_frequency,
     Hold,
     Reading,
-    locked_flip,
     plateau_lock,
     presence_crossings,
     read_times,
@@ -269,28 +265,6 @@ def test_level_changes_and_fraction():
         half_width_fraction(0.0, 1.0, -1.0)
 
 
-def test_flip_phase_wraps():
-    print("the flip phase is interpolated across the wrap")
-    detune, phase = flip_phase([0.0, 0.2, 0.4], [350.0, 10.0, 30.0], [0, 1, 1])
-    assert detune == pytest.approx(0.1)
-    assert phase == pytest.approx(0.0, abs=1e-9)
-    detune, phase = flip_phase([0.0, 0.2, 0.4], [10.0, 20.0, 30.0], [1, 1, 0])
-    assert (detune, phase) == (pytest.approx(0.3), pytest.approx(25.0))
-    with pytest.raises(MeasureError):
-        flip_phase([0.0, 0.2], [10.0, 20.0], [1, 1])
-
-
-def test_code_bracket_both_directions():
-    print("the bracket follows the flip either way")
-    codes = [0, 32, 64, 96, 128]
-    assert code_bracket(codes, [0, 0, 1, 1, 1]) == (32, 64)
-    assert code_bracket(codes, [1, 1, 1, 0, 0]) == (64, 96)
-    with pytest.raises(MeasureError):
-        code_bracket(codes, [1, 1, 1, 1, 1])
-    assert codes_between(32, 64, 3) == [40, 48, 56]
-    assert codes_between(5, 7, 4) == [6]
-
-
 def test_read_times_half_a_cycle_later():
     print("the tracking read lies half a ring period after each presence read")
     ring = np.arange(0, 40e-9, 2.5e-9)
@@ -303,15 +277,6 @@ def test_read_times_half_a_cycle_later():
 
 def reading(detune, phase, sample, locked=True):
     return Reading(detune, 128, Hold(locked, phase, 0.0, 5), sample, 0.0, 1.0, 0.0)
-
-
-def test_locked_flip_and_lost_lock():
-    print("the flip is taken among locked readings, and a lost lock fails")
-    found = [reading(-0.2, 80.0, 0.0), reading(0.0, 90.0, 0.1), reading(0.2, 100.0, 0.9)]
-    assert locked_flip(found, "case") == (pytest.approx(0.1), pytest.approx(95.0))
-    found[0] = reading(-0.2, 80.0, 0.0, locked=False)
-    with pytest.raises(MeasureError):
-        locked_flip(found, "case")
 
 
 def test_presence_crossings_skip_unlocked():
