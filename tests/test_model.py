@@ -662,26 +662,6 @@ def test_band_table_scales_unmeasured_bands():
         modelbench.band_table(survey, detail)
 
 
-def test_flop_ramp_finds_the_flip_and_its_chatter():
-    ramp = modelbench.FlopRamp("f", 4, 10.0, 1.0, 20)
-    period = 2.5e-9
-    first = 1e-9
-    reads = first + period / 4 + period / 2 + np.arange(20) * period
-    times = np.sort(np.concatenate([reads - 0.3e-9, reads + 0.3e-9]))
-    levels = np.zeros(20)
-    levels[8:] = 1.8
-    table = {"time": times, "v(f_q)": np.repeat(levels, 2)}
-    low, high, start = ramp.flip(table, 1 / period, 1.8, first)
-    assert (low, high, start) == (pytest.approx(2.5), pytest.approx(2.5), 0)
-    levels[10] = 0.0
-    table["v(f_q)"] = np.repeat(levels, 2)
-    low, high, _ = ramp.flip(table, 1 / period, 1.8, first)
-    assert (low, high) == (pytest.approx(-0.5), pytest.approx(2.5))
-    table["v(f_q)"] = np.zeros(40)
-    with pytest.raises(MeasureError):
-        ramp.flip(table, 1 / period, 1.8, first)
-
-
 def test_polarities_close_the_loop_only_when_they_agree(params):
     data = params.to_dict()
     data["sample_late"], data["pump_sign"] = 0, -1

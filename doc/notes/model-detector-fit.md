@@ -2,7 +2,7 @@
 
 ## Design
 
-The model's detector compares the lag of the stage 1 and stage 2 blend on the receiver's falling crossing with the flip of the ipd latch. The ring's part comes from the lock runs, where the bench now saves stage 2, the receiver output and VBN beside stage 1. The latch's part comes from ramps of the cell alone, driven as the model documentation describes. The stage-delay flop's ramps on PH7, PH0 and PH1 and the PH0 tap lag are no longer part of the fit. `FlopRamp` and `flop_ramp_run` stay in `alnyx/modelbench.py` only because the sampler bench still imports them for the presence samplers.
+The model's detector compares the lag of the stage 1 and stage 2 blend on the receiver's falling crossing with the flip of the ipd latch. The ring's part comes from the lock runs, where the bench now saves stage 2, the receiver output and VBN beside stage 1. The latch's part comes from ramps of the cell alone, driven as the model documentation describes. The stage-delay flop's ramps on PH7, PH0 and PH1 and the PH0 tap lag are no longer part of the fit. Those ramps were removed from `alnyx/modelbench.py` once the sampler bench no longer imported them.
 
 ## Figures at tt
 
