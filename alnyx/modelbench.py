@@ -722,6 +722,7 @@ class LatchRamp:
             f"X{name}rx {name}_ckp {name}_ckn {name}_ibias {name}_rxp {name}_rxn {name}_vcm {name}_nbias vdd 0 cml_rx",
             f"C{name}rxp {name}_rxp 0 15f $ route to the injector and detector",
             f"C{name}rxn {name}_rxn 0 15f",
+            *receiver_loads(name),
             f"X{name}ph1 {name}_s2p {name}_s2n {name}_ph1 {name}_en vdd 0 clkbuf",
             f"C{name}ph1 {name}_ph1 0 150f",
             f"C{name}en {name}_en 0 {TAP_LOAD}",
@@ -769,6 +770,43 @@ class LatchRamp:
             cycles = np.round((np.array(times) - self.origin) / (period - self.step_ps * 1e-12))
             shift = float(np.mean(lags - (self.start_ps - self.step_ps * cycles)))
         return min(found), max(found), int(q[0]), shift
+
+
+def receiver_loads(prefix, top=TOP):
+    """The receiver's other loads in the top level, copied onto one latch run's own receiver.
+
+    The latch's flip moves with the receiver's edge, so its receiver carries
+    the injector of stage 1 and every top-level block on RXP and RXN besides
+    the ring and the detector, each with private copies of its other nets.
+    """
+    lines = [
+        f"X{prefix}inj {prefix}_tail {prefix}_rxp {prefix}_x 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 "
+        "pd=12.58 ps=12.58 $ copy of the ring's injector",
+        f"V{prefix}tail {prefix}_tail 0 0.6 $ about the stage tail's level",
+        f"X{prefix}isrc {prefix}_x vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        f"X{prefix}cinj {prefix}_x vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+    ]
+    text = re.sub(r"\n\+", " ", Path(top).read_text())
+    skip = {"cml_rx", "ring", "ipd"}
+    copied = set()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0][0] not in "xX":
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        if nets[-1].lower() in skip or not {"rxp", "rxn"} & {net.lower() for net in nets[:-1]}:
+            continue
+        rename = {"vdd": "vdd", "vss": "0", "nbias": f"{prefix}_nbias"}
+        mapped = [rename.get(net.lower(), f"{prefix}_{net.lower()}") for net in nets[:-1]]
+        copied.update(net for net in mapped if net.startswith(f"{prefix}_"))
+        params = [word for word in words[1:] if "=" in word]
+        lines.append(" ".join([f"X{prefix}{words[0][1:]}", *mapped, nets[-1], *params]))
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[0][0] in "cC" and f"{prefix}_{words[1].lower()}" in copied \
+                and words[1].lower() not in ("rxp", "rxn"):
+            lines.append(f"C{prefix}{words[0][1:]} {prefix}_{words[1].lower()} 0 {words[3]}")
+    return lines
 
 
 def tracking_cell(netlist):
