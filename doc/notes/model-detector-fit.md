@@ -23,6 +23,10 @@ Q is high for a late blend. Untrimmed, the detector would settle 0.76% of detune
 
 The first coarse ramps spanned 48 ps either side of a zero lag at 2 ps a cycle. At codes 96 and 128 Q never changed, because the flip at code 128 lies at +49 ps. A ramp over 200 ps either side at 8 ps a cycle found every code's flip but also a second change of Q near +180 ps, within the first two decisions, so the first and last changes of a ramp no longer bracketed one flip. The coarse ramps now span 120 ps either side at 6 ps a cycle and the first two decisions are discarded. The fine ramps first spanned 3 ps either side of the coarse flip, less than half the new coarse step, and missed the flip, so they now span one coarse step either side at 0.5 ps a cycle. Each of these was a scratch run of the latch runs at tt on the same cell, with the levels of the 1.6 GHz lock run.
 
+## The slow corner
+
+At ss the latch runs found no flip, so the model bench and the loop bench stop there with "latch c96: Q does not settle to its other level over the ramp" (`signoff sim signoff/alnyx.toml loop --corner ss`, commit e8b21e0, schematic). Over 120 ps of blend lag either side Q stayed low at codes 96 and 128, and at code 160 it was high only between +33 and -16 ps. The latch keeps the right decision only while its enable, tap1 through a phase buffer, rises inside the slave's hold window, and at ss the buffer's delay puts the enable past it (design note on the detector's enable tap). The latch runs drive the enable through the same phase buffer from the stage 2 input, so they show the same failure as the ring would. The figures at ss wait for faster phase buffers or another enable tap.
+
 ## Open points
 
 The latch is measured at the 1.6 GHz ring rate only, so the model uses the same latch flip at 1.2 GHz. The latch's own noise is not estimated, so the model's detector noise is its aperture alone.
