@@ -27,7 +27,7 @@ loop:
 	while [ ! -f $(LOOP_RUN)/command.log ] && kill -0 $$bench 2>/dev/null; do sleep 1; done; \
 	tail --pid=$$bench -n +1 -f $(LOOP_RUN)/command.log 2>/dev/null; wait $$bench; status=$$?; \
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/settling.txt doc/lock_transient.png \
-		--title "Settling run, fitted ring with transistor receiver, detector, divider and pump, tt, 1.6 GHz" \
+		--title "Settling run, tt, 1.6 GHz: fitted ring, transistor receiver, detector and pump" \
 		|| status=1; exit $$status
 
 # Close the whole-transistor loop at every corner, outside CI (about 30 to 60 minutes of CPU each)
