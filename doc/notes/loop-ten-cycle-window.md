@@ -12,8 +12,9 @@ Each ten-cycle run holds the whole deck with the pump closed for three injection
 | tt, commit e65858b | ipd | +12.0 uV, wrong way, one PH5 period miscounted | fails | 82.7, 80.5 | 624 |
 | tt, commit 7feb572 | ipd | -55.4 uV, right | -55.5 uV, wrong way | 79.0, 73.5 | 595 |
 | tt, commit e8b21e0 | ipd | -55.3 uV, right | -72.5 uV, wrong way | 73.1, 84.7 | 663 |
+| ff, commit e8b21e0 | ipd | -68.9 uV, right | -67.8 uV, wrong way | 124.4, 87.1 | 899 |
 
-Both come from `signoff sim signoff/alnyx.toml loop --corner ss` (tt) on the schematic, with two simulations side by side on 2 cores. Before this change the loop bench took 890 to 967 s at ss with ten divided cycles, and 3021 s at tt with the whole-transistor loop.
+They come from `signoff sim signoff/alnyx.toml loop --corner ss` (tt, ff) on the schematic, with two simulations side by side on 2 cores. Before this change the loop bench took 890 to 967 s at ss with ten divided cycles, and 3021 s at tt with the whole-transistor loop.
 
 ## The first run with the ipd
 
