@@ -76,6 +76,7 @@ class Decision:
     locked: bool
     phase_deg: float
     blend_ps: float
+    stage_ps: float
     master_v: float
     sample: float
     early_deg: float
@@ -113,7 +114,9 @@ def decision(table, span, hold, fin, instance, enable, threshold):
 
     Each ring cycle's kept decision is the clock stage's first falling
     crossing after stage 1's rising crossing. blend_ps is the time from it to
-    the blend stage's rising crossing nearest it, and master_v the master's
+    the blend stage's rising crossing nearest it, stage_ps the time from stage
+    1's crossing to that blend crossing (which the trim moves and the ring's
+    phase does not), and master_v the master's
     differential output at the decision, whose sign it keeps. early_deg and
     late_deg place the enable's rising edge after the decision and before the
     next one, in input degrees. sample is the share of kept decisions that
@@ -134,11 +137,12 @@ def decision(table, span, hold, fin, instance, enable, threshold):
     if firsts.size < 1:
         raise MeasureError(f"no stage 1 crossing to read the detector at {end * 1e9:.1f} ns")
     period = 1.0 / fin
-    blends, masters, early, late, samples = [], [], [], [], []
+    blends, stages, masters, early, late, samples = [], [], [], [], [], []
     for first in firsts:
         when = first_after(falls, first)
         nearest = rises[np.argmin(np.abs(rises - when))] if rises.size else np.nan
         blends.append((nearest - when) * 1e12)
+        stages.append((nearest - first) * 1e12)
         masters.append(float(np.interp(when, t, master)))
         strobe = first_after(enables, when - period)
         early.append((strobe - when) / period * 360.0)
@@ -146,7 +150,8 @@ def decision(table, span, hold, fin, instance, enable, threshold):
         samples.append(float(np.interp(strobe + 0.5 * period, t, table[SAMPLE])) > threshold)
     hold_state = plateau_lock(input_edges(table), ring_edges(table), span, hold)
     kept = all(0 < e < 360 for e in early)
-    return Decision(hold_state.locked, hold_state.phase_deg, float(np.median(blends)), float(np.median(masters)),
+    return Decision(hold_state.locked, hold_state.phase_deg, float(np.median(blends)), float(np.median(stages)),
+                    float(np.median(masters)),
                     float(np.mean(samples)), float(min(early)), float(min(late)), kept)
 
 
@@ -165,15 +170,42 @@ def aperture(codes, reads):
     raise MeasureError("SAMPLE does not change between two adjacent codes")
 
 
-def master_zero(codes, reads):
-    """Code, interpolated, where the master's value at the decision crosses zero, from a sweep whose SAMPLE changes once."""
+def aperture_bracket(reads):
+    """Blend timings (ps) that bracket the aperture: the latest read low and the earliest read high.
+
+    SAMPLE reads high when the blend crosses after the aperture, so every
+    low read must lie before every high one.
+    """
+    lows = [r.blend_ps for r in reads if r.locked and r.kept and r.sample < 0.5]
+    highs = [r.blend_ps for r in reads if r.locked and r.kept and r.sample > 0.5]
+    if not lows or not highs:
+        raise MeasureError("the reads do not hold both SAMPLE levels, so they do not bracket the aperture")
+    if max(lows) >= min(highs):
+        raise MeasureError(f"SAMPLE reads low at {max(lows):+.1f} ps and high at {min(highs):+.1f} ps of blend timing, "
+                           "out of order")
+    return max(lows), min(highs)
+
+
+def codes_to_try(codes, reads, bracket, count, top):
+    """Up to count new codes whose blend timing, from a cubic fit over a sweep, falls inside the aperture's bracket."""
+    codes = np.asarray(codes, dtype=float)
+    timing = np.array([r.blend_ps for r in reads])
+    if codes.size < 4:
+        raise MeasureError("a cubic fit of the blend timing needs four codes")
+    every = np.arange(top + 1)
+    fitted = np.polyval(np.polyfit(codes, timing, 3), every)
+    targets = np.linspace(bracket[0], bracket[1], count + 2)[1:-1]
+    found = sorted({int(every[np.argmin(np.abs(fitted - target))]) for target in targets})
+    return [c for c in found if c not in set(int(k) for k in codes)]
+
+
+def sample_change(codes, reads):
+    """The neighbouring pair of codes, in rising order, around the first change of SAMPLE."""
     pairs = sorted(zip(codes, reads), key=lambda pair: pair[0])
     for (a, first), (b, second) in zip(pairs, pairs[1:]):
         if (first.sample > 0.5) != (second.sample > 0.5):
-            if np.sign(first.master_v) == np.sign(second.master_v):
-                return 0.5 * (a + b)
-            return a + (b - a) * first.master_v / (first.master_v - second.master_v)
-    raise MeasureError("SAMPLE does not change across the code sweep")
+            return a, b
+    raise MeasureError("SAMPLE does not change across the codes read")
 
 
 def flip_point(axis, errors):
@@ -207,24 +239,6 @@ def slope_at(axis, errors, where):
         raise MeasureError("a slope needs two plateaus")
     k = int(np.clip(np.searchsorted(axis, where) - 1, 0, axis.size - 2))
     return float((errors[k + 1] - errors[k]) / (axis[k + 1] - axis[k]))
-
-
-def code_for_zero(codes, errors):
-    """Code whose error is nearest zero, from a sweep whose errors fall or rise monotonically."""
-    codes = np.asarray(codes, dtype=int)
-    errors = np.asarray(errors, dtype=float)
-    if codes.size < 2 or codes.size != errors.size or np.any(~np.isfinite(errors)):
-        raise MeasureError("a code sweep needs two or more codes with finite errors")
-    order = np.argsort(codes)
-    codes, errors = codes[order], errors[order]
-    steps = np.diff(errors)
-    if not (np.all(steps < 0) or np.all(steps > 0)):
-        raise MeasureError("the timing error is not monotonic in the code")
-    if np.sign(errors[0]) == np.sign(errors[-1]):
-        raise MeasureError(f"the error keeps its sign from code {codes[0]} ({errors[0]:+.1f} ps) to {codes[-1]} "
-                           f"({errors[-1]:+.1f} ps), so the trim cannot centre the flip")
-    return int(round(float(np.interp(0.0, errors if steps[0] > 0 else errors[::-1],
-                                     codes if steps[0] > 0 else codes[::-1]))))
 
 
 def settling_time(t, current, step_at, tolerance, period):

@@ -38,7 +38,9 @@ from alnyx.sampler import (  # noqa: E402
     detector_save,
     flip_point,
     aperture,
-    master_zero,
+    aperture_bracket,
+    codes_to_try,
+    sample_change,
     settling_deck,
     settling_time,
     slope_at,
@@ -52,6 +54,9 @@ HIGH_SURVEY = (1.2, 2.6, 4.0)
 PLATEAU = 6.4
 HOLD = 3.4
 SWEEP_CODES = (0, 1, 64, 127, 128, 129, 192, 254, 255)
+SEARCH_CODES = 6
+SEARCH_ROUNDS = 3
+DRIFT_CODES = 3
 CODE_PLATEAU = 4.0
 CODE_HOLD = 3.2
 DRIFT_FRACTIONS = (-0.7, -0.25, 0.2, 0.65)
@@ -135,9 +140,9 @@ def check_samples(reads, lag, say_miss):
     return misses
 
 
-def code_sweep(bench, vctrl, codes, name):
+def code_sweep(bench, vctrl, codes, name, setup=None):
     """Blend timing at vctrl for each code, held in turn after an acquisition at the first."""
-    setup = bench.setup
+    setup = setup or bench.setup
     cycle = setup.cycle
     plateaus = [Plateau(vctrl, ACQUIRE * cycle, trim=codes[0])]
     plateaus += [Plateau(vctrl, CODE_PLATEAU * cycle, trim=code) for code in codes]
@@ -150,9 +155,78 @@ def code_sweep(bench, vctrl, codes, name):
     return found, float(np.mean(job.table["v(vbn)"][job.table["time"] >= job.spans[-1][0]]))
 
 
+def codes_between_levels(timing, below, above, others):
+    """Codes between below and above whose blend timing, interpolated between those two, may hold the aperture.
+
+    Every code in that window is taken when it holds SEARCH_CODES or fewer,
+    otherwise SEARCH_CODES spread across it.
+    """
+    try:
+        low, high = aperture_bracket(list(timing.values()) + others)
+    except MeasureError:
+        return []
+    first, last = timing[below].blend_ps, timing[above].blend_ps
+    if last <= first:
+        return []
+    ends = [below + (above - below) * (value - first) / (last - first) for value in (low, high)]
+    window = [c for c in range(int(np.floor(min(ends))) - 1, int(np.ceil(max(ends))) + 2)
+              if below < c < above and c not in timing]
+    if len(window) > SEARCH_CODES:
+        window = sorted({window[int(round(k))] for k in np.linspace(0, len(window) - 1, SEARCH_CODES)})
+    return window
+
+
+def find_aperture(bench, setup, vctrl, timing, others, name):
+    """Aperture and the adjacent codes around it, read at vctrl with the codes in timing and more as needed.
+
+    The first round takes codes whose fitted blend timing falls inside the
+    bracket that every read so far (others too) gives, and each later round
+    the codes between the pair where SAMPLE changes. timing gains every read.
+    """
+    top = 2 * setup.mid_code - 1
+    for number in range(SEARCH_ROUNDS + 1):
+        try:
+            below, above = sample_change(list(timing), list(timing.values()))
+        except MeasureError:
+            # Every code read alike, so look on the side where the other level must lie
+            if all(r.sample > 0.5 for r in timing.values()):
+                below, above = -1, min(timing)
+            else:
+                below, above = max(timing), top + 1
+        if above == below + 1:
+            return aperture(list(timing), list(timing.values()))
+        if number == SEARCH_ROUNDS:
+            break
+        codes = []
+        if number == 0 and len(timing) >= 4:
+            try:
+                bracket = aperture_bracket(list(timing.values()) + list(others))
+                codes = [c for c in codes_to_try(list(timing), list(timing.values()), bracket, SEARCH_CODES, top)
+                         if below < c < above]
+            except MeasureError as error:
+                say(f"{name}: {error}, so the codes are spread evenly")
+        if not codes and below in timing and above in timing:
+            codes = codes_between_levels(timing, below, above, list(others))
+        if not codes:
+            codes = sorted({int(round(c)) for c in np.linspace(below, above, SEARCH_CODES + 2)[1:-1]} - set(timing))
+        codes = [c for c in codes if 0 <= c <= top]
+        if not codes:
+            break
+        found, _ = code_sweep(bench, vctrl, codes, f"{name}{number}", setup)
+        timing.update(found)
+        say(f"{name} round {number}: " + ", ".join(f"{c}: blend {r.blend_ps:+.2f} ps, SAMPLE {r.sample:.2f}" for c, r in found))
+    raise MeasureError(f"{name}: no two adjacent codes read differently within {SEARCH_ROUNDS} rounds")
+
+
 def drift(bench, corner, temp, code, fit, lag, folder):
-    """Offset of the flip with code from the lock centre at temp, in input degrees, on the corner's detune axis."""
+    """Offset of the flip with code from the lock centre at temp, in input degrees, on the corner's detune axis.
+
+    The aperture is read again at temp from the codes around code at that
+    temperature's centre, and the corner's stands in where they do not
+    bracket it.
+    """
     setup = bench.setup
+    top = 2 * setup.mid_code - 1
     hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
     shift = VCTRL_PER_KELVIN * (temp - corner.temp)
     try:
@@ -167,18 +241,29 @@ def drift(bench, corner, temp, code, fit, lag, folder):
             if sum(r.locked for _, r in found) >= 3:
                 break
             say(f"{temp:g} C: {sum(r.locked for _, r in found)} plateaus lock, so a narrower set follows")
+        found.sort(key=lambda pair: pair[0])
+        say(f"{temp:g} C plateaus, VCTRL {shift * 1e3:+.0f} mV from the corner's, on the corner's detune axis:")
+        show(found)
+        locked = [(w, r) for w, r in found if r.locked]
+        fit_t = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
+
+        # Read the aperture at this temperature around the code
+        centre_v = vctrl_for_detune(setup, bench.curve, fit_t.centre)
+        codes = [c for c in range(code - DRIFT_CODES, code + DRIFT_CODES + 1) if 0 <= c <= top]
+        sweep, _ = code_sweep(bench, centre_v, codes, "drift_codes", hot)
+        timing = dict(sweep)
+        try:
+            lag_t, _, _ = find_aperture(bench, hot, centre_v, timing, [r for _, r in locked], "drift_aperture")
+        except MeasureError as error:
+            say(f"{temp:g} C: {error}, so the corner's aperture stands in")
+            lag_t = lag
     finally:
         setup.cpu += hot.cpu
         setup.runs += hot.runs
-    found.sort(key=lambda pair: pair[0])
-    say(f"{temp:g} C plateaus, VCTRL {shift * 1e3:+.0f} mV from the corner's, on the corner's detune axis:")
-    show(found)
-    locked = [(w, r) for w, r in found if r.locked]
-    fit_t = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
-    flip = detector_flip(found, lag)
+    flip = detector_flip(found, lag_t)
     offset = fit_t.offset_deg(flip)
     say(f"{temp:g} C: Adler centre {fit_t.centre:+.3f}%, half width {fit_t.half:.3f}% (rms {fit_t.residual:.3f}%), "
-        f"code {code} flips at {flip:+.3f}%, {offset:+.1f} input degrees from the centre")
+        f"aperture {lag_t:+.2f} ps, code {code} flips at {flip:+.3f}%, {offset:+.1f} input degrees from the centre")
     return offset
 
 
@@ -258,18 +343,13 @@ def main():
             f"put the low edge between {low_bracket[0]:+.2f}% and {low_bracket[1]:+.2f}% and the high edge between "
             f"{high_bracket[0]:+.2f}% and {high_bracket[1]:+.2f}%")
 
-        # Sweep the trim at the centre, then read adjacent codes where the decision changes
+        # Sweep the trim at the centre, then read codes inside the aperture's bracket until two adjacent ones differ
         centre_v = vctrl_for_detune(setup, curve, fit.centre)
         sweep, vbn = code_sweep(bench, centre_v, SWEEP_CODES, "codes")
         say("at the centre against code: " + ", ".join(
-            f"{c}: blend {r.blend_ps:+.1f} ps, master {r.master_v:+.3f} V, SAMPLE {r.sample:.2f}" for c, r in sweep))
-        zero = int(round(master_zero(*zip(*sweep))))
-        near = [c for c in range(zero - 2, zero + 3) if 0 <= c <= 2 * mid - 1]
-        closing, _ = code_sweep(bench, centre_v, near, "centring")
-        say("around the change: " + ", ".join(
-            f"{c}: blend {r.blend_ps:+.2f} ps, master {r.master_v:+.3f} V, SAMPLE {r.sample:.2f}" for c, r in closing))
-        lag, below, above = aperture(*zip(*closing))
-        timing = dict(closing)
+            f"{c}: blend {r.blend_ps:+.1f} ps, stage 1 to blend {r.stage_ps:.1f} ps, SAMPLE {r.sample:.2f}" for c, r in sweep))
+        timing = dict(sweep)
+        lag, below, above = find_aperture(bench, setup, centre_v, timing, [r for _, r in locked], "centring")
         code = min((below, above), key=lambda c: abs(timing[c].blend_ps - lag))
         say(f"the kept decision changes between codes {below} and {above}, where the blend crosses {lag:+.2f} ps from "
             f"the clocking edge (the detector's aperture)")
@@ -292,16 +372,21 @@ def main():
                         "enable_late_deg": late, "band": setup.band, "vctrl_v": vctrl})
 
         # Trim step and range, and the centred offset from the centring code's residual
-        blends = dict(sweep) | timing
-        pairs = [(a, b) for a in blends for b in blends if b == a + 1]
-        steps = [abs(blends[b].blend_ps - blends[a].blend_ps) for a, b in pairs]
+        pairs = [(a, b) for a in timing for b in timing if b == a + 1]
+        steps = [abs(timing[b].stage_ps - timing[a].stage_ps) for a, b in pairs]
         step_deg = max(steps) * degrees_per_ps
-        range_deg = abs(blends[2 * mid - 1].blend_ps - blends[0].blend_ps) * degrees_per_ps
+        range_deg = abs(timing[2 * mid - 1].stage_ps - timing[0].stage_ps) * degrees_per_ps
         say(f"trim step {max(steps):.2f} ps ({step_deg:.2f} input degrees) at most over codes "
             + ", ".join(f"{a}-{b}" for a, b in pairs) + f", {range_deg / (2 * mid - 1):.2f} degrees on average; "
             f"range {range_deg:.0f} input degrees")
         centred = fit.offset_deg(fit.centre - (timing[code].blend_ps - lag) / gain)
         say(f"centring finds code {code}, which flips {centred:+.2f} input degrees from the centre")
+        middle = 0.5 * (np.mean(low_bracket) + np.mean(high_bracket))
+        if np.isfinite(middle):
+            to_middle = centred - fit.offset_deg(middle)
+            say(f"the middle of the surveys' edge brackets lies at {middle:+.3f}%, {fit.offset_deg(middle):+.1f} input "
+                f"degrees from the Adler centre, so code {code} flips {to_middle:+.1f} degrees from that middle")
+            figures.update({"bracket_centre_pct": middle, "centred_offset_to_brackets_deg": to_middle})
         figures.update({"trim_step_deg": step_deg, "trim_step_ps": max(steps), "trim_range_deg": range_deg,
                         "centring_code": code, "centred_offset_deg": abs(centred), "signed_centred_offset_deg": centred})
 

@@ -11,7 +11,9 @@ from alnyx.sampler import (
     decision,
     detector_nets,
     flip_point,
-    master_zero,
+    aperture_bracket,
+    codes_to_try,
+    sample_change,
     settling_time,
     slope_at,
 )
@@ -74,7 +76,7 @@ def test_slope_at_uses_the_pair_around_the_point():
 
 
 def read(blend, master, sample):
-    return Decision(True, 0.0, blend, master, sample, 180.0, 180.0, True)
+    return Decision(True, 0.0, blend, blend + 100.0, master, sample, 180.0, 180.0, True)
 
 
 def test_aperture_between_adjacent_codes():
@@ -89,13 +91,34 @@ def test_aperture_between_adjacent_codes():
         aperture(codes, [read(0.0, 0.1, 0.0)] * 4)
 
 
-def test_master_zero_interpolates_the_master():
-    print("the master's zero lies between the codes where SAMPLE changes, by its values there")
-    codes = [0, 64, 128, 192]
-    reads = [read(-90.0, 0.3, 0.0), read(-40.0, 0.1, 0.0), read(10.0, -0.3, 1.0), read(60.0, -0.3, 1.0)]
-    assert master_zero(codes, reads) == pytest.approx(64 + 64 * 0.25)
+def test_aperture_bracket_and_its_order():
+    print("the aperture lies between the latest low read and the earliest high one, which must be in order")
+    reads = [read(-60.0, 0.1, 0.0), read(-20.0, 0.0, 0.0), read(5.0, -0.1, 1.0), read(40.0, -0.2, 1.0)]
+    assert aperture_bracket(reads) == (-20.0, 5.0)
+    assert aperture_bracket(reads[::-1]) == (-20.0, 5.0)
     with pytest.raises(MeasureError):
-        master_zero(codes, [read(0.0, 0.1, 1.0)] * 4)
+        aperture_bracket(reads[:2])
+    with pytest.raises(MeasureError):
+        aperture_bracket([read(-60.0, 0.1, 1.0), read(-20.0, 0.0, 0.0)])
+
+
+def test_codes_to_try_inside_the_bracket():
+    print("codes are picked where a fitted blend timing of 1.1 ps a code falls inside the bracket")
+    codes = [0, 64, 128, 192, 255]
+    reads = [read(-80.0 + 1.1 * c, 0.0, 0.0) for c in codes]
+    found = codes_to_try(codes, reads, (-40.0, -20.0), 3, 255)
+    assert found == [round((-35.0 + 80.0) / 1.1), round((-30.0 + 80.0) / 1.1), round((-25.0 + 80.0) / 1.1)]
+    with pytest.raises(MeasureError):
+        codes_to_try(codes[:3], reads[:3], (-40.0, -20.0), 3, 255)
+
+
+def test_sample_change_in_either_order():
+    print("the first change of SAMPLE is found whatever order the codes come in")
+    reads = [read(0.0, 0.0, 0.0), read(0.0, 0.0, 0.0), read(0.0, 0.0, 1.0)]
+    assert sample_change([3, 9, 20], reads) == (9, 20)
+    assert sample_change([20, 9, 3], reads[::-1]) == (9, 20)
+    with pytest.raises(MeasureError):
+        sample_change([3, 9], reads[:2])
 
 
 def test_settling_time_of_a_known_exponential():
@@ -152,6 +175,7 @@ def test_decision_timing_on_known_waveforms():
         table, span = synthetic_plateau(fin, after, enable, after > 0)
         result = decision(table, span, 20 * 4 / fin, fin, "x", "en", 0.9)
         assert result.blend_ps == pytest.approx(after, abs=1.0)
+        assert result.stage_ps == pytest.approx(1e12 / fin / 4 + after, abs=1.0)
         assert result.early_deg == pytest.approx(enable, abs=2.0)
         assert result.late_deg == pytest.approx(360 - enable, abs=2.0)
         assert result.kept
