@@ -219,7 +219,7 @@ def find_aperture(bench, setup, vctrl, timing, others, name):
 
 
 def drift(bench, corner, temp, code, fit, lag, folder):
-    """Offset of the flip with code from the lock centre at temp, in input degrees, on the corner's detune axis.
+    """Offset of the flip with code from the lock centre at temp, in input degrees.
 
     The aperture is read again at temp from the codes around code at that
     temperature's centre, and the corner's stands in where they do not
@@ -230,25 +230,29 @@ def drift(bench, corner, temp, code, fit, lag, folder):
     hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
     shift = VCTRL_PER_KELVIN * (temp - corner.temp)
     try:
+        # Find the free-running VCTRL at temp, starting from the usual VCTRL temperature slope
+        vctrl_t, curve_t = centre_vctrl(hot, bench.vctrl + shift)
+        say(f"{temp:g} C: free-running VCTRL {vctrl_t:.4f} V, {(vctrl_t - bench.vctrl) * 1e3:+.0f} mV from the corner's")
         found = []
         for attempt, fractions in enumerate((DRIFT_FRACTIONS, tuple(0.5 * f for f in DRIFT_FRACTIONS))):
-            vctrls = [vctrl_for_detune(setup, bench.curve, fit.centre + f * fit.half) + shift for f in fractions]
+            vctrls = [vctrl_for_detune(hot, curve_t, fit.centre + f * fit.half) for f in fractions]
             plateaus = [Plateau(vctrls[len(vctrls) // 2], ACQUIRE * setup.cycle, trim=code)]
             plateaus += [Plateau(v, PLATEAU * setup.cycle, trim=code) for v in vctrls]
             job = Job(f"drift{attempt}", plateaus, list(INPUT + RING) + bench.save, samplers="track")
             run_job(hot, job)
-            found += bench.reads(hot, job, [None] + [bench.detune(v) for v in vctrls], HOLD * setup.cycle)
+            found += bench.reads(hot, job, [None] + [float(detune_pct(setup.fin, curve_t.frequency(v))) for v in vctrls],
+                                 HOLD * setup.cycle)
             if sum(r.locked for _, r in found) >= 3:
                 break
             say(f"{temp:g} C: {sum(r.locked for _, r in found)} plateaus lock, so a narrower set follows")
         found.sort(key=lambda pair: pair[0])
-        say(f"{temp:g} C plateaus, VCTRL {shift * 1e3:+.0f} mV from the corner's, on the corner's detune axis:")
+        say(f"{temp:g} C plateaus, as detunes from the free-running ring at that temperature:")
         show(found)
         locked = [(w, r) for w, r in found if r.locked]
         fit_t = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
 
         # Read the aperture at this temperature around the code
-        centre_v = vctrl_for_detune(setup, bench.curve, fit_t.centre)
+        centre_v = vctrl_for_detune(hot, curve_t, fit_t.centre)
         codes = [c for c in range(code - DRIFT_CODES, code + DRIFT_CODES + 1) if 0 <= c <= top]
         sweep, _ = code_sweep(bench, centre_v, codes, "drift_codes", hot)
         timing = dict(sweep)

@@ -1,0 +1,39 @@
+# Sampler bench for the injection phase detector
+
+The sampler bench (`benches/sampler.py`, row set `sampler` in signoff/alnyx.toml) measures the detector on the reduced deck (receiver, ring, phase buffers and detector, with the pump and divider replaced by their pin loads) at one corner and one input end a run. You run it at one corner with `signoff sim signoff/alnyx.toml sampler --corner tt`, and the grid of three corners by -40, 27 and 125 C with `make sampler-grid`.
+
+## Method
+
+1. A band search and a free-running staircase give the band and the VCTRL at which the ring runs at a quarter of the input.
+2. Two surveys walk out from there in held plateaus (at 1.6 GHz 1.2, 2.6, 4.0, 5.4 and 6.8% below and 1.2, 2.6 and 4.0% above, scaled by 1.6 GHz over the input), at mid code, until a plateau slips. Adler's curve, detune = centre + half width x sin(phase - phase0), is fitted to the injection phase of the locked plateaus, and its centre is the lock centre. The surveys' edge brackets are printed beside it.
+3. On every locked plateau the bench reads, at each ring cycle's kept decision (the clock stage's first falling crossing after stage 1's rising crossing), the time from that decision to the blend stage's rising crossing, the time from stage 1's crossing to the blend stage's, the master's output, the enable's placement and SAMPLE.
+4. A sweep of nine codes at the centre, and up to three rounds of codes inside the bracket that SAMPLE gives, find two adjacent codes whose SAMPLE differs. The mean of their blend timings is the aperture, and the nearer of the two is the centring code.
+5. The flip at mid code is where the survey's blend timing less the aperture crosses zero, and its offset from the centre is read on the Adler curve. The gain is the blend timing's slope at the centre, and the centred offset is the centring code's residual divided by the gain, read on the same curve.
+6. The trim step is the largest change of the stage-1-to-blend time between adjacent codes read, and the range is that time from code 0 to code 255. Both are in input degrees.
+7. The detector alone, on sine drives at the corner's VBN, steps its code from 127 to 128, 128 to 0 and 0 to 255, and the settling time is the longest time until the stage-2 tail current, averaged over each ring period, stays within half a unit.
+8. At the other temperatures a free-running staircase finds the VCTRL that runs the ring at a quarter of the input there, starting 0.9 mV/K from the corner's, four plateaus with the centring code are placed from the corner's Adler fit on that temperature's detune, the aperture is read again from the codes around the centring code, and the offset from that temperature's Adler centre is the drift figure.
+
+## Results
+
+All figures are from the schematic on the reduced deck, with the detector cell of commit 51e3b42.
+
+| Figure | tt 1.6 GHz | tt 1.2 GHz | ss 1.6 GHz | ss 1.2 GHz |
+|---|---|---|---|---|
+| Adler centre, half width (%) | -0.34, 5.15 | -0.19, 6.68 | +0.04, 5.86 | -0.46, 7.38 |
+| surveys' edge brackets (%) | -6.8 to -5.4, +2.6 to +4.0 | -7.2 to -5.3, +3.5 to +5.3 | -6.8 to -5.4, +2.6 to +4.0 | -7.2 to -5.3, +3.5 to +5.3 |
+| gain (ps per %) | 20.7 | 22.2 | none | 21.1 |
+| aperture (ps) | -22.1 | -22.0 | none | -21.4 |
+| offset at code 128 (deg, limit 10) | -35.9 | -13.2 | none | -23.5 |
+| centring code, centred offset (deg, limit 10) | 43, +0.23 | 96, -1.46 | none | 73, +0.23 |
+| trim step, largest read (deg, limit 5) | 1.58 | 3.27 | none | 1.38 |
+| trim range (deg) | 165 | 166 | none | 164 |
+| trim settling (ns, limit 200) | 7.5 | 6.7 | none | 33.3 |
+| centred drift (deg, limit 30) | none | 16.1 | none | none |
+| enable after the kept decision (deg) | 201 to 332 | 134 to 227 | 313 to 431 | 223 to 315 |
+| CPU (s) | stopped in the drift runs | 911 | stopped after the trim sweep | 682 |
+
+At tt and 1.6 GHz the run stopped in its -40 C aperture search, which then looked only between the codes already read (since fixed). At ss and 1.6 GHz the enable read the next decision on four of the six plateaus and at every code of the sweep (note on the detector's enable window). At ss and 1.2 GHz the -40 C plateaus fell on the high side of the lock range, where the slower cold buffer put the enable 351 to 425 degrees after the kept decision.
+
+## Caveats
+
+The lock range is not the symmetric range of Adler's equation. At tt and 1.6 GHz the fit's edges lie outside the surveys' brackets on the high side, and the middle of the brackets lies about 1.1% of detune below the Adler centre. The bench prints the centred offset against that middle as well. The trim step is read at the ends, at the middle and around the centring code only, and the stage-1-to-blend time carries the ring's small phase movements after each code step, so single steps of up to 7.6 ps (at tt and 1.2 GHz, codes 95 to 96) include some of that movement.
