@@ -68,7 +68,7 @@ def ring_deck(corner, title, stimulus, controls, replica=False, inj_en="Vinj_en 
     lines += [f"Cload{k} ph{k} 0 150f" for k in range(8)]
     lines += [f"Ctap{k} tap{k} 0 {TAP_LOAD}" for k in range(8)]
     if replica:
-        lines += ["Xrep rxp rxn repout reptap vdd 0 clkbuf couple=5 bias=11",
+        lines += ["Xrep rxp rxn repout reptap vdd 0 repbuf",
                   "Crepout repout 0 19f $ route and three presence sampler inputs",
                   "Creptap reptap 0 1.5f"]
     buffers = "\n".join(lines)

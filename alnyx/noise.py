@@ -729,7 +729,7 @@ def receiver_noise(corner, folder, fin, common):
             "Xring rxp vcm vdd 0 0 0 vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vbn vdd 0 ring",
             "Vvctrl vctrl 0 0.8",
             *[f"Vh_{node} {node} 0 {common:.6f}" for node in NODES],
-            "Xrep rxp rxn repout reptap vdd 0 clkbuf couple=5 bias=11",
+            "Xrep rxp rxn repout reptap vdd 0 repbuf",
             "Crepout repout 0 5f",
             "Creptap reptap 0 5f",
             "Cw_rxp rxp 0 15f",

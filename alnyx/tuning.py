@@ -90,3 +90,40 @@ def supply_sensitivity(edges, frequency, amplitude):
     coefficients, *_ = np.linalg.lstsq(basis, instant, rcond=None)
     deviation = float(np.hypot(coefficients[0], coefficients[1]))
     return deviation / amplitude
+
+
+def delay_under_ripple(inputs, outputs, frequency, amplitude):
+    """Mean delay and its deviation per volt of supply ripple at frequency.
+
+    Each input edge is paired with the first output edge after it, which
+    must come before the next input edge. The delays are fitted with a sine
+    and cosine at the ripple frequency, a constant and a drift, and the
+    deviation is the fitted sine's amplitude over the ripple's peak
+    amplitude. Returns (mean delay in s, deviation in s per volt).
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    for name, edges in (("input", inputs), ("output", outputs)):
+        if edges.size and np.any(np.diff(edges) <= 0):
+            raise MeasureError(f"{name} edge times do not increase")
+    if not amplitude > 0:
+        raise MeasureError(f"ripple amplitude {amplitude:g} is not positive")
+
+    # Pair each input edge with its own output edge
+    starts, delays = [], []
+    for start, stop in zip(inputs[:-1], inputs[1:]):
+        after = outputs[(outputs > start) & (outputs <= stop)]
+        if after.size:
+            starts.append(start)
+            delays.append(after[0] - start)
+    if len(delays) < 20:
+        raise MeasureError(f"only {len(delays)} input edges have an output edge, too few for a ripple fit")
+    if len(delays) < 0.9 * (inputs.size - 1):
+        raise MeasureError(f"{inputs.size - 1 - len(delays)} of {inputs.size - 1} input edges have no output edge")
+
+    # Fit the delay at the ripple frequency
+    starts = np.array(starts)
+    angle = 2 * np.pi * frequency * starts
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle), starts - starts.mean()])
+    coefficients, *_ = np.linalg.lstsq(basis, np.array(delays), rcond=None)
+    return float(coefficients[2]), float(np.hypot(coefficients[0], coefficients[1])) / amplitude

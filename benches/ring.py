@@ -15,7 +15,14 @@ sys.path.insert(0, str(ROOT))
 
 from alnyx.measure import MeasureError, crossings  # noqa: E402
 from alnyx.spice import Corner, SimulationError, run_deck  # noqa: E402
-from alnyx.tuning import band_overlap_pct, coverage, gain_at, settled_frequency, supply_sensitivity  # noqa: E402
+from alnyx.tuning import (  # noqa: E402
+    band_overlap_pct,
+    coverage,
+    delay_under_ripple,
+    gain_at,
+    settled_frequency,
+    supply_sensitivity,
+)
 from alnyx.waves import WaveformError, read_table  # noqa: E402
 
 # The low-threshold loads keep the ring running to 1.1 V at tt, and the wider range
@@ -222,11 +229,11 @@ def ripple_run(corner, netlist, folder, band, vctrl, amplitude=0.02, frequency=1
     control = "\n".join(
         [
             f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-            "wrdata ripple.txt v(ph0) v(s1p) v(s1n)",
+            "wrdata ripple.txt v(ph0) v(s1p) v(s1n) v(vdd)",
         ]
     )
     cpu = run_deck(ring_deck(corner, netlist, body, control, bands), folder, "ripple", ["ripple.txt"])
-    wave = read_table(folder / "ripple.txt", required=["v(ph0)", "v(s1p)", "v(s1n)"])
+    wave = read_table(folder / "ripple.txt", required=["v(ph0)", "v(s1p)", "v(s1n)", "v(vdd)"])
 
     # Ring nodes
     edges = crossings(wave["time"], wave["v(s1p)"] - wave["v(s1n)"], 0.0, hysteresis=0.1)
@@ -237,7 +244,13 @@ def ripple_run(corner, netlist, folder, band, vctrl, amplitude=0.02, frequency=1
     # Phase buffer output
     edges = crossings(wave["time"], wave["v(ph0)"], corner.vdd / 2, hysteresis=0.3)
     buffered = supply_sensitivity(edges[edges > lead], frequency, amplitude)
-    return ring, buffered, cpu
+
+    # Take the buffer's delay at half of its own rippling supply, where the next stage switches
+    outputs = crossings(wave["time"], wave["v(ph0)"] - 0.5 * wave["v(vdd)"], 0.0, hysteresis=0.3)
+    inputs = crossings(wave["time"], wave["v(s1p)"] - wave["v(s1n)"], 0.0, hysteresis=0.1)
+    delay, delay_slope = delay_under_ripple(inputs[inputs > lead], outputs[outputs > lead], frequency, amplitude)
+    say(f"phase buffer takes {delay * 1e12:.1f} ps from stage 1 to PH0, {delay_slope * 1e12:.1f} ps/V under ripple")
+    return ring, buffered, (delay, delay_slope), cpu
 
 
 def band_hold(corner, netlist, folder, points, table):
@@ -308,7 +321,9 @@ def main():
 
         # Take the band and VCTRL that give 400 MHz for the ripple run
         band, vctrl, refine_cpu = refine(corner, corner.netlist, folder, points, table, RING_HIGH)
-        sensitivity, buffered, ripple_cpu = ripple_run(corner, corner.netlist, folder, band, vctrl)
+        sensitivity, buffered, (buffer_delay, buffer_slope), ripple_cpu = ripple_run(
+            corner, corner.netlist, folder, band, vctrl
+        )
         ripple_cpu += refine_cpu
         say(f"ripple run in band {band} at {vctrl:.4f} V took {ripple_cpu:.0f} s of CPU with its fine run")
 
@@ -324,6 +339,8 @@ def main():
         "overlap_pct": overlap,
         "supply_mhz_per_v": sensitivity / 1e6,
         "supply_ph0_mhz_per_v": buffered / 1e6,
+        "buffer_delay_ps": buffer_delay * 1e12,
+        "buffer_supply_ps_per_v": buffer_slope * 1e12,
         "band_hold_pct": hold_margin,
         "cpu_s": sweep_cpu + ripple_cpu + hold_cpu,
     }

@@ -58,7 +58,7 @@ Rcp4 cp4 inp4 1.5k
 Rcn4 cn4 inn4 1.5k
 Cwp4 inp4 0 10f
 Cwn4 inn4 0 10f
-X4 inp4 inn4 out4 tap4 vdd4 0 clkbuf couple=5 bias=11
+X4 inp4 inn4 out4 tap4 vdd4 0 repbuf
 Cout4 out4 0 20f
 Ctap4 tap4 0 20f
 
@@ -81,8 +81,7 @@ foreach name tin1 tout1 ttap1 tfall1 tnext1 tin1s tout1s idd1 tlow1 thigh1 vlow1
 end
 
 * Measure delay and duty at 400 MHz
-* The output edge is searched from 0.3 period before the input crossing, because the self-bias gives the slow ring
-* edge a phase lead that can make the delay negative at ff and 300 MHz
+* The output edge is searched from 0.3 period before the input crossing, so an early edge reads as a negative delay
 echo "tb_clkbuf: 400 MHz instance"
 meas tran tin1 when vd1=0 rise=1 td=50n
 let early1 = tin1-0.3/fring
@@ -157,8 +156,7 @@ else
 end
 
 * Check that the replica toggles rail to rail at 1.6 GHz
-* Its TAP edge is searched from only 0.15 period before the input crossing, because the replica has little lead
-* and its delay is over half a period
+* Its TAP edge is searched from only 0.15 period before the input crossing, because its delay is over half a period
 echo "tb_clkbuf: 1.6 GHz replica"
 meas tran taphigh4 max v(tap4) from=80n to=100n
 meas tran taplow4 min v(tap4) from=80n to=100n

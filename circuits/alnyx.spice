@@ -20,7 +20,7 @@ Xph6 s3n s3p PH6 tap6 VDD VSS clkbuf
 Xph7 s4n s4p PH7 tap7 VDD VSS clkbuf
 
 * replica of the clock path on the receiver output
-Xrep rxp rxn repout reptap VDD VSS clkbuf couple=5 bias=11
+Xrep rxp rxn repout reptap VDD VSS repbuf
 
 * Compare stage 1's delay with stage 2's: PH0 against the midpoint of PH7 and PH1
 Xtrack tap7 tap1 tap0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 SAMPLE sampleb VDD VSS bbpd

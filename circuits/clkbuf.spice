@@ -1,54 +1,53 @@
 * Alnyx clock buffer
 
-.subckt clkbuf INP INN OUT TAP VDD VSS couple=2.2 bias=45
-* The defaults suit a ring node. The receiver's replica takes couple=5 bias=11,
-* because its 150 mV input needs the larger coupling and drives a low impedance.
+.subckt clkbuf INP INN OUT TAP VDD VSS
 
-* Coupling and self-bias, INP side
-* The bottom plate (c1, metal3) faces the ring node so that its parasitic does not divide the gate swing.
-XCP gate_p INP sky130_fd_pr__cap_mim_m3_1 w={couple} l={couple} ; 11 fF, so the bias network loads the ring node lightly
-XRP sense_p gate_p VSS sky130_fd_pr__res_xhigh_po_0p35 l={bias} ; 330 kohm, corner above 30 MHz with XCP and the gate
-XMPN sense_p gate_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98    ; gm against the slow ring edge
-XMPP sense_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   ; trip point near VDD/2
+* Tail reference
+XRR VDD nref VSS sky130_fd_pr__res_xhigh_po_0p35 l=16 ; 117 kohm, about 10 uA into XNR
+XNR nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; long, so the mirrors match
+XNT tail nref VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 120 uA tail, which also holds the delay's supply slope near zero at ss
 
-* Coupling and self-bias, INN side
-XCN gate_n INN sky130_fd_pr__cap_mim_m3_1 w={couple} l={couple} ; matches XCP
-XRN sense_n gate_n VSS sky130_fd_pr__res_xhigh_po_0p35 l={bias} ; matches XRP
-XMNN sense_n gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98    ; matches XMPN
-XMNP sense_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   ; matches XMPP
+* Input pair on the ring nodes
+* The pair senses the stage differentially, and its drains sit on diodes from VDD,
+* so the ring nodes see little Miller charge and none that grows with VDD.
+XM1 a INN tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; standard VT, so the idle side stays off when the ring's low level is high
+XM2 b INP tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matches XM1
 
-* Weak cross-coupled pair
-XMXN1 sense_n sense_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; long L, weak and better matched
-XMXP1 sense_n sense_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; long L, weak and better matched
-XMXN2 sense_p sense_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; matches XMXN1
-XMXP2 sense_p sense_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; matches XMXP1
+* Diode loads with bleed
+* The bleed keeps the idle diode conducting, so that it leaves subthreshold quickly
+* at the next edge.
+XP1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small, for a fast load node
+XP2 b b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches XP1
+XBA a nref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 uA bleed
+XBB b nref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches XBA
 
-* Dummy load on the INN side
-XMDN dummy sense_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; copy of XM1N
-XMDP dummy sense_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98    ; copy of XM1P
+* Mirrors to a single CMOS node
+* The rising edge of o, which the rising PH edge follows, comes through one mirror.
+* The pull-down goes through two, so it is given the larger gain.
+XP3 o b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    ; three times the branch current
+XP4 c a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; one branch current, to save power
+XN3 c c VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; small diode, so XN4 gains 4.5
+XN4 o c VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  ; 4.5 branch currents against 3 from XP3
 
-* Predrivers
-* The first stage keeps the N/P ratio of the input inverter, so its threshold sits at the bias of the sense node
-* and the small swing of the replica instance does not turn into duty error.
-XM1N drive1 sense_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; same ratio as XMPN/XMPP
-XM1P drive1 sense_p VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98    ; same ratio as XMPN/XMPP
-XM2N drive2 drive1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; fanout 3 into the drivers
-XM2P drive2 drive1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38   ; 2x NMOS for equal edges
+* Predriver
+XM1N drive o VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; fanout 3 into the drivers
+XM1P drive o VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2x NMOS for equal edges
 
 * Output drivers
-XMON OUT drive2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58          ; sized for 150 fF within 0.375 mW
-XMOP OUT drive2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58        ; 2x NMOS for equal edges
-XMTN TAP drive2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; 20 fF of taps
-XMTP TAP drive2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; 2x NMOS for equal edges
+XMON OUT drive VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    ; sized for 150 fF
+XMOP OUT drive VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 2x NMOS for equal edges
+XMTN TAP drive VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; 20 fF of taps
+XMTP TAP drive VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 2x NMOS for equal edges
 
 * Wire loads
-Cwgp gate_p VSS 0.75f     ; 5 um
-Cwgn gate_n VSS 0.75f     ; 5 um
-Cwsp sense_p VSS 1.5f     ; 10 um
-Cwsn sense_n VSS 1.5f     ; 10 um
-Cwd1 drive1 VSS 0.75f     ; 5 um
-Cwd2 drive2 VSS 2.25f     ; 15 um
-Cwout OUT VSS 3f          ; 20 um to the cell edge
-Cwtap TAP VSS 1.5f        ; 10 um to the cell edge
+Cwref nref VSS 0.75f   ; 5 um
+Cwtail tail VSS 0.75f  ; 5 um
+Cwa a VSS 0.75f        ; 5 um
+Cwb b VSS 0.75f        ; 5 um
+Cwc c VSS 0.75f        ; 5 um
+Cwo o VSS 0.75f        ; 5 um
+Cwd drive VSS 2.25f    ; 15 um
+Cwout OUT VSS 3f       ; 20 um to the cell edge
+Cwtap TAP VSS 1.5f     ; 10 um to the cell edge
 
 .ends clkbuf

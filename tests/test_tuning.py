@@ -4,7 +4,15 @@ import numpy as np
 import pytest
 
 from alnyx.measure import MeasureError
-from alnyx.tuning import band_overlap_pct, band_ranges, coverage, gain_at, settled_frequency, supply_sensitivity
+from alnyx.tuning import (
+    band_overlap_pct,
+    band_ranges,
+    coverage,
+    delay_under_ripple,
+    gain_at,
+    settled_frequency,
+    supply_sensitivity,
+)
 
 POINTS = np.linspace(0.6, 1.3, 15)
 
@@ -137,3 +145,45 @@ def test_supply_sensitivity_of_a_known_deviation(deviation):
 def test_supply_sensitivity_needs_edges():
     with pytest.raises(MeasureError):
         supply_sensitivity(np.arange(5) * 2.5e-9, 10e6, 0.02)
+
+
+def buffered_edges(delay, slope, amplitude=0.02, ripple=10e6, phase=0.3, count=80):
+    """Ring edges at 400 MHz and buffer edges delayed by delay plus slope times the ripple."""
+    inputs = 5e-9 + np.arange(count) / 400e6
+    outputs = inputs + delay + slope * amplitude * np.sin(2 * np.pi * ripple * inputs + phase)
+    return inputs, outputs
+
+
+@pytest.mark.parametrize("delay, slope", [(200e-12, 150e-12), (440e-12, 750e-12), (300e-12, -300e-12)])
+def test_delay_under_ripple_of_a_known_buffer(delay, slope):
+    mean, deviation = delay_under_ripple(*buffered_edges(delay, slope), 10e6, 0.02)
+    assert mean == pytest.approx(delay, rel=1e-3)
+    assert deviation == pytest.approx(abs(slope), rel=1e-3)
+
+
+def test_delay_under_ripple_scales_with_the_ripple_amplitude():
+    inputs, outputs = buffered_edges(300e-12, 150e-12)
+    _, deviation = delay_under_ripple(inputs, outputs, 10e6, 0.04)
+    assert deviation == pytest.approx(75e-12, rel=1e-3)
+
+
+def test_delay_under_ripple_pairs_each_edge_with_its_own_output():
+    # Outputs that lead the next input by 100 ps still belong to the input before them
+    inputs, outputs = buffered_edges(2.4e-9, 0.0)
+    mean, deviation = delay_under_ripple(inputs, outputs, 10e6, 0.02)
+    assert mean == pytest.approx(2.4e-9, rel=1e-6)
+    assert deviation == pytest.approx(0.0, abs=1e-15)
+
+
+def test_delay_under_ripple_rejects_missing_or_garbled_edges():
+    inputs, outputs = buffered_edges(300e-12, 150e-12)
+    with pytest.raises(MeasureError):
+        delay_under_ripple(inputs, outputs[::2], 10e6, 0.02)
+    with pytest.raises(MeasureError):
+        delay_under_ripple(inputs[:10], outputs[:10], 10e6, 0.02)
+    with pytest.raises(MeasureError):
+        delay_under_ripple(inputs[::-1], outputs, 10e6, 0.02)
+    with pytest.raises(MeasureError):
+        delay_under_ripple(inputs, np.array([]), 10e6, 0.02)
+    with pytest.raises(MeasureError):
+        delay_under_ripple(inputs, outputs, 10e6, 0.0)

@@ -1,5 +1,5 @@
 * Behavioural clock buffer
-.subckt clkbuf INP INN OUT TAP VDD VSS couple=2.2 bias=45
+.subckt clkbuf INP INN OUT TAP VDD VSS
 Bo out_raw VSS V = V(VDD) * 0.5 * (1 + tanh((V(INP) - V(INN)) / 0.03))
 Ro out_raw OUT 300
 Bt tap_raw VSS V = V(VDD) * 0.5 * (1 + tanh((V(INP) - V(INN)) / 0.03))
