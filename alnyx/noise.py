@@ -549,8 +549,8 @@ def isf_run(corner, folder, band, vctrl, f_ring, kicks, charge, bias_points):
 
     Returns the kick positions, the phase shift per unit charge, the fitted
     period, the fit residual, the node voltages at bias_points positions of
-    an unkicked cycle, the S1P swing and level, and the wave of PH0's sensing
-    inverter before the first kick.
+    an unkicked cycle, the S1P swing and level, and the wave of PH0's input
+    pair load before the first kick.
     """
     period = 1.0 / f_ring
     width = period / 25
@@ -559,7 +559,7 @@ def isf_run(corner, folder, band, vctrl, f_ring, kicks, charge, bias_points):
     peak = 2 * charge / width
     pulses = " ".join(f"{t - width / 2:.6e} 0 {t:.6e} {peak:.6e} {t + width / 2:.6e} 0" for t in times)
     step = period / STEPS_PER_CYCLE
-    vectors = " ".join(f"v({node})" for node in NODES) + " v(xph0.sense_p)"
+    vectors = " ".join(f"v({node})" for node in NODES) + " v(xph0.b)"
     body = "\n".join(
         [
             ring_fixture(corner, band),
@@ -571,7 +571,7 @@ def isf_run(corner, folder, band, vctrl, f_ring, kicks, charge, bias_points):
     )
     control = f"tran {step:.6e} {stop:.6e} 0 {step:.6e}\nwrdata isf.txt {vectors}"
     cpu = run_deck(deck(corner, "Ring impulse sensitivity", body, control), folder, "isf", ["isf.txt"])
-    wave = read_table(Path(folder) / "isf.txt", required=[f"v({node})" for node in NODES] + ["v(xph0.sense_p)"])
+    wave = read_table(Path(folder) / "isf.txt", required=[f"v({node})" for node in NODES] + ["v(xph0.b)"])
     t = wave["time"]
 
     # Collect both edges of every stage
@@ -615,7 +615,7 @@ def isf_run(corner, folder, band, vctrl, f_ring, kicks, charge, bias_points):
         "voltages": voltages,
         "swing": swing,
         "common": common,
-        "sense": (t[settled], wave["v(xph0.sense_p)"][settled]),
+        "sense": (t[settled], wave["v(xph0.b)"][settled]),
         "lags": np.array(lags),
         "cpu": cpu,
     }
@@ -756,7 +756,7 @@ def receiver_noise(corner, folder, fin, common):
 
 
 def buffer_noise(corner, folder, common):
-    """Noise of one phase buffer's sensing inverter at its self-biased switching point.
+    """Noise of one phase buffer's input pair at its balanced point, taken at the pair's load on the INP side.
 
     The later stages switch on sharp edges and sit at a rail at the
     operating point, so only the sensing stage, which takes the slow ring
@@ -772,10 +772,10 @@ def buffer_noise(corner, folder, common):
             "Ctap0 tap0 0 9f",
         ]
     )
-    control = "\n".join([f"noise v(xph0.sense_p) vinp {NOISE_SWEEP}", "setplot noise1", "wrdata buffer_noise.txt onoise_spectrum", "op", "print v(xph0.sense_p)"])
+    control = "\n".join([f"noise v(xph0.b) vinp {NOISE_SWEEP}", "setplot noise1", "wrdata buffer_noise.txt onoise_spectrum", "op", "print v(xph0.b)"])
     cpu = run_deck(deck(corner, "Phase buffer noise", body, control, ".options sparse"), folder, "buffer_noise", ["buffer_noise.txt"])
     table = read_columns(Path(folder) / "buffer_noise.txt", "frequency")
-    level = read_printed(Path(folder) / "buffer_noise.log", "v(xph0.sense_p)")
+    level = read_printed(Path(folder) / "buffer_noise.log", "v(xph0.b)")
     return table["frequency"], table["onoise_spectrum"] ** 2, level, cpu
 
 

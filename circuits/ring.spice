@@ -115,6 +115,16 @@ XRTAIL TR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XRINJ TR VCMR XR VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ half of an injector
 XRSRC XR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of an injector source
 
+* Replica band bank
+* The replica carries one node's bank, switched by the same bits, so that the bank's pull on the loads
+* under a supply slope reaches VBN. Without it that pull set 11.5 MHz/V of the ring's supply figure at ff.
+XRCB0 REP RB0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ one unit, as on a ring node
+XRSB0 RB0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on a ring node
+XRCB1 REP RB1 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=4.55  $ two units
+XRSB1 RB1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ scaled with its cap
+XRCB2 REP RB2 sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55  $ four units
+XRSB2 RB2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ scaled with its cap
+
 * Replica amplifier bias
 XBNS PB NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NBIAS mirror, 20 uA
 XBPS PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VDD-referred gate for the fold sources

@@ -14,24 +14,29 @@ While the buffer was designed, the ripple run of the ring bench was rerun alone 
 
 ## Results
 
-Ring bench, schematic (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`).
+Ring bench, schematic (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`). The rows marked before are the AC-coupled self-biased buffer at commit bd19006 with the bench's new measurement. The rows marked after carry the input-pair buffer and the replica band bank of the note on ring supply sensitivity, which left the buffer figures within 1 ps and 4 ps/V of the runs without it.
 
 | corner | buffer | stage 1 to PH0 | delay slope | ring_supply | supply at PH0 | CPU |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | AC-coupled self-biased inverters (before) | 398.6 ps | 751.7 ps/V | 26.2 MHz/V | 39.0 MHz/V | 237 s |
-| ss | AC-coupled self-biased inverters (before) | 570.4 ps | 771.0 ps/V | 4.21 MHz/V | 26.1 MHz/V | 188 s |
-| ff | AC-coupled self-biased inverters (before) | 206.5 ps | 563.6 ps/V | 18.2 MHz/V | 30.3 MHz/V | 248 s |
-| tt | input pair and mirrors | 367.7 ps | 74.8 ps/V | 8.68 MHz/V | 11.6 MHz/V | 160 s |
-| ss | input pair and mirrors | 495.2 ps | 84.8 ps/V | 2.85 MHz/V | 6.17 MHz/V | 126 s |
+| tt | before | 398.6 ps | 751.7 ps/V | 26.2 MHz/V | 39.0 MHz/V | 237 s |
+| ss | before | 570.4 ps | 771.0 ps/V | 4.21 MHz/V | 26.1 MHz/V | 188 s |
+| ff | before | 206.5 ps | 563.6 ps/V | 18.2 MHz/V | 30.3 MHz/V | 248 s |
+| tt | after | 367.7 ps | 74.0 ps/V | 3.90 MHz/V | 5.10 MHz/V | 181 s |
+| ss | after | 495.2 ps | 84.4 ps/V | 2.84 MHz/V | 1.69 MHz/V | 159 s |
+| ff | after | 285.8 ps | 28.8 ps/V | 3.94 MHz/V | 5.23 MHz/V | 279 s |
 
-The other rows of the ring bench hold with the new buffer.
+The CPU seconds depend on the machine's load. The same ff run without the replica bank, which does the same simulations, took 206 s while fewer other runs shared the machine, so the three corners took 492 to 619 s together.
 
-| row | tt before / after | ss before / after |
-| --- | --- | --- |
-| input_range_low | 0.444 / 0.438 GHz | 0.444 / 0.303 GHz |
-| input_range_high | 4.54 / 4.44 GHz | 3.36 / 3.29 GHz |
-| band_overlap | 55.4 / 35.1% | 24.8 / 26.1% |
-| band_hold | 10.15 / 16.58% | 5.84 / 7.65% |
+The other rows of the ring bench hold.
+
+| row | tt before / after | ss before / after | ff before / after |
+| --- | --- | --- | --- |
+| input_range_low | 0.444 / 0.439 GHz | 0.444 / 0.304 GHz | 0.741 / 0.778 GHz |
+| input_range_high | 4.54 / 4.44 GHz | 3.36 / 3.29 GHz | 6.47 / 6.31 GHz |
+| band_overlap | 55.4 / 35.1% | 24.8 / 26.1% | 89.1 / 84.0% |
+| band_hold | 10.15 / 16.59% | 5.84 / 7.59% | 3.86 / 5.27% |
+
+The power bench at tt (`signoff sim signoff/alnyx.toml power --corner tt`) gives 9.04 mW against 10 (5.61 mW before), with the eight phase buffers on this cell and the receiver's replica on its own cell (see the note on the input-pair buffer's failures). In `tb_clkbuf` at tt the buffer takes 420.6 ps to OUT and 411.6 ps to TAP from a 0.85 V sine at 400 MHz, with 41.0% duty, 3.18 fF of input capacitance and 0.85 mW, against 375.8 ps, 51.0%, 3.88 fF and 0.35 mW before.
 
 ## Attempts
 

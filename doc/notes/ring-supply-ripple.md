@@ -209,14 +209,28 @@ In `tb_clkbuf` at tt (TAP into 26.8 fF) the buffer's delay to OUT rose from 376 
 
 The buffer is not adopted yet. It delays the phases by 66 ps more, its tail and loads change every tap edge that the stage-delay detector reads, and the sampler, model, lock-range and loop benches were not run with it. The differential bank showed that a change of the ring's loads can reverse that detector's slope, so those benches must pass with the buffer before it replaces the present one.
 
+## Differential phase buffer and the replica band bank
+
+The phase buffer is now an input pair with mirrors (see the note on the phase buffer's supply sensitivity). Its input pair is DC-coupled to the ring nodes and its drains sit on diodes from VDD, so the Miller term of the former buffer is gone. The ring bench then gave 8.68, 2.85 and 11.69 MHz/V at tt, ss and ff at stage 1 (commit 0e86cbc, schematic). Scratch ripple runs of the bench's deck split the ff figure into -3.0 MHz/V in phase and +11.5 MHz/V in quadrature, which is the bank's term described above. Returning the ring's wire capacitors to VDD instead of VSS moved it only to 11.39 MHz/V (+11.0 in quadrature), so those capacitors were left on VSS.
+
+The replica half-stage now carries one ring node's band bank, with the same capacitors and switches on the same bits. A bank that is on draws its capacitors' current under the supply slope through the loads, and the replica amplifier corrects VBN for it only if REP sees the same load. Scratch ripple runs of the bench's deck with the bank on REP gave these figures.
+
+| corner, band bits on VDD | no replica bank | half a node's bank | one node's bank |
+| --- | --- | --- | --- |
+| tt | 8.68 MHz/V | not run | 4.26 MHz/V (-4.3 in phase, +0.1 in quadrature) |
+| ss | 2.85 MHz/V | not run | 2.91 MHz/V (+1.2, -2.6) |
+| ff | 11.69 MHz/V (-3.0, +11.5) | 7.74 MHz/V (-3.2, +7.1) | 4.09 MHz/V (-3.3, +2.4) |
+
+The bank adds no DC current, so VBN, the bands and the gains are unchanged at their operating points. It slows the replica loop by up to seven units of capacitance on REP. The ripple runs and the ring bench's runs settled without ringing, but the loop's phase margin with the bank was not measured.
+
 ## Status
 
-The ring carries the single-ended bank and the present phase buffer. The ring bench gives these figures with the set band bits on the rippling supply (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic, clean-clone CI runs of commits bc94d3f and 5c2ca91).
+The ring carries the single-ended bank, the replica band bank and the input-pair phase buffers. The ring bench gives these figures with the set band bits on the rippling supply (`signoff sim signoff/alnyx.toml ring --corner tt|ss|ff`, schematic, the commit that adds the replica bank). `ring_supply` is met at every corner.
 
 | corner | band, VCTRL | stage 1 nodes | PH0 |
 | --- | --- | --- | --- |
-| tt | band 3, 0.8666 V | 26.2 MHz/V | 39.0 MHz/V |
-| ss | band 2, 0.7923 V | 4.2 MHz/V | 26.1 MHz/V |
-| ff | band 7, 0.8368 V | 18.2 MHz/V | 30.3 MHz/V |
+| tt | band 3, 0.8271 V | 3.90 MHz/V | 5.10 MHz/V |
+| ss | band 1, 0.8699 V | 2.84 MHz/V | 1.69 MHz/V |
+| ff | band 6, 0.8613 V | 3.94 MHz/V | 5.23 MHz/V |
 
-The ring misses 10 MHz/V at tt and ff. Both changes above meet or nearly meet the row on the ring bench, but each must first pass the sampler, model, lock-range and loop benches, because the stage-delay detector reads the ring's loads.
+The per-band survey at ss that the section on the differential bank asks for was not run with this ring, and neither were the sampler, lock-range and loop benches.
