@@ -14,7 +14,7 @@ The model bench's noise estimate took the buffer's noise and edge slope at `xph0
 
 ## Least swing in tb_clkbuf
 
-The least-swing case of `tb_clkbuf` (0.5 V at 300 MHz with its top at VDD, so a common mode of 1.55 V) does not toggle the input-pair buffer. The idle device's source then sits near the diode's level of about 0.9 V, which the 1.3 V low level of the input turns on. The case stays in the testbench as a listed miss. The ring itself never runs that high. Its low level is VCTRL, at most 1.1 V, and in the ring bench's survey and hold runs at every corner PH0 toggled wherever stage 1 oscillated (scratch check of the bench's waveforms, commit 0e86cbc). In a variant with 2 um diodes the standard-threshold pair cut the least-swing delay from 886 to 644 ps against the low-threshold pair, but 2 um diodes raised the delay slope at ss to -243 ps/V, so the adopted buffer keeps 1 um diodes and misses this case.
+The least-swing case of `tb_clkbuf` (0.5 V at 300 MHz with its top at VDD, so a common mode of 1.55 V) does not toggle the input-pair buffer at tt or ff, and at ss it toggles with 1055 ps of delay and 17% duty. The idle device's source then sits near the diode's level of about 0.9 V, which the 1.3 V low level of the input turns on. The case stays in the testbench as a listed miss. The ring itself never runs that high. Its low level is VCTRL, at most 1.1 V, and in the ring bench's survey and hold runs at every corner PH0 toggled wherever stage 1 oscillated (scratch check of the bench's waveforms, commit 0e86cbc). In a variant with 2 um diodes the standard-threshold pair cut the least-swing delay from 886 to 644 ps against the low-threshold pair, but 2 um diodes raised the delay slope at ss to -243 ps/V, so the adopted buffer keeps 1 um diodes and misses this case.
 
 ## Stage-delay detector out of its trim range
 
