@@ -20,7 +20,7 @@ Xph6 s3n s3p PH6 tap6 VDD VSS clkbuf
 Xph7 s4n s4p PH7 tap7 VDD VSS clkbuf
 
 * replica of the clock path on the receiver output
-Xrep rxp rxn repout reptap VDD VSS clkbuf couple=5 bias=11
+Xrep rxp rxn repout reptap VDD VSS repbuf
 
 * injection phase detector on the stage 1 and stage 2 blend, clocked by the receiver and enabled from PH1
 Xtrack s1p s1n s2p s2n rxp rxn vbn tap1 VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 SAMPLE sampleb VDD VSS ipd
