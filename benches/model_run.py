@@ -24,11 +24,7 @@ def plain_corner(args, folder):
     header = folder / "header.spice"
     header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {args.lib}\n.temp {args.temp:g}\n")
     netlist = folder / "cells.spice"
-<<<<<<< HEAD
-    cells = ["cml_rx", "ring", "clkbuf", "bbpd", "ipd", "charge_pump", "div8"]
-=======
-    cells = ["cml_rx", "ring", "clkbuf", "repbuf", "bbpd", "charge_pump", "div8"]
->>>>>>> buf
+    cells = ["cml_rx", "ring", "clkbuf", "bbpd", "ipd", "charge_pump", "div8", "repbuf"]
     netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in cells))
     return Corner(name=args.name or args.lib, header=header.resolve(), netlist=netlist.resolve(),
                   vdd=args.vdd, temp=args.temp)
