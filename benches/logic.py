@@ -4,7 +4,9 @@
 import argparse
 import json
 import os
+import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +18,7 @@ from reset import run_reset  # noqa: E402
 
 SOURCES = sorted((ROOT / "logic").glob("*.sv"))
 TESTS = ROOT / "tests" / "logic"
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 def child_cpu_s():
@@ -38,6 +41,34 @@ def read_checks(path):
         if not item["passed"]:
             failed.append(item)
     return cases, failed, total
+
+
+def parse_area(text):
+    """Mapped cell area and flip-flop count of alnyx_ctrl from a Yosys stat log."""
+    areas = re.findall(r"Chip area for module '\\alnyx_ctrl': ([0-9.]+)$", text, re.M)
+    if len(areas) != 1:
+        raise RuntimeError(f"expected one chip area of alnyx_ctrl in the Yosys log, saw {len(areas)}")
+    flops = re.findall(r"^\s+(\d+)\s+[0-9.eE+]+\s+sky130_fd_sc_hd__(?:df|edf)\w+$", text, re.M)
+    if not flops:
+        raise RuntimeError("no flip-flop in the Yosys log")
+    return float(areas[0]), sum(int(count) for count in flops)
+
+
+def map_area(folder):
+    """Map the logic to the kit's high-density cells at tt, as make -C logic area does."""
+    liberty = Path(os.environ.get("PDK_ROOT", "")) / LIBERTY
+    if not liberty.exists():
+        raise RuntimeError(f"Liberty file missing: {liberty}")
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "area.log"
+    script = (f"read_slang {' '.join(map(str, SOURCES))} --top alnyx_ctrl; synth -flatten -top alnyx_ctrl; "
+              f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; opt_clean; stat -liberty {liberty}")
+    print("logic: mapping to sky130_fd_sc_hd at tt", flush=True)
+    run = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script], capture_output=True, text=True,
+                         env={**os.environ, "TMPDIR": "/tmp"})
+    if run.returncode != 0:
+        raise RuntimeError("yosys failed:\n" + run.stderr[-2000:])
+    return parse_area(log.read_text())
 
 
 def run_bench(folder, cases):
@@ -75,7 +106,7 @@ def run_bench(folder, cases):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", nargs="?", choices=["all", "bench", "reset"], default="all")
+    parser.add_argument("part", nargs="?", choices=["all", "bench", "reset", "area"], default="all")
     parser.add_argument("--cases", default="", help="comma-separated prefixes of the cases to run")
     parser.add_argument("--folder", default=str(ROOT / "build" / "logic_bench"))
     args = parser.parse_args()
@@ -84,6 +115,10 @@ def main():
     try:
         if args.part in ("all", "reset"):
             print(f"reset_unknown = {run_reset(folder / 'reset')}", flush=True)
+        if args.part in ("all", "area"):
+            area, flops = map_area(folder / "area")
+            print(f"flip_flops = {flops}")
+            print(f"area_um2 = {area:.1f}", flush=True)
         if args.part in ("all", "bench"):
             failures, cases = run_bench(folder, args.cases)
             for case, count in sorted(cases.items()):

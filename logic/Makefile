@@ -1,7 +1,7 @@
 # Alnyx control logic
 
 TOP     := alnyx_ctrl
-SOURCES := $(addprefix $(CURDIR)/,alnyx_sync.sv alnyx_reset_sync.sv alnyx_ring_counter.sv alnyx_slip.sv \
+SOURCES := $(addprefix $(CURDIR)/,alnyx_sync.sv alnyx_reset_sync.sv alnyx_presence.sv alnyx_ring_counter.sv alnyx_slip.sv \
 	alnyx_lock_detect.sv alnyx_loss.sv alnyx_centring.sv alnyx_pump.sv alnyx_band_search.sv \
 	alnyx_regs.sv alnyx_sequencer.sv alnyx_ctrl.sv)
 BUILD   := $(CURDIR)/../build/logic

@@ -7,12 +7,11 @@ module alnyx_centring (
   input  logic        lost,
   input  logic [15:0] limit,
   input  logic        sample,
-  input  logic        slip_up,
-  input  logic        slip_down,
-  input  logic        jump,
-  input  logic        wander,
-  output logic        slip_clear,
-  output logic        slip_rebase,
+  input  logic        slip,
+  input  logic [1:0]  flagged,
+  output logic        walking,
+  output logic        learn,
+  output logic        tap,
   output logic        force_pump,
   output logic        fdir,
   output logic        hold,
@@ -37,46 +36,21 @@ module alnyx_centring (
   logic [15:0] packets;
   logic [6:0]  cycle;
   logic [6:0]  ones;
-  logic        first_up;
   logic        low_decision;
   logic [7:0]  code_low;
   logic [7:0]  code_high;
-  logic [5:0]  clean;
-  logic        steady;
-  logic        settled;
-  logic        accept;
+  logic [1:0]  moved;
   logic        reading_done;
   logic        decision;
 
-  // Read the sampler over 64 divided cycles after 8 to settle
-  assign reading_done = cycle == 7'd71;
-
-  // Accept a slip as a lock edge only once the ring has held lock for 32 cycles, so a ring slipping at the
-  // start is walked through. The jumps of the slip itself must not disarm it.
-  assign steady = clean == 6'd32;
-  assign accept = steady || settled;
-
-  // Count the next turn from where the ring has settled in lock, not from where it last slipped
-  assign slip_rebase = clean == 6'd31;
-
-  always_ff @(posedge divclk or negedge rst_n) begin
-    if (!rst_n) begin
-      clean   <= 6'd0;
-      settled <= 1'b0;
-    end else if (!start || lost || slip_clear) begin
-      clean   <= 6'd0;
-      settled <= 1'b0;
-    end else begin
-      if (slip_up || slip_down || jump || wander) clean <= 6'd0;
-      else if (!steady) clean <= clean + 6'd1;
-      if (state == UP && (slip_up || slip_down) && accept) settled <= 1'b0;
-      else if (steady) settled <= 1'b1;
-    end
-  end
-  assign decision     = (ones + {6'd0, sample}) >= 7'd32;
-
+  assign walking = state == SETTLE || state == UP || state == DOWN;
+  assign learn   = state == IDLE || state == SETTLE;
   assign done    = state == FINISHED;
   assign fail    = state == FAILED;
+
+  // Discard the first 64 divided cycles after a code step (over 1 us in lock), then read 64
+  assign reading_done = cycle == 7'd127;
+  assign decision     = (ones + {6'd0, sample}) >= 7'd32;
 
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -84,16 +58,16 @@ module alnyx_centring (
       packets      <= 16'd0;
       cycle        <= 7'd0;
       ones         <= 7'd0;
-      first_up     <= 1'b0;
       low_decision <= 1'b0;
       code_low     <= 8'd0;
       code_high    <= 8'd0;
+      moved        <= 2'b00;
+      tap          <= 1'b0;
       trim         <= 8'h80;
       edges        <= 16'd0;
       force_pump   <= 1'b0;
       fdir         <= 1'b0;
       hold         <= 1'b1;
-      slip_clear   <= 1'b1;
     end else if (!start || lost) begin
       state      <= IDLE;
       packets    <= 16'd0;
@@ -102,16 +76,18 @@ module alnyx_centring (
       force_pump <= 1'b0;
       fdir       <= 1'b0;
       hold       <= 1'b1;
-      slip_clear <= 1'b1;
     end else begin
-      slip_clear <= 1'b0;
+      // Mark a tap that leaves its reference alone, before the other confirms a slip
+      if ((state == UP || state == DOWN) && !slip && flagged != 2'b00 && flagged != 2'b11)
+        moved <= moved | flagged;
+
       case (state)
         // Let the ring pull in with the pump held
         IDLE: begin
-          state      <= SETTLE;
-          cycle      <= 7'd0;
-          hold       <= 1'b1;
-          slip_clear <= 1'b1;
+          state <= SETTLE;
+          cycle <= 7'd0;
+          moved <= 2'b00;
+          hold  <= 1'b1;
         end
 
         SETTLE: begin
@@ -122,32 +98,31 @@ module alnyx_centring (
             force_pump <= 1'b1;
             fdir       <= 1'b1;
             hold       <= 1'b0;
-            slip_clear <= 1'b1;
           end
         end
 
         // Walk VCTRL up, a packet a cycle, to the first slip
         UP: begin
           packets <= packets + 16'd1;
-          if ((slip_up || slip_down) && accept) begin
-            state    <= DOWN;
-            first_up <= slip_up;
-            packets  <= 16'd0;
-            fdir     <= 1'b0;
+          if (slip) begin
+            state   <= DOWN;
+            packets <= 16'd0;
+            fdir    <= 1'b0;
           end else if (packets >= limit) begin
             state <= FAILED;
             hold  <= 1'b1;
           end
         end
 
-        // Walk down to a slip the other way, counting packets
+        // Walk down to the other edge, counting packets
         DOWN: begin
           packets <= packets + 16'd1;
-          if (((first_up && slip_down) || (!first_up && slip_up)) && accept) begin
+          if (slip) begin
             state   <= MIDPOINT;
             edges   <= packets + 16'd1;
             packets <= (packets + 16'd1) >> 1;
             fdir    <= 1'b1;
+            tap     <= moved[0] && !moved[1];
           end else if (packets >= limit) begin
             state <= FAILED;
             hold  <= 1'b1;
@@ -171,21 +146,19 @@ module alnyx_centring (
         // Read both ends of the trim range
         TRIM_LOW: begin
           cycle <= cycle + 7'd1;
-          if (cycle >= 7'd8) ones <= ones + {6'd0, sample};
+          if (cycle[6]) ones <= ones + {6'd0, sample};
           if (reading_done) begin
             low_decision <= decision;
             state        <= TRIM_HIGH;
             trim         <= 8'hff;
-            cycle        <= 7'd0;
             ones         <= 7'd0;
           end
         end
 
         TRIM_HIGH: begin
           cycle <= cycle + 7'd1;
-          if (cycle >= 7'd8) ones <= ones + {6'd0, sample};
+          if (cycle[6]) ones <= ones + {6'd0, sample};
           if (reading_done) begin
-            cycle     <= 7'd0;
             ones      <= 7'd0;
             code_low  <= 8'h00;
             code_high <= 8'hff;
@@ -202,10 +175,9 @@ module alnyx_centring (
         // Bisect for the first code whose decision differs from code 0
         TRIM_MID: begin
           cycle <= cycle + 7'd1;
-          if (cycle >= 7'd8) ones <= ones + {6'd0, sample};
+          if (cycle[6]) ones <= ones + {6'd0, sample};
           if (reading_done) begin
-            cycle <= 7'd0;
-            ones  <= 7'd0;
+            ones <= 7'd0;
             if (decision == low_decision) begin
               code_low <= trim;
               if (code_high - trim <= 8'd1) begin

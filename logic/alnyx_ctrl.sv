@@ -5,9 +5,9 @@ module alnyx_ctrl (
   input  logic       RST_N,
   input  logic       DIVCLK,
   input  logic       SAMPLE,
-  input  logic       PRESENT_A,
-  input  logic       PRESENT_B,
-  input  logic       QUARTER,
+  input  logic       PRESCK,
+  input  logic [1:0] SLIPA,
+  input  logic [1:0] SLIPB,
   input  logic       PSEL,
   input  logic       PENABLE,
   input  logic       PWRITE,
@@ -97,12 +97,13 @@ module alnyx_ctrl (
   logic        ring_busy;
   logic [15:0] ring_count;
   logic        burst_acknowledge;
-  logic        slip_clear;
-  logic        slip_rebase;
-  logic        slip_up;
-  logic        slip_down;
-  logic        jump;
-  logic        wander;
+  logic        walking;
+  logic        centre_learn;
+  logic        tap;
+  logic        slip;
+  logic        slip_armed;
+  logic [1:0]  slip_flagged;
+  logic        unclean;
   logic        centre_force;
   logic        centre_fdir;
   logic        centre_hold;
@@ -112,26 +113,32 @@ module alnyx_ctrl (
   logic        lock_enable_div;
   logic        centring_start_div;
 
-  // Capture the sampler outputs in one flop each. They come from latches clocked by the same ring as DIVCLK,
-  // so they need no synchroniser.
+  // Capture the tracking sampler in one flop. It comes from a latch clocked by the same ring as DIVCLK, so it
+  // needs no synchroniser.
   logic sample_q;
-  logic present_a_q;
-  logic present_b_q;
-  logic quarter_q;
 
   always_ff @(posedge DIVCLK or negedge div_rst_n) begin
-    if (!div_rst_n) begin
-      sample_q    <= 1'b0;
-      present_a_q <= 1'b0;
-      present_b_q <= 1'b0;
-      quarter_q   <= 1'b0;
-    end else begin
-      sample_q    <= SAMPLE;
-      present_a_q <= PRESENT_A;
-      present_b_q <= PRESENT_B;
-      quarter_q   <= QUARTER;
-    end
+    if (!div_rst_n) sample_q <= 1'b0;
+    else sample_q <= SAMPLE;
   end
+
+  // Synchronise the Gray counts, which change just after a ring edge
+  logic [1:0] slip_a;
+  logic [1:0] slip_b;
+
+  alnyx_sync #(.WIDTH(4)) u_gray_sync (
+    .clk  (DIVCLK),
+    .rst_n(div_rst_n),
+    .d    ({SLIPA, SLIPB}),
+    .q    ({slip_a, slip_b})
+  );
+
+  alnyx_presence u_presence (
+    .clk    (REFCLK),
+    .rst_n  (ref_rst_n),
+    .presck (PRESCK),
+    .present(present_ref)
+  );
 
   alnyx_regs u_regs (
     .clk        (REFCLK),
@@ -167,11 +174,11 @@ module alnyx_ctrl (
     .toggles_min(toggles_min)
   );
 
-  alnyx_sync #(.WIDTH(5)) u_status_sync (
+  alnyx_sync #(.WIDTH(4)) u_status_sync (
     .clk  (REFCLK),
     .rst_n(ref_rst_n),
-    .d    ({present_div, lost_div, locked_div, centring_done_div, centring_fail_div}),
-    .q    ({present_ref, lost_ref, locked_ref, centring_done_ref, centring_fail_ref})
+    .d    ({lost_div, locked_div, centring_done_div, centring_fail_div}),
+    .q    ({lost_ref, locked_ref, centring_done_ref, centring_fail_ref})
   );
 
   alnyx_sequencer u_sequencer (
@@ -241,11 +248,11 @@ module alnyx_ctrl (
   assign PRESET = preset_q;
 
   // Divided domain
-  alnyx_sync #(.WIDTH(3)) u_control_sync (
+  alnyx_sync #(.WIDTH(4)) u_control_sync (
     .clk  (DIVCLK),
     .rst_n(div_rst_n),
-    .d    ({armed, lock_enable, centring_start}),
-    .q    ({armed_div, lock_enable_div, centring_start_div})
+    .d    ({armed, lock_enable, centring_start, present_ref}),
+    .q    ({armed_div, lock_enable_div, centring_start_div, present_div})
   );
 
   alnyx_ring_counter u_ring_counter (
@@ -257,25 +264,25 @@ module alnyx_ctrl (
   );
 
   alnyx_loss u_loss (
-    .divclk   (DIVCLK),
-    .rst_n    (div_rst_n),
-    .armed    (armed_div),
-    .present_a(present_a_q),
-    .present_b(present_b_q),
-    .present  (present_div),
-    .lost     (lost_div)
+    .divclk (DIVCLK),
+    .rst_n  (div_rst_n),
+    .armed  (armed_div),
+    .present(present_div),
+    .lost   (lost_div)
   );
 
+  // Take the slip reference afresh at each edge of the walk, at hand-over and when a lost clock returns
   alnyx_slip u_slip (
-    .divclk   (DIVCLK),
-    .rst_n    (div_rst_n),
-    .clear    ((slip_clear || slip_rebase) && !lock_enable_div),
-    .present_a(present_a_q),
-    .quarter  (quarter_q),
-    .slip_up  (slip_up),
-    .slip_down(slip_down),
-    .jump     (jump),
-    .wander   (wander)
+    .divclk (DIVCLK),
+    .rst_n  (div_rst_n),
+    .learn  (lost_div || (walking ? centre_learn : !lock_enable_div)),
+    .use_tap(walking ? 2'b11 : {tap, !tap}),
+    .slip_a (slip_a),
+    .slip_b (slip_b),
+    .armed  (slip_armed),
+    .flagged(slip_flagged),
+    .unclean(unclean),
+    .slip   (slip)
   );
 
   alnyx_lock_detect u_lock_detect (
@@ -283,9 +290,9 @@ module alnyx_ctrl (
     .rst_n      (div_rst_n),
     .enable     (lock_enable_div && !lost_div),
     .sample     (sample_q),
-    .slip       (slip_up || slip_down),
-    .jump       (jump),
-    .wander     (wander),
+    .slip       (slip),
+    .unclean    (unclean),
+    .armed      (slip_armed),
     .toggles_min(toggles_min),
     .locked     (locked_div)
   );
@@ -297,12 +304,11 @@ module alnyx_ctrl (
     .lost      (lost_div),
     .limit     (limit),
     .sample    (sample_q),
-    .slip_up   (slip_up),
-    .slip_down (slip_down),
-    .jump      (jump),
-    .wander    (wander),
-    .slip_clear(slip_clear),
-    .slip_rebase(slip_rebase),
+    .slip      (slip),
+    .flagged   (slip_flagged),
+    .walking   (walking),
+    .learn     (centre_learn),
+    .tap       (tap),
     .force_pump(centre_force),
     .fdir      (centre_fdir),
     .hold      (centre_hold),

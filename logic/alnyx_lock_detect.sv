@@ -6,8 +6,8 @@ module alnyx_lock_detect (
   input  logic       enable,
   input  logic       sample,
   input  logic       slip,
-  input  logic       jump,
-  input  logic       wander,
+  input  logic       unclean,
+  input  logic       armed,
   input  logic [6:0] toggles_min,
   output logic       locked
 );
@@ -39,14 +39,14 @@ module alnyx_lock_detect (
     end else begin
       previous <= sample;
       started  <= 1'b1;
-      if (slip || jump || wander) begin
+      if (slip || unclean) begin
         cycle   <= 6'd0;
         toggles <= 7'd0;
         locked  <= 1'b0;
       end else if (cycle == 6'd63) begin
         cycle   <= 6'd0;
         toggles <= 7'd0;
-        locked  <= toggles_next >= toggles_min;
+        locked  <= armed && toggles_next >= toggles_min;
       end else begin
         cycle   <= cycle + 6'd1;
         toggles <= toggles_next;

@@ -4,42 +4,23 @@ module alnyx_loss (
   input  logic divclk,
   input  logic rst_n,
   input  logic armed,
-  input  logic present_a,
-  input  logic present_b,
-  output logic present,
+  input  logic present,
   output logic lost
 );
 
-  logic [3:0] absent_cycles;
-  logic [1:0] present_cycles;
+  logic [2:0] absent_cycles;
 
-  // Count absent and present divided cycles
+  // Assert LOST after eight divided cycles without the clock, and clear it when the clock is back
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
-      absent_cycles  <= 4'd0;
-      present_cycles <= 2'd0;
-      present        <= 1'b0;
-      lost           <= 1'b0;
+      absent_cycles <= 3'd0;
+      lost          <= 1'b0;
+    end else if (present || !armed) begin
+      absent_cycles <= 3'd0;
+      lost          <= 1'b0;
     end else begin
-      if (present_a ^ present_b) begin
-        absent_cycles <= 4'd0;
-        if (present_cycles != 2'd3) present_cycles <= present_cycles + 2'd1;
-      end else begin
-        present_cycles <= 2'd0;
-        if (absent_cycles != 4'd8) absent_cycles <= absent_cycles + 4'd1;
-      end
-
-      // Declare the clock present after four cycles, and lost after eight without it
-      if (present_a ^ present_b) begin
-        if (present_cycles == 2'd3) begin
-          present <= 1'b1;
-          lost    <= 1'b0;
-        end
-      end else begin
-        present <= 1'b0;
-        if (absent_cycles >= 4'd7 && armed) lost <= 1'b1;
-      end
-      if (!armed) lost <= 1'b0;
+      absent_cycles <= absent_cycles + 3'd1;
+      if (absent_cycles == 3'd7) lost <= 1'b1;
     end
   end
 

@@ -261,8 +261,10 @@ module alnyx_sequencer (
             end
           end
 
+          // Rerun the fine step and the centring after a long loss
           TRACK_REFINE: begin
-            inj_en <= 1'b0;
+            inj_en  <= 1'b0;
+            centred <= 1'b0;
             if (band_idle && !band_request) begin
               band_request <= 1'b1;
               band_command <= COMMAND_FINE;

@@ -1,106 +1,67 @@
-// Gray phase count and slip detector
+// Slip detector on the sampled Gray counts
 
 module alnyx_slip (
-  input  logic divclk,
-  input  logic rst_n,
-  input  logic clear,
-  input  logic present_a,
-  input  logic quarter,
-  output logic slip_up,
-  output logic slip_down,
-  output logic jump,
-  output logic wander
+  input  logic       divclk,
+  input  logic       rst_n,
+  input  logic       learn,
+  input  logic [1:0] use_tap,
+  input  logic [1:0] slip_a,
+  input  logic [1:0] slip_b,
+  output logic       armed,
+  output logic [1:0] flagged,
+  output logic       unclean,
+  output logic       slip
 );
 
-  logic [1:0] position;
-  logic [1:0] previous;
-  logic [1:0] older;
-  logic       history;
-  logic [1:0] delta;
-  logic       valid;
-  logic       last_up;
-  logic [2:0] rise;
-  logic [2:0] fall;
-  logic [2:0] step_up;
-  logic [2:0] step_down;
-  logic [3:0] rise_next;
-  logic [3:0] fall_next;
+  logic [3:0] seen_a;
+  logic [3:0] seen_b;
+  logic [3:0] state_a;
+  logic [3:0] state_b;
+  logic [3:0] grown_a;
+  logic [3:0] grown_b;
+  logic [4:0] clean;
+  logic [1:0] outside;
+  logic [1:0] outside_q;
+  logic [1:0] flagged_next;
 
-  // Decode the Gray pair 00, 01, 11, 10 into a quarter-period position
-  assign position = {present_a, present_a ^ quarter};
-  assign delta    = position - previous;
+  // Decode each Gray pair 00, 01, 11, 10 into a one-hot position around the count
+  assign state_a = 4'b0001 << {slip_a[1], ^slip_a};
+  assign state_b = 4'b0001 << {slip_b[1], ^slip_b};
+  assign grown_a = seen_a | state_a;
+  assign grown_b = seen_b | state_b;
 
-  // Count a jump of two quarters in the direction of the last step
-  always_comb begin
-    step_up   = 3'd0;
-    step_down = 3'd0;
-    if (valid) begin
-      case (delta)
-        2'd1: step_up = 3'd1;
-        2'd3: step_down = 3'd1;
-        2'd2: begin
-          if (last_up) step_up = 3'd2;
-          else step_down = 3'd2;
-        end
-        default: ;
-      endcase
-    end
-    rise_next = {1'b0, rise} + {1'b0, step_up};
-    fall_next = {1'b0, fall} + {1'b0, step_down};
-    if (step_up != 3'd0)
-      fall_next = (fall > step_up) ? {1'b0, fall - step_up} : 4'd0;
-    if (step_down != 3'd0)
-      rise_next = (rise > step_down) ? {1'b0, rise - step_down} : 4'd0;
-  end
+  // A locked ring shows at most two adjacent positions, so opposite positions make the reference unclean
+  assign unclean = !armed && ((use_tap[0] && ((grown_a[0] && grown_a[2]) || (grown_a[1] && grown_a[3])))
+                           || (use_tap[1] && ((grown_b[0] && grown_b[2]) || (grown_b[1] && grown_b[3]))));
 
-  // Track the rise above the running minimum and the fall below the running maximum
+  assign outside      = {(seen_b & state_b) == 4'd0, (seen_a & state_a) == 4'd0} & use_tap;
+  assign flagged_next = flagged | (outside & outside_q);
+  assign slip         = armed && (flagged_next | ~use_tap) == 2'b11;
+
+  // Learn the reference over 32 clean cycles, then flag a tap seen outside it twice in a row
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
-      previous  <= 2'd0;
-      older     <= 2'd0;
-      history   <= 1'b0;
-      wander    <= 1'b0;
-      valid     <= 1'b0;
-      last_up   <= 1'b1;
-      rise      <= 3'd0;
-      fall      <= 3'd0;
-      slip_up   <= 1'b0;
-      slip_down <= 1'b0;
-      jump      <= 1'b0;
-    end else if (clear) begin
-      previous  <= position;
-      older     <= position;
-      history   <= 1'b0;
-      wander    <= 1'b0;
-      valid     <= 1'b1;
-      rise      <= 3'd0;
-      fall      <= 3'd0;
-      slip_up   <= 1'b0;
-      slip_down <= 1'b0;
-      jump      <= 1'b0;
+      seen_a    <= 4'd0;
+      seen_b    <= 4'd0;
+      clean     <= 5'd0;
+      armed     <= 1'b0;
+      outside_q <= 2'b00;
+      flagged   <= 2'b00;
+    end else if (learn || slip || unclean) begin
+      seen_a    <= state_a;
+      seen_b    <= state_b;
+      clean     <= 5'd0;
+      armed     <= 1'b0;
+      outside_q <= 2'b00;
+      flagged   <= 2'b00;
+    end else if (!armed) begin
+      seen_a <= grown_a;
+      seen_b <= grown_b;
+      clean  <= clean + 5'd1;
+      armed  <= clean == 5'd31;
     end else begin
-      previous <= position;
-      older    <= previous;
-      history  <= valid;
-      valid    <= 1'b1;
-      jump     <= valid && delta == 2'd2;
-
-      // Flag three different quarters in three cycles, which a ring in lock never shows, because the fast
-      // part of a slip can move more than two quarters in one divided cycle and alias into a step back
-      wander <= history && position != previous && previous != older && position != older;
-      if (step_up != 3'd0) last_up <= 1'b1;
-      if (step_down != 3'd0) last_up <= 1'b0;
-
-      // Flag a full turn one way and restart from here
-      slip_up   <= rise_next >= 4'd4;
-      slip_down <= fall_next >= 4'd4;
-      if (rise_next >= 4'd4 || fall_next >= 4'd4) begin
-        rise <= 3'd0;
-        fall <= 3'd0;
-      end else begin
-        rise <= rise_next[2:0];
-        fall <= fall_next[2:0];
-      end
+      outside_q <= outside;
+      flagged   <= flagged_next;
     end
   end
 

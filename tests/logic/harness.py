@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import math
 import os
 from pathlib import Path
 
@@ -9,6 +10,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Event, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
+
+import numpy as np
 
 from alnyx.model import Parameters, Plant
 
@@ -18,6 +21,7 @@ RESULTS = Path(os.environ.get("ALNYX_LOGIC_RESULTS", ROOT / "build" / "logic_ben
 
 REFCLK_NS = 10.0
 DEFAULT_LIMIT = 4096
+PRESCK_RATIO = 64
 
 # Sequencer and centring states, as coded in the logic
 SEQUENCER = {name: code for code, name in enumerate(
@@ -67,6 +71,8 @@ class Cycle:
     sample: int
     vctrl: float
     gray: tuple
+    turns: int
+    slip_flag: bool
 
 
 class Checks:
@@ -93,13 +99,37 @@ class Checks:
         return [item for item in self.items if not item["passed"]]
 
 
-class Harness:
-    """Drives REFCLK, DIVCLK and the sampler outputs, and applies the logic's codes to the plant."""
+def gray(position):
+    position %= 4
+    return position ^ (position >> 1)
 
-    def __init__(self, dut, params, fin_hz=1.6e9, seed=1):
+
+class Harness:
+    """Drives REFCLK, DIVCLK, PRESCK and the sampler outputs, and applies the logic's codes to the plant.
+
+    The Gray counts count input cycles, so tap A reads the state floor((phi - gray_phase_deg) / 360), where phi
+    is the plant's injection phase unwrapped by its turns, and tap B samples half an input period later. The
+    count stands still while the clock is absent, and relock_position sets how many input cycles it has gained
+    on the ring when the clock returns.
+    """
+
+    def __init__(self, dut, params, fin_hz=1.6e9, seed=1, refclk_ps=None):
         self.dut = dut
         self.params = params
         self.plant = Plant(params, fin_hz=fin_hz, seed=seed)
+        self.refclk_ps = round(REFCLK_NS * 1000) if refclk_ps is None else refclk_ps
+        self.gray_phase_deg = 180.0
+        self.gray_drift_deg = 0.0
+        self.relock_position = 0
+        self.sample_forced = None
+        self.last_trim = None
+        self.trim_step_s = 0.0
+        self.turns = 0
+        self.gray_shift = 0
+        self.turns_at_loss = None
+        self.gray_state = (0, 0)
+        self.gray_random = np.random.default_rng(seed + 100)
+        self.presck_task = None
         self.history = []
         self.keep_history = True
         self.cycles = 0
@@ -114,14 +144,14 @@ class Harness:
 
     async def start(self, clock=True):
         dut = self.dut
-        for name in ["SAMPLE", "PRESENT_A", "PRESENT_B", "QUARTER", "PSEL", "PENABLE", "PWRITE", "PADDR",
-                     "PWDATA", "DIVCLK"]:
+        for name in ["SAMPLE", "PRESCK", "SLIPA", "SLIPB", "PSEL", "PENABLE", "PWRITE", "PADDR", "PWDATA", "DIVCLK"]:
             getattr(dut, name).value = 0
         dut.RST_N.value = 0
         if clock:
-            cocotb.start_soon(Clock(dut.REFCLK, REFCLK_NS, unit="ns").start())
+            cocotb.start_soon(Clock(dut.REFCLK, self.refclk_ps, unit="ps").start())
         self.edge_time_ps = float(get_sim_time("ps"))
         self.divided_task = cocotb.start_soon(self._divided_domain())
+        self.presck_task = cocotb.start_soon(self._presck())
         await Timer(200, unit="ns")
         await RisingEdge(dut.REFCLK)
         dut.RST_N.value = 1
@@ -149,6 +179,10 @@ class Harness:
             controls = self._controls()
             status = (bool(dut.LOCKED.value), bool(dut.LOST.value), bool(dut.CAL_FAIL.value),
                       int(dut.u_sequencer.state.value), int(dut.u_centring.state.value))
+            slip_flag = bool(dut.u_slip.slip.value)
+            if controls["trim"] != self.last_trim:
+                self.last_trim = controls["trim"]
+                self.trim_step_s = self.edge_time_ps * 1e-12
 
             # Skip a stretch of held, unclocked time in blocks of the plant
             quiet = controls["hold"] and not controls["force"] and not plant.clock_present
@@ -168,11 +202,13 @@ class Harness:
             step = plant.divided_cycle(**controls)
             self.cycles += 1
             edge = step.running
+            self.turns += step.slipped
+            self._sample_gray(step)
+            sample = step.sample if self.sample_forced is None else self.sample_forced(self, step)
             cycle = Cycle(self.edge_time_ps * 1e-12, controls["band"], controls["inj_en"], controls["hold"],
                           controls["force"], controls["fdir"], controls["preset"], controls["trim"],
                           controls["icp"], *status, step.locked, step.slipped, step.free_hz, step.phase_deg,
-                          bool(step.present_a ^ step.present_b), step.sample, step.vctrl,
-                          (step.present_a, step.quarter))
+                          plant.clock_present, sample, step.vctrl, self.gray_state, self.turns, slip_flag)
             if self.keep_history:
                 self.history.append(cycle)
             for watcher in list(self.watchers):
@@ -183,12 +219,42 @@ class Harness:
             await self._until(self.edge_time_ps + half_ps)
             # A stopped ring gives no edge, so DIVCLK stays low through the stall
             dut.DIVCLK.value = 0
-            dut.SAMPLE.value = step.sample
-            dut.PRESENT_A.value = step.present_a
-            dut.PRESENT_B.value = step.present_b
-            dut.QUARTER.value = step.quarter
+            dut.SAMPLE.value = sample
+            dut.SLIPA.value = gray(self.gray_state[0])
+            dut.SLIPB.value = gray(self.gray_state[1])
             await self._until(self.edge_time_ps + 2.0 * half_ps)
             self.edge_time_ps += 2.0 * half_ps
+
+    def _sample_gray(self, step):
+        """Positions of the two taps' Gray counts, frozen while the clock is absent."""
+        plant = self.plant
+        if not (plant.clock_present and plant.vin_pp > 0):
+            if self.turns_at_loss is None:
+                self.turns_at_loss = self.turns
+            return
+        if self.turns_at_loss is not None:
+            # The count resumes where it stopped, while the ring has drifted through whole turns
+            self.gray_shift += self.turns_at_loss - self.turns + self.relock_position
+            self.turns_at_loss = None
+        noise_deg = self.params.aperture_ps * 1e-12 * 360.0 * plant.fin_hz
+        phi = 360.0 * self.turns + step.phase_deg + self.gray_drift_deg - self.gray_phase_deg
+        tap_a = math.floor((phi + noise_deg * self.gray_random.standard_normal()) / 360.0)
+        tap_b = math.floor((phi + 180.0 + noise_deg * self.gray_random.standard_normal()) / 360.0)
+        self.gray_state = ((tap_a + self.gray_shift) % 4, (tap_b + self.gray_shift) % 4)
+
+    async def _presck(self):
+        """The receiver's clock divided by 64, stopped while the clock is absent."""
+        dut = self.dut
+        level = 0
+        time_ps = float(get_sim_time("ps"))
+        while self.running:
+            plant = self.plant
+            half_ps = 0.5 * PRESCK_RATIO / plant.fin_hz * 1e12
+            time_ps += half_ps
+            await self._until(time_ps)
+            if plant.clock_present and plant.vin_pp > 0:
+                level ^= 1
+                dut.PRESCK.value = level
 
     async def _until(self, time_ps):
         now = get_sim_time("ps")
@@ -285,5 +351,6 @@ class Harness:
 
     def stop(self):
         self.running = False
-        if self.divided_task is not None:
-            self.divided_task.cancel()
+        for task in (self.divided_task, self.presck_task):
+            if task is not None:
+                task.cancel()

@@ -8,9 +8,9 @@ module tb_reset;
   logic       DIVCLK = 1'b0;
   logic       RST_N = 1'b0;
   logic       SAMPLE = 1'b0;
-  logic       PRESENT_A = 1'b0;
-  logic       PRESENT_B = 1'b0;
-  logic       QUARTER = 1'b0;
+  logic       PRESCK = 1'b0;
+  logic [1:0] SLIPA = 2'd0;
+  logic [1:0] SLIPB = 2'd0;
   logic       PSEL = 1'b0;
   logic       PENABLE = 1'b0;
   logic       PWRITE = 1'b0;
@@ -34,9 +34,10 @@ module tb_reset;
 
   alnyx_ctrl dut (.*);
 
-  // Clocks at 100 MHz and 47.5 MHz
+  // Clocks at 100 MHz, 47.5 MHz and 25 MHz
   always #5 REFCLK = ~REFCLK;
   always #10.526 DIVCLK = ~DIVCLK;
+  always #20 PRESCK = ~PRESCK;
 
   logic [42:0] outputs;
   logic [42:0] unknown;

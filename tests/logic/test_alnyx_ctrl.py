@@ -5,13 +5,14 @@ import math
 import os
 
 import cocotb
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from alnyx.model import calibrate, efficiency_for
 from measures import false_locks, lock_width_packets, unwrapped_phase
 from harness import (ASYM, BAND, CENTRING, CTRL, CTRL_CENTRING, CTRL_ENABLE, CTRL_ICP1, CTRL_MANUAL,
                      DEFAULT_LIMIT, EDGES_H, EDGES_L, LIMIT_H, LIMIT_L, LOCK, PICODE, SEQUENCER, STATUS,
-                     TARGET_H, TARGET_L, TRIM, Checks, Harness, load_parameters, target_for)
+                     TARGET_H, TARGET_L, TRIM, REFCLK_NS, Checks, Harness, load_parameters, target_for)
 
 LOCK_TIME_S = 2e-6
 CALIBRATION_TIMEOUT_S = 800e-6
@@ -399,9 +400,12 @@ async def clock_absent_at_handover(dut, name, duration_s):
         checks.check("VCTRL preset during the long absence", any(c.preset for c in absent))
         checks.check("fine step reruns with injection off before tracking", track is not None and any(
             c.force and not c.hold and not c.inj_en and c.time_s < track.time_s for c in back))
+        centring = [c for c in back if c.centring == CENTRING["UP"]]
+        checks.check("centring reruns after the fine step and before tracking", track is not None and bool(centring)
+                     and centring[0].time_s < track.time_s)
     else:
         checks.check("short absence reruns no fine step", not any(c.preset or c.force for c in back))
-    checks.check("trim kept", int(dut.TRIM.value) == trim)
+        checks.check("trim kept", int(dut.TRIM.value) == trim)
     locked = await harness.wait_for(lambda c: c.locked, 10e-6)
     checks.check("LOCKED within 2 us of hand-over", locked is not None and track is not None
                  and locked.time_s - track.time_s <= LOCK_TIME_S,
@@ -423,21 +427,26 @@ async def losses_while_locked(dut):
     if not result["ok"]:
         finish(all_checks)
         return
-    trim = int(dut.TRIM.value)
     band = int(dut.BAND.value)
 
     async def loss(name, duration_s, leak_a=0.0, skip=False):
         checks = Checks(name)
         all_checks.append(checks)
+        trim = int(dut.TRIM.value)
         harness.plant.clock_present = False
         harness.plant.leak_a = leak_a
-        removed_cycle = harness.cycles
         removed = harness.now_s()
+        await First(FallingEdge(dut.u_presence.present), Timer(2, unit="us"))
+        dropped = harness.now_s()
+        dropped_cycle = harness.cycles
+        checks.check("clock-present drops within two windows and the synchroniser", dropped - removed <= 360e-9,
+                     f"{(dropped - removed) * 1e9:.0f} ns")
         lost = await harness.wait_for(lambda c: c.lost, 2e-6)
         if not checks.check("LOST asserts", lost is not None):
             return
-        cycles = harness.cycles - removed_cycle
-        checks.check("LOST within 8 divided cycles and the capture", cycles <= 10, f"{cycles} cycles")
+        cycles = harness.cycles - dropped_cycle
+        checks.check("LOST within 8 divided cycles of the drop, the synchroniser and the capture", cycles <= 12,
+                     f"{cycles} cycles")
         if skip:
             await harness.wait_time(20e-6)
             harness.skip_s = duration_s - 40e-6
@@ -460,12 +469,16 @@ async def losses_while_locked(dut):
             drift = max((abs(c.vctrl - params.vctrl_preset) for c in late), default=math.inf)
             checks.check("VCTRL at its preset for the rest of the loss", drift < 1e-3,
                          f"{drift * 1e3:.3f} mV from the preset over {len(late)} cycles")
-            checks.check("fine step reruns with injection off",
-                         any(c.force and not c.hold and not c.inj_en for c in back))
+            fine = [c for c in back if c.force and not c.hold and not c.inj_en]
+            walk = [c for c in back if c.centring == CENTRING["UP"]]
+            checks.check("fine step reruns with injection off", bool(fine))
+            checks.check("centring reruns after the fine step", bool(fine) and bool(walk)
+                         and fine[0].time_s < walk[0].time_s)
+            checks.check("band kept", int(dut.BAND.value) == band)
         else:
             checks.check("no preset or fine step after a short loss", not any(c.preset or c.force for c in back))
+            checks.check("trim kept", int(dut.TRIM.value) == trim and int(dut.BAND.value) == band)
         checks.check("LOCKED again after the return", relocked is not None and relocked.plant_locked)
-        checks.check("trim kept", int(dut.TRIM.value) == trim and int(dut.BAND.value) == band)
         if relocked is not None and not long_loss:
             checks.check("LOCKED within 2 us of the return", relocked.time_s - returned <= LOCK_TIME_S,
                          f"{(relocked.time_s - returned) * 1e6:.2f} us")
@@ -530,61 +543,53 @@ async def slipping_ring(dut):
     finish([checks])
 
 
-# Presence sample crossing an input edge at half the half width
+# A Gray boundary of one tap inside the lock range
 
 @cocotb.test(skip=not selected("presence_crossing"))
 async def presence_crossing(dut):
     checks = Checks("presence_crossing")
-    params = copy.deepcopy(load_parameters("tt"))
-    # PH4 crosses the input edge where sin(psi) = 0.5, half way from the centre to the fast edge
-    params.presence_phase_deg = [-30.0] * len(params.fin_hz)
+    params = load_parameters("tt")
     reference = calibrate(params, 1.6e9)
     harness = Harness(dut, params, fin_hz=1.6e9)
+    # Tap A's boundary lies half way from the centre to the fast edge, where sin(psi) = 0.5
+    harness.gray_phase_deg = 30.0
     await harness.start()
     slips = []
 
     async def monitor():
         while True:
-            await RisingEdge(dut.u_slip.slip_up)
+            await RisingEdge(dut.u_slip.slip)
             slips.append(harness.now_s())
 
-    async def monitor_down():
-        while True:
-            await RisingEdge(dut.u_slip.slip_down)
-            slips.append(harness.now_s())
-
+    task = cocotb.start_soon(monitor())
     result = await calibrate_and_lock(harness, checks, settle_cycles=300)
     edges = await harness.read16(EDGES_L)
     checks.check("EDGES within 15% of the model's walk", reference.edges_packets > 0
                  and abs(edges / reference.edges_packets - 1) < 0.15, f"{edges} against {reference.edges_packets}")
+    checks.check("centring keeps tap B, whose state holds across the walk", int(dut.u_centring.tap.value) == 1)
 
-    # Move the tracking point onto the crossing with a sampler offset, and watch for slips
+    # Move the tracking point near the boundary with a sampler offset, then put tap A's boundary on it
     if result["ok"]:
         half = params.half_lock_hz(1.6e9)
         shift = params.at("ring_slope_ps_per_pct", 1.6e9) * 100 * half / 400e6 * 0.5
         harness.plant.params.flop_offset_ps -= shift
-        tasks = [cocotb.start_soon(monitor()), cocotb.start_soon(monitor_down())]
         await harness.wait_cycles(500)
         start = harness.now_s()
         await harness.wait_cycles(1000)
         run = harness.since(start)
         position = sum(math.sin(math.radians(c.phase_deg)) for c in run) / len(run)
         cocotb.log.info("tracking at sin(psi) %+.3f after the offset", position)
-        # Put the PH4 crossing exactly where the ring now dithers, near half the half width
-        harness.plant.params.presence_phase_deg = [-math.degrees(math.asin(position))] * len(params.fin_hz)
+        harness.gray_phase_deg = math.degrees(math.asin(position))
         start = harness.now_s()
         await harness.wait_cycles(3000)
-        for task in tasks:
-            task.cancel()
         run = harness.since(start)
         checks.check("ring sits at half the half width", 0.35 < abs(position) < 0.65, f"sin(psi) {position:+.2f}")
-        crossing_deg = params.at("presence_phase_deg", 1.6e9)
-        present_a = [int(math.sin(math.radians(c.phase_deg + crossing_deg)) > 0) for c in run]
-        crossings = sum(1 for a, b in zip(present_a, present_a[1:]) if a != b)
-        checks.check("PH4 sample crosses the edge", crossings >= 10, f"{crossings} crossings")
+        crossings = sum(1 for a, b in zip(run, run[1:]) if a.gray[0] != b.gray[0])
+        checks.check("tap A crosses its boundary", crossings >= 10, f"{crossings} crossings")
         checks.check("no slip flagged", not [t for t in slips if t >= start])
         checks.check("LOCKED holds", all(c.locked for c in run))
         checks.check("ring stays locked", all(c.plant_locked for c in run))
+    task.cancel()
     finish([checks])
 
 
@@ -798,4 +803,260 @@ async def centring_off(dut):
     checks.check("written trim drives the sampler", all(c.trim == 0x86 for c in harness.history if c.sequencer != 0))
     locked = await harness.wait_for(lambda c: c.locked, 20e-6)
     checks.check("LOCKED with the written trim", locked is not None and locked.plant_locked)
+    finish([checks])
+
+
+# Presence at both input ends with REFCLK 100 ppm fast and slow
+
+@cocotb.test(skip=not selected("presence_refclk"))
+async def presence_refclk(dut):
+    all_checks = []
+    for fin_hz in (1.2e9, 1.6e9):
+        for ppm in (100, -100):
+            checks = Checks(f"presence_{fin_hz / 1e9:.1f}GHz_refclk_{ppm:+d}ppm")
+            all_checks.append(checks)
+            # A fast REFCLK has the shorter period
+            refclk_ps = round(REFCLK_NS * 1000 * (1 - ppm * 1e-6))
+            harness = Harness(dut, load_parameters("tt"), fin_hz=fin_hz, refclk_ps=refclk_ps)
+            clock = cocotb.start_soon(Clock(dut.REFCLK, refclk_ps, unit="ps", period_high=refclk_ps // 2).start())
+            await harness.start(clock=False)
+            samples = []
+
+            async def watch(span_s):
+                for _ in range(int(span_s * 1e12 / refclk_ps)):
+                    await RisingEdge(dut.REFCLK)
+                    await ReadOnly()
+                    samples.append((harness.now_s(), int(dut.u_presence.present.value)))
+
+            await harness.wait_time(400e-9)
+            samples.clear()
+            await watch(20e-6)
+            checks.check("clock present at every REFCLK cycle over 20 us", all(level for _, level in samples),
+                         f"{sum(1 for _, level in samples if not level)} cycles absent, REFCLK {refclk_ps} ps")
+
+            # Remove the clock, then bring it back
+            harness.plant.clock_present = False
+            removed = harness.now_s()
+            samples.clear()
+            await watch(1e-6)
+            drop = next((time for time, level in samples if not level), None)
+            checks.check("absent within 360 ns of the loss", drop is not None and drop - removed <= 360e-9,
+                         f"{(drop - removed) * 1e9:.0f} ns" if drop is not None else "never")
+            checks.check("stays absent", samples[-1][1] == 0)
+            harness.plant.clock_present = True
+            returned = harness.now_s()
+            samples.clear()
+            await watch(1e-6)
+            rise = next((time for time, level in samples if level), None)
+            checks.check("present within 360 ns of the return", rise is not None and rise - returned <= 360e-9,
+                         f"{(rise - returned) * 1e9:.0f} ns" if rise is not None else "never")
+            harness.stop()
+            clock.cancel()
+            await Timer(100, unit="ns")
+
+    # A clock too slow for three edges in a window reads as absent
+    checks = Checks("presence_slow_clock")
+    all_checks.append(checks)
+    clock = cocotb.start_soon(Clock(dut.REFCLK, round(REFCLK_NS * 1000), unit="ps").start())
+    harness = Harness(dut, load_parameters("tt"), fin_hz=0.35e9)
+    await harness.start(clock=False)
+    await harness.wait_time(2e-6)
+    checks.check("a 0.35 GHz input reads as absent", int(dut.u_presence.present.value) == 0)
+    harness.stop()
+    harness = Harness(dut, load_parameters("tt"), fin_hz=0.8e9)
+    await harness.start(clock=False)
+    await harness.wait_time(2e-6)
+    checks.check("a 0.8 GHz input reads as present", int(dut.u_presence.present.value) == 1)
+    harness.stop()
+    clock.cancel()
+    finish(all_checks)
+
+
+# One slip while tracking
+
+@cocotb.test(skip=not selected("single_slip"))
+async def single_slip(dut):
+    checks = Checks("single_slip")
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    result = await calibrate_and_lock(harness, Checks("single_slip_calibration"), settle_cycles=300)
+    checks.check("calibrated and locked first", result["ok"])
+
+    # Detune the input past the lock edge until the ring has turned once, then restore it
+    centre_hz = harness.plant.fin_hz
+    half = params.half_lock_hz(centre_hz)
+    turns = harness.turns
+    start = harness.now_s()
+    harness.plant.fin_hz = centre_hz + 4 * 1.3 * half
+    turned = await harness.wait_for(lambda c: c.turns != turns, 5e-6)
+    harness.plant.fin_hz = centre_hz
+    checks.check("the ring turns", turned is not None)
+    await harness.wait_cycles(400)
+    run = harness.since(start)
+    net = harness.turns - turns
+    flags = [c for c in run if c.slip_flag]
+    checks.check("the ring slipped exactly one turn", abs(net) == 1, f"{net:+d} turns")
+    checks.check("one slip flagged", len(flags) == 1, f"{len(flags)} flags")
+    if flags:
+        later = [c for c in run if c.time_s > flags[0].time_s]
+        checks.check("slip flagged within 8 divided cycles of the turn", turned is not None
+                     and run.index(flags[0]) - run.index(turned) <= 8,
+                     f"{run.index(flags[0]) - run.index(turned)} cycles" if turned is not None else "")
+        checks.check("LOCKED low after the slip", bool(later) and not later[0].locked)
+        relocked = next((c for c in later if c.locked), None)
+        checks.check("LOCKED again within 3 us of the slip", relocked is not None
+                     and relocked.time_s - flags[0].time_s <= 3e-6,
+                     f"{(relocked.time_s - flags[0].time_s) * 1e6:.2f} us" if relocked else "never")
+        checks.check("ring locked again", run[-1].plant_locked)
+    finish([checks])
+
+
+# Short losses with the ring relocking at each of its four positions
+
+@cocotb.test(skip=not selected("relock_positions"))
+async def relock_positions(dut):
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    base = Checks("relock_calibration")
+    result = await calibrate_and_lock(harness, base, settle_cycles=300)
+    all_checks = [base]
+    for position in range(4):
+        checks = Checks(f"relock_position_{position}")
+        all_checks.append(checks)
+        if not result["ok"]:
+            break
+        before = harness.history[-1].gray
+        harness.relock_position = position
+        harness.plant.clock_present = False
+        lost = await harness.wait_for(lambda c: c.lost, 2e-6)
+        checks.check("LOST asserts", lost is not None)
+        await harness.wait_time(3e-6)
+        harness.plant.clock_present = True
+        returned = harness.now_s()
+        relocked = await harness.wait_for(lambda c: c.locked, 10e-6)
+        await harness.wait_cycles(1000)
+        back = harness.since(returned)
+        moved = (back[-1].gray[0] - before[0]) % 4
+        checks.check("Gray count moved by the relock position", moved == position, f"moved {moved}")
+        checks.check("LOCKED within 2 us of the return", relocked is not None
+                     and relocked.time_s - returned <= LOCK_TIME_S,
+                     f"{(relocked.time_s - returned) * 1e6:.2f} us" if relocked else "never")
+        checks.check("no slip flagged after the return", not any(c.slip_flag for c in back))
+        checks.check("LOCKED holds", relocked is not None
+                     and all(c.locked for c in back if c.time_s > relocked.time_s))
+        checks.check("ring stays locked", all(c.plant_locked for c in back[-500:]))
+    finish(all_checks)
+
+
+# Drift of the sampling point by 150 input degrees either way after hand-over
+
+@cocotb.test(skip=not selected("gray_drift"))
+async def gray_drift(dut):
+    checks = Checks("gray_drift")
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+    await harness.start()
+    result = await calibrate_and_lock(harness, Checks("gray_drift_calibration"), settle_cycles=300)
+    checks.check("calibrated and locked first", result["ok"])
+    tap = int(dut.u_centring.tap.value)
+    start = harness.now_s()
+    for goal in (150.0, 0.0, -150.0):
+        steps = 1500
+        begin = harness.gray_drift_deg
+        for number in range(steps):
+            harness.gray_drift_deg = begin + (goal - begin) * (number + 1) / steps
+            await harness.wait_cycles(1)
+    await harness.wait_cycles(200)
+    run = harness.since(start)
+    states = {c.gray[tap] for c in run}
+    other = {c.gray[1 - tap] for c in run}
+    checks.check("the other tap crosses a boundary", len(other) >= 2, f"states {sorted(other)}")
+    checks.check("the kept tap holds its state", len(states) == 1, f"tap {tap}, states {sorted(states)}")
+    checks.check("no slip flagged", not any(c.slip_flag for c in run))
+    checks.check("LOCKED holds", all(c.locked for c in run))
+    checks.check("ring stays locked", all(c.plant_locked for c in run))
+    finish([checks])
+
+
+# A long loss reruns the fine step and the centring
+
+@cocotb.test(skip=not selected("long_loss_recentring"))
+async def long_loss_recentring(dut):
+    checks = Checks("long_loss_recentring")
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.2e9)
+    await harness.start()
+    result = await calibrate_and_lock(harness, Checks("long_loss_calibration"), settle_cycles=300)
+    checks.check("calibrated and locked first", result["ok"])
+    band = int(dut.BAND.value)
+    totals = []
+
+    async def monitor():
+        while True:
+            await RisingEdge(dut.u_band_search.window_start)
+            await ReadOnly()
+            totals.append((harness.now_s(), int(dut.u_band_search.total.value)))
+
+    harness.plant.clock_present = False
+    removed = harness.now_s()
+    await harness.wait_time(15e-6)
+    task = cocotb.start_soon(monitor())
+    harness.plant.clock_present = True
+    returned = harness.now_s()
+    track = await harness.wait_for(lambda c: c.sequencer == SEQUENCER["TRACK"] or c.cal_fail, CALIBRATION_TIMEOUT_S)
+    task.cancel()
+    during = [c for c in harness.since(removed) if c.time_s < returned]
+    back = harness.since(returned)
+    preset = [c for c in during if c.preset]
+    checks.check("VCTRL preset from the tenth microsecond", bool(preset) and preset[0].time_s - removed >= 10e-6
+                 and preset[0].time_s - removed <= 11e-6,
+                 f"{(preset[0].time_s - removed) * 1e6:.2f} us" if preset else "never")
+    checks.check("pump total cleared for the fine step", bool(totals) and totals[0][1] == 0,
+                 f"{totals[0][1] if totals else None}")
+    fine = [c for c in back if c.force and not c.hold and not c.inj_en]
+    walk = [c for c in back if c.centring == CENTRING["UP"]]
+    checks.check("fine step reruns", bool(fine))
+    checks.check("centring reruns after the fine step", bool(fine) and bool(walk) and fine[0].time_s < walk[0].time_s)
+    checks.check("tracking only after the centring", track is not None and not track.cal_fail and bool(walk)
+                 and walk[-1].time_s < track.time_s)
+    checks.check("band kept", int(dut.BAND.value) == band)
+    locked = await harness.wait_for(lambda c: c.locked, 20e-6)
+    checks.check("LOCKED within 2 us of hand-over", locked is not None and track is not None
+                 and locked.time_s - track.time_s <= LOCK_TIME_S)
+    start = harness.now_s()
+    await harness.wait_cycles(1500)
+    tail = harness.since(start)[-1000:]
+    plant = harness.plant
+    offset = sum((plant.fin_hz / 4 - c.free_hz) / params.half_lock_hz(plant.fin_hz) for c in tail) / len(tail)
+    checks.check("tracking within a quarter of the half width of the centre", abs(offset) < 0.25, f"{offset:+.3f}")
+    finish([checks])
+
+
+# Trim bias settling after each code step
+
+@cocotb.test(skip=not selected("trim_settling"))
+async def trim_settling(dut):
+    checks = Checks("trim_settling")
+    params = load_parameters("tt")
+    harness = Harness(dut, params, fin_hz=1.6e9)
+
+    # The sampler reads high for 900 ns after each code step while its trim bias recovers
+    def unsettled(h, step):
+        return 1 if h.edge_time_ps * 1e-12 - h.trim_step_s < 900e-9 else step.sample
+
+    harness.sample_forced = unsettled
+    await harness.start()
+    result = await calibrate_and_lock(harness, checks, settle_cycles=1500)
+    trims = (CENTRING["TRIM_LOW"], CENTRING["TRIM_HIGH"], CENTRING["TRIM_MID"])
+    codes, forced, changed_s, trim = 0, 0, 0.0, None
+    for cycle in harness.history:
+        if cycle.trim != trim:
+            trim, changed_s = cycle.trim, cycle.time_s
+            codes += cycle.centring in trims
+        forced += cycle.centring in trims and cycle.time_s - changed_s < 900e-9
+    checks.check("calibration with an unsettled trim succeeds", result["ok"])
+    checks.check("the sampler read high after every code step", codes >= 8 and forced >= 40 * codes,
+                 f"{forced} cycles after {codes} code steps")
     finish([checks])
