@@ -12,11 +12,11 @@ module alnyx_band_search (
   input  logic [15:0] limit,
   input  logic [15:0] edges,
   input  logic        ring_busy,
-  input  logic [15:0] ring_count,
+  input  logic [11:0] ring_count,
   input  logic        burst_acknowledge,
   output logic        window,
   output logic        burst_request,
-  output logic [15:0] burst_packets,
+  output logic [9:0]  burst_packets,
   output logic        burst_up,
   output logic        bursting_phase,
   output logic        preset,
@@ -25,7 +25,7 @@ module alnyx_band_search (
   output logic        idle,
   output logic        finished,
   output logic        fail,
-  output logic [15:0] asymmetry,
+  output logic [7:0]  asymmetry,
   output logic        confirmed
 );
 
@@ -69,7 +69,10 @@ module alnyx_band_search (
   logic        window_start;
   logic        busy_seen;
   logic        count_valid;
+  logic [11:0] count_short;
   logic [15:0] count;
+
+  assign count = {4'd0, count_short};
 
   alnyx_sync u_busy_sync (
     .clk  (clk),
@@ -86,7 +89,7 @@ module alnyx_band_search (
       window       <= 1'b0;
       busy_seen    <= 1'b0;
       count_valid  <= 1'b0;
-      count        <= 16'd0;
+      count_short  <= 12'd0;
     end else begin
       count_valid <= 1'b0;
       case (window_state)
@@ -112,7 +115,7 @@ module alnyx_band_search (
           if (!busy_seen || !busy_sync || window_timer == 11'd255) begin
             window_state <= WINDOW_IDLE;
             count_valid  <= 1'b1;
-            count        <= (busy_seen && !busy_sync) ? ring_count : 16'd0;
+            count_short  <= (busy_seen && !busy_sync) ? ring_count : 12'd0;
           end
         end
         default: window_state <= WINDOW_IDLE;
@@ -136,15 +139,15 @@ module alnyx_band_search (
   logic        previous_up;
   logic        first;
   logic [4:0]  iteration;
-  logic [15:0] first_count;
+  logic [11:0] first_count;
   logic [15:0] fine_packets;
-  logic [15:0] fine_counts;
-  logic [4:0]  multiply_step;
-  logic [32:0] product_asym;
-  logic [32:0] product_edges;
-  logic [15:0] asym_magnitude;
-  logic [16:0] sum_asym;
-  logic [16:0] sum_edges;
+  logic [15:0] packets_per;
+  logic [11:0] counts_per;
+  logic [11:0] fine_counts;
+  logic [7:0]  asym_byte;
+  logic [7:0]  distance_left;
+  logic [15:0] edges_left;
+  logic signed [17:0] balance;
   logic        previous_ok;
   logic [12:0] burst_timer;
   logic [15:0] packets_wide;
@@ -154,7 +157,7 @@ module alnyx_band_search (
 
   assign quarter_error    = $signed({1'b0, count, 2'b00}) - $signed({3'b000, target});
   assign quarter_distance = quarter_error[18] ? 18'(-quarter_error) : quarter_error[17:0];
-  assign count_change     = {1'b0, count} - {1'b0, first_count};
+  assign count_change     = {1'b0, count} - {5'd0, first_count};
   assign error            = $signed({2'b00, count}) - $signed({2'b00, target});
   assign error_magnitude  = error[17] ? 18'(-error) : 18'(error);
   // Halve the fine step's gain each time the error changes sign
@@ -166,9 +169,14 @@ module alnyx_band_search (
                                                                                      : {3'd0, packets_shifted};
   assign total_next       = error[17] ? total - $signed({2'b00, packets_wide})
                                       : total + $signed({2'b00, packets_wide});
-  assign asym_magnitude   = asymmetry[15] ? 16'(-asymmetry) : asymmetry;
-  assign sum_asym         = product_asym[32:16] + (product_asym[0] ? {1'b0, asym_magnitude} : 17'd0);
-  assign sum_edges        = product_edges[32:16] + (product_edges[0] ? {1'b0, edges} : 17'd0);
+  // Saturate the closing count's distance from the target to a signed byte
+  // The fine step's net packets are its pump total, and 16 packets a count stand in when it measured no gain
+  assign fine_packets     = total[17] ? 16'(-total) : 16'(total);
+  assign packets_per      = (fine_packets == 16'd0 || fine_counts == 12'd0) ? 16'd16 : fine_packets;
+  assign counts_per       = (fine_packets == 16'd0 || fine_counts == 12'd0) ? 12'd1 : fine_counts;
+
+  assign asym_byte        = (!error[17] && error[16:7] != 10'd0) ? 8'h7f
+                          : (error[17] && error[16:7] != 10'h3ff) ? 8'h80 : error[7:0];
   assign searching        = state >= SAR && state <= FINE_RELEASE;
   assign bursting_phase   = state >= FINE_START && state <= FINE_RELEASE;
   assign preset           = state >= SAR && state <= NEIGHBOUR_WAIT;
@@ -190,16 +198,15 @@ module alnyx_band_search (
       previous_up    <= 1'b0;
       first          <= 1'b1;
       iteration      <= 5'd0;
-      first_count    <= 16'd0;
-      fine_packets   <= 16'd0;
-      fine_counts    <= 16'd0;
+      first_count    <= 12'd0;
+      fine_counts    <= 12'd0;
       burst_request  <= 1'b0;
-      burst_packets  <= 16'd0;
+      burst_packets  <= 10'd0;
       burst_up       <= 1'b0;
-      asymmetry      <= 16'd0;
-      multiply_step  <= 5'd0;
-      product_asym   <= 33'd0;
-      product_edges  <= 33'd0;
+      asymmetry      <= 8'd0;
+      distance_left  <= 8'd0;
+      edges_left     <= 16'd0;
+      balance        <= 18'sd0;
       confirmed      <= 1'b0;
       previous_ok    <= 1'b0;
       burst_timer    <= 13'd0;
@@ -296,8 +303,7 @@ module alnyx_band_search (
           gain_shift  <= 4'd4;
           first       <= 1'b1;
           iteration   <= 5'd0;
-          fine_packets <= 16'd0;
-          fine_counts  <= 16'd0;
+          fine_counts  <= 12'd0;
           state       <= FINE_COUNT;
         end
 
@@ -309,13 +315,12 @@ module alnyx_band_search (
 
         FINE_WAIT: begin
           if (count_valid) begin
-            if (first) first_count <= count;
+            if (first) first_count <= count_short;
             first       <= 1'b0;
             previous_up <= !error[17];
             iteration   <= iteration + 5'd1;
             if (!first) begin
-              fine_packets <= total[17] ? 16'(-total) : 16'(total);
-              fine_counts  <= count_change[16] ? 16'(-count_change) : count_change[15:0];
+              fine_counts  <= count_change[16] ? 12'(-count_change) : count_change[11:0];
             end
             if (error_magnitude <= 18'd1) begin
               state <= DONE;
@@ -325,7 +330,7 @@ module alnyx_band_search (
               state <= FAILED;
             end else begin
               gain_shift    <= shift_now;
-              burst_packets <= packets_wide;
+              burst_packets <= packets_wide[9:0];
               total         <= total_next;
               burst_up      <= !error[17];
               burst_request <= 1'b1;
@@ -365,29 +370,28 @@ module alnyx_band_search (
 
         CLOSE_WAIT: begin
           if (count_valid) begin
-            asymmetry     <= error[15:0];
-            multiply_step <= 5'd0;
-            // Take 16 packets a count when the fine step measured no gain
-            if (fine_packets == 16'd0 || fine_counts == 16'd0) begin
-              product_asym  <= {17'd0, 16'd16};
-              product_edges <= {17'd0, 16'd1};
-            end else begin
-              product_asym  <= {17'd0, fine_packets};
-              product_edges <= {17'd0, fine_counts};
-            end
+            asymmetry     <= asym_byte;
+            distance_left <= asym_byte[7] ? 8'(-asym_byte) : asym_byte;
+            edges_left    <= edges;
+            balance       <= 18'sd0;
             state <= CLOSE_MULTIPLY;
           end
         end
 
-        // Shift-and-add products of the distance with the packets and of the width with the counts
+        // Compare the distance times the packets with the width times the counts by adding the packets and
+        // taking off the counts in turn, which keeps the balance between minus one count and one packet
         CLOSE_MULTIPLY: begin
-          multiply_step <= multiply_step + 5'd1;
-          if (multiply_step == 5'd16) begin
-            // Without centring there is no lock width to hold the count to
-            state <= (centring_on && product_asym[31:0] > product_edges[31:0]) ? FAILED : DONE;
+          // Without centring there is no lock width to hold the count to
+          if (distance_left == 8'd0 && balance <= 18'sd0) begin
+            state <= DONE;
+          end else if (edges_left == 16'd0 && balance > 18'sd0) begin
+            state <= centring_on ? FAILED : DONE;
+          end else if (balance <= 18'sd0) begin
+            balance       <= balance + $signed({2'b00, packets_per});
+            distance_left <= distance_left - 8'd1;
           end else begin
-            product_asym  <= {1'b0, sum_asym, product_asym[15:1]};
-            product_edges <= {1'b0, sum_edges, product_edges[15:1]};
+            balance    <= balance - $signed({6'd0, counts_per});
+            edges_left <= edges_left - 16'd1;
           end
         end
 

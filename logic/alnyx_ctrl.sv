@@ -80,10 +80,10 @@ module alnyx_ctrl (
   logic        band_bursting;
   logic        band_preset;
   logic        confirmed;
-  logic [15:0] asymmetry;
+  logic [7:0]  asymmetry;
   logic        window;
   logic        burst_request;
-  logic [15:0] burst_packets;
+  logic [9:0]  burst_packets;
   logic        burst_up;
   logic        centring_start;
   logic [1:0]  pump_mode;
@@ -95,7 +95,7 @@ module alnyx_ctrl (
 
   // Divided-domain control
   logic        ring_busy;
-  logic [15:0] ring_count;
+  logic [11:0] ring_count;
   logic        burst_acknowledge;
   logic        walking;
   logic        centre_learn;
@@ -103,7 +103,7 @@ module alnyx_ctrl (
   logic        slip;
   logic        slip_armed;
   logic [1:0]  slip_flagged;
-  logic        unclean;
+  logic        unsteady;
   logic        centre_force;
   logic        centre_fdir;
   logic        centre_hold;
@@ -281,7 +281,7 @@ module alnyx_ctrl (
     .slip_b (slip_b),
     .armed  (slip_armed),
     .flagged(slip_flagged),
-    .unclean(unclean),
+    .unsteady(unsteady),
     .slip   (slip)
   );
 
@@ -291,7 +291,7 @@ module alnyx_ctrl (
     .enable     (lock_enable_div && !lost_div),
     .sample     (sample_q),
     .slip       (slip),
-    .unclean    (unclean),
+    .unsteady   (unsteady),
     .armed      (slip_armed),
     .toggles_min(toggles_min),
     .locked     (locked_div)

@@ -6,7 +6,7 @@ module alnyx_lock_detect (
   input  logic       enable,
   input  logic       sample,
   input  logic       slip,
-  input  logic       unclean,
+  input  logic       unsteady,
   input  logic       armed,
   input  logic [6:0] toggles_min,
   output logic       locked
@@ -39,7 +39,7 @@ module alnyx_lock_detect (
     end else begin
       previous <= sample;
       started  <= 1'b1;
-      if (slip || unclean) begin
+      if (slip || unsteady) begin
         cycle   <= 6'd0;
         toggles <= 7'd0;
         locked  <= 1'b0;

@@ -5,7 +5,7 @@ module alnyx_pump (
   input  logic        rst_n,
   input  logic [1:0]  mode,
   input  logic        burst_request,
-  input  logic [15:0] burst_packets,
+  input  logic [9:0]  burst_packets,
   input  logic        burst_up,
   input  logic        lost,
   input  logic        centre_force,
@@ -24,7 +24,7 @@ module alnyx_pump (
 
   logic [1:0]  mode_sync;
   logic        request_sync;
-  logic [15:0] remaining;
+  logic [9:0]  remaining;
   logic        bursting;
   logic        burst_hold;
 
@@ -38,28 +38,28 @@ module alnyx_pump (
   // Open the pump for exactly the requested number of packets
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
-      remaining         <= 16'd0;
+      remaining         <= 10'd0;
       bursting          <= 1'b0;
       burst_acknowledge <= 1'b0;
       burst_hold        <= 1'b1;
     end else if (mode_sync != MODE_BURST) begin
-      remaining         <= 16'd0;
+      remaining         <= 10'd0;
       bursting          <= 1'b0;
       burst_acknowledge <= request_sync;
       burst_hold        <= 1'b1;
     end else if (bursting) begin
-      if (remaining == 16'd0) begin
+      if (remaining == 10'd0) begin
         bursting          <= 1'b0;
         burst_acknowledge <= 1'b1;
         burst_hold        <= 1'b1;
       end else begin
-        remaining <= remaining - 16'd1;
+        remaining <= remaining - 10'd1;
       end
     end else if (request_sync && !burst_acknowledge) begin
-      if (burst_packets == 16'd0) begin
+      if (burst_packets == 10'd0) begin
         burst_acknowledge <= 1'b1;
       end else begin
-        remaining  <= burst_packets - 16'd1;
+        remaining  <= burst_packets - 10'd1;
         bursting   <= 1'b1;
         burst_hold <= 1'b0;
       end

@@ -20,7 +20,7 @@ module alnyx_regs (
   input  logic [2:0]  band,
   input  logic [7:0]  trim,
   input  logic [15:0] edges,
-  input  logic [15:0] asymmetry,
+  input  logic [7:0]  asymmetry,
   output logic        enable,
   output logic        start,
   output logic        manual,
@@ -51,22 +51,11 @@ module alnyx_regs (
   logic       write;
   logic       mode;
   logic       read_setup;
-  logic [7:0] asym_byte;
   logic [7:0] read_value;
 
   assign pready     = 1'b1;
   assign write      = psel && penable && pwrite;
   assign read_setup = psel && !penable && !pwrite;
-
-  // Saturate the signed closing-count difference to a byte
-  always_comb begin
-    if (!asymmetry[15] && asymmetry[14:7] != 8'd0)
-      asym_byte = 8'h7f;
-    else if (asymmetry[15] && asymmetry[14:7] != 8'hff)
-      asym_byte = 8'h80;
-    else
-      asym_byte = asymmetry[7:0];
-  end
 
   // Write
   always_ff @(posedge clk or negedge rst_n) begin
@@ -109,7 +98,7 @@ module alnyx_regs (
     end
   end
 
-  // Read, latched in the setup phase
+  // Read
   always_comb begin
     case (paddr)
       ADDR_CTRL:     read_value = {1'b0, icp, mode, centring_on, manual, 1'b0, enable};
@@ -123,15 +112,12 @@ module alnyx_regs (
       ADDR_EDGES_H:  read_value = edges[15:8];
       ADDR_LIMIT_L:  read_value = limit[7:0];
       ADDR_LIMIT_H:  read_value = limit[15:8];
-      ADDR_ASYM:     read_value = asym_byte;
+      ADDR_ASYM:     read_value = asymmetry;
       ADDR_LOCK:     read_value = {1'b0, toggles_min};
       default:       read_value = 8'd0;
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) prdata <= 8'd0;
-    else if (read_setup) prdata <= read_value;
-  end
+  assign prdata = read_setup || (psel && penable) ? read_value : 8'd0;
 
 endmodule

@@ -5,7 +5,7 @@ module alnyx_ring_counter (
   input  logic        rst_n,
   input  logic        window,
   output logic        busy,
-  output logic [15:0] count
+  output logic [11:0] count
 );
 
   logic window_sync;
@@ -21,13 +21,13 @@ module alnyx_ring_counter (
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
       busy  <= 1'b0;
-      count <= 16'd0;
+      count <= 12'd0;
     end else begin
       busy <= window_sync;
       if (window_sync && !busy)
-        count <= 16'd1;
-      else if (window_sync && count != 16'hffff)
-        count <= count + 16'd1;
+        count <= 12'd1;
+      else if (window_sync && count != 12'hfff)
+        count <= count + 12'd1;
     end
   end
 

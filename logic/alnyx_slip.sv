@@ -9,7 +9,7 @@ module alnyx_slip (
   input  logic [1:0] slip_b,
   output logic       armed,
   output logic [1:0] flagged,
-  output logic       unclean,
+  output logic       unsteady,
   output logic       slip
 );
 
@@ -23,6 +23,8 @@ module alnyx_slip (
   logic [1:0] outside;
   logic [1:0] outside_q;
   logic [1:0] flagged_next;
+  logic       unclean;
+  logic       grew;
 
   // Decode each Gray pair 00, 01, 11, 10 into a one-hot position around the count
   assign state_a = 4'b0001 << {slip_a[1], ^slip_a};
@@ -38,7 +40,12 @@ module alnyx_slip (
   assign flagged_next = flagged | (outside & outside_q);
   assign slip         = armed && (flagged_next | ~use_tap) == 2'b11;
 
-  // Learn the reference over 32 clean cycles, then flag a tap seen outside it twice in a row
+  // A new state while learning or a single sample outside the reference is not yet a slip, but it is no sign of
+  // lock either, because the tail of a slip can carry the count one state further after the slip is flagged
+  assign grew         = !armed && ((use_tap[0] && grown_a != seen_a) || (use_tap[1] && grown_b != seen_b));
+  assign unsteady     = unclean || grew || (armed && outside != 2'b00);
+
+  // Learn the reference until it has held for 32 clean cycles, then flag a tap seen outside it twice in a row
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
       seen_a    <= 4'd0;
@@ -57,8 +64,8 @@ module alnyx_slip (
     end else if (!armed) begin
       seen_a <= grown_a;
       seen_b <= grown_b;
-      clean  <= clean + 5'd1;
-      armed  <= clean == 5'd31;
+      clean  <= grew ? 5'd0 : clean + 5'd1;
+      armed  <= !grew && clean == 5'd31;
     end else begin
       outside_q <= outside;
       flagged   <= flagged_next;

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
-from logic import read_checks  # noqa: E402
+from logic import parse_area, read_checks  # noqa: E402
 from measures import false_locks, lock_width_packets  # noqa: E402
 from reset import EXPECTED_CHECKS, parse_reset_log  # noqa: E402
 
@@ -148,3 +148,33 @@ def test_lock_width_flat_band_fails():
     plant.off_hz = lambda band, vctrl: 4e8
     with pytest.raises(ValueError):
         lock_width_packets(plant, 4, 0.8)
+
+
+# Mapped area
+
+AREA_LOG = """
+=== alnyx_ctrl ===
+
+   Chip area for module '\\alnyx_ctrl': 28270.876800
+
+      493 1.23E+04   sky130_fd_sc_hd__dfrtp_1
+       22  578.054   sky130_fd_sc_hd__dfstp_1
+      310 1.16E+03   sky130_fd_sc_hd__nand2_1
+"""
+
+
+def test_parse_area_known():
+    area, flops = parse_area(AREA_LOG)
+    assert area == pytest.approx(28270.8768)
+    assert flops == 515
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    AREA_LOG.replace("Chip area", "Chip size"),
+    AREA_LOG + "   Chip area for module '\\alnyx_ctrl': 1.0\n",
+    AREA_LOG.replace("sky130_fd_sc_hd__df", "sky130_fd_sc_hd__xx"),
+])
+def test_parse_area_broken(text):
+    with pytest.raises(RuntimeError):
+        parse_area(text)

@@ -91,7 +91,7 @@ def closing_fails(dut):
     """The closing count's verdict from the logic's own figures: |ASYM| times packets against EDGES times counts."""
     band_search = dut.u_band_search
     asym = int(band_search.asymmetry.value)
-    asym = asym - 65536 if asym & 0x8000 else asym
+    asym = asym - 256 if asym & 0x80 else asym
     packets, counts = int(band_search.fine_packets.value), int(band_search.fine_counts.value)
     if packets == 0 or counts == 0:
         packets, counts = 16, 1

@@ -1,6 +1,6 @@
 # Calibration and control logic
 
-The logic in `logic/` calibrates the ring's band and VCTRL, centres the tracking sampler with its trim, hands the charge pump to the sampler and watches lock and the forwarded clock. It is synthesisable SystemVerilog with `alnyx_ctrl` as its top. Most of it runs on the 100 MHz REFCLK. The ring counter, the pump control, the centring walk, the slip, lock and loss detectors run on DIVCLK (the ring divided by 8), because the divided ring can run faster than 50 MHz and every packet of the pump must be counted. The two domains exchange levels through two-flop synchronisers, the ring count returns by a busy handshake, and every REFCLK wait on DIVCLK has a time-out. RST_N resets every flop asynchronously and is released synchronously in each domain.
+The logic in `logic/` calibrates the ring's band and VCTRL, centres the tracking sampler with its trim, hands the charge pump to the sampler and watches lock and the forwarded clock. It is synthesisable SystemVerilog with `alnyx_ctrl` as its top. Most of it runs on the 100 MHz REFCLK, including the presence count of PRESCK. The ring counter, the pump control, the centring walk, the slip, lock and loss detectors run on DIVCLK (the ring divided by 8), because the divided ring can run faster than 50 MHz and every packet of the pump must be counted. The two domains exchange levels through two-flop synchronisers, the ring count returns by a busy handshake, and every REFCLK wait on DIVCLK has a time-out. PRESCK is asynchronous to both clocks, and SLIPA and SLIPB change just after a ring edge, so both pass through two-flop synchronisers. RST_N resets every flop asynchronously and is released synchronously in each domain.
 
 ## Modules
 
@@ -12,9 +12,10 @@ The logic in `logic/` calibrates the ring's band and VCTRL, centres the tracking
 | `alnyx_ring_counter` | DIVCLK | divided-ring count in the synchronised window |
 | `alnyx_pump` | DIVCLK | HOLD, FORCE and FDIR, fine-step bursts of exact packet counts, freeze on LOST |
 | `alnyx_centring` | DIVCLK | forced walk between the lock edges, return to the midpoint, trim search |
-| `alnyx_slip` | DIVCLK | Gray phase count of PRESENT_A and QUARTER, slip flags |
+| `alnyx_presence` | REFCLK | edges of PRESCK in each 16-cycle window, clock-present signal |
+| `alnyx_slip` | DIVCLK | reference sets of the two Gray taps, slip flags |
 | `alnyx_lock_detect` | DIVCLK | LOCKED from sampler toggles and slips over 64 divided cycles |
-| `alnyx_loss` | DIVCLK | clock-present filter and LOST |
+| `alnyx_loss` | DIVCLK | LOST after 8 divided cycles without the clock |
 | `alnyx_regs` | REFCLK | APB registers |
 | `alnyx_sync`, `alnyx_reset_sync` | either | synchronisers |
 
@@ -27,25 +28,33 @@ You program TARGET (the divided-ring count expected in 1024 REFCLK cycles, 512 a
 | band search | off | held, PRESET | binary search over the 3-bit band with 256-cycle counts against TARGET/4, then the band found and its slower neighbour are counted and the closer is kept |
 | fine step | off | forced bursts | 1024-cycle counts, each followed by a burst of 16 packets per count of error (at most 512, halved whenever the error changes sign), until the count is within one of TARGET |
 | wait | off | held | centring waits for the clock-present signal |
-| centring walk | on | FORCE | after 64 settling cycles VCTRL rises one packet a divided cycle to the first slip, falls to a slip the other way while packets are counted (EDGES), and returns EDGES/2 packets |
-| trim search | on | held | codes 0 and 255 are read, then a bisection finds the first code whose sampler majority over 64 divided cycles differs from code 0 |
+| centring walk | on | FORCE | after 64 settling cycles VCTRL rises one packet a divided cycle to the first slip, falls to the next slip while packets are counted (EDGES), and returns EDGES/2 packets |
+| trim search | on | held | codes 0 and 255 are read, then a bisection finds the first code whose sampler majority differs from code 0, each code read over 64 divided cycles after 64 are discarded |
 | centre count | on | held | one 1024-cycle count of the locked ring, which must be within one of TARGET |
 | closing count | off | held | one 1024-cycle count, ASYM = count - TARGET; this ends the band search |
 | hand-over | on | sampler | starts once the clock is present; LOCKED and tracking lock time run from here |
 
-A slip ends a walk only when the ring has held lock for 32 divided cycles before it, and the slip count is taken afresh at that point, so a ring that starts centring in a fast slip is walked through into lock. The whole sequence takes about 100 us at tt in the logic bench, and LOCKED asserts 1.32 us after the closing count at 1.6 GHz and 1.73 to 1.76 us after it at 1.2 GHz.
+A slip can end a walk only once the slip reference has been learnt over 32 clean divided cycles, so a ring that starts centring in a fast slip is walked through into lock. The 64 discarded cycles are 1.28 us at 1.6 GHz and 1.71 us at 1.2 GHz, which covers the settling of the sampler's trim bias after a code step. The whole sequence takes about 110 us at tt in the logic bench, and LOCKED asserts 1.32 us after the closing count at 1.6 GHz.
 
-## Lock, slips and loss
+## Presence, slips and lock
 
-LOCKED is judged over windows of 64 divided cycles. It asserts at the end of a window in which the sampler toggled at least the LOCK register's number of times (8 by default) with no slip and no jump of the Gray count, and it drops at once on a slip or jump, or at the end of a window with too few toggles. The Gray count of PRESENT_A and QUARTER moves a quarter of an input period at a time. A slip is flagged only when the count has risen four quarters above its running minimum, or fallen four below its running maximum, so a count that steps back and forth inside the lock range is never a slip. A jump of two quarters in one divided cycle is counted in the direction of the last step and also blocks LOCKED, as do three different quarters in three successive divided cycles, which a ring in lock never shows. The fast part of a slip can move the phase by more than two quarters in one divided cycle, which the count reads as a step back, so a slip that starts from lock may be flagged only on its second turn.
+The clock-present signal comes from PRESCK, the receiver's clock divided by 64 (18.75 to 25 MHz over the link range). Both of its edges are counted through a synchroniser on REFCLK in fixed windows of 16 cycles, and the clock is present while a window holds at least 3. The link range gives 6 to 8 edges a window and a 0.8 GHz input gives 4, so a REFCLK offset or a synchroniser that resolves a cycle late cannot reach the threshold. The signal answers within two windows and the synchroniser, 360 ns at most.
 
-The clock-present signal is PRESENT_A xor PRESENT_B. After injection has first been enabled, LOST asserts when the clock has been absent for 8 divided cycles, and it clears after 4 divided cycles of clock. The table gives what the logic does with a loss.
+SLIPA and SLIPB are 2-bit Gray counts of the input cycles, sampled once a ring cycle on two taps half an input period apart. A locked ring shows at most two adjacent states on a tap, and a slip moves the count by one state. The slip detector learns a reference for each tap as the set of states seen over 32 clean divided cycles, where clean means that no two opposite states have been seen. It learns afresh at each edge of the centring walk, at hand-over, when a lost clock returns and after every slip it flags. A tap reports a slip when it shows a state outside its reference on two successive divided cycles.
+
+During the walk both taps are watched, and an edge needs a slip on both, because one tap's boundary may lie inside the lock range. A tap that reports alone before the other is marked as moved. At the end of the walk centring keeps tap A unless only tap A moved, and from then on the kept tap alone is watched. The kept tap's boundaries lie at least a quarter input period from the lock centre. Note that a drift of the sampling point by more than that, toward the nearer boundary, will be flagged as a slip.
+
+LOCKED is judged over windows of 64 divided cycles. It asserts at the end of a window in which the sampler toggled at least the LOCK register's number of times (8 by default), the reference has been learnt and no state outside it was seen. It drops at once on a slip, on a single sample outside the reference and on a reference that is not clean, and at the end of a window with too few toggles.
+
+## Loss
+
+After injection has first been enabled, LOST asserts when the clock-present signal has been low for 8 divided cycles, and it clears when the clock is present again. The table gives what the logic does with a loss.
 
 | Loss | While | Action |
 |---|---|---|
 | any | tracking | pump closed, band and trim held, LOCKED low |
-| under 10 us | tracking | tracking resumes |
-| over 10 us | tracking or hand-over | PRESET from the tenth microsecond, then on return the fine step reruns with the trim kept, and hand-over follows |
+| under 10 us | tracking | tracking resumes with a new slip reference |
+| over 10 us | tracking or hand-over | PRESET from the tenth microsecond, then on return the fine step (its pump total cleared) and the centring rerun, and hand-over follows |
 | under 10 us | centring | centring restarts from its settling cycles |
 | over 10 us | centring | PRESET from the tenth microsecond, then on return the fine step reruns and centring restarts |
 
@@ -57,7 +66,7 @@ CAL_FAIL is set, and the pump held with injection off, when any of these occurs:
 - the centring walk finds no edge within LIMIT packets;
 - codes 0 and 255 of the trim give the same sampler decision;
 - the centre count lies more than one from TARGET;
-- the closing count lies further from TARGET than the lock width, which is EDGES converted to counts by the packets per count that the fine step measured (16 when it measured none).
+- the closing count lies further from TARGET than the lock width, which is EDGES converted to counts by the packets per count that the fine step measured (16 when it measured none). The distance is taken from ASYM, so it saturates at 128 counts.
 
 ## Ports
 
@@ -67,7 +76,8 @@ CAL_FAIL is set, and the pump held with injection off, when any of these occurs:
 | RST_N | in | asynchronous reset, active low |
 | DIVCLK | in | divided ring from the divide-by-eight |
 | SAMPLE | in | tracking sampler decision |
-| PRESENT_A, PRESENT_B, QUARTER | in | presence samples at PH4, PH5 and their blend |
+| PRESCK | in | receiver clock divided by 64, asynchronous |
+| SLIPA[1:0], SLIPB[1:0] | in | Gray counts of the input sampled on the two slip taps |
 | PSEL, PENABLE, PWRITE, PADDR[3:0], PWDATA[7:0] | in | APB on REFCLK |
 | PRDATA[7:0], PREADY | out | APB read data, no wait states |
 | BIAS_EN | out | bias and receiver enable (CTRL enable) |
@@ -105,16 +115,17 @@ Addresses 13 to 15 read zero. The count is confirmed in STATUS when two successi
 | `make -C logic synth` | Yosys synthesis through `read_slang`, which must infer no latch, and the cell count |
 | `make -C logic area` | cell area in the kit's high-density library at tt, before placement |
 | `python3 benches/reset.py` | Icarus reset test, prints `reset_unknown` |
-| `python3 benches/logic.py` | reset test and the cocotb bench, prints `reset_unknown`, `failures` and `cpu_s` |
+| `python3 benches/logic.py` | reset test, mapped area and the cocotb bench, prints `reset_unknown`, `flip_flops`, `area_um2`, `failures` and `cpu_s` |
+| `python3 benches/logic.py area` | the mapped area alone |
 | `python3 benches/logic.py bench --cases NAME` | the cases whose names start with NAME |
 
-The generic synthesis gives 4081 cells, 590 of them flip-flops. Mapped to sky130_fd_sc_hd at tt the cells take 32,300 um2 before placement, over three times the architecture's 10,000 um2 for the logic. The band search and fine step take about half of it with their 16 to 18-bit arithmetic and the closing check's two sequential products, and the flip-flops take 14,800 um2. A datapath that shares one adder between the steps would be the first place to save.
+Mapped to sky130_fd_sc_hd at tt the logic takes 28,271 um2 before placement with 515 flip-flops (`python3 benches/logic.py area`, which prints `area_um2` and `flip_flops` through the same Yosys mapping as `make -C logic area`). That is still nearly three times the architecture's 10,000 um2 for the logic, and the signoff row stays pending. The band search, fine step and closing check hold most of the remaining width, and one counter and adder shared between the steps, which never run together, is the next saving.
 
-The cocotb bench closes the logic's loops around the loop model (`alnyx.model.Plant`) with the parameters in `tests/cases/model_<corner>.json`. REFCLK runs at 100 MHz. At each rising DIVCLK edge the bench reads the logic's codes and runs one divided cycle of the plant with them, then drives the sampler outputs at the falling edge and the next rising edge after the plant's period. A stopped ring gives no DIVCLK edge. The two 50 ms losses are made affordable by skipping the held stretch: 20 us into the loss, when the pump is closed and no clock is injected, the plant is advanced through all but 40 us of the loss in blocks of free-running cycles with its leakage, while the simulator runs on for 20 us. The logic cannot tell the difference, because its loss timer has saturated, and a preset asserted by the logic is applied again at the next divided cycle. Each case writes its checks to `build/logic_bench/checks.jsonl`, and `failures` counts the failed checks (or the failed tests, if more).
+The cocotb bench closes the logic's loops around the loop model (`alnyx.model.Plant`) with the parameters in `tests/cases/model_<corner>.json`. REFCLK runs at 100 MHz. At each rising DIVCLK edge the bench reads the logic's codes and runs one divided cycle of the plant with them, then drives SAMPLE, SLIPA and SLIPB at the falling edge and the next rising edge after the plant's period. PRESCK toggles every 32 input periods while the clock is present. The Gray counts count input cycles against the plant's injection phase unwrapped by its turns, with tap A's boundaries half an input period from the lock centre unless a case moves them, and they stand still while the clock is absent. A stopped ring gives no DIVCLK edge. The two 50 ms losses are made affordable by skipping the held stretch: 20 us into the loss, when the pump is closed and no clock is injected, the plant is advanced through all but 40 us of the loss in blocks of free-running cycles with its leakage, while the simulator runs on for 20 us. The logic cannot tell the difference, because its loss timer has saturated, and a preset asserted by the logic is applied again at the next divided cycle. Each case writes its checks to `build/logic_bench/checks.jsonl`, and `failures` counts the failed checks (or the failed tests, if more).
 
 ## Bench cases
 
-Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (361 checks in 45 cases, `failures = 0`, `reset_unknown = 0`, 45 to 52 s of CPU).
+Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (456 checks in 59 cases, `failures = 0`, `reset_unknown = 0`, `area_um2 = 28270.9`, 68 s of CPU with the reset test and the mapping).
 
 | Case | Checks |
 |---|---|
@@ -123,10 +134,16 @@ Every case below passes in `python3 benches/logic.py` with the plant's fixed see
 | `fast_divided_ring` | each band-search count within 2 of the ring at ff (divided rings of 64 to 83 MHz), and a full-window count within 2 at 137 MHz, faster than REFCLK |
 | `band_target_*` (17) | the closer band kept for targets at each band's preset frequency and between bands, the fine step within one of TARGET, CAL_FAIL for targets outside every band |
 | `clock_absent_at_start` | band search and fine step without the clock, no injection and no LOST until it comes, then lock |
-| `clock_absent_at_handover_short`, `_long` | LOST while waiting, no injection or tracking until the clock returns, no fine step after the 6 us absence, preset and fine step after the 15 us one, trim kept, LOCKED within 2 us of hand-over |
-| `loss_while_locked_*`, `loss_50ms_leak_*` | LOST within 10 divided cycles of the loss, pump closed and codes held, VCTRL at its preset from the tenth microsecond of a long loss, fine step only after a long loss, trim kept, LOCKED again, with 1 nA of leakage either way in the 50 ms losses |
+| `clock_absent_at_handover_short`, `_long` | LOST while waiting, no injection or tracking until the clock returns, no fine step and the trim kept after the 6 us absence, preset, fine step and centring after the 15 us one, LOCKED within 2 us of hand-over |
+| `loss_while_locked_*`, `loss_50ms_leak_*` | clock-present low within 360 ns and LOST within 12 divided cycles after it, pump closed and codes held, VCTRL at its preset from the tenth microsecond of a long loss, fine step and centring only after a long loss, trim kept after a short one, LOCKED again, with 1 nA of leakage either way in the 50 ms losses |
+| `presence_*` | clock present at every REFCLK cycle for 20 us at 1.2 and 1.6 GHz with REFCLK 100 ppm fast and slow, absent and present again within 360 ns, absent at 0.35 GHz and present at 0.8 GHz |
+| `single_slip` | one turn of the ring flagged once within 8 divided cycles, LOCKED low after it and high again within 3 us |
+| `relock_position_{0..3}` | a 3 us loss with the Gray count moved by 0 to 3 states on return, no slip flagged, LOCKED within 2 us of the return |
+| `gray_drift` | the sampling point moved 150 input degrees either way after hand-over, the kept tap holding its state, no slip flagged and LOCKED held |
+| `long_loss_recentring` | at 1.2 GHz, a 15 us loss with PRESET from the tenth microsecond, the pump total cleared, the fine step and then the centring rerun before tracking, LOCKED within 2 us of hand-over |
+| `trim_settling` | the sampler held high for 900 ns after every trim code step, and the calibration still centres and locks |
 | `slipping_ring` | on a 2% lock range and a 1.5% input step, LOCKED low whenever the phase has turned within 64 cycles, both with a sampler too noisy to pull the ring in and with the normal one |
-| `presence_crossing` | the walk with PH4 crossing an edge at half the half width, then tracking on that crossing with no slip flagged |
+| `presence_crossing` | tap A's boundary at half the half width, tap B kept by centring, then tracking with tap A on its boundary and no slip flagged |
 | `loss_during_walk`, `loss_during_trim` | centring restarts after the loss (after the fine step for the 15 us loss), hand-over only after a completed centring, tracking centred |
 | `cal_fail_*`, `ring_stopped` | CAL_FAIL with no trim flip, with the pump limit, with an asymmetry beyond the width at the closing count, with a 6% asymmetry at the centre count, and with a stopped ring whose counts time out |
 | `lock_threshold`, `manual_band`, `centring_off` | the LOCK register's toggle count, a manual band, and a calibration with a written trim |

@@ -1,0 +1,25 @@
+# Logic area against the 10,000 um2 budget
+
+## What failed
+
+The logic mapped to 32,264 um2 with 590 flip-flops (`make -C logic area`, Yosys mapping to the kit's sky130_fd_sc_hd tt Liberty, before placement), against the architecture's 10,000 um2 for the logic. The new presence and slip inputs brought it to 32,396 um2 with 598 flip-flops (`python3 benches/logic.py area` at commit 9778f80).
+
+## Cause
+
+A reset flip-flop (dfrtp_1) is 25 um2, so the budget holds about 250 of them with some 3,700 um2 of gates. The registers of the architecture's table alone need about 110 bits, and the band search, fine step and closing check carried 16 to 33-bit registers and adders of their own for each step (282 flip-flops in `alnyx_band_search` before the attempts).
+
+## Attempts
+
+Each figure is from `python3 benches/logic.py area` on the source of the attempt.
+
+| Attempt | Change | Flip-flops | Area, um2 |
+|---|---|---|---|
+| 1 | PRDATA read combinationally, ring and window counts held to 12 bits with saturation | 572 | 31,149 |
+| 2 | closing check by adding packets and taking off counts in turn (an 18-bit balance) in place of two 33-bit shift-and-add products, ASYM held as its saturated byte | 537 | 29,386 |
+| 3 | fine-step bursts held to 10 bits, the fine step's packets derived from its pump total | 515 | 28,394 |
+
+After the slip changes that followed attempt 3 (a sample outside the reference or a growing reference blocks LOCKED) the logic bench prints 28,271 um2 with 515 flip-flops, which is the row's best figure.
+
+## Status
+
+The row stays pending. The cuts so far take about 12%, and reaching 10,000 um2 needs a datapath redesign rather than narrower registers: one shared counter and adder for the band search, fine step, closing check, walk and bursts (the steps never run together), the centring and pump counters folded into it, and a bisection of the trim that keeps one code and a bit index.
