@@ -69,10 +69,16 @@ module alnyx_band_search (
   logic        window_start;
   logic        busy_seen;
   logic        count_valid;
-  logic [11:0] count_short;
-  logic [15:0] count;
+  logic [11:0] measured;
+  logic signed [17:0] difference;
+  logic signed [13:0] error;
+  logic [13:0] distance;
 
-  assign count = {4'd0, count_short};
+  // Keep each count as its signed distance from the target, saturated to 14 bits, because every step needs
+  // only that
+  assign measured   = (busy_seen && !busy_sync) ? ring_count : 12'd0;
+  assign difference = $signed({4'd0, window_long ? {2'b00, measured} : {measured, 2'b00}}) - $signed({2'b00, target});
+  assign distance   = error[13] ? 14'(-error) : error;
 
   alnyx_sync u_busy_sync (
     .clk  (clk),
@@ -89,7 +95,7 @@ module alnyx_band_search (
       window       <= 1'b0;
       busy_seen    <= 1'b0;
       count_valid  <= 1'b0;
-      count_short  <= 12'd0;
+      error        <= 14'sd0;
     end else begin
       count_valid <= 1'b0;
       case (window_state)
@@ -115,7 +121,8 @@ module alnyx_band_search (
           if (!busy_seen || !busy_sync || window_timer == 11'd255) begin
             window_state <= WINDOW_IDLE;
             count_valid  <= 1'b1;
-            count_short  <= (busy_seen && !busy_sync) ? ring_count : 12'd0;
+            error        <= (difference > 18'sd8191) ? 14'sd8191 : (difference < -18'sd8192) ? -14'sd8192
+                                                                                            : difference[13:0];
           end
         end
         default: window_state <= WINDOW_IDLE;
@@ -123,23 +130,19 @@ module alnyx_band_search (
     end
   end
 
-  // Sequence
+  // Sequence. The stored register holds the best distance during the search and the first error during the
+  // fine step, and edges_left times the fine step's bursts as well as the closing check
   logic [4:0]  state;
   logic [1:0]  bit_index;
   logic [2:0]  best_band;
-  logic [17:0] best_distance;
-  logic [17:0] quarter_distance;
-  logic signed [18:0] quarter_error;
-  logic [16:0] count_change;
-  logic signed [17:0] error;
-  logic [17:0] error_magnitude;
+  logic signed [14:0] count_change;
   logic signed [17:0] total;
   logic signed [17:0] total_next;
   logic [3:0]  gain_shift;
   logic        previous_up;
   logic        first;
   logic [4:0]  iteration;
-  logic [11:0] first_count;
+  logic [13:0] stored;
   logic [15:0] fine_packets;
   logic [15:0] packets_per;
   logic [11:0] counts_per;
@@ -149,34 +152,29 @@ module alnyx_band_search (
   logic [15:0] edges_left;
   logic signed [17:0] balance;
   logic        previous_ok;
-  logic [12:0] burst_timer;
   logic [15:0] packets_wide;
   logic [12:0] packets_shifted;
   logic        sign_change;
   logic [3:0]  shift_now;
 
-  assign quarter_error    = $signed({1'b0, count, 2'b00}) - $signed({3'b000, target});
-  assign quarter_distance = quarter_error[18] ? 18'(-quarter_error) : quarter_error[17:0];
-  assign count_change     = {1'b0, count} - {5'd0, first_count};
-  assign error            = $signed({2'b00, count}) - $signed({2'b00, target});
-  assign error_magnitude  = error[17] ? 18'(-error) : 18'(error);
+  assign count_change     = 15'(error) - 15'($signed(stored));
   // Halve the fine step's gain each time the error changes sign
-  assign sign_change      = !first && (previous_up == error[17]);
+  assign sign_change      = !first && (previous_up == error[13]);
   assign shift_now        = (sign_change && gain_shift != 4'd0) ? gain_shift - 4'd1 : gain_shift;
-  assign packets_shifted  = {4'd0, error_magnitude[8:0]} << shift_now;
+  assign packets_shifted  = {4'd0, distance[8:0]} << shift_now;
   // Pump at most 512 packets between windows, so a far target cannot overshoot the limit in one step
-  assign packets_wide     = (error_magnitude >= 18'd512 || packets_shifted > 13'd512) ? 16'd512
+  assign packets_wide     = (distance >= 14'd512 || packets_shifted > 13'd512) ? 16'd512
                                                                                      : {3'd0, packets_shifted};
-  assign total_next       = error[17] ? total - $signed({2'b00, packets_wide})
+  assign total_next       = error[13] ? total - $signed({2'b00, packets_wide})
                                       : total + $signed({2'b00, packets_wide});
-  // Saturate the closing count's distance from the target to a signed byte
   // The fine step's net packets are its pump total, and 16 packets a count stand in when it measured no gain
   assign fine_packets     = total[17] ? 16'(-total) : 16'(total);
   assign packets_per      = (fine_packets == 16'd0 || fine_counts == 12'd0) ? 16'd16 : fine_packets;
   assign counts_per       = (fine_packets == 16'd0 || fine_counts == 12'd0) ? 12'd1 : fine_counts;
 
-  assign asym_byte        = (!error[17] && error[16:7] != 10'd0) ? 8'h7f
-                          : (error[17] && error[16:7] != 10'h3ff) ? 8'h80 : error[7:0];
+  // Saturate the closing count's distance from the target to a signed byte
+  assign asym_byte        = (!error[13] && error[12:7] != 6'd0) ? 8'h7f
+                          : (error[13] && error[12:7] != 6'h3f) ? 8'h80 : error[7:0];
   assign searching        = state >= SAR && state <= FINE_RELEASE;
   assign bursting_phase   = state >= FINE_START && state <= FINE_RELEASE;
   assign preset           = state >= SAR && state <= NEIGHBOUR_WAIT;
@@ -192,13 +190,12 @@ module alnyx_band_search (
       bit_index      <= 2'd2;
       band           <= 3'd0;
       best_band      <= 3'd0;
-      best_distance  <= 18'd0;
       total          <= 18'sd0;
       gain_shift     <= 4'd4;
       previous_up    <= 1'b0;
       first          <= 1'b1;
       iteration      <= 5'd0;
-      first_count    <= 12'd0;
+      stored         <= 14'd0;
       fine_counts    <= 12'd0;
       burst_request  <= 1'b0;
       burst_packets  <= 10'd0;
@@ -209,7 +206,6 @@ module alnyx_band_search (
       balance        <= 18'sd0;
       confirmed      <= 1'b0;
       previous_ok    <= 1'b0;
-      burst_timer    <= 13'd0;
     end else begin
       window_start <= 1'b0;
       case (state)
@@ -247,7 +243,7 @@ module alnyx_band_search (
         end
 
         CHECK_WAIT: begin
-          if (count_valid) state <= (error_magnitude <= 18'd1) ? DONE : FAILED;
+          if (count_valid) state <= (distance <= 14'd1) ? DONE : FAILED;
         end
 
         // Binary search, keeping each bit whose band still runs at or above the target
@@ -259,7 +255,7 @@ module alnyx_band_search (
 
         SAR_WAIT: begin
           if (count_valid) begin
-            if ({count, 2'b00} < {2'b00, target}) band[bit_index] <= 1'b0;
+            if (error[13]) band[bit_index] <= 1'b0;
             if (bit_index == 2'd0) begin
               state <= BEST;
             end else begin
@@ -279,7 +275,7 @@ module alnyx_band_search (
         BEST_WAIT: begin
           if (count_valid) begin
             best_band     <= band;
-            best_distance <= quarter_distance;
+            stored        <= distance;
             band          <= (band == 3'd7) ? 3'd6 : band + 3'd1;
             state         <= NEIGHBOUR;
           end
@@ -292,7 +288,7 @@ module alnyx_band_search (
 
         NEIGHBOUR_WAIT: begin
           if (count_valid) begin
-            if (quarter_distance >= best_distance) band <= best_band;
+            if (distance >= stored) band <= best_band;
             state <= FINE_START;
           end
         end
@@ -315,14 +311,14 @@ module alnyx_band_search (
 
         FINE_WAIT: begin
           if (count_valid) begin
-            if (first) first_count <= count_short;
+            if (first) stored <= error;
             first       <= 1'b0;
-            previous_up <= !error[17];
+            previous_up <= !error[13];
             iteration   <= iteration + 5'd1;
             if (!first) begin
-              fine_counts  <= count_change[16] ? 12'(-count_change) : count_change[11:0];
+              fine_counts  <= count_change[14] ? 12'(-count_change) : count_change[11:0];
             end
-            if (error_magnitude <= 18'd1) begin
+            if (distance <= 14'd1) begin
               state <= DONE;
             end else if (iteration == 5'd31) begin
               state <= FAILED;
@@ -332,9 +328,9 @@ module alnyx_band_search (
               gain_shift    <= shift_now;
               burst_packets <= packets_wide[9:0];
               total         <= total_next;
-              burst_up      <= !error[17];
+              burst_up      <= !error[13];
               burst_request <= 1'b1;
-              burst_timer   <= 13'd0;
+              edges_left    <= {3'd0, packets_wide[9:0], 3'b000} + 16'd64;
               state         <= FINE_PUMP;
             end
           end
@@ -342,11 +338,11 @@ module alnyx_band_search (
 
         // Fail when the ring stops, because a stopped ring gives the pump no window to bring it back
         FINE_PUMP: begin
-          burst_timer <= burst_timer + 13'd1;
+          edges_left <= edges_left - 16'd1;
           if (burst_acknowledge) begin
             burst_request <= 1'b0;
             state         <= FINE_RELEASE;
-          end else if (burst_timer == {burst_packets[9:0], 3'b000} + 13'd64) begin
+          end else if (edges_left == 16'd0) begin
             burst_request <= 1'b0;
             state         <= FAILED;
           end
@@ -408,8 +404,8 @@ module alnyx_band_search (
 
         CONFIRM_WAIT: begin
           if (count_valid) begin
-            previous_ok <= error_magnitude <= 18'd1;
-            confirmed   <= previous_ok && error_magnitude <= 18'd1;
+            previous_ok <= distance <= 14'd1;
+            confirmed   <= previous_ok && distance <= 14'd1;
             state       <= CONFIRM_COUNT;
           end
         end

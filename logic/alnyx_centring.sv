@@ -37,8 +37,8 @@ module alnyx_centring (
   logic [6:0]  cycle;
   logic [6:0]  ones;
   logic        low_decision;
-  logic [7:0]  code_low;
-  logic [7:0]  code_high;
+  logic [2:0]  bit_index;
+  logic [7:0]  trial;
   logic [1:0]  moved;
   logic        reading_done;
   logic        decision;
@@ -51,6 +51,7 @@ module alnyx_centring (
   // Discard the first 64 divided cycles after a code step (over 1 us in lock), then read 64
   assign reading_done = cycle == 7'd127;
   assign decision     = (ones + {6'd0, sample}) >= 7'd32;
+  assign trial        = 8'd1 << bit_index;
 
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -59,8 +60,7 @@ module alnyx_centring (
       cycle        <= 7'd0;
       ones         <= 7'd0;
       low_decision <= 1'b0;
-      code_low     <= 8'd0;
-      code_high    <= 8'd0;
+      bit_index    <= 3'd7;
       moved        <= 2'b00;
       tap          <= 1'b0;
       trim         <= 8'h80;
@@ -159,40 +159,30 @@ module alnyx_centring (
           cycle <= cycle + 7'd1;
           if (cycle[6]) ones <= ones + {6'd0, sample};
           if (reading_done) begin
-            ones      <= 7'd0;
-            code_low  <= 8'h00;
-            code_high <= 8'hff;
+            ones <= 7'd0;
+            bit_index <= 3'd7;
             if (decision == low_decision) begin
               state <= FAILED;
               trim  <= 8'h80;
             end else begin
               state <= TRIM_MID;
-              trim  <= 8'h7f;
+              trim  <= 8'h80;
             end
           end
         end
 
-        // Bisect for the first code whose decision differs from code 0
+        // Find the last code that reads as code 0 does, a bit at a time, and keep the code above it
         TRIM_MID: begin
           cycle <= cycle + 7'd1;
           if (cycle[6]) ones <= ones + {6'd0, sample};
           if (reading_done) begin
-            ones <= 7'd0;
-            if (decision == low_decision) begin
-              code_low <= trim;
-              if (code_high - trim <= 8'd1) begin
-                state <= FINISHED;
-                trim  <= code_high;
-              end else begin
-                trim <= trim + ((code_high - trim) >> 1);
-              end
+            ones      <= 7'd0;
+            bit_index <= bit_index - 3'd1;
+            if (bit_index == 3'd0) begin
+              state <= FINISHED;
+              trim  <= (decision == low_decision && trim != 8'hff) ? trim + 8'd1 : trim;
             end else begin
-              code_high <= trim;
-              if (trim - code_low <= 8'd1) begin
-                state <= FINISHED;
-              end else begin
-                trim <= code_low + ((trim - code_low) >> 1);
-              end
+              trim <= (decision == low_decision ? trim : trim & ~trial) | (trial >> 1);
             end
           end
         end

@@ -99,6 +99,14 @@ def closing_fails(dut):
     return abs(asym) * packets > edges * counts, f"|{asym}| x {packets} against {edges} x {counts}"
 
 
+def window_count(band_search):
+    """The divided-ring count of the window just closed, from the logic's signed distance to the target."""
+    error = int(band_search.error.value)
+    error = error - (1 << 14) if error & (1 << 13) else error
+    scale = 1 if int(band_search.window_long.value) else 4
+    return (error + int(band_search.target.value)) // scale
+
+
 async def reference_calibration(params, fin_hz):
     """The model's own calibration sequence, for the band and the width of the lock range."""
     return calibrate(params, fin_hz)
@@ -237,7 +245,7 @@ async def fast_divided_ring(dut):
             await RisingEdge(band_search.count_valid)
             await ReadOnly()
             counts.append((int(band_search.band.value), int(band_search.window_long.value),
-                           int(band_search.count.value), harness.now_s()))
+                           window_count(band_search), harness.now_s()))
 
     task = cocotb.start_soon(monitor())
     await harness.start_calibration(target_for(400e6))
@@ -753,7 +761,7 @@ async def ring_stopped(dut):
         while True:
             await RisingEdge(dut.u_band_search.count_valid)
             await ReadOnly()
-            counts.append(int(dut.u_band_search.count.value))
+            counts.append(window_count(dut.u_band_search))
 
     task = cocotb.start_soon(monitor())
     await harness.start_calibration(target_for(400e6))

@@ -29,7 +29,7 @@ You program TARGET (the divided-ring count expected in 1024 REFCLK cycles, 512 a
 | fine step | off | forced bursts | 1024-cycle counts, each followed by a burst of 16 packets per count of error (at most 512, halved whenever the error changes sign), until the count is within one of TARGET |
 | wait | off | held | centring waits for the clock-present signal |
 | centring walk | on | FORCE | after 64 settling cycles VCTRL rises one packet a divided cycle to the first slip, falls to the next slip while packets are counted (EDGES), and returns EDGES/2 packets |
-| trim search | on | held | codes 0 and 255 are read, then a bisection finds the first code whose sampler majority differs from code 0, each code read over 64 divided cycles after 64 are discarded |
+| trim search | on | held | codes 0 and 255 are read, then a search from the top bit finds the highest code whose sampler majority matches code 0, and the code above it is kept, each code read over 64 divided cycles after 64 are discarded |
 | centre count | on | held | one 1024-cycle count of the locked ring, which must be within one of TARGET |
 | closing count | off | held | one 1024-cycle count, ASYM = count - TARGET; this ends the band search |
 | hand-over | on | sampler | starts once the clock is present; LOCKED and tracking lock time run from here |
@@ -119,13 +119,13 @@ Addresses 13 to 15 read zero. The count is confirmed in STATUS when two successi
 | `python3 benches/logic.py area` | the mapped area alone |
 | `python3 benches/logic.py bench --cases NAME` | the cases whose names start with NAME |
 
-Mapped to sky130_fd_sc_hd at tt the logic takes 28,271 um2 before placement with 515 flip-flops (`python3 benches/logic.py area`, which prints `area_um2` and `flip_flops` through the same Yosys mapping as `make -C logic area`). That is still nearly three times the architecture's 10,000 um2 for the logic, and the signoff row stays pending. The band search, fine step and closing check hold most of the remaining width, and one counter and adder shared between the steps, which never run together, is the next saving.
+Mapped to sky130_fd_sc_hd at tt the logic takes 25,919 um2 before placement with 477 flip-flops (`python3 benches/logic.py area`, which prints `area_um2` and `flip_flops` through the same Yosys mapping as `make -C logic area`). That is still nearly three times the architecture's 10,000 um2 for the logic, and the signoff row stays pending. The band search, fine step and closing check hold most of the remaining width, and one counter and adder shared between the steps, which never run together, is the next saving.
 
 The cocotb bench closes the logic's loops around the loop model (`alnyx.model.Plant`) with the parameters in `tests/cases/model_<corner>.json`. REFCLK runs at 100 MHz. At each rising DIVCLK edge the bench reads the logic's codes and runs one divided cycle of the plant with them, then drives SAMPLE, SLIPA and SLIPB at the falling edge and the next rising edge after the plant's period. PRESCK toggles every 32 input periods while the clock is present. The Gray counts count input cycles against the plant's injection phase unwrapped by its turns, with tap A's boundaries half an input period from the lock centre unless a case moves them, and they stand still while the clock is absent. A stopped ring gives no DIVCLK edge. The two 50 ms losses are made affordable by skipping the held stretch: 20 us into the loss, when the pump is closed and no clock is injected, the plant is advanced through all but 40 us of the loss in blocks of free-running cycles with its leakage, while the simulator runs on for 20 us. The logic cannot tell the difference, because its loss timer has saturated, and a preset asserted by the logic is applied again at the next divided cycle. Each case writes its checks to `build/logic_bench/checks.jsonl`, and `failures` counts the failed checks (or the failed tests, if more).
 
 ## Bench cases
 
-Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (456 checks in 59 cases, `failures = 0`, `reset_unknown = 0`, `area_um2 = 28270.9`, 68 s of CPU with the reset test and the mapping).
+Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (456 checks in 59 cases, `failures = 0`, `reset_unknown = 0`, `area_um2 = 25918.6`, 71 s of CPU with the reset test and the mapping).
 
 | Case | Checks |
 |---|---|
