@@ -130,15 +130,16 @@ module alnyx_band_search (
     end
   end
 
-  // Sequence. The stored register holds the best distance during the search and the first error during the
-  // fine step, and edges_left times the fine step's bursts as well as the closing check
+  // Sequence. The stored register holds the best distance during the search, the first error during the fine
+  // step and the counts that the fine step moved after it, and edges_left times the bursts as well as the
+  // closing check
   logic [4:0]  state;
   logic [1:0]  bit_index;
   logic [2:0]  best_band;
   logic signed [14:0] count_change;
   logic signed [17:0] total;
   logic signed [17:0] total_next;
-  logic [3:0]  gain_shift;
+  logic [2:0]  gain_shift;
   logic        previous_up;
   logic        first;
   logic [4:0]  iteration;
@@ -155,12 +156,13 @@ module alnyx_band_search (
   logic [15:0] packets_wide;
   logic [12:0] packets_shifted;
   logic        sign_change;
-  logic [3:0]  shift_now;
+  logic [2:0]  shift_now;
 
+  assign fine_counts      = stored[11:0];
   assign count_change     = 15'(error) - 15'($signed(stored));
   // Halve the fine step's gain each time the error changes sign
   assign sign_change      = !first && (previous_up == error[13]);
-  assign shift_now        = (sign_change && gain_shift != 4'd0) ? gain_shift - 4'd1 : gain_shift;
+  assign shift_now        = (sign_change && gain_shift != 3'd0) ? gain_shift - 3'd1 : gain_shift;
   assign packets_shifted  = {4'd0, distance[8:0]} << shift_now;
   // Pump at most 512 packets between windows, so a far target cannot overshoot the limit in one step
   assign packets_wide     = (distance >= 14'd512 || packets_shifted > 13'd512) ? 16'd512
@@ -191,12 +193,11 @@ module alnyx_band_search (
       band           <= 3'd0;
       best_band      <= 3'd0;
       total          <= 18'sd0;
-      gain_shift     <= 4'd4;
+      gain_shift     <= 3'd4;
       previous_up    <= 1'b0;
       first          <= 1'b1;
       iteration      <= 5'd0;
       stored         <= 14'd0;
-      fine_counts    <= 12'd0;
       burst_request  <= 1'b0;
       burst_packets  <= 10'd0;
       burst_up       <= 1'b0;
@@ -296,10 +297,9 @@ module alnyx_band_search (
         // Pump between full windows until the count is within one of the target
         FINE_START: begin
           total       <= 18'sd0;
-          gain_shift  <= 4'd4;
+          gain_shift  <= 3'd4;
           first       <= 1'b1;
           iteration   <= 5'd0;
-          fine_counts  <= 12'd0;
           state       <= FINE_COUNT;
         end
 
@@ -315,11 +315,10 @@ module alnyx_band_search (
             first       <= 1'b0;
             previous_up <= !error[13];
             iteration   <= iteration + 5'd1;
-            if (!first) begin
-              fine_counts  <= count_change[14] ? 12'(-count_change) : count_change[11:0];
-            end
+            // Keep the counts that the fine step moved, in place of the first error, once it is done
             if (distance <= 14'd1) begin
-              state <= DONE;
+              stored <= first ? 14'd0 : {2'b00, count_change[14] ? 12'(-count_change) : count_change[11:0]};
+              state  <= DONE;
             end else if (iteration == 5'd31) begin
               state <= FAILED;
             end else if ((total_next[17] ? 18'(-total_next) : 18'(total_next)) >= {2'b00, limit}) begin

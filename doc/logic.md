@@ -34,13 +34,13 @@ You program TARGET (the divided-ring count expected in 1024 REFCLK cycles, 512 a
 | closing count | off | held | one 1024-cycle count, ASYM = count - TARGET; this ends the band search |
 | hand-over | on | sampler | starts once the clock is present; LOCKED and tracking lock time run from here |
 
-A slip can end a walk only once the slip reference has been learnt over 32 clean divided cycles, so a ring that starts centring in a fast slip is walked through into lock. The 64 discarded cycles are 1.28 us at 1.6 GHz and 1.71 us at 1.2 GHz, which covers the settling of the sampler's trim bias after a code step. The whole sequence takes about 110 us at tt in the logic bench, and LOCKED asserts 1.32 us after the closing count at 1.6 GHz.
+A slip can end a walk only once the slip reference has been learnt, so a ring that starts centring in a fast slip is walked through into lock. The 64 discarded cycles are 1.28 us at 1.6 GHz and 1.71 us at 1.2 GHz, which covers the settling of the sampler's trim bias after a code step. The whole sequence takes about 110 us at tt in the logic bench, and LOCKED asserts 1.32 us after the closing count at 1.6 GHz.
 
 ## Presence, slips and lock
 
-The clock-present signal comes from PRESCK, the receiver's clock divided by 64 (18.75 to 25 MHz over the link range). Both of its edges are counted through a synchroniser on REFCLK in fixed windows of 16 cycles, and the clock is present while a window holds at least 3. The link range gives 6 to 8 edges a window and a 0.8 GHz input gives 4, so a REFCLK offset or a synchroniser that resolves a cycle late cannot reach the threshold. The signal answers within two windows and the synchroniser, 360 ns at most.
+The clock-present signal comes from PRESCK, the receiver's clock divided by 64 (18.75 to 25 MHz over the link range). Both of its edges are counted through a synchroniser on REFCLK in fixed windows of 16 cycles, and the clock is present while a window holds at least 3. The link range gives 6 to 8 edges a window and a 0.8 GHz input gives 4, so a REFCLK offset or a synchroniser that resolves a cycle late cannot bring the count down to the threshold. The signal answers within two windows and the synchroniser, 360 ns at most.
 
-SLIPA and SLIPB are 2-bit Gray counts of the input cycles, sampled once a ring cycle on two taps half an input period apart. A locked ring shows at most two adjacent states on a tap, and a slip moves the count by one state. The slip detector learns a reference for each tap as the set of states seen over 32 clean divided cycles, where clean means that no two opposite states have been seen. It learns afresh at each edge of the centring walk, at hand-over, when a lost clock returns and after every slip it flags. A tap reports a slip when it shows a state outside its reference on two successive divided cycles.
+SLIPA and SLIPB are 2-bit Gray counts of the input cycles, sampled once a ring cycle on two taps half an input period apart. A locked ring shows at most two adjacent states on a tap, and a slip moves the count by one state. The slip detector learns a reference for each tap as the set of states seen until it has held unchanged for 32 clean divided cycles, where clean means that no two opposite states have been seen. An unclean set starts again from the state now seen. It learns afresh at each edge of the centring walk, at hand-over, when a lost clock returns and after every slip it flags. A tap reports a slip when it shows a state outside its reference on two successive divided cycles.
 
 During the walk both taps are watched, and an edge needs a slip on both, because one tap's boundary may lie inside the lock range. A tap that reports alone before the other is marked as moved. At the end of the walk centring keeps tap A unless only tap A moved, and from then on the kept tap alone is watched. The kept tap's boundaries lie at least a quarter input period from the lock centre. Note that a drift of the sampling point by more than that, toward the nearer boundary, will be flagged as a slip.
 
@@ -119,13 +119,13 @@ Addresses 13 to 15 read zero. The count is confirmed in STATUS when two successi
 | `python3 benches/logic.py area` | the mapped area alone |
 | `python3 benches/logic.py bench --cases NAME` | the cases whose names start with NAME |
 
-Mapped to sky130_fd_sc_hd at tt the logic takes 25,919 um2 before placement with 477 flip-flops (`python3 benches/logic.py area`, which prints `area_um2` and `flip_flops` through the same Yosys mapping as `make -C logic area`). That is still nearly three times the architecture's 10,000 um2 for the logic, and the signoff row stays pending. The band search, fine step and closing check hold most of the remaining width, and one counter and adder shared between the steps, which never run together, is the next saving.
+Mapped to sky130_fd_sc_hd at tt the logic takes 25,587 um2 before placement with 464 flip-flops (`python3 benches/logic.py area`, which prints `area_um2` and `flip_flops` through the same Yosys mapping as `make -C logic area`). That is still nearly three times the architecture's 10,000 um2 for the logic, and the signoff row stays pending. The band search, fine step and closing check hold most of the remaining width, and one counter and adder shared between the steps, which never run together, is the next saving.
 
 The cocotb bench closes the logic's loops around the loop model (`alnyx.model.Plant`) with the parameters in `tests/cases/model_<corner>.json`. REFCLK runs at 100 MHz. At each rising DIVCLK edge the bench reads the logic's codes and runs one divided cycle of the plant with them, then drives SAMPLE, SLIPA and SLIPB at the falling edge and the next rising edge after the plant's period. PRESCK toggles every 32 input periods while the clock is present. The Gray counts count input cycles against the plant's injection phase unwrapped by its turns, with tap A's boundaries half an input period from the lock centre unless a case moves them, and they stand still while the clock is absent. A stopped ring gives no DIVCLK edge. The two 50 ms losses are made affordable by skipping the held stretch: 20 us into the loss, when the pump is closed and no clock is injected, the plant is advanced through all but 40 us of the loss in blocks of free-running cycles with its leakage, while the simulator runs on for 20 us. The logic cannot tell the difference, because its loss timer has saturated, and a preset asserted by the logic is applied again at the next divided cycle. Each case writes its checks to `build/logic_bench/checks.jsonl`, and `failures` counts the failed checks (or the failed tests, if more).
 
 ## Bench cases
 
-Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (456 checks in 59 cases, `failures = 0`, `reset_unknown = 0`, `area_um2 = 25918.6`, 71 s of CPU with the reset test and the mapping).
+Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (456 checks in 59 cases, `failures = 0`, `reset_unknown = 0`, `area_um2 = 25587.0`, 64 s of CPU with the reset test and the mapping).
 
 | Case | Checks |
 |---|---|

@@ -18,9 +18,10 @@ Each figure is from `python3 benches/logic.py area` on the source of the attempt
 | 2 | closing check by adding packets and taking off counts in turn (an 18-bit balance) in place of two 33-bit shift-and-add products, ASYM held as its saturated byte | 537 | 29,386 |
 | 3 | fine-step bursts held to 10 bits, the fine step's packets derived from its pump total | 515 | 28,394 |
 | 4 | each count kept only as its 14-bit signed distance from the target, the trim searched from its top bit with one code and a bit index, one register for the best distance and the first error, and the burst time-out counted down in the closing check's counter | 477 | 25,919 |
+| 5 | the counts that the fine step moved kept in the same register after the step, and a 3-bit gain shift | 464 | 25,587 |
 
-After attempt 3 the slip rule changed (a sample outside the reference or a growing reference blocks LOCKED), which left the area at 28,271 um2 with 515 flip-flops before attempt 4. The logic bench passes after every attempt (456 checks in 59 cases).
+After attempt 3 the slip rule changed (a sample outside the reference or a growing reference blocks LOCKED), which left the area at 28,271 um2 with 515 flip-flops before attempt 4. The logic bench passes after every attempt (456 checks in 59 cases), and after attempt 4 it also passes whole with the plant seeded 2, 3 and 4 in place of 1 (scratch runs, not kept).
 
 ## Status
 
-The row stays pending. The cuts so far take 20%, and reaching 10,000 um2 needs a datapath redesign rather than narrower registers. After attempt 4 the band search, fine step and closing check alone map to about 12,000 um2 with some 180 flip-flops and seven adders of 14 to 18 bits, and the centring to about 4,100 um2. One shared counter and adder for the band search, fine step, closing check, walk and bursts, which never run together, with the pump's burst counter folded into it, is the next step.
+The row stays pending. The cuts so far take 21%, and reaching 10,000 um2 needs a datapath redesign rather than narrower registers. After attempt 4 the band search, fine step and closing check alone map to about 12,000 um2 with some 180 flip-flops and seven adders of 14 to 18 bits, and the centring to about 4,100 um2. One shared counter and adder for the band search, fine step, closing check, walk and bursts, which never run together, with the pump's burst counter folded into it, is the next step.
