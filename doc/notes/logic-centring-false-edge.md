@@ -18,3 +18,7 @@ The Gray count is sampled once per divided cycle. A ring beyond its lock edge ad
 ## Fix
 
 The centring walk now accepts a slip as a lock edge only once the ring has held lock for 32 divided cycles, and that arming survives the jumps of the slip itself. When the 32 clean cycles are reached the slip detector takes its reference afresh, so the next full turn is counted from where the ring sits in lock. After the trim search the injected ring is counted for 1024 reference cycles at the centre with the pump held, and a count more than one away from TARGET ends in CAL_FAIL, because a locked ring runs exactly at the target. Both cases pass (EDGES 463 against the model's 502 with the crossing, and CAL_FAIL from the centre count for the 6% rise). A rise of the ring beyond the lock width that the walk can survive (2.6% on a 2% range) is kept as its own case, which fails at the closing count.
+
+## Status
+
+The walk's arming now comes from the slip detector itself, which flags nothing until its reference has held for 32 clean divided cycles and learns afresh after each slip. An edge needs a slip on both taps, so a tap boundary inside the lock range cannot end the walk. The presence-crossing case now places tap A's boundary at half the half width and passes with EDGES within 15% of the model's walk.

@@ -11,3 +11,7 @@ The logic sees the presence samples once per divided cycle. Near the lock edge a
 ## Fix
 
 The slip detector also flags three different quarters in three successive divided cycles, which a locked ring never shows, and this blocks LOCKED like a slip or a jump and resets the centring walk's count of clean cycles. The bench's check now allows LOCKED to stay high for 16 divided cycles after a turn that starts from lock, because the first turn of such a slip can be invisible and the second is flagged. With these changes seeds 1 to 5 and 7 to 10 pass. Seed 6 still fails: the ring lingered on the PH4 edge, jumped 187 degrees and came back to the edge, which reads exactly as chatter, and LOCKED asserted for 3 divided cycles at the end of a window that held that turn. The whole bench passes at seeds 1 to 5. Where the sampler bench puts the presence crossings away from the lock edges, such a slip shows as a quarter step, so this residual depends on that measurement.
+
+## Status
+
+The Gray count of PRESENT_A and QUARTER and its turn count were replaced by the reference sets of SLIPA and SLIPB, so the jump and wander flags are gone. A tap now reports a slip on any state outside its reference, which a slip reaches after one state, and the slipping-ring case passes with the plant seeded 1 to 8 on the new detector (seeds 2 to 8 in scratch runs of the slip cases, not kept). The tail of a slip that carries the count one state further is the subject of the note on LOCKED during the tail of a slip.
