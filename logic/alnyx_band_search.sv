@@ -64,13 +64,14 @@ module alnyx_band_search (
   // Count window and handshake
   logic        busy_sync;
   logic [1:0]  window_state;
-  logic [10:0] window_timer;
+  logic [15:0] timer;
   logic        window_long;
   logic        window_start;
   logic        busy_seen;
   logic        count_valid;
   logic [11:0] measured;
   logic signed [17:0] difference;
+  logic signed [17:0] accumulator;
   logic signed [13:0] error;
   logic [13:0] distance;
 
@@ -78,6 +79,7 @@ module alnyx_band_search (
   // only that
   assign measured   = (busy_seen && !busy_sync) ? ring_count : 12'd0;
   assign difference = $signed({4'd0, window_long ? {2'b00, measured} : {measured, 2'b00}}) - $signed({2'b00, target});
+  assign error      = accumulator[13:0];
   assign distance   = error[13] ? 14'(-error) : error;
 
   alnyx_sync u_busy_sync (
@@ -87,52 +89,10 @@ module alnyx_band_search (
     .q    (busy_sync)
   );
 
-  // Close the window after 256 or 1024 cycles, and give up on a stopped ring
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      window_state <= WINDOW_IDLE;
-      window_timer <= 11'd0;
-      window       <= 1'b0;
-      busy_seen    <= 1'b0;
-      count_valid  <= 1'b0;
-      error        <= 14'sd0;
-    end else begin
-      count_valid <= 1'b0;
-      case (window_state)
-        WINDOW_IDLE: begin
-          if (window_start && !busy_sync) begin
-            window_state <= WINDOW_OPEN;
-            window_timer <= 11'd0;
-            window       <= 1'b1;
-            busy_seen    <= 1'b0;
-          end
-        end
-        WINDOW_OPEN: begin
-          window_timer <= window_timer + 11'd1;
-          if (busy_sync) busy_seen <= 1'b1;
-          if (window_timer == (window_long ? 11'd1023 : 11'd255)) begin
-            window_state <= WINDOW_CLOSE;
-            window_timer <= 11'd0;
-            window       <= 1'b0;
-          end
-        end
-        WINDOW_CLOSE: begin
-          window_timer <= window_timer + 11'd1;
-          if (!busy_seen || !busy_sync || window_timer == 11'd255) begin
-            window_state <= WINDOW_IDLE;
-            count_valid  <= 1'b1;
-            error        <= (difference > 18'sd8191) ? 14'sd8191 : (difference < -18'sd8192) ? -14'sd8192
-                                                                                            : difference[13:0];
-          end
-        end
-        default: window_state <= WINDOW_IDLE;
-      endcase
-    end
-  end
-
   // Sequence. The stored register holds the best distance during the search, the first error during the fine
-  // step and the counts that the fine step moved after it, and edges_left times the bursts as well as the
-  // closing check
+  // step and the counts that the fine step moved after it. One down-counter times the count windows, the
+  // burst time-out and the closing check's lock width, and the accumulator holds each count's error and then
+  // the closing check's balance.
   logic [4:0]  state;
   logic [1:0]  bit_index;
   logic [2:0]  best_band;
@@ -150,8 +110,6 @@ module alnyx_band_search (
   logic [11:0] fine_counts;
   logic [7:0]  asym_byte;
   logic [7:0]  distance_left;
-  logic [15:0] edges_left;
-  logic signed [17:0] balance;
   logic        previous_ok;
   logic [15:0] packets_wide;
   logic [12:0] packets_shifted;
@@ -203,12 +161,49 @@ module alnyx_band_search (
       burst_up       <= 1'b0;
       asymmetry      <= 8'd0;
       distance_left  <= 8'd0;
-      edges_left     <= 16'd0;
-      balance        <= 18'sd0;
+      window_state   <= WINDOW_IDLE;
+      timer          <= 16'd0;
+      window         <= 1'b0;
+      busy_seen      <= 1'b0;
+      count_valid    <= 1'b0;
+      accumulator    <= 18'sd0;
       confirmed      <= 1'b0;
       previous_ok    <= 1'b0;
     end else begin
       window_start <= 1'b0;
+      count_valid  <= 1'b0;
+
+      // Close the window after 256 or 1024 cycles, and give up on a stopped ring
+      case (window_state)
+        WINDOW_IDLE: begin
+          if (window_start && !busy_sync) begin
+            window_state <= WINDOW_OPEN;
+            timer        <= window_long ? 16'd1023 : 16'd255;
+            window       <= 1'b1;
+            busy_seen    <= 1'b0;
+          end
+        end
+        WINDOW_OPEN: begin
+          timer <= timer - 16'd1;
+          if (busy_sync) busy_seen <= 1'b1;
+          if (timer == 16'd0) begin
+            window_state <= WINDOW_CLOSE;
+            timer        <= 16'd255;
+            window       <= 1'b0;
+          end
+        end
+        WINDOW_CLOSE: begin
+          timer <= timer - 16'd1;
+          if (!busy_seen || !busy_sync || timer == 16'd0) begin
+            window_state <= WINDOW_IDLE;
+            count_valid  <= 1'b1;
+            accumulator  <= (difference > 18'sd8191) ? 18'sd8191 : (difference < -18'sd8192) ? -18'sd8192
+                                                                                             : difference;
+          end
+        end
+        default: window_state <= WINDOW_IDLE;
+      endcase
+
       case (state)
         IDLE: begin
           if (request) begin
@@ -329,7 +324,7 @@ module alnyx_band_search (
               total         <= total_next;
               burst_up      <= !error[13];
               burst_request <= 1'b1;
-              edges_left    <= {3'd0, packets_wide[9:0], 3'b000} + 16'd64;
+              timer         <= {3'd0, packets_wide[9:0], 3'b000} + 16'd64;
               state         <= FINE_PUMP;
             end
           end
@@ -337,11 +332,11 @@ module alnyx_band_search (
 
         // Fail when the ring stops, because a stopped ring gives the pump no window to bring it back
         FINE_PUMP: begin
-          edges_left <= edges_left - 16'd1;
+          timer <= timer - 16'd1;
           if (burst_acknowledge) begin
             burst_request <= 1'b0;
             state         <= FINE_RELEASE;
-          end else if (edges_left == 16'd0) begin
+          end else if (timer == 16'd0) begin
             burst_request <= 1'b0;
             state         <= FAILED;
           end
@@ -367,8 +362,8 @@ module alnyx_band_search (
           if (count_valid) begin
             asymmetry     <= asym_byte;
             distance_left <= asym_byte[7] ? 8'(-asym_byte) : asym_byte;
-            edges_left    <= edges;
-            balance       <= 18'sd0;
+            timer         <= edges;
+            accumulator   <= 18'sd0;
             state <= CLOSE_MULTIPLY;
           end
         end
@@ -377,16 +372,16 @@ module alnyx_band_search (
         // taking off the counts in turn, which keeps the balance between minus one count and one packet
         CLOSE_MULTIPLY: begin
           // Without centring there is no lock width to hold the count to
-          if (distance_left == 8'd0 && balance <= 18'sd0) begin
+          if (distance_left == 8'd0 && accumulator <= 18'sd0) begin
             state <= DONE;
-          end else if (edges_left == 16'd0 && balance > 18'sd0) begin
+          end else if (timer == 16'd0 && accumulator > 18'sd0) begin
             state <= centring_on ? FAILED : DONE;
-          end else if (balance <= 18'sd0) begin
-            balance       <= balance + $signed({2'b00, packets_per});
+          end else if (accumulator <= 18'sd0) begin
+            accumulator   <= accumulator + $signed({2'b00, packets_per});
             distance_left <= distance_left - 8'd1;
           end else begin
-            balance    <= balance - $signed({6'd0, counts_per});
-            edges_left <= edges_left - 16'd1;
+            accumulator <= accumulator - $signed({6'd0, counts_per});
+            timer <= timer - 16'd1;
           end
         end
 
