@@ -35,52 +35,68 @@ module alnyx_band_search (
   localparam logic [2:0] COMMAND_CONFIRM = 3'd3;
   localparam logic [2:0] COMMAND_CHECK   = 3'd4;
 
-  localparam logic [4:0] IDLE         = 5'd0;
-  localparam logic [4:0] SAR          = 5'd1;
-  localparam logic [4:0] SAR_WAIT     = 5'd2;
-  localparam logic [4:0] BEST         = 5'd3;
-  localparam logic [4:0] BEST_WAIT    = 5'd4;
-  localparam logic [4:0] NEIGHBOUR    = 5'd5;
-  localparam logic [4:0] NEIGHBOUR_WAIT = 5'd6;
-  localparam logic [4:0] FINE_START   = 5'd7;
-  localparam logic [4:0] FINE_COUNT   = 5'd8;
-  localparam logic [4:0] FINE_WAIT    = 5'd9;
-  localparam logic [4:0] FINE_PUMP    = 5'd10;
-  localparam logic [4:0] FINE_RELEASE = 5'd11;
-  localparam logic [4:0] CLOSE_COUNT  = 5'd12;
-  localparam logic [4:0] CLOSE_WAIT   = 5'd13;
-  localparam logic [4:0] CLOSE_MULTIPLY = 5'd14;
-  localparam logic [4:0] CONFIRM_COUNT  = 5'd15;
-  localparam logic [4:0] CONFIRM_WAIT   = 5'd16;
-  localparam logic [4:0] DONE         = 5'd17;
-  localparam logic [4:0] FAILED       = 5'd18;
-  localparam logic [4:0] CHECK_COUNT  = 5'd19;
-  localparam logic [4:0] CHECK_WAIT   = 5'd20;
+  // The preset and fine-step states are kept contiguous, because the outputs decode them as ranges
+  localparam logic [5:0] IDLE              = 6'd0;
+  localparam logic [5:0] SAR               = 6'd1;
+  localparam logic [5:0] SAR_WAIT          = 6'd2;
+  localparam logic [5:0] BEST              = 6'd3;
+  localparam logic [5:0] BEST_WAIT         = 6'd4;
+  localparam logic [5:0] BEST_ABS          = 6'd5;
+  localparam logic [5:0] NEIGHBOUR         = 6'd6;
+  localparam logic [5:0] NEIGHBOUR_WAIT    = 6'd7;
+  localparam logic [5:0] NEIGHBOUR_COMPARE = 6'd8;
+  localparam logic [5:0] FINE_START        = 6'd9;
+  localparam logic [5:0] FINE_COUNT        = 6'd10;
+  localparam logic [5:0] FINE_WAIT         = 6'd11;
+  localparam logic [5:0] FINE_DECIDE       = 6'd12;
+  localparam logic [5:0] FINE_ABS          = 6'd13;
+  localparam logic [5:0] FINE_SHIFT        = 6'd14;
+  localparam logic [5:0] FINE_TOTAL        = 6'd15;
+  localparam logic [5:0] FINE_LIMIT_ABS    = 6'd16;
+  localparam logic [5:0] FINE_LIMIT        = 6'd17;
+  localparam logic [5:0] FINE_PUMP         = 6'd18;
+  localparam logic [5:0] FINE_RELEASE      = 6'd19;
+  localparam logic [5:0] FINE_MOVED        = 6'd20;
+  localparam logic [5:0] FINE_MOVED_ABS    = 6'd21;
+  localparam logic [5:0] CLOSE_COUNT       = 6'd22;
+  localparam logic [5:0] CLOSE_WAIT        = 6'd23;
+  localparam logic [5:0] CLOSE_ABS         = 6'd24;
+  localparam logic [5:0] CLOSE_TOTAL       = 6'd25;
+  localparam logic [5:0] CLOSE_MULTIPLY    = 6'd26;
+  localparam logic [5:0] CONFIRM_COUNT     = 6'd27;
+  localparam logic [5:0] CONFIRM_WAIT      = 6'd28;
+  localparam logic [5:0] CHECK_COUNT       = 6'd29;
+  localparam logic [5:0] CHECK_WAIT        = 6'd30;
+  localparam logic [5:0] DONE              = 6'd31;
+  localparam logic [5:0] FAILED            = 6'd32;
 
   localparam logic [1:0] WINDOW_IDLE  = 2'd0;
   localparam logic [1:0] WINDOW_OPEN  = 2'd1;
   localparam logic [1:0] WINDOW_CLOSE = 2'd2;
 
-  // Count window and handshake
+  logic [5:0]  state;
   logic        busy_sync;
   logic [1:0]  window_state;
-  logic [15:0] timer;
   logic        window_long;
   logic        window_start;
   logic        busy_seen;
   logic        count_valid;
-  logic [11:0] measured;
-  logic signed [17:0] difference;
-  logic signed [17:0] accumulator;
-  logic signed [13:0] error;
-  logic [13:0] distance;
+  logic [15:0] timer;
 
-  // Keep each count as its signed distance from the target, saturated to 14 bits, because every step needs
-  // only that
-  assign measured   = (busy_seen && !busy_sync) ? ring_count : 12'd0;
-  assign difference = $signed({4'd0, window_long ? {2'b00, measured} : {measured, 2'b00}}) - $signed({2'b00, target});
-  assign error      = accumulator[13:0];
-  assign distance   = error[13] ? 14'(-error) : error;
+  // Datapath registers
+  logic signed [17:0] accumulator;
+  logic signed [17:0] total;
+  logic [13:0] stored;
+  logic [7:0]  distance_left;
+
+  // Fine-step and search control
+  logic [1:0]  bit_index;
+  logic [2:0]  best_band;
+  logic [2:0]  gain_shift;
+  logic        previous_up;
+  logic        first;
+  logic [4:0]  iteration;
+  logic        previous_ok;
 
   alnyx_sync u_busy_sync (
     .clk  (clk),
@@ -89,86 +105,150 @@ module alnyx_band_search (
     .q    (busy_sync)
   );
 
-  // Sequence. The stored register holds the best distance during the search, the first error during the fine
-  // step and the counts that the fine step moved after it. One down-counter times the count windows, the
-  // burst time-out and the closing check's lock width, and the accumulator holds each count's error and then
-  // the closing check's balance.
-  logic [4:0]  state;
-  logic [1:0]  bit_index;
-  logic [2:0]  best_band;
-  logic signed [14:0] count_change;
-  logic signed [17:0] total;
-  logic signed [17:0] total_next;
-  logic [2:0]  gain_shift;
-  logic        previous_up;
-  logic        first;
-  logic [4:0]  iteration;
-  logic [13:0] stored;
-  logic [15:0] fine_packets;
-  logic [15:0] packets_per;
-  logic [11:0] counts_per;
-  logic [11:0] fine_counts;
-  logic [7:0]  asym_byte;
-  logic [7:0]  distance_left;
-  logic        previous_ok;
-  logic [15:0] packets_wide;
-  logic [12:0] packets_shifted;
+  // Shared adder
+  logic [11:0] measured;
+  logic [13:0] scaled;
+  logic [17:0] operand_a;
+  logic [17:0] operand_b;
+  logic        invert;
+  logic [17:0] sum;
+
+  logic        negative;
+  logic        near_zero;
+  logic        positive;
   logic        sign_change;
   logic [2:0]  shift_now;
+  logic [9:0]  packets;
+  logic [15:0] packets_per;
+  logic [11:0] counts_per;
+  logic [7:0]  asym_byte;
+  logic [13:0] saturated;
+  logic signed [13:0] error;
+  logic [15:0] fine_packets;
+  logic [11:0] fine_counts;
 
-  assign fine_counts      = stored[11:0];
-  assign count_change     = 15'(error) - 15'($signed(stored));
+  assign measured = (busy_seen && !busy_sync) ? ring_count : 12'd0;
+  assign scaled   = window_long ? {2'b00, measured} : {measured, 2'b00};
+
+  always_comb begin
+    operand_a = 18'd0;
+    operand_b = 18'd0;
+    invert    = 1'b0;
+    if (window_state == WINDOW_CLOSE) begin
+      operand_a = {4'd0, scaled};
+      operand_b = {2'b00, target};
+      invert    = 1'b1;
+    end else begin
+      case (state)
+        BEST_ABS, FINE_ABS, FINE_MOVED_ABS: begin
+          operand_b = accumulator;
+          invert    = negative;
+        end
+        NEIGHBOUR_COMPARE: begin
+          operand_a = accumulator;
+          operand_b = {4'd0, stored};
+          invert    = !negative;
+        end
+        FINE_MOVED: begin
+          operand_a = accumulator;
+          operand_b = {{4{stored[13]}}, stored};
+          invert    = 1'b1;
+        end
+        FINE_SHIFT: begin
+          operand_a = accumulator;
+          operand_b = accumulator;
+        end
+        FINE_TOTAL: begin
+          operand_a = total;
+          operand_b = {8'd0, packets};
+          invert    = !burst_up;
+        end
+        FINE_LIMIT_ABS, CLOSE_TOTAL: begin
+          operand_b = total;
+          invert    = total[17];
+        end
+        FINE_LIMIT: begin
+          operand_a = accumulator;
+          operand_b = {2'b00, limit};
+          invert    = 1'b1;
+        end
+        CLOSE_ABS: begin
+          operand_b = {{10{asymmetry[7]}}, asymmetry};
+          invert    = asymmetry[7];
+        end
+        CLOSE_MULTIPLY: begin
+          operand_a = accumulator;
+          operand_b = positive ? {6'd0, counts_per} : {2'b00, packets_per};
+          invert    = positive;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  assign sum = operand_a + (operand_b ^ {18{invert}}) + {17'd0, invert};
+
+  // Keep each count as its signed distance from the target, saturated to 14 bits
+  assign saturated = (sum[17:13] == {5{sum[17]}}) ? sum[13:0] : {sum[17], {13{!sum[17]}}};
+
+  // Name the count's error and the fine step's gain, which the testbench reads
+  assign error        = accumulator[13:0];
+  assign fine_packets = total[17] ? 16'(-total) : 16'(total);
+  assign fine_counts  = stored[11:0];
+
+  assign negative   = accumulator[17];
+  assign near_zero  = accumulator[17:1] == 17'd0 || &accumulator;
+  assign positive   = !negative && accumulator != 18'sd0;
+
   // Halve the fine step's gain each time the error changes sign
-  assign sign_change      = !first && (previous_up == error[13]);
-  assign shift_now        = (sign_change && gain_shift != 3'd0) ? gain_shift - 3'd1 : gain_shift;
-  assign packets_shifted  = {4'd0, distance[8:0]} << shift_now;
+  assign sign_change = !first && (previous_up == negative);
+  assign shift_now   = (sign_change && gain_shift != 3'd0) ? gain_shift - 3'd1 : gain_shift;
+
   // Pump at most 512 packets between windows, so a far target cannot overshoot the limit in one step
-  assign packets_wide     = (distance >= 14'd512 || packets_shifted > 13'd512) ? 16'd512
-                                                                                     : {3'd0, packets_shifted};
-  assign total_next       = error[13] ? total - $signed({2'b00, packets_wide})
-                                      : total + $signed({2'b00, packets_wide});
-  // The fine step's net packets are its pump total, and 16 packets a count stand in when it measured no gain
-  assign fine_packets     = total[17] ? 16'(-total) : 16'(total);
-  assign packets_per      = (fine_packets == 16'd0 || fine_counts == 12'd0) ? 16'd16 : fine_packets;
-  assign counts_per       = (fine_packets == 16'd0 || fine_counts == 12'd0) ? 12'd1 : fine_counts;
+  assign packets = (accumulator[17:9] != 9'd0) ? 10'd512 : {1'b0, accumulator[8:0]};
+
+  // Use 16 packets a count when the fine step measured no gain
+  assign packets_per = (total == 18'sd0 || fine_counts == 12'd0) ? 16'd16 : total[15:0];
+  assign counts_per  = (total == 18'sd0 || fine_counts == 12'd0) ? 12'd1 : fine_counts;
 
   // Saturate the closing count's distance from the target to a signed byte
-  assign asym_byte        = (!error[13] && error[12:7] != 6'd0) ? 8'h7f
-                          : (error[13] && error[12:7] != 6'h3f) ? 8'h80 : error[7:0];
-  assign searching        = state >= SAR && state <= FINE_RELEASE;
-  assign bursting_phase   = state >= FINE_START && state <= FINE_RELEASE;
-  assign preset           = state >= SAR && state <= NEIGHBOUR_WAIT;
-  assign idle             = state == IDLE;
-  assign finished         = state == DONE || state == FAILED;
-  assign fail             = state == FAILED;
+  assign asym_byte = (!accumulator[13] && accumulator[12:7] != 6'd0) ? 8'h7f
+                   : (accumulator[13] && accumulator[12:7] != 6'h3f) ? 8'h80 : accumulator[7:0];
+
+  assign searching      = state >= SAR && state <= FINE_MOVED_ABS;
+  assign bursting_phase = state >= FINE_START && state <= FINE_MOVED_ABS;
+  assign preset         = state >= SAR && state <= NEIGHBOUR_COMPARE;
+  assign idle           = state == IDLE;
+  assign finished       = state == DONE || state == FAILED;
+  assign fail           = state == FAILED;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state          <= IDLE;
-      window_start   <= 1'b0;
-      window_long    <= 1'b0;
-      bit_index      <= 2'd2;
-      band           <= 3'd0;
-      best_band      <= 3'd0;
-      total          <= 18'sd0;
-      gain_shift     <= 3'd4;
-      previous_up    <= 1'b0;
-      first          <= 1'b1;
-      iteration      <= 5'd0;
-      stored         <= 14'd0;
-      burst_request  <= 1'b0;
-      burst_packets  <= 10'd0;
-      burst_up       <= 1'b0;
-      asymmetry      <= 8'd0;
-      distance_left  <= 8'd0;
-      window_state   <= WINDOW_IDLE;
-      timer          <= 16'd0;
-      window         <= 1'b0;
-      busy_seen      <= 1'b0;
-      count_valid    <= 1'b0;
-      accumulator    <= 18'sd0;
-      confirmed      <= 1'b0;
-      previous_ok    <= 1'b0;
+      state         <= IDLE;
+      window_state  <= WINDOW_IDLE;
+      window_start  <= 1'b0;
+      window_long   <= 1'b0;
+      window        <= 1'b0;
+      busy_seen     <= 1'b0;
+      count_valid   <= 1'b0;
+      timer         <= 16'd0;
+      accumulator   <= 18'sd0;
+      total         <= 18'sd0;
+      stored        <= 14'd0;
+      distance_left <= 8'd0;
+      bit_index     <= 2'd2;
+      band          <= 3'd0;
+      best_band     <= 3'd0;
+      gain_shift    <= 3'd4;
+      previous_up   <= 1'b0;
+      first         <= 1'b1;
+      iteration     <= 5'd0;
+      burst_request <= 1'b0;
+      burst_packets <= 10'd0;
+      burst_up      <= 1'b0;
+      asymmetry     <= 8'd0;
+      confirmed     <= 1'b0;
+      previous_ok   <= 1'b0;
     end else begin
       window_start <= 1'b0;
       count_valid  <= 1'b0;
@@ -197,8 +277,7 @@ module alnyx_band_search (
           if (!busy_seen || !busy_sync || timer == 16'd0) begin
             window_state <= WINDOW_IDLE;
             count_valid  <= 1'b1;
-            accumulator  <= (difference > 18'sd8191) ? 18'sd8191 : (difference < -18'sd8192) ? -18'sd8192
-                                                                                             : difference;
+            accumulator  <= {{4{saturated[13]}}, saturated};
           end
         end
         default: window_state <= WINDOW_IDLE;
@@ -239,7 +318,7 @@ module alnyx_band_search (
         end
 
         CHECK_WAIT: begin
-          if (count_valid) state <= (distance <= 14'd1) ? DONE : FAILED;
+          if (count_valid) state <= near_zero ? DONE : FAILED;
         end
 
         // Binary search, keeping each bit whose band still runs at or above the target
@@ -251,7 +330,7 @@ module alnyx_band_search (
 
         SAR_WAIT: begin
           if (count_valid) begin
-            if (error[13]) band[bit_index] <= 1'b0;
+            if (negative) band[bit_index] <= 1'b0;
             if (bit_index == 2'd0) begin
               state <= BEST;
             end else begin
@@ -269,12 +348,14 @@ module alnyx_band_search (
         end
 
         BEST_WAIT: begin
-          if (count_valid) begin
-            best_band     <= band;
-            stored        <= distance;
-            band          <= (band == 3'd7) ? 3'd6 : band + 3'd1;
-            state         <= NEIGHBOUR;
-          end
+          if (count_valid) state <= BEST_ABS;
+        end
+
+        BEST_ABS: begin
+          best_band <= band;
+          stored    <= sum[13:0];
+          band      <= (band == 3'd7) ? 3'd6 : band + 3'd1;
+          state     <= NEIGHBOUR;
         end
 
         NEIGHBOUR: begin
@@ -283,19 +364,22 @@ module alnyx_band_search (
         end
 
         NEIGHBOUR_WAIT: begin
-          if (count_valid) begin
-            if (distance >= stored) band <= best_band;
-            state <= FINE_START;
-          end
+          if (count_valid) state <= NEIGHBOUR_COMPARE;
+        end
+
+        // Compare the distance with the stored one by adding or subtracting it, as the count's sign asks
+        NEIGHBOUR_COMPARE: begin
+          if (negative ? (sum[17] || sum == 18'd0) : !sum[17]) band <= best_band;
+          state <= FINE_START;
         end
 
         // Pump between full windows until the count is within one of the target
         FINE_START: begin
-          total       <= 18'sd0;
-          gain_shift  <= 3'd4;
-          first       <= 1'b1;
-          iteration   <= 5'd0;
-          state       <= FINE_COUNT;
+          total      <= 18'sd0;
+          gain_shift <= 3'd4;
+          first      <= 1'b1;
+          iteration  <= 5'd0;
+          state      <= FINE_COUNT;
         end
 
         FINE_COUNT: begin
@@ -305,28 +389,66 @@ module alnyx_band_search (
         end
 
         FINE_WAIT: begin
-          if (count_valid) begin
-            if (first) stored <= error;
-            first       <= 1'b0;
-            previous_up <= !error[13];
-            iteration   <= iteration + 5'd1;
-            // Keep the counts that the fine step moved, in place of the first error, once it is done
-            if (distance <= 14'd1) begin
-              stored <= first ? 14'd0 : {2'b00, count_change[14] ? 12'(-count_change) : count_change[11:0]};
+          if (count_valid) state <= FINE_DECIDE;
+        end
+
+        // Keep the counts that the fine step moved, in place of the first error, once it is done
+        FINE_DECIDE: begin
+          if (near_zero) begin
+            if (first) begin
+              stored <= 14'd0;
               state  <= DONE;
-            end else if (iteration == 5'd31) begin
-              state <= FAILED;
-            end else if ((total_next[17] ? 18'(-total_next) : 18'(total_next)) >= {2'b00, limit}) begin
-              state <= FAILED;
             end else begin
-              gain_shift    <= shift_now;
-              burst_packets <= packets_wide[9:0];
-              total         <= total_next;
-              burst_up      <= !error[13];
-              burst_request <= 1'b1;
-              timer         <= {3'd0, packets_wide[9:0], 3'b000} + 16'd64;
-              state         <= FINE_PUMP;
+              state <= FINE_MOVED;
             end
+          end else if (iteration == 5'd31) begin
+            state <= FAILED;
+          end else begin
+            if (first) stored <= accumulator[13:0];
+            first       <= 1'b0;
+            previous_up <= !negative;
+            iteration   <= iteration + 5'd1;
+            gain_shift  <= shift_now;
+            burst_up    <= !negative;
+            timer       <= {13'd0, shift_now};
+            state       <= FINE_ABS;
+          end
+        end
+
+        FINE_ABS: begin
+          accumulator <= sum;
+          state       <= FINE_SHIFT;
+        end
+
+        // Double the distance once for each step of the gain shift
+        FINE_SHIFT: begin
+          if (timer[2:0] == 3'd0) begin
+            burst_packets <= packets;
+            state         <= FINE_TOTAL;
+          end else begin
+            accumulator <= sum;
+            timer       <= timer - 16'd1;
+          end
+        end
+
+        FINE_TOTAL: begin
+          total <= sum;
+          state <= FINE_LIMIT_ABS;
+        end
+
+        FINE_LIMIT_ABS: begin
+          accumulator <= sum;
+          state       <= FINE_LIMIT;
+        end
+
+        // Fail when the net pump total would reach the limit, or else burst
+        FINE_LIMIT: begin
+          if (!sum[17]) begin
+            state <= FAILED;
+          end else begin
+            burst_request <= 1'b1;
+            timer         <= {3'd0, burst_packets + 10'd8, 3'b000};
+            state         <= FINE_PUMP;
           end
         end
 
@@ -346,6 +468,16 @@ module alnyx_band_search (
           if (!burst_acknowledge) state <= FINE_COUNT;
         end
 
+        FINE_MOVED: begin
+          accumulator <= sum;
+          state       <= FINE_MOVED_ABS;
+        end
+
+        FINE_MOVED_ABS: begin
+          stored <= {2'b00, sum[11:0]};
+          state  <= DONE;
+        end
+
         FAILED: begin
           burst_request <= 1'b0;
           if (!request) state <= IDLE;
@@ -360,28 +492,36 @@ module alnyx_band_search (
 
         CLOSE_WAIT: begin
           if (count_valid) begin
-            asymmetry     <= asym_byte;
-            distance_left <= asym_byte[7] ? 8'(-asym_byte) : asym_byte;
-            timer         <= edges;
-            accumulator   <= 18'sd0;
-            state <= CLOSE_MULTIPLY;
+            asymmetry <= asym_byte;
+            state     <= CLOSE_ABS;
           end
+        end
+
+        CLOSE_ABS: begin
+          distance_left <= sum[7:0];
+          timer         <= edges;
+          state         <= CLOSE_TOTAL;
+        end
+
+        // Keep the pump total as its size, which is all the check needs
+        CLOSE_TOTAL: begin
+          total       <= sum;
+          accumulator <= 18'sd0;
+          state       <= CLOSE_MULTIPLY;
         end
 
         // Compare the distance times the packets with the width times the counts by adding the packets and
         // taking off the counts in turn, which keeps the balance between minus one count and one packet
         CLOSE_MULTIPLY: begin
           // Without centring there is no lock width to hold the count to
-          if (distance_left == 8'd0 && accumulator <= 18'sd0) begin
+          if (distance_left == 8'd0 && !positive) begin
             state <= DONE;
-          end else if (timer == 16'd0 && accumulator > 18'sd0) begin
+          end else if (timer == 16'd0 && positive) begin
             state <= centring_on ? FAILED : DONE;
-          end else if (accumulator <= 18'sd0) begin
-            accumulator   <= accumulator + $signed({2'b00, packets_per});
-            distance_left <= distance_left - 8'd1;
           end else begin
-            accumulator <= accumulator - $signed({6'd0, counts_per});
-            timer <= timer - 16'd1;
+            accumulator <= sum;
+            if (positive) timer <= timer - 16'd1;
+            else distance_left <= distance_left - 8'd1;
           end
         end
 
@@ -398,8 +538,8 @@ module alnyx_band_search (
 
         CONFIRM_WAIT: begin
           if (count_valid) begin
-            previous_ok <= distance <= 14'd1;
-            confirmed   <= previous_ok && distance <= 14'd1;
+            previous_ok <= near_zero;
+            confirmed   <= previous_ok && near_zero;
             state       <= CONFIRM_COUNT;
           end
         end
