@@ -33,8 +33,7 @@ module alnyx_centring (
   localparam logic [3:0] FAILED    = 4'd9;
 
   logic [3:0]  state;
-  logic [15:0] packets;
-  logic [6:0]  cycle;
+  logic [15:0] counter;
   logic [6:0]  ones;
   logic        low_decision;
   logic [2:0]  bit_index;
@@ -49,15 +48,14 @@ module alnyx_centring (
   assign fail    = state == FAILED;
 
   // Discard the first 64 divided cycles after a code step (over 1 us in lock), then read 64
-  assign reading_done = cycle == 7'd127;
+  assign reading_done = counter[6:0] == 7'd127;
   assign decision     = (ones + {6'd0, sample}) >= 7'd32;
   assign trial        = 8'd1 << bit_index;
 
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
-      packets      <= 16'd0;
-      cycle        <= 7'd0;
+      counter      <= 16'd0;
       ones         <= 7'd0;
       low_decision <= 1'b0;
       bit_index    <= 3'd7;
@@ -70,8 +68,7 @@ module alnyx_centring (
       hold         <= 1'b1;
     end else if (!start || lost) begin
       state      <= IDLE;
-      packets    <= 16'd0;
-      cycle      <= 7'd0;
+      counter    <= 16'd0;
       ones       <= 7'd0;
       force_pump <= 1'b0;
       fdir       <= 1'b0;
@@ -84,17 +81,17 @@ module alnyx_centring (
       case (state)
         // Let the ring pull in with the pump held
         IDLE: begin
-          state <= SETTLE;
-          cycle <= 7'd0;
+          state   <= SETTLE;
+          counter <= 16'd0;
           moved <= 2'b00;
           hold  <= 1'b1;
         end
 
         SETTLE: begin
-          cycle <= cycle + 7'd1;
-          if (cycle == 7'd63) begin
+          counter <= counter + 16'd1;
+          if (counter[5:0] == 6'd63) begin
             state      <= UP;
-            packets    <= 16'd0;
+            counter    <= 16'd0;
             force_pump <= 1'b1;
             fdir       <= 1'b1;
             hold       <= 1'b0;
@@ -103,27 +100,28 @@ module alnyx_centring (
 
         // Walk VCTRL up, a packet a cycle, to the first slip
         UP: begin
-          packets <= packets + 16'd1;
+          counter <= counter + 16'd1;
           if (slip) begin
             state   <= DOWN;
-            packets <= 16'd0;
+            counter <= 16'd0;
             fdir    <= 1'b0;
-          end else if (packets >= limit) begin
+          end else if (counter >= limit) begin
             state <= FAILED;
             hold  <= 1'b1;
           end
         end
 
-        // Walk down to the other edge, counting packets
+        // Walk down to the other edge, counting packets, and load the complement of half the count, so that
+        // the return counts up to all ones on the same incrementer
         DOWN: begin
-          packets <= packets + 16'd1;
+          counter <= counter + 16'd1;
           if (slip) begin
             state   <= MIDPOINT;
-            edges   <= packets + 16'd1;
-            packets <= (packets + 16'd1) >> 1;
+            edges   <= counter + 16'd1;
+            counter <= ~((counter + 16'd1) >> 1);
             fdir    <= 1'b1;
             tap     <= moved[0] && !moved[1];
-          end else if (packets >= limit) begin
+          end else if (counter >= limit) begin
             state <= FAILED;
             hold  <= 1'b1;
           end
@@ -131,22 +129,22 @@ module alnyx_centring (
 
         // Return half way
         MIDPOINT: begin
-          if (packets <= 16'd1) begin
+          counter <= counter + 16'd1;
+          if (&counter[15:1]) begin
             state      <= TRIM_LOW;
             hold       <= 1'b1;
             force_pump <= 1'b0;
             fdir       <= 1'b0;
             trim       <= 8'h00;
-            cycle      <= 7'd0;
+            counter    <= 16'd0;
             ones       <= 7'd0;
           end
-          packets <= packets - 16'd1;
         end
 
         // Read both ends of the trim range
         TRIM_LOW: begin
-          cycle <= cycle + 7'd1;
-          if (cycle[6]) ones <= ones + {6'd0, sample};
+          counter <= counter + 16'd1;
+          if (counter[6]) ones <= ones + {6'd0, sample};
           if (reading_done) begin
             low_decision <= decision;
             state        <= TRIM_HIGH;
@@ -156,8 +154,8 @@ module alnyx_centring (
         end
 
         TRIM_HIGH: begin
-          cycle <= cycle + 7'd1;
-          if (cycle[6]) ones <= ones + {6'd0, sample};
+          counter <= counter + 16'd1;
+          if (counter[6]) ones <= ones + {6'd0, sample};
           if (reading_done) begin
             ones <= 7'd0;
             bit_index <= 3'd7;
@@ -173,8 +171,8 @@ module alnyx_centring (
 
         // Find the last code that reads as code 0 does, a bit at a time, and keep the code above it
         TRIM_MID: begin
-          cycle <= cycle + 7'd1;
-          if (cycle[6]) ones <= ones + {6'd0, sample};
+          counter <= counter + 16'd1;
+          if (counter[6]) ones <= ones + {6'd0, sample};
           if (reading_done) begin
             ones      <= 7'd0;
             bit_index <= bit_index - 3'd1;
