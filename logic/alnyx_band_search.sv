@@ -87,7 +87,6 @@ module alnyx_band_search (
   logic signed [17:0] accumulator;
   logic signed [17:0] total;
   logic [13:0] stored;
-  logic [7:0]  distance_left;
 
   // Fine-step and search control
   logic [1:0]  bit_index;
@@ -123,8 +122,10 @@ module alnyx_band_search (
   logic [11:0] counts_per;
   logic [7:0]  asym_byte;
   logic [13:0] saturated;
+  /* verilator lint_off UNUSEDSIGNAL */
   logic signed [13:0] error;
   logic [15:0] fine_packets;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [11:0] fine_counts;
 
   assign measured = (busy_seen && !busy_sync) ? ring_count : 12'd0;
@@ -235,7 +236,6 @@ module alnyx_band_search (
       accumulator   <= 18'sd0;
       total         <= 18'sd0;
       stored        <= 14'd0;
-      distance_left <= 8'd0;
       bit_index     <= 2'd2;
       band          <= 3'd0;
       best_band     <= 3'd0;
@@ -497,8 +497,9 @@ module alnyx_band_search (
           end
         end
 
+        // Count the closing distance down in the burst size register, which no burst needs until the next fine step
         CLOSE_ABS: begin
-          distance_left <= sum[7:0];
+          burst_packets <= {2'b00, sum[7:0]};
           timer         <= edges;
           state         <= CLOSE_TOTAL;
         end
@@ -514,14 +515,14 @@ module alnyx_band_search (
         // taking off the counts in turn, which keeps the balance between minus one count and one packet
         CLOSE_MULTIPLY: begin
           // Without centring there is no lock width to hold the count to
-          if (distance_left == 8'd0 && !positive) begin
+          if (burst_packets == 10'd0 && !positive) begin
             state <= DONE;
           end else if (timer == 16'd0 && positive) begin
             state <= centring_on ? FAILED : DONE;
           end else begin
             accumulator <= sum;
             if (positive) timer <= timer - 16'd1;
-            else distance_left <= distance_left - 8'd1;
+            else burst_packets <= burst_packets - 10'd1;
           end
         end
 

@@ -35,6 +35,8 @@ module alnyx_centring (
   logic [3:0]  state;
   logic [15:0] counter;
   logic [6:0]  ones;
+  logic        reading;
+  logic [15:0] counter_next;
   logic        low_decision;
   logic [2:0]  bit_index;
   logic [7:0]  trial;
@@ -49,14 +51,18 @@ module alnyx_centring (
 
   // Discard the first 64 divided cycles after a code step (over 1 us in lock), then read 64
   assign reading_done = counter[6:0] == 7'd127;
-  assign decision     = (ones + {6'd0, sample}) >= 7'd32;
+  assign decision     = ones[6] || ones[5] || (&ones[4:0] && sample);
+
+  // Keep the count of high decisions above the trim's cycle count, where one adder serves both
+  assign reading      = state == TRIM_LOW || state == TRIM_HIGH || state == TRIM_MID;
+  assign ones         = counter[13:7];
+  assign counter_next = counter + {8'd0, reading && counter[6] && sample, 7'd1};
   assign trial        = 8'd1 << bit_index;
 
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
       counter      <= 16'd0;
-      ones         <= 7'd0;
       low_decision <= 1'b0;
       bit_index    <= 3'd7;
       moved        <= 2'b00;
@@ -69,7 +75,6 @@ module alnyx_centring (
     end else if (!start || lost) begin
       state      <= IDLE;
       counter    <= 16'd0;
-      ones       <= 7'd0;
       force_pump <= 1'b0;
       fdir       <= 1'b0;
       hold       <= 1'b1;
@@ -88,7 +93,7 @@ module alnyx_centring (
         end
 
         SETTLE: begin
-          counter <= counter + 16'd1;
+          counter <= counter_next;
           if (counter[5:0] == 6'd63) begin
             state      <= UP;
             counter    <= 16'd0;
@@ -100,7 +105,7 @@ module alnyx_centring (
 
         // Walk VCTRL up, a packet a cycle, to the first slip
         UP: begin
-          counter <= counter + 16'd1;
+          counter <= counter_next;
           if (slip) begin
             state   <= DOWN;
             counter <= 16'd0;
@@ -114,11 +119,11 @@ module alnyx_centring (
         // Walk down to the other edge, counting packets, and load the complement of half the count, so that
         // the return counts up to all ones on the same incrementer
         DOWN: begin
-          counter <= counter + 16'd1;
+          counter <= counter_next;
           if (slip) begin
             state   <= MIDPOINT;
-            edges   <= counter + 16'd1;
-            counter <= ~((counter + 16'd1) >> 1);
+            edges   <= counter_next;
+            counter <= ~(counter_next >> 1);
             fdir    <= 1'b1;
             tap     <= moved[0] && !moved[1];
           end else if (counter >= limit) begin
@@ -129,7 +134,7 @@ module alnyx_centring (
 
         // Return half way
         MIDPOINT: begin
-          counter <= counter + 16'd1;
+          counter <= counter_next;
           if (&counter[15:1]) begin
             state      <= TRIM_LOW;
             hold       <= 1'b1;
@@ -137,27 +142,24 @@ module alnyx_centring (
             fdir       <= 1'b0;
             trim       <= 8'h00;
             counter    <= 16'd0;
-            ones       <= 7'd0;
           end
         end
 
         // Read both ends of the trim range
         TRIM_LOW: begin
-          counter <= counter + 16'd1;
-          if (counter[6]) ones <= ones + {6'd0, sample};
+          counter <= counter_next;
           if (reading_done) begin
             low_decision <= decision;
             state        <= TRIM_HIGH;
             trim         <= 8'hff;
-            ones         <= 7'd0;
+            counter      <= 16'd0;
           end
         end
 
         TRIM_HIGH: begin
-          counter <= counter + 16'd1;
-          if (counter[6]) ones <= ones + {6'd0, sample};
+          counter <= counter_next;
           if (reading_done) begin
-            ones <= 7'd0;
+            counter   <= 16'd0;
             bit_index <= 3'd7;
             if (decision == low_decision) begin
               state <= FAILED;
@@ -171,10 +173,9 @@ module alnyx_centring (
 
         // Find the last code that reads as code 0 does, a bit at a time, and keep the code above it
         TRIM_MID: begin
-          counter <= counter + 16'd1;
-          if (counter[6]) ones <= ones + {6'd0, sample};
+          counter <= counter_next;
           if (reading_done) begin
-            ones      <= 7'd0;
+            counter   <= 16'd0;
             bit_index <= bit_index - 3'd1;
             if (bit_index == 3'd0) begin
               state <= FINISHED;

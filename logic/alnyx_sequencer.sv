@@ -58,14 +58,13 @@ module alnyx_sequencer (
   logic [3:0] state;
   logic [9:0] loss_timer;
   logic       long_loss;
-  logic [3:0] settle;
   logic       clock_back;
   logic       centred;
 
   assign clock_back = present && !lost;
   assign centring   = state == CENTRE_WAIT || state == CENTRE || state == CENTRE_LOST || state == CENTRE_CHECK;
 
-  // Time each loss of the clock
+  // Time each loss of the clock, and the first 15 cycles of centring while the clock is there
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       loss_timer <= 10'd0;
@@ -74,8 +73,11 @@ module alnyx_sequencer (
       loss_timer <= 10'd0;
       long_loss  <= 1'b0;
     end else if (lost) begin
-      if (loss_timer == LONG_LOSS) long_loss <= 1'b1;
+      if (state == CENTRE) loss_timer <= 10'd1;
+      else if (loss_timer == LONG_LOSS) long_loss <= 1'b1;
       else loss_timer <= loss_timer + 10'd1;
+    end else if (state == CENTRE) begin
+      if (loss_timer != 10'd15) loss_timer <= loss_timer + 10'd1;
     end else begin
       loss_timer <= 10'd0;
     end
@@ -95,12 +97,10 @@ module alnyx_sequencer (
       lock_enable    <= 1'b0;
       centred        <= 1'b0;
       cal_fail       <= 1'b0;
-      settle         <= 4'd0;
     end else begin
       bias_en <= enable;
       if (inj_en) armed <= 1'b1;
       pump_mode <= band_bursting ? MODE_BURST : MODE_HOLD;
-      if (settle != 4'd15) settle <= settle + 4'd1;
 
       // Preset VCTRL from the tenth microsecond of a loss until the fine step reruns
       if (long_loss && (state == CENTRE_LOST || state == HANDOVER || state == TRACK_LOST))
@@ -145,7 +145,6 @@ module alnyx_sequencer (
               state          <= CENTRE;
               inj_en         <= 1'b1;
               centring_start <= 1'b1;
-              settle         <= 4'd0;
             end
           end
 
@@ -154,10 +153,10 @@ module alnyx_sequencer (
             if (lost) begin
               state          <= CENTRE_LOST;
               centring_start <= 1'b0;
-            end else if (settle == 4'd15 && centring_fail) begin
+            end else if (loss_timer == 10'd15 && centring_fail) begin
               state          <= FAILED;
               centring_start <= 1'b0;
-            end else if (settle == 4'd15 && centring_done) begin
+            end else if (loss_timer == 10'd15 && centring_done) begin
               state <= CENTRE_CHECK;
             end
           end
