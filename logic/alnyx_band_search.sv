@@ -122,6 +122,8 @@ module alnyx_band_search (
   logic [11:0] counts_per;
   logic [7:0]  asym_byte;
   logic [13:0] saturated;
+  logic        closing_passed;
+  logic        closing_failed;
   /* verilator lint_off UNUSEDSIGNAL */
   logic signed [13:0] error;
   logic [15:0] fine_packets;
@@ -216,12 +218,80 @@ module alnyx_band_search (
   assign asym_byte = (!accumulator[13] && accumulator[12:7] != 6'd0) ? 8'h7f
                    : (accumulator[13] && accumulator[12:7] != 6'h3f) ? 8'h80 : accumulator[7:0];
 
+  // Compare the distance times the packets with the width times the counts by adding the packets and taking off
+  // the counts in turn, which keeps the balance between minus one count and one packet
+  assign closing_passed = burst_packets == 10'd0 && !positive;
+  assign closing_failed = timer == 16'd0 && positive;
+
   assign searching      = state >= SAR && state <= FINE_MOVED_ABS;
   assign bursting_phase = state >= FINE_START && state <= FINE_MOVED_ABS;
   assign preset         = state >= SAR && state <= NEIGHBOUR_COMPARE;
   assign idle           = state == IDLE;
   assign finished       = state == DONE || state == FAILED;
   assign fail           = state == FAILED;
+
+  // Datapath registers, without reset, because every step loads them before it reads them
+  always_ff @(posedge clk) begin
+    case (window_state)
+      WINDOW_IDLE:  if (window_start && !busy_sync) timer <= window_long ? 16'd1023 : 16'd255;
+      WINDOW_OPEN:  timer <= (timer == 16'd0) ? 16'd255 : timer - 16'd1;
+      WINDOW_CLOSE: begin
+        timer <= timer - 16'd1;
+        if (!busy_seen || !busy_sync || timer == 16'd0) accumulator <= {{4{saturated[13]}}, saturated};
+      end
+      default: ;
+    endcase
+
+    case (state)
+      BEST_ABS:   stored <= sum[13:0];
+      FINE_START: total <= 18'sd0;
+
+      // Keep the first error, then the counts that the fine step moved once it is done
+      FINE_DECIDE: begin
+        if (near_zero) begin
+          if (first) stored <= 14'd0;
+        end else begin
+          if (first) stored <= accumulator[13:0];
+          timer <= {13'd0, shift_now};
+        end
+      end
+      FINE_MOVED_ABS: stored <= {2'b00, sum[11:0]};
+
+      // Double the distance once for each step of the gain shift
+      FINE_SHIFT: begin
+        if (timer[2:0] == 3'd0) begin
+          burst_packets <= packets;
+        end else begin
+          accumulator <= sum;
+          timer       <= timer - 16'd1;
+        end
+      end
+      FINE_ABS, FINE_LIMIT_ABS, FINE_MOVED: accumulator <= sum;
+      FINE_TOTAL: total <= sum;
+      FINE_LIMIT: timer <= {3'd0, burst_packets + 10'd8, 3'b000};
+      FINE_PUMP:  timer <= timer - 16'd1;
+
+      // Count the closing distance down in the burst size register, which no burst needs until the next fine step
+      CLOSE_ABS: begin
+        burst_packets <= {2'b00, sum[7:0]};
+        timer         <= edges;
+      end
+
+      // Keep the pump total as its size, which is all the check needs
+      CLOSE_TOTAL: begin
+        total       <= sum;
+        accumulator <= 18'sd0;
+      end
+      CLOSE_MULTIPLY: begin
+        if (!closing_passed && !closing_failed) begin
+          accumulator <= sum;
+          if (positive) timer <= timer - 16'd1;
+          else burst_packets <= burst_packets - 10'd1;
+        end
+      end
+      default: ;
+    endcase
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -232,10 +302,6 @@ module alnyx_band_search (
       window        <= 1'b0;
       busy_seen     <= 1'b0;
       count_valid   <= 1'b0;
-      timer         <= 16'd0;
-      accumulator   <= 18'sd0;
-      total         <= 18'sd0;
-      stored        <= 14'd0;
       bit_index     <= 2'd2;
       band          <= 3'd0;
       best_band     <= 3'd0;
@@ -244,7 +310,6 @@ module alnyx_band_search (
       first         <= 1'b1;
       iteration     <= 5'd0;
       burst_request <= 1'b0;
-      burst_packets <= 10'd0;
       burst_up      <= 1'b0;
       asymmetry     <= 8'd0;
       confirmed     <= 1'b0;
@@ -258,26 +323,21 @@ module alnyx_band_search (
         WINDOW_IDLE: begin
           if (window_start && !busy_sync) begin
             window_state <= WINDOW_OPEN;
-            timer        <= window_long ? 16'd1023 : 16'd255;
             window       <= 1'b1;
             busy_seen    <= 1'b0;
           end
         end
         WINDOW_OPEN: begin
-          timer <= timer - 16'd1;
           if (busy_sync) busy_seen <= 1'b1;
           if (timer == 16'd0) begin
             window_state <= WINDOW_CLOSE;
-            timer        <= 16'd255;
             window       <= 1'b0;
           end
         end
         WINDOW_CLOSE: begin
-          timer <= timer - 16'd1;
           if (!busy_seen || !busy_sync || timer == 16'd0) begin
             window_state <= WINDOW_IDLE;
             count_valid  <= 1'b1;
-            accumulator  <= {{4{saturated[13]}}, saturated};
           end
         end
         default: window_state <= WINDOW_IDLE;
@@ -353,7 +413,6 @@ module alnyx_band_search (
 
         BEST_ABS: begin
           best_band <= band;
-          stored    <= sum[13:0];
           band      <= (band == 3'd7) ? 3'd6 : band + 3'd1;
           state     <= NEIGHBOUR;
         end
@@ -375,7 +434,6 @@ module alnyx_band_search (
 
         // Pump between full windows until the count is within one of the target
         FINE_START: begin
-          total      <= 18'sd0;
           gain_shift <= 3'd4;
           first      <= 1'b1;
           iteration  <= 5'd0;
@@ -395,51 +453,23 @@ module alnyx_band_search (
         // Keep the counts that the fine step moved, in place of the first error, once it is done
         FINE_DECIDE: begin
           if (near_zero) begin
-            if (first) begin
-              stored <= 14'd0;
-              state  <= DONE;
-            end else begin
-              state <= FINE_MOVED;
-            end
+            state <= first ? DONE : FINE_MOVED;
           end else if (iteration == 5'd31) begin
             state <= FAILED;
           end else begin
-            if (first) stored <= accumulator[13:0];
             first       <= 1'b0;
             previous_up <= !negative;
             iteration   <= iteration + 5'd1;
             gain_shift  <= shift_now;
             burst_up    <= !negative;
-            timer       <= {13'd0, shift_now};
             state       <= FINE_ABS;
           end
         end
 
-        FINE_ABS: begin
-          accumulator <= sum;
-          state       <= FINE_SHIFT;
-        end
-
-        // Double the distance once for each step of the gain shift
-        FINE_SHIFT: begin
-          if (timer[2:0] == 3'd0) begin
-            burst_packets <= packets;
-            state         <= FINE_TOTAL;
-          end else begin
-            accumulator <= sum;
-            timer       <= timer - 16'd1;
-          end
-        end
-
-        FINE_TOTAL: begin
-          total <= sum;
-          state <= FINE_LIMIT_ABS;
-        end
-
-        FINE_LIMIT_ABS: begin
-          accumulator <= sum;
-          state       <= FINE_LIMIT;
-        end
+        FINE_ABS:       state <= FINE_SHIFT;
+        FINE_SHIFT:     if (timer[2:0] == 3'd0) state <= FINE_TOTAL;
+        FINE_TOTAL:     state <= FINE_LIMIT_ABS;
+        FINE_LIMIT_ABS: state <= FINE_LIMIT;
 
         // Fail when the net pump total would reach the limit, or else burst
         FINE_LIMIT: begin
@@ -447,14 +477,12 @@ module alnyx_band_search (
             state <= FAILED;
           end else begin
             burst_request <= 1'b1;
-            timer         <= {3'd0, burst_packets + 10'd8, 3'b000};
             state         <= FINE_PUMP;
           end
         end
 
         // Fail when the ring stops, because a stopped ring gives the pump no window to bring it back
         FINE_PUMP: begin
-          timer <= timer - 16'd1;
           if (burst_acknowledge) begin
             burst_request <= 1'b0;
             state         <= FINE_RELEASE;
@@ -468,15 +496,8 @@ module alnyx_band_search (
           if (!burst_acknowledge) state <= FINE_COUNT;
         end
 
-        FINE_MOVED: begin
-          accumulator <= sum;
-          state       <= FINE_MOVED_ABS;
-        end
-
-        FINE_MOVED_ABS: begin
-          stored <= {2'b00, sum[11:0]};
-          state  <= DONE;
-        end
+        FINE_MOVED:     state <= FINE_MOVED_ABS;
+        FINE_MOVED_ABS: state <= DONE;
 
         FAILED: begin
           burst_request <= 1'b0;
@@ -497,33 +518,13 @@ module alnyx_band_search (
           end
         end
 
-        // Count the closing distance down in the burst size register, which no burst needs until the next fine step
-        CLOSE_ABS: begin
-          burst_packets <= {2'b00, sum[7:0]};
-          timer         <= edges;
-          state         <= CLOSE_TOTAL;
-        end
+        CLOSE_ABS:   state <= CLOSE_TOTAL;
+        CLOSE_TOTAL: state <= CLOSE_MULTIPLY;
 
-        // Keep the pump total as its size, which is all the check needs
-        CLOSE_TOTAL: begin
-          total       <= sum;
-          accumulator <= 18'sd0;
-          state       <= CLOSE_MULTIPLY;
-        end
-
-        // Compare the distance times the packets with the width times the counts by adding the packets and
-        // taking off the counts in turn, which keeps the balance between minus one count and one packet
+        // Without centring there is no lock width to hold the count to
         CLOSE_MULTIPLY: begin
-          // Without centring there is no lock width to hold the count to
-          if (burst_packets == 10'd0 && !positive) begin
-            state <= DONE;
-          end else if (timer == 16'd0 && positive) begin
-            state <= centring_on ? FAILED : DONE;
-          end else begin
-            accumulator <= sum;
-            if (positive) timer <= timer - 16'd1;
-            else burst_packets <= burst_packets - 10'd1;
-          end
+          if (closing_passed) state <= DONE;
+          else if (closing_failed) state <= centring_on ? FAILED : DONE;
         end
 
         // Confirm the tracking count in two windows

@@ -35,15 +35,21 @@ module alnyx_pump (
     .q    ({mode_sync, request_sync})
   );
 
+  // Load the packets left as each burst starts, which needs no reset
+  always_ff @(posedge divclk) begin
+    if (mode_sync == MODE_BURST && !bursting && request_sync && !burst_acknowledge)
+      remaining <= burst_packets - 10'd1;
+    else if (bursting)
+      remaining <= remaining - 10'd1;
+  end
+
   // Open the pump for exactly the requested number of packets
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
-      remaining         <= 10'd0;
       bursting          <= 1'b0;
       burst_acknowledge <= 1'b0;
       burst_hold        <= 1'b1;
     end else if (mode_sync != MODE_BURST) begin
-      remaining         <= 10'd0;
       bursting          <= 1'b0;
       burst_acknowledge <= request_sync;
       burst_hold        <= 1'b1;
@@ -52,14 +58,11 @@ module alnyx_pump (
         bursting          <= 1'b0;
         burst_acknowledge <= 1'b1;
         burst_hold        <= 1'b1;
-      end else begin
-        remaining <= remaining - 10'd1;
       end
     end else if (request_sync && !burst_acknowledge) begin
       if (burst_packets == 10'd0) begin
         burst_acknowledge <= 1'b1;
       end else begin
-        remaining  <= burst_packets - 10'd1;
         bursting   <= 1'b1;
         burst_hold <= 1'b0;
       end

@@ -17,18 +17,18 @@ module alnyx_ring_counter (
     .q    (window_sync)
   );
 
-  // Count divided cycles while the window is open
   always_ff @(posedge divclk or negedge rst_n) begin
-    if (!rst_n) begin
-      busy  <= 1'b0;
-      count <= 12'd0;
-    end else begin
-      busy <= window_sync;
-      if (window_sync && !busy)
-        count <= 12'd1;
-      else if (window_sync && count != 12'hfff)
-        count <= count + 12'd1;
-    end
+    if (!rst_n) busy <= 1'b0;
+    else busy <= window_sync;
+  end
+
+  // Count divided cycles while the window is open. The count has no reset, because it is loaded as the window
+  // opens and read only after the window has closed.
+  always_ff @(posedge divclk) begin
+    if (window_sync && !busy)
+      count <= 12'd1;
+    else if (window_sync && count != 12'hfff)
+      count <= count + 12'd1;
   end
 
 endmodule

@@ -64,23 +64,25 @@ module alnyx_sequencer (
   assign clock_back = present && !lost;
   assign centring   = state == CENTRE_WAIT || state == CENTRE || state == CENTRE_LOST || state == CENTRE_CHECK;
 
-  // Time each loss of the clock, and the first 15 cycles of centring while the clock is there
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // Time each loss of the clock, and the first 15 cycles of centring while the clock is there. The timer has no
+  // reset, because the idle state clears it.
+  always_ff @(posedge clk) begin
+    if (state == IDLE || state == CENTRE_REFINE || state == TRACK_REFINE) begin
       loss_timer <= 10'd0;
-      long_loss  <= 1'b0;
-    end else if (state == IDLE || state == CENTRE_REFINE || state == TRACK_REFINE) begin
-      loss_timer <= 10'd0;
-      long_loss  <= 1'b0;
     end else if (lost) begin
       if (state == CENTRE) loss_timer <= 10'd1;
-      else if (loss_timer == LONG_LOSS) long_loss <= 1'b1;
-      else loss_timer <= loss_timer + 10'd1;
+      else if (loss_timer != LONG_LOSS) loss_timer <= loss_timer + 10'd1;
     end else if (state == CENTRE) begin
       if (loss_timer != 10'd15) loss_timer <= loss_timer + 10'd1;
     end else begin
       loss_timer <= 10'd0;
     end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) long_loss <= 1'b0;
+    else if (state == IDLE || state == CENTRE_REFINE || state == TRACK_REFINE) long_loss <= 1'b0;
+    else if (lost && state != CENTRE && loss_timer == LONG_LOSS) long_loss <= 1'b1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

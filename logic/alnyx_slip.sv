@@ -45,27 +45,25 @@ module alnyx_slip (
   assign grew         = !armed && ((use_tap[0] && grown_a != seen_a) || (use_tap[1] && grown_b != seen_b));
   assign unsteady     = unclean || grew || (armed && outside != 2'b00);
 
-  // Learn the reference until it has held for 32 clean cycles, then flag a tap seen outside it twice in a row
+  // Learn the reference until it has held for 32 clean cycles, then flag a tap seen outside it twice in a row.
+  // Only the armed flag is reset, because the centring's idle state asks for learning from reset on.
   always_ff @(posedge divclk or negedge rst_n) begin
-    if (!rst_n) begin
-      seen_a    <= 4'd0;
-      seen_b    <= 4'd0;
-      clean     <= 5'd0;
-      armed     <= 1'b0;
-      outside_q <= 2'b00;
-      flagged   <= 2'b00;
-    end else if (learn || slip || unclean) begin
+    if (!rst_n) armed <= 1'b0;
+    else if (learn || slip || unclean) armed <= 1'b0;
+    else if (!armed) armed <= !grew && clean == 5'd31;
+  end
+
+  always_ff @(posedge divclk) begin
+    if (learn || slip || unclean) begin
       seen_a    <= state_a;
       seen_b    <= state_b;
       clean     <= 5'd0;
-      armed     <= 1'b0;
       outside_q <= 2'b00;
       flagged   <= 2'b00;
     end else if (!armed) begin
       seen_a <= grown_a;
       seen_b <= grown_b;
       clean  <= grew ? 5'd0 : clean + 5'd1;
-      armed  <= !grew && clean == 5'd31;
     end else begin
       outside_q <= outside;
       flagged   <= flagged_next;
