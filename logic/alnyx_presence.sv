@@ -8,8 +8,7 @@ module alnyx_presence (
 );
 
   logic [2:0] presck_sync;
-  logic [3:0] cycle;
-  logic [1:0] edges;
+  logic [3:0] age [3];
   logic       toggled;
 
   // Synchronise PRESCK and keep one more stage to find its edges
@@ -20,20 +19,20 @@ module alnyx_presence (
 
   assign toggled = presck_sync[2] ^ presck_sync[1];
 
-  // Count both edges over each window of 16 cycles, saturating at 3
+  // Age the last three edges in cycles, saturating at 15, so the clock is present while three edges lie within
+  // a sliding window of 16 cycles
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cycle   <= 4'd0;
-      edges   <= 2'd0;
+      age[0]  <= 4'd15;
+      age[1]  <= 4'd15;
+      age[2]  <= 4'd15;
       present <= 1'b0;
     end else begin
-      cycle <= cycle + 4'd1;
-      if (cycle == 4'd15) begin
-        present <= edges == 2'd3 || (edges == 2'd2 && toggled);
-        edges   <= 2'd0;
-      end else if (toggled && edges != 2'd3) begin
-        edges <= edges + 2'd1;
+      for (int i = 0; i < 3; i++) begin
+        if (toggled) age[i] <= (i == 0) ? 4'd0 : (age[i - 1] == 4'd15) ? 4'd15 : age[i - 1] + 4'd1;
+        else if (age[i] != 4'd15) age[i] <= age[i] + 4'd1;
       end
+      present <= toggled ? age[1] < 4'd14 : age[2] < 4'd14;
     end
   end
 

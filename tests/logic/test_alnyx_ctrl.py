@@ -447,7 +447,7 @@ async def losses_while_locked(dut):
         await First(FallingEdge(dut.u_presence.present), Timer(2, unit="us"))
         dropped = harness.now_s()
         dropped_cycle = harness.cycles
-        checks.check("clock-present drops within two windows and the synchroniser", dropped - removed <= 360e-9,
+        checks.check("clock-present drops within 160 ns", dropped - removed <= 160e-9,
                      f"{(dropped - removed) * 1e9:.0f} ns")
         lost = await harness.wait_for(lambda c: c.lost, 2e-6)
         if not checks.check("LOST asserts", lost is not None):
@@ -848,7 +848,7 @@ async def presence_refclk(dut):
             samples.clear()
             await watch(1e-6)
             drop = next((time for time, level in samples if not level), None)
-            checks.check("absent within 360 ns of the loss", drop is not None and drop - removed <= 360e-9,
+            checks.check("absent within 160 ns of the loss", drop is not None and drop - removed <= 160e-9,
                          f"{(drop - removed) * 1e9:.0f} ns" if drop is not None else "never")
             checks.check("stays absent", samples[-1][1] == 0)
             harness.plant.clock_present = True
@@ -856,7 +856,7 @@ async def presence_refclk(dut):
             samples.clear()
             await watch(1e-6)
             rise = next((time for time, level in samples if level), None)
-            checks.check("present within 360 ns of the return", rise is not None and rise - returned <= 360e-9,
+            checks.check("present within 160 ns of the return", rise is not None and rise - returned <= 160e-9,
                          f"{(rise - returned) * 1e9:.0f} ns" if rise is not None else "never")
             harness.stop()
             clock.cancel()
