@@ -59,10 +59,25 @@ module alnyx_centring (
   assign counter_next = counter + {8'd0, reading && counter[6] && sample, 7'd1};
   assign trial        = 8'd1 << bit_index;
 
+  // Count without reset, because the idle state clears the counter
+  always_ff @(posedge divclk) begin
+    if (!start || lost || state == IDLE) begin
+      counter <= 16'd0;
+    end else begin
+      case (state)
+        SETTLE:   counter <= (counter[5:0] == 6'd63) ? 16'd0 : counter_next;
+        UP:       counter <= slip ? 16'd0 : counter_next;
+        DOWN:     counter <= slip ? ~(counter_next >> 1) : counter_next;
+        MIDPOINT: counter <= (&counter[15:1]) ? 16'd0 : counter_next;
+        TRIM_LOW, TRIM_HIGH, TRIM_MID: counter <= reading_done ? 16'd0 : counter_next;
+        default: ;
+      endcase
+    end
+  end
+
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
-      counter      <= 16'd0;
       low_decision <= 1'b0;
       bit_index    <= 3'd7;
       moved        <= 2'b00;
@@ -74,7 +89,6 @@ module alnyx_centring (
       hold         <= 1'b1;
     end else if (!start || lost) begin
       state      <= IDLE;
-      counter    <= 16'd0;
       force_pump <= 1'b0;
       fdir       <= 1'b0;
       hold       <= 1'b1;
@@ -86,17 +100,14 @@ module alnyx_centring (
       case (state)
         // Let the ring pull in with the pump held
         IDLE: begin
-          state   <= SETTLE;
-          counter <= 16'd0;
+          state <= SETTLE;
           moved <= 2'b00;
           hold  <= 1'b1;
         end
 
         SETTLE: begin
-          counter <= counter_next;
           if (counter[5:0] == 6'd63) begin
             state      <= UP;
-            counter    <= 16'd0;
             force_pump <= 1'b1;
             fdir       <= 1'b1;
             hold       <= 1'b0;
@@ -105,11 +116,9 @@ module alnyx_centring (
 
         // Walk VCTRL up, a packet a cycle, to the first slip
         UP: begin
-          counter <= counter_next;
           if (slip) begin
-            state   <= DOWN;
-            counter <= 16'd0;
-            fdir    <= 1'b0;
+            state <= DOWN;
+            fdir  <= 1'b0;
           end else if (counter >= limit) begin
             state <= FAILED;
             hold  <= 1'b1;
@@ -119,13 +128,11 @@ module alnyx_centring (
         // Walk down to the other edge, counting packets, and load the complement of half the count, so that
         // the return counts up to all ones on the same incrementer
         DOWN: begin
-          counter <= counter_next;
           if (slip) begin
-            state   <= MIDPOINT;
-            edges   <= counter_next;
-            counter <= ~(counter_next >> 1);
-            fdir    <= 1'b1;
-            tap     <= moved[0] && !moved[1];
+            state <= MIDPOINT;
+            edges <= counter_next;
+            fdir  <= 1'b1;
+            tap   <= moved[0] && !moved[1];
           end else if (counter >= limit) begin
             state <= FAILED;
             hold  <= 1'b1;
@@ -134,32 +141,26 @@ module alnyx_centring (
 
         // Return half way
         MIDPOINT: begin
-          counter <= counter_next;
           if (&counter[15:1]) begin
             state      <= TRIM_LOW;
             hold       <= 1'b1;
             force_pump <= 1'b0;
             fdir       <= 1'b0;
             trim       <= 8'h00;
-            counter    <= 16'd0;
           end
         end
 
         // Read both ends of the trim range
         TRIM_LOW: begin
-          counter <= counter_next;
           if (reading_done) begin
             low_decision <= decision;
             state        <= TRIM_HIGH;
             trim         <= 8'hff;
-            counter      <= 16'd0;
           end
         end
 
         TRIM_HIGH: begin
-          counter <= counter_next;
           if (reading_done) begin
-            counter   <= 16'd0;
             bit_index <= 3'd7;
             if (decision == low_decision) begin
               state <= FAILED;
@@ -173,9 +174,7 @@ module alnyx_centring (
 
         // Find the last code that reads as code 0 does, a bit at a time, and keep the code above it
         TRIM_MID: begin
-          counter <= counter_next;
           if (reading_done) begin
-            counter   <= 16'd0;
             bit_index <= bit_index - 3'd1;
             if (bit_index == 3'd0) begin
               state <= FINISHED;

@@ -24,6 +24,8 @@ Each figure is from `python3 benches/logic.py area` on the source of the attempt
 | 8 | one 16-bit counter in the centring for its settling cycles, the walk and the trim reads, and the return to the midpoint counted up from the complement of half the width on the walk's own incrementer | 416 | 21,891 |
 | 9 | the trim's count of high decisions kept in the upper bits of the centring counter, the centring's settling count in the sequencer's loss timer, and the closing distance counted down in the burst size register | 397 | 21,203 |
 | 10 | no reset on datapath registers that every step loads before it reads them (the band search's accumulator, pump total, stored distance, timer and burst size, the ring count, the burst counter, the lock window's counts, the slip references and the loss timer), which maps them to the 20 um2 flip-flop without reset | 397 | 20,512 |
+| 11 | the presence count over a sliding 16-cycle window from the ages of the last three PRESCK edges (a timing fix, not a cut) | 403 | 21,000 |
+| 12 | no reset on the centring counter, which its idle state clears | 403 | 20,840 |
 
 After attempt 3 the slip rule changed (a sample outside the reference or a growing reference blocks LOCKED), which left the area at 28,271 um2 with 515 flip-flops before attempt 4. The logic bench passes after every attempt (456 checks in 59 cases), and after attempt 4 it also passes whole with the plant seeded 2, 3 and 4 in place of 1 (scratch runs, not kept).
 
