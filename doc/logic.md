@@ -1,6 +1,6 @@
 # Calibration and control logic
 
-The logic in `logic/` calibrates the ring's band and VCTRL, centres the tracking sampler with its trim, hands the charge pump to the sampler and watches lock and the forwarded clock. It is synthesisable SystemVerilog with `alnyx_ctrl` as its top. Most of it runs on the 100 MHz REFCLK, including the presence count of PRESCK. The ring counter, the pump control, the centring walk, the slip, lock and loss detectors run on DIVCLK (the ring divided by 8), because the divided ring can run faster than 50 MHz and every packet of the pump must be counted. The two domains exchange levels through two-flop synchronisers, the ring count returns by a busy handshake, and every REFCLK wait on DIVCLK has a time-out. PRESCK is asynchronous to both clocks, and SLIPA and SLIPB change just after a ring edge, so both pass through two-flop synchronisers. RST_N resets every flop asynchronously and is released synchronously in each domain.
+The logic in `logic/` calibrates the ring's band and VCTRL, centres the tracking sampler with its trim, hands the charge pump to the sampler and watches lock and the forwarded clock. It is synthesisable SystemVerilog with `alnyx_ctrl` as its top. Most of it runs on the 100 MHz REFCLK, including the presence count of PRESCK. The ring counter, the pump control, the centring walk, the slip, lock and loss detectors run on DIVCLK (the ring divided by 8), because the divided ring can run faster than 50 MHz and every packet of the pump must be counted. The two domains exchange levels through two-flop synchronisers, the ring count returns by a busy handshake, and every REFCLK wait on DIVCLK has a time-out. PRESCK is asynchronous to both clocks, and SLIPA and SLIPB change just after a ring edge, so both pass through two-flop synchronisers. RST_N resets every control flop asynchronously and is released synchronously in each domain. Datapath registers that each step loads before it reads them (the band search's accumulator, pump total, timer and stored distance, the centring counter, the ring count, the burst counter, the lock window's counts, the slip references and the loss timer) have no reset.
 
 ## Modules
 
@@ -8,11 +8,11 @@ The logic in `logic/` calibrates the ring's band and VCTRL, centres the tracking
 |---|---|---|
 | `alnyx_ctrl` | both | top level, reset synchronisers, sampler capture, domain crossings |
 | `alnyx_sequencer` | REFCLK | start-up sequence, loss timing, hand-over |
-| `alnyx_band_search` | REFCLK | binary band search with neighbour compare, fine step, centre count, closing count, count confirmation |
+| `alnyx_band_search` | REFCLK | binary band search with neighbour compare, fine step, centre count, closing count, count confirmation, all through one adder |
 | `alnyx_ring_counter` | DIVCLK | divided-ring count in the synchronised window |
 | `alnyx_pump` | DIVCLK | HOLD, FORCE and FDIR, fine-step bursts of exact packet counts, freeze on LOST |
-| `alnyx_centring` | DIVCLK | forced walk between the lock edges, return to the midpoint, trim search |
-| `alnyx_presence` | REFCLK | edges of PRESCK in each 16-cycle window, clock-present signal |
+| `alnyx_centring` | DIVCLK | forced walk between the lock edges, return to the midpoint, trim search, all timed by one counter |
+| `alnyx_presence` | REFCLK | ages of the last three PRESCK edges, clock-present signal |
 | `alnyx_slip` | DIVCLK | reference sets of the two Gray taps, slip flags |
 | `alnyx_lock_detect` | DIVCLK | LOCKED from sampler toggles and slips over 64 divided cycles |
 | `alnyx_loss` | DIVCLK | LOST after 8 divided cycles without the clock |
@@ -36,9 +36,15 @@ You program TARGET (the divided-ring count expected in 1024 REFCLK cycles, 512 a
 
 A slip can end a walk only once the slip reference has been learnt, so a ring that starts centring in a fast slip is walked through into lock. The 64 discarded cycles are 1.28 us at 1.6 GHz and 1.71 us at 1.2 GHz, which covers the settling of the sampler's trim bias after a code step. The whole sequence takes about 110 us at tt in the logic bench, and LOCKED asserts 1.32 us after the closing count at 1.6 GHz.
 
+## Shared datapath
+
+The steps of the band search never run together, so they share one datapath in `alnyx_band_search`. One 18-bit adder takes every operation, one a REFCLK cycle: the count's distance from TARGET as the window closes, each absolute value, the neighbour compare, the doubling of the fine step's distance by its gain shift, the pump total and its limit check, the counts that the fine step moved, and the closing check's balance. One 16-bit down-counter times the 256 and 1024-cycle windows, the burst time-out, the gain shift and the lock width of the closing check. The accumulator holds each count's error and then the closing balance, the stored register holds the best distance during the search, the first error during the fine step and the counts moved after it, and the burst size register counts the closing distance down. The extra cycles add about 10 REFCLK cycles to each fine-step iteration and change no decision.
+
+In `alnyx_centring` one 16-bit counter with one incrementer counts the 64 settling cycles, the packets of the walk, the return to the midpoint (counted up from the complement of half the width) and the 128 cycles of each trim read, and its upper bits hold the trim's count of high decisions. The sequencer's loss timer also counts the first 15 cycles of centring.
+
 ## Presence, slips and lock
 
-The clock-present signal comes from PRESCK, the receiver's clock divided by 64 (18.75 to 25 MHz over the link range). Both of its edges are counted through a synchroniser on REFCLK in fixed windows of 16 cycles, and the clock is present while a window holds at least 3. The link range gives 6 to 8 edges a window and a 0.8 GHz input gives 4, so a REFCLK offset or a synchroniser that resolves a cycle late cannot bring the count down to the threshold. The signal answers within two windows and the synchroniser, 360 ns at most.
+The clock-present signal comes from PRESCK, the receiver's clock divided by 64 (18.75 to 25 MHz over the link range). Both of its edges pass through a synchroniser on REFCLK, and the logic keeps the age in cycles of the last three, saturating at 15. The clock is present while the third edge back is under 15 cycles old, which is a sliding window of 16 cycles that must hold at least 3 edges. The link range gives 6 to 8 edges a window and a 0.8 GHz input gives 4, so a REFCLK offset or a synchroniser that resolves a cycle late cannot bring the count down to the threshold. The signal answers within 160 ns, and the logic bench measured 110 to 130 ns from a loss to absent and 70 to 90 ns from a return to present.
 
 SLIPA and SLIPB are 2-bit Gray counts of the input cycles, sampled once a ring cycle on two taps half an input period apart. A locked ring shows at most two adjacent states on a tap, and a slip moves the count by one state. The slip detector learns a reference for each tap as the set of states seen until it has held unchanged for 32 clean divided cycles, where clean means that no two opposite states have been seen. An unclean set starts again from the state now seen. It learns afresh at each edge of the centring walk, at hand-over, when a lost clock returns and after every slip it flags. A tap reports a slip when it shows a state outside its reference on two successive divided cycles.
 
@@ -119,13 +125,13 @@ Addresses 13 to 15 read zero. The count is confirmed in STATUS when two successi
 | `python3 benches/logic.py area` | the mapped area alone |
 | `python3 benches/logic.py bench --cases NAME` | the cases whose names start with NAME |
 
-Mapped to sky130_fd_sc_hd at tt the logic takes 25,587 um2 before placement with 464 flip-flops (`python3 benches/logic.py area`, which prints `area_um2` and `flip_flops` through the same Yosys mapping as `make -C logic area`). That is still nearly three times the architecture's 10,000 um2 for the logic, and the signoff row stays pending. The band search, fine step and closing check hold most of the remaining width, and one counter and adder shared between the steps, which never run together, is the next saving.
+Mapped to sky130_fd_sc_hd at tt the logic takes 20,840 um2 before placement with 403 flip-flops (`python3 benches/logic.py area`, which prints `area_um2` and `flip_flops` through the same Yosys mapping as `make -C logic area`). That is about twice the architecture's 10,000 um2 for the logic, and the signoff row stays pending.
 
 The cocotb bench closes the logic's loops around the loop model (`alnyx.model.Plant`) with the parameters in `tests/cases/model_<corner>.json`. REFCLK runs at 100 MHz. At each rising DIVCLK edge the bench reads the logic's codes and runs one divided cycle of the plant with them, then drives SAMPLE, SLIPA and SLIPB at the falling edge and the next rising edge after the plant's period. PRESCK toggles every 32 input periods while the clock is present. The Gray counts count input cycles against the plant's injection phase unwrapped by its turns, with tap A's boundaries half an input period from the lock centre unless a case moves them, and they stand still while the clock is absent. A stopped ring gives no DIVCLK edge. The two 50 ms losses are made affordable by skipping the held stretch: 20 us into the loss, when the pump is closed and no clock is injected, the plant is advanced through all but 40 us of the loss in blocks of free-running cycles with its leakage, while the simulator runs on for 20 us. The logic cannot tell the difference, because its loss timer has saturated, and a preset asserted by the logic is applied again at the next divided cycle. Each case writes its checks to `build/logic_bench/checks.jsonl`, and `failures` counts the failed checks (or the failed tests, if more).
 
 ## Bench cases
 
-Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (456 checks in 59 cases, `failures = 0`, `reset_unknown = 0`, `area_um2 = 25587.0`, 64 s of CPU with the reset test and the mapping).
+Every case below passes in `python3 benches/logic.py` with the plant's fixed seed of 1 (456 checks in 59 cases, `failures = 0`, `reset_unknown = 0`, `area_um2 = 20840.0`, 85 s of CPU with the reset test and the mapping).
 
 | Case | Checks |
 |---|---|
@@ -135,8 +141,8 @@ Every case below passes in `python3 benches/logic.py` with the plant's fixed see
 | `band_target_*` (17) | the closer band kept for targets at each band's preset frequency and between bands, the fine step within one of TARGET, CAL_FAIL for targets outside every band |
 | `clock_absent_at_start` | band search and fine step without the clock, no injection and no LOST until it comes, then lock |
 | `clock_absent_at_handover_short`, `_long` | LOST while waiting, no injection or tracking until the clock returns, no fine step and the trim kept after the 6 us absence, preset, fine step and centring after the 15 us one, LOCKED within 2 us of hand-over |
-| `loss_while_locked_*`, `loss_50ms_leak_*` | clock-present low within 360 ns and LOST within 12 divided cycles after it, pump closed and codes held, VCTRL at its preset from the tenth microsecond of a long loss, fine step and centring only after a long loss, trim kept after a short one, LOCKED again, with 1 nA of leakage either way in the 50 ms losses |
-| `presence_*` | clock present at every REFCLK cycle for 20 us at 1.2 and 1.6 GHz with REFCLK 100 ppm fast and slow, absent and present again within 360 ns, absent at 0.35 GHz and present at 0.8 GHz |
+| `loss_while_locked_*`, `loss_50ms_leak_*` | clock-present low within 160 ns and LOST within 12 divided cycles after it, pump closed and codes held, VCTRL at its preset from the tenth microsecond of a long loss, fine step and centring only after a long loss, trim kept after a short one, LOCKED again, with 1 nA of leakage either way in the 50 ms losses |
+| `presence_*` | clock present at every REFCLK cycle for 20 us at 1.2 and 1.6 GHz with REFCLK 100 ppm fast and slow, absent and present again within 160 ns, absent at 0.35 GHz and present at 0.8 GHz |
 | `single_slip` | one turn of the ring flagged once within 8 divided cycles, LOCKED low after it and high again within 3 us |
 | `relock_position_{0..3}` | a 3 us loss with the Gray count moved by 0 to 3 states on return, no slip flagged, LOCKED within 2 us of the return |
 | `gray_drift` | the sampling point moved 150 input degrees either way after hand-over, the kept tap holding its state, no slip flagged and LOCKED held |

@@ -27,8 +27,14 @@ Each figure is from `python3 benches/logic.py area` on the source of the attempt
 | 11 | the presence count over a sliding 16-cycle window from the ages of the last three PRESCK edges (a timing fix, not a cut) | 403 | 21,000 |
 | 12 | no reset on the centring counter, which its idle state clears | 403 | 20,840 |
 
-After attempt 3 the slip rule changed (a sample outside the reference or a growing reference blocks LOCKED), which left the area at 28,271 um2 with 515 flip-flops before attempt 4. The logic bench passes after every attempt (456 checks in 59 cases), and after attempt 4 it also passes whole with the plant seeded 2, 3 and 4 in place of 1 (scratch runs, not kept).
+After attempt 3 the slip rule changed (a sample outside the reference or a growing reference blocks LOCKED), which left the area at 28,271 um2 with 515 flip-flops before attempt 4. The logic bench passes after every attempt (456 checks in 59 cases, `failures = 0`, `reset_unknown = 0`), and after attempt 4 it also passes whole with the plant seeded 2, 3 and 4 in place of 1 (scratch runs, not kept). Attempts 6 to 12 each passed `python3 benches/logic.py` on their own source before they were committed, at 65 to 88 s of CPU.
+
+Two smaller changes after attempt 6 gave no saving and were not kept: the pump total's add and subtract written as one adder with a conditional inversion (24,900 um2) and the count's saturation taken from its top bits in place of two comparisons (24,931 um2), against 24,854 um2 for attempt 6. Abc's mapping moves by about 50 um2 between such equivalent forms.
+
+The first bench run of attempt 7 failed 20 of its 31 tests, because the testbench reads the band search's `error`, `fine_packets` and `fine_counts` by name and the new source had dropped them. They were put back as wires, which synthesis removes, and the run passed. The design did not change between the two runs.
 
 ## Status
 
-The row stays pending. The cuts so far take 21%, and reaching 10,000 um2 needs a datapath redesign rather than narrower registers. After attempt 4 the band search, fine step and closing check alone map to about 12,000 um2 with some 180 flip-flops and seven adders of 14 to 18 bits, and the centring to about 4,100 um2. One shared counter and adder for the band search, fine step, closing check, walk and bursts, which never run together, with the pump's burst counter folded into it, is the next step.
+The row stays pending at 20,840 um2 with 403 flip-flops (attempt 12, `python3 benches/logic.py` at commit a7f4659), against 10,000. The twelve attempts have taken 36% off the 32,396 um2 of commit 9778f80. A per-module mapping of attempt 12 (Yosys with the hierarchy kept, which maps to within 1% of the flat figure) gives the band search 8,115 um2, the centring 3,244, the registers 2,954, the sequencer 1,884, and the slip, pump, lock, presence, ring counter, loss and synchroniser blocks 5,000 between them.
+
+Each flip-flop now costs about 45 um2 with its input multiplexer, so the 10,000 um2 budget holds some 200 flip-flops with their next-state logic. The architecture's registers need about 110 bits, and the synchronisers, the slip and lock detectors, the presence and loss detectors and the ring counter need some 120 more, before the band search, fine step, centring and sequencer hold any state. Reaching 10,000 um2 therefore needs more than sharing inside the steps. The remaining candidates are a single sequencer in place of the three state machines of the sequencer, band search and centring, with the centring's walk counted in the reference domain through the ring count's handshake, and narrower EDGES, LIMIT and TARGET fields, which the architecture's register table would have to allow.
