@@ -5,7 +5,7 @@ CONFIG := signoff/alnyx.toml
 SIM := build/signoff/alnyx.sim
 CELLS := cml_rx ring bbpd charge_pump div8 clkbuf
 
-.PHONY: test unit logic signoff model lockrange loop loop-corners loop-behavioural ring power sampler $(addprefix tb-,$(CELLS))
+.PHONY: test unit logic signoff model lockrange loop loop-corners ring power sampler $(addprefix tb-,$(CELLS))
 
 # Run the unit tests, build the logic, then the whole sign-off
 test: unit logic signoff
@@ -33,10 +33,6 @@ loop:
 loop-corners:
 	status=0; for corner in tt ss ff; do ALNYX_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $$corner --out build/signoff/whole_loop_$$corner || status=1; done; exit $$status
 
-loop-behavioural:
-	$(PYTHON) benches/loop.py loop --cells $(filter-out %/ring_fitted.spice,$(wildcard circuits/behavioural/*.spice)) --folder build/behavioural
-	$(PYTHON) benches/plot_lock.py build/behavioural/loop.txt build/behavioural/lock_transient.png --title "Closed loop, behavioural blocks"
-
 ring:
 	signoff sim $(CONFIG) ring --corner tt
 	$(PYTHON) benches/plot_tuning.py $(SIM).ring/spec/ring/tt/tuning.csv build/tuning_tt.png --title "Ring tuning, schematic, tt"
@@ -53,5 +49,13 @@ model:
 lockrange:
 	signoff sim $(CONFIG) lockrange --corner ss
 
+# Run a block testbench at tt outside sign-off, with the kit's models and every cell's schematic
+PDK_ROOT ?= /opt/pdk
 $(addprefix tb-,$(CELLS)): tb-%:
-	signoff sim $(CONFIG) tb_$* --corner tt
+	@mkdir -p build/tb
+	{ head -n 1 benches/tb_$*.sp; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".param vdd=1.8"; echo ".temp 27"; \
+	  for cell in $(CELLS); do echo ".include $(CURDIR)/circuits/$$cell.spice"; done; \
+	  tail -n +2 benches/tb_$*.sp; } > build/tb/tb_$*.sp
+	cd build/tb && ngspice -b tb_$*.sp

@@ -143,64 +143,6 @@ class Loop:
         self.cpu += run_deck(text, self.folder, name, outputs=[output])
         return read_table(self.folder / output, required=save)
 
-    def ring_frequency(self, band, vctrl, stop=40e-9):
-        """Free-running ring frequency with injection gated off and the pump held."""
-        table = self.simulate(
-            f"free_b{band}_{vctrl:.4f}",
-            ["v(ph0)", "v(x1.vctrl)"],
-            band=band,
-            vctrl=vctrl,
-            inj_en=0,
-            hold=1,
-            stop=stop,
-            delay=0.0,
-        )
-        edges = crossings(table["time"], table["v(ph0)"], self.corner.vdd / 2, hysteresis=0.2)
-        edges = edges[edges > stop / 2]
-        return frequency(edges)
-
-    def centre(self, vmid=0.80):
-        """Band nearest the target at mid VCTRL, then VCTRL and gain at the target.
-
-        The band is found by a binary search on the code, then the closer of
-        the last band and its neighbour is kept, as the logic's search does.
-        """
-        target = self.fin / 4
-        survey = {}
-
-        def measure(band):
-            if band not in survey:
-                survey[band] = self.ring_frequency(band, vmid)
-                say(f"band {band} at VCTRL {vmid} V runs at {survey[band] / 1e6:.1f} MHz")
-            return survey[band]
-
-        # Search the codes, which slow the ring as they rise
-        low, high = 0, 7
-        while low < high:
-            middle = (low + high) // 2
-            if measure(middle) > target:
-                low = middle + 1
-            else:
-                high = middle
-        for neighbour in (low - 1, low + 1):
-            if 0 <= neighbour <= 7:
-                measure(neighbour)
-        band = min(survey, key=lambda code: abs(survey[code] - target))
-
-        # Solve f(VCTRL) = target by secant steps
-        points = [(vmid, survey[band])]
-        guess = vmid + (survey[band] - target) / 1e9
-        for _ in range(3):
-            points.append((guess, self.ring_frequency(band, guess)))
-            (v0, f0), (v1, f1) = points[-2], points[-1]
-            gain = (f1 - f0) / (v1 - v0)
-            say(f"band {band}: {f1 / 1e6:.2f} MHz at {v1:.4f} V, gain {gain / 1e6:.0f} MHz/V")
-            if abs(f1 - target) < 2e-4 * target:
-                break
-            guess = v1 + (target - f1) / gain
-        vcentre = v1 + (target - f1) / gain
-        return band, vcentre, gain
-
     def locked_phase(self, band, vctrl, stop=80e-9):
         """Injection phase that the ring settles to at the centre, with the pump held."""
         save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in RING)]
@@ -234,9 +176,9 @@ def settled_lock(t, inputs, ring, phase_edges, vctrl, sample, vdd, stop):
     return result, last_excursion(t, vctrl, low, high)
 
 
-def run_loop(loop, stop, error_deg, detune, preset=None):
+def run_loop(loop, stop, error_deg, detune, preset):
     say(f"corner {loop.corner.name}, {loop.fin / 1e9:g} GHz, {loop.vin_pp * 1e3:g} mVpp")
-    band, vcentre, gain = loop.centre() if preset is None else preset
+    band, vcentre, gain = preset
     vstart = vcentre + detune * loop.fin / 4 / gain
     side = "fast" if detune > 0 else "slow"
     trim = "mid code" if loop.trim is None else f"trim {loop.trim}"
@@ -535,11 +477,7 @@ def run_power(loop, acquire=20e-9, cycles=4):
     The ring starts from its band and VCTRL at the target with injection
     off, which the injection's own shift keeps well inside the lock range.
     """
-    if loop.netlists == [loop.corner.netlist]:
-        band, vcentre, search_cpu = reduced_centre(loop)
-    else:
-        band, vcentre, _ = loop.centre()
-        search_cpu = loop.cpu
+    band, vcentre, search_cpu = reduced_centre(loop)
     divided = 32.0 / loop.fin
     stop = acquire + cycles * divided
     before = loop.cpu
@@ -574,19 +512,6 @@ def bench_cpu():
     return total
 
 
-def plain_corner(args):
-    """A corner for runs outside signoff: the kit's library or none."""
-    folder = Path(args.folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    lines = [f".temp {args.temp:g}", f".param vdd={args.vdd:g}"]
-    if args.lib:
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        lines.insert(0, f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {args.lib}")
-    header.write_text("\n".join(lines) + "\n")
-    return Corner(name=args.lib or "behavioural", header=header, netlist=None, vdd=args.vdd, temp=args.temp)
-
-
 def main():
     parser = argparse.ArgumentParser(description="Alnyx closed-loop bench")
     parser.add_argument("mode", choices=["loop", "power"])
@@ -595,34 +520,22 @@ def main():
     parser.add_argument("--stop", type=float, help="closed-loop run, s (2.4 us), or settling run (from the model)")
     parser.add_argument("--error", type=float, default=45.0, help="starting phase error, input degrees")
     parser.add_argument("--detune", type=float, default=0.003, help="starting detune, share of frequency, negative is slow")
-    parser.add_argument("--cells", nargs="*", help="cell netlists for a run outside signoff")
-    parser.add_argument("--lib", help="kit corner for a run outside signoff (omit for behavioural cells)")
-    parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--folder", default="build/loop")
     args = parser.parse_args()
 
-    if args.cells:
-        corner = plain_corner(args)
-        netlists = [Path(path).resolve() for path in args.cells]
-        folder = Path(args.folder)
-    else:
-        corner = Corner.from_environment()
-        netlists = [corner.netlist]
-        folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
+    corner = Corner.from_environment()
+    netlists = [corner.netlist]
+    folder = Path(os.environ.get("SIGNOFF_DIR", args.folder))
 
     # Keep the whole-transistor loop at tt, because the substitute's ten-cycle runs do not yet show a
     # correction from both sides there (see the design note on the ten-cycle runs)
-    whole = (bool(args.cells) or corner.name in WHOLE_LOOP_CORNERS
-             or os.environ.get("ALNYX_WHOLE_LOOP") == "1")
+    whole = corner.name in WHOLE_LOOP_CORNERS or os.environ.get("ALNYX_WHOLE_LOOP") == "1"
     loop = Loop(corner, netlists, folder, args.fin, args.vin)
     try:
         if args.mode == "loop":
-            figures, preset = {}, None
-            if not args.cells:
-                figures, params, calibration = run_agreement(corner, folder, args.fin)
-                preset = calibrated_preset(params, calibration)
-                loop.trim = calibration.trim
+            figures, params, calibration = run_agreement(corner, folder, args.fin)
+            preset = calibrated_preset(params, calibration)
+            loop.trim = calibration.trim
             if whole:
                 figures.update(run_loop(loop, args.stop or 2.4e-6, args.error, args.detune, preset))
             else:

@@ -1,8 +1,0 @@
-* Behavioural clock buffer
-.subckt clkbuf INP INN OUT TAP VDD VSS couple=2.2 bias=45
-Bo out_raw VSS V = V(VDD) * 0.5 * (1 + tanh((V(INP) - V(INN)) / 0.03))
-Ro out_raw OUT 300
-Bt tap_raw VSS V = V(VDD) * 0.5 * (1 + tanh((V(INP) - V(INN)) / 0.03))
-Rt tap_raw TAP 1k
-Ct TAP VSS 20f
-.ends clkbuf
