@@ -187,21 +187,34 @@ def packet_steps(t, vctrl, starts, ring_period, lead=1e-9):
     return np.interp(after, t, vctrl) - np.interp(before, t, vctrl)
 
 
-def ten_cycles(t, vctrl, win, inputs, phase_edges, vdd, release, ring_period, packets=10, ratio=4):
-    """Packets of the first windows after release and the count of every PH output over them."""
-    starts = window_starts(t, win, vdd, release)
-    if starts.size < packets:
-        raise MeasureError(f"{starts.size} pump windows after release, {packets} needed")
-    starts = starts[:packets]
-    steps = packet_steps(t, vctrl, starts, ring_period)
-    begin, end = starts[0] - ring_period, starts[-1] + 2.0 * ring_period
-    reasons, bad, counts = count_errors(inputs, phase_edges, begin, end, ratio, "over the packets")
+def one_window(t, vctrl, win, inputs, phase_edges, vdd, release, input_period, cycles=10, ratio=4):
+    """Packet of the first pump window after release and the count of every PH output over cycles input cycles.
+
+    The cycles are centred on the window, whose packet is read half a ring
+    cycle before it opens and half a ring cycle after it closes.
+    """
+    ring_period = ratio * input_period
+    margin = 0.5 * (cycles - ratio) * input_period
+    if margin < 0.5 * ring_period:
+        raise MeasureError(f"{cycles} input cycles cannot hold a window of {ratio} and its reads")
+    starts = window_starts(t, win, vdd, release + margin)
+    if starts.size == 0:
+        raise MeasureError("no pump window after release")
+    begin, end = starts[0] - margin, starts[0] + ring_period + margin
+    if end > t[-1]:
+        raise MeasureError("the run ends before the cycles around the first window after release")
+    steps = packet_steps(t, vctrl, starts[:1], ring_period, lead=0.5 * ring_period)
+    reasons, bad, counts = count_errors(inputs, phase_edges, begin, end, ratio, "over the cycles")
     edges = counts[0] if counts and counts[0] >= 2 else 0
     expected = int(np.floor((end - begin) / ring_period))
     if abs(edges - expected) > 1:
-        reasons.append(f"PH0 has {edges} edges over the packets where {expected} were expected")
+        reasons.append(f"PH0 has {edges} edges over the cycles where {expected} were expected")
         bad += 1
-    return Packets(starts, steps, bad, edges, reasons)
+    held = inputs[(inputs >= begin) & (inputs <= end)]
+    if held.size < cycles:
+        reasons.append(f"only {held.size} input edges over the cycles")
+        bad += 1
+    return Packets(starts[:1], steps, bad, edges, reasons)
 
 
 def expected_sign(detune, gain):

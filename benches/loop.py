@@ -348,44 +348,56 @@ def run_settling(settling, vcentre, gain, stop, error_deg, detune):
     }
 
 
-def run_ten_cycles(loop, params, band, vcentre, gain, detune, acquire=30e-9, packets=10):
-    """Ten divided cycles on the whole deck, started in lock detune off the centre, and their packets."""
+def injection_settle(params, fin, vin_pp, floor=30e-9, count=3):
+    """Held settle before a ten-cycle run: count injection time constants, and never under floor.
+
+    The floor is kept because the sampler's input lag on the whole deck took
+    about 30 ns to settle after the kick at ss, longer than three time constants there.
+    """
+    corner_hz = params.m * params.half_lock_hz(fin, vin_pp)
+    tau = 1.0 / (2.0 * np.pi * corner_hz)
+    return max(count * tau, floor), tau
+
+
+def run_ten_cycles(loop, params, band, vcentre, gain, detune, settle, cycles=10):
+    """Ten input cycles on the whole deck around one pump window, after a held settle detune off the centre."""
     fin = loop.fin
-    ring_period = 4.0 / fin
+    input_period = 1.0 / fin
+    ring_period = 4.0 * input_period
     divided = 8 * ring_period
     vstart = vcentre + detune * fin / 4 / gain
     side = "fast" if detune > 0 else "slow"
     sign = substitute.expected_sign(detune, gain)
     name = f"ten_{side}"
     run = f"ten-cycle run {abs(detune) * 100:g}% {side} (whole transistor deck)"
-    say(f"{run}: start {vstart:.4f} V, pump held for {acquire * 1e9:g} ns, then released; the ring gain "
+    say(f"{run}: start {vstart:.4f} V, pump held for {settle * 1e9:.1f} ns, then released; the ring gain "
         f"{gain / 1e6:.0f} MHz/V asks VCTRL to move {'up' if sign > 0 else 'down'}")
 
-    # Run to the end of the last packet's read, whatever the window's phase at release
-    stop = acquire + packets * divided + 2 * ring_period + 0.5e-9
+    # Run until the cycles around the first window after release, wherever the divider puts it
+    stop = settle + divided + cycles * input_period + 0.5e-9
     save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in PHASES), "v(x1.vctrl)", "v(x1.win)"]
     cpu_before = loop.cpu
     table = loop.simulate(name, save, band=band, vctrl=vstart, inj_en=1, hold="release", stop=stop, delay=0.0,
-                          release=acquire)
+                          release=settle)
     cpu = loop.cpu - cpu_before
     t = table["time"]
     vdd = loop.corner.vdd
     inputs = crossings(t, table["v(ckp)"] - table["v(ckn)"], 0.0, hysteresis=0.02)
     phase_edges = [crossings(t, table[f"v({node})"], vdd / 2, hysteresis=0.2) for node in PHASES]
-    found = substitute.ten_cycles(t, table["v(x1.vctrl)"], table["v(x1.win)"], inputs, phase_edges, vdd,
-                                  acquire + 0.2e-9, ring_period, packets)
+    found = substitute.one_window(t, table["v(x1.vctrl)"], table["v(x1.win)"], inputs, phase_edges, vdd,
+                                  settle + 0.2e-9, input_period, cycles)
     packet_v = params.packet_v(1, sign > 0, fin / 4)
     reasons = found.reasons + substitute.packet_verdict(found.steps, sign, packet_v)
     for reason in reasons:
         say(f"{run}: {reason}")
-    say(f"{run}: packets (uV) " + ", ".join(f"{1e6 * step:+.1f}" for step in found.steps)
-        + f"; PH0 {found.edges} edges, {found.bad_counts} wrong counts; {cpu:.1f} s CPU")
+    say(f"{run}: window at {found.times[0] * 1e9:.2f} ns, packet {1e6 * found.steps[0]:+.1f} uV against the "
+        f"model's {1e6 * sign * packet_v:+.1f} uV; PH0 {found.edges} edges, {found.bad_counts} wrong counts "
+        f"over {cycles} input cycles; {cpu:.1f} s CPU for {stop * 1e9:.1f} ns")
     good = not reasons
     say(f"{run}: {'right count and sign' if good else 'fails'}")
     return {
         f"ten_{side}_ok": int(good),
-        f"ten_{side}_right_packets": int(np.count_nonzero(np.sign(found.steps) == sign)),
-        f"ten_{side}_mean_packet_uv": float(np.mean(found.steps)) * 1e6,
+        f"ten_{side}_packet_uv": float(found.steps[0]) * 1e6,
         f"ten_{side}_bad_counts": found.bad_counts,
         f"ten_{side}_cpu_s": cpu,
     }
@@ -395,7 +407,7 @@ def run_substitute(corner, netlists, folder, fin, vin_pp, params, calibration, s
     """The settling run and the two ten-cycle runs that stand in for the whole-transistor loop."""
     band, vcentre, gain = calibrated_preset(params, calibration)
     say("the substitute runs stand in for the whole-transistor loop: a settling run with the fitted behavioural "
-        "ring, then ten divided cycles on the whole deck either side of the centre")
+        "ring, then ten input cycles around one pump window on the whole deck either side of the centre")
     say(f"lock: over the last {HOLD_WINDOW * 1e9:g} ns every PH output has one edge per four input cycles, the "
         "injection phase stays within 10 deg of its mean, VCTRL within 2 mV pp and the sampler toggles; "
         "the phase and VCTRL (within 0.25 mV of that mean) must settle before that window")
@@ -406,8 +418,10 @@ def run_substitute(corner, netlists, folder, fin, vin_pp, params, calibration, s
 
     loop = Loop(corner, netlists, folder, fin, vin_pp)
     loop.trim = calibration.trim
+    settle, tau = injection_settle(params, fin, vin_pp)
+    say(f"ten-cycle runs: injection time constant {tau * 1e9:.2f} ns, held settle {settle * 1e9:.1f} ns")
     for side in (-abs(detune), abs(detune)):
-        figures.update(run_ten_cycles(loop, params, band, vcentre, gain, side))
+        figures.update(run_ten_cycles(loop, params, band, vcentre, gain, side, settle))
     figures["locked"] = int(figures["settling_locked"] and figures["ten_slow_ok"] and figures["ten_fast_ok"])
     figures["band"] = band
     figures["trim"] = calibration.trim

@@ -112,35 +112,62 @@ def edges(start, period, stop):
     return np.arange(start, stop, period)
 
 
-def ten_cycle_inputs(steps, drop=None):
-    t, vctrl, win, _ = staircase(steps)
+def window_inputs(step, drop=None, start=30e-9):
+    """One window's VCTRL staircase with ripple, and input and PH edges that hold the count."""
+    t, vctrl, win, starts = staircase([step], start=start)
     inputs = edges(0.1e-9, 1.0 / FIN, t[-1])
     phases = [edges(0.3e-9 + number * RING_PERIOD / 8, RING_PERIOD, t[-1]) for number in range(8)]
     if drop is not None:
-        phases[drop] = np.delete(phases[drop], 20)
-    return t, vctrl, win, inputs, phases
+        index = int(np.searchsorted(phases[drop], starts[0]))
+        phases[drop] = np.delete(phases[drop], index)
+    return t, vctrl, win, inputs, phases, starts[0]
 
 
-def test_ten_cycles_count_and_packets():
-    steps = [40e-6] * 10
-    t, vctrl, win, inputs, phases = ten_cycle_inputs(steps)
-    found = substitute.ten_cycles(t, vctrl, win, inputs, phases, 1.8, 1e-9, RING_PERIOD)
-    assert found.steps == pytest.approx(steps, abs=1e-6)
+@pytest.mark.parametrize("step", [40e-6, -25e-6])
+def test_one_window_packet_and_count(step):
+    t, vctrl, win, inputs, phases, start = window_inputs(step)
+    found = substitute.one_window(t, vctrl, win, inputs, phases, 1.8, 20e-9, 1.0 / FIN)
+    print(f"packet {found.steps[0] * 1e6:+.2f} uV at {found.times[0] * 1e9:.2f} ns")
+    assert found.steps == pytest.approx([step], abs=1e-6)
+    assert found.times[0] == pytest.approx(start, abs=RING_PERIOD / 40)
     assert found.bad_counts == 0
     assert not found.reasons
 
 
-def test_missing_phase_edge_is_a_bad_count():
-    t, vctrl, win, inputs, phases = ten_cycle_inputs([40e-6] * 10, drop=3)
-    found = substitute.ten_cycles(t, vctrl, win, inputs, phases, 1.8, 1e-9, RING_PERIOD)
-    assert found.bad_counts == 1
+def test_one_window_takes_the_first_after_release():
+    t, vctrl, win, _ = staircase([40e-6, -30e-6], start=10e-9)
+    inputs = edges(0.1e-9, 1.0 / FIN, t[-1])
+    phases = [edges(0.3e-9 + number * RING_PERIOD / 8, RING_PERIOD, t[-1]) for number in range(8)]
+    early = substitute.one_window(t, vctrl, win, inputs, phases, 1.8, 1e-9, 1.0 / FIN)
+    late = substitute.one_window(t, vctrl, win, inputs, phases, 1.8, 13e-9, 1.0 / FIN)
+    assert early.steps == pytest.approx([40e-6], abs=1e-6)
+    assert late.steps == pytest.approx([-30e-6], abs=1e-6)
+
+
+def test_missing_phase_edge_in_the_cycles_is_a_bad_count():
+    t, vctrl, win, inputs, phases, _ = window_inputs(40e-6, drop=3)
+    found = substitute.one_window(t, vctrl, win, inputs, phases, 1.8, 20e-9, 1.0 / FIN)
+    assert found.bad_counts >= 1
     assert "PH3" in found.reasons[0]
 
 
-def test_too_few_windows_fail():
-    t, vctrl, win, inputs, phases = ten_cycle_inputs([40e-6] * 9)
+def test_no_window_after_release_fails():
+    t, vctrl, win, inputs, phases, start = window_inputs(40e-6)
     with pytest.raises(MeasureError):
-        substitute.ten_cycles(t, vctrl, win, inputs, phases, 1.8, 1e-9, RING_PERIOD)
+        substitute.one_window(t, vctrl, win, inputs, phases, 1.8, start + 1e-9, 1.0 / FIN)
+
+
+def test_run_ending_inside_the_cycles_fails():
+    t, vctrl, win, inputs, phases, start = window_inputs(40e-6)
+    keep = t < start + RING_PERIOD + 1e-9
+    with pytest.raises(MeasureError):
+        substitute.one_window(t[keep], vctrl[keep], win[keep], inputs, phases, 1.8, 20e-9, 1.0 / FIN)
+
+
+def test_too_few_cycles_for_the_reads_fail():
+    t, vctrl, win, inputs, phases, _ = window_inputs(40e-6)
+    with pytest.raises(MeasureError):
+        substitute.one_window(t, vctrl, win, inputs, phases, 1.8, 20e-9, 1.0 / FIN, cycles=6)
 
 
 @pytest.mark.parametrize("detune, gain, sign", [(0.003, -7.6e8, 1), (-0.003, -7.6e8, -1),
