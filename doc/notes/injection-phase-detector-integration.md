@@ -1,0 +1,42 @@
+# Injection phase detector, divided-clock presence and the input-pair phase buffer
+
+## Status
+
+Three circuit changes were designed and run side by side on the schematic: the injection phase detector in place of the stage-delay flop, the divided-clock presence and slip circuit in place of the three presence flops, and a phase buffer with a DC-coupled input pair. None of them is in the top level yet. Together they close ring_supply and the buffer's supply sensitivity at every corner and centre the loop within 3 degrees at tt and ff, but the detector gives no decision at ss and 1.6 GHz. With it in the loop the model bench stops at ss, so tracking_lock, tracking_bandwidth, random_jitter, lock_asymmetry and model_agreement, which are met today, would have no figure there. The top level therefore keeps the stage-delay flop, the presence flops and the AC-coupled buffer until the detector works at every corner.
+
+The logic is already on the new presence and slip rules (PRESCK, SLIPA and SLIPB, described in the logic's user guide), so its ports do not yet match the top level's PRESENT_A, PRESENT_B and QUARTER. The pending list carries this as `presence_circuit`.
+
+The circuits, benches and their notes stand complete in the repository history, each at the commit named below, merged with the ours strategy so that the tree is unchanged. To take one up, check out the files from that commit (for example `git checkout f6555b2 -- circuits/ipd.spice`) and rerun its benches.
+
+## Injection phase detector
+
+The cell (`circuits/ipd.spice` at commit f6555b2) blends stage 1's and stage 2's outputs in two equal pairs on one poly load. A CML clock stage on the receiver output clocks a CML master on the receiver's falling crossing, a CML slave clocked by the receiver holds each decision for one input period, and a StrongARM comparator enabled from tap1 keeps one decision a ring cycle in an SR latch. Its 8-bit trim steers binary units from the stage-1 pair to the stage-2 pair, which moves the blend's crossing over about 165 input degrees. Every tail follows VBN, which the ring now brings out as a port, and no CMOS gate lies in the data or clock path.
+
+Sampler bench on the reduced deck, schematic, commits 6b18468 to 37bdb9b:
+
+| Figure | tt 1.6 GHz | tt 1.2 GHz | ss 1.6 GHz | ss 1.2 GHz | ff 1.6 GHz | ff 1.2 GHz |
+|---|---|---|---|---|---|---|
+| gain (ps per % of detune) | 20.7 | 22.2 | none | 21.1 | 28.8 | 22.6 |
+| untrimmed offset (deg) | -35.9 | -13.2 | none | -23.5 | -20.1 | +12.4 |
+| centred offset (deg) | 0.23 | 1.46 | none | 0.23 | 0.48 | 2.68 |
+| largest trim step (deg) | 1.58 | 3.27 | none | 1.38 | 2.77 | 5.99 |
+| trim settling (ns) | 7.5 | 6.7 | none | 33.3 | 2.5 | 3.3 |
+| CPU (s) | 827 | 969 | stopped | 682 | 596 | 786 |
+
+The gain is ten to twenty times that of the stage-delay flop (0.9 to 2.9 ps per %), as the architecture predicts. With the detector fitted into the model (commit e8b21e0), tracking_lock came to 0.60 us at tt and 0.44 us at ff and tracking_bandwidth to 0.37 and 1.08 MHz, all met.
+
+### Failures
+
+- **Enable window (cause).** The enable reaches the StrongARM through a phase buffer. At ss and 1.6 GHz tap1 rose 313 to 431 input degrees after the kept decision, past the slave's hold of one input period, so the comparator read the next decision and SAMPLE stayed low on every plateau. The buffer's delay alone moves the enable by about 215 input degrees at 1.6 GHz from ff to ss, against a window of about 180 degrees, so no single tap fits every corner. The input-pair buffer below takes 495 ps at ss, and the model bench at ss with both changes (the run of the detector, buffer and model merges, schematic) stopped at the latch runs in the same way. **Fix (not built):** a third CML latch after the slave, clocked by ring stage 3, which closes 160 to 280 input degrees after the kept decision whatever the buffers do and holds it for two input periods for a StrongARM on tap3. Stages 1, 2 and 4 then need one more dummy gate each.
+- **Untrimmed offset.** At the centre the blend crosses after the receiver by an angle that differs at the two input ends, so no fixed clock-path delay removes it at both; three clock-stage loads were tried. The trim carries it.
+- **Fast-start ten-cycle run.** With the detector in the substitute at tt and ff, the run started 0.3% slow corrected (-55.3 and -68.9 uV against the model's -56.5 and -71.7 uV), but the run started 0.3% fast moved VCTRL down too (-72.5 and -67.8 uV). The whole deck's detector zero lies more than about 7 ps of blend lag from the one that the settling run and the model share. The cause is not isolated; the candidates are the sine drives of the latch fit, the real blend pairs against the dummies, and the enable timing.
+
+## Divided-clock presence and slips
+
+The cells at commit c7cb0ea are a CML divide-by-two on the receiver output with one CML-to-CMOS converter for each output (`cml_div2`), a TSPC chain to divide by 64 with weak keepers on its stage outputs (`tspc_chain`), and flops that sample the 2-bit Gray count of the input divided by four on PH4 and PH5 (`slip_sampler`), with dummies on the other taps. The receiver's input bias carries a pull-up on one gate for a deliberate offset of 10.9 to 14.9 mV.
+
+Presence read right wherever it was measured (6 or 8 PRESCK edges in every 16 REFCLK cycles while the input runs, none after it stops, and no movement of a stopped or undriven divider). Slip flags were wrong in 2, 1 and 1 readings at tt and 1.2 GHz, ss and 1.2 GHz and ff and 1.6 GHz, because the two Gray bits change over 187 to 269 input degrees, from unequal rise and fall of their drivers, so about 130 degrees of each input period cannot be sampled. The fix is matched drivers for the two bits and a delay that puts their changes midway between the taps. The undriven receiver rested on the known side in all 10 mismatch samples, but two samples sat only 104 and 110 mV from balance, so the offset must grow past four sigma of the input pair. Failures fixed on the way: the divider did not toggle at ss (low-threshold pairs and followers), one shared converter skewed the Gray bits at ss (a converter for each output), and the undriven chain at ff gave 5 PRESCK edges in 140 ns (keepers).
+
+## Phase buffer with a DC-coupled input pair
+
+The buffer at commit c1af038 senses its stage with an NMOS pair on a 120 uA tail, bleeding PMOS diode loads and two mirrors into one CMOS node. On the ring bench it moved by 74.0, 84.4 and 28.8 ps/V under 10 MHz ripple at tt, ss and ff (750 before) and gave ring_supply of 3.90, 2.84 and 3.94 MHz/V, with the replica half-stage carrying one node's band bank, and every other ring row held. Its delay was 368, 495 and 286 ps, against 250 ps at ss, and the loop's power rose to 9.04 mW at tt. With the stage-delay flop the model bench's calibration then failed at tt, because the flop saw a ring lag of -30.6 ps against its 48 ps trim span, so this buffer waits for the detector. Every variant that met 150 ps/V took over 330 ps at tt, and a faster one needs more mirror current than the power row leaves.
