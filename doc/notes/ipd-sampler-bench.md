@@ -19,20 +19,22 @@ All figures are from the schematic on the reduced deck, with the detector cell o
 
 | Figure | tt 1.6 GHz | tt 1.2 GHz | ss 1.6 GHz | ss 1.2 GHz | ff 1.6 GHz | ff 1.2 GHz |
 |---|---|---|---|---|---|---|
-| Adler centre, half width (%) | -0.34, 5.15 | -0.19, 6.68 | +0.04, 5.86 | -0.46, 7.38 |+0.04, 3.57 | -0.75, 6.53 |
+| Adler centre, half width (%) | -0.34, 5.15 | -0.19, 6.68 | +0.04, 5.86 | -0.46, 7.38 | +0.04, 3.57 | -0.75, 6.53 |
 | surveys' edge brackets (%) | -6.8 to -5.4, +2.6 to +4.0 | -7.2 to -5.3, +3.5 to +5.3 | -6.8 to -5.4, +2.6 to +4.0 | -7.2 to -5.3, +3.5 to +5.3 |-4.0 to -2.6, +2.6 to +4.0 | -9.1 to -7.2, +3.5 to +5.3 |
-| gain (ps per %) | 20.7 | 22.2 | none | 21.1 |28.8 | 22.6 |
+| gain (ps per %) | 20.7 | 22.2 | none | 21.1 | 28.8 | 22.6 |
 | aperture (ps) | -22.1 | -22.0 | none | -21.4 |-21.5 | -23.5 |
 | offset at code 128 (deg, limit 10) | -35.9 | -13.2 | none | -23.5 |-20.1 | +12.4 |
-| centring code, centred offset (deg, limit 10) | 43, +0.23 | 96, -1.46 | none | 73, +0.23 |83, +0.48 | 159, +2.68 |
-| trim step, largest read (deg, limit 5) | 1.58 | 3.27 | none | 1.38 |2.77 | 5.99 |
-| trim range (deg) | 165 | 166 | none | 164 |171 | 170 |
-| trim settling (ns, limit 200) | 7.5 | 6.7 | none | 33.3 |2.5 | 3.3 |
-| centred drift (deg, limit 30) | none | 16.1 | none | none |none | none |
-| enable after the kept decision (deg) | 201 to 332 | 134 to 227 | 313 to 431 | 223 to 315 |144 to 244 | 4 to 124 |
-| CPU (s) | stopped in the drift runs | 911 | stopped after the trim sweep | 682 |596 | 786 |
+| centring code, centred offset (deg, limit 10) | 43, +0.23 | 96, -1.46 | none | 73, +0.23 | 83, +0.48 | 159, +2.68 |
+| trim step, largest read (deg, limit 5) | 1.58 | 3.27 | none | 1.38 | 2.77 | 5.99 |
+| trim range (deg) | 165 | 166 | none | 164 | 171 | 170 |
+| trim settling (ns, limit 200) | 7.5 | 6.7 | none | 33.3 | 2.5 | 3.3 |
+| centred drift (deg, limit 30) | none | 16.1 | none | none | none | none |
+| enable after the kept decision (deg) | 201 to 332 | 134 to 227 | 313 to 431 | 223 to 315 | 144 to 244 | 4 to 124 |
+| CPU (s) | stopped in the drift runs | 911 | stopped after the trim sweep | 682 | 596 | 786 |
 
 At tt and 1.6 GHz the run stopped in its -40 C aperture search, which then looked only between the codes already read (since fixed). At ss and 1.6 GHz the enable read the next decision on four of the six plateaus and at every code of the sweep (note on the detector's enable window). At ss and 1.2 GHz the -40 C plateaus fell on the high side of the lock range, where the slower cold buffer put the enable 351 to 425 degrees after the kept decision. At ff the 125 C plateaus, placed by a VCTRL slope of 0.9 mV/K, did not lock, so the drift runs now find the free-running VCTRL at their temperature first. At ff and 1.2 GHz the enable came as early as 4 degrees after the kept decision at the low edge, so that input end has no margin on the other side either.
+
+A second run at tt with the bench of commit 37bdb9b, which finds the free-running VCTRL at each drift temperature and reads the aperture there, put the flip with the centring code 5.7 and 6.6 degrees from the -40 C Adler centre (1.6 and 1.2 GHz, apertures -23.0 and -24.9 ps) and found no flip inside the locked plateaus at 125 C at either input end, so it gave no drift figure. It took 827 and 969 s of CPU.
 
 ## Caveats
 
