@@ -31,8 +31,14 @@ SAMPLER_PINS = {
     1: ("7.5f", "sampler CKB pin, from the sampler testbench at tt"),
     2: ("3.4f", "sampler DIN pin, from the sampler testbench at tt"),
 }
+PRESENCE_PINS = {
+    "cml_div2": {0: ("4.9f", "presence divider CKP pin, from a pin charge run at tt"),
+                 1: ("4.9f", "presence divider CKN pin, from a pin charge run at tt")},
+    "tspc_chain": {},
+    "slip_sampler": {0: ("7.5f", "slip sampler CLK pins, from a pin charge run at tt")},
+}
 LOGIC_LOAD = "5f"
-OUTPUT = re.compile(r"PH\d|SAMPLE|PRESENT_A|PRESENT_B|QUARTER|DIV", re.I)
+OUTPUT = re.compile(r"PH\d|SAMPLE|PRESCK|SLIP[AB][01]|DIV", re.I)
 
 
 def say(text):
@@ -101,7 +107,7 @@ def reduced_top(text, samplers=True):
     route load. With samplers False the sampling flops go too, leaving their
     clock and data pin capacitance, for runs that watch the ring alone. With
     samplers "track" only the tracking flop (the one driving SAMPLE) stays,
-    and with "presence" only the presence flops stay. Capacitors left on a net that nothing else drives are dropped, since
+    and with "presence" only the presence divider and slip samplers stay. Capacitors left on a net that nothing else drives are dropped, since
     such a net has no DC path. Returns the top's ports, the lines and the
     nets still in use.
     """
@@ -111,6 +117,8 @@ def reduced_top(text, samplers=True):
     dropped = dict(DROPPED)
     if not samplers:
         dropped["bbpd"] = SAMPLER_PINS
+    if samplers not in (True, "presence"):
+        dropped.update(PRESENCE_PINS)
     kept = []
     loads = []
     for line in body:

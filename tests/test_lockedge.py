@@ -345,7 +345,8 @@ def test_reduced_top_of_the_project():
     assert top_trims == trim_pins((root / "circuits" / "bbpd.spice").read_text())
     models = [line.split()[-1] for line in lines if line.startswith("X")]
     assert "charge_pump" not in models and "div8" not in models
-    assert models.count("bbpd") >= 3 and "vctrl" in live
+    assert models.count("bbpd") >= 1 and "vctrl" in live
+    assert models.count("slip_sampler") == 8 and "cml_div2" in models and "tspc_chain" in models
 
 
 # Slips across the phase wrap
@@ -424,14 +425,19 @@ def test_deck_at_another_temperature(tmp_path):
 # Reduced decks with some samplers
 
 def test_reduced_top_with_the_tracking_or_presence_flops_alone():
-    print("track keeps the flop that drives SAMPLE, presence keeps the other three")
+    print("track keeps the flop that drives SAMPLE, presence keeps the divider and slip samplers")
     text = (Path(__file__).parent.parent / "circuits" / "alnyx.spice").read_text()
     _, lines, _ = reduced_top(text, samplers="track")
+    models = [line.split()[-1] for line in lines if line.startswith("X")]
     flops = [line for line in lines if line.startswith("X") and line.split()[-1] == "bbpd"]
     assert len(flops) == 1 and " SAMPLE " in flops[0]
+    assert not {"cml_div2", "tspc_chain", "slip_sampler"} & set(models)
+    loads = [line for line in lines if line.startswith("C") and "slip sampler CLK" in line]
+    assert len(loads) == 8
     _, lines, _ = reduced_top(text, samplers="presence")
-    flops = [line for line in lines if line.startswith("X") and line.split()[-1] == "bbpd"]
-    assert len(flops) == 3 and not any(" SAMPLE " in line for line in flops)
+    models = [line.split()[-1] for line in lines if line.startswith("X")]
+    assert "bbpd" not in models
+    assert models.count("slip_sampler") == 8 and "cml_div2" in models and "tspc_chain" in models
     with pytest.raises(MeasureError):
         reduced_top(text, samplers="some")
 
