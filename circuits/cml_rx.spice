@@ -13,10 +13,13 @@ CwINP INP VSS 3f                                                $ 20 um pad rout
 CwINN INN VSS 3f                                                $ 20 um pad route
 
 * AC coupling
+* A weak pull-up on the INN side raises GN by 10 to 15 mV. The undriven receiver then rests OUTP low
+* in every mismatch sample, so the presence divider cannot run from the receiver's own noise.
 XCCP INP GP sky130_fd_pr__cap_mim_m3_1 w=14 l=14                $ 0.4 pF, ten times the pair input load
 XCCN INN GN sky130_fd_pr__cap_mim_m3_1 w=14 l=14                $ 0.4 pF, ten times the pair input load
 XRBP GP VCM VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.5          $ 100 kohm, coupling corner near 4 MHz
 XRBN GN VCM VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.5          $ 100 kohm, coupling corner near 4 MHz
+XROS VDD GN VSS sky130_fd_pr__res_xhigh_po_0p35 l=505 $ 37 times XRBN, 11 to 15 mV on GN over the corners from the load drop
 CwGP GP VSS 1.5f                                                $ 10 um route
 CwGN GN VSS 1.5f                                                $ 10 um route
 
