@@ -24,19 +24,16 @@ from alnyx.lockedge import (  # noqa: E402
     detune_pct,
     edge_search,
     edges_at,
-    half_width_fraction,
-    presence_crossings,
     vctrl_for_detune,
 )
 from alnyx.measure import MeasureError  # noqa: E402
+from alnyx.presence import presence_figures  # noqa: E402
 from alnyx.sampler import (  # noqa: E402
     TAPS,
-    as_readings,
     bracket,
     centring,
     fit_curve,
     flop_flips,
-    presence_scan,
     reads_above_flip,
     recorded_reads,
     settling_point,
@@ -47,7 +44,6 @@ from alnyx.waves import WaveformError  # noqa: E402
 
 TEMPERATURES = (-40.0, 125.0)
 SURVEY_HOLD = 3.4
-PRESENCE_FRACTIONS = (-0.8, -0.4, 0.0, 0.4, 0.8)
 FINE_SURVEY = (0.4, 0.8, 1.2, 1.6, 2.0)
 LOW_SURVEY = (1.2, 2.4, 3.6, 4.8, 6.0, 7.2, 8.4)
 # The free-running VCTRL rises about 0.9 mV/K, so a drift run starts its staircase there
@@ -200,21 +196,14 @@ def main():
         say("TAP0 lag on the TAP7/TAP1 midpoint: " + ", ".join(
             f"{d:+.3f}% {lag:+.2f} ps {phase:.1f} deg" for d, lag, phase in zip(timing.detunes, timing.lags_ps, timing.phases_deg)))
 
-        # Presence samples across the lock range
+        # Presence and slip readings across the lock range, and with the input stopped
         centre_v = vctrl_for_detune(setup, curve, centre)
-        presence = presence_scan(setup, curve, centre_v, [centre + half * f for f in PRESENCE_FRACTIONS])
-        presence = [r for r in presence if r.hold.locked]
-        say("presence samples (A, B, quarter): " + ", ".join(
-            f"{half_width_fraction(r.detune, low, high):+.2f} {r.present_a:.2f} {r.present_b:.2f} {r.quarter:.2f}" for r in presence))
-        crossings = presence_crossings(as_readings(presence), low, high)
-        spacing = float(min(np.diff(PRESENCE_FRACTIONS)))
-        for name, label in (("present_a", "PRESENT_A at PH4"), ("quarter", "QUARTER at the PH4/PH5 blend"),
-                            ("present_b", "PRESENT_B at PH5 (clock-present only)")):
-            where = ", ".join(f"{f:+.2f}" for f in crossings[name]) or "none"
-            say(f"{label} crosses an input edge at {where} of the half width (to {0.5 * spacing:.2f})")
-        agree = [half_width_fraction(r.detune, low, high) for r in presence if (r.present_a > 0.5) == (r.present_b > 0.5)]
-        say("PRESENT_A and PRESENT_B agree, so the clock reads as absent, at "
-            + (", ".join(f"{float(f):+.2f}" for f in agree) + " of the half width" if agree else "no point held"))
+        # Leave the presence figures out where they cannot be read, so that only their rows fail
+        try:
+            presence = presence_figures(setup, curve, low, high, say)
+        except MeasureError as error:
+            presence = {}
+            say(f"no presence figures: {error}")
 
         # Map the flop's flip point against code
         # Refine the mid code alone, since the ends serve only the step and the range (4 ps over 255 codes)
@@ -325,9 +314,7 @@ def main():
             "ring_lag_slope_ps_per_pct": slope,
             "phase_slope_deg_per_pct": per_pct,
         })
-    for name in ("present_a", "quarter", "present_b"):
-        if crossings[name]:
-            figures[f"{name}_crossing"] = crossings[name][0]
+    figures.update(presence)
     if not missing:
         figures["centred_drift_deg"] = max(drifts)
     say(f"figures from the {netlist_kind()} netlist, {setup.runs} lock-edge runs")

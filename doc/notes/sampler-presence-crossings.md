@@ -21,6 +21,6 @@ The slip detector's Gray count (PRESENT_A and QUARTER) does not step at all acro
 
 PRESENT_A and PRESENT_B should differ wherever the clock is present, since they sample half an input period apart. They agree (both high) at -0.8 of the half width at tt and 1.6 GHz and at ss and 1.2 GHz, at +0.8 at ss and 1.6 GHz and at ff and 1.2 GHz, from -0.4 to the centre at tt and 1.2 GHz, and at the centre at ff and 1.6 GHz. There the clock-present signal reads the clock as absent with the clock present and the ring locked, so the loss detector would assert LOST after 8 divided cycles, at tt and 1.2 GHz and at ff and 1.6 GHz even at the lock centre. A likely cause, not yet checked on the flop alone, is that with CKA and CKB tied the flop weighs the replica's level against a clock blend that only starts to fall at the clock edge, so its decision is not symmetric about the replica's edge and it reads high over much more than half of the input period.
 
-## Open
+## Fix
 
-The clock-present signal fails inside the lock range at every corner measured. This is a fault of the presence samplers, not of the bench, and needs a fix in the cell or its clocking (for example presence flops whose clock and data blends are matched as in the tracking flop) and then a row that holds PRESENT_A and PRESENT_B apart across the lock range at every corner.
+The presence flops and the receiver replica were removed. Presence now comes from a CML divide-by-two and a TSPC chain on the receiver output (PRESCK, the input divided by 64), which does not depend on the ring's phase, and slips from a Gray count of the input divided by four sampled on PH4 and PH5. The design and its results are in the note on the presence divider and slip samplers.
