@@ -5,7 +5,7 @@ CONFIG := signoff/alnyx.toml
 SIM := build/signoff/alnyx.sim
 CELLS := cml_rx ring bbpd charge_pump div8 clkbuf
 
-.PHONY: test unit logic signoff model lockrange loop loop-corners loop-behavioural ring power sampler $(addprefix tb-,$(CELLS))
+.PHONY: test unit logic signoff model lockrange loop loop-corners loop-behavioural ring power sampler hold $(addprefix tb-,$(CELLS))
 
 # Run the unit tests, build the logic, then the whole sign-off
 test: unit logic signoff
@@ -46,6 +46,9 @@ power:
 
 sampler:
 	signoff sim $(CONFIG) sampler --corner tt
+
+hold:
+	signoff sim $(CONFIG) hold --corner ss
 
 model:
 	signoff sim $(CONFIG) model --corner tt

@@ -160,7 +160,7 @@ def stop_deck(corner, fin, vin_pp, output):
     period = 1.0 / fin
     stop = round(RUNNING * fin) * period
     end = stop + STOPPED
-    step = period / 5
+    step = period / 20
     vectors = " ".join(STOP_VECTORS)
     return f"""* Alnyx presence divider with the input stopped, at {corner.name}
 .include {corner.header}
