@@ -80,6 +80,29 @@ XM704 GRAY0 late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XM705 PRESCK q64 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ route to the logic's synchroniser
 XM706 PRESCK q64 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the PMOS for a centred trip point
 
+* keepers
+* Each stage output floats while its clock is low. With the input stopped a floating output can
+* leak to mid-rail, where the next stage becomes a three-inverter ring and runs by itself, so
+* every output carries a weak keeper that its stage overrides.
+XM801 q4 GRAY1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the stage's 0.84 um pull-down pair
+XM802 q4 GRAY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the stage's 0.84 um pull-up
+XM803 late GRAY0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the flop's 0.84 um pull-down pair
+XM804 late GRAY0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the flop's 0.84 um pull-up
+XM805 q64 PRESCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the stage's 0.84 um pull-down pair
+XM806 q64 PRESCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the stage's 0.84 um pull-up
+XM807 k8 q8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ senses q8 for its keeper
+XM808 k8 q8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ senses q8 for its keeper
+XM809 q8 k8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the stage's 0.84 um pull-down pair
+XM810 q8 k8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the stage's 0.84 um pull-up
+XM811 k16 q16 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ senses q16 for its keeper
+XM812 k16 q16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ senses q16 for its keeper
+XM813 q16 k16 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the stage's 0.84 um pull-down pair
+XM814 q16 k16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the stage's 0.84 um pull-up
+XM815 k32 q32 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ senses q32 for its keeper
+XM816 k32 q32 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ senses q32 for its keeper
+XM817 q32 k32 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the stage's 0.84 um pull-down pair
+XM818 q32 k32 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the stage's 0.84 um pull-up
+
 * wire loads
 Cwck CK VSS 1.5f $ 10 um
 Cwckb CKB VSS 1.5f $ 10 um
