@@ -26,6 +26,7 @@ UNDRIVEN_SETTLE = 20e-9
 TAPS = {"A": "v(tap4)", "B": "v(tap5)"}
 SLIPS = {"A": ("v(slipa1)", "v(slipa0)"), "B": ("v(slipb1)", "v(slipb0)")}
 PRESCK = "v(presck)"
+GRAY = ("v(gray1)", "v(gray0)")
 STOP_VECTORS = ("v(xdrv.presck)", "v(xdrv.gray0)", "v(xdrv.gray1)", "v(xdrv.half)", "v(xdrv.xdiv.sp)", "v(xdrv.xdiv.sb)",
                 "v(xopen.presck)", "v(xopen.half)", "v(xopen.xdiv.sp)", "v(xopen.xdiv.sb)")
 
@@ -112,7 +113,7 @@ def plateau_run(setup, curve, low, high):
         plateau = Plateau(vctrl_for_detune(setup, curve, detune), HOLD_CYCLES * cycle)
         plateau.ramp = RAMP_CYCLES * cycle * (1 + number)
         plateaus.append(plateau)
-    save = list(INPUT + RING) + [PRESCK, *TAPS.values()] + [name for pair in SLIPS.values() for name in pair]
+    save = list(INPUT + RING) + [PRESCK, *TAPS.values(), *GRAY] + [name for pair in SLIPS.values() for name in pair]
     job = Job("presence", plateaus, save, samplers="presence")
     run_job(setup, job)
     return job, points
