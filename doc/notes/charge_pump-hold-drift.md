@@ -8,7 +8,7 @@ The deck sets reltol to 1e-6 and vntol to 1 nV, so that microvolts on VCTRL are 
 
 ## Results
 
-These runs set the bench's environment by hand with the corner headers that signoff writes (schematic, commit of the hold bench). They are not yet runs of `signoff sim`.
+The tt and ff runs set the bench's environment by hand with the corner headers that signoff writes (schematic, commit 14e74a0). At ss the bench was also run by `signoff sim signoff/alnyx.toml hold --corner ss` (commit 89e91ce), which gave the same drift and gain and met the pump_hold row in 13.2 s of CPU.
 
 | Corner | Ring gain (MHz/V) | Ring (MHz) | Worst 10 us drift (uV) | Frequency change (%) | CPU (s) |
 |---|---|---|---|---|---|
