@@ -20,7 +20,7 @@ Alnyx is a receive-side clock IP for a die-to-die link on SKY130. It takes the f
                                                         +-----------+
 ```
 
-The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`) drives BAND, INJ_EN, HOLD, FORCE, FDIR, ICP and TRIM from the 100 MHz REFCLK and the divided ring, and reads SAMPLE, PRESENT_A, PRESENT_B and QUARTER. It is described in `doc/logic.md`, the loop model in `doc/model.md`, and the product in `doc/datasheet.md`.
+The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`) drives BAND, INJ_EN, HOLD, FORCE, FDIR, ICP and TRIM from the 100 MHz REFCLK and the divided ring, and reads SAMPLE, the presence clock PRESCK (the receiver's clock divided by 64) and the slip samples SLIPA and SLIPB (a Gray count of the input divided by four, sampled on two phase taps). The top level does not yet give those three inputs: it still carries the three presence flops (PRESENT_A, PRESENT_B and QUARTER) and the stage-delay tracking flop, because the divided-clock presence circuit goes in together with the injection phase detector, which does not yet decide at ss (`signoff/pending`, and the design note on the injection phase detector's integration). The logic is described in `doc/logic.md`, the loop model in `doc/model.md`, and the product in `doc/datasheet.md`.
 
 ## Results
 
@@ -116,7 +116,7 @@ bash .ci/run
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and `alnyx.spice`, the level above |
-| `circuits/behavioural/` | the fitted behavioural ring of the loop bench's substitute runs (`ring_fitted.spice`), and stand-ins with the same ports for `make loop-behavioural` |
+| `circuits/behavioural/` | the fitted behavioural ring of the loop bench's substitute runs (`ring_fitted.spice`) |
 | `benches/` | the bench scripts that `signoff` runs, block testbench decks, and the plot generators |
 | `alnyx/` | measurement code, the loop model (`model.py`), its bench (`modelbench.py`), the noise estimate, the lock-edge and sampler searches |
 | `logic/` | the calibration logic in SystemVerilog and its Makefile |
@@ -135,13 +135,13 @@ bash .ci/run
 | `make lockrange` | the lock-range bench at ss |
 | `make power` | the loop's supply power at tt |
 | `make sampler` | the tracking sampler bench at tt |
-| `make loop-behavioural` | the closed loop on the behavioural stand-ins |
-| `make tb-BLOCK` | one block's testbench at tt (BLOCK is cml_rx, ring, bbpd, charge_pump, div8 or clkbuf) |
+| `make hold` | the pump hold bench at ss |
+| `make tb-BLOCK` | one block's testbench in plain ngspice with the kit's tt models, outside sign-off (BLOCK is cml_rx, ring, bbpd, charge_pump, div8 or clkbuf) |
 | `make logic` | Verilator lint and Yosys synthesis of the logic (`make -C logic area` gives its mapped area) |
 | `make unit` | the pytest suite |
 | `make test` | the pytest suite, the logic build, then `signoff run signoff/alnyx.toml` at every corner |
 
-`make loop-behavioural` does not run at present: the stand-ins were given the sampler's and pump's new ports without a run, and their operating point fails. It is listed in `signoff/pending`.
+The block testbenches hold no row, so `signoff run` does not run them. The behavioural stand-ins of every block and `make loop-behavioural` were removed, because their operating point no longer solved and no bench needs them.
 
 ## Wire loads
 
@@ -153,7 +153,7 @@ The loop bench (`benches/loop.py loop`) first fits the loop model at its corner 
 
 At tt the bench then closes the loop on the whole transistor deck. The presets are those of the model's calibration: its band and trim code, and VCTRL 0.3% fast of its centre, with the input delayed so that the ring starts 45 input degrees from the phase that an 80 ns held run gives. The pump is held for the first 2 ns while the presets settle, and the run lasts 2.4 us at 50 time steps an input cycle. The loop counts as locked when, over its last 300 ns, every PH output has one rising edge per four input cycles, the injection phase stays within 10 degrees of its mean, VCTRL moves less than 2 mV peak to peak and the tracking sampler toggles, so the pump dithers rather than slews. The settling time is the later of the last time that the injection phase was more than 10 degrees from its final mean and the last time that VCTRL was more than 0.25 mV from its mean over the hold window.
 
-At ss and ff, where the whole-transistor loop takes over 30 minutes of CPU, the bench runs the substitute of the specification instead (`alnyx/substitute.py`). The settling run keeps the receiver, the tracking sampler, the divider and the pump as transistors and replaces the ring and its buffers with `circuits/behavioural/ring_fitted.spice`. That ring follows Adler's equation with the corner's band curve, injection shift and half lock range from the model fit, and its stage 1 carries the fitted lag against detune, so the sampler sees the detector's signal as the model does. It starts from the same presets as the whole loop and is judged by the same lock and settling criteria. Two ten-cycle runs then start the whole deck in lock 0.3% slow and 0.3% fast of the calibrated centre, hold the pump for 30 ns and release it. Each must show one PH edge per four input cycles and ten pump packets that all move VCTRL the correcting way, by at least half the model's packet. `loop.locked` is 1 only where the settling run locks and both ten-cycle runs pass. The ten-cycle runs do not yet correct from both sides at any corner, which is why tt keeps the whole loop (see the design note on the ten-cycle runs). `ALNYX_WHOLE_LOOP=1` closes the whole-transistor loop at any corner.
+At ss and ff, where the whole-transistor loop takes over 30 minutes of CPU, the bench runs the substitute of the specification instead (`alnyx/substitute.py`). The settling run keeps the receiver, the tracking sampler, the divider and the pump as transistors and replaces the ring and its buffers with `circuits/behavioural/ring_fitted.spice`. That ring follows Adler's equation with the corner's band curve, injection shift and half lock range from the model fit, and its stage 1 carries the fitted lag against detune, so the sampler sees the detector's signal as the model does. It starts from the same presets as the whole loop and is judged by the same lock and settling criteria. Two ten-cycle runs then start the whole deck in lock 0.3% slow and 0.3% fast of the calibrated centre and hold the pump for three injection time constants (at least 30 ns), then run ten input cycles around the first pump window. Each must show one PH edge per four input cycles and one packet that moves VCTRL the correcting way, by at least half the model's packet. `loop.locked` is 1 only where the settling run locks and both ten-cycle runs pass. The ten-cycle runs do not yet correct from both sides at any corner, which is why tt keeps the whole loop (see the design note on the ten-cycle runs). `ALNYX_WHOLE_LOOP=1` closes the whole-transistor loop at any corner.
 
 The power bench (`benches/loop.py power`) finds the band and VCTRL for 400 MHz from free runs of the ring with its receiver and buffers, starts the whole deck there, and averages its supply power over four divided cycles after 20 ns in lock with the pump released.
 
@@ -165,4 +165,6 @@ The sampler bench (`benches/sampler.py`) finds the band, the free-running curve 
 
 The ring bench (`benches/ring.py`) runs the ring with its receiver, bias and eight loaded phase buffers, with VCTRL from the bench at 0.60, 0.85 and 1.10 V for every band, and takes the frequency at stage 1's differential crossings once it has settled. The ring depends on VDD minus VCTRL, so holding a band from 1.71 to 1.89 V needs the wide range. It reports the input range that the bands cover, the smallest overlap of adjacent bands between 300 and 400 MHz, the gain at each band's mid-range, and the frequency deviation under 20 mV of 10 MHz supply ripple with VCTRL on a 5 pF capacitor to VDD and the set band bits driven from the rippling supply, as the logic's outputs are. That deviation is taken at stage 1's crossings, because the phase buffer's own delay moves by about 750 ps/V and belongs to the buffer's line of the jitter budget. The figure at PH0 is printed beside it. The bench also checks that the band chosen for 300 or 400 MHz still reaches it at -40 and 125 C and at 1.71 and 1.89 V. A point slower than 286 MHz is kept as an upper bound, so the lowest input and the overlap are bounds on the safe side.
 
-The logic bench (`benches/logic.py`) runs the reset test and the cocotb bench of the logic around the loop model on Icarus, as described in `doc/logic.md`.
+The hold bench (`benches/hold.py`) holds the charge pump closed for 25 us with its filter and the whole ring on VCTRL, takes the largest drift of VCTRL over any 10 us after the first 2 us, and converts it to a share of the ring frequency with the ring gain that it measures first from a free-running staircase of the reduced deck. The pump_hold row holds it to the architecture's 0.1%. The kit's MOSFET models carry no gate leakage, so the drift comes from the pump's junctions and switches alone.
+
+The logic bench (`benches/logic.py`) runs the reset test and the cocotb bench of the logic around the loop model on Icarus, as described in `doc/logic.md`, and prints the logic's area mapped by Yosys to the kit's sky130_fd_sc_hd cells at tt, before placement.
