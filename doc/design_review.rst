@@ -31,7 +31,7 @@ First review
      - Tracking lock could not come within 2 us of the band search, because the fine step and two count windows came after it.
      - High
      - The fine step ends the band search, tracking lock time runs from injection enable, and LOCKED comes from sampler toggles in 64 divided cycles.
-     - The ``tracking_lock`` row and a logic bench case for LOCKED within 2 us of hand-over. Not built yet.
+     - The ``tracking_lock`` row (exists, pending) and the logic bench's check of LOCKED within 2 us of the closing count in its corner cases (exists, passes).
    * - R4
      - The phase-spacing budget assumed the minimum lock range, and single-ended buffers saw the injection ripple on stage 1.
      - Medium
@@ -46,17 +46,17 @@ First review
      - The loss detector was armed too late and acted too slowly, so VCTRL could slew past the lock range.
      - High
      - A clock-present signal from separate sampling flops, LOST armed after injection is first enabled and acting within 8 divided cycles, and a fine step after a long loss. The second review moved the presence flops (case 1 below).
-     - The loop bench's ``presence_held`` and ``presence_absent`` figures (exist). Logic bench cases for loss at hand-over, while locked, and short and long returns (not built yet).
+     - The loop bench's ``presence_held`` and ``presence_absent`` figures (exist). The logic bench's ``clock_absent_at_handover_short``, ``clock_absent_at_handover_long``, ``losses_while_locked`` and ``long_loss_recentring`` cases (exist, pass).
    * - R7
      - At 1.6 GHz the divided ring equals REFCLK/2 and runs faster at ff, so a count on REFCLK dropped edges.
      - High
      - The counter runs in the divided-ring domain with a synchronised window and a handshake.
-     - A logic bench case above 50 MHz and the flow's slack rows. Not built yet.
+     - The logic bench's ``fast_divided_ring`` case (exists, passes). The flow's slack rows (not built yet).
    * - R8
      - The binary band search could end a whole band away from the target.
      - High
      - The neighbouring band is counted and the closer kept. CAL_FAIL comes only from the fine step's pump limit.
-     - Logic bench cases at each band edge, between bands and outside every band. Not built yet.
+     - The logic bench's ``band_targets`` case, with targets at each band edge, between bands and outside every band (exists, passes).
    * - R9
      - The simulation cost did not close, and a short run could not tell lock from a slow slip.
      - Medium
@@ -191,3 +191,84 @@ Review of the revised plan
      - Medium
      - The behavioural ring carries stage 1's delay against detune, the model keeps the ring's and the flop's offsets apart, and the ten-cycle run starts once slow and once fast.
      - The model keeps the two offsets apart (exists). The loop bench's settling run on the fitted behavioural ring and its two ten-cycle runs (exist). The settling run locks at every corner, but the ten-cycle runs show the whole deck's flip lying outside 0.3% of the model's centre, so ``lock_corners`` stays pending at ss and ff.
+
+Review of the calibrated loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The stage-delay detector's zero follows the injection's pull on stage 1, which moves 15 to 34 ps from 125 to -40 C at ss, against a gain of 1.3 to 2.9 ps per % of detune, so the settling point leaves the lock range with temperature.
+     - High
+     - A current-mode latch on the blend of stages 1 and 2, clocked from the receiver output, with an 8-bit trim. It is designed and gave 20.7 to 28.8 ps per % and a centred offset within 2.7 input degrees at tt and ff, but it is not in the top level, because at ss and 1.6 GHz its enable reads the wrong decision (C2). The top level keeps the stage-delay flop.
+     - ``sampler_offset``, ``centred_offset`` and ``centred_drift`` at every corner and both input ends (exist, pending on the stage-delay flop), and ``lock_corners`` (exists, pending). The detector's own runs are in the design note on the injection phase detector's integration.
+   * - C2
+     - A CMOS phase buffer in a detector path drifts 140 to 230 ps at ss, and the buffer moves about 750 ps/V with the supply.
+     - High
+     - No CMOS buffer in the detector's data or clock path, and a phase buffer held to 150 ps/V. An input-pair buffer met 74, 84 and 29 ps/V at tt, ss and ff and brought ``ring_supply`` to 3.9, 2.8 and 3.9 MHz/V, but took 495 ps at ss against 250, and it waits for the new detector. The new detector's enable still comes through a phase buffer, and that is why it fails at ss; a third latch clocked by ring stage 3 is the fix in design.
+     - ``ring_supply`` (exists, pending at 26.2, 4.2 and 18.2 MHz/V with the present buffer), a buffer supply row (not yet in the configuration, it comes with the new buffer), ``centred_drift`` (exists, pending) and ``ripple_jitter`` (not built yet).
+   * - C3
+     - The clock-present signal read the clock as absent while the ring was locked, because the presence flops raced a replica of the receiver output against blends of their clock.
+     - High
+     - Presence from a CML divide-by-two and a TSPC chain to divide by 64, counted on both edges on REFCLK, and slips from a Gray count of the input divided by four sampled on two phase taps. The logic does this now. The circuit is designed and read presence right at every corner measured, but it flagged false slips near the lock edges at three of six corner and input-end pairs, so it is not in the top level yet.
+     - The logic bench's ``presence_refclk``, ``single_slip``, ``relock_positions`` and ``gray_drift`` cases (exist, pass). A presence and slip row on the sampler bench (not yet in the configuration, it comes with the circuit; ``presence_circuit`` in ``signoff/pending``).
+   * - C4
+     - VCTRL cannot hold through a long loss, and the hold figure came from a 50 ns window at the solver's noise floor.
+     - Medium
+     - After a loss of over 10 us the logic reruns the fine step and the centring, and a hold bench measures VCTRL's drift over 25 us with the pump closed.
+     - The ``pump_hold`` row of the ``hold`` bench at every corner (exists, met: 4.1e-5, 8.6e-5 and 7.5e-5 % over 10 us at tt, ss and ff in the CI run of commit a0593a5). The logic bench's ``long_loss_recentring`` case (exists, passes).
+   * - C5
+     - Centring read an unsettled trim, and the flop's first decision lay 1.4 to 3.4 ps from every later one.
+     - Medium
+     - The logic discards the detector's decisions for 64 divided cycles (over 1 us) after each trim step. The new detector's trim settles in 2.5 to 33 ns, but it is not in the top level yet.
+     - The logic bench's ``trim_settling`` case (exists, passes). ``trim_settling`` and ``flop_first_decision`` in ``signoff/pending`` for the stage-delay flop.
+   * - C6
+     - CI took 238 to 243 core-minutes against 150.
+     - High
+     - The substitute's ten-cycle runs hold one pump window after a held settle, the unused block testbenches left sign-off, and each bench prints its CPU against the architecture's budget table.
+     - Each bench's printed CPU and the CI time, total CPU and core count in the README (exist; ``ci_budget`` pending, because the whole-transistor loop at tt and the sampler bench still exceed their lines).
+
+Review of the second revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A latch on stage 1 alone would flip only at a lock edge, because stage 1 crosses a quarter input period from the receiver's crossings at the lock centre.
+     - High
+     - The latch's data is an equal blend of stages 1 and 2, with the stage-2 pair switched off at M = 2. The designed detector does this.
+     - The detector's sampler bench runs (untrimmed offset of -35.9 to +12.4 input degrees, carried by the trim; design note on the injection phase detector's integration). ``sampler_offset`` in the configuration still holds the stage-delay flop.
+   * - R17
+     - The presence count sat on its threshold with one edge counted in 16 REFCLK cycles.
+     - High
+     - Both edges of the divided clock are counted, over a sliding 16-cycle window.
+     - The logic bench's ``presence_refclk`` case at 1.2 and 1.6 GHz with REFCLK 100 ppm fast and slow (exists, passes).
+   * - R18
+     - An undriven receiver could rest at its own offset and let the presence divider run by itself.
+     - Medium
+     - A deliberate offset in the receiver's input bias, and keepers in the divider chain. Designed, with an offset of 10.9 to 14.9 mV over the corners, but two of 10 mismatch samples rested only 104 and 110 mV from balance, so the offset must grow; not in the top level yet.
+     - An operating point of the undriven receiver over 10 mismatch samples and a no-input run of the divider (designed with the circuit, not yet in the configuration; ``presence_circuit`` in ``signoff/pending``).
+   * - R19
+     - The slip rule missed single slips and kept a stale reference.
+     - Medium
+     - The reference is taken afresh after every lock acquisition as the states seen over 32 clean divided cycles, a slip is a state outside it on two successive samples, and centring keeps the tap whose state holds across the walk. The logic does this.
+     - The logic bench's ``single_slip``, ``relock_positions`` and ``gray_drift`` cases (exist, pass).
+   * - R20
+     - The CI budget did not close on the plan's own costs.
+     - Medium
+     - Each bench prints its CPU against its line, and the ten-cycle runs hold one pump window.
+     - The CI time and each bench's CPU in the README (exist; ``ci_budget`` pending).

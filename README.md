@@ -24,7 +24,7 @@ The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit bc94d3f (`bash .ci/run`, which ends in `signoff run signoff/alnyx.toml`), unless its row says otherwise. Figures marked schematic come from transistor runs of the schematic with estimated wire loads, because no layout is drawn yet. Figures marked model come from the sampled loop model, fitted at each corner to transistor block runs that the same bench makes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+Every figure below comes from the clean-clone CI run of commit a0593a5 (`bash .ci/run`, which ends in `signoff run signoff/alnyx.toml`), unless its row says otherwise. Figures marked schematic come from transistor runs of the schematic with estimated wire loads, because no layout is drawn yet. Figures marked model come from the sampled loop model, fitted at each corner to transistor block runs that the same bench makes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -47,10 +47,12 @@ Every figure below comes from the clean-clone CI run of commit bc94d3f (`bash .c
 | `centred_drift` at 1.6 / 1.2 GHz (input degrees) | 30 max | no figure | no figure | no figure | schematic | pending |
 | `logic_bench`, failed checks | 0 | 0 | | | RTL on the model | met |
 | `logic_reset`, unknown outputs after reset | 0 | 0 | | | RTL | met |
+| `logic_area`, logic mapped to sky130_fd_sc_hd (um2) | 10,000 max | 20,840 | | | Yosys mapping at tt, before placement | pending |
+| `pump_hold`, ring frequency change over 10 us with the pump closed (%) | 0.1 max | 4.1e-5 | 8.6e-5 | 7.5e-5 | schematic | met |
 
-The closed loop at tt started from the model's calibration (band 4, trim 137, VCTRL 0.3% fast of the calibrated 0.7731 V, 45 degrees off) and held lock over the last 300 ns of its 2.4 us run: the injection phase spread 0.39 degrees, VCTRL moved 0.31 mV peak to peak, and the sampler toggled 70 times. The injection phase settled within 5 ns, and VCTRL within 0.25 mV of its final mean after 1481 ns. VCTRL settled about 1 mV above the calibrated centre, so the whole deck's tracking point lies about 0.2% slow of the model's centre. The ring gain at the centre was 761 MHz/V. Power in that run was 5.65 mW, and the presence samplers disagreed at every PH4 edge with the clock and agreed without it. The closed-loop run took 2568 s of CPU and the whole loop bench 3021 s.
+The closed loop at tt started from the model's calibration (band 4, trim 137, VCTRL 0.3% fast of the calibrated 0.7731 V, 45 degrees off) and held lock over the last 300 ns of its 2.4 us run: the injection phase spread 0.39 degrees, VCTRL moved 0.31 mV peak to peak, and the sampler toggled 70 times. The injection phase settled within 5 ns, and VCTRL within 0.25 mV of its final mean after 1481 ns. VCTRL settled about 1 mV above the calibrated centre, so the whole deck's tracking point lies about 0.2% slow of the model's centre. The ring gain at the centre was 761 MHz/V. Power in that run was 5.65 mW, and the presence samplers disagreed at every PH4 edge with the clock and agreed without it. The closed-loop run took 2845 s of CPU and the whole loop bench 3344 s.
 
-At ss and ff the loop bench ran the substitute. The settling run on the fitted behavioural ring locked at both, with VCTRL settled after 312 ns at ss and 396 ns at ff, 0.13% and 0.11% fast of the centre. The ten-cycle runs on the whole deck showed one PH edge per four input cycles on every output, but the packets moved VCTRL the same way from both starts: down at ss (the fast start's ten packets all the wrong way) and up at ff (the slow start's ten all the wrong way). The whole deck's flip with the model's trim code therefore lies more than 0.3% fast of the centre at ss and more than 0.3% slow at ff, and `loop.locked` is 0 there. The design note on the ten-cycle runs gives the whole deck's flip against the model's and what was tried.
+At ss and ff the loop bench ran the substitute. The settling run on the fitted behavioural ring locked at both, with VCTRL settled after 312 ns at ss and 396 ns at ff, 0.13% and 0.11% fast of the centre. The ten-cycle runs on the whole deck showed one PH edge per four input cycles on every output, but their single packets moved VCTRL the same way from both starts: down at ss (-43.9 uV from the slow start, right, and -9.2 uV from the fast start, wrong) and up at ff (+71.3 uV from both starts, the slow start's wrong). The whole deck's flip with the model's trim code therefore lies more than 0.3% fast of the centre at ss and more than 0.3% slow at ff, and `loop.locked` is 0 there. The design note on the ten-cycle runs gives the whole deck's flip against the model's and what was tried.
 
 The `sampler` rows come from the sampler bench. Centring puts the settling point within 1.5 input degrees of the lock centre wherever the tracking flop's trim acts. At ff and 1.2 GHz it does not act, because the flop's blend legs are too fast for a 300 MHz clock there, so that corner has no offset figures. No corner gives a drift figure, because with the code found at the corner the settling point leaves the lock range at one temperature extreme: at ss the ring's lag at the sampler inputs moves by 15 to 34 ps from 125 to -40 C, against a detector gain of 1.1 to 2.0 ps per % of detune. The trim step was 1.47, 1.26 and 1.76 input degrees at 1.6 GHz at tt, ss and ff, and 1.44 and 1.21 at tt and ss at 1.2 GHz. The bench's presence scan showed that PRESENT_A and PRESENT_B read alike inside the lock range at tt and 1.2 GHz and at ff and 1.6 GHz, so the clock-present signal fails there; that is listed in `signoff/pending`.
 
@@ -71,19 +73,22 @@ CI closes the whole-transistor loop at tt, where the substitute's ten-cycle runs
 
 ### CI time
 
-The clean-clone run of `bash .ci/run` at commit bc94d3f took 3703 s on this machine's 8 cores and 243 core-minutes of CPU (user and system time of all its children), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores. That miss is listed as `ci_budget` in `signoff/pending`. Each bench's CPU in that run:
+The clean-clone run of `bash .ci/run` at commit a0593a5 took 4217 s on this machine's 8 cores and 236 core-minutes of CPU (user and system time of all its children, from the script's `times`), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores. One more single-threaded simulation of other work ran beside it for most of the run. That miss is listed as `ci_budget` in `signoff/pending`. Each bench's CPU in that run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (s) | 3021 (whole-transistor loop) | 967 (substitute) | 1293 (substitute) |
-| sampler, 1.6 / 1.2 GHz (s) | 881 / 1049 | 624 / 725 | 887 / 694 |
-| model (s) | 480 | 496 | 555 |
-| ring (s) | 260 | 198 | 279 |
-| power (s) | 204 | | |
-| lockrange, 1.6 / 1.2 GHz (s) | | 229 / 293 | |
-| circuit fault, model bench (s) | 410 | 409 | 469 |
+| loop (s) | 3344 (whole-transistor loop) | 549 (substitute) | 713 (substitute) |
+| sampler, 1.6 / 1.2 GHz (s) | 880 / 1102 | 589 / 718 | 926 / 674 |
+| model (s) | 490 | 485 | 569 |
+| ring (s) | 252 | 206 | 268 |
+| power (s) | 209 | | |
+| lockrange, 1.6 / 1.2 GHz (s) | | 234 / 273 | |
+| hold (s) | 22 | 21 | 34 |
+| logic (s) | 84 | | |
+| circuit fault, model bench (s) | 439 | 455 | 516 |
+| logic fault, logic bench (s) | 75 | | |
 
-The same benches took up to about 20% more or less CPU in the CI run of commit a9a8301 on the same circuits, with the same figures, so these times carry that much spread. The loop bench at tt (3021 s, of which 2568 s for the 2.4 us whole-transistor loop) exceeds the 30 minutes a corner that every bench must hold to, and the sampler bench takes 1350 to 1930 s a corner for its two input ends, against the 480 s planned for it; its lock edges alone take 200 to 260 s an input end with held plateaus (the design note on the sampler bench's CPU). The README's main command, `make loop`, runs the same bench as CI at tt, which took 3021 s of CPU on one core in that run, not the 15 minutes that the plan asks for, because the substitute does not yet lock at tt.
+The ten-cycle runs around one pump window cut the substitute from 967 and 1293 s at ss and ff (CI run of commit bc94d3f) to 549 and 713 s, and the block testbenches, which hold no row, left sign-off. The loop bench at tt (3344 s, of which 2845 s for the 2.4 us whole-transistor loop) still exceeds the 30 minutes a corner that every bench must hold to, and the sampler bench takes 1300 to 1980 s a corner for its two input ends, against the 500 s a corner of its line. The README's main command, `make loop`, runs the same bench as CI at tt, which took 3344 s of CPU on one core in that run, not the 15 minutes that the plan asks for, because the substitute does not yet lock at tt.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -91,13 +96,13 @@ The same benches took up to about 20% more or less CPU in the CI run of commit a
 
 ![Added phase noise by source](doc/phase_noise.png)
 
-The three plots were drawn from that CI run's output files by `benches/plot_lock.py`, `benches/plot_tuning.py` and `benches/plot_noise.py`. The phase noise is a model estimate from the ring's impulse sensitivity and .noise runs of the schematic, because ngspice has no periodic noise analysis. Its total leaves out the tracking loop's dither (1.28 ps at tt and 1.6 GHz), which `random_jitter` adds in root-sum-square.
+The three plots were drawn from the output files of the CI run of commit bc94d3f, whose circuits and figures are those of this run, by `benches/plot_lock.py`, `benches/plot_tuning.py` and `benches/plot_noise.py`. The phase noise is a model estimate from the ring's impulse sensitivity and .noise runs of the schematic, because ngspice has no periodic noise analysis. Its total leaves out the tracking loop's dither (1.28 ps at tt and 1.6 GHz), which `random_jitter` adds in root-sum-square.
 
 ## Getting started
 
 You need this machine's kind of tools: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, GNU make, Icarus Verilog, Verilator, Yosys, and the sign-off command `signoff`, which the project needs and does not ship. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, closes the whole-transistor loop there from the model's calibration, prints its progress and figures and writes `doc/lock_transient.png` (3021 s of CPU in the CI run of commit bc94d3f):
+On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, closes the whole-transistor loop there from the model's calibration, prints its progress and figures and writes `doc/lock_transient.png` (3344 s of CPU in the CI run of commit a0593a5):
 
 ```
 python3 -m pip install -r requirements.txt && make loop

@@ -64,7 +64,7 @@ The whole-transistor loop takes about 40 minutes of CPU for its 2.4 us at tt, so
 
 ## Calibration logic
 
-The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described in `doc/logic.md` with its ports, registers and calibration sequence. It runs the band search, the fine step, the centring walk with the trim search and the closing count, then hands the pump to the sampler. Its registers sit on an APB port on REFCLK: CTRL (0), TARGET (1 and 2), BAND (3), STATUS (4), PICODE (5), TRIM (6), EDGES (7 and 8), LIMIT (9 and 10, reset 4096), ASYM (11) and LOCK (12, reset 8). The generic synthesis gives 4081 cells, and mapped to sky130_fd_sc_hd at tt the logic takes about 32,300 um2 before placement (an estimate from `make -C logic area`, not a routed area), over three times the 10,000 um2 that the plan gives it. The logic bench passes all 45 cases with no failed check, and no output is unknown after reset (CI run of commit bc94d3f).
+The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described in `doc/logic.md` with its ports, registers and calibration sequence. It runs the band search, the fine step, the centring walk with the trim search and the closing count, then hands the pump to the sampler. Its registers sit on an APB port on REFCLK: CTRL (0), TARGET (1 and 2), BAND (3), STATUS (4), PICODE (5), TRIM (6), EDGES (7 and 8), LIMIT (9 and 10, reset 4096), ASYM (11) and LOCK (12, reset 8). It takes clock presence from PRESCK, the receiver's clock divided by 64, counted on both edges over a sliding window of 16 REFCLK cycles, and slips from SLIPA and SLIPB, a Gray count of the input divided by four sampled on two phase taps, against a reference set learnt after every lock acquisition. The analog top level does not give these inputs yet (see Known limits). Mapped to sky130_fd_sc_hd at tt the logic takes 20,840 um2 with 403 flip-flops before placement (an estimate from the logic bench's Yosys mapping, not a routed area), against the 10,000 um2 of the architecture's budget, so `logic_area` is pending. The logic bench passes all 456 checks of its 59 cases with no failure, and no output is unknown after reset (CI run of commit a0593a5).
 
 ## Known limits
 
@@ -73,7 +73,8 @@ The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described
 | VCTRL range | the ring's control range is 0.6 to 1.1 V, and it stops above about 1.1 V; nothing in the cell clamps VCTRL yet |
 | supply sensitivity | 26.2, 4.2 and 18.2 MHz/V at tt, ss and ff at stage 1 (39.0, 26.1 and 30.3 at PH0) against 10, with the band bits driven from the rippling supply (ring bench, schematic, CI run of commit bc94d3f), so `ring_supply` is open |
 | ff band placement | at ff, 300 MHz lies only in band 7, near VCTRL 0.99 V, close to where the ring stops; about 30% more capacitance in the bank would centre it (ring bench, schematic, run at commit dee632b of the ring's design) |
-| clock present | PRESENT_A and PRESENT_B read alike inside the lock range at tt and 1.2 GHz and at ff and 1.6 GHz (sampler bench's presence scan, schematic, CI run of commit bc94d3f), so the clock-present signal can read a present clock as absent |
+| clock present | PRESENT_A and PRESENT_B read alike inside the lock range at tt and 1.2 GHz and at ff and 1.6 GHz (sampler bench's presence scan, schematic, CI run of commit bc94d3f), so the clock-present signal can read a present clock as absent; the logic already takes PRESCK, SLIPA and SLIPB from the divided-clock presence circuit, which is designed but not yet in the top level |
+| pump hold | with HOLD asserted VCTRL moves by 4.1e-5, 8.6e-5 and 7.5e-5 % of the ring frequency over 10 us at tt, ss and ff (hold bench, schematic, CI run of commit a0593a5); the kit's MOSFET models carry no gate leakage |
 | tracking flop | at ff with a 300 MHz clock the trim moves the flip by only 0.03 ps a code, and after a code step across the middle its bias takes about 500 ns to settle (sampler bench, schematic) |
 | buffer mismatch | about 12 ps sigma of TAP delay between instances, from a scratch run of 12 instances at tt with the earlier 53 fF coupling, against 12 ps for the whole spacing budget; not run again with the present coupling |
 | idle buffers | with no clock each buffer draws about 0.19 mW, so about 1.7 mW for nine |
@@ -81,7 +82,7 @@ The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described
 
 ## Block figures
 
-Every figure in this section comes from the block's testbench on the schematic, run as `signoff sim signoff/alnyx.toml tb_BLOCK --corner CORNER`. The tables of the ring, the sampling flop and the charge pump were made on the previous circuits (pfet_01v8 loads, the 3-bit trim, no FORCE or FDIR) and were not run again on the present ones at every corner; CI does not run the block testbenches, because no row uses them. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+Every figure in this section comes from the block's testbench on the schematic, run then as `signoff sim signoff/alnyx.toml tb_BLOCK --corner CORNER` (now `make tb-BLOCK`, plain ngspice with the kit's tt models). The tables of the ring, the sampling flop and the charge pump were made on the previous circuits (pfet_01v8 loads, the 3-bit trim, no FORCE or FDIR) and were not run again on the present ones at every corner; CI does not run the block testbenches, because no row uses them. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
 
 ### Receiver (`tb_cml_rx`)
 
