@@ -124,18 +124,23 @@ Cwsp sp VSS 1.5f $ 10 um route
 Cwsn sn VSS 1.5f $ 10 um route
 Cwks ks VSS 0.75f $ 5 um route
 
-* Hold clock stage on ring stage 3, built as the receiver's clock stage
+* Hold clock stage, an equal blend of ring stages 2 and 3 built as the receiver's clock stage
+* The blend crosses 90 input degrees after stage 2, which closes the hold latch near the middle of the slave's hold.
 XRHM VDD hckc VSS sky130_fd_pr__res_high_po_0p69 l=23 $ 12 kohm, the clock stage's common-mode drop for the hold latch's clock pair
 XRHP hckc hckp VSS sky130_fd_pr__res_high_po_0p69 l=38 $ 20 kohm, equal to XRCP, so the hold clock switches the latch fully
 XRHN hckc hckn VSS sky130_fd_pr__res_high_po_0p69 l=38 $ equal to XRHP
-XHKP hckn S3P hk VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XA1P, so stage 3 carries a blend pair's gate load
-XHKN hckp S3N hk VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XHKP
-XHKT hk VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a ring tail, 30 uA at tt, as the latches carry
+XH2P hckn S2P h2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XA1P, so stages 2 and 3 carry the same gate load
+XH2N hckp S2N h2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XH2P
+XH3P hckn S3P h3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XH2P
+XH3N hckp S3N h3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XH2P
+XH2T h2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a ring tail, 15 uA at tt, so the two pairs carry the latches' 30 uA
+XH3T h3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XH2T, for an equal blend
 Cwhckp hckp VSS 1.5f $ 10 um route
 Cwhckn hckn VSS 1.5f $ 10 um route
-Cwhk hk VSS 0.75f $ 5 um route
+Cwh2 h2 VSS 0.75f $ 5 um route
+Cwh3 h3 VSS 0.75f $ 5 um route
 
-* Hold latch, tracking the slave while S3N is high and holding for two input periods from stage 3's rising crossing
+* Hold latch, tracking the slave while HCKN is high and holding for two input periods from the hold clock's rising crossing
 * Its clock comes from the ring through CML alone, so the hold does not move with the phase buffers' delay, and
 * the enable tap only has to rise somewhere inside those two periods.
 XRHLP VDD hp VSS sky130_fd_pr__res_high_po_0p69 l=19 $ equal to XRMP

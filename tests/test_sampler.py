@@ -140,9 +140,9 @@ def test_settling_time_of_a_known_exponential():
 
 def test_detector_nets_from_the_top():
     print("the detector's instance and enable net are read from the top level")
-    top = (".subckt alnyx A\nXtrack s1p s1n s2p s2n s3p s3n rxp rxn vbn tap3 VDD T0 T1 T2 T3 T4 T5 T6 T7 SAMPLE sb VDD VSS "
+    top = (".subckt alnyx A\nXtrack s1p s1n s2p s2n s3p s3n rxp rxn vbn tap2 VDD T0 T1 T2 T3 T4 T5 T6 T7 SAMPLE sb VDD VSS "
            "ipd\n.ends\n")
-    assert detector_nets(top) == ("xtrack", "tap3")
+    assert detector_nets(top) == ("xtrack", "tap2")
     with pytest.raises(MeasureError):
         detector_nets(".subckt alnyx A\nXp a b bbpd\n.ends\n")
 
