@@ -146,6 +146,7 @@ def decision(table, span, hold, fin, instance, enable, threshold):
     if firsts.size < 1:
         raise MeasureError(f"no stage 1 crossing to read the detector at {end * 1e9:.1f} ns")
     period = 1.0 / fin
+    hold_state = plateau_lock(input_edges(table), ring_edges(table), span, hold)
     blends, stages, masters, holds, early, late, samples = [], [], [], [], [], [], []
     for first in firsts:
         when = first_after(falls, first)
@@ -153,20 +154,29 @@ def decision(table, span, hold, fin, instance, enable, threshold):
         blends.append((nearest - when) * 1e12)
         stages.append((nearest - first) * 1e12)
         masters.append(float(np.interp(when, t, master)))
-        close = first_after(closes, when)
-        opening = first_after(opens, close)
+
+        # Skip a close beyond the table on a plateau that slips, where the hold clock drifts against the decisions
+        try:
+            close = first_after(closes, when)
+            opening = first_after(opens, close)
+            strobe = first_after(enables, close - 0.5 * (4 * period - (opening - close)))
+        except MeasureError:
+            if hold_state.locked:
+                raise
+            holds.append(np.nan)
+            early.append(np.nan)
+            late.append(np.nan)
+            continue
         holds.append((close - when) / period * 360.0)
 
-        # Search for the enable from midway through the gap before the close, so an early enable reads negative
-        strobe = first_after(enables, close - 0.5 * (4 * period - (opening - close)))
+        # The enable search starts midway through the gap before the close, so an early enable reads negative
         early.append((strobe - close) / period * 360.0)
         late.append((opening - strobe) / period * 360.0)
         samples.append(float(np.interp(strobe + 0.5 * period, t, table[SAMPLE])) > threshold)
-    hold_state = plateau_lock(input_edges(table), ring_edges(table), span, hold)
     kept = all(0 < h < 360 for h in holds) and all(e > 0 for e in early) and all(d > 0 for d in late)
     return Decision(hold_state.locked, hold_state.phase_deg, float(np.median(blends)), float(np.median(stages)),
-                    float(np.median(masters)), float(np.mean(samples)), float(min(early)), float(min(late)),
-                    float(min(holds)), float(max(holds)), kept)
+                    float(np.median(masters)), float(np.mean(samples)) if samples else np.nan,
+                    float(np.min(early)), float(np.min(late)), float(np.min(holds)), float(np.max(holds)), kept)
 
 
 def aperture(codes, reads):

@@ -203,6 +203,23 @@ def test_decision_timing_flags_an_enable_outside_the_hold():
     assert not result.kept
 
 
+def test_decision_timing_without_a_close_at_the_end():
+    print("a hold clock that stops before the last close fails on a locked plateau and reads NaN on one that slips")
+    fin = 1.6e9
+    table, span = synthetic_plateau(fin, 10.0, 300.0, True, 220.0)
+    t = table["time"]
+    stop = t[-1] - 11 / fin
+    for name in ("v(x.hckp)", "v(x.hckn)"):
+        table[name] = np.where(t < stop, table[name], 0.0)
+    with pytest.raises(MeasureError):
+        decision(table, span, 20 * 4 / fin, fin, "x", "en", 0.9)
+    table["v(ckp)"] = np.cos(2 * np.pi * t * fin * 1.1) / 2
+    table["v(ckn)"] = -table["v(ckp)"]
+    result = decision(table, span, 20 * 4 / fin, fin, "x", "en", 0.9)
+    assert not result.locked and not result.kept
+    assert np.isnan(result.early_deg) and np.isnan(result.hold_first_deg)
+
+
 def test_decision_timing_refuses_a_missing_vector():
     print("a table without the blend fails")
     table, span = synthetic_plateau(1.6e9, 10.0, 180.0, True)
