@@ -6,7 +6,7 @@ The sampler bench (`benches/sampler.py`, row set `sampler` in signoff/alnyx.toml
 
 1. A band search and a free-running staircase give the band and the VCTRL at which the ring runs at a quarter of the input.
 2. Two surveys walk out from there in held plateaus (at 1.6 GHz 1.2, 2.6, 4.0, 5.4 and 6.8% below and 1.2, 2.6 and 4.0% above, scaled by 1.6 GHz over the input), at mid code, until a plateau slips. Adler's curve, detune = centre + half width x sin(phase - phase0), is fitted to the injection phase of the locked plateaus, and its centre is the lock centre. The surveys' edge brackets are printed beside it.
-3. On every locked plateau the bench reads, at each ring cycle's kept decision (the clock stage's first falling crossing after stage 1's rising crossing), the time from that decision to the blend stage's rising crossing, the time from stage 1's crossing to the blend stage's, the master's output, the enable's placement and SAMPLE.
+3. On every locked plateau the bench reads, at each ring cycle's kept decision (the clock stage's first falling crossing after stage 1's rising crossing), the time from that decision to the blend stage's rising crossing, the time from stage 1's crossing to the blend stage's, the master's output, the hold latch's close after the decision, the enable's placement inside the hold and SAMPLE.
 4. A sweep of nine codes at the centre, and up to three rounds of codes inside the bracket that SAMPLE gives, find two adjacent codes whose SAMPLE differs. The mean of their blend timings is the aperture, and the nearer of the two is the centring code.
 5. The flip at mid code is where the survey's blend timing less the aperture crosses zero, and its offset from the centre is read on the Adler curve. The gain is the blend timing's slope at the centre, and the centred offset is the centring code's residual divided by the gain, read on the same curve.
 6. The trim step is the largest change of the stage-1-to-blend time between adjacent codes read, and the range is that time from code 0 to code 255. Both are in input degrees.
@@ -15,7 +15,7 @@ The sampler bench (`benches/sampler.py`, row set `sampler` in signoff/alnyx.toml
 
 ## Results
 
-All figures are from the schematic on the reduced deck, with the detector cell of commit 51e3b42 and the phase buffers of that commit. The ff columns come from the bench of commit 3d26958 with its drift runs still placed by the VCTRL slope.
+All figures in this section are from the schematic on the reduced deck, with the detector cell of commit 51e3b42 and the phase buffers of that commit, before the hold latch. The runs with the hold latch are in the note on the detector's enable window. The ff columns come from the bench of commit 3d26958 with its drift runs still placed by the VCTRL slope.
 
 | Figure | tt 1.6 GHz | tt 1.2 GHz | ss 1.6 GHz | ss 1.2 GHz | ff 1.6 GHz | ff 1.2 GHz |
 |---|---|---|---|---|---|---|
