@@ -23,29 +23,29 @@ The hold clock stage is built as the receiver's clock stage (20 kohm loads, a 12
 
 Stage 3 alone closed the latch about 90 degrees later than the slave's hold allows at ss, because the hold clock stage's own delay adds to the ring's phase. The blend takes those 90 degrees back without a phase buffer.
 
-The figures below come from `signoff sim -j 1 signoff/alnyx.toml sampler --corner ss --at fin=...` (and `--corner tt`) on the schematic (reduced deck), with the detector and top level of commit 8e1ac21. The ss runs used the bench of that commit and the tt run the bench of commit 51186d9, which only stops reading hold closes on plateaus that slip. The -40 C rows are the drift runs' plateaus with the centring code.
+The figures below come from `signoff sim -j 1 signoff/alnyx.toml sampler --corner ss --at fin=...` (and `--corner tt`, one input end at a time) on the schematic (reduced deck), with the detector and top level of commit 8e1ac21. The ss runs used the bench of that commit and the tt runs the bench of commit 51186d9, which only stops reading hold closes on plateaus that slip. The -40 C rows are the drift runs' plateaus with the centring code.
 
-| Figure | ss 1.6 GHz | ss 1.2 GHz | tt 1.6 GHz |
-|---|---|---|---|
-| hold latch closes after the kept decision (deg) | 144 to 268 | 141 to 240 | 138 to 262 |
-| enable after the close, before the opening (deg, least) | 338, 372 | 252, 461 | 247, 450 |
-| the same at -40 C: close (deg) | 173 to 240 | 152 to 231 | 164 to 230 |
-| the same at -40 C: enable after the close, before the opening (deg, least) | 449, 256 | 356, 342 | 280, 429 |
-| plateaus where SAMPLE disagrees with the timing | 0 | 0 | 1 |
-| Adler centre, half width (%) | -0.01, 5.69 | +0.67, 9.64 | -3.17, 5.95 |
-| gain (ps per %) | 20.8 | 18.0 | 32.4 |
-| aperture (ps) | -15.7 | -2.3 | -22.4 |
-| offset at code 128 (deg, limit 10) | -53.0 | -30.6 | -0.6 |
-| centring code, centred offset (deg, limit 10) | 15, +0.39 | 55, -0.12 | 127, +0.41 |
-| trim step, largest read (deg, limit 5) | 1.10 | 0.74 | 1.73 |
-| trim range (deg) | 163 | 162 | 164 |
-| trim settling (ns, limit 200) | 52.5 | 60.0 | 5.0 |
-| centred drift (deg, limit 30) | none | none | 44.6 |
-| CPU (s) | 555 | 647 | 919 |
+| Figure | ss 1.6 GHz | ss 1.2 GHz | tt 1.6 GHz | tt 1.2 GHz |
+|---|---|---|---|---|
+| hold latch closes after the kept decision (deg) | 144 to 268 | 141 to 240 | 138 to 262 | 134 to 237 |
+| enable after the close, before the opening (deg, least) | 338, 372 | 252, 461 | 247, 450 | 173, 541 |
+| the same at -40 C: close (deg) | 173 to 240 | 152 to 231 | 164 to 230 | 149 to 245 |
+| the same at -40 C: enable after the close, before the opening (deg, least) | 449, 256 | 356, 342 | 280, 429 | 201, 510 |
+| plateaus where SAMPLE disagrees with the timing | 0 | 0 | 1 | 0 |
+| Adler centre, half width (%) | -0.01, 5.69 | +0.67, 9.64 | -3.17, 5.95 | -0.21, 6.47 |
+| gain (ps per %) | 20.8 | 18.0 | 32.4 | 22.8 |
+| aperture (ps) | -15.7 | -2.3 | -22.4 | -23.8 |
+| offset at code 128 (deg, limit 10) | -53.0 | -30.6 | -0.6 | -13.3 |
+| centring code, centred offset (deg, limit 10) | 15, +0.39 | 55, -0.12 | 127, +0.41 | 96, -1.46 |
+| trim step, largest read (deg, limit 5) | 1.10 | 0.74 | 1.73 | 3.27 |
+| trim range (deg) | 163 | 162 | 164 | 166 |
+| trim settling (ns, limit 200) | 52.5 | 60.0 | 5.0 | 6.7 |
+| centred drift (deg, limit 30) | none | none | 44.6 | not finished |
+| CPU (s) | 555 | 647 | 919 | not finished |
 
 At tt and 1.6 GHz the survey counted the -6.8% plateau as locked although the -5.4% plateau had slipped, and the hold latch's close moved from 138 to 174 degrees across that plateau, so the injection phase was still walking. The Adler fit took it in and put the centre at -3.17%, where the earlier runs and the same run's -40 C fit (centre -0.18%) put it near zero. The tt offset, centring and drift figures in the table are read against that centre and do not count as passes. The same plateau is the one where SAMPLE disagreed with the timing. The hold and enable figures do not depend on the fit.
 
-The detector now decides at ss and 1.6 GHz, and the enable keeps at least 247 input degrees of margin on either side of the hold at ss and tt, including the -40 C plateaus, where the slower phase buffer moves it about 110 degrees later. At 1.2 GHz the ss lock fit is poor (its high edge lies at +10.3% while the surveys slip at +5.3%), so the centred offset there is read against a centre that the surveys do not confirm.
+The detector now decides at ss and 1.6 GHz, and the enable keeps at least 247 input degrees of margin on either side of the hold at ss and at tt and 1.6 GHz, and at tt and 1.2 GHz it rises 173 degrees after the close and 541 before the opening, including the -40 C plateaus, where the slower phase buffer moves it up to 110 degrees later. At tt and 1.2 GHz the untrimmed offset (-13.3 degrees), centring code (96) and largest trim step (3.27 degrees) match the detector's before the hold latch (-13.2 degrees, code 96 and 3.27 degrees). At 1.2 GHz the ss lock fit is poor (its high edge lies at +10.3% while the surveys slip at +5.3%), so the centred offset there is read against a centre that the surveys do not confirm.
 
 ## Open
 
