@@ -40,12 +40,12 @@ The figures below come from `signoff sim -j 1 signoff/alnyx.toml sampler --corne
 | trim step, largest read (deg, limit 5) | 1.10 | 0.74 | 1.73 | 3.27 |
 | trim range (deg) | 163 | 162 | 164 | 166 |
 | trim settling (ns, limit 200) | 52.5 | 60.0 | 5.0 | 6.7 |
-| centred drift (deg, limit 30) | none | none | 44.6 | not finished |
-| CPU (s) | 555 | 647 | 919 | not finished |
+| centred drift (deg, limit 30) | none | none | 44.6 | none |
+| CPU (s) | 555 | 647 | 919 | 1186 |
 
 At tt and 1.6 GHz the survey counted the -6.8% plateau as locked although the -5.4% plateau had slipped, and the hold latch's close moved from 138 to 174 degrees across that plateau, so the injection phase was still walking. The Adler fit took it in and put the centre at -3.17%, where the earlier runs and the same run's -40 C fit (centre -0.18%) put it near zero. The tt offset, centring and drift figures in the table are read against that centre and do not count as passes. The same plateau is the one where SAMPLE disagreed with the timing. The hold and enable figures do not depend on the fit.
 
-The detector now decides at ss and 1.6 GHz, and the enable keeps at least 247 input degrees of margin on either side of the hold at ss and at tt and 1.6 GHz, and at tt and 1.2 GHz it rises 173 degrees after the close and 541 before the opening, including the -40 C plateaus, where the slower phase buffer moves it up to 110 degrees later. At tt and 1.2 GHz the untrimmed offset (-13.3 degrees), centring code (96) and largest trim step (3.27 degrees) match the detector's before the hold latch (-13.2 degrees, code 96 and 3.27 degrees). At 1.2 GHz the ss lock fit is poor (its high edge lies at +10.3% while the surveys slip at +5.3%), so the centred offset there is read against a centre that the surveys do not confirm.
+The detector now decides at ss and 1.6 GHz, and the enable keeps at least 247 input degrees of margin on either side of the hold at ss and at tt and 1.6 GHz, and at tt and 1.2 GHz it rises 173 degrees after the close and 541 before the opening, including the -40 C plateaus, where the slower phase buffer moves it up to 110 degrees later. At tt and 1.2 GHz the untrimmed offset (-13.3 degrees), centring code (96) and largest trim step (3.27 degrees) match the detector's before the hold latch (-13.2 degrees, code 96 and 3.27 degrees). Its -40 C run put code 96's flip 6.6 degrees from that temperature's Adler centre, and at 125 C the blend crossed before the decision on every locked plateau, as it did before the hold latch, so it gave no drift figure. At 1.2 GHz the ss lock fit is poor (its high edge lies at +10.3% while the surveys slip at +5.3%), so the centred offset there is read against a centre that the surveys do not confirm.
 
 ## Open
 
