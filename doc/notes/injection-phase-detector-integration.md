@@ -31,6 +31,10 @@ The gain is ten to twenty times that of the stage-delay flop (0.9 to 2.9 ps per 
 - **Untrimmed offset.** At the centre the blend crosses after the receiver by an angle that differs at the two input ends, so no fixed clock-path delay removes it at both; three clock-stage loads were tried. The trim carries it.
 - **Fast-start ten-cycle run.** With the detector in the substitute at tt and ff, the run started 0.3% slow corrected (-55.3 and -68.9 uV against the model's -56.5 and -71.7 uV), but the run started 0.3% fast moved VCTRL down too (-72.5 and -67.8 uV). The whole deck's detector zero lies more than about 7 ps of blend lag from the one that the settling run and the model share. The cause is not isolated; the candidates are the sine drives of the latch fit, the real blend pairs against the dummies, and the enable timing.
 
+### Hold latch
+
+A later revision of the cell (commit 46f02b9) adds a CML hold latch after the slave, clocked by an equal blend of stages 2 and 3 straight from the ring, and moves the enable to tap2, with dummy pairs on stages 1 and 4. A first attempt clocked from stage 3 alone closed 230 to 359 input degrees after the kept decision at ss and 1.6 GHz and read the next decision at +2.6% of detune. With the blend the latch closed 144 to 268 degrees after the decision at ss and 1.6 GHz and 134 to 262 at tt, and the enable fell at least 173 degrees after the close and 256 degrees before the latch opened again, at both temperatures of ss and tt and both input ends. The detector then decided at ss and 1.6 GHz, with a gain of 20.8 ps per %, a centred offset of 0.39 degrees at code 15, a largest trim step of 1.10 degrees and a trim settling of 52.5 ns (sampler bench, schematic). Three points stay open. At ss and -40 C even code 0 leaves the blend 65 ps (1.6 GHz) and 24 ps (1.2 GHz) after the decision, so the trim does not reach the flip and there is no drift figure. The untrimmed offset grew to -53.0 and -30.6 degrees at ss. ff and the model, loop and power benches were not run with the hold latch, which adds about 0.16 mW. The tt run at 1.6 GHz counted a walking plateau at -6.8% as locked after -5.4% had slipped, so its centre-referred figures are not used.
+
 ## Divided-clock presence and slips
 
 The cells at commit c7cb0ea are a CML divide-by-two on the receiver output with one CML-to-CMOS converter for each output (`cml_div2`), a TSPC chain to divide by 64 with weak keepers on its stage outputs (`tspc_chain`), and flops that sample the 2-bit Gray count of the input divided by four on PH4 and PH5 (`slip_sampler`), with dummies on the other taps. The receiver's input bias carries a pull-up on one gate for a deliberate offset of 10.9 to 14.9 mV.
