@@ -107,6 +107,16 @@ def window_count(band_search):
     return (error + int(band_search.target.value)) // scale
 
 
+async def start_locked(dut, case, params, fin_hz, calibration):
+    """A harness calibrated and locked at fin_hz, and the case's checks opening with that lock."""
+    checks = Checks(case)
+    harness = Harness(dut, params, fin_hz=fin_hz)
+    await harness.start()
+    result = await calibrate_and_lock(harness, Checks(calibration), settle_cycles=300)
+    checks.check("calibrated and locked first", result["ok"])
+    return harness, checks
+
+
 async def reference_calibration(params, fin_hz):
     """The model's own calibration sequence, for the band and the width of the lock range."""
     return calibrate(params, fin_hz)
@@ -512,14 +522,10 @@ def full_turns(run):
 
 @cocotb.test(skip=not selected("slipping_ring"))
 async def slipping_ring(dut):
-    checks = Checks("slipping_ring")
     params = copy.deepcopy(load_parameters("tt"))
     # Narrow the lock range to the specification's 2% full width, so a 1.5% step lies outside it
     params.eta = [efficiency_for(0.02)] * len(params.eta)
-    harness = Harness(dut, params, fin_hz=1.6e9)
-    await harness.start()
-    result = await calibrate_and_lock(harness, Checks("slipping_ring_calibration"), settle_cycles=300)
-    checks.check("calibrated and locked first", result["ok"])
+    harness, checks = await start_locked(dut, "slipping_ring", params, 1.6e9, "slipping_ring_calibration")
 
     # Step the input 1.5% with a sampler so noisy that tracking cannot pull the ring back
     centre_hz = harness.plant.fin_hz
@@ -884,12 +890,8 @@ async def presence_refclk(dut):
 
 @cocotb.test(skip=not selected("single_slip"))
 async def single_slip(dut):
-    checks = Checks("single_slip")
     params = load_parameters("tt")
-    harness = Harness(dut, params, fin_hz=1.6e9)
-    await harness.start()
-    result = await calibrate_and_lock(harness, Checks("single_slip_calibration"), settle_cycles=300)
-    checks.check("calibrated and locked first", result["ok"])
+    harness, checks = await start_locked(dut, "single_slip", params, 1.6e9, "single_slip_calibration")
 
     # Detune the input past the lock edge until the ring has turned once, then restore it
     centre_hz = harness.plant.fin_hz
@@ -962,12 +964,8 @@ async def relock_positions(dut):
 
 @cocotb.test(skip=not selected("gray_drift"))
 async def gray_drift(dut):
-    checks = Checks("gray_drift")
     params = load_parameters("tt")
-    harness = Harness(dut, params, fin_hz=1.6e9)
-    await harness.start()
-    result = await calibrate_and_lock(harness, Checks("gray_drift_calibration"), settle_cycles=300)
-    checks.check("calibrated and locked first", result["ok"])
+    harness, checks = await start_locked(dut, "gray_drift", params, 1.6e9, "gray_drift_calibration")
     tap = int(dut.u_centring.tap.value)
     start = harness.now_s()
     for goal in (150.0, 0.0, -150.0):
@@ -992,12 +990,8 @@ async def gray_drift(dut):
 
 @cocotb.test(skip=not selected("long_loss_recentring"))
 async def long_loss_recentring(dut):
-    checks = Checks("long_loss_recentring")
     params = load_parameters("tt")
-    harness = Harness(dut, params, fin_hz=1.2e9)
-    await harness.start()
-    result = await calibrate_and_lock(harness, Checks("long_loss_calibration"), settle_cycles=300)
-    checks.check("calibrated and locked first", result["ok"])
+    harness, checks = await start_locked(dut, "long_loss_recentring", params, 1.2e9, "long_loss_calibration")
     band = int(dut.BAND.value)
     totals = []
 
