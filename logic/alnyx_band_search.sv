@@ -12,11 +12,11 @@ module alnyx_band_search (
   input  logic [15:0] limit,
   input  logic [15:0] edges,
   input  logic        ring_busy,
-  input  logic [15:0] ring_count,
+  input  logic [11:0] ring_count,
   input  logic        burst_acknowledge,
   output logic        window,
   output logic        burst_request,
-  output logic [15:0] burst_packets,
+  output logic [9:0]  burst_packets,
   output logic        burst_up,
   output logic        bursting_phase,
   output logic        preset,
@@ -25,7 +25,7 @@ module alnyx_band_search (
   output logic        idle,
   output logic        finished,
   output logic        fail,
-  output logic [15:0] asymmetry,
+  output logic [7:0]  asymmetry,
   output logic        confirmed
 );
 
@@ -35,41 +35,67 @@ module alnyx_band_search (
   localparam logic [2:0] COMMAND_CONFIRM = 3'd3;
   localparam logic [2:0] COMMAND_CHECK   = 3'd4;
 
-  localparam logic [4:0] IDLE         = 5'd0;
-  localparam logic [4:0] SAR          = 5'd1;
-  localparam logic [4:0] SAR_WAIT     = 5'd2;
-  localparam logic [4:0] BEST         = 5'd3;
-  localparam logic [4:0] BEST_WAIT    = 5'd4;
-  localparam logic [4:0] NEIGHBOUR    = 5'd5;
-  localparam logic [4:0] NEIGHBOUR_WAIT = 5'd6;
-  localparam logic [4:0] FINE_START   = 5'd7;
-  localparam logic [4:0] FINE_COUNT   = 5'd8;
-  localparam logic [4:0] FINE_WAIT    = 5'd9;
-  localparam logic [4:0] FINE_PUMP    = 5'd10;
-  localparam logic [4:0] FINE_RELEASE = 5'd11;
-  localparam logic [4:0] CLOSE_COUNT  = 5'd12;
-  localparam logic [4:0] CLOSE_WAIT   = 5'd13;
-  localparam logic [4:0] CLOSE_MULTIPLY = 5'd14;
-  localparam logic [4:0] CONFIRM_COUNT  = 5'd15;
-  localparam logic [4:0] CONFIRM_WAIT   = 5'd16;
-  localparam logic [4:0] DONE         = 5'd17;
-  localparam logic [4:0] FAILED       = 5'd18;
-  localparam logic [4:0] CHECK_COUNT  = 5'd19;
-  localparam logic [4:0] CHECK_WAIT   = 5'd20;
+  // The preset and fine-step states are kept contiguous, because the outputs decode them as ranges
+  localparam logic [5:0] IDLE              = 6'd0;
+  localparam logic [5:0] SAR               = 6'd1;
+  localparam logic [5:0] SAR_WAIT          = 6'd2;
+  localparam logic [5:0] BEST              = 6'd3;
+  localparam logic [5:0] BEST_WAIT         = 6'd4;
+  localparam logic [5:0] BEST_ABS          = 6'd5;
+  localparam logic [5:0] NEIGHBOUR         = 6'd6;
+  localparam logic [5:0] NEIGHBOUR_WAIT    = 6'd7;
+  localparam logic [5:0] NEIGHBOUR_COMPARE = 6'd8;
+  localparam logic [5:0] FINE_START        = 6'd9;
+  localparam logic [5:0] FINE_COUNT        = 6'd10;
+  localparam logic [5:0] FINE_WAIT         = 6'd11;
+  localparam logic [5:0] FINE_DECIDE       = 6'd12;
+  localparam logic [5:0] FINE_ABS          = 6'd13;
+  localparam logic [5:0] FINE_SHIFT        = 6'd14;
+  localparam logic [5:0] FINE_TOTAL        = 6'd15;
+  localparam logic [5:0] FINE_LIMIT_ABS    = 6'd16;
+  localparam logic [5:0] FINE_LIMIT        = 6'd17;
+  localparam logic [5:0] FINE_PUMP         = 6'd18;
+  localparam logic [5:0] FINE_RELEASE      = 6'd19;
+  localparam logic [5:0] FINE_MOVED        = 6'd20;
+  localparam logic [5:0] FINE_MOVED_ABS    = 6'd21;
+  localparam logic [5:0] CLOSE_COUNT       = 6'd22;
+  localparam logic [5:0] CLOSE_WAIT        = 6'd23;
+  localparam logic [5:0] CLOSE_ABS         = 6'd24;
+  localparam logic [5:0] CLOSE_TOTAL       = 6'd25;
+  localparam logic [5:0] CLOSE_MULTIPLY    = 6'd26;
+  localparam logic [5:0] CONFIRM_COUNT     = 6'd27;
+  localparam logic [5:0] CONFIRM_WAIT      = 6'd28;
+  localparam logic [5:0] CHECK_COUNT       = 6'd29;
+  localparam logic [5:0] CHECK_WAIT        = 6'd30;
+  localparam logic [5:0] DONE              = 6'd31;
+  localparam logic [5:0] FAILED            = 6'd32;
 
   localparam logic [1:0] WINDOW_IDLE  = 2'd0;
   localparam logic [1:0] WINDOW_OPEN  = 2'd1;
   localparam logic [1:0] WINDOW_CLOSE = 2'd2;
 
-  // Count window and handshake
+  logic [5:0]  state;
   logic        busy_sync;
   logic [1:0]  window_state;
-  logic [10:0] window_timer;
   logic        window_long;
   logic        window_start;
   logic        busy_seen;
   logic        count_valid;
-  logic [15:0] count;
+  logic [15:0] timer;
+
+  // Datapath registers
+  logic signed [17:0] accumulator;
+  logic signed [17:0] total;
+  logic [13:0] stored;
+
+  // Fine-step and search control
+  logic [1:0]  bit_index;
+  logic [2:0]  best_band;
+  logic [2:0]  gain_shift;
+  logic        previous_up;
+  logic        first;
+  logic [4:0]  iteration;
+  logic        previous_ok;
 
   alnyx_sync u_busy_sync (
     .clk  (clk),
@@ -78,133 +104,245 @@ module alnyx_band_search (
     .q    (busy_sync)
   );
 
-  // Close the window after 256 or 1024 cycles, and give up on a stopped ring
+  // Shared adder
+  logic [11:0] measured;
+  logic [13:0] scaled;
+  logic [17:0] operand_a;
+  logic [17:0] operand_b;
+  logic        invert;
+  logic [17:0] sum;
+
+  logic        negative;
+  logic        near_zero;
+  logic        positive;
+  logic        sign_change;
+  logic [2:0]  shift_now;
+  logic [9:0]  packets;
+  logic [15:0] packets_per;
+  logic [11:0] counts_per;
+  logic [7:0]  asym_byte;
+  logic [13:0] saturated;
+  logic        closing_passed;
+  logic        closing_failed;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic signed [13:0] error;
+  logic [15:0] fine_packets;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [11:0] fine_counts;
+
+  assign measured = (busy_seen && !busy_sync) ? ring_count : 12'd0;
+  assign scaled   = window_long ? {2'b00, measured} : {measured, 2'b00};
+
+  always_comb begin
+    operand_a = 18'd0;
+    operand_b = 18'd0;
+    invert    = 1'b0;
+    if (window_state == WINDOW_CLOSE) begin
+      operand_a = {4'd0, scaled};
+      operand_b = {2'b00, target};
+      invert    = 1'b1;
+    end else begin
+      case (state)
+        BEST_ABS, FINE_ABS, FINE_MOVED_ABS: begin
+          operand_b = accumulator;
+          invert    = negative;
+        end
+        NEIGHBOUR_COMPARE: begin
+          operand_a = accumulator;
+          operand_b = {4'd0, stored};
+          invert    = !negative;
+        end
+        FINE_MOVED: begin
+          operand_a = accumulator;
+          operand_b = {{4{stored[13]}}, stored};
+          invert    = 1'b1;
+        end
+        FINE_SHIFT: begin
+          operand_a = accumulator;
+          operand_b = accumulator;
+        end
+        FINE_TOTAL: begin
+          operand_a = total;
+          operand_b = {8'd0, packets};
+          invert    = !burst_up;
+        end
+        FINE_LIMIT_ABS, CLOSE_TOTAL: begin
+          operand_b = total;
+          invert    = total[17];
+        end
+        FINE_LIMIT: begin
+          operand_a = accumulator;
+          operand_b = {2'b00, limit};
+          invert    = 1'b1;
+        end
+        CLOSE_ABS: begin
+          operand_b = {{10{asymmetry[7]}}, asymmetry};
+          invert    = asymmetry[7];
+        end
+        CLOSE_MULTIPLY: begin
+          operand_a = accumulator;
+          operand_b = positive ? {6'd0, counts_per} : {2'b00, packets_per};
+          invert    = positive;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  assign sum = operand_a + (operand_b ^ {18{invert}}) + {17'd0, invert};
+
+  // Keep each count as its signed distance from the target, saturated to 14 bits
+  assign saturated = (sum[17:13] == {5{sum[17]}}) ? sum[13:0] : {sum[17], {13{!sum[17]}}};
+
+  // Name the count's error and the fine step's gain, which the testbench reads
+  assign error        = accumulator[13:0];
+  assign fine_packets = total[17] ? 16'(-total) : 16'(total);
+  assign fine_counts  = stored[11:0];
+
+  assign negative   = accumulator[17];
+  assign near_zero  = accumulator[17:1] == 17'd0 || &accumulator;
+  assign positive   = !negative && accumulator != 18'sd0;
+
+  // Halve the fine step's gain each time the error changes sign
+  assign sign_change = !first && (previous_up == negative);
+  assign shift_now   = (sign_change && gain_shift != 3'd0) ? gain_shift - 3'd1 : gain_shift;
+
+  // Pump at most 512 packets between windows, so a far target cannot overshoot the limit in one step
+  assign packets = (accumulator[17:9] != 9'd0) ? 10'd512 : {1'b0, accumulator[8:0]};
+
+  // Use 16 packets a count when the fine step measured no gain
+  assign packets_per = (total == 18'sd0 || fine_counts == 12'd0) ? 16'd16 : total[15:0];
+  assign counts_per  = (total == 18'sd0 || fine_counts == 12'd0) ? 12'd1 : fine_counts;
+
+  // Saturate the closing count's distance from the target to a signed byte
+  assign asym_byte = (!accumulator[13] && accumulator[12:7] != 6'd0) ? 8'h7f
+                   : (accumulator[13] && accumulator[12:7] != 6'h3f) ? 8'h80 : accumulator[7:0];
+
+  // Compare the distance times the packets with the width times the counts by adding the packets and taking off
+  // the counts in turn, which keeps the balance between minus one count and one packet
+  assign closing_passed = burst_packets == 10'd0 && !positive;
+  assign closing_failed = timer == 16'd0 && positive;
+
+  assign searching      = state >= SAR && state <= FINE_MOVED_ABS;
+  assign bursting_phase = state >= FINE_START && state <= FINE_MOVED_ABS;
+  assign preset         = state >= SAR && state <= NEIGHBOUR_COMPARE;
+  assign idle           = state == IDLE;
+  assign finished       = state == DONE || state == FAILED;
+  assign fail           = state == FAILED;
+
+  // Datapath registers, without reset, because every step loads them before it reads them
+  always_ff @(posedge clk) begin
+    case (window_state)
+      WINDOW_IDLE:  if (window_start && !busy_sync) timer <= window_long ? 16'd1023 : 16'd255;
+      WINDOW_OPEN:  timer <= (timer == 16'd0) ? 16'd255 : timer - 16'd1;
+      WINDOW_CLOSE: begin
+        timer <= timer - 16'd1;
+        if (!busy_seen || !busy_sync || timer == 16'd0) accumulator <= {{4{saturated[13]}}, saturated};
+      end
+      default: ;
+    endcase
+
+    case (state)
+      BEST_ABS:   stored <= sum[13:0];
+      FINE_START: total <= 18'sd0;
+
+      // Keep the first error, then the counts that the fine step moved once it is done
+      FINE_DECIDE: begin
+        if (near_zero) begin
+          if (first) stored <= 14'd0;
+        end else begin
+          if (first) stored <= accumulator[13:0];
+          timer <= {13'd0, shift_now};
+        end
+      end
+      FINE_MOVED_ABS: stored <= {2'b00, sum[11:0]};
+
+      // Double the distance once for each step of the gain shift
+      FINE_SHIFT: begin
+        if (timer[2:0] == 3'd0) begin
+          burst_packets <= packets;
+        end else begin
+          accumulator <= sum;
+          timer       <= timer - 16'd1;
+        end
+      end
+      FINE_ABS, FINE_LIMIT_ABS, FINE_MOVED: accumulator <= sum;
+      FINE_TOTAL: total <= sum;
+      FINE_LIMIT: timer <= {3'd0, burst_packets + 10'd8, 3'b000};
+      FINE_PUMP:  timer <= timer - 16'd1;
+
+      // Count the closing distance down in the burst size register, which no burst needs until the next fine step
+      CLOSE_ABS: begin
+        burst_packets <= {2'b00, sum[7:0]};
+        timer         <= edges;
+      end
+
+      // Keep the pump total as its size, which is all the check needs
+      CLOSE_TOTAL: begin
+        total       <= sum;
+        accumulator <= 18'sd0;
+      end
+      CLOSE_MULTIPLY: begin
+        if (!closing_passed && !closing_failed) begin
+          accumulator <= sum;
+          if (positive) timer <= timer - 16'd1;
+          else burst_packets <= burst_packets - 10'd1;
+        end
+      end
+      default: ;
+    endcase
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      window_state <= WINDOW_IDLE;
-      window_timer <= 11'd0;
-      window       <= 1'b0;
-      busy_seen    <= 1'b0;
-      count_valid  <= 1'b0;
-      count        <= 16'd0;
+      state         <= IDLE;
+      window_state  <= WINDOW_IDLE;
+      window_start  <= 1'b0;
+      window_long   <= 1'b0;
+      window        <= 1'b0;
+      busy_seen     <= 1'b0;
+      count_valid   <= 1'b0;
+      bit_index     <= 2'd2;
+      band          <= 3'd0;
+      best_band     <= 3'd0;
+      gain_shift    <= 3'd4;
+      previous_up   <= 1'b0;
+      first         <= 1'b1;
+      iteration     <= 5'd0;
+      burst_request <= 1'b0;
+      burst_up      <= 1'b0;
+      asymmetry     <= 8'd0;
+      confirmed     <= 1'b0;
+      previous_ok   <= 1'b0;
     end else begin
-      count_valid <= 1'b0;
+      window_start <= 1'b0;
+      count_valid  <= 1'b0;
+
+      // Close the window after 256 or 1024 cycles, and give up on a stopped ring
       case (window_state)
         WINDOW_IDLE: begin
           if (window_start && !busy_sync) begin
             window_state <= WINDOW_OPEN;
-            window_timer <= 11'd0;
             window       <= 1'b1;
             busy_seen    <= 1'b0;
           end
         end
         WINDOW_OPEN: begin
-          window_timer <= window_timer + 11'd1;
           if (busy_sync) busy_seen <= 1'b1;
-          if (window_timer == (window_long ? 11'd1023 : 11'd255)) begin
+          if (timer == 16'd0) begin
             window_state <= WINDOW_CLOSE;
-            window_timer <= 11'd0;
             window       <= 1'b0;
           end
         end
         WINDOW_CLOSE: begin
-          window_timer <= window_timer + 11'd1;
-          if (!busy_seen || !busy_sync || window_timer == 11'd255) begin
+          if (!busy_seen || !busy_sync || timer == 16'd0) begin
             window_state <= WINDOW_IDLE;
             count_valid  <= 1'b1;
-            count        <= (busy_seen && !busy_sync) ? ring_count : 16'd0;
           end
         end
         default: window_state <= WINDOW_IDLE;
       endcase
-    end
-  end
 
-  // Sequence
-  logic [4:0]  state;
-  logic [1:0]  bit_index;
-  logic [2:0]  best_band;
-  logic [17:0] best_distance;
-  logic [17:0] quarter_distance;
-  logic signed [18:0] quarter_error;
-  logic [16:0] count_change;
-  logic signed [17:0] error;
-  logic [17:0] error_magnitude;
-  logic signed [17:0] total;
-  logic signed [17:0] total_next;
-  logic [3:0]  gain_shift;
-  logic        previous_up;
-  logic        first;
-  logic [4:0]  iteration;
-  logic [15:0] first_count;
-  logic [15:0] fine_packets;
-  logic [15:0] fine_counts;
-  logic [4:0]  multiply_step;
-  logic [32:0] product_asym;
-  logic [32:0] product_edges;
-  logic [15:0] asym_magnitude;
-  logic [16:0] sum_asym;
-  logic [16:0] sum_edges;
-  logic        previous_ok;
-  logic [12:0] burst_timer;
-  logic [15:0] packets_wide;
-  logic [12:0] packets_shifted;
-  logic        sign_change;
-  logic [3:0]  shift_now;
-
-  assign quarter_error    = $signed({1'b0, count, 2'b00}) - $signed({3'b000, target});
-  assign quarter_distance = quarter_error[18] ? 18'(-quarter_error) : quarter_error[17:0];
-  assign count_change     = {1'b0, count} - {1'b0, first_count};
-  assign error            = $signed({2'b00, count}) - $signed({2'b00, target});
-  assign error_magnitude  = error[17] ? 18'(-error) : 18'(error);
-  // Halve the fine step's gain each time the error changes sign
-  assign sign_change      = !first && (previous_up == error[17]);
-  assign shift_now        = (sign_change && gain_shift != 4'd0) ? gain_shift - 4'd1 : gain_shift;
-  assign packets_shifted  = {4'd0, error_magnitude[8:0]} << shift_now;
-  // Pump at most 512 packets between windows, so a far target cannot overshoot the limit in one step
-  assign packets_wide     = (error_magnitude >= 18'd512 || packets_shifted > 13'd512) ? 16'd512
-                                                                                     : {3'd0, packets_shifted};
-  assign total_next       = error[17] ? total - $signed({2'b00, packets_wide})
-                                      : total + $signed({2'b00, packets_wide});
-  assign asym_magnitude   = asymmetry[15] ? 16'(-asymmetry) : asymmetry;
-  assign sum_asym         = product_asym[32:16] + (product_asym[0] ? {1'b0, asym_magnitude} : 17'd0);
-  assign sum_edges        = product_edges[32:16] + (product_edges[0] ? {1'b0, edges} : 17'd0);
-  assign searching        = state >= SAR && state <= FINE_RELEASE;
-  assign bursting_phase   = state >= FINE_START && state <= FINE_RELEASE;
-  assign preset           = state >= SAR && state <= NEIGHBOUR_WAIT;
-  assign idle             = state == IDLE;
-  assign finished         = state == DONE || state == FAILED;
-  assign fail             = state == FAILED;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state          <= IDLE;
-      window_start   <= 1'b0;
-      window_long    <= 1'b0;
-      bit_index      <= 2'd2;
-      band           <= 3'd0;
-      best_band      <= 3'd0;
-      best_distance  <= 18'd0;
-      total          <= 18'sd0;
-      gain_shift     <= 4'd4;
-      previous_up    <= 1'b0;
-      first          <= 1'b1;
-      iteration      <= 5'd0;
-      first_count    <= 16'd0;
-      fine_packets   <= 16'd0;
-      fine_counts    <= 16'd0;
-      burst_request  <= 1'b0;
-      burst_packets  <= 16'd0;
-      burst_up       <= 1'b0;
-      asymmetry      <= 16'd0;
-      multiply_step  <= 5'd0;
-      product_asym   <= 33'd0;
-      product_edges  <= 33'd0;
-      confirmed      <= 1'b0;
-      previous_ok    <= 1'b0;
-      burst_timer    <= 13'd0;
-    end else begin
-      window_start <= 1'b0;
       case (state)
         IDLE: begin
           if (request) begin
@@ -240,7 +378,7 @@ module alnyx_band_search (
         end
 
         CHECK_WAIT: begin
-          if (count_valid) state <= (error_magnitude <= 18'd1) ? DONE : FAILED;
+          if (count_valid) state <= near_zero ? DONE : FAILED;
         end
 
         // Binary search, keeping each bit whose band still runs at or above the target
@@ -252,7 +390,7 @@ module alnyx_band_search (
 
         SAR_WAIT: begin
           if (count_valid) begin
-            if ({count, 2'b00} < {2'b00, target}) band[bit_index] <= 1'b0;
+            if (negative) band[bit_index] <= 1'b0;
             if (bit_index == 2'd0) begin
               state <= BEST;
             end else begin
@@ -270,12 +408,13 @@ module alnyx_band_search (
         end
 
         BEST_WAIT: begin
-          if (count_valid) begin
-            best_band     <= band;
-            best_distance <= quarter_distance;
-            band          <= (band == 3'd7) ? 3'd6 : band + 3'd1;
-            state         <= NEIGHBOUR;
-          end
+          if (count_valid) state <= BEST_ABS;
+        end
+
+        BEST_ABS: begin
+          best_band <= band;
+          band      <= (band == 3'd7) ? 3'd6 : band + 3'd1;
+          state     <= NEIGHBOUR;
         end
 
         NEIGHBOUR: begin
@@ -284,21 +423,21 @@ module alnyx_band_search (
         end
 
         NEIGHBOUR_WAIT: begin
-          if (count_valid) begin
-            if (quarter_distance >= best_distance) band <= best_band;
-            state <= FINE_START;
-          end
+          if (count_valid) state <= NEIGHBOUR_COMPARE;
+        end
+
+        // Compare the distance with the stored one by adding or subtracting it, as the count's sign asks
+        NEIGHBOUR_COMPARE: begin
+          if (negative ? (sum[17] || sum == 18'd0) : !sum[17]) band <= best_band;
+          state <= FINE_START;
         end
 
         // Pump between full windows until the count is within one of the target
         FINE_START: begin
-          total       <= 18'sd0;
-          gain_shift  <= 4'd4;
-          first       <= 1'b1;
-          iteration   <= 5'd0;
-          fine_packets <= 16'd0;
-          fine_counts  <= 16'd0;
-          state       <= FINE_COUNT;
+          gain_shift <= 3'd4;
+          first      <= 1'b1;
+          iteration  <= 5'd0;
+          state      <= FINE_COUNT;
         end
 
         FINE_COUNT: begin
@@ -308,40 +447,46 @@ module alnyx_band_search (
         end
 
         FINE_WAIT: begin
-          if (count_valid) begin
-            if (first) first_count <= count;
+          if (count_valid) state <= FINE_DECIDE;
+        end
+
+        // Keep the counts that the fine step moved, in place of the first error, once it is done
+        FINE_DECIDE: begin
+          if (near_zero) begin
+            state <= first ? DONE : FINE_MOVED;
+          end else if (iteration == 5'd31) begin
+            state <= FAILED;
+          end else begin
             first       <= 1'b0;
-            previous_up <= !error[17];
+            previous_up <= !negative;
             iteration   <= iteration + 5'd1;
-            if (!first) begin
-              fine_packets <= total[17] ? 16'(-total) : 16'(total);
-              fine_counts  <= count_change[16] ? 16'(-count_change) : count_change[15:0];
-            end
-            if (error_magnitude <= 18'd1) begin
-              state <= DONE;
-            end else if (iteration == 5'd31) begin
-              state <= FAILED;
-            end else if ((total_next[17] ? 18'(-total_next) : 18'(total_next)) >= {2'b00, limit}) begin
-              state <= FAILED;
-            end else begin
-              gain_shift    <= shift_now;
-              burst_packets <= packets_wide;
-              total         <= total_next;
-              burst_up      <= !error[17];
-              burst_request <= 1'b1;
-              burst_timer   <= 13'd0;
-              state         <= FINE_PUMP;
-            end
+            gain_shift  <= shift_now;
+            burst_up    <= !negative;
+            state       <= FINE_ABS;
+          end
+        end
+
+        FINE_ABS:       state <= FINE_SHIFT;
+        FINE_SHIFT:     if (timer[2:0] == 3'd0) state <= FINE_TOTAL;
+        FINE_TOTAL:     state <= FINE_LIMIT_ABS;
+        FINE_LIMIT_ABS: state <= FINE_LIMIT;
+
+        // Fail when the net pump total would reach the limit, or else burst
+        FINE_LIMIT: begin
+          if (!sum[17]) begin
+            state <= FAILED;
+          end else begin
+            burst_request <= 1'b1;
+            state         <= FINE_PUMP;
           end
         end
 
         // Fail when the ring stops, because a stopped ring gives the pump no window to bring it back
         FINE_PUMP: begin
-          burst_timer <= burst_timer + 13'd1;
           if (burst_acknowledge) begin
             burst_request <= 1'b0;
             state         <= FINE_RELEASE;
-          end else if (burst_timer == {burst_packets[9:0], 3'b000} + 13'd64) begin
+          end else if (timer == 16'd0) begin
             burst_request <= 1'b0;
             state         <= FAILED;
           end
@@ -350,6 +495,9 @@ module alnyx_band_search (
         FINE_RELEASE: begin
           if (!burst_acknowledge) state <= FINE_COUNT;
         end
+
+        FINE_MOVED:     state <= FINE_MOVED_ABS;
+        FINE_MOVED_ABS: state <= DONE;
 
         FAILED: begin
           burst_request <= 1'b0;
@@ -365,30 +513,18 @@ module alnyx_band_search (
 
         CLOSE_WAIT: begin
           if (count_valid) begin
-            asymmetry     <= error[15:0];
-            multiply_step <= 5'd0;
-            // Take 16 packets a count when the fine step measured no gain
-            if (fine_packets == 16'd0 || fine_counts == 16'd0) begin
-              product_asym  <= {17'd0, 16'd16};
-              product_edges <= {17'd0, 16'd1};
-            end else begin
-              product_asym  <= {17'd0, fine_packets};
-              product_edges <= {17'd0, fine_counts};
-            end
-            state <= CLOSE_MULTIPLY;
+            asymmetry <= asym_byte;
+            state     <= CLOSE_ABS;
           end
         end
 
-        // Shift-and-add products of the distance with the packets and of the width with the counts
+        CLOSE_ABS:   state <= CLOSE_TOTAL;
+        CLOSE_TOTAL: state <= CLOSE_MULTIPLY;
+
+        // Without centring there is no lock width to hold the count to
         CLOSE_MULTIPLY: begin
-          multiply_step <= multiply_step + 5'd1;
-          if (multiply_step == 5'd16) begin
-            // Without centring there is no lock width to hold the count to
-            state <= (centring_on && product_asym[31:0] > product_edges[31:0]) ? FAILED : DONE;
-          end else begin
-            product_asym  <= {1'b0, sum_asym, product_asym[15:1]};
-            product_edges <= {1'b0, sum_edges, product_edges[15:1]};
-          end
+          if (closing_passed) state <= DONE;
+          else if (closing_failed) state <= centring_on ? FAILED : DONE;
         end
 
         // Confirm the tracking count in two windows
@@ -404,8 +540,8 @@ module alnyx_band_search (
 
         CONFIRM_WAIT: begin
           if (count_valid) begin
-            previous_ok <= error_magnitude <= 18'd1;
-            confirmed   <= previous_ok && error_magnitude <= 18'd1;
+            previous_ok <= near_zero;
+            confirmed   <= previous_ok && near_zero;
             state       <= CONFIRM_COUNT;
           end
         end

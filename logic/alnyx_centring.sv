@@ -7,12 +7,11 @@ module alnyx_centring (
   input  logic        lost,
   input  logic [15:0] limit,
   input  logic        sample,
-  input  logic        slip_up,
-  input  logic        slip_down,
-  input  logic        jump,
-  input  logic        wander,
-  output logic        slip_clear,
-  output logic        slip_rebase,
+  input  logic        slip,
+  input  logic [1:0]  flagged,
+  output logic        walking,
+  output logic        learn,
+  output logic        tap,
   output logic        force_pump,
   output logic        fdir,
   output logic        hold,
@@ -34,121 +33,107 @@ module alnyx_centring (
   localparam logic [3:0] FAILED    = 4'd9;
 
   logic [3:0]  state;
-  logic [15:0] packets;
-  logic [6:0]  cycle;
+  logic [15:0] counter;
   logic [6:0]  ones;
-  logic        first_up;
+  logic        reading;
+  logic [15:0] counter_next;
   logic        low_decision;
-  logic [7:0]  code_low;
-  logic [7:0]  code_high;
-  logic [5:0]  clean;
-  logic        steady;
-  logic        settled;
-  logic        accept;
+  logic [2:0]  bit_index;
+  logic [7:0]  trial;
+  logic [1:0]  moved;
   logic        reading_done;
   logic        decision;
 
-  // Read the sampler over 64 divided cycles after 8 to settle
-  assign reading_done = cycle == 7'd71;
-
-  // Accept a slip as a lock edge only once the ring has held lock for 32 cycles, so a ring slipping at the
-  // start is walked through. The jumps of the slip itself must not disarm it.
-  assign steady = clean == 6'd32;
-  assign accept = steady || settled;
-
-  // Count the next turn from where the ring has settled in lock, not from where it last slipped
-  assign slip_rebase = clean == 6'd31;
-
-  always_ff @(posedge divclk or negedge rst_n) begin
-    if (!rst_n) begin
-      clean   <= 6'd0;
-      settled <= 1'b0;
-    end else if (!start || lost || slip_clear) begin
-      clean   <= 6'd0;
-      settled <= 1'b0;
-    end else begin
-      if (slip_up || slip_down || jump || wander) clean <= 6'd0;
-      else if (!steady) clean <= clean + 6'd1;
-      if (state == UP && (slip_up || slip_down) && accept) settled <= 1'b0;
-      else if (steady) settled <= 1'b1;
-    end
-  end
-  assign decision     = (ones + {6'd0, sample}) >= 7'd32;
-
+  assign walking = state == SETTLE || state == UP || state == DOWN;
+  assign learn   = state == IDLE || state == SETTLE;
   assign done    = state == FINISHED;
   assign fail    = state == FAILED;
+
+  // Discard the first 64 divided cycles after a code step (over 1 us in lock), then read 64
+  assign reading_done = counter[6:0] == 7'd127;
+  assign decision     = ones[6] || ones[5] || (&ones[4:0] && sample);
+
+  // Keep the count of high decisions above the trim's cycle count, where one adder serves both
+  assign reading      = state == TRIM_LOW || state == TRIM_HIGH || state == TRIM_MID;
+  assign ones         = counter[13:7];
+  assign counter_next = counter + {8'd0, reading && counter[6] && sample, 7'd1};
+  assign trial        = 8'd1 << bit_index;
+
+  // Count without reset, because the idle state clears the counter
+  always_ff @(posedge divclk) begin
+    if (!start || lost || state == IDLE) begin
+      counter <= 16'd0;
+    end else begin
+      case (state)
+        SETTLE:   counter <= (counter[5:0] == 6'd63) ? 16'd0 : counter_next;
+        UP:       counter <= slip ? 16'd0 : counter_next;
+        DOWN:     counter <= slip ? ~(counter_next >> 1) : counter_next;
+        MIDPOINT: counter <= (&counter[15:1]) ? 16'd0 : counter_next;
+        TRIM_LOW, TRIM_HIGH, TRIM_MID: counter <= reading_done ? 16'd0 : counter_next;
+        default: ;
+      endcase
+    end
+  end
 
   always_ff @(posedge divclk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
-      packets      <= 16'd0;
-      cycle        <= 7'd0;
-      ones         <= 7'd0;
-      first_up     <= 1'b0;
       low_decision <= 1'b0;
-      code_low     <= 8'd0;
-      code_high    <= 8'd0;
+      bit_index    <= 3'd7;
+      moved        <= 2'b00;
+      tap          <= 1'b0;
       trim         <= 8'h80;
       edges        <= 16'd0;
       force_pump   <= 1'b0;
       fdir         <= 1'b0;
       hold         <= 1'b1;
-      slip_clear   <= 1'b1;
     end else if (!start || lost) begin
       state      <= IDLE;
-      packets    <= 16'd0;
-      cycle      <= 7'd0;
-      ones       <= 7'd0;
       force_pump <= 1'b0;
       fdir       <= 1'b0;
       hold       <= 1'b1;
-      slip_clear <= 1'b1;
     end else begin
-      slip_clear <= 1'b0;
+      // Mark a tap that leaves its reference alone, before the other confirms a slip
+      if ((state == UP || state == DOWN) && !slip && flagged != 2'b00 && flagged != 2'b11)
+        moved <= moved | flagged;
+
       case (state)
         // Let the ring pull in with the pump held
         IDLE: begin
-          state      <= SETTLE;
-          cycle      <= 7'd0;
-          hold       <= 1'b1;
-          slip_clear <= 1'b1;
+          state <= SETTLE;
+          moved <= 2'b00;
+          hold  <= 1'b1;
         end
 
         SETTLE: begin
-          cycle <= cycle + 7'd1;
-          if (cycle == 7'd63) begin
+          if (counter[5:0] == 6'd63) begin
             state      <= UP;
-            packets    <= 16'd0;
             force_pump <= 1'b1;
             fdir       <= 1'b1;
             hold       <= 1'b0;
-            slip_clear <= 1'b1;
           end
         end
 
         // Walk VCTRL up, a packet a cycle, to the first slip
         UP: begin
-          packets <= packets + 16'd1;
-          if ((slip_up || slip_down) && accept) begin
-            state    <= DOWN;
-            first_up <= slip_up;
-            packets  <= 16'd0;
-            fdir     <= 1'b0;
-          end else if (packets >= limit) begin
+          if (slip) begin
+            state <= DOWN;
+            fdir  <= 1'b0;
+          end else if (counter >= limit) begin
             state <= FAILED;
             hold  <= 1'b1;
           end
         end
 
-        // Walk down to a slip the other way, counting packets
+        // Walk down to the other edge, counting packets, and load the complement of half the count, so that
+        // the return counts up to all ones on the same incrementer
         DOWN: begin
-          packets <= packets + 16'd1;
-          if (((first_up && slip_down) || (!first_up && slip_up)) && accept) begin
-            state   <= MIDPOINT;
-            edges   <= packets + 16'd1;
-            packets <= (packets + 16'd1) >> 1;
-            fdir    <= 1'b1;
-          end else if (packets >= limit) begin
+          if (slip) begin
+            state <= MIDPOINT;
+            edges <= counter_next;
+            fdir  <= 1'b1;
+            tap   <= moved[0] && !moved[1];
+          end else if (counter >= limit) begin
             state <= FAILED;
             hold  <= 1'b1;
           end
@@ -156,71 +141,46 @@ module alnyx_centring (
 
         // Return half way
         MIDPOINT: begin
-          if (packets <= 16'd1) begin
+          if (&counter[15:1]) begin
             state      <= TRIM_LOW;
             hold       <= 1'b1;
             force_pump <= 1'b0;
             fdir       <= 1'b0;
             trim       <= 8'h00;
-            cycle      <= 7'd0;
-            ones       <= 7'd0;
           end
-          packets <= packets - 16'd1;
         end
 
         // Read both ends of the trim range
         TRIM_LOW: begin
-          cycle <= cycle + 7'd1;
-          if (cycle >= 7'd8) ones <= ones + {6'd0, sample};
           if (reading_done) begin
             low_decision <= decision;
             state        <= TRIM_HIGH;
             trim         <= 8'hff;
-            cycle        <= 7'd0;
-            ones         <= 7'd0;
           end
         end
 
         TRIM_HIGH: begin
-          cycle <= cycle + 7'd1;
-          if (cycle >= 7'd8) ones <= ones + {6'd0, sample};
           if (reading_done) begin
-            cycle     <= 7'd0;
-            ones      <= 7'd0;
-            code_low  <= 8'h00;
-            code_high <= 8'hff;
+            bit_index <= 3'd7;
             if (decision == low_decision) begin
               state <= FAILED;
               trim  <= 8'h80;
             end else begin
               state <= TRIM_MID;
-              trim  <= 8'h7f;
+              trim  <= 8'h80;
             end
           end
         end
 
-        // Bisect for the first code whose decision differs from code 0
+        // Find the last code that reads as code 0 does, a bit at a time, and keep the code above it
         TRIM_MID: begin
-          cycle <= cycle + 7'd1;
-          if (cycle >= 7'd8) ones <= ones + {6'd0, sample};
           if (reading_done) begin
-            cycle <= 7'd0;
-            ones  <= 7'd0;
-            if (decision == low_decision) begin
-              code_low <= trim;
-              if (code_high - trim <= 8'd1) begin
-                state <= FINISHED;
-                trim  <= code_high;
-              end else begin
-                trim <= trim + ((code_high - trim) >> 1);
-              end
+            bit_index <= bit_index - 3'd1;
+            if (bit_index == 3'd0) begin
+              state <= FINISHED;
+              trim  <= (decision == low_decision && trim != 8'hff) ? trim + 8'd1 : trim;
             end else begin
-              code_high <= trim;
-              if (trim - code_low <= 8'd1) begin
-                state <= FINISHED;
-              end else begin
-                trim <= code_low + ((trim - code_low) >> 1);
-              end
+              trim <= (decision == low_decision ? trim : trim & ~trial) | (trial >> 1);
             end
           end
         end

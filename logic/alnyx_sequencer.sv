@@ -58,27 +58,31 @@ module alnyx_sequencer (
   logic [3:0] state;
   logic [9:0] loss_timer;
   logic       long_loss;
-  logic [3:0] settle;
   logic       clock_back;
   logic       centred;
 
   assign clock_back = present && !lost;
   assign centring   = state == CENTRE_WAIT || state == CENTRE || state == CENTRE_LOST || state == CENTRE_CHECK;
 
-  // Time each loss of the clock
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // Time each loss of the clock, and the first 15 cycles of centring while the clock is there. The timer has no
+  // reset, because the idle state clears it.
+  always_ff @(posedge clk) begin
+    if (state == IDLE || state == CENTRE_REFINE || state == TRACK_REFINE) begin
       loss_timer <= 10'd0;
-      long_loss  <= 1'b0;
-    end else if (state == IDLE || state == CENTRE_REFINE || state == TRACK_REFINE) begin
-      loss_timer <= 10'd0;
-      long_loss  <= 1'b0;
     end else if (lost) begin
-      if (loss_timer == LONG_LOSS) long_loss <= 1'b1;
-      else loss_timer <= loss_timer + 10'd1;
+      if (state == CENTRE) loss_timer <= 10'd1;
+      else if (loss_timer != LONG_LOSS) loss_timer <= loss_timer + 10'd1;
+    end else if (state == CENTRE) begin
+      if (loss_timer != 10'd15) loss_timer <= loss_timer + 10'd1;
     end else begin
       loss_timer <= 10'd0;
     end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) long_loss <= 1'b0;
+    else if (state == IDLE || state == CENTRE_REFINE || state == TRACK_REFINE) long_loss <= 1'b0;
+    else if (lost && state != CENTRE && loss_timer == LONG_LOSS) long_loss <= 1'b1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -95,12 +99,10 @@ module alnyx_sequencer (
       lock_enable    <= 1'b0;
       centred        <= 1'b0;
       cal_fail       <= 1'b0;
-      settle         <= 4'd0;
     end else begin
       bias_en <= enable;
       if (inj_en) armed <= 1'b1;
       pump_mode <= band_bursting ? MODE_BURST : MODE_HOLD;
-      if (settle != 4'd15) settle <= settle + 4'd1;
 
       // Preset VCTRL from the tenth microsecond of a loss until the fine step reruns
       if (long_loss && (state == CENTRE_LOST || state == HANDOVER || state == TRACK_LOST))
@@ -145,7 +147,6 @@ module alnyx_sequencer (
               state          <= CENTRE;
               inj_en         <= 1'b1;
               centring_start <= 1'b1;
-              settle         <= 4'd0;
             end
           end
 
@@ -154,10 +155,10 @@ module alnyx_sequencer (
             if (lost) begin
               state          <= CENTRE_LOST;
               centring_start <= 1'b0;
-            end else if (settle == 4'd15 && centring_fail) begin
+            end else if (loss_timer == 10'd15 && centring_fail) begin
               state          <= FAILED;
               centring_start <= 1'b0;
-            end else if (settle == 4'd15 && centring_done) begin
+            end else if (loss_timer == 10'd15 && centring_done) begin
               state <= CENTRE_CHECK;
             end
           end
@@ -261,8 +262,10 @@ module alnyx_sequencer (
             end
           end
 
+          // Rerun the fine step and the centring after a long loss
           TRACK_REFINE: begin
-            inj_en <= 1'b0;
+            inj_en  <= 1'b0;
+            centred <= 1'b0;
             if (band_idle && !band_request) begin
               band_request <= 1'b1;
               band_command <= COMMAND_FINE;
