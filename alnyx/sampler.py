@@ -81,6 +81,8 @@ class Decision:
     sample: float
     early_deg: float
     late_deg: float
+    hold_first_deg: float
+    hold_last_deg: float
     kept: bool
 
 
@@ -90,15 +92,15 @@ def detector_nets(top_text, cell="ipd"):
         fields = line.split()
         nets = [field for field in fields[1:] if "=" not in field]
         if fields[0][0].upper() == "X" and nets and nets[-1].lower() == cell:
-            if len(nets) < 9:
+            if len(nets) < 11:
                 raise MeasureError(f"{fields[0]} has {len(nets) - 1} pins, too few for an {cell}")
-            return fields[0].lower(), nets[7].lower()
+            return fields[0].lower(), nets[9].lower()
     raise MeasureError(f"no {cell} instance in the top level")
 
 
 def detector_save(instance, enable):
     """Vectors that the decision timing reads beside the input and stage 1."""
-    inner = [f"v({instance}.{net})" for net in ("ckp", "ckn", "bp", "bn", "mp", "mn")]
+    inner = [f"v({instance}.{net})" for net in ("ckp", "ckn", "bp", "bn", "mp", "mn", "hckp", "hckn")]
     return ["v(vbn)", SAMPLE, f"v({enable})"] + inner
 
 
@@ -116,11 +118,15 @@ def decision(table, span, hold, fin, instance, enable, threshold):
     crossing after stage 1's rising crossing. blend_ps is the time from it to
     the blend stage's rising crossing nearest it, stage_ps the time from stage
     1's crossing to that blend crossing (which the trim moves and the ring's
-    phase does not), and master_v the master's
-    differential output at the decision, whose sign it keeps. early_deg and
-    late_deg place the enable's rising edge after the decision and before the
-    next one, in input degrees. sample is the share of kept decisions that
-    SAMPLE reads high half an input period after the enable.
+    phase does not), and master_v the master's differential output at the
+    decision, whose sign it keeps. The hold latch closes on its clock's
+    rising crossing and opens again on the falling one. hold_first_deg and
+    hold_last_deg give the earliest and latest close after the kept
+    decision, and early_deg and late_deg place the enable's rising edge after
+    the close and before the opening, all in input degrees. The kept decision
+    reaches SAMPLE when every close falls before the next decision and every
+    enable inside the hold. sample is the share of kept decisions that SAMPLE
+    reads high half an input period after the enable.
     """
     t = table["time"]
     begin, end = span
@@ -128,31 +134,49 @@ def decision(table, span, hold, fin, instance, enable, threshold):
     clock = table[f"v({instance}.ckp)"] - table[f"v({instance}.ckn)"]
     blend = table[f"v({instance}.bp)"] - table[f"v({instance}.bn)"]
     master = table[f"v({instance}.mp)"] - table[f"v({instance}.mn)"]
+    hold_clock = table[f"v({instance}.hckp)"] - table[f"v({instance}.hckn)"]
     stage = table[RING[0]] - table[RING[1]]
     falls = crossings(t, clock, 0.0, "fall", 0.02)
     rises = crossings(t, blend, 0.0, "rise", 0.02)
+    closes = crossings(t, hold_clock, 0.0, "rise", 0.02)
+    opens = crossings(t, hold_clock, 0.0, "fall", 0.02)
     enables = crossings(t, table[f"v({enable})"], threshold, "rise", 0.1 * threshold)
     firsts = crossings(t, stage, 0.0, "rise", 0.05)
     firsts = firsts[(firsts >= start) & (firsts <= end - 1.5 / fin * 4)]
     if firsts.size < 1:
         raise MeasureError(f"no stage 1 crossing to read the detector at {end * 1e9:.1f} ns")
     period = 1.0 / fin
-    blends, stages, masters, early, late, samples = [], [], [], [], [], []
+    hold_state = plateau_lock(input_edges(table), ring_edges(table), span, hold)
+    blends, stages, masters, holds, early, late, samples = [], [], [], [], [], [], []
     for first in firsts:
         when = first_after(falls, first)
         nearest = rises[np.argmin(np.abs(rises - when))] if rises.size else np.nan
         blends.append((nearest - when) * 1e12)
         stages.append((nearest - first) * 1e12)
         masters.append(float(np.interp(when, t, master)))
-        strobe = first_after(enables, when - period)
-        early.append((strobe - when) / period * 360.0)
-        late.append((when + period - strobe) / period * 360.0)
+
+        # Skip a close beyond the table on a plateau that slips, where the hold clock drifts against the decisions
+        try:
+            close = first_after(closes, when)
+            opening = first_after(opens, close)
+            strobe = first_after(enables, close - 0.5 * (4 * period - (opening - close)))
+        except MeasureError:
+            if hold_state.locked:
+                raise
+            holds.append(np.nan)
+            early.append(np.nan)
+            late.append(np.nan)
+            continue
+        holds.append((close - when) / period * 360.0)
+
+        # The enable search starts midway through the gap before the close, so an early enable reads negative
+        early.append((strobe - close) / period * 360.0)
+        late.append((opening - strobe) / period * 360.0)
         samples.append(float(np.interp(strobe + 0.5 * period, t, table[SAMPLE])) > threshold)
-    hold_state = plateau_lock(input_edges(table), ring_edges(table), span, hold)
-    kept = all(0 < e < 360 for e in early)
+    kept = all(0 < h < 360 for h in holds) and all(e > 0 for e in early) and all(d > 0 for d in late)
     return Decision(hold_state.locked, hold_state.phase_deg, float(np.median(blends)), float(np.median(stages)),
-                    float(np.median(masters)),
-                    float(np.mean(samples)), float(min(early)), float(min(late)), kept)
+                    float(np.median(masters)), float(np.mean(samples)) if samples else np.nan,
+                    float(np.min(early)), float(np.min(late)), float(np.min(holds)), float(np.max(holds)), kept)
 
 
 def aperture(codes, reads):
@@ -284,23 +308,27 @@ def settling_deck(header, netlist, vdd, fin, vbn, steps, stop, output):
 Vdd VDD 0 {vdd:g}
 Vbn VBN 0 {vbn:.4f}
 
-* stages 1 and 2 and the receiver as sines through their own output resistance
+* stages 1 to 3 and the receiver as sines through their own output resistance
 Vs1p s1p_src 0 sin({vdd - 0.45:.3f} 0.45 {ring:.6e} 0 0 0)
 Vs1n s1n_src 0 sin({vdd - 0.45:.3f} 0.45 {ring:.6e} 0 0 180)
 Vs2p s2p_src 0 sin({vdd - 0.45:.3f} 0.45 {ring:.6e} 0 0 -45)
 Vs2n s2n_src 0 sin({vdd - 0.45:.3f} 0.45 {ring:.6e} 0 0 135)
+Vs3p s3p_src 0 sin({vdd - 0.45:.3f} 0.45 {ring:.6e} 0 0 -90)
+Vs3n s3n_src 0 sin({vdd - 0.45:.3f} 0.45 {ring:.6e} 0 0 90)
 Vrxp rxp_src 0 sin({vdd - 0.35:.3f} 0.2 {fin:.6e} 0 0 0)
 Vrxn rxn_src 0 sin({vdd - 0.35:.3f} 0.2 {fin:.6e} 0 0 180)
 R1p s1p_src S1P 5k
 R1n s1n_src S1N 5k
 R2p s2p_src S2P 5k
 R2n s2n_src S2N 5k
+R3p s3p_src S3P 5k
+R3n s3n_src S3N 5k
 Rxp rxp_src RXP 8k
 Rxn rxn_src RXN 8k
 Ven EN 0 pulse(0 {vdd:g} 0 50p 50p {0.5 / ring - 50e-12:.4e} {1 / ring:.4e})
 {chr(10).join(lines)}
 
-XDUT S1P S1N S2P S2N RXP RXN VBN EN VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 Q QB VDD 0 ipd
+XDUT S1P S1N S2P S2N S3P S3N RXP RXN VBN EN VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 Q QB VDD 0 ipd
 Cq Q 0 5f
 Cqb QB 0 5f
 

@@ -102,8 +102,9 @@ def show(reads, unit="%"):
     for where, r in reads:
         if r.locked:
             say(f"  {where:+.3f}{unit}: phase {r.phase_deg:+.1f} deg, blend {r.blend_ps:+.1f} ps, master {r.master_v:+.3f} V, "
-                f"SAMPLE {r.sample:.2f}, enable {r.early_deg:.0f} deg after the decision and {r.late_deg:.0f} before "
-                f"the next" + ("" if r.kept else ", not the kept decision"))
+                f"SAMPLE {r.sample:.2f}, hold {r.hold_first_deg:.0f} to {r.hold_last_deg:.0f} deg after the decision, "
+                f"enable {r.early_deg:.0f} deg after the hold closes and {r.late_deg:.0f} before it opens"
+                + ("" if r.kept else ", not the kept decision"))
         else:
             say(f"  {where:+.3f}{unit}: slips")
 
@@ -367,13 +368,17 @@ def main():
             f"at the centre; {misses} plateaus where SAMPLE disagrees with the timing")
         early = min(r.early_deg for _, r in locked)
         late = min(r.late_deg for _, r in locked)
+        hold_first = min(r.hold_first_deg for _, r in locked)
+        hold_last = max(r.hold_last_deg for _, r in locked)
         kept = all(r.kept for _, r in locked)
-        say(f"enable {early:.0f} to {360 - late:.0f} input degrees after the kept decision across the lock range"
-            + ("" if kept else ", and on some plateaus it reads another decision"))
+        say(f"the hold latch closes {hold_first:.0f} to {hold_last:.0f} input degrees after the kept decision, and the "
+            f"enable rises {early:.0f} degrees or more after it closes and {late:.0f} or more before it opens, across "
+            f"the lock range" + ("" if kept else ", and on some plateaus it reads another decision"))
         figures.update({"offset_deg": abs(offset), "signed_offset_deg": offset, "gain_ps_per_pct": abs(gain),
                         "centre_pct": fit.centre, "half_width_pct": fit.half, "adler_rms_pct": fit.residual,
                         "aperture_ps": lag, "sample_misses": misses, "enable_early_deg": early,
-                        "enable_late_deg": late, "band": setup.band, "vctrl_v": vctrl})
+                        "enable_late_deg": late, "hold_first_deg": hold_first,
+                        "hold_last_deg": hold_last, "band": setup.band, "vctrl_v": vctrl})
 
         # Trim step and range, and the centred offset from the centring code's residual
         pairs = [(a, b) for a in timing for b in timing if b == a + 1]

@@ -7,23 +7,28 @@
 .param fring=400e6 fin={1.6e9*1.001} slip={1.6e9*0.001}
 
 * one cell with its own stage and receiver drives, loaded by the pump and logic pins
-* The enable rises 84 ring degrees after stage 1, so the slave window it reads spans the blend crossings of codes 0 to 255.
+* The hold latch closes about 75 ring degrees after stage 1 and holds for 180, so the decisions it keeps span the
+* blend crossings of codes 0 to 255. The enable rises at 158 ring degrees, near the middle of that hold.
 .subckt detector q qb t0 t1 t2 t3 t4 t5 t6 t7 supply vbn
 VS1P s1p_src 0 sin({vdd-0.45} 0.45 {fring} 0 0 0)
 VS1N s1n_src 0 sin({vdd-0.45} 0.45 {fring} 0 0 180)
 VS2P s2p_src 0 sin({vdd-0.45} 0.45 {fring} 0 0 -45)
 VS2N s2n_src 0 sin({vdd-0.45} 0.45 {fring} 0 0 135)
+VS3P s3p_src 0 sin({vdd-0.45} 0.45 {fring} 0 0 -90)
+VS3N s3n_src 0 sin({vdd-0.45} 0.45 {fring} 0 0 90)
 VRXP rxp_src 0 sin({vdd-0.35} 0.2 {fin} 0 0 0)
 VRXN rxn_src 0 sin({vdd-0.35} 0.2 {fin} 0 0 180)
-VEN en_src 0 pulse(0 {vdd} 0.58n 50p 50p 1.2n 2.5n)
+VEN en_src 0 pulse(0 {vdd} 1.1n 50p 50p 1.2n 2.5n)
 R1P s1p_src s1p 5k
 R1N s1n_src s1n 5k
 R2P s2p_src s2p 5k
 R2N s2n_src s2n 5k
+R3P s3p_src s3p 5k
+R3N s3n_src s3n 5k
 RXP rxp_src rxp 8k
 RXN rxn_src rxn 8k
 REN en_src en 1k
-XDUT s1p s1n s2p s2n rxp rxn vbn en supply t0 t1 t2 t3 t4 t5 t6 t7 q qb supply 0 ipd
+XDUT s1p s1n s2p s2n s3p s3n rxp rxn vbn en supply t0 t1 t2 t3 t4 t5 t6 t7 q qb supply 0 ipd
 CQ q 0 6f
 CQB qb 0 6f
 .ends detector

@@ -22,8 +22,8 @@ Xph7 s4n s4p PH7 tap7 VDD VSS clkbuf
 * replica of the clock path on the receiver output
 Xrep rxp rxn repout reptap VDD VSS repbuf
 
-* injection phase detector on the stage 1 and stage 2 blend, clocked by the receiver and enabled from PH1
-Xtrack s1p s1n s2p s2n rxp rxn vbn tap1 VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 SAMPLE sampleb VDD VSS ipd
+* injection phase detector on the stage 1 and stage 2 blend, clocked by the receiver, held on stages 2 and 3 and enabled from PH2
+Xtrack s1p s1n s2p s2n s3p s3n rxp rxn vbn tap2 VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 SAMPLE sampleb VDD VSS ipd
 
 * dummy blend pairs on stages 3 and 4, equal to the detector's
 XD3P VDD s3p d3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a blend pair device
@@ -33,11 +33,19 @@ XD4P VDD s4p d4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XD4N VDD s4n d4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a blend pair device
 XD4T d4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XD3T
 
+* dummy hold clock pairs on stages 1 and 4, equal to the detector's pairs on stages 2 and 3
+XH1P VDD s1p h1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a hold clock pair device
+XH1N VDD s1n h1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a hold clock pair device
+XH1T h1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the detector's hold clock tail
+XH4P VDD s4p h4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a hold clock pair device
+XH4N VDD s4n h4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of a hold clock pair device
+XH4T h4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XH1T
+
 * dummy enable gates on the other taps, equal to the detector's comparator clock
 XE0N VSS tap0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
 XE0P VDD tap0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
-XE2N VSS tap2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
-XE2P VDD tap2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
+XE1N VSS tap1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
+XE1P VDD tap1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
 XE3N VSS tap3 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
 XE3P VDD tap3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ the four reset devices
 XE4N VSS tap4 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the comparator tail
@@ -75,8 +83,8 @@ Cw_vcm vcm VSS 15f $ 100 um receiver to dummy injectors
 Cw_vctrl vctrl VSS 15f $ 100 um pump to ring
 Cw_nbias nbias VSS 30f $ 200 um bias to ring and pump
 Cw_tap0 tap0 VSS 9f $ 60 um buffer to its dummy enable gate
-Cw_tap1 tap1 VSS 9f $ 60 um buffer to the detector's enable
-Cw_tap2 tap2 VSS 9f $ 60 um buffer to divider
+Cw_tap1 tap1 VSS 9f $ 60 um buffer to its dummy enable gate
+Cw_tap2 tap2 VSS 9f $ 60 um buffer to divider and the detector's enable
 Cw_tap3 tap3 VSS 9f $ 60 um buffer to interpolator
 Cw_tap4 tap4 VSS 9f $ 60 um buffer to presence sampler
 Cw_tap5 tap5 VSS 9f $ 60 um buffer to presence sampler

@@ -1,6 +1,6 @@
 * Alnyx injection phase detector
 
-.subckt ipd S1P S1N S2P S2N RXP RXN VBN EN DIV4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 Q QB VDD VSS
+.subckt ipd S1P S1N S2P S2N S3P S3N RXP RXN VBN EN DIV4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 Q QB VDD VSS
 
 * Blend loads
 XRBP VDD bp VSS sky130_fd_pr__res_high_po_0p69 l=19 $ 10 kohm, 0.33 V of blend swing at the 33 uA of the two pairs
@@ -124,11 +124,43 @@ Cwsp sp VSS 1.5f $ 10 um route
 Cwsn sn VSS 1.5f $ 10 um route
 Cwks ks VSS 0.75f $ 5 um route
 
-* Strongarm comparator on the slave, deciding while EN is high
+* Hold clock stage, an equal blend of ring stages 2 and 3 built as the receiver's clock stage
+* The blend crosses 90 input degrees after stage 2, which closes the hold latch near the middle of the slave's hold.
+XRHM VDD hckc VSS sky130_fd_pr__res_high_po_0p69 l=23 $ 12 kohm, the clock stage's common-mode drop for the hold latch's clock pair
+XRHP hckc hckp VSS sky130_fd_pr__res_high_po_0p69 l=38 $ 20 kohm, equal to XRCP, so the hold clock switches the latch fully
+XRHN hckc hckn VSS sky130_fd_pr__res_high_po_0p69 l=38 $ equal to XRHP
+XH2P hckn S2P h2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XA1P, so stages 2 and 3 carry the same gate load
+XH2N hckp S2N h2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XH2P
+XH3P hckn S3P h3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XH2P
+XH3N hckp S3N h3 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XH2P
+XH2T h2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a ring tail, 15 uA at tt, so the two pairs carry the latches' 30 uA
+XH3T h3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XH2T, for an equal blend
+Cwhckp hckp VSS 1.5f $ 10 um route
+Cwhckn hckn VSS 1.5f $ 10 um route
+Cwh2 h2 VSS 0.75f $ 5 um route
+Cwh3 h3 VSS 0.75f $ 5 um route
+
+* Hold latch, tracking the slave while HCKN is high and holding for two input periods from the hold clock's rising crossing
+* Its clock comes from the ring through CML alone, so the hold does not move with the phase buffers' delay, and
+* the enable tap only has to rise somewhere inside those two periods.
+XRHLP VDD hp VSS sky130_fd_pr__res_high_po_0p69 l=19 $ equal to XRMP
+XRHLN VDD hn VSS sky130_fd_pr__res_high_po_0p69 l=19 $ equal to XRMP
+XHDP hn sp dh VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XSDP
+XHDN hp sn dh VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XSDP
+XHXP hp hn xh VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMXP, holding for two input periods needs only loop gain over 1
+XHXN hn hp xh VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMXP
+XHCT dh hckn kh VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMCT
+XHCL xh hckp kh VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XMCT, and with XHCT it loads both hold clock outputs alike
+XHT kh VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XMT
+Cwhp hp VSS 1.5f $ 10 um route
+Cwhn hn VSS 1.5f $ 10 um route
+Cwkh kh VSS 0.75f $ 5 um route
+
+* Strongarm comparator on the hold latch, deciding while EN is high
 * Q is high when the blend lies below zero at the decision, which asks the pump to lower VCTRL.
 XC7 tail EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide so the tail follows the tap edge
-XC1 x sp tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resolves 0.3 V of slave swing within a few tens of ps
-XC2 y sn tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XC1
+XC1 x hp tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resolves 0.3 V of latch swing within a few tens of ps
+XC2 y hn tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XC1
 XC3 resetb setb x VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ latch gain over the SR input load
 XC4 setb resetb y VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ equal to XC3
 XC5 resetb setb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ matched to XC3 for a mid-rail trip point

@@ -76,7 +76,7 @@ def test_slope_at_uses_the_pair_around_the_point():
 
 
 def read(blend, master, sample):
-    return Decision(True, 0.0, blend, blend + 100.0, master, sample, 180.0, 180.0, True)
+    return Decision(True, 0.0, blend, blend + 100.0, master, sample, 360.0, 360.0, 270.0, 270.0, True)
 
 
 def test_aperture_between_adjacent_codes():
@@ -140,15 +140,15 @@ def test_settling_time_of_a_known_exponential():
 
 def test_detector_nets_from_the_top():
     print("the detector's instance and enable net are read from the top level")
-    top = (".subckt alnyx A\nXtrack s1p s1n s2p s2n rxp rxn vbn tap1 VDD T0 T1 T2 T3 T4 T5 T6 T7 SAMPLE sb VDD VSS ipd\n"
-           ".ends\n")
-    assert detector_nets(top) == ("xtrack", "tap1")
+    top = (".subckt alnyx A\nXtrack s1p s1n s2p s2n s3p s3n rxp rxn vbn tap2 VDD T0 T1 T2 T3 T4 T5 T6 T7 SAMPLE sb VDD VSS "
+           "ipd\n.ends\n")
+    assert detector_nets(top) == ("xtrack", "tap2")
     with pytest.raises(MeasureError):
         detector_nets(".subckt alnyx A\nXp a b bbpd\n.ends\n")
 
 
-def synthetic_plateau(fin, blend_after_ps, enable_after_deg, sample_high):
-    """Waveforms of a locked plateau: stage 1, the clock stage, the blend, the master, the enable and SAMPLE."""
+def synthetic_plateau(fin, blend_after_ps, enable_after_deg, sample_high, close_after_deg=220.0):
+    """Waveforms of a locked plateau: stage 1, the clock stage, the blend, the master, the hold clock, the enable and SAMPLE."""
     period = 1.0 / fin
     ring = 4 * period
     t = np.arange(0, 40 * ring, period / 200)
@@ -158,29 +158,66 @@ def synthetic_plateau(fin, blend_after_ps, enable_after_deg, sample_high):
     decision = period / 4
     blend = np.sin(2 * np.pi * (t - decision - blend_after_ps * 1e-12) / ring)
     master = blend
-    strobe = decision + enable_after_deg / 360 * period
+    close = decision + close_after_deg / 360 * period
+    hold = np.sin(2 * np.pi * (t - close) / ring)
+    strobe = close + enable_after_deg / 360 * period
     enable = np.where(((t - strobe) % ring) < ring / 2, 1.8, 0.0)
     sample = np.full_like(t, 1.8 if sample_high else 0.0)
     table = {"time": t, "v(s1p)": stage / 2, "v(s1n)": -stage / 2, "v(x.ckp)": clock / 2, "v(x.ckn)": -clock / 2,
              "v(x.bp)": blend / 2, "v(x.bn)": -blend / 2, "v(x.mp)": master / 2, "v(x.mn)": -master / 2,
-             "v(en)": enable, "v(sample)": sample,
+             "v(x.hckp)": hold / 2, "v(x.hckn)": -hold / 2, "v(en)": enable, "v(sample)": sample,
              "v(ckp)": np.cos(2 * np.pi * (t + 0.0) / period) / 2, "v(ckn)": -np.cos(2 * np.pi * t / period) / 2}
     return table, (0.0, t[-1])
 
 
 def test_decision_timing_on_known_waveforms():
-    print("the blend timing, enable placement and SAMPLE share come out of synthetic waveforms")
+    print("the blend timing, hold close, enable placement and SAMPLE share come out of synthetic waveforms")
     fin = 1.6e9
-    for after, enable in ((25.0, 200.0), (-40.0, 120.0)):
-        table, span = synthetic_plateau(fin, after, enable, after > 0)
+    for after, enable, close in ((25.0, 200.0, 170.0), (-40.0, 500.0, 290.0)):
+        table, span = synthetic_plateau(fin, after, enable, after > 0, close)
         result = decision(table, span, 20 * 4 / fin, fin, "x", "en", 0.9)
         assert result.blend_ps == pytest.approx(after, abs=1.0)
         assert result.stage_ps == pytest.approx(1e12 / fin / 4 + after, abs=1.0)
+        assert result.hold_first_deg == pytest.approx(close, abs=2.0)
+        assert result.hold_last_deg == pytest.approx(close, abs=2.0)
         assert result.early_deg == pytest.approx(enable, abs=2.0)
-        assert result.late_deg == pytest.approx(360 - enable, abs=2.0)
+        assert result.late_deg == pytest.approx(720 - enable, abs=2.0)
         assert result.kept
         assert result.sample == (1.0 if after > 0 else 0.0)
         assert np.sign(result.master_v) == -np.sign(after)
+
+
+def test_decision_timing_flags_an_enable_outside_the_hold():
+    print("an enable before the close or after the opening, or a close after the next decision, is not the kept one")
+    fin = 1.6e9
+    for enable, close, early, late in ((-100.0, 220.0, -100.0, 820.0), (800.0, 220.0, 800.0, -80.0)):
+        table, span = synthetic_plateau(fin, 10.0, enable, True, close)
+        result = decision(table, span, 20 * 4 / fin, fin, "x", "en", 0.9)
+        assert result.early_deg == pytest.approx(early, abs=2.0)
+        assert result.late_deg == pytest.approx(late, abs=2.0)
+        assert not result.kept
+    table, span = synthetic_plateau(fin, 10.0, 300.0, True, 400.0)
+    result = decision(table, span, 20 * 4 / fin, fin, "x", "en", 0.9)
+    assert result.hold_first_deg == pytest.approx(400.0, abs=2.0)
+    assert result.early_deg == pytest.approx(300.0, abs=2.0)
+    assert not result.kept
+
+
+def test_decision_timing_without_a_close_at_the_end():
+    print("a hold clock that stops before the last close fails on a locked plateau and reads NaN on one that slips")
+    fin = 1.6e9
+    table, span = synthetic_plateau(fin, 10.0, 300.0, True, 220.0)
+    t = table["time"]
+    stop = t[-1] - 11 / fin
+    for name in ("v(x.hckp)", "v(x.hckn)"):
+        table[name] = np.where(t < stop, table[name], 0.0)
+    with pytest.raises(MeasureError):
+        decision(table, span, 20 * 4 / fin, fin, "x", "en", 0.9)
+    table["v(ckp)"] = np.cos(2 * np.pi * t * fin * 1.1) / 2
+    table["v(ckn)"] = -table["v(ckp)"]
+    result = decision(table, span, 20 * 4 / fin, fin, "x", "en", 0.9)
+    assert not result.locked and not result.kept
+    assert np.isnan(result.early_deg) and np.isnan(result.hold_first_deg)
 
 
 def test_decision_timing_refuses_a_missing_vector():

@@ -11,18 +11,21 @@ The tracking detector (cell `ipd`, instance Xtrack) decides once a ring cycle wh
 | Clock stage | the blend stage on RXP and RXN with 20 kohm loads and a 12 kohm common resistor | clocks the master one blend-stage delay plus one master time constant after the receiver |
 | Master | CML latch (low-threshold data and cross pairs, 10 kohm loads, tail at VBN) | decides on the clock stage's falling crossing |
 | Slave | CML latch clocked by RXP and RXN directly | holds each decision for one input period |
-| Strongarm and SR latch | the back end of the old sampling flop, clocked by the enable tap | keeps one decision a ring cycle as a static CMOS level |
+| Hold clock stage | two equal low-threshold pairs on stage 2 and stage 3, 15 uA each from VBN, with the clock stage's loads | crosses 90 input degrees after stage 2, with the clock stage's common-mode drop |
+| Hold latch | CML latch equal to the slave, clocked by the hold clock stage | keeps the decision that the slave holds at the hold clock's rising crossing for two input periods |
+| Strongarm and SR latch | the back end of the old sampling flop, clocked by the enable tap | reads the hold latch and keeps one decision a ring cycle as a static CMOS level |
 
-No CMOS gate lies between the ring or the receiver and the master's decision. Every resistor in the data and clock paths is the same high-resistance poly, so the two paths' RC delays move together with corner and temperature. The tails of the latches and the trim units follow VBN, so the detector's current follows the ring's.
+No CMOS gate lies between the ring or the receiver and the master's decision, or between the ring and the hold latch's clock. Every resistor in the data and clock paths is the same high-resistance poly, so the two paths' RC delays move together with corner and temperature. The tails of the latches and the trim units follow VBN, so the detector's current follows the ring's.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | S1P, S1N, S2P, S2N | in | stage 1 and stage 2 outputs of the ring |
+| S3P, S3N | in | stage 3 outputs of the ring, for the hold clock |
 | RXP, RXN | in | receiver output, the nets that drive the injector |
 | VBN | in | the ring's tail bias |
-| EN | in | enable, the tap of one phase buffer (tap1 in the top level) |
+| EN | in | enable, the tap of one phase buffer (tap2 in the top level) |
 | DIV4 | in | high for divide-by-four; low cuts off the stage-2 pair, whose units then join stage 1 |
 | TRIM0..TRIM7 | in | trim code, static CMOS levels from the logic |
 | Q, QB | out | SAMPLE and its complement, to the pump's DN and UP |
@@ -31,11 +34,11 @@ Q is high when the blend is still below zero at the decision, which asks the pum
 
 ## Loads on the ring
 
-Stages 3 and 4 carry dummy pairs equal to the blend pairs, with a tail at VBN that carries one pair's share at mid code, so every ring node sees the same gate load. Every tap other than tap1 carries a dummy of the strongarm's clock gates (an NMOS of W=3 and a PMOS of W=1.68).
+Stages 3 and 4 carry dummy pairs equal to the blend pairs, with a tail at VBN that carries one pair's share at mid code, and stages 1 and 4 carry dummy pairs equal to the hold clock pairs, so every ring node sees two pair gates. Every tap other than tap2 carries a dummy of the strongarm's clock gates (an NMOS of W=3 and a PMOS of W=1.68).
 
 ## Enable timing
 
-The slave's output holds the decision made at a clock-stage falling crossing from just after that crossing until just after the next one. The strongarm reads it on the enable's rising edge, which must therefore fall inside that input period with margin on both sides for every injection phase inside the lock range. The sampler bench prints, for every held plateau, how many input degrees the enable lies after the kept decision and before the next one.
+The slave's output holds the decision made at a clock-stage falling crossing from just after that crossing until just after the next one. The hold latch closes on the hold clock's rising crossing, which must fall inside that input period, and then holds the kept decision for two input periods whatever the phase buffers do. The strongarm reads it on the enable's rising edge, which must fall inside the hold with margin before the hold latch opens again, for every injection phase inside the lock range. The sampler bench prints, for every held plateau, how many input degrees the hold latch closes after the kept decision, and how far the enable lies after the close and before the opening.
 
 ## Loop model
 

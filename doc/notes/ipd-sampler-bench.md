@@ -6,7 +6,7 @@ The sampler bench (`benches/sampler.py`, row set `sampler` in signoff/alnyx.toml
 
 1. A band search and a free-running staircase give the band and the VCTRL at which the ring runs at a quarter of the input.
 2. Two surveys walk out from there in held plateaus (at 1.6 GHz 1.2, 2.6, 4.0, 5.4 and 6.8% below and 1.2, 2.6 and 4.0% above, scaled by 1.6 GHz over the input), at mid code, until a plateau slips. Adler's curve, detune = centre + half width x sin(phase - phase0), is fitted to the injection phase of the locked plateaus, and its centre is the lock centre. The surveys' edge brackets are printed beside it.
-3. On every locked plateau the bench reads, at each ring cycle's kept decision (the clock stage's first falling crossing after stage 1's rising crossing), the time from that decision to the blend stage's rising crossing, the time from stage 1's crossing to the blend stage's, the master's output, the enable's placement and SAMPLE.
+3. On every locked plateau the bench reads, at each ring cycle's kept decision (the clock stage's first falling crossing after stage 1's rising crossing), the time from that decision to the blend stage's rising crossing, the time from stage 1's crossing to the blend stage's, the master's output, the hold latch's close after the decision, the enable's placement inside the hold and SAMPLE.
 4. A sweep of nine codes at the centre, and up to three rounds of codes inside the bracket that SAMPLE gives, find two adjacent codes whose SAMPLE differs. The mean of their blend timings is the aperture, and the nearer of the two is the centring code.
 5. The flip at mid code is where the survey's blend timing less the aperture crosses zero, and its offset from the centre is read on the Adler curve. The gain is the blend timing's slope at the centre, and the centred offset is the centring code's residual divided by the gain, read on the same curve.
 6. The trim step is the largest change of the stage-1-to-blend time between adjacent codes read, and the range is that time from code 0 to code 255. Both are in input degrees.
@@ -15,24 +15,26 @@ The sampler bench (`benches/sampler.py`, row set `sampler` in signoff/alnyx.toml
 
 ## Results
 
-All figures are from the schematic on the reduced deck, with the detector cell of commit 51e3b42.
+All figures in this section are from the schematic on the reduced deck, with the detector cell of commit 51e3b42 and the phase buffers of that commit, before the hold latch. The runs with the hold latch are in the note on the detector's enable window. The ff columns come from the bench of commit 3d26958 with its drift runs still placed by the VCTRL slope.
 
-| Figure | tt 1.6 GHz | tt 1.2 GHz | ss 1.6 GHz | ss 1.2 GHz |
-|---|---|---|---|---|
-| Adler centre, half width (%) | -0.34, 5.15 | -0.19, 6.68 | +0.04, 5.86 | -0.46, 7.38 |
-| surveys' edge brackets (%) | -6.8 to -5.4, +2.6 to +4.0 | -7.2 to -5.3, +3.5 to +5.3 | -6.8 to -5.4, +2.6 to +4.0 | -7.2 to -5.3, +3.5 to +5.3 |
-| gain (ps per %) | 20.7 | 22.2 | none | 21.1 |
-| aperture (ps) | -22.1 | -22.0 | none | -21.4 |
-| offset at code 128 (deg, limit 10) | -35.9 | -13.2 | none | -23.5 |
-| centring code, centred offset (deg, limit 10) | 43, +0.23 | 96, -1.46 | none | 73, +0.23 |
-| trim step, largest read (deg, limit 5) | 1.58 | 3.27 | none | 1.38 |
-| trim range (deg) | 165 | 166 | none | 164 |
-| trim settling (ns, limit 200) | 7.5 | 6.7 | none | 33.3 |
-| centred drift (deg, limit 30) | none | 16.1 | none | none |
-| enable after the kept decision (deg) | 201 to 332 | 134 to 227 | 313 to 431 | 223 to 315 |
-| CPU (s) | stopped in the drift runs | 911 | stopped after the trim sweep | 682 |
+| Figure | tt 1.6 GHz | tt 1.2 GHz | ss 1.6 GHz | ss 1.2 GHz | ff 1.6 GHz | ff 1.2 GHz |
+|---|---|---|---|---|---|---|
+| Adler centre, half width (%) | -0.34, 5.15 | -0.19, 6.68 | +0.04, 5.86 | -0.46, 7.38 | +0.04, 3.57 | -0.75, 6.53 |
+| surveys' edge brackets (%) | -6.8 to -5.4, +2.6 to +4.0 | -7.2 to -5.3, +3.5 to +5.3 | -6.8 to -5.4, +2.6 to +4.0 | -7.2 to -5.3, +3.5 to +5.3 |-4.0 to -2.6, +2.6 to +4.0 | -9.1 to -7.2, +3.5 to +5.3 |
+| gain (ps per %) | 20.7 | 22.2 | none | 21.1 | 28.8 | 22.6 |
+| aperture (ps) | -22.1 | -22.0 | none | -21.4 |-21.5 | -23.5 |
+| offset at code 128 (deg, limit 10) | -35.9 | -13.2 | none | -23.5 |-20.1 | +12.4 |
+| centring code, centred offset (deg, limit 10) | 43, +0.23 | 96, -1.46 | none | 73, +0.23 | 83, +0.48 | 159, +2.68 |
+| trim step, largest read (deg, limit 5) | 1.58 | 3.27 | none | 1.38 | 2.77 | 5.99 |
+| trim range (deg) | 165 | 166 | none | 164 | 171 | 170 |
+| trim settling (ns, limit 200) | 7.5 | 6.7 | none | 33.3 | 2.5 | 3.3 |
+| centred drift (deg, limit 30) | none | 16.1 | none | none | none | none |
+| enable after the kept decision (deg) | 201 to 332 | 134 to 227 | 313 to 431 | 223 to 315 | 144 to 244 | 4 to 124 |
+| CPU (s) | stopped in the drift runs | 911 | stopped after the trim sweep | 682 | 596 | 786 |
 
-At tt and 1.6 GHz the run stopped in its -40 C aperture search, which then looked only between the codes already read (since fixed). At ss and 1.6 GHz the enable read the next decision on four of the six plateaus and at every code of the sweep (note on the detector's enable window). At ss and 1.2 GHz the -40 C plateaus fell on the high side of the lock range, where the slower cold buffer put the enable 351 to 425 degrees after the kept decision.
+At tt and 1.6 GHz the run stopped in its -40 C aperture search, which then looked only between the codes already read (since fixed). At ss and 1.6 GHz the enable read the next decision on four of the six plateaus and at every code of the sweep (note on the detector's enable window). At ss and 1.2 GHz the -40 C plateaus fell on the high side of the lock range, where the slower cold buffer put the enable 351 to 425 degrees after the kept decision. At ff the 125 C plateaus, placed by a VCTRL slope of 0.9 mV/K, did not lock, so the drift runs now find the free-running VCTRL at their temperature first. At ff and 1.2 GHz the enable came as early as 4 degrees after the kept decision at the low edge, so that input end has no margin on the other side either.
+
+A second run at tt with the bench of commit 37bdb9b, which finds the free-running VCTRL at each drift temperature and reads the aperture there, put the flip with the centring code 5.7 and 6.6 degrees from the -40 C Adler centre (1.6 and 1.2 GHz, apertures -23.0 and -24.9 ps) and found no flip inside the locked plateaus at 125 C at either input end, so it gave no drift figure. It took 827 and 969 s of CPU.
 
 ## Caveats
 
