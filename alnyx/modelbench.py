@@ -64,22 +64,27 @@ BUFFERS = [("s1p", "s1n"), ("s2p", "s2n"), ("s3p", "s3n"), ("s4p", "s4n"),
 
 
 def ring_node_loads(top=TOP):
-    """The detector's load on every ring node: the top level's dummy blend pair on each stage, and its routes.
+    """The detector's load on every ring node: the top level's dummy pairs on each stage, and their routes.
 
-    Stages 1 and 2 carry the detector's own pairs in the top level, which the
-    dummy pair copies, so every stage gets one.
+    Every stage carries one blend pair and one hold clock pair in the top
+    level, the detector's own or a dummy, so the dummy blend pair of stage 3
+    and the dummy hold clock pair of stage 1 are copied onto every stage.
     """
     lines = []
     text = re.sub(r"\n\+", " ", Path(top).read_text())
-    dummies = [line.split("$")[0].split() for line in text.splitlines() if line.upper().startswith("XD3")]
-    if not dummies:
-        raise BenchError(f"{top}: no dummy blend pair on stage 3 to copy onto the reduced deck")
-    for stage in range(1, 5):
-        nets = {"s3p": f"s{stage}p", "s3n": f"s{stage}n", "d3": f"dummy{stage}", "vdd": "vdd", "vss": "0"}
-        for words in dummies:
-            name = f"Xload{stage}{words[0][3:]}"
-            lines.append(" ".join([name, *(nets.get(word.lower(), word) for word in words[1:]),
-                                   "$ the detector's pair on the stage"]))
+    words_of = [line.split("$")[0].split() for line in text.splitlines()]
+    groups = [("XD3", "s3", "d3", "blend"), ("XH1", "s1", "h1", "hold")]
+    for prefix, stage_net, tail_net, kind in groups:
+        dummies = [words for words in words_of if words and words[0].upper().startswith(prefix)]
+        if not dummies:
+            raise BenchError(f"{top}: no dummy {kind} pair ({prefix}*) to copy onto the reduced deck")
+        for stage in range(1, 5):
+            nets = {f"{stage_net}p": f"s{stage}p", f"{stage_net}n": f"s{stage}n", tail_net: f"{kind}{stage}",
+                    "vdd": "vdd", "vss": "0"}
+            for words in dummies:
+                name = f"Xload{stage}{kind}{words[0][3:]}"
+                lines.append(" ".join([name, *(nets.get(word.lower(), word) for word in words[1:]),
+                                       f"$ the detector's {kind} pair on the stage"]))
     for line in text.splitlines():
         words = line.split("$")[0].split()
         if words and words[0].lower().startswith("cw_s") and words[1].lower()[:2] in ("s1", "s2", "s3", "s4"):
@@ -675,12 +680,13 @@ PUMP_CF = 5.06e-12 + 200e-15 + 6e-15
 # Detector latch with the receiver's clock
 
 class LatchRamp:
-    """An ipd clocked by its own receiver, whose stage 1 and stage 2 inputs slide by step each ring period.
+    """An ipd clocked by its own receiver, whose stage 1 to 3 inputs slide by step each ring period.
 
     start is the blend's lag on the receiver's falling crossing in ps, and a
-    positive step moves the blend earlier. Stage 2 lags stage 1 by a
-    stage (an eighth of the ring period), so their equal blend crosses a
-    sixteenth of the period after stage 1.
+    positive step moves the blend earlier. Each stage lags the one before by
+    an eighth of the ring period, so the equal blend of stages 1 and 2
+    crosses a sixteenth of the period after stage 1. Stage 3 clocks the hold
+    latch and, through a phase buffer, the enable, as PH2 does in the top level.
     """
 
     def __init__(self, name, code, start_ps, step_ps, periods):
@@ -702,7 +708,9 @@ class LatchRamp:
         name = self.name
         angle = f"6.283185307179586*(time-{stage1:.6e})/{data_period:.6e}"
         later = f"6.283185307179586*((time-{stage1:.6e})/{data_period:.6e}-0.125)"
+        third = f"6.283185307179586*((time-{stage1:.6e})/{data_period:.6e}-0.25)"
         nets = {"S1P": f"{name}_s1p", "S1N": f"{name}_s1n", "S2P": f"{name}_s2p", "S2N": f"{name}_s2n",
+                "S3P": f"{name}_s3p", "S3N": f"{name}_s3n",
                 "RXP": f"{name}_rxp", "RXN": f"{name}_rxn", "VBN": "vbn", "EN": f"{name}_en", "DIV4": "hi",
                 "Q": f"{name}_q", "QB": f"{name}_qb", "VDD": "vdd", "VSS": "0"}
         for bit in range(bits):
@@ -713,7 +721,9 @@ class LatchRamp:
             f"B{name}1n {name}_d1n 0 V = {common:g} - {amplitude:g}*sin({angle})",
             f"B{name}2p {name}_d2p 0 V = {common:g} + {amplitude:g}*sin({later})",
             f"B{name}2n {name}_d2n 0 V = {common:g} - {amplitude:g}*sin({later})",
-            *(f"R{name}{node} {name}_d{node} {name}_s{node} 1k" for node in ("1p", "1n", "2p", "2n")),
+            f"B{name}3p {name}_d3p 0 V = {common:g} + {amplitude:g}*sin({third})",
+            f"B{name}3n {name}_d3n 0 V = {common:g} - {amplitude:g}*sin({third})",
+            *(f"R{name}{node} {name}_d{node} {name}_s{node} 1k" for node in ("1p", "1n", "2p", "2n", "3p", "3n")),
             f"V{name}ckp {name}_ckp_s 0 sin(0.9 {half:g} {fin:.9e})",
             f"V{name}ckn {name}_ckn_s 0 sin(0.9 {-half:g} {fin:.9e})",
             f"R{name}ckp {name}_ckp_s {name}_ckp 50",
@@ -723,8 +733,8 @@ class LatchRamp:
             f"C{name}rxp {name}_rxp 0 15f $ route to the injector and detector",
             f"C{name}rxn {name}_rxn 0 15f",
             *receiver_loads(name),
-            f"X{name}ph1 {name}_s2p {name}_s2n {name}_ph1 {name}_en vdd 0 clkbuf",
-            f"C{name}ph1 {name}_ph1 0 150f",
+            f"X{name}ph2 {name}_s3p {name}_s3n {name}_ph2 {name}_en vdd 0 clkbuf",
+            f"C{name}ph2 {name}_ph2 0 150f",
             f"C{name}en {name}_en 0 {TAP_LOAD}",
             instance_line(f"X{name}", "ipd", ports, nets),
             f"C{name}q {name}_q 0 15f $ pump input and route",
@@ -757,7 +767,9 @@ class LatchRamp:
             before, after = edge - receiver[nearest - 1], edge - receiver[nearest]
             lags.append(1e12 * (before if abs(before) < abs(after) else after))
             times.append(edge)
-            levels.append(np.interp(edge + period / 2, table["time"], table[f"v({name}_q)"]) > vdd / 2)
+            # Read Q three quarters of a ring cycle on, because the enable from stage 3's buffer at ss
+            # keeps the decision about 0.4 of a ring cycle after the blend's edge
+            levels.append(np.interp(edge + 0.75 * period, table["time"], table[f"v({name}_q)"]) > vdd / 2)
         lags, q = np.array(lags), np.array(levels)
         if q.size < 4:
             raise MeasureError(f"latch {name}: too few decisions over the ramp")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alnyx import model
+from alnyx import model, modelbench
 from alnyx.measure import MeasureError, count_errors, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +15,7 @@ TOP = ROOT / "circuits" / "alnyx.spice"
 RING = ROOT / "circuits" / "behavioural" / "ring_fitted.spice"
 CURVE_POINTS = 6
 # Nets of the top level that the settling deck keeps as they are wired there
-KEPT_NETS = ("rxp", "rxn", "vcm", "nbias", "vctrl", "sample", "sampleb", "win", "s1p", "s1n", "s2p", "s2n")
+KEPT_NETS = ("rxp", "rxn", "vcm", "nbias", "vctrl", "sample", "sampleb", "win", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n")
 
 
 # Behavioural ring fitted at the corner
@@ -148,7 +148,7 @@ Vicp1 icp1 0 0
 {trims}
 
 * ring and phase buffers fitted at the corner
-Xring rxp rxn vctrl s1p s1n s2p s2n vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
+Xring rxp rxn vctrl s1p s1n s2p s2n s3p s3n vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + vdd 0 ring_fitted
 + {settings_text(settings)}
 
@@ -232,6 +232,15 @@ def one_window(t, vctrl, win, inputs, phase_edges, vdd, release, input_period, c
         reasons.append(f"only {held.size} input edges over the cycles")
         bad += 1
     return Packets(starts[:1], steps, bad, edges, reasons)
+
+
+def detector_reading(view, params, trim, fin, detune_pct, start, stop):
+    """Blend lag on the receiver over start..stop, the model's lag at that detune, and the latch's threshold, in ps."""
+    blend, receiver = modelbench.blend_edges(view)
+    lag_ps = 1e12 * modelbench.blend_lag(blend, receiver, start, stop)
+    expected_ps = params.at("ring_offset_ps", fin) + params.at("ring_slope_ps_per_pct", fin) * detune_pct
+    threshold_ps = params.flop_offset_ps + params.trim_step_ps * (trim - params.trim_mid())
+    return lag_ps, expected_ps, threshold_ps
 
 
 def expected_sign(detune, gain):

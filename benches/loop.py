@@ -31,6 +31,7 @@ from alnyx.waves import WaveformError, read_table  # noqa: E402
 PHASES = [f"ph{number}" for number in range(8)]
 
 RING = ["x1.s1p", "x1.s1n"]
+DETECTOR_NODES = ["s1p", "s1n", "s2p", "s2n", "rxp", "rxn"]
 HOLD_WINDOW = 300e-9
 SETTLING_SPAN = (600e-9, 2.0e-6)
 STEPS_PER_CYCLE = 50
@@ -254,6 +255,7 @@ class Settling:
         self.band = calibration.band
         self.trim = calibration.trim
         self.trim_bits = params.trim_bits
+        self.params = params
         self.settings, self.curve_end = substitute.ring_settings(params, calibration.band, fin, levels, vin_pp)
 
     def simulate(self, name, save, vctrl, stop, delay, release=2e-9):
@@ -307,6 +309,7 @@ def run_settling(settling, vcentre, gain, stop, error_deg, detune):
         f"({pre_cpu:.1f} s CPU for a {prerun * 1e9:g} ns held run)")
 
     save = ["v(ckp)", "v(ckn)", *(f"v({name})" for name in PHASES), "v(vctrl)", "v(sample)"]
+    save += [f"v({node})" for node in DETECTOR_NODES]
     say(f"settling run: {stop * 1e9:g} ns")
     table, cpu = settling.simulate("settling", save, vstart, stop, delay)
     t = table["time"]
@@ -328,6 +331,10 @@ def run_settling(settling, vcentre, gain, stop, error_deg, detune):
     mean_vctrl = float(vctrl[t >= stop - HOLD_WINDOW].mean())
     detune_pct = 100 * gain * (mean_vctrl - vcentre) / (fin / 4)
     run = "settling run (behavioural ring, transistor receiver, detector, divider and pump)"
+    lag_ps, expected_ps, threshold_ps = substitute.detector_reading(table, settling.params, settling.trim, fin, detune_pct,
+                                                         stop - HOLD_WINDOW, stop)
+    say(f"{run}: blend lag on the receiver {lag_ps:+.2f} ps over the hold window, where the model puts it at "
+        f"{expected_ps:+.2f} ps for the settled detune, against the latch's threshold of {threshold_ps:+.2f} ps")
     for reason in reasons:
         say(f"{run}: not locked: {reason}")
     say(f"{run}: {'locked' if not reasons else 'not locked'}; phase settled at {result.settling_s * 1e9:.0f} ns, "
@@ -345,6 +352,7 @@ def run_settling(settling, vcentre, gain, stop, error_deg, detune):
         "sampler_toggles": result.sampler_toggles,
         "settled_detune_pct": detune_pct,
         "settling_cpu_s": cpu + pre_cpu,
+        "settling_lag_ps": lag_ps,
     }
 
 
@@ -376,6 +384,7 @@ def run_ten_cycles(loop, params, band, vcentre, gain, detune, settle, cycles=10)
     # Run until the cycles around the first window after release, wherever the divider puts it
     stop = settle + divided + cycles * input_period + 0.5e-9
     save = ["v(ckp)", "v(ckn)", *(f"v({node})" for node in PHASES), "v(x1.vctrl)", "v(x1.win)", "v(sample)"]
+    save += [f"v(x1.{node})" for node in DETECTOR_NODES]
     cpu_before = loop.cpu
     table = loop.simulate(name, save, band=band, vctrl=vstart, inj_en=1, hold="release", stop=stop, delay=0.0,
                           release=settle)
@@ -388,6 +397,12 @@ def run_ten_cycles(loop, params, band, vcentre, gain, detune, settle, cycles=10)
                                   settle + 0.2e-9, input_period, cycles)
     packet_v = params.packet_v(1, sign > 0, fin / 4)
     reasons = found.reasons + substitute.packet_verdict(found.steps, sign, packet_v)
+    view = {"time": t, **{f"v({node})": table[f"v(x1.{node})"] for node in DETECTOR_NODES}}
+    lag_ps, expected_ps, threshold_ps = substitute.detector_reading(view, params, loop.trim, fin, 100 * detune,
+                                                         settle / 2, settle)
+    say(f"{run}: blend lag on the receiver {lag_ps:+.2f} ps over the second half of the held settle, where the "
+        f"model puts it at {expected_ps:+.2f} ps, against the latch's threshold of {threshold_ps:+.2f} ps at trim "
+        f"{loop.trim}")
     for reason in reasons:
         say(f"{run}: {reason}")
     say(f"{run}: window at {found.times[0] * 1e9:.2f} ns, packet {1e6 * found.steps[0]:+.1f} uV against the "
@@ -400,7 +415,10 @@ def run_ten_cycles(loop, params, band, vcentre, gain, detune, settle, cycles=10)
         f"ten_{side}_packet_uv": float(found.steps[0]) * 1e6,
         f"ten_{side}_bad_counts": found.bad_counts,
         f"ten_{side}_cpu_s": cpu,
+        f"ten_{side}_lag_ps": lag_ps,
+        f"ten_{side}_model_lag_ps": expected_ps,
     }
+
 
 
 def run_substitute(corner, netlists, folder, fin, vin_pp, params, calibration, levels, stop, error_deg, detune):

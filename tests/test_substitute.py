@@ -207,7 +207,7 @@ Vdd vdd 0 1.8
 Vinjp rxp 0 sin(1.3 0.15 1.6e9 0.1n)
 Vinjn rxn 0 sin(1.3 -0.15 1.6e9 0.1n)
 Vv vctrl 0 0.8
-X1 rxp rxn vctrl s1p s1n s2p s2n vbn p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ring_fitted
+X1 rxp rxn vctrl s1p s1n s2p s2n s3p s3n vbn p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ring_fitted
 + fin=1.6e9 half={half} shift=1 offset=5 slope=-3 buffer=200e-12 common=1.2 amplitude=0.8 vbn=0.9
 + v0=0.7 f0={f0} v1=0.8 f1={f1} v2=0.85 f2=3.6e8 v3=0.9 f3=3.5e8 v4=0.95 f4=3.4e8 v5=1.0 f5=3.3e8
 .ic v(x1.drift)=0
@@ -215,7 +215,7 @@ X1 rxp rxn vctrl s1p s1n s2p s2n vbn p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t
 set wr_singlescale
 set wr_vecnames
 tran 12.5p 120n 0 12.5p
-wrdata ring.txt v(s1p) v(s1n) v(s2p) v(s2n) v(rxp) v(rxn) v(t1) v(p0) v(vbn)
+wrdata ring.txt v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(rxp) v(rxn) v(t1) v(p0) v(vbn)
 quit
 .endc
 .end
@@ -248,6 +248,13 @@ def test_ring_locks_with_the_fitted_lag(tmp_path, detune_pct):
     assert lag == pytest.approx(expected, abs=0.5)
     assert np.mean(table["v(vbn)"]) == pytest.approx(0.9, abs=1e-3)
 
+    # Check that stage 3, which clocks the detector's hold latch, crosses a stage after stage 2
+    second = crossings(t, table["v(s2p)"] - table["v(s2n)"], 0.0, "rise", hysteresis=0.2)
+    third = crossings(t, table["v(s3p)"] - table["v(s3n)"], 0.0, "rise", hysteresis=0.2)
+    second = second[second > 60e-9][:-1]
+    gaps = third[np.searchsorted(third, second)] - second
+    assert np.mean(gaps) == pytest.approx(2.5e-9 / 8, abs=5e-12)
+
     # Check that the enable tap rises a stage and the buffer delay after the blend
     enable = crossings(t, table["v(t1)"], 0.9, "rise", hysteresis=0.2)
     after = enable[np.searchsorted(enable, blend[blend > 60e-9])[:-1]] - blend[blend > 60e-9][:-1]
@@ -259,3 +266,24 @@ def test_ring_beyond_its_range_does_not_lock(tmp_path):
     ph0 = crossings(table["time"], table["v(p0)"], 0.9, hysteresis=0.2)
     late = ph0[ph0 > 60e-9]
     assert abs((late.size - 1) / (late[-1] - late[0]) / 4e8 - 1) > 0.02
+
+
+# Detector reading of a run against the model
+
+@pytest.mark.parametrize("lag_ps", [12.0, -30.0])
+def test_detector_reading_of_known_waves(params, lag_ps):
+    from tests.test_model import stage_waves
+    lag, expected, threshold = substitute.detector_reading(stage_waves(lag_ps * 1e-12), params, params.trim_mid() + 4,
+                                                           FIN, 0.5, 2e-9, 30e-9)
+    assert lag == pytest.approx(lag_ps, abs=0.2)
+    fin_offset = params.at("ring_offset_ps", FIN)
+    assert expected == pytest.approx(fin_offset + 0.5 * params.at("ring_slope_ps_per_pct", FIN))
+    assert threshold == pytest.approx(params.flop_offset_ps + 4 * params.trim_step_ps)
+
+
+def test_detector_reading_without_edges_fails(params):
+    from tests.test_model import stage_waves
+    waves = stage_waves(10e-12)
+    waves["v(rxp)"] = waves["v(rxn)"] = np.full_like(waves["time"], 1.3)
+    with pytest.raises(MeasureError):
+        substitute.detector_reading(waves, params, params.trim_mid(), FIN, 0.0, 2e-9, 30e-9)

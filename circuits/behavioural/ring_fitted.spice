@@ -1,5 +1,5 @@
 * Fitted behavioural ring with phase buffers
-.subckt ring_fitted INJP INJN VCTRL S1P S1N S2P S2N VBN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
+.subckt ring_fitted INJP INJN VCTRL S1P S1N S2P S2N S3P S3N VBN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 + TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 VDD VSS
 + fin=1.6e9 half=16e6 shift=1 offset=0 slope=0 buffer=200e-12 edge=0.057
 + common=1.23 amplitude=0.87 vbn=0.9
@@ -42,15 +42,19 @@ Cd2 detune VSS {1 / (6.283185307179586 * 1000 * fin / 40)}
 * already follows the injection phase, so slope is only the fitted slope's excess over that.
 Bblend blend VSS V = {fin} / 4 * 1e-12 * ({offset} + {slope} * V(detune)) + 0.0625
 
-* Stage 1 crosses a sixteenth of a ring cycle before the blend and stage 2 as much after it
+* Stage 1 crosses a sixteenth of a ring cycle before the blend, stage 2 as much after it and stage 3 an eighth later
 Bs1p s1p_raw VSS V = {common} + {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) + 0.0625))
 Bs1n s1n_raw VSS V = {common} - {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) + 0.0625))
 Bs2p s2p_raw VSS V = {common} + {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) - 0.0625))
 Bs2n s2n_raw VSS V = {common} - {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) - 0.0625))
+Bs3p s3p_raw VSS V = {common} + {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) - 0.1875))
+Bs3n s3n_raw VSS V = {common} - {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) - 0.1875))
 Rs1p s1p_raw S1P 1k
 Rs1n s1n_raw S1N 1k
 Rs2p s2p_raw S2P 1k
 Rs2n s2n_raw S2N 1k
+Rs3p s3p_raw S3P 1k
+Rs3n s3n_raw S3N 1k
 
 * replica bias level of the corner, for the detector's tail
 Bvbn vbn_raw VSS V = {vbn}
