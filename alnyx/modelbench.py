@@ -246,7 +246,7 @@ class LockRun:
                       f"{free[0] + 50e-12:.4e} 0)\nRinj_en inj_en_s inj_en 1k")
         else:
             inj_en = f"Vinj_en inj_en_s 0 {corner.vdd:g}\nRinj_en inj_en_s inj_en 1k"
-        save = "v(ckp) v(ckn) v(s1p) v(s1n) v(s2p) v(s2n) v(rxp) v(rxn) v(vbn) v(tap4) v(repout) v(ph0)"
+        save = "v(ckp) v(ckn) v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(rxp) v(rxn) v(vbn) v(tap4) v(repout) v(ph0)"
         controls = "\n".join([band_levels(corner, band), f"alter @vvctrl[pwl] = [ 0 {vctrl:.6f} 1 {vctrl:.6f} ]",
                               f"save {save}", f"tran {step:.4e} {self.stop:.4e} 0 {step:.4e}",
                               f"wrdata {name}.txt {save}"])
@@ -340,9 +340,19 @@ class LockRun:
         later = np.searchsorted(phase, stage)
         if stage.size < 4 or later.max() >= phase.size:
             raise MeasureError(f"{name}: too few stage 1 and PH0 edges for the buffer delay")
+        blend, falling = blend_edges(table)
+        lock_lag = blend_lag(blend, falling, start, stop)
+        blend = blend[(blend > start) & (blend < stop)]
+        if blend.size < 2:
+            raise MeasureError(f"{name}: too few blend crossings for the stages' common-mode ripple")
+        ripple = {stage: common_ripple(t[inside], 0.5 * (table[f"v(s{stage}p)"] + table[f"v(s{stage}n)"])[inside],
+                                       blend[0], hz / 4.0)
+                  for stage in (1, 2, 3)}
         return {
             "common_v": float(np.mean(0.5 * (plus + minus))),
             "amplitude_v": float(0.5 * np.ptp(plus - minus)),
+            "ripple": ripple,
+            "lock_lag_s": lock_lag,
             "vbn_v": float(np.mean(table["v(vbn)"][inside])),
             "receiver_delay_s": float(np.mean(receiver - pads[index])),
             "buffer_delay_s": float(np.mean(phase[later] - stage)),
@@ -404,6 +414,37 @@ def transistor_direction(held):
     if held["above"] == held["below"]:
         return 0
     return 1 if held["above"] else -1
+
+
+RIPPLE_HARMONICS = (2, 4, 6, 8)
+
+
+def common_ripple(t, common, origin, ring_hz, harmonics=RIPPLE_HARMONICS):
+    """Mean and even harmonics of a stage's common mode, in ring cycles after the blend's rising crossing at origin.
+
+    Returns [mean, [(harmonic, cosine, sine), ...]] in volts, so that the
+    common mode is mean + sum(cosine cos(2 pi h x) + sine sin(2 pi h x)),
+    with x the ring cycles since origin.
+    """
+    if t.size < 8 * max(harmonics):
+        raise MeasureError("too few points for the common-mode ripple")
+    cycles = (np.asarray(t) - origin) * ring_hz
+    columns = [np.ones_like(cycles)]
+    for harmonic in harmonics:
+        columns += [np.cos(2 * np.pi * harmonic * cycles), np.sin(2 * np.pi * harmonic * cycles)]
+    solution, *_ = np.linalg.lstsq(np.array(columns).T, np.asarray(common), rcond=None)
+    terms = [(harmonic, float(solution[1 + 2 * k]), float(solution[2 + 2 * k])) for k, harmonic in enumerate(harmonics)]
+    return [float(solution[0]), terms]
+
+
+def ripple_expression(ripple, cycles):
+    """Behavioural expression of a common mode from common_ripple, with cycles an expression in ring cycles."""
+    mean, terms = ripple
+    parts = [f"{mean:.6f}"]
+    for harmonic, cosine, sine in terms:
+        angle = f"6.283185307179586*{harmonic}*({cycles})"
+        parts.append(f"{cosine:+.6f}*cos({angle}) {sine:+.6f}*sin({angle})")
+    return " ".join(parts)
 
 
 def blend_edges(table):
@@ -704,8 +745,13 @@ class LatchRamp:
         receiver_fall = (4 * round(first * ring_hz) + 0.5) / fin + levels["receiver_delay_s"]
         stage1 = receiver_fall + self.start_ps * 1e-12 - period / 16
         self.origin = stage1 + period / 16
-        common, amplitude = levels["common_v"], levels["amplitude_v"] / 2
+        amplitude = levels["amplitude_v"] / 2
         name = self.name
+
+        # Give each stage the common-mode ripple of the lock run, which the injection locks to the receiver,
+        # because the blend pairs' currents follow it and moved the flip by about 44 ps at tt
+        locked = f"(time-{receiver_fall + levels['lock_lag_s']:.6e})*{ring_hz:.9e}"
+        common = {stage: ripple_expression(levels["ripple"][stage], locked) for stage in (1, 2, 3)}
         angle = f"6.283185307179586*(time-{stage1:.6e})/{data_period:.6e}"
         later = f"6.283185307179586*((time-{stage1:.6e})/{data_period:.6e}-0.125)"
         third = f"6.283185307179586*((time-{stage1:.6e})/{data_period:.6e}-0.25)"
@@ -717,12 +763,12 @@ class LatchRamp:
             nets[f"TRIM{bit}"] = "hi" if self.code >> bit & 1 else "0"
         half = VIN_PP / 2
         return [
-            f"B{name}1p {name}_d1p 0 V = {common:g} + {amplitude:g}*sin({angle})",
-            f"B{name}1n {name}_d1n 0 V = {common:g} - {amplitude:g}*sin({angle})",
-            f"B{name}2p {name}_d2p 0 V = {common:g} + {amplitude:g}*sin({later})",
-            f"B{name}2n {name}_d2n 0 V = {common:g} - {amplitude:g}*sin({later})",
-            f"B{name}3p {name}_d3p 0 V = {common:g} + {amplitude:g}*sin({third})",
-            f"B{name}3n {name}_d3n 0 V = {common:g} - {amplitude:g}*sin({third})",
+            f"B{name}1p {name}_d1p 0 V = {common[1]} + {amplitude:g}*sin({angle})",
+            f"B{name}1n {name}_d1n 0 V = {common[1]} - {amplitude:g}*sin({angle})",
+            f"B{name}2p {name}_d2p 0 V = {common[2]} + {amplitude:g}*sin({later})",
+            f"B{name}2n {name}_d2n 0 V = {common[2]} - {amplitude:g}*sin({later})",
+            f"B{name}3p {name}_d3p 0 V = {common[3]} + {amplitude:g}*sin({third})",
+            f"B{name}3n {name}_d3n 0 V = {common[3]} - {amplitude:g}*sin({third})",
             *(f"R{name}{node} {name}_d{node} {name}_s{node} 1k" for node in ("1p", "1n", "2p", "2n", "3p", "3n")),
             f"V{name}ckp {name}_ckp_s 0 sin(0.9 {half:g} {fin:.9e})",
             f"V{name}ckn {name}_ckn_s 0 sin(0.9 {-half:g} {fin:.9e})",

@@ -517,6 +517,7 @@ def operating_point(corner, folder, f_ring, say, band=None, tolerance=0.002):
 
 STEPS_PER_CYCLE = 200
 WARM_UP = 14e-9
+RECOVERY_PERIODS = 1.5
 
 
 def slopes(t, v, level, edge="rise"):
@@ -588,7 +589,9 @@ def isf_run(corner, folder, band, vctrl, f_ring, kicks, charge, bias_points):
         for edge in ("rise", "fall"):
             edges = crossings(t, difference, 0.0, edge=edge, hysteresis=0.1 * swing)
             series.append(edges[edges > WARM_UP])
-    fitted, shifts, residual = kick_shifts(series, times, period, width, period)
+    # Read each shift from edges over a period and a half after its kick, because at ss the ring's swing
+    # recovers over more than a period and its phase moves with it
+    fitted, shifts, residual = kick_shifts(series, times, period, width, RECOVERY_PERIODS * period)
     positions = kick_positions(series[0], times, fitted)
     isf = isf_from_shifts(shifts, fitted, charge)
 

@@ -45,10 +45,15 @@ def ring_settings(params, band, fin, levels, vin_pp=0.2):
         "offset": params.at("ring_offset_ps", fin),
         "slope": params.at("ring_slope_ps_per_pct", fin) - intrinsic_slope_ps_per_pct(half),
         "buffer": levels["buffer_delay_s"],
-        "common": levels["common_v"],
         "amplitude": levels["amplitude_v"],
         "vbn": levels["vbn_v"],
     }
+    for stage in (1, 2, 3):
+        mean, terms = levels["ripple"][stage]
+        settings[f"m{stage}"] = mean
+        for harmonic, cosine, sine in terms:
+            settings[f"c{stage}h{harmonic}"] = cosine
+            settings[f"s{stage}h{harmonic}"] = sine
     for index, (v, f) in enumerate(points):
         settings[f"v{index}"] = v
         settings[f"f{index}"] = f

@@ -554,6 +554,26 @@ def stage_waves(lag_s, step_s=0.0, period=2.5e-9, sample=12.5e-12, stop=40e-9):
             "v(s2n)": 1.2 - s2 / 2, "v(rxp)": 1.3 + receiver / 4, "v(rxn)": 1.3 - receiver / 4}
 
 
+@pytest.mark.parametrize("origin", [1.0e-9, 1.7e-9])
+def test_common_ripple_of_a_known_wave(origin):
+    t = np.arange(0, 40e-9, 10e-12)
+    cycles = (t - origin) * 4e8
+    common = 1.2 + 0.04 * np.cos(2 * np.pi * 4 * cycles) - 0.015 * np.sin(2 * np.pi * 2 * cycles)
+    mean, terms = modelbench.common_ripple(t, common, origin, 4e8)
+    found = {h: (c, s) for h, c, s in terms}
+    assert mean == pytest.approx(1.2, abs=1e-6)
+    assert found[4] == pytest.approx((0.04, 0.0), abs=1e-6)
+    assert found[2] == pytest.approx((0.0, -0.015), abs=1e-6)
+    assert found[6] == pytest.approx((0.0, 0.0), abs=1e-6)
+    expression = modelbench.ripple_expression([mean, terms], "x")
+    assert "+0.040000*cos(6.283185307179586*4*(x))" in expression
+
+
+def test_common_ripple_needs_points():
+    with pytest.raises(MeasureError):
+        modelbench.common_ripple(np.arange(10) * 1e-10, np.ones(10), 0.0, 4e8)
+
+
 @pytest.mark.parametrize("lag", [20e-12, -35e-12])
 def test_blend_edges_of_known_waves(lag):
     blend, receiver = modelbench.blend_edges(stage_waves(lag))

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from alnyx import noise
 from alnyx.measure import crossings
 from alnyx.noise import (
     NoiseError,
@@ -67,6 +68,13 @@ def test_isf_from_a_kicked_sinusoid():
     assert np.allclose(found, positions, atol=1e-3)
     assert np.allclose(isf, known_isf(positions), rtol=0, atol=0.01 * 1.2e13)
     assert residual < 1e-14
+
+
+def test_isf_with_the_recovery_window_of_the_bench():
+    series, times, positions = kicked_sinusoid()
+    period, shifts, _ = kick_shifts(series, times, PERIOD, PERIOD / 25, noise.RECOVERY_PERIODS * PERIOD)
+    isf = isf_from_shifts(shifts, period, CHARGE)
+    assert np.allclose(isf, known_isf(positions), rtol=0, atol=0.01 * 1.2e13)
 
 
 def test_later_edges_are_a_negative_phase_shift():

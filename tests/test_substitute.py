@@ -10,11 +10,14 @@ import pytest
 from alnyx import substitute
 from alnyx.measure import MeasureError, crossings
 from alnyx.model import Parameters
-from alnyx.modelbench import blend_edges, blend_lag
+from alnyx.modelbench import blend_edges, blend_lag, common_ripple
 from alnyx.waves import read_table
 
 CASES = Path(__file__).parent / "cases"
-LEVELS = {"common_v": 1.23, "amplitude_v": 0.87, "vbn_v": 0.9, "receiver_delay_s": 266e-12, "buffer_delay_s": 210e-12}
+RIPPLE = {stage: [1.23 - 0.01 * stage, [(2, 0.03, -0.01 * stage), (4, 0.02, 0.0), (6, 0.0, 0.0), (8, 0.0, 0.0)]]
+          for stage in (1, 2, 3)}
+LEVELS = {"common_v": 1.23, "amplitude_v": 0.87, "vbn_v": 0.9, "receiver_delay_s": 266e-12, "buffer_delay_s": 210e-12,
+          "ripple": RIPPLE}
 FIN = 1.6e9
 RING_PERIOD = 4.0 / FIN
 DIVIDED = 8 * RING_PERIOD
@@ -37,7 +40,9 @@ def test_settings_follow_the_fit(params):
     assert settings["shift"] == pytest.approx(1 + 0.01 * params.at("inj_shift_pct", FIN))
     assert settings["offset"] == params.at("ring_offset_ps", FIN)
     assert settings["slope"] == pytest.approx(params.at("ring_slope_ps_per_pct", FIN) + 1e12 / (800 * np.pi * half))
-    assert (settings["common"], settings["amplitude"], settings["vbn"], settings["buffer"]) == (1.23, 0.87, 0.9, 210e-12)
+    assert (settings["amplitude"], settings["vbn"], settings["buffer"]) == (0.87, 0.9, 210e-12)
+    assert (settings["m1"], settings["m3"], settings["c2h2"], settings["s3h2"], settings["c1h4"]) == \
+        (1.22, 1.2, 0.03, -0.03, 0.02)
     assert [settings[f"f{index}"] for index in range(6)] == params.band_hz[2]
     assert end == params.band_vctrl[-1]
 
@@ -208,7 +213,7 @@ Vinjp rxp 0 sin(1.3 0.15 1.6e9 0.1n)
 Vinjn rxn 0 sin(1.3 -0.15 1.6e9 0.1n)
 Vv vctrl 0 0.8
 X1 rxp rxn vctrl s1p s1n s2p s2n s3p s3n vbn p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ring_fitted
-+ fin=1.6e9 half={half} shift=1 offset=5 slope=-3 buffer=200e-12 common=1.2 amplitude=0.8 vbn=0.9
++ fin=1.6e9 half={half} shift=1 offset=5 slope=-3 buffer=200e-12 m1=1.2 m2=1.2 m3=1.2 c1h4=0.05 amplitude=0.8 vbn=0.9
 + v0=0.7 f0={f0} v1=0.8 f1={f1} v2=0.85 f2=3.6e8 v3=0.9 f3=3.5e8 v4=0.95 f4=3.4e8 v5=1.0 f5=3.3e8
 .ic v(x1.drift)=0
 .control
@@ -247,6 +252,14 @@ def test_ring_locks_with_the_fitted_lag(tmp_path, detune_pct):
     print(f"detune {detune_pct:+.2f}%: blend lag {lag:.2f} ps, expected {expected:.2f} ps")
     assert lag == pytest.approx(expected, abs=0.5)
     assert np.mean(table["v(vbn)"]) == pytest.approx(0.9, abs=1e-3)
+
+    # Check that stage 1 carries the fitted common-mode ripple, locked to the blend
+    late_blend = blend[blend > 60e-9]
+    inside = (t > late_blend[0]) & (t < late_blend[-1])
+    common = 0.5 * (table["v(s1p)"] + table["v(s1n)"])
+    mean, terms = common_ripple(t[inside], common[inside], late_blend[0], 4e8)
+    assert mean == pytest.approx(1.2, abs=1e-3)
+    assert dict((h, (c, s)) for h, c, s in terms)[4] == pytest.approx((0.05, 0.0), abs=2e-3)
 
     # Check that stage 3, which clocks the detector's hold latch, crosses a stage after stage 2
     second = crossings(t, table["v(s2p)"] - table["v(s2n)"], 0.0, "rise", hysteresis=0.2)
