@@ -63,32 +63,60 @@ BUFFERS = [("s1p", "s1n"), ("s2p", "s2n"), ("s3p", "s3n"), ("s4p", "s4n"),
            ("s1n", "s1p"), ("s2n", "s2p"), ("s3n", "s3p"), ("s4n", "s4p")]
 
 
-def ring_node_loads(top=TOP):
-    """The detector's load on every ring node: the top level's dummy pairs on each stage, and their routes.
+STAGE_NETS = {f"s{stage}{side}" for stage in range(1, 5) for side in "pn"}
+SHARED_NETS = STAGE_NETS | {"rxp", "rxn", "vbn"} | {f"tap{number}" for number in range(8)}
 
-    Every stage carries one blend pair and one hold clock pair in the top
-    level, the detector's own or a dummy, so the dummy blend pair of stage 3
-    and the dummy hold clock pair of stage 1 are copied onto every stage.
+
+def ring_node_loads(top=TOP):
+    """The top level's detector, its dummy pairs and their routes on the ring nodes, as reduced-deck lines.
+
+    The detector itself goes in, clocked from the deck's receiver and enabled
+    from its tap, at the middle trim code with its outputs on their route
+    loads, because its blend and hold clock pairs load stages 1 to 3 through
+    their drains and a dummy pair with its drain at VDD left the ring 0.3%
+    faster at tt. Nets of the top level that the deck lacks get a private name.
     """
-    lines = []
     text = re.sub(r"\n\+", " ", Path(top).read_text())
-    words_of = [line.split("$")[0].split() for line in text.splitlines()]
-    groups = [("XD3", "s3", "d3", "blend"), ("XH1", "s1", "h1", "hold")]
-    for prefix, stage_net, tail_net, kind in groups:
-        dummies = [words for words in words_of if words and words[0].upper().startswith(prefix)]
-        if not dummies:
-            raise BenchError(f"{top}: no dummy {kind} pair ({prefix}*) to copy onto the reduced deck")
-        for stage in range(1, 5):
-            nets = {f"{stage_net}p": f"s{stage}p", f"{stage_net}n": f"s{stage}n", tail_net: f"{kind}{stage}",
-                    "vdd": "vdd", "vss": "0"}
-            for words in dummies:
-                name = f"Xload{stage}{kind}{words[0][3:]}"
-                lines.append(" ".join([name, *(nets.get(word.lower(), word) for word in words[1:]),
-                                       f"$ the detector's {kind} pair on the stage"]))
+    ports = subckt_ports(top, "alnyx")
+    trims = sorted((port for port in ports if re.fullmatch(r"TRIM\d+", port)), key=lambda port: int(port[4:]))
+    if not trims:
+        raise BenchError(f"{top}: no TRIM ports for the detector")
+    rename = {"vdd": "vdd", "vss": "0"}
+    rename.update({port.lower(): "vdd" if bit == len(trims) - 1 else "0" for bit, port in enumerate(trims)})
+
+    def net(word):
+        word = word.lower()
+        if word in rename:
+            return rename[word]
+        return word if word in SHARED_NETS else f"det_{word}"
+
+    # Take every device on a ring node, then the kit devices on the nets that those bring, such as the dummies' tails
+    lines, private, taken = [], set(), set()
+    found = False
+    for sweep in range(2):
+        for line in text.splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0][0] not in "xX" or words[0] in taken:
+                continue
+            nets = [word for word in words[1:] if "=" not in word]
+            cell = nets[-1].lower()
+            touched = {net(word) for word in nets[:-1]}
+            if sweep == 0 and (cell in ("ring", "clkbuf") or not STAGE_NETS & touched):
+                continue
+            if sweep == 1 and (not cell.startswith("sky130_fd_pr__") or not private & touched):
+                continue
+            taken.add(words[0])
+            found = found or cell == "ipd"
+            mapped = [net(word) for word in nets[:-1]]
+            private.update(word for word in mapped if word.startswith("det_"))
+            params = [word for word in words[1:] if "=" in word]
+            lines.append(" ".join([f"Xload{words[0][1:]}", *mapped, nets[-1], *params]))
+    if not found:
+        raise BenchError(f"{top}: no ipd instance on the ring nodes to copy onto the reduced deck")
     for line in text.splitlines():
         words = line.split("$")[0].split()
-        if words and words[0].lower().startswith("cw_s") and words[1].lower()[:2] in ("s1", "s2", "s3", "s4"):
-            lines.append(f"{words[0]} {words[1]} 0 {words[3]} $ route to the detector or its dummy")
+        if len(words) >= 4 and words[0][0] in "cC" and (words[1].lower() in STAGE_NETS or net(words[1]) in private):
+            lines.append(f"Cload{words[0][1:]} {net(words[1])} 0 {words[3]} $ route in the top level")
     return lines
 
 

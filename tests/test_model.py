@@ -741,3 +741,37 @@ def test_detector_noise_adds_its_sources():
     Estimate.details = {"receiver_edge_jitter_s": float("nan")}
     with pytest.raises(MeasureError):
         modelbench.detector_noise_ps(0.5, Estimate())
+
+
+RING_TOP = """* top
+.subckt alnyx CKP CKN TRIM0 TRIM1 SAMPLE VDD VSS
+Xring rxp vcm s1p s1n s2p s2n s3p s3n s4p s4n vbn VDD VSS ring
+Xph0 s1p s1n PH0 tap0 VDD VSS clkbuf
+Xtrack s1p s1n s2p s2n s3p s3n rxp rxn vbn tap2 VDD TRIM0 TRIM1 SAMPLE sampleb VDD VSS ipd
+XD4P VDD s4p d4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XD4T d4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+Xcp sampleb SAMPLE win vctrl VDD VSS charge_pump
+Cw_s1 s1p VSS 3f $ 20 um
+Cw_up SAMPLE VSS 7.5f $ 50 um
+Cw_win win VSS 7.5f $ 50 um
+.ends alnyx
+"""
+
+
+def test_ring_node_loads_take_the_detector_and_its_dummies(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(RING_TOP)
+    lines = modelbench.ring_node_loads(path)
+    print("\n".join(lines))
+    assert lines[0] == "Xloadtrack s1p s1n s2p s2n s3p s3n rxp rxn vbn tap2 vdd 0 vdd det_sample det_sampleb vdd 0 ipd"
+    assert "XloadD4T det_d4 vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5" in lines
+    assert not any("charge_pump" in line or "clkbuf" in line or " ring" in line for line in lines)
+    assert "Cloadw_up det_sample 0 7.5f $ route in the top level" in lines
+    assert not any("win" in line for line in lines)
+
+
+def test_ring_node_loads_need_the_detector(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(RING_TOP.replace("ipd\n", "other\n", 1))
+    with pytest.raises(modelbench.BenchError):
+        modelbench.ring_node_loads(path)
