@@ -86,6 +86,42 @@ class Decision:
     kept: bool
 
 
+# A locked plateau's injection phase moves less than this over its hold window
+WALK_DEG = 8.0
+
+
+def walk_deg(read):
+    """How far the injection phase moves over a plateau's hold window, in input degrees.
+
+    The hold latch's clock comes from the ring and the decision from the
+    receiver, so the spread of the close after the decision is the walk.
+    """
+    return read.hold_last_deg - read.hold_first_deg
+
+
+def held_reads(reads, origin=0.0, limit=WALK_DEG):
+    """The (detune, read) pairs that hold lock, in detune order.
+
+    Each side of origin is walked outward, and it ends at the first plateau
+    that slips or whose phase walks more than limit, since a plateau beyond
+    a slip can lock again on a phase that is still moving.
+    """
+    kept = []
+    for side in (-1, +1):
+        ordered = sorted(((w, r) for w, r in reads if (w - origin) * side > 0 or (side > 0 and w == origin)),
+                         key=lambda pair: abs(pair[0] - origin))
+        for where, r in ordered:
+            if not r.locked:
+                break
+            walk = walk_deg(r)
+            if not np.isfinite(walk):
+                raise MeasureError(f"the locked plateau at {where:+.3f} has no hold close to read its walk")
+            if walk > limit:
+                break
+            kept.append((where, r))
+    return sorted(kept, key=lambda pair: pair[0])
+
+
 def detector_nets(top_text, cell="ipd"):
     """Instance name and enable net of the detector in the top level."""
     for line in logical_lines(top_text):

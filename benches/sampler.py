@@ -37,6 +37,8 @@ from alnyx.sampler import (  # noqa: E402
     detector_nets,
     detector_save,
     flip_point,
+    held_reads,
+    walk_deg,
     aperture,
     aperture_bracket,
     codes_to_try,
@@ -98,13 +100,16 @@ class Bench:
         return found
 
 
-def show(reads, unit="%"):
+def show(reads, held=(), unit="%"):
+    held = {where for where, _ in held}
     for where, r in reads:
         if r.locked:
             say(f"  {where:+.3f}{unit}: phase {r.phase_deg:+.1f} deg, blend {r.blend_ps:+.1f} ps, master {r.master_v:+.3f} V, "
                 f"SAMPLE {r.sample:.2f}, hold {r.hold_first_deg:.0f} to {r.hold_last_deg:.0f} deg after the decision, "
                 f"enable {r.early_deg:.0f} deg after the hold closes and {r.late_deg:.0f} before it opens"
-                + ("" if r.kept else ", not the kept decision"))
+                + ("" if r.kept else ", not the kept decision")
+                + ("" if where in held else f", left out of the fit (phase walks {walk_deg(r):.0f} deg, or beyond a plateau "
+                   "that slips or walks)"))
         else:
             say(f"  {where:+.3f}{unit}: slips")
 
@@ -123,10 +128,9 @@ def survey(bench):
     return sorted(found, key=lambda pair: pair[0])
 
 
-def detector_flip(reads, lag):
-    """Flip (axis units) of the kept decisions, from the blend timing less the aperture."""
-    locked = [(where, r) for where, r in reads if r.locked]
-    return flip_point([w for w, _ in locked], [r.blend_ps - lag for _, r in locked])
+def detector_flip(held, lag):
+    """Flip (axis units) of the kept decisions on held plateaus, from the blend timing less the aperture."""
+    return flip_point([w for w, _ in held], [r.blend_ps - lag for _, r in held])
 
 
 def check_samples(reads, lag, say_miss):
@@ -243,13 +247,13 @@ def drift(bench, corner, temp, code, fit, lag, folder):
             run_job(hot, job)
             found += bench.reads(hot, job, [None] + [float(detune_pct(setup.fin, curve_t.frequency(v))) for v in vctrls],
                                  HOLD * setup.cycle)
-            if sum(r.locked for _, r in found) >= 3:
+            if len(held_reads(found, origin=fit.centre)) >= 3:
                 break
-            say(f"{temp:g} C: {sum(r.locked for _, r in found)} plateaus lock, so a narrower set follows")
+            say(f"{temp:g} C: {len(held_reads(found, origin=fit.centre))} plateaus hold lock, so a narrower set follows")
         found.sort(key=lambda pair: pair[0])
+        locked = held_reads(found, origin=fit.centre)
         say(f"{temp:g} C plateaus, as detunes from the free-running ring at that temperature:")
-        show(found)
-        locked = [(w, r) for w, r in found if r.locked]
+        show(found, locked)
         fit_t = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
 
         # Read the aperture at this temperature around the code
@@ -265,7 +269,7 @@ def drift(bench, corner, temp, code, fit, lag, folder):
     finally:
         setup.cpu += hot.cpu
         setup.runs += hot.runs
-    flip = detector_flip(found, lag_t)
+    flip = detector_flip(locked, lag_t)
     offset = fit_t.offset_deg(flip)
     say(f"{temp:g} C: Adler centre {fit_t.centre:+.3f}%, half width {fit_t.half:.3f}% (rms {fit_t.residual:.3f}%), "
         f"aperture {lag_t:+.2f} ps, code {code} flips at {flip:+.3f}%, {offset:+.1f} input degrees from the centre")
@@ -336,11 +340,12 @@ def main():
 
         # Survey the lock range at mid code and fit Adler's curve
         reads = survey(bench)
+        locked = held_reads(reads)
         say(f"surveys at code {mid}:")
-        show(reads)
-        locked = [(w, r) for w, r in reads if r.locked]
+        show(reads, locked)
         fit = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
-        slipped = [w for w, r in reads if not r.locked]
+        held = {w for w, _ in locked}
+        slipped = [w for w, _ in reads if w not in held]
         low_bracket = (max([w for w in slipped if w < fit.centre], default=np.nan), min(w for w, _ in locked))
         high_bracket = (max(w for w, _ in locked), min([w for w in slipped if w > fit.centre], default=np.nan))
         say(f"Adler fit over {len(locked)} plateaus: centre {fit.centre:+.3f}%, half width {fit.half:.3f}% "
@@ -360,7 +365,7 @@ def main():
             f"the clocking edge (the detector's aperture)")
 
         # Untrimmed flip and gain from the survey's blend timing against the aperture
-        flip = detector_flip(reads, lag)
+        flip = detector_flip(locked, lag)
         gain = slope_at([w for w, _ in locked], [r.blend_ps for _, r in locked], fit.centre)
         misses = check_samples(reads, lag, say)
         offset = fit.offset_deg(flip)

@@ -16,11 +16,16 @@ XA2N bp S2N c2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 Cwc1 c1 VSS 0.75f $ 5 um route
 Cwc2 c2 VSS 0.75f $ 5 um route
 
-* Mode switches
-* The stage-1 series switch has its gate on VDD, so both pairs see the same source resistance.
-* With DIV4 low the stage-2 pair is cut off and its units join stage 1 through XMB.
-XM1S c1 VDD t1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 10 mV at the full 33 uA
-XM2S c2 DIV4 t2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XM1S
+* Tail cascodes and mode switch
+* The cascodes hold the trim nodes still while the pair sources follow the ring's common-mode dip at each
+* crossing. With the pair sources on the trim nodes directly, the units' drain capacitance took most of the
+* tail current at the dip, and the blend stage's delay rose from about 110 to 226 ps from 125 to -40 C at ss.
+* With DIV4 low the stage-2 cascode is cut off and its units join stage 1 through XMB.
+XM1S c1 vcas t1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stays saturated down to about 0.5 V on c1
+XM2S c2 vcas2 t2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XM1S
+XG2N vcas DIV4 vcas2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, passes the cascode bias in divide-by-four
+XG2P vcas div2 vcas2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XG2L vcas2 div2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, cuts the stage-2 cascode off in divide-by-two
 XMB t1 div2 t2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ joins t2 to t1 in the divide-by-two mode
 XMIP div2 DIV4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, a static level
 XMIN div2 DIV4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
@@ -31,6 +36,12 @@ XBPD pr pr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XBPM nu pr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XBPD
 XBND nu nu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=48 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 48 units share the reference
 XBC VSS nu VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 130 fF on the unit gate, so steering glitches barely move it
+
+* Cascode bias, 0.16 to 0.39 V on the trim nodes from ff at -40 C to tt at 125 C
+XBPC vcas pr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XBPM
+XBCD vcas vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so its gate drive exceeds the cascodes' by the units' headroom
+XBCC VSS vcas VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 35 fF, so the cascodes' gate overlap does not move the bias
+Cwvcas vcas VSS 1.5f $ 10 um route
 
 * Trim sources, one unit fixed on stage 1 so that code 128 splits 128 to 128
 XU0 u0 nu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one unit
@@ -91,10 +102,12 @@ XRCP ckc ckp VSS sky130_fd_pr__res_high_po_0p69 l=38 $ 20 kohm, twice XRBP
 XRCN ckc ckn VSS sky130_fd_pr__res_high_po_0p69 l=38 $ equal to XRCP
 XKP ckn RXP ck VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XA1P
 XKN ckp RXN ck VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XA1P
-XKT ck nu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=257 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the 257 units of the two blend pairs
+XKS ck vcas kt VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XM1S, so both stages see the same tail
+XKT kt nu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=257 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the 257 units of the two blend pairs
 Cwckp ckp VSS 1.5f $ 10 um route, equal to Cwbp
 Cwckn ckn VSS 1.5f $ 10 um route, equal to Cwbn
 Cwck ck VSS 0.75f $ 5 um route
+Cwkt kt VSS 0.75f $ 5 um route
 
 * Master latch, tracking while CKP is high and deciding as it falls
 XRMP VDD mp VSS sky130_fd_pr__res_high_po_0p69 l=19 $ 10 kohm, 0.3 V of swing at 30 uA

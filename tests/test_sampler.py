@@ -1,5 +1,7 @@
 """Tests of the injection phase detector's measurements."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -11,6 +13,7 @@ from alnyx.sampler import (
     decision,
     detector_nets,
     flip_point,
+    held_reads,
     aperture_bracket,
     codes_to_try,
     sample_change,
@@ -226,3 +229,57 @@ def test_decision_timing_refuses_a_missing_vector():
     del table["v(x.bp)"]
     with pytest.raises(KeyError):
         decision(table, span, 20 * 4 / 1.6e9, 1.6e9, "x", "en", 0.9)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def survey_case(name):
+    """Plateau reads from a survey as the sampler bench printed them."""
+    rows = []
+    for line in (CASES / name).read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        where, locked, phase, blend, first, last = line.split()
+        rows.append((float(where), Decision(locked == "1", float(phase), float(blend), float(blend) + 150.0, -0.1,
+                                            1.0, 250.0, 450.0, float(first), float(last), locked == "1")))
+    return rows
+
+
+def test_held_reads_drop_a_walking_plateau_beyond_a_slip():
+    print("the tt 1.6 GHz survey keeps -4.0 to +2.6% and drops -6.8%, which walks 36 degrees beyond the slip at -5.4%")
+    reads = survey_case("survey_tt_1600.txt")
+    for order in (reads, reads[::-1]):
+        held = held_reads(order)
+        assert [w for w, _ in held] == [-4.0, -2.6, -1.2, 1.2, 2.6]
+    fit = adler_fit([w for w, _ in held], [r.phase_deg for _, r in held])
+    assert -1.5 < fit.centre < 0.5
+    every = adler_fit([w for w, r in reads if r.locked], [r.phase_deg for w, r in reads if r.locked])
+    assert every.centre < -2.5
+
+
+def test_held_reads_drop_a_walking_plateau_on_its_own():
+    print("without the slip the walking plateau still goes, and a settled one at the same place stays")
+    reads = [pair for pair in survey_case("survey_tt_1600.txt") if pair[0] != -5.4]
+    assert -6.8 not in [w for w, _ in held_reads(reads)]
+    settled = [(w, r) if w != -6.8 else (w, Decision(True, r.phase_deg, r.blend_ps, r.stage_ps, r.master_v, r.sample,
+                                                       r.early_deg, r.late_deg, 150.0, 154.0, True)) for w, r in reads]
+    assert [w for w, _ in held_reads(settled)][0] == -6.8
+    assert [w for w, _ in held_reads(settled, limit=3.0)][0] == -4.0
+
+
+def test_held_reads_cut_each_side_from_the_origin():
+    print("a slip near the origin on one side drops that whole side and leaves the other")
+    reads = survey_case("survey_tt_1600.txt")
+    moved = [(w, r) for w, r in reads if w != 1.2] + [(1.2, Decision(False, *([np.nan] * 9), False))]
+    assert [w for w, _ in held_reads(moved)] == [-4.0, -2.6, -1.2]
+    assert [w for w, _ in held_reads(reads, origin=-3.0)] == [-4.0, -2.6, -1.2, 1.2, 2.6]
+
+
+def test_held_reads_refuse_a_locked_plateau_without_a_close():
+    print("a locked plateau with no hold close to read fails")
+    reads = survey_case("survey_tt_1600.txt")
+    broken = [(w, r) if w != -1.2 else (w, Decision(True, r.phase_deg, r.blend_ps, r.stage_ps, r.master_v, r.sample,
+                                                      r.early_deg, r.late_deg, np.nan, np.nan, True)) for w, r in reads]
+    with pytest.raises(MeasureError):
+        held_reads(broken)
