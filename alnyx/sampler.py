@@ -1,6 +1,6 @@
 """Injection phase detector: lock centre, decision timing, trim and settling."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -84,6 +84,7 @@ class Decision:
     hold_first_deg: float
     hold_last_deg: float
     kept: bool
+    cycles: list = field(default_factory=list)
 
 
 # A locked plateau's injection phase moves less than this over its hold window
@@ -183,7 +184,7 @@ def decision(table, span, hold, fin, instance, enable, threshold):
         raise MeasureError(f"no stage 1 crossing to read the detector at {end * 1e9:.1f} ns")
     period = 1.0 / fin
     hold_state = plateau_lock(input_edges(table), ring_edges(table), span, hold)
-    blends, stages, masters, holds, early, late, samples = [], [], [], [], [], [], []
+    blends, stages, masters, holds, early, late, samples, cycles = [], [], [], [], [], [], [], []
     for first in firsts:
         when = first_after(falls, first)
         nearest = rises[np.argmin(np.abs(rises - when))] if rises.size else np.nan
@@ -209,63 +210,47 @@ def decision(table, span, hold, fin, instance, enable, threshold):
         early.append((strobe - close) / period * 360.0)
         late.append((opening - strobe) / period * 360.0)
         samples.append(float(np.interp(strobe + 0.5 * period, t, table[SAMPLE])) > threshold)
+        cycles.append((when, blends[-1], stages[-1], samples[-1]))
     kept = all(0 < h < 360 for h in holds) and all(e > 0 for e in early) and all(d > 0 for d in late)
     return Decision(hold_state.locked, hold_state.phase_deg, float(np.median(blends)), float(np.median(stages)),
                     float(np.median(masters)), float(np.mean(samples)) if samples else np.nan,
-                    float(np.min(early)), float(np.min(late)), float(np.min(holds)), float(np.max(holds)), kept)
+                    float(np.min(early)), float(np.min(late)), float(np.min(holds)), float(np.max(holds)), kept, cycles)
 
 
-def aperture(codes, reads):
-    """Blend timing (ps) at which the kept decision changes, from reads at adjacent codes.
+def ramp_aperture(timings, highs, misses=2):
+    """Blend timing (ps) at which the kept decision changes, from single decisions on a code ramp.
 
-    The decision changes between the two neighbouring codes whose SAMPLE
-    levels differ, and the aperture is the mean of their blend timings, so
-    it is known to half a trim step. Returns (aperture, lower code, upper
-    code).
+    SAMPLE reads high when the blend crosses after the aperture, so the
+    decisions sorted by timing split into lows and then highs. The split
+    that leaves the fewest decisions on the wrong side wins, and the
+    aperture is the mean of the two timings beside it (of every tied split).
+    Near the aperture a decision can alternate, so up to misses decisions
+    may lie on the wrong side. Returns (aperture, the timings around the
+    split, decisions on the wrong side).
     """
-    pairs = sorted(zip(codes, reads), key=lambda pair: pair[0])
-    for (a, first), (b, second) in zip(pairs, pairs[1:]):
-        if b == a + 1 and (first.sample > 0.5) != (second.sample > 0.5):
-            return 0.5 * (first.blend_ps + second.blend_ps), a, b
-    raise MeasureError("SAMPLE does not change between two adjacent codes")
+    timings = np.asarray(timings, dtype=float)
+    highs = np.asarray(highs, dtype=bool)
+    if timings.size != highs.size or timings.size < 2:
+        raise MeasureError("a ramp needs two or more decisions with one timing each")
+    if np.any(~np.isfinite(timings)):
+        raise MeasureError("a decision on the ramp has no blend timing")
+    if highs.all() or not highs.any():
+        level = "high" if highs.all() else "low"
+        raise MeasureError(f"SAMPLE reads {level} at every decision of the ramp, from {timings.min():+.1f} to "
+                           f"{timings.max():+.1f} ps, so the ramp does not cross the aperture")
+    order = np.argsort(timings, kind="stable")
+    timings, highs = timings[order], highs[order]
+    # Count the highs below and the lows above each split
+    wrong = np.array([np.count_nonzero(highs[:k]) + np.count_nonzero(~highs[k:]) for k in range(1, timings.size)])
+    fewest = int(wrong.min())
+    if fewest > misses:
+        raise MeasureError(f"{fewest} decisions of the ramp lie on the wrong side of the best split, so SAMPLE "
+                           "does not follow the blend timing")
 
-
-def aperture_bracket(reads):
-    """Blend timings (ps) that bracket the aperture: the latest read low and the earliest read high.
-
-    SAMPLE reads high when the blend crosses after the aperture, so every
-    low read must lie before every high one.
-    """
-    lows = [r.blend_ps for r in reads if r.locked and r.kept and r.sample < 0.5]
-    highs = [r.blend_ps for r in reads if r.locked and r.kept and r.sample > 0.5]
-    if not lows or not highs:
-        raise MeasureError("the reads do not hold both SAMPLE levels, so they do not bracket the aperture")
-    if max(lows) >= min(highs):
-        raise MeasureError(f"SAMPLE reads low at {max(lows):+.1f} ps and high at {min(highs):+.1f} ps of blend timing, "
-                           "out of order")
-    return max(lows), min(highs)
-
-
-def codes_to_try(codes, reads, bracket, count, top):
-    """Up to count new codes whose blend timing, from a cubic fit over a sweep, falls inside the aperture's bracket."""
-    codes = np.asarray(codes, dtype=float)
-    timing = np.array([r.blend_ps for r in reads])
-    if codes.size < 4:
-        raise MeasureError("a cubic fit of the blend timing needs four codes")
-    every = np.arange(top + 1)
-    fitted = np.polyval(np.polyfit(codes, timing, 3), every)
-    targets = np.linspace(bracket[0], bracket[1], count + 2)[1:-1]
-    found = sorted({int(every[np.argmin(np.abs(fitted - target))]) for target in targets})
-    return [c for c in found if c not in set(int(k) for k in codes)]
-
-
-def sample_change(codes, reads):
-    """The neighbouring pair of codes, in rising order, around the first change of SAMPLE."""
-    pairs = sorted(zip(codes, reads), key=lambda pair: pair[0])
-    for (a, first), (b, second) in zip(pairs, pairs[1:]):
-        if (first.sample > 0.5) != (second.sample > 0.5):
-            return a, b
-    raise MeasureError("SAMPLE does not change across the codes read")
+    # Splits that tie, around an alternating decision, share the aperture
+    best = np.flatnonzero(wrong == fewest)
+    middles = 0.5 * (timings[best] + timings[best + 1])
+    return float(np.mean(middles)), (float(timings[best[0]]), float(timings[best[-1] + 1])), fewest
 
 
 def flip_point(axis, errors):

@@ -39,10 +39,7 @@ from alnyx.sampler import (  # noqa: E402
     flip_point,
     held_reads,
     walk_deg,
-    aperture,
-    aperture_bracket,
-    codes_to_try,
-    sample_change,
+    ramp_aperture,
     settling_deck,
     settling_time,
     slope_at,
@@ -55,17 +52,24 @@ LOW_SURVEY = (1.2, 2.6, 4.0, 5.4, 6.8)
 HIGH_SURVEY = (1.2, 2.6, 4.0)
 PLATEAU = 6.4
 HOLD = 3.4
-SWEEP_CODES = (0, 1, 64, 127, 128, 129, 192, 254, 255)
-SEARCH_CODES = 6
-SEARCH_ROUNDS = 3
-DRIFT_CODES = 3
+SWEEP_CODES = (0, 64, 127, 128, 191, 192, 255)
 CODE_PLATEAU = 4.0
 CODE_HOLD = 3.2
+# The ramp steps one code a ring cycle across this many codes either side of its centre
+RAMP_HALF = 16
+RAMP_TRIES = 2
+RAMP_ACQUIRE = 3.0
+# Decisions alternated over about 8 ps around the aperture at ss and -40 C, so a few may fall on the wrong side
+RAMP_MISSES = 4
+# The aperture lay between -7 and -4 ps at ss with the cascoded stage tails, so the first ramp is centred there
+APERTURE_GUESS = -5.0
 DRIFT_FRACTIONS = (-0.7, -0.25, 0.2, 0.65)
-# The free-running VCTRL rises about 0.9 mV/K, so a drift run places its plateaus from there
-VCTRL_PER_KELVIN = 0.9e-3
-SETTLE_STEPS = ((0.0, 127), (40e-9, 128), (240e-9, 0), (440e-9, 255))
-SETTLE_STOP = 640e-9
+# The free-running VCTRL rose 0.7 to 0.8 mV/K at tt, 1.1 mV/K at ss and 0.42 mV/K at ff, so a drift run looks from there
+VCTRL_PER_KELVIN = {"tt": 0.75e-3, "ss": 1.1e-3, "ff": 0.42e-3}
+VCTRL_PER_KELVIN_OTHER = 0.9e-3
+DRIFT_SPACING = 0.025
+SETTLE_STEPS = ((0.0, 127), (40e-9, 128), (160e-9, 0), (280e-9, 255))
+SETTLE_STOP = 400e-9
 
 
 def say(text):
@@ -160,112 +164,131 @@ def code_sweep(bench, vctrl, codes, name, setup=None):
     return found, float(np.mean(job.table["v(vbn)"][job.table["time"] >= job.spans[-1][0]]))
 
 
-def codes_between_levels(timing, below, above, others):
-    """Codes between below and above whose blend timing, interpolated between those two, may hold the aperture.
+def ramp_plateaus(setup, vctrl, codes):
+    """An acquisition at the first code, then one ring cycle at each code."""
+    cycle = setup.cycle
+    plateaus = [Plateau(vctrl, RAMP_ACQUIRE * cycle, trim=codes[0])]
+    plateaus += [Plateau(vctrl, cycle, trim=code, ramp=50e-12) for code in codes]
+    return plateaus
 
-    Every code in that window is taken when it holds SEARCH_CODES or fewer,
-    otherwise SEARCH_CODES spread across it.
+
+def ramp_reads(bench, setup, job, first, codes):
+    """(code, blend timing, stage timing, SAMPLE high) of each kept decision on a ramp whose plateaus start at first.
+
+    A decision belongs to the code held when it was made. A code step of one
+    unit settles within a ring cycle, so its blend timing is that code's.
     """
-    try:
-        low, high = aperture_bracket(list(timing.values()) + others)
-    except MeasureError:
-        return []
-    first, last = timing[below].blend_ps, timing[above].blend_ps
-    if last <= first:
-        return []
-    ends = [below + (above - below) * (value - first) / (last - first) for value in (low, high)]
-    window = [c for c in range(int(np.floor(min(ends))) - 1, int(np.ceil(max(ends))) + 2)
-              if below < c < above and c not in timing]
-    if len(window) > SEARCH_CODES:
-        window = sorted({window[int(round(k))] for k in np.linspace(0, len(window) - 1, SEARCH_CODES)})
-    return window
+    spans = job.spans[first:first + len(codes)]
+    read = decision(job.table, (spans[0][0], spans[-1][1]), spans[-1][1] - spans[0][0], setup.fin, bench.instance,
+                    bench.enable, setup.corner.vdd / 2)
+    if not read.locked:
+        raise MeasureError(f"{job.name}: the ring leaves lock on the code ramp")
+    found = []
+    for when, blend, stage, high in read.cycles:
+        held = [code for code, (begin, end) in zip(codes, spans) if begin <= when < end]
+        if held:
+            found.append((held[0], blend, stage, high))
+    if len(found) < len(codes) // 2:
+        raise MeasureError(f"{job.name}: {len(found)} decisions read on a ramp of {len(codes)} codes")
+    return found
 
 
-def find_aperture(bench, setup, vctrl, timing, others, name):
-    """Aperture and the adjacent codes around it, read at vctrl with the codes in timing and more as needed.
-
-    The first round takes codes whose fitted blend timing falls inside the
-    bracket that every read so far (others too) gives, and each later round
-    the codes between the pair where SAMPLE changes. timing gains every read.
-    """
+def ramp_codes(setup, centre):
     top = 2 * setup.mid_code - 1
-    for number in range(SEARCH_ROUNDS + 1):
-        try:
-            below, above = sample_change(list(timing), list(timing.values()))
-        except MeasureError:
-            # Every code read alike, so look on the side where the other level must lie
-            if all(r.sample > 0.5 for r in timing.values()):
-                below, above = -1, min(timing)
-            else:
-                below, above = max(timing), top + 1
-        if above == below + 1:
-            return aperture(list(timing), list(timing.values()))
-        if number == SEARCH_ROUNDS:
-            break
-        codes = []
-        if number == 0 and len(timing) >= 4:
-            try:
-                bracket = aperture_bracket(list(timing.values()) + list(others))
-                codes = [c for c in codes_to_try(list(timing), list(timing.values()), bracket, SEARCH_CODES, top)
-                         if below < c < above]
-            except MeasureError as error:
-                say(f"{name}: {error}, so the codes are spread evenly")
-        if not codes and below in timing and above in timing:
-            codes = codes_between_levels(timing, below, above, list(others))
-        if not codes:
-            codes = sorted({int(round(c)) for c in np.linspace(below, above, SEARCH_CODES + 2)[1:-1]} - set(timing))
-        codes = [c for c in codes if 0 <= c <= top]
-        if not codes:
-            break
-        found, _ = code_sweep(bench, vctrl, codes, f"{name}{number}", setup)
-        timing.update(found)
-        say(f"{name} round {number}: " + ", ".join(f"{c}: blend {r.blend_ps:+.2f} ps, SAMPLE {r.sample:.2f}" for c, r in found))
-    raise MeasureError(f"{name}: no two adjacent codes read differently within {SEARCH_ROUNDS} rounds")
+    low = int(np.clip(centre - RAMP_HALF, 0, top - 2 * RAMP_HALF))
+    return list(range(low, low + 2 * RAMP_HALF + 1))
+
+
+def aperture_from_ramp(name, found):
+    """Aperture, centring code and its residual from a ramp's reads, or the direction to move the ramp."""
+    try:
+        lag, beside, wrong = ramp_aperture([b for _, b, _, _ in found], [h for _, _, _, h in found], RAMP_MISSES)
+    except MeasureError as error:
+        highs = [h for _, _, _, h in found]
+        if all(highs) or not any(highs):
+            # SAMPLE reads high while the blend crosses after the aperture, so move toward earlier blends
+            return None, -1 if all(highs) else +1, str(error)
+        raise
+    code, blend, _, _ = min(found, key=lambda item: abs(item[1] - lag))
+    say(f"{name}: the kept decision changes between blend timings of {beside[0]:+.2f} and {beside[1]:+.2f} ps "
+        f"({wrong} decisions on the wrong side), so the aperture is {lag:+.2f} ps; code {code} crosses "
+        f"{blend - lag:+.2f} ps from it")
+    return (lag, code, blend - lag), 0, ""
+
+
+def centre_ramp(bench, setup, vctrl, sweep):
+    """Aperture, centring code and residual from one-code-a-cycle ramps at vctrl, placed from the sweep's timing."""
+    codes = np.array([c for c, _ in sweep], dtype=float)
+    timing = np.array([r.blend_ps for _, r in sweep])
+    if timing[np.argmax(codes)] <= timing[np.argmin(codes)]:
+        raise MeasureError("the blend timing does not rise from the lowest code of the sweep to the highest")
+    order = np.argsort(timing)
+    guess = float(np.interp(APERTURE_GUESS, timing[order], codes[order]))
+    for number in range(RAMP_TRIES):
+        codes_run = ramp_codes(setup, int(round(guess)))
+        job = Job(f"ramp{number}", ramp_plateaus(setup, vctrl, codes_run), list(INPUT + RING) + bench.save,
+                  samplers="track")
+        run_job(setup, job)
+        found = ramp_reads(bench, setup, job, 1, codes_run)
+        result, direction, reason = aperture_from_ramp(f"ramp {codes_run[0]} to {codes_run[-1]}", found)
+        if result:
+            return result, found
+        say(f"ramp {codes_run[0]} to {codes_run[-1]}: {reason}")
+        guess += direction * 2 * RAMP_HALF
+    raise MeasureError(f"no ramp of {RAMP_TRIES} crossed the aperture")
 
 
 def drift(bench, corner, temp, code, fit, lag, folder):
     """Offset of the flip with code from the lock centre at temp, in input degrees.
 
-    The aperture is read again at temp from the codes around code at that
-    temperature's centre, and the corner's stands in where they do not
-    bracket it.
+    The first run also ramps the code around code at the corner's centre
+    detune, which gives the aperture at temp, and the corner's stands in
+    where that ramp does not cross it.
     """
     setup = bench.setup
-    top = 2 * setup.mid_code - 1
     hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
-    shift = VCTRL_PER_KELVIN * (temp - corner.temp)
+    shift = VCTRL_PER_KELVIN.get(corner.name, VCTRL_PER_KELVIN_OTHER) * (temp - corner.temp)
+    lag_t = lag
     try:
-        # Find the free-running VCTRL at temp, starting from the usual VCTRL temperature slope
-        vctrl_t, curve_t = centre_vctrl(hot, bench.vctrl + shift)
+        # Find the free-running VCTRL at temp, starting from the corner's VCTRL temperature slope
+        vctrl_t, curve_t = centre_vctrl(hot, bench.vctrl + shift, spacing=DRIFT_SPACING)
         say(f"{temp:g} C: free-running VCTRL {vctrl_t:.4f} V, {(vctrl_t - bench.vctrl) * 1e3:+.0f} mV from the corner's")
-        found = []
+        measured = False
         for attempt, fractions in enumerate((DRIFT_FRACTIONS, tuple(0.5 * f for f in DRIFT_FRACTIONS))):
             vctrls = [vctrl_for_detune(hot, curve_t, fit.centre + f * fit.half) for f in fractions]
             plateaus = [Plateau(vctrls[len(vctrls) // 2], ACQUIRE * setup.cycle, trim=code)]
             plateaus += [Plateau(v, PLATEAU * setup.cycle, trim=code) for v in vctrls]
+            codes = ramp_codes(setup, code)
+            if not measured:
+                plateaus += ramp_plateaus(setup, vctrl_for_detune(hot, curve_t, fit.centre), codes)
             job = Job(f"drift{attempt}", plateaus, list(INPUT + RING) + bench.save, samplers="track")
             run_job(hot, job)
-            found += bench.reads(hot, job, [None] + [float(detune_pct(setup.fin, curve_t.frequency(v))) for v in vctrls],
-                                 HOLD * setup.cycle)
+            detunes = [float(detune_pct(setup.fin, curve_t.frequency(v))) for v in vctrls]
+
+            # A narrower set replaces the first, whose plateaus may have slipped from a failed acquisition
+            found = bench.reads(hot, job, [None] + detunes + [None] * (len(plateaus) - len(vctrls) - 1),
+                                HOLD * setup.cycle)
+            if not measured:
+                try:
+                    result, _, reason = aperture_from_ramp(f"{temp:g} C ramp {codes[0]} to {codes[-1]}",
+                                                           ramp_reads(bench, hot, job, len(vctrls) + 2, codes))
+                except MeasureError as error:
+                    result, reason = None, str(error)
+                if result:
+                    lag_t = result[0]
+                    measured = True
+                else:
+                    say(f"{temp:g} C: {reason}")
             if len(held_reads(found, origin=fit.centre)) >= 3:
                 break
             say(f"{temp:g} C: {len(held_reads(found, origin=fit.centre))} plateaus hold lock, so a narrower set follows")
+        if not measured:
+            say(f"{temp:g} C: no ramp crossed the aperture, so the corner's stands in")
         found.sort(key=lambda pair: pair[0])
         locked = held_reads(found, origin=fit.centre)
         say(f"{temp:g} C plateaus, as detunes from the free-running ring at that temperature:")
         show(found, locked)
         fit_t = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
-
-        # Read the aperture at this temperature around the code
-        centre_v = vctrl_for_detune(hot, curve_t, fit_t.centre)
-        codes = [c for c in range(code - DRIFT_CODES, code + DRIFT_CODES + 1) if 0 <= c <= top]
-        sweep, _ = code_sweep(bench, centre_v, codes, "drift_codes", hot)
-        timing = dict(sweep)
-        try:
-            lag_t, _, _ = find_aperture(bench, hot, centre_v, timing, [r for _, r in locked], "drift_aperture")
-        except MeasureError as error:
-            say(f"{temp:g} C: {error}, so the corner's aperture stands in")
-            lag_t = lag
     finally:
         setup.cpu += hot.cpu
         setup.runs += hot.runs
@@ -353,24 +376,29 @@ def main():
             f"put the low edge between {low_bracket[0]:+.2f}% and {low_bracket[1]:+.2f}% and the high edge between "
             f"{high_bracket[0]:+.2f}% and {high_bracket[1]:+.2f}%")
 
-        # Sweep the trim at the centre, then read codes inside the aperture's bracket until two adjacent ones differ
+        # Sweep the trim at the centre, then ramp it one code a cycle across the flip
         centre_v = vctrl_for_detune(setup, curve, fit.centre)
         sweep, vbn = code_sweep(bench, centre_v, SWEEP_CODES, "codes")
         say("at the centre against code: " + ", ".join(
             f"{c}: blend {r.blend_ps:+.1f} ps, stage 1 to blend {r.stage_ps:.1f} ps, SAMPLE {r.sample:.2f}" for c, r in sweep))
         timing = dict(sweep)
-        lag, below, above = find_aperture(bench, setup, centre_v, timing, [r for _, r in locked], "centring")
-        code = min((below, above), key=lambda c: abs(timing[c].blend_ps - lag))
-        say(f"the kept decision changes between codes {below} and {above}, where the blend crosses {lag:+.2f} ps from "
-            f"the clocking edge (the detector's aperture)")
+        (lag, code, residual), ramp = centre_ramp(bench, setup, centre_v, sweep)
+        say(f"the kept decision changes where the blend crosses {lag:+.2f} ps from the clocking edge (the detector's "
+            f"aperture), and centring finds code {code}")
 
         # Untrimmed flip and gain from the survey's blend timing against the aperture
-        flip = detector_flip(locked, lag)
         gain = slope_at([w for w, _ in locked], [r.blend_ps for _, r in locked], fit.centre)
         misses = check_samples(reads, lag, say)
-        offset = fit.offset_deg(flip)
-        say(f"code {mid} flips at {flip:+.3f}%, {offset:+.1f} input degrees from the centre; gain {gain:.1f} ps per % "
-            f"at the centre; {misses} plateaus where SAMPLE disagrees with the timing")
+        say(f"gain {gain:.1f} ps per % at the centre; {misses} plateaus where SAMPLE disagrees with the timing")
+        try:
+            flip = detector_flip(locked, lag)
+            offset = fit.offset_deg(flip)
+            say(f"code {mid} flips at {flip:+.3f}%, {offset:+.1f} input degrees from the centre")
+            figures.update({"offset_deg": abs(offset), "signed_offset_deg": offset})
+        except MeasureError as error:
+            # Leave the untrimmed figure out and go on, since the trim and the drift do not depend on it
+            missing.append(f"code {mid}: {error}")
+            say(f"no untrimmed offset: {error}")
         early = min(r.early_deg for _, r in locked)
         late = min(r.late_deg for _, r in locked)
         hold_first = min(r.hold_first_deg for _, r in locked)
@@ -379,7 +407,7 @@ def main():
         say(f"the hold latch closes {hold_first:.0f} to {hold_last:.0f} input degrees after the kept decision, and the "
             f"enable rises {early:.0f} degrees or more after it closes and {late:.0f} or more before it opens, across "
             f"the lock range" + ("" if kept else ", and on some plateaus it reads another decision"))
-        figures.update({"offset_deg": abs(offset), "signed_offset_deg": offset, "gain_ps_per_pct": abs(gain),
+        figures.update({"gain_ps_per_pct": abs(gain),
                         "centre_pct": fit.centre, "half_width_pct": fit.half, "adler_rms_pct": fit.residual,
                         "aperture_ps": lag, "sample_misses": misses, "enable_early_deg": early,
                         "enable_late_deg": late, "hold_first_deg": hold_first,
@@ -388,12 +416,20 @@ def main():
         # Trim step and range, and the centred offset from the centring code's residual
         pairs = [(a, b) for a in timing for b in timing if b == a + 1]
         steps = [abs(timing[b].stage_ps - timing[a].stage_ps) for a, b in pairs]
-        step_deg = max(steps) * degrees_per_ps
+        step_ps = max(steps)
+        step_deg = step_ps * degrees_per_ps
         range_deg = abs(timing[2 * mid - 1].stage_ps - timing[0].stage_ps) * degrees_per_ps
-        say(f"trim step {max(steps):.2f} ps ({step_deg:.2f} input degrees) at most over codes "
+
+        # A code step on the ramp leaves a switching glitch in that cycle's timing, so the ramp gives only a slope over two codes
+        stages = {}
+        for ramp_code, _, stage, _ in ramp:
+            stages.setdefault(ramp_code, stage)
+        slopes = [0.5 * abs(stages[c + 2] - stages[c]) for c in stages if c + 2 in stages]
+        say(f"trim step {step_ps:.2f} ps ({step_deg:.2f} input degrees) at most over the held codes "
             + ", ".join(f"{a}-{b}" for a, b in pairs) + f", {range_deg / (2 * mid - 1):.2f} degrees on average; "
-            f"range {range_deg:.0f} input degrees")
-        centred = fit.offset_deg(fit.centre - (timing[code].blend_ps - lag) / gain)
+            f"range {range_deg:.0f} input degrees; on the ramp from code {min(stages)} to {max(stages)} the timing "
+            f"moves {max(slopes, default=np.nan):.2f} ps a code at most over two codes")
+        centred = fit.offset_deg(fit.centre - residual / gain)
         say(f"centring finds code {code}, which flips {centred:+.2f} input degrees from the centre")
         middle = 0.5 * (np.mean(low_bracket) + np.mean(high_bracket))
         if np.isfinite(middle):
@@ -401,7 +437,7 @@ def main():
             say(f"the middle of the surveys' edge brackets lies at {middle:+.3f}%, {fit.offset_deg(middle):+.1f} input "
                 f"degrees from the Adler centre, so code {code} flips {to_middle:+.1f} degrees from that middle")
             figures.update({"bracket_centre_pct": middle, "centred_offset_to_brackets_deg": to_middle})
-        figures.update({"trim_step_deg": step_deg, "trim_step_ps": max(steps), "trim_range_deg": range_deg,
+        figures.update({"trim_step_deg": step_deg, "trim_step_ps": step_ps, "trim_range_deg": range_deg,
                         "centring_code": code, "centred_offset_deg": abs(centred), "signed_centred_offset_deg": centred})
 
         # Trim settling on the detector alone, at the ring's tail bias
@@ -416,13 +452,14 @@ def main():
         drifts = [abs(centred)]
         for temp in temperatures:
             if abs(temp - corner.temp) < 1.0:
+                drifts.append(abs(centred))
                 continue
             try:
                 drifts.append(abs(drift(bench, corner, temp, code, fit, lag, folder / f"t{temp:g}")))
             except (SimulationError, WaveformError, MeasureError) as error:
                 missing.append(f"{temp:g} C: {error}")
                 say(f"no offset at {temp:g} C: {error}")
-        if not missing:
+        if len(drifts) == len(temperatures) + 1:
             figures["centred_drift_deg"] = max(drifts)
         figures["cpu_s"] = setup.cpu
     except (SimulationError, WaveformError, MeasureError) as error:
@@ -435,7 +472,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for reason in missing:
-        say(f"no centred drift figure, because there is no offset at {reason}")
+        say(f"a figure is missing, because there is no offset at {reason}")
     return 0
 
 

@@ -9,14 +9,11 @@ from alnyx.measure import MeasureError
 from alnyx.sampler import (
     Decision,
     adler_fit,
-    aperture,
     decision,
     detector_nets,
     flip_point,
     held_reads,
-    aperture_bracket,
-    codes_to_try,
-    sample_change,
+    ramp_aperture,
     settling_time,
     slope_at,
 )
@@ -82,46 +79,35 @@ def read(blend, master, sample):
     return Decision(True, 0.0, blend, blend + 100.0, master, sample, 360.0, 360.0, 270.0, 270.0, True)
 
 
-def test_aperture_between_adjacent_codes():
-    print("the aperture is the mean blend timing of the two adjacent codes whose SAMPLE differs")
-    codes = [40, 41, 42, 43]
-    reads = [read(-10.0, 0.2, 0.0), read(-8.8, 0.1, 0.0), read(-7.6, -0.05, 1.0), read(-6.4, -0.1, 1.0)]
-    assert aperture(codes, reads) == (pytest.approx(-8.2), 41, 42)
-    assert aperture(codes[::-1], reads[::-1]) == (pytest.approx(-8.2), 41, 42)
-    with pytest.raises(MeasureError):
-        aperture([40, 42], [reads[0], reads[3]])
-    with pytest.raises(MeasureError):
-        aperture(codes, [read(0.0, 0.1, 0.0)] * 4)
+def test_ramp_aperture_between_the_levels():
+    print("the aperture lies midway between the latest low decision and the earliest high one, in any order")
+    timings = [-30.0, -27.5, -25.0, -22.5, -20.0, -17.5, -15.0]
+    highs = [False, False, False, True, True, True, True]
+    assert ramp_aperture(timings, highs) == (pytest.approx(-23.75), (-25.0, -22.5), 0)
+    assert ramp_aperture(timings[::-1], highs[::-1])[0] == pytest.approx(-23.75)
+    shuffled = [3, 0, 6, 1, 5, 2, 4]
+    assert ramp_aperture([timings[k] for k in shuffled], [highs[k] for k in shuffled])[0] == pytest.approx(-23.75)
 
 
-def test_aperture_bracket_and_its_order():
-    print("the aperture lies between the latest low read and the earliest high one, which must be in order")
-    reads = [read(-60.0, 0.1, 0.0), read(-20.0, 0.0, 0.0), read(5.0, -0.1, 1.0), read(40.0, -0.2, 1.0)]
-    assert aperture_bracket(reads) == (-20.0, 5.0)
-    assert aperture_bracket(reads[::-1]) == (-20.0, 5.0)
+def test_ramp_aperture_takes_an_alternating_decision():
+    print("one decision on the wrong side near the aperture is allowed, and many are not")
+    timings = [-30.0, -27.5, -25.0, -22.5, -20.0, -17.5, -15.0]
+    lag, beside, wrong = ramp_aperture(timings, [False, False, True, False, True, True, True])
+    assert wrong == 1 and -25.0 <= lag <= -20.0
     with pytest.raises(MeasureError):
-        aperture_bracket(reads[:2])
-    with pytest.raises(MeasureError):
-        aperture_bracket([read(-60.0, 0.1, 1.0), read(-20.0, 0.0, 0.0)])
+        ramp_aperture(timings, [True, False, True, False, True, False, True])
 
 
-def test_codes_to_try_inside_the_bracket():
-    print("codes are picked where a fitted blend timing of 1.1 ps a code falls inside the bracket")
-    codes = [0, 64, 128, 192, 255]
-    reads = [read(-80.0 + 1.1 * c, 0.0, 0.0) for c in codes]
-    found = codes_to_try(codes, reads, (-40.0, -20.0), 3, 255)
-    assert found == [round((-35.0 + 80.0) / 1.1), round((-30.0 + 80.0) / 1.1), round((-25.0 + 80.0) / 1.1)]
+def test_ramp_aperture_refuses_one_level_and_garbled_input():
+    print("a ramp that reads one level, a missing timing or unequal lengths fail")
     with pytest.raises(MeasureError):
-        codes_to_try(codes[:3], reads[:3], (-40.0, -20.0), 3, 255)
-
-
-def test_sample_change_in_either_order():
-    print("the first change of SAMPLE is found whatever order the codes come in")
-    reads = [read(0.0, 0.0, 0.0), read(0.0, 0.0, 0.0), read(0.0, 0.0, 1.0)]
-    assert sample_change([3, 9, 20], reads) == (9, 20)
-    assert sample_change([20, 9, 3], reads[::-1]) == (9, 20)
+        ramp_aperture([-10.0, -5.0, 0.0], [True, True, True])
     with pytest.raises(MeasureError):
-        sample_change([3, 9], reads[:2])
+        ramp_aperture([-10.0, -5.0, 0.0], [False, False, False])
+    with pytest.raises(MeasureError):
+        ramp_aperture([-10.0, np.nan, 0.0], [False, True, True])
+    with pytest.raises(MeasureError):
+        ramp_aperture([-10.0, 0.0], [False, True, True])
 
 
 def test_settling_time_of_a_known_exponential():

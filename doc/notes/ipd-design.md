@@ -8,6 +8,7 @@ The tracking detector (cell `ipd`, instance Xtrack) decides once a ring cycle wh
 |---|---|---|
 | Blend stage | two equal low-threshold pairs (W=1, L=0.15) on stage 1 and stage 2, one pair of 10 kohm poly loads | sums the two stages, whose blend crosses 22.5 ring degrees after stage 1 |
 | Trim | 257 units of 0.13 uA (tt) mirrored from VBN, 256 of them steered by TRIM0..TRIM7 from the stage-1 pair's tail to the stage-2 pair's | moves the blend's crossing between stage 1's and stage 2's |
+| Tail cascodes | XM1S and XM2S between each pair and its trim node, and XKS under the clock stage, gates at a diode bias from the unit mirror | hold the trim nodes still while the pair sources follow the ring's common-mode dip at each crossing |
 | Clock stage | the blend stage on RXP and RXN with 20 kohm loads and a 12 kohm common resistor | clocks the master one blend-stage delay plus one master time constant after the receiver |
 | Master | CML latch (low-threshold data and cross pairs, 10 kohm loads, tail at VBN) | decides on the clock stage's falling crossing |
 | Slave | CML latch clocked by RXP and RXN directly | holds each decision for one input period |
@@ -15,7 +16,7 @@ The tracking detector (cell `ipd`, instance Xtrack) decides once a ring cycle wh
 | Hold latch | CML latch equal to the slave, clocked by the hold clock stage | keeps the decision that the slave holds at the hold clock's rising crossing for two input periods |
 | Strongarm and SR latch | the back end of the old sampling flop, clocked by the enable tap | reads the hold latch and keeps one decision a ring cycle as a static CMOS level |
 
-No CMOS gate lies between the ring or the receiver and the master's decision, or between the ring and the hold latch's clock. Every resistor in the data and clock paths is the same high-resistance poly, so the two paths' RC delays move together with corner and temperature. The tails of the latches and the trim units follow VBN, so the detector's current follows the ring's.
+No CMOS gate lies between the ring or the receiver and the master's decision, or between the ring and the hold latch's clock. Every resistor in the data and clock paths is the same high-resistance poly, so the two paths' RC delays move together with corner and temperature. Without the cascodes the trim units' drain capacitance took the blend stage's tail current at every crossing, and its delay doubled from 125 to -40 C at ss (note on the detector's cold timing). The tails of the latches and the trim units follow VBN, so the detector's current follows the ring's.
 
 ## Ports
 

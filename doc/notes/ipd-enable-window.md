@@ -47,8 +47,8 @@ At tt and 1.6 GHz the survey counted the -6.8% plateau as locked although the -5
 
 The detector now decides at ss and 1.6 GHz, and the enable keeps at least 247 input degrees of margin on either side of the hold at ss and at tt and 1.6 GHz, and at tt and 1.2 GHz it rises 173 degrees after the close and 541 before the opening, including the -40 C plateaus, where the slower phase buffer moves it up to 110 degrees later. At tt and 1.2 GHz the untrimmed offset (-13.3 degrees), centring code (96) and largest trim step (3.27 degrees) match the detector's before the hold latch (-13.2 degrees, code 96 and 3.27 degrees). Its -40 C run put code 96's flip 6.6 degrees from that temperature's Adler centre, and at 125 C the blend crossed before the decision on every locked plateau, as it did before the hold latch, so it gave no drift figure. At 1.2 GHz the ss lock fit is poor (its high edge lies at +10.3% while the surveys slip at +5.3%), so the centred offset there is read against a centre that the surveys do not confirm.
 
-## Open
+## Cold runs at ss
 
-At ss and -40 C the trim does not reach the flip at either input end. With the centring code found at 125 C (15 and 55), the blend crosses 15 to 195 ps after the decision on every locked plateau, and code 0 still leaves it 65 ps (1.6 GHz) and 24 ps (1.2 GHz) after the decision near the centre, so the bench gives no drift figure. The centring code at 125 C already lies near the bottom of the trim at 1.6 GHz, and the untrimmed offset at ss is -53.0 and -30.6 degrees, larger than the -23.5 degrees that the detector without the hold latch gave at 1.2 GHz. The cause of the 65 to 90 ps move of the blend's timing at the centre between 125 and -40 C has not been found, and the bench's drift runs have not been repeated with a trim that reaches further.
+At ss and -40 C the trim did not reach the flip at either input end with this cell. With the centring code found at 125 C (15 and 55), the blend crossed 15 to 195 ps after the decision on every locked plateau, and code 0 still left it 65 ps (1.6 GHz) and 24 ps (1.2 GHz) after the decision near the centre. The cause was the blend stage's tail, and the cascodes that fix it are described in the note on the detector's cold timing, with the ss runs after the fix.
 
-Near the aperture some codes read SAMPLE 0.50 (code 15 at 1.6 GHz, code 50 at 1.2 GHz, ss), and at 1.2 GHz code 50 read 0.50 while code 54 read 0.00, so the kept decision alternates between ring cycles within a few picoseconds of the aperture. The centring search still found adjacent codes that differ.
+Near the aperture some codes read SAMPLE 0.50 (code 15 at 1.6 GHz, code 50 at 1.2 GHz, ss), and at 1.2 GHz code 50 read 0.50 while code 54 read 0.00, so the kept decision alternates between ring cycles within a few picoseconds of the aperture. The same alternation showed over about 8 ps at ss and -40 C after the fix.
