@@ -61,8 +61,8 @@ RAMP_TRIES = 2
 RAMP_ACQUIRE = 3.0
 # Decisions alternated over about 8 ps around the aperture at ss and -40 C, so a few may fall on the wrong side
 RAMP_MISSES = 4
-# The aperture lay between -7 and -4 ps at ss with the cascoded stage tails, so the first ramp is centred there
-APERTURE_GUESS = -5.0
+# The aperture lay between -38 ps (ff at -40 C) and -4 ps (ss at 125 C), so the first ramp is centred between
+APERTURE_GUESS = -22.0
 DRIFT_FRACTIONS = (-0.7, -0.25, 0.2, 0.65)
 # The free-running VCTRL rose 0.7 to 0.8 mV/K at tt, 1.1 mV/K at ss and 0.42 mV/K at ff, so a drift run looks from there
 VCTRL_PER_KELVIN = {"tt": 0.75e-3, "ss": 1.1e-3, "ff": 0.42e-3}
@@ -232,7 +232,7 @@ def centre_ramp(bench, setup, vctrl, sweep):
         found = ramp_reads(bench, setup, job, 1, codes_run)
         result, direction, reason = aperture_from_ramp(f"ramp {codes_run[0]} to {codes_run[-1]}", found)
         if result:
-            return result, found
+            return result
         say(f"ramp {codes_run[0]} to {codes_run[-1]}: {reason}")
         guess += direction * 2 * RAMP_HALF
     raise MeasureError(f"no ramp of {RAMP_TRIES} crossed the aperture")
@@ -382,7 +382,7 @@ def main():
         say("at the centre against code: " + ", ".join(
             f"{c}: blend {r.blend_ps:+.1f} ps, stage 1 to blend {r.stage_ps:.1f} ps, SAMPLE {r.sample:.2f}" for c, r in sweep))
         timing = dict(sweep)
-        (lag, code, residual), ramp = centre_ramp(bench, setup, centre_v, sweep)
+        lag, code, residual = centre_ramp(bench, setup, centre_v, sweep)
         say(f"the kept decision changes where the blend crosses {lag:+.2f} ps from the clocking edge (the detector's "
             f"aperture), and centring finds code {code}")
 
@@ -419,16 +419,9 @@ def main():
         step_ps = max(steps)
         step_deg = step_ps * degrees_per_ps
         range_deg = abs(timing[2 * mid - 1].stage_ps - timing[0].stage_ps) * degrees_per_ps
-
-        # A code step on the ramp leaves a switching glitch in that cycle's timing, so the ramp gives only a slope over two codes
-        stages = {}
-        for ramp_code, _, stage, _ in ramp:
-            stages.setdefault(ramp_code, stage)
-        slopes = [0.5 * abs(stages[c + 2] - stages[c]) for c in stages if c + 2 in stages]
         say(f"trim step {step_ps:.2f} ps ({step_deg:.2f} input degrees) at most over the held codes "
             + ", ".join(f"{a}-{b}" for a, b in pairs) + f", {range_deg / (2 * mid - 1):.2f} degrees on average; "
-            f"range {range_deg:.0f} input degrees; on the ramp from code {min(stages)} to {max(stages)} the timing "
-            f"moves {max(slopes, default=np.nan):.2f} ps a code at most over two codes")
+            f"range {range_deg:.0f} input degrees")
         centred = fit.offset_deg(fit.centre - residual / gain)
         say(f"centring finds code {code}, which flips {centred:+.2f} input degrees from the centre")
         middle = 0.5 * (np.mean(low_bracket) + np.mean(high_bracket))

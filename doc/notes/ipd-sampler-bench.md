@@ -5,17 +5,17 @@ The sampler bench (`benches/sampler.py`, row set `sampler` in signoff/alnyx.toml
 ## Method
 
 1. A band search and a free-running staircase give the band and the VCTRL at which the ring runs at a quarter of the input.
-2. Two surveys walk out from there in held plateaus (at 1.6 GHz 1.2, 2.6, 4.0, 5.4 and 6.8% below and 1.2, 2.6 and 4.0% above, scaled by 1.6 GHz over the input), at mid code, until a plateau slips. Adler's curve, detune = centre + half width x sin(phase - phase0), is fitted to the injection phase of the locked plateaus, and its centre is the lock centre. The surveys' edge brackets are printed beside it.
-3. On every locked plateau the bench reads, at each ring cycle's kept decision (the clock stage's first falling crossing after stage 1's rising crossing), the time from that decision to the blend stage's rising crossing, the time from stage 1's crossing to the blend stage's, the master's output, the hold latch's close after the decision, the enable's placement inside the hold and SAMPLE.
-4. A sweep of nine codes at the centre, and up to three rounds of codes inside the bracket that SAMPLE gives, find two adjacent codes whose SAMPLE differs. The mean of their blend timings is the aperture, and the nearer of the two is the centring code.
+2. Two surveys walk out from there in held plateaus (at 1.6 GHz 1.2, 2.6, 4.0, 5.4 and 6.8% below and 1.2, 2.6 and 4.0% above, scaled by 1.6 GHz over the input), at mid code, until a plateau slips. A plateau holds lock when it does not slip and its injection phase moves 8 input degrees or less over its hold, read as the spread of the hold latch's close after the decision. On each side, every plateau beyond the first that fails is left out too, because the ring can lock again beyond a slip on a phase that still walks. Adler's curve, detune = centre + half width x sin(phase - phase0), is fitted to the injection phase of the plateaus that hold, and its centre is the lock centre. The surveys' edge brackets are printed beside it.
+3. On every plateau the bench reads, at each ring cycle's kept decision (the clock stage's first falling crossing after stage 1's rising crossing), the time from that decision to the blend stage's rising crossing, the time from stage 1's crossing to the blend stage's, the master's output, the hold latch's close after the decision, the enable's placement inside the hold and SAMPLE.
+4. At the centre, codes 0, 64, 127, 128, 191, 192 and 255 are held in turn. A ramp then steps the trim one code a ring cycle across 33 codes around the code whose interpolated blend timing lies at -22 ps, and the aperture is the blend timing that splits that ramp's decisions into lows and highs (up to four may alternate near it). The ramp moves by 32 codes once if every decision reads alike. The centring code is the ramp code whose decision lies nearest the aperture.
 5. The flip at mid code is where the survey's blend timing less the aperture crosses zero, and its offset from the centre is read on the Adler curve. The gain is the blend timing's slope at the centre, and the centred offset is the centring code's residual divided by the gain, read on the same curve.
-6. The trim step is the largest change of the stage-1-to-blend time between adjacent codes read, and the range is that time from code 0 to code 255. Both are in input degrees.
+6. The trim step is the largest change of the stage-1-to-blend time between the held adjacent codes (127 and 128, 191 and 192), and the range is that time from code 0 to code 255. Both are in input degrees. The ramp does not give steps, because a code step leaves a switching glitch in that cycle's timing (up to 27 ps at ff and 1.6 GHz, where the next cycle came back by 24 ps).
 7. The detector alone, on sine drives at the corner's VBN, steps its code from 127 to 128, 128 to 0 and 0 to 255, and the settling time is the longest time until the stage-2 tail current, averaged over each ring period, stays within half a unit.
-8. At the other temperatures a free-running staircase finds the VCTRL that runs the ring at a quarter of the input there, starting 0.9 mV/K from the corner's, four plateaus with the centring code are placed from the corner's Adler fit on that temperature's detune, the aperture is read again from the codes around the centring code, and the offset from that temperature's Adler centre is the drift figure.
+8. At the other temperatures a free-running staircase finds the VCTRL that runs the ring at a quarter of the input there, starting from the corner's VCTRL temperature slope (0.75 mV/K at tt, 1.1 at ss and 0.42 at ff). One run holds four plateaus with the centring code, placed from the corner's Adler fit on that temperature's detune, and then a ramp around the centring code at the centre, which gives the aperture at that temperature. When fewer than three plateaus hold lock a narrower set is run in place of the first. The offset from that temperature's Adler centre is the drift figure.
 
 ## Results
 
-All figures in this section are from the schematic on the reduced deck, with the detector cell of commit 51e3b42 and the phase buffers of that commit, before the hold latch. The runs with the hold latch are in the note on the detector's enable window. The ff columns come from the bench of commit 3d26958 with its drift runs still placed by the VCTRL slope.
+All figures in this section are from the schematic on the reduced deck, with the detector cell of commit 51e3b42 and the phase buffers of that commit, before the hold latch, and from the bench of that time, which searched codes for the aperture. The runs with the hold latch are in the note on the detector's enable window, and those with the cascoded tails in the note on the detector's cold timing. The ff columns come from the bench of commit 3d26958 with its drift runs still placed by the VCTRL slope.
 
 | Figure | tt 1.6 GHz | tt 1.2 GHz | ss 1.6 GHz | ss 1.2 GHz | ff 1.6 GHz | ff 1.2 GHz |
 |---|---|---|---|---|---|---|
