@@ -56,12 +56,13 @@ Bs2p s2p_raw VSS V = V(cm2) + {amplitude} / 2 * sin(6.283185307179586 * (V(phase
 Bs2n s2n_raw VSS V = V(cm2) - {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) - 0.0625))
 Bs3p s3p_raw VSS V = V(cm3) + {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) - 0.1875))
 Bs3n s3n_raw VSS V = V(cm3) - {amplitude} / 2 * sin(6.283185307179586 * (V(phase) - V(blend) - 0.1875))
-Rs1p s1p_raw S1P 1k
-Rs1n s1n_raw S1N 1k
-Rs2p s2p_raw S2P 1k
-Rs2n s2n_raw S2N 1k
-Rs3p s3p_raw S3P 1k
-Rs3n s3n_raw S3N 1k
+* Drive the stages through 100 ohm, so that the detector's gate load delays them by about a picosecond
+Rs1p s1p_raw S1P 100
+Rs1n s1n_raw S1N 100
+Rs2p s2p_raw S2P 100
+Rs2n s2n_raw S2N 100
+Rs3p s3p_raw S3P 100
+Rs3n s3n_raw S3N 100
 
 * replica bias level of the corner, for the detector's tail
 Bvbn vbn_raw VSS V = {vbn}
