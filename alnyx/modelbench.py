@@ -376,10 +376,14 @@ class LockRun:
         ripple = {stage: common_ripple(t[inside], 0.5 * (table[f"v(s{stage}p)"] + table[f"v(s{stage}n)"])[inside],
                                        blend[0], hz / 4.0)
                   for stage in (1, 2, 3)}
+        shape = {stage: common_ripple(t[inside], (table[f"v(s{stage}p)"] - table[f"v(s{stage}n)"])[inside],
+                                      blend[0], hz / 4.0, SHAPE_HARMONICS)
+                 for stage in (1, 2, 3)}
         return {
             "common_v": float(np.mean(0.5 * (plus + minus))),
             "amplitude_v": float(0.5 * np.ptp(plus - minus)),
             "ripple": ripple,
+            "shape": shape,
             "lock_lag_s": lock_lag,
             "vbn_v": float(np.mean(table["v(vbn)"][inside])),
             "receiver_delay_s": float(np.mean(receiver - pads[index])),
@@ -445,10 +449,11 @@ def transistor_direction(held):
 
 
 RIPPLE_HARMONICS = (2, 4, 6, 8)
+SHAPE_HARMONICS = (1, 3, 5, 7, 9, 11)
 
 
 def common_ripple(t, common, origin, ring_hz, harmonics=RIPPLE_HARMONICS):
-    """Mean and even harmonics of a stage's common mode, in ring cycles after the blend's rising crossing at origin.
+    """Mean and harmonics of a stage's common mode (or difference), in ring cycles after the blend's crossing at origin.
 
     Returns [mean, [(harmonic, cosine, sine), ...]] in volts, so that the
     common mode is mean + sum(cosine cos(2 pi h x) + sine sin(2 pi h x)),
@@ -773,16 +778,16 @@ class LatchRamp:
         receiver_fall = (4 * round(first * ring_hz) + 0.5) / fin + levels["receiver_delay_s"]
         stage1 = receiver_fall + self.start_ps * 1e-12 - period / 16
         self.origin = stage1 + period / 16
-        amplitude = levels["amplitude_v"] / 2
         name = self.name
 
         # Give each stage the common-mode ripple of the lock run, which the injection locks to the receiver,
-        # because the blend pairs' currents follow it and moved the flip by about 44 ps at tt
+        # because the blend pairs' currents follow it
         locked = f"(time-{receiver_fall + levels['lock_lag_s']:.6e})*{ring_hz:.9e}"
         common = {stage: ripple_expression(levels["ripple"][stage], locked) for stage in (1, 2, 3)}
-        angle = f"6.283185307179586*(time-{stage1:.6e})/{data_period:.6e}"
-        later = f"6.283185307179586*((time-{stage1:.6e})/{data_period:.6e}-0.125)"
-        third = f"6.283185307179586*((time-{stage1:.6e})/{data_period:.6e}-0.25)"
+        # Shape each stage's difference as the lock run's, in ring cycles after the blend's place on the ramp
+        sliding = f"(time-{self.origin:.6e})/{data_period:.6e}"
+        difference = {stage: ripple_expression([0.0, [(h, 0.5 * c, 0.5 * s) for h, c, s in levels["shape"][stage][1]]],
+                                               sliding) for stage in (1, 2, 3)}
         nets = {"S1P": f"{name}_s1p", "S1N": f"{name}_s1n", "S2P": f"{name}_s2p", "S2N": f"{name}_s2n",
                 "S3P": f"{name}_s3p", "S3N": f"{name}_s3n",
                 "RXP": f"{name}_rxp", "RXN": f"{name}_rxn", "VBN": "vbn", "EN": f"{name}_en", "DIV4": "hi",
@@ -791,13 +796,13 @@ class LatchRamp:
             nets[f"TRIM{bit}"] = "hi" if self.code >> bit & 1 else "0"
         half = VIN_PP / 2
         return [
-            f"B{name}1p {name}_d1p 0 V = {common[1]} + {amplitude:g}*sin({angle})",
-            f"B{name}1n {name}_d1n 0 V = {common[1]} - {amplitude:g}*sin({angle})",
-            f"B{name}2p {name}_d2p 0 V = {common[2]} + {amplitude:g}*sin({later})",
-            f"B{name}2n {name}_d2n 0 V = {common[2]} - {amplitude:g}*sin({later})",
-            f"B{name}3p {name}_d3p 0 V = {common[3]} + {amplitude:g}*sin({third})",
-            f"B{name}3n {name}_d3n 0 V = {common[3]} - {amplitude:g}*sin({third})",
-            *(f"R{name}{node} {name}_d{node} {name}_s{node} 1k" for node in ("1p", "1n", "2p", "2n", "3p", "3n")),
+            f"B{name}1p {name}_d1p 0 V = {common[1]} + ({difference[1]})",
+            f"B{name}1n {name}_d1n 0 V = {common[1]} - ({difference[1]})",
+            f"B{name}2p {name}_d2p 0 V = {common[2]} + ({difference[2]})",
+            f"B{name}2n {name}_d2n 0 V = {common[2]} - ({difference[2]})",
+            f"B{name}3p {name}_d3p 0 V = {common[3]} + ({difference[3]})",
+            f"B{name}3n {name}_d3n 0 V = {common[3]} - ({difference[3]})",
+            *(f"R{name}{node} {name}_d{node} {name}_s{node} 100" for node in ("1p", "1n", "2p", "2n", "3p", "3n")),
             f"V{name}ckp {name}_ckp_s 0 sin(0.9 {half:g} {fin:.9e})",
             f"V{name}ckn {name}_ckn_s 0 sin(0.9 {-half:g} {fin:.9e})",
             f"R{name}ckp {name}_ckp_s {name}_ckp 50",
@@ -1031,7 +1036,7 @@ def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried):
         "ring_offset_ps": f"{source}: lag of the stage 1 and 2 blend on the receiver's falling crossing, at the lock centre (decks lock_*)",
         "ring_slope_ps_per_pct": f"{source}: the same lag against detune (decks lock_*)",
         "presence_phase_deg": f"{source}: PH4 tap edge against the replica buffer's output (decks lock_*)",
-        "flop_offset_ps": f"{source}: ipd with its own receiver and stage-like inputs through 1 kohm, mid trim code (decks latch_*)",
+        "flop_offset_ps": f"{source}: ipd with its own receiver and the lock run's stage waveforms through 100 ohm, mid trim code (decks latch_*)",
         "trim_step_ps": f"{source}: flip at trim codes 32 either side of the middle (deck latch_coarse)",
         "aperture_ps": f"{source}: half the blend lag band in which Q chatters on fine ramps both ways (deck latch_fine)",
         "sample_late": f"{source}: Q for a late blend (deck latch_coarse)",
