@@ -945,7 +945,7 @@ quit
     return {ramp.name: ramp.flip_and_shift(table, ring_hz, corner.vdd, LATCH_FIRST) for ramp in ramps}, cpu
 
 
-def latch_runs(corner, folder, ring_hz, levels, spread=16, span=150.0, coarse=6.0):
+def latch_runs(corner, folder, ring_hz, levels, spread=32, span=190.0, coarse=6.0):
     """Flip at the mid trim code, trim step around it, aperture and Q's level for a late blend.
 
     The coarse span stays within a third of the input period either side,
@@ -1037,7 +1037,7 @@ def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried):
         "ring_slope_ps_per_pct": f"{source}: the same lag against detune (decks lock_*)",
         "presence_phase_deg": f"{source}: PH4 tap edge against the replica buffer's output (decks lock_*)",
         "flop_offset_ps": f"{source}: ipd with its own receiver and the lock run's stage waveforms through 100 ohm, mid trim code (decks latch_*)",
-        "trim_step_ps": f"{source}: flip at trim codes 16 either side of the middle (deck latch_coarse)",
+        "trim_step_ps": f"{source}: flip at trim codes 32 either side of the middle (deck latch_coarse)",
         "aperture_ps": f"{source}: half the blend lag band in which Q chatters on fine ramps both ways (deck latch_fine)",
         "sample_late": f"{source}: Q for a late blend (deck latch_coarse)",
         "pump_up_a": f"{source}: packets on the filter with the sampler decision as wired in the top level (deck pump)",

@@ -45,7 +45,6 @@ def ring_settings(params, band, fin, levels, vin_pp=0.2):
         "offset": params.at("ring_offset_ps", fin),
         "slope": params.at("ring_slope_ps_per_pct", fin) - intrinsic_slope_ps_per_pct(half),
         "buffer": levels["buffer_delay_s"],
-        "amplitude": levels["amplitude_v"],
         "vbn": levels["vbn_v"],
     }
     for stage in (1, 2, 3):
@@ -54,6 +53,9 @@ def ring_settings(params, band, fin, levels, vin_pp=0.2):
         for harmonic, cosine, sine in terms:
             settings[f"c{stage}h{harmonic}"] = cosine
             settings[f"s{stage}h{harmonic}"] = sine
+        for harmonic, cosine, sine in levels["shape"][stage][1]:
+            settings[f"d{stage}c{harmonic}"] = cosine
+            settings[f"d{stage}s{harmonic}"] = sine
     for index, (v, f) in enumerate(points):
         settings[f"v{index}"] = v
         settings[f"f{index}"] = f

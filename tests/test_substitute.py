@@ -1,5 +1,6 @@
 # Tests of the substitute runs' measurements and the fitted behavioural ring
 
+import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -16,8 +17,12 @@ from alnyx.waves import read_table
 CASES = Path(__file__).parent / "cases"
 RIPPLE = {stage: [1.23 - 0.01 * stage, [(2, 0.03, -0.01 * stage), (4, 0.02, 0.0), (6, 0.0, 0.0), (8, 0.0, 0.0)]]
           for stage in (1, 2, 3)}
+# Stage differences of 0.87 V peak, a sixteenth of a ring cycle before the blend's crossing and one and three after it
+SHAPE = {stage: [0.0, [(1, 0.87 * math.sin(2 * math.pi * lead), 0.87 * math.cos(2 * math.pi * lead)),
+                       *((h, 0.0, 0.0) for h in (3, 5, 7, 9, 11))]]
+         for stage, lead in ((1, 0.0625), (2, -0.0625), (3, -0.1875))}
 LEVELS = {"common_v": 1.23, "amplitude_v": 0.87, "vbn_v": 0.9, "receiver_delay_s": 266e-12, "buffer_delay_s": 210e-12,
-          "ripple": RIPPLE}
+          "ripple": RIPPLE, "shape": SHAPE}
 FIN = 1.6e9
 RING_PERIOD = 4.0 / FIN
 DIVIDED = 8 * RING_PERIOD
@@ -40,7 +45,8 @@ def test_settings_follow_the_fit(params):
     assert settings["shift"] == pytest.approx(1 + 0.01 * params.at("inj_shift_pct", FIN))
     assert settings["offset"] == params.at("ring_offset_ps", FIN)
     assert settings["slope"] == pytest.approx(params.at("ring_slope_ps_per_pct", FIN) + 1e12 / (800 * np.pi * half))
-    assert (settings["amplitude"], settings["vbn"], settings["buffer"]) == (0.87, 0.9, 210e-12)
+    assert (settings["vbn"], settings["buffer"]) == (0.9, 210e-12)
+    assert (settings["d1c1"], settings["d1s1"], settings["d3c3"]) == pytest.approx((0.3329, 0.8038, 0.0), abs=1e-4)
     assert (settings["m1"], settings["m3"], settings["c2h2"], settings["s3h2"], settings["c1h4"]) == \
         (1.22, 1.2, 0.03, -0.03, 0.02)
     assert [settings[f"f{index}"] for index in range(6)] == params.band_hz[2]
@@ -213,7 +219,8 @@ Vinjp rxp 0 sin(1.3 0.15 1.6e9 0.1n)
 Vinjn rxn 0 sin(1.3 -0.15 1.6e9 0.1n)
 Vv vctrl 0 0.8
 X1 rxp rxn vctrl s1p s1n s2p s2n s3p s3n vbn p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 ring_fitted
-+ fin=1.6e9 half={half} shift=1 offset=5 slope=-3 buffer=200e-12 m1=1.2 m2=1.2 m3=1.2 c1h4=0.05 amplitude=0.8 vbn=0.9
++ fin=1.6e9 half={half} shift=1 offset=5 slope=-3 buffer=200e-12 m1=1.2 m2=1.2 m3=1.2 c1h4=0.05 vbn=0.9
++ d1c1=0.306147 d1s1=0.739104 d2c1=-0.306147 d2s1=0.739104 d3c1=-0.739104 d3s1=0.306147
 + v0=0.7 f0={f0} v1=0.8 f1={f1} v2=0.85 f2=3.6e8 v3=0.9 f3=3.5e8 v4=0.95 f4=3.4e8 v5=1.0 f5=3.3e8
 .ic v(x1.drift)=0
 .control
