@@ -44,3 +44,19 @@ Presence read right wherever it was measured (6 or 8 PRESCK edges in every 16 RE
 ## Phase buffer with a DC-coupled input pair
 
 The buffer at commit c1af038 senses its stage with an NMOS pair on a 120 uA tail, bleeding PMOS diode loads and two mirrors into one CMOS node. On the ring bench it moved by 74.0, 84.4 and 28.8 ps/V under 10 MHz ripple at tt, ss and ff (750 before) and gave ring_supply of 3.90, 2.84 and 3.94 MHz/V, with the replica half-stage carrying one node's band bank, and every other ring row held. Its delay was 368, 495 and 286 ps, against 250 ps at ss, and the loop's power rose to 9.04 mW at tt. With the stage-delay flop the model bench's calibration then failed at tt, because the flop saw a ring lag of -30.6 ps against its 48 ps trim span, so this buffer waits for the detector. Every variant that met 150 ps/V took over 330 ps at tt, and a faster one needs more mirror current than the power row leaves.
+
+## In the top level
+
+On the integration branch the top level carries the injection phase detector with its hold latch (the cell as of commit 4f8dc9b, with cascoded blend and clock tails), the input-pair phase buffer and the replica half-stage with one ring node's band bank. The presence flops and their outputs PRESENT_A, PRESENT_B and QUARTER stay as on main, so the logic's PRESCK, SLIPA and SLIPB still have no circuit behind them (`presence_circuit`). Main's logic, pump hold bench, ten-cycle runs and sign-off configuration came in unchanged. Main holds the detector's commits up to 46f02b9 with the ours strategy, so a plain merge of the detector's branch brings nothing up to that commit, and its files were taken from that commit by hand.
+
+The model and loop benches were run at every corner with the detector in place (schematic, commit 69ddf75 for the loop bench and the model benches named in the design note on the slow corner with the hold latch). Every model row is met at every corner. The loop bench's substitute shows lock at tt, where the settling run settles 0.054% from the model's centre and both ten-cycle runs correct by about one model packet, and at ff (see the pending list). At ss both ten-cycle runs correct, but the settling run's detector never toggles.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| model agreement (%) | 9.3 | 10.7 | 5.7 |
+| settling run | locked, +0.054% | not locked, no toggles | locked, +0.252% |
+| ten-cycle run 0.3% slow (uV, model) | -55.7 (-56.3) | -44.4 (-45.1) | -68.9 (-71.5) |
+| ten-cycle run 0.3% fast (uV, model) | +55.0 (+55.3) | +63.8 (+43.5) | see pending list |
+| loop bench CPU (s) | 638 | 580 | see pending list |
+
+Two faults stood in the way and are recorded in their own notes. The detector's blend pairs follow the ring's common-mode ripple, which the latch fit's sine drives left out, and the reduced decks' dummy pairs loaded the ring less than the detector does (design note on the detector and the stages' common mode). The model bench also stopped at ss in the latch runs and the noise estimate before the hold latch and the longer kick recovery (design note on the slow corner with the hold latch).

@@ -29,12 +29,39 @@ Stage 1's common mode carries 147 mV pp of ripple, 39 mV at twice and at four ti
 
 ## Fix
 
-The lock run now also saves stage 3, and for stages 1 to 3 it fits the common mode over the held segment with its mean and its 2nd, 4th, 6th and 8th harmonics of the ring rate, referred to the blend's rising crossing. The latch runs add that ripple to each stage's drive, locked to their own receiver at the lag that the lock run held, and the fitted ring adds it to its stage outputs. The latch's flip at the middle code moved as follows (model bench, schematic, commit af2af6b against the runs of commit dddf214).
+The lock run now also saves stage 3, and for stages 1 to 3 it fits each stage's difference with the odd harmonics of the ring rate up to the 11th and its common mode with the mean and the 2nd, 4th, 6th and 8th harmonics, all referred to the blend's rising crossing. The latch runs drive each cell copy with those waveforms through 100 ohm, the difference sliding along the ramp and the common-mode ripple locked to the copy's own receiver at the lag that the lock run held. The fitted ring of the settling run gives its stage outputs the same shapes and ripple, through 100 ohm, because through 1 kohm the detector's gate load delayed the blend that it reads by 7 to 9 ps in the settling runs at tt and ss.
 
-| Corner | Flip at code 128 before (ps) | After (ps) |
-|---|---|---|
-| tt | +44.75 | -2.60 |
-| ss | +26.26 | -31.30 |
-| ff | +54.44 | +12.56 |
+At the same time the detector's cell gained cascoded tails (commit 4f8dc9b on the detector's branch, merged here), which hold its trim nodes still while the pair sources follow the ring's common-mode dip. The latch's flip at the middle code moved as follows (model bench, schematic).
 
-At tt the new fit puts the flip at -28.9 ps for code 156, inside the bracket of -49.4 to -17.6 ps that the whole deck gave.
+| Corner | Sines, steady common mode (commit dddf214) | With the ripple (commit af2af6b) | Cascoded cell, stage shapes (commit 77b0445) |
+|---|---|---|---|
+| tt | +44.75 | -2.60 | +59.00 |
+| ss | +26.26 | -31.30 | +54.48 |
+| ff | +54.44 | +12.56 | +48.41 |
+
+The cascoded trim is not linear. Its step was 1.88 ps a code from codes 16 either side of the middle, but 2.17 ps a code from codes 32 either side, and the calibration moves the code 6 to 49 codes from the middle. At commit 77b0445 the ten-cycle run at tt started 0.3% fast read a blend lag of +3.49 ps on the whole deck against a fitted threshold of +11.91 ps at code 153, and still moved VCTRL down, while the settling run on the fitted ring settled with the transistor detector at +3.65 ps. The latch runs therefore take the step from codes 32 either side of the middle again, over 190 ps of blend lag either side, which stays within a third of the input period.
+
+## Reduced-deck loads
+
+The reduced decks carried a dummy blend pair and a dummy hold clock pair on every stage, with their drains at VDD. The same lock run at tt with the top level's own detector in place of the dummies on stages 1 to 3 ran 0.30% slower with injection off (398.68 against 399.86 MHz) and read the blend 6.4 and 7.7 ps later at the two held points (scratch runs of the model bench's lock deck at tt, commit dddf214). That matched the 7 ps by which the whole deck's blend lag exceeded the model's at every plateau above. The reduced decks of the model bench and the noise estimate now carry the top level's detector at the middle code, clocked from their receiver and enabled from their PH2 tap, with the top level's dummy pairs and routes.
+
+## Runs after the fix
+
+`signoff sim signoff/alnyx.toml loop --corner X` on the schematic at commit 69ddf75, three corners side by side on 3 cores.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| latch flip at code 128 (ps), trim step (ps a code) | +59.11, -2.162 | +54.41, -1.881 | +48.30, -2.440 |
+| calibrated trim | 150 | 134 | 151 |
+| settling run | locked, +0.054% from the centre | not locked, no toggles | locked, +0.252% |
+| blend lag, slow start (ps), whole deck | +20.44 | +46.55 | +4.88 |
+| blend lag, fast start (ps), whole deck | +3.74 | +32.83 | -28.20 |
+| fitted threshold (ps) | +11.55 | +43.13 | -7.81 |
+| packet, slow start (uV, model) | -55.7 (-56.3) | -44.4 (-45.1) | -68.9 (-71.5) |
+| packet, fast start (uV, model) | +55.0 (+55.3) | +63.8 (+43.5) | +71.7 (+70.5) |
+| model agreement (%) | 9.3 | 10.7 | 5.7 |
+| bench CPU (s) | 638 | 580 | 780 |
+
+Every ten-cycle run now corrects with the right sign and about one model packet, and the whole deck's flip lies between its two starts at every corner, on the side that the fitted threshold gives. The "model puts it at" lag that the runs print is referred to the calibrated VCTRL, which the centring sets at the midpoint of its lock edges rather than at the Adler centre of the lag fit, so it is offset from the whole deck's by 7 to 15 ps and serves only as a trend.
+
+At ss the settling run still fails. Its detector read a blend lag of +48.4 ps as early over the whole run, 5 ps beyond the fitted threshold and 2 ps beyond the whole deck's slow start, which read as late, so VCTRL slewed up through the centre for all 1020 ns. The fitted ring's stage swing and common mode at ss lay within 0.02 V of the whole deck's, and its PH2 edge 26 ps earlier. The cause has not been isolated.
