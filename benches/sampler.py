@@ -20,6 +20,7 @@ from alnyx.lockedge import (  # noqa: E402
     INPUT,
     RING,
     VCTRL_MID,
+    FreeCurve,
     Job,
     Plateau,
     Setup,
@@ -68,8 +69,8 @@ DRIFT_FRACTIONS = (-0.7, -0.25, 0.2, 0.65)
 VCTRL_PER_KELVIN = {"tt": 0.75e-3, "ss": 1.1e-3, "ff": 0.42e-3}
 VCTRL_PER_KELVIN_OTHER = 0.9e-3
 DRIFT_SPACING = 0.025
-SETTLE_STEPS = ((0.0, 127), (40e-9, 128), (160e-9, 0), (280e-9, 255))
-SETTLE_STOP = 400e-9
+SETTLE_STEPS = ((0.0, 127), (40e-9, 128), (120e-9, 0), (200e-9, 255))
+SETTLE_STOP = 280e-9
 
 
 def say(text):
@@ -241,20 +242,30 @@ def centre_ramp(bench, setup, vctrl, sweep):
 def drift(bench, corner, temp, code, fit, lag, folder):
     """Offset of the flip with code from the lock centre at temp, in input degrees.
 
-    The first run also ramps the code around code at the corner's centre
-    detune, which gives the aperture at temp, and the corner's stands in
-    where that ramp does not cross it.
+    The plateaus are placed on the corner's free-running curve moved by the
+    VCTRL temperature slope, and the free-running ring is measured at temp
+    only when two sets of them do not hold lock. The offset is a phase on
+    the Adler curve, so it does not depend on where the detune axis starts.
+    Each run also ramps the code around code at the corner's centre detune
+    until a ramp gives the aperture at temp, and the corner's stands in
+    where none does.
     """
     setup = bench.setup
     hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
     shift = VCTRL_PER_KELVIN.get(corner.name, VCTRL_PER_KELVIN_OTHER) * (temp - corner.temp)
     lag_t = lag
     try:
-        # Find the free-running VCTRL at temp, starting from the corner's VCTRL temperature slope
-        vctrl_t, curve_t = centre_vctrl(hot, bench.vctrl + shift, spacing=DRIFT_SPACING)
-        say(f"{temp:g} C: free-running VCTRL {vctrl_t:.4f} V, {(vctrl_t - bench.vctrl) * 1e3:+.0f} mV from the corner's")
+        # Place the plateaus on the corner's free-running curve moved by the VCTRL temperature slope
+        curve_t = FreeCurve(bench.curve.vctrl + shift, bench.curve.hz)
+        say(f"{temp:g} C: plateaus placed on the corner's free-running curve moved by {shift * 1e3:+.0f} mV")
         measured = False
-        for attempt, fractions in enumerate((DRIFT_FRACTIONS, tuple(0.5 * f for f in DRIFT_FRACTIONS))):
+        narrow = tuple(0.5 * f for f in DRIFT_FRACTIONS)
+        for attempt, (moved, fractions) in enumerate(((True, DRIFT_FRACTIONS), (True, narrow), (False, DRIFT_FRACTIONS))):
+            if not moved:
+                # Measure the free-running ring at temp, since the moved curve missed the lock range
+                vctrl_t, curve_t = centre_vctrl(hot, bench.vctrl + shift, spacing=DRIFT_SPACING)
+                say(f"{temp:g} C: free-running VCTRL {vctrl_t:.4f} V, {(vctrl_t - bench.vctrl) * 1e3:+.0f} mV from the "
+                    "corner's")
             vctrls = [vctrl_for_detune(hot, curve_t, fit.centre + f * fit.half) for f in fractions]
             plateaus = [Plateau(vctrls[len(vctrls) // 2], ACQUIRE * setup.cycle, trim=code)]
             plateaus += [Plateau(v, PLATEAU * setup.cycle, trim=code) for v in vctrls]
@@ -281,12 +292,13 @@ def drift(bench, corner, temp, code, fit, lag, folder):
                     say(f"{temp:g} C: {reason}")
             if len(held_reads(found, origin=fit.centre)) >= 3:
                 break
-            say(f"{temp:g} C: {len(held_reads(found, origin=fit.centre))} plateaus hold lock, so a narrower set follows")
+            say(f"{temp:g} C: {len(held_reads(found, origin=fit.centre))} plateaus hold lock, so another set follows")
         if not measured:
             say(f"{temp:g} C: no ramp crossed the aperture, so the corner's stands in")
         found.sort(key=lambda pair: pair[0])
         locked = held_reads(found, origin=fit.centre)
-        say(f"{temp:g} C plateaus, as detunes from the free-running ring at that temperature:")
+        say(f"{temp:g} C plateaus, as detunes from the " + ("moved curve" if moved else "free-running ring at that temperature")
+            + ":")
         show(found, locked)
         fit_t = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
     finally:

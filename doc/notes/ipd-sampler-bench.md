@@ -10,8 +10,8 @@ The sampler bench (`benches/sampler.py`, row set `sampler` in signoff/alnyx.toml
 4. At the centre, codes 0, 64, 127, 128, 191, 192 and 255 are held in turn. A ramp then steps the trim one code a ring cycle across 33 codes around the code whose interpolated blend timing lies at -22 ps, and the aperture is the blend timing that splits that ramp's decisions into lows and highs (up to four may alternate near it). The ramp moves by 32 codes once if every decision reads alike. The centring code is the ramp code whose decision lies nearest the aperture.
 5. The flip at mid code is where the survey's blend timing less the aperture crosses zero, and its offset from the centre is read on the Adler curve. The gain is the blend timing's slope at the centre, and the centred offset is the centring code's residual divided by the gain, read on the same curve.
 6. The trim step is the largest change of the stage-1-to-blend time between the held adjacent codes (127 and 128, 191 and 192), and the range is that time from code 0 to code 255. Both are in input degrees. The ramp does not give steps, because a code step leaves a switching glitch in that cycle's timing (up to 27 ps at ff and 1.6 GHz, where the next cycle came back by 24 ps).
-7. The detector alone, on sine drives at the corner's VBN, steps its code from 127 to 128, 128 to 0 and 0 to 255, and the settling time is the longest time until the stage-2 tail current, averaged over each ring period, stays within half a unit.
-8. At the other temperatures a free-running staircase finds the VCTRL that runs the ring at a quarter of the input there, starting from the corner's VCTRL temperature slope (0.75 mV/K at tt, 1.1 at ss and 0.42 at ff). One run holds four plateaus with the centring code, placed from the corner's Adler fit on that temperature's detune, and then a ramp around the centring code at the centre, which gives the aperture at that temperature. When fewer than three plateaus hold lock a narrower set is run in place of the first. The offset from that temperature's Adler centre is the drift figure.
+7. The detector alone, on sine drives at the corner's VBN, steps its code from 127 to 128, 128 to 0 and 0 to 255, 80 ns apart, and the settling time is the longest time until the stage-2 tail current, averaged over each ring period, stays within half a unit.
+8. At the other temperatures four plateaus with the centring code are placed from the corner's Adler fit on the corner's free-running curve moved by a VCTRL temperature slope (0.75 mV/K at tt, 1.1 at ss and 0.42 at ff, read from the free-running ring in earlier runs). The same run then ramps the code around the centring code at the centre, which gives the aperture at that temperature. When fewer than three plateaus hold lock, a narrower set is run in place of the first, and after that the free-running ring is measured at that temperature for a third set. The drift figure is the offset of the flip from that temperature's Adler centre, read as a phase on the Adler curve, so it does not depend on where the detune axis starts.
 
 ## Results
 
