@@ -20,7 +20,6 @@ from alnyx.lockedge import (  # noqa: E402
     INPUT,
     RING,
     VCTRL_MID,
-    FreeCurve,
     Job,
     Plateau,
     Setup,
@@ -62,11 +61,14 @@ RAMP_TRIES = 2
 RAMP_ACQUIRE = 3.0
 # Decisions alternated over about 8 ps around the aperture at ss and -40 C, so a few may fall on the wrong side
 RAMP_MISSES = 4
+# Held codes around the ramp's code, two apart
+HELD_STEPS = (-4, -2, 0, 2, 4)
+HELD_TRIES = 2
 # The aperture lay between -38 ps (ff at -40 C) and -4 ps (ss at 125 C), so the first ramp is centred between
 APERTURE_GUESS = -22.0
 DRIFT_FRACTIONS = (-0.7, -0.25, 0.2, 0.65)
-# The free-running VCTRL rose 0.7 to 0.8 mV/K at tt, 1.1 mV/K at ss and 0.42 mV/K at ff, so a drift run looks from there
-VCTRL_PER_KELVIN = {"tt": 0.75e-3, "ss": 1.1e-3, "ff": 0.42e-3}
+# The free-running VCTRL rose 0.7 to 0.8 mV/K at tt, 1.1 mV/K at ss and 0.42 to 0.67 mV/K at ff, so a drift run looks from there
+VCTRL_PER_KELVIN = {"tt": 0.75e-3, "ss": 1.1e-3, "ff": 0.55e-3}
 VCTRL_PER_KELVIN_OTHER = 0.9e-3
 DRIFT_SPACING = 0.025
 SETTLE_STEPS = ((0.0, 127), (40e-9, 128), (120e-9, 0), (200e-9, 255))
@@ -239,33 +241,49 @@ def centre_ramp(bench, setup, vctrl, sweep):
     raise MeasureError(f"no ramp of {RAMP_TRIES} crossed the aperture")
 
 
+def held_aperture(bench, setup, vctrl, near, name):
+    """Aperture, centring code and residual from codes held around the ramp's code.
+
+    On the ramp each decision follows a trim that is still settling from
+    the last step, and at ss the ramp's aperture lay 13 ps from the held
+    codes' one, so codes two apart are held around the ramp's code. The
+    aperture is the mean blend timing of the two neighbouring held codes
+    whose SAMPLE differs, and the window moves once if every code reads alike.
+    """
+    top = 2 * setup.mid_code - 1
+    for number in range(HELD_TRIES):
+        codes = sorted({int(np.clip(near + step, 0, top)) for step in HELD_STEPS})
+        found, _ = code_sweep(bench, vctrl, codes, f"{name}{number}", setup)
+        say(f"{name} {number}: " + ", ".join(f"{c}: blend {r.blend_ps:+.2f} ps, SAMPLE {r.sample:.2f}" for c, r in found))
+        for (a, first), (b, second) in zip(found, found[1:]):
+            if (first.sample > 0.5) != (second.sample > 0.5):
+                lag = 0.5 * (first.blend_ps + second.blend_ps)
+                code, read = min(((a, first), (b, second)), key=lambda pair: abs(pair[1].blend_ps - lag))
+                return lag, code, read.blend_ps - lag
+        # SAMPLE reads high while the blend crosses after the aperture, so move toward lower codes
+        near += (-1 if all(r.sample > 0.5 for _, r in found) else 1) * (HELD_STEPS[-1] - HELD_STEPS[0] + 2)
+    raise MeasureError(f"{name}: SAMPLE does not change across {HELD_TRIES} sets of held codes")
+
+
 def drift(bench, corner, temp, code, fit, lag, folder):
     """Offset of the flip with code from the lock centre at temp, in input degrees.
 
-    The plateaus are placed on the corner's free-running curve moved by the
-    VCTRL temperature slope, and the free-running ring is measured at temp
-    only when two sets of them do not hold lock. The offset is a phase on
-    the Adler curve, so it does not depend on where the detune axis starts.
-    Each run also ramps the code around code at the corner's centre detune
-    until a ramp gives the aperture at temp, and the corner's stands in
-    where none does.
+    The plateaus are placed from the free-running ring at temp, and a
+    narrower set replaces them when they do not hold lock. Each run also
+    ramps the code around code at the corner's centre detune until a ramp
+    crosses the aperture, and codes held around that crossing give the
+    aperture at temp. The corner's stands in where they do not.
     """
     setup = bench.setup
     hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
     shift = VCTRL_PER_KELVIN.get(corner.name, VCTRL_PER_KELVIN_OTHER) * (temp - corner.temp)
     lag_t = lag
     try:
-        # Place the plateaus on the corner's free-running curve moved by the VCTRL temperature slope
-        curve_t = FreeCurve(bench.curve.vctrl + shift, bench.curve.hz)
-        say(f"{temp:g} C: plateaus placed on the corner's free-running curve moved by {shift * 1e3:+.0f} mV")
+        # Find the free-running VCTRL at temp, starting from the corner's VCTRL temperature slope
+        vctrl_t, curve_t = centre_vctrl(hot, bench.vctrl + shift, spacing=DRIFT_SPACING)
+        say(f"{temp:g} C: free-running VCTRL {vctrl_t:.4f} V, {(vctrl_t - bench.vctrl) * 1e3:+.0f} mV from the corner's")
         measured = False
-        narrow = tuple(0.5 * f for f in DRIFT_FRACTIONS)
-        for attempt, (moved, fractions) in enumerate(((True, DRIFT_FRACTIONS), (True, narrow), (False, DRIFT_FRACTIONS))):
-            if not moved:
-                # Measure the free-running ring at temp, since the moved curve missed the lock range
-                vctrl_t, curve_t = centre_vctrl(hot, bench.vctrl + shift, spacing=DRIFT_SPACING)
-                say(f"{temp:g} C: free-running VCTRL {vctrl_t:.4f} V, {(vctrl_t - bench.vctrl) * 1e3:+.0f} mV from the "
-                    "corner's")
+        for attempt, fractions in enumerate((DRIFT_FRACTIONS, tuple(0.5 * f for f in DRIFT_FRACTIONS))):
             vctrls = [vctrl_for_detune(hot, curve_t, fit.centre + f * fit.half) for f in fractions]
             plateaus = [Plateau(vctrls[len(vctrls) // 2], ACQUIRE * setup.cycle, trim=code)]
             plateaus += [Plateau(v, PLATEAU * setup.cycle, trim=code) for v in vctrls]
@@ -286,21 +304,25 @@ def drift(bench, corner, temp, code, fit, lag, folder):
                 except MeasureError as error:
                     result, reason = None, str(error)
                 if result:
-                    lag_t = result[0]
+                    near = result[1]
                     measured = True
                 else:
                     say(f"{temp:g} C: {reason}")
             if len(held_reads(found, origin=fit.centre)) >= 3:
                 break
             say(f"{temp:g} C: {len(held_reads(found, origin=fit.centre))} plateaus hold lock, so another set follows")
-        if not measured:
-            say(f"{temp:g} C: no ramp crossed the aperture, so the corner's stands in")
         found.sort(key=lambda pair: pair[0])
         locked = held_reads(found, origin=fit.centre)
-        say(f"{temp:g} C plateaus, as detunes from the " + ("moved curve" if moved else "free-running ring at that temperature")
-            + ":")
+        say(f"{temp:g} C plateaus, as detunes from the free-running ring at that temperature:")
         show(found, locked)
         fit_t = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
+
+        # Hold codes around the ramp's code at this temperature's centre
+        try:
+            lag_t, _, _ = held_aperture(bench, hot, vctrl_for_detune(hot, curve_t, fit_t.centre),
+                                        near if measured else code, f"held{temp:g}_")
+        except MeasureError as error:
+            say(f"{temp:g} C: {error}, so the corner's aperture stands in")
     finally:
         setup.cpu += hot.cpu
         setup.runs += hot.runs
@@ -394,7 +416,8 @@ def main():
         say("at the centre against code: " + ", ".join(
             f"{c}: blend {r.blend_ps:+.1f} ps, stage 1 to blend {r.stage_ps:.1f} ps, SAMPLE {r.sample:.2f}" for c, r in sweep))
         timing = dict(sweep)
-        lag, code, residual = centre_ramp(bench, setup, centre_v, sweep)
+        _, near, _ = centre_ramp(bench, setup, centre_v, sweep)
+        lag, code, residual = held_aperture(bench, setup, centre_v, near, "held")
         say(f"the kept decision changes where the blend crosses {lag:+.2f} ps from the clocking edge (the detector's "
             f"aperture), and centring finds code {code}")
 

@@ -7,11 +7,11 @@ The sampler bench (`benches/sampler.py`, row set `sampler` in signoff/alnyx.toml
 1. A band search and a free-running staircase give the band and the VCTRL at which the ring runs at a quarter of the input.
 2. Two surveys walk out from there in held plateaus (at 1.6 GHz 1.2, 2.6, 4.0, 5.4 and 6.8% below and 1.2, 2.6 and 4.0% above, scaled by 1.6 GHz over the input), at mid code, until a plateau slips. A plateau holds lock when it does not slip and its injection phase moves 8 input degrees or less over its hold, read as the spread of the hold latch's close after the decision. On each side, every plateau beyond the first that fails is left out too, because the ring can lock again beyond a slip on a phase that still walks. Adler's curve, detune = centre + half width x sin(phase - phase0), is fitted to the injection phase of the plateaus that hold, and its centre is the lock centre. The surveys' edge brackets are printed beside it.
 3. On every plateau the bench reads, at each ring cycle's kept decision (the clock stage's first falling crossing after stage 1's rising crossing), the time from that decision to the blend stage's rising crossing, the time from stage 1's crossing to the blend stage's, the master's output, the hold latch's close after the decision, the enable's placement inside the hold and SAMPLE.
-4. At the centre, codes 0, 64, 127, 128, 191, 192 and 255 are held in turn. A ramp then steps the trim one code a ring cycle across 33 codes around the code whose interpolated blend timing lies at -22 ps, and the aperture is the blend timing that splits that ramp's decisions into lows and highs (up to four may alternate near it). The ramp moves by 32 codes once if every decision reads alike. The centring code is the ramp code whose decision lies nearest the aperture.
+4. At the centre, codes 0, 64, 127, 128, 191, 192 and 255 are held in turn. A ramp then steps the trim one code a ring cycle across 33 codes around the code whose interpolated blend timing lies at -22 ps, and the code where its decisions change places a run of five held codes two apart around it (moved once by 10 codes if every one reads alike). The aperture is the mean blend timing of the two neighbouring held codes whose SAMPLE differs, and the nearer of the two is the centring code. The ramp alone is not used for the aperture, because each of its decisions follows a trim that is still settling from the last step. At ss and 1.6 GHz its decisions changed 13 ps of blend timing away from the held codes' change, and its per-cycle timing jumped by up to 12 ps between neighbouring codes.
 5. The flip at mid code is where the survey's blend timing less the aperture crosses zero, and its offset from the centre is read on the Adler curve. The gain is the blend timing's slope at the centre, and the centred offset is the centring code's residual divided by the gain, read on the same curve.
 6. The trim step is the largest change of the stage-1-to-blend time between the held adjacent codes (127 and 128, 191 and 192), and the range is that time from code 0 to code 255. Both are in input degrees. The ramp does not give steps, because a code step leaves a switching glitch in that cycle's timing (up to 27 ps at ff and 1.6 GHz, where the next cycle came back by 24 ps).
 7. The detector alone, on sine drives at the corner's VBN, steps its code from 127 to 128, 128 to 0 and 0 to 255, 80 ns apart, and the settling time is the longest time until the stage-2 tail current, averaged over each ring period, stays within half a unit.
-8. At the other temperatures four plateaus with the centring code are placed from the corner's Adler fit on the corner's free-running curve moved by a VCTRL temperature slope (0.75 mV/K at tt, 1.1 at ss and 0.42 at ff, read from the free-running ring in earlier runs). The same run then ramps the code around the centring code at the centre, which gives the aperture at that temperature. When fewer than three plateaus hold lock, a narrower set is run in place of the first, and after that the free-running ring is measured at that temperature for a third set. The drift figure is the offset of the flip from that temperature's Adler centre, read as a phase on the Adler curve, so it does not depend on where the detune axis starts.
+8. At the other temperatures a free-running staircase finds the VCTRL that runs the ring at a quarter of the input there, starting from a VCTRL temperature slope (0.75 mV/K at tt, 1.1 at ss and 0.55 at ff, read from earlier runs, where ff gave 0.42 at 1.6 GHz in band 6 and 0.67 at 1.2 GHz in band 7). One run holds four plateaus with the centring code, placed from the corner's Adler fit on that temperature's detune, and then ramps the code around the centring code at the centre. When fewer than three plateaus hold lock, a narrower set replaces the first. Five codes two apart are then held around the ramp's change at that temperature's Adler centre, which gives the aperture there. The offset of the flip from that temperature's Adler centre is the drift figure. Placing the plateaus on the corner's free-running curve moved by the slope, without the staircase, was tried at ss and 1.6 GHz and failed, because the ring's gain at -40 C is about a third higher than at 125 C, so the outer plateaus fell beyond the lock edges.
 
 ## Results
 
