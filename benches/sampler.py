@@ -178,8 +178,9 @@ def ramp_plateaus(setup, vctrl, codes):
 def ramp_reads(bench, setup, job, first, codes):
     """(code, blend timing, stage timing, SAMPLE high) of each kept decision on a ramp whose plateaus start at first.
 
-    A decision belongs to the code held when it was made. A code step of one
-    unit settles within a ring cycle, so its blend timing is that code's.
+    A decision belongs to the code held when it was made. Its blend timing
+    still carries the last code step's switching glitch, so the ramp only
+    places the held codes.
     """
     spans = job.spans[first:first + len(codes)]
     read = decision(job.table, (spans[0][0], spans[-1][1]), spans[-1][1] - spans[0][0], setup.fin, bench.instance,
@@ -220,7 +221,7 @@ def aperture_from_ramp(name, found):
 
 
 def centre_ramp(bench, setup, vctrl, sweep):
-    """Aperture, centring code and residual from one-code-a-cycle ramps at vctrl, placed from the sweep's timing."""
+    """The ramp's aperture, code and residual at vctrl, from ramps of one code a cycle placed from the sweep's timing."""
     codes = np.array([c for c, _ in sweep], dtype=float)
     timing = np.array([r.blend_ps for _, r in sweep])
     if timing[np.argmax(codes)] <= timing[np.argmin(codes)]:

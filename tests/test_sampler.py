@@ -174,6 +174,8 @@ def test_decision_timing_on_known_waveforms():
         assert result.kept
         assert result.sample == (1.0 if after > 0 else 0.0)
         assert np.sign(result.master_v) == -np.sign(after)
+        assert len(result.cycles) >= 15
+        assert all(abs(blend - after) < 1.0 and high == (after > 0) for _, blend, _, high in result.cycles)
 
 
 def test_decision_timing_flags_an_enable_outside_the_hold():
