@@ -252,10 +252,15 @@ def held_aperture(bench, setup, vctrl, near, name):
     whose SAMPLE differs, and the window moves once if every code reads alike.
     """
     top = 2 * setup.mid_code - 1
+    held = {}
     for number in range(HELD_TRIES):
-        codes = sorted({int(np.clip(near + step, 0, top)) for step in HELD_STEPS})
+        codes = sorted({int(np.clip(near + step, 0, top)) for step in HELD_STEPS} - set(held))
         found, _ = code_sweep(bench, vctrl, codes, f"{name}{number}", setup)
         say(f"{name} {number}: " + ", ".join(f"{c}: blend {r.blend_ps:+.2f} ps, SAMPLE {r.sample:.2f}" for c, r in found))
+
+        # Look across every set held so far, since the change can fall between two of them
+        held.update(found)
+        found = sorted(held.items())
         for (a, first), (b, second) in zip(found, found[1:]):
             if (first.sample > 0.5) != (second.sample > 0.5):
                 lag = 0.5 * (first.blend_ps + second.blend_ps)
