@@ -63,7 +63,7 @@ RAMP_ACQUIRE = 3.0
 RAMP_MISSES = 4
 # Held codes around the ramp's code, two apart
 HELD_STEPS = (-4, -2, 0, 2, 4)
-HELD_TRIES = 2
+HELD_TRIES = 3
 # The aperture lay between -38 ps (ff at -40 C) and -4 ps (ss at 125 C), so the first ramp is centred between
 APERTURE_GUESS = -22.0
 DRIFT_FRACTIONS = (-0.7, -0.25, 0.2, 0.65)
@@ -261,13 +261,14 @@ def held_aperture(bench, setup, vctrl, near, name):
         # Look across every set held so far, since the change can fall between two of them
         held.update(found)
         found = sorted(held.items())
+        # A code that alternates reads as high, so it bounds the change from above
         for (a, first), (b, second) in zip(found, found[1:]):
-            if (first.sample > 0.5) != (second.sample > 0.5):
+            if (first.sample >= 0.5) != (second.sample >= 0.5):
                 lag = 0.5 * (first.blend_ps + second.blend_ps)
                 code, read = min(((a, first), (b, second)), key=lambda pair: abs(pair[1].blend_ps - lag))
                 return lag, code, read.blend_ps - lag
         # SAMPLE reads high while the blend crosses after the aperture, so move toward lower codes
-        near += (-1 if all(r.sample > 0.5 for _, r in found) else 1) * (HELD_STEPS[-1] - HELD_STEPS[0] + 2)
+        near += (-1 if all(r.sample >= 0.5 for _, r in found) else 1) * (HELD_STEPS[-1] - HELD_STEPS[0] + 2)
     raise MeasureError(f"{name}: SAMPLE does not change across {HELD_TRIES} sets of held codes")
 
 
