@@ -23,19 +23,21 @@ XBB b nref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 * Mirrors to a single CMOS node
 * The rising edge of o, which the rising PH edge follows, comes through one mirror.
-* The pull-down goes through two, so it is given the larger gain.
+* The pull-down goes through two, so it is given the larger gain. The ratio of the
+* two gains sets how long the rising edge waits for XN4 to let go, which trades
+* the delay against its supply slope.
 XP3 o b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58    ; three times the branch current
 XP4 c a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; one branch current, to save power
-XN3 c c VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; small diode, so XN4 gains 4.5
-XN4 o c VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  ; 4.5 branch currents against 3 from XP3
+XN3 c c VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; small diode, so XN4 gains 4
+XN4 o c VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 4 branch currents against 3 from XP3, for a shorter wait at the rising edge
 
 * Predriver
-XM1N drive o VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; fanout 3 into the drivers
-XM1P drive o VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2x NMOS for equal edges
+XM1N drive o VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; fanout 4 into the drivers
+XM1P drive o VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 2x NMOS for equal edges
 
 * Output drivers
-XMON OUT drive VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    ; sized for 150 fF
-XMOP OUT drive VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 2x NMOS for equal edges
+XMON OUT drive VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58    ; sized for 150 fF
+XMOP OUT drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; strong, because the rising PH edge is the one timed
 XMTN TAP drive VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; 20 fF of taps
 XMTP TAP drive VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 2x NMOS for equal edges
 
