@@ -49,14 +49,16 @@ The buffer at commit c1af038 senses its stage with an NMOS pair on a 120 uA tail
 
 On the integration branch the top level carries the injection phase detector with its hold latch (the cell as of commit 4f8dc9b, with cascoded blend and clock tails), the input-pair phase buffer and the replica half-stage with one ring node's band bank. The presence flops and their outputs PRESENT_A, PRESENT_B and QUARTER stay as on main, so the logic's PRESCK, SLIPA and SLIPB still have no circuit behind them (`presence_circuit`). Main's logic, pump hold bench, ten-cycle runs and sign-off configuration came in unchanged. Main holds the detector's commits up to 46f02b9 with the ours strategy, so a plain merge of the detector's branch brings nothing up to that commit, and its files were taken from that commit by hand.
 
-The model and loop benches were run at every corner with the detector in place (schematic, commit 69ddf75 for the loop bench and the model benches named in the design note on the slow corner with the hold latch). Every model row is met at every corner. The loop bench's substitute shows lock at tt, where the settling run settles 0.054% from the model's centre and both ten-cycle runs correct by about one model packet, and at ff (see the pending list). At ss both ten-cycle runs correct, but the settling run's detector never toggles.
+The model benches were run at every corner at commit 69ddf75 (design note on the slow corner with the hold latch), and every model row is met at every corner. The loop bench was run at every corner at commit 09d9d34, which also carries the phase buffer's low-threshold predriver. Its substitute shows lock at tt and ff, where the settling run settles within 0.2% of the model's centre and both ten-cycle runs correct by about one model packet. At ss both ten-cycle runs correct, but the settling run's detector never toggles.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| model agreement (%) | 9.3 | 10.7 | 5.7 |
-| settling run | locked, +0.054% | not locked, no toggles | locked, +0.252% |
-| ten-cycle run 0.3% slow (uV, model) | -55.7 (-56.3) | -44.4 (-45.1) | -68.9 (-71.5) |
-| ten-cycle run 0.3% fast (uV, model) | +55.0 (+55.3) | +63.8 (+43.5) | see pending list |
-| loop bench CPU (s) | 638 | 580 | see pending list |
+| model agreement (%) | 10.5 | 12.5 | 6.1 |
+| settling run | locked, +0.078% | not locked, no toggles | locked, +0.183% |
+| ten-cycle run 0.3% slow (uV, model) | -55.5 (-56.3) | -44.3 (-45.1) | -68.8 (-71.5) |
+| ten-cycle run 0.3% fast (uV, model) | +55.0 (+55.3) | +42.5 (+43.5) | +72.3 (+70.6) |
+| loop bench CPU (s) | 642 | 585 | 793 |
+
+The power bench at tt on the same commit gave 9.62 mW (met, 174 s of CPU), up from 9.04 mW with the detector's hold latch and cascodes. The ring bench at tt gave ring_supply 3.23 MHz/V, buffer_supply 77.5 ps/V and a buffer delay of 278.5 ps (173 s of CPU).
 
 Two faults stood in the way and are recorded in their own notes. The detector's blend pairs follow the ring's common-mode ripple, which the latch fit's sine drives left out, and the reduced decks' dummy pairs loaded the ring less than the detector does (design note on the detector and the stages' common mode). The model bench also stopped at ss in the latch runs and the noise estimate before the hold latch and the longer kick recovery (design note on the slow corner with the hold latch).

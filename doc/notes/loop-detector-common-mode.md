@@ -65,3 +65,16 @@ The reduced decks carried a dummy blend pair and a dummy hold clock pair on ever
 Every ten-cycle run now corrects with the right sign and about one model packet, and the whole deck's flip lies between its two starts at every corner, on the side that the fitted threshold gives. The "model puts it at" lag that the runs print is referred to the calibrated VCTRL, which the centring sets at the midpoint of its lock edges rather than at the Adler centre of the lag fit, so it is offset from the whole deck's by 7 to 15 ps and serves only as a trend.
 
 At ss the settling run still fails. Its detector read a blend lag of +48.4 ps as early over the whole run, 5 ps beyond the fitted threshold and 2 ps beyond the whole deck's slow start, which read as late, so VCTRL slewed up through the centre for all 1020 ns. The fitted ring's stage swing and common mode at ss lay within 0.02 V of the whole deck's, and its PH2 edge 26 ps earlier. The cause has not been isolated.
+
+After the phase buffer's low-threshold predriver was merged (commit 09d9d34, 375.7 ps at ss on the buffer's own ring bench), the same bench gave the following, again three corners side by side.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| calibrated trim | 146 | 134 | 147 |
+| settling run | locked, +0.078% | not locked, no toggles | locked, +0.183% |
+| packet, slow start (uV, model) | -55.5 (-56.3) | -44.3 (-45.1) | -68.8 (-71.5) |
+| packet, fast start (uV, model) | +55.0 (+55.3) | +42.5 (+43.5) | +72.3 (+70.6) |
+| model agreement (%) | 10.5 | 12.5 | 6.1 |
+| bench CPU (s) | 642 | 585 | 793 |
+
+lock_typical and lock_corners are met at tt and ff. At ss the settling run still reads +48.4 ps as early and never toggles.

@@ -25,7 +25,7 @@ The first coarse ramps spanned 48 ps either side of a zero lag at 2 ps a cycle. 
 
 ## The slow corner
 
-At ss the latch runs found no flip, so the model bench and the loop bench stop there with "latch c96: Q does not settle to its other level over the ramp" (`signoff sim signoff/alnyx.toml loop --corner ss`, commit e8b21e0, schematic). Over 120 ps of blend lag either side Q stayed low at codes 96 and 128, and at code 160 it was high only between +33 and -16 ps. The latch keeps the right decision only while its enable, tap1 through a phase buffer, rises inside the slave's hold window, and at ss the buffer's delay puts the enable past it (design note on the detector's enable tap). The latch runs drive the enable through the same phase buffer from the stage 2 input, so they show the same failure as the ring would. The figures at ss wait for faster phase buffers or another enable tap.
+At ss the latch runs found no flip, so the model bench and the loop bench stop there with "latch c96: Q does not settle to its other level over the ramp" (`signoff sim signoff/alnyx.toml loop --corner ss`, commit e8b21e0, schematic). Over 120 ps of blend lag either side Q stayed low at codes 96 and 128, and at code 160 it was high only between +33 and -16 ps. The latch keeps the right decision only while its enable, tap1 through a phase buffer, rises inside the slave's hold window, and at ss the buffer's delay puts the enable past it (design note on the detector's enable tap). The latch runs drive the enable through the same phase buffer from the stage 2 input, so they show the same failure as the ring would. The figures at ss waited for faster phase buffers or another enable tap. With the detector's hold latch and the enable on PH2 the latch runs find a flip at ss (design note on the slow corner with the hold latch).
 
 ## Open points
 

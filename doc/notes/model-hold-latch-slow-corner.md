@@ -6,23 +6,21 @@ The detector's hold latch is clocked by an equal blend of stages 2 and 3, and it
 
 ## Runs
 
-With these changes the latch runs find a flip at ss, where the bench stopped before. The figures below come from `signoff sim signoff/alnyx.toml model --corner X` on the schematic at commit 77b0445, which carries the detector with cascoded tails (merged from the detector's branch), the latch runs on the lock run's stage waveforms and common-mode ripple (design note on the detector and the stages' common mode), and the top level's own detector on the reduced decks' ring nodes. Every row that the bench prints is met at every corner.
+With these changes the latch runs find a flip at ss, where the bench stopped before. The figures below come from `signoff sim signoff/alnyx.toml model --corner X` on the schematic at commit 69ddf75, which carries the detector with cascoded tails (merged from the detector's branch), the latch runs on the lock run's stage waveforms and common-mode ripple (design note on the detector and the stages' common mode), the top level's own detector on the reduced decks' ring nodes, and the trim step read from codes 32 either side of the middle. Every row that the bench prints is met at every corner. The phase buffer with the low-threshold predriver, merged after these runs, has not been through the model bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| latch flip at code 128 (ps of blend lag) | +59.00 | +54.48 | +48.41 |
-| trim step (ps a code) | -1.883 | -1.885 | -1.882 |
-| calibrated band and trim, 1.6 GHz | 3, 154 | 1, 134 | 7, 157 |
-| calibrated band and trim, 1.2 GHz | 5, 168 | 2, 162 | 7, 177 |
-| tracking lock, 1.6 / 1.2 GHz (us) | 0.76 / 0.45 | 0.66 / 0.64 | 0.44 / 0.40 |
-| tracking bandwidth, 1.6 / 1.2 GHz (MHz) | 0.384 / 0.365 | 0.151 / 0.220 | 1.164 / 0.796 |
-| random jitter, 1.6 / 1.2 GHz (ps rms, estimate) | 4.41 / 4.11 | 5.64 / 4.63 | 1.96 / 1.99 |
+| latch flip at code 128 (ps of blend lag) | +59.11 | +54.41 | +48.30 |
+| trim step (ps a code) | -2.162 | -1.881 | -2.440 |
+| calibrated band and trim, 1.6 GHz | 3, 150 | 1, 134 | 7, 150 |
+| calibrated band and trim, 1.2 GHz | 5, 163 | 2, 162 | 7, 166 |
+| tracking lock, 1.6 / 1.2 GHz (us) | 0.68 / 0.45 | 0.66 / 0.61 | 0.44 / 0.40 |
+| tracking bandwidth, 1.6 / 1.2 GHz (MHz) | 0.379 / 0.368 | 0.148 / 0.220 | 1.164 / 0.796 |
+| random jitter, 1.6 / 1.2 GHz (ps rms, estimate) | 4.41 / 4.10 | 5.64 / 4.62 | 1.94 / 1.97 |
 | lock asymmetry direction matched | yes | yes | yes |
-| bench CPU (s) | 556 | 543 | 702 |
+| bench CPU (s) | 567 | 557 | 712 |
 
-The three runs went side by side on 3 cores. The latch runs took 88 to 134 s and each noise estimate 98 to 113 s. The bench's line in the budget is 900 s for all three corners, and it took 1,801 s.
-
-## Failures
+The three runs went side by side on 3 cores. The latch runs took 88 to 134 s and each noise estimate 98 to 113 s. The bench's line in the budget is 900 s for all three corners, and it took 1,836 s.
 
 **Noise estimate at ss and 1.2 GHz.** The first ss run stopped in the noise estimate. The kicked ring's shifts stood 18.4 times its fit residual at 1.5 fC (17.1 ps against 0.93 ps), short of the 20 that the estimate asks for, in band 3 and again in band 2. The residual came from edges read within a period of each kick, while the ring's swing is still recovering and its phase still moving. Refitting the same run with the edges of a period and a half excluded raised the ratio to 26.5 and the largest shift to 21.1 ps, and at tt it raised the shifts by 7 to 9%. The estimate now excludes a period and a half. The next ss run passed at both input ends with 1.5 fC kicks (22.2 ps against 0.59 ps at 1.2 GHz), and random jitter at tt rose from 3.29 to 4.27 ps.
 
