@@ -59,6 +59,16 @@ The model benches were run at every corner at commit 69ddf75 (design note on the
 | ten-cycle run 0.3% fast (uV, model) | +55.0 (+55.3) | +42.5 (+43.5) | +72.3 (+70.6) |
 | loop bench CPU (s) | 642 | 585 | 793 |
 
-The power bench at tt on the same commit gave 9.62 mW (met, 174 s of CPU), up from 9.04 mW with the detector's hold latch and cascodes. The ring bench at tt gave ring_supply 3.23 MHz/V, buffer_supply 77.5 ps/V and a buffer delay of 278.5 ps (173 s of CPU).
+The power bench at tt on the same commit gave 9.62 mW (met, 174 s of CPU), up from 9.04 mW with the detector's hold latch and cascodes. The ring bench met every row except the buffer's delay at ss, which stays pending.
+
+| Ring bench, commit 09d9d34 | tt | ss | ff |
+|---|---|---|---|
+| ring_supply (MHz/V) | 3.23 | 2.92 | 4.61 |
+| buffer_supply (ps/V) | 77.5 | 92.6 | 58.3 |
+| buffer delay (ps) | 278.5 | 375.7 | 207.1 |
+| band overlap (%) | 35.1 | 26.1 | 83.9 |
+| band_hold (%) | 16.6 | 7.6 | 5.3 |
+| input range (GHz) | 0.44 to 4.44 | 0.30 to 3.29 | 0.78 to 6.31 |
+| CPU (s) | 173 | 130 | 208 |
 
 Two faults stood in the way and are recorded in their own notes. The detector's blend pairs follow the ring's common-mode ripple, which the latch fit's sine drives left out, and the reduced decks' dummy pairs loaded the ring less than the detector does (design note on the detector and the stages' common mode). The model bench also stopped at ss in the latch runs and the noise estimate before the hold latch and the longer kick recovery (design note on the slow corner with the hold latch).
