@@ -272,19 +272,19 @@ def held_aperture(bench, setup, vctrl, near, name):
     raise MeasureError(f"{name}: SAMPLE does not change across {HELD_TRIES} sets of held codes")
 
 
-def drift(bench, corner, temp, code, fit, lag, folder):
+def drift(bench, corner, temp, code, fit, folder):
     """Offset of the flip with code from the lock centre at temp, in input degrees.
 
     The plateaus are placed from the free-running ring at temp, and a
     narrower set replaces them when they do not hold lock. Each run also
     ramps the code around code at the corner's centre detune until a ramp
     crosses the aperture, and codes held around that crossing give the
-    aperture at temp. The corner's stands in where they do not.
+    aperture at temp. Without them there is no drift figure, because the
+    aperture moves by up to 38 ps with temperature.
     """
     setup = bench.setup
     hot = Setup(corner, corner.netlist, folder, setup.fin, setup.vin_pp, band=setup.band, temp=temp)
     shift = VCTRL_PER_KELVIN.get(corner.name, VCTRL_PER_KELVIN_OTHER) * (temp - corner.temp)
-    lag_t = lag
     try:
         # Find the free-running VCTRL at temp, starting from the corner's VCTRL temperature slope
         vctrl_t, curve_t = centre_vctrl(hot, bench.vctrl + shift, spacing=DRIFT_SPACING)
@@ -325,11 +325,8 @@ def drift(bench, corner, temp, code, fit, lag, folder):
         fit_t = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
 
         # Hold codes around the ramp's code at this temperature's centre
-        try:
-            lag_t, _, _ = held_aperture(bench, hot, vctrl_for_detune(hot, curve_t, fit_t.centre),
-                                        near if measured else code, f"held{temp:g}_")
-        except MeasureError as error:
-            say(f"{temp:g} C: {error}, so the corner's aperture stands in")
+        lag_t, _, _ = held_aperture(bench, hot, vctrl_for_detune(hot, curve_t, fit_t.centre),
+                                    near if measured else code, f"held{temp:g}_")
     finally:
         setup.cpu += hot.cpu
         setup.runs += hot.runs
@@ -490,7 +487,7 @@ def main():
                 drifts.append(abs(centred))
                 continue
             try:
-                drifts.append(abs(drift(bench, corner, temp, code, fit, lag, folder / f"t{temp:g}")))
+                drifts.append(abs(drift(bench, corner, temp, code, fit, folder / f"t{temp:g}")))
             except (SimulationError, WaveformError, MeasureError) as error:
                 missing.append(f"{temp:g} C: {error}")
                 say(f"no offset at {temp:g} C: {error}")

@@ -15,5 +15,6 @@ Three terms add up. At the Adler centre the blend stage's output crosses 50 ps a
 | 1 | master clocked by RXP and RXN directly | flip about 100 ps (58 input degrees) from the blend's crossing at tt and 1.6 GHz, held plateaus | scratch run of the reduced deck, not kept |
 | 2 | clock stage equal to the blend stage | flip between -4% and -3% of detune at tt and 1.6 GHz with the lock range near -5% to +3.8%, about 40 degrees | scratch run of the reduced deck, not kept |
 | 3 | clock stage with twice the blend stage's load | 35.9 degrees at 1.6 GHz and 13.2 at 1.2 GHz, tt | sampler bench, tt |
+| 4 | cascoded blend and clock stage tails (note on the detector's cold timing) | +3.3 and +18.2 at tt, -6.9 and +9.3 at ss, +7.9 and +33.8 at ff (1.6 and 1.2 GHz) | sampler bench, detector of commit 4f8dc9b, benches of commits 70aa7a0, 2475dce and 34d96d9 |
 
-The trim reaches 165 input degrees in 1.1 ps steps, so centring places the flip within 1.5 degrees of the centre at tt at both input ends. A blend weighted toward stage 1 at mid code would move the flip toward the centre at 1.6 GHz and past it at 1.2 GHz, so the row stays pending with its best figure.
+The trim reaches 175 to 178 input degrees, and centring places the flip within 2.9 degrees of the centre at every corner and both input ends with the cascoded tails. The offset now misses only at 1.2 GHz, where it grows because the blend crosses later in input degrees at the lower input frequency. A blend weighted toward stage 1 at mid code would move the flip toward the centre at 1.6 GHz and past it at 1.2 GHz, so the row stays pending with its best figure.
