@@ -50,4 +50,4 @@ The model should read the detector as a sign of the injection phase less its pat
 - the gain at the centre (`sampler.gain_ps_per_pct`), which converts a timing error into detune;
 - the aperture (`sampler.aperture_ps`), the blend timing at which the kept decision changes, which is the path offset that the trim takes out.
 
-The decision has no hysteresis and no memory from one decision to the next in these runs. The noise of the latch is not simulated.
+The held codes read at tt and ff changed cleanly from low to high, but at ss and 125 C the decision depends on the codes read before over about 12 ps of blend timing (note on the detector's aperture drift). The noise of the latch is not simulated.
