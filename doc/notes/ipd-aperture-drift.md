@@ -25,4 +25,4 @@ Reading the master's own output half an input period after each decision on the 
 
 ## Effect
 
-With a gain of about 20 ps per % at tt and ss and 29 ps per % at ff and 1.6 GHz, a 35 ps move of the aperture is 1.2 to 1.8% of detune. It is met at ss (3.0 degrees at 1.6 GHz and about 8 at 1.2 GHz, -40 C), at tt (6.9 and 13.5 degrees at -40 C) and at ff and 1.2 GHz (3.8 degrees at 125 C), where part of it cancels against the other terms, and missed at ff and 1.6 GHz, where the hot lock range is narrow (figures in the note on the sampler bench).
+With a gain of about 20 ps per % at tt and ss and 29 ps per % at ff and 1.6 GHz, a 35 ps move of the aperture is 1.2 to 1.8% of detune. It is met at ss (3.0 and 8.4 degrees at -40 C), at tt (6.9 and 12.0 degrees at -40 C) and at ff and 1.2 GHz (3.8 degrees at 125 C), where part of it cancels against the other terms, and missed at ff and 1.6 GHz, where the hot lock range is narrow (figures in the note on the sampler bench).

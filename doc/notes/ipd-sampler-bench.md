@@ -15,7 +15,7 @@ The sampler bench (`benches/sampler.py`, row set `sampler` in signoff/alnyx.toml
 
 ## Results
 
-The figures below come from `signoff sim -j 1 --out build/run/CORNER_FIN signoff/alnyx.toml sampler --corner CORNER --at fin=FIN`, one input end a run, on the schematic of the reduced deck with the detector of commit 4f8dc9b (cascoded tails). The tt runs used the bench of commit 70aa7a0, the ss runs that of commit 2475dce and the ff runs that of commit 34d96d9, which differ only in how the held codes at a drift temperature are searched.
+The figures below come from `signoff sim -j 1 --out build/run/CORNER_FIN signoff/alnyx.toml sampler --corner CORNER --at fin=FIN`, one input end a run, on the schematic of the reduced deck with the detector of commit 4f8dc9b (cascoded tails). The 1.6 GHz runs used the bench of commit 70aa7a0 (tt), 2475dce (ss) and 34d96d9 (ff), and the 1.2 GHz runs at tt and ss that of commit 37633af, which differ only in how the held codes at a drift temperature are searched and in giving no drift figure without them. The ff 1.2 GHz run used commit 34d96d9.
 
 | Figure | tt 1.6 GHz | tt 1.2 GHz | ss 1.6 GHz | ss 1.2 GHz | ff 1.6 GHz | ff 1.2 GHz |
 |---|---|---|---|---|---|---|
@@ -27,18 +27,18 @@ The figures below come from `signoff sim -j 1 --out build/run/CORNER_FIN signoff
 | trim step, largest held (deg, limit 5) | 1.42 | 1.41 | 1.16 | 1.07 | 1.66 | 1.60 |
 | trim range (deg) | 176 | 176 | 175 | 175 | 178 | 178 |
 | trim settling (ns, limit 200) | 5.0 | 6.7 | 12.5 | 13.3 | 2.5 | 3.3 |
-| drift at -40 C (deg) | 6.9 | 13.5 | 3.0 | 18.6 | | |
+| drift at -40 C (deg) | 6.9 | 12.0 | 3.0 | 8.4 | | |
 | drift at 125 C (deg) | 2.5 | 1.7 | | | 29.5 | 3.8 |
-| centred drift (deg, limit 30) | 6.9 | 13.5 | 3.0 | 18.6 | 29.5 | 3.8 |
-| CPU (s) | 725 | 839 | 441 | 501 | 761 | 814 |
+| centred drift (deg, limit 30) | 6.9 | 12.0 | 3.0 | 8.4 | 29.5 | 3.8 |
+| CPU (s) | 725 | 818 | 441 | 498 | 761 | 814 |
 
-At tt and 1.6 GHz the walking -6.8% plateau beyond the slipped -5.4% one is now left out of the fit, and the centre moved from -3.17% to -0.55%. Three drift figures lean on the corner's aperture, because the held codes at the drift temperature did not bracket the change, and the bench now gives no drift figure in that case. At ff, 1.6 GHz and 125 C the held codes read low from code 139 to 167 at that temperature's Adler centre (-1.14%), close to the low edge of its narrow lock range, so the printed 29.5 degrees uses the -40 C aperture of -33.3 ps. The ramp of the earlier ff run put the hot aperture at +3.2 ps, and with it the flip lay 43.4 degrees from the hot centre, so ff at 1.6 GHz misses (note on the detector's aperture drift). At tt and 1.2 GHz they read low up to code 150 (-47.7 ps) and high from code 152 (-38.2 ps), so the cold aperture lies about 4 ps below the corner's and the 13.5 degrees are a little high. At ss and 1.2 GHz they read low up to code 152 (-37.8 ps) and 0.50 at code 154 (-34.3 ps), about 27 ps below the corner's -7.6 ps, and with that aperture the flip lies about 8 degrees from the cold centre, where the held search of commit 4f8dc9b gave 7.6 degrees. The bench now looks across every held set and counts an alternating code as high.
+At tt and 1.6 GHz the walking -6.8% plateau beyond the slipped -5.4% one is now left out of the fit, and the centre moved from -3.17% to -0.55%. At ff, 1.6 GHz and 125 C the held codes read low from code 139 to 167 at that temperature's Adler centre (-1.14%), close to the low edge of its narrow lock range, so the printed 29.5 degrees uses the -40 C aperture of -33.3 ps. The ramp of the earlier ff run put the hot aperture at +3.2 ps, and with it the flip lay 43.4 degrees from the hot centre, so ff at 1.6 GHz misses (note on the detector's aperture drift). The bench now gives no drift figure in that case. Earlier runs at tt and ss at 1.2 GHz, whose held codes at -40 C did not bracket the change, gave 13.5 and 18.6 degrees with the corner's aperture, and the reruns that look across every held set and count an alternating code as high gave 12.0 and 8.4.
 
 The untrimmed offset meets 10 degrees at 1.6 GHz and misses at 1.2 GHz, because the blend at mid code crosses later in input degrees at the lower input frequency, as the note on the detector's untrimmed offset describes. The trim covers it, and every centring code lies between 119 and 150, well inside the 0 to 255 range. At ff and 1.2 GHz the held codes around the centring code show that the trim is steep there: codes 146 to 154, two apart, moved the blend by 13.3, 13.9, 22.5 and 24.2 ps, up to 12.1 ps a code (5.2 input degrees), because the blend pairs are fully switched by the ring's swing and hand over from stage 1 to stage 2 over a few codes. The bench's trim step figure reads only the held adjacent pairs (127 and 128, 191 and 192) and does not see it.
 
 ## CPU
 
-The bench took 441 to 839 s an input end (table above), against its line of 1,500 core-seconds for every corner and both input ends together. The CPU seconds of each run vary by up to a third with the machine's load (the band search took 30 to 60 s for the same deck). At tt and 1.6 GHz the time went to the band search (43 s), the free-running staircase (41 s), the two surveys (94 s), the held sweep (51 s), the code ramp (51 s), the held codes (36 s), the settling deck (16 s) and, at each drift temperature, a free-running staircase (37 to 47 s), the drift run with its ramp (83 to 104 s) and one or two sets of held codes (35 to 44 s each). The search rounds of the earlier bench (two to three rounds of six codes at the corner and at each drift temperature, 40 to 50 s each) are gone, but the bench is still about three times over its line. Reaching it needs fewer simulated plateaus rather than faster ones: the band search and the free-running staircases alone take about 90 s an input end, and the drift runs about 150 s a temperature.
+The bench took 441 to 818 s an input end (table above), against its line of 1,500 core-seconds for every corner and both input ends together. The CPU seconds of each run vary by up to a third with the machine's load (the band search took 30 to 60 s for the same deck). At tt and 1.6 GHz the time went to the band search (43 s), the free-running staircase (41 s), the two surveys (94 s), the held sweep (51 s), the code ramp (51 s), the held codes (36 s), the settling deck (16 s) and, at each drift temperature, a free-running staircase (37 to 47 s), the drift run with its ramp (83 to 104 s) and one or two sets of held codes (35 to 44 s each). The search rounds of the earlier bench (two to three rounds of six codes at the corner and at each drift temperature, 40 to 50 s each) are gone, but the bench is still about three times over its line. Reaching it needs fewer simulated plateaus rather than faster ones: the band search and the free-running staircases alone take about 90 s an input end, and the drift runs about 150 s a temperature.
 
 ## Results before the cascoded tails
 
