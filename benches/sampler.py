@@ -250,6 +250,7 @@ def held_aperture(bench, setup, vctrl, near, name):
     codes' one, so codes two apart are held around the ramp's code. The
     aperture is the mean blend timing of the two neighbouring held codes
     whose SAMPLE differs, and the window moves once if every code reads alike.
+    The held codes' reads come back too, for the trim step near the centring code.
     """
     top = 2 * setup.mid_code - 1
     held = {}
@@ -266,7 +267,7 @@ def held_aperture(bench, setup, vctrl, near, name):
             if (first.sample >= 0.5) != (second.sample >= 0.5):
                 lag = 0.5 * (first.blend_ps + second.blend_ps)
                 code, read = min(((a, first), (b, second)), key=lambda pair: abs(pair[1].blend_ps - lag))
-                return lag, code, read.blend_ps - lag
+                return lag, code, read.blend_ps - lag, found
         # SAMPLE reads high while the blend crosses after the aperture, so move toward lower codes
         near += (-1 if all(r.sample >= 0.5 for _, r in found) else 1) * (HELD_STEPS[-1] - HELD_STEPS[0] + 2)
     raise MeasureError(f"{name}: SAMPLE does not change across {HELD_TRIES} sets of held codes")
@@ -325,7 +326,7 @@ def drift(bench, corner, temp, code, fit, folder):
         fit_t = adler_fit([w for w, _ in locked], [r.phase_deg for _, r in locked])
 
         # Hold codes around the ramp's code at this temperature's centre
-        lag_t, _, _ = held_aperture(bench, hot, vctrl_for_detune(hot, curve_t, fit_t.centre),
+        lag_t, _, _, _ = held_aperture(bench, hot, vctrl_for_detune(hot, curve_t, fit_t.centre),
                                     near if measured else code, f"held{temp:g}_")
     finally:
         setup.cpu += hot.cpu
@@ -421,7 +422,7 @@ def main():
             f"{c}: blend {r.blend_ps:+.1f} ps, stage 1 to blend {r.stage_ps:.1f} ps, SAMPLE {r.sample:.2f}" for c, r in sweep))
         timing = dict(sweep)
         _, near, _ = centre_ramp(bench, setup, centre_v, sweep)
-        lag, code, residual = held_aperture(bench, setup, centre_v, near, "held")
+        lag, code, residual, near_codes = held_aperture(bench, setup, centre_v, near, "held")
         say(f"the kept decision changes where the blend crosses {lag:+.2f} ps from the clocking edge (the detector's "
             f"aperture), and centring finds code {code}")
 
@@ -455,6 +456,14 @@ def main():
         # Trim step and range, and the centred offset from the centring code's residual
         pairs = [(a, b) for a in timing for b in timing if b == a + 1]
         steps = [abs(timing[b].stage_ps - timing[a].stage_ps) for a, b in pairs]
+        # Take the codes held around the centring code as well, where the blend pairs hand over and the
+        # trim is steepest; codes held apart give their mean step, the least that their largest can be
+        near_steps = [abs(second.stage_ps - first.stage_ps) / (b - a)
+                      for (a, first), (b, second) in zip(near_codes, near_codes[1:])]
+        say("trim step near the centring code: " + ", ".join(
+            f"{a}-{b} {step:.2f} ps a code" for ((a, _), (b, _)), step in zip(zip(near_codes, near_codes[1:]), near_steps)))
+        steps += near_steps
+        pairs += [(a, b) for (a, _), (b, _) in zip(near_codes, near_codes[1:])]
         step_ps = max(steps)
         step_deg = step_ps * degrees_per_ps
         range_deg = abs(timing[2 * mid - 1].stage_ps - timing[0].stage_ps) * degrees_per_ps
