@@ -4,6 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/alnyx.toml
 SIM := build/signoff/alnyx.sim
 CELLS := cml_rx ring bbpd ipd charge_pump div8 clkbuf
+INCLUDES := $(CELLS) repbuf
 
 .PHONY: test unit logic signoff model lockrange loop loop-corners ring power sampler sampler-grid hold $(addprefix tb-,$(CELLS))
 
@@ -64,6 +65,6 @@ $(addprefix tb-,$(CELLS)): tb-%:
 	{ head -n 1 benches/tb_$*.sp; \
 	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
 	  echo ".param vdd=1.8"; echo ".temp 27"; \
-	  for cell in $(CELLS); do echo ".include $(CURDIR)/circuits/$$cell.spice"; done; \
+	  for cell in $(INCLUDES); do echo ".include $(CURDIR)/circuits/$$cell.spice"; done; \
 	  tail -n +2 benches/tb_$*.sp; } > build/tb/tb_$*.sp
 	cd build/tb && ngspice -b tb_$*.sp
