@@ -18,8 +18,8 @@ XM2 b INP tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * at the next edge.
 XP1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small, for a fast load node
 XP2 b b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches XP1
-XBA a nref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 uA bleed
-XBB b nref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches XBA
+XBA a nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; 5 uA bleed, which the mirrors copy, so it is kept small
+XBB b nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; matches XBA
 
 * Mirrors to a single CMOS node
 * The rising edge of o, which the rising PH edge follows, comes through one mirror.
@@ -36,8 +36,8 @@ XM1N drive o VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XM1P drive o VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; weak, to hold the trip point low
 
 * Output drivers
-XMON OUT drive VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    ; sized for 150 fF
-XMOP OUT drive VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; 2.7x NMOS, so the rising edge makes up part of its wait in the mirrors
+XMON OUT drive VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58    ; sized for 150 fF
+XMOP OUT drive VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; 2.9x NMOS, so the rising edge makes up part of its wait in the mirrors
 XMTN TAP drive VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; 20 fF of taps
 XMTP TAP drive VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; 2x NMOS for equal edges
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The phase buffer senses its ring stage with a standard-threshold NMOS pair (W=2 L=0.15) on a 120 uA tail. The pair's drains sit on small PMOS diodes from VDD, each with a 10 uA bleed to ground, and two mirrors turn the pair's currents into one CMOS node. The pull-up mirror (XP3, three branch currents) carries the edge that the rising PH edge follows. The pull-down goes through a second mirror (XP4 into XN3 and XN4, 4 branch currents). A predriver with a 4 um low-threshold NMOS and a 3 um PMOS drives a 6/16 um output driver for the 150 fF on OUT and the unchanged 1/2 um TAP driver. The mirror gains and the predriver were last changed for the buffer's delay, and the note on the buffer's delay at the slow corner gives their figures. The tail current comes from a 117 kohm poly resistor into a long NMOS diode.
+The phase buffer senses its ring stage with a standard-threshold NMOS pair (W=2 L=0.15) on a 120 uA tail. The pair's drains sit on small PMOS diodes from VDD, each with a 5 uA bleed to ground, and two mirrors turn the pair's currents into one CMOS node. The pull-up mirror (XP3, three branch currents) carries the edge that the rising PH edge follows. The pull-down goes through a second mirror (XP4 into XN3 and XN4, 4 branch currents). A predriver with a 4 um low-threshold NMOS and a 3 um PMOS drives a 7/20 um output driver for the 150 fF on OUT and the unchanged 1/2 um TAP driver. The mirror gains, the bleeds and the drivers were last changed for the buffer's delay, and the note on the buffer's delay at the slow corner gives their figures. The tail current comes from a 117 kohm poly resistor into a long NMOS diode.
 
 The input pair is DC-coupled to the ring nodes and its drains are referred to VDD, as the ring nodes are. The ring nodes therefore see no coupling capacitor and no rail-to-rail Miller charge, and the 10 MHz ripple reaches the CMOS stages only through their own supply.
 
@@ -58,6 +58,6 @@ The delay slope is a balance of terms of both signs, and it moves with every siz
 
 ## Open points
 
-The delay is 278.5 ps at tt and 375.7 ps at ss (ring bench, schematic, the sizes of the note on the buffer's delay at the slow corner), against 250 ps at ss. Every version that held the delay slope under 150 ps/V took over 270 ps at tt, because the slope of any CMOS edge at ss is about -0.9 ps/V for each picosecond of its delay, and only the slow race in the mirrors gives a term of the other sign.
+The delay is 270.3 ps at tt and 363.4 ps at ss (ring bench, schematic, the sizes of the note on the buffer's delay at the slow corner), against 250 ps at ss. Every version that held the delay slope under 150 ps/V took at least 270 ps at tt, because the slope of any CMOS edge at ss is about -0.9 ps/V for each picosecond of its delay, and only the slow race in the mirrors gives a term of the other sign.
 
-The buffer draws 0.84 mW in `tb_clkbuf` at tt, against 0.35 mW for the first buffer, so the eight buffers take about 6.8 mW against the 3.0 mW of the power budget.
+The buffer draws 0.81 mW in `tb_clkbuf` at tt, against 0.35 mW for the first buffer, so the eight buffers take about 6.5 mW against the 3.0 mW of the power budget.
