@@ -44,7 +44,7 @@ Any edge that does not wait in this race moves with the supply at about 0.9 ps/V
 
 ## Attempts
 
-Each attempt is a scratch ripple run at ss on the bench's deck unless the ring bench is named. Delays are to the rising PH edge, with the falling edge beside it where it was read.
+Each attempt is a scratch ripple run at ss on the bench's deck unless the ring bench is named. Delays are to the rising PH edge, with the falling edge beside it where it was read. Unless a row names them, the predriver is 2/4 um, the driver 6/16 um and the bleeds 10 uA.
 
 | buffer | delay at ss (falling edge) | slope at ss | outcome |
 | --- | --- | --- | --- |
@@ -74,15 +74,15 @@ Each attempt is a scratch ripple run at ss on the bench's deck unless the ring b
 | the same with a 4/3 um predriver (ring bench, commit 5e06e0a) | 375.7 ps (351 ps) | 92.6 ps/V (77.5 at tt, 58.3 at ff) | loop power 9.05 mW at tt |
 | the same with XP3 at 3.25 branch currents | 355.0 ps (364 ps) | 116.2 ps/V | less slope margin |
 | the same with a 4/4 um predriver and XP3 at 3.25 | 363.8 ps (336 ps) | 114.3 ps/V | less slope margin |
-| the same with XN3 and XN4 as nfet_01v8_lvt | 385.4 ps (335 ps) | 89.0 ps/V | slower |
-| 4/3 um low-threshold predriver, 4/2 um | 366.3 ps (408 ps) | 93.7 ps/V | falling edge later |
+| 4/3 um low-threshold predriver, XN3 and XN4 as nfet_01v8_lvt | 385.4 ps (335 ps) | 89.0 ps/V | slower |
+| low-threshold predriver at 4/2 um | 366.3 ps (408 ps) | 93.7 ps/V | falling edge later |
 | 4/3 um low-threshold predriver, 7/20 um driver | 372.5 ps (362 ps) | 81.4 ps/V | more power |
 | 4/3 um low-threshold predriver, 5 uA bleeds | 368.7 ps (355 ps) | 109.2 ps/V | less power |
 | 5 uA bleeds and a 7/20 um driver (ring bench, adopted) | 363.4 ps (365 ps) | 97.3 ps/V (78.0 at tt, 56.1 at ff) | loop power 8.75 mW at tt |
 | the same with XP3 at 2.75 branch currents | 386.7 ps (354 ps) | 76.7 ps/V | slower |
 | three inverters with XN4 at 7 branch currents or 20 uA bleeds | 130.5 or 183.0 ps (870 or 702 ps) | not fitted | falling edge too late |
 
-The swapped buffer falls through two mirrors that both switch on, so its first stage takes only 35 ps, and its three-inverter chain takes about 170 ps. Its falling PH edge then waits in the race and comes 600 to 660 ps after the falling crossing, which gives a duty cycle near 68%. Shifting the race towards the falling edge (XN4 lower, larger bleeds) traded one edge for the other, and the two delays added up to about 860 ps at ss in every version. The NMOS from c to VSS gated by o forms a latch with XN4 and XP3, which the ring's input overcomes only when the device is long and weak.
+The swapped buffer falls through two mirrors that both switch on, so its first stage takes only 35 ps, and its three-inverter chain takes about 170 ps. Its falling PH edge then waits in the race and comes 600 to 660 ps after the falling crossing, which gives a duty cycle near 68%. Moving the race either way (XN4 at 7 branch currents, 20 uA bleeds, or XP3 at 4 branch currents, which gave 250.4 ps and 572 ps) traded one edge for the other, and the two delays added up to 820 to 1000 ps at ss in every version. The NMOS from c to VSS gated by o forms a latch with XN4 and XP3, which the ring's input overcomes only when the device is long and weak.
 
 ## Open points
 
