@@ -91,59 +91,6 @@ def moves_after(t, signal, start, level, hysteresis=0.05):
     return int(np.count_nonzero(found > start))
 
 
-# Lock window from an Adler fit
-
-FIT_DETUNES = (-6.0, -3.0, 0.0, 3.0)
-FIT_PLATEAU = 6.4
-FIT_HOLD = 3.4
-
-
-def adler_fit(detunes, phases_deg):
-    """Lock centre and half width (%) through injection phases held inside the lock range.
-
-    Adler's equation puts detune = centre + half * sin(phase - phase0), which is
-    linear in (centre, half cos phase0, -half sin phase0) against (1, sin phase,
-    cos phase). Returns centre, half and phase0 (degrees).
-    """
-    detunes = np.asarray(detunes, dtype=float)
-    phases = np.unwrap(np.radians(np.asarray(phases_deg, dtype=float)))
-    if detunes.size != phases.size or detunes.size < 3:
-        raise MeasureError(f"an Adler fit needs three or more plateaus, not {detunes.size}")
-    if not (np.all(np.isfinite(detunes)) and np.all(np.isfinite(phases))):
-        raise MeasureError("an Adler fit of a plateau with no phase")
-    if np.ptp(detunes) <= 0 or np.ptp(phases) < np.radians(10.0):
-        raise MeasureError("the plateaus' phases span too little for an Adler fit")
-    basis = np.column_stack([np.ones_like(phases), np.sin(phases), np.cos(phases)])
-    (centre, a, b), _, rank, _ = np.linalg.lstsq(basis, detunes, rcond=None)
-    if rank < 3:
-        raise MeasureError("the plateaus' phases do not fix an Adler fit")
-    half = float(np.hypot(a, b))
-    phase0 = float(np.degrees(np.arctan2(-b, a)))
-    return float(centre), half, phase0
-
-
-def fitted_window(setup, curve, detunes=FIT_DETUNES, say=print):
-    """Lock edges (%) from an Adler fit of held plateaus at detunes, all of which must lock."""
-    detunes = sorted(detunes)
-    cycle = setup.cycle
-    plateaus = [Plateau(vctrl_for_detune(setup, curve, detune), FIT_PLATEAU * cycle) for detune in detunes]
-    plateaus[0].length += ACQUIRE * cycle
-    job = Job("adler", plateaus, list(INPUT + RING), samplers=False)
-    run_job(setup, job)
-    inputs = input_edges(job.table)
-    ring = ring_edges(job.table)
-    holds = [plateau_lock(inputs, ring, span, FIT_HOLD * cycle) for span in job.spans]
-    say("Adler plateaus: " + ", ".join(f"{d:+.2f}% " + (f"{h.phase_deg:.1f} deg" if h.locked else "slips")
-                                       for d, h in zip(detunes, holds)))
-    if not all(hold.locked for hold in holds):
-        raise MeasureError("an Adler plateau does not hold lock")
-    centre, half, phase0 = adler_fit(detunes, [hold.phase_deg for hold in holds])
-    say(f"Adler fit: centre {centre:+.3f}%, half width {half:.3f}%, phase at the centre {phase0:.1f} deg")
-    if not min(detunes) - half < centre < max(detunes) + half or half > 50.0:
-        raise MeasureError(f"the Adler fit's centre {centre:+.2f}% and half width {half:.2f}% do not hold its plateaus")
-    return centre - half, centre + half
-
-
 # Held plateaus across the lock range
 
 @dataclass

@@ -6,7 +6,6 @@ from alnyx.presence import (
     STOP_VECTORS,
     SlipRead,
     absent_windows,
-    adler_fit,
     gray_code,
     moves_after,
     sample_states,
@@ -164,48 +163,3 @@ def test_moves_after_ignores_ripple_inside_the_hysteresis():
     ripple = 0.01 * np.sin(2 * np.pi * t / 1e-9)
     assert moves_after(t, ripple, 0.0, 0.0) == 0
     assert moves_after(t, square(t, 2e-9), 3e-9, VDD / 2) == 7
-
-
-# Lock window from held plateaus
-
-def adler_phases(detunes, centre, half, phase0):
-    return phase0 + np.degrees(np.arcsin((np.asarray(detunes) - centre) / half))
-
-
-def test_adler_fit_finds_an_asymmetric_window():
-    print("plateaus at -6 to +3% of a window centred at -1.5% with a 7.8% half width")
-    detunes = [-6.0, -3.0, 0.0, 3.0]
-    centre, half, phase0 = adler_fit(detunes, adler_phases(detunes, -1.5, 7.8, 35.0))
-    assert centre == pytest.approx(-1.5, abs=1e-6)
-    assert half == pytest.approx(7.8, abs=1e-6)
-    assert phase0 == pytest.approx(35.0, abs=1e-6)
-
-
-def test_adler_fit_takes_plateaus_in_either_order_and_across_the_wrap():
-    print("the same plateaus reversed, and with phases wrapped through 360 degrees")
-    detunes = [2.0, 0.5, -1.0, -2.5]
-    phases = adler_phases(detunes, 0.4, 3.1, 350.0)
-    forward = adler_fit(detunes, phases)
-    backward = adler_fit(detunes[::-1], np.mod(phases[::-1], 360.0))
-    assert forward[0] == pytest.approx(0.4, abs=1e-6) and backward[0] == pytest.approx(0.4, abs=1e-6)
-    assert forward[1] == pytest.approx(3.1, abs=1e-6) and backward[1] == pytest.approx(3.1, abs=1e-6)
-
-
-def test_adler_fit_tells_a_narrow_window_from_a_wide_one():
-    print("the same detunes with twice the phase spread give half the width")
-    detunes = [-1.0, 0.0, 1.0]
-    wide = adler_fit(detunes, adler_phases(detunes, 0.0, 4.0, 0.0))[1]
-    narrow = adler_fit(detunes, adler_phases(detunes, 0.0, 2.0, 0.0))[1]
-    assert wide == pytest.approx(2 * narrow, rel=1e-6)
-
-
-@pytest.mark.parametrize("detunes, phases", [
-    ([-1.0, 1.0], [10.0, 50.0]),
-    ([-1.0, 0.0, 1.0], [10.0, float("nan"), 50.0]),
-    ([-1.0, 0.0, 1.0], [30.0, 30.0, 30.0]),
-    ([-1.0, 0.0, 1.0, 2.0], [10.0, 30.0, 50.0]),
-])
-def test_adler_fit_refuses_too_few_or_garbled_plateaus(detunes, phases):
-    print(f"no fit from {detunes} and {phases}")
-    with pytest.raises(MeasureError):
-        adler_fit(detunes, phases)
