@@ -25,12 +25,6 @@ XM117 b by VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 XM118 bq by VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XM108
 XM119 b CKB bq VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XM109
 
-* dynamic node keepers
-* With the clock stopped high, ay and by float and can leak to mid-rail, which leaves a or b between the
-* rails. A weak pull-up from the flop's own output turns such a level into the low output state at once.
-XM110 ay a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, lost by the 1 um evaluate pair
-XM120 by b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal to XM110
-
 * matching loads
 * Node b carries flop a's data pins and GRAY1 carries flop b's, so a and GRAY0 carry equal dummy pins.
 XM121 VDD a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy of XM101
@@ -92,9 +86,9 @@ XM509 q64 q32 s5q VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * output drivers
 * Static inverters isolate the dynamic nodes from the routes to the flops and the logic.
 XM701 GRAY1 a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three flop data pins and a 100 um route
-XM702 GRAY1 a VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ wider than the PMOS, so GRAY1 falls as soon after its clock as it rises
+XM702 GRAY1 a VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as wide as the PMOS, so GRAY1 falls as soon after its clock as it rises
 XM703 GRAY0 b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XM701
-XM704 GRAY0 b VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ equal to XM702
+XM704 GRAY0 b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to XM702
 XM705 PRESCK q64 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ route to the logic's synchroniser
 XM706 PRESCK q64 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the PMOS for a centred trip point
 
