@@ -15,8 +15,8 @@ CwINN INN VSS 3f                                                $ 20 um pad rout
 * AC coupling
 * A weak pull-up on the INN side raises GN by 10 to 15 mV. The undriven receiver then rests OUTP low
 * in every mismatch sample, so the presence divider cannot run from the receiver's own noise.
-XCCP INP GP sky130_fd_pr__cap_mim_m3_1 w=20 l=20                $ 0.8 pF, ten times the pair input load
-XCCN INN GN sky130_fd_pr__cap_mim_m3_1 w=20 l=20                $ 0.8 pF, ten times the pair input load
+XCCP INP GP sky130_fd_pr__cap_mim_m3_1 w=14 l=14                $ 0.4 pF, ten times the pair input load
+XCCN INN GN sky130_fd_pr__cap_mim_m3_1 w=14 l=14                $ 0.4 pF, ten times the pair input load
 XRBP GP VCM VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.5          $ 100 kohm, coupling corner near 4 MHz
 XRBN GN VCM VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.5          $ 100 kohm, coupling corner near 4 MHz
 XROS VDD GN VSS sky130_fd_pr__res_xhigh_po_0p35 l=505 $ 37 times XRBN, 11 to 15 mV on GN over the corners from the load drop
@@ -24,8 +24,8 @@ CwGP GP VSS 1.5f                                                $ 10 um route
 CwGN GN VSS 1.5f                                                $ 10 um route
 
 * input gain stage
-XM1 AN GP TA VSS sky130_fd_pr__nfet_01v8 w=17 l=0.21 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ the old W/L at twice the area, which cuts the pair's offset by 1.4
-XM2 AP GN TA VSS sky130_fd_pr__nfet_01v8 w=17 l=0.21 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ the old W/L at twice the area, which cuts the pair's offset by 1.4
+XM1 AN GP TA VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 4 uA/um, near weak inversion for gm/Id
+XM2 AP GN TA VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 4 uA/um, near weak inversion for gm/Id
 XM3 TA NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 diode units, 100 uA tail
 XR1 VDD AN VSS sky130_fd_pr__res_high_po_0p69 l=9.5             $ 5 kohm, 0.5 V full differential swing
 XR2 VDD AP VSS sky130_fd_pr__res_high_po_0p69 l=9.5             $ 5 kohm, 0.5 V full differential swing
