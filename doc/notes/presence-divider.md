@@ -2,7 +2,7 @@
 
 ## Design
 
-The receiver output (rxp, rxn) drives a CML divide-by-two (`cml_div2`), a master and a slave latch with poly loads and 40 uA tails from NBIAS, followed by level-shifting followers and a CML to CMOS converter. Its CMOS output (half, at the input divided by 2) clocks a TSPC chain (`tspc_chain`) of five divide-by-two stages, so PRESCK is the input divided by 64, 19 to 25 MHz over the link range. The first TSPC stage gives q4, the input divided by 4, and a TSPC flop clocked on the falling half-rate edge holds q4 one input period late. The pair steps through the Gray sequence 00, 01, 11, 10, one state an input period, and static inverters drive it as GRAY1 and GRAY0. Two slip samplers (`slip_sampler`, two TSPC flops each) take the pair once a ring cycle on PH4 and PH5, which lie half an input period apart, as SLIPA1 and SLIPA0 and as SLIPB1 and SLIPB0. The six other taps each carry a slip sampler with its data held high as a dummy, so every PH output has the same clock pins. The dummy's clock pins present 7.5 fF and an active sampler's 8.2 fF (pin charge runs at tt).
+The receiver output (rxp, rxn) drives a CML divide-by-two (`cml_div2`), a master and a slave latch with poly loads and 40 uA tails from NBIAS, followed by level-shifting followers and a CML to CMOS converter for each output. OUT and OUTB each rise on the same transition of their own converter, an input period apart. In the chain (`tspc_chain`) two equal TSPC flops form a Johnson pair, a on OUT and b on OUTB, which steps through the Gray sequence 00, 01, 11, 10, one state an input period. Equal static inverters drive the pair as GRAY1 and GRAY0, and their four changes in a cycle of the count lie within a span of 2 to 14 input degrees at every corner and input end (note on the Gray count's changes). A buffer on a clocks four TSPC divide-by-two stages, so PRESCK is the input divided by 64, 19 to 25 MHz over the link range. Two slip samplers (`slip_sampler`, two TSPC flops each) take the pair once a ring cycle on PH4 and PH5, which lie half an input period apart, as SLIPA1 and SLIPA0 and as SLIPB1 and SLIPB0. The six other taps each carry a slip sampler with its data held high as a dummy, so every PH output has the same clock pins. The dummy's clock pins present 7.5 fF and an active sampler's 8.2 fF (pin charge runs at tt).
 
 | Port of the top level | Meaning |
 |---|---|
@@ -24,26 +24,26 @@ The sampler bench calls `presence_figures` in `alnyx/presence.py` once the lock 
 
 ## Results
 
-The runs below set the bench's environment by hand with copies of the corner headers that signoff writes. Each found the band, the free-running curve and the lock edges with the bench's own functions (or took the edges of an earlier run of the same circuit at that corner and input, where marked) and then called `presence_figures` as the sampler bench does (schematic, commit b81e303, 200 mVpp). They are not runs of the whole sampler bench. The Gray states are the state numbers read on each plateau's hold, in the order centre, -0.8 and +0.8 of the half width.
+The runs below set the bench's environment by hand with copies of the corner headers that signoff writes. Each found the band and the free-running curve with the bench's own functions and then called `presence_figures` as the sampler bench does (schematic, commit 8ddca6d, receiver of commit 28daedb, 200 mVpp). They are not runs of the whole sampler bench. The lock edges at ff and 1.2 GHz come from the bench's edge search with the sampler bench's longer low survey (1.2 to 8.4% and three more steps), and the others from earlier searches of the same ring and receiver at that corner and input. The Gray states are the state numbers read on each plateau's hold, in the order centre, -0.8 and +0.8 of the half width.
 
 | Corner, input | Lock edges (%) | States A | States B | Flags A, B | Edges a window, running | presence_wrong | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.6 GHz | -7.05, +5.25 (earlier run) | 222, 22, 222 | 222, 222, 222 | 0, 0 | 8 | 0 | 118 |
-| tt, 1.2 GHz | -8.85, +6.15 (earlier run) | 000, 333, 000 | 000, 00, 111 | 2, 2 | 6 | 2 | 124 |
-| ss, 1.6 GHz | -4.95, +3.15 (earlier run) | 222, 22, 222 | 222, 222, 222 | 0, 0 | 8 | 0 | 102 |
-| ss, 1.2 GHz | -7.95, +5.55 | 000, 33, 000 | 000, 000, 111 | 1, 2 | 6 | 1 | 108 |
-| ff, 1.6 GHz | -4.95, +3.75 (earlier run) | 333, 333, 000 | 000, 00, 011 | 2, 1 | 8 | 1 | 122 |
-| ff, 1.2 GHz | not found | | | | | no figure | |
+| tt, 1.2 GHz | -8.85, +6.15 | 000, 000, 000 | 000, 00, 000 | 0, 0 | 6 | 0 | 122 |
+| tt, 1.6 GHz | -7.05, +5.25 | 222, 22, 222 | 222, 222, 222 | 0, 0 | 8 | 0 | 114 |
+| ss, 1.2 GHz | -7.95, +5.55 | 000, 00, 000 | 000, 000, 333 | 0, 2 | 6 | 0 | 90 |
+| ss, 1.6 GHz | -4.95, +3.15 | 222, 22, 222 | 222, 222, 222 | 0, 0 | 8 | 1 | 89 |
+| ff, 1.2 GHz | -9.75, +6.75 | 000, 111, 000 | 000, 00, 000 | 2, 0 | 6 | 0 | 131 |
+| ff, 1.6 GHz | -4.95, +3.75 | 000, 111, 000 | 000, 00, 000 | 2, 0 | 8 | 0 | 120 |
 
-At ff and 1.2 GHz the lock-edge search of the harness (the bench's default surveys, not the sampler bench's longer low survey) found no low edge within 9.6% of the centre, so no presence figure was obtained there.
-In every run the PRESCK intervals on the plateaus were 32 input periods (31.8 to 32.2 between linearly interpolated crossings), every window held 6 (1.2 GHz) or 8 (1.6 GHz) edges while the input ran and none after it stopped, and neither divider moved after the stop. The CPU is that of `presence_figures` alone, on a machine shared with other simulations. The lock-edge search before it took 200 to 300 s, which the sampler bench spends anyway.
+The kept tap flags no slip at any corner or input end. The other tap steps one state at 0.8 of the half width on one side at ss and 1.2 GHz and at ff, where its capture instant meets the Gray changes (note on the Gray count's changes). In every run the PRESCK intervals on the plateaus were 32 input periods (31.8 to 32.2 between linearly interpolated crossings), every window held 6 or 8 edges while the input ran and none after it stopped, and the driven divider did not move after the stop.
+
+At ss and 1.6 GHz the undriven divider's PRESCK moved once, about 280 ns into the run. The stopped-input deck's operating point leaves flop a's dynamic node at mid-rail while OUT rests high, and it leaks to a rail. A single edge cannot make the logic read the clock as present. The pull-ups that removed it broke the reduced deck's operating point (note on the Gray count's changes), so it stands as the one wrong reading.
+
+The CPU is that of `presence_figures` alone, 89 to 131 s an input end, of which the stopped-input deck takes 37 to 53 s. That is about 210 to 250 s a corner against the 100 s planned for the presence part of the sampler bench. The stopped-input deck's step must stay at a twentieth of an input period, because a fifth lost the divider's input at ss.
 
 ## Open
 
-The slip taps fail at tt and ss at 1.2 GHz and at ff at 1.6 GHz. In each failing run both taps read the same state at the centre, one tap steps back by one state at -0.8 and the other steps on by one at +0.8. A rerun at tt and 1.2 GHz with GRAY1 and GRAY0 saved (same edges, presence_wrong 2 again) shows why. PH4's rising edge lies 281, 334 and 379 input degrees after an input rising edge at -0.8, the centre and +0.8, a spread of 98 degrees, and PH5's lies 180 degrees later. The Gray bits do change one an input period, but at 187 to 269 input degrees, because GRAY1's rising and falling edges lie 55 degrees apart and GRAY0's 35 degrees apart, and the two bits' paths differ by about 45 degrees. With the flops' setup time added, about 130 degrees of every input period cannot be sampled. At -0.8 PH4 samples 12 degrees (28 ps) after GRAY1 changes, and at +0.8 PH5 samples inside the changes, so neither tap holds across the range.
-
-The fix is to narrow the changes (equal rise and fall on the GRAY drivers and matched paths for the two bits) and to place them midway between the two taps' ranges, for example by delaying the Gray outputs about 60 input degrees at tt, and then to check the placement at every corner. It was not made in this branch, so the row stays pending.
-
-An earlier version of the divider, whose second Gray flop was clocked from an inverter on the single converter's output, gave states 222 on both taps at every plateau at tt and 1.2 GHz, but at ss and 1.6 GHz its taps read states two apart (the note on the slow corner of the divider covers the converter).
-
-The part of the sampler bench in `alnyx/presence.py` takes about 100 to 125 s of CPU an input end, so about 230 s a corner against the 150 s planned. The three presence flops that it replaces took 60 to 124 s an input end. The stopped-input deck takes 40 to 52 s of that, nearly all while the input runs, because its time step must stay at a twentieth of an input period (a fifth lost the divider's input at ss).
+- The undriven divider's single PRESCK move at ss and 1.6 GHz keeps presence_wrong at 1 there.
+- The Gray changes cannot be placed midway between the two taps at both input ends with a fixed delay, so one tap flags slips at ss and 1.2 GHz and at ff. The kept tap holds, with at least 29 degrees of clearance in the earlier runs.
+- At ff and 125 C the divide-by-two stops (note on the presence divider at the fast and hot crossing).
+- The presence part of the sampler bench takes about twice its planned CPU.
