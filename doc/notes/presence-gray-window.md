@@ -28,6 +28,6 @@ The 2 um pull-up resolved the stopped chain too slowly (the undriven chain still
 
 ## Placement
 
-The slip flop captures its data well before its clock's mid-rail crossing, because the tap's edge takes about 90 ps from rail to rail. At ff and 1.6 GHz a change 40 to 60 ps before TAP4's crossing was missed. At ss and 1.2 GHz a change 1 to 7 degrees after TAP5's crossing was still caught. The capture instant therefore lies between the crossing and about 35 input degrees before it, depending on the corner.
+The slip flop's capture instant does not sit at its clock's mid-rail crossing, because the tap's edge takes about 90 ps from rail to rail. At ff and 1.6 GHz a change 40 to 60 ps before TAP4's crossing was missed, while at ss and 1.2 GHz a change 1 to 7 degrees after TAP5's crossing was still caught. The capture instant therefore moves from about 35 input degrees before the crossing at ff to a few degrees after it at ss.
 
 The two taps' ranges and the Gray changes both move with the corner by roughly a fixed time, since the phase buffers and the chain are CMOS delays. Midway between the taps lies 90 degrees from TAP4, modulo 180. If d is the Gray path's delay less the tap path's, d times 1.2 GHz and d times 1.6 GHz would both have to be odd multiples of a quarter, and their ratio of 4 to 3 rules that out. A sweep of an added delay from 0 to 400 ps against the taps' measured ranges (scaled by corner or not) found no value that clears both taps at all five measured points, while with no added delay the better tap clears the Gray window by at least 29 degrees at every point. No delay was therefore added. A placement midway at both input ends needs a quarter input period that follows the ring, for example slip taps on the blends of PH4 and PH5 and of PH5 and PH6 (the presence flops' QUARTER blend), with the chain's delay then matched to the phase buffers' delay. That changes the slip sampler's ports and was not built.
