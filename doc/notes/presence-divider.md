@@ -2,7 +2,7 @@
 
 ## Design
 
-The receiver output (rxp, rxn) drives a CML divide-by-two (`cml_div2`), a master and a slave latch with poly loads and 40 uA tails from NBIAS, followed by level-shifting followers and a CML to CMOS converter for each output. OUT and OUTB each rise on the same transition of their own converter, an input period apart. In the chain (`tspc_chain`) two equal TSPC flops form a Johnson pair, a on OUT and b on OUTB, which steps through the Gray sequence 00, 01, 11, 10, one state an input period. Equal static inverters drive the pair as GRAY1 and GRAY0, and their four changes in a cycle of the count lie within a span of 2 to 14 input degrees at every corner and input end (note on the Gray count's changes). A buffer on a clocks four TSPC divide-by-two stages, so PRESCK is the input divided by 64, 19 to 25 MHz over the link range. Two slip samplers (`slip_sampler`, two TSPC flops each) take the pair once a ring cycle on PH4 and PH5, which lie half an input period apart, as SLIPA1 and SLIPA0 and as SLIPB1 and SLIPB0. The six other taps each carry a slip sampler with its data held high as a dummy, so every PH output has the same clock pins. The dummy's clock pins present 7.5 fF and an active sampler's 8.2 fF (pin charge runs at tt).
+The receiver output (rxp, rxn) drives a CML divide-by-two (`cml_div2`), a master and a slave latch with poly loads and 40 uA tails from NBIAS, followed by level-shifting followers and a CML to CMOS converter for each output. OUT and OUTB each rise on the same transition of their own converter, an input period apart. In the chain (`tspc_chain`) two equal TSPC flops form a Johnson pair, a on OUT and b on OUTB, which steps through the Gray sequence 00, 01, 11, 10, one state an input period. Equal static inverters drive the pair as GRAY1 and GRAY0, and their four changes in a cycle of the count lie within a span of 5 to 16 input degrees at every corner and input end in the presence runs (note on the Gray count's changes). A buffer on a clocks four TSPC divide-by-two stages, so PRESCK is the input divided by 64, 19 to 25 MHz over the link range. Two slip samplers (`slip_sampler`, two TSPC flops each) take the pair once a ring cycle on PH4 and PH5, which lie half an input period apart, as SLIPA1 and SLIPA0 and as SLIPB1 and SLIPB0. The six other taps each carry a slip sampler with its data held high as a dummy, so every PH output has the same clock pins. The dummy's clock pins present 7.5 fF and an active sampler's 8.2 fF (pin charge runs at tt).
 
 | Port of the top level | Meaning |
 |---|---|
