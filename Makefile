@@ -27,13 +27,15 @@ loop:
 	@signoff sim $(CONFIG) loop --corner tt & bench=$$!; \
 	while [ ! -f $(LOOP_RUN)/command.log ] && kill -0 $$bench 2>/dev/null; do sleep 1; done; \
 	tail --pid=$$bench -n +1 -f $(LOOP_RUN)/command.log 2>/dev/null; wait $$bench; status=$$?; \
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/settling.txt doc/lock_transient.png \
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/settling.txt build/lock_transient_settling.png \
 		--title "Settling run, tt, 1.6 GHz: fitted ring, transistor receiver, detector and pump" \
 		|| status=1; exit $$status
 
 # Close the whole-transistor loop at every corner, outside CI (about 30 to 60 minutes of CPU each)
 loop-corners:
-	status=0; for corner in tt ss ff; do ALNYX_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $$corner --out build/signoff/whole_loop_$$corner || status=1; done; exit $$status
+	status=0; for corner in tt ss ff; do ALNYX_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $$corner --out build/signoff/whole_loop_$$corner || status=1; done; \
+	$(PYTHON) benches/plot_lock.py build/signoff/whole_loop_tt/spec/loop/tt/loop.txt doc/lock_transient.png \
+		--title "Whole-transistor loop, tt, 1.6 GHz, schematic" || status=1; exit $$status
 
 ring:
 	signoff sim $(CONFIG) ring --corner tt

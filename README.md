@@ -3,24 +3,25 @@
 Alnyx is a receive-side clock IP for a die-to-die link on SKY130. It takes the forwarded clock of 1.2 to 1.6 GHz and injects it at the tail of the first stage of a four-stage replica-biased differential ring. Through injection locking the ring divides by four and delivers eight phases, 45 degrees apart, at 300 to 400 MHz for an eight-way deserializer. A bang-bang frequency-tracking loop keeps the ring centred in its narrow lock range, logic calibrates its band, and a phase interpolator makes one lane's sampling clock.
 
 ```
-                  +---------+  rxp   +--------------------------------+ S1..S4  +-----------+
- CKP/CKN --50R--> | cml_rx  |------->| ring: 4 replica-biased stages  |-------->| 8 x clkbuf|--> PH0..PH7
-                  | AC, 100R|  vcm   | injector on stage 1, dummies   |         +-----------+
- IBIAS ---------> | limiter |------->| on 2..4, 3-bit MIM bank, LVT   |            | TAP outputs
-                  +---------+        | loads, folded-cascode replica  |            v
-                    |   nbias        +--------------------------------+     +--------------+
-                    |                      ^ VCTRL        ^ BAND, INJ_EN     | bbpd x4      |
-                    |               +--------------+      |                 | tracking,    |
-                    +-------------->| charge_pump  |<-----+---- UP/DN ------| 8-bit trim   |
-                                    | FORCE, FDIR  |<-- WIN --+             | + 3 presence |
-                                    | 5 pF to VDD  |          |             +--------------+
-                                    +--------------+          |                 ^
-                                                        +-----------+           | replica clkbuf
-                                                        | div8 TSPC |<- TAP2    | on rxp/rxn
-                                                        +-----------+
+                  +---------+  rxp   +--------------------------------+ S1..S4  +------------+
+ CKP/CKN --50R--> | cml_rx  |------->| ring: 4 replica-biased stages  |-------->| 8 x clkbuf |--> PH0..PH7
+                  | AC, 100R|  vcm   | injector on stage 1, dummies   |         | input pair |
+ IBIAS ---------> | limiter |------->| on 2..4, 3-bit MIM bank, LVT   |         +------------+
+                  +---------+        | loads, folded-cascode replica  |              | TAP outputs
+                    |     |          +--------------------------------+              v
+                    |     | rxp/rxn        ^ VCTRL       | S1..S3, VBN       +-------------+
+                    |     |                |             v                   | div8 (TAP2) |
+                    |     |                |      +------------------+       +-------------+
+                    |     +----------------|----->| ipd: CML latch on|<-- TAP2 enable | WIN
+                    |                      |      | blend of S1, S2, |<-- TRIM        |
+                    |   nbias       +--------------+ hold on S2, S3  |               |
+                    +-------------->| charge_pump  |<-----------------+ SAMPLE       |
+                                    | FORCE, FDIR  |<--------------------------------+
+                                    | 5 pF to VDD  |
+                                    +--------------+
 ```
 
-The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`) drives BAND, INJ_EN, HOLD, FORCE, FDIR, ICP and TRIM from the 100 MHz REFCLK and the divided ring, and reads SAMPLE, the presence clock PRESCK (the receiver's clock divided by 64) and the slip samples SLIPA and SLIPB (a Gray count of the input divided by four, sampled on two phase taps). The top level does not yet give those three inputs: it still carries the three presence flops (PRESENT_A, PRESENT_B and QUARTER) and the stage-delay tracking flop, because the divided-clock presence circuit goes in together with the injection phase detector, which does not yet decide at ss (`signoff/pending`, and the design note on the injection phase detector's integration). The logic is described in `doc/logic.md`, the loop model in `doc/model.md`, and the product in `doc/datasheet.md`.
+The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`) drives BAND, INJ_EN, HOLD, FORCE, FDIR, ICP and TRIM from the 100 MHz REFCLK and the divided ring, and reads SAMPLE, the presence clock PRESCK (the receiver's clock divided by 64) and the slip samples SLIPA and SLIPB (a Gray count of the input divided by four, sampled on two phase taps). The tracking detector is the injection phase detector (`circuits/ipd.spice`): a CML latch whose data is an equal blend of stage 1's and stage 2's outputs, clocked from the receiver's output, with a hold latch clocked by the blend of stages 2 and 3 and an enable from TAP2, so its decision is the injection phase itself. Its 8-bit trim steers the blend's current between the two stages. The top level does not yet give the logic's presence inputs: it still carries the three presence flops (PRESENT_A, PRESENT_B and QUARTER), because the divided-clock presence circuit has not yet been run with this top level (`signoff/pending`, and the design note on the injection phase detector's integration). The logic is described in `doc/logic.md`, the loop model in `doc/model.md`, and the product in `doc/datasheet.md`.
 
 ## Results
 
@@ -133,15 +134,16 @@ bash .ci/run
 
 | Target | What it runs |
 |---|---|
-| `make loop` | the loop bench at tt as CI runs it, printing its progress: the model fit, the phase-step comparison and the whole-transistor closed loop, then `doc/lock_transient.png` |
-| `make loop-corners` | the loop bench at tt, ss and ff with the whole-transistor loop at every corner, outside CI, each in `build/signoff/whole_loop_CORNER` |
+| `make loop` | the loop bench at tt as CI runs it, printing its progress: the model fit, the phase-step comparison, the settling run and the two ten-cycle runs, then the settling run's lock transient in `build/lock_transient_settling.png` |
+| `make loop-corners` | the loop bench at tt, ss and ff with the whole-transistor loop at every corner, outside CI, each in `build/signoff/whole_loop_CORNER`, then `doc/lock_transient.png` from the tt run |
 | `make ring` | the ring tuning bench at tt, and its curves in `build/tuning_tt.png` |
 | `make model` | the model bench at tt |
 | `make lockrange` | the lock-range bench at ss |
 | `make power` | the loop's supply power at tt |
-| `make sampler` | the tracking sampler bench at tt |
+| `make sampler` | the sampler bench at tt |
+| `make sampler-grid` | the sampler bench at every corner and at -40, 27 and 125 C, outside CI |
 | `make hold` | the pump hold bench at ss |
-| `make tb-BLOCK` | one block's testbench in plain ngspice with the kit's tt models, outside sign-off (BLOCK is cml_rx, ring, bbpd, charge_pump, div8 or clkbuf) |
+| `make tb-BLOCK` | one block's testbench in plain ngspice with the kit's tt models, outside sign-off (BLOCK is cml_rx, ring, bbpd, ipd, charge_pump, div8 or clkbuf) |
 | `make logic` | Verilator lint and Yosys synthesis of the logic (`make -C logic area` gives its mapped area) |
 | `make unit` | the pytest suite |
 | `make test` | the pytest suite, the logic build, then `signoff run signoff/alnyx.toml` at every corner |
@@ -156,9 +158,9 @@ Every ring node and inter-block net carries an explicit capacitor for its estima
 
 The loop bench (`benches/loop.py loop`) first fits the loop model at its corner from block runs on reduced decks (`alnyx/modelbench.py`) and runs the model's calibration at 1.6 GHz: band search, fine step, centring with the trim search, and the closing count. It then compares model and transistors on a 45 degree step of the input phase. The transistor run holds the ring, its receiver and its eight loaded buffers at the calibrated band and VCTRL, and reads the injection phase at both crossings of all four stages, eight times a ring cycle, skipping the two input periods that the step shortens. The model takes the same step from the same centre with the pump held, as does the transistor run. `agreement_pct` is the rms difference of the two responses, each scaled to its settled step, over two time constants of the transistor response.
 
-At tt the bench then closes the loop on the whole transistor deck. The presets are those of the model's calibration: its band and trim code, and VCTRL 0.3% fast of its centre, with the input delayed so that the ring starts 45 input degrees from the phase that an 80 ns held run gives. The pump is held for the first 2 ns while the presets settle, and the run lasts 2.4 us at 50 time steps an input cycle. The loop counts as locked when, over its last 300 ns, every PH output has one rising edge per four input cycles, the injection phase stays within 10 degrees of its mean, VCTRL moves less than 2 mV peak to peak and the tracking sampler toggles, so the pump dithers rather than slews. The settling time is the later of the last time that the injection phase was more than 10 degrees from its final mean and the last time that VCTRL was more than 0.25 mV from its mean over the hold window.
+At every corner the bench then runs the substitute of the specification (`alnyx/substitute.py`). The settling run keeps the receiver, the injection phase detector, the divider and the pump as transistors and replaces the ring and its buffers with `circuits/behavioural/ring_fitted.spice`. That ring follows Adler's equation with the corner's band curve, injection shift and half lock range from the model fit. Its stages are driven through 100 ohm with each stage's difference and common-mode ripple as the lock run shaped them, because the detector's blend pairs follow the ring's common-mode ripple (design note on the detector and the stages' common mode). The run starts from the model's calibration (its band and trim code, and VCTRL 0.3% fast of its centre, 45 input degrees off) and is judged by the lock and settling criteria of the whole loop: over its last 300 ns every PH output has one rising edge per four input cycles, the injection phase stays within 10 degrees of its mean, VCTRL moves less than 2 mV peak to peak and the detector toggles. Two ten-cycle runs then start the whole deck in lock 0.3% slow and 0.3% fast of the calibrated centre and hold the pump for three injection time constants (at least 30 ns), then run ten input cycles around the first pump window. Each must show one PH edge per four input cycles and one packet that moves VCTRL the correcting way, by at least half the model's packet. `loop.locked` is 1 only where the settling run locks and both ten-cycle runs pass.
 
-At ss and ff, where the whole-transistor loop takes over 30 minutes of CPU, the bench runs the substitute of the specification instead (`alnyx/substitute.py`). The settling run keeps the receiver, the tracking sampler, the divider and the pump as transistors and replaces the ring and its buffers with `circuits/behavioural/ring_fitted.spice`. That ring follows Adler's equation with the corner's band curve, injection shift and half lock range from the model fit, and its stage 1 carries the fitted lag against detune, so the sampler sees the detector's signal as the model does. It starts from the same presets as the whole loop and is judged by the same lock and settling criteria. Two ten-cycle runs then start the whole deck in lock 0.3% slow and 0.3% fast of the calibrated centre and hold the pump for three injection time constants (at least 30 ns), then run ten input cycles around the first pump window. Each must show one PH edge per four input cycles and one packet that moves VCTRL the correcting way, by at least half the model's packet. `loop.locked` is 1 only where the settling run locks and both ten-cycle runs pass. The ten-cycle runs do not yet correct from both sides at any corner, which is why tt keeps the whole loop (see the design note on the ten-cycle runs). `ALNYX_WHOLE_LOOP=1` closes the whole-transistor loop at any corner.
+`ALNYX_WHOLE_LOOP=1` closes the whole-transistor loop instead, from the same presets, for 2.4 us at 50 time steps an input cycle, with the pump held for the first 2 ns. `make loop-corners` runs it at every corner, outside CI, and draws `doc/lock_transient.png` from the tt run.
 
 The power bench (`benches/loop.py power`) finds the band and VCTRL for 400 MHz from free runs of the ring with its receiver and buffers, starts the whole deck there, and averages its supply power over four divided cycles after 20 ns in lock with the pump released.
 
@@ -166,9 +168,9 @@ The model bench (`benches/model_run.py`) makes the block runs that fit the model
 
 The lock-range bench (`benches/lockrange.py`) finds both lock edges at 200 mVpp with VCTRL held, from staircases of held plateaus on the reduced deck, at each input end, and brackets each edge to 0.4% with two refining points. A plateau slips when its unwrapped injection phase spans 180 degrees or more, or when one ring period spans two input periods more or fewer than four.
 
-The sampler bench (`benches/sampler.py`) finds the band, the free-running curve and the lock edges in the same way, and reads the ring's lag at the tracking sampler's inputs on the same plateaus. It holds the ring at five points across the lock range with the three presence flops in the deck and prints where each presence sample changes. It fits the tracking flop's flip against its trim code from ramps at codes 0, 128 and 255, predicts the untrimmed settling point, searches the trim code at the centre with each code set from the start of its run, and repeats the edge surveys with that code at -40 and 125 C for the drift.
+The sampler bench (`benches/sampler.py`) measures the injection phase detector on the reduced deck, one input end a run. A band search and a free-running staircase give the VCTRL at which the ring runs at a quarter of the input. Surveys of held plateaus walk out from there at mid code until a plateau slips, and Adler's curve fitted to the injection phase of the plateaus that hold gives the lock centre and half width. A plateau holds when it does not slip and its injection phase moves 8 input degrees or less over its hold, and every plateau beyond one that slipped on the same side is left out. At the centre the bench holds codes 0, 64, 127, 128, 191, 192 and 255, ramps the trim one code a ring cycle across the flip, and holds five codes two apart around the ramp's change. The detector's aperture is the blend timing where the held codes' SAMPLE changes, and the nearer code is the centring code. The untrimmed offset is the flip at mid code from the survey's blend timing, read on the Adler curve, and the centred offset is the centring code's residual over the gain. The trim step is the largest step of the stage-1-to-blend time over the held codes, adjacent or two apart, and the settling time comes from the detector alone on sine drives stepping its code 127 to 128, 128 to 0 and 0 to 255. At the corner's other temperature extreme (-40 C at ss, 125 C at ff, both at tt) the bench finds the free-running VCTRL again, holds plateaus with the centring code, and reads the aperture there from held codes, which gives the drift. `make sampler-grid` runs every corner at -40, 27 and 125 C. The design note on the sampler bench gives the method in full.
 
-The ring bench (`benches/ring.py`) runs the ring with its receiver, bias and eight loaded phase buffers, with VCTRL from the bench at 0.60, 0.85 and 1.10 V for every band, and takes the frequency at stage 1's differential crossings once it has settled. The ring depends on VDD minus VCTRL, so holding a band from 1.71 to 1.89 V needs the wide range. It reports the input range that the bands cover, the smallest overlap of adjacent bands between 300 and 400 MHz, the gain at each band's mid-range, and the frequency deviation under 20 mV of 10 MHz supply ripple with VCTRL on a 5 pF capacitor to VDD and the set band bits driven from the rippling supply, as the logic's outputs are. That deviation is taken at stage 1's crossings, because the phase buffer's own delay moves by about 750 ps/V and belongs to the buffer's line of the jitter budget. The figure at PH0 is printed beside it. The bench also checks that the band chosen for 300 or 400 MHz still reaches it at -40 and 125 C and at 1.71 and 1.89 V. A point slower than 286 MHz is kept as an upper bound, so the lowest input and the overlap are bounds on the safe side.
+The ring bench (`benches/ring.py`) runs the ring with its receiver, bias and eight loaded phase buffers, with VCTRL from the bench at 0.60, 0.85 and 1.10 V for every band, and takes the frequency at stage 1's differential crossings once it has settled. The ring depends on VDD minus VCTRL, so holding a band from 1.71 to 1.89 V needs the wide range. It reports the input range that the bands cover, the smallest overlap of adjacent bands between 300 and 400 MHz, the gain at each band's mid-range, and the frequency deviation under 20 mV of 10 MHz supply ripple with VCTRL on a 5 pF capacitor to VDD and the set band bits driven from the rippling supply, as the logic's outputs are. That deviation is taken at stage 1's crossings, and the figure at PH0 is printed beside it. The same ripple run gives the phase buffer's delay from stage 1 to PH0 and its slope with the supply, which the rows buffer_delay and buffer_supply hold. The bench also checks that the band chosen for 300 or 400 MHz still reaches it at -40 and 125 C and at 1.71 and 1.89 V. A point slower than 286 MHz is kept as an upper bound, so the lowest input and the overlap are bounds on the safe side.
 
 The hold bench (`benches/hold.py`) holds the charge pump closed for 25 us with its filter and the whole ring on VCTRL, takes the largest drift of VCTRL over any 10 us after the first 2 us, and converts it to a share of the ring frequency with the ring gain that it measures first from a free-running staircase of the reduced deck. The pump_hold row holds it to the architecture's 0.1%. The kit's MOSFET models carry no gate leakage, so the drift comes from the pump's junctions and switches alone.
 

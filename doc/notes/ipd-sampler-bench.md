@@ -9,7 +9,7 @@ The sampler bench (`benches/sampler.py`, row set `sampler` in signoff/alnyx.toml
 3. On every plateau the bench reads, at each ring cycle's kept decision (the clock stage's first falling crossing after stage 1's rising crossing), the time from that decision to the blend stage's rising crossing, the time from stage 1's crossing to the blend stage's, the master's output, the hold latch's close after the decision, the enable's placement inside the hold and SAMPLE.
 4. At the centre, codes 0, 64, 127, 128, 191, 192 and 255 are held in turn. A ramp then steps the trim one code a ring cycle across 33 codes around the code whose interpolated blend timing lies at -22 ps, and the code where its decisions change places a run of five held codes two apart around it (moved once by 10 codes if every one reads alike). The aperture is the mean blend timing of the two neighbouring held codes whose SAMPLE differs, and the nearer of the two is the centring code. The ramp alone is not used for the aperture, because each of its decisions follows a trim that is still settling from the last step. At ss and 1.6 GHz its decisions changed 13 ps of blend timing away from the held codes' change, and its per-cycle timing jumped by up to 12 ps between neighbouring codes.
 5. The flip at mid code is where the survey's blend timing less the aperture crosses zero, and its offset from the centre is read on the Adler curve. The gain is the blend timing's slope at the centre, and the centred offset is the centring code's residual divided by the gain, read on the same curve.
-6. The trim step is the largest change of the stage-1-to-blend time between the held adjacent codes (127 and 128, 191 and 192), and the range is that time from code 0 to code 255. Both are in input degrees. The ramp does not give steps, because a code step leaves a switching glitch in that cycle's timing (up to 27 ps at ff and 1.6 GHz, where the next cycle came back by 24 ps).
+6. The trim step is the largest change of the stage-1-to-blend time a code over the held codes: the adjacent pairs 127 and 128 and 191 and 192, and the codes held two apart around the centring code, whose mean step over two codes is the least that their larger step can be. The range is that time from code 0 to code 255. Both are in input degrees. The ramp does not give steps, because a code step leaves a switching glitch in that cycle's timing (up to 27 ps at ff and 1.6 GHz, where the next cycle came back by 24 ps).
 7. The detector alone, on sine drives at the corner's VBN, steps its code from 127 to 128, 128 to 0 and 0 to 255, 80 ns apart, and the settling time is the longest time until the stage-2 tail current, averaged over each ring period, stays within half a unit.
 8. At the other temperatures a free-running staircase finds the VCTRL that runs the ring at a quarter of the input there, starting from a VCTRL temperature slope (0.75 mV/K at tt, 1.1 at ss and 0.55 at ff, read from earlier runs, where ff gave 0.42 at 1.6 GHz in band 6 and 0.67 at 1.2 GHz in band 7). One run holds four plateaus with the centring code, placed from the corner's Adler fit on that temperature's detune, and then ramps the code around the centring code at the centre. When fewer than three plateaus hold lock, a narrower set replaces the first. Five codes two apart are then held around the ramp's change at that temperature's Adler centre, which gives the aperture there. The offset of the flip from that temperature's Adler centre is the drift figure. Placing the plateaus on the corner's free-running curve moved by the slope, without the staircase, was tried at ss and 1.6 GHz and failed, because the ring's gain at -40 C is about a third higher than at 125 C, so the outer plateaus fell beyond the lock edges.
 
@@ -35,6 +35,26 @@ The figures below come from `signoff sim -j 1 --out build/run/CORNER_FIN signoff
 At tt and 1.6 GHz the walking -6.8% plateau beyond the slipped -5.4% one is now left out of the fit, and the centre moved from -3.17% to -0.55%. At ff, 1.6 GHz and 125 C the held codes read low from code 139 to 167 at that temperature's Adler centre (-1.14%), close to the low edge of its narrow lock range, so the printed 29.5 degrees uses the -40 C aperture of -33.3 ps. The ramp of the earlier ff run put the hot aperture at +3.2 ps, and with it the flip lay 43.4 degrees from the hot centre, so ff at 1.6 GHz misses (note on the detector's aperture drift). The bench now gives no drift figure in that case. Earlier runs at tt and ss at 1.2 GHz, whose held codes at -40 C did not bracket the change, gave 13.5 and 18.6 degrees with the corner's aperture, and the reruns that look across every held set and count an alternating code as high gave 12.0 and 8.4.
 
 The untrimmed offset meets 10 degrees at 1.6 GHz and misses at 1.2 GHz, because the blend at mid code crosses later in input degrees at the lower input frequency, as the note on the detector's untrimmed offset describes. The trim covers it, and every centring code lies between 119 and 150, well inside the 0 to 255 range. At ff and 1.2 GHz the held codes around the centring code show that the trim is steep there: codes 146 to 154, two apart, moved the blend by 13.3, 13.9, 22.5 and 24.2 ps, up to 12.1 ps a code (5.2 input degrees), because the blend pairs are fully switched by the ring's swing and hand over from stage 1 to stage 2 over a few codes. The bench's trim step figure reads only the held adjacent pairs (127 and 128, 191 and 192) and does not see it.
+
+## Results in the top level
+
+The figures below come from `signoff sim -j 1 signoff/alnyx.toml sampler --corner CORNER --at fin=FIN`, one input end a run, six runs side by side, on commit 3991c3d, the top level with the detector of commit 4f8dc9b, the reduced decks that carry the detector and its dummy pairs, the input-pair phase buffer and the trim step read over the codes held around the centring code (schematic).
+
+| Figure | tt 1.6 GHz | tt 1.2 GHz | ss 1.6 GHz | ss 1.2 GHz | ff 1.6 GHz | ff 1.2 GHz |
+|---|---|---|---|---|---|---|
+| Adler centre, half width (%) | -1.22, 6.01 | +0.29, 7.73 | -0.75, 5.23 | -1.32, 7.95 | +0.03, 3.17 | -0.07, 6.07 |
+| gain (ps per %) | 16.8 | 18.3 | 20.2 | 16.1 | 32.5 | 22.7 |
+| offset at code 128 (deg, limit 10) | 18.6 | 15.1 | 5.2 | 22.3 | 15.4 | none |
+| centring code, centred offset (deg, limit 10) | 148, 1.20 | 143, 1.62 | 119, 0.69 | 151, 1.30 | 140, 1.28 | 149, 3.04 |
+| trim step, largest held (deg, limit 5) | 1.73 | 1.73 | 1.38 | 1.51 | 2.18 | 5.52 |
+| trim range (deg) | 176 | 178 | 174 | 173 | 179 | 179 |
+| trim settling (ns, limit 200) | 5.0 | 6.7 | 10.0 | 10.0 | 2.5 | 3.3 |
+| drift at -40 C (deg) | 0.3 | 29.3 | 0.8 | 0.7 | | |
+| drift at 125 C (deg) | 20.0 | 5.2 | | | none | 2.6 |
+| centred drift (deg, limit 30) | 20.0 | 29.3 | 0.8 | 1.3 | none | 3.0 |
+| CPU (s) | 838 | 902 | 381 | 521 | 738 | 800 |
+
+The centred offset and the trim settling are met at every corner and input end. At ff and 1.2 GHz the untrimmed flip lies outside the surveyed plateaus (the blend crosses before the decision on every one at mid code), and the codes held around the centring code stepped 6.9, 7.4, 12.1 and 12.8 ps a code, so the trim step misses there. At ff, 1.6 GHz and 125 C the held codes did not bracket the change in three sets, so there is no drift figure. The tt drift at 1.2 GHz (29.3 degrees at -40 C) keeps only 0.7 degrees of margin, and the untrimmed offset misses at five of the six points, larger than on the detector's own branch because the reduced decks now load the ring with the detector's own pairs.
 
 ## CPU
 
