@@ -54,7 +54,7 @@ The figures below come from `signoff sim -j 1 signoff/alnyx.toml sampler --corne
 | centred drift (deg, limit 30) | 20.0 | 29.3 | 0.8 | 1.3 | none | 3.0 |
 | CPU (s) | 838 | 902 | 381 | 521 | 738 | 800 |
 
-The centred offset and the trim settling are met at every corner and input end. At ff and 1.2 GHz the untrimmed flip lies outside the surveyed plateaus (the blend crosses before the decision on every one at mid code), and the codes held around the centring code stepped 6.9, 7.4, 12.1 and 12.8 ps a code, so the trim step misses there. At ff, 1.6 GHz and 125 C the held codes did not bracket the change in three sets, so there is no drift figure. The tt drift at 1.2 GHz (29.3 degrees at -40 C) keeps only 0.7 degrees of margin, and the untrimmed offset misses at five of the six points, larger than on the detector's own branch because the reduced decks now load the ring with the detector's own pairs.
+The centred offset and the trim settling are met at every corner and input end. At ff and 1.2 GHz the untrimmed flip lies outside the surveyed plateaus (the blend crosses before the decision on every one at mid code), and the codes held around the centring code stepped 6.9, 7.4, 12.1 and 12.8 ps a code, so the trim step misses there. At ff, 1.6 GHz and 125 C the held codes did not bracket the change in three sets, so there is no drift figure. The tt drift at 1.2 GHz (29.3 degrees at -40 C) keeps only 0.7 degrees of margin, and the untrimmed offset misses at five of the six points, larger than on the detector's own branch, whose reduced decks carried a dummy copy of the detector's pairs on every stage instead of the top level's own detector and dummies. The cause of the difference has not been isolated.
 
 ## CPU
 
