@@ -1,6 +1,6 @@
 # Alnyx datasheet
 
-Alnyx recovers the eight sampling phases of a die-to-die receiver from a forwarded clock. The forwarded clock of 1.2 to 1.6 GHz is received by a limiting CML stage and injected into the tail of the first of four replica-biased differential stages. The ring locks to a quarter of the input frequency and gives eight phases 45 degrees apart at 300 to 400 MHz. A bang-bang loop compares the delay of the injected stage with that of the next one and nudges VCTRL by one charge packet every eight ring cycles, so the ring's free-running frequency stays centred in the lock range.
+Alnyx recovers the eight sampling phases of a die-to-die receiver from a forwarded clock. The forwarded clock of 1.2 to 1.6 GHz is received by a limiting CML stage and injected into the tail of the first of four replica-biased differential stages. The ring locks to a quarter of the input frequency and gives eight phases 45 degrees apart at 300 to 400 MHz. A bang-bang loop reads the injection phase itself, with a latch that samples a blend of stages 1 and 2 on the receiver's edge, and nudges VCTRL by one charge packet every eight ring cycles, so the ring's free-running frequency stays centred in the lock range.
 
 This version of the datasheet covers the schematic with estimated wire loads and the calibration logic before placement. No layout is drawn yet, and the interpolator is not built yet. Each figure names the run that made it and says whether it comes from the schematic or the loop model.
 
@@ -15,10 +15,10 @@ This version of the datasheet covers the schematic with estimated wire loads and
 | HOLD | in | 1 closes the charge pump, so VCTRL holds |
 | FORCE, FDIR | in | with FORCE high the pump puts out one packet a divided cycle in the FDIR direction (high raises VCTRL), ignoring the sampler |
 | ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 116 nA a unit at tt, model bench pump run in the CI run of commit bc94d3f, schematic) |
-| TRIM0 to TRIM7 | in | tracking sampler trim, 128 is the mid code, about 0.19 ps a step at tt and 1.6 GHz (48 ps over the range, sampler bench flop runs in the CI run of commit bc94d3f, schematic) |
+| TRIM0 to TRIM7 | in | injection phase detector trim, a high bit moves its binary units of blend current from stage 1 to stage 2; 128 is the mid code, about 0.7 input degrees a code on average and 173 to 179 input degrees over the range (sampler bench, schematic, commit 3991c3d) |
 | PH0 to PH7 | out | eight phases at 45 degrees, CMOS, 150 fF each |
-| SAMPLE | out | tracking sampler decision, 1 when stage 1 is faster than stage 2 |
-| PRESENT_A, PRESENT_B | out | presence samplers half an input period apart; they differ while the clock is present |
+| SAMPLE | out | injection phase detector decision, held for a ring cycle: 1 when the blend of stages 1 and 2 crosses after the detector's aperture, taken from the receiver's edge |
+| PRESENT_A, PRESENT_B | out | presence samplers on TAP4 and TAP5, half an input period apart, that sample a replica of the receiver's output; they are meant to differ while the clock is present (see Known limits) |
 | QUARTER | out | presence sampler at the blend of PH4 and PH5, the second bit of the Gray phase count |
 | DIV | out | divided ring clock (ring / 8) for the band counter |
 | VDD, VSS | supply | 1.8 V within 5% |
@@ -31,8 +31,10 @@ The code inputs are driven by the logic in the product. In the benches they are 
 |---|---|
 | `cml_rx` | 100 ohm termination at the pads, 0.4 pF coupling into three resistor-loaded NMOS stages (100, 60 and 120 uA), a VCM replica of the output common mode, and the IBIAS diode that gives NBIAS |
 | `ring` | four symmetric-load stages with pfet_01v8_lvt loads at L=0.35 um and low-threshold input pairs, an injector the size of the tail on every stage (RF on stage 1, a VDD-referred copy of VCM on the others), a 1-2-4 MIM bank on every node, a half-scale replica with a folded-cascode amplifier and a start-up |
-| `clkbuf` | two self-biased inverters coupled through 11 fF to the stage's nodes, a weak cross-coupled pair, and separate drivers for the 150 fF output and the local taps |
-| `bbpd` | a precharged blend node discharged by CKA and CKB, an 8-bit trim of binary current sinks on the blend node behind one cascode, a replica node discharged by DIN, a StrongARM comparator clocked by CKB, and a NAND SR latch |
+| `clkbuf` | an NMOS input pair on the stage's nodes with a 120 uA tail from a resistor reference, bleeding PMOS diode loads, two mirrors into one CMOS node, a low-threshold skewed predriver, and separate drivers for the 150 fF output and the local tap |
+| `repbuf` | the earlier AC-coupled buffer (two self-biased inverters coupled through 53 fF, a weak cross-coupled pair), kept as the replica of the receiver's output that clocks the presence flops |
+| `ipd` | the injection phase detector: two equal low-threshold pairs of stages 1 and 2 on one 10 kohm poly load with cascoded tails, a CML clock stage on the receiver's output, a CML master and slave, a CML hold latch clocked by the blend of stages 2 and 3, a StrongARM comparator enabled from TAP2 with an SR latch, an 8-bit binary trim of units from VBN, and a switch that drops the stage-2 pair for the divide-by-two mode |
+| `bbpd` | the three presence samplers: a precharged blend node discharged by CKA and CKB, an 8-bit trim of binary current sinks on the blend node behind one cascode, a replica node discharged by DIN, a StrongARM comparator clocked by CKB, and a NAND SR latch |
 | `charge_pump` | up and down sources steered to VCTRL or to a dummy node held by a two-stage follower, with dummy switches, FORCE and FDIR steering gates, and a 5 pF MIM filter from VCTRL to VDD |
 | `div8` | three ripple TSPC divide-by-two stages and a NOR3 window decode |
 
