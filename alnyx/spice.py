@@ -25,8 +25,12 @@ def write_spiceinit(folder):
     over the old one, which replaces it in one step.
     """
     path = Path(folder) / ".spiceinit"
-    if path.is_file() and path.read_text() == SPICEINIT:
-        return
+    # Read without checking first, since the file can be replaced between a check and the read
+    try:
+        if path.read_text() == SPICEINIT:
+            return
+    except FileNotFoundError:
+        pass
     spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
     spare.write_text(SPICEINIT)
     os.replace(spare, path)

@@ -31,7 +31,7 @@ First review
      - Tracking lock could not come within 2 us of the band search, because the fine step and two count windows came after it.
      - High
      - The fine step ends the band search, tracking lock time runs from injection enable, and LOCKED comes from sampler toggles in 64 divided cycles.
-     - The ``tracking_lock`` row (exists, pending) and the logic bench's check of LOCKED within 2 us of the closing count in its corner cases (exists, passes).
+     - The ``tracking_lock`` row (exists, met: 0.68 and 0.56 us at tt, 1.10 and 0.59 at ss and 0.44 and 0.40 at ff, at 1.6 and 1.2 GHz, model, CI run of commit e59814c) and the logic bench's check of LOCKED within 2 us of the closing count in its corner cases (exists, passes).
    * - R4
      - The phase-spacing budget assumed the minimum lock range, and single-ended buffers saw the injection ripple on stage 1.
      - Medium
@@ -41,7 +41,7 @@ First review
      - Supply ripple at 1.2 GHz broke the jitter budget, since a 2% lock range gives only a 12 MHz corner.
      - High
      - The ring is held to 10 MHz/V at 10 MHz, the lock range is designed to 4%, and the buffer self-bias corner lies above 30 MHz.
-     - The ``ring`` bench's supply sensitivity, held to 10 MHz/V by the ``ring_supply`` row (exists, and misses with 179 MHz/V at tt). The ``ripple_jitter`` row at 1.2 and 1.6 GHz (not built yet).
+     - The ``ring`` bench's supply sensitivity, held to 10 MHz/V by the ``ring_supply`` row (exists, met: 3.23, 2.92 and 4.61 MHz/V at tt, ss and ff, CI run of commit e59814c). The ``ripple_jitter`` row at 1.2 and 1.6 GHz (not built yet).
    * - R6
      - The loss detector was armed too late and acted too slowly, so VCTRL could slew past the lock range.
      - High
@@ -127,12 +127,12 @@ Review of the first transistor loop
      - Tracking settles 31 input degrees off centre at tt and beyond the lock range at ff, because the stage-delay detector has about 3 ps of gain for 1% of detune against 8 ps of the injected stage's own asymmetry.
      - High
      - A centring step at start-up walks VCTRL to both lock edges with the pump forced, returns to the midpoint and searches an 8-bit trim for the flip there. The logic does this, and the tracking sampler now has the 8-bit trim (binary current sinks on its blend node, about 0.19 ps a step) and the pump has FORCE and FDIR.
-     - The logic bench's centring cases at the tt, ss and ff parameter sets (exist, pass). The ``centred_offset`` and ``centred_drift`` rows of the ``sampler`` bench (exist, pending: the centred offset is within 1.5 degrees wherever the flop's trim acts, but the trim does not act with a 300 MHz clock at ff, and one code does not hold the centre over temperature, because the ring's lag at the sampler inputs moves by 15 to 34 ps from 125 to -40 C). ``lock_corners`` (pending: the substitute's ten-cycle runs show that the whole deck's flip lies beyond 0.3% of the model's centre at ss and ff). The model's ``tracking_lock`` with the trimmed sampler (exists, pending: 2.32, 1.38 and 3.84 us at tt, ss and ff, set by the dither that the sampler's noise drives at this detector's slope).
+     - The logic bench's centring cases at the tt, ss and ff parameter sets (exist, pass). The ``centred_offset`` row (exists, met: within 3.1 input degrees at every corner and input end with the injection phase detector, CI run of commit e59814c) and ``centred_drift`` (exists, pending: met at tt and ss and at ff and 1.2 GHz, no figure at ff and 1.6 GHz). ``lock_corners`` (exists, pending: met at tt and ff by the substitute, missed at ss, where the settling run's detector never toggles). The model's ``tracking_lock`` (exists, met at every corner).
    * - L2
      - The ring follows the supply at 100 to 179 MHz/V for 10 MHz ripple, because the replica amplifier's PMOS mirror follows VDD while VBN is referred to ground.
      - High
      - A folded-cascode replica amplifier with a ground-referred output mirror, and the dummy injectors' gate taken from VCM through a filter to VDD, as the receiver output moves. In the circuits.
-     - ``ring_supply`` at every corner (exists, pending: 26.2, 4.2 and 18.2 MHz/V at tt, ss and ff at stage 1 with the band bits driven from the rippling supply, down from 179 at tt on the first ring; the residual is the sum of terms of both signs from the phase buffers' input, the input pairs' bodies and the band switches, which weigh differently at each corner).
+     - ``ring_supply`` at every corner (exists, met: 3.23, 2.92 and 4.61 MHz/V at tt, ss and ff at stage 1, CI run of commit e59814c, with the input-pair phase buffer and one ring node's band bank on the replica half-stage).
    * - L3
      - The ring loads sit at their threshold, so a band chosen at one temperature misses its frequency at the other extreme.
      - High
@@ -141,8 +141,8 @@ Review of the first transistor loop
    * - L4
      - CI took 95 minutes and the ff loop did not finish, so the met row ``lock_typical`` depends on the speed of the machine.
      - High
-     - Reduced decks for block benches, the specification's substitute where the whole loop exceeds 30 minutes a corner, and the whole loop as a make target. The substitute is built and runs at ss and ff (a settling run on a behavioural ring fitted at the corner, and two ten-cycle runs on the whole deck). Its ten-cycle runs do not yet correct from both sides at any corner, so CI keeps the whole-transistor loop at tt, with a 2.4 us run, and ``make loop-corners`` closes it at every corner.
-     - Each bench's printed CPU seconds and the CI time in the README (exist; CI is still over 150 core-minutes, listed as ``ci_budget``). ``lock_corners`` (pending).
+     - Reduced decks for block benches, the specification's substitute where the whole loop exceeds 30 minutes a corner, and the whole loop as a make target. With the injection phase detector the substitute's ten-cycle runs correct from both sides at every corner, so CI runs the substitute at tt too, and ``make loop-corners`` closes the whole loop at every corner.
+     - Each bench's printed CPU seconds and the CI time in the README (exist; CI is still over 150 core-minutes, listed as ``ci_budget``). ``lock_typical`` (exists, met by the substitute at tt, CI run of commit e59814c; the whole-transistor loop at tt also locked, on commit 653f527). ``lock_corners`` (exists, pending at ss).
    * - L5
      - The closed loop starts on its easier side, 0.3% slow.
      - Medium
@@ -152,7 +152,7 @@ Review of the first transistor loop
      - A 0.5 fF capacitor centres the sampler's offset at tt alone.
      - Medium
      - Remove it and let the centring trim take the offset at every corner. Removed, with the 8-bit trim in its place.
-     - The ``sampler`` bench at every corner (exists, ``sampler_offset`` pending: the untrimmed offset grew to 54 degrees at tt without the capacitor, which the trim takes).
+     - The ``sampler`` bench at every corner (exists, ``sampler_offset`` pending: with the injection phase detector the untrimmed offset is 5.2 to 22.3 input degrees, which the trim takes, CI run of commit e59814c).
 
 Review of the revised plan
 --------------------------
@@ -180,7 +180,7 @@ Review of the revised plan
      - A 6-bit trim could not give both a 5 degree step at ss and the ff range.
      - Medium
      - 8 bits, or 3 coarse and 5 fine with overlap. The logic, the TRIM register and the sampler carry 8 bits.
-     - The sampler bench's trim step and range at every corner (exists: 1.26 and 1.21 input degrees a step at ss, and 48 ps of range at ff and 1.6 GHz, which covers the ring's lag there; at ff and 1.2 GHz the flop's flip hardly moves with the code, because its blend legs are too fast for a 300 MHz clock).
+     - The sampler bench's trim step and range at every corner (exists: 1.38 to 2.18 input degrees a step and about 175 degrees of range with the injection phase detector, but up to 5.52 degrees a code near the centring code at ff and 1.2 GHz, so ``trim_step`` is pending, CI run of commit e59814c).
    * - R14
      - A clock loss during centring resumed tracking with a half-searched trim.
      - Medium
@@ -189,8 +189,8 @@ Review of the revised plan
    * - R15
      - The CI substitute could not show lock with this detector, because its behavioural ring had equal stage delays.
      - Medium
-     - The behavioural ring carries stage 1's delay against detune, the model keeps the ring's and the flop's offsets apart, and the ten-cycle run starts once slow and once fast.
-     - The model keeps the two offsets apart (exists). The loop bench's settling run on the fitted behavioural ring and its two ten-cycle runs (exist). The settling run locks at every corner, but the ten-cycle runs show the whole deck's flip lying outside 0.3% of the model's centre, so ``lock_corners`` stays pending at ss and ff.
+     - The behavioural ring carries stage 1's lag against detune and each stage's measured difference and common-mode ripple, the model keeps the ring's and the detector's offsets apart, and the ten-cycle run starts once slow and once fast.
+     - The loop bench's settling run on the fitted behavioural ring and its two ten-cycle runs (exist). With the injection phase detector both ten-cycle runs correct at every corner, and the settling run locks at tt and ff but not at ss, where its detector reads the blend about 5 ps beyond the fit's threshold (``lock_corners`` pending at ss, CI run of commit e59814c).
 
 Review of the calibrated loop
 -----------------------------
@@ -207,33 +207,33 @@ Review of the calibrated loop
    * - C1
      - The stage-delay detector's zero follows the injection's pull on stage 1, which moves 15 to 34 ps from 125 to -40 C at ss, against a gain of 1.3 to 2.9 ps per % of detune, so the settling point leaves the lock range with temperature.
      - High
-     - A current-mode latch on the blend of stages 1 and 2, clocked from the receiver output, with an 8-bit trim. It is designed and gave 20.7 to 28.8 ps per % and a centred offset within 2.7 input degrees at tt and ff, but it is not in the top level, because at ss and 1.6 GHz its enable reads the wrong decision (C2). The top level keeps the stage-delay flop.
-     - ``sampler_offset``, ``centred_offset`` and ``centred_drift`` at every corner and both input ends (exist, pending on the stage-delay flop), and ``lock_corners`` (exists, pending). The detector's own runs are in the design note on the injection phase detector's integration.
+     - A current-mode latch on the blend of stages 1 and 2, clocked from the receiver output, with a hold latch on the blend of stages 2 and 3, cascoded tails and an 8-bit trim. It is in the top level.
+     - ``centred_offset`` at every corner and both input ends (exists, met: 0.69 to 3.04 input degrees), ``sampler_offset`` (exists, pending: 5.2 to 22.3 degrees untrimmed), ``centred_drift`` (exists, pending: met where measured, up to 29.3 degrees at tt and 1.2 GHz, no figure at ff and 1.6 GHz), all from the CI run of commit e59814c, and ``lock_corners`` (exists, pending at ss).
    * - C2
      - A CMOS phase buffer in a detector path drifts 140 to 230 ps at ss, and the buffer moves about 750 ps/V with the supply.
      - High
-     - No CMOS buffer in the detector's data or clock path, and a phase buffer held to 150 ps/V. An input-pair buffer met 74, 84 and 29 ps/V at tt, ss and ff and brought ``ring_supply`` to 3.9, 2.8 and 3.9 MHz/V, but took 495 ps at ss against 250, and it waits for the new detector. The new detector's enable still comes through a phase buffer, and that is why it fails at ss; a third latch clocked by ring stage 3 is the fix in design.
-     - ``ring_supply`` (exists, pending at 26.2, 4.2 and 18.2 MHz/V with the present buffer), a buffer supply row (not yet in the configuration, it comes with the new buffer), ``centred_drift`` (exists, pending) and ``ripple_jitter`` (not built yet).
+     - No CMOS buffer in the detector's data or clock path (the detector's enable comes from TAP2 but its decision is held by a latch on the ring's own stages), and a phase buffer with a DC-coupled input pair. Its delay is 375.7 ps at ss against 250.
+     - ``buffer_supply`` (exists, met: 77.5, 92.6 and 58.3 ps/V), ``ring_supply`` (exists, met: 3.23, 2.92 and 4.61 MHz/V), ``buffer_delay`` (exists, pending at ss), all from the CI run of commit e59814c, ``centred_drift`` (exists, pending) and ``ripple_jitter`` (not built yet).
    * - C3
      - The clock-present signal read the clock as absent while the ring was locked, because the presence flops raced a replica of the receiver output against blends of their clock.
      - High
-     - Presence from a CML divide-by-two and a TSPC chain to divide by 64, counted on both edges on REFCLK, and slips from a Gray count of the input divided by four sampled on two phase taps. The logic does this now. The circuit is designed and read presence right at every corner measured, but it flagged false slips near the lock edges at three of six corner and input-end pairs, so it is not in the top level yet.
+     - Presence from a CML divide-by-two and a TSPC chain to divide by 64, counted on both edges on REFCLK, and slips from a Gray count of the input divided by four sampled on two phase taps. The logic does this now. The circuit is designed, and a matched pair of flops now clocks both Gray bits, so the kept slip tap flags no slip, but the presence count read one wrong at ss and 1.6 GHz and the divide-by-two stops at ff and 125 C, and it has not been run with the injection phase detector's top level, so it is not in the top level yet.
      - The logic bench's ``presence_refclk``, ``single_slip``, ``relock_positions`` and ``gray_drift`` cases (exist, pass). A presence and slip row on the sampler bench (not yet in the configuration, it comes with the circuit; ``presence_circuit`` in ``signoff/pending``).
    * - C4
      - VCTRL cannot hold through a long loss, and the hold figure came from a 50 ns window at the solver's noise floor.
      - Medium
      - After a loss of over 10 us the logic reruns the fine step and the centring, and a hold bench measures VCTRL's drift over 25 us with the pump closed.
-     - The ``pump_hold`` row of the ``hold`` bench at every corner (exists, met: 4.1e-5, 8.6e-5 and 7.5e-5 % over 10 us at tt, ss and ff in the CI run of commit a0593a5). The logic bench's ``long_loss_recentring`` case (exists, passes).
+     - The ``pump_hold`` row of the ``hold`` bench at every corner (exists, met, CI run of commit e59814c). The logic bench's ``long_loss_recentring`` case (exists, passes).
    * - C5
      - Centring read an unsettled trim, and the flop's first decision lay 1.4 to 3.4 ps from every later one.
      - Medium
-     - The logic discards the detector's decisions for 64 divided cycles (over 1 us) after each trim step. The new detector's trim settles in 2.5 to 33 ns, but it is not in the top level yet.
-     - The logic bench's ``trim_settling`` case (exists, passes). ``trim_settling`` and ``flop_first_decision`` in ``signoff/pending`` for the stage-delay flop.
+     - The logic discards the detector's decisions for 64 divided cycles (over 1 us) after each trim step, and the injection phase detector's trim settles within 10 ns.
+     - The logic bench's ``trim_settling`` case (exists, passes). The ``trim_settling`` row of the sampler bench (exists, met: 2.5 to 10 ns at every corner and input end, CI run of commit e59814c).
    * - C6
      - CI took 238 to 243 core-minutes against 150.
      - High
-     - The substitute's ten-cycle runs hold one pump window after a held settle, the unused block testbenches left sign-off, and each bench prints its CPU against the architecture's budget table.
-     - Each bench's printed CPU and the CI time, total CPU and core count in the README (exist; ``ci_budget`` pending, because the whole-transistor loop at tt and the sampler bench still exceed their lines).
+     - The substitute runs at every corner, tt included, its ten-cycle runs hold one pump window after a held settle, the unused block testbenches left sign-off, and each bench prints its CPU against the architecture's budget table.
+     - Each bench's printed CPU and the CI time, total CPU and core count in the README (exist; ``ci_budget`` pending, because the sampler, model and loop benches still exceed their lines, CI run of commit e59814c).
 
 Review of the second revision
 -----------------------------
@@ -251,7 +251,7 @@ Review of the second revision
      - A latch on stage 1 alone would flip only at a lock edge, because stage 1 crosses a quarter input period from the receiver's crossings at the lock centre.
      - High
      - The latch's data is an equal blend of stages 1 and 2, with the stage-2 pair switched off at M = 2. The designed detector does this.
-     - The detector's sampler bench runs (untrimmed offset of -35.9 to +12.4 input degrees, carried by the trim; design note on the injection phase detector's integration). ``sampler_offset`` in the configuration still holds the stage-delay flop.
+     - The sampler bench (untrimmed offset of 5.2 to 22.3 input degrees, carried by the trim, and the centred offset within 3.1 degrees at every corner and input end, CI run of commit e59814c).
    * - R17
      - The presence count sat on its threshold with one edge counted in 16 REFCLK cycles.
      - High
@@ -260,7 +260,7 @@ Review of the second revision
    * - R18
      - An undriven receiver could rest at its own offset and let the presence divider run by itself.
      - Medium
-     - A deliberate offset in the receiver's input bias, and keepers in the divider chain. Designed, with an offset of 10.9 to 14.9 mV over the corners, but two of 10 mismatch samples rested only 104 and 110 mV from balance, so the offset must grow; not in the top level yet.
+     - A deliberate offset in the receiver's input bias, and keepers in the divider chain. Designed, with an offset of 10.9 to 14.9 mV over the corners, but two of 10 mismatch samples rested only 104 and 116 mV from balance; twice the input pair's area gave 343 mV but slowed the receiver so that the divider stopped at ss, so it was withdrawn; not in the top level yet.
      - An operating point of the undriven receiver over 10 mismatch samples and a no-input run of the divider (designed with the circuit, not yet in the configuration; ``presence_circuit`` in ``signoff/pending``).
    * - R19
      - The slip rule missed single slips and kept a stale reference.
@@ -271,4 +271,4 @@ Review of the second revision
      - The CI budget did not close on the plan's own costs.
      - Medium
      - Each bench prints its CPU against its line, and the ten-cycle runs hold one pump window.
-     - The CI time and each bench's CPU in the README (exist; ``ci_budget`` pending).
+     - The CI time and each bench's CPU in the README (exist; ``ci_budget`` pending, CI run of commit e59814c).

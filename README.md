@@ -25,71 +25,68 @@ The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit a0593a5 (`bash .ci/run`, which ends in `signoff run signoff/alnyx.toml`), unless its row says otherwise. Figures marked schematic come from transistor runs of the schematic with estimated wire loads, because no layout is drawn yet. Figures marked model come from the sampled loop model, fitted at each corner to transistor block runs that the same bench makes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+Every figure below comes from the clean-clone CI run of commit e59814c (`bash .ci/run`, which ends in `signoff run signoff/alnyx.toml`), unless its row says otherwise. Figures marked schematic come from transistor runs of the schematic with estimated wire loads, because no layout is drawn yet. Figures marked model come from the sampled loop model, fitted at each corner to transistor block runs that the same bench makes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Where a row is read at both input ends, the figures are given at 1.6 / 1.2 GHz.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| `input_range_low`, lowest input reached (GHz) | 1.2 max | below 0.44 | below 0.44 | 0.74 | schematic | met |
-| `input_range_high`, highest input reached (GHz) | 1.6 min | 4.54 | 3.36 | 6.47 | schematic | met |
-| `band_overlap`, smallest adjacent overlap (%) | 3 min | 55.4 | 24.8 | 89.1 | schematic | met |
-| `band_hold`, band held over temperature and supply (%) | 0 min | 10.2 | 5.8 | 3.9 | schematic | met |
-| `ring_supply`, 10 MHz ripple at stage 1 (MHz/V) | 10 max | 26.2 | 4.2 | 18.2 | schematic | pending |
-| `lock_range` at 1.6 / 1.2 GHz (%) | 2 min | | 8.4 / 12.4 | | schematic | met at ss, its corner |
-| `lock_typical`, whole-transistor loop locks | 1 | 1 | | | schematic | met |
-| `lock_corners` | 1 | 1 (whole loop) | 0 (substitute) | 0 (substitute) | schematic | pending |
-| `model_agreement`, 45 degree phase step (%) | 20 max | 11.1 | 11.9 | 8.9 | schematic and model | met |
-| `tracking_lock` (us) | 2 max | 2.32 | 1.38 | 3.84 | model | pending |
-| `tracking_bandwidth` (MHz) | 2 max | 0.280 | 0.125 | 0.389 | model | met |
-| `random_jitter`, estimate (ps rms) | 8 max (6 stretch) | 3.41 | 4.32 | 2.46 | model with schematic noise | met |
+| `input_range_low`, lowest input reached (GHz) | 1.2 max | 0.44 | 0.30 | 0.78 | schematic | met |
+| `input_range_high`, highest input reached (GHz) | 1.6 min | 4.44 | 3.29 | 6.31 | schematic | met |
+| `band_overlap`, smallest adjacent overlap (%) | 3 min | 35.1 | 26.1 | 83.9 | schematic | met |
+| `band_hold`, band held over temperature and supply (%) | 0 min | 16.6 | 7.6 | 5.3 | schematic | met |
+| `ring_supply`, 10 MHz ripple at stage 1 (MHz/V) | 10 max | 3.23 | 2.92 | 4.61 | schematic | met |
+| `buffer_supply`, phase buffer delay under 10 MHz ripple (ps/V) | 150 max | 77.5 | 92.6 | 58.3 | schematic | met |
+| `buffer_delay`, phase buffer delay, stage 1 to PH0 (ps) | 250 max at ss | 278.5 | 375.7 | 207.1 | schematic | pending |
+| `lock_range` (%) | 2 min (4 stretch) | | 8.8 / 12.8 | | schematic | met at ss, its corner |
+| `lock_typical`, the loop locks at tt | 1 | 1 | | | schematic (substitute) | met |
+| `lock_corners` | 1 | 1 | 0 | 1 | schematic (substitute) | pending |
+| `model_agreement`, 45 degree phase step (%) | 20 max | 10.5 | 12.5 | 6.1 | schematic and model | met |
+| `tracking_lock` (us) | 2 max | 0.68 / 0.56 | 1.10 / 0.59 | 0.44 / 0.40 | model | met |
+| `tracking_bandwidth` (MHz) | 2 max | 0.379 / 0.365 | 0.185 / 0.220 | 1.164 / 0.796 | model | met |
+| `random_jitter`, estimate (ps rms) | 8 max (6 stretch) | 4.42 / 4.12 | 5.63 / 4.62 | 1.96 / 2.00 | model with schematic noise | met |
 | `lock_asymmetry` | 1 | 1 | 1 | 1 | model against schematic | met |
-| `power`, loop and eight buffers at 1.6 GHz (mW) | 10 max | 5.61 | | | schematic | met |
-| `sampler_offset` at 1.6 / 1.2 GHz (input degrees) | 10 max | 20.5 / 10.1 | 20.6 / 32.0 | 188 / no figure | schematic | pending |
-| `centred_offset` at 1.6 / 1.2 GHz (input degrees) | 10 max | 0.22 / 0.18 | 0.0 / 0.34 | 1.42 / no figure | schematic | pending |
-| `centred_drift` at 1.6 / 1.2 GHz (input degrees) | 30 max | no figure | no figure | no figure | schematic | pending |
+| `power`, loop and eight buffers at 1.6 GHz (mW) | 10 max | 9.62 | | | schematic | met |
+| `sampler_offset`, untrimmed (input degrees) | 10 max | 18.6 / 15.1 | 5.2 / 22.3 | 15.4 / none | schematic | pending |
+| `centred_offset` (input degrees) | 10 max | 1.20 / 1.62 | 0.69 / 1.30 | 1.28 / 3.04 | schematic | met |
+| `centred_drift` (input degrees) | 30 max | 20.0 / 29.3 | 0.82 / 1.30 | none / 3.04 | schematic | pending |
+| `trim_step` (input degrees) | 5 max | 1.73 / 1.73 | 1.38 / 1.51 | 2.18 / 5.52 | schematic | pending |
+| `trim_settling` (ns) | 200 max | 5.0 / 6.7 | 10 / 10 | 2.5 / 3.3 | schematic | met |
+| `pump_hold`, ring frequency change over 10 us with the pump closed (%) | 0.1 max | 4.4e-5 | 9.2e-5 | 8.2e-5 | schematic | met |
 | `logic_bench`, failed checks | 0 | 0 | | | RTL on the model | met |
 | `logic_reset`, unknown outputs after reset | 0 | 0 | | | RTL | met |
 | `logic_area`, logic mapped to sky130_fd_sc_hd (um2) | 10,000 max | 20,840 | | | Yosys mapping at tt, before placement | pending |
-| `pump_hold`, ring frequency change over 10 us with the pump closed (%) | 0.1 max | 4.1e-5 | 8.6e-5 | 7.5e-5 | schematic | met |
 
-The closed loop at tt started from the model's calibration (band 4, trim 137, VCTRL 0.3% fast of the calibrated 0.7731 V, 45 degrees off) and held lock over the last 300 ns of its 2.4 us run: the injection phase spread 0.39 degrees, VCTRL moved 0.31 mV peak to peak, and the sampler toggled 70 times. The injection phase settled within 5 ns, and VCTRL within 0.25 mV of its final mean after 1481 ns. VCTRL settled about 1 mV above the calibrated centre, so the whole deck's tracking point lies about 0.2% slow of the model's centre. The ring gain at the centre was 761 MHz/V. Power in that run was 5.65 mW, and the presence samplers disagreed at every PH4 edge with the clock and agreed without it. The closed-loop run took 2845 s of CPU and the whole loop bench 3344 s.
+The loop bench runs the specification's substitute at every corner (the settling run on the fitted behavioural ring, then two ten-cycle runs on the whole deck). At tt the settling run locked 311 ns after the start, 0.08% fast of the model's centre, with the injection phase spread over 0.16 degrees and VCTRL moving 0.10 mV peak to peak. Both ten-cycle runs corrected, by -55.5 uV from 0.3% slow and +55.0 uV from 0.3% fast, against the model's -56.3 and +55.3 uV, so `loop.locked` is 1 and both `lock_typical` and `lock_corners` are met there. At ff the settling run locked and both ten-cycle runs corrected (VCTRL settled after 186 ns, 0.18% fast of the centre, and packets of -68.8 and +72.3 uV against the model's -71.5 and +70.6 uV). At ss both ten-cycle runs corrected (-44.3 and +42.5 uV, against the model's -45.1 and +43.5 uV), but in the settling run the detector never toggled: VCTRL slewed through the centre for the whole run and ended 0.08% slow of it, because the detector there read a blend lag of +48.4 ps as early, while the fit's threshold is +43.2 ps and the whole deck's flip lies between the +32.9 and +46.6 ps of its two ten-cycle runs. The cause is not isolated (design note on the detector and the stages' common mode).
 
-At ss and ff the loop bench ran the substitute. The settling run on the fitted behavioural ring locked at both, with VCTRL settled after 312 ns at ss and 396 ns at ff, 0.13% and 0.11% fast of the centre. The ten-cycle runs on the whole deck showed one PH edge per four input cycles on every output, but their single packets moved VCTRL the same way from both starts: down at ss (-43.9 uV from the slow start, right, and -9.2 uV from the fast start, wrong) and up at ff (+71.3 uV from both starts, the slow start's wrong). The whole deck's flip with the model's trim code therefore lies more than 0.3% fast of the centre at ss and more than 0.3% slow at ff, and `loop.locked` is 0 there. The design note on the ten-cycle runs gives the whole deck's flip against the model's and what was tried.
+The sampler bench centres the detector within 3.1 input degrees at every corner and input end with centring codes of 119 to 151, and its trim settles within 10 ns. Three of its rows stay open. The untrimmed offset misses 10 degrees at five of six points, because the blend crosses later in input degrees as the input slows, and the trim carries it. At ff and 1.6 GHz there is no drift figure, because at 125 C the held codes did not bracket the aperture's change. At ff and 1.2 GHz the trim steps by up to 5.5 input degrees a code near the centring code, where the blend pairs hand over from stage 1 to stage 2. At tt and 1.2 GHz the drift of 29.3 degrees at -40 C keeps 0.7 degrees of margin.
 
-The `sampler` rows come from the sampler bench. Centring puts the settling point within 1.5 input degrees of the lock centre wherever the tracking flop's trim acts. At ff and 1.2 GHz it does not act, because the flop's blend legs are too fast for a 300 MHz clock there, so that corner has no offset figures. No corner gives a drift figure, because with the code found at the corner the settling point leaves the lock range at one temperature extreme: at ss the ring's lag at the sampler inputs moves by 15 to 34 ps from 125 to -40 C, against a detector gain of 1.1 to 2.0 ps per % of detune. The trim step was 1.47, 1.26 and 1.76 input degrees at 1.6 GHz at tt, ss and ff, and 1.44 and 1.21 at tt and ss at 1.2 GHz. The bench's presence scan showed that PRESENT_A and PRESENT_B read alike inside the lock range at tt and 1.2 GHz and at ff and 1.6 GHz, so the clock-present signal fails there; that is listed in `signoff/pending`.
+The phase buffers now sense each stage with a DC-coupled input pair, so their delay moves by 58 to 93 ps/V under 10 MHz ripple (it moved by about 750 ps/V before), and with one ring node's band bank on the replica half-stage `ring_supply` is met at every corner. The buffer's delay is 375.7 ps at ss against 250, which stays pending after about 35 recorded attempts (design note on the buffer's delay at the slow corner).
 
-The pump runs at 1.5 times its first current (about 116 nA at code 1 at tt), re-sized for the low-threshold ring. `tracking_lock` is still missed at tt and ff: at this detector's slope the sampler's noise makes the settled loop wander by about a degree over a microsecond, and the lock time often times that wander. At tt it was met on the previous pump (1.86 us in the CI run of commit 4a839db), and pump currents of 1, 1.5 and 2 times the first sizing all leave some noise seeds over 2 us (the design note on the tracking lock and the dither).
-
-Both faults were caught. The logic fault (the loss detector armed from reset) failed `logic_bench`. The circuit fault (the sampler's outputs swapped into the pump) reversed the pump sign that the model bench measures. At every corner and both input ends the model's loop then walked to a lock edge and did not track, so the bench gave the tracking lock only as its 6 us bound and printed no tracking bandwidth, which failed `tracking_bandwidth`. The model now counts a tracking run as settled only where the sampler toggles as the logic's LOCKED rule asks and the loop then holds lock for twice a walk across the lock width; before that, a reversed loop still passed as settled at tt and ss.
+Both faults were caught. The logic fault (the loss detector armed from reset) failed `logic_bench` with one failed check. The circuit fault (the detector's outputs swapped into the pump) reversed the pump sign that the model bench measures, so at every corner the model's loop walked to a lock edge and did not track: the bench gave the tracking lock only as its 6 us bound and printed no tracking bandwidth, which failed `tracking_bandwidth`.
 
 Figures that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ### The whole-transistor loop at every corner
 
-CI closes the whole-transistor loop at tt, where the substitute's ten-cycle runs do not yet show a correction from both sides, and runs the substitute at ss and ff. `make loop-corners` closes the whole loop at every corner. It has not been run on the present circuits at ss and ff. On the previous circuits (the first ring with pfet_01v8 loads and the 3-bit sampler trim, commit 9950c4a, started 0.3% slow of the centre with the trim at mid code), the loop bench gave these results:
-
-| Corner | Locked | Settling (ns) | CPU of the closed-loop run (s) | Run |
-|---|---|---|---|---|
-| ss | yes | 381 | 1591 | `ALNYX_WHOLE_LOOP=1 signoff sim signoff/alnyx.toml loop --corner ss` |
-| ff | no: the sampler never toggled and the pump drove the ring 1.8% fast, out of lock | | 2984 | `benches/loop.py loop` with signoff's ff header and no time limit |
+`make loop-corners` closes the whole-transistor loop at every corner, outside CI. At tt it was run on commit 653f527, whose circuits are those of the CI run (`ALNYX_WHOLE_LOOP=1 signoff sim signoff/alnyx.toml loop --corner tt`). From the model's calibration (band 3, trim 146, VCTRL 0.3% fast of the calibrated 0.7831 V, 60 degrees off at the start) the loop locked: over the last 300 ns of its 2.4 us run the injection phase spread 0.09 degrees and VCTRL moved 0.12 mV peak to peak, while the detector toggled. The injection phase settled within 5 ns and VCTRL within 0.25 mV of its final mean after 421 ns. The ring gain at the centre was 815 MHz/V and the power 9.63 mW. The closed-loop run took 2546 s of CPU and the whole bench 3108 s. `doc/lock_transient.png` is drawn from that run. The loop has not been closed at ss and ff with the injection phase detector, for lack of time (about an hour of CPU each).
 
 ### CI time
 
-The clean-clone run of `bash .ci/run` at commit a0593a5 took 4217 s on this machine's 8 cores and 236 core-minutes of CPU (user and system time of all its children, from the script's `times`), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores. One more single-threaded simulation of other work ran beside it for most of the run. That miss is listed as `ci_budget` in `signoff/pending`. Each bench's CPU in that run:
+The clean-clone run of `bash .ci/run` at commit e59814c took 2416 s on this machine's 8 cores and 198.5 core-minutes of CPU (user and system time of all its children, from the script's `times`), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores, so `ci_budget` stays pending. Nothing else ran beside it. The sampler bench (4213 s for all corners against its line of 1,500), the model bench (1927 s against 900, and 2176 s again for the circuit fault) and the loop bench (2109 s against 1,500) are over their lines of the architecture's budget table. Each bench's CPU in that run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (s) | 3344 (whole-transistor loop) | 549 (substitute) | 713 (substitute) |
-| sampler, 1.6 / 1.2 GHz (s) | 880 / 1102 | 589 / 718 | 926 / 674 |
-| model (s) | 490 | 485 | 569 |
-| ring (s) | 252 | 206 | 268 |
-| power (s) | 209 | | |
-| lockrange, 1.6 / 1.2 GHz (s) | | 234 / 273 | |
-| hold (s) | 22 | 21 | 34 |
-| logic (s) | 84 | | |
-| circuit fault, model bench (s) | 439 | 455 | 516 |
-| logic fault, logic bench (s) | 75 | | |
+| loop, substitute (s) | 659 | 615 | 835 |
+| sampler, 1.6 / 1.2 GHz (s) | 796 / 894 | 413 / 518 | 752 / 840 |
+| model (s) | 609 | 587 | 731 |
+| ring (s) | 170 | 130 | 203 |
+| power (s) | 171 | | |
+| lockrange, 1.6 / 1.2 GHz (s) | | 217 / 292 | |
+| hold (s) | 37 | 24 | 44 |
+| logic (s) | 72 | | |
+| circuit fault, model bench (s) | 675 | 673 | 828 |
+| logic fault, logic bench (s) | 80 | | |
 
-The ten-cycle runs around one pump window cut the substitute from 967 and 1293 s at ss and ff (CI run of commit bc94d3f) to 549 and 713 s, and the block testbenches, which hold no row, left sign-off. The loop bench at tt (3344 s, of which 2845 s for the 2.4 us whole-transistor loop) still exceeds the 30 minutes a corner that every bench must hold to, and the sampler bench takes 1300 to 1980 s a corner for its two input ends, against the 500 s a corner of its line. The README's main command, `make loop`, runs the same bench as CI at tt, which took 3344 s of CPU on one core in that run, not the 15 minutes that the plan asks for, because the substitute does not yet lock at tt.
+The main command, `make loop`, runs the same loop bench as CI at tt, which took 659 s of CPU on one core in that run, within 15 minutes. A first clean-clone run of commit bd8692c stopped the model bench at ff after its 15 minutes of wall time, under the load of CI and one more simulation, so the model bench now has the architecture's 30 minutes a corner.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -97,13 +94,13 @@ The ten-cycle runs around one pump window cut the substitute from 967 and 1293 s
 
 ![Added phase noise by source](doc/phase_noise.png)
 
-The three plots were drawn from the output files of the CI run of commit bc94d3f, whose circuits and figures are those of this run, by `benches/plot_lock.py`, `benches/plot_tuning.py` and `benches/plot_noise.py`. The phase noise is a model estimate from the ring's impulse sensitivity and .noise runs of the schematic, because ngspice has no periodic noise analysis. Its total leaves out the tracking loop's dither (1.28 ps at tt and 1.6 GHz), which `random_jitter` adds in root-sum-square.
+The lock transient is drawn by `benches/plot_lock.py` from the whole-transistor loop at tt above. The ring tuning and the phase noise plots are drawn by `benches/plot_tuning.py` and `benches/plot_noise.py` from the output files of the ring and model benches at tt in the CI run of commit e59814c. The phase noise is a model estimate from the ring's impulse sensitivity and .noise runs of the schematic, because ngspice has no periodic noise analysis.
 
 ## Getting started
 
 You need this machine's kind of tools: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, GNU make, Icarus Verilog, Verilator, Yosys, and the sign-off command `signoff`, which the project needs and does not ship. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, closes the whole-transistor loop there from the model's calibration, prints its progress and figures and writes `doc/lock_transient.png` (3344 s of CPU in the CI run of commit a0593a5):
+On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, runs the substitute's settling run and ten-cycle runs there from the model's calibration, prints its progress and figures, and draws the settling run's lock transient (659 s of CPU in the CI run of commit e59814c):
 
 ```
 python3 -m pip install -r requirements.txt && make loop

@@ -2,11 +2,11 @@
 
 ## Status
 
-Three circuit changes were designed and run side by side on the schematic: the injection phase detector in place of the stage-delay flop, the divided-clock presence and slip circuit in place of the three presence flops, and a phase buffer with a DC-coupled input pair. None of them is in the top level yet. Together they close ring_supply and the buffer's supply sensitivity at every corner and centre the loop within 3 degrees at tt and ff, but the detector gives no decision at ss and 1.6 GHz. With it in the loop the model bench stops at ss, so tracking_lock, tracking_bandwidth, random_jitter, lock_asymmetry and model_agreement, which are met today, would have no figure there. The top level therefore keeps the stage-delay flop, the presence flops and the AC-coupled buffer until the detector works at every corner.
+Three circuit changes were designed side by side on the schematic: the injection phase detector in place of the stage-delay flop, the divided-clock presence and slip circuit in place of the three presence flops, and a phase buffer with a DC-coupled input pair. The detector, with its hold latch and cascoded tails, and the input-pair buffer are in the top level (section "In the top level" below). In the clean-clone CI run of commit e59814c every row that was met before stayed met, ring_supply, buffer_supply, centred_offset, trim_settling and tracking_lock came to be met, lock_typical is now met by the substitute, and lock_corners is met at tt and ff but not at ss.
 
-The logic is already on the new presence and slip rules (PRESCK, SLIPA and SLIPB, described in the logic's user guide), so its ports do not yet match the top level's PRESENT_A, PRESENT_B and QUARTER. The pending list carries this as `presence_circuit`.
+The divided-clock presence circuit is not in the top level. Its latest revision (commit e22bd46) clocks both Gray bits from a matched pair of flops, so the kept slip tap flags no slip, but its presence row still reads one wrong at ss and 1.6 GHz, its divide-by-two stops at ff and 125 C, the receiver's rest offset misses its row, and it has not been run with this top level. The logic is already on the new presence and slip rules (PRESCK, SLIPA and SLIPB, described in the logic's user guide), so its ports do not yet match the top level's PRESENT_A, PRESENT_B and QUARTER. The pending list carries this as `presence_circuit`.
 
-The circuits, benches and their notes stand complete in the repository history, each at the commit named below, merged with the ours strategy so that the tree is unchanged. To take one up, check out the files from that commit (for example `git checkout f6555b2 -- circuits/ipd.spice`) and rerun its benches.
+Work that is not in the tree stands in the repository history, each at the commit named below, merged with the ours strategy so that the tree is unchanged. To take one up, check out the files from that commit (for example `git checkout e22bd46 -- circuits/tspc_chain.spice`) and rerun its benches. The phase buffer's later sizing (commit f749282, 363.4 ps at ss) is kept there too, because the model, sampler and loop benches have not been run with it.
 
 ## Injection phase detector
 
@@ -72,3 +72,5 @@ The power bench at tt on the same commit gave 9.62 mW (met, 174 s of CPU), up fr
 | CPU (s) | 173 | 130 | 208 |
 
 Two faults stood in the way and are recorded in their own notes. The detector's blend pairs follow the ring's common-mode ripple, which the latch fit's sine drives left out, and the reduced decks' dummy pairs loaded the ring less than the detector does (design note on the detector and the stages' common mode). The model bench also stopped at ss in the latch runs and the noise estimate before the hold latch and the longer kick recovery (design note on the slow corner with the hold latch).
+
+The CI run of commit e59814c on a clean clone repeated the sampler figures of commit 3991c3d exactly and gave the model rows at every corner: tracking_lock 0.68 and 0.56 us at tt, 1.10 and 0.59 at ss and 0.44 and 0.40 at ff (1.6 and 1.2 GHz), tracking_bandwidth up to 0.379, 0.220 and 1.164 MHz, random_jitter up to 4.42, 5.63 and 2.00 ps, model_agreement 10.5, 12.5 and 6.1% and lock_asymmetry 1 at every corner. A first clean-clone run of commit bd8692c stopped the model bench at ff after the bench's 15 minutes of wall time, under the load of CI and one more simulation, so the model bench now has the architecture's 30 minutes a corner.
