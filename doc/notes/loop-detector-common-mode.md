@@ -78,3 +78,7 @@ After the phase buffer's low-threshold predriver was merged (commit 09d9d34, 375
 | bench CPU (s) | 642 | 585 | 793 |
 
 lock_typical and lock_corners are met at tt and ff. At ss the settling run still reads +48.4 ps as early and never toggles.
+
+## The slow corner with a longer settling run
+
+A scratch run of the loop bench at ss with the settling run lengthened to 2.4 us (`python3 benches/loop.py loop --stop 2.4e-6` under `signoff sim` at commit f581796, schematic, not part of CI) locked. VCTRL settled after 1172 ns, 0.265% slow of the model's centre, and over the last 300 ns the detector toggled 26 times, the injection phase spread 0.15 degrees and VCTRL moved 0.11 mV peak to peak. The bench took 858 s of CPU, of which 444 s for the settling run. The detector read a blend lag of +52.8 ps over the hold window, against the fit's threshold of +43.2 ps, so in the settling run the transistor detector flips about 10 ps, or 0.26% of detune at ss, beyond the fit. The run of 1020 ns that the bench derives from the model's settling time ends before VCTRL reaches that point. Either the settling length must cover the detector's threshold error, or the cause of the 10 ps must be found and the fit corrected, before lock_corners can be met at ss.
