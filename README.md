@@ -67,7 +67,7 @@ Figures that are not met yet, and parts of the specification that are not built 
 
 ### The whole-transistor loop at every corner
 
-`make loop-corners` closes the whole-transistor loop at every corner, outside CI. At tt it was run on commit 653f527, whose circuits are those of the CI run (`ALNYX_WHOLE_LOOP=1 signoff sim signoff/alnyx.toml loop --corner tt`). From the model's calibration (band 3, trim 146, VCTRL 0.3% fast of the calibrated 0.7831 V, 60 degrees off at the start) the loop locked: over the last 300 ns of its 2.4 us run the injection phase spread 0.09 degrees and VCTRL moved 0.12 mV peak to peak, while the detector toggled. The injection phase settled within 5 ns and VCTRL within 0.25 mV of its final mean after 421 ns. The ring gain at the centre was 815 MHz/V and the power 9.63 mW. The closed-loop run took 2546 s of CPU and the whole bench 3108 s. `doc/lock_transient.png` is drawn from that run. The loop has not been closed at ss and ff with the injection phase detector, for lack of time (about an hour of CPU each).
+`make loop-corners` closes the whole-transistor loop at every corner, outside CI. At tt it was run on commit 653f527, whose circuits are those of the CI run (`ALNYX_WHOLE_LOOP=1 signoff sim signoff/alnyx.toml loop --corner tt`). From the model's calibration (band 3, trim 146, VCTRL 0.3% fast of the calibrated 0.7831 V, 60 degrees off at the start) the loop locked: over the last 300 ns of its 2.4 us run the injection phase spread 0.09 degrees and VCTRL moved 0.12 mV peak to peak, while the detector toggled. The injection phase settled within 5 ns and VCTRL within 0.25 mV of its final mean after 421 ns. The ring gain at the centre was 815 MHz/V and the power 9.63 mW. The closed-loop run took 2546 s of CPU and the whole bench 3108 s. `doc/lock_transient.png` is drawn from that run. At ss, run on commit f581796 with the same circuits, the whole-transistor loop locked too, from band 1, trim 134 and VCTRL 0.3% fast of the calibrated 0.8071 V, 56 degrees off at the start: the injection phase settled within 2 ns and VCTRL after 1101 ns, and over the last 300 ns the phase spread 0.09 degrees and VCTRL moved 0.12 mV peak to peak while the detector toggled. The power there was 7.78 mW, and the closed-loop run took 1768 s of CPU (2222 s the whole bench). So the whole loop locks at ss, where the substitute's settling run does not (`lock_corners`). The whole loop at ff was started on the same commit but had not finished when these figures were written, so it has no result here.
 
 ### CI time
 
