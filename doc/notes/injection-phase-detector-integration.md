@@ -74,3 +74,5 @@ The power bench at tt on the same commit gave 9.62 mW (met, 174 s of CPU), up fr
 Two faults stood in the way and are recorded in their own notes. The detector's blend pairs follow the ring's common-mode ripple, which the latch fit's sine drives left out, and the reduced decks' dummy pairs loaded the ring less than the detector does (design note on the detector and the stages' common mode). The model bench also stopped at ss in the latch runs and the noise estimate before the hold latch and the longer kick recovery (design note on the slow corner with the hold latch).
 
 The CI run of commit e59814c on a clean clone repeated the sampler figures of commit 3991c3d exactly and gave the model rows at every corner: tracking_lock 0.68 and 0.56 us at tt, 1.10 and 0.59 at ss and 0.44 and 0.40 at ff (1.6 and 1.2 GHz), tracking_bandwidth up to 0.379, 0.220 and 1.164 MHz, random_jitter up to 4.42, 5.63 and 2.00 ps, model_agreement 10.5, 12.5 and 6.1% and lock_asymmetry 1 at every corner. A first clean-clone run of commit bd8692c stopped the model bench at ff after the bench's 15 minutes of wall time, under the load of CI and one more simulation, so the model bench now has the architecture's 30 minutes a corner.
+
+The hold bench failed at tt before that CI run with "no .subckt ipd in the netlist", because its reduced decks now carry the detector and its sign-off entry did not list the `ipd` and `repbuf` cells. The entry now lists them, and the bench gave 4.4e-5 % at tt on the next run.
