@@ -6,7 +6,7 @@ SIM := build/signoff/alnyx.sim
 CELLS := cml_rx ring bbpd ipd charge_pump div8 clkbuf
 INCLUDES := $(CELLS) repbuf
 
-.PHONY: test unit logic signoff model lockrange loop loop-corners ring power sampler sampler-grid hold $(addprefix tb-,$(CELLS))
+.PHONY: test unit logic signoff model lockrange loop loop-corners ring power sampler sampler-grid hold startup startup-grid $(addprefix tb-,$(CELLS))
 
 # Run the unit tests, build the logic, then the whole sign-off
 test: unit logic signoff
@@ -53,6 +53,13 @@ sampler-grid:
 
 hold:
 	signoff sim $(CONFIG) hold --corner ss
+
+startup:
+	signoff sim $(CONFIG) startup --corner tt
+
+# Power up from both ramps at every corner and its other temperature extreme, outside CI
+startup-grid:
+	status=0; for corner in tt ss ff; do ALNYX_STARTUP_GRID=1 signoff sim $(CONFIG) startup --corner $$corner --out build/signoff/startup_grid_$$corner || status=1; done; exit $$status
 
 model:
 	signoff sim $(CONFIG) model --corner tt

@@ -749,6 +749,70 @@ quit
 
 
 PUMP_CF = 5.06e-12 + 200e-15 + 6e-15
+PRESET_SETTLED = 0.5e-3
+PRESET_SPAN = 50e-9
+PRESET_RUN = 1.5e-6
+
+
+def preset_run(corner, folder):
+    """VCTRL that the pump's preset holds, from a start at VDD as after power-up."""
+    ports = subckt_ports(corner.netlist, "charge_pump")
+    if "PRESET" not in ports:
+        raise BenchError("the charge pump has no PRESET input, so VCTRL has no preset level")
+    vdd = corner.vdd
+    nets = {"UP": "low", "DN": "low", "WIN": "low", "HOLD": "high", "FORCE": "low", "FDIR": "low",
+            "PRESET": "high", "ICP0": "high", "ICP1": "low", "NBIAS": "nbias", "VCTRL": "vctrl", "VDD": "vdd", "VSS": "0"}
+    deck = f"""* Alnyx model bench: pump preset at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.option method=trap
+
+* supply and the receiver's bias for NBIAS
+Vdd vdd 0 {vdd:g}
+Ibias vdd ibias 20u
+Vckp ckp 0 0.9
+Vckn ckn 0 0.9
+Xrx ckp ckn ibias rxp rxn vcm nbias vdd 0 cml_rx
+
+* register levels in reset, the pump held
+Vlow low_s 0 0
+Rlow low_s low 1k
+Vhigh high_s 0 {vdd:g}
+Rhigh high_s high 1k
+
+* pump with its filter and the ring on VCTRL, started at VDD
+{instance_line("Xcp", "charge_pump", ports, nets)}
+Cring vctrl 0 200f $ ring loads and route on VCTRL
+.ic v(vctrl)={vdd:g}
+
+.control
+save v(vctrl)
+tran 1n {PRESET_RUN:.4e} 0 1n
+wrdata preset.txt v(vctrl)
+quit
+.endc
+.end
+"""
+    cpu = run_deck(deck, folder, "preset", ["preset.txt"])
+    table = read_table(Path(folder) / "preset.txt", required=["v(vctrl)"])
+    return preset_level(table["time"], table["v(vctrl)"], vdd), cpu
+
+
+def preset_level(t, v, vdd, span=PRESET_SPAN, settled=PRESET_SETTLED):
+    """VCTRL at the end of a run held with PRESET from VDD, once it has stopped moving."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise MeasureError("the preset record is short, ragged or not finite")
+    if t[-1] - t[0] < span:
+        raise MeasureError(f"the preset record is shorter than {span * 1e9:g} ns")
+    level = float(v[-1])
+    moved = abs(level - float(np.interp(t[-1] - span, t, v)))
+    if moved > settled:
+        raise MeasureError(f"VCTRL still moves {moved * 1e3:.2f} mV in the last {span * 1e9:g} ns of the preset")
+    if not 0.0 < level < vdd:
+        raise MeasureError(f"the preset leaves VCTRL at {level:.3f} V, outside the supply")
+    return level
 
 
 # Detector latch with the receiver's clock
@@ -1048,7 +1112,7 @@ def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried):
         "hold_drift_v_per_s": f"{source}: VCTRL drift with HOLD set, ICP code 1 (deck pump)",
         "cf_f": "circuits/charge_pump.spice filter with the ring's 200 fF on VCTRL, the capacitance the pump currents are referred to",
         "rx_out_v": carried["run"]["rx_out_v"],
-        "vctrl_preset": "assumption: mid-range of the 0.6 to 1.0 V control range",
+        "vctrl_preset": f"{source}: VCTRL held by the pump with PRESET from a start at VDD, as after power-up (deck preset)",
         "absent_level": carried["run"]["absent_level"],
     }
     data = {
@@ -1076,7 +1140,7 @@ def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried):
         "pump_dn_a": pump["dn_a"],
         "cf_f": PUMP_CF,
         "hold_drift_v_per_s": pump["drift_v_per_s"][1],
-        "vctrl_preset": 0.8,
+        "vctrl_preset": pump["preset_v"],
         "vctrl_min": 0.0,
         "vctrl_max": corner.vdd,
         "presence_phase_deg": [fit["presence_phase_deg"] for fit in fits],
@@ -1084,7 +1148,7 @@ def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried):
         "sample_late": latch["sample_late"],
         "pump_sign": pump["sample_sign"][1],
         "fdir_sign": pump["fdir_sign"][1] if pump["fdir_sign"] else 1,
-        "assumed": ["rx_out_v (carried from the recorded receiver bench)", "vctrl_preset", "absent_level"]
+        "assumed": ["rx_out_v (carried from the recorded receiver bench)", "absent_level"]
         + ([] if pump["fdir_sign"] else ["fdir_sign"]),
     }
     data = {key: plain(value) for key, value in data.items()}
@@ -1315,6 +1379,9 @@ def fit_corner(corner, folder, fins=FINS):
     pump, cpu = pump_run(corner, folder, ring_hz, locks[max(fins)]["vctrl"])
     spice_cpu += cpu
     say(f"pump: {cpu:.1f} s CPU")
+    pump["preset_v"], cpu = preset_run(corner, folder)
+    spice_cpu += cpu
+    say(f"pump preset from VDD: {pump['preset_v']:.4f} V, {cpu:.1f} s CPU")
     say("pump up/down by ICP code (nA): " + ", ".join(
         f"{up * 1e9:.1f}/{down * 1e9:.1f}" for up, down in zip(pump["up_a"], pump["dn_a"]))
         + f"; Q high moves VCTRL {'up' if pump['sample_sign'][1] > 0 else 'down'}")

@@ -150,6 +150,7 @@ Rckn ckn_src ckn 50
 Vhold hold 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 0.1e-9:.4e} 0)
 Vforce force 0 0
 Vfdir fdir 0 0
+Vpreset preset 0 0
 Vicp0 icp0 0 {vdd:g}
 Vicp1 icp1 0 0
 {trims}

@@ -47,15 +47,15 @@ Rckp mid ckp 50
 Rckn mid ckn 50
 Xrx ckp ckn ibias rxp rxn vcm nbias vdd vss cml_rx
 
-* register levels: band {GAIN_BAND}, injection gated off, pump held with no window, ICP code 1
+* register levels: band {GAIN_BAND}, injection gated off, pump held with no window and its preset released, ICP code 1
 Vhigh high 0 {vdd:g}
 Rhigh high highr 1k
 Rlow low 0 1k
 Xring vcm vcm low highr highr low vctrl nbias s1p s1n s2p s2n s3p s3n s4p s4n vbn vdd vss ring
-Xcp low highr low highr low low highr low nbias vctrl vdd vss charge_pump
+Xcp low highr low highr low low low highr low nbias vctrl vdd vss charge_pump
 Cw_vctrl vctrl vss 15f $ 100 um pump to ring
 
-* Start VCTRL at the preset, released by the operating point
+* Start VCTRL at mid-range, released by the operating point
 .ic v(vctrl)={VCTRL_MID:g}
 
 .control

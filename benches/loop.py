@@ -54,6 +54,7 @@ def logic_sources(vdd, band, inj_en, hold, trim, icp=1, release=2e-9):
         "fdir": 0,
         "icp0": icp & 1,
         "icp1": icp >> 1 & 1,
+        "preset": 0,
         **{f"trim{bit}": trim >> bit & 1 for bit in range(trim_bits())},
     }
     lines = [f"V{name} {name} 0 {vdd * value:g}" for name, value in bits.items()]
@@ -100,7 +101,7 @@ Rckn ckn_src ckn 50
 * register outputs
 {logic_sources(corner.vdd, band, inj_en, hold, trim=mid_trim() if trim is None else trim, release=release)}
 
-X1 ckp ckn ibias inj_en band0 band1 band2 hold force fdir icp0 icp1
+X1 ckp ckn ibias inj_en band0 band1 band2 hold force fdir preset icp0 icp1
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sample present_a present_b quarter div vdd 0 alnyx
 

@@ -22,7 +22,12 @@ TOP = ROOT / "circuits" / "alnyx.spice"
 # The other temperature extreme of each corner, at its process and supply
 CROSSING = {"ss": -40.0, "ff": 125.0}
 
-AFTER_RAMP = 120e-9
+FAST_RAMP = 10e-9
+SLOW_RAMP = 1e-6
+
+# Give VCTRL 120 ns from VDD after a fast ramp, and the judged span 15 ns of full supply after a slow one
+FIRST_STOP = 130e-9
+AFTER_RAMP = 30e-9
 MAX_STEP = 0.5e-9
 KICK_PERIOD = 10e-9
 SAVE = ["v(x1.vctrl)", "v(x1.s1p)", "v(x1.s1n)", "v(ph0)"]
@@ -30,6 +35,10 @@ SAVE = ["v(x1.vctrl)", "v(x1.s1p)", "v(x1.s1n)", "v(ph0)"]
 
 def say(text):
     print(f"startup: {text}", flush=True)
+
+
+def stop_time(ramp):
+    return max(FIRST_STOP, ramp + AFTER_RAMP)
 
 
 def deck(corner, header, ports, ramp, temp, output):
@@ -54,7 +63,7 @@ def deck(corner, header, ports, ramp, temp, output):
             elif port not in ("CKP", "CKN", "IBIAS"):
                 loads.append(f"Cload_{name} {name} 0 5f")
     instance = "X1 " + " ".join(nets) + " alnyx"
-    stop = ramp + AFTER_RAMP
+    stop = stop_time(ramp)
     vectors = " ".join([*SAVE, THERMOMETER])
     return f"""* Alnyx power-up at {corner.name}, {temp:g} C, {ramp * 1e9:g} ns ramp
 .include {header}
@@ -108,7 +117,7 @@ def power_up(corner, ports, folder, ramp, temp):
     cpu = run_deck(deck(corner, header, ports, ramp, temp, output), folder, name, outputs=[output])
     table = read_table(folder / output, required=[*SAVE, THERMOMETER])
     t = table["time"]
-    stop = ramp + AFTER_RAMP
+    stop = stop_time(ramp)
     if t[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{name}: the run stopped at {t[-1] * 1e9:.1f} ns")
     measured = thermometer_celsius(table[THERMOMETER][-1])
@@ -121,10 +130,26 @@ def power_up(corner, ports, folder, ramp, temp):
     return start, cpu
 
 
+def conditions(corner, grid=False):
+    """Ramps and temperatures of the runs at a corner.
+
+    The fast ramp runs at the corner and at its other temperature extreme.
+    The slow ramp, whose ring runs for half a microsecond, runs at tt alone,
+    or with grid at every corner and temperature.
+    """
+    temps = [corner.temp] + ([CROSSING[corner.name]] if corner.name in CROSSING else [])
+    runs = [(FAST_RAMP, temp) for temp in temps]
+    if grid:
+        runs += [(SLOW_RAMP, temp) for temp in temps]
+    elif corner.name == "tt":
+        runs.append((SLOW_RAMP, corner.temp))
+    return runs
+
+
 def main():
     parser = argparse.ArgumentParser(description="Alnyx power-up bench")
-    parser.add_argument("--ramp", type=float, default=float(os.environ.get("SIGNOFF_RAMP", 10e-9)),
-                        help="VDD ramp from 0 V, s")
+    parser.add_argument("--grid", action="store_true", default=os.environ.get("ALNYX_STARTUP_GRID") == "1",
+                        help="both ramps at every temperature of the corner")
     parser.add_argument("--folder", default="build/startup")
     args = parser.parse_args()
     figures = {"runs": [], "vctrl_v": [], "ring_mhz": []}
@@ -135,11 +160,11 @@ def main():
         ports = subckt_ports(TOP, "alnyx")
         if "PRESET" not in ports:
             say("the top level has no PRESET port, so nothing presets VCTRL")
-        temps = [corner.temp] + ([CROSSING[corner.name]] if corner.name in CROSSING else [])
-        say(f"corner {corner.name}, {corner.vdd:g} V, {args.ramp * 1e9:g} ns ramp, "
-            f"at {', '.join(f'{temp:g}' for temp in temps)} C, reset codes {RESET_CODES}")
-        for temp in temps:
-            start, taken = power_up(corner, ports, folder, args.ramp, temp)
+        plan = conditions(corner, args.grid)
+        say(f"corner {corner.name}, {corner.vdd:g} V, reset codes {RESET_CODES}, runs "
+            + ", ".join(f"{ramp * 1e9:g} ns ramp at {temp:g} C" for ramp, temp in plan))
+        for ramp, temp in plan:
+            start, taken = power_up(corner, ports, folder, ramp, temp)
             cpu += taken
             figures["runs"].append(start.runs)
             figures["vctrl_v"].append(start.vctrl_v)

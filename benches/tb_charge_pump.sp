@@ -32,7 +32,7 @@ Rhigh high_s high 1k
 Rlow low 0 1k
 
 * floating pump at code 1, VCTRL loaded by the ring
-XF up dn win hold low low high low nbias vctrl vddf 0 charge_pump
+XF up dn win hold low low low high low nbias vctrl vddf 0 charge_pump
 Cring vctrl 0 200f
 .ic v(vctrl)=1.0
 
@@ -40,27 +40,34 @@ Cring vctrl 0 200f
 Vf0p7 f0p7 0 0.7
 Vf1p0 f1p0 0 1.0
 Vf1p3 f1p3 0 1.3
-XP0p7 up dn win hold low low high low nbias p0p7 vdd 0 charge_pump
+XP0p7 up dn win hold low low low high low nbias p0p7 vdd 0 charge_pump
 Vam0p7 p0p7 f0p7 0
-XP1p0 up dn win hold low low high low nbias p1p0 vdd 0 charge_pump
+XP1p0 up dn win hold low low low high low nbias p1p0 vdd 0 charge_pump
 Vam1p0 p1p0 f1p0 0
-XP1p3 up dn win hold low low high low nbias p1p3 vdd 0 charge_pump
+XP1p3 up dn win hold low low low high low nbias p1p3 vdd 0 charge_pump
 Vam1p3 p1p3 f1p3 0
 
 * pump at code 1 forced against the sampler, FDIR low until 260 ns and high after, VCTRL forced to 1.0 V
 Vfdir fdir_s 0 PWL(0 0 260n 0 260.05n {vdd})
 Rfdir fdir_s fdir 1k
-XPF up dn win hold high fdir high low nbias pf vdd 0 charge_pump
+XPF up dn win hold high fdir low high low nbias pf vdd 0 charge_pump
 Vamf pf f1p0 0
+
+* pump preset from VDD until 300 ns, then released with HOLD set
+Vpre pre_s 0 PWL(0 {vdd} 300n {vdd} 300.05n 0)
+Rpre pre_s pre 1k
+XPP low low low high low low pre high low nbias pp vdd 0 charge_pump
+Cpp pp 0 200f
+.ic v(pp)={vdd}
 
 * window held open at VCTRL 1.0 V while the current code steps 0, 1, 2, 3 every 450 ns
 Vc0 c0_s 0 PWL(0 0 450n 0 450.05n {vdd} 900n {vdd} 900.05n 0 1350n 0 1350.05n {vdd})
 Rc0 c0_s c0 1k
 Vc1 c1_s 0 PWL(0 0 900n 0 900.05n {vdd})
 Rc1 c1_s c1 1k
-XDU high low high low low low c0 c1 nbias du vdd 0 charge_pump
+XDU high low high low low low low c0 c1 nbias du vdd 0 charge_pump
 Vamu du f1p0 0
-XDD low high high low low low c0 c1 nbias dd vdd 0 charge_pump
+XDD low high high low low low low c0 c1 nbias dd vdd 0 charge_pump
 Vamd dd f1p0 0
 
 .tran 0.1n 1820n
@@ -163,6 +170,31 @@ if il > 1e29
 else
   let il_pa = il * 1e12
   echo "hold_leak_pa = $&il_pa"
+end
+
+* preset level, its settling from VDD and the step at release
+echo "tb_charge_pump: preset"
+let vp = 1e30
+let vr = 1e30
+let ts = 1e30
+meas tran vp find v(pp) at=295n
+meas tran vr find v(pp) at=320n
+if vp > 1e29 | vr > 1e29
+  let failures = failures + 1
+  echo "tb_charge_pump: a preset measure failed"
+else
+  let near = vp + 0.01
+  meas tran ts when v(pp)=$&near fall=1
+  if ts > 1e29
+    let failures = failures + 1
+    echo "tb_charge_pump: the preset settling measure failed"
+  else
+    let settle_ns = ts * 1e9
+    let release_mv = (vr - vp) * 1e3
+    echo "preset_v = $&vp"
+    echo "preset_settle_10mv_ns = $&settle_ns"
+    echo "preset_release_step_mv = $&release_mv"
+  end
 end
 
 * current of each code with the window open

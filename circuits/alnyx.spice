@@ -1,5 +1,5 @@
 * Alnyx clock loop
-.subckt alnyx CKP CKN IBIAS INJ_EN BAND0 BAND1 BAND2 HOLD FORCE FDIR ICP0 ICP1
+.subckt alnyx CKP CKN IBIAS INJ_EN BAND0 BAND1 BAND2 HOLD FORCE FDIR PRESET ICP0 ICP1
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7
 + PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 SAMPLE PRESENT_A PRESENT_B QUARTER DIV VDD VSS
 
@@ -74,7 +74,7 @@ Xpresq tap4 tap5 repout VSS VSS VSS VSS VSS VSS VSS VDD QUARTER presqb VDD VSS b
 
 * divider and pump
 Xdiv tap2 DIV win VDD VSS div8
-Xcp sampleb SAMPLE win HOLD FORCE FDIR ICP0 ICP1 nbias vctrl VDD VSS charge_pump
+Xcp sampleb SAMPLE win HOLD FORCE FDIR PRESET ICP0 ICP1 nbias vctrl VDD VSS charge_pump
 
 * wire loads, 0.15 fF per um of estimated route
 Cw_rxp rxp VSS 15f $ 100 um receiver to injector and replica

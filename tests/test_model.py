@@ -775,3 +775,30 @@ def test_ring_node_loads_need_the_detector(tmp_path):
     path.write_text(RING_TOP.replace("ipd\n", "other\n", 1))
     with pytest.raises(modelbench.BenchError):
         modelbench.ring_node_loads(path)
+
+
+def test_preset_level_once_settled():
+    print("a preset that settles from VDD with a 37 ns constant reads its final level; one still moving fails")
+    t = np.linspace(0.0, 400e-9, 4001)
+    v = 0.778 + (1.8 - 0.778) * np.exp(-t / 37e-9)
+    assert modelbench.preset_level(t, v, 1.8) == pytest.approx(0.778, abs=1e-4)
+    assert modelbench.preset_level(t, 1.8 - v, 1.8) == pytest.approx(1.8 - 0.778, abs=1e-4)
+    slow = 0.778 + (1.8 - 0.778) * np.exp(-t / 150e-9)
+    with pytest.raises(MeasureError):
+        modelbench.preset_level(t, slow, 1.8)
+
+
+def test_preset_level_rejects_broken_records():
+    print("a short, ragged or NaN preset record, or one left at a rail, fails")
+    t = np.linspace(0.0, 400e-9, 4001)
+    v = np.full_like(t, 0.78)
+    with pytest.raises(MeasureError):
+        modelbench.preset_level(t[:10], v[:10], 1.8)
+    with pytest.raises(MeasureError):
+        modelbench.preset_level(t, v[:-1], 1.8)
+    broken = v.copy()
+    broken[7] = np.nan
+    with pytest.raises(MeasureError):
+        modelbench.preset_level(t, broken, 1.8)
+    with pytest.raises(MeasureError):
+        modelbench.preset_level(t, np.full_like(t, 1.8), 1.8)

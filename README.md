@@ -17,11 +17,12 @@ Alnyx is a receive-side clock IP for a die-to-die link on SKY130. It takes the f
                     |   nbias       +--------------+ hold on S2, S3  |               |
                     +-------------->| charge_pump  |<-----------------+ SAMPLE       |
                                     | FORCE, FDIR  |<--------------------------------+
+                                    | PRESET       |
                                     | 5 pF to VDD  |
                                     +--------------+
 ```
 
-The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`) drives BAND, INJ_EN, HOLD, FORCE, FDIR, ICP and TRIM from the 100 MHz REFCLK and the divided ring, and reads SAMPLE, the presence clock PRESCK (the receiver's clock divided by 64) and the slip samples SLIPA and SLIPB (a Gray count of the input divided by four, sampled on two phase taps). The tracking detector is the injection phase detector (`circuits/ipd.spice`): a CML latch whose data is an equal blend of stage 1's and stage 2's outputs, clocked from the receiver's output, with a hold latch clocked by the blend of stages 2 and 3 and an enable from TAP2, so its decision is the injection phase itself. Its 8-bit trim steers the blend's current between the two stages. The top level does not yet give the logic's presence inputs: it still carries the three presence flops (PRESENT_A, PRESENT_B and QUARTER), because the divided-clock presence circuit has not yet been run with this top level (`signoff/pending`, and the design note on the injection phase detector's integration). The logic is described in `doc/logic.md`, the loop model in `doc/model.md`, and the product in `doc/datasheet.md`.
+The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`) drives BAND, INJ_EN, HOLD, FORCE, FDIR, PRESET, ICP and TRIM from the 100 MHz REFCLK and the divided ring, and reads SAMPLE, the presence clock PRESCK (the receiver's clock divided by 64) and the slip samples SLIPA and SLIPB (a Gray count of the input divided by four, sampled on two phase taps). The tracking detector is the injection phase detector (`circuits/ipd.spice`): a CML latch whose data is an equal blend of stage 1's and stage 2's outputs, clocked from the receiver's output, with a hold latch clocked by the blend of stages 2 and 3 and an enable from TAP2, so its decision is the injection phase itself. Its 8-bit trim steers the blend's current between the two stages. The top level does not yet give the logic's presence inputs: it still carries the three presence flops (PRESENT_A, PRESENT_B and QUARTER), because the divided-clock presence circuit has not yet been run with this top level (`signoff/pending`, and the design note on the injection phase detector's integration). The logic is described in `doc/logic.md`, the loop model in `doc/model.md`, and the product in `doc/datasheet.md`.
 
 ## Results
 
@@ -140,6 +141,8 @@ bash .ci/run
 | `make sampler` | the sampler bench at tt |
 | `make sampler-grid` | the sampler bench at every corner and at -40, 27 and 125 C, outside CI |
 | `make hold` | the pump hold bench at ss |
+| `make startup` | the power-up bench at tt, both ramps |
+| `make startup-grid` | the power-up bench at every corner with both ramps at the corner's temperature and at its other extreme, outside CI, each in `build/signoff/startup_grid_CORNER` |
 | `make tb-BLOCK` | one block's testbench in plain ngspice with the kit's tt models, outside sign-off (BLOCK is cml_rx, ring, bbpd, ipd, charge_pump, div8 or clkbuf) |
 | `make logic` | Verilator lint and Yosys synthesis of the logic (`make -C logic area` gives its mapped area) |
 | `make unit` | the pytest suite |
@@ -168,6 +171,8 @@ The lock-range bench (`benches/lockrange.py`) finds both lock edges at 200 mVpp 
 The sampler bench (`benches/sampler.py`) measures the injection phase detector on the reduced deck, one input end a run. A band search and a free-running staircase give the VCTRL at which the ring runs at a quarter of the input. Surveys of held plateaus walk out from there at mid code until a plateau slips, and Adler's curve fitted to the injection phase of the plateaus that hold gives the lock centre and half width. A plateau holds when it does not slip and its injection phase moves 8 input degrees or less over its hold, and every plateau beyond one that slipped on the same side is left out. At the centre the bench holds codes 0, 64, 127, 128, 191, 192 and 255, ramps the trim one code a ring cycle across the flip, and holds five codes two apart around the ramp's change. The detector's aperture is the blend timing where the held codes' SAMPLE changes, and the nearer code is the centring code. The untrimmed offset is the flip at mid code from the survey's blend timing, read on the Adler curve, and the centred offset is the centring code's residual over the gain. The trim step is the largest step of the stage-1-to-blend time over the held codes, adjacent or two apart, and the settling time comes from the detector alone on sine drives stepping its code 127 to 128, 128 to 0 and 0 to 255. At the corner's other temperature extreme (-40 C at ss, 125 C at ff, both at tt) the bench finds the free-running VCTRL again, holds plateaus with the centring code, and reads the aperture there from held codes, which gives the drift. `make sampler-grid` runs every corner at -40, 27 and 125 C. The design note on the sampler bench gives the method in full.
 
 The ring bench (`benches/ring.py`) runs the ring with its receiver, bias and eight loaded phase buffers, with VCTRL from the bench at 0.60, 0.85 and 1.10 V for every band, and takes the frequency at stage 1's differential crossings once it has settled. The ring depends on VDD minus VCTRL, so holding a band from 1.71 to 1.89 V needs the wide range. It reports the input range that the bands cover, the smallest overlap of adjacent bands between 300 and 400 MHz, the gain at each band's mid-range, and the frequency deviation under 20 mV of 10 MHz supply ripple with VCTRL on a 5 pF capacitor to VDD and the set band bits driven from the rippling supply, as the logic's outputs are. That deviation is taken at stage 1's crossings, and the figure at PH0 is printed beside it. The same ripple run gives the phase buffer's delay from stage 1 to PH0 and its slope with the supply, which the rows buffer_delay and buffer_supply hold. The bench also checks that the band chosen for 300 or 400 MHz still reaches it at -40 and 125 C and at 1.71 and 1.89 V. A point slower than 286 MHz is kept as an upper bound, so the lowest input and the overlap are bounds on the safe side.
+
+The power-up bench (`benches/startup.py`) ramps VDD from 0 V with no initial condition and powers up the whole top level. The register inputs sit at the logic's reset codes (HOLD 1, INJ_EN 0, BAND 0, TRIM 128, ICP 1 and PRESET 1) and rise with the supply, as does the 20 uA into IBIAS. The pads are held at 0.9 V through 50 ohm a leg, and the outputs carry their loads. A charge of 0.04 fC into stage 1 every 10 ns stands for the device noise that starts a ring in silicon. Over the last 15 ns of each run (120 ns after a 10 ns ramp, 30 ns after a 1 us ramp) VCTRL must stay within 0.6 to 1.1 V, PH0 must swing from rail to rail with at least four even periods and stage 1 must swing by 200 mV or more. CI runs the 10 ns ramp at every corner and at its other temperature extreme (-40 C at ss, 125 C at ff), and the 1 us ramp at tt. `make startup-grid` adds the 1 us ramp at the other four points. The run takes a relative tolerance of 5e-3 and the default charge tolerance, which left VCTRL within 1 mV of a run at the project's tolerances (design note on power-up).
 
 The hold bench (`benches/hold.py`) holds the charge pump closed for 25 us with its filter and the whole ring on VCTRL, takes the largest drift of VCTRL over any 10 us after the first 2 us, and converts it to a share of the ring frequency with the ring gain that it measures first from a free-running staircase of the reduced deck. The pump_hold row holds it to the architecture's 0.1%. The kit's MOSFET models carry no gate leakage, so the drift comes from the pump's junctions and switches alone.
 

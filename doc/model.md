@@ -70,7 +70,8 @@ The parameters of a corner are kept in JSON (`tests/cases/model_<corner>.json`).
 | `cf_f` | F | filter and ring load on VCTRL | netlist values |
 | `presence_phase_deg` | deg | input phase of the PH4 sample at psi = 0 | PH4 tap edge against the replica buffer (`lock_*`) |
 | `rx_vin_pp`, `rx_out_v` | V | receiver output against input amplitude | carried from the receiver bench |
-| `vctrl_preset`, `vctrl_min`, `vctrl_max` | V | preset level and pump range | assumed |
+| `vctrl_preset` | V | VCTRL held by the pump's preset divider | the pump with its filter held with PRESET for 1.5 us from a start at VDD, where VCTRL must move under 0.5 mV in the last 50 ns (`preset`) |
+| `vctrl_min`, `vctrl_max` | V | pump range | assumed |
 | `absent_level` | | presence samples with no clock | assumed |
 
 The latch runs drive the ipd cell alone at the higher input frequency. Each copy has its own receiver on the forwarded-clock sine, loaded with a copy of the ring's injector and the top level's other blocks on the receiver output, stage 1 and stage 2 inputs as sines through 1 kohm at the common level and amplitude of stage 1 in the lock run, its enable from a phase buffer on the stage 2 input with the tap load, and VBN at the level that the ring's replica bias held in the lock run. The stage inputs run slightly faster than the ring rate, so the blend slides across the receiver's crossing by a fixed step a cycle, and each decision is paired with the lag measured on the waveforms. The coarse ramps span 120 ps either side at 6 ps a cycle, which keeps them inside the one zero that the detector has within a third of an input period. The fine ramps span one coarse step either side of the middle code's flip at 0.5 ps a cycle. The first two decisions of a ramp are discarded, because the receiver and the enable buffer are still starting.
