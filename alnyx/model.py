@@ -243,6 +243,21 @@ class BandCurve:
                 return self.v[index] + (hz - low) / (high - low) * (self.v[index + 1] - self.v[index])
         return None
 
+    def solve_extended(self, hz):
+        """VCTRL at which the curve as called, extended along its end segments, runs at hz, or None."""
+        inside = self.solve(hz)
+        if inside is not None:
+            return inside
+        ends = [(self.v[0], self.v[1], self.f[0], self.f[1]), (self.v[-2], self.v[-1], self.f[-2], self.f[-1])]
+        for v_a, v_b, f_a, f_b in ends:
+            if f_a == f_b:
+                continue
+            vctrl = v_a + (hz - f_a) / (f_b - f_a) * (v_b - v_a)
+            outside = vctrl < self.v[0] if v_a == self.v[0] else vctrl > self.v[-1]
+            if outside and vctrl <= self.stop_v and self(vctrl) > 0:
+                return vctrl
+        return None
+
 
 # Plant
 
@@ -738,7 +753,7 @@ def hand_over(calibration, detune=0.0, phase_deg=0.0, seed=None):
         plant._random = np.random.default_rng(seed)
         plant._normals = []
     curve = plant.curves[calibration.band]
-    vctrl = curve.solve(plant.off_hz(calibration.band, calibration.vctrl_centre) * (1.0 + detune))
+    vctrl = curve.solve_extended(plant.off_hz(calibration.band, calibration.vctrl_centre) * (1.0 + detune))
     if vctrl is None:
         raise ModelError(f"band {calibration.band} cannot reach {detune:+.2%} of the centre")
     plant.vctrl = vctrl

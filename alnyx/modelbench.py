@@ -1056,18 +1056,21 @@ def latch_runs(corner, folder, ring_hz, levels, spread=32, span=190.0, coarse=6.
 
 # Parameter fit
 
-def band_table(survey, detail):
-    """Eight band curves on the detail points: measured bands as run, the others scaled from the nearest."""
-    points = sorted({SURVEY_VCTRL, *DETAIL_VCTRL})
+def band_table(survey, detail, survey_v=SURVEY_VCTRL):
+    """Eight band curves on the detail points: measured bands as run, the others scaled from the nearest.
+
+    survey holds every band's frequency at survey_v, and detail each measured band's at its own VCTRL points.
+    """
+    points = sorted({survey_v, *(v for values in detail.values() for v in values)})
     measured = {}
     for band, values in detail.items():
         values = dict(values)
-        values[SURVEY_VCTRL] = survey[band]
+        values[survey_v] = survey[band]
         measured[band] = [values.get(v) for v in points]
     curves = []
     for band in range(8):
         if survey[band] is None:
-            raise MeasureError(f"band {band} does not oscillate at VCTRL {SURVEY_VCTRL} V")
+            raise MeasureError(f"band {band} does not oscillate at VCTRL {survey_v:g} V")
         if band in measured:
             curves.append(measured[band])
             continue
@@ -1083,9 +1086,9 @@ def band_table(survey, detail):
     return points, curves
 
 
-def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried):
-    """Model parameters from the block runs at this corner."""
-    points, curves = band_table(survey, detail)
+def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried, survey_v=SURVEY_VCTRL):
+    """Model parameters from the block runs at this corner, with every band surveyed at survey_v."""
+    points, curves = band_table(survey, detail, survey_v)
     hot_band, hot_temp, hot_hz = hot
     slope = 100.0 * (hot_hz / survey[hot_band] - 1.0) / (hot_temp - corner.temp)
     fins = sorted(locks)
@@ -1094,7 +1097,7 @@ def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried):
     run = {
         "summary": f"fitted by the model bench (alnyx/modelbench.py) from its block runs at {corner.name}, schematic",
         "band_hz": f"{source}: ring, receiver and eight loaded phase buffers with injection off (decks survey, detail)",
-        "temp_slope_pct_per_k": f"{source}: band {hot_band} at {SURVEY_VCTRL} V and {hot_temp:g} C (deck detail)",
+        "temp_slope_pct_per_k": f"{source}: band {hot_band} at {survey_v:.4f} V and {hot_temp:g} C (deck detail)",
         "eta": f"{source}: Adler fit of the injection phase at two held detunes (decks lock_*)",
         "inj_shift_pct": f"{source}: mean ring frequency pulled {100 * FAR_DETUNE:g}% either side, against injection off (decks lock_*)",
         "ring_offset_ps": f"{source}: lag of the stage 1 and 2 blend on the receiver's falling crossing, at the lock centre (decks lock_*)",
@@ -1330,13 +1333,17 @@ def fit_corner(corner, folder, fins=FINS):
     if carried is None:
         raise BenchError(f"no recorded receiver table for corner {corner.name}")
 
-    # Survey the bands at mid VCTRL
-    (survey,), cpu = free_runs(corner, folder, "survey", [(None, [(band, SURVEY_VCTRL) for band in range(8)])])
+    # Survey the bands at the pump's preset, where the logic's band search counts them
+    preset_v, cpu = preset_run(corner, folder)
+    spice_cpu += cpu
+    say(f"pump preset from VDD: {preset_v:.4f} V, {cpu:.1f} s CPU")
+    survey_v = round(preset_v, 4)
+    (survey,), cpu = free_runs(corner, folder, "survey", [(None, [(band, survey_v) for band in range(8)])])
     spice_cpu += cpu
     say(f"survey: {cpu:.1f} s CPU")
-    say("bands at %.1f V (MHz): %s" % (SURVEY_VCTRL, ", ".join("-" if f is None else f"{f / 1e6:.1f}" for f in survey)))
+    say("bands at %.4f V (MHz): %s" % (survey_v, ", ".join("-" if f is None else f"{f / 1e6:.1f}" for f in survey)))
     if any(f is None for f in survey):
-        raise MeasureError("a band does not oscillate at mid VCTRL")
+        raise MeasureError("a band does not oscillate at the preset")
     chosen = {}
     for fin in fins:
         chosen[fin] = min(range(8), key=lambda band: abs(survey[band] - fin / 4))
@@ -1346,7 +1353,7 @@ def fit_corner(corner, folder, fins=FINS):
     hot_band = chosen[max(fins)]
     shift = TEMP_STEP if corner.temp < 100 else -TEMP_STEP
     groups = [(None, [(band, vctrl) for vctrl in DETAIL_VCTRL]) for band in bands]
-    groups.append((corner.temp + shift, [(hot_band, SURVEY_VCTRL)]))
+    groups.append((corner.temp + shift, [(hot_band, survey_v)]))
     values, cpu = free_runs(corner, folder, "detail", groups)
     spice_cpu += cpu
     say(f"detail: {cpu:.1f} s CPU")
@@ -1358,7 +1365,7 @@ def fit_corner(corner, folder, fins=FINS):
         say(f"band {band} over VCTRL {DETAIL_VCTRL} V (MHz): "
             + ", ".join("stopped" if detail[band][v] is None else f"{detail[band][v] / 1e6:.1f}" for v in DETAIL_VCTRL))
     say(f"band {hot_band} at {hot[1]:g} C: {hot[2] / 1e6:.2f} MHz")
-    points_v, curves = band_table(survey, detail)
+    points_v, curves = band_table(survey, detail, survey_v)
 
     # Lock runs at a held VCTRL for each input frequency
     locks = {}
@@ -1379,9 +1386,7 @@ def fit_corner(corner, folder, fins=FINS):
     pump, cpu = pump_run(corner, folder, ring_hz, locks[max(fins)]["vctrl"])
     spice_cpu += cpu
     say(f"pump: {cpu:.1f} s CPU")
-    pump["preset_v"], cpu = preset_run(corner, folder)
-    spice_cpu += cpu
-    say(f"pump preset from VDD: {pump['preset_v']:.4f} V, {cpu:.1f} s CPU")
+    pump["preset_v"] = preset_v
     say("pump up/down by ICP code (nA): " + ", ".join(
         f"{up * 1e9:.1f}/{down * 1e9:.1f}" for up, down in zip(pump["up_a"], pump["dn_a"]))
         + f"; Q high moves VCTRL {'up' if pump['sample_sign'][1] > 0 else 'down'}")
@@ -1395,7 +1400,7 @@ def fit_corner(corner, folder, fins=FINS):
         f"VBN {levels['vbn_v']:.3f} V, receiver delay {levels['receiver_delay_s'] * 1e12:.1f} ps)")
 
     # Fit the model and keep its parameters
-    params = fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried)
+    params = fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried, survey_v)
     params.save(folder / f"model_{corner.name}.json")
     say(f"parameters written to {folder / f'model_{corner.name}.json'}")
     return params, locks, spice_cpu

@@ -14,10 +14,10 @@ RESET_CODES = {"INJ_EN": 0, "BAND": 0, "HOLD": 1, "FORCE": 0, "FDIR": 0, "PRESET
 VCTRL_RANGE = (0.60, 1.10)
 
 # Judge the last stretch of the run
-JUDGED_SPAN = 15e-9
+JUDGED_SPAN = 25e-9
 MIN_CYCLES = 4
 STAGE_SWING = 0.2
-PERIOD_SPREAD = 0.05
+PERIOD_STEP = 0.1
 
 
 def register_bits(ports, codes=RESET_CODES):
@@ -63,8 +63,10 @@ def judge(t, vctrl, stage, ph0, vdd, span=JUDGED_SPAN, vctrl_range=VCTRL_RANGE):
 
     stage is stage 1's differential voltage. The ring runs when PH0 swings
     between 10 and 90% of VDD with at least MIN_CYCLES rising edges in the
-    span, their periods agree within PERIOD_SPREAD, and stage 1 swings by
-    STAGE_SWING or more. VCTRL must stay inside vctrl_range over the span.
+    span, no period differs from the one before by PERIOD_STEP or more, and
+    stage 1 swings by STAGE_SWING or more. VCTRL must stay inside
+    vctrl_range over the span. The periods may drift while VCTRL settles,
+    but a missed or extra edge changes one period by far more.
     """
     arrays = [np.asarray(x, dtype=float) for x in (t, vctrl, stage, ph0)]
     t, vctrl, stage, ph0 = arrays
@@ -91,8 +93,9 @@ def judge(t, vctrl, stage, ph0, vdd, span=JUDGED_SPAN, vctrl_range=VCTRL_RANGE):
     if edges.size >= 2:
         periods = np.diff(edges)
         ring_hz = float(1.0 / periods.mean())
-        if np.ptp(periods) > PERIOD_SPREAD * periods.mean():
-            reasons.append(f"PH0 periods spread {np.ptp(periods) / periods.mean() * 100:.1f}%")
+        steps = np.abs(np.diff(periods)) / periods[:-1]
+        if steps.size and steps.max() >= PERIOD_STEP:
+            reasons.append(f"adjacent PH0 periods differ by {steps.max() * 100:.1f}%")
     if edges.size < MIN_CYCLES:
         reasons.append(f"{edges.size} full PH0 rising edges in the last {span * 1e9:g} ns")
     if low > 0.1 * vdd or high < 0.9 * vdd:

@@ -20,19 +20,36 @@ KEPT_NETS = ("rxp", "rxn", "vcm", "nbias", "vctrl", "sample", "sampleb", "win", 
 
 # Behavioural ring fitted at the corner
 
-def ring_settings(params, band, fin, levels, vin_pp=0.2):
-    """Instance parameters of ring_fitted from the model's fit and the lock run's levels at this corner."""
-    if len(params.band_vctrl) != CURVE_POINTS:
-        raise MeasureError(f"the band curve has {len(params.band_vctrl)} points, ring_fitted takes {CURVE_POINTS}")
-    curve = params.band_hz[band]
-    known = [(v, f) for v, f in zip(params.band_vctrl, curve) if f is not None]
+def curve_window(vctrl, centre, points=CURVE_POINTS):
+    """First index of the points consecutive VCTRL points that hold centre furthest from both ends."""
+    if len(vctrl) < points:
+        raise MeasureError(f"the band curve has {len(vctrl)} points, ring_fitted takes {points}")
+    starts = range(len(vctrl) - points + 1)
+    if centre is None:
+        return 0
+    inside = [start for start in starts if vctrl[start] <= centre <= vctrl[start + points - 1]]
+    if not inside:
+        raise MeasureError(f"VCTRL {centre:.4f} V lies outside the band curve, {vctrl[0]:g} to {vctrl[-1]:g} V")
+    return max(inside, key=lambda start: (min(centre - vctrl[start], vctrl[start + points - 1] - centre), -start))
+
+
+def ring_settings(params, band, fin, levels, vin_pp=0.2, centre=None):
+    """Instance parameters of ring_fitted from the model's fit and the lock run's levels at this corner.
+
+    ring_fitted takes six points of the band curve, so a longer curve gives
+    the six consecutive points around centre, the calibrated VCTRL.
+    """
+    first = curve_window(params.band_vctrl, centre)
+    vctrl = params.band_vctrl[first:first + CURVE_POINTS]
+    curve = params.band_hz[band][first:first + CURVE_POINTS]
+    known = [(v, f) for v, f in zip(vctrl, curve) if f is not None]
     if len(known) < 2:
         raise MeasureError(f"band {band} runs at fewer than two VCTRL points")
 
     # Extend a curve whose ring stops at high VCTRL along its last slope, so pwl gets every point
     (v_a, f_a), (v_b, f_b) = known[-2], known[-1]
     slope = (f_b - f_a) / (v_b - v_a)
-    points = [(v, f if f is not None else f_b + slope * (v - v_b)) for v, f in zip(params.band_vctrl, curve)]
+    points = [(v, f if f is not None else f_b + slope * (v - v_b)) for v, f in zip(vctrl, curve)]
     if any(f <= 0 for _, f in points):
         raise MeasureError(f"band {band} cannot be extended past {v_b} V")
 

@@ -257,7 +257,8 @@ class Settling:
         self.trim = calibration.trim
         self.trim_bits = params.trim_bits
         self.params = params
-        self.settings, self.curve_end = substitute.ring_settings(params, calibration.band, fin, levels, vin_pp)
+        self.settings, self.curve_end = substitute.ring_settings(params, calibration.band, fin, levels, vin_pp,
+                                                                 centre=calibration.vctrl_centre)
 
     def simulate(self, name, save, vctrl, stop, delay, release=2e-9):
         output = f"{name}.txt"

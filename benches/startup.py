@@ -25,7 +25,7 @@ CROSSING = {"ss": -40.0, "ff": 125.0}
 FAST_RAMP = 10e-9
 SLOW_RAMP = 1e-6
 
-# Give VCTRL 120 ns from VDD after a fast ramp, and the judged span 15 ns of full supply after a slow one
+# Give VCTRL 120 ns from VDD after a fast ramp, and the judged 25 ns full supply after a slow one
 FIRST_STOP = 130e-9
 AFTER_RAMP = 30e-9
 MAX_STEP = 0.5e-9

@@ -87,22 +87,27 @@ XCC O DUM sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF, Miller compensation for 10
 XCD DUM VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 102 fF, holds DUM through a window
 
 * preset divider
-* PRESET connects four equal poly units above VCTRL and four below across the supply, so VCTRL is driven to
-* about 0.48 VDD, the middle of its range, through about 6 kohm. With PRESET low both ends float and only the
-* switches' leakage reaches VCTRL. Power-up needs this path, because the filter returns to VDD and the pump
-* cannot pull VCTRL down while the ring is stopped.
+* PRESET connects seven equal poly units above VCTRL and six below across the supply, so VCTRL is driven to
+* about 0.45 VDD through about 8 kohm. With PRESET low both ends float and only the switches' leakage reaches
+* VCTRL. Power-up needs this path, because the filter returns to VDD and the pump cannot pull VCTRL down while
+* the ring is stopped.
 XPI1 PRESETB PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XPI2 PRESETB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XPST PT PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.6 kohm on beside the 11 kohm half, 11 pA off at ss and 125 C
+XPST PT PRESETB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.6 kohm on beside the 17 kohm above, 11 pA off at ss and 125 C
 XPSB PB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.7 kohm on, half the gate charge of XPST at release
-XPR1 PT PR1 VSS sky130_fd_pr__res_high_po_0p35 l=2.5 $ 2.7 kohm unit, 60 uA through eight at tt
-XPR2 PR1 PR2 VSS sky130_fd_pr__res_high_po_0p35 l=2.5 $ unit
-XPR3 PR2 PR3 VSS sky130_fd_pr__res_high_po_0p35 l=2.5 $ unit
-XPR4 PR3 VCTRL VSS sky130_fd_pr__res_high_po_0p35 l=2.5 $ unit, fourth above VCTRL
-XPR5 VCTRL PR5 VSS sky130_fd_pr__res_high_po_0p35 l=2.5 $ unit
-XPR6 PR5 PR6 VSS sky130_fd_pr__res_high_po_0p35 l=2.5 $ unit
-XPR7 PR6 PR7 VSS sky130_fd_pr__res_high_po_0p35 l=2.5 $ unit
-XPR8 PR7 PB VSS sky130_fd_pr__res_high_po_0p35 l=2.5 $ unit, fourth below VCTRL
+XPR1 PT PR1 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ 2.5 kohm unit, 52 uA through thirteen at tt
+XPR2 PR1 PR2 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit
+XPR3 PR2 PR3 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit
+XPR4 PR3 PR4 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit
+XPR5 PR4 PR5 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit
+XPR6 PR5 PR6 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit
+XPR7 PR6 VCTRL VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit, seventh above VCTRL
+XPR8 VCTRL PR8 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit
+XPR9 PR8 PR9 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit
+XPR10 PR9 PR10 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit
+XPR11 PR10 PR11 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit
+XPR12 PR11 PR12 VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit
+XPR13 PR12 PB VSS sky130_fd_pr__res_high_po_0p35 l=1.5 $ unit, sixth below VCTRL
 
 * loop filter
 * The bottom plates go to VDD so that their substrate capacitance does not load VCTRL.

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from alnyx.model import (
+    BandCurve,
     GrayCount,
     ModelError,
     Parameters,
@@ -677,6 +678,9 @@ def test_band_table_scales_unmeasured_bands():
     assert curves[2][0] == pytest.approx(460e6 * 550 / 400)
     assert curves[2][-1] is None
     assert curves[6][-1] == pytest.approx(150e6 * 310 / 280)
+    points, curves = modelbench.band_table(survey, detail, survey_v=0.87)
+    assert points == [0.75, 0.85, 0.87, 0.9, 0.95, 1.0]
+    assert curves[4] == [460e6, 340e6, 400e6, 300e6, None, None]
     survey[3] = None
     with pytest.raises(MeasureError):
         modelbench.band_table(survey, detail)
@@ -802,3 +806,18 @@ def test_preset_level_rejects_broken_records():
         modelbench.preset_level(t, broken, 1.8)
     with pytest.raises(MeasureError):
         modelbench.preset_level(t, np.full_like(t, 1.8), 1.8)
+
+
+def test_extended_solve_inverts_the_curve_beyond_its_ends():
+    print("below the first point and above the last the curve's own extension is inverted, never past a stop")
+    curve = BandCurve([0.75, 0.85, 0.95], [450e6, 350e6, 250e6])
+    assert curve.solve_extended(400e6) == pytest.approx(curve.solve(400e6))
+    below = curve.solve_extended(460e6)
+    assert below == pytest.approx(0.74)
+    assert curve(below) == pytest.approx(460e6)
+    above = curve.solve_extended(240e6)
+    assert above == pytest.approx(0.96)
+    assert curve(above) == pytest.approx(240e6)
+    stopped = BandCurve([0.75, 0.85, 0.95], [450e6, 350e6, None])
+    assert stopped.solve_extended(340e6) is None
+    assert stopped.solve_extended(470e6) == pytest.approx(0.73)

@@ -65,14 +65,28 @@ def test_partial_swing_and_small_stage_fail():
 
 
 def test_too_few_cycles_or_uneven_periods_fail():
-    print("a ring under 4 cycles in 15 ns, or with periods 20% apart, is not running")
+    print("a ring under 4 cycles in 25 ns, or with one period 20% longer than the last, is not running")
     assert judge(*record(ring_hz=150e6), VDD).runs == 0
     t, vctrl, stage, _ = record()
     phase = 2 * np.pi * 400e6 * t * (1 + 0.2 * (t > 50e-9))
     ph0 = VDD * np.clip(0.5 + 2.0 * np.sin(phase), 0.0, 1.0)
     start = judge(t, vctrl, stage, ph0, VDD)
     assert start.runs == 0
-    assert "spread" in start.reason
+    assert "periods differ" in start.reason
+
+
+def test_settling_ring_runs_and_a_missed_edge_fails():
+    print("a ring speeding up by 12% over the span runs, one that skips a pulse does not")
+    t, vctrl, stage, _ = record()
+    rate = 200e6 * (1 + 0.12 * t / t[-1])
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(t))])
+    ph0 = VDD * np.clip(0.5 + 2.0 * np.sin(phase), 0.0, 1.0)
+    assert judge(t, vctrl, stage, ph0, VDD).runs == 1
+    t, vctrl, stage, ph0 = record()
+    ph0 = np.where((t > 45e-9) & (t < 47.5e-9), 0.0, ph0)
+    start = judge(t, vctrl, stage, ph0, VDD)
+    assert start.runs == 0
+    assert "periods differ" in start.reason
 
 
 def test_broken_records_fail():

@@ -77,6 +77,25 @@ def test_curve_of_wrong_length_fails(params):
         substitute.ring_settings(Parameters.from_dict(data), 2, FIN, LEVELS)
 
 
+def test_longer_curve_gives_the_six_points_around_the_centre(params):
+    print("a curve of eight points gives the six that hold the centre furthest inside, from either end")
+    data = params.to_dict()
+    step = 0.05
+    data["band_vctrl"] = [0.65 + step * index for index in range(8)]
+    data["band_hz"] = [[6e8 - 2e8 * (v - 0.65) - 1e7 * band for v in data["band_vctrl"]] for band in range(8)]
+    longer = Parameters.from_dict(data)
+    settings, end = substitute.ring_settings(longer, 2, FIN, LEVELS, centre=0.72)
+    assert [settings[f"v{index}"] for index in range(6)] == pytest.approx(data["band_vctrl"][:6])
+    assert end == pytest.approx(data["band_vctrl"][5])
+    settings, end = substitute.ring_settings(longer, 2, FIN, LEVELS, centre=0.93)
+    assert [settings[f"v{index}"] for index in range(6)] == pytest.approx(data["band_vctrl"][2:])
+    assert settings["f0"] == pytest.approx(data["band_hz"][2][2])
+    settings, _ = substitute.ring_settings(longer, 2, FIN, LEVELS, centre=0.83)
+    assert settings["v0"] == pytest.approx(0.70)
+    with pytest.raises(MeasureError):
+        substitute.ring_settings(longer, 2, FIN, LEVELS, centre=1.2)
+
+
 # Instances kept from the top level
 
 def test_detector_is_the_one_on_the_pump():

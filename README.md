@@ -158,7 +158,7 @@ Every ring node and inter-block net carries an explicit capacitor for its estima
 
 The loop bench (`benches/loop.py loop`) first fits the loop model at its corner from block runs on reduced decks (`alnyx/modelbench.py`) and runs the model's calibration at 1.6 GHz: band search, fine step, centring with the trim search, and the closing count. It then compares model and transistors on a 45 degree step of the input phase. The transistor run holds the ring, its receiver and its eight loaded buffers at the calibrated band and VCTRL, and reads the injection phase at both crossings of all four stages, eight times a ring cycle, skipping the two input periods that the step shortens. The model takes the same step from the same centre with the pump held, as does the transistor run. `agreement_pct` is the rms difference of the two responses, each scaled to its settled step, over two time constants of the transistor response.
 
-At every corner the bench then runs the substitute of the specification (`alnyx/substitute.py`). The settling run keeps the receiver, the injection phase detector, the divider and the pump as transistors and replaces the ring and its buffers with `circuits/behavioural/ring_fitted.spice`. That ring follows Adler's equation with the corner's band curve, injection shift and half lock range from the model fit. Its stages are driven through 100 ohm with each stage's difference and common-mode ripple as the lock run shaped them, because the detector's blend pairs follow the ring's common-mode ripple (design note on the detector and the stages' common mode). The run starts from the model's calibration (its band and trim code, and VCTRL 0.3% fast of its centre, 45 input degrees off) and is judged by the lock and settling criteria of the whole loop: over its last 300 ns every PH output has one rising edge per four input cycles, the injection phase stays within 10 degrees of its mean, VCTRL moves less than 2 mV peak to peak and the detector toggles. Two ten-cycle runs then start the whole deck in lock 0.3% slow and 0.3% fast of the calibrated centre and hold the pump for three injection time constants (at least 30 ns), then run ten input cycles around the first pump window. Each must show one PH edge per four input cycles and one packet that moves VCTRL the correcting way, by at least half the model's packet. `loop.locked` is 1 only where the settling run locks and both ten-cycle runs pass.
+At every corner the bench then runs the substitute of the specification (`alnyx/substitute.py`). The settling run keeps the receiver, the injection phase detector, the divider and the pump as transistors and replaces the ring and its buffers with `circuits/behavioural/ring_fitted.spice`. That ring follows Adler's equation with the six points of the corner's band curve around the calibrated VCTRL, the injection shift and half lock range from the model fit. Its stages are driven through 100 ohm with each stage's difference and common-mode ripple as the lock run shaped them, because the detector's blend pairs follow the ring's common-mode ripple (design note on the detector and the stages' common mode). The run starts from the model's calibration (its band and trim code, and VCTRL 0.3% fast of its centre, 45 input degrees off) and is judged by the lock and settling criteria of the whole loop: over its last 300 ns every PH output has one rising edge per four input cycles, the injection phase stays within 10 degrees of its mean, VCTRL moves less than 2 mV peak to peak and the detector toggles. Two ten-cycle runs then start the whole deck in lock 0.3% slow and 0.3% fast of the calibrated centre and hold the pump for three injection time constants (at least 30 ns), then run ten input cycles around the first pump window. Each must show one PH edge per four input cycles and one packet that moves VCTRL the correcting way, by at least half the model's packet. `loop.locked` is 1 only where the settling run locks and both ten-cycle runs pass.
 
 `ALNYX_WHOLE_LOOP=1` closes the whole-transistor loop instead, from the same presets, for 2.4 us at 50 time steps an input cycle, with the pump held for the first 2 ns. `make loop-corners` runs it at every corner, outside CI, and draws `doc/lock_transient.png` from the tt run.
 
@@ -172,7 +172,7 @@ The sampler bench (`benches/sampler.py`) measures the injection phase detector o
 
 The ring bench (`benches/ring.py`) runs the ring with its receiver, bias and eight loaded phase buffers, with VCTRL from the bench at 0.60, 0.85 and 1.10 V for every band, and takes the frequency at stage 1's differential crossings once it has settled. The ring depends on VDD minus VCTRL, so holding a band from 1.71 to 1.89 V needs the wide range. It reports the input range that the bands cover, the smallest overlap of adjacent bands between 300 and 400 MHz, the gain at each band's mid-range, and the frequency deviation under 20 mV of 10 MHz supply ripple with VCTRL on a 5 pF capacitor to VDD and the set band bits driven from the rippling supply, as the logic's outputs are. That deviation is taken at stage 1's crossings, and the figure at PH0 is printed beside it. The same ripple run gives the phase buffer's delay from stage 1 to PH0 and its slope with the supply, which the rows buffer_delay and buffer_supply hold. The bench also checks that the band chosen for 300 or 400 MHz still reaches it at -40 and 125 C and at 1.71 and 1.89 V. A point slower than 286 MHz is kept as an upper bound, so the lowest input and the overlap are bounds on the safe side.
 
-The power-up bench (`benches/startup.py`) ramps VDD from 0 V with no initial condition and powers up the whole top level. The register inputs sit at the logic's reset codes (HOLD 1, INJ_EN 0, BAND 0, TRIM 128, ICP 1 and PRESET 1) and rise with the supply, as does the 20 uA into IBIAS. The pads are held at 0.9 V through 50 ohm a leg, and the outputs carry their loads. A charge of 0.04 fC into stage 1 every 10 ns stands for the device noise that starts a ring in silicon. Over the last 15 ns of each run (120 ns after a 10 ns ramp, 30 ns after a 1 us ramp) VCTRL must stay within 0.6 to 1.1 V, PH0 must swing from rail to rail with at least four even periods and stage 1 must swing by 200 mV or more. CI runs the 10 ns ramp at every corner and at its other temperature extreme (-40 C at ss, 125 C at ff), and the 1 us ramp at tt. `make startup-grid` adds the 1 us ramp at the other four points. The run takes a relative tolerance of 5e-3 and the default charge tolerance, which left VCTRL within 1 mV of a run at the project's tolerances (design note on power-up).
+The power-up bench (`benches/startup.py`) ramps VDD from 0 V with no initial condition and powers up the whole top level. The register inputs sit at the logic's reset codes (HOLD 1, INJ_EN 0, BAND 0, TRIM 128, ICP 1 and PRESET 1) and rise with the supply, as does the 20 uA into IBIAS. The pads are held at 0.9 V through 50 ohm a leg, and the outputs carry their loads. A charge of 0.04 fC into stage 1 every 10 ns stands for the device noise that starts a ring in silicon. Over the last 25 ns of each run (which ends 120 ns after a 10 ns ramp and 30 ns after a 1 us ramp) VCTRL must stay within 0.6 to 1.1 V, PH0 must swing from rail to rail with at least four rising edges, no PH0 period may differ from the one before by 10% or more, and stage 1 must swing by 200 mV or more. CI runs the 10 ns ramp at every corner and at its other temperature extreme (-40 C at ss, 125 C at ff), and the 1 us ramp at tt. `make startup-grid` adds the 1 us ramp at the other four points. The run takes a relative tolerance of 5e-3 and the default charge tolerance, which left VCTRL within 1 mV of a run at the project's tolerances (design note on power-up leaving VCTRL at VDD).
 
 The hold bench (`benches/hold.py`) holds the charge pump closed for 25 us with its filter and the whole ring on VCTRL, takes the largest drift of VCTRL over any 10 us after the first 2 us, and converts it to a share of the ring frequency with the ring gain that it measures first from a free-running staircase of the reduced deck. The pump_hold row holds it to the architecture's 0.1%. The kit's MOSFET models carry no gate leakage, so the drift comes from the pump's junctions and switches alone.
 

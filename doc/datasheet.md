@@ -14,7 +14,7 @@ This version of the datasheet covers the schematic with estimated wire loads and
 | BAND0 to BAND2 | in | band code, 7 is the slowest band |
 | HOLD | in | 1 closes the charge pump, so VCTRL holds |
 | FORCE, FDIR | in | with FORCE high the pump puts out one packet a divided cycle in the FDIR direction (high raises VCTRL), ignoring the sampler |
-| PRESET | in | 1 drives VCTRL to its preset of about 0.48 VDD through a switched divider in the pump, as the logic does in reset and through the band search; the divider draws about 60 uA at tt while PRESET is high (charge pump testbench, schematic) and nothing while it is low |
+| PRESET | in | 1 drives VCTRL to its preset of about 0.45 VDD through a switched divider in the pump, as the logic does in reset and through the band search; the divider draws about 52 uA at tt while PRESET is high (charge pump testbench, schematic) and nothing while it is low |
 | ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 116 nA a unit at tt, model bench pump run in the CI run of commit bc94d3f, schematic) |
 | TRIM0 to TRIM7 | in | injection phase detector trim, a high bit moves its binary units of blend current from stage 1 to stage 2; 128 is the mid code, about 0.7 input degrees a code on average and 173 to 179 input degrees over the range (sampler bench, schematic, commit 3991c3d) |
 | PH0 to PH7 | out | eight phases at 45 degrees, CMOS, 150 fF each |
@@ -36,7 +36,7 @@ The code inputs are driven by the logic in the product. In the benches they are 
 | `repbuf` | the earlier AC-coupled buffer (two self-biased inverters coupled through 53 fF, a weak cross-coupled pair), kept as the replica of the receiver's output that clocks the presence flops |
 | `ipd` | the injection phase detector: two equal low-threshold pairs of stages 1 and 2 on one 10 kohm poly load with cascoded tails, a CML clock stage on the receiver's output, a CML master and slave, a CML hold latch clocked by the blend of stages 2 and 3, a StrongARM comparator enabled from TAP2 with an SR latch, an 8-bit binary trim of units from VBN, and a switch that drops the stage-2 pair for the divide-by-two mode |
 | `bbpd` | the three presence samplers: a precharged blend node discharged by CKA and CKB, an 8-bit trim of binary current sinks on the blend node behind one cascode, a replica node discharged by DIN, a StrongARM comparator clocked by CKB, and a NAND SR latch |
-| `charge_pump` | up and down sources steered to VCTRL or to a dummy node held by a two-stage follower, with dummy switches, FORCE and FDIR steering gates, a 5 pF MIM filter from VCTRL to VDD, and a divider of eight poly units switched onto VCTRL by PRESET |
+| `charge_pump` | up and down sources steered to VCTRL or to a dummy node held by a two-stage follower, with dummy switches, FORCE and FDIR steering gates, a 5 pF MIM filter from VCTRL to VDD, and a divider of thirteen poly units switched onto VCTRL by PRESET |
 | `div8` | three ripple TSPC divide-by-two stages and a NOR3 window decode |
 
 ## Closed loop

@@ -10,7 +10,7 @@ The injection efficiency eta sets the full lock range through the square-wave mi
 
 At eta = 0.0375 this gives a full width of 2%. The half range at the ring is dL = (dw / w0) / 2 * fin / M. The efficiency scales with the receiver's output amplitude against its amplitude at 200 mVpp.
 
-The free-running frequency is the measured band curve at the VCTRL of the moment, moved by the temperature slope. With injection enabled and a clock present it is raised by the injection shift (a negative shift lowers it), which is what makes the lock range asymmetric about the frequency that the band search counts.
+The free-running frequency is the measured band curve at the VCTRL of the moment, linear between its points and extended along its end segments short of the point where the ring stops, moved by the temperature slope. With injection enabled and a clock present it is raised by the injection shift (a negative shift lowers it), which is what makes the lock range asymmetric about the frequency that the band search counts.
 
 The injection phase psi (input radians) follows Adler's equation in the ring's own phase. Over each ring cycle the ring runs at f = f_free + dL sin(psi) and psi gains 2 pi (fin / f - M), integrated by one fourth-order Runge-Kutta step. In lock, sin(psi) = -(f_free - fin / M) / dL, and a disturbance decays with a corner of M dL cos(psi), M times the half lock range. Beyond the range psi turns without end, and every turn is a cycle slip.
 
@@ -57,7 +57,7 @@ The parameters of a corner are kept in JSON (`tests/cases/model_<corner>.json`).
 | `fin_hz` | Hz | input frequencies of the per-frequency lists | |
 | `eta` | | injection efficiency at 200 mVpp | Adler fit of the injection phase at two held detunes (`lock_*`) |
 | `inj_shift_pct` | % | change of the free-running frequency with injection | mean of the ring pulled 15% either side, less its pulling by Adler's beat, against injection off (`lock_*`) |
-| `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | the ring with the detector's pair and route on every node, every band at 0.8 V, the chosen bands from 0.75 to 1.0 V (22 ns a step, long enough for the slowest band at ss), the others scaled from the nearest chosen band (`survey`, `detail`) |
+| `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | the ring with the detector's pair and route on every node, every band at the measured preset, where the band search counts, the chosen bands from 0.75 to 1.0 V (22 ns a step, long enough for the slowest band at ss), the others scaled from the nearest chosen band (`survey`, `detail`) |
 | `temp_slope_pct_per_k` | %/K | band curve's temperature slope | the 1.6 GHz band 10 K away (`detail`) |
 | `ring_offset_ps`, `ring_slope_ps_per_pct` | ps, ps/% | lag of the blend's rising crossing on the receiver's nearest falling crossing at the lock centre, and its slope against detune | stage and receiver outputs at the two held detunes (`lock_*`) |
 | `flop_offset_ps` | ps | blend lag at which the detector latch flips, mid trim code | fine ramps both ways (`latch_fine`) |

@@ -18,15 +18,35 @@ The 5 pF filter returns to VDD, so VCTRL follows VDD up. Only the ring's load ga
 
 ## Fix
 
-The charge pump has a PRESET input that switches a divider of eight equal high-sheet poly units across the supply, four above VCTRL and four below, through a 6/0.5 um PMOS and a 3/0.5 um NMOS switch. With PRESET high VCTRL is driven to about 0.48 VDD through about 6 kohm. With PRESET low both ends of the divider float and only the switches' leakage reaches VCTRL. The top level has a PRESET port that feeds it.
+The charge pump has a PRESET input that switches a divider of thirteen equal high-sheet poly units across the supply, seven above VCTRL and six below, through a 6/0.5 um PMOS and a 3/0.5 um NMOS switch. With PRESET high VCTRL is driven to about 0.45 VDD through about 8 kohm. With PRESET low both ends of the divider float and only the switches' leakage reaches VCTRL. The top level has a PRESET port that feeds it. The model bench measures the preset at each corner, surveys every band there, as the logic's band search counts them, and uses it as the model's `vctrl_preset`.
 
-The first sizing had five units above VCTRL and four below, which held VCTRL at 0.778, 0.746 and 0.814 V at tt, ss and ff. At ss the model bench's calibration then chose band 3 at 1.2 GHz with VCTRL at 0.743 V and band 2 at 1.6 GHz with VCTRL at 0.686 V, below the 0.75 to 1.0 V over which the bench measures its band curves, and the bench failed because band 3 could not reach 0.3% fast of its centre (`signoff sim signoff/alnyx.toml model --corner ss`, schematic). The fine step moves VCTRL by up to half a band's spacing from the preset, about 55 mV at ss and 400 MHz, and the lock edges lie about 25 mV further, so the preset must lie within about 0.83 to 0.92 V at every corner. The equal split holds 0.870, 0.833 and 0.912 V at tt, ss and ff in a DC run of the divider alone.
+The level sets the band that calibration picks at each corner, and the loop bench's whole deck agrees with the model bench's fit in some bands and not in others, so the level took four attempts. Each was run with `signoff sim signoff/alnyx.toml model --corner CORNER` and `loop --corner CORNER` on the schematic.
 
-The block testbench at tt (`make tb-charge_pump` run in a folder with the benches' .spiceinit) gives a preset of 0.871 V, reached within 10 mV 177 ns after a start at VDD, a step of +2.7 mV when PRESET is released with HOLD set, and 60 uA from the supply while PRESET is high. The model bench measures the preset at each corner and uses it as the model's `vctrl_preset`.
+| Attempt | Preset at tt, ss, ff (V) | Result |
+|---|---|---|
+| five units above and four below, bands surveyed at 0.8 V | 0.778, 0.746, 0.814 | at ss the calibration chose band 3 at 1.2 GHz with VCTRL at 0.743 V and band 2 at 1.6 GHz at 0.686 V, below the band curves (0.75 to 1.0 V), and the model bench failed because band 3 could not reach 0.3% fast of its centre |
+| four above and four below, bands surveyed at the preset | 0.870, 0.833, 0.912 | every model row met, but at ff the calibration moved to band 4 at 1.6 GHz, where the whole deck's blend lag at the centre lies about 18 ps from the model bench's fit, so the settling run and one ten-cycle run corrected the wrong way and `lock_corners` failed at ff |
+| five above and four below, band curves from 0.65 V | 0.778, 0.746, 0.814 | `tracking_lock` at ss rose to 2.30 us in band 2 at 1.6 GHz, and the loop bench stopped, because the behavioural ring took exactly six curve points |
+| seven above and six below, bands surveyed at the preset | 0.811, 0.775, 0.849 | every loop and model row met at tt and ff, but at ss the calibrated centre at 1.2 GHz lay at 0.741 V, below the band curve, and the model's hand-over could not place VCTRL 0.3% fast of it |
+| the same, with the hand-over extending the band curve along its end segment, as the model's ring already does | 0.811, 0.775, 0.849 | see below |
 
-After the fix the ring runs with VCTRL in its range in every run of the bench's grid (`make startup-grid`). After the 10 ns ramp at tt VCTRL falls below 1.1 V 39 ns after the ramp ends, and stage 1 swings by over 200 mV from 63 ns. During the 1 us ramp at tt VCTRL follows VDD up to about 0.66 V, while neither switch conducts, then falls to 0.23 V near VDD 1.1 V, because the NMOS switch turns on at a lower supply than the PMOS switch. The ring runs fast there, and VCTRL returns to the preset as the supply completes.
+A ratio of the supply cannot give the same bands as the earlier assumed 0.8 V at both ss and ff, because the ff preset is about 1.09 times the ss one. Seven units over six keeps band 1 at ss and 1.6 GHz (the band in use before) and band 3 at tt, and moves ff from band 7 to band 6 at 1.6 GHz. A further point at 0.7 V on the band curves also covered the ss centre, but at ff it moved the model's centring at 1.2 GHz to a lock width of 9 counts and a closing count of -17, so the curves keep their points from 0.75 V and the hand-over extends them instead. The behavioural ring takes the six points of the curve around the calibrated VCTRL, which allows a longer curve later.
 
-The pump hold bench gives 1.6e-6, 4.4e-3 and 1.6e-4 % at tt, ss and ff (schematic, before the CI run), against 4.4e-5, 9.2e-5 and 8.2e-5 % without the divider. At ss and 125 C the switches leak about 10 pA into VCTRL, about fifty times the pump's own leakage, and the row keeps a margin of over twenty.
+The block testbench at tt (`make tb-charge_pump` run in a folder with the benches' .spiceinit) gives a preset of 0.811 V, reached within 10 mV 200 ns after a start at VDD, a step of +2.4 mV when PRESET is released with HOLD set, and 52 uA from the supply while PRESET is high.
+
+After the fix the ring runs with VCTRL in its range in every run of the bench's grid (`make startup-grid`, schematic, run on the working tree of the commit that sets the divider at seven units over six).
+
+| Corner | Ramp | VCTRL at the end (V) | Ring (MHz) | CPU (s) |
+|---|---|---|---|---|
+| tt, 27 C | 10 ns, 1 us | 0.868, 0.830 | 604, 662 | 31, 132 |
+| ss, 125 C | 10 ns, 1 us | 0.881, 0.805 | 436, 520 | 22, 101 |
+| ss, -40 C | 10 ns, 1 us | 0.853, 0.784 | 239, 345 | 21, 76 |
+| ff, -40 C | 10 ns, 1 us | 0.874, 0.862 | 876, 911 | 85, 245 |
+| ff, 125 C | 10 ns, 1 us | 0.892, 0.874 | 918, 942 | 44, 182 |
+
+After the 10 ns ramp at tt VCTRL falls below 1.1 V 49 ns after the ramp ends, and stage 1 swings by over 200 mV from 61 ns. The ring is then in band 0 with VCTRL still settling, so it runs faster than at the preset. During the 1 us ramp at tt VCTRL follows VDD up to about 0.66 V, while neither switch conducts, then falls to 0.28 V near VDD 1.1 V, because the NMOS switch turns on at a lower supply than the PMOS switch. The ring runs fast there, and VCTRL returns toward the preset as the supply completes.
+
+The pump hold bench gives 1.6e-6, 4.4e-3 and 1.6e-4 % at tt, ss and ff with the same switches, against 4.4e-5, 9.2e-5 and 8.2e-5 % without the divider. At ss and 125 C the switches leak about 10 pA into VCTRL, about fifty times the pump's own leakage, and the row keeps a margin of over twenty.
 
 ## Cost of the bench
 
