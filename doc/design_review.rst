@@ -273,7 +273,7 @@ Review of the second revision
      - Each bench prints its CPU against its line, and the ten-cycle runs hold one pump window.
      - The CI time and each bench's CPU in the README (exist; ``ci_budget`` pending, CI run of commit e59814c).
    * - R21
-     - Power-up left VCTRL at VDD, where the ring cannot start, because the filter returns to VDD and nothing took the logic's PRESET.
+     - Power-up left VCTRL at VDD, where the ring cannot start, and nothing took the logic's PRESET.
      - High
      - A divider that PRESET switches onto VCTRL, in the pump.
-     - The ``startup`` row of the ``startup`` bench (exists).
+     - The ``startup`` row (exists, met, CI run of commit d0a2b22).

@@ -7,12 +7,23 @@ from alnyx.startup import judge, register_bits
 VDD = 1.8
 
 
+def clipped(phase, low=0.0, high=VDD):
+    """PH0 as a sine of phase clipped between low and high."""
+    return low + (high - low) * np.clip(0.5 + 2.0 * np.sin(phase), 0.0, 1.0)
+
+
 def record(ring_hz=400e6, vctrl=0.8, swing=0.4, ph0_low=0.0, ph0_high=VDD, stop=60e-9, points=30001):
     """A ring running at ring_hz, with PH0 a clipped sine between ph0_low and ph0_high."""
     t = np.linspace(0.0, stop, points)
-    wave = np.sin(2 * np.pi * ring_hz * t)
-    ph0 = ph0_low + (ph0_high - ph0_low) * np.clip(0.5 + 2.0 * wave, 0.0, 1.0)
-    return t, np.full_like(t, vctrl), swing / 2 * wave, ph0
+    phase = 2 * np.pi * ring_hz * t
+    return t, np.full_like(t, vctrl), swing / 2 * np.sin(phase), clipped(phase, ph0_low, ph0_high)
+
+
+def judged_reason(t, vctrl, stage, ph0):
+    """Verdict and reason of a record that must not count as running."""
+    start = judge(t, vctrl, stage, ph0, VDD)
+    assert start.runs == 0
+    return start.reason
 
 
 def test_running_ring_is_judged_with_its_frequency():
@@ -69,10 +80,7 @@ def test_too_few_cycles_or_uneven_periods_fail():
     assert judge(*record(ring_hz=150e6), VDD).runs == 0
     t, vctrl, stage, _ = record()
     phase = 2 * np.pi * 400e6 * t * (1 + 0.2 * (t > 50e-9))
-    ph0 = VDD * np.clip(0.5 + 2.0 * np.sin(phase), 0.0, 1.0)
-    start = judge(t, vctrl, stage, ph0, VDD)
-    assert start.runs == 0
-    assert "periods differ" in start.reason
+    assert "periods differ" in judged_reason(t, vctrl, stage, clipped(phase))
 
 
 def test_settling_ring_runs_and_a_missed_edge_fails():
@@ -80,13 +88,10 @@ def test_settling_ring_runs_and_a_missed_edge_fails():
     t, vctrl, stage, _ = record()
     rate = 200e6 * (1 + 0.12 * t / t[-1])
     phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(t))])
-    ph0 = VDD * np.clip(0.5 + 2.0 * np.sin(phase), 0.0, 1.0)
-    assert judge(t, vctrl, stage, ph0, VDD).runs == 1
+    assert judge(t, vctrl, stage, clipped(phase), VDD).runs == 1
     t, vctrl, stage, ph0 = record()
     ph0 = np.where((t > 45e-9) & (t < 47.5e-9), 0.0, ph0)
-    start = judge(t, vctrl, stage, ph0, VDD)
-    assert start.runs == 0
-    assert "periods differ" in start.reason
+    assert "periods differ" in judged_reason(t, vctrl, stage, ph0)
 
 
 def test_broken_records_fail():

@@ -26,7 +26,7 @@ The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit e59814c (`bash .ci/run`, which ends in `signoff run signoff/alnyx.toml`), unless its row says otherwise. Figures marked schematic come from transistor runs of the schematic with estimated wire loads, because no layout is drawn yet. Figures marked model come from the sampled loop model, fitted at each corner to transistor block runs that the same bench makes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Where a row is read at both input ends, the figures are given at 1.6 / 1.2 GHz.
+Every figure below comes from the clean-clone CI run of commit d0a2b22 (`bash .ci/run`, which ends in `signoff run signoff/alnyx.toml`), unless its row says otherwise. Figures marked schematic come from transistor runs of the schematic with estimated wire loads, because no layout is drawn yet. Figures marked model come from the sampled loop model, fitted at each corner to transistor block runs that the same bench makes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Where a row is read at both input ends, the figures are given at 1.6 / 1.2 GHz.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -38,12 +38,13 @@ Every figure below comes from the clean-clone CI run of commit e59814c (`bash .c
 | `buffer_supply`, phase buffer delay under 10 MHz ripple (ps/V) | 150 max | 77.5 | 92.6 | 58.3 | schematic | met |
 | `buffer_delay`, phase buffer delay, stage 1 to PH0 (ps) | 250 max at ss | 278.5 | 375.7 | 207.1 | schematic | pending |
 | `lock_range` (%) | 2 min (4 stretch) | | 8.8 / 12.8 | | schematic | met at ss, its corner |
+| `startup`, VCTRL in range and the ring running after power-up | 1 | 1 | 1 | 1 | schematic | met |
 | `lock_typical`, the loop locks at tt | 1 | 1 | | | schematic (substitute) | met |
 | `lock_corners` | 1 | 1 | 0 | 1 | schematic (substitute) | pending |
-| `model_agreement`, 45 degree phase step (%) | 20 max | 10.5 | 12.5 | 6.1 | schematic and model | met |
-| `tracking_lock` (us) | 2 max | 0.68 / 0.56 | 1.10 / 0.59 | 0.44 / 0.40 | model | met |
-| `tracking_bandwidth` (MHz) | 2 max | 0.379 / 0.365 | 0.185 / 0.220 | 1.164 / 0.796 | model | met |
-| `random_jitter`, estimate (ps rms) | 8 max (6 stretch) | 4.42 / 4.12 | 5.63 / 4.62 | 1.96 / 2.00 | model with schematic noise | met |
+| `model_agreement`, 45 degree phase step (%) | 20 max | 9.4 | 11.1 | 8.1 | schematic and model | met |
+| `tracking_lock` (us) | 2 max | 0.68 / 0.56 | 0.60 / 0.83 | 0.48 / 0.43 | model | met |
+| `tracking_bandwidth` (MHz) | 2 max | 0.379 / 0.365 | 0.169 / 0.220 | 0.933 / 0.796 | model | met |
+| `random_jitter`, estimate (ps rms) | 8 max (6 stretch) | 4.45 / 4.09 | 5.61 / 4.62 | 1.69 / 2.01 | model with schematic noise | met |
 | `lock_asymmetry` | 1 | 1 | 1 | 1 | model against schematic | met |
 | `power`, loop and eight buffers at 1.6 GHz (mW) | 10 max | 9.62 | | | schematic | met |
 | `sampler_offset`, untrimmed (input degrees) | 10 max | 18.6 / 15.1 | 5.2 / 22.3 | 15.4 / none | schematic | pending |
@@ -51,12 +52,14 @@ Every figure below comes from the clean-clone CI run of commit e59814c (`bash .c
 | `centred_drift` (input degrees) | 30 max | 20.0 / 29.3 | 0.82 / 1.30 | none / 3.04 | schematic | pending |
 | `trim_step` (input degrees) | 5 max | 1.73 / 1.73 | 1.38 / 1.51 | 2.18 / 5.52 | schematic | pending |
 | `trim_settling` (ns) | 200 max | 5.0 / 6.7 | 10 / 10 | 2.5 / 3.3 | schematic | met |
-| `pump_hold`, ring frequency change over 10 us with the pump closed (%) | 0.1 max | 4.4e-5 | 9.2e-5 | 8.2e-5 | schematic | met |
+| `pump_hold`, ring frequency change over 10 us with the pump closed (%) | 0.1 max | 1.6e-6 | 4.4e-3 | 1.6e-4 | schematic | met |
 | `logic_bench`, failed checks | 0 | 0 | | | RTL on the model | met |
 | `logic_reset`, unknown outputs after reset | 0 | 0 | | | RTL | met |
 | `logic_area`, logic mapped to sky130_fd_sc_hd (um2) | 10,000 max | 20,840 | | | Yosys mapping at tt, before placement | pending |
 
-The loop bench runs the specification's substitute at every corner (the settling run on the fitted behavioural ring, then two ten-cycle runs on the whole deck). At tt the settling run locked 311 ns after the start, 0.08% fast of the model's centre, with the injection phase spread over 0.16 degrees and VCTRL moving 0.10 mV peak to peak. Both ten-cycle runs corrected, by -55.5 uV from 0.3% slow and +55.0 uV from 0.3% fast, against the model's -56.3 and +55.3 uV, so `loop.locked` is 1 and both `lock_typical` and `lock_corners` are met there. At ff the settling run locked and both ten-cycle runs corrected (VCTRL settled after 186 ns, 0.18% fast of the centre, and packets of -68.8 and +72.3 uV against the model's -71.5 and +70.6 uV). At ss both ten-cycle runs corrected (-44.3 and +42.5 uV, against the model's -45.1 and +43.5 uV), but in the settling run the detector never toggled: VCTRL slewed through the centre for the whole run and ended 0.08% slow of it, because the detector there read a blend lag of +48.4 ps as early, while the fit's threshold is +43.2 ps and the whole deck's flip lies between the +32.9 and +46.6 ps of its two ten-cycle runs. The cause is not isolated (design note on the detector and the stages' common mode).
+The charge pump presets VCTRL through a divider that the logic's PRESET switches onto it, to 0.810, 0.775 and 0.849 V at tt, ss and ff (the model bench's preset deck). The model bench surveys every band at that level, as the band search does, so calibration picks band 3 at tt, band 1 at ss and band 6 at ff at 1.6 GHz. The startup bench powers the top level up from 0 V with the logic's reset codes, and the ring runs with VCTRL at 0.853 to 0.892 V after the 10 ns ramp at every corner and its other temperature extreme, and at 0.830 V after the 1 us ramp at tt. `make startup-grid` ran the 1 us ramp at the other four points too, and the ring ran in every one, with VCTRL at 0.784 to 0.874 V (schematic, with the circuits and bench of that commit). Without the divider VCTRL stayed within 15 mV of VDD and the ring never started (design note on power-up leaving VCTRL at VDD).
+
+The loop bench runs the specification's substitute at every corner (the settling run on the fitted behavioural ring, then two ten-cycle runs on the whole deck). At tt the settling run locked 331 ns after the start, 0.07% fast of the model's centre, with the injection phase spread over 0.16 degrees and VCTRL moving 0.10 mV peak to peak. Both ten-cycle runs corrected, by -55.5 uV from 0.3% slow and +54.9 uV from 0.3% fast, against the model's -56.2 and +55.3 uV, so `loop.locked` is 1 and both `lock_typical` and `lock_corners` are met there. At ff, now in band 6, the settling run locked and both ten-cycle runs corrected (VCTRL settled after 86 ns, 0.22% fast of the centre, and packets of -69.3 and +70.8 uV against the model's -71.8 and +70.8 uV). At ss both ten-cycle runs corrected (-44.3 and +42.5 uV, against the model's -45.0 and +43.4 uV), but in the settling run the detector never toggled: VCTRL slewed through the centre for the whole run and ended 0.03% slow of it, because the detector there read a blend lag of +48.0 ps as early, while the fit's threshold is +43.2 ps. The cause is not isolated (design note on the detector and the stages' common mode).
 
 The sampler bench centres the detector within 3.1 input degrees at every corner and input end with centring codes of 119 to 151, and its trim settles within 10 ns. Three of its rows stay open. The untrimmed offset misses 10 degrees at five of six points, because the blend crosses later in input degrees as the input slows, and the trim carries it. At ff and 1.6 GHz there is no drift figure, because at 125 C the held codes did not bracket the aperture's change. At ff and 1.2 GHz the trim steps by up to 5.5 input degrees a code near the centring code, where the blend pairs hand over from stage 1 to stage 2. At tt and 1.2 GHz the drift of 29.3 degrees at -40 C keeps 0.7 degrees of margin.
 
@@ -68,26 +71,27 @@ Figures that are not met yet, and parts of the specification that are not built 
 
 ### The whole-transistor loop at every corner
 
-`make loop-corners` closes the whole-transistor loop at every corner, outside CI. At tt it was run on commit 653f527, whose circuits are those of the CI run (`ALNYX_WHOLE_LOOP=1 signoff sim signoff/alnyx.toml loop --corner tt`). From the model's calibration (band 3, trim 146, VCTRL 0.3% fast of the calibrated 0.7831 V, 60 degrees off at the start) the loop locked: over the last 300 ns of its 2.4 us run the injection phase spread 0.09 degrees and VCTRL moved 0.12 mV peak to peak, while the detector toggled. The injection phase settled within 5 ns and VCTRL within 0.25 mV of its final mean after 421 ns. The ring gain at the centre was 815 MHz/V and the power 9.63 mW. The closed-loop run took 2546 s of CPU and the whole bench 3108 s. `doc/lock_transient.png` is drawn from that run. At ss, run on commit f581796 with the same circuits, the whole-transistor loop locked too, from band 1, trim 134 and VCTRL 0.3% fast of the calibrated 0.8071 V, 56 degrees off at the start: the injection phase settled within 2 ns and VCTRL after 1101 ns, and over the last 300 ns the phase spread 0.09 degrees and VCTRL moved 0.12 mV peak to peak while the detector toggled. The power there was 7.78 mW, and the closed-loop run took 1768 s of CPU (2222 s the whole bench). So the whole loop locks at ss, where the substitute's settling run does not (`lock_corners`). The whole loop at ff was started on the same commit but had not finished when these figures were written, so it has no result here.
+`make loop-corners` closes the whole-transistor loop at every corner, outside CI. At tt it was run on commit 653f527, whose circuits are those of the CI run (`ALNYX_WHOLE_LOOP=1 signoff sim signoff/alnyx.toml loop --corner tt`). From the model's calibration (band 3, trim 146, VCTRL 0.3% fast of the calibrated 0.7831 V, 60 degrees off at the start) the loop locked: over the last 300 ns of its 2.4 us run the injection phase spread 0.09 degrees and VCTRL moved 0.12 mV peak to peak, while the detector toggled. The injection phase settled within 5 ns and VCTRL within 0.25 mV of its final mean after 421 ns. The ring gain at the centre was 815 MHz/V and the power 9.63 mW. The closed-loop run took 2546 s of CPU and the whole bench 3108 s. `doc/lock_transient.png` is drawn from that run. At ss, run on commit f581796 with the same circuits, the whole-transistor loop locked too, from band 1, trim 134 and VCTRL 0.3% fast of the calibrated 0.8071 V, 56 degrees off at the start: the injection phase settled within 2 ns and VCTRL after 1101 ns, and over the last 300 ns the phase spread 0.09 degrees and VCTRL moved 0.12 mV peak to peak while the detector toggled. The power there was 7.78 mW, and the closed-loop run took 1768 s of CPU (2222 s the whole bench). So the whole loop locks at ss, where the substitute's settling run does not (`lock_corners`). The whole loop at ff was started on the same commit but had not finished when these figures were written, so it has no result here. These runs predate the pump's preset divider and the band survey at the measured preset, and they have not been repeated since.
 
 ### CI time
 
-The clean-clone run of `bash .ci/run` at commit e59814c took 2416 s on this machine's 8 cores and 198.5 core-minutes of CPU (user and system time of all its children, from the script's `times`), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores, so `ci_budget` stays pending. Nothing else ran beside it. The sampler bench (4213 s for all corners against its line of 1,500), the model bench (1927 s against 900, and 2176 s again for the circuit fault) and the loop bench (2109 s against 1,500) are over their lines of the architecture's budget table. Each bench's CPU in that run:
+The clean-clone run of `bash .ci/run` at commit d0a2b22 took 2537 s on this machine's 8 cores and 239.5 core-minutes of CPU (user and system time of all its children, from the script's `times`), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores, so `ci_budget` stays pending. Nothing else ran beside it. The clone lay outside the project's folder, so `signoff run` found no lock to compare there, and `signoff lock` in the working checkout gave LOCK PASS. The sampler bench (4533 s for all corners against its line of 1,500), the model bench (2742 s against 900, and 1912 s again for the circuit fault) and the loop bench (2792 s against 1,500) are over their lines of the architecture's budget table. Every bench took more CPU than in the CI run of commit e59814c, including the ring, sampler and lock-range benches, whose decks did not change (ring 574 s against 503, lock range 801 s against 509), so part of the rise is the machine's load and not the decks. The power-up bench added 462 s, for which the budget table has no line. Each bench's CPU in that run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop, substitute (s) | 659 | 615 | 835 |
-| sampler, 1.6 / 1.2 GHz (s) | 796 / 894 | 413 / 518 | 752 / 840 |
-| model (s) | 609 | 587 | 731 |
-| ring (s) | 170 | 130 | 203 |
-| power (s) | 171 | | |
-| lockrange, 1.6 / 1.2 GHz (s) | | 217 / 292 | |
-| hold (s) | 37 | 24 | 44 |
-| logic (s) | 72 | | |
-| circuit fault, model bench (s) | 675 | 673 | 828 |
-| logic fault, logic bench (s) | 80 | | |
+| loop, substitute (s) | 910 | 787 | 1096 |
+| sampler, 1.6 / 1.2 GHz (s) | 910 / 1018 | 482 / 584 | 735 / 804 |
+| model (s) | 856 | 833 | 1053 |
+| startup (s) | 235 | 62 | 165 |
+| ring (s) | 187 | 153 | 233 |
+| power (s) | 268 | | |
+| lockrange, 1.6 / 1.2 GHz (s) | | 342 / 458 | |
+| hold (s) | 32 | 24 | 38 |
+| logic (s) | 68 | | |
+| circuit fault, model bench (s) | 596 | 584 | 732 |
+| logic fault, logic bench (s) | 62 | | |
 
-The main command, `make loop`, runs the same loop bench as CI at tt, which took 659 s of CPU on one core in that run, within 15 minutes. A first clean-clone run of commit bd8692c stopped the model bench at ff after its 15 minutes of wall time, under the load of CI and one more simulation, so the model bench now has the architecture's 30 minutes a corner.
+The main command, `make loop`, runs the same loop bench as CI at tt. It took 910 s of CPU in that run, beside the rest of CI, and 649 s, within 15 minutes, in a run of the same bench on the same circuits with five other simulations beside it.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -101,7 +105,7 @@ The lock transient is drawn by `benches/plot_lock.py` from the whole-transistor 
 
 You need this machine's kind of tools: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, GNU make, Icarus Verilog, Verilator, Yosys, and the sign-off command `signoff`, which the project needs and does not ship. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, runs the substitute's settling run and ten-cycle runs there from the model's calibration, prints its progress and figures, and draws the settling run's lock transient (659 s of CPU in the CI run of commit e59814c):
+On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, runs the substitute's settling run and ten-cycle runs there from the model's calibration, prints its progress and figures, and draws the settling run's lock transient (910 s of CPU in the CI run of commit d0a2b22, beside the rest of CI):
 
 ```
 python3 -m pip install -r requirements.txt && make loop

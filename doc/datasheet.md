@@ -41,22 +41,24 @@ The code inputs are driven by the logic in the product. In the benches they are 
 
 ## Closed loop
 
-The figures in this section come from the clean-clone CI run of commit e59814c (`signoff run signoff/alnyx.toml`). Schematic figures come from transistor runs with estimated wire loads at 200 mVpp at the pads through 50 ohm a leg, at 1.6 GHz unless two figures are given for 1.6 / 1.2 GHz. Model figures come from the loop model fitted at each corner to block runs of the same schematic.
+The figures in this section come from the clean-clone CI run of commit d0a2b22 (`signoff run signoff/alnyx.toml`). Schematic figures come from transistor runs with estimated wire loads at 200 mVpp at the pads through 50 ohm a leg, at 1.6 GHz unless two figures are given for 1.6 / 1.2 GHz. Model figures come from the loop model fitted at each corner to block runs of the same schematic.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | loop locked, substitute: settling run and both ten-cycle runs | yes | no: the settling run's detector never toggles | yes | schematic (settling run on the fitted behavioural ring) |
-| preset band and trim code at 1.6 GHz | 3, 146 | 1, 135 | 7, 147 | model calibration |
-| settling run, VCTRL within 0.25 mV (ns) and detune at the end (%) | 311, +0.08 | not settled, -0.08 | 186, +0.18 | schematic, fitted behavioural ring |
-| ten-cycle packets from 0.3% slow / fast (uV; model) | -55.5 / +55.0 (-56.3 / +55.3) | -44.3 / +42.5 (-45.1 / +43.5) | -68.8 / +72.3 (-71.5 / +70.6) | schematic, whole deck |
+| VCTRL preset (V) | 0.810 | 0.775 | 0.849 | schematic, model bench preset deck |
+| power-up: VCTRL after a 10 ns ramp, at the corner / at its other temperature extreme (V) | 0.868 | 0.881 / 0.853 | 0.874 / 0.892 | schematic, startup bench |
+| preset band and trim code at 1.6 GHz | 3, 150 | 1, 133 | 6, 147 | model calibration |
+| settling run, VCTRL within 0.25 mV (ns) and detune at the end (%) | 331, +0.07 | not settled, -0.03 | 86, +0.22 | schematic, fitted behavioural ring |
+| ten-cycle packets from 0.3% slow / fast (uV; model) | -55.5 / +54.9 (-56.2 / +55.3) | -44.3 / +42.5 (-45.0 / +43.4) | -69.3 / +70.8 (-71.8 / +70.8) | schematic, whole deck |
 | supply power, loop and eight buffers (mW) | 9.62 | | | schematic, power bench |
-| full lock width (%) | 8.4 / 11.2 | 8.8 / 12.8 | 4.2 / 11.5 | schematic (ss from the lock-range bench, tt and ff from the model bench's Adler fit) |
-| injection shift of the free-running ring at 1.6 GHz (%) | -1.27 | -1.35 | -0.41 | schematic, Adler fit |
-| pump current at code 1, up (nA) | 117 | 92 | 149 | schematic, model bench pump run |
-| tracking lock from hand-over (us) | 0.68 / 0.56 | 1.10 / 0.59 | 0.44 / 0.40 | model |
-| tracking bandwidth (MHz) | 0.379 / 0.365 | 0.185 / 0.220 | 1.164 / 0.796 | model |
-| added random jitter, 10 kHz to 150 MHz (ps rms) | 4.42 / 4.12 | 5.63 / 4.62 | 1.96 / 2.00 | model estimate |
-| model against transistors, 45 degree phase step (% rms) | 10.5 | 12.5 | 6.1 | model and schematic |
+| full lock width (%) | 8.4 / 11.2 | 8.8 / 12.8 | 5.8 / 11.5 | schematic (ss from the lock-range bench, tt and ff from the model bench's Adler fit) |
+| injection shift of the free-running ring at 1.6 GHz (%) | -1.28 | -1.36 | -0.63 | schematic, Adler fit |
+| pump current at code 1, up (nA) | 116 | 91 | 149 | schematic, model bench pump run |
+| tracking lock from hand-over (us) | 0.68 / 0.56 | 0.60 / 0.83 | 0.48 / 0.43 | model |
+| tracking bandwidth (MHz) | 0.379 / 0.365 | 0.169 / 0.220 | 0.933 / 0.796 | model |
+| added random jitter, 10 kHz to 150 MHz (ps rms) | 4.45 / 4.09 | 5.61 / 4.62 | 1.69 / 2.01 | model estimate |
+| model against transistors, 45 degree phase step (% rms) | 9.4 | 11.1 | 8.1 | model and schematic |
 | detector gain at the centre (ps per % of detune) | 16.8 / 18.3 | 20.2 / 16.1 | 32.5 / 22.7 | schematic, sampler bench |
 | detector offset at mid code (input degrees, before trim) | 18.6 / 15.1 | 5.2 / 22.3 | 15.4 / none | schematic, sampler bench |
 | detector offset after centring (input degrees, after trim) | 1.20 / 1.62 | 0.69 / 1.30 | 1.28 / 3.04 | schematic, sampler bench |
@@ -67,11 +69,11 @@ The figures in this section come from the clean-clone CI run of commit e59814c (
 | phase buffer delay, stage 1 to PH0 (ps) | 278.5 | 375.7 | 207.1 | schematic, ring bench |
 | phase buffer delay under 10 MHz supply ripple (ps/V) | 77.5 | 92.6 | 58.3 | schematic, ring bench |
 
-The whole-transistor loop at tt, run on commit 653f527 with the same circuits, locked from the model's calibration 0.3% fast and 60 input degrees off, with VCTRL settled after 421 ns and 9.63 mW of supply power (2546 s of CPU). CI runs the specification's substitute at every corner. At ss its ten-cycle runs correct from both sides, but its settling run does not lock, because the detector in that run reads the blend about 5 ps beyond the fit's threshold. The interpolator is not built, so its power is not given.
+The whole-transistor loop at tt, run on commit 653f527 before the pump had its preset divider, locked from the model's calibration 0.3% fast and 60 input degrees off, with VCTRL settled after 421 ns and 9.63 mW of supply power (2546 s of CPU). CI runs the specification's substitute at every corner. At ss its ten-cycle runs correct from both sides, but its settling run does not lock, because the detector in that run reads the blend about 5 ps beyond the fit's threshold. The interpolator is not built, so its power is not given.
 
 ## Calibration logic
 
-The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described in `doc/logic.md` with its ports, registers and calibration sequence. It runs the band search, the fine step, the centring walk with the trim search and the closing count, then hands the pump to the sampler. Its registers sit on an APB port on REFCLK: CTRL (0), TARGET (1 and 2), BAND (3), STATUS (4), PICODE (5), TRIM (6), EDGES (7 and 8), LIMIT (9 and 10, reset 4096), ASYM (11) and LOCK (12, reset 8). It takes clock presence from PRESCK, the receiver's clock divided by 64, counted on both edges over a sliding window of 16 REFCLK cycles, and slips from SLIPA and SLIPB, a Gray count of the input divided by four sampled on two phase taps, against a reference set learnt after every lock acquisition. The analog top level does not give these inputs yet (see Known limits). Mapped to sky130_fd_sc_hd at tt the logic takes 20,840 um2 with 403 flip-flops before placement (an estimate from the logic bench's Yosys mapping, not a routed area), against the 10,000 um2 of the architecture's budget, so `logic_area` is pending. The logic bench passes all 456 checks of its 59 cases with no failure, and no output is unknown after reset (CI run of commit e59814c).
+The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described in `doc/logic.md` with its ports, registers and calibration sequence. It runs the band search, the fine step, the centring walk with the trim search and the closing count, then hands the pump to the sampler. Its registers sit on an APB port on REFCLK: CTRL (0), TARGET (1 and 2), BAND (3), STATUS (4), PICODE (5), TRIM (6), EDGES (7 and 8), LIMIT (9 and 10, reset 4096), ASYM (11) and LOCK (12, reset 8). It takes clock presence from PRESCK, the receiver's clock divided by 64, counted on both edges over a sliding window of 16 REFCLK cycles, and slips from SLIPA and SLIPB, a Gray count of the input divided by four sampled on two phase taps, against a reference set learnt after every lock acquisition. The analog top level does not give these inputs yet (see Known limits). Mapped to sky130_fd_sc_hd at tt the logic takes 20,840 um2 with 403 flip-flops before placement (an estimate from the logic bench's Yosys mapping, not a routed area), against the 10,000 um2 of the architecture's budget, so `logic_area` is pending. The logic bench passes all 456 checks of its 59 cases with no failure, and no output is unknown after reset (CI run of commit d0a2b22).
 
 ## Known limits
 
@@ -81,7 +83,7 @@ The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described
 | supply sensitivity | 3.23, 2.92 and 4.61 MHz/V at tt, ss and ff at stage 1 (4.37, 1.76 and 6.02 at PH0) against 10, with the band bits driven from the rippling supply (ring bench, schematic, CI run of commit e59814c) |
 | ff band placement | at ff, 300 MHz lies only in band 7, near VCTRL 0.99 V, close to where the ring stops; about 30% more capacitance in the bank would centre it (ring bench, schematic, run at commit dee632b of the ring's design) |
 | clock present | PRESENT_A and PRESENT_B read alike inside the lock range at tt and 1.2 GHz and at ff and 1.6 GHz (sampler bench's presence scan, schematic, CI run of commit bc94d3f), so the clock-present signal can read a present clock as absent; the logic already takes PRESCK, SLIPA and SLIPB from the divided-clock presence circuit, which is designed but not yet in the top level |
-| pump hold | with HOLD asserted VCTRL moves by 4.4e-5, 9.2e-5 and 8.2e-5 % of the ring frequency over 10 us at tt, ss and ff (hold bench, schematic, CI run of commit e59814c); the kit's MOSFET models carry no gate leakage |
+| pump hold | with HOLD asserted VCTRL moves by 1.6e-6, 4.4e-3 and 1.6e-4 % of the ring frequency over 10 us at tt, ss and ff (hold bench, schematic, CI run of commit d0a2b22), mostly from the preset divider's switches at ss and 125 C; the kit's MOSFET models carry no gate leakage |
 | detector trim | at ff and 1.2 GHz the trim steps by up to 5.52 input degrees a code near the centring code, where the blend pairs hand over from stage 1 to stage 2, and at ff and 1.6 GHz the drift at 125 C is not measured (sampler bench, schematic, CI run of commit e59814c) |
 | phase buffer delay | 375.7 ps at ss against the architecture's 250 ps (ring bench, schematic, CI run of commit e59814c) |
 | buffer mismatch | not yet run with the input-pair phase buffer; the earlier AC-coupled buffer gave about 12 ps sigma of TAP delay between instances in a scratch run of 12 instances at tt, against 12 ps for the whole spacing budget |

@@ -20,7 +20,7 @@ The 5 pF filter returns to VDD, so VCTRL follows VDD up. Only the ring's load ga
 
 The charge pump has a PRESET input that switches a divider of thirteen equal high-sheet poly units across the supply, seven above VCTRL and six below, through a 6/0.5 um PMOS and a 3/0.5 um NMOS switch. With PRESET high VCTRL is driven to about 0.45 VDD through about 8 kohm. With PRESET low both ends of the divider float and only the switches' leakage reaches VCTRL. The top level has a PRESET port that feeds it. The model bench measures the preset at each corner, surveys every band there, as the logic's band search counts them, and uses it as the model's `vctrl_preset`.
 
-The level sets the band that calibration picks at each corner, and the loop bench's whole deck agrees with the model bench's fit in some bands and not in others, so the level took four attempts. Each was run with `signoff sim signoff/alnyx.toml model --corner CORNER` and `loop --corner CORNER` on the schematic.
+The level sets the band that calibration picks at each corner, and the loop bench's whole deck agrees with the model bench's fit in some bands and not in others, so four levels were tried before the one kept. Each was run with `signoff sim signoff/alnyx.toml model --corner CORNER` and `loop --corner CORNER` on the schematic.
 
 | Attempt | Preset at tt, ss, ff (V) | Result |
 |---|---|---|
@@ -34,7 +34,7 @@ A ratio of the supply cannot give the same bands as the earlier assumed 0.8 V at
 
 The block testbench at tt (`make tb-charge_pump` run in a folder with the benches' .spiceinit) gives a preset of 0.811 V, reached within 10 mV 200 ns after a start at VDD, a step of +2.4 mV when PRESET is released with HOLD set, and 52 uA from the supply while PRESET is high.
 
-After the fix the ring runs with VCTRL in its range in every run of the bench's grid (`make startup-grid`, schematic, run on the working tree of the commit that sets the divider at seven units over six).
+After the fix the ring runs with VCTRL in its range in every run of the bench's grid (`make startup-grid`, schematic, with the circuits and bench of commit d0a2b22).
 
 | Corner | Ramp | VCTRL at the end (V) | Ring (MHz) | CPU (s) |
 |---|---|---|---|---|
@@ -44,12 +44,14 @@ After the fix the ring runs with VCTRL in its range in every run of the bench's 
 | ff, -40 C | 10 ns, 1 us | 0.874, 0.862 | 876, 911 | 85, 245 |
 | ff, 125 C | 10 ns, 1 us | 0.892, 0.874 | 918, 942 | 44, 182 |
 
-After the 10 ns ramp at tt VCTRL falls below 1.1 V 49 ns after the ramp ends, and stage 1 swings by over 200 mV from 61 ns. The ring is then in band 0 with VCTRL still settling, so it runs faster than at the preset. During the 1 us ramp at tt VCTRL follows VDD up to about 0.66 V, while neither switch conducts, then falls to 0.28 V near VDD 1.1 V, because the NMOS switch turns on at a lower supply than the PMOS switch. The ring runs fast there, and VCTRL returns toward the preset as the supply completes.
+After the 10 ns ramp at tt VCTRL falls below 1.1 V 49 ns after the ramp ends, and stage 1 swings by over 200 mV from 61 ns. VCTRL is still settling from above at the end of each run, so the ring there runs slower than it will at the preset. During the 1 us ramp at tt VCTRL follows VDD up to about 0.66 V, while neither switch conducts, then falls to 0.28 V near VDD 1.1 V, because the NMOS switch turns on at a lower supply than the PMOS switch. The ring runs fast there, and VCTRL returns toward the preset as the supply completes.
 
-The pump hold bench gives 1.6e-6, 4.4e-3 and 1.6e-4 % at tt, ss and ff with the same switches, against 4.4e-5, 9.2e-5 and 8.2e-5 % without the divider. At ss and 125 C the switches leak about 10 pA into VCTRL, about fifty times the pump's own leakage, and the row keeps a margin of over twenty.
+The pump hold bench gives 1.6e-6, 4.4e-3 and 1.6e-4 % at tt, ss and ff (CI run of commit d0a2b22), against 4.4e-5, 9.2e-5 and 8.2e-5 % without the divider. At ss and 125 C the switches leak about 10 pA into VCTRL, about fifty times the pump's own leakage, and the row keeps a margin of over twenty.
 
 ## Cost of the bench
 
-A transient of the whole top level with the ring running takes 20 to 40 ms a time point. On a scratch deck of the top level with an earlier sizing of the divider (units of 3 um), a 1 us ramp at tt with the project's tolerances took 294 s for 31,612 points. With reltol of 5e-3 and the default charge tolerance the same run took 115 s for 6,506 points, and VCTRL at 400, 500, 600, 800, 1000 and 1080 ns agreed with the tight run to 1 mV, so the bench takes those tolerances. The 1 us ramps still cost 100 to 280 s each, so CI runs the 10 ns ramp at every corner and at its other temperature extreme, and the 1 us ramp at tt. `make startup-grid` runs both ramps at all five conditions.
+A transient of the whole top level with the ring running takes 20 to 40 ms a time point. On a scratch deck of the top level with an earlier sizing of the divider (units of 3 um), a 1 us ramp at tt with the project's tolerances took 294 s for 31,612 points. With reltol of 5e-3 and the default charge tolerance the same run took 115 s for 6,506 points, and VCTRL at 400, 500, 600, 800, 1000 and 1080 ns agreed with the tight run to 1 mV, so the bench takes those tolerances. The 1 us ramps still cost 75 to 250 s each, so CI runs the 10 ns ramp at every corner and at its other temperature extreme, and the 1 us ramp at tt. `make startup-grid` runs both ramps at all five conditions.
 
 A charge of 0.04 fC into stage 1 every 10 ns stands for the device noise that starts a ring in silicon, because the transient is noiseless. It gives about 1 mV on the node. Before the fix the same kick left the stopped ring at rest.
+
+In the CI run of commit d0a2b22 the startup row was met at every corner. The bench took 235, 62 and 165 s of CPU at tt, ss and ff beside the rest of CI.
