@@ -15,7 +15,7 @@ This version of the datasheet covers the schematic with estimated wire loads and
 | HOLD | in | 1 closes the charge pump, so VCTRL holds |
 | FORCE, FDIR | in | with FORCE high the pump puts out one packet a divided cycle in the FDIR direction (high raises VCTRL), ignoring the sampler |
 | PRESET | in | 1 drives VCTRL to its preset of about 0.45 VDD through a switched divider in the pump, as the logic does in reset and through the band search; the divider draws about 52 uA at tt while PRESET is high (charge pump testbench, schematic) and nothing while it is low |
-| ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units (about 116 nA a unit at tt, model bench pump run in the CI run of commit bc94d3f, schematic) |
+| ICP0, ICP1 | in | pump current of 1, 2, 3 or 4 units for codes 0 to 3, about 116 nA at code 1 (two units) at tt (model bench pump run in the CI run of commit bc94d3f, schematic) |
 | TRIM0 to TRIM7 | in | injection phase detector trim, a high bit moves its binary units of blend current from stage 1 to stage 2; 128 is the mid code, about 0.7 input degrees a code on average and 173 to 179 input degrees over the range (sampler bench, schematic, commit 3991c3d) |
 | PH0 to PH7 | out | eight phases at 45 degrees, CMOS, 150 fF each |
 | SAMPLE | out | injection phase detector decision, held for a ring cycle: 1 when the blend of stages 1 and 2 crosses after the detector's aperture, taken from the receiver's edge |
@@ -86,7 +86,7 @@ The logic is synthesisable SystemVerilog with `alnyx_ctrl` as its top, described
 | pump hold | with HOLD asserted VCTRL moves by 1.6e-6, 4.4e-3 and 1.6e-4 % of the ring frequency over 10 us at tt, ss and ff (hold bench, schematic, CI run of commit d0a2b22), mostly from the preset divider's switches at ss and 125 C; the kit's MOSFET models carry no gate leakage |
 | detector trim | at ff and 1.2 GHz the trim steps by up to 5.52 input degrees a code near the centring code, where the blend pairs hand over from stage 1 to stage 2, and at ff and 1.6 GHz the drift at 125 C is not measured (sampler bench, schematic, CI run of commit e59814c) |
 | phase buffer delay | 375.7 ps at ss against the architecture's 250 ps (ring bench, schematic, CI run of commit e59814c) |
-| buffer mismatch | not yet run with the input-pair phase buffer; the earlier AC-coupled buffer gave about 12 ps sigma of TAP delay between instances in a scratch run of 12 instances at tt, against 12 ps for the whole spacing budget |
+| phase spacing | PH0 and PH4, the injected stage's phases, come early, so the schematic's buffered phases already miss the 12 ps at 1.6 GHz without mismatch, and miss it further with mismatch; the mismatch bench of the specification and the extracted ring are not built yet |
 | idle buffers | the input-pair phase buffer's tail and mirrors draw their current with or without a clock; its idle power has not been measured |
 
 

@@ -1,6 +1,6 @@
 # Calibration and control logic
 
-The logic in `logic/` calibrates the ring's band and VCTRL, centres the tracking sampler with its trim, hands the charge pump to the sampler and watches lock and the forwarded clock. It is synthesisable SystemVerilog with `alnyx_ctrl` as its top. Most of it runs on the 100 MHz REFCLK, including the presence count of PRESCK. The ring counter, the pump control, the centring walk, the slip, lock and loss detectors run on DIVCLK (the ring divided by 8), because the divided ring can run faster than 50 MHz and every packet of the pump must be counted. The two domains exchange levels through two-flop synchronisers, the ring count returns by a busy handshake, and every REFCLK wait on DIVCLK has a time-out. PRESCK is asynchronous to both clocks, and SLIPA and SLIPB change just after a ring edge, so both pass through two-flop synchronisers. RST_N resets every control flop asynchronously and is released synchronously in each domain. Datapath registers that each step loads before it reads them (the band search's accumulator, pump total, timer and stored distance, the centring counter, the ring count, the burst counter, the lock window's counts, the slip references and the loss timer) have no reset.
+The logic in `logic/` calibrates the ring's band and VCTRL, centres the tracking sampler with its trim, hands the charge pump to the sampler and watches lock and the forwarded clock. It is synthesisable SystemVerilog with `alnyx_ctrl` as its top. Most of it runs on the 100 MHz REFCLK, including the presence count of PRESCK. The ring counter, the pump control, the centring walk, the slip, lock and loss detectors run on DIVCLK (the ring divided by 8), because the divided ring can run faster than 50 MHz and every packet of the pump must be counted. The two domains exchange levels through two-flop synchronisers, the ring count returns by a busy handshake, and every REFCLK wait on DIVCLK has a time-out except the centring walk's. PRESCK is asynchronous to both clocks, and SLIPA and SLIPB change just after a ring edge, so both pass through two-flop synchronisers. RST_N resets every control flop asynchronously and is released synchronously in each domain. Datapath registers that each step loads before it reads them (the band search's accumulator, pump total, timer and stored distance, the centring counter, the ring count, the burst counter, the lock window's counts, the slip references and the loss timer) have no reset.
 
 ## Modules
 
@@ -69,7 +69,7 @@ VCTRL is preset from the tenth microsecond of a loss rather than on its return, 
 CAL_FAIL is set, and the pump held with injection off, when any of these occurs:
 
 - the fine step's net pump total would reach LIMIT, it has taken 32 counts without coming within one, or a burst is not acknowledged because the ring has stopped;
-- the centring walk finds no edge within LIMIT packets;
+- the centring walk finds no edge within LIMIT packets while the ring runs. If the ring stops during the walk, as it can with an input faster than TARGET by more than the lock range, the calibration stays in centring with neither CAL_FAIL nor LOCKED;
 - codes 0 and 255 of the trim give the same sampler decision;
 - the centre count lies more than one from TARGET;
 - the closing count lies further from TARGET than the lock width, which is EDGES converted to counts by the packets per count that the fine step measured (16 when it measured none). The distance is taken from ASYM, so it saturates at 128 counts.
