@@ -248,12 +248,12 @@ class BandCurve:
         inside = self.solve(hz)
         if inside is not None:
             return inside
-        ends = [(self.v[0], self.v[1], self.f[0], self.f[1]), (self.v[-2], self.v[-1], self.f[-2], self.f[-1])]
-        for v_a, v_b, f_a, f_b in ends:
+        ends = [(self.v[0], self.v[1], self.f[0], self.f[1], False), (self.v[-2], self.v[-1], self.f[-2], self.f[-1], True)]
+        for v_a, v_b, f_a, f_b, above in ends:
             if f_a == f_b:
                 continue
             vctrl = v_a + (hz - f_a) / (f_b - f_a) * (v_b - v_a)
-            outside = vctrl < self.v[0] if v_a == self.v[0] else vctrl > self.v[-1]
+            outside = vctrl > self.v[-1] if above else vctrl < self.v[0]
             if outside and vctrl <= self.stop_v and self(vctrl) > 0:
                 return vctrl
         return None

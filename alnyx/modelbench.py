@@ -19,6 +19,10 @@ FINS = (1.2e9, 1.6e9)
 VIN_PP = 0.2
 SURVEY_VCTRL = 0.8
 DETAIL_VCTRL = (0.75, 0.85, 0.9, 0.95, 1.0)
+# A detail point this close to the survey would leave a segment whose slope is mostly the two runs' error,
+# so it moves to the spare point, at least 30 mV from any survey that can be this close to a detail point
+DETAIL_CLEARANCE = 0.02
+DETAIL_SPARE = 0.8
 FIRST_SPAN = 18e-9
 # Long enough for three periods of the slowest band at ss (about 175 MHz) after settling
 STEP_SPAN = 22e-9
@@ -1056,6 +1060,14 @@ def latch_runs(corner, folder, ring_hz, levels, spread=32, span=190.0, coarse=6.
 
 # Parameter fit
 
+def detail_points(survey_v):
+    """VCTRL points of the detail runs: DETAIL_VCTRL, with a point within DETAIL_CLEARANCE of survey_v moved to DETAIL_SPARE."""
+    points = tuple(DETAIL_SPARE if abs(v - survey_v) < DETAIL_CLEARANCE else v for v in DETAIL_VCTRL)
+    if len(set(points)) < len(points) or any(abs(v - survey_v) < DETAIL_CLEARANCE for v in points):
+        raise MeasureError(f"no five detail points lie {DETAIL_CLEARANCE * 1e3:g} mV clear of the survey at {survey_v:g} V")
+    return tuple(sorted(points))
+
+
 def band_table(survey, detail, survey_v=SURVEY_VCTRL):
     """Eight band curves on the detail points: measured bands as run, the others scaled from the nearest.
 
@@ -1086,8 +1098,8 @@ def band_table(survey, detail, survey_v=SURVEY_VCTRL):
     return points, curves
 
 
-def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried, survey_v=SURVEY_VCTRL):
-    """Model parameters from the block runs at this corner, with every band surveyed at survey_v."""
+def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried, survey_v, preset_v):
+    """Model parameters from the block runs at this corner, with every band surveyed at survey_v and the pump's preset at preset_v."""
     points, curves = band_table(survey, detail, survey_v)
     hot_band, hot_temp, hot_hz = hot
     slope = 100.0 * (hot_hz / survey[hot_band] - 1.0) / (hot_temp - corner.temp)
@@ -1143,7 +1155,7 @@ def fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried, sur
         "pump_dn_a": pump["dn_a"],
         "cf_f": PUMP_CF,
         "hold_drift_v_per_s": pump["drift_v_per_s"][1],
-        "vctrl_preset": pump["preset_v"],
+        "vctrl_preset": preset_v,
         "vctrl_min": 0.0,
         "vctrl_max": corner.vdd,
         "presence_phase_deg": [fit["presence_phase_deg"] for fit in fits],
@@ -1352,18 +1364,19 @@ def fit_corner(corner, folder, fins=FINS):
     bands = sorted(set(chosen.values()))
     hot_band = chosen[max(fins)]
     shift = TEMP_STEP if corner.temp < 100 else -TEMP_STEP
-    groups = [(None, [(band, vctrl) for vctrl in DETAIL_VCTRL]) for band in bands]
+    detail_v = detail_points(survey_v)
+    groups = [(None, [(band, vctrl) for vctrl in detail_v]) for band in bands]
     groups.append((corner.temp + shift, [(hot_band, survey_v)]))
     values, cpu = free_runs(corner, folder, "detail", groups)
     spice_cpu += cpu
     say(f"detail: {cpu:.1f} s CPU")
-    detail = {band: dict(zip(DETAIL_VCTRL, group)) for band, group in zip(bands, values[:-1])}
+    detail = {band: dict(zip(detail_v, group)) for band, group in zip(bands, values[:-1])}
     if values[-1][0] is None:
         raise MeasureError(f"band {hot_band} stops at {corner.temp + shift:g} C")
     hot = (hot_band, corner.temp + shift, values[-1][0])
     for band in bands:
-        say(f"band {band} over VCTRL {DETAIL_VCTRL} V (MHz): "
-            + ", ".join("stopped" if detail[band][v] is None else f"{detail[band][v] / 1e6:.1f}" for v in DETAIL_VCTRL))
+        say(f"band {band} over VCTRL {detail_v} V (MHz): "
+            + ", ".join("stopped" if detail[band][v] is None else f"{detail[band][v] / 1e6:.1f}" for v in detail_v))
     say(f"band {hot_band} at {hot[1]:g} C: {hot[2] / 1e6:.2f} MHz")
     points_v, curves = band_table(survey, detail, survey_v)
 
@@ -1386,7 +1399,6 @@ def fit_corner(corner, folder, fins=FINS):
     pump, cpu = pump_run(corner, folder, ring_hz, locks[max(fins)]["vctrl"])
     spice_cpu += cpu
     say(f"pump: {cpu:.1f} s CPU")
-    pump["preset_v"] = preset_v
     say("pump up/down by ICP code (nA): " + ", ".join(
         f"{up * 1e9:.1f}/{down * 1e9:.1f}" for up, down in zip(pump["up_a"], pump["dn_a"]))
         + f"; Q high moves VCTRL {'up' if pump['sample_sign'][1] > 0 else 'down'}")
@@ -1400,7 +1412,7 @@ def fit_corner(corner, folder, fins=FINS):
         f"VBN {levels['vbn_v']:.3f} V, receiver delay {levels['receiver_delay_s'] * 1e12:.1f} ps)")
 
     # Fit the model and keep its parameters
-    params = fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried, survey_v)
+    params = fit_parameters(corner, survey, detail, hot, locks, pump, latch, carried, survey_v, preset_v)
     params.save(folder / f"model_{corner.name}.json")
     say(f"parameters written to {folder / f'model_{corner.name}.json'}")
     return params, locks, spice_cpu

@@ -821,3 +821,19 @@ def test_extended_solve_inverts_the_curve_beyond_its_ends():
     stopped = BandCurve([0.75, 0.85, 0.95], [450e6, 350e6, None])
     assert stopped.solve_extended(340e6) is None
     assert stopped.solve_extended(470e6) == pytest.approx(0.73)
+
+
+def test_extended_solve_of_a_two_point_curve_reaches_both_sides():
+    print("with two points both ends are one segment, and the extension still reaches past either point")
+    curve = BandCurve([0.75, 0.85], [450e6, 350e6])
+    assert curve.solve_extended(460e6) == pytest.approx(0.74)
+    assert curve.solve_extended(340e6) == pytest.approx(0.86)
+
+
+def test_detail_points_keep_clear_of_the_survey():
+    print("a detail point within 20 mV of the survey moves to the spare 0.8 V, and the others stay")
+    assert modelbench.detail_points(0.81) == (0.75, 0.85, 0.9, 0.95, 1.0)
+    assert modelbench.detail_points(0.7754) == (0.75, 0.85, 0.9, 0.95, 1.0)
+    assert modelbench.detail_points(0.8486) == (0.75, 0.8, 0.9, 0.95, 1.0)
+    assert modelbench.detail_points(0.745) == (0.8, 0.85, 0.9, 0.95, 1.0)
+    assert modelbench.detail_points(0.9) == (0.75, 0.8, 0.85, 0.95, 1.0)

@@ -57,7 +57,7 @@ The parameters of a corner are kept in JSON (`tests/cases/model_<corner>.json`).
 | `fin_hz` | Hz | input frequencies of the per-frequency lists | |
 | `eta` | | injection efficiency at 200 mVpp | Adler fit of the injection phase at two held detunes (`lock_*`) |
 | `inj_shift_pct` | % | change of the free-running frequency with injection | mean of the ring pulled 15% either side, less its pulling by Adler's beat, against injection off (`lock_*`) |
-| `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | the ring with the detector's pair and route on every node, every band at the measured preset, where the band search counts, the chosen bands from 0.75 to 1.0 V (22 ns a step, long enough for the slowest band at ss), the others scaled from the nearest chosen band (`survey`, `detail`) |
+| `band_vctrl`, `band_hz` | V, Hz | free-running frequency of every band, null where the ring stops | the ring with the detector's pair and route on every node, every band at the measured preset, where the band search counts, the chosen bands at 0.75, 0.85, 0.9, 0.95 and 1.0 V, with a point within 20 mV of the preset moved to 0.8 V (22 ns a step, long enough for the slowest band at ss), the others scaled from the nearest chosen band (`survey`, `detail`) |
 | `temp_slope_pct_per_k` | %/K | band curve's temperature slope | the 1.6 GHz band 10 K away (`detail`) |
 | `ring_offset_ps`, `ring_slope_ps_per_pct` | ps, ps/% | lag of the blend's rising crossing on the receiver's nearest falling crossing at the lock centre, and its slope against detune | stage and receiver outputs at the two held detunes (`lock_*`) |
 | `flop_offset_ps` | ps | blend lag at which the detector latch flips, mid trim code | fine ramps both ways (`latch_fine`) |
