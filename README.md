@@ -26,7 +26,7 @@ The calibration logic in `logic/` (synthesisable SystemVerilog, top `alnyx_ctrl`
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit d0a2b22 (`bash .ci/run`, which ends in `signoff run signoff/alnyx.toml`), unless its row says otherwise. Figures marked schematic come from transistor runs of the schematic with estimated wire loads, because no layout is drawn yet. Figures marked model come from the sampled loop model, fitted at each corner to transistor block runs that the same bench makes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Where a row is read at both input ends, the figures are given at 1.6 / 1.2 GHz.
+Every figure below comes from the clean-clone CI run of commit a13efab (`bash .ci/run`, which ends in `signoff run signoff/alnyx.toml`), unless its row says otherwise. Figures marked schematic come from transistor runs of the schematic with estimated wire loads, because no layout is drawn yet. Figures marked model come from the sampled loop model, fitted at each corner to transistor block runs that the same bench makes. Corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). Where a row is read at both input ends, the figures are given at 1.6 / 1.2 GHz.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -41,10 +41,10 @@ Every figure below comes from the clean-clone CI run of commit d0a2b22 (`bash .c
 | `startup`, VCTRL in range and the ring running after power-up | 1 | 1 | 1 | 1 | schematic | met |
 | `lock_typical`, the loop locks at tt | 1 | 1 | | | schematic (substitute) | met |
 | `lock_corners` | 1 | 1 | 0 | 1 | schematic (substitute) | pending |
-| `model_agreement`, 45 degree phase step (%) | 20 max | 9.4 | 11.1 | 8.1 | schematic and model | met |
-| `tracking_lock` (us) | 2 max | 0.68 / 0.56 | 0.60 / 0.83 | 0.48 / 0.43 | model | met |
-| `tracking_bandwidth` (MHz) | 2 max | 0.379 / 0.365 | 0.169 / 0.220 | 0.933 / 0.796 | model | met |
-| `random_jitter`, estimate (ps rms) | 8 max (6 stretch) | 4.45 / 4.09 | 5.61 / 4.62 | 1.69 / 2.01 | model with schematic noise | met |
+| `model_agreement`, 45 degree phase step (%) | 20 max | 9.4 | 11.1 | 7.5 | schematic and model | met |
+| `tracking_lock` (us) | 2 max | 0.68 / 0.56 | 0.60 / 0.83 | 0.44 / 0.37 | model | met |
+| `tracking_bandwidth` (MHz) | 2 max | 0.379 / 0.365 | 0.169 / 0.220 | 0.963 / 0.796 | model | met |
+| `random_jitter`, estimate (ps rms) | 8 max (6 stretch) | 4.45 / 4.09 | 5.61 / 4.62 | 1.68 / 1.98 | model with schematic noise | met |
 | `lock_asymmetry` | 1 | 1 | 1 | 1 | model against schematic | met |
 | `power`, loop and eight buffers at 1.6 GHz (mW) | 10 max | 9.62 | | | schematic | met |
 | `sampler_offset`, untrimmed (input degrees) | 10 max | 18.6 / 15.1 | 5.2 / 22.3 | 15.4 / none | schematic | pending |
@@ -57,9 +57,9 @@ Every figure below comes from the clean-clone CI run of commit d0a2b22 (`bash .c
 | `logic_reset`, unknown outputs after reset | 0 | 0 | | | RTL | met |
 | `logic_area`, logic mapped to sky130_fd_sc_hd (um2) | 10,000 max | 20,840 | | | Yosys mapping at tt, before placement | pending |
 
-The charge pump presets VCTRL through a divider that the logic's PRESET switches onto it, to 0.810, 0.775 and 0.849 V at tt, ss and ff (the model bench's preset deck). The model bench surveys every band at that level, as the band search does, so calibration picks band 3 at tt, band 1 at ss and band 6 at ff at 1.6 GHz. The startup bench powers the top level up from 0 V with the logic's reset codes, and the ring runs with VCTRL at 0.853 to 0.892 V after the 10 ns ramp at every corner and its other temperature extreme, and at 0.830 V after the 1 us ramp at tt. `make startup-grid` ran the 1 us ramp at the other four points too, and the ring ran in every one, with VCTRL at 0.784 to 0.874 V (schematic, with the circuits and bench of that commit). Without the divider VCTRL stayed within 15 mV of VDD and the ring never started (design note on power-up leaving VCTRL at VDD).
+The charge pump presets VCTRL through a divider that the logic's PRESET switches onto it, to 0.810, 0.775 and 0.849 V at tt, ss and ff (the model bench's preset deck). The model bench surveys every band at that level, as the band search does, so calibration picks band 3 at tt, band 1 at ss and band 6 at ff at 1.6 GHz. The startup bench powers the top level up from 0 V with the logic's reset codes, and the ring runs with VCTRL at 0.853 to 0.892 V after the 10 ns ramp at every corner and its other temperature extreme, and at 0.830 V after the 1 us ramp at tt. `make startup-grid` ran the 1 us ramp at the other four points too, and the ring ran in every one, with VCTRL at 0.784 to 0.874 V (schematic, with the circuits and bench of commit d0a2b22, which this run's match). Without the divider VCTRL stayed within 15 mV of VDD and the ring never started (design note on power-up leaving VCTRL at VDD).
 
-The loop bench runs the specification's substitute at every corner (the settling run on the fitted behavioural ring, then two ten-cycle runs on the whole deck). At tt the settling run locked 331 ns after the start, 0.07% fast of the model's centre, with the injection phase spread over 0.16 degrees and VCTRL moving 0.10 mV peak to peak. Both ten-cycle runs corrected, by -55.5 uV from 0.3% slow and +54.9 uV from 0.3% fast, against the model's -56.2 and +55.3 uV, so `loop.locked` is 1 and both `lock_typical` and `lock_corners` are met there. At ff, now in band 6, the settling run locked and both ten-cycle runs corrected (VCTRL settled after 86 ns, 0.22% fast of the centre, and packets of -69.3 and +70.8 uV against the model's -71.8 and +70.8 uV). At ss both ten-cycle runs corrected (-44.3 and +42.5 uV, against the model's -45.0 and +43.4 uV), but in the settling run the detector never toggled: VCTRL slewed through the centre for the whole run and ended 0.03% slow of it, because the detector there read a blend lag of +48.0 ps as early, while the fit's threshold is +43.2 ps. The cause is not isolated (design note on the detector and the stages' common mode).
+The loop bench runs the specification's substitute at every corner (the settling run on the fitted behavioural ring, then two ten-cycle runs on the whole deck). At tt the settling run locked 331 ns after the start, 0.07% fast of the model's centre, with the injection phase spread over 0.16 degrees and VCTRL moving 0.10 mV peak to peak. Both ten-cycle runs corrected, by -55.5 uV from 0.3% slow and +54.9 uV from 0.3% fast, against the model's -56.2 and +55.3 uV, so `loop.locked` is 1 and both `lock_typical` and `lock_corners` are met there. At ff, now in band 6, the settling run locked and both ten-cycle runs corrected (VCTRL settled after 46 ns, 0.25% fast of the centre, and packets of -69.3 and +70.9 uV against the model's -71.8 and +70.8 uV). At ss both ten-cycle runs corrected (-44.3 and +42.5 uV, against the model's -45.0 and +43.4 uV), but in the settling run the detector never toggled: VCTRL slewed through the centre for the whole run and ended 0.03% slow of it, because the detector there read a blend lag of +48.0 ps as early, while the fit's threshold is +43.2 ps. The cause is not isolated (design note on the detector and the stages' common mode).
 
 The sampler bench centres the detector within 3.1 input degrees at every corner and input end with centring codes of 119 to 151, and its trim settles within 10 ns. Three of its rows stay open. The untrimmed offset misses 10 degrees at five of six points, because the blend crosses later in input degrees as the input slows, and the trim carries it. At ff and 1.6 GHz there is no drift figure, because at 125 C the held codes did not bracket the aperture's change. At ff and 1.2 GHz the trim steps by up to 5.5 input degrees a code near the centring code, where the blend pairs hand over from stage 1 to stage 2. At tt and 1.2 GHz the drift of 29.3 degrees at -40 C keeps 0.7 degrees of margin.
 
@@ -75,23 +75,23 @@ Figures that are not met yet, and parts of the specification that are not built 
 
 ### CI time
 
-The clean-clone run of `bash .ci/run` at commit d0a2b22 took 2537 s on this machine's 8 cores and 239.5 core-minutes of CPU (user and system time of all its children, from the script's `times`), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores, so `ci_budget` stays pending. Nothing else ran beside it. The clone lay outside the project's folder, so `signoff run` found no lock to compare there, and `signoff lock` in the working checkout gave LOCK PASS. The sampler bench (4533 s for all corners against its line of 1,500), the model bench (2742 s against 900, and 1912 s again for the circuit fault) and the loop bench (2792 s against 1,500) are over their lines of the architecture's budget table. Every bench took more CPU than in the CI run of commit e59814c, including the ring, sampler and lock-range benches, whose decks did not change (ring 574 s against 503, lock range 801 s against 509), so part of the rise is the machine's load and not the decks. The power-up bench added 462 s, for which the budget table has no line. Each bench's CPU in that run:
+The clean-clone run of `bash .ci/run` at commit a13efab took 2342 s on this machine's 8 cores and 214.7 core-minutes of CPU (user and system time of all its children, from the script's `times`), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores, so `ci_budget` stays pending. Nothing else ran beside it. The clone lay beside the project's folder, so `signoff run` compared the lock, which passed. The sampler bench (4143 s for all corners against its line of 1,500), the model bench (2323 s against 900, and 1907 s again for the circuit fault) and the loop bench (2502 s against 1,500) are over their lines of the architecture's budget table. The ring and lock-range benches, whose decks have not changed since the CI run of commit e59814c, took 509 and 612 s here, 574 and 801 s in the CI run of commit d0a2b22 and 503 and 509 s in that of e59814c, so the machine's load moves a bench's CPU by up to a half between runs. The power-up bench took 410 s, for which the budget table has no line. Each bench's CPU in that run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop, substitute (s) | 910 | 787 | 1096 |
-| sampler, 1.6 / 1.2 GHz (s) | 910 / 1018 | 482 / 584 | 735 / 804 |
-| model (s) | 856 | 833 | 1053 |
-| startup (s) | 235 | 62 | 165 |
-| ring (s) | 187 | 153 | 233 |
-| power (s) | 268 | | |
-| lockrange, 1.6 / 1.2 GHz (s) | | 342 / 458 | |
-| hold (s) | 32 | 24 | 38 |
-| logic (s) | 68 | | |
-| circuit fault, model bench (s) | 596 | 584 | 732 |
-| logic fault, logic bench (s) | 62 | | |
+| loop, substitute (s) | 804 | 693 | 1005 |
+| sampler, 1.6 / 1.2 GHz (s) | 859 / 913 | 443 / 541 | 658 / 729 |
+| model (s) | 718 | 700 | 906 |
+| startup (s) | 213 | 50 | 147 |
+| ring (s) | 171 | 134 | 204 |
+| power (s) | 222 | | |
+| lockrange, 1.6 / 1.2 GHz (s) | | 263 / 349 | |
+| hold (s) | 29 | 24 | 36 |
+| logic (s) | 64 | | |
+| circuit fault, model bench (s) | 599 | 573 | 735 |
+| logic fault, logic bench (s) | 63 | | |
 
-The main command, `make loop`, runs the same loop bench as CI at tt. It took 910 s of CPU in that run, beside the rest of CI, and 649 s, within 15 minutes, in a run of the same bench on the same circuits with five other simulations beside it.
+The main command, `make loop`, runs the same loop bench as CI at tt. It took 804 s of CPU in that run, beside the rest of CI, and 649 s, within 15 minutes, in a run of the same bench on the same circuits with five other simulations beside it.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -105,7 +105,7 @@ The lock transient is drawn by `benches/plot_lock.py` from the whole-transistor 
 
 You need this machine's kind of tools: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, GNU make, Icarus Verilog, Verilator, Yosys, and the sign-off command `signoff`, which the project needs and does not ship. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, runs the substitute's settling run and ten-cycle runs there from the model's calibration, prints its progress and figures, and draws the settling run's lock transient (910 s of CPU in the CI run of commit d0a2b22, beside the rest of CI):
+On a fresh machine, install the Python packages and run the main job, which fits the model at the typical corner, compares it with the transistors on a phase step, runs the substitute's settling run and ten-cycle runs there from the model's calibration, prints its progress and figures, and draws the settling run's lock transient (804 s of CPU in the CI run of commit a13efab, beside the rest of CI):
 
 ```
 python3 -m pip install -r requirements.txt && make loop

@@ -41,24 +41,24 @@ The code inputs are driven by the logic in the product. In the benches they are 
 
 ## Closed loop
 
-The figures in this section come from the clean-clone CI run of commit d0a2b22 (`signoff run signoff/alnyx.toml`). Schematic figures come from transistor runs with estimated wire loads at 200 mVpp at the pads through 50 ohm a leg, at 1.6 GHz unless two figures are given for 1.6 / 1.2 GHz. Model figures come from the loop model fitted at each corner to block runs of the same schematic.
+The figures in this section come from the clean-clone CI run of commit a13efab (`signoff run signoff/alnyx.toml`). Schematic figures come from transistor runs with estimated wire loads at 200 mVpp at the pads through 50 ohm a leg, at 1.6 GHz unless two figures are given for 1.6 / 1.2 GHz. Model figures come from the loop model fitted at each corner to block runs of the same schematic.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | loop locked, substitute: settling run and both ten-cycle runs | yes | no: the settling run's detector never toggles | yes | schematic (settling run on the fitted behavioural ring) |
 | VCTRL preset (V) | 0.810 | 0.775 | 0.849 | schematic, model bench preset deck |
 | power-up: VCTRL after a 10 ns ramp, at the corner / at its other temperature extreme (V) | 0.868 | 0.881 / 0.853 | 0.874 / 0.892 | schematic, startup bench |
-| preset band and trim code at 1.6 GHz | 3, 150 | 1, 133 | 6, 147 | model calibration |
-| settling run, VCTRL within 0.25 mV (ns) and detune at the end (%) | 331, +0.07 | not settled, -0.03 | 86, +0.22 | schematic, fitted behavioural ring |
-| ten-cycle packets from 0.3% slow / fast (uV; model) | -55.5 / +54.9 (-56.2 / +55.3) | -44.3 / +42.5 (-45.0 / +43.4) | -69.3 / +70.8 (-71.8 / +70.8) | schematic, whole deck |
+| preset band and trim code at 1.6 GHz | 3, 150 | 1, 133 | 6, 149 | model calibration |
+| settling run, VCTRL within 0.25 mV (ns) and detune at the end (%) | 331, +0.07 | not settled, -0.03 | 46, +0.25 | schematic, fitted behavioural ring |
+| ten-cycle packets from 0.3% slow / fast (uV; model) | -55.5 / +54.9 (-56.2 / +55.3) | -44.3 / +42.5 (-45.0 / +43.4) | -69.3 / +70.9 (-71.8 / +70.8) | schematic, whole deck |
 | supply power, loop and eight buffers (mW) | 9.62 | | | schematic, power bench |
 | full lock width (%) | 8.4 / 11.2 | 8.8 / 12.8 | 5.8 / 11.5 | schematic (ss from the lock-range bench, tt and ff from the model bench's Adler fit) |
 | injection shift of the free-running ring at 1.6 GHz (%) | -1.28 | -1.36 | -0.63 | schematic, Adler fit |
 | pump current at code 1, up (nA) | 116 | 91 | 149 | schematic, model bench pump run |
-| tracking lock from hand-over (us) | 0.68 / 0.56 | 0.60 / 0.83 | 0.48 / 0.43 | model |
-| tracking bandwidth (MHz) | 0.379 / 0.365 | 0.169 / 0.220 | 0.933 / 0.796 | model |
-| added random jitter, 10 kHz to 150 MHz (ps rms) | 4.45 / 4.09 | 5.61 / 4.62 | 1.69 / 2.01 | model estimate |
-| model against transistors, 45 degree phase step (% rms) | 9.4 | 11.1 | 8.1 | model and schematic |
+| tracking lock from hand-over (us) | 0.68 / 0.56 | 0.60 / 0.83 | 0.44 / 0.37 | model |
+| tracking bandwidth (MHz) | 0.379 / 0.365 | 0.169 / 0.220 | 0.963 / 0.796 | model |
+| added random jitter, 10 kHz to 150 MHz (ps rms) | 4.45 / 4.09 | 5.61 / 4.62 | 1.68 / 1.98 | model estimate |
+| model against transistors, 45 degree phase step (% rms) | 9.4 | 11.1 | 7.5 | model and schematic |
 | detector gain at the centre (ps per % of detune) | 16.8 / 18.3 | 20.2 / 16.1 | 32.5 / 22.7 | schematic, sampler bench |
 | detector offset at mid code (input degrees, before trim) | 18.6 / 15.1 | 5.2 / 22.3 | 15.4 / none | schematic, sampler bench |
 | detector offset after centring (input degrees, after trim) | 1.20 / 1.62 | 0.69 / 1.30 | 1.28 / 3.04 | schematic, sampler bench |

@@ -48,6 +48,10 @@ After the 10 ns ramp at tt VCTRL falls below 1.1 V 49 ns after the ramp ends, an
 
 The pump hold bench gives 1.6e-6, 4.4e-3 and 1.6e-4 % at tt, ss and ff (CI run of commit d0a2b22), against 4.4e-5, 9.2e-5 and 8.2e-5 % without the divider. At ss and 125 C the switches leak about 10 pA into VCTRL, about fifty times the pump's own leakage, and the row keeps a margin of over twenty.
 
+## A curve point beside the preset at ff
+
+Surveying at the preset put a point of every band curve at 0.8486 V at ff, 1.4 mV from the 0.85 V detail point (model bench, CI run of commit d0a2b22). The short segment between them carried mostly the two runs' error: band 6 rose by 0.3 MHz over it, about 0.2 GHz/V, against 0.79 GHz/V on the next segment, and the loop bench's behavioural ring took the same points. A detail point within 20 mV of the preset now moves to 0.8 V, so only ff changed. In the CI run of commit a13efab ff gives tracking lock 0.44 and 0.37 us (0.48 and 0.43 before), tracking bandwidth 0.963 and 0.796 MHz, random jitter 1.68 and 1.98 ps at 1.6 and 1.2 GHz, and model agreement 7.5% (8.1% before), all met; tt and ss kept their points and figures.
+
 ## Cost of the bench
 
 A transient of the whole top level with the ring running takes 20 to 40 ms a time point. On a scratch deck of the top level with an earlier sizing of the divider (units of 3 um), a 1 us ramp at tt with the project's tolerances took 294 s for 31,612 points. With reltol of 5e-3 and the default charge tolerance the same run took 115 s for 6,506 points, and VCTRL at 400, 500, 600, 800, 1000 and 1080 ns agreed with the tight run to 1 mV, so the bench takes those tolerances. The 1 us ramps still cost 75 to 250 s each, so CI runs the 10 ns ramp at every corner and at its other temperature extreme, and the 1 us ramp at tt. `make startup-grid` runs both ramps at all five conditions.
