@@ -235,12 +235,17 @@ class BandCurve:
         """Slope (Hz/V) over vctrl +- span."""
         return (self(vctrl + span) - self(vctrl - span)) / (2 * span)
 
+    def _on_segment(self, index, hz):
+        """VCTRL at which the line through points index and index + 1 runs at hz."""
+        low, high = self.f[index], self.f[index + 1]
+        return self.v[index] + (hz - low) / (high - low) * (self.v[index + 1] - self.v[index])
+
     def solve(self, hz):
         """VCTRL at which the band runs at hz, or None if it never does."""
         for index in range(len(self.v) - 1):
             low, high = self.f[index], self.f[index + 1]
             if min(low, high) <= hz <= max(low, high) and low != high:
-                return self.v[index] + (hz - low) / (high - low) * (self.v[index + 1] - self.v[index])
+                return self._on_segment(index, hz)
         return None
 
     def solve_extended(self, hz):
@@ -248,11 +253,10 @@ class BandCurve:
         inside = self.solve(hz)
         if inside is not None:
             return inside
-        ends = [(self.v[0], self.v[1], self.f[0], self.f[1], False), (self.v[-2], self.v[-1], self.f[-2], self.f[-1], True)]
-        for v_a, v_b, f_a, f_b, above in ends:
-            if f_a == f_b:
+        for index, above in ((0, False), (len(self.v) - 2, True)):
+            if self.f[index] == self.f[index + 1]:
                 continue
-            vctrl = v_a + (hz - f_a) / (f_b - f_a) * (v_b - v_a)
+            vctrl = self._on_segment(index, hz)
             outside = vctrl > self.v[-1] if above else vctrl < self.v[0]
             if outside and vctrl <= self.stop_v and self(vctrl) > 0:
                 return vctrl
