@@ -75,7 +75,7 @@ Figures that are not met yet, and parts of the specification that are not built 
 
 ### CI time
 
-The clean-clone run of `bash .ci/run` at commit a13efab took 2342 s on this machine's 8 cores and 214.7 core-minutes of CPU (user and system time of all its children, from the script's `times`), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores, so `ci_budget` stays pending. Nothing else ran beside it. The clone lay beside the project's folder, so `signoff run` compared the lock, which passed. The sampler bench (4143 s for all corners against its line of 1,500), the model bench (2323 s against 900, and 1907 s again for the circuit fault) and the loop bench (2502 s against 1,500) are over their lines of the architecture's budget table. The ring and lock-range benches, whose decks have not changed since the CI run of commit e59814c, took 509 and 612 s here, 574 and 801 s in the CI run of commit d0a2b22 and 503 and 509 s in that of e59814c, so the machine's load moves a bench's CPU by up to a half between runs. The power-up bench took 410 s, for which the budget table has no line. Each bench's CPU in that run:
+The clean-clone run of `bash .ci/run` at commit a13efab took 2342 s on this machine's 8 cores and 214.7 core-minutes of CPU (user and system time of all its children, from the script's `times`), against the 150 core-minutes that would let it finish within 120 minutes on 2 cores, so `ci_budget` stays pending. Nothing else ran beside it. The clone lay beside the project's folder, so `signoff run` compared the lock, which passed. The sampler bench (4143 s for all corners against its line of 1,500), the model bench (2323 s against 900), the loop bench (2502 s against 1,500), the power, lock-range and hold benches together (923 s against the 700 of power, lock range and block testbenches) and the two faults (1970 s, 1907 of them the circuit fault's model bench, against 1,000) are over their lines of the architecture's budget table; the ring (509 s against 600) and logic (64 s against 150) benches are within theirs. The ring and lock-range benches, whose decks have not changed since the CI run of commit e59814c, took 509 and 612 s here, 574 and 801 s in the CI run of commit d0a2b22 and 503 and 509 s in that of e59814c, so the machine's load moves a bench's CPU by up to a half between runs. The power-up bench took 410 s, for which the budget table has no line. Each bench's CPU in that run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
